@@ -1,0 +1,3 @@
+from trawlib.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,100 @@
+import os
+import string
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class ConfigError(ValueError):
+    pass
+
+
+_SECTIONS = {
+    "kit_files": ("liberty", "lef", "spiceinit", "netlist"),
+    "corner": ("name", "models", "section", "vdd", "temp"),
+    "templates": ("delay", "power", "hidden"),
+    "simulation": (
+        "method", "reltol", "step_fraction", "step_ns_per_pf", "step_ceiling_ns", "settle_energy_fj",
+        "settle_current_fraction", "window_doublings", "settle_base_ns", "settle_ns_per_pf",
+    ),
+    "refinement": ("rounds", "values_per_axis", "timing_pct", "timing_ps", "energy_pct", "energy_fj"),
+    "grouping": ("energy_pct", "energy_fj"),
+    "unseen": ("seed", "points", "bound_pct", "bound_fj"),
+}
+_TOP = ("name", "library", "kit", "cells", "signoff")
+_KITS = ("ihp-sg13g2",)
+
+
+def expand(text):
+    try:
+        return string.Template(text).substitute(os.environ)
+    except KeyError as missing:
+        raise ConfigError(f"'{text}' names {missing}, which is not set in the environment") from None
+
+
+@dataclass
+class Config:
+    path: Path
+    data: dict
+
+    @property
+    def name(self):
+        return self.data["name"]
+
+    @property
+    def cells(self):
+        return list(self.data["cells"])
+
+    def section(self, name):
+        return self.data[name]
+
+    def kit_file(self, key, **fields):
+        return Path(expand(self.data["kit_files"][key].format(**fields)))
+
+    def netlist(self, cell):
+        return self.kit_file("netlist", cell=cell)
+
+    @property
+    def vdd(self):
+        return float(self.data["corner"]["vdd"])
+
+    def run_dir(self, cell):
+        return Path("build/run") / self.name / cell
+
+    def raw_path(self, cell):
+        return Path("build/raw") / self.name / f"{cell}.json"
+
+    def library_path(self):
+        return Path("build/lib") / f"{self.data['library']}.lib"
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except FileNotFoundError:
+        raise ConfigError(f"{path}: no such config") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+    unknown = set(data) - set(_TOP) - set(_SECTIONS)
+    if unknown:
+        raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
+    for key in _TOP:
+        if key not in data:
+            raise ConfigError(f"{path}: missing key '{key}'")
+    for section, keys in _SECTIONS.items():
+        if section not in data:
+            raise ConfigError(f"{path}: missing section [{section}]")
+        missing = [key for key in keys if key not in data[section]]
+        extra = [key for key in data[section] if key not in keys]
+        if missing:
+            raise ConfigError(f"{path}: [{section}] lacks {missing}")
+        if extra:
+            raise ConfigError(f"{path}: [{section}] has unknown keys {extra}")
+    if data["kit"] not in _KITS:
+        raise ConfigError(f"{path}: kit '{data['kit']}' is not one of {list(_KITS)}")
+    if not data["cells"]:
+        raise ConfigError(f"{path}: no cells")
+    return Config(path, data)

@@ -1,0 +1,227 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from trawlib.characterize import model
+from trawlib.characterize.logic import when_of_class, when_text
+from trawlib.characterize.plan import side_key
+from trawlib.liberty import Attribute, ComplexAttribute, Group, quote, unquote
+
+# header attributes and groups of the kit file that are not carried over
+_DROPPED = {
+    "comment", "date", "revision", "in_place_swap_mode",
+    "default_wire_load", "default_wire_load_area", "default_wire_load_capacitance",
+    "default_wire_load_mode", "default_wire_load_resistance", "default_wire_load_selection",
+    "wire_load", "wire_load_selection", "wire_load_table",
+    "lu_table_template", "power_lut_template", "operating_conditions", "default_operating_conditions",
+}
+
+
+class BuildError(ValueError):
+    pass
+
+
+@dataclass
+class Missing:
+    """An item left out of the library, with its reason."""
+
+    key: str
+    reason: str
+
+    def row(self):
+        return f"arc:{self.key}  {self.reason}"
+
+
+def read_raw(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{path}: no raw measurements (run trawlib characterize first)")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BuildError(f"{path}: {error}") from None
+
+
+def _table(name, template, slews, loads, values):
+    group = Group(name, [template])
+    group.add(ComplexAttribute.from_array("index_1", slews))
+    if loads is not None:
+        group.add(ComplexAttribute.from_array("index_2", loads))
+        values = np.asarray(values, dtype=float).reshape(len(slews), len(loads))
+    group.add(ComplexAttribute.from_array("values", values))
+    return group
+
+
+def header(kit, config):
+    source = kit.library
+    name = config.data["library"]
+    corner = config.section("corner")
+    library = Group("library", [name])
+    for child in source.children:
+        if isinstance(child, Group) or child.name in _DROPPED:
+            continue
+        library.add(type(child)(child.name, child.value) if isinstance(child, Attribute)
+                    else ComplexAttribute(child.name, list(child.values)))
+    library.add(ComplexAttribute("voltage_map", ["VDD", f"{corner['vdd']:g}"]))
+    library.add(ComplexAttribute("voltage_map", ["VSS", "0"]))
+
+    conditions = f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C".replace(".", "p")
+    operating = library.add(Group("operating_conditions", [conditions]))
+    operating.add(Attribute("process", "1"))
+    operating.add(Attribute("temperature", f"{corner['temp']:g}"))
+    operating.add(Attribute("voltage", f"{corner['vdd']:g}"))
+    library.add(Attribute("default_operating_conditions", conditions))
+
+    for template in config.section("templates").values():
+        library.add(kit.template(template))
+    return library
+
+
+def _supply_pins(cell):
+    for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        group = cell.add(Group("pg_pin", [pin]))
+        group.add(Attribute("voltage_name", pin))
+        group.add(Attribute("pg_type", kind))
+
+
+def _signal_pin(cell, name, direction):
+    pin = cell.add(Group("pin", [name]))
+    pin.add(Attribute("direction", direction))
+    pin.add(Attribute("related_power_pin", quote("VDD")))
+    pin.add(Attribute("related_ground_pin", quote("VSS")))
+    return pin
+
+
+def _capacitance(points, pin, vdd):
+    charges = {"rise": [], "fall": []}
+    for record in points:
+        if record["kind"] == "arc" and record["pin"] == pin and record["role"] == "grid" and record["status"] == "ok":
+            for direction, edge in record["edges"].items():
+                charges[direction].append(abs(edge["input_charge_c"]))
+    if not charges["rise"] or not charges["fall"]:
+        return None
+    # charge over swing, in pF
+    rise = float(np.median(charges["rise"])) / vdd * 1e12
+    fall = float(np.median(charges["fall"])) / vdd * 1e12
+    return rise, fall
+
+
+def _state_name(state):
+    return when_text(state) or "-"
+
+
+def build_cell(raw, kit_function_text, templates, grouping):
+    """The cell group and the items left out, from one cell's raw measurements."""
+    vdd = raw["vdd"]
+    points = model.index_points(raw["points"])
+    cell_name = raw["cell"]
+    cell = Group("cell", [cell_name])
+    cell.add(Attribute("area", f"{raw['area']:g}"))
+    _supply_pins(cell)
+    missing = []
+
+    output = _signal_pin(cell, raw["output"], "output")
+    output.add(Attribute("function", quote(kit_function_text)))
+    largest_load = max(max(pin["loads"]) for pin in raw["pins"].values())
+    output.add(Attribute("max_capacitance", f"{largest_load:g}"))
+
+    for pin_name in raw["inputs"]:
+        pin = raw["pins"][pin_name]
+        sensitizing = [(state, sense) for state, sense in pin["sensitizing"]]
+        prefix = f"{cell_name}/{pin_name}"
+        if pin["arc_status"] != "ok":
+            for state, _ in sensitizing:
+                missing.append(Missing(f"{prefix}/{_state_name(state)}/timing", pin["arc_status"]))
+                missing.append(Missing(f"{prefix}/{_state_name(state)}/power", pin["arc_status"]))
+            continue
+        tables = {
+            side_key(state): model.arc_tables(points, pin_name, state, pin["slews"], pin["loads"], vdd)
+            for state, _ in sensitizing
+        }
+        has_side = len(raw["inputs"]) > 1
+        for state, sense in sensitizing:
+            if has_side:
+                _timing_group(output, pin_name, sense, when_text(state), tables[side_key(state)], pin, templates)
+        senses = {sense for _, sense in sensitizing}
+        slowest = {
+            name: np.max([tables[side_key(state)][name] for state, _ in sensitizing], axis=0)
+            for name in model.TIMING_TABLES
+        }
+        _timing_group(output, pin_name, senses.pop() if len(senses) == 1 else "non_unate", None, slowest, pin, templates)
+
+        classes = model.group_states([state for state, _ in sensitizing], tables, grouping)
+        for members in classes:
+            power = output.add(Group("internal_power"))
+            power.add(Attribute("related_pin", quote(pin_name)))
+            if has_side:
+                power.add(Attribute("when", quote(when_of_class(members))))
+            power.add(Attribute("related_pg_pin", "VDD"))
+            values = model.class_tables(members, tables)
+            for name in model.POWER_TABLES:
+                power.add(_table(name, templates["power"], pin["slews"], pin["loads"], values[name]))
+
+    for pin_name in raw["inputs"]:
+        pin = raw["pins"][pin_name]
+        group = _signal_pin(cell, pin_name, "input")
+        capacitance = _capacitance(raw["points"], pin_name, vdd)
+        if capacitance is None:
+            missing.append(Missing(f"{cell_name}/{pin_name}/capacitance", "no measured input charge"))
+        else:
+            rise, fall = capacitance
+            group.add(Attribute("capacitance", f"{0.5 * (rise + fall):.6g}"))
+            group.add(Attribute("rise_capacitance", f"{rise:.6g}"))
+            group.add(Attribute("fall_capacitance", f"{fall:.6g}"))
+        group.add(Attribute("max_transition", f"{max(pin['slews']):g}"))
+        still = [state for state, _ in pin["still"]]
+        if not still:
+            continue
+        prefix = f"{cell_name}/{pin_name}"
+        if pin["hidden_status"] != "ok":
+            for state in still:
+                missing.append(Missing(f"{prefix}/{_state_name(state)}/hidden", pin["hidden_status"]))
+            continue
+        tables = {
+            side_key(state): model.hidden_tables(points, pin_name, state, pin["hidden_slews"], pin["hidden_load"], vdd)
+            for state in still
+        }
+        for members in model.group_states(still, tables, grouping):
+            power = group.add(Group("internal_power"))
+            power.add(Attribute("when", quote(when_of_class(members))))
+            power.add(Attribute("related_pg_pin", "VDD"))
+            values = model.class_tables(members, tables)
+            for name in model.POWER_TABLES:
+                power.add(_table(name, templates["hidden"], pin["hidden_slews"], None, values[name]))
+    return cell, missing
+
+
+def _timing_group(output, pin_name, sense, when, tables, pin, templates):
+    timing = output.add(Group("timing"))
+    timing.add(Attribute("related_pin", quote(pin_name)))
+    timing.add(Attribute("timing_sense", sense))
+    timing.add(Attribute("timing_type", "combinational"))
+    if when:
+        timing.add(Attribute("when", quote(when)))
+    for name in model.TIMING_TABLES:
+        timing.add(_table(name, templates["delay"], pin["slews"], pin["loads"], tables[name]))
+
+
+def build_library(config, kit):
+    library = header(kit, config)
+    templates = config.section("templates")
+    grouping = config.section("grouping")
+    missing = []
+    for cell_name in config.cells:
+        raw = read_raw(config.raw_path(cell_name))
+        if raw["cell"] != cell_name or raw["config"] != config.name:
+            raise BuildError(f"{config.raw_path(cell_name)} holds {raw['cell']} of {raw['config']}")
+        kit_output = kit.kit_cell(cell_name).find("pin", raw["output"])
+        function = unquote(kit_output.attribute("function"))
+        try:
+            cell, left_out = build_cell(raw, function, templates, grouping)
+        except model.ModelError as error:
+            raise BuildError(f"{cell_name}: {error}") from None
+        library.add(cell)
+        missing.extend(left_out)
+    return library, missing

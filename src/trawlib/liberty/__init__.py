@@ -1,0 +1,20 @@
+from .lookup import lookup, lookup_1d
+from .parser import LibertyError, parse_file, parse_text
+from .tree import Attribute, ComplexAttribute, Define, Group, quote, unquote
+from .writer import write_file, write_text
+
+__all__ = [
+    "Attribute",
+    "ComplexAttribute",
+    "Define",
+    "Group",
+    "LibertyError",
+    "lookup",
+    "lookup_1d",
+    "parse_file",
+    "parse_text",
+    "quote",
+    "unquote",
+    "write_file",
+    "write_text",
+]

@@ -1,0 +1,5 @@
+library (garbled) {
+  cell (a) {
+    area : ;
+  }
+}

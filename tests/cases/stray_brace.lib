@@ -1,0 +1,12 @@
+library (garbled) {
+  cell (a) {
+    area : 1;
+    pin (A) {
+      direction : input;
+    }
+  }
+  }
+  cell (b) {
+    area : 2;
+  }
+}

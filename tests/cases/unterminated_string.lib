@@ -1,0 +1,8 @@
+library (garbled) {
+  cell (a) {
+    area : 1;
+    pin (Y) {
+      function : "!(A);
+    }
+  }
+}
