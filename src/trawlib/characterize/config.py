@@ -14,7 +14,7 @@ _SECTIONS = {
     "corner": ("name", "models", "section", "vdd", "temp"),
     "templates": ("delay", "power", "hidden"),
     "simulation": (
-        "method", "reltol", "step_fraction", "step_ns_per_pf", "step_ceiling_ns", "settle_energy_fj",
+        "method", "reltol", "step_fraction", "step_ceiling_ns", "settle_energy_fj",
         "settle_current_fraction", "window_doublings", "settle_base_ns", "settle_ns_per_pf",
     ),
     "refinement": ("rounds", "values_per_axis", "timing_pct", "timing_ps", "energy_pct", "energy_fj"),

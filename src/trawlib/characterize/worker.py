@@ -109,8 +109,7 @@ class CellSimulator:
 
     def max_step_ns(self, point):
         ramp = point.slew / 0.6
-        span = ramp + self.simulation["step_ns_per_pf"] * point.load / self.cell.drive
-        return min(self.simulation["step_fraction"] * span, self.simulation["step_ceiling_ns"])
+        return min(self.simulation["step_fraction"] * ramp, self.simulation["step_ceiling_ns"])
 
     def run(self, point):
         """Simulate a point, doubling the segment until every edge has settled."""

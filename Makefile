@@ -1,0 +1,49 @@
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+BIN := $(VENV)/bin
+CONFIG := configs/sg13g2_typ.toml
+SIGNOFF := signoff/sg13g2_typ.toml
+LIBRARY := trawlib_sg13g2_typ_1p20V_25C
+JOBS ?= $(shell nproc)
+CELLS = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("$(CONFIG)", "rb"))["cells"]))')
+
+.PHONY: setup extract characterize lib unit checks convergence signoff test clean
+
+$(BIN)/trawlib: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+setup: $(BIN)/trawlib
+
+extract:
+	signoff extract $(SIGNOFF) $(CELLS)
+
+characterize: setup extract
+	$(BIN)/trawlib characterize $(CONFIG) -j $(JOBS)
+
+# the main job: the library and its committed copy
+lib: characterize
+	cp build/lib/$(LIBRARY).lib lib/$(LIBRARY).lib
+
+unit: setup
+	$(BIN)/python -m pytest -q
+
+checks: setup
+	$(BIN)/trawlib check complete $(CONFIG)
+	$(BIN)/trawlib check unseen $(CONFIG) -j $(JOBS) --report build/reports/unseen_energy.md
+	$(BIN)/trawlib check second $(CONFIG)
+	$(BIN)/trawlib convergence $(CONFIG) -j $(JOBS) --report build/reports/convergence.md
+
+# committed reports
+reports: setup
+	$(BIN)/trawlib check unseen $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/unseen_energy.md
+	$(BIN)/trawlib convergence $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/convergence.md
+
+signoff:
+	signoff run $(SIGNOFF)
+
+test: characterize unit checks signoff
+
+clean:
+	rm -rf build

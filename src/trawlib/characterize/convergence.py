@@ -1,0 +1,147 @@
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from trawlib.characterize import config as config_module
+from trawlib.characterize import model
+from trawlib.characterize.kit import Kit
+from trawlib.characterize.plan import Point, cell_plan, side_key
+from trawlib.characterize.run import templates_of
+from trawlib.reporting import provenance, write_report
+
+ENERGY_PCT = 0.25
+ENERGY_FJ = 0.05
+TIMING_PCT = 0.2
+TIMING_PS = 0.05
+
+
+def refined_settings(simulation):
+    finer = dict(simulation)
+    finer["step_fraction"] = simulation["step_fraction"] / 2
+    finer["step_ceiling_ns"] = simulation["step_ceiling_ns"] / 2
+    finer["reltol"] = simulation["reltol"] / 10
+    return finer
+
+
+def allowance(figure, value):
+    if figure.endswith("_power"):
+        return max(ENERGY_PCT / 100 * abs(value), ENERGY_FJ * 1e-3)
+    return max(TIMING_PCT / 100 * abs(value), TIMING_PS * 1e-3)
+
+
+def compare(base, finer):
+    """Rows of (figure, base, finer, change over allowance) for the figures of both runs."""
+    if set(base) != set(finer):
+        raise ValueError(f"the two runs give different figures: {sorted(base)} and {sorted(finer)}")
+    rows = []
+    for figure in sorted(base):
+        change = abs(base[figure] - finer[figure])
+        rows.append((figure, base[figure], finer[figure], change / allowance(figure, finer[figure])))
+    return rows
+
+
+def corner_points(cell, templates):
+    points = []
+    for plan in cell_plan(cell, *templates):
+        for state, _ in plan.sensitizing:
+            for slew in (plan.slews[0], plan.slews[-1]):
+                for load in (plan.loads[0], plan.loads[-1]):
+                    points.append(Point(plan.pin, side_key(state), slew, load, "arc"))
+        if plan.still:
+            state = plan.still[0][0]
+            for slew in (plan.hidden_slews[0], plan.hidden_slews[-1]):
+                points.append(Point(plan.pin, side_key(state), slew, plan.hidden_load, "hidden"))
+    return points
+
+
+def _figures(record, vdd):
+    if record["kind"] == "arc":
+        return model.arc_figures(record, vdd)
+    return model.hidden_figures(record, vdd)
+
+
+def _cell_study(config_path, cell_name):
+    from trawlib.characterize.worker import CellSimulator
+
+    config = config_module.load(config_path)
+    kit = Kit(config)
+    cell = kit.cell(cell_name)
+    root = os.getcwd()
+    simulation = config.section("simulation")
+    rows = []
+    try:
+        simulator = CellSimulator(config, cell)
+        simulator.all_leakage()
+        for point in corner_points(cell, templates_of(config, kit)):
+            results = []
+            for settings in (simulation, refined_settings(simulation)):
+                simulator.set_options(settings)
+                record = simulator.run(point)
+                if record["status"] != "ok":
+                    raise model.ModelError(f"{cell_name} {point.as_dict()}: {record['reason']}")
+                results.append(_figures(record, config.vdd))
+            for figure, base, finer, ratio in compare(*results):
+                rows.append((cell_name, point.pin, dict(point.side), point.slew, point.load, figure, base, finer, ratio))
+    finally:
+        os.chdir(root)
+    return rows
+
+
+def _unit(figure, value):
+    if figure.endswith("_power"):
+        return f"{value * 1e3:.4f} fJ"
+    return f"{value * 1e3:.3f} ps"
+
+
+def run_study(config, jobs, report):
+    context = multiprocessing.get_context("spawn")
+    rows = []
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
+        futures = [pool.submit(_cell_study, str(config.path), cell) for cell in config.cells]
+        for future in futures:
+            rows.extend(future.result())
+    if not rows:
+        raise model.ModelError("the study produced no figures")
+    worst = max(rows, key=lambda row: row[-1])
+    failed = [row for row in rows if row[-1] > 1.0]
+    simulation = config.section("simulation")
+    finer = refined_settings(simulation)
+
+    lines = [
+        "# Convergence study",
+        "",
+        provenance(f"trawlib convergence {config.path} --report {report}"),
+        "",
+        "Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) "
+        "with the settings below, and again with the maximum step halved and reltol ten times tighter. "
+        f"Energies must move by less than {ENERGY_PCT} % or {ENERGY_FJ} fJ, delays and transitions "
+        f"by less than {TIMING_PCT} % or {TIMING_PS} ps, whichever is larger.",
+        "",
+        "| Setting | Run | Finer run |",
+        "|---|---|---|",
+        f"| method | {simulation['method']} | {finer['method']} |",
+        f"| reltol | {simulation['reltol']:g} | {finer['reltol']:g} |",
+        f"| maximum step, share of the full input ramp | {simulation['step_fraction']:g} | {finer['step_fraction']:g} |",
+        f"| maximum step ceiling | {simulation['step_ceiling_ns'] * 1e3:g} ps | {finer['step_ceiling_ns'] * 1e3:g} ps |",
+        "",
+        f"{len(rows)} figures, {len(failed)} over their allowance. The largest change is "
+        f"{worst[-1]:.2f} of its allowance ({worst[0]} {worst[1]} {worst[5]} at slew {worst[3]:g} ns, "
+        f"load {worst[4]:g} pF).",
+        "",
+        "| Cell | Pin | Side | Slew (ns) | Load (pF) | Figure | Run | Finer run | Change / allowance |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for cell, pin, side, slew, load, figure, base, fine, ratio in rows:
+        side_text = "&".join(name if level else "!" + name for name, level in side.items()) or "-"
+        lines.append(
+            f"| {cell} | {pin} | {side_text} | {slew:g} | {load:g} | {figure} | {_unit(figure, base)} "
+            f"| {_unit(figure, fine)} | {ratio:.2f} |"
+        )
+    write_report(Path(report), "\n".join(lines) + "\n")
+    print(f"{len(rows)} figures; largest change {worst[-1]:.2f} of its allowance "
+          f"({worst[0]} {worst[1]} {worst[5]} at slew {worst[3]:g} ns, load {worst[4]:g} pF)")
+    for row in failed:
+        print(f"over: {row[0]} {row[1]} {row[5]} at slew {row[3]:g} ns, load {row[4]:g} pF: {row[-1]:.2f}")
+    print(f"wrote {report}")
+    return 1 if failed else 0

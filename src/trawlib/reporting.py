@@ -1,0 +1,28 @@
+import subprocess
+from pathlib import Path
+
+
+def commit():
+    """The short commit of the work tree, marked dirty when it has changes."""
+    try:
+        head = subprocess.run(
+            ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True
+        ).stdout.strip()
+        changes = subprocess.run(
+            ["git", "status", "--porcelain"], capture_output=True, text=True, check=True
+        ).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git work tree)"
+    return head + ("-dirty" if changes else "")
+
+
+def provenance(command):
+    return f"Made by `{command}` at commit {commit()}."
+
+
+def write_report(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)

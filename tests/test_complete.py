@@ -1,0 +1,98 @@
+from pathlib import Path
+
+import pytest
+
+from trawlib.checks.complete import CompletenessError, compare, expected_items, library_items, pending_rows
+from trawlib.liberty import parse_file, parse_text, write_text
+
+CASE = Path(__file__).parent / "cases" / "complete" / "nand2.lib"
+CELLS = {"case_nand2_1": ("!(A*B)", ["A", "B"])}
+INPUTS = {"case_nand2_1": ["A", "B"]}
+
+
+def problems(library, arc_rows=(), pending_cells=()):
+    return compare(expected_items(CELLS), library_items(library, INPUTS), list(arc_rows), list(pending_cells))
+
+
+def without_hidden_of_b(library):
+    pin = library.find("cell", "case_nand2_1").find("pin", "B")
+    pin.children = [child for child in pin.children if getattr(child, "name", "") != "internal_power"]
+    return library
+
+
+def test_whole_case_is_complete():
+    assert problems(parse_file(CASE)) == []
+
+
+def test_expected_items_of_a_nand2():
+    items = expected_items(CELLS)
+    assert "case_nand2_1/A/B/timing" in items
+    assert "case_nand2_1/A/slowest/timing" in items
+    assert "case_nand2_1/B/!A/hidden" in items
+    assert "case_nand2_1/A/B/power" in items
+    assert len(items) == 1 + 2 * 5
+
+
+def test_dropped_hidden_group_fails_unless_listed():
+    library = without_hidden_of_b(parse_file(CASE))
+    assert problems(library) == ["case_nand2_1/B/!A/hidden is neither in the library nor on the pending list"]
+    assert problems(library, arc_rows=["case_nand2_1/B/!A/hidden"]) == []
+    assert problems(library, arc_rows=["case_nand2_1/B/*"]) == []
+
+
+def test_stale_pending_row_fails():
+    found = problems(parse_file(CASE), arc_rows=["case_nand2_1/A/B/power"])
+    assert found == ["pending row arc:case_nand2_1/A/B/power matches nothing left out: remove it"]
+
+
+def test_missing_table_counts_as_left_out():
+    library = parse_file(CASE)
+    power = library.find("cell", "case_nand2_1").find("pin", "Y").groups("internal_power")[0]
+    power.children = [child for child in power.children if getattr(child, "name", "") != "fall_power"]
+    assert problems(library) == ["case_nand2_1/A/B/power is neither in the library nor on the pending list"]
+
+
+def test_pending_cell_covers_its_items_and_must_be_absent():
+    library = parse_text("library (x) { }")
+    assert problems(library, pending_cells=["case_nand2_1"]) == []
+    assert problems(parse_file(CASE), pending_cells=["case_nand2_1"]) == ["case_nand2_1 is in the library but still pending"]
+
+
+def test_unexpected_state_fails():
+    text = write_text(parse_file(CASE)).replace('when : "B";', 'when : "!B";', 1)
+    found = problems(parse_text(text))
+    assert "case_nand2_1/A/!B/timing is written but not expected from the cell's function" in found
+
+
+def test_group_written_twice_fails():
+    library = parse_file(CASE)
+    pin = library.find("cell", "case_nand2_1").find("pin", "B")
+    pin.add(pin.groups("internal_power")[0])
+    with pytest.raises(CompletenessError, match="twice"):
+        library_items(library, INPUTS)
+
+
+def test_when_naming_an_unknown_pin_fails():
+    text = write_text(parse_file(CASE)).replace('when : "!A";', 'when : "!Q";', 1)
+    with pytest.raises(CompletenessError, match="Q"):
+        library_items(parse_text(text), INPUTS)
+
+
+def test_pending_list_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(
+        "arc:*  placeholder\n"
+        "arc:case_nand2_1/B/!A/hidden  did not settle after 3 doublings\n"
+        "lib:liberty:case_nand2_1/tt/present  not characterised yet\n"
+        "other:row  something else\n"
+    )
+    assert pending_rows(path, "lib") == (["case_nand2_1/B/!A/hidden"], ["case_nand2_1"])
+
+
+def test_garbled_or_missing_pending_list_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("arc:case_nand2_1/B/!A/hidden\n")
+    with pytest.raises(CompletenessError):
+        pending_rows(path, "lib")
+    with pytest.raises(CompletenessError):
+        pending_rows(tmp_path / "absent", "lib")
