@@ -1,0 +1,58 @@
+# trawlib
+
+trawlib is a Python library and command-line tool for Liberty files and for characterising the power of standard cells. It reads and writes Liberty with an exact round trip, and it characterises the delay, transition, internal power and hidden power of IHP sg13g2 cells with ngspice. Every number in a written library comes from trawlib's own ngspice runs on the kit's layouts extracted with capacitances.
+
+The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) with sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_buf_8. The committed copy is `lib/trawlib_sg13g2_typ_1p20V_25C.lib`. The cells that are not characterised yet stand on `signoff/pending`.
+
+## Use
+
+| Command | Does |
+|---|---|
+| `make lib` | set-up, extraction, characterisation, and the library in `build/lib/` with its copy in `lib/` |
+| `make test` | set-up, then the unit tests, characterisation afresh, the project's own checks and `signoff run` |
+
+Both create `.venv` with Python 3.11 and install trawlib into it. `JOBS=N` sets the number of ngspice workers (default: the number of cores). The committed reports are remade by `make reports`.
+
+The `trawlib` command inside `.venv` does the steps one by one:
+
+| Command | Does |
+|---|---|
+| `trawlib characterize CONFIG [-j N]` | simulate every cell of the config, refine the grids, write raw measurements and the library |
+| `trawlib build CONFIG` | rebuild the library from the raw measurements in seconds, without ngspice |
+| `trawlib convergence CONFIG --report FILE` | the integration-setting study at the corners of each cell's grid |
+| `trawlib check unseen CONFIG` | every power table against direct ngspice runs at unseen points |
+| `trawlib check second CONFIG` | one point of each kind of figure against an independent `ngspice` deck |
+| `trawlib check complete CONFIG` | every arc, state and table that the cell functions call for is written or pending |
+| `trawlib read FILE` | parse a Liberty file and print a summary |
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with `libngspice.so` | every simulation; `ngspice` itself for the one-point second simulations |
+| the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
+| `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml`) |
+| OpenSTA and Yosys | the consumers of the library, run by `signoff` |
+| Python 3.11 with numpy and tqdm; pytest for the tests | trawlib itself |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, which CI prints.
+
+## Why libngspice
+
+ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the PSP models and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `src/trawlib/liberty/` | Liberty parser, tree, writer and table lookup |
+| `src/trawlib/spice/` | libngspice binding, deck templates, waveform measurement |
+| `src/trawlib/characterize/` | config, kit, states, point plans, workers, refinement, model and library builder, convergence study |
+| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check |
+| `configs/` | one TOML file per library |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `lib/`, `reports/` | the committed library and short reports |
+| `doc/` | the reference manual |
+| `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted-fault patches |
+
+The method is described in `doc/characterisation.rst`, and the project's design-review table is `doc/design_review.rst`.
