@@ -94,6 +94,10 @@ def command_check(args):
         from trawlib.checks.unseen import main as unseen
 
         return unseen(args)
+    if args.check == "second":
+        from trawlib.checks.second import main as second
+
+        return second(args)
     if args.check == "complete":
         from trawlib.checks.complete import main as complete
 
@@ -135,6 +139,10 @@ def parser():
     unseen.add_argument("--library")
     unseen.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)
     unseen.add_argument("--report")
+    second = checks.add_parser("second", help="library figures against second ngspice simulations")
+    second.add_argument("config")
+    second.add_argument("--cells", nargs="+")
+    second.add_argument("--library")
     complete = checks.add_parser("complete", help="every expected arc is written or pending")
     complete.add_argument("config")
     complete.add_argument("--library")

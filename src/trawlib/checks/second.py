@@ -1,0 +1,584 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+import numpy as np
+
+from trawlib.characterize import config as config_module
+from trawlib.liberty import LibertyError, parse_file, unquote
+
+LIMIT_PCT = 1.0
+TIMEOUT_S = 120
+LEAD_NS = 0.1
+TAIL_NS = 0.1
+# 20-80 % share of a ramp
+SLEW_SHARE = 0.6
+
+# figures of each deck, with the unit and the factor from SI
+DECKS = {
+    "delay": ("second_delay.sp", (("cell_rise", "cell_rise"), ("cell_fall", "cell_fall")), "ns", 1e9),
+    "transition": (
+        "second_transition.sp",
+        (("rise_transition", "rise_transition"), ("fall_transition", "fall_transition")),
+        "ns", 1e9,
+    ),
+    "rise_energy": ("second_rise_energy.sp", (("rise_power", "rise_power"),), "pJ", 1e12),
+    "fall_energy": ("second_fall_energy.sp", (("fall_power", "fall_power"),), "pJ", 1e12),
+    "hidden": (
+        "second_hidden.sp",
+        (("hidden rise_power", "rise_power"), ("hidden fall_power", "fall_power")),
+        "pJ", 1e12,
+    ),
+    "capacitance": (
+        "second_capacitance.sp",
+        (("rise_capacitance", "rise_capacitance"), ("fall_capacitance", "fall_capacitance")),
+        "pF", 1e12,
+    ),
+}
+
+
+class SecondError(ValueError):
+    pass
+
+
+def difference_pct(library, second):
+    """Difference over the smaller magnitude, so either order gives the worse figure."""
+    if not (math.isfinite(library) and math.isfinite(second)):
+        return math.inf
+    if library == second:
+        return 0.0
+    smaller = min(abs(library), abs(second))
+    if smaller == 0.0:
+        return math.inf
+    return 100.0 * abs(library - second) / smaller
+
+
+def compare(library, second, limit_pct=LIMIT_PCT):
+    difference = difference_pct(library, second)
+    return difference, difference <= limit_pct
+
+
+_HEADER = "Measurements for Transient Analysis"
+_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+def read_measures(text, names):
+    """Values of the named measures in ngspice's batch output; any missing or garbled one is an error."""
+    if _HEADER not in text:
+        raise SecondError("ngspice printed no transient measurements")
+    found = {}
+    for line in text.split(_HEADER, 1)[1].splitlines():
+        match = _MEASURE.match(line)
+        if match is None:
+            continue
+        name = match.group(1).lower()
+        if name in names:
+            if name in found:
+                raise SecondError(f"measure {name} printed twice")
+            found[name] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise SecondError(f"measure {name} printed nothing")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise SecondError(f"measure {name} printed '{found[name]}'") from None
+        if not math.isfinite(value):
+            raise SecondError(f"measure {name} printed '{found[name]}'")
+        values[name] = value
+    return values
+
+
+def run_deck(deck, kit, timeout=TIMEOUT_S):
+    """ngspice -b on one deck in its own folder; its output goes beside it as a .log."""
+    environment = dict(os.environ, PDK=kit)
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+            capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SecondError(f"{deck.name}: ngspice ran past {timeout} s") from None
+    except OSError as error:
+        raise SecondError(f"{deck.name}: {error}") from None
+    deck.with_suffix(".log").write_text(done.stdout + "\n" + done.stderr)
+    if done.returncode != 0:
+        raise SecondError(f"{deck.name}: ngspice exited with {done.returncode}")
+    errors = [line.strip() for line in done.stderr.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise SecondError(f"{deck.name}: {errors[0]}")
+    return done.stdout
+
+
+@dataclass
+class Point:
+    kind: str
+    pin: str
+    side: dict
+    slew: float
+    load: float
+    segment: float
+
+    def text(self):
+        when = "&".join(name if level else "!" + name for name, level in self.side.items())
+        where = f"pin {self.pin}" + (f" when {when}" if when else "")
+        return f"{where}, slew {self.slew:.6g} ns, load {self.load:.6g} pF"
+
+
+@dataclass
+class Figure:
+    cell: str
+    name: str
+    unit: str
+    point: str = ""
+    library: float | None = None
+    second: float | None = None
+    reason: str = ""
+
+    @property
+    def difference(self):
+        if self.library is None or self.second is None:
+            return math.inf
+        return difference_pct(self.library, self.second)
+
+    @property
+    def passed(self):
+        if self.reason or self.library is None or self.second is None:
+            return False
+        return compare(self.library, self.second)[1]
+
+    def line(self):
+        head = f"{self.cell:<15} {self.name:<18} {self.point:<50}"
+        library = "-" if self.library is None else f"{self.library:.6g}"
+        second = "-" if self.second is None else f"{self.second:.6g}"
+        values = f"library {library:>11} {self.unit}  second {second:>11} {self.unit}"
+        if self.reason:
+            return f"{head} {values}  fail: {self.reason}"
+        verdict = "pass" if self.passed else "fail"
+        return f"{head} {values}  difference {self.difference:7.3f} %  {verdict}"
+
+
+def read_raw(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SecondError(f"{path}: no raw measurements") from None
+    except json.JSONDecodeError as error:
+        raise SecondError(f"{path}: {error}") from None
+
+
+def subckt_ports(netlist, cell):
+    """Port names on the .subckt line of a cell, continuation lines joined."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SecondError(f"{netlist}: {error}") from None
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise SecondError(f"{netlist}: no .subckt {cell}")
+
+
+def node_names(ports, inputs, output, prefix="", supply="vdd"):
+    names = []
+    signals = {name.upper() for name in inputs + [output]}
+    for port in ports:
+        if port.upper() == "VDD":
+            names.append(supply)
+        elif port.upper() == "VSS":
+            names.append("vss")
+        elif port.upper() in signals:
+            names.append(prefix + port.lower())
+        else:
+            raise SecondError(f"port {port} is neither a pin nor a supply")
+    return " ".join(names)
+
+
+def state_of(when, inputs, pin):
+    """Levels of the side inputs in the first state a when names."""
+    term = unquote(when).split("+")[0]
+    state = {}
+    for literal in term.split("&"):
+        literal = literal.strip()
+        name = literal.lstrip("!").strip()
+        state[name] = 0 if literal.startswith("!") else 1
+    others = [name for name in inputs if name != pin]
+    if sorted(state) != sorted(others):
+        raise SecondError(f"when '{unquote(when)}' does not name each side input of {pin} once")
+    return {name: state[name] for name in others}
+
+
+def output_pin(cell):
+    pins = [pin for pin in cell.groups("pin") if unquote(pin.attribute("direction") or "") == "output"]
+    if len(pins) != 1:
+        raise SecondError(f"{len(pins)} output pins")
+    return pins[0]
+
+
+def table(group, name):
+    tables = group.groups(name)
+    if len(tables) != 1:
+        raise SecondError(f"{len(tables)} {name} tables")
+    try:
+        return tables[0].table("index_1"), tables[0].table("values"), tables[0]
+    except (KeyError, ValueError) as error:
+        raise SecondError(str(error)) from None
+
+
+def loads_of(group):
+    try:
+        return group.table("index_2")
+    except (KeyError, ValueError) as error:
+        raise SecondError(str(error)) from None
+
+
+def sense_of(output, pin):
+    senses = {
+        unquote(group.attribute("timing_sense") or "")
+        for group in output.groups("timing")
+        if unquote(group.attribute("related_pin") or "") == pin
+    }
+    if senses == {"negative_unate"}:
+        return -1
+    if senses == {"positive_unate"}:
+        return 1
+    raise SecondError(f"timing sense of {pin} is {sorted(senses) or 'not written'}")
+
+
+def raw_point(raw, kind, pin, side, slew, load):
+    """The raw record a library entry was made from; the last of equal keys, as the library takes."""
+    chosen = None
+    for record in raw["points"]:
+        if (
+            record["kind"] == kind and record["pin"] == pin and record["side"] == side
+            and math.isclose(record["slew_ns"], slew, rel_tol=1e-5)
+            and math.isclose(record["load_pf"], load, rel_tol=1e-5)
+        ):
+            chosen = record
+    if chosen is None:
+        raise SecondError(f"no raw {kind} point of {pin} at slew {slew:.6g} ns, load {load:.6g} pF")
+    if chosen["status"] != "ok":
+        raise SecondError(f"raw point failed: {chosen.get('reason', '')}")
+    return Point(kind, pin, dict(side), chosen["slew_ns"], chosen["load_pf"], chosen["segment_ns"])
+
+
+def middle_pin(raw):
+    return raw["inputs"][len(raw["inputs"]) // 2]
+
+
+def timing_choice(cell, raw, names):
+    """Delay and transition point: the middle input (nand3_1: B when A&C) at the middle slew and
+    load of its grid, where both output edges last tenths of a nanosecond, well over the step."""
+    inputs = raw["inputs"]
+    output = output_pin(cell)
+    pin = middle_pin(raw)
+    groups = [group for group in output.groups("timing") if unquote(group.attribute("related_pin") or "") == pin]
+    with_when = [group for group in groups if group.attribute("when")]
+    if not groups:
+        raise SecondError(f"no timing group of {pin}")
+    group = (with_when or groups)[0]
+    side = state_of(group.attribute("when"), inputs, pin) if group.attribute("when") else {}
+    values = {}
+    for name in names:
+        slews, tables, found = table(group, name)
+        loads = loads_of(found)
+        if tables.shape != (len(slews), len(loads)):
+            raise SecondError(f"{name} of {pin} does not match its indices")
+        i, j = len(slews) // 2, len(loads) // 2
+        values[name] = float(tables[i, j])
+    point = raw_point(raw, "arc", pin, side, slews[i], loads[j])
+    return point, sense_of(output, pin), values
+
+
+def capacitance_choice(cell, raw):
+    """Capacitance point: the pin, state and grid middle of the delay, taken from the raw grid,
+    as the library writes one figure a pin; any settled point gives the same charge."""
+    pin = middle_pin(raw)
+    grid = raw["pins"][pin]
+    if not grid["sensitizing"]:
+        raise SecondError(f"{pin} has no sensitizing state")
+    side = grid["sensitizing"][0][0]
+    slew = grid["slews"][len(grid["slews"]) // 2]
+    load = grid["loads"][len(grid["loads"]) // 2]
+    point = raw_point(raw, "arc", pin, side, slew, load)
+    group = cell.find("pin", pin)
+    if group is None:
+        raise SecondError(f"no pin {pin}")
+    values = {}
+    for name in ("rise_capacitance", "fall_capacitance"):
+        text = group.attribute(name)
+        if text is None:
+            raise SecondError(f"pin {pin} has no {name}")
+        values[name] = float(unquote(text))
+    return point, values
+
+
+def energy_choice(cell, raw):
+    """The output power grid point where rise_power and fall_power differ most, over every group:
+    a swapped edge there misses by that gap, a dropped load term by more (nand3_1: C when A&B at
+    2.51 ns, 10.6 fF, with 14.3 and 5.6 fJ, both far from zero)."""
+    output = output_pin(cell)
+    best = None
+    groups = output.groups("internal_power")
+    if not groups:
+        raise SecondError("no output internal_power group")
+    for group in groups:
+        pin = unquote(group.attribute("related_pin") or "")
+        slews, rise, first = table(group, "rise_power")
+        _, fall, _ = table(group, "fall_power")
+        loads = loads_of(first)
+        if rise.shape != fall.shape or rise.shape != (len(slews), len(loads)):
+            raise SecondError(f"power tables of {pin} do not match their indices")
+        gap = np.abs(rise - fall)
+        i, j = np.unravel_index(int(np.argmax(gap)), gap.shape)
+        if best is None or gap[i, j] > best[0]:
+            best = (gap[i, j], group, pin, slews[i], loads[j], float(rise[i, j]), float(fall[i, j]))
+    _, group, pin, slew, load, rise_value, fall_value = best
+    when = group.attribute("when")
+    side = state_of(when, raw["inputs"], pin) if when else {}
+    point = raw_point(raw, "arc", pin, side, slew, load)
+    return point, sense_of(output, pin), {"rise_power": rise_value, "fall_power": fall_value}
+
+
+def hidden_choice(cell, raw):
+    """First input pin with hidden power (nand3_1: A), first state of its when, smallest slew: both
+    edges are about 2 fJ in magnitude, and A's states lie within 1 % of the class mean the library writes."""
+    for pin in raw["inputs"]:
+        group = cell.find("pin", pin)
+        if group is None:
+            raise SecondError(f"no pin {pin}")
+        powers = group.groups("internal_power")
+        if not powers:
+            continue
+        power = powers[0]
+        if not power.attribute("when"):
+            raise SecondError(f"hidden power of {pin} without a when")
+        side = state_of(power.attribute("when"), raw["inputs"], pin)
+        slews, rise, _ = table(power, "rise_power")
+        _, fall, _ = table(power, "fall_power")
+        load = raw["pins"][pin]["hidden_load"]
+        point = raw_point(raw, "hidden", pin, side, slews[0], load)
+        return point, {"rise_power": float(rise[0]), "fall_power": float(fall[0])}
+    raise SecondError("no input pin carries hidden power")
+
+
+class Deck:
+    """Decks of one cell: stimulus, static copies and the fields every template takes."""
+
+    def __init__(self, config, cell, raw, ports, run_dir):
+        self.config = config
+        self.cell = cell
+        self.raw = raw
+        self.ports = ports
+        self.run_dir = run_dir
+        self.vdd = config.vdd
+
+    def edges(self, point):
+        starts = [LEAD_NS + index * point.segment for index in range(4)]
+        return starts, LEAD_NS + 4 * point.segment
+
+    def step(self, point):
+        simulation = self.config.section("simulation")
+        return min(simulation["step_fraction"] * point.slew / SLEW_SHARE, simulation["step_ceiling_ns"])
+
+    def sources(self, point):
+        starts, _ = self.edges(point)
+        ramp = point.slew / SLEW_SHARE
+        pairs = [(0.0, 0.0)]
+        volts = 0.0
+        for start in starts:
+            pairs.append((start, volts))
+            volts = self.vdd - volts
+            pairs.append((start + ramp, volts))
+        pwl = " ".join(f"{moment * 1e-9:.9g} {value:.6g}" for moment, value in pairs)
+        lines = [f"vin_{point.pin.lower()} {point.pin.lower()} 0 pwl({pwl})"]
+        for name, level in point.side.items():
+            lines.append(f"vside_{name.lower()} {name.lower()} 0 {level * self.vdd:.6g}")
+        return "\n".join(lines)
+
+    def static(self, point, prefix, pin_level):
+        lines = []
+        for name, level in {**point.side, point.pin: pin_level}.items():
+            lines.append(f"v{prefix}_{name.lower()} {prefix}_{name.lower()} 0 {level * self.vdd:.6g}")
+        ports = node_names(self.ports, self.raw["inputs"], self.raw["output"], f"{prefix}_", f"{prefix}_vdd")
+        return "\n".join(lines), ports
+
+    def fields(self, point):
+        corner = self.config.section("corner")
+        simulation = self.config.section("simulation")
+        starts, stop = self.edges(point)
+        step = self.step(point)
+        return {
+            "cell": self.cell,
+            "pin": point.pin.lower(),
+            "output": self.raw["output"].lower(),
+            "models": corner["models"],
+            "section": corner["section"],
+            "netlist": Path(self.config.netlist(self.cell)).resolve(),
+            "temp": corner["temp"],
+            "options": f"reltol={simulation['reltol']} method={simulation['method']}",
+            "vdd": f"{self.vdd:.6g}",
+            "sources": self.sources(point),
+            "ports": node_names(self.ports, self.raw["inputs"], self.raw["output"]),
+            "load": f"{point.load * 1e-12:.9g}",
+            "step": f"{step * 1e-9:.6g}",
+            "stop": f"{stop * 1e-9:.9g}",
+            "finish": f"{(stop + TAIL_NS) * 1e-9:.9g}",
+            "window": f"{point.segment * 1e-9:.9g}",
+            "rise_start": f"{starts[2] * 1e-9:.9g}",
+            "fall_start": f"{starts[3] * 1e-9:.9g}",
+        }
+
+    def write(self, kind, fields):
+        template = resources.files("trawlib.spice").joinpath("decks", DECKS[kind][0]).read_text()
+        path = self.run_dir / f"{kind}.sp"
+        path.write_text(template.format(**fields))
+        return path
+
+
+def energy_fields(deck, point, sense, output_rises):
+    """Window and static state of the input edge that moves the output the given way."""
+    fields = deck.fields(point)
+    starts, stop = deck.edges(point)
+    input_rises = output_rises == (sense > 0)
+    start, end = (starts[2], starts[3]) if input_rises else (starts[3], stop)
+    fields["start"] = f"{start * 1e-9:.9g}"
+    fields["end"] = f"{end * 1e-9:.9g}"
+    fields["still_sources"], fields["still_ports"] = deck.static(point, "still", 0 if input_rises else 1)
+    return fields
+
+
+def plans(cell, raw, deck):
+    """Each deck to run: its kind, point text, library values, fields; or the reason it cannot run."""
+    result = []
+
+    def attempt(kind, build):
+        try:
+            point, values, fields = build()
+            result.append((kind, point.text(), values, fields, ""))
+        except (SecondError, KeyError, ValueError) as error:
+            result.append((kind, "", {}, None, str(error)))
+
+    def timing(kind):
+        point, sense, values = timing_choice(cell, raw, [measure for _, measure in DECKS[kind][1]])
+        fields = deck.fields(point)
+        fields.update(
+            half=f"{0.5 * deck.vdd:.6g}", low=f"{0.2 * deck.vdd:.6g}", high=f"{0.8 * deck.vdd:.6g}",
+            rise_cause="rise" if sense > 0 else "fall", fall_cause="fall" if sense > 0 else "rise",
+        )
+        return point, values, fields
+
+    def energy(kind):
+        point, sense, values = energy_choice(cell, raw)
+        return point, values, energy_fields(deck, point, sense, kind == "rise_energy")
+
+    def hidden():
+        point, values = hidden_choice(cell, raw)
+        fields = deck.fields(point)
+        fields["low_sources"], fields["low_ports"] = deck.static(point, "low", 0)
+        fields["high_sources"], fields["high_ports"] = deck.static(point, "high", 1)
+        return point, values, fields
+
+    def capacitance():
+        point, values = capacitance_choice(cell, raw)
+        fields = deck.fields(point)
+        fields["pin_source"] = f"vin_{point.pin.lower()}"
+        return point, values, fields
+
+    attempt("delay", lambda: timing("delay"))
+    attempt("transition", lambda: timing("transition"))
+    attempt("rise_energy", lambda: energy("rise_energy"))
+    attempt("fall_energy", lambda: energy("fall_energy"))
+    if len(raw["inputs"]) > 1:
+        attempt("hidden", hidden)
+    attempt("capacitance", capacitance)
+    return result
+
+
+def expected_figures(cell, raw):
+    kinds = [kind for kind in DECKS if kind != "hidden" or raw is None or len(raw["inputs"]) > 1]
+    return [Figure(cell, name, DECKS[kind][2]) for kind in kinds for name, _ in DECKS[kind][1]]
+
+
+def check_cell(config, library, name, run_dir):
+    """Figures of one cell, each with its library value and second simulation or a reason."""
+    try:
+        raw = read_raw(config.raw_path(name))
+    except SecondError as error:
+        return [_failed(figure, str(error)) for figure in expected_figures(name, None)]
+    cell = library.find("cell", name)
+    if cell is None:
+        return [_failed(figure, "cell not in the library") for figure in expected_figures(name, raw)]
+    try:
+        ports = subckt_ports(config.netlist(name), name)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / ".spiceinit").write_text(spiceinit_text(config.kit_file("spiceinit")))
+    except (SecondError, OSError, config_module.ConfigError) as error:
+        return [_failed(figure, str(error)) for figure in expected_figures(name, raw)]
+    deck = Deck(config, name, raw, ports, run_dir)
+    figures = []
+    for kind, point, values, fields, reason in plans(cell, raw, deck):
+        _, names, unit, scale = DECKS[kind]
+        kind_figures = [Figure(name, label, unit, point, values.get(measure)) for label, measure in names]
+        figures += kind_figures
+        if reason:
+            for figure in kind_figures:
+                figure.reason = reason
+            continue
+        try:
+            output = run_deck(deck.write(kind, fields), config.data["kit"])
+            measured = read_measures(output, [measure for _, measure in names])
+        except SecondError as error:
+            for figure in kind_figures:
+                figure.reason = str(error)
+            continue
+        for figure, (_, measure) in zip(kind_figures, names):
+            figure.second = measured[measure] * scale
+    return figures
+
+
+def _failed(figure, reason):
+    figure.reason = reason
+    return figure
+
+
+def spiceinit_text(kit_spiceinit):
+    text = Path(kit_spiceinit).read_text()
+    return text.rstrip("\n") + "\n\n* one thread a run\nset num_threads=1\n"
+
+
+def main(args):
+    started = time.perf_counter()
+    try:
+        config = config_module.load(args.config)
+        library_path = Path(args.library) if getattr(args, "library", None) else config.library_path()
+        library = parse_file(library_path)
+    except (config_module.ConfigError, LibertyError, OSError) as error:
+        print(f"second: fail: {error}")
+        return 1
+    cells = getattr(args, "cells", None) or config.cells
+    unknown = [cell for cell in cells if cell not in config.cells]
+    if unknown:
+        print(f"second: fail: {', '.join(unknown)} not in {args.config}")
+        return 1
+    figures = []
+    for cell in cells:
+        cell_figures = check_cell(config, library, cell, Path("build/run") / config.name / "second" / cell)
+        for figure in cell_figures:
+            print(figure.line())
+        sys.stdout.flush()
+        figures += cell_figures
+    failed = [figure for figure in figures if not figure.passed]
+    seconds = time.perf_counter() - started
+    print(f"second: {len(figures)} figures, {len(failed)} failed, limit {LIMIT_PCT:g} %, {seconds:.1f} s")
+    return 1 if failed or not figures else 0

@@ -1,0 +1,223 @@
+import argparse
+import os
+import time
+from pathlib import Path
+
+import pytest
+
+from trawlib.characterize import config as config_module
+from trawlib.checks import second
+from trawlib.liberty import ComplexAttribute, parse_file, parse_text, write_text
+
+ROOT = Path(__file__).parent.parent
+CONFIG = ROOT / "configs" / "sg13g2_typ.toml"
+LIBRARY = ROOT / "build" / "lib" / "trawlib_sg13g2_typ_1p20V_25C.lib"
+
+OUTPUT = """
+Circuit: * trawlib second simulation: delay of sg13g2_nand3_1 from b to y
+
+No. of Data Rows : 701
+
+  Measurements for Transient Analysis
+
+cell_rise           =  1.239190e-10 targ=  5.893419e-09 trig=  5.769500e-09
+cell_fall           =  2.099444e-10 targ=  4.116444e-09 trig=  3.906500e-09
+
+Total analysis time (seconds) = 0.16482
+"""
+
+
+def arguments(**changes):
+    values = {"config": str(CONFIG), "library": None, "cells": None}
+    values.update(changes)
+    return argparse.Namespace(**values)
+
+
+@pytest.fixture
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def test_just_past_the_limit_fails():
+    difference, passed = second.compare(1.0, 1.0101)
+    assert difference == pytest.approx(1.01)
+    assert not passed
+
+
+def test_just_under_the_limit_passes():
+    difference, passed = second.compare(1.0, 1.0099)
+    assert difference == pytest.approx(0.99)
+    assert passed
+
+
+def test_either_order_takes_the_worse_difference():
+    for pair in ((100.5, 101.5), (101.5, 100.5), (-100.5, -101.5), (-101.5, -100.5)):
+        difference, passed = second.compare(*pair)
+        assert difference == pytest.approx(100 / 100.5)
+        assert passed
+    # over the larger value this gap is under 1 %, over the smaller it is past
+    for pair in ((100.0, 101.005), (101.005, 100.0)):
+        difference, passed = second.compare(*pair)
+        assert difference == pytest.approx(1.005)
+        assert not passed
+
+
+def test_sign_zero_and_nan_fail():
+    assert not second.compare(0.0023, -0.0023)[1]
+    assert not second.compare(0.0, 1e-9)[1]
+    assert not second.compare(float("nan"), 1.0)[1]
+    assert not second.compare(1.0, float("inf"))[1]
+    assert second.compare(0.0, 0.0) == (0.0, True)
+
+
+def test_measures_are_read():
+    values = second.read_measures(OUTPUT, ["cell_rise", "cell_fall"])
+    assert values == {"cell_rise": 1.239190e-10, "cell_fall": 2.099444e-10}
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        OUTPUT.replace("cell_fall           =  2.099444e-10", "cell_fall           =   failed"),
+        OUTPUT.replace("2.099444e-10 targ", "2.09.9444e-10 targ"),
+        OUTPUT.replace("cell_fall           =  2.099444e-10", "cell_fall           =  nan"),
+        "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("cell_fall")),
+        OUTPUT.replace("Measurements for Transient Analysis", "Measurements"),
+        OUTPUT + "cell_fall = 2.1e-10\n",
+        OUTPUT[: OUTPUT.index("cell_fall")],
+        "",
+    ],
+    ids=["failed", "garbled", "nan", "missing", "no header", "twice", "cut short", "empty"],
+)
+def test_missing_or_garbled_measures_fail(text):
+    with pytest.raises(second.SecondError):
+        second.read_measures(text, ["cell_rise", "cell_fall"])
+
+
+RC = """* trawlib second simulation: rc test deck
+vin in 0 pwl(0 0 1n 0 1.1n 1)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 5n
+.meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+.meas tran never trig v(in) val=0.5 rise=3 targ v(out) val=0.5 rise=3
+.end
+"""
+
+
+def test_a_meas_that_cannot_trigger_fails(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC)
+    with pytest.raises(second.SecondError, match="never"):
+        second.read_measures(second.run_deck(deck, "ihp-sg13g2"), ["delay", "never"])
+
+
+def test_a_deck_that_prints_nothing_fails(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC.replace(".meas tran never", "* .meas tran never").replace(".tran 10p 5n", ""))
+    with pytest.raises(second.SecondError):
+        second.read_measures(second.run_deck(deck, "ihp-sg13g2"), ["delay"])
+
+
+def test_a_time_out_fails(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text(RC.replace(".tran 10p 5n", ".tran 1f 1m"))
+    started = time.perf_counter()
+    with pytest.raises(second.SecondError, match="ran past"):
+        second.run_deck(deck, "ihp-sg13g2", timeout=1)
+    assert time.perf_counter() - started < 30
+
+
+def test_a_missing_library_fails(at_root, tmp_path, capsys):
+    assert second.main(arguments(library=str(tmp_path / "absent.lib"))) == 1
+    assert "fail" in capsys.readouterr().out
+
+
+def test_a_garbled_library_fails(at_root, capsys):
+    garbled = ROOT / "tests" / "cases" / "unterminated_group.lib"
+    assert second.main(arguments(library=str(garbled))) == 1
+    assert "fail" in capsys.readouterr().out
+
+
+def test_a_cell_absent_from_the_library_fails(at_root):
+    config = config_module.load(CONFIG)
+    library = parse_text('library (empty) {\n}\n', "empty.lib")
+    figures = second.check_cell(config, library, "sg13g2_nand3_1", ROOT / "build" / "unused")
+    assert len(figures) == 10
+    assert all(not figure.passed and "not in the library" in figure.reason for figure in figures)
+
+
+@pytest.mark.parametrize(
+    "table, kinds",
+    [
+        ("rise_capacitance", {"capacitance"}),
+        ("cell_rise", {"delay"}),
+        ("fall_transition", {"transition"}),
+        ("fall_power", {"rise_energy", "fall_energy", "hidden"}),
+    ],
+)
+def test_a_library_without_the_table_cannot_run(at_root, table, kinds):
+    assert LIBRARY.is_file(), f"library missing: {LIBRARY}"
+    library = parse_file(LIBRARY)
+    cell = library.find("cell", "sg13g2_nand3_1")
+
+    def strip(group):
+        group.children = [child for child in group.children if getattr(child, "name", None) != table]
+        for child in group.groups():
+            strip(child)
+
+    strip(cell)
+    library = parse_text(write_text(library), "stripped.lib")
+    config = config_module.load(CONFIG)
+    raw = second.read_raw(config.raw_path("sg13g2_nand3_1"))
+    ports = second.subckt_ports(config.netlist("sg13g2_nand3_1"), "sg13g2_nand3_1")
+    deck = second.Deck(config, "sg13g2_nand3_1", raw, ports, ROOT / "build" / "unused")
+    plans = second.plans(library.find("cell", "sg13g2_nand3_1"), raw, deck)
+    failing = {kind for kind, _, _, _, reason in plans if reason}
+    assert failing == kinds
+
+
+def swap_edges(group):
+    for table in group.groups():
+        table.name = {"rise_power": "fall_power", "fall_power": "rise_power"}.get(table.name, table.name)
+
+
+def drop_load_term(group):
+    rise = group.groups("rise_power")[0]
+    loads = rise.table("index_2")
+    values = rise.table("values")
+    # what the load kept, 1.2 V squared times the load, back in
+    values += 1.44 * loads[None, :]
+    index = next(i for i, child in enumerate(rise.children) if getattr(child, "name", None) == "values")
+    rise.children[index] = ComplexAttribute.from_array("values", values)
+
+
+@pytest.mark.parametrize("fault", [swap_edges, drop_load_term], ids=["swapped edge", "dropped load term"])
+def test_an_energy_fault_in_the_library_fails(at_root, tmp_path, fault):
+    assert LIBRARY.is_file(), f"library missing: {LIBRARY}"
+    library = parse_file(LIBRARY)
+    output = library.find("cell", "sg13g2_nand3_1").find("pin", "Y")
+    for group in output.groups("internal_power"):
+        fault(group)
+    config = config_module.load(CONFIG)
+    figures = second.check_cell(config, library, "sg13g2_nand3_1", tmp_path)
+    failed = {figure.name for figure in figures if not figure.passed}
+    assert "rise_power" in failed
+    assert failed <= {"rise_power", "fall_power"}
+    assert all(not figure.reason for figure in figures)
+
+
+def test_three_cells_against_their_second_simulations(at_root, capsys):
+    assert LIBRARY.is_file(), f"library missing: {LIBRARY}"
+    started = time.perf_counter()
+    status = second.main(arguments())
+    seconds = time.perf_counter() - started
+    lines = capsys.readouterr().out.splitlines()
+    figures = [line for line in lines if line.startswith("sg13g2_")]
+    assert status == 0, "\n".join(lines)
+    assert len(figures) == 26
+    assert all(line.endswith("pass") for line in figures)
+    for name in ("cell_rise", "fall_transition", "hidden rise_power", "rise_power", "fall_capacitance"):
+        assert any(f" {name} " in line for line in figures if line.startswith("sg13g2_nand3_1"))
+    assert seconds < 60
