@@ -115,9 +115,10 @@ class Ngspice:
         if self.exited is not None:
             raise NgspiceError(f"ngspice has exited, cannot run '{text}'")
         status = self.lib.ngSpice_Command(text.encode())
-        if status != 0:
-            raise NgspiceError(f"'{text}' returned {status}")
         self._check(f"'{text}'", start)
+        if status != 0:
+            tail = " | ".join(line.strip() for line in self.output[start:][-3:])
+            raise NgspiceError(f"'{text}' returned {status}" + (f": {tail}" if tail else ""))
         return self.output[start:]
 
     def vector(self, name):

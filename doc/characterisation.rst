@@ -1,0 +1,624 @@
+Characterisation
+================
+
+trawlib writes a Liberty library for one corner of a kit from its own ngspice
+runs on the layouts of the kit. Each cell is simulated by one worker process, which
+drives libngspice and writes the raw measurements of the cell to a file. The builder
+turns the raw files into tables and writes the library without calling ngspice,
+so ``trawlib build`` remakes a library in seconds after a change to the energy
+formula or to the writer. Grid refinement is the one loop between the two steps.
+It runs inside the worker, which uses the interpolation of the builder to find where
+a grid needs more points.
+
+
+Kit and corner
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - Value
+   * - Kit and library
+     - ihp-sg13g2, sg13g2_stdcell
+   * - Corner
+     - typical, process tt, 1.20 V, 25 C
+   * - Device models
+     - ``cornerMOSlv.lib``, section ``mos_tt``, with the OSDI modules that the
+       kit's ``.spiceinit`` loads (psp103, psp103_nqs, r3_cmc, mosvar)
+   * - Netlists
+     - the layouts of the kit, extracted with capacitances by ``signoff extract``
+   * - Header
+     - the shipped ``sg13g2_stdcell_typ_1p20V_25C.lib``, read by trawlib's parser
+   * - Written library
+     - ``trawlib_sg13g2_typ_1p20V_25C``
+   * - Cells characterised
+     - sg13g2_inv_1, sg13g2_nand3_1, sg13g2_buf_8
+   * - Cells on the pending list
+     - sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nor2b_2
+
+``make extract`` runs ``signoff extract signoff/sg13g2_typ.toml`` on the cells
+of the config and leaves one netlist a cell in ``build/extracted/``. The
+characteriser therefore simulates the netlist that signoff simulates. The pin
+directions of a cell are read from the shipped Liberty file, its area is the
+width times the height of its SIZE in the LEF of the kit, and its drive strength
+is the number after the last underscore of its name. The ports of the extracted
+netlist must be the Liberty pins together with VDD and VSS.
+
+The header keeps the units, thresholds, nominal conditions and library-level
+``default_*`` attributes of the shipped file. Its comment, date, revision,
+``in_place_swap_mode``, wire-load models, templates and operating conditions are
+dropped. The builder then adds ``voltage_map`` for VDD and VSS, the
+operating_conditions group ``tt_1p2V_25C`` named by
+``default_operating_conditions``, and the three templates that the config names.
+No table value is taken from the shipped file. Energies are written in the
+derived unit of the library, capacitance times voltage squared, which is 1 pJ.
+
+
+Simulation
+----------
+
+Worker
+~~~~~~
+
+A worker is one process for one cell. It owns the run folder
+``build/run/CONFIG/CELL/`` and writes there a ``.spiceinit``, which is the kit's
+file followed by ``set num_threads=1``, and a deck with the models, the extracted
+netlist, the supplies, one PWL source for each input and the load capacitor.
+ngspice 45 starts two OpenMP threads unless ``num_threads`` is set, and
+``OMP_NUM_THREADS`` does not stop it. The worker loads libngspice once, sources
+the deck once and runs each point by ``alter`` of the sources and the load
+followed by ``tran``. The waveforms are read from memory.
+
+``-j`` sets how many workers run at once. A cell is one worker, so more workers
+than cells gain nothing. A progress bar on standard error counts the transients.
+Each worker writes ``build/raw/CONFIG/CELL.json`` with the settings, grids,
+leakage, refinement log and simulated points of its cell. The builder reads only these
+files, the config and the header and functions of the kit.
+
+Stimulus and load
+~~~~~~~~~~~~~~~~~
+
+The switching input is a straight ramp whose 20 % to 80 % time is the slew
+index, so a full swing takes the index divided by 0.6. The input starts low and
+makes four edges (rise, fall, rise and fall) one segment apart, while the side
+inputs are held. Only the third and fourth edges are measured, so each measured
+edge is preceded by one full cycle of the same input. This matters for stacked
+cells. Started from its DC operating point, a stack charges its floating
+internal nodes on the first edge, and a repeated toggle does not. On nand3_1 with
+B high and C low, the hidden energy of a rising A at 18.6 ps and 1 fF is
+−1.354 fJ on the first edge and −2.328 fJ on the repeated one (the script of
+``tests/test_repeated_edge.py`` run at commit 4b48dca). That test requires the
+first edge to lie more than 0.5 fJ above the repeated one, and the repeated
+energy to agree with that of the state B low, C low within 0.25 fJ.
+
+The load is an ideal capacitor equal to the load index. Hidden-power points use
+the first load of the grid.
+
+Segments and settling
+~~~~~~~~~~~~~~~~~~~~~
+
+A segment lasts the full ramp plus ``settle_base_ns``, and for an arc point also
+``settle_ns_per_pf`` times the load divided by the drive strength. The first
+edge starts 0.05 ns into the run. At the end of each of the four segments the
+following must hold:
+
+* the output is within 10 % of VDD of the rail that the function gives,
+* the energy that the load still has to draw, C·\|v_out − rail\|·VDD, is below
+  ``settle_energy_fj``,
+* the supply current above the leakage of the new state has fallen to at most
+  ``settle_current_fraction`` of its peak in the segment.
+
+If a segment has not settled, the point is run again with the segment doubled,
+at most ``window_doublings`` times. A point that still has not settled, whose
+output does not reach its rail, whose run ngspice reports as failed, or whose
+measurement fails is a failed point. A failed point gives no value, and the
+arcs or the hidden power of its input are left out of the library and listed
+(see `Left-out items`_).
+
+Leakage is the current that VDD delivers at the DC operating point (``op``) of
+an input vector. It is found once for each vector, taken off the supply charge
+of each edge and stored in the raw file. The library does not carry leakage yet.
+
+Settings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Key in ``[simulation]``
+     - Value
+     - Meaning
+   * - ``method``
+     - trap
+     - integration method
+   * - ``reltol``
+     - 1e-4
+     - relative tolerance
+   * - ``step_fraction``
+     - 0.07
+     - maximum step as a share of the full input ramp
+   * - ``step_ceiling_ns``
+     - 0.02
+     - ceiling of the maximum step (20 ps)
+   * - ``settle_base_ns``
+     - 1.0
+     - segment length beyond the ramp
+   * - ``settle_ns_per_pf``
+     - 30.0
+     - segment length added per pF of load and unit of drive, arc points only
+   * - ``settle_energy_fj``
+     - 0.1
+     - largest energy the load may still have to draw at the end of a segment
+   * - ``settle_current_fraction``
+     - 0.01
+     - largest supply current above leakage at the end of a segment, as a share
+       of its peak
+   * - ``window_doublings``
+     - 3
+     - largest number of times a segment is doubled
+
+
+Measurements
+------------
+
+Each measured edge has a window from the start of its ramp to the start of the
+next edge, or to the end of the run for the fourth edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Definition
+   * - Delay
+     - output crossing of 50 % of VDD less the input crossing of 50 %
+   * - Transition
+     - time between the 20 % and 80 % crossings of the output
+   * - Supply charge Q
+     - integral of the VDD current over the window, less the leakage of the
+       state before the edge times the window
+   * - Internal energy, output rising
+     - VDD·Q − VDD·C·(v_end − v_start), with the output voltage at the ends of
+       the window
+   * - Internal energy, output falling
+     - VDD·Q
+   * - Hidden energy, output still
+     - VDD·Q
+   * - Input capacitance
+     - charge delivered by the input source over the window divided by VDD, the
+       median over the input's grid points, for rising and falling edges apart
+
+Crossings are the last ones inside the window. Each is found on a cubic through
+the four samples around it. The load term uses the output's measured change
+over the window, so load charge that the supply has not delivered when the
+window closes is not subtracted. The energy drawn from the input source is not
+counted, because it belongs to the driving cell. A negative energy is kept as
+measured.
+
+Energy of each edge
+~~~~~~~~~~~~~~~~~~~
+
+Each edge is charged with the energy that VDD delivers during that edge. The
+kit's tables split a toggle's energy roughly evenly between its edges instead.
+In the library written by ``trawlib characterize configs/sg13g2_typ.toml`` at
+commit 4b48dca, inv_1 at 18.6 ps and 1 fF has a rise_power of 3.769 fJ and a
+fall_power of −0.541 fJ, where the shipped library gives 1.518 fJ and 1.549 fJ.
+Only the sums, 3.228 fJ and 3.068 fJ, compare between the two. The per-edge rule
+is kept because it gives the energy of each event, which an event-by-event
+energy sum needs, and because it keeps rise and fall far enough apart that a
+swap of the two tables is seen by the checks (the design review of the
+architecture, finding R6).
+
+
+Convergence study
+-----------------
+
+The step and tolerance are fixed by the convergence study,
+``trawlib convergence``. Each input is simulated at the four corners of its
+grid in each sensitizing state, and at both ends of its hidden slew axis in its
+first non-sensitizing state. Each point is run again with the maximum step and
+its ceiling halved and ``reltol`` ten times tighter. Energies must move by less
+than 0.25 % or 0.05 fJ, and delays and transitions by less than 0.2 % or
+0.05 ps, whichever is larger, taken on the finer run. The absolute floors are
+needed because some output-fall energies lie near zero, where a relative rule
+does not converge.
+
+The run of ``trawlib convergence configs/sg13g2_typ.toml`` at commit 4b48dca
+compares 132 figures, none over its allowance. The largest change is 0.90 of its
+allowance, on the fall_transition of buf_8 at 2.5074 ns and 1 fF. A maximum step
+that also grew with the load was tried and failed on the rise_power of buf_8 at
+18.6 ps and 2.4 pF with 1.43 of its allowance, and was dropped.
+
+
+States and groups
+-----------------
+
+The function of a cell is the ``function`` attribute of its output in the
+shipped Liberty file, read by the parser. For each input, a state of the other
+inputs is sensitizing when a toggle of the input toggles the output, and
+non-sensitizing otherwise.
+Arc points (delay, transition and internal energy) are simulated in each
+sensitizing state on a two-dimensional grid. Hidden points are simulated in each
+non-sensitizing state on the slew axis.
+
+States whose energy tables agree within the grouping bound at every index, in
+both rise_power and fall_power, form a class, and each member must agree with
+each other member. A state joins the first class that it fits, in the order of
+the states. A class is written as one power group that holds the mean of its
+members' tables, with the ``when`` of its states joined by ``+``. Timing groups
+are not grouped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Key in ``[grouping]``
+     - Value
+     - Meaning
+   * - ``energy_pct``
+     - 1.0
+     - largest difference, in percent of the larger magnitude
+   * - ``energy_fj``
+     - 0.25
+     - largest difference in fJ, when larger than the percentage
+
+
+Grids and refinement
+--------------------
+
+The slew axis of an arc grid is ``index_1`` of the delay template. The load axis
+is its ``index_2`` times the drive strength, with the first value kept at 1 fF,
+so buf_8 runs from 1 fF to 2.4 pF. The hidden slew axis is ``index_1`` of the
+hidden template. A grid belongs to an input and is shared by all its states, so
+that the states can be grouped. Refinement then proceeds as follows.
+
+1. The grid is simulated in each state.
+2. Probes are placed at the geometric midpoint of each interval of each axis, at
+   each value of the other axis, and at the centre of each grid cell, where both
+   values are midpoints. They are
+   simulated in each state. A probe position is simulated once.
+3. A probe misses when bilinear interpolation in the table differs from the
+   probe's simulated figure by more than the refinement bound. Its miss is that
+   difference divided by the bound.
+4. A missed midpoint adds its axis value to the grid, and a missed centre adds
+   both of its values. A round adds at most ceil(room / rounds left) values to
+   an axis, the largest misses first, where the room is ``values_per_axis`` less
+   the values added before. The added rows and columns are simulated in each
+   state.
+5. After ``rounds`` rounds, a last probe round covers the new intervals. An
+   input whose arcs or hidden power still miss is left out with its worst miss.
+
+Hidden grids are refined in the same way along their one axis. The raw file
+keeps the refinement log of each input, with the probes, misses and added
+values of each round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Key in ``[refinement]``
+     - Value
+     - Meaning
+   * - ``rounds``
+     - 3
+     - rounds that may add values
+   * - ``values_per_axis``
+     - 6
+     - values that refinement may add to one axis
+   * - ``timing_pct``, ``timing_ps``
+     - 2.5, 1.0
+     - bound for delay and transition, whichever is larger
+   * - ``energy_pct``, ``energy_fj``
+     - 2.5, 1.0
+     - bound for energy, whichever is larger
+
+In the characterisation run at commit 4b48dca, each input of the three cells
+gained six slews and six loads, except buf_8, which gained six slews and five
+loads. The last probe round found no miss, and no hidden probe missed.
+
+
+Written library
+---------------
+
+The library is written to ``build/lib/LIBRARY.lib`` with a comment that names
+the command which made it. ``make lib`` copies it to ``lib/``, and that copy is
+committed. A table whose grid differs from its template carries its own
+``index_1`` and ``index_2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Group or attribute
+     - Written for
+   * - ``area``
+     - each cell, from the LEF
+   * - ``pg_pin (VDD)``, ``pg_pin (VSS)``
+     - each cell, with ``voltage_name`` and ``pg_type``
+   * - ``timing`` with ``cell_rise``, ``cell_fall``, ``rise_transition``,
+       ``fall_transition``
+     - each sensitizing state of an input, with ``when`` and ``timing_sense``,
+       where the cell has more than one input, and one group for each input
+       without ``when`` that holds the slowest state at each index
+   * - ``internal_power`` in the output pin, with ``rise_power`` (output rising)
+       and ``fall_power``
+     - each class of sensitizing states of an input, with ``related_pin``,
+       ``related_pg_pin : VDD`` and, where the cell has more than one input,
+       ``when``
+   * - ``internal_power`` in an input pin, with ``rise_power`` (input rising)
+       and ``fall_power``
+     - each class of non-sensitizing states of the input, with ``when`` and
+       ``related_pg_pin : VDD``, on the hidden template
+   * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
+     - each input, the mean of rise and fall for ``capacitance``
+   * - ``max_capacitance``
+     - the output, the largest load of the grids of the cell
+   * - ``max_transition``
+     - each input, the largest slew of its grid
+
+The group without ``when`` takes the timing sense that its states share, or
+``non_unate`` when they differ.
+
+Left-out items
+~~~~~~~~~~~~~~
+
+The builder writes each left-out item to ``build/lib/LIBRARY.missing`` as a row
+``arc:CELL/PIN/STATE/KIND`` or ``arc:CELL/PIN/capacitance`` followed by the
+reason, and prints it. KIND is ``timing``, ``power`` or ``hidden``. Such a row
+must be copied to ``signoff/pending`` before ``trawlib check complete`` passes.
+The run at commit 4b48dca left nothing out.
+
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Command
+     - Compares
+     - Bound
+   * - ``trawlib check unseen``
+     - each power table against ngspice at points that no grid or probe used
+     - 5 % of the reference or 2 fJ, whichever is larger
+   * - ``trawlib check second``
+     - one point of each kind of figure against a deck run by the ``ngspice``
+       program
+     - 1 % of the smaller magnitude
+   * - ``trawlib check complete``
+     - the items that the cell functions call for against the written library
+       and the pending list
+     - no item unaccounted for
+   * - ``trawlib convergence``
+     - the integration settings against a finer run
+     - as in `Convergence study`_
+
+Each command exits with 1 when it finds a miss or a run fails.
+
+Unseen points
+~~~~~~~~~~~~~
+
+Each ``rise_power`` and ``fall_power`` table of the library is checked at
+``points`` points drawn from ``seed``, with a separate random stream for each
+table. A value is drawn log-uniformly inside an interval of the axis picked at
+random, and drawn again when it lies at a grid or probe value. Hidden tables are drawn
+on the slew axis at the hidden load. Each point is simulated in each state that
+its group names, on a separate deck that measures the load current with an
+ammeter in series with the load capacitor. The input makes the same four edges
+and the last two are measured, with segments four times the longest segment
+that the characteriser used for that input and kind of point. The reference
+energy is VDD times the supply charge, less the leakage of the old state up to
+the input's half-supply crossing and of the new state after it, less VDD times
+the ammeter charge on a rising output. The direction of each edge is read from
+the waveform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Key in ``[unseen]``
+     - Value
+     - Meaning
+   * - ``seed``
+     - 20261219
+     - seed of the draws
+   * - ``points``
+     - 5
+     - points a table
+   * - ``bound_pct``, ``bound_fj``
+     - 5.0, 2.0
+     - bound, whichever is larger
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+Each figure below is compared once for each cell with a deck written apart from
+the characteriser, run by ``ngspice -b`` and measured with ``.meas``. The deck
+uses the segment length of the raw point, ``reltol``, method and maximum step.
+Supply charge is integrated by a current-controlled source into a 1 fF
+capacitor, and leakage comes from a static copy of the cell in the state before
+the edge. A deck that runs longer than 120 s fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figures
+     - Point
+   * - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
+     - the middle input (B of nand3_1) in the state of its first timing group,
+       at the middle slew and load of its grid
+   * - ``rise_power``, ``fall_power`` of the output
+     - the grid point where the two differ most over all output groups
+       (for nand3_1, C when A&B at 2.5074 ns and 10.6 fF, with 14.3 fJ and 5.6 fJ)
+   * - hidden ``rise_power``, ``fall_power``
+     - the first input with hidden power, the first state of its first group,
+       the smallest slew (cells with more than one input)
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - the middle input in its first sensitizing state, at the middle of its
+       grid
+
+Completeness
+~~~~~~~~~~~~
+
+``trawlib check complete`` derives from the cell functions the items that each
+cell of the config must carry. These are the cell itself, the capacitance of
+each input, the slowest timing group of each input with a sensitizing state, a
+timing group for each sensitizing state where the cell has more than one input,
+output power for each sensitizing state and hidden power for each
+non-sensitizing state. An item with a missing table counts as missing. The check
+fails unless each missing item matches an ``arc:`` row of the pending list and
+each such row matches a missing item. A cell with a
+``CONFIG:liberty:CELL/tt/present`` row must be absent from the library, and an
+item that the functions do not call for must not be written. On the library of
+commit 4b48dca it finds 30 items expected and 30 written.
+
+
+Signoff
+-------
+
+``signoff run signoff/sg13g2_typ.toml`` judges the library. The configuration
+includes the locked ``signoff/sg13g2_typ.limits.toml`` (kind models, the kit,
+corner tt at 1.2 V and 25 C, the seven cells, parasitics ``c``) and adds the
+built library as the corner's ``lib``, the committed and built libraries as a
+``rebuilt`` pair and the planted fault ``drop_cv2``. The last line of the run is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed stands on the pending list. While cells stand on that list the
+verdict cannot be SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Key
+     - Value for ``drop_cv2``
+   * - ``patch``
+     - ``tests/faults/drop_cv2.patch``, which removes the load term from the
+       internal energy of a rising output
+   * - ``build``
+     - ``PYTHONPATH=src .venv/bin/python -m trawlib build configs/sg13g2_typ.toml``
+   * - ``command``
+     - ``PYTHONPATH=src .venv/bin/python -m trawlib check unseen
+       configs/sg13g2_typ.toml --cells sg13g2_buf_8 --report
+       build/reports/unseen_drop_cv2.md``
+   * - ``says``
+     - ``miss``
+
+signoff plants the fault in a copy of the project, and the command must pass
+without the patch and fail with it. The ``trawlib`` in ``.venv`` is an editable
+install that points at the original tree and would run the unpatched code. The
+build and command therefore run ``python -m trawlib`` with ``PYTHONPATH=src`` and
+relative paths, so that the copy's patched code is used.
+
+
+Pending list
+------------
+
+``signoff/pending`` is the one list of unmet figures, and CI prints it. It
+started as the locked list, and rows are removed as parts land. Each row is a
+key and a reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Key
+     - Stands for
+   * - ``sg13g2_typ:liberty:CELL/tt/present``
+     - a cell not yet in the library, judged by signoff
+   * - ``arc:*``
+     - room for left-out items, each under an ``arc:`` key with its measured
+       error
+   * - ``miss:*``
+     - room for failing cases written here, each a strict expected failure in
+       the tests that names its ``miss:`` row
+   * - ``liberty:``, ``power:``, ``mapping:``, ``fault:``, ``study:``,
+       ``phase2:``
+     - parts of the project not built yet
+
+``tests/test_pending.py`` keeps the strict expected failures and the ``miss:``
+rows in step. A row whose key starts with ``accuracy:`` or contains
+``:reference`` or ``:arcs`` is refused by that test and by CI.
+
+
+Commands
+--------
+
+The ``trawlib`` command lives in ``.venv`` and reads ``$PDK_ROOT``.
+``TRAWLIB_LIBNGSPICE`` can name the libngspice to load. ``-j`` is the number of
+processors when it is not given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - Action
+   * - ``trawlib characterize CONFIG [-j N] [--cells CELL ...] [--quiet]``
+     - simulate and refine the cells, write their raw files, then build and
+       write the library of all cells of the config
+   * - ``trawlib build CONFIG``
+     - build and write the library from the raw files
+   * - ``trawlib convergence CONFIG [-j N] --report FILE``
+     - the convergence study
+   * - ``trawlib check unseen CONFIG [--cells ...] [--library FILE] [-j N] [--report FILE]``
+     - the unseen-point energy check
+   * - ``trawlib check second CONFIG [--cells ...] [--library FILE]``
+     - the second simulations
+   * - ``trawlib check complete CONFIG [--library FILE] [--pending FILE]``
+     - the completeness check
+   * - ``trawlib read FILE``
+     - parse a Liberty file and print a summary
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Target
+     - Action
+   * - ``make lib``
+     - set-up, extraction, characterisation and the copy to ``lib/``
+   * - ``make test``
+     - set-up, extraction, characterisation, the unit tests, the four checks
+       (with the unseen-point and convergence reports in ``build/reports/``)
+       and ``signoff run``
+   * - ``make reports``
+     - the unseen-point and convergence reports in ``reports/sg13g2_typ/``
+       for commit
+
+``JOBS=N`` sets ``-j`` for ``make``. ``.ci/run`` runs ``make test`` and fails on
+SIGNOFF FAIL or SIGNOFF ERROR and on a pending row that names an accuracy check.
+
+
+Run time
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - Run at commit 4b48dca, 8 processors
+     - Time
+   * - ``trawlib characterize configs/sg13g2_typ.toml -j 3``
+     - 5 min 46 s, 3,221 transients, 567.5 s of CPU in ngspice (inv_1 625
+       transients and 35.2 s, nand3_1 2,021 and 318.0 s, buf_8 575 and 214.3 s)
+   * - ``trawlib convergence configs/sg13g2_typ.toml -j 3``
+     - 26 s
+   * - ``trawlib check second configs/sg13g2_typ.toml``
+     - 8.6 s
+   * - ``trawlib check complete configs/sg13g2_typ.toml``
+     - 0.4 s
+
+The characterisation time is that of nand3_1, its slowest worker.
+
+.. note::
+
+   To be filled in by the lead: the time of
+   ``trawlib check unseen configs/sg13g2_typ.toml``, of
+   ``signoff run signoff/sg13g2_typ.toml`` and of ``make test`` on the two-core
+   CI machine, from the first CI run of ``.ci/run`` that includes the
+   unseen-point check.

@@ -1,0 +1,174 @@
+Design review
+=============
+
+The design review of the architecture raised eleven findings, R1 to R11. Each
+row below gives the failing case as the review found it, its severity, the fix
+that the project carries or the reason there is none yet, and the test or run
+that covers the fix. R2, R5, R8, R10 and R11 concern parts that are not built
+yet, and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 12 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The window ended with the output within 1 % of VDD, but the full
+       C·VDD² was subtracted (buf_8 at 2.5 ns and 2.4 pF gave 41.3 fJ against
+       52.4 fJ settled).
+     - high
+     - The load term is VDD·C·(v_end − v_start) over the window. A window
+       closes only when the load has less than 0.1 fJ left to draw and the
+       supply current has settled.
+     - ``tests/test_model.py`` (energy formula). ``trawlib check unseen``
+       (window four times as long, separate load term). ``trawlib check second``
+       (energies within 1 %). The planted fault ``drop_cv2`` in
+       ``signoff/sg13g2_typ.toml``.
+   * - R2
+     - The own power sum weighted output groups by the probability of their
+       ``when``, which OpenSTA 3.1.0 ignores, so a 1 % gate against OpenSTA
+       could not pass.
+     - high
+     - Not built yet. The own power sum (pending row ``power:sta_sum``) will
+       reproduce the model of OpenSTA.
+     - Not covered yet.
+   * - R3
+     - The convergence rule was relative only. The output-fall energy of
+       xnor2_1, about 0.3 fJ at 18.6 ps and 1 fF, moved by 29 %, 19 %, 5 % and
+       1.6 % as the step fell from 50 ps to 2 ps.
+     - high
+     - Absolute floors. Energies must move by less than 0.25 % or 0.05 fJ,
+       delays and transitions by less than 0.2 % or 0.05 ps. The maximum step
+       follows the input ramp up to a ceiling.
+     - ``trawlib convergence``, run by ``make test`` and, for the committed
+       report, by ``make reports``. At commit 4b48dca it finds 132 figures
+       and none over its allowance.
+   * - R4
+     - A failing case written here and listed as ``miss:NAME`` would fail the
+       lock, which admits only ``tool:`` rows beyond the locked ones.
+     - high
+     - The locked pending list holds ``miss:*`` and ``arc:*``. A listed miss
+       is a strict expected failure that names its row.
+     - ``tests/test_pending.py``, which keeps strict expected failures and
+       ``miss:`` rows in step.
+   * - R5
+     - The sky130_fd_sc_hd templates carry placeholder indices 1 to 7, and
+       its cells have the supplies VPWR, VGND, VPB and VNB.
+     - high
+     - Not built yet. The sky130_fd_sc_hd twins (pending row
+       ``phase2:sky130_twins``) will take the indices from the tables of each
+       cell and the supplies from its pg_pin groups.
+     - Not covered yet.
+   * - R6
+     - Under the kit's even split between edges, rise and fall of xnor2_1
+       differ by at most 1.65 fJ, inside the 2 fJ floor, so a swap of the two
+       would pass.
+     - high under the even split, avoided by the per-edge rule
+     - The per-edge rule is kept. The second simulation of internal energy is
+       placed where rise and fall differ most, on nand3_1 at C, 2.5074 ns and
+       10.6 fF (14.3 fJ and 5.6 fJ).
+     - ``tests/test_second.py``, where a swapped edge and a dropped load term
+       in a copy of the library both fail. The swap fault itself comes with
+       xnor2_1 (pending row ``fault:xnor2_swap_rise_fall``).
+   * - R7
+     - ``OMP_NUM_THREADS=1`` leaves ngspice 45 on two threads.
+     - medium
+     - The ``.spiceinit`` of each run folder sets ``num_threads=1``.
+     - ``tests/test_worker.py``, which reads one thread from ngspice with
+       ``OMP_NUM_THREADS=4`` set.
+   * - R8
+     - Under the per-edge rule a comparison with the kit table by table means
+       nothing, because the kit splits the energy of a toggle evenly between
+       its edges.
+     - medium
+     - Not built yet. The kit comparison (pending row ``power:kit_compare``)
+       will compare rise plus fall of each group, with the per-edge errors in
+       a second, labelled histogram.
+     - Not covered yet.
+   * - R9
+     - Grouping at 2 %, probes at interval midpoints only (up to 4.8 % off at
+       a cell centre) and integration at 0.5 % together exceeded the bound of
+       5 % or 2 fJ.
+     - medium
+     - Probes at cell centres too, grouping at 1 % or 0.25 fJ, integration at
+       0.25 % or 0.05 fJ. Together with the refinement bound of 2.5 % or 1 fJ
+       this uses at most 3.75 % or 1.3 fJ.
+     - The refinement log in the raw files. ``tests/test_model.py`` (grouping
+       and probe bounds). The convergence study. ``trawlib check unseen``.
+   * - R10
+     - ``abc -liberty`` fails on a library written by subset or merge that
+       lacks an inverter.
+     - medium
+     - Not built yet. The Liberty edit commands (pending row
+       ``liberty:edit``) will map a derived library by ``extract`` against
+       its own cell functions.
+     - Not covered yet.
+   * - R11
+     - ``merge`` accepted a typical and a slow subset under one 1.2 V, 25 C
+       header.
+     - medium
+     - Not built yet. The Liberty edit commands (pending row
+       ``liberty:edit``) will require equal nom_process, nom_voltage,
+       nom_temperature, default operating conditions and voltage_map, and
+       name both values when they differ.
+     - Not covered yet.
+
+
+Second review of the plan
+-------------------------
+
+The issue "Cases from a second review of the plan" raised four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 18 30 20
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix, or what will fix it
+     - Covered by
+   * - 1
+     - Starting each point from DC overstates the energy of repeated toggles
+       in stacked cells, because the first edge also charges floating stack
+       nodes.
+     - Held by a run (nand3_1, A rising with B high and C low at 18.6 ps and
+       1 fF, −1.354 fJ from DC against −2.328 fJ repeated). Fixed.
+     - Each measured edge is preceded by one full cycle of the same input,
+       and the unseen-point reference starts the same way.
+     - ``tests/test_repeated_edge.py``
+   * - 2
+     - The written power groups make OpenSTA report wrong power. OpenSTA
+       ignores ``when`` on output groups and counts each group as a share of
+       the output's toggles (the mux2_1-like case of the plan gives 30.0 nW
+       with S in two groups against 25.0 nW in one).
+     - Held by the figures of the plan, not simulated here. Not built yet.
+     - The own power sum and OpenSTA comparison (pending row
+       ``power:sta_sum``) will also write, from the same raw data, a library
+       for OpenSTA with one output internal_power group for each related pin
+       and no ``when``. The state-dependent library stays for the event sum,
+       and the average power of OpenSTA is gated against a state-weighted sum.
+     - Not covered yet.
+   * - 3
+     - An arc dropped during a build can vanish while CI stays green.
+     - Held by reasoning. Fixed.
+     - ``trawlib check complete`` compares the items that the cell functions
+       call for with the written library. It fails unless each missing item
+       matches an ``arc:`` pending row and each such row matches a missing
+       item, and it runs in ``make test``. The rule that an event without a
+       table fails the event sum goes into the study part, which is not built
+       yet (``study:`` rows).
+     - ``tests/test_complete.py``
+   * - 4
+     - Merge silently changes cells that rely on library defaults, because
+       the ``default_*`` attributes are not compared.
+     - Held by reasoning. Not built yet.
+     - Merge (pending row ``liberty:edit``) will compare each library-level
+       attribute and group that a cell can inherit or refer to, the
+       ``default_*`` attributes among them, and report a difference as an
+       error that names both values.
+     - Not covered yet.

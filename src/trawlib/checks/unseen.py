@@ -1,0 +1,773 @@
+import hashlib
+import itertools
+import json
+import multiprocessing
+import os
+import sys
+import time
+from dataclasses import dataclass
+from importlib import resources
+from multiprocessing.connection import wait
+from pathlib import Path
+
+import numpy as np
+
+from trawlib.characterize import config as config_module
+from trawlib.characterize.kit import subckt_ports
+from trawlib.characterize.logic import Function, when_text
+from trawlib.liberty import LibertyError, lookup, lookup_1d, parse_file, unquote
+from trawlib.reporting import provenance, write_report
+from trawlib.spice.ngspice import Ngspice, NgspiceError
+
+TABLES = ("rise_power", "fall_power")
+LEAD_NS = 0.1
+# window, in the characteriser's longest segments
+WINDOW_SEGMENTS = 4
+STEPS_PER_RAMP = 25
+STEP_CEILING_NS = 0.02
+DRAW_ATTEMPTS = 1000
+# relative distance that counts as a grid or probe value
+NEAR = 1e-6
+# share of VDD that counts as a rail
+RAIL = 0.1
+# share of its allowance an edge may still gain in its window's last quarter
+SETTLED_SHARE = 0.05
+# a worker silent this long is taken as hung
+SILENCE_S = 600
+
+
+class UnseenError(ValueError):
+    pass
+
+
+class EdgeError(UnseenError):
+    pass
+
+
+@dataclass(frozen=True)
+class Table:
+    """One power table of the library and the states its group names."""
+
+    cell: str
+    # pin holding the group
+    owner: str
+    # input whose edge the table describes
+    pin: str
+    related: str
+    when: str
+    name: str
+    kind: str
+    index_1: tuple
+    index_2: tuple | None
+    values: tuple
+    states: tuple
+
+    @property
+    def identity(self):
+        return "/".join((self.cell, self.owner, self.related, self.when, self.name))
+
+    def value(self, slew, load):
+        if self.index_2 is None:
+            return lookup_1d(self.index_1, self.values, slew)
+        return lookup(self.index_1, self.index_2, self.values, slew, load)
+
+
+@dataclass(frozen=True)
+class Transient:
+    """Two cycles of one input with the side inputs held; the second cycle is measured."""
+
+    pin: str
+    side: tuple
+    slew: float
+    load: float
+    window: float
+
+    def describe(self):
+        state = when_text(dict(self.side)) or "no side input"
+        return f"{self.pin} at slew {self.slew:.6g} ns, load {self.load:.6g} pF ({state})"
+
+
+@dataclass
+class CellJob:
+    cell: str
+    kit: str
+    run_dir: str
+    spiceinit: str
+    deck: str
+    vdd: float
+    output: str
+    bound_pct: float
+    bound_fj: float
+    transients: list
+
+
+@dataclass
+class Comparison:
+    table: Table
+    side: tuple
+    slew: float
+    load: float
+    table_pj: float
+    reference_pj: float
+    error_pj: float
+    allowed_pj: float
+    ratio: float
+
+    @property
+    def missed(self):
+        return self.ratio > 1.0
+
+    @property
+    def verdict(self):
+        return "miss" if self.missed else "pass"
+
+    @property
+    def percent(self):
+        return 100 * self.error_pj / abs(self.reference_pj) if self.reference_pj else float("inf")
+
+    def point(self):
+        state = when_text(dict(self.side)) or "-"
+        return f"slew {self.slew:.5g} ns, load {self.load:.5g} pF, state {state}"
+
+
+def judge(table_pj, reference_pj, bound_pct, bound_fj):
+    """Error, allowance and their ratio of one point, all energies in pJ."""
+    error = abs(table_pj - reference_pj)
+    allowed = max(bound_pct / 100 * abs(reference_pj), bound_fj * 1e-3)
+    return error, allowed, error / allowed
+
+
+def worst(comparisons):
+    return max(comparisons, key=lambda comparison: comparison.ratio)
+
+
+def table_stream(seed, identity):
+    """A random stream of its own for each table, so no table's draw depends on another's."""
+    digest = hashlib.sha256(identity.encode()).digest()
+    words = [int.from_bytes(digest[start:start + 4], "little") for start in range(0, 16, 4)]
+    return np.random.default_rng(np.random.SeedSequence([seed, *words]))
+
+
+def is_near(value, excluded):
+    return any(abs(value - other) <= NEAR * abs(other) for other in excluded)
+
+
+def draw_value(rng, index, excluded):
+    """Log-uniform inside an interval of the index picked at random, away from every excluded value."""
+    for _ in range(DRAW_ATTEMPTS):
+        lower = int(rng.integers(len(index) - 1))
+        value = float(np.exp(rng.uniform(np.log(index[lower]), np.log(index[lower + 1]))))
+        if not is_near(value, excluded):
+            return value
+    raise UnseenError(f"no value off the grid and probes in {DRAW_ATTEMPTS} draws over {list(index)}")
+
+
+def draw_points(table, seed, count, excluded_slews, excluded_loads, hidden_load):
+    rng = table_stream(seed, table.identity)
+    points = []
+    for _ in range(count):
+        slew = draw_value(rng, table.index_1, excluded_slews)
+        load = hidden_load if table.index_2 is None else draw_value(rng, table.index_2, excluded_loads)
+        points.append((slew, load))
+    return points
+
+
+def _axis(group, name, where):
+    try:
+        values = group.table(name)
+    except (KeyError, ValueError) as error:
+        raise UnseenError(f"{where}: {error}") from None
+    if values.ndim != 1 or values.size < 2:
+        raise UnseenError(f"{where}: {name} needs two or more values in one row")
+    if not np.all(np.isfinite(values)) or values[0] <= 0 or not np.all(np.diff(values) > 0):
+        raise UnseenError(f"{where}: {name} is not positive and strictly increasing: {values.tolist()}")
+    return tuple(float(value) for value in values)
+
+
+def _values(group, shape, where):
+    try:
+        values = group.table("values")
+    except (KeyError, ValueError) as error:
+        raise UnseenError(f"{where}: {error}") from None
+    if values.shape != shape:
+        raise UnseenError(f"{where}: values have shape {values.shape}, the indices ask for {shape}")
+    if not np.all(np.isfinite(values)):
+        raise UnseenError(f"{where}: values hold a number that is not finite")
+    return tuple(map(tuple, values)) if values.ndim == 2 else tuple(values)
+
+
+def group_states(when, function, inputs, pin, moving):
+    """Side-input states a group stands for; without a when, those the function gives its kind."""
+    others = [name for name in inputs if name != pin]
+    condition = None
+    if when is not None:
+        condition = Function(when)
+        unknown = set(condition.pins) - set(others)
+        if unknown:
+            raise UnseenError(f"when '{when}' names {sorted(unknown)}, which are not side inputs of {pin}")
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, levels))
+        if condition is not None:
+            named = condition.evaluate(state)
+        else:
+            named = (function.evaluate({**state, pin: 0}) != function.evaluate({**state, pin: 1})) == moving
+        if named:
+            states.append(tuple(sorted(state.items())))
+    if not states:
+        raise UnseenError(f"the group of {pin} ({when or 'no when'}) stands for no state")
+    return tuple(states)
+
+
+def _group_tables(cell, owner, pin, related, when, kind, group, states):
+    tables = []
+    for name in TABLES:
+        found = group.groups(name)
+        if len(found) > 1:
+            raise UnseenError(f"{cell}/{owner}: an internal_power group has {len(found)} {name} tables")
+        if not found:
+            continue
+        where = f"{cell}/{owner} {related} {when or '-'} {name}"
+        index_1 = _axis(found[0], "index_1", where)
+        index_2 = None
+        if kind == "arc":
+            index_2 = _axis(found[0], "index_2", where)
+            values = _values(found[0], (len(index_1), len(index_2)), where)
+        elif found[0].complex_attribute("index_2") is not None:
+            raise UnseenError(f"{where}: hidden power has an index_2")
+        else:
+            values = _values(found[0], (len(index_1),), where)
+        tables.append(Table(cell, owner, pin, related, when or "-", name, kind, index_1, index_2, values, states))
+    return tables
+
+
+def read_tables(library, cell_name):
+    """Every power table of a cell, output and input pins, in library order."""
+    cell = library.find("cell", cell_name)
+    if cell is None:
+        raise UnseenError(f"the library has no cell {cell_name}")
+    directions = {unquote(pin.args[0]): unquote(pin.attribute("direction") or "") for pin in cell.groups("pin")}
+    inputs = [name for name, direction in directions.items() if direction == "input"]
+    outputs = [name for name, direction in directions.items() if direction == "output"]
+    if len(outputs) != 1 or not inputs:
+        raise UnseenError(f"{cell_name}: needs one output and at least one input, has {directions}")
+    output = cell.find("pin", outputs[0])
+    if output.attribute("function") is None:
+        raise UnseenError(f"{cell_name}/{outputs[0]}: no function")
+    function = Function(unquote(output.attribute("function")))
+    tables = []
+    for group in output.groups("internal_power"):
+        related = group.attribute("related_pin")
+        if related is None or unquote(related) not in inputs:
+            raise UnseenError(f"{cell_name}/{outputs[0]}: internal_power with related_pin {related}")
+        related = unquote(related)
+        when = unquote(group.attribute("when")) if group.attribute("when") else None
+        states = group_states(when, function, inputs, related, moving=True)
+        tables.extend(_group_tables(cell_name, outputs[0], related, related, when, "arc", group, states))
+    for name in inputs:
+        for group in cell.find("pin", name).groups("internal_power"):
+            when = unquote(group.attribute("when")) if group.attribute("when") else None
+            states = group_states(when, function, inputs, name, moving=False)
+            tables.extend(_group_tables(cell_name, name, name, "-", when, "hidden", group, states))
+    if not tables:
+        raise UnseenError(f"{cell_name} has no power tables in the library")
+    return tables, inputs, outputs[0]
+
+
+def read_raw(path, cell, config_name):
+    """The axes and points of a cell's raw measurements; energies are never read."""
+    path = Path(path)
+    if not path.is_file():
+        raise UnseenError(f"{path}: no raw measurements (run trawlib characterize first)")
+    try:
+        raw = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise UnseenError(f"{path}: {error}") from None
+    try:
+        names = (raw["cell"], raw["config"])
+        pins = {
+            name: {
+                "slews": [float(value) for value in axes["slews"]],
+                "loads": [float(value) for value in axes["loads"]],
+                "hidden_slews": [float(value) for value in axes["hidden_slews"]],
+                "hidden_load": float(axes["hidden_load"]),
+            }
+            for name, axes in raw["pins"].items()
+        }
+        points = [
+            {
+                "pin": str(point["pin"]),
+                "kind": str(point["kind"]),
+                "slew_ns": float(point["slew_ns"]),
+                "load_pf": float(point["load_pf"]),
+                "segment_ns": float(point["segment_ns"]),
+            }
+            for point in raw["points"]
+        ]
+    except (KeyError, TypeError, AttributeError, ValueError) as error:
+        raise UnseenError(f"{path}: garbled raw measurements ({type(error).__name__}: {error})") from None
+    if names != (cell, config_name):
+        raise UnseenError(f"{path} holds {names[0]} of {names[1]}, not {cell} of {config_name}")
+    return {"cell": cell, "pins": pins, "points": points}
+
+
+def excluded_values(raw, pin):
+    """Every grid and probe slew and load the characteriser simulated, as seen from one pin."""
+    slews, loads = set(), set()
+    for axes in raw["pins"].values():
+        slews.update(axes["slews"] + axes["hidden_slews"])
+        loads.update(axes["loads"] + [axes["hidden_load"]])
+    for point in raw["points"]:
+        if point["pin"] == pin:
+            slews.add(point["slew_ns"])
+            loads.add(point["load_pf"])
+    return sorted(slews), sorted(loads)
+
+
+def longest_segment(raw, pin, kind):
+    segments = [point["segment_ns"] for point in raw["points"] if point["pin"] == pin and point["kind"] == kind]
+    if not segments:
+        raise UnseenError(f"{raw['cell']}: the raw file has no {kind} point of {pin}")
+    return max(segments)
+
+
+def _level(value, vdd, what, where):
+    if abs(value) <= RAIL * vdd:
+        return 0
+    if abs(value - vdd) <= RAIL * vdd:
+        return 1
+    raise EdgeError(f"the {what} is at {value:.4g} V at the {where} of the window, at neither rail")
+
+
+def _direction(first, last):
+    return "still" if first == last else ("rise" if last else "fall")
+
+
+def read_edge(time, v_in, v_out, vdd, start, end):
+    """Directions of the input and the output over one window, read from the waveform."""
+    time, v_in, v_out = (np.asarray(vector, dtype=float) for vector in (time, v_in, v_out))
+    if time.ndim != 1 or time.size < 2 or v_in.shape != time.shape or v_out.shape != time.shape:
+        raise EdgeError("the waveform needs time, input and output vectors of one length, two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(v_in)) and np.all(np.isfinite(v_out))):
+        raise EdgeError("the waveform holds a number that is not finite")
+    slack = 1e-9 * (time[-1] - time[0])
+    if np.any(np.diff(time) < 0) or not time[0] - slack <= start < end <= time[-1] + slack:
+        raise EdgeError(f"the window {start:.4g} s to {end:.4g} s does not lie in an ordered run")
+    directions = {}
+    for what, vector in (("input", v_in), ("output", v_out)):
+        first = _level(float(np.interp(start, time, vector)), vdd, what, "start")
+        last = _level(float(np.interp(end, time, vector)), vdd, what, "end")
+        directions[what] = _direction(first, last)
+    input_direction, output_direction = directions["input"], directions["output"]
+    if input_direction == "still":
+        raise EdgeError("the input did not switch in the window")
+    if output_direction == "still":
+        inside = v_out[(time >= start) & (time <= end)]
+        if np.any(inside >= 0.5 * vdd) and np.any(inside < 0.5 * vdd):
+            raise EdgeError("the output passed half supply and came back")
+    return input_direction, output_direction
+
+
+def half_crossing(time, value, vdd, start, end):
+    inside = (time >= start) & (time <= end)
+    times, offsets = time[inside], value[inside] - 0.5 * vdd
+    above = offsets >= 0
+    found = np.nonzero(above[:-1] != above[1:])[0]
+    if found.size != 1:
+        raise EdgeError(f"the input passes half supply {found.size} times in the window")
+    index = found[0]
+    share = -offsets[index] / (offsets[index + 1] - offsets[index])
+    return float(times[index] + share * (times[index + 1] - times[index]))
+
+
+def charge(time, current, start, end):
+    """Trapezoid integral of a current from start to end, both ends interpolated."""
+    inside = (time > start) & (time < end)
+    cut = np.concatenate(([start], time[inside], [end]))
+    part = np.interp(cut, time, current)
+    return float(np.sum(0.5 * (part[1:] + part[:-1]) * np.diff(cut)))
+
+
+def edge_energy(time, v_in, supply, meter, vdd, start, end, output, leak_before, leak_after):
+    """Internal energy of one edge in pJ.
+
+    Leakage is taken off state by state, the old state's up to the input's half-supply
+    crossing and the new state's after it, so the energy does not grow with the window.
+    """
+    switch = half_crossing(time, v_in, vdd, start, end)
+    leaked = leak_before * (switch - start) + leak_after * (end - switch)
+    energy = vdd * (charge(time, supply, start, end) - leaked)
+    if output == "rise":
+        energy -= vdd * charge(time, meter, start, end)
+    return energy * 1e12
+
+
+def edge_table(kind, input_direction, output_direction):
+    """The table an edge belongs to in a group of the kind, None when it belongs to none."""
+    if kind == "arc":
+        return None if output_direction == "still" else f"{output_direction}_power"
+    return f"{input_direction}_power" if output_direction == "still" else None
+
+
+class Bench:
+    """One libngspice load driving one cell's unseen deck."""
+
+    def __init__(self, job):
+        self.job = job
+        self.vdd = job.vdd
+        self.ngspice = Ngspice()
+        try:
+            self.ngspice.command("source unseen.sp")
+        except NgspiceError as error:
+            said = " | ".join(line.strip() for line in self.ngspice.output[-4:] if line.strip())
+            raise UnseenError(f"{error}; ngspice said: {said}") from None
+        self.leakage = {}
+        self.transients = 0
+        self.cpu_seconds = 0.0
+
+    def _drive(self, pin, pairs):
+        text = " ".join(f"{at * 1e-9:.9g} {volts:.6g}" for at, volts in pairs)
+        self.ngspice.command(f"alter @vpin_{pin.lower()}[pwl] = [ {text} ]")
+
+    def _hold(self, pin, level):
+        volts = level * self.vdd
+        self._drive(pin, [(0.0, volts), (1.0, volts)])
+
+    def supply_leakage(self, state):
+        """Current VDD delivers at the DC operating point of a full input state."""
+        key = tuple(sorted(state.items()))
+        if key not in self.leakage:
+            for pin, level in state.items():
+                self._hold(pin, level)
+            self.ngspice.command("op")
+            self.leakage[key] = -float(self.ngspice.vector("vvdd#branch")[0])
+            self.ngspice.command("destroy all")
+        return self.leakage[key]
+
+    def run(self, transient):
+        side = dict(transient.side)
+        pin = transient.pin
+        leakage = {level: self.supply_leakage({**side, pin: level}) for level in (0, 1)}
+
+        ramp = transient.slew / 0.6
+        starts = [LEAD_NS + k * transient.window for k in range(4)]
+        stop = LEAD_NS + 4 * transient.window
+        pairs = [(0.0, 0.0)]
+        volts = 0.0
+        for start in starts:
+            pairs.append((start, volts))
+            volts = self.vdd - volts
+            pairs.append((start + ramp, volts))
+        for name, level in side.items():
+            self._hold(name, level)
+        self._drive(pin, pairs)
+        self.ngspice.command(f"alter cload = {transient.load * 1e-12:.9g}")
+
+        step = min(ramp / STEPS_PER_RAMP, STEP_CEILING_NS)
+        begun = time.process_time()
+        self.ngspice.command(f"tran {step * 1e-9:.6g} {stop * 1e-9:.9g} 0 {step * 1e-9:.6g}")
+        self.cpu_seconds += time.process_time() - begun
+        self.transients += 1
+        waves = {
+            "time": self.ngspice.vector("time"),
+            "in": self.ngspice.vector(pin.lower()),
+            "out": self.ngspice.vector(self.job.output.lower()),
+            "supply": -self.ngspice.vector("vvdd#branch"),
+            "meter": self.ngspice.vector("vmeter#branch"),
+        }
+        self.ngspice.command("destroy all")
+        if abs(waves["time"][-1] - stop * 1e-9) > 1e-6 * stop * 1e-9:
+            raise UnseenError(f"the transient stopped at {waves['time'][-1]:.4g} s of {stop * 1e-9:.4g} s")
+
+        edges = []
+        for index in (2, 3):
+            start = starts[index] * 1e-9
+            end = (starts[index + 1] if index < 3 else stop) * 1e-9
+            input_direction, output_direction = read_edge(
+                waves["time"], waves["in"], waves["out"], self.vdd, start, end
+            )
+            before = 0 if input_direction == "rise" else 1
+            energies = [
+                edge_energy(
+                    waves["time"], waves["in"], waves["supply"], waves["meter"], self.vdd, start, at,
+                    output_direction, leakage[before], leakage[1 - before],
+                )
+                for at in (end - 0.25 * (end - start), end)
+            ]
+            moved = abs(energies[1] - energies[0])
+            _, allowed, _ = judge(energies[1], energies[1], self.job.bound_pct, self.job.bound_fj)
+            if moved > SETTLED_SHARE * allowed:
+                raise EdgeError(
+                    f"the input-{input_direction} energy still moved {moved * 1e3:.3g} fJ in the last quarter "
+                    f"of its window, more than {SETTLED_SHARE:.0%} of the {allowed * 1e3:.3g} fJ allowed"
+                )
+            edges.append({"input": input_direction, "output": output_direction, "energy_pj": energies[1]})
+        return edges
+
+
+def _simulate_cell(job, sender):
+    os.environ["PDK"] = job.kit
+    run_dir = Path(job.run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(job.spiceinit)
+    (run_dir / "unseen.sp").write_text(job.deck)
+    os.chdir(run_dir)
+    bench = Bench(job)
+    results = []
+    for transient in job.transients:
+        try:
+            results.append(bench.run(transient))
+        except Exception as error:
+            raise UnseenError(f"{transient.describe()}: {error}") from None
+        sender.send(("progress",))
+    return {"edges": results, "transients": bench.transients, "cpu_seconds": bench.cpu_seconds}
+
+
+def _cell_process(job, sender):
+    try:
+        sender.send(("done", _simulate_cell(job, sender)))
+    except Exception as error:
+        sender.send(("error", f"{type(error).__name__}: {error}"))
+    finally:
+        sender.close()
+
+
+def run_jobs(jobs, workers, target=_cell_process):
+    """Each cell in a spawned process of its own; a worker silent for too long is stopped and failed."""
+    context = multiprocessing.get_context("spawn")
+    waiting = list(jobs)
+    running = {}
+    results, failures = {}, []
+    while waiting or running:
+        while waiting and len(running) < workers:
+            job = waiting.pop(0)
+            receiver, sender = context.Pipe(duplex=False)
+            process = context.Process(target=target, args=(job, sender), name=f"unseen {job.cell}")
+            process.start()
+            sender.close()
+            running[receiver] = [job, process, time.monotonic()]
+        for receiver in wait(list(running), timeout=1):
+            job, process, _ = running[receiver]
+            try:
+                message = receiver.recv()
+            except EOFError:
+                process.join()
+                message = ("error", f"the worker ended with exit code {process.exitcode} and sent no result")
+            if message[0] == "progress":
+                running[receiver][2] = time.monotonic()
+                continue
+            process.join()
+            receiver.close()
+            del running[receiver]
+            if message[0] == "done":
+                results[job.cell] = message[1]
+                print(f"{job.cell}: {message[1]['transients']} transients done", file=sys.stderr)
+            else:
+                failures.append(f"{job.cell}: {message[1]}")
+        now = time.monotonic()
+        for receiver, (job, process, heard) in list(running.items()):
+            if now - heard > SILENCE_S:
+                process.kill()
+                process.join()
+                receiver.close()
+                del running[receiver]
+                failures.append(f"{job.cell}: no transient ended within {SILENCE_S} s, the worker was stopped")
+    return results, failures
+
+
+def spiceinit_text(path):
+    return Path(path).read_text().rstrip("\n") + "\n\n* one thread a run\nset num_threads=1\n"
+
+
+def deck_text(config, cell, netlist, inputs, output):
+    corner = config.section("corner")
+    simulation = config.section("simulation")
+    template = resources.files("trawlib.spice").joinpath("decks", "unseen.sp").read_text()
+    return template.format(
+        cell=cell,
+        corner=corner["name"],
+        models=corner["models"],
+        section=corner["section"],
+        netlist=Path(netlist).resolve(),
+        temp=corner["temp"],
+        options=f"reltol={simulation['reltol']} method={simulation['method']}",
+        vdd=corner["vdd"],
+        drivers="\n".join(f"vpin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in inputs),
+        ports=" ".join(port.lower() for port in subckt_ports(netlist, cell)),
+        output=output.lower(),
+        load="1f",
+    )
+
+
+def plan_cell(config, library, cell):
+    """The tables of a cell, their drawn points and the transients that cover them."""
+    unseen = config.section("unseen")
+    tables, inputs, output = read_tables(library, cell)
+    raw = read_raw(config.raw_path(cell), cell, config.name)
+    missing = [name for name in inputs if name not in raw["pins"]]
+    if missing:
+        raise UnseenError(f"{config.raw_path(cell)}: no axes for {missing}")
+    planned = []
+    transients = {}
+    for table in tables:
+        slews, loads = excluded_values(raw, table.pin)
+        window = WINDOW_SEGMENTS * longest_segment(raw, table.pin, table.kind)
+        hidden_load = raw["pins"][table.pin]["hidden_load"]
+        for slew, load in draw_points(table, unseen["seed"], unseen["points"], slews, loads, hidden_load):
+            for side in table.states:
+                transient = Transient(table.pin, side, slew, load, window)
+                transients.setdefault(transient, len(transients))
+                planned.append((table, transient))
+    netlist = config.netlist(cell)
+    job = CellJob(
+        cell=cell,
+        kit=config.data["kit"],
+        run_dir=str((Path("build/run") / config.name / "unseen" / cell).resolve()),
+        spiceinit=spiceinit_text(config.kit_file("spiceinit")),
+        deck=deck_text(config, cell, netlist, inputs, output),
+        vdd=config.vdd,
+        output=output,
+        bound_pct=unseen["bound_pct"],
+        bound_fj=unseen["bound_fj"],
+        transients=list(transients),
+    )
+    return job, planned
+
+
+def compare(planned, job, result, bound_pct, bound_fj):
+    """The table against the reference at every planned point, the edge taken from the waveform."""
+    order = {transient: index for index, transient in enumerate(job.transients)}
+    comparisons = []
+    for table, transient in planned:
+        edges = result["edges"][order[transient]]
+        matching = [edge for edge in edges if edge_table(table.kind, edge["input"], edge["output"]) == table.name]
+        if len(matching) != 1:
+            seen = " and ".join(f"input {edge['input']} with output {edge['output']}" for edge in edges)
+            raise UnseenError(
+                f"{table.identity} at {transient.describe()}: the waveform shows {seen}; "
+                f"{len(matching)} of them belong to {table.name}"
+            )
+        reference = matching[0]["energy_pj"]
+        value = table.value(transient.slew, transient.load)
+        error, allowed, ratio = judge(value, reference, bound_pct, bound_fj)
+        comparisons.append(
+            Comparison(table, transient.side, transient.slew, transient.load, value, reference, error, allowed, ratio)
+        )
+    return comparisons
+
+
+def table_rows(comparisons):
+    """The worst point of each table, in the order the tables were read."""
+    by_table = {}
+    for comparison in comparisons:
+        by_table.setdefault(comparison.table, []).append(comparison)
+    return [worst(group) for group in by_table.values()]
+
+
+HEADINGS = ("cell", "pin", "related pin", "when", "table", "worst error fJ", "worst error %", "ratio", "point", "result")
+
+
+def row_fields(comparison):
+    table = comparison.table
+    return (
+        table.cell, table.owner, table.related, table.when, table.name,
+        f"{comparison.error_pj * 1e3:.3f}", f"{comparison.percent:.2f}", f"{comparison.ratio:.3f}",
+        comparison.point(), comparison.verdict,
+    )
+
+
+def command_text(args):
+    words = ["trawlib check unseen", str(args.config)]
+    if args.cells:
+        words.append("--cells " + " ".join(args.cells))
+    if args.library:
+        words.append(f"--library {args.library}")
+    words.append(f"-j {args.jobs}")
+    if args.report:
+        words.append(f"--report {args.report}")
+    return " ".join(words)
+
+
+def overall_text(overall):
+    return (
+        f"overall worst: {overall.table.identity} at {overall.point()}: {overall.error_pj * 1e3:.3f} fJ "
+        f"({overall.percent:.2f} %), {overall.ratio:.3f} of the allowance, {overall.verdict}"
+    )
+
+
+def report_text(args, config, library_path, cells, rows, closing):
+    unseen = config.section("unseen")
+    lines = [
+        "# Power tables at unseen points",
+        "",
+        provenance(command_text(args)),
+        "",
+        f"Library `{library_path}`, cells {', '.join(cells)}. Each rise_power and fall_power table gets "
+        f"{unseen['points']} points drawn log-uniformly inside its intervals (seed {unseen['seed']}), away from "
+        "every grid and probe value, each simulated in every state its group names with a window four times the "
+        "characteriser's longest segment. An edge's reference energy is what VDD delivers less the leakage of "
+        "the state before and after the input's half-supply crossing, less VDD times the load charge through "
+        f"an ammeter on a rising output. A point passes within {unseen['bound_pct']:g} % of the reference or "
+        f"{unseen['bound_fj']:g} fJ, whichever is larger; each row is the table's worst point by error over allowance.",
+        "",
+        "| " + " | ".join(HEADINGS) + " |",
+        "|" + "---|" * len(HEADINGS),
+    ]
+    lines += ["| " + " | ".join(row_fields(row)) + " |" for row in rows]
+    for line in closing:
+        lines += ["", line[0].upper() + line[1:] + "."]
+    return "\n".join(lines) + "\n"
+
+
+def print_rows(rows):
+    fields = [HEADINGS] + [row_fields(row) for row in rows]
+    widths = [max(len(line[column]) for line in fields) for column in range(len(HEADINGS))]
+    for line in fields:
+        print("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
+
+
+def check(args):
+    begun = time.monotonic()
+    config = config_module.load(args.config)
+    cells = args.cells or config.cells
+    unknown = [cell for cell in cells if cell not in config.cells]
+    if unknown:
+        raise UnseenError(f"{', '.join(unknown)} not in {args.config}")
+    library_path = Path(args.library) if args.library else config.library_path()
+    if not library_path.is_file():
+        raise UnseenError(f"{library_path}: no library (run trawlib characterize or trawlib build first)")
+    library = parse_file(library_path)
+    if library.name != "library":
+        raise UnseenError(f"{library_path}: the top group is {library.name}, not library")
+    plans = {cell: plan_cell(config, library, cell) for cell in cells}
+
+    results, failures = run_jobs([job for job, _ in plans.values()], args.jobs)
+    if failures:
+        raise UnseenError("simulation failed:\n  " + "\n  ".join(failures))
+    unseen = config.section("unseen")
+    comparisons = []
+    for cell, (job, planned) in plans.items():
+        comparisons.extend(compare(planned, job, results[cell], unseen["bound_pct"], unseen["bound_fj"]))
+    rows = table_rows(comparisons)
+    misses = sum(comparison.missed for comparison in comparisons)
+    transients = sum(result["transients"] for result in results.values())
+    outcome = f"{misses} of {len(comparisons)} points miss the bound" if misses else f"all {len(comparisons)} points pass"
+    closing = [
+        overall_text(worst(rows)),
+        f"{outcome}; {transients} transients in {time.monotonic() - begun:.1f} s",
+    ]
+
+    print_rows(rows)
+    print("\n".join(closing))
+    report = Path(args.report) if args.report else Path("reports") / config.name / "unseen_energy.md"
+    write_report(report, report_text(args, config, library_path, cells, rows, closing))
+    print(f"wrote {report}")
+    return 1 if misses else 0
+
+
+def main(args):
+    try:
+        return check(args)
+    except (LibertyError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1

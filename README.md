@@ -9,7 +9,7 @@ The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) w
 | Command | Does |
 |---|---|
 | `make lib` | set-up, extraction, characterisation, and the library in `build/lib/` with its copy in `lib/` |
-| `make test` | set-up, then the unit tests, characterisation afresh, the project's own checks and `signoff run` |
+| `make test` | set-up, then characterisation afresh, the unit tests, the project's own checks and `signoff run` |
 
 Both create `.venv` with Python 3.11 and install trawlib into it. `JOBS=N` sets the number of ngspice workers (default: the number of cores). The committed reports are remade by `make reports`.
 
