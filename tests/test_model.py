@@ -126,3 +126,19 @@ def test_moving_output_on_a_hidden_point_is_an_error():
 def test_missing_grid_point_is_an_error():
     with pytest.raises(model.ModelError, match="no point"):
         model.arc_tables({}, "A", {}, [0.1], [0.01], 1.2)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_misses_are_added_first_in_either_order(order):
+    candidates = {0.2: 1.5, 0.4: 3.0, 0.8: 2.0}
+    if order:
+        candidates = dict(reversed(list(candidates.items())))
+    # six values over three rounds: two in the first
+    assert model.choose_values(candidates, 0, 6, 3, 1) == [0.4, 0.8]
+
+
+def test_added_values_stop_at_the_axis_limit():
+    candidates = {0.2: 1.5, 0.4: 3.0, 0.8: 2.0}
+    assert model.choose_values(candidates, 5, 6, 3, 3) == [0.4]
+    assert model.choose_values(candidates, 6, 6, 3, 3) == []
+    assert model.choose_values(candidates, 4, 6, 3, 2) == [0.4]

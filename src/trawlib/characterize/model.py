@@ -124,6 +124,18 @@ def arc_probes(slews, loads):
     return probes
 
 
+def choose_values(candidates, added, limit, rounds, round_number):
+    """Axis values to add this round, the largest misses first.
+
+    The room left is spread over the rounds left, so that a later round can still
+    reach a miss that an earlier addition uncovered.
+    """
+    room = limit - added
+    share = max(-(-room // (rounds - round_number + 1)), 0)
+    chosen = sorted(candidates, key=lambda value: (-candidates[value], value))[:share]
+    return sorted(chosen)
+
+
 def hidden_probes(slews):
     return midpoints(slews)
 

@@ -207,13 +207,11 @@ class CellRun:
         return _miss_text(worst, rounds)
 
     def _take(self, candidates, added, round_number):
-        # the budget is spread over the rounds left, so later rounds can still reach a miss
-        # that an earlier addition uncovered
-        room = self.limits["values_per_axis"] - len(added)
-        share = -(-room // (self.limits["rounds"] - round_number + 1))
-        chosen = sorted(candidates, key=lambda value: -candidates[value])[:max(share, 0)]
+        chosen = model.choose_values(
+            candidates, len(added), self.limits["values_per_axis"], self.limits["rounds"], round_number
+        )
         added.extend(chosen)
-        return sorted(chosen)
+        return chosen
 
 
 def _miss_text(worst, rounds):

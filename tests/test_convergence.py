@@ -1,0 +1,41 @@
+import pytest
+
+from trawlib.characterize.convergence import allowance, compare, refined_settings
+
+
+def test_finer_settings_halve_the_step_and_tighten_reltol():
+    finer = refined_settings({"step_fraction": 0.07, "step_ceiling_ns": 0.02, "reltol": 1e-4, "method": "trap"})
+    assert finer == {"step_fraction": 0.035, "step_ceiling_ns": 0.01, "reltol": 1e-5, "method": "trap"}
+
+
+def test_allowance_takes_the_larger_of_share_and_floor():
+    # 0.25 % of 40 fJ is 0.1 fJ; of 4 fJ it is 0.01 fJ, under the 0.05 fJ floor
+    assert allowance("rise_power", 0.040) == pytest.approx(0.0001)
+    assert allowance("rise_power", -0.004) == pytest.approx(0.00005)
+    # 0.2 % of 1 ns is 2 ps; of 10 ps it is 0.02 ps, under the 0.05 ps floor
+    assert allowance("cell_rise", 1.0) == pytest.approx(0.002)
+    assert allowance("rise_transition", 0.010) == pytest.approx(0.00005)
+
+
+def test_change_just_past_each_limit():
+    rows = dict((row[0], row[3]) for row in compare(
+        {"rise_power": 0.040 + 0.000101, "fall_power": 0.004 + 0.0000499, "cell_fall": 1.0 + 0.00201},
+        {"rise_power": 0.040, "fall_power": 0.004, "cell_fall": 1.0},
+    ))
+    assert rows["rise_power"] > 1.0
+    assert rows["fall_power"] < 1.0
+    assert rows["cell_fall"] > 1.0
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_change_is_the_same_either_way(swap):
+    base, finer = {"cell_rise": 0.1001}, {"cell_rise": 0.1}
+    if swap:
+        base, finer = finer, base
+    ratio = compare(base, finer)[0][3]
+    assert ratio == pytest.approx(0.1 / allowance("cell_rise", finer["cell_rise"]) * 1e-3, rel=1e-6)
+
+
+def test_runs_with_different_figures_are_refused():
+    with pytest.raises(ValueError):
+        compare({"rise_power": 0.01}, {"fall_power": 0.01})

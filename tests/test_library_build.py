@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from trawlib.characterize.library import build_cell
+from trawlib.characterize.logic import Function, side_states
+from trawlib.liberty import parse_text, write_text
+
+TEMPLATES = {"delay": "delay_template", "power": "power_template", "hidden": "hidden_template"}
+GROUPING = {"energy_pct": 1.0, "energy_fj": 0.25}
+SLEWS = [0.1, 0.2]
+LOADS = [0.001, 0.01]
+VDD = 1.2
+
+
+def arc_record(pin, state, slew, load, delay_ns, energy_fj):
+    edges = {}
+    for direction, output, start, end in (("rise", "fall", VDD, 0.0), ("fall", "rise", 0.0, VDD)):
+        charge = energy_fj * 1e-15 / VDD + (load * 1e-12 * (end - start) if output == "rise" else 0.0)
+        edges[direction] = {
+            "output": output, "supply_charge_c": charge, "v_out_start": start, "v_out_end": end,
+            "delay_s": delay_ns * 1e-9, "transition_s": 2 * delay_ns * 1e-9, "input_charge_c": 2e-15 * VDD,
+        }
+    return {"pin": pin, "side": state, "slew_ns": slew, "load_pf": load, "kind": "arc", "role": "grid",
+            "status": "ok", "edges": edges}
+
+
+def hidden_record(pin, state, slew, energy_fj):
+    edges = {direction: {"output": "still", "supply_charge_c": sign * energy_fj * 1e-15 / VDD,
+                         "v_out_start": VDD, "v_out_end": VDD, "input_charge_c": 1e-15}
+             for direction, sign in (("rise", -1), ("fall", 1))}
+    return {"pin": pin, "side": state, "slew_ns": slew, "load_pf": 0.001, "kind": "hidden", "role": "grid",
+            "status": "ok", "edges": edges}
+
+
+def raw_cell(name, function_text, inputs, delay, energy, hidden=lambda pin, state, slew: 2.0):
+    function = Function(function_text)
+    points, pins = [], {}
+    for pin in inputs:
+        sensitizing, still = side_states(function, inputs, pin)
+        pins[pin] = {"slews": SLEWS, "loads": LOADS, "hidden_slews": SLEWS, "hidden_load": 0.001,
+                     "sensitizing": [[state, sense] for state, sense in sensitizing],
+                     "still": [[state, level] for state, level in still],
+                     "arc_status": "ok", "hidden_status": "ok"}
+        for state, _ in sensitizing:
+            for i, slew in enumerate(SLEWS):
+                for j, load in enumerate(LOADS):
+                    points.append(arc_record(pin, state, slew, load, delay(pin, state, i, j), energy(pin, state, i, j)))
+        for state, _ in still:
+            for slew in SLEWS:
+                points.append(hidden_record(pin, state, slew, hidden(pin, state, slew)))
+    return {"cell": name, "vdd": VDD, "area": 5.0, "inputs": inputs, "output": "Y", "pins": pins, "points": points}
+
+
+def write_and_read(cell):
+    return parse_text(write_text(cell))
+
+
+def timing_groups(cell, related):
+    output = cell.find("pin", "Y")
+    return [group for group in output.groups("timing") if group.attribute("related_pin") == f'"{related}"']
+
+
+def test_slowest_group_takes_the_larger_state_in_either_order():
+    # state B=0 is slower at (0, 0) and state B=1 at (1, 1)
+    def delay(pin, state, i, j):
+        base = 0.1 + 0.1 * i + 0.2 * j
+        if (i, j) == (0, 0):
+            return base + (0.05 if state["B" if pin == "A" else "A"] == 0 else 0.0)
+        if (i, j) == (1, 1):
+            return base + (0.07 if state["B" if pin == "A" else "A"] == 1 else 0.0)
+        return base
+
+    raw = raw_cell("case_xor2_1", "A^B", ["A", "B"], delay, lambda pin, state, i, j: 5.0 + i + j)
+    cell, missing = build_cell(raw, "(A^B)", TEMPLATES, GROUPING)
+    assert missing == []
+    groups = timing_groups(write_and_read(cell), "A")
+    whens = [group.attribute("when") for group in groups]
+    assert whens == ['"!B"', '"B"', None]
+    slowest = groups[2]
+    assert slowest.attribute("timing_sense") == "non_unate"
+    values = slowest.find("cell_rise", "delay_template").table("values")
+    assert values[0, 0] == pytest.approx(0.15)
+    assert values[1, 1] == pytest.approx(0.4 + 0.07)
+    assert {group.attribute("timing_sense") for group in groups[:2]} == {"positive_unate", "negative_unate"}
+
+
+def test_energies_and_capacitance_reach_the_tables():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda pin, state, i, j: 4.0 + i)
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING)
+    assert missing == []
+    written = write_and_read(cell)
+    power = [group for group in written.find("pin", "Y").groups("internal_power")
+             if group.attribute("related_pin") == '"A"'][0]
+    assert power.attribute("when") == '"B"'
+    # the load's C*VDD^2 on the rising output is not internal energy
+    assert power.find("rise_power", "power_template").table("values") == pytest.approx(np.array([[4e-3, 4e-3], [5e-3, 5e-3]]))
+    assert power.find("fall_power", "power_template").table("values") == pytest.approx(np.array([[4e-3, 4e-3], [5e-3, 5e-3]]))
+    pin_a = written.find("pin", "A")
+    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(0.002)
+    hidden = pin_a.groups("internal_power")[0]
+    assert hidden.attribute("when") == '"!B"'
+    assert hidden.find("rise_power", "hidden_template").table("values") == pytest.approx([-2e-3, -2e-3])
+
+
+def test_hidden_states_split_into_classes_when_they_differ():
+    def hidden(pin, state, slew):
+        return 2.0 if sum(state.values()) == 2 else 2.5
+
+    raw = raw_cell("case_nor3_1", "!(A+B+C)", ["A", "B", "C"], lambda *args: 0.1, lambda *args: 4.0, hidden)
+    cell, missing = build_cell(raw, "!(A+B+C)", TEMPLATES, GROUPING)
+    assert missing == []
+    whens = sorted(group.attribute("when") for group in cell.find("pin", "A").groups("internal_power"))
+    assert whens == ['"!B&C+B&!C"', '"B&C"']
+
+
+def test_failed_arc_is_left_out_and_listed():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    raw["pins"]["B"]["arc_status"] = "a grid point failed: did not settle after 3 doublings"
+    raw["pins"]["A"]["hidden_status"] = "rise_power still misses after 3 refinement rounds: 1.20 times the allowance"
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING)
+    assert [item.key for item in missing] == [
+        "case_nand2_1/B/A/timing", "case_nand2_1/B/A/power", "case_nand2_1/A/!B/hidden",
+    ]
+    assert missing[0].row().startswith("arc:case_nand2_1/B/A/timing  a grid point failed")
+    assert timing_groups(cell, "B") == []
+    assert cell.find("pin", "A").groups("internal_power") == []
+
+
+def test_failed_point_in_a_good_arc_is_an_error():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    raw["points"][0]["status"] = "failed"
+    raw["points"][0]["reason"] = "run failed"
+    from trawlib.characterize.model import ModelError
+
+    with pytest.raises(ModelError):
+        build_cell(raw, "!(A*B)", TEMPLATES, GROUPING)
