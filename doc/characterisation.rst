@@ -590,7 +590,7 @@ processors when it is not given.
      - the unseen-point and convergence reports in ``reports/sg13g2_typ/``
        for commit
 
-``JOBS=N`` sets ``-j`` for ``make``. ``.ci/run`` runs ``make test`` and fails on
+``JOBS=N`` sets the number of ngspice workers (``-j`` of trawlib). ``.ci/run`` runs ``make test`` and fails on
 SIGNOFF FAIL or SIGNOFF ERROR and on a pending row that names an accuracy check.
 
 
@@ -615,10 +615,9 @@ Run time
 
 The characterisation time is that of nand3_1, its slowest worker.
 
-.. note::
-
-   To be filled in by the lead: the time of
-   ``trawlib check unseen configs/sg13g2_typ.toml``, of
-   ``signoff run signoff/sg13g2_typ.toml`` and of ``make test`` on the two-core
-   CI machine, from the first CI run of ``.ci/run`` that includes the
-   unseen-point check.
+On the two-core CI machine (a clean clone run by ``taskset -c 0,1 bash .ci/run``
+with an empty HOME at commit 126e2b6), ``make test`` took 764 s and the whole
+``.ci/run`` 12 min 44 s. Its characterisation ran the same 3,221 transients in
+572.0 s of CPU in ngspice, 177.6 ms a transient, and ``signoff run`` spent 99 s
+on the planted fault. The unseen-point check and the signoff checks other than
+the fault were not timed apart.

@@ -45,8 +45,8 @@ yet, and are not covered yet.
        delays and transitions by less than 0.2 % or 0.05 ps. The maximum step
        follows the input ramp up to a ceiling.
      - ``trawlib convergence``, run by ``make test`` and, for the committed
-       report, by ``make reports``. At commit 4b48dca it finds 132 figures
-       and none over its allowance.
+       report ``reports/sg13g2_typ/convergence.md``, by ``make reports``. At
+       commit 4b48dca it finds 132 figures and none over its allowance.
    * - R4
      - A failing case written here and listed as ``miss:NAME`` would fail the
        lock, which admits only ``tool:`` rows beyond the locked ones.

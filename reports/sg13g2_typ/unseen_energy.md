@@ -1,6 +1,6 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sg13g2_typ.toml -j 3` at commit 4b48dca-dirty.
+Made by `trawlib check unseen configs/sg13g2_typ.toml -j 8 --report reports/sg13g2_typ/unseen_energy.md` at commit 7146404.
 
 Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_buf_8. Each rise_power and fall_power table gets 5 points drawn log-uniformly inside its intervals (seed 20261219), away from every grid and probe value, each simulated in every state its group names with a window four times the characteriser's longest segment. An edge's reference energy is what VDD delivers less the leakage of the state before and after the input's half-supply crossing, less VDD times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger; each row is the table's worst point by error over allowance.
 
@@ -25,4 +25,4 @@ Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2
 
 Overall worst: sg13g2_nand3_1/Y/C/A&B/rise_power at slew 0.38796 ns, load 0.0033974 pF, state A&B: 0.282 fJ (3.38 %), 0.141 of the allowance, pass.
 
-All 140 points pass; 140 transients in 279.4 s.
+All 140 points pass; 140 transients in 248.7 s.
