@@ -1,6 +1,6 @@
 # Convergence study
 
-Made by `trawlib convergence configs/sg13g2_typ.toml --report reports/sg13g2_typ/convergence.md` at commit 7146404-dirty.
+Made by `trawlib convergence configs/sg13g2_typ.toml --report reports/sg13g2_typ/convergence.md` at commit 7a00e37.
 
 Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) with the settings below, and again with the maximum step halved and reltol ten times tighter. Energies must move by less than 0.25 % or 0.05 fJ, delays and transitions by less than 0.2 % or 0.05 ps, whichever is larger.
 
