@@ -7,7 +7,7 @@ LIBRARY := trawlib_sg13g2_typ_1p20V_25C
 JOBS ?= $(shell nproc)
 CELLS = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("$(CONFIG)", "rb"))["cells"]))')
 
-.PHONY: setup extract characterize lib unit checks convergence signoff test clean
+.PHONY: setup extract characterize lib unit checks convergence signoff test bench clean
 
 $(BIN)/trawlib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -42,6 +42,9 @@ reports: setup
 
 signoff:
 	signoff run $(SIGNOFF)
+
+bench: setup
+	$(BIN)/python bench/parse.py --report reports/bench_parse.md
 
 test: characterize unit checks signoff
 

@@ -326,7 +326,12 @@ Written library
 The library is written to ``build/lib/LIBRARY.lib`` with a comment that names
 the command which made it. ``make lib`` copies it to ``lib/``, and that copy is
 committed. A table whose grid differs from its template carries its own
-``index_1`` and ``index_2``.
+``index_1`` and ``index_2``, and names a template of its own size, which the
+builder adds after the kit's three (``TIMING_DELAY_13x13ds1`` for a 13x13 delay
+table of ``TIMING_DELAY_7x7ds1``, with the index of the first such table).
+Liberty lets a table's index override a template of any size, but ABC, which
+Yosys runs for ``abc -liberty``, asserts that the two lengths agree and stops
+on a 13x13 table under a 7x7 template.
 
 .. list-table::
    :header-rows: 1
@@ -571,8 +576,8 @@ processors when it is not given.
      - the second simulations
    * - ``trawlib check complete CONFIG [--library FILE] [--pending FILE]``
      - the completeness check
-   * - ``trawlib read FILE``
-     - parse a Liberty file and print a summary
+   * - ``trawlib read FILE`` and the other Liberty commands
+     - see the chapter "Liberty files" of this manual
 
 .. list-table::
    :header-rows: 1

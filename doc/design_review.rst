@@ -4,8 +4,8 @@ Design review
 The design review of the architecture raised eleven findings, R1 to R11. Each
 row below gives the failing case as the review found it, its severity, the fix
 that the project carries or the reason there is none yet, and the test or run
-that covers the fix. R2, R5, R8, R10 and R11 concern parts that are not built
-yet, and are not covered yet.
+that covers the fix. R2, R5 and R8 concern parts that are not built yet, and
+are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -103,19 +103,29 @@ yet, and are not covered yet.
      - ``abc -liberty`` fails on a library written by subset or merge that
        lacks an inverter.
      - medium
-     - Not built yet. The Liberty edit commands (pending row
-       ``liberty:edit``) will map a derived library by ``extract`` against
-       its own cell functions.
-     - Not covered yet.
+     - A derived library maps by Yosys ``extract`` against a design built from
+       its own cell functions. The characterised library maps through ABC.
+       Its tables name templates of their own size, because ABC also stops on
+       a 13x13 table under a 7x7 template. ABC needs a two-input gate as well,
+       so the three-cell library maps only a design of inverters until the
+       seven cells are written (listed miss ``miss:abc_three_cells``).
+     - ``tests/test_consumers.py``, which maps each derived library that the
+       tests write by ``extract`` and has OpenSTA read it with no warning, and
+       which runs ABC on the committed and the built library.
+       ``tests/test_library_build.py`` and ``tests/test_written_library.py``
+       (template sizes).
    * - R11
      - ``merge`` accepted a typical and a slow subset under one 1.2 V, 25 C
        header.
      - medium
-     - Not built yet. The Liberty edit commands (pending row
-       ``liberty:edit``) will require equal nom_process, nom_voltage,
-       nom_temperature, default operating conditions and voltage_map, and
-       name both values when they differ.
-     - Not covered yet.
+     - Merge compares every library attribute that a cell can inherit or refer
+       to, among them the units, thresholds, nom_process, nom_voltage,
+       nom_temperature, default_operating_conditions and voltage_map, and
+       same-named header groups such as templates. The error names both
+       values and both files.
+     - ``tests/test_liberty_edit.py``, with two headers that differ only in
+       nom_voltage in both orders, one case for each compared item and one
+       for a template of the same name with another index.
 
 
 Second review of the plan
@@ -166,9 +176,10 @@ The issue "Cases from a second review of the plan" raised four more cases.
    * - 4
      - Merge silently changes cells that rely on library defaults, because
        the ``default_*`` attributes are not compared.
-     - Held by reasoning. Not built yet.
-     - Merge (pending row ``liberty:edit``) will compare each library-level
-       attribute and group that a cell can inherit or refer to, the
-       ``default_*`` attributes among them, and report a difference as an
-       error that names both values.
-     - Not covered yet.
+     - Held by reasoning. Fixed.
+     - Merge compares each library-level attribute and group that a cell can
+       inherit or refer to, the ``default_*`` attributes among them, and
+       reports a difference as an error that names both values. An attribute
+       set in one header only is a difference too.
+     - ``tests/test_merge_cases.py`` (two headers that differ only in
+       default_max_transition, both orders) and ``tests/test_liberty_edit.py``.

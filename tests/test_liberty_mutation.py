@@ -29,7 +29,7 @@ def test_mutations_parse_or_raise_liberty_error():
     original = (CASES / "small.lib").read_text()
     rng = random.Random(20240613)
     parsed = failed = 0
-    for number in range(300):
+    for number in range(2000):
         text = mutate(original, rng)
         try:
             tree = parse_text(text, filename=f"mutation{number}")

@@ -184,3 +184,17 @@ def test_syntax_errors(text, line, column):
     with pytest.raises(LibertyError) as caught:
         parse_text(text)
     assert (caught.value.line, caught.value.column) == (line, column)
+
+
+def test_plain_and_decorated_statements_give_the_same_tree():
+    # the plain form takes the statement pattern, the decorated one the token reader
+    plain = parse_text(
+        'library (x) {\n  a : 1;\n  b (1, 2);\n  c ("p, q", "r");\n  g (n) {\n    d : "s";\n  }\n}\n'
+    )
+    decorated = parse_text(
+        "library (x) { /* c */\n  a /* c */ : 1 ;\n  b ( 1 , \\\n 2 ) ;\n  c (\"p, q\", // c\n \"r\") ;\n"
+        '  g (n) /* c */ {\n    d : \\\n "s" /* c */ ;\n  } ;\n}\n'
+    )
+    assert plain == decorated
+    assert [child.pos[1:] for child in plain.children] == [(2, 3), (3, 3), (4, 3), (5, 3)]
+    assert [child.pos[1:] for child in decorated.children] == [(2, 3), (3, 3), (5, 3), (7, 3)]

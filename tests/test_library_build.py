@@ -134,3 +134,73 @@ def test_failed_point_in_a_good_arc_is_an_error():
 
     with pytest.raises(ModelError):
         build_cell(raw, "!(A*B)", TEMPLATES, GROUPING)
+
+
+SIZED = """library (sized) {
+  lu_table_template (DELAY_2x2ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2");
+    index_2 ("0.001, 0.01");
+  }
+  power_lut_template (passive_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.1, 0.2");
+  }
+  cell (c) {
+    pin (A) {
+      internal_power () {
+        rise_power (passive_2) { index_1 ("0.1, 0.15, 0.2"); values ("1, 2, 3"); }
+        fall_power (passive_2) { index_1 ("0.1, 0.2"); values ("1, 2"); }
+      }
+    }
+    pin (Y) {
+      timing () {
+        cell_rise (DELAY_2x2ds1) {
+          index_1 ("0.1, 0.15, 0.2");
+          index_2 ("0.001, 0.01");
+          values ("1, 2", "3, 4", "5, 6");
+        }
+        cell_fall (DELAY_2x2ds1) {
+          index_1 ("0.1, 0.2");
+          index_2 ("0.001, 0.005, 0.01");
+          values ("1, 2, 3", "4, 5, 6");
+        }
+        rise_transition (DELAY_2x2ds1) {
+          index_1 ("0.1, 0.12, 0.2");
+          index_2 ("0.001, 0.01");
+          values ("1, 2", "3, 4", "5, 6");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_each_table_names_a_template_of_its_own_size():
+    from trawlib.characterize.library import sized_templates
+
+    library = parse_text(SIZED)
+    sized_templates(library)
+    templates = {group.args[0]: group for group in library.groups() if group.name.endswith("template")}
+    assert list(templates) == ["DELAY_2x2ds1", "passive_2", "DELAY_2x3ds1", "DELAY_3x2ds1", "passive_2_3x1"]
+    cell = library.find("cell", "c")
+    tables = cell.find("pin", "Y").groups("timing")[0].groups() + cell.find("pin", "A").groups()[0].groups()
+    assert [table.args[0] for table in tables] == [
+        "DELAY_3x2ds1", "DELAY_2x3ds1", "DELAY_3x2ds1", "passive_2_3x1", "passive_2",
+    ]
+    for table in tables:
+        template = templates[table.args[0]]
+        for which in ("index_1", "index_2"):
+            own, shared = table.complex_attribute(which), template.complex_attribute(which)
+            assert (own is None) == (shared is None)
+            if own is not None:
+                assert len(table.table(which)) == len(template.table(which))
+        assert [node.name for node in template.children if node.name.startswith("variable_")] == (
+            ["variable_1", "variable_2"] if template.name == "lu_table_template" else ["variable_1"]
+        )
+    # the template takes the index of the first table of its size; each table keeps its own
+    np.testing.assert_array_equal(templates["DELAY_3x2ds1"].table("index_1"), [0.1, 0.15, 0.2])
+    np.testing.assert_array_equal(tables[2].table("index_1"), [0.1, 0.12, 0.2])
+    assert parse_text(write_text(library)) == library

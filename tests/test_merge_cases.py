@@ -9,7 +9,6 @@ ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "merge"
 
 
-@pytest.mark.xfail(strict=True, reason="miss:merge_default_attributes merge is not built yet")
 @pytest.mark.parametrize("order", ["ab", "ba"])
 def test_merge_refuses_headers_that_differ_in_a_default(tmp_path, order):
     # the cell of b inherits default_max_transition 1.0; under the header of a it would allow 2.5 ns

@@ -59,3 +59,21 @@ def test_power_groups_name_their_supply(built):
         for pin in cell.groups("pin"):
             for power in pin.groups("internal_power"):
                 assert power.attribute("related_pg_pin") == "VDD"
+
+
+@pytest.mark.parametrize("path", [BUILT, COMMITTED], ids=["built", "committed"])
+def test_every_table_has_the_size_of_its_template(path):
+    # ABC asserts this where Liberty itself would not
+    library = parse_file(path)
+    templates = {group.args[0]: group for group in library.groups() if group.name.endswith("_template")}
+    stack, tables = list(library.groups("cell")), 0
+    while stack:
+        group = stack.pop()
+        stack.extend(group.groups())
+        if group.args and group.args[0] in templates and group.complex_attribute("index_1"):
+            template = templates[group.args[0]]
+            for which in ("index_1", "index_2"):
+                if group.complex_attribute(which):
+                    assert len(group.table(which)) == len(template.table(which)), (group.pos, which)
+            tables += 1
+    assert tables > 0

@@ -1,5 +1,7 @@
 import argparse
+import math
 import os
+import shlex
 import sys
 from pathlib import Path
 
@@ -24,11 +26,75 @@ def command_read(args):
 
     library = parse_file(args.file)
     cells = library.groups("cell")
-    print(f"{args.file}: library {', '.join(library.args)}, {len(cells)} cells")
+    header = [child for child in library.children if not (hasattr(child, "children") and child.name == "cell")]
+    print(f"{args.file}: library {', '.join(library.args)}, {len(cells)} cells, {len(header)} header items")
+    for name in ("nom_process", "nom_voltage", "nom_temperature", "time_unit", "leakage_power_unit"):
+        if library.attribute(name) is not None:
+            print(f"  {name} : {library.attribute(name)}")
     for cell in cells:
-        pins = cell.groups("pin")
+        pins = cell.groups("pin") + cell.groups("bus") + cell.groups("bundle")
         print(f"  {cell.args[0]}: {len(pins)} pins")
     return 0
+
+
+def command_roundtrip(args):
+    from trawlib.liberty import difference, parse_file, parse_text, write_text
+
+    first = parse_file(args.file)
+    text = write_text(first)
+    second = parse_text(text, filename=f"{args.file} (written)")
+    found = difference(first, second)
+    if found is not None:
+        print(f"{args.file}: round trip differs at {found}")
+        return 1
+    if write_text(second) != text:
+        print(f"{args.file}: a second write differs from the first")
+        return 1
+    print(f"{args.file}: round trip equal, {len(first.groups('cell'))} cells")
+    return 0
+
+
+def _derived(args, library):
+    from trawlib.liberty import write_file
+
+    command = " ".join(shlex.quote(word) for word in ["trawlib", *sys.argv[1:]])
+    write_file(library, args.output, header_comment=f"Written by '{command}'.")
+    print(f"wrote {args.output} ({len(library.groups('cell'))} cells)")
+    return 0
+
+
+def command_subset(args):
+    from trawlib.liberty import parse_file
+    from trawlib.liberty.edit import subset
+
+    return _derived(args, subset(parse_file(args.file), args.cell))
+
+
+def command_merge(args):
+    from trawlib.liberty import parse_file
+    from trawlib.liberty.edit import merge
+
+    return _derived(args, merge([parse_file(path) for path in args.files], args.name))
+
+
+def command_scale(args):
+    from trawlib.liberty import parse_file
+    from trawlib.liberty.edit import EditError, scale
+
+    try:
+        factor = float(args.factor)
+    except ValueError:
+        raise EditError(f"the factor must be a finite number, not {args.factor!r}") from None
+    if not math.isfinite(factor):
+        raise EditError(f"the factor must be a finite number, not {args.factor!r}")
+    return _derived(args, scale(parse_file(args.file), args.cell, args.group, factor))
+
+
+def command_set(args):
+    from trawlib.liberty import parse_file
+    from trawlib.liberty.edit import set_attribute
+
+    return _derived(args, set_attribute(parse_file(args.file), args.path, args.value))
 
 
 def write_library(config, kit):
@@ -112,6 +178,37 @@ def parser():
     read = commands.add_parser("read", help="parse a Liberty file and print a summary")
     read.add_argument("file")
     read.set_defaults(run=command_read)
+
+    roundtrip = commands.add_parser("roundtrip", help="parse, write and parse again; print the first difference")
+    roundtrip.add_argument("file")
+    roundtrip.set_defaults(run=command_roundtrip)
+
+    subset = commands.add_parser("subset", help="the header and the named cells")
+    subset.add_argument("file")
+    subset.add_argument("--cell", nargs="+", action="extend", required=True)
+    subset.add_argument("-o", "--output", required=True)
+    subset.set_defaults(run=command_subset)
+
+    merge = commands.add_parser("merge", help="one header and the cells of every input")
+    merge.add_argument("files", nargs="+")
+    merge.add_argument("--name", help="library name (default: the first input's)")
+    merge.add_argument("-o", "--output", required=True)
+    merge.set_defaults(run=command_merge)
+
+    scale = commands.add_parser("scale", help="multiply the tables of the named groups of the named cells")
+    scale.add_argument("file")
+    scale.add_argument("--cell", nargs="+", action="extend", required=True)
+    scale.add_argument("--group", required=True)
+    scale.add_argument("--factor", required=True)
+    scale.add_argument("-o", "--output", required=True)
+    scale.set_defaults(run=command_scale)
+
+    set_command = commands.add_parser("set", help="set one attribute addressed by a group path")
+    set_command.add_argument("file")
+    set_command.add_argument("path", help="for example cell(sg13g2_inv_1)/pin(A)/capacitance")
+    set_command.add_argument("value")
+    set_command.add_argument("-o", "--output", required=True)
+    set_command.set_defaults(run=command_set)
 
     jobs_default = os.cpu_count() or 1
     characterize = commands.add_parser("characterize", help="simulate, build and write a config's library")

@@ -1,4 +1,5 @@
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -207,6 +208,54 @@ def _timing_group(output, pin_name, sense, when, tables, pin, templates):
         timing.add(_table(name, templates["delay"], pin["slews"], pin["loads"], tables[name]))
 
 
+_SIZE = re.compile(r"\d+x\d+")
+_TEMPLATES = ("lu_table_template", "power_lut_template")
+
+
+def _index_length(group, which):
+    attribute = group.complex_attribute(which)
+    return 0 if attribute is None else len(unquote(attribute.values[0]).split(","))
+
+
+def sized_templates(library):
+    """Point each table at a template of its own size, adding such templates after the kit's.
+
+    Liberty lets a table's own index override its template's, but ABC asserts that the
+    two have the same length, so a refined 13x13 table cannot name a 7x7 template.
+    """
+    templates = {group.args[0]: group for group in library.children if getattr(group, "name", "") in _TEMPLATES}
+    added = {}
+
+    def visit(group):
+        for child in group.groups():
+            template = templates.get(child.args[0]) if child.args else None
+            if template is not None and child.complex_attribute("index_1") is not None:
+                size = (_index_length(child, "index_1"), _index_length(child, "index_2"))
+                if size != (_index_length(template, "index_1"), _index_length(template, "index_2")):
+                    text = f"{size[0]}x{size[1] or 1}"
+                    name = _SIZE.sub(text, template.args[0], count=1)
+                    if name == template.args[0]:
+                        name = f"{template.args[0]}_{text}"
+                    if name in templates:
+                        raise BuildError(f"template {name} of the kit does not have the size {text}")
+                    if name not in added:
+                        sized = Group(template.name, [name])
+                        for node in template.children:
+                            if node.name.startswith("variable_"):
+                                sized.add(node)
+                        for which in ("index_1", "index_2"):
+                            if child.complex_attribute(which) is not None:
+                                sized.add(child.complex_attribute(which))
+                        added[name] = sized
+                    child.args = [name]
+            visit(child)
+
+    for cell in library.groups("cell"):
+        visit(cell)
+    last = max(index for index, node in enumerate(library.children) if getattr(node, "name", "") in _TEMPLATES)
+    library.children[last + 1 : last + 1] = [added[name] for name in sorted(added)]
+
+
 def build_library(config, kit):
     library = header(kit, config)
     templates = config.section("templates")
@@ -224,4 +273,5 @@ def build_library(config, kit):
             raise BuildError(f"{cell_name}: {error}") from None
         library.add(cell)
         missing.extend(left_out)
+    sized_templates(library)
     return library, missing

@@ -1,6 +1,6 @@
 from .lookup import lookup, lookup_1d
-from .parser import LibertyError, parse_file, parse_text
-from .tree import Attribute, ComplexAttribute, Define, Group, quote, unquote
+from .parser import LibertyError, parse_file, parse_text, read_text
+from .tree import Attribute, ComplexAttribute, Define, Group, difference, quote, unquote
 from .writer import write_file, write_text
 
 __all__ = [
@@ -8,11 +8,13 @@ __all__ = [
     "ComplexAttribute",
     "Define",
     "Group",
+    "difference",
     "LibertyError",
     "lookup",
     "lookup_1d",
     "parse_file",
     "parse_text",
+    "read_text",
     "quote",
     "unquote",
     "write_file",

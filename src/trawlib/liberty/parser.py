@@ -1,8 +1,9 @@
 from __future__ import annotations
 
+import gc
+import gzip
 import os
 import re
-from bisect import bisect_left
 
 from .tree import Attribute, ComplexAttribute, Define, Group
 
@@ -25,17 +26,39 @@ class LibertyError(Exception):
 # a word may hold a bus range such as A[9:0]
 _TOKEN = re.compile(
     r"""
-    (?: \s+ | /\*.*?\*/ | //[^\n]* | \\[ \t]*\r?\n )*
+    (?>(?:\s++|/\*.*?\*/|//[^\n]*+|\\[ \t]*+\r?\n)*)
     (?:
         (?P<punct>[{}():;,])
-      | (?P<word>(?:[^\s{}():;,"\\/\[]+|\[[^\s{}();,"\\\]]*\]|\[|/(?![/*]))+)
-      | (?P<string>"[^"\\]*(?:\\.[^"\\]*)*")
+      | (?P<string>"[^"\\]*+(?:\\.[^"\\]*+)*+")
+      | (?P<word>(?:[^\s{}():;,"\\/\[]++|\[[^\s{}();,"\\\]]*+\]|\[|/(?![/*]))++)
       | (?P<end>\Z)
       | (?P<bad>/\*|.)
     )
     """,
     re.S | re.X,
 )
+
+# The common statements of a kit file in one match each: `name : value ;`,
+# `name (args) ;`, `name (args) {` and `}`, with single-token values and no
+# comment inside. Anything else falls back to the token reader, which is
+# exact but slower; both give the same tree.
+_SPACE = r"(?:\s++|\\[ \t]*+\r?\n)*+"
+_ITEM = r'(?:"[^"\\\n]*+"|[^\s{}():;,"\\/]++)'
+_STATEMENT = re.compile(
+    rf"""
+    \s*+
+    (?:
+        (?P<name>[^\s{{}}():;,"\\/]++) {_SPACE}
+        (?:
+            : {_SPACE} (?P<value>{_ITEM}) {_SPACE} ;
+          | \( {_SPACE} (?P<args>{_ITEM}(?:{_SPACE},{_SPACE}{_ITEM})*+)? {_SPACE} \) {_SPACE} (?P<open>[{{;])
+        )
+      | (?P<close>\}})
+    )
+    """,
+    re.X,
+)
+_ITEMS = re.compile(_ITEM)
 _CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
 _BAD = {'"': "unterminated string", "/*": "unterminated comment", "\\": "stray backslash"}
 _VALUE = {"word", "string"}
@@ -43,142 +66,216 @@ _VALUE = {"word", "string"}
 
 def parse_text(text: str, filename: str = "<text>") -> Group:
     """Parse Liberty text into its top group."""
-    return _Parser(text, filename).parse()
+    # the tree has no cycles, and collector passes while it grows cost a
+    # third of the time on a kit file, so collection waits until the end
+    enabled = gc.isenabled()
+    gc.disable()
+    try:
+        return _Parser(text, filename).parse()
+    finally:
+        if enabled:
+            gc.enable()
+
+
+def read_text(path: str | os.PathLike) -> str:
+    """The text of a Liberty file, gunzipped when its name ends in .gz."""
+    opener = gzip.open if os.fspath(path).endswith(".gz") else open
+    with opener(path, "rt", encoding="utf-8", errors="surrogateescape", newline="") as stream:
+        return stream.read()
 
 
 def parse_file(path: str | os.PathLike) -> Group:
-    with open(path, encoding="utf-8", errors="surrogateescape", newline="") as stream:
-        text = stream.read()
-    return parse_text(text, os.fspath(path))
+    return parse_text(read_text(path), os.fspath(path))
+
+
+_SEPARATOR = " \t\r\n\f\v\\"
+
+
+def _split(args: str | None, items) -> list[str]:
+    """The items of an argument list that the statement pattern has matched."""
+    if args is None:
+        return []
+    if '"' not in args and "\\" not in args:
+        return [part.strip() for part in args.split(",")] if "," in args else [args]
+    if args[0] == '"' and args[-1] == '"':
+        parts = args.split('"')
+        # table rows: every item a string, so every second part is a separator
+        if len(parts) == 3 or all(not part.strip(_SEPARATOR + ",") for part in parts[2:-1:2]):
+            return [f'"{part}"' for part in parts[1::2]]
+    return items(args)
 
 
 class _Parser:
     def __init__(self, text: str, filename: str):
         self.text = text
         self.filename = filename
-        self.newlines = [match.start() for match in re.finditer("\n", text)]
-        self.kinds: list[str] = []
-        self.texts: list[str] = []
-        self.starts: list[int] = []
-        for match in _TOKEN.finditer(text):
-            kind = match.lastgroup
-            token = match.group(kind)
-            if kind == "bad":
-                raise self.error(_BAD.get(token, f"unexpected character {token!r}"), match.start(kind))
-            self.kinds.append(token if kind == "punct" else kind)
-            self.texts.append(token)
-            self.starts.append(match.start(kind))
-            if kind == "end":
-                break
+        self.root = Group("")
+        self.stack = [self.root]
+        self.closed: int | None = None
+        # nodes and their offsets, given positions in one pass at the end
+        self.nodes: list = []
+        self.offsets: list[int] = []
 
     def position(self, offset: int) -> tuple[str, int, int]:
-        line = bisect_left(self.newlines, offset)
-        line_start = self.newlines[line - 1] + 1 if line else 0
-        return (self.filename, line + 1, offset - line_start + 1)
+        line = self.text.count("\n", 0, offset) + 1
+        return (self.filename, line, offset - self.text.rfind("\n", 0, offset))
 
     def error(self, message: str, offset: int) -> LibertyError:
         return LibertyError(message, *self.position(offset))
 
-    def unexpected(self, index: int, expected: str) -> LibertyError:
-        if self.kinds[index] == "end":
+    def token(self, offset: int) -> tuple[str, str, int, int]:
+        """Kind, text, start and end of the token at or after `offset`."""
+        match = _TOKEN.match(self.text, offset)
+        kind = match.lastgroup
+        start, end = match.span(kind)
+        token = self.text[start:end]
+        if kind == "bad":
+            raise self.error(_BAD.get(token, f"unexpected character {token!r}"), start)
+        return (token if kind == "punct" else kind), token, start, end
+
+    def unexpected(self, token: tuple, expected: str) -> LibertyError:
+        kind, text, start, _ = token
+        if kind == "end":
             found = "end of file"
         else:
-            token = self.texts[index]
-            found = repr(token if len(token) <= 24 else token[:20] + "...")
-        return self.error(f"expected {expected}, found {found}", self.starts[index])
+            found = repr(text if len(text) <= 24 else text[:20] + "...")
+        return self.error(f"expected {expected}, found {found}", start)
 
     def parse(self) -> Group:
-        kinds, texts, starts = self.kinds, self.texts, self.starts
-        root = Group("")
-        stack = [root]
-        closed = None
-        index = 0
+        text, stack, root = self.text, self.stack, self.root
+        statement = _STATEMENT.match
+        items = _ITEMS.findall
+        nodes, offsets = self.nodes, self.offsets
+        place, offset_of = nodes.append, offsets.append
+        position = 0
         while True:
-            kind = kinds[index]
-            if kind == "word":
-                name, start = texts[index], starts[index]
-                if len(stack) == 1 and closed is not None:
-                    line = self.position(start)[1]
-                    raise self.error(
-                        f"'}}' ends the {root.children[0].name} group but {name} follows on line {line}",
-                        starts[closed],
-                    )
-                kind = kinds[index + 1]
-                if kind == ":":
-                    value, index = self.value(index + 2, name)
-                    node = Attribute(name, value, self.position(start))
-                elif kind == "(":
-                    args, index = self.arguments(index + 2)
-                    if kinds[index] == "{":
-                        group = Group(name, args, [], self.position(start))
-                        stack[-1].children.append(group)
-                        stack.append(group)
-                        index += 1
-                        continue
-                    if name == "include_file":
-                        raise self.error("include_file is not supported", start)
-                    node_class = Define if name == "define" else ComplexAttribute
-                    node = node_class(name, args, self.position(start))
-                else:
-                    raise self.unexpected(index + 1, f"':' or '(' after {name}")
-                if len(stack) == 1:
-                    raise self.error(f"expected a library group, found attribute {name}", start)
-                if kinds[index] == ";":
-                    index += 1
-                stack[-1].children.append(node)
-            elif kind == "}":
-                if len(stack) == 1:
-                    raise self.error("'}' without a matching '{'", starts[index])
+            top = stack[-1]
+            match = statement(text, position) if top is not root else None
+            if match is None or match["name"] == "include_file":
+                position = self.statement(position)
+                if position < 0:
+                    break
+                continue
+            position = match.end()
+            if match["close"] is not None:
                 stack.pop()
-                if len(stack) == 1:
-                    closed = index
-                index += 1
-                if kinds[index] == ";":
-                    index += 1
-            elif kind == "end":
-                break
+                if stack[-1] is root:
+                    self.closed = match.start("close")
+                position = self.semicolon(position)
+                continue
+            name = match["name"]
+            value = match["value"]
+            if value is not None:
+                node = Attribute(name, value)
             else:
-                raise self.unexpected(index, "an attribute or group name")
-        if len(stack) > 1:
-            group = stack[-1]
-            raise LibertyError(f"group {group.name} ({', '.join(group.args)}) is not closed", *group.pos)
+                args = _split(match["args"], items)
+                if match["open"] == "{":
+                    node = Group(name, args, [])
+                    stack.append(node)
+                elif name == "define":
+                    node = Define(name, args)
+                else:
+                    node = ComplexAttribute(name, args)
+            top.children.append(node)
+            place(node)
+            offset_of(match.start("name"))
+        self.place()
+        top = stack[-1]
+        if top is not root:
+            raise LibertyError(f"group {top.name} ({', '.join(top.args)}) is not closed", *top.pos)
         if not root.children:
-            raise self.error("no library group", starts[index])
+            raise self.error("no library group", self.token(position if position >= 0 else len(text))[2])
         return root.children[0]
 
-    def value(self, index: int, name: str) -> tuple[str, int]:
-        """One or more value tokens on the same line, from `index`."""
-        kinds, texts = self.kinds, self.texts
-        if kinds[index] not in _VALUE:
-            raise self.unexpected(index, f"a value for {name}")
-        first = index
-        index += 1
-        while kinds[index] in _VALUE and self.same_line(index - 1, index):
-            index += 1
-        if index - first == 1:
-            return texts[first], index
-        return " ".join(texts[first:index]), index
+    def semicolon(self, offset: int) -> int:
+        """Past an optional ';' after `offset`."""
+        token = self.token(offset)
+        return token[3] if token[0] == ";" else offset
 
-    def same_line(self, before: int, after: int) -> bool:
-        gap = self.text[self.starts[before] + len(self.texts[before]) : self.starts[after]]
-        return "\n" not in _CONTINUATION.sub("", gap)
+    def statement(self, offset: int) -> int:
+        """One statement by the token reader; the offset after it, or -1 at the end of the text."""
+        stack, root = self.stack, self.root
+        first = self.token(offset)
+        kind, name, start, end = first
+        if kind == "word":
+            if stack[-1] is root and self.closed is not None:
+                line = self.position(start)[1]
+                raise self.error(
+                    f"'}}' ends the {root.children[0].name} group but {name} follows on line {line}", self.closed
+                )
+            following = self.token(end)
+            if following[0] == ":":
+                value = self.token(following[3])
+                if value[0] not in _VALUE:
+                    raise self.unexpected(value, f"a value for {name}")
+                texts, end = [value[1]], value[3]
+                after = self.token(end)
+                while after[0] in _VALUE and self.same_line(end, after[2]):
+                    texts.append(after[1])
+                    end = after[3]
+                    after = self.token(end)
+                node = Attribute(name, " ".join(texts))
+            elif following[0] == "(":
+                args, end = self.arguments(following[3])
+                if self.token(end)[0] == "{":
+                    group = Group(name, args, [])
+                    stack[-1].children.append(group)
+                    self.nodes.append(group)
+                    self.offsets.append(start)
+                    stack.append(group)
+                    return self.token(end)[3]
+                if name == "include_file":
+                    raise self.error("include_file is not supported", start)
+                node = Define(name, args) if name == "define" else ComplexAttribute(name, args)
+            else:
+                raise self.unexpected(following, f"':' or '(' after {name}")
+            if stack[-1] is root:
+                raise self.error(f"expected a library group, found attribute {name}", start)
+            stack[-1].children.append(node)
+            self.nodes.append(node)
+            self.offsets.append(start)
+            return self.semicolon(end)
+        if kind == "}":
+            if stack[-1] is root:
+                raise self.error("'}' without a matching '{'", start)
+            stack.pop()
+            if stack[-1] is root:
+                self.closed = start
+            return self.semicolon(end)
+        if kind == "end":
+            return -1
+        raise self.unexpected(first, "an attribute or group name")
 
-    def arguments(self, index: int) -> tuple[list[str], int]:
+    def place(self) -> None:
+        """Set file, line and column of each node; offsets ascend."""
+        text, filename = self.text, self.filename
+        count, rfind = text.count, text.rfind
+        line, previous = 1, 0
+        for node, offset in zip(self.nodes, self.offsets):
+            line += count("\n", previous, offset)
+            previous = offset
+            node.pos = (filename, line, offset - rfind("\n", 0, offset))
+
+    def same_line(self, end: int, start: int) -> bool:
+        return "\n" not in _CONTINUATION.sub("", self.text[end:start])
+
+    def arguments(self, offset: int) -> tuple[list[str], int]:
         """Comma separated arguments up to and past the closing ')'."""
-        kinds, texts = self.kinds, self.texts
         args: list[str] = []
-        if kinds[index] == ")":
-            return args, index + 1
+        token = self.token(offset)
+        if token[0] == ")":
+            return args, token[3]
         while True:
-            if kinds[index] not in _VALUE:
-                raise self.unexpected(index, "an argument")
-            first = index
-            index += 1
-            while kinds[index] in _VALUE:
-                index += 1
-            args.append(texts[first] if index - first == 1 else " ".join(texts[first:index]))
-            if kinds[index] == ")":
-                return args, index + 1
-            if kinds[index] != ",":
-                raise self.unexpected(index, "',' or ')'")
-            index += 1
+            if token[0] not in _VALUE:
+                raise self.unexpected(token, "an argument")
+            texts = [token[1]]
+            token = self.token(token[3])
+            while token[0] in _VALUE:
+                texts.append(token[1])
+                token = self.token(token[3])
+            args.append(" ".join(texts))
+            if token[0] == ")":
+                return args, token[3]
+            if token[0] != ",":
+                raise self.unexpected(token, "',' or ')'")
+            token = self.token(token[3])

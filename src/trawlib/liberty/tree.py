@@ -154,3 +154,44 @@ class Group:
 
 
 Node = Attribute | ComplexAttribute | Group
+
+
+def _label(node) -> str:
+    if isinstance(node, Group):
+        return f"{node.name} ({', '.join(node.args)})"
+    if isinstance(node, Attribute):
+        return f"{node.name} : {node.value}"
+    return f"{node.name} ({', '.join(node.values)})"
+
+
+def _where(node) -> str:
+    return "{}:{}:{}".format(*node.pos) if node.pos else "(no position)"
+
+
+def difference(first: Group, second: Group) -> str | None:
+    """The first place where two trees differ, with both positions, or None."""
+    path = [_label(first)]
+
+    def compare(a, b) -> str | None:
+        if type(a) is not type(b) or a.name != b.name or (isinstance(a, Group) and a.args != b.args):
+            return f"{_label(a)} at {_where(a)} against {_label(b)} at {_where(b)}"
+        if not isinstance(a, Group):
+            return None if a == b else f"{_label(a)} at {_where(a)} against {_label(b)} at {_where(b)}"
+        for child_a, child_b in zip(a.children, b.children):
+            if child_a == child_b:
+                continue
+            if isinstance(child_a, Group) and isinstance(child_b, Group) and (
+                child_a.name, child_a.args) == (child_b.name, child_b.args):
+                path.append(_label(child_a))
+                return compare(child_a, child_b)
+            return compare(child_a, child_b)
+        if len(a.children) != len(b.children):
+            extra, owner = (a.children, "first") if len(a.children) > len(b.children) else (b.children, "second")
+            node = extra[min(len(a.children), len(b.children))]
+            return f"only in the {owner}: {_label(node)} at {_where(node)}"
+        return None
+
+    if first.name != second.name or first.args != second.args:
+        return f"{_label(first)} at {_where(first)} against {_label(second)} at {_where(second)}"
+    found = compare(first, second)
+    return None if found is None else " > ".join(path) + ": " + found

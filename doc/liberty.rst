@@ -1,0 +1,234 @@
+Liberty files
+=============
+
+trawlib reads a Liberty file into a tree of groups, simple attributes, complex
+attributes and ``define`` statements, edits the tree and writes it again. Every
+value is kept as it was written: a number keeps its text, a string keeps its
+quotes, and a string that runs over several lines keeps its line breaks. Line
+continuations between tokens and comments are dropped. Tables are read as numpy
+arrays only when a caller asks for them. Each node carries the file, line and
+column where it starts, so an error in a table or an edit can point at its
+source.
+
+The writer prints a tree in one fixed layout, two spaces an indent level and one
+table row a line. Parse, write and parse again gives an equal tree, and a second
+write gives the same text.
+
+
+Syntax
+------
+
+The parser reads the Liberty that the kits on the machine use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Construct
+     - Example
+   * - group
+     - ``cell (sg13g2_inv_1) { ... }``, ``leakage_power () { ... }``
+   * - simple attribute
+     - ``area : 5.4432;``, ``function : "!(A)";``, ``vil : 0.3 * VDD;``
+   * - complex attribute
+     - ``capacitive_load_unit (1, pf);``, ``values ("1, 2", "3, 4");``
+   * - ``define``
+     - ``define (drive_note, cell, string);``
+   * - bus and bundle
+     - ``bus (Q) { pin (Q[1:0]) { ... } }``, ``bundle (D) { members (D0, D1); }``
+   * - quoted strings
+     - with ``\"`` escapes, over several lines with or without ``\``
+   * - line continuation
+     - ``\`` at the end of a line, anywhere between tokens
+   * - comments
+     - ``/* ... */`` and ``// ...``
+   * - numbers
+     - as words, ``2.5074e+00``, ``1'b0``, ``200k``
+
+A simple attribute whose value has several tokens on one line (``0.3 * VDD``)
+keeps them joined by one space. A missing semicolon after a statement is
+accepted. A file whose name ends in ``.gz`` is read through gzip.
+
+``include_file`` is refused with an error at its position, because an edit of
+the including file could not be written back without losing the split.
+
+A syntax error stops the parse and names file, line and column of the first
+fault in the file, for example ``x.lib:5:3: group cell (b) is not closed``.
+Nothing else escapes the parser: 2,000 random mutations of a small case, drawn
+from a fixed seed in ``tests/test_liberty_mutation.py``, each parse or raise
+this error.
+
+Most statements of a kit file are read by one regular expression each, and the
+rest (comments inside a statement, values of several tokens, escaped strings,
+missing semicolons) by a token reader. When the statement pattern was added, its
+trees and positions were compared with those of the token reader alone (the
+parser of commit 5327aa7) on the 118 kit files of the machine and on 60,000
+mutations of the files in ``tests/cases/``. They were equal wherever both
+parsed, and where a broken file held two faults the new parser reported the
+earlier one.
+
+
+Commands
+--------
+
+Every command that writes a file writes it to a temporary file beside the
+target, then renames it. A failure therefore leaves no partial file and never
+touches an existing output. The written file begins with a comment that holds
+the command line that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 58
+
+   * - Command
+     - Action
+   * - ``trawlib read FILE``
+     - parse and print a summary: library name, nominal conditions, cells and
+       their pins
+   * - ``trawlib roundtrip FILE``
+     - parse, write and parse again, compare the trees and print the first
+       difference with the positions of both sides
+   * - ``trawlib subset FILE --cell NAME ... -o OUT``
+     - keep the header and the named cells, in the order of the file
+   * - ``trawlib merge A B ... [--name NAME] -o OUT``
+     - one header and the cells of every input, in input order
+   * - ``trawlib scale FILE --cell NAME ... --group GROUP --factor F -o OUT``
+     - multiply the tables inside every group ``GROUP`` of the named cells
+   * - ``trawlib set FILE PATH VALUE -o OUT``
+     - set one attribute addressed by a group path
+
+Each command exits 0 on success and 1 with a message on standard error when
+its input is bad: a file that is missing or does not parse, a cell that the
+file does not hold, a factor that is not a finite number, headers that do not
+agree, or a value that is not Liberty.
+
+Merge
+~~~~~
+
+The cells of a merged library inherit the header of the first input, so merge
+refuses inputs whose headers differ in anything that a cell can inherit or
+refer to. It compares every simple and complex attribute of the library group,
+which covers the units, ``delay_model``, the thresholds, ``nom_process``,
+``nom_voltage``, ``nom_temperature``, ``default_operating_conditions`` and
+every other ``default_*`` attribute. An attribute set in one header and not in
+the other is a difference too, because the cells of the other file would
+inherit a new value. Numbers are compared as numbers (``1.2`` equals ``1.20``),
+strings without their quotes. ``voltage_map`` is compared supply by supply. The
+attributes ``comment``, ``date`` and ``revision`` describe a file, not its
+cells, and are taken from the first input.
+
+A header group that both inputs hold under the same name, such as a
+``lu_table_template``, an ``operating_conditions`` group or a wire-load model,
+must be equal in both. A header group or ``define`` found in one input only is
+carried into the merged header, since no cell of the other input refers to it.
+
+The error names every difference and both values with their files::
+
+    error: headers of a.lib and b.lib differ:
+      nom_voltage: 1.2 in a.lib, 1.08 in b.lib
+
+A cell found in two inputs is an error. The merged library takes the name of
+the first input unless ``--name`` is given.
+
+Scale
+~~~~~
+
+``scale`` multiplies every ``values`` table and every ``value`` attribute inside
+each group named ``GROUP`` of the named cells, at any depth. Indices are left as
+they are. ``--group internal_power`` scales the ``rise_power`` and
+``fall_power`` tables of the output pins (internal power) and of the input pins
+(hidden power), ``--group leakage_power`` the state leakage values, and
+``--group timing`` the delay and transition tables. The results are written
+with ten significant digits, so a factor of 1 gives back the text of the
+input. A named cell without the group, or whose groups hold no values, is an
+error.
+
+Set
+~~~
+
+A path is a list of steps separated by ``/``, relative to the library group,
+and ends in an attribute name:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 52
+
+   * - Path
+     - Addresses
+   * - ``nom_voltage``
+     - an attribute of the library
+   * - ``cell(sg13g2_inv_1)/pin(A)/capacitance``
+     - the capacitance of pin A
+   * - ``cell(sg13g2_nand3_1)/pin(Y)/timing[1]/timing_sense``
+     - the second ``timing`` group of pin Y
+   * - ``voltage_map[0]``
+     - the first of several ``voltage_map`` attributes
+
+A step ``name(args)`` matches a child group by name and arguments, quotes
+ignored. A step without parentheses matches the groups of that name whatever
+their arguments. Where a step matches more than one node, ``[N]`` picks one,
+counting from 0. An existing attribute keeps its place; a new simple attribute
+is placed before the first group of its parent. The value is written as given
+and must read as one Liberty value, so a string needs its quotes
+(``'"!(A)"'``). A complex attribute takes its values in parentheses:
+``trawlib set lib.lib 'voltage_map[0]' '(VDD, 1.08)' -o out.lib``.
+
+
+Consumers
+---------
+
+Every library that trawlib writes is read by OpenSTA and Yosys in the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Reader
+     - Check
+   * - OpenSTA
+     - ``sta/read_liberty.tcl`` reads the file and prints its number of cells.
+       Any other line of output, such as a warning, fails, and so does a count
+       that differs from the file's cells.
+   * - Yosys with ABC
+     - the characterised library maps ``tests/cases/mapping/small_logic.v``
+       through ``synth`` and ``abc -liberty``
+   * - Yosys with ``extract``
+     - a derived library maps a design that holds each of its cells' functions
+       once, by structural matching against needles written from the same
+       functions, and the mapped netlist holds one instance of each cell and
+       nothing else
+   * - trawlib
+     - ``trawlib roundtrip`` on every derived file
+
+A derived library may lack the inverter that ABC needs, so ABC cannot map it,
+and the structural match stands in. A buffer is a wire in any design and has
+nothing to match. ABC needs a two-input gate as well: the three-cell library of
+sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_buf_8 maps only a design of inverters
+(``tests/cases/mapping/inverters.v``), which shows that ABC reads its tables,
+and ``small_logic.v`` stands as the listed miss ``miss:abc_three_cells`` until
+the seven-cell library is written.
+
+
+Kit files
+---------
+
+``tests/test_liberty_roundtrip.py`` runs ``trawlib roundtrip`` on every
+``*.lib`` found at run time under ``$PDK_ROOT/ihp-sg13g2/libs.ref/*/lib/``,
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/`` (the two ccsnoise files
+included) and ``$PDK_ROOT/sky130_fd_sc_hdll/``, whose three Liberty files are
+gzipped. The files are read where they lie. On this machine that is 118 files,
+and all of them round trip.
+
+
+Parse time
+----------
+
+``bench/parse.py`` (``make bench``) times ``parse_file`` on
+``sky130_fd_sc_hd__tt_025C_1v80.lib`` (12.8 MB) and
+``sg13g2_stdcell_typ_1p20V_25C.lib`` against OpenSTA's ``read_liberty`` in the
+same run, and gives trawlib's time as a ratio of OpenSTA's. The target is at
+most 1.5 on the sky130 file. ``reports/bench_parse.md`` holds the last run.
+
+The parser keeps Python's garbage collector off while it builds a tree. The tree
+holds no cycles, and the collector's passes over the growing tree cost about a
+third of the parse time of a kit file.

@@ -1,0 +1,317 @@
+from __future__ import annotations
+
+import copy
+import math
+import re
+
+from .parser import LibertyError, parse_text
+from .tree import Attribute, ComplexAttribute, Define, Group, difference, unquote
+
+
+class EditError(ValueError):
+    pass
+
+
+# header attributes that describe a file rather than its cells; merge keeps the first input's
+DESCRIPTIVE = {"comment", "date", "revision"}
+
+
+def _source(library: Group) -> str:
+    return library.pos[0] if library.pos else library.args[0] if library.args else "<library>"
+
+
+def _cells(library: Group) -> dict[str, Group]:
+    return {unquote(cell.args[0]): cell for cell in library.groups("cell") if cell.args}
+
+
+def _unknown(library: Group, names) -> None:
+    known = _cells(library)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise EditError(f"{_source(library)}: no cell {', '.join(unknown)}")
+
+
+def subset(library: Group, cells: list[str]) -> Group:
+    """The header of `library` and the named cells, in the order of the file."""
+    if not cells:
+        raise EditError("subset needs at least one cell")
+    _unknown(library, cells)
+    keep = set(cells)
+    children = [
+        child for child in library.children
+        if not (isinstance(child, Group) and child.name == "cell") or unquote(child.args[0]) in keep
+    ]
+    return Group(library.name, list(library.args), children, library.pos)
+
+
+# merge
+
+def _number(text: str) -> float | None:
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
+def _same(a: str, b: str) -> bool:
+    """Equal as numbers where both are numbers, otherwise equal without quotes and spaces."""
+    x, y = _number(unquote(a)), _number(unquote(b))
+    if x is not None and y is not None:
+        return x == y
+    return " ".join(unquote(a).split()) == " ".join(unquote(b).split())
+
+
+def _header(library: Group) -> dict[str, list[tuple[str, ...]]]:
+    """Header attributes by name, each with the values of all its occurrences; voltage_map by supply."""
+    found: dict[str, list] = {}
+    for child in library.children:
+        if isinstance(child, (Group, Define)) or child.name in DESCRIPTIVE:
+            continue
+        if child.name == "voltage_map" and child.values:
+            found.setdefault(f"voltage_map ({unquote(child.values[0])})", []).append(tuple(child.values[1:]))
+        elif isinstance(child, Attribute):
+            found.setdefault(child.name, []).append((child.value,))
+        else:
+            found.setdefault(child.name, []).append(tuple(child.values))
+    return found
+
+
+def _agree(a: list[tuple[str, ...]] | None, b: list[tuple[str, ...]] | None) -> bool:
+    return (
+        a is not None and b is not None and len(a) == len(b)
+        and all(len(x) == len(y) and all(map(_same, x, y)) for x, y in zip(a, b))
+    )
+
+
+def _shown(values: list[tuple[str, ...]] | None) -> str:
+    if not values:
+        return "not set"
+    return " and ".join(", ".join(value) for value in values)
+
+
+def _group_key(group: Group) -> tuple:
+    return (group.name, tuple(" ".join(unquote(arg).split()) for arg in group.args))
+
+
+def header_conflicts(first: Group, second: Group) -> list[str]:
+    """Each header item that a cell can inherit or refer to and that the two libraries set differently."""
+    conflicts = []
+    a, b = _header(first), _header(second)
+    for name in sorted(set(a) | set(b)):
+        values_a, values_b = a.get(name), b.get(name)
+        if not _agree(values_a, values_b):
+            conflicts.append(
+                f"{name}: {_shown(values_a)} in {_source(first)}, {_shown(values_b)} in {_source(second)}"
+            )
+    defines_a = {tuple(map(unquote, d.values[:2])): d for d in first.children if isinstance(d, Define)}
+    for define in (d for d in second.children if isinstance(d, Define)):
+        other = defines_a.get(tuple(map(unquote, define.values[:2])))
+        if other is not None and not _agree([tuple(other.values)], [tuple(define.values)]):
+            conflicts.append(
+                f"define ({', '.join(define.values[:2])}): {', '.join(other.values)} in {_source(first)}, "
+                f"{', '.join(define.values)} in {_source(second)}"
+            )
+    groups_a = {_group_key(g): g for g in first.groups() if g.name != "cell"}
+    for group in second.groups():
+        other = groups_a.get(_group_key(group))
+        if group.name == "cell" or other is None:
+            continue
+        found = difference(other, group)
+        if found is not None:
+            conflicts.append(f"{group.name} ({', '.join(group.args)}) differs: {found}")
+    return conflicts
+
+
+def merge(libraries: list[Group], name: str | None = None) -> Group:
+    """One header and every cell; the headers must agree in all a cell can inherit or refer to."""
+    if len(libraries) < 2:
+        raise EditError("merge needs at least two libraries")
+    first = libraries[0]
+    header = [child for child in first.children if not (isinstance(child, Group) and child.name == "cell")]
+    merged = Group(first.name, [name] if name else list(first.args), header, first.pos)
+    owners = {cell: _source(first) for cell in _cells(first)}
+    cells = list(first.groups("cell"))
+    for library in libraries[1:]:
+        conflicts = header_conflicts(merged, library)
+        if conflicts:
+            raise EditError(
+                f"headers of {_source(first)} and {_source(library)} differ:\n  " + "\n  ".join(conflicts)
+            )
+        for cell, group in _cells(library).items():
+            if cell in owners:
+                raise EditError(f"cell {cell} is in both {owners[cell]} and {_source(library)}")
+            owners[cell] = _source(library)
+            cells.append(group)
+        have_groups = {_group_key(g) for g in merged.groups()}
+        have_defines = {tuple(map(unquote, d.values[:2])) for d in header if isinstance(d, Define)}
+        for child in library.children:
+            if isinstance(child, Group) and child.name != "cell" and _group_key(child) not in have_groups:
+                header.append(child)
+            elif isinstance(child, Define) and tuple(map(unquote, child.values[:2])) not in have_defines:
+                header.insert(_after_defines(header), child)
+    merged.children = header + cells
+    return merged
+
+
+def _after_defines(header: list) -> int:
+    places = [index for index, child in enumerate(header) if isinstance(child, Define)]
+    return places[-1] + 1 if places else 0
+
+
+# scale
+
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def _scaled(text: str, factor: float, where: str) -> str:
+    def one(match: re.Match) -> str:
+        return f"{float(match.group()) * factor:.10g}"
+
+    body = unquote(text)
+    if any(item.strip() and not _NUMBER.fullmatch(item.strip()) for item in body.split(",")):
+        raise EditError(f"{where}: not a list of numbers: {text}")
+    scaled = _NUMBER.sub(one, body)
+    return f'"{scaled}"' if text.startswith('"') else scaled
+
+
+def _tables(group: Group):
+    for child in group.children:
+        if isinstance(child, Group):
+            yield from _tables(child)
+        elif child.name == "values" and isinstance(child, ComplexAttribute):
+            yield group, child
+        elif child.name == "value" and isinstance(child, Attribute):
+            yield group, child
+
+
+def _groups_named(group: Group, name: str):
+    for child in group.groups():
+        if child.name == name:
+            yield child
+        else:
+            yield from _groups_named(child, name)
+
+
+def _position(node) -> str:
+    return "{}:{}:{}".format(*node.pos) if node.pos else node.name
+
+
+def scale(library: Group, cells: list[str], group_name: str, factor: float) -> Group:
+    """Multiply every table (`values`) and `value` inside the named groups of the named cells."""
+    if not isinstance(factor, (int, float)) or not math.isfinite(factor):
+        raise EditError(f"the factor must be a finite number, not {factor}")
+    if not cells:
+        raise EditError("scale needs at least one cell")
+    _unknown(library, cells)
+    result = Group(library.name, list(library.args), list(library.children), library.pos)
+    for index, child in enumerate(result.children):
+        if not (isinstance(child, Group) and child.name == "cell" and unquote(child.args[0]) in cells):
+            continue
+        cell = copy.deepcopy(child)
+        result.children[index] = cell
+        targets = list(_groups_named(cell, group_name))
+        if not targets:
+            raise EditError(f"{_source(library)}: cell {unquote(cell.args[0])} has no {group_name} group")
+        count = 0
+        for target in targets:
+            for _, node in _tables(target):
+                if isinstance(node, Attribute):
+                    node.value = _scaled(node.value, factor, _position(node))
+                else:
+                    node.values = [_scaled(row, factor, _position(node)) for row in node.values]
+                count += 1
+        if not count:
+            raise EditError(
+                f"{_source(library)}: the {group_name} groups of {unquote(cell.args[0])} hold no values"
+            )
+    return result
+
+
+# set
+
+_STEP = re.compile(r"\s*([A-Za-z_][\w.]*)\s*(?:\(([^()]*)\))?\s*(?:\[(\d+)\])?\s*$")
+
+
+def _steps(path: str) -> list[tuple[str, list[str] | None, int | None]]:
+    steps = []
+    for text in path.split("/"):
+        match = _STEP.match(text)
+        if not match:
+            raise EditError(f"path {path!r}: cannot read step {text!r}")
+        name, args, index = match.groups()
+        arguments = None if args is None else [" ".join(unquote(a.strip()).split()) for a in args.split(",")]
+        if arguments == [""]:
+            arguments = []
+        steps.append((name, arguments, None if index is None else int(index)))
+    return steps
+
+
+def _pick(found: list, description: str, index: int | None, where: str):
+    if not found:
+        raise EditError(f"{where} has no {description}")
+    if index is None:
+        if len(found) > 1:
+            raise EditError(f"{where} has {len(found)} {description}; add [N] to pick one")
+        return found[0]
+    if index >= len(found):
+        raise EditError(f"{where} has {len(found)} {description}, so [{index}] is out of range")
+    return found[index]
+
+
+def _place(children: list, node) -> int:
+    return next(index for index, child in enumerate(children) if child is node)
+
+
+def set_attribute(library: Group, path: str, value: str) -> Group:
+    """Set one attribute addressed by a group path such as `cell(sg13g2_inv_1)/pin(A)/capacitance`.
+
+    A group step without arguments matches any arguments; `[N]` picks among several matches.
+    The value is written as given and must read as Liberty.
+    """
+    steps = _steps(path)
+    # groups along the path are copied, the rest of the tree is shared with `library`
+    result = Group(library.name, list(library.args), list(library.children), library.pos)
+    group, where = result, f"library ({', '.join(library.args)})"
+    for name, arguments, index in steps[:-1]:
+        found = [
+            child for child in group.groups(name)
+            if arguments is None or [" ".join(unquote(a).split()) for a in child.args] == arguments
+        ]
+        label = name if arguments is None else f"{name} ({', '.join(arguments)})"
+        chosen = _pick(found, f"group {label}", index, where)
+        copied = Group(chosen.name, list(chosen.args), list(chosen.children), chosen.pos)
+        group.children[_place(group.children, chosen)] = copied
+        group = copied
+        where = f"{where} > {name} ({', '.join(group.args)})"
+    name, arguments, index = steps[-1]
+    if arguments is not None:
+        raise EditError(f"path {path!r} must end in an attribute name, not a group")
+    existing = [child for child in group.children if not isinstance(child, Group) and child.name == name]
+    complex_kind = (
+        isinstance(existing[0], ComplexAttribute) if existing
+        else value.strip().startswith("(") and value.strip().endswith(")")
+    )
+    if complex_kind:
+        inner = value.strip()
+        if inner.startswith("(") and inner.endswith(")"):
+            inner = inner[1:-1]
+        text = f"library (x) {{\n{name} ({inner});\n}}\n"
+    else:
+        text = f"library (x) {{\n{name} : {value};\n}}\n"
+    try:
+        parsed = parse_text(text, filename="<value>")
+    except LibertyError as error:
+        raise EditError(f"value {value!r} for {name} is not Liberty: {error.message}") from None
+    if len(parsed.children) != 1:
+        raise EditError(f"value {value!r} for {name} is not one Liberty value")
+    node = parsed.children[0]
+    node.pos = None
+    if existing:
+        target = _pick(existing, f"attribute {name}", index, where)
+        group.children[_place(group.children, target)] = node
+    elif index is not None:
+        raise EditError(f"{where} has no attribute {name}")
+    else:
+        places = [i for i, child in enumerate(group.children) if isinstance(child, Group)]
+        group.children.insert(places[0] if places else len(group.children), node)
+    return result

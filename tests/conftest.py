@@ -1,0 +1,39 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+LIBRARY = ROOT / "lib" / "trawlib_sg13g2_typ_1p20V_25C.lib"
+
+
+def trawlib(*args, cwd=ROOT):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run(
+        [sys.executable, "-m", "trawlib", *map(str, args)], cwd=cwd, env=environment, capture_output=True, text=True
+    )
+
+
+def write_cases(folder):
+    """Derived libraries written by each command from the committed library."""
+    commands = {
+        "subset_nand3.lib": ["subset", LIBRARY, "--cell", "sg13g2_nand3_1"],
+        "subset_inv_buf.lib": ["subset", LIBRARY, "--cell", "sg13g2_inv_1", "sg13g2_buf_8"],
+        "scaled.lib": ["scale", LIBRARY, "--cell", "sg13g2_inv_1", "--group", "internal_power", "--factor", "1.25"],
+        "set.lib": ["set", LIBRARY, "cell(sg13g2_inv_1)/pin(A)/capacitance", "0.005"],
+    }
+    for name, command in commands.items():
+        result = trawlib(*command, "-o", folder / name)
+        assert result.returncode == 0, result.stderr
+    result = trawlib("merge", folder / "subset_nand3.lib", folder / "subset_inv_buf.lib", "-o", folder / "merged.lib")
+    assert result.returncode == 0, result.stderr
+    return [folder / name for name in [*commands, "merged.lib"]]
+
+
+@pytest.fixture(scope="session")
+def derived(tmp_path_factory):
+    return write_cases(tmp_path_factory.mktemp("derived"))
+
+

@@ -1,0 +1,123 @@
+from pathlib import Path
+
+import pytest
+
+from trawlib.characterize import config as config_module
+from trawlib.checks import consumers
+from trawlib.checks.consumers import ConsumerError, extract_sources, sta_read, yosys_abc, yosys_extract
+
+from conftest import LIBRARY
+
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
+MAPPING = CASES / "mapping"
+BUILT = ROOT / config_module.load(ROOT / "configs" / "sg13g2_typ.toml").library_path()
+
+
+def derived_names():
+    return ["subset_nand3", "subset_inv_buf", "scaled", "set", "merged"]
+
+
+@pytest.mark.parametrize("index", range(5), ids=derived_names())
+def test_opensta_reads_each_derived_library_cleanly(derived, index):
+    assert sta_read(derived[index]) >= 1
+
+
+@pytest.mark.parametrize("index", range(5), ids=derived_names())
+def test_yosys_maps_its_own_functions_with_each_derived_library(derived, index):
+    found = yosys_extract(derived[index])
+    # buf_8 is a wire in any design and has nothing to match
+    assert "sg13g2_buf_8" not in found and all(count == 1 for count in found.values())
+
+
+@pytest.mark.parametrize("path", [LIBRARY, BUILT], ids=["committed", "built"])
+def test_opensta_reads_the_written_library(path):
+    assert sta_read(path) == 3
+
+
+@pytest.mark.parametrize("path", [LIBRARY, BUILT], ids=["committed", "built"])
+def test_abc_reads_the_written_library(path):
+    # a design of inverters only needs no two-input gate, so it shows that ABC reads the tables
+    assert yosys_abc(path, MAPPING / "inverters.v", "inverters") == {"sg13g2_inv_1": 3}
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="miss:abc_three_cells ABC needs a two-input gate to map; inv_1, nand3_1 and buf_8 have none",
+)
+def test_abc_maps_a_small_design_with_the_full_library():
+    found = yosys_abc(LIBRARY, MAPPING / "small_logic.v", "small_logic")
+    assert set(found) <= {"sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_buf_8"}
+
+
+def test_sta_read_fails_on_a_warning(tmp_path):
+    text = LIBRARY.read_text().replace('related_pin : "A";', 'related_pin : "Q";', 1)
+    (tmp_path / "warning.lib").write_text(text)
+    with pytest.raises(ConsumerError, match="Warning .*port Q not found"):
+        sta_read(tmp_path / "warning.lib")
+
+
+def test_sta_read_fails_on_a_missing_file_and_a_missing_script(tmp_path):
+    with pytest.raises(OSError):
+        sta_read(tmp_path / "missing.lib")
+    with pytest.raises(ConsumerError, match="no such script"):
+        sta_read(LIBRARY, script=tmp_path / "missing.tcl")
+
+
+def test_sta_read_fails_on_an_unexpected_line(tmp_path):
+    script = tmp_path / "chatty.tcl"
+    script.write_text((ROOT / "sta" / "read_liberty.tcl").read_text() + 'puts "one more line"\n')
+    with pytest.raises(ConsumerError, match="one more line"):
+        sta_read(LIBRARY, script=script)
+
+
+def test_sta_read_fails_on_a_wrong_cell_count(tmp_path):
+    script = tmp_path / "short.tcl"
+    script.write_text('read_liberty $::env(TRAWLIB_LIBERTY)\nputs "read 2 cells"\n')
+    with pytest.raises(ConsumerError, match="3 cells expected"):
+        sta_read(LIBRARY, script=script)
+
+
+def test_a_missing_tool_fails(monkeypatch):
+    monkeypatch.setattr(consumers.shutil, "which", lambda name: None)
+    with pytest.raises(ConsumerError, match="sta is not on PATH"):
+        sta_read(LIBRARY)
+    with pytest.raises(ConsumerError, match="yosys is not on PATH"):
+        yosys_extract(LIBRARY)
+
+
+def test_extract_sources_put_larger_functions_first():
+    needles, design, expected = extract_sources(LIBRARY)
+    assert expected == {"sg13g2_nand3_1": 1, "sg13g2_inv_1": 1}
+    assert needles.index("module sg13g2_nand3_1") < needles.index("module sg13g2_inv_1")
+    assert "assign Y = ~((A & B) & C);" in needles
+    assert "assign c0_Y = ~((c0_A & c0_B) & c0_C);" in design
+
+
+def test_extract_fails_on_a_library_of_buffers(tmp_path):
+    path = tmp_path / "buffers.lib"
+    path.write_text(
+        'library (b) {\n  cell (b1) {\n    pin (A) { direction : input; }\n'
+        '    pin (X) { direction : output; function : "A"; }\n  }\n}\n'
+    )
+    with pytest.raises(ConsumerError, match="no cell with logic"):
+        yosys_extract(path)
+
+
+def test_extract_fails_on_a_garbled_function(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(
+        'library (g) {\n  cell (g1) {\n    pin (A) { direction : input; }\n'
+        '    pin (Y) { direction : output; function : "!(A"; }\n  }\n}\n'
+    )
+    with pytest.raises(ConsumerError, match="g1/Y"):
+        yosys_extract(path)
+
+
+def test_a_netlist_cell_outside_the_library_fails():
+    netlist = "module top(a, y);\n  sg13g2_inv_1 _0_ (\n  );\n  nokit_and2_1 _1_ (\n  );\nendmodule\n"
+    with pytest.raises(ConsumerError, match="nokit_and2_1"):
+        consumers._instances(netlist, {"sg13g2_inv_1"})
+    assert consumers._instances(netlist.replace("nokit_and2_1", "sg13g2_inv_1"), {"sg13g2_inv_1"}) == {
+        "sg13g2_inv_1": 2
+    }

@@ -11,7 +11,7 @@ The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) w
 | `make lib` | set-up, extraction, characterisation, and the library in `build/lib/` with its copy in `lib/` |
 | `make test` | set-up, then characterisation afresh, the unit tests, the project's own checks and `signoff run` |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. `JOBS=N` sets the number of ngspice workers (default: the number of cores). The committed reports are remade by `make reports`.
+Both create `.venv` with Python 3.11 and install trawlib into it. `JOBS=N` sets the number of ngspice workers (default: the number of cores). The committed reports are remade by `make reports`, and `make bench` times the parser against OpenSTA into `reports/bench_parse.md`.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
@@ -24,6 +24,13 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib check second CONFIG` | one point of each kind of figure against an independent `ngspice` deck |
 | `trawlib check complete CONFIG` | every arc, state and table that the cell functions call for is written or pending |
 | `trawlib read FILE` | parse a Liberty file and print a summary |
+| `trawlib roundtrip FILE` | parse, write and parse again, and print the first difference |
+| `trawlib subset FILE --cell NAME ... -o OUT` | the header and the named cells |
+| `trawlib merge A B ... -o OUT` | one header and all cells; the headers must agree in all that a cell inherits |
+| `trawlib scale FILE --cell NAME --group GROUP --factor F -o OUT` | multiply the tables of the named groups of a cell |
+| `trawlib set FILE PATH VALUE -o OUT` | set one attribute, such as `cell(sg13g2_inv_1)/pin(A)/capacitance` |
+
+The Liberty commands are described in `doc/liberty.rst`.
 
 ## Tools the project needs
 
@@ -32,7 +39,7 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | ngspice 45 with `libngspice.so` | every simulation; `ngspice` itself for the one-point second simulations |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
 | `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml`) |
-| OpenSTA and Yosys | the consumers of the library, run by `signoff` |
+| OpenSTA and Yosys | the consumers of the library, run by `signoff` and by the tests of every written and derived library |
 | Python 3.11 with numpy and tqdm; pytest for the tests | trawlib itself |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, which CI prints.
@@ -48,7 +55,10 @@ ngspice is driven through its shared library by trawlib's own ctypes binding (`s
 | `src/trawlib/liberty/` | Liberty parser, tree, writer and table lookup |
 | `src/trawlib/spice/` | libngspice binding, deck templates, waveform measurement |
 | `src/trawlib/characterize/` | config, kit, states, point plans, workers, refinement, model and library builder, convergence study |
-| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check |
+| `src/trawlib/liberty/edit.py` | subset, merge, scale and set |
+| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check, the OpenSTA and Yosys readers |
+| `sta/` | Tcl scripts for OpenSTA |
+| `bench/` | benchmarks, run by `make bench` and not by CI |
 | `configs/` | one TOML file per library |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `lib/`, `reports/` | the committed library and short reports |
