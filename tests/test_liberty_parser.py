@@ -198,3 +198,19 @@ def test_plain_and_decorated_statements_give_the_same_tree():
     assert plain == decorated
     assert [child.pos[1:] for child in plain.children] == [(2, 3), (3, 3), (4, 3), (5, 3)]
     assert [child.pos[1:] for child in decorated.children] == [(2, 3), (3, 3), (5, 3), (7, 3)]
+
+
+def test_bundle_and_bus_groups():
+    tree = parse_text(
+        "library (x) {\n  type (bus4) { base_type : array; bit_from : 3; bit_to : 0; }\n"
+        "  cell (c) {\n    bundle (D) {\n      members (D0, D1);\n      direction : input;\n"
+        "      pin (D0) { capacitance : 0.001; }\n    }\n"
+        "    bus (Q) {\n      bus_type : bus4;\n      pin (Q[3:0]) { direction : output; }\n      pin (Q[2]) { }\n    }\n"
+        "  }\n}\n"
+    )
+    cell = tree.find("cell", "c")
+    bundle = cell.find("bundle", "D")
+    assert bundle.complex_attribute("members").values == ["D0", "D1"]
+    assert bundle.find("pin", "D0").attribute("capacitance") == "0.001"
+    assert [pin.args for pin in cell.find("bus", "Q").groups("pin")] == [["Q[3:0]"], ["Q[2]"]]
+    assert tree.find("type", "bus4").attribute("bit_from") == "3"
