@@ -362,3 +362,13 @@ def test_merge_compares_complex_values_item_by_item():
     c = parse_text("library (c) { capacitive_load_unit (1, ff); cell (z) { area : 1; } }", "c.lib")
     with pytest.raises(EditError, match="capacitive_load_unit: 1, pf in a.lib, 1, ff in c.lib"):
         merge([a, c])
+
+
+def test_written_comment_holds_the_command_line(tmp_path):
+    from trawlib import cli
+
+    output = tmp_path / "one.lib"
+    assert cli.main(["subset", str(LIBRARY), "--cell", "sg13g2_inv_1", "-o", str(output)]) == 0
+    assert output.read_text().startswith(
+        f"/*\n  Written by 'trawlib subset {LIBRARY} --cell sg13g2_inv_1 -o {output}'.\n*/\n"
+    )

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import shlex
 import sys
@@ -57,7 +56,7 @@ def command_roundtrip(args):
 def _derived(args, library):
     from trawlib.liberty import write_file
 
-    command = " ".join(shlex.quote(word) for word in ["trawlib", *sys.argv[1:]])
+    command = " ".join(shlex.quote(word) for word in ["trawlib", *args.argv])
     write_file(library, args.output, header_comment=f"Written by '{command}'.")
     print(f"wrote {args.output} ({len(library.groups('cell'))} cells)")
     return 0
@@ -85,8 +84,6 @@ def command_scale(args):
         factor = float(args.factor)
     except ValueError:
         raise EditError(f"the factor must be a finite number, not {args.factor!r}") from None
-    if not math.isfinite(factor):
-        raise EditError(f"the factor must be a finite number, not {args.factor!r}")
     return _derived(args, scale(parse_file(args.file), args.cell, args.group, factor))
 
 
@@ -249,7 +246,9 @@ def parser():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(argv)
+    args.argv = argv
     try:
         return args.run(args)
     except LibertyError as error:

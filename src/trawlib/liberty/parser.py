@@ -146,7 +146,7 @@ class _Parser:
         statement = _STATEMENT.match
         items = _ITEMS.findall
         nodes, offsets = self.nodes, self.offsets
-        place, offset_of = nodes.append, offsets.append
+        add_node, add_offset = nodes.append, offsets.append
         position = 0
         while True:
             top = stack[-1]
@@ -177,8 +177,8 @@ class _Parser:
                 else:
                     node = ComplexAttribute(name, args)
             top.children.append(node)
-            place(node)
-            offset_of(match.start("name"))
+            add_node(node)
+            add_offset(match.start("name"))
         self.place()
         top = stack[-1]
         if top is not root:
