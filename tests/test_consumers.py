@@ -94,23 +94,18 @@ def test_extract_sources_put_larger_functions_first():
     assert "assign c0_Y = ~((c0_A & c0_B) & c0_C);" in design
 
 
-def test_extract_fails_on_a_library_of_buffers(tmp_path):
-    path = tmp_path / "buffers.lib"
+@pytest.mark.parametrize(
+    "function, message",
+    [("A", "no cell with logic"), ("!(A", "c1/Y")],
+    ids=["buffers only", "garbled function"],
+)
+def test_extract_fails_on_a_library_it_cannot_map(tmp_path, function, message):
+    path = tmp_path / "case.lib"
     path.write_text(
-        'library (b) {\n  cell (b1) {\n    pin (A) { direction : input; }\n'
-        '    pin (X) { direction : output; function : "A"; }\n  }\n}\n'
+        'library (c) {\n  cell (c1) {\n    pin (A) { direction : input; }\n'
+        f'    pin (Y) {{ direction : output; function : "{function}"; }}\n  }}\n}}\n'
     )
-    with pytest.raises(ConsumerError, match="no cell with logic"):
-        yosys_extract(path)
-
-
-def test_extract_fails_on_a_garbled_function(tmp_path):
-    path = tmp_path / "garbled.lib"
-    path.write_text(
-        'library (g) {\n  cell (g1) {\n    pin (A) { direction : input; }\n'
-        '    pin (Y) { direction : output; function : "!(A"; }\n  }\n}\n'
-    )
-    with pytest.raises(ConsumerError, match="g1/Y"):
+    with pytest.raises(ConsumerError, match=message):
         yosys_extract(path)
 
 

@@ -51,12 +51,16 @@ def test_merge_of_two_subsets_gives_back_the_library():
         assert merged.find("cell", name) == library.find("cell", name)
 
 
-@pytest.mark.parametrize("order", ["ab", "ba"])
-def test_merge_refuses_a_different_nom_voltage_and_names_both(order):
-    inputs = [parse_file(MERGE / f"nom_voltage_{letter}.lib") for letter in order]
+def merge_error(case, order):
+    inputs = [parse_file(MERGE / f"{case}_{letter}.lib") for letter in order]
     with pytest.raises(EditError) as caught:
         merge(inputs)
-    message = str(caught.value)
+    return inputs, str(caught.value)
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_merge_refuses_a_different_nom_voltage_and_names_both(order):
+    inputs, message = merge_error("nom_voltage", order)
     first, second = (inputs[0].pos[0], inputs[1].pos[0])
     assert "nom_voltage" in message
     assert "1.2 in " in message and "1.08 in " in message
@@ -113,10 +117,7 @@ def test_merge_compares_numbers_as_numbers():
 
 @pytest.mark.parametrize("order", ["ab", "ba"])
 def test_merge_refuses_a_template_of_the_same_name_with_another_index(order):
-    inputs = [parse_file(MERGE / f"tables_{letter}.lib") for letter in order]
-    with pytest.raises(EditError) as caught:
-        merge(inputs)
-    message = str(caught.value)
+    _, message = merge_error("tables", order)
     assert "lu_table_template (delay_2x2)" in message
     assert '"0.001, 0.01"' in message and '"0.001, 0.02"' in message
 
