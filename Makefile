@@ -45,6 +45,7 @@ signoff:
 
 bench: setup
 	$(BIN)/python bench/parse.py --report reports/bench_parse.md
+	$(BIN)/python bench/characterize.py --jobs 8 2 --report reports/bench.md
 
 test: characterize unit checks signoff
 

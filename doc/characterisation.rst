@@ -59,8 +59,8 @@ derived unit of the library, capacitance times voltage squared, which is 1 pJ.
 Simulation
 ----------
 
-Worker
-~~~~~~
+Worker and children
+~~~~~~~~~~~~~~~~~~~
 
 A worker is one process for one cell. It owns the run folder
 ``build/run/CONFIG/CELL/`` and writes there a ``.spiceinit``, which is the kit's
@@ -68,14 +68,36 @@ file followed by ``set num_threads=1``, and a deck with the models, the extracte
 netlist, the supplies, one PWL source for each input and the load capacitor.
 ngspice 45 starts two OpenMP threads unless ``num_threads`` is set, and
 ``OMP_NUM_THREADS`` does not stop it. The worker loads libngspice once, sources
-the deck once and runs each point by ``alter`` of the sources and the load
-followed by ``tran``. The waveforms are read from memory.
+the deck once and finds the leakage of every input vector. It never runs a
+transient itself. Points are run by children that the worker forks after the
+load, so each child inherits the loaded circuit and no child loads the models.
+A point is run by ``alter`` of the sources and the load followed by ``tran``,
+and its waveforms are read from memory.
 
-``-j`` sets how many workers run at once. A cell is one worker, so more workers
-than cells gain nothing. A progress bar on standard error counts the transients.
-Each worker writes ``build/raw/CONFIG/CELL.json`` with the settings, grids,
-leakage, refinement log and simulated points of its cell. The builder reads only these
-files, the config and the header and functions of the kit.
+The points of a refinement step are sorted by their expected cost, largest
+first, and cut into shares of at most 24 points, or fewer so that each slot
+gets two shares. A child runs its share in order and sends one record a point
+through a pipe as each finishes. When a child is killed or its ngspice takes
+its controlled exit, only the point in flight has no record. That point is
+tried once more, first in a fresh child that is forked from the worker's clean
+load and takes the rest of the share. A point whose child dies twice is a
+failed point with the cause as its reason. A runaway transient is stopped by
+ngspice itself after ``max_time_points`` time points (``stop after``), never
+by a time-out, and is then a failed point.
+
+The main process schedules all cells. ``-j`` is the number of slots, which the
+model loads and the children of all cells share, and a free slot goes to the
+waiting share with the largest expected cost of any cell. a221oi_1, with 21
+sensitizing states, therefore spreads over all slots. The records do not
+depend on ``-j`` or on the shares: every transient starts from the state of
+the load, and the first window of a point depends only on earlier rounds (see
+`Windows`_). A progress bar on standard error counts the points against the
+planned total (grid and first probe round of every cell, raised as later
+rounds are planned) and gives the time left. Each worker writes
+``build/raw/CONFIG/CELL.json`` with the settings, grids, leakage, refinement
+log, simulated points, the transients and ngspice CPU of each point, and the
+number of children. The builder reads only these files, the config and the
+header and functions of the kit.
 
 Stimulus and load
 ~~~~~~~~~~~~~~~~~
@@ -96,13 +118,49 @@ energy to agree with that of the state B low, C low within 0.25 fJ.
 The load is an ideal capacitor equal to the load index. Hidden-power points use
 the first load of the grid.
 
-Segments and settling
-~~~~~~~~~~~~~~~~~~~~~
+Step control
+~~~~~~~~~~~~
 
-A segment lasts the full ramp plus ``settle_base_ns``, and for an arc point also
-``settle_ns_per_pf`` times the load divided by the drive strength. The first
-edge starts 0.05 ns into the run. At the end of each of the four segments the
-following must hold:
+The step is fine while the input ramps and the output responds, and coarse
+while the cell settles. ngspice has no maximum step that changes during a run,
+so the fine span is held by breakpoints. Each transient pauses at its second
+time point (``stop after 2``), the breakpoints are added through
+``ngSpice_SetBkpt`` and the run resumes. At its first time point a resume
+would start the run over and drop them. ngspice starts the interval after a
+breakpoint at a tenth of its length and at most doubles the step, so with
+breakpoints ``breakpoint_steps`` (2.5) fine steps apart no step inside the
+span exceeds the fine step. The fine step is ``step_fraction`` of the full
+ramp, at most ``step_ceiling_ns``. The span starts with each edge and lasts the
+ramp plus ``fine_span_ns``, or up to the next edge. The maximum step of the
+run is ``settle_step_ns``, and ``trtol`` is tightened to 1 so that the
+truncation error control resolves fast output edges after slow inputs.
+
+The stop time of a run must not fall on the grid of settle steps after the
+last breakpoint. Where it did (xnor2_1 A with B low at 0.174 ns and 0.3 pF,
+20.58 ns segments), rounding left the last accepted time 3.9e-21 s short of
+the stop, and ngspice tried that sliver as a step and stopped with "Timestep
+too small ... trouble with node vin_b#branch". Its XSPICE build does not even
+out the last two steps before the final time. A breakpoint one settle step
+before the stop removes the sliver, because the steps after a breakpoint
+follow a fixed pattern. ``tests/test_timestep.py`` runs that point and the
+nor2b_2 case (A with B_N high at 0.174 ns and 0.6 pF), which failed the same
+way.
+
+Windows
+~~~~~~~
+
+A segment is a length of the ladder 2^(k/``window_ladder``) ns. In the grid
+round a point takes the shortest ladder length that covers the full ramp plus
+``settle_base_ns``, and for an arc point also ``settle_ns_per_pf`` times the
+load divided by the drive strength. A point of a later round takes the
+shortest ladder length that also covers the segments which the bracketing grid
+points of the same state and kind needed in earlier rounds. No window depends
+on a point that another child may or may not have finished, which matters
+because a near-zero energy moves with the window even when every settle rule
+holds (xnor2_1 B rising with A low at 18.6 ps and 1 fF gave −0.419, −0.413
+and −0.405 fJ with 1.0, 1.25 and 2.0 ns segments). The first edge starts
+0.05 ns into the run. At the end of each of the four segments the following
+must hold:
 
 * the output is within 10 % of VDD of the rail that the function gives,
 * the energy that the load still has to draw, C·\|v_out − rail\|·VDD, is below
@@ -111,7 +169,8 @@ following must hold:
   ``settle_current_fraction`` of its peak in the segment.
 
 If a segment has not settled, the point is run again with the segment doubled,
-at most ``window_doublings`` times. A point that still has not settled, whose
+at most ``window_doublings`` times. The raw file and the build output give the
+number of points that doubled. A point that still has not settled, whose
 output does not reach its rail, whose run ngspice reports as failed, or whose
 measurement fails is a failed point. A failed point gives no value, and the
 arcs or the hidden power of its input are left out of the library and listed
@@ -137,18 +196,36 @@ Settings
    * - ``reltol``
      - 1e-4
      - relative tolerance
+   * - ``trtol``
+     - 1.0
+     - truncation error factor (ngspice's default is 7)
    * - ``step_fraction``
      - 0.07
-     - maximum step as a share of the full input ramp
+     - fine step as a share of the full input ramp
    * - ``step_ceiling_ns``
      - 0.02
-     - ceiling of the maximum step (20 ps)
+     - ceiling of the fine step (20 ps)
+   * - ``fine_span_ns``
+     - 0.5
+     - length of the fine span after the ramp
+   * - ``breakpoint_steps``
+     - 2.5
+     - fine steps between two breakpoints of the fine span
+   * - ``settle_step_ns``
+     - 0.1
+     - maximum step of the run (100 ps)
+   * - ``max_time_points``
+     - 200000
+     - time points after which ngspice stops a run
    * - ``settle_base_ns``
      - 1.0
      - segment length beyond the ramp
    * - ``settle_ns_per_pf``
      - 30.0
      - segment length added per pF of load and unit of drive, arc points only
+   * - ``window_ladder``
+     - 4
+     - ladder lengths in each doubling of the segment
    * - ``settle_energy_fj``
      - 0.1
      - largest energy the load may still have to draw at the end of a segment
@@ -276,20 +353,37 @@ hidden template. A grid belongs to an input and is shared by all its states, so
 that the states can be grouped. Refinement then proceeds as follows.
 
 1. The grid is simulated in each state.
-2. Probes are placed at the geometric midpoint of each interval of each axis, at
-   each value of the other axis, and at the centre of each grid cell, where both
-   values are midpoints. They are
-   simulated in each state. A probe position is simulated once.
+2. Probes are placed at the centre of each grid cell, where both values are
+   geometric midpoints of their intervals, and simulated in each state. A
+   probe position is simulated once.
 3. A probe misses when bilinear interpolation in the table differs from the
-   probe's simulated figure by more than the refinement bound. Its miss is that
-   difference divided by the bound.
-4. A missed midpoint adds its axis value to the grid, and a missed centre adds
-   both of its values. A round adds at most ceil(room / rounds left) values to
-   an axis, the largest misses first, where the room is ``values_per_axis`` less
-   the values added before. The added rows and columns are simulated in each
-   state.
-5. After ``rounds`` rounds, a last probe round covers the new intervals. An
-   input whose arcs or hidden power still miss is left out with its worst miss.
+   probe's simulated figure by more than the refinement target. Its miss is
+   that difference divided by the target.
+4. A missed centre adds both of its values to the grid. A round adds at most
+   ceil(room / rounds left) values to an axis, the largest misses first, where
+   the room is ``values_per_axis`` less the values added before. The added
+   rows and columns are simulated in every state, because all states share the
+   grid.
+5. The next round probes the new grid cells, but only in the states that
+   missed in the round before. A state whose probes all met the target on the
+   coarser grid is not probed again.
+6. After ``rounds`` rounds, a last probe round covers the new grid cells of the
+   states that still missed.
+7. Acceptance judges every probe of the input against the tables as they are
+   written: each state's own delay and transition tables, and for energy the
+   mean of the state's grouped class. The bound is that of the unseen-point
+   check less the shares of grouping and integration, 3.75 % or 1.7 fJ for
+   energy and 4.8 % or 1.95 ps for delay and transition. An input with a probe
+   past it is left out with its worst miss. Probes past the target but inside
+   the acceptance bound are counted in the refinement log.
+
+Probing only cell centres, rather than also every interval midpoint at every
+value of the other axis, takes a 7x7 grid from 120 probes a state to 36. To
+leading order a centre misses by at least as much as the interval midpoints
+around it where the curvatures along the two axes share a sign. Where they do
+not, a centre can hide a miss, and the unseen-point check, whose points lie
+anywhere inside the intervals, and signoff's comparison between grid points
+are what judge the table.
 
 Hidden grids are refined in the same way along their one axis. The raw file
 keeps the refinement log of each input, with the probes, misses and added
@@ -308,12 +402,30 @@ values of each round.
    * - ``values_per_axis``
      - 6
      - values that refinement may add to one axis
+   * - ``probes``
+     - centres
+     - probe positions: ``centres`` of grid cells, or ``edges`` for interval
+       midpoints at every value of the other axis as well as the centres
    * - ``timing_pct``, ``timing_ps``
      - 2.5, 1.0
      - bound for delay and transition, whichever is larger
    * - ``energy_pct``, ``energy_fj``
      - 2.5, 1.0
      - bound for energy, whichever is larger
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Key in ``[acceptance]``
+     - Value
+     - Meaning
+   * - ``timing_pct``, ``timing_ps``
+     - 4.8, 1.95
+     - acceptance of delay and transition, whichever is larger
+   * - ``energy_pct``, ``energy_fj``
+     - 3.75, 1.7
+     - acceptance of energy, whichever is larger
 
 In the characterisation run at commit 4b48dca, each input of the three cells
 gained six slews and six loads, except buf_8, which gained six slews and five

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The design review of the architecture raised eleven findings, R1 to R11. Each
+The design review of the architecture raised eleven findings, R1 to R11, and a
+review of the throughput changes four more, R12 to R15. Each
 row below gives the failing case as the review found it, its severity, the fix
 that the project carries or the reason there is none yet, and the test or run
 that covers the fix. R2, R5 and R8 concern parts that are not built yet, and
@@ -126,6 +127,56 @@ are not covered yet.
      - ``tests/test_liberty_edit.py``, with two headers that differ only in
        nom_voltage in both orders, one case for each compared item and one
        for a template of the same name with another index.
+   * - R12
+     - A first window taken from whichever neighbour had finished makes the
+       library depend on ``-j``. Near-zero energies move with the window
+       (xnor2_1 B rising with A low at 18.6 ps and 1 fF: −0.419, −0.413 and
+       −0.405 fJ with 1.0, 1.25 and 2.0 ns segments), and ``rebuilt`` allows
+       energies 1 % with no floor.
+     - high
+     - First windows come from a fixed ladder, 2^(k/4) ns. The template round
+       takes the ladder length that covers the config formula. A later round
+       takes the ladder length that also covers the windows which the
+       bracketing grid points of the same state needed in earlier rounds, and
+       those rounds are complete before a later one starts. The span of the
+       fine step is derived from the point and its window alone.
+     - ``tests/test_children.py``: mux2_1 on a 3x3 grid with refinement, raw
+       records at one and eight children compared record for record, and the
+       same six inv_1 points run in one child and in six.
+   * - R13
+     - Accepting an arc at the full 5 % or 2 fJ on each state's own table uses
+       the budget twice, so a 4.8 % probe becomes 5.9 % at the unseen gate.
+     - high
+     - The half bound stays the refinement target. Acceptance judges every
+       probe against the written tables (for energy the mean of the grouped
+       class) at 3.75 % or 1.7 fJ for energy and 4.8 % or 1.95 ps for delay
+       and transition. Probes between the two are counted in the refinement
+       log.
+     - ``tests/test_acceptance.py`` (a probe between target and acceptance,
+       one just past each bound, the worst in both orders, the class mean)
+   * - R14
+     - The CI table counted grid transients twice and its probing rule saved
+       nothing, and the fallback sample lacked xnor2_1 and buf_8, which the
+       planted faults rebuild from.
+     - high
+     - The table is redone from the measured counts of ``make bench``
+       (``reports/bench.md``). Refinement probes cell centres only, and a
+       round after the first probes only the states that missed. The
+       fallback sample is xnor2_1 and buf_8, written down in the chapter
+       "Characterisation" with the measured reason.
+     - ``reports/bench.md``, ``tests/test_model.py`` (probe patterns)
+   * - R15
+     - A child that fails its whole share on one bad point would lose the rest
+       of the share, and a per-share time-out discards finished work.
+     - medium
+     - A child returns one record a point. On a death or a controlled exit of
+       ngspice only the point in flight fails; it is retried once, and a fresh
+       child forked from the clean load takes the rest. A runaway transient is
+       bounded by ngspice's ``stop after`` count of time points
+       (``max_time_points``), not by seconds.
+     - ``tests/test_children.py``: a child killed once (the point is retried
+       and equals the serial record), killed twice (the point fails alone),
+       and a controlled exit twice.
 
 
 Second review of the plan

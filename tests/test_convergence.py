@@ -4,8 +4,10 @@ from trawlib.characterize.convergence import allowance, compare, refined_setting
 
 
 def test_finer_settings_halve_the_step_and_tighten_reltol():
-    finer = refined_settings({"step_fraction": 0.07, "step_ceiling_ns": 0.02, "reltol": 1e-4, "method": "trap"})
-    assert finer == {"step_fraction": 0.035, "step_ceiling_ns": 0.01, "reltol": 1e-5, "method": "trap"}
+    finer = refined_settings({"step_fraction": 0.07, "step_ceiling_ns": 0.02, "settle_step_ns": 0.1, "reltol": 1e-4,
+                              "chgtol": 1e-16, "method": "trap"})
+    assert finer == pytest.approx({"step_fraction": 0.035, "step_ceiling_ns": 0.01, "settle_step_ns": 0.05,
+                                   "reltol": 1e-5, "chgtol": 1e-17, "method": "trap"})
 
 
 def test_allowance_takes_the_larger_of_share_and_floor():

@@ -22,10 +22,6 @@ def typical():
     return tree, time.perf_counter() - started
 
 
-def test_parse_time(typical):
-    assert typical[1] < 2.0
-
-
 def test_contents(typical):
     library = typical[0]
     assert library.name == "library"

@@ -64,9 +64,19 @@ def test_midpoints_are_geometric():
 
 
 def test_arc_probes_cover_edges_and_centres():
-    probes = model.arc_probes([1.0, 4.0, 16.0], [1.0, 9.0])
+    probes = model.arc_probes([1.0, 4.0, 16.0], [1.0, 9.0], "edges")
     assert sorted(probe for probe in probes if probe[2] == "both") == [(2.0, 3.0, "both"), (8.0, 3.0, "both")]
     assert len(probes) == 2 * 2 + 3 * 1 + 2 * 1
+
+
+def test_centre_probes_are_the_cell_centres_only():
+    probes = model.arc_probes([1.0, 4.0, 16.0], [1.0, 9.0, 81.0], "centres")
+    assert sorted(probes) == [(2.0, 3.0, "both"), (2.0, 27.0, "both"), (8.0, 3.0, "both"), (8.0, 27.0, "both")]
+
+
+def test_unknown_probe_pattern_is_refused():
+    with pytest.raises(ValueError):
+        model.arc_probes([1.0, 4.0], [1.0, 9.0], "corners")
 
 
 def power(rise, fall):

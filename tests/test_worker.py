@@ -71,6 +71,6 @@ def test_unsettled_point_gives_no_value(tmp_path):
     # 0.05 ns doubled once is far short of the 300 fF tail
     status, reason, doublings, has_edges = records["1"]
     assert status == "failed" and "after 1 doublings" in reason and not has_edges
-    # three doublings reach 0.65 ns segments, still short
+    # three doublings reach 0.71 ns segments, still short
     status, reason, doublings, has_edges = records["3"]
     assert status == "failed" and doublings == 3 and not has_edges

@@ -130,10 +130,12 @@ def command_characterize(args):
     for cell in cells:
         kit.cell(cell)
     results = simulate_cells(config.path, cells, args.jobs, quiet=args.quiet)
-    total = sum(result[1] for result in results)
-    seconds = sum(result[2] for result in results)
-    for cell, transients, cpu, failed in results:
-        print(f"{cell}: {transients} transients, {cpu:.1f} s CPU in ngspice, {failed} failed points")
+    total = sum(result["transients"] for result in results)
+    seconds = sum(result["cpu_seconds"] for result in results)
+    for result in results:
+        print(f"{result['cell']}: {result['transients']} transients, {result['cpu_seconds']:.1f} s CPU in ngspice, "
+              f"{result['doubled']} points doubled, {result['failed']} failed points, "
+              f"{result['model_loads']} model load, {result['children']} children")
     if total:
         print(f"all: {total} transients, {seconds:.1f} s CPU, {1000 * seconds / total:.1f} ms a transient")
     return write_library(config, kit)

@@ -14,10 +14,12 @@ _SECTIONS = {
     "corner": ("name", "models", "section", "vdd", "temp"),
     "templates": ("delay", "power", "hidden"),
     "simulation": (
-        "method", "reltol", "step_fraction", "step_ceiling_ns", "settle_energy_fj",
-        "settle_current_fraction", "window_doublings", "settle_base_ns", "settle_ns_per_pf",
+        "method", "reltol", "chgtol", "trtol", "step_fraction", "step_ceiling_ns", "fine_span_ns", "breakpoint_steps",
+        "settle_step_ns", "max_time_points", "settle_energy_fj", "settle_current_fraction", "window_doublings",
+        "settle_base_ns", "settle_ns_per_pf", "window_ladder",
     ),
-    "refinement": ("rounds", "values_per_axis", "timing_pct", "timing_ps", "energy_pct", "energy_fj"),
+    "refinement": ("rounds", "values_per_axis", "probes", "timing_pct", "timing_ps", "energy_pct", "energy_fj"),
+    "acceptance": ("timing_pct", "timing_ps", "energy_pct", "energy_fj"),
     "grouping": ("energy_pct", "energy_fj"),
     "unseen": ("seed", "points", "bound_pct", "bound_fj"),
 }

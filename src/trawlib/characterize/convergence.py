@@ -20,7 +20,9 @@ def refined_settings(simulation):
     finer = dict(simulation)
     finer["step_fraction"] = simulation["step_fraction"] / 2
     finer["step_ceiling_ns"] = simulation["step_ceiling_ns"] / 2
+    finer["settle_step_ns"] = simulation["settle_step_ns"] / 2
     finer["reltol"] = simulation["reltol"] / 10
+    finer["chgtol"] = simulation["chgtol"] / 10
     return finer
 
 
@@ -114,7 +116,8 @@ def run_study(config, jobs, report):
         provenance(f"trawlib convergence {config.path} --report {report}"),
         "",
         "Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) "
-        "with the settings below, and again with the maximum step halved and reltol ten times tighter. "
+        "with the settings below, and again with the fine step, its ceiling and the settle step halved and reltol "
+        "and chgtol ten times tighter. "
         f"Energies must move by less than {ENERGY_PCT} % or {ENERGY_FJ} fJ, delays and transitions "
         f"by less than {TIMING_PCT} % or {TIMING_PS} ps, whichever is larger.",
         "",
@@ -123,7 +126,10 @@ def run_study(config, jobs, report):
         f"| method | {simulation['method']} | {finer['method']} |",
         f"| reltol | {simulation['reltol']:g} | {finer['reltol']:g} |",
         f"| maximum step, share of the full input ramp | {simulation['step_fraction']:g} | {finer['step_fraction']:g} |",
-        f"| maximum step ceiling | {simulation['step_ceiling_ns'] * 1e3:g} ps | {finer['step_ceiling_ns'] * 1e3:g} ps |",
+        f"| fine step ceiling | {simulation['step_ceiling_ns'] * 1e3:g} ps | {finer['step_ceiling_ns'] * 1e3:g} ps |",
+        f"| settle step | {simulation['settle_step_ns'] * 1e3:g} ps | {finer['settle_step_ns'] * 1e3:g} ps |",
+        f"| truncation error factor (trtol) | {simulation['trtol']:g} | {finer['trtol']:g} |",
+        f"| charge tolerance (chgtol) | {simulation['chgtol']:g} C | {finer['chgtol']:g} C |",
         "",
         f"{len(rows)} figures, {len(failed)} over their allowance. The largest change is "
         f"{worst[-1]:.2f} of its allowance ({worst[0]} {worst[1]} {worst[5]} at slew {worst[3]:g} ns, "

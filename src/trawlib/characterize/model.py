@@ -108,16 +108,24 @@ def midpoints(values):
     return [float(np.sqrt(a * b)) for a, b in zip(values[:-1], values[1:])]
 
 
-def arc_probes(slews, loads):
+def arc_probes(slews, loads, pattern="centres"):
+    """Probe positions of a grid, each with the axis whose value it would add.
+
+    "centres" probes the centre of each grid cell; a miss there adds both of its values.
+    "edges" adds the midpoint of each interval at every value of the other axis.
+    """
+    if pattern not in ("centres", "edges"):
+        raise ValueError(f"unknown probe pattern '{pattern}'")
     probes = []
     slew_mids = midpoints(slews)
     load_mids = midpoints(loads)
-    for slew in slew_mids:
-        for load in loads:
-            probes.append((slew, load, "slew"))
-    for slew in slews:
-        for load in load_mids:
-            probes.append((slew, load, "load"))
+    if pattern == "edges":
+        for slew in slew_mids:
+            for load in loads:
+                probes.append((slew, load, "slew"))
+        for slew in slews:
+            for load in load_mids:
+                probes.append((slew, load, "load"))
     for slew in slew_mids:
         for load in load_mids:
             probes.append((slew, load, "both"))
@@ -171,3 +179,39 @@ def class_tables(members, tables):
     for name in POWER_TABLES:
         result[name] = np.mean([tables[side_key(state)][name] for state in members], axis=0)
     return result
+
+
+def written_class_tables(states, tables, grouping):
+    """The energy tables each state gets in the library: the mean of its class."""
+    written = {}
+    for members in group_states(states, tables, grouping):
+        mean = class_tables(members, tables)
+        for state in members:
+            written[side_key(state)] = mean
+    return written
+
+
+def written_arc_tables(states, tables, grouping):
+    """Each state's own timing tables with the energy tables of its class."""
+    energy = written_class_tables(states, tables, grouping)
+    return {
+        side_key(state): {**tables[side_key(state)], **energy[side_key(state)]}
+        for state in states
+    }
+
+
+def judge_probes(probes, tables, written, slews, loads, target, acceptance):
+    """Probes over the refinement target, and the worst miss of the written tables over the acceptance bound.
+
+    Each probe is (state key, slew, load or None, figures). The worst is (ratio, table, state key,
+    slew, load) or None when every probe is inside the acceptance bound.
+    """
+    between, worst = 0, None
+    for state, slew, load, figures in probes:
+        if probe_misses(tables[state], slews, loads, figures, slew, load, target):
+            between += 1
+        found = probe_misses(written[state], slews, loads, figures, slew, load, acceptance)
+        for name in sorted(found):
+            if worst is None or found[name] > worst[0]:
+                worst = (found[name], name, state, slew, load)
+    return between, worst

@@ -1,4 +1,5 @@
 import itertools
+import math
 import os
 import time
 from importlib import resources
@@ -27,7 +28,16 @@ def source_name(pin):
 
 
 def integration_options(simulation):
-    return f"reltol={simulation['reltol']} method={simulation['method']}" + (f" trtol={simulation['trtol']}" if "trtol" in simulation else "")
+    return (f"reltol={simulation['reltol']} chgtol={simulation['chgtol']} method={simulation['method']} "
+            f"trtol={simulation['trtol']}")
+
+
+def ladder_length(minimum, per_octave):
+    """The shortest length of the ladder 2**(k / per_octave) ns that is at least minimum."""
+    if not minimum > 0:
+        raise ValueError(f"a window must be longer than zero, not {minimum}")
+    k = math.ceil(per_octave * math.log2(minimum) - 1e-9)
+    return 2.0 ** (k / per_octave)
 
 
 def write_point_deck(run_dir, config, cell, simulation):
@@ -50,6 +60,34 @@ def write_point_deck(run_dir, config, cell, simulation):
     path = Path(run_dir) / "point.sp"
     path.write_text(deck)
     return path
+
+
+def fine_step(slew, simulation):
+    return min(simulation["step_fraction"] * slew / 0.6, simulation["step_ceiling_ns"])
+
+
+def breakpoint_times(slew, edges, stop, simulation):
+    """Breakpoints in ns that hold the step fine over each input ramp and the output's response.
+
+    ngspice starts the interval after a breakpoint at a tenth of its length and at most
+    doubles the step, so with breakpoints 2.5 fine steps apart no step inside the span
+    exceeds the fine step; outside it the coarse settle step applies.
+    """
+    ramp = slew / 0.6
+    spacing = simulation["breakpoint_steps"] * fine_step(slew, simulation)
+    times = []
+    for index, start in enumerate(edges):
+        end = edges[index + 1] if index + 1 < len(edges) else stop
+        span = min(ramp + simulation["fine_span_ns"], end - start)
+        count = max(math.ceil(span / spacing - 1e-9), 1)
+        times.extend(start + span * k / count for k in range(1, count + 1))
+    # the stop must not fall on the grid of settle steps after the last breakpoint: a
+    # sliver of a few hundred ulps is left there, and ngspice (built with XSPICE, which
+    # does not even out the steps before the final time) fails it as "timestep too small"
+    last = stop - simulation["settle_step_ns"]
+    if last > times[-1]:
+        times.append(last)
+    return times
 
 
 class CellSimulator:
@@ -100,20 +138,26 @@ class CellSimulator:
             result[name] = self.leakage(vector)
         return result
 
-    def segment_ns(self, point):
+    def formula_ns(self, point):
         ramp = point.slew / 0.6
         settle = self.simulation["settle_base_ns"]
         if point.kind == "arc":
             settle += self.simulation["settle_ns_per_pf"] * point.load / self.cell.drive
         return ramp + settle
 
-    def max_step_ns(self, point):
-        ramp = point.slew / 0.6
-        return min(self.simulation["step_fraction"] * ramp, self.simulation["step_ceiling_ns"])
+    def segment_ns(self, point, at_least=0.0):
+        """First segment: the ladder length that covers the config formula and at_least."""
+        return ladder_length(max(self.formula_ns(point), at_least), self.simulation["window_ladder"])
 
-    def run(self, point):
+    def fine_step_ns(self, point):
+        return fine_step(point.slew, self.simulation)
+
+    def breakpoints_ns(self, point, edges, stop):
+        return breakpoint_times(point.slew, edges, stop, self.simulation)
+
+    def run(self, point, segment=None):
         """Simulate a point, doubling the segment until every edge has settled."""
-        segment = self.segment_ns(point)
+        segment = segment or self.segment_ns(point)
         doublings = 0
         while True:
             try:
@@ -165,9 +209,19 @@ class CellSimulator:
         ng.command(f"alter @{source_name(point.pin)}[pwl] = [ {pwl} ]")
         ng.command(f"alter cload = {point.load * 1e-12:.9g}")
 
-        step = self.max_step_ns(point)
+        # the run pauses at its second time point to take the breakpoints; at the first,
+        # resume would start over and drop them
+        coarse = self.simulation["settle_step_ns"] * 1e-9
+        limit = self.simulation["max_time_points"]
         started = time.process_time()
-        ng.command(f"tran {step * 1e-9:.6g} {stop * 1e-9:.9g} 0 {step * 1e-9:.6g}")
+        ng.command("delete all")
+        ng.command("stop after 2")
+        ng.command(f"tran {coarse:.6g} {stop * 1e-9:.9g} 0 {coarse:.6g}")
+        for at in self.breakpoints_ns(point, edges, stop):
+            ng.breakpoint(at * 1e-9)
+        ng.command("delete all")
+        ng.command(f"stop after {limit}")
+        ng.command("resume")
         self.cpu_seconds += time.process_time() - started
         self.transients += 1
         waves = {
@@ -179,6 +233,8 @@ class CellSimulator:
         }
         ng.command("destroy all")
         if abs(waves["time"][-1] - stop * 1e-9) > 1e-6 * stop * 1e-9:
+            if len(waves["time"]) >= limit:
+                raise NgspiceError(f"stopped after {limit} time points at {waves['time'][-1]:.4g} s of {stop * 1e-9:.4g} s")
             raise NgspiceError(f"transient stopped at {waves['time'][-1]:.4g} s of {stop * 1e-9:.4g} s")
 
         side = point.side_dict

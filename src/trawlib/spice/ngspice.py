@@ -79,6 +79,8 @@ class Ngspice:
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        self.lib.ngSpice_SetBkpt.restype = ctypes.c_bool
         self.lib.ngSpice_Init(*self._callbacks, None)
         Ngspice._instance = self
         self._check("initialisation")
@@ -120,6 +122,11 @@ class Ngspice:
             tail = " | ".join(line.strip() for line in self.output[start:][-3:])
             raise NgspiceError(f"'{text}' returned {status}" + (f": {tail}" if tail else ""))
         return self.output[start:]
+
+    def breakpoint(self, seconds):
+        """Add a breakpoint to the transient in progress (paused by a stop)."""
+        if not self.lib.ngSpice_SetBkpt(seconds):
+            raise NgspiceError(f"ngspice refused a breakpoint at {seconds:.6g} s")
 
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())

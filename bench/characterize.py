@@ -1,0 +1,177 @@
+"""Characterisation and unseen-point check of the seven cells at several -j, in one run.
+
+Each run is a fresh `trawlib characterize` (then `trawlib check unseen`) on a copy of the
+config that lists the seven cells under its own name, so build/raw of the project's config
+is not touched. CPU is that of the whole process tree, read from getrusage once it ends.
+"""
+
+import argparse
+import json
+import os
+import platform
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from trawlib.reporting import commit, provenance, write_report  # noqa: E402
+
+SEVEN = ["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_xnor2_1",
+         "sg13g2_nor2b_2", "sg13g2_a221oi_1"]
+GOAL_WALL_S = 600
+GOAL_EFFICIENCY = 0.8
+
+
+def bench_config(source, name):
+    lines = []
+    for line in Path(source).read_text().splitlines():
+        if line.startswith("name = "):
+            line = f'name = "{name}"'
+        elif line.startswith("library = "):
+            line = f'library = "{name}"'
+        elif line.startswith("cells = "):
+            line = "cells = [" + ", ".join(f'"{cell}"' for cell in SEVEN) + "]"
+        lines.append(line)
+    path = ROOT / "build/bench" / f"{name}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def timed(command):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.perf_counter()
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    wall = time.perf_counter() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if run.returncode not in (0, 1):
+        raise SystemExit(f"{' '.join(command)} exited {run.returncode}:\n{run.stderr[-3000:]}")
+    return wall, cpu, run
+
+
+def characterise(config, jobs):
+    wall, cpu, run = timed([sys.executable, "-m", "trawlib", "characterize", str(config), "-j", str(jobs), "--quiet"])
+    if run.returncode != 0:
+        raise SystemExit(f"characterize -j {jobs} failed:\n{run.stdout[-2000:]}\n{run.stderr[-3000:]}")
+    cells = {}
+    name = Path(config).stem
+    for cell in SEVEN:
+        raw = json.loads((ROOT / "build/raw" / name / f"{cell}.json").read_text())
+        cells[cell] = {
+            "points": len(raw["points"]),
+            "transients": raw["transients"],
+            "ngspice_cpu": raw["cpu_seconds"],
+            "doubled": raw["doubled"],
+            "failed": sum(1 for record in raw["points"] if record["status"] != "ok"),
+            "model_loads": raw["model_loads"],
+            "children": raw["children"],
+        }
+    return {"wall": wall, "cpu": cpu, "jobs": jobs, "cells": cells, "output": run.stdout}
+
+
+def unseen(config, jobs):
+    report = ROOT / "build/bench" / f"unseen_j{jobs}.md"
+    wall, cpu, run = timed([sys.executable, "-m", "trawlib", "check", "unseen", str(config), "-j", str(jobs),
+                            "--report", str(report)])
+    points = sum(1 for line in report.read_text().splitlines() if line.startswith("| sg13g2_")) if report.is_file() else 0
+    return {"wall": wall, "cpu": cpu, "jobs": jobs, "rows": points, "passed": run.returncode == 0,
+            "tail": run.stdout.strip().splitlines()[-1:] if run.stdout.strip() else []}
+
+
+def efficiency(result):
+    return result["cpu"] / (result["wall"] * result["jobs"])
+
+
+def main():
+    options = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    options.add_argument("--jobs", type=int, nargs="+", default=[8, 2])
+    options.add_argument("--unseen", type=int, nargs="*", default=None,
+                         help="the -j values whose runs also time the unseen-point check (default: all)")
+    options.add_argument("--config", default=str(ROOT / "configs/sg13g2_typ.toml"))
+    options.add_argument("--report", help="write the tables to this Markdown file")
+    options.add_argument("--saved", action="store_true",
+                         help="report the runs saved in build/bench by earlier invocations instead of running")
+    args = options.parse_args()
+
+    runs = []
+    for jobs in args.jobs:
+        saved = ROOT / "build/bench" / f"result_j{jobs}.json"
+        if args.saved:
+            result = json.loads(saved.read_text())
+        else:
+            config = bench_config(args.config, f"bench_j{jobs}")
+            result = characterise(config, jobs)
+            if args.unseen is None or jobs in args.unseen:
+                result["unseen"] = unseen(config, jobs)
+            result["commit"] = commit()
+            result["finished"] = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+            result["affinity"] = len(os.sched_getaffinity(0))
+            saved.write_text(json.dumps(result, indent=1))
+        runs.append(result)
+        print(f"-j {jobs}: characterisation {result['wall']:.0f} s wall, efficiency {efficiency(result):.2f}", flush=True)
+
+    first = runs[0]
+    lines = [
+        "# Characterisation benchmark",
+        "",
+        provenance("python bench/characterize.py " + " ".join(sys.argv[1:])),
+        "",
+        f"Machine: {os.cpu_count()} processors, {platform.processor() or platform.machine()}. "
+        "Each run characterises the seven cells afresh and then runs the unseen-point check on the library it wrote. "
+        "CPU is that of the whole process tree; efficiency is CPU over wall time times the jobs.",
+        "",
+        "| Run | Commit | Processors | Wall | CPU | Efficiency | Transients | CPU a transient (whole tree) | Model loads a cell |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in runs:
+        transients = sum(cell["transients"] for cell in result["cells"].values())
+        loads = {cell["model_loads"] for cell in result["cells"].values()}
+        lines.append(
+            f"| characterize -j {result['jobs']} | {result['commit']} | {result['affinity']} "
+            f"| {result['wall']:.0f} s | {result['cpu']:.0f} s "
+            f"| {efficiency(result):.2f} | {transients} | {1000 * result['cpu'] / transients:.0f} ms "
+            f"| {', '.join(str(load) for load in sorted(loads))} |"
+        )
+        check = result.get("unseen")
+        if check is None:
+            lines.append(f"| check unseen -j {result['jobs']} | not run | | | | | | | |")
+            continue
+        lines.append(
+            f"| check unseen -j {check['jobs']} | {result['commit']} | {result['affinity']} "
+            f"| {check['wall']:.0f} s | {check['cpu']:.0f} s "
+            f"| {efficiency(check):.2f} | {check['rows']} table rows, {'pass' if check['passed'] else 'miss'} | | 1 |"
+        )
+    lines += [
+        "",
+        f"Per cell, run with -j {first['jobs']}:",
+        "",
+        "| Cell | Points | Transients | ngspice CPU | CPU a transient | Doubled | Failed | Children |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for cell, figures in first["cells"].items():
+        lines.append(
+            f"| {cell} | {figures['points']} | {figures['transients']} | {figures['ngspice_cpu']:.0f} s "
+            f"| {1000 * figures['ngspice_cpu'] / figures['transients']:.0f} ms | {figures['doubled']} "
+            f"| {figures['failed']} | {figures['children']} |"
+        )
+    wall8 = [result["wall"] for result in runs if result["jobs"] == 8]
+    lines += [
+        "",
+        f"Goals: the seven cells in under {GOAL_WALL_S // 60} minutes wall at -j 8 "
+        f"({'met' if wall8 and wall8[0] < GOAL_WALL_S else 'not met' if wall8 else 'not run'}), one model load a cell, "
+        f"efficiency at least {GOAL_EFFICIENCY}.",
+    ]
+    text = "\n".join(lines) + "\n"
+    print(text)
+    if args.report:
+        write_report(Path(args.report), text)
+        print(f"wrote {args.report}")
+
+
+if __name__ == "__main__":
+    main()

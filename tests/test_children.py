@@ -1,0 +1,147 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+
+# children forked from one load; run() of the subclass kills its own child at one point
+SCRIPT = r"""
+import json, os, signal, sys
+from pathlib import Path
+from trawlib.characterize import config as config_module
+from trawlib.characterize.kit import Kit
+from trawlib.characterize.model import point_key
+from trawlib.characterize.plan import Point
+from trawlib.characterize.run import ChildPool, LocalSlots
+from trawlib.characterize.worker import CellSimulator
+from trawlib.spice.ngspice import NgspiceError
+
+folder, mode, jobs, share = Path(sys.argv[1]), sys.argv[2], int(sys.argv[3]), int(sys.argv[4])
+TARGET = (0.0186, 0.0302)
+
+
+class Planted(CellSimulator):
+    def run(self, point, segment=None):
+        if (point.slew, point.load) == TARGET:
+            marker = folder / "hit"
+            first = not marker.exists()
+            marker.write_text("hit")
+            if mode == "kill_once" and first or mode == "kill_always":
+                os.kill(os.getpid(), signal.SIGKILL)
+            if mode == "exit_always":
+                try:
+                    self.ngspice.command("quit")
+                except NgspiceError:
+                    pass
+        return super().run(point, segment)
+
+
+config = config_module.load("configs/sg13g2_typ.toml")
+config.run_dir = lambda cell: folder / "run"
+simulator = Planted(config, Kit(config).cell("sg13g2_inv_1"))
+simulator.all_leakage()
+points = [Point("A", (), slew, load, "arc") for slew in (0.0186, 0.2698) for load in (0.001, 0.0302, 0.3)]
+items = [(point_key("arc", "A", (), p.slew, p.load), p, simulator.segment_ns(p)) for p in points]
+pool = ChildPool(simulator, LocalSlots(jobs), jobs, share_points=share)
+records = pool.simulate(items)
+out = {}
+for key, point, _ in items:
+    record = dict(records[key])
+    record.pop("cpu_seconds", None)
+    out[f"{point.slew} {point.load}"] = record
+print(json.dumps({"records": out, "children": pool.children, "deaths": [cause for _, cause in pool.deaths]}))
+"""
+
+
+def _run(tmp_path, mode, jobs, share):
+    folder = tmp_path / f"{mode}_{jobs}_{share}"
+    folder.mkdir()
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    run = subprocess.run(
+        [sys.executable, "-c", SCRIPT, str(folder), mode, str(jobs), str(share)], cwd=ROOT, env=environment,
+        capture_output=True, text=True, timeout=600,
+    )
+    assert run.returncode == 0, run.stderr[-3000:]
+    return json.loads(run.stdout.strip().splitlines()[-1])
+
+
+@pytest.fixture(scope="module")
+def serial(tmp_path_factory):
+    return _run(tmp_path_factory.mktemp("serial"), "none", 1, 6)
+
+
+def test_records_do_not_depend_on_how_points_are_shared(tmp_path, serial):
+    split = _run(tmp_path, "none", 4, 1)
+    assert split["children"] == 6 and serial["children"] == 2
+    assert split["records"] == serial["records"]
+
+
+def test_a_killed_child_fails_only_its_point_which_is_retried(tmp_path, serial):
+    result = _run(tmp_path, "kill_once", 2, 3)
+    assert result["deaths"] == ["killed by signal 9"]
+    assert result["records"] == serial["records"]
+
+
+def test_a_point_that_kills_its_child_twice_fails_alone(tmp_path, serial):
+    result = _run(tmp_path, "kill_always", 2, 3)
+    assert result["deaths"] == ["killed by signal 9", "killed by signal 9"]
+    failed = result["records"].pop("0.0186 0.0302")
+    assert failed["status"] == "failed" and "killed by signal 9, also on the retry" in failed["reason"]
+    expected = dict(serial["records"])
+    expected.pop("0.0186 0.0302")
+    assert result["records"] == expected
+
+
+def test_a_controlled_exit_fails_only_its_point(tmp_path, serial):
+    result = _run(tmp_path, "exit_always", 1, 6)
+    assert result["deaths"] == ["ngspice took its controlled exit"] * 2
+    failed = result["records"].pop("0.0186 0.0302")
+    assert failed["status"] == "failed" and "controlled exit" in failed["reason"]
+    expected = dict(serial["records"])
+    expected.pop("0.0186 0.0302")
+    assert result["records"] == expected
+
+
+# mux2_1 on a 2x2 grid: refinement rounds, windows taken from earlier rounds and hidden power
+CELL = r"""
+import json, sys
+from pathlib import Path
+from trawlib.characterize import config as config_module
+from trawlib.characterize.kit import Kit
+from trawlib.characterize.run import LocalSlots, characterize_cell
+
+folder, jobs = Path(sys.argv[1]), int(sys.argv[2])
+config = config_module.load("configs/sg13g2_typ.toml")
+config.run_dir = lambda cell: folder
+templates = ([0.0186, 2.5074], [0.001, 0.3], [0.0186, 2.5074])
+raw = characterize_cell(config, Kit(config).cell("sg13g2_mux2_1"), templates, LocalSlots(jobs), jobs)
+for record in raw["points"]:
+    record.pop("cpu_seconds")
+points = sorted(raw["points"], key=lambda record: json.dumps(record, sort_keys=True))
+print(json.dumps({"points": points, "pins": raw["pins"], "children": raw["children"]}))
+"""
+
+
+def test_mux2_1_records_at_one_and_eight_children_agree(tmp_path):
+    results = {}
+    for jobs in (1, 8):
+        folder = tmp_path / f"j{jobs}"
+        folder.mkdir()
+        environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+        run = subprocess.run(
+            [sys.executable, "-c", CELL, str(folder), str(jobs)], cwd=ROOT, env=environment,
+            capture_output=True, text=True, timeout=1200,
+        )
+        assert run.returncode == 0, run.stderr[-3000:]
+        results[jobs] = json.loads(run.stdout.strip().splitlines()[-1])
+    assert results[8]["children"] > results[1]["children"]
+    assert len(results[1]["points"]) > 60
+    assert any(entry.get("round") == 2 for pin in results[1]["pins"].values() for entry in pin["refinement"])
+    assert results[1]["pins"] == results[8]["pins"]
+    for one, eight in zip(results[1]["points"], results[8]["points"]):
+        assert one == eight
+    assert len(results[1]["points"]) == len(results[8]["points"])

@@ -11,7 +11,7 @@ The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) w
 | `make lib` | set-up, extraction, characterisation, and the library in `build/lib/` with its copy in `lib/` |
 | `make test` | set-up, then characterisation afresh, the unit tests, the project's own checks and `signoff run` |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. `JOBS=N` sets the number of ngspice workers (default: the number of cores). The committed reports are remade by `make reports`, and `make bench` times the parser against OpenSTA into `reports/bench_parse.md`.
+Both create `.venv` with Python 3.11 and install trawlib into it. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports are remade by `make reports`. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
