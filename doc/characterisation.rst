@@ -132,8 +132,10 @@ breakpoints ``breakpoint_steps`` (2.5) fine steps apart no step inside the
 span exceeds the fine step. The fine step is ``step_fraction`` of the full
 ramp, at most ``step_ceiling_ns``. The span starts with each edge and lasts the
 ramp plus ``fine_span_ns``, or up to the next edge. The maximum step of the
-run is ``settle_step_ns``, and ``trtol`` is tightened to 1 so that the
-truncation error control resolves fast output edges after slow inputs.
+run is ``settle_step_ns``. Inside that, ngspice's truncation error control
+sets the step, with ``trtol`` 1 and ``chgtol`` 1e-16 C (see `Convergence
+study`_). At ngspice's default ``trtol`` of 7, mux2_1 S with A0 high and A1
+low at 2.5074 ns and 1 fF moved by 3.8 times its allowance.
 
 The stop time of a run must not fall on the grid of settle steps after the
 last breakpoint. Where it did (xnor2_1 A with B low at 0.174 ns and 0.3 pF,
@@ -196,6 +198,10 @@ Settings
    * - ``reltol``
      - 1e-4
      - relative tolerance
+   * - ``chgtol``
+     - 1e-16
+     - charge tolerance of the truncation error control, in C (ngspice's
+       default is 1e-14)
    * - ``trtol``
      - 1.0
      - truncation error factor (ngspice's default is 7)
@@ -296,19 +302,31 @@ Convergence study
 The step and tolerance are fixed by the convergence study,
 ``trawlib convergence``. Each input is simulated at the four corners of its
 grid in each sensitizing state, and at both ends of its hidden slew axis in its
-first non-sensitizing state. Each point is run again with the maximum step and
-its ceiling halved and ``reltol`` ten times tighter. Energies must move by less
-than 0.25 % or 0.05 fJ, and delays and transitions by less than 0.2 % or
-0.05 ps, whichever is larger, taken on the finer run. The absolute floors are
-needed because some output-fall energies lie near zero, where a relative rule
-does not converge.
+first non-sensitizing state. Each point is run again with the fine step, its
+ceiling and the settle step halved and ``reltol`` and ``chgtol`` ten times
+tighter, with the same breakpoint spacing in fine steps and the same windows
+rule. Energies must move by less than 0.25 % or 0.05 fJ, and delays and
+transitions by less than 0.2 % or 0.05 ps, whichever is larger, taken on the
+finer run. The absolute floors are needed because some output-fall energies lie
+near zero, where a relative rule does not converge.
 
-The run of ``trawlib convergence configs/sg13g2_typ.toml`` at commit 4b48dca
-compares 132 figures, none over its allowance. The largest change is 0.90 of its
-allowance, on the fall_transition of buf_8 at 2.5074 ns and 1 fF. A maximum step
-that also grew with the load was tried and failed on the rise_power of buf_8 at
-18.6 ps and 2.4 pF with 1.43 of its allowance, and was dropped.
+``chgtol`` is 1e-16 C, a hundredth of ngspice's default. The truncation error
+of a node is judged against ``reltol`` times its charge plus ``chgtol``, and on
+the fF nodes inside a cell the default of 1e-14 C switches that control off.
+Slow inputs of cells with inner stages then give fast output edges that the
+20 ps fine step does not resolve. With the default, three runs of the study on
+the seven cells, one with ``trtol`` 0.5, one with a 15 ps ceiling and one with
+breakpoints two fine steps apart, found 10 to 16 transitions each over their
+allowance, all at 2.5074 ns and 1 fF on mux2_1, xnor2_1 and nor2b_2, the worst
+5.6 to 10.8 times. At the settings of the table above but the default
+``chgtol``, mux2_1 S with A0 high and A1 low at that point moved by 10.8 times;
+with 1e-16 C it moved by 0.72 at about the same CPU time, and with 1e-17 C by
+0.58 at half as much again.
 
+The committed report ``reports/sg13g2_typ/convergence.md`` covers the cells of
+the config. ``reports/sg13g2_typ/convergence_seven.md`` is the same study on the
+seven cells, run on the copy of the config that ``bench/characterize.py``
+writes.
 
 States and groups
 -----------------
@@ -427,9 +445,11 @@ values of each round.
      - 3.75, 1.7
      - acceptance of energy, whichever is larger
 
-In the characterisation run at commit 4b48dca, each input of the three cells
-gained six slews and six loads, except buf_8, which gained six slews and five
-loads. The last probe round found no miss, and no hidden probe missed.
+In the characterisation by ``make lib`` that made the library of commit
+2eda9ce, each input of the three cells gained six slews and six loads, except
+buf_8, which gained six slews and three loads. The last probe round found no
+miss, no hidden probe missed, and on the final tables every probe lies inside
+the refinement target.
 
 
 Written library
@@ -706,8 +726,12 @@ processors when it is not given.
    * - ``make reports``
      - the unseen-point and convergence reports in ``reports/sg13g2_typ/``
        for commit
+   * - ``make bench``
+     - the parse benchmark and ``bench/characterize.py``, which characterises
+       the seven cells afresh at ``-j 8`` and ``-j 2`` and times the
+       unseen-point check, into ``reports/bench.md``
 
-``JOBS=N`` sets the number of ngspice workers (``-j`` of trawlib). ``.ci/run`` runs ``make test`` and fails on
+``JOBS=N`` sets the number of slots (``-j`` of trawlib). ``.ci/run`` runs ``make test`` and fails on
 SIGNOFF FAIL or SIGNOFF ERROR and on a pending row that names an accuracy check.
 
 

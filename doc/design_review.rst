@@ -140,9 +140,12 @@ are not covered yet.
        bracketing grid points of the same state needed in earlier rounds, and
        those rounds are complete before a later one starts. The span of the
        fine step is derived from the point and its window alone.
-     - ``tests/test_children.py``: mux2_1 on a 3x3 grid with refinement, raw
-       records at one and eight children compared record for record, and the
-       same six inv_1 points run in one child and in six.
+     - ``tests/test_children.py``: mux2_1 on a 2x2 grid with refinement, raw
+       records at one and eight slots compared record for record, and the
+       same six inv_1 points run in two children and in six. ``make lib``
+       on the three cells and the seven-cell benchmark run, both at
+       ``-j 8`` with other cells competing for the slots, gave equal raw
+       records for inv_1, nand3_1 and buf_8.
    * - R13
      - Accepting an arc at the full 5 % or 2 fJ on each state's own table uses
        the budget twice, so a 4.8 % probe becomes 5.9 % at the unseen gate.
@@ -156,14 +159,15 @@ are not covered yet.
        one just past each bound, the worst in both orders, the class mean)
    * - R14
      - The CI table counted grid transients twice and its probing rule saved
-       nothing, and the fallback sample lacked xnor2_1 and buf_8, which the
-       planted faults rebuild from.
+       nothing, and the sample that CI would characterise alone lacked xnor2_1
+       and buf_8, which the planted faults rebuild from.
      - high
      - The table is redone from the measured counts of ``make bench``
        (``reports/bench.md``). Refinement probes cell centres only, and a
        round after the first probes only the states that missed. The
-       fallback sample is xnor2_1 and buf_8, written down in the chapter
-       "Characterisation" with the measured reason.
+       sample that CI characterises when the seven cells do not fit is
+       xnor2_1 and buf_8, written down in the chapter "Characterisation"
+       with the measured reason.
      - ``reports/bench.md``, ``tests/test_model.py`` (probe patterns)
    * - R15
      - A child that fails its whole share on one bad point would lose the rest

@@ -90,3 +90,38 @@ def test_ladder_keeps_its_own_lengths_and_rounds_up():
 def test_ladder_refuses_an_empty_window(length):
     with pytest.raises(ValueError):
         ladder_length(length, 4)
+
+
+RUNAWAY = r"""
+import json, sys
+from pathlib import Path
+from trawlib.characterize import config as config_module
+from trawlib.characterize.kit import Kit
+from trawlib.characterize.plan import Point
+from trawlib.characterize.worker import CellSimulator
+
+config = config_module.load("configs/sg13g2_typ.toml")
+config.run_dir = lambda cell: Path(sys.argv[1])
+simulator = CellSimulator(config, Kit(config).cell("sg13g2_inv_1"))
+simulator.all_leakage()
+point = Point("A", (), 0.0186, 0.001, "arc")
+out = []
+for limit in (50, 200000):
+    simulator.simulation["max_time_points"] = limit
+    record = simulator.run(point)
+    out.append([record["status"], record.get("reason", "")])
+print(json.dumps(out))
+"""
+
+
+def test_a_run_is_stopped_by_its_count_of_time_points(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    run = subprocess.run(
+        [sys.executable, "-c", RUNAWAY, str(tmp_path)], cwd=ROOT, env=environment,
+        capture_output=True, text=True, timeout=300,
+    )
+    assert run.returncode == 0, run.stderr[-2000:]
+    (first, reason), (second, _) = json.loads(run.stdout.strip().splitlines()[-1])
+    assert first == "failed" and "stopped after 50 time points" in reason
+    # the next run starts afresh from the paused one
+    assert second == "ok"

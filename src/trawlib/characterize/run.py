@@ -390,35 +390,51 @@ class CellRun:
             # the next round probes only the states that missed, whose tables the new values serve
             yield grid_points(plan, hidden_slews=[])
             states = missing_states
-        return self._accept_arcs(plan, log)
+        return self._accept(plan, "arc", log)
 
-    def _accept_arcs(self, plan, log):
-        """Judge every probe against the written tables at the acceptance bound."""
-        states = [state for state, _ in plan.sensitizing]
+    def _accept(self, plan, kind, log):
+        """Judge every probe of an input against the written tables at the acceptance bound."""
+        if kind == "arc":
+            states = [state for state, _ in plan.sensitizing]
+            slews, loads = plan.slews, plan.loads
+            figures_of, written_of = model.arc_figures, model.written_arc_tables
+        else:
+            states = [state for state, _ in plan.still]
+            slews, loads = plan.hidden_slews, None
+            figures_of, written_of = model.hidden_figures, model.written_class_tables
         try:
-            tables = self._arc_tables(plan, states)
+            if kind == "arc":
+                tables = self._arc_tables(plan, states)
+            else:
+                tables = {
+                    side_key(state): model.hidden_tables(self.records, plan.pin, state, slews, plan.hidden_load, self.vdd)
+                    for state in states
+                }
         except model.ModelError as error:
             return f"a grid point failed: {error}"
-        written = model.written_arc_tables(states, tables, self.grouping)
+        written = written_of(states, tables, self.grouping)
         probes = []
         for record in self.records.values():
-            if record["kind"] != "arc" or record["pin"] != plan.pin or record["role"] != "probe":
+            if record["kind"] != kind or record["pin"] != plan.pin or record["role"] != "probe":
                 continue
-            slew, load = record["slew_ns"], record["load_pf"]
-            if not (plan.slews[0] <= slew <= plan.slews[-1] and plan.loads[0] <= load <= plan.loads[-1]):
+            slew = record["slew_ns"]
+            load = record["load_pf"] if loads is not None else None
+            if not slews[0] <= slew <= slews[-1] or (load is not None and not loads[0] <= load <= loads[-1]):
                 continue
             try:
-                figures = model.arc_figures(record, self.vdd)
+                figures = figures_of(record, self.vdd)
             except model.ModelError as error:
-                return f"a probe failed at slew {slew:.6g} ns, load {load:.6g} pF: {error}"
+                return f"a probe failed at slew {slew:.6g} ns: {error}"
             probes.append((side_key(record["side"]), slew, load, figures))
-        between, worst = model.judge_probes(probes, tables, written, plan.slews, plan.loads, self.limits,
-                                            self.acceptance)
-        log.append({"acceptance": "arcs", "probes": len(probes), "probes_over_target": between,
+        between, worst = model.judge_probes(probes, tables, written, slews, loads, self.limits, self.acceptance)
+        log.append({"acceptance": "arcs" if kind == "arc" else "hidden", "probes": len(probes),
+                    "probes_over_target": between,
                     "worst_over_acceptance": None if worst is None else round(worst[0], 3)})
-        if worst is not None:
-            return _miss_text((worst[0], worst[1], dict(worst[2]), worst[3], worst[4]), "the acceptance bound")
-        return "ok"
+        if worst is None:
+            return "ok"
+        ratio, name, state, slew, load = worst
+        return _miss_text((ratio, name, dict(state), slew, plan.hidden_load if load is None else load),
+                          "the acceptance bound")
 
     def _refine_hidden(self, plan, log):
         if not plan.still:
@@ -479,39 +495,7 @@ class CellRun:
             plan.hidden_slews = sorted(plan.hidden_slews + slews)
             yield grid_points(plan, slews=[], loads=[])
             states = missing_states
-        return self._accept_hidden(plan, log)
-
-    def _accept_hidden(self, plan, log):
-        states = [state for state, _ in plan.still]
-        try:
-            tables = {
-                side_key(state): model.hidden_tables(
-                    self.records, plan.pin, state, plan.hidden_slews, plan.hidden_load, self.vdd
-                )
-                for state in states
-            }
-        except model.ModelError as error:
-            return f"a grid point failed: {error}"
-        written = model.written_class_tables(states, tables, self.grouping)
-        probes = []
-        for record in self.records.values():
-            if record["kind"] != "hidden" or record["pin"] != plan.pin or record["role"] != "probe":
-                continue
-            slew = record["slew_ns"]
-            if not plan.hidden_slews[0] <= slew <= plan.hidden_slews[-1]:
-                continue
-            try:
-                figures = model.hidden_figures(record, self.vdd)
-            except model.ModelError as error:
-                return f"a probe failed at slew {slew:.6g} ns: {error}"
-            probes.append((side_key(record["side"]), slew, None, figures))
-        between, worst = model.judge_probes(probes, tables, written, plan.hidden_slews, None, self.limits,
-                                            self.acceptance)
-        log.append({"acceptance": "hidden", "probes": len(probes), "probes_over_target": between,
-                    "worst_over_acceptance": None if worst is None else round(worst[0], 3)})
-        if worst is not None:
-            return _miss_text((worst[0], worst[1], dict(worst[2]), worst[3], plan.hidden_load), "the acceptance bound")
-        return "ok"
+        return self._accept(plan, "hidden", log)
 
     def _take(self, candidates, added, round_number):
         chosen = model.choose_values(
