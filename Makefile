@@ -6,6 +6,8 @@ SIGNOFF := signoff/sg13g2_typ.toml
 LIBRARY := trawlib_sg13g2_typ_1p20V_25C
 JOBS ?= $(shell nproc)
 CELLS = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("$(CONFIG)", "rb"))["cells"]))')
+# the tests and the benchmark also run cells that the config does not list yet
+SEVEN := sg13g2_inv_1 sg13g2_nand3_1 sg13g2_buf_8 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nor2b_2 sg13g2_a221oi_1
 
 .PHONY: setup extract characterize lib unit checks convergence signoff test bench clean
 
@@ -17,7 +19,7 @@ $(BIN)/trawlib: pyproject.toml
 setup: $(BIN)/trawlib
 
 extract:
-	signoff extract $(SIGNOFF) $(CELLS)
+	signoff extract $(SIGNOFF) $(sort $(CELLS) $(SEVEN))
 
 characterize: setup extract
 	$(BIN)/trawlib characterize $(CONFIG) -j $(JOBS)
@@ -26,7 +28,7 @@ characterize: setup extract
 lib: characterize
 	cp build/lib/$(LIBRARY).lib lib/$(LIBRARY).lib
 
-unit: setup
+unit: setup extract
 	$(BIN)/python -m pytest -q
 
 checks: setup
@@ -43,7 +45,7 @@ reports: setup
 signoff:
 	signoff run $(SIGNOFF)
 
-bench: setup
+bench: setup extract
 	$(BIN)/python bench/parse.py --report reports/bench_parse.md
 	$(BIN)/python bench/characterize.py --jobs 8 2 --report reports/bench.md
 
