@@ -3,13 +3,14 @@ from pathlib import Path
 
 
 def commit():
-    """The short commit of the work tree, marked dirty when it has changes."""
+    """The short commit of the work tree, marked dirty when it has changes outside reports/."""
     try:
         head = subprocess.run(
             ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True
         ).stdout.strip()
         changes = subprocess.run(
-            ["git", "status", "--porcelain"], capture_output=True, text=True, check=True
+            # a report written earlier in the same run is not a change to what made the next
+            ["git", "status", "--porcelain", "--", ".", ":(exclude)reports"], capture_output=True, text=True, check=True
         ).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git work tree)"
