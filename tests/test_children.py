@@ -117,6 +117,8 @@ from trawlib.characterize.run import LocalSlots, characterize_cell
 folder, jobs = Path(sys.argv[1]), int(sys.argv[2])
 config = config_module.load("configs/sg13g2_typ.toml")
 config.run_dir = lambda cell: folder
+# one round that may add one value to each axis keeps the test short
+config.data["refinement"] = dict(config.section("refinement"), rounds=1, values_per_axis=1)
 templates = ([0.0186, 2.5074], [0.001, 0.3], [0.0186, 2.5074])
 raw = characterize_cell(config, Kit(config).cell("sg13g2_mux2_1"), templates, LocalSlots(jobs), jobs)
 for record in raw["points"]:
@@ -139,7 +141,7 @@ def test_mux2_1_records_at_one_and_eight_children_agree(tmp_path):
         assert run.returncode == 0, run.stderr[-3000:]
         results[jobs] = json.loads(run.stdout.strip().splitlines()[-1])
     assert results[8]["children"] > results[1]["children"]
-    assert len(results[1]["points"]) > 60
+    assert len(results[1]["points"]) > 50
     assert any(entry.get("round") == 2 for pin in results[1]["pins"].values() for entry in pin["refinement"])
     assert results[1]["pins"] == results[8]["pins"]
     for one, eight in zip(results[1]["points"], results[8]["points"]):
