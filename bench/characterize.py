@@ -83,6 +83,21 @@ def unseen(config, jobs):
             "tail": run.stdout.strip().splitlines()[-1:] if run.stdout.strip() else []}
 
 
+def unseen_plan(config):
+    """Transients and simulated time that the unseen-point check plans for each cell."""
+    from trawlib.characterize import config as config_module
+    from trawlib.checks.unseen import plan_cell
+    from trawlib.liberty import parse_file
+
+    loaded = config_module.load(config)
+    library = parse_file(ROOT / "build/lib" / f"{loaded.data['library']}.lib")
+    plan = {}
+    for cell in SEVEN:
+        job = plan_cell(loaded, library, cell)[0]
+        plan[cell] = (len(job.transients), sum(4 * transient.window for transient in job.transients))
+    return plan
+
+
 def efficiency(result):
     return result["cpu"] / (result["wall"] * result["jobs"])
 
@@ -105,10 +120,13 @@ def main():
             result = json.loads(saved.read_text())
         else:
             config = bench_config(args.config, f"bench_j{jobs}")
+            started = commit()
             result = characterise(config, jobs)
             if args.unseen is None or jobs in args.unseen:
                 result["unseen"] = unseen(config, jobs)
-            result["commit"] = commit()
+            else:
+                result["unseen_plan"] = unseen_plan(config)
+            result["commit"] = started
             result["finished"] = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
             result["affinity"] = len(os.sched_getaffinity(0))
             saved.write_text(json.dumps(result, indent=1))
@@ -159,6 +177,18 @@ def main():
             f"| {1000 * figures['ngspice_cpu'] / figures['transients']:.0f} ms | {figures['doubled']} "
             f"| {figures['failed']} | {figures['children']} |"
         )
+    plans = [result["unseen_plan"] for result in runs if "unseen_plan" in result]
+    if plans:
+        lines += [
+            "",
+            "The unseen-point check was not run on the seven cells here. It runs one process a cell, "
+            "with windows four times the longest segment of each input, and plans these transients:",
+            "",
+            "| Cell | Unseen transients | Simulated time |",
+            "|---|---|---|",
+        ]
+        for cell, (count, simulated_ns) in plans[0].items():
+            lines.append(f"| {cell} | {count} | {simulated_ns / 1000:.1f} us |")
     wall8 = [result["wall"] for result in runs if result["jobs"] == 8]
     lines += [
         "",
