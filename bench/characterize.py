@@ -140,8 +140,9 @@ def main():
         provenance("python bench/characterize.py " + " ".join(sys.argv[1:])),
         "",
         f"Machine: {os.cpu_count()} processors, {platform.processor() or platform.machine()}. "
-        "Each run characterises the seven cells afresh and then runs the unseen-point check on the library it wrote. "
-        "CPU is that of the whole process tree; efficiency is CPU over wall time times the jobs.",
+        "Each run characterises the seven cells afresh, and where the table gives its figures, then runs the "
+        "unseen-point check on the library it wrote. CPU is that of the whole process tree; efficiency is CPU "
+        "over wall time times the jobs.",
         "",
         "| Run | Commit | Processors | Wall | CPU | Efficiency | Transients | CPU a transient (whole tree) | Model loads a cell |",
         "|---|---|---|---|---|---|---|---|---|",

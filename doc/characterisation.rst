@@ -3,7 +3,8 @@ Characterisation
 
 trawlib writes a Liberty library for one corner of a kit from its own ngspice
 runs on the layouts of the kit. Each cell is simulated by one worker process, which
-drives libngspice and writes the raw measurements of the cell to a file. The builder
+loads libngspice once, forks children that run its points, and writes the raw
+measurements of the cell to a file. The builder
 turns the raw files into tables and writes the library without calling ngspice,
 so ``trawlib build`` remakes a library in seconds after a change to the energy
 formula or to the writer. Grid refinement is the one loop between the two steps.
@@ -506,7 +507,8 @@ The builder writes each left-out item to ``build/lib/LIBRARY.missing`` as a row
 ``arc:CELL/PIN/STATE/KIND`` or ``arc:CELL/PIN/capacitance`` followed by the
 reason, and prints it. KIND is ``timing``, ``power`` or ``hidden``. Such a row
 must be copied to ``signoff/pending`` before ``trawlib check complete`` passes.
-The run at commit 4b48dca left nothing out.
+The run at commit 4b48dca left nothing out, and so did ``make lib`` for the
+library of commit 2eda9ce and the seven-cell benchmark run of that commit.
 
 
 Checks
@@ -575,7 +577,8 @@ Second simulations
 
 Each figure below is compared once for each cell with a deck written apart from
 the characteriser, run by ``ngspice -b`` and measured with ``.meas``. The deck
-uses the segment length of the raw point, ``reltol``, method and maximum step.
+uses the segment length of the raw point, ``reltol``, method, and the fine step
+of the characteriser as its maximum step over the whole run.
 Supply charge is integrated by a current-controlled source into a 1 fF
 capacitor, and leakage comes from a static copy of the cell in the state before
 the edge. A deck that runs longer than 120 s fails.
@@ -738,27 +741,76 @@ SIGNOFF FAIL or SIGNOFF ERROR and on a pending row that names an accuracy check.
 Run time
 --------
 
+``make bench`` characterises the seven cells afresh at ``-j 8`` and ``-j 2``
+(``bench/characterize.py``) and writes ``reports/bench.md``. Its figures for the
+step control, children and probing rule are these. The ``-j 2`` run used the
+code of commit 2eda9ce and the ``-j 8`` run that of commit 8bf840e, which only
+merges the two acceptance routines into one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Seven cells
+     - ``-j 8``, 8 processors
+     - ``-j 2``, 2 processors
+     - Goal
+   * - Wall time
+     - 12.7 min
+     - 45.3 min
+     - under 10 min at ``-j 8``
+   * - Transients
+     - 12,417
+     - 12,417
+     -
+   * - CPU of the whole process tree a transient
+     - 472 ms
+     - 431 ms
+     -
+   * - Parallel efficiency (CPU over wall times slots)
+     - 0.96
+     - 0.98
+     - at least 0.8
+   * - Model loads a cell
+     - 1
+     - 1
+     - 1
+
+a221oi_1 takes 7,493 of the transients and about 60 % of the CPU. With the code
+of commit 5327aa7, the issue "Characteriser throughput and robustness for the
+seven-cell library" measured 2,395 transients for mux2_1 and stopped a221oi_1
+unfinished after 35 minutes at ``-j 4``. mux2_1 now takes 1,209. The goal of
+10 minutes at ``-j 8`` is missed by 2.7 minutes, and every other goal is met.
+
+CI characterises the cells of the config afresh. For the seven cells that
+cannot fit 40 minutes on two cores: the characterisation alone took 45.3
+minutes at ``-j 2``, and the unseen-point check, which runs one process a cell
+with windows four times the longest segment, plans 800 transients for a221oi_1
+with 337 µs of simulated time. When the seven cells are in the library, CI
+therefore characterises the fixed sample of xnor2_1 and buf_8 as a library of
+its own next to a committed copy for ``rebuilt``, and assembles the
+seven-cell library that signoff reads from the committed library by
+``trawlib subset`` and ``trawlib merge``. Until then the config holds
+inv_1, nand3_1 and buf_8, which fit.
+
+On the two-core CI machine (a clean clone of commit ac1c757 run by
+``taskset -c 2,3 bash .ci/run`` with an empty HOME and ``CI=true``), ``make
+test`` took 1,491 s. Its characterisation of the three cells ran 1,928
+transients with 678.7 s of CPU in ngspice, the unit tests took 277 s, the
+unseen-point check 568.5 s for its 140 transients, and ``signoff run`` 187 s
+on the planted fault. The unseen-point check is now the longest step: its
+windows are four times the longest segment of an input, and those segments
+grew with the ladder and with the 13 points of nand3_1 that doubled.
+
 .. list-table::
    :header-rows: 1
    :widths: 46 54
 
-   * - Run at commit 4b48dca, 8 processors
+   * - Run with the code of commit 2eda9ce, 8 processors
      - Time
-   * - ``trawlib characterize configs/sg13g2_typ.toml -j 3``
-     - 5 min 46 s, 3,221 transients, 567.5 s of CPU in ngspice (inv_1 625
-       transients and 35.2 s, nand3_1 2,021 and 318.0 s, buf_8 575 and 214.3 s)
-   * - ``trawlib convergence configs/sg13g2_typ.toml -j 3``
-     - 26 s
-   * - ``trawlib check second configs/sg13g2_typ.toml``
-     - 8.6 s
-   * - ``trawlib check complete configs/sg13g2_typ.toml``
-     - 0.4 s
-
-The characterisation time is that of nand3_1, its slowest worker.
-
-On the two-core CI machine (a clean clone run by ``taskset -c 0,1 bash .ci/run``
-with an empty HOME at commit 126e2b6), ``make test`` took 764 s and the whole
-``.ci/run`` 12 min 44 s. Its characterisation ran the same 3,221 transients in
-572.0 s of CPU in ngspice, 177.6 ms a transient, and ``signoff run`` spent 99 s
-on the planted fault. The unseen-point check and the signoff checks other than
-the fault were not timed apart.
+   * - ``make lib JOBS=8`` (three cells)
+     - 1 min 35 s, 1,928 transients, 641.3 s of CPU in ngspice (inv_1 377
+       transients and 38.2 s, nand3_1 1,263 and 322.2 s, buf_8 288 and
+       280.9 s)
+   * - ``trawlib convergence`` on the seven cells, ``-j 7``
+     - 5 min 31 s
