@@ -1,8 +1,8 @@
 # Characterisation benchmark
 
-Made by `python bench/characterize.py --jobs 8 2 --saved --report reports/bench.md` at commit 8bf840e-dirty.
+Made by `python bench/characterize.py --jobs 8 2 --saved --report reports/bench.md` at commit bbcc2d6.
 
-Machine: 8 processors, x86_64. Each run characterises the seven cells afresh and then runs the unseen-point check on the library it wrote. CPU is that of the whole process tree; efficiency is CPU over wall time times the jobs.
+Machine: 8 processors, x86_64. Each run characterises the seven cells afresh, and where the table gives its figures, then runs the unseen-point check on the library it wrote. CPU is that of the whole process tree; efficiency is CPU over wall time times the jobs.
 
 | Run | Commit | Processors | Wall | CPU | Efficiency | Transients | CPU a transient (whole tree) | Model loads a cell |
 |---|---|---|---|---|---|---|---|---|
