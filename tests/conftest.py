@@ -16,6 +16,17 @@ def trawlib(*args, cwd=ROOT):
     )
 
 
+def run_script(script, *args, timeout=300):
+    """Run a Python script in a process of its own (one libngspice load a process) and return its last line."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    run = subprocess.run(
+        [sys.executable, "-c", script, *map(str, args)], cwd=ROOT, env=environment,
+        capture_output=True, text=True, timeout=timeout,
+    )
+    assert run.returncode == 0, run.stderr[-3000:]
+    return run.stdout.strip().splitlines()[-1]
+
+
 def write_cases(folder):
     """Derived libraries written by each command from the committed library."""
     commands = {

@@ -53,23 +53,18 @@ def test_worst_is_the_larger_miss_in_either_order(order):
     assert between == 2 and worst[2] == "b"
 
 
-def test_grouped_class_mean_is_what_is_judged():
-    # two states 0.8 % apart group into one class; its mean is what the library holds
+@pytest.mark.parametrize("second, first_written, shared", [
+    # 0.8 % apart: one class, whose mean is what the library holds
+    (0.1008, 0.1004, True),
+    # 20 % apart: each state keeps its own table
+    (0.120, 0.100, False),
+])
+def test_written_energy_is_the_class_mean(second, first_written, shared):
     states = [{"A": 0}, {"A": 1}]
     own = {
         model.side_key(states[0]): {"rise_power": flat(0.100), "fall_power": flat(0.05)},
-        model.side_key(states[1]): {"rise_power": flat(0.1008), "fall_power": flat(0.05)},
+        model.side_key(states[1]): {"rise_power": flat(second), "fall_power": flat(0.05)},
     }
     written = model.written_class_tables(states, own, {"energy_pct": 1.0, "energy_fj": 0.25})
-    assert written[model.side_key(states[0])]["rise_power"] == pytest.approx(flat(0.1004))
-    assert written[model.side_key(states[1])] is written[model.side_key(states[0])]
-
-
-def test_states_apart_keep_their_own_tables():
-    states = [{"A": 0}, {"A": 1}]
-    own = {
-        model.side_key(states[0]): {"rise_power": flat(0.100), "fall_power": flat(0.05)},
-        model.side_key(states[1]): {"rise_power": flat(0.120), "fall_power": flat(0.05)},
-    }
-    written = model.written_class_tables(states, own, {"energy_pct": 1.0, "energy_fj": 0.25})
-    assert written[model.side_key(states[1])]["rise_power"] == pytest.approx(flat(0.120))
+    assert written[model.side_key(states[0])]["rise_power"] == pytest.approx(flat(first_written))
+    assert (written[model.side_key(states[1])] is written[model.side_key(states[0])]) is shared

@@ -1,12 +1,8 @@
 import json
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).parent.parent
+from conftest import run_script
 
 # children forked from one load; run() of the subclass kills its own child at one point
 SCRIPT = r"""
@@ -60,13 +56,7 @@ print(json.dumps({"records": out, "children": pool.children, "deaths": [cause fo
 def _run(tmp_path, mode, jobs, share):
     folder = tmp_path / f"{mode}_{jobs}_{share}"
     folder.mkdir()
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    run = subprocess.run(
-        [sys.executable, "-c", SCRIPT, str(folder), mode, str(jobs), str(share)], cwd=ROOT, env=environment,
-        capture_output=True, text=True, timeout=600,
-    )
-    assert run.returncode == 0, run.stderr[-3000:]
-    return json.loads(run.stdout.strip().splitlines()[-1])
+    return json.loads(run_script(SCRIPT, folder, mode, jobs, share, timeout=600))
 
 
 @pytest.fixture(scope="module")
@@ -133,13 +123,7 @@ def test_mux2_1_records_at_one_and_eight_children_agree(tmp_path):
     for jobs in (1, 8):
         folder = tmp_path / f"j{jobs}"
         folder.mkdir()
-        environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-        run = subprocess.run(
-            [sys.executable, "-c", CELL, str(folder), str(jobs)], cwd=ROOT, env=environment,
-            capture_output=True, text=True, timeout=1200,
-        )
-        assert run.returncode == 0, run.stderr[-3000:]
-        results[jobs] = json.loads(run.stdout.strip().splitlines()[-1])
+        results[jobs] = json.loads(run_script(CELL, folder, jobs, timeout=1200))
     assert results[8]["children"] > results[1]["children"]
     assert len(results[1]["points"]) > 50
     assert any(entry.get("round") == 2 for pin in results[1]["pins"].values() for entry in pin["refinement"])

@@ -1,11 +1,9 @@
 import json
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import run_script
 from trawlib.characterize.worker import breakpoint_times, fine_step, ladder_length
 
 ROOT = Path(__file__).parent.parent
@@ -39,13 +37,7 @@ print(json.dumps([record["status"], record.get("reason", ""), record["segment_ns
 def test_point_that_stopped_at_its_stop_time_runs(tmp_path, case):
     if not (ROOT / "build/extracted" / f"{case[0]}.spice").is_file():
         pytest.fail(f"no extracted netlist of {case[0]} (run signoff extract first)")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    run = subprocess.run(
-        [sys.executable, "-c", POINT, str(tmp_path), json.dumps(case)], cwd=ROOT, env=environment,
-        capture_output=True, text=True, timeout=300,
-    )
-    assert run.returncode == 0, run.stderr[-2000:]
-    status, reason, segment = json.loads(run.stdout.strip().splitlines()[-1])
+    status, reason, segment = json.loads(run_script(POINT, tmp_path, json.dumps(case)))
     assert status == "ok", reason
 
 
@@ -115,13 +107,7 @@ print(json.dumps(out))
 
 
 def test_a_run_is_stopped_by_its_count_of_time_points(tmp_path):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    run = subprocess.run(
-        [sys.executable, "-c", RUNAWAY, str(tmp_path)], cwd=ROOT, env=environment,
-        capture_output=True, text=True, timeout=300,
-    )
-    assert run.returncode == 0, run.stderr[-2000:]
-    (first, reason), (second, _) = json.loads(run.stdout.strip().splitlines()[-1])
+    (first, reason), (second, _) = json.loads(run_script(RUNAWAY, tmp_path))
     assert first == "failed" and "stopped after 50 time points" in reason
     # the next run starts afresh from the paused one
     assert second == "ok"
