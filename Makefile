@@ -2,14 +2,17 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := configs/sg13g2_typ.toml
+SAMPLE := configs/sg13g2_typ_sample.toml
 SIGNOFF := signoff/sg13g2_typ.toml
 LIBRARY := trawlib_sg13g2_typ_1p20V_25C
+SAMPLE_LIBRARY := trawlib_sg13g2_typ_sample_1p20V_25C
 JOBS ?= $(shell nproc)
-CELLS = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("$(CONFIG)", "rb"))["cells"]))')
-# the tests and the benchmark also run cells that the config does not list yet
-SEVEN := sg13g2_inv_1 sg13g2_nand3_1 sg13g2_buf_8 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nor2b_2 sg13g2_a221oi_1
+cells_of = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("$(1)", "rb"))["cells"]))')
+CELLS = $(call cells_of,$(CONFIG))
+SAMPLE_CELLS = $(call cells_of,$(SAMPLE))
+REST = $(filter-out $(SAMPLE_CELLS),$(CELLS))
 
-.PHONY: setup extract characterize lib unit checks convergence signoff test bench clean
+.PHONY: setup extract characterize lib sample unit checks reports signoff test bench clean
 
 $(BIN)/trawlib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,28 +22,39 @@ $(BIN)/trawlib: pyproject.toml
 setup: $(BIN)/trawlib
 
 extract:
-	signoff extract $(SIGNOFF) $(sort $(CELLS) $(SEVEN))
+	signoff extract $(SIGNOFF) $(sort $(CELLS))
 
 characterize: setup extract
 	$(BIN)/trawlib characterize $(CONFIG) -j $(JOBS)
+	$(BIN)/trawlib build $(SAMPLE)
 
-# the main job: the library and its committed copy
+# the main job: the library, the sample built from the same raw measurements, and their committed copies
 lib: characterize
-	cp build/lib/$(LIBRARY).lib lib/$(LIBRARY).lib
+	cp build/lib/$(LIBRARY).lib build/lib/$(SAMPLE_LIBRARY).lib lib/
+
+# CI: the sample afresh, and the library assembled from it and the committed copy of the other cells
+sample: setup extract
+	$(BIN)/trawlib characterize $(SAMPLE) -j $(JOBS)
+	mkdir -p build/assembly
+	$(BIN)/trawlib subset lib/$(LIBRARY).lib $(addprefix --cell ,$(REST)) -o build/assembly/rest.lib
+	$(BIN)/trawlib merge build/assembly/rest.lib build/lib/$(SAMPLE_LIBRARY).lib -o build/lib/$(LIBRARY).lib
 
 unit: setup extract
 	$(BIN)/python -m pytest -q
 
+# the simulating checks run on the cells simulated in this build
 checks: setup
 	$(BIN)/trawlib check complete $(CONFIG)
-	$(BIN)/trawlib check unseen $(CONFIG) -j $(JOBS) --report build/reports/unseen_energy.md
-	$(BIN)/trawlib check second $(CONFIG)
-	$(BIN)/trawlib convergence $(CONFIG) -j $(JOBS) --report build/reports/convergence.md
+	$(BIN)/trawlib check unseen $(SAMPLE) -j $(JOBS) --report build/reports/unseen_energy.md
+	$(BIN)/trawlib check second $(SAMPLE)
+	$(BIN)/trawlib convergence $(SAMPLE) -j $(JOBS) --report build/reports/convergence.md
+	$(BIN)/trawlib check kit $(CONFIG) --report build/reports/kit_power.md
 
-# committed reports
+# committed reports, after make lib
 reports: setup
 	$(BIN)/trawlib check unseen $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/unseen_energy.md
 	$(BIN)/trawlib convergence $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/convergence.md
+	$(BIN)/trawlib check kit $(CONFIG) --report reports/sg13g2_typ/kit_power.md
 
 signoff:
 	signoff run $(SIGNOFF)
@@ -49,7 +63,7 @@ bench: setup extract
 	$(BIN)/python bench/parse.py --report reports/bench_parse.md
 	$(BIN)/python bench/characterize.py --jobs 8 2 --report reports/bench.md
 
-test: characterize unit checks signoff
+test: sample unit checks signoff
 
 clean:
 	rm -rf build

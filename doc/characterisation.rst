@@ -541,19 +541,158 @@ Each command exits with 1 when it finds a miss or a run fails.
 Unseen points
 ~~~~~~~~~~~~~
 
-Each ``rise_power`` and ``fall_power`` table of the library is checked at
-``points`` points drawn from ``seed``, with a separate random stream for each
-table. A value is drawn log-uniformly inside an interval of the axis picked at
-random, and drawn again when it lies at a grid or probe value. Hidden tables are drawn
-on the slew axis at the hidden load. Each point is simulated in each state that
-its group names, on a separate deck that measures the load current with an
-ammeter in series with the load capacitor. The input makes the same four edges
-and the last two are measured, with segments four times the longest segment
-that the characteriser used for that input and kind of point. The reference
+Each ``internal_power`` group of the library is checked at ``points`` points
+drawn from ``seed``, with a separate random stream for each group. Its
+``rise_power`` and ``fall_power`` tables are both compared at these points,
+since one transient measures both edges. A value is drawn log-uniformly inside
+an interval of the axis picked at random, and drawn again when it lies at a
+grid or probe value. Hidden tables are drawn on the slew axis at the hidden
+load. Each point is simulated in each state that its group names, on a
+separate deck that measures the load current with an ammeter in series with
+the load capacitor. The input makes the same four edges and the last two are
+measured. Each edge has a window four times the longest segment that the
+characteriser used at the points around the drawn one, rounded up to whole
+picoseconds. These are the grid and probe points of the same input, kind of
+point and state at the nearest slew and load on either side. The reference
 energy is VDD times the supply charge, less the leakage of the old state up to
 the input's half-supply crossing and of the new state after it, less VDD times
 the ammeter charge on a rising output. The direction of each edge is read from
-the waveform.
+the waveform. An edge whose energy still moves by more than 5 % of its
+allowance over the last quarter of its window fails.
+
+The deck takes ``reltol``, ``chgtol``, ``trtol`` and the method from
+``[simulation]``. Over each input ramp and the 1 ns after it, breakpoints 0.99
+of the characteriser's fine step apart (7 % of the ramp, at most 20 ps) keep
+every step within that fine step, and a run with a longer step there fails.
+The characteriser holds its fine step over the ramp and the 0.5 ns after it.
+Elsewhere no step is longer than its settle step of 0.1 ns. A transient that
+needs more than four times the time points that its fine step would take over
+its whole length is stopped by ngspice's ``stop after`` and fails with that
+count.
+
+The coarser step after the fine span was compared with a run of the same
+transients whose step is at most a 25th of the ramp and 20 ps everywhere. The
+table gives buf_8 at its largest load of 2.4 pF, at its smallest and largest
+drawn slew, and two drawn a221oi_1 points, the one with the largest load and
+the one with the smallest slew. The difference is the settle step's energy
+less the other. On all 20 transients of xnor2_1 the largest difference was
+0.0068 fJ (0.18 %), with 78,009 time points against 156,782. The test suite
+repeats the comparison at one inv_1 point and asks for less than 0.05 fJ or
+0.25 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 14 14 10 10
+
+   * - Point and edge
+     - Fine everywhere fJ
+     - Settle step fJ
+     - Difference fJ
+     - Difference %
+     - Time points, settle step against fine
+   * - buf_8, slew 0.1375 ns, 2.4 pF, input rise
+     - 28.9902
+     - 28.9895
+     - -0.0006
+     - 0.002
+     - 3,425 against 19,945
+   * - buf_8, same point, input fall
+     - 42.6417
+     - 42.6336
+     - -0.0080
+     - 0.019
+     - same run
+   * - buf_8, slew 2.0152 ns, 2.4 pF, input rise
+     - 47.5117
+     - 47.5087
+     - -0.0030
+     - 0.006
+     - 6,417 against 12,908
+   * - buf_8, same point, input fall
+     - 61.7604
+     - 61.7515
+     - -0.0089
+     - 0.014
+     - same run
+   * - a221oi_1 B2 when A1&!A2&B1&!C1, slew 0.5110 ns, 0.2863 pF, input rise
+     - 1.7134
+     - 1.7141
+     - 0.0007
+     - 0.041
+     - 5,335 against 18,239
+   * - a221oi_1, same point, input fall
+     - 11.9108
+     - 11.9105
+     - -0.0003
+     - 0.003
+     - same run
+   * - a221oi_1 C1 when A1&!A2&!B1&B2, slew 0.0228 ns, 0.0709 pF, input rise
+     - 0.8368
+     - 0.8381
+     - 0.0013
+     - 0.156
+     - 8,573 against 100,289
+   * - a221oi_1, same point, input fall
+     - 8.9692
+     - 8.9649
+     - -0.0042
+     - 0.047
+     - same run
+
+Each cell is loaded once, in a worker of its own, which takes the leakage of
+every state its transients pass through and then forks children that run the
+transients and send back one record a transient through a pipe. ``-j`` bounds
+the loads and all children of all cells together, and the largest share waiting
+starts first. A child that dies fails only the transient in flight, which is
+run once more in a fresh child and fails if that child dies too. A test
+compares ``-j 1`` with ``-j 2`` on four inv_1 transients and finds the same
+reference energies. The check fails when it cannot run, for a missing
+library or raw file, a deck that ngspice does not load, a worker that ends
+without a result or a failed transient.
+
+The run of the seven cells at ``-j 2`` on two cores took 303 s and passed at
+all 1,140 points, the worst at 0.166 of its allowance. The simulated time below
+is the length of all transients of a cell together. xnor2_1 and buf_8 alone
+took 18 s. The faults ``drop_cv2`` and ``xnor2_swap_rise_fall`` were each
+applied by hand to a copy, the library rebuilt and the check run on buf_8 and
+xnor2_1. Both missed the bound, at 1,061 and 4.7 times the allowance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 24 30
+
+   * - Cell
+     - Transients
+     - Simulated time µs
+     - CPU in ngspice s
+   * - inv_1
+     - 5
+     - 0.3
+     - 0.8
+   * - nand3_1
+     - 60
+     - 3.5
+     - 37.1
+   * - mux2_1
+     - 60
+     - 4.8
+     - 71.2
+   * - a221oi_1
+     - 400
+     - 30.6
+     - 425.7
+   * - nor2b_2
+     - 20
+     - 1.2
+     - 20.3
+   * - xnor2_1
+     - 20
+     - 1.7
+     - 27.3
+   * - buf_8
+     - 5
+     - 0.5
+     - 7.9
 
 .. list-table::
    :header-rows: 1
@@ -567,7 +706,7 @@ the waveform.
      - seed of the draws
    * - ``points``
      - 5
-     - points a table
+     - points a group, shared by its two tables
    * - ``bound_pct``, ``bound_fj``
      - 5.0, 2.0
      - bound, whichever is larger
@@ -576,12 +715,13 @@ Second simulations
 ~~~~~~~~~~~~~~~~~~
 
 Each figure below is compared once for each cell with a deck written apart from
-the characteriser, run by ``ngspice -b`` and measured with ``.meas``. The deck
+the characteriser, run by the ``ngspice`` program and measured with ``.meas``. The deck
 uses the segment length of the raw point, ``reltol``, method, and the fine step
 of the characteriser as its maximum step over the whole run.
 Supply charge is integrated by a current-controlled source into a 1 fF
 capacitor, and leakage comes from a static copy of the cell in the state before
-the edge. A deck that runs longer than 120 s fails.
+the edge. The deck is run by ``stop after`` with ``max_time_points`` of the
+config followed by ``run``, and a run that ngspice stops there fails.
 
 .. list-table::
    :header-rows: 1
@@ -591,16 +731,20 @@ the edge. A deck that runs longer than 120 s fails.
      - Point
    * - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
      - the middle input (B of nand3_1) in the state of its first timing group,
-       at the middle slew and load of its grid
+       at the middle slew and load of its grid, with the edge that the state's
+       sense gives
    * - ``rise_power``, ``fall_power`` of the output
      - the grid point where the two differ most over all output groups
-       (for nand3_1, C when A&B at 2.5074 ns and 10.6 fF, with 14.3 fJ and 5.6 fJ)
+       (for nand3_1, C when A&B at 2.5074 ns and 10.6 fF, with 14.3 fJ and 5.6 fJ,
+       and for xnor2_1, A when B at 2.5074 ns and 1.48 fF, with 8.5 fJ and 18.0 fJ)
    * - hidden ``rise_power``, ``fall_power``
      - the first input with hidden power, the first state of its first group,
-       the smallest slew (cells with more than one input)
+       the smallest slew (cells with non-sensitizing states)
    * - ``rise_capacitance``, ``fall_capacitance``
-     - the middle input in its first sensitizing state, at the middle of its
-       grid
+     - the middle input at the middle of its grid in each sensitizing state,
+       and the median over the states, because the library writes the median
+       over all grid points of the pin (xnor2_1 B draws 4.94 fF with A low and
+       4.68 fF with A high)
 
 Completeness
 ~~~~~~~~~~~~
@@ -616,6 +760,31 @@ each such row matches a missing item. A cell with a
 ``CONFIG:liberty:CELL/tt/present`` row must be absent from the library, and an
 item that the functions do not call for must not be written. On the library of
 commit 4b48dca it finds 30 items expected and 30 written.
+
+Kit comparison
+~~~~~~~~~~~~~~
+
+``trawlib check kit CONFIG`` compares each internal_power group of the written
+library with the shipped typical tables of the kit, at the grid points of the
+kit's table, and writes ``reports/CONFIG/kit_power.md`` with two histograms
+beside it. The side-input states of a group are those where its ``when``
+holds, or without a ``when`` those where the related pin switches the output
+(for hidden power, those where it does not). Each state is matched to the kit
+group of the same pins whose ``when`` holds in that state, and otherwise to
+the kit group of those pins without a ``when``. A group whose pins have no kit
+group, as most sg13g2 inputs carry no internal_power, is counted as having no
+kit table. Our value at a kit point comes from the lookup in our table.
+
+Only the sum of rise and fall is compared, as its error in percent of the
+kit's sum. Under the rule of `Energy of each edge`_ the two edges apart are not
+comparable one by one, so their errors are drawn in a second histogram that
+says so. A point where the kit's sum is 0 has no relative error and is counted
+apart. The report gives the median magnitude of the sum error over all points
+and for each cell, and the median and largest for each group. It has no bound
+and exits with 1 only when it cannot run, for a missing library or kit file, a
+cell missing from either, or a table that cannot be read. The median error of
+delays and slews against the kit is the reference check of signoff and is not
+computed here.
 
 
 Signoff

@@ -32,7 +32,7 @@ def test_yosys_maps_its_own_functions_with_each_derived_library(derived, index):
 
 @pytest.mark.parametrize("path", [LIBRARY, BUILT], ids=["committed", "built"])
 def test_opensta_reads_the_written_library(path):
-    assert sta_read(path) == 3
+    assert sta_read(path) == 7
 
 
 @pytest.mark.parametrize("path", [LIBRARY, BUILT], ids=["committed", "built"])
@@ -41,13 +41,18 @@ def test_abc_reads_the_written_library(path):
     assert yosys_abc(path, MAPPING / "inverters.v", "inverters") == {"sg13g2_inv_1": 3}
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="miss:abc_three_cells ABC needs a two-input gate to map; inv_1, nand3_1 and buf_8 have none",
-)
-def test_abc_maps_a_small_design_with_the_full_library():
-    found = yosys_abc(LIBRARY, MAPPING / "small_logic.v", "small_logic")
-    assert set(found) <= {"sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_buf_8"}
+SEVEN = {
+    "sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_mux2_1", "sg13g2_a221oi_1", "sg13g2_nor2b_2", "sg13g2_xnor2_1",
+    "sg13g2_buf_8",
+}
+
+
+@pytest.mark.parametrize("path", [LIBRARY, BUILT], ids=["committed", "built"])
+def test_abc_maps_a_small_design_with_the_seven_cell_library(path):
+    found = yosys_abc(path, MAPPING / "small_logic.v", "small_logic")
+    assert set(found) <= SEVEN
+    # the select and the exclusive-or of the design need cells beyond the inverter
+    assert found.get("sg13g2_mux2_1", 0) + found.get("sg13g2_xnor2_1", 0) > 0
 
 
 def test_sta_read_fails_on_a_warning(tmp_path):
@@ -74,7 +79,7 @@ def test_sta_read_fails_on_an_unexpected_line(tmp_path):
 def test_sta_read_fails_on_a_wrong_cell_count(tmp_path):
     script = tmp_path / "short.tcl"
     script.write_text('read_liberty $::env(TRAWLIB_LIBERTY)\nputs "read 2 cells"\n')
-    with pytest.raises(ConsumerError, match="3 cells expected"):
+    with pytest.raises(ConsumerError, match="7 cells expected"):
         sta_read(LIBRARY, script=script)
 
 
@@ -88,10 +93,11 @@ def test_a_missing_tool_fails(monkeypatch):
 
 def test_extract_sources_put_larger_functions_first():
     needles, design, expected = extract_sources(LIBRARY)
-    assert expected == {"sg13g2_nand3_1": 1, "sg13g2_inv_1": 1}
+    assert expected == {name: 1 for name in SEVEN - {"sg13g2_buf_8"}}
+    assert needles.index("module sg13g2_a221oi_1") < needles.index("module sg13g2_nand3_1")
     assert needles.index("module sg13g2_nand3_1") < needles.index("module sg13g2_inv_1")
     assert "assign Y = ~((A & B) & C);" in needles
-    assert "assign c0_Y = ~((c0_A & c0_B) & c0_C);" in design
+    assert "assign c2_Y = ~((c2_A & c2_B) & c2_C);" in design
 
 
 @pytest.mark.parametrize(

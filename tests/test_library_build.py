@@ -184,11 +184,11 @@ def test_each_table_names_a_template_of_its_own_size():
     library = parse_text(SIZED)
     sized_templates(library)
     templates = {group.args[0]: group for group in library.groups() if group.name.endswith("template")}
-    assert list(templates) == ["DELAY_2x2ds1", "passive_2", "DELAY_2x3ds1", "DELAY_3x2ds1", "passive_2_3x1"]
+    assert list(templates) == ["DELAY_2x2ds1", "passive_2", "DELAY_2x3ds1_c", "DELAY_3x2ds1_c", "passive_2_3x1_c"]
     cell = library.find("cell", "c")
     tables = cell.find("pin", "Y").groups("timing")[0].groups() + cell.find("pin", "A").groups()[0].groups()
     assert [table.args[0] for table in tables] == [
-        "DELAY_3x2ds1", "DELAY_2x3ds1", "DELAY_3x2ds1", "passive_2_3x1", "passive_2",
+        "DELAY_3x2ds1_c", "DELAY_2x3ds1_c", "DELAY_3x2ds1_c", "passive_2_3x1_c", "passive_2",
     ]
     for table in tables:
         template = templates[table.args[0]]
@@ -201,6 +201,22 @@ def test_each_table_names_a_template_of_its_own_size():
             ["variable_1", "variable_2"] if template.name == "lu_table_template" else ["variable_1"]
         )
     # the template takes the index of the first table of its size; each table keeps its own
-    np.testing.assert_array_equal(templates["DELAY_3x2ds1"].table("index_1"), [0.1, 0.15, 0.2])
+    np.testing.assert_array_equal(templates["DELAY_3x2ds1_c"].table("index_1"), [0.1, 0.15, 0.2])
     np.testing.assert_array_equal(tables[2].table("index_1"), [0.1, 0.12, 0.2])
     assert parse_text(write_text(library)) == library
+
+
+def test_subset_and_merge_of_sized_libraries_give_the_whole_build():
+    from trawlib.characterize.library import sized_templates
+    from trawlib.liberty.edit import merge, subset
+
+    second_cell = SIZED[SIZED.index("  cell (c)"):SIZED.rindex("}")].replace("cell (c)", "cell (d)")
+    second_cell = second_cell.replace('"0.1, 0.15, 0.2"', '"0.1, 0.18, 0.2"')
+    whole = parse_text(SIZED[: SIZED.rindex("}")] + second_cell + "}\n")
+    sized_templates(whole)
+    assert "DELAY_3x2ds1_d" in {group.args[0] for group in whole.groups()}
+
+    alone = parse_text(SIZED.replace("cell (c)", "cell (d)").replace('"0.1, 0.15, 0.2"', '"0.1, 0.18, 0.2"'))
+    sized_templates(alone)
+    assembled = merge([subset(whole, ["c"]), alone])
+    assert write_text(assembled) == write_text(whole)

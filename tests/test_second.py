@@ -1,6 +1,5 @@
 import argparse
 import os
-import time
 from pathlib import Path
 
 import pytest
@@ -10,11 +9,11 @@ from trawlib.checks import second
 from trawlib.liberty import ComplexAttribute, parse_file, parse_text, write_text
 
 ROOT = Path(__file__).parent.parent
-CONFIG = ROOT / "configs" / "sg13g2_typ.toml"
-LIBRARY = ROOT / "build" / "lib" / "trawlib_sg13g2_typ_1p20V_25C.lib"
+CONFIG = ROOT / "configs" / "sg13g2_typ_sample.toml"
+LIBRARY = ROOT / "build" / "lib" / "trawlib_sg13g2_typ_sample_1p20V_25C.lib"
 
 OUTPUT = """
-Circuit: * trawlib second simulation: delay of sg13g2_nand3_1 from b to y
+Circuit: * trawlib second simulation: delay of sg13g2_nor2b_2 from b to y
 
 No. of Data Rows : 701
 
@@ -110,23 +109,23 @@ def test_a_meas_that_cannot_trigger_fails(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text(RC)
     with pytest.raises(second.SecondError, match="never"):
-        second.read_measures(second.run_deck(deck, "ihp-sg13g2"), ["delay", "never"])
+        second.read_measures(second.run_deck(deck, "ihp-sg13g2", 2000), ["delay", "never"])
 
 
 def test_a_deck_that_prints_nothing_fails(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text(RC.replace(".meas tran never", "* .meas tran never").replace(".tran 10p 5n", ""))
     with pytest.raises(second.SecondError):
-        second.read_measures(second.run_deck(deck, "ihp-sg13g2"), ["delay"])
+        second.read_measures(second.run_deck(deck, "ihp-sg13g2", 2000), ["delay"])
 
 
-def test_a_time_out_fails(tmp_path):
+def test_a_run_past_its_count_of_time_points_fails(tmp_path):
     deck = tmp_path / "long.sp"
     deck.write_text(RC.replace(".tran 10p 5n", ".tran 1f 1m"))
-    started = time.perf_counter()
-    with pytest.raises(second.SecondError, match="ran past"):
-        second.run_deck(deck, "ihp-sg13g2", timeout=1)
-    assert time.perf_counter() - started < 30
+    with pytest.raises(second.SecondError, match="stopped the run after 2000 time points"):
+        second.run_deck(deck, "ihp-sg13g2", 2000)
+    deck.write_text(RC.replace(".meas tran never", "* .meas tran never"))
+    assert second.read_measures(second.run_deck(deck, "ihp-sg13g2", 2000), ["delay"])["delay"] > 0
 
 
 def test_a_missing_library_fails(at_root, tmp_path, capsys):
@@ -143,7 +142,7 @@ def test_a_garbled_library_fails(at_root, capsys):
 def test_a_cell_absent_from_the_library_fails(at_root):
     config = config_module.load(CONFIG)
     library = parse_text('library (empty) {\n}\n', "empty.lib")
-    figures = second.check_cell(config, library, "sg13g2_nand3_1", ROOT / "build" / "unused")
+    figures = second.check_cell(config, library, "sg13g2_nor2b_2", ROOT / "build" / "unused")
     assert len(figures) == 10
     assert all(not figure.passed and "not in the library" in figure.reason for figure in figures)
 
@@ -160,7 +159,7 @@ def test_a_cell_absent_from_the_library_fails(at_root):
 def test_a_library_without_the_table_cannot_run(at_root, table, kinds):
     assert LIBRARY.is_file(), f"library missing: {LIBRARY}"
     library = parse_file(LIBRARY)
-    cell = library.find("cell", "sg13g2_nand3_1")
+    cell = library.find("cell", "sg13g2_nor2b_2")
 
     def strip(group):
         group.children = [child for child in group.children if getattr(child, "name", None) != table]
@@ -170,10 +169,10 @@ def test_a_library_without_the_table_cannot_run(at_root, table, kinds):
     strip(cell)
     library = parse_text(write_text(library), "stripped.lib")
     config = config_module.load(CONFIG)
-    raw = second.read_raw(config.raw_path("sg13g2_nand3_1"))
-    ports = second.subckt_ports(config.netlist("sg13g2_nand3_1"), "sg13g2_nand3_1")
-    deck = second.Deck(config, "sg13g2_nand3_1", raw, ports, ROOT / "build" / "unused")
-    plans = second.plans(library.find("cell", "sg13g2_nand3_1"), raw, deck)
+    raw = second.read_raw(config.raw_path("sg13g2_nor2b_2"))
+    ports = second.subckt_ports(config.netlist("sg13g2_nor2b_2"), "sg13g2_nor2b_2")
+    deck = second.Deck(config, "sg13g2_nor2b_2", raw, ports, ROOT / "build" / "unused")
+    plans = second.plans(library.find("cell", "sg13g2_nor2b_2"), raw, deck)
     failing = {kind for kind, _, _, _, reason in plans if reason}
     assert failing == kinds
 
@@ -197,27 +196,26 @@ def drop_load_term(group):
 def test_an_energy_fault_in_the_library_fails(at_root, tmp_path, fault):
     assert LIBRARY.is_file(), f"library missing: {LIBRARY}"
     library = parse_file(LIBRARY)
-    output = library.find("cell", "sg13g2_nand3_1").find("pin", "Y")
+    output = library.find("cell", "sg13g2_nor2b_2").find("pin", "Y")
     for group in output.groups("internal_power"):
         fault(group)
     config = config_module.load(CONFIG)
-    figures = second.check_cell(config, library, "sg13g2_nand3_1", tmp_path)
+    figures = second.check_cell(config, library, "sg13g2_nor2b_2", tmp_path)
     failed = {figure.name for figure in figures if not figure.passed}
     assert "rise_power" in failed
     assert failed <= {"rise_power", "fall_power"}
     assert all(not figure.reason for figure in figures)
 
 
-def test_three_cells_against_their_second_simulations(at_root, capsys):
+def test_the_sample_cells_against_their_second_simulations(at_root, capsys):
     assert LIBRARY.is_file(), f"library missing: {LIBRARY}"
-    started = time.perf_counter()
     status = second.main(arguments())
-    seconds = time.perf_counter() - started
     lines = capsys.readouterr().out.splitlines()
     figures = [line for line in lines if line.startswith("sg13g2_")]
     assert status == 0, "\n".join(lines)
     assert len(figures) == 26
     assert all(line.endswith("pass") for line in figures)
     for name in ("cell_rise", "fall_transition", "hidden rise_power", "rise_power", "fall_capacitance"):
-        assert any(f" {name} " in line for line in figures if line.startswith("sg13g2_nand3_1"))
-    assert seconds < 60
+        assert any(f" {name} " in line for line in figures if line.startswith("sg13g2_nor2b_2"))
+    # xnor2_1 B draws 4.94 fF with A low and 4.68 fF with A high
+    assert all("median of 2 states" in line for line in figures if " rise_capacitance " in line and "xnor2_1" in line)

@@ -167,6 +167,10 @@ def command_check(args):
         from trawlib.checks.complete import main as complete
 
         return complete(args)
+    if args.check == "kit":
+        from trawlib.checks.kit_power import main as kit
+
+        return kit(args)
     raise SystemExit(f"unknown check {args.check}")
 
 
@@ -243,6 +247,11 @@ def parser():
     complete.add_argument("config")
     complete.add_argument("--library")
     complete.add_argument("--pending", default="signoff/pending")
+    kit = checks.add_parser("kit", help="rise plus fall power of each group against the shipped tables")
+    kit.add_argument("config")
+    kit.add_argument("--library")
+    kit.add_argument("--cells", nargs="+")
+    kit.add_argument("--report")
     check.set_defaults(run=command_check)
     return top
 

@@ -70,15 +70,44 @@ class Config:
         return Path("build/lib") / f"{self.data['library']}.lib"
 
 
-def load(path):
-    path = Path(path)
+# a sample names its own library and cells and takes every other setting from its base
+_SAMPLE = ("base", "library", "cells")
+
+
+def _read(path):
     try:
         with open(path, "rb") as stream:
-            data = tomllib.load(stream)
+            return tomllib.load(stream)
     except FileNotFoundError:
         raise ConfigError(f"{path}: no such config") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
+
+
+def _sample(path, data):
+    unknown = set(data) - set(_SAMPLE)
+    if unknown:
+        raise ConfigError(f"{path}: a config with a base may set only {list(_SAMPLE)}, not {sorted(unknown)}")
+    missing = [key for key in _SAMPLE if key not in data]
+    if missing:
+        raise ConfigError(f"{path}: a config with a base lacks {missing}")
+    base_path = path.parent / data["base"]
+    base = _read(base_path)
+    if "base" in base:
+        raise ConfigError(f"{path}: its base {base_path} has a base of its own")
+    if data["library"] == base.get("library"):
+        raise ConfigError(f"{path}: names the library of its base, {data['library']}")
+    outside = [cell for cell in data["cells"] if cell not in base.get("cells", [])]
+    if outside:
+        raise ConfigError(f"{path}: cells {outside} are not in its base {base_path}")
+    return {**base, "library": data["library"], "cells": data["cells"]}
+
+
+def load(path):
+    path = Path(path)
+    data = _read(path)
+    if "base" in data:
+        data = _sample(path, data)
 
     unknown = set(data) - set(_TOP) - set(_SECTIONS)
     if unknown:

@@ -222,11 +222,13 @@ def sized_templates(library):
 
     Liberty lets a table's own index override its template's, but ABC asserts that the
     two have the same length, so a refined 13x13 table cannot name a 7x7 template.
+    A sized template belongs to one cell, so that a library assembled by subset and
+    merge from the same cells carries the same templates.
     """
     templates = {group.args[0]: group for group in library.children if getattr(group, "name", "") in _TEMPLATES}
     added = {}
 
-    def visit(group):
+    def visit(group, cell):
         for child in group.groups():
             template = templates.get(child.args[0]) if child.args else None
             if template is not None and child.complex_attribute("index_1") is not None:
@@ -236,6 +238,7 @@ def sized_templates(library):
                     name = _SIZE.sub(text, template.args[0], count=1)
                     if name == template.args[0]:
                         name = f"{template.args[0]}_{text}"
+                    name = f"{name}_{cell}"
                     if name in templates:
                         raise BuildError(f"template {name} of the kit does not have the size {text}")
                     if name not in added:
@@ -248,10 +251,10 @@ def sized_templates(library):
                                 sized.add(child.complex_attribute(which))
                         added[name] = sized
                     child.args = [name]
-            visit(child)
+            visit(child, cell)
 
     for cell in library.groups("cell"):
-        visit(cell)
+        visit(cell, unquote(cell.args[0]))
     last = max(index for index, node in enumerate(library.children) if getattr(node, "name", "") in _TEMPLATES)
     library.children[last + 1 : last + 1] = [added[name] for name in sorted(added)]
 

@@ -15,7 +15,6 @@ from trawlib.characterize import config as config_module
 from trawlib.liberty import LibertyError, parse_file, unquote
 
 LIMIT_PCT = 1.0
-TIMEOUT_S = 120
 LEAD_NS = 0.1
 TAIL_NS = 0.1
 # 20-80 % share of a ramp
@@ -97,18 +96,18 @@ def read_measures(text, names):
     return values
 
 
-def run_deck(deck, kit, timeout=TIMEOUT_S):
-    """ngspice -b on one deck in its own folder; its output goes beside it as a .log."""
+def run_deck(deck, kit, max_points):
+    """ngspice on one deck in its own folder, stopped after max_points time points; its output goes beside it."""
     environment = dict(os.environ, PDK=kit)
     try:
         done = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-            capture_output=True, text=True, timeout=timeout,
+            ["ngspice", "-p", deck.name], cwd=deck.parent, env=environment,
+            input=f"stop after {max_points}\nrun\nquit\n", capture_output=True, text=True,
         )
-    except subprocess.TimeoutExpired:
-        raise SecondError(f"{deck.name}: ngspice ran past {timeout} s") from None
     except OSError as error:
         raise SecondError(f"{deck.name}: {error}") from None
+    if "condition met: stop" in done.stdout + done.stderr:
+        raise SecondError(f"{deck.name}: ngspice stopped the run after {max_points} time points")
     deck.with_suffix(".log").write_text(done.stdout + "\n" + done.stderr)
     if done.returncode != 0:
         raise SecondError(f"{deck.name}: ngspice exited with {done.returncode}")
@@ -242,17 +241,16 @@ def loads_of(group):
         raise SecondError(str(error)) from None
 
 
-def sense_of(output, pin):
-    senses = {
-        unquote(group.attribute("timing_sense") or "")
-        for group in output.groups("timing")
-        if unquote(group.attribute("related_pin") or "") == pin
-    }
-    if senses == {"negative_unate"}:
-        return -1
-    if senses == {"positive_unate"}:
-        return 1
-    raise SecondError(f"timing sense of {pin} is {sorted(senses) or 'not written'}")
+def sense_in(raw, pin, side):
+    """+1 or -1: the sense of the pin's arc in one side state, from the cell function the raw file carries."""
+    for state, sense in raw["pins"][pin]["sensitizing"]:
+        if state == side:
+            if sense == "negative_unate":
+                return -1
+            if sense == "positive_unate":
+                return 1
+            raise SecondError(f"{pin} is {sense} when {side}")
+    raise SecondError(f"{pin} does not move the output when {side}")
 
 
 def raw_point(raw, kind, pin, side, slew, load):
@@ -270,6 +268,20 @@ def raw_point(raw, kind, pin, side, slew, load):
     if chosen["status"] != "ok":
         raise SecondError(f"raw point failed: {chosen.get('reason', '')}")
     return Point(kind, pin, dict(side), chosen["slew_ns"], chosen["load_pf"], chosen["segment_ns"])
+
+
+class States:
+    """The points of one figure that is a median over the pin's states."""
+
+    def __init__(self, points):
+        self.points = points
+
+    def text(self):
+        first = self.points[0]
+        if len(self.points) == 1:
+            return first.text()
+        return (f"pin {first.pin}, median of {len(self.points)} states, "
+                f"slew {first.slew:.6g} ns, load {first.load:.6g} pF")
 
 
 def middle_pin(raw):
@@ -297,20 +309,21 @@ def timing_choice(cell, raw, names):
         i, j = len(slews) // 2, len(loads) // 2
         values[name] = float(tables[i, j])
     point = raw_point(raw, "arc", pin, side, slews[i], loads[j])
-    return point, sense_of(output, pin), values
+    return point, sense_in(raw, pin, side), values
 
 
 def capacitance_choice(cell, raw):
-    """Capacitance point: the pin, state and grid middle of the delay, taken from the raw grid,
-    as the library writes one figure a pin; any settled point gives the same charge."""
+    """Capacitance points: the middle input at the grid middle in each of its sensitizing states.
+    The library writes one figure a pin, the median over all its grid points, and the charge differs
+    between states (xnor2_1 B: 4.94 fF with A low, 4.68 fF with A high), so the second figure is the
+    median over the states."""
     pin = middle_pin(raw)
     grid = raw["pins"][pin]
     if not grid["sensitizing"]:
         raise SecondError(f"{pin} has no sensitizing state")
-    side = grid["sensitizing"][0][0]
     slew = grid["slews"][len(grid["slews"]) // 2]
     load = grid["loads"][len(grid["loads"]) // 2]
-    point = raw_point(raw, "arc", pin, side, slew, load)
+    points = [raw_point(raw, "arc", pin, side, slew, load) for side, _ in grid["sensitizing"]]
     group = cell.find("pin", pin)
     if group is None:
         raise SecondError(f"no pin {pin}")
@@ -320,7 +333,7 @@ def capacitance_choice(cell, raw):
         if text is None:
             raise SecondError(f"pin {pin} has no {name}")
         values[name] = float(unquote(text))
-    return point, values
+    return points, values
 
 
 def energy_choice(cell, raw):
@@ -347,7 +360,7 @@ def energy_choice(cell, raw):
     when = group.attribute("when")
     side = state_of(when, raw["inputs"], pin) if when else {}
     point = raw_point(raw, "arc", pin, side, slew, load)
-    return point, sense_of(output, pin), {"rise_power": rise_value, "fall_power": fall_value}
+    return point, sense_in(raw, pin, side), {"rise_power": rise_value, "fall_power": fall_value}
 
 
 def hidden_choice(cell, raw):
@@ -439,9 +452,9 @@ class Deck:
             "fall_start": f"{starts[3] * 1e-9:.9g}",
         }
 
-    def write(self, kind, fields):
+    def write(self, kind, fields, index=None):
         template = resources.files("trawlib.spice").joinpath("decks", DECKS[kind][0]).read_text()
-        path = self.run_dir / f"{kind}.sp"
+        path = self.run_dir / (f"{kind}.sp" if index is None else f"{kind}_{index}.sp")
         path.write_text(template.format(**fields))
         return path
 
@@ -465,7 +478,7 @@ def plans(cell, raw, deck):
     def attempt(kind, build):
         try:
             point, values, fields = build()
-            result.append((kind, point.text(), values, fields, ""))
+            result.append((kind, point.text(), values, fields if isinstance(fields, list) else [fields], ""))
         except (SecondError, KeyError, ValueError) as error:
             result.append((kind, "", {}, None, str(error)))
 
@@ -490,23 +503,30 @@ def plans(cell, raw, deck):
         return point, values, fields
 
     def capacitance():
-        point, values = capacitance_choice(cell, raw)
-        fields = deck.fields(point)
-        fields["pin_source"] = f"vin_{point.pin.lower()}"
-        return point, values, fields
+        points, values = capacitance_choice(cell, raw)
+        runs = []
+        for point in points:
+            fields = deck.fields(point)
+            fields["pin_source"] = f"vin_{point.pin.lower()}"
+            runs.append(fields)
+        return States(points), values, runs
 
     attempt("delay", lambda: timing("delay"))
     attempt("transition", lambda: timing("transition"))
     attempt("rise_energy", lambda: energy("rise_energy"))
     attempt("fall_energy", lambda: energy("fall_energy"))
-    if len(raw["inputs"]) > 1:
+    if has_hidden(raw):
         attempt("hidden", hidden)
     attempt("capacitance", capacitance)
     return result
 
 
+def has_hidden(raw):
+    return any(pin.get("still") for pin in raw.get("pins", {}).values())
+
+
 def expected_figures(cell, raw):
-    kinds = [kind for kind in DECKS if kind != "hidden" or raw is None or len(raw["inputs"]) > 1]
+    kinds = [kind for kind in DECKS if kind != "hidden" or raw is None or has_hidden(raw)]
     return [Figure(cell, name, DECKS[kind][2]) for kind in kinds for name, _ in DECKS[kind][1]]
 
 
@@ -526,6 +546,7 @@ def check_cell(config, library, name, run_dir):
     except (SecondError, OSError, config_module.ConfigError) as error:
         return [_failed(figure, str(error)) for figure in expected_figures(name, raw)]
     deck = Deck(config, name, raw, ports, run_dir)
+    max_points = config.section("simulation")["max_time_points"]
     figures = []
     for kind, point, values, fields, reason in plans(cell, raw, deck):
         _, names, unit, scale = DECKS[kind]
@@ -536,14 +557,16 @@ def check_cell(config, library, name, run_dir):
                 figure.reason = reason
             continue
         try:
-            output = run_deck(deck.write(kind, fields), config.data["kit"])
-            measured = read_measures(output, [measure for _, measure in names])
+            runs = []
+            for index, run_fields in enumerate(fields):
+                path = deck.write(kind, run_fields, index if len(fields) > 1 else None)
+                runs.append(read_measures(run_deck(path, config.data["kit"], max_points), [m for _, m in names]))
         except SecondError as error:
             for figure in kind_figures:
                 figure.reason = str(error)
             continue
         for figure, (_, measure) in zip(kind_figures, names):
-            figure.second = measured[measure] * scale
+            figure.second = float(np.median([measured[measure] for measured in runs])) * scale
     return figures
 
 

@@ -2,16 +2,16 @@
 
 trawlib is a Python library and command-line tool for Liberty files and for characterising the power of standard cells. It reads and writes Liberty with an exact round trip, and it characterises the delay, transition, internal power and hidden power of IHP sg13g2 cells with ngspice. Every number in a written library comes from trawlib's own ngspice runs on the kit's layouts extracted with capacitances.
 
-The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) with sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_buf_8. The committed copy is `lib/trawlib_sg13g2_typ_1p20V_25C.lib`. The cells that are not characterised yet stand on `signoff/pending`.
+The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) with sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1 and sg13g2_buf_8. The committed copy is `lib/trawlib_sg13g2_typ_1p20V_25C.lib`. Next to it lies `lib/trawlib_sg13g2_typ_sample_1p20V_25C.lib`, the library of the CI sample (nor2b_2, xnor2_1 and buf_8), built from the same raw measurements. Whatever is not built yet stands on `signoff/pending`.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make lib` | set-up, extraction, characterisation, and the library in `build/lib/` with its copy in `lib/` |
-| `make test` | set-up, then characterisation afresh, the unit tests, the project's own checks and `signoff run` |
+| `make lib` | set-up, extraction, characterisation of the seven cells, and the library and the sample library in `build/lib/` with their copies in `lib/` |
+| `make test` | set-up, then the sample characterised afresh, the seven-cell library assembled from it and the committed library, the unit tests, the project's own checks and `signoff run` |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports are remade by `make reports`. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
+Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 12.7 minutes at `-j 8` and 45.3 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
@@ -23,6 +23,7 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib check unseen CONFIG` | every power table against direct ngspice runs at unseen points |
 | `trawlib check second CONFIG` | one point of each kind of figure against an independent `ngspice` deck |
 | `trawlib check complete CONFIG` | every arc, state and table that the cell functions call for is written or pending |
+| `trawlib check kit CONFIG` | rise plus fall energy of each power group against the kit's typical tables, with histograms |
 | `trawlib read FILE` | parse a Liberty file and print a summary |
 | `trawlib roundtrip FILE` | parse, write and parse again, and print the first difference |
 | `trawlib subset FILE --cell NAME ... -o OUT` | the header and the named cells |
@@ -40,7 +41,7 @@ The Liberty commands are described in `doc/liberty.rst`.
 | the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
 | `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml`) |
 | OpenSTA and Yosys | the consumers of the library, run by `signoff` and by the tests of every written and derived library |
-| Python 3.11 with numpy and tqdm; pytest for the tests | trawlib itself |
+| Python 3.11 with numpy, tqdm and matplotlib; pytest for the tests | trawlib itself |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, which CI prints.
 
@@ -56,10 +57,10 @@ ngspice is driven through its shared library by trawlib's own ctypes binding (`s
 | `src/trawlib/spice/` | libngspice binding, deck templates, waveform measurement |
 | `src/trawlib/characterize/` | config, kit, states, point plans, workers, refinement, model and library builder, convergence study |
 | `src/trawlib/liberty/edit.py` | subset, merge, scale and set |
-| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check, the OpenSTA and Yosys readers |
+| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check, the kit comparison, the OpenSTA and Yosys readers |
 | `sta/` | Tcl scripts for OpenSTA |
 | `bench/` | benchmarks, run by `make bench` and not by CI |
-| `configs/` | one TOML file per library |
+| `configs/` | one TOML file per library; a sample config takes its base's settings and names its own cells |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `lib/`, `reports/` | the committed library and short reports |
 | `doc/` | the reference manual |
