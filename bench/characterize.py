@@ -182,8 +182,8 @@ def main():
     if plans:
         lines += [
             "",
-            "The unseen-point check was not run on the seven cells here. It runs one process a cell, "
-            "with windows four times the longest segment of each input, and plans these transients:",
+            "The unseen-point check was not run on the seven cells here. It plans these transients, "
+            "each with a window four times the longest segment of the characterised points around it:",
             "",
             "| Cell | Unseen transients | Simulated time |",
             "|---|---|---|",

@@ -129,8 +129,10 @@ time point (``stop after 2``), the breakpoints are added through
 ``ngSpice_SetBkpt`` and the run resumes. At its first time point a resume
 would start the run over and drop them. ngspice starts the interval after a
 breakpoint at a tenth of its length and at most doubles the step, so with
-breakpoints ``breakpoint_steps`` (2.5) fine steps apart no step inside the
-span exceeds the fine step. The fine step is ``step_fraction`` of the full
+breakpoints ``breakpoint_steps`` (2.5) fine steps apart a step inside the span
+stays close to the fine step. It is not bounded by it: steps of up to 1.33
+fine steps were measured inside the span on inv_1, and the convergence study
+judges the spacing as it runs. The fine step is ``step_fraction`` of the full
 ramp, at most ``step_ceiling_ns``. The span starts with each edge and lasts the
 ramp plus ``fine_span_ns``, or up to the next edge. The maximum step of the
 run is ``settle_step_ns``. Inside that, ngspice's truncation error control
@@ -793,29 +795,43 @@ Signoff
 ``signoff run signoff/sg13g2_typ.toml`` judges the library. The configuration
 includes the locked ``signoff/sg13g2_typ.limits.toml`` (kind models, the kit,
 corner tt at 1.2 V and 25 C, the seven cells, parasitics ``c``) and adds the
-built library as the corner's ``lib``, the committed and built libraries as a
-``rebuilt`` pair and the planted fault ``drop_cv2``. The last line of the run is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed stands on the pending list. While cells stand on that list the
-verdict cannot be SIGNOFF PASS.
+seven-cell library as the corner's ``lib``, the committed and built libraries
+as ``rebuilt`` pairs and the planted faults ``drop_cv2`` and
+``xnor2_swap_rise_fall``. The last line of the run is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on
+the pending list.
+
+Both faults rebuild the sample library from its raw measurements and run the
+unseen-point check on one of its cells, which must miss.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 82
+   :widths: 18 41 41
 
    * - Key
-     - Value for ``drop_cv2``
+     - ``drop_cv2``
+     - ``xnor2_swap_rise_fall``
    * - ``patch``
      - ``tests/faults/drop_cv2.patch``, which removes the load term from the
        internal energy of a rising output
+     - ``tests/faults/xnor2_swap_rise_fall.patch``, which swaps ``rise_power``
+       and ``fall_power`` of the output groups of sg13g2_xnor2_1 in the model
+       builder
    * - ``build``
-     - ``PYTHONPATH=src .venv/bin/python -m trawlib build configs/sg13g2_typ.toml``
+     - ``PYTHONPATH=src .venv/bin/python -m trawlib build configs/sg13g2_typ_sample.toml``
+     - the same
    * - ``command``
      - ``PYTHONPATH=src .venv/bin/python -m trawlib check unseen
-       configs/sg13g2_typ.toml --cells sg13g2_buf_8 --report
+       configs/sg13g2_typ_sample.toml --cells sg13g2_buf_8 --report
        build/reports/unseen_drop_cv2.md``
+     - the same with ``--cells sg13g2_xnor2_1`` and its own report
    * - ``says``
      - ``miss``
+     - ``miss``
+
+With the per-edge rule the two tables of xnor2_1 differ by several fJ over
+most of the grid (8.5 fJ against 18.0 fJ for A when B at 2.5074 ns and
+1.48 fF), well past the 2 fJ floor of the check.
 
 signoff plants the fault in a copy of the project, and the command must pass
 without the patch and fail with it. The ``trawlib`` in ``.venv`` is an editable

@@ -1,7 +1,7 @@
 import argparse
+import json
 import os
 import shutil
-import time
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +11,8 @@ from trawlib.characterize import config as config_module
 from trawlib.checks import unseen
 from trawlib.checks.unseen import Comparison, EdgeError, Table, UnseenError
 from trawlib.liberty import parse_file
+
+from conftest import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "configs/sg13g2_typ.toml"
@@ -109,12 +111,23 @@ def test_draw_gives_up_by_count():
         unseen.draw_value(stream, (0.01, 0.1), [0.02])
 
 
-def test_draw_reproducible_and_per_table():
+def test_draw_reproducible_and_per_group():
     first = unseen.draw_points(table(), 11, 5, [], [], None)
     assert first == unseen.draw_points(table(), 11, 5, [], [], None)
     assert first != unseen.draw_points(table(), 12, 5, [], [], None)
-    assert first != unseen.draw_points(table(name="fall_power"), 11, 5, [], [], None)
+    # one transient measures both edges, so the two tables of a group share their points
+    assert first == unseen.draw_points(table(name="fall_power"), 11, 5, [], [], None)
+    assert first != unseen.draw_points(table(when="B"), 11, 5, [], [], None)
     assert first[:2] == unseen.draw_points(table(), 11, 2, [], [], None)
+
+
+def test_tables_of_a_group_with_different_indices_fail():
+    with pytest.raises(UnseenError, match="different indices"):
+        unseen.group_tables([table(), table(name="fall_power", index_1=(0.01, 0.2, 1.0))])
+    groups = unseen.group_tables([table(), table(when="B"), table(name="fall_power")])
+    assert [[item.identity for item in members] for members in groups] == [
+        ["cell_1/Y/A/-/rise_power", "cell_1/Y/A/-/fall_power"], ["cell_1/Y/A/B/rise_power"]
+    ]
 
 
 def test_draw_hidden_keeps_the_load():
@@ -140,6 +153,81 @@ def test_draw_of_real_tables_never_on_grid_or_probe_and_independent_of_selection
         else:
             assert transient.load == raw["pins"][item.pin]["hidden_load"]
         assert item.index_1[0] < transient.slew < item.index_1[-1]
+        segment = unseen.neighbour_segment(raw, item.pin, item.kind, transient.side, transient.slew, transient.load)
+        assert 4 * segment <= transient.window < 4 * segment + 0.001
+    by_table = {}
+    for item, transient in alone:
+        by_table.setdefault(item, []).append(transient)
+    points = config.section("unseen")["points"]
+    assert all(len(found) == points * len(item.states) for item, found in by_table.items())
+    groups = {}
+    for item, found in by_table.items():
+        groups.setdefault(item.group, []).append(found)
+    assert all(len(pair) == 2 and pair[0] == pair[1] for pair in groups.values())
+
+
+# windows from the characterised neighbours
+
+# longest segment at each grid point of state B; a corner value of 20 is planted per case
+GRID = {(0.1, 0.01): 1.0, (0.1, 0.1): 2.0, (1.0, 0.01): 3.0, (1.0, 0.1): 4.0,
+        (10.0, 0.01): 5.0, (10.0, 0.1): 6.0, (0.1, 1.0): 7.0, (1.0, 1.0): 8.0, (10.0, 1.0): 9.0}
+
+
+def raw_of(segments, side=(("B", 1),), kind="arc", more=()):
+    points = [
+        {"pin": "A", "kind": kind, "side": side, "slew_ns": slew, "load_pf": load, "segment_ns": segment}
+        for (slew, load), segment in segments.items()
+    ]
+    return {"cell": "cell_1", "pins": {}, "points": points + list(more)}
+
+
+@pytest.mark.parametrize("corner", [(0.1, 0.01), (0.1, 0.1), (1.0, 0.01), (1.0, 0.1)])
+def test_window_takes_the_longest_of_the_four_neighbours(corner):
+    raw = raw_of({**GRID, corner: 20.0})
+    assert unseen.neighbour_segment(raw, "A", "arc", (("B", 1),), 0.5, 0.05) == 20.0
+    # the last interval of both axes shares only the corner at 1 ns and 0.1 pF
+    expected = 20.0 if corner == (1.0, 0.1) else 9.0
+    assert unseen.neighbour_segment(raw, "A", "arc", (("B", 1),), 5.0, 0.5) == expected
+
+
+def test_window_ignores_other_states_kinds_and_far_points():
+    others = [
+        {"pin": "A", "kind": "arc", "side": (("B", 0),), "slew_ns": 0.5, "load_pf": 0.05, "segment_ns": 64.0},
+        {"pin": "A", "kind": "hidden", "side": (("B", 1),), "slew_ns": 0.5, "load_pf": 0.05, "segment_ns": 64.0},
+        {"pin": "C", "kind": "arc", "side": (("B", 1),), "slew_ns": 0.5, "load_pf": 0.05, "segment_ns": 64.0},
+    ]
+    raw = raw_of(GRID, more=others)
+    assert unseen.neighbour_segment(raw, "A", "arc", (("B", 1),), 0.5, 0.05) == 4.0
+    assert unseen.neighbour_segment(raw, "A", "arc", (("B", 1),), 0.2, 0.02) == 4.0
+
+
+def test_window_takes_a_probe_that_lies_nearer():
+    probe = {"pin": "A", "kind": "arc", "side": (("B", 1),), "slew_ns": 0.3, "load_pf": 0.03, "segment_ns": 11.0}
+    raw = raw_of(GRID, more=[probe])
+    assert unseen.neighbour_segment(raw, "A", "arc", (("B", 1),), 0.5, 0.05) == 11.0
+    assert unseen.neighbour_segment(raw, "A", "arc", (("B", 1),), 0.2, 0.02) == 11.0
+    assert unseen.neighbour_segment(raw, "A", "arc", (("B", 1),), 0.5, 0.02) == 11.0
+    assert unseen.neighbour_segment(raw, "A", "arc", (("B", 1),), 5.0, 0.05) == 6.0
+
+
+def test_hidden_window_at_the_hidden_load():
+    raw = raw_of({(0.1, 0.001): 2.0, (1.0, 0.001): 3.0, (10.0, 0.001): 5.0}, kind="hidden")
+    assert unseen.neighbour_segment(raw, "A", "hidden", (("B", 1),), 0.5, 0.001) == 3.0
+    assert unseen.neighbour_segment(raw, "A", "hidden", (("B", 1),), 5.0, 0.001) == 5.0
+
+
+def test_window_without_neighbours_fails():
+    with pytest.raises(UnseenError, match=r"no arc point of A \(!B\)"):
+        unseen.neighbour_segment(raw_of(GRID), "A", "arc", (("B", 0),), 0.5, 0.05)
+    with pytest.raises(UnseenError, match="no hidden point of A"):
+        unseen.neighbour_segment(raw_of(GRID), "A", "hidden", (("B", 1),), 0.5, 0.001)
+    # four points, none of them at the corners around slew 5 ns and load 0.05 pF
+    sparse = raw_of({(0.1, 0.1): 1.0, (1.0, 0.001): 2.0, (10.0, 1.0): 3.0, (100.0, 0.01): 4.0})
+    with pytest.raises(UnseenError, match="next to slew 5 ns, load 0.05 pF"):
+        unseen.neighbour_segment(sparse, "A", "arc", (("B", 1),), 5.0, 0.05)
+    with pytest.raises(UnseenError, match="segment of 0.0 ns"):
+        unseen.neighbour_segment(raw_of({**GRID, (1.0, 0.1): 0.0, (0.1, 0.01): 0.0, (0.1, 0.1): 0.0,
+                                          (1.0, 0.01): 0.0}), "A", "arc", (("B", 1),), 0.5, 0.05)
 
 
 # edges read from the waveform
@@ -230,7 +318,13 @@ def test_cell_without_power_tables_fails(at_root, tmp_path, capsys):
 
 @pytest.mark.parametrize(
     "text",
-    ['{"cell": "sg13g2_inv_1", "points": [', '{"cell": "sg13g2_inv_1", "config": "sg13g2_typ", "points": []}'],
+    [
+        '{"cell": "sg13g2_inv_1", "points": [',
+        '{"cell": "sg13g2_inv_1", "config": "sg13g2_typ", "points": []}',
+        # a point whose state is not a mapping of pins to levels
+        '{"cell": "sg13g2_inv_1", "config": "sg13g2_typ", "pins": {}, "points": [{"pin": "A", "kind": "arc", '
+        '"side": 1, "slew_ns": 0.1, "load_pf": 0.01, "segment_ns": 2.0}]}',
+    ],
 )
 def test_garbled_raw_file_fails(at_root, tmp_path, monkeypatch, capsys, text):
     config = tmp_path / "configs" / "copy.toml"
@@ -248,22 +342,77 @@ def test_garbled_raw_file_fails(at_root, tmp_path, monkeypatch, capsys, text):
 def test_edge_that_fits_no_table_fails():
     hidden = Table("cell_1", "A", "A", "-", "B", "rise_power", "hidden", (0.01, 0.1, 1.0), None, (1, 2, 3), ((),))
     transient = unseen.Transient("A", (("B", 1),), 0.05, 0.001, 4.0)
-    job = unseen.CellJob("cell_1", "ihp-sg13g2", "", "", "", 1.2, "Y", 5.0, 2.0, [transient])
-    moving = {"edges": [[{"input": "rise", "output": "fall", "energy_pj": 0.002},
-                         {"input": "fall", "output": "rise", "energy_pj": 0.003}]]}
+    job = unseen.CellJob("cell_1", "ihp-sg13g2", "", "", "", 1.2, "Y", 5.0, 2.0, {}, {}, [transient])
+    moving = {"records": [{"status": "ok", "edges": [{"input": "rise", "output": "fall", "energy_pj": 0.002},
+                                                     {"input": "fall", "output": "rise", "energy_pj": 0.003}]}]}
     with pytest.raises(UnseenError, match="0 of them belong to rise_power"):
         unseen.compare([(hidden, transient)], job, moving, 5.0, 2.0)
 
 
-def inverter_job(tmp_path):
+STEP = {"fraction": 0.07, "ceiling_ns": 0.02, "span_ns": 1.0, "settle_ns": 0.1, "runaway": 4}
+
+
+def test_reference_step_follows_the_characteriser():
+    simulation = {"step_fraction": 0.07, "step_ceiling_ns": 0.02, "fine_span_ns": 0.5, "settle_step_ns": 0.1}
+    assert unseen.reference_step(simulation) == dict(STEP, runaway=unseen.RUNAWAY)
+    longer = unseen.reference_step(dict(simulation, fine_span_ns=1.5), fine_everywhere=True)
+    assert longer == dict(STEP, span_ns=1.5, settle_ns=None, runaway=unseen.RUNAWAY)
+    # 0.3 ns of ramp: 21 ps, over the ceiling; 0.15 ns: 10.5 ps
+    assert unseen.fine_step(0.18, STEP) == pytest.approx(0.02)
+    assert unseen.fine_step(0.09, STEP) == pytest.approx(0.0105)
+
+
+@pytest.mark.parametrize("slew, window, span", [(0.06, 8.0, 1.1), (0.6, 2.0, 0.5)])
+def test_breakpoints_hold_every_fine_span(slew, window, span):
+    # the second transient's span is cut at a quarter of its window
+    transient = unseen.Transient("A", (), slew, 0.001, window)
+    times = unseen.breakpoint_times(transient, STEP)
+    spans = unseen.fine_spans(transient, STEP)
+    assert [end - start for start, end in spans] == pytest.approx([span] * 4)
+    for start, end in spans:
+        inside = [start] + [at for at in times if start < at <= end + 1e-12]
+        assert inside[-1] == pytest.approx(end)
+        spacing = max(later - earlier for earlier, later in zip(inside, inside[1:]))
+        assert spacing <= unseen.BREAKPOINT_SHARE * unseen.fine_step(slew, STEP) + 1e-12
+    assert times[-1] == pytest.approx(transient.stop - 0.1)
+
+
+def test_largest_fine_ratio_looks_only_inside_the_fine_spans():
+    # 1 ns of ramp and 1 ns after it in windows of 10 ns; the fine step is 20 ps
+    transient = unseen.Transient("A", (), 0.6, 0.001, 10.0)
+    fine = [np.arange(0.1 + 10 * index, 2.1 + 10 * index - 1e-9, 0.02) for index in range(4)]
+    coarse = [np.arange(2.1 + 10 * index, 10.1 + 10 * index - 1e-9, 0.1) for index in range(4)]
+    times = np.concatenate([[0.0], *[part for pair in zip(fine, coarse) for part in pair], [40.1]])
+    assert unseen.largest_fine_ratio(times * 1e-9, transient, STEP) == pytest.approx(1.0)
+    # one step of 40 ps in the last span
+    longer = times[(times < 30.99) | (times > 31.01)]
+    assert unseen.largest_fine_ratio(longer * 1e-9, transient, STEP) == pytest.approx(2.0)
+
+
+def test_a_step_just_past_the_fine_step_fails():
+    transient = unseen.Transient("A", (), 0.6, 0.001, 10.0)
+    fine = [np.arange(0.1 + 10 * index, 2.1 + 10 * index - 1e-9, 0.02) for index in range(4)]
+    times = np.concatenate([[0.0], *fine, [40.1]])
+    unseen.check_fine_steps(times * 1e-9, transient, STEP)
+    # half a millionth past the fine step passes, five millionths fail
+    inside = times.copy()
+    inside[inside > 30.105] += 1e-8
+    unseen.check_fine_steps(inside * 1e-9, transient, STEP)
+    stretched = times.copy()
+    stretched[stretched > 30.105] += 1e-7
+    with pytest.raises(UnseenError, match="1.000005 times the fine step of 20 ps"):
+        unseen.check_fine_steps(stretched * 1e-9, transient, STEP)
+
+
+def inverter_job(tmp_path, count=1):
     config = config_module.load(CONFIG)
     job = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_inv_1")[0]
     job.run_dir = str(tmp_path / "run")
-    job.transients = job.transients[:1]
+    job.transients = job.transients[:count]
     return job
 
 
-def test_failed_simulation_fails(at_root, tmp_path):
+def test_failed_load_fails(at_root, tmp_path):
     job = inverter_job(tmp_path)
     job.deck = job.deck.replace(".include ", ".include /absent/")
     results, failures = unseen.run_jobs([job], 1)
@@ -272,15 +421,130 @@ def test_failed_simulation_fails(at_root, tmp_path):
     assert "source unseen.sp" in failures[0] and "Could not find include file" in failures[0]
 
 
-def hang(job, sender):
-    time.sleep(3600)
+def vanish(job, connection, jobs):
+    connection.recv()
+    os._exit(3)
 
 
-def test_silent_worker_is_stopped(at_root, tmp_path, monkeypatch):
-    monkeypatch.setattr(unseen, "SILENCE_S", 0.2)
-    results, failures = unseen.run_jobs([inverter_job(tmp_path)], 1, target=hang)
+def test_a_worker_that_ends_without_a_result_fails_its_cell(at_root, tmp_path):
+    results, failures = unseen.run_jobs([inverter_job(tmp_path)], 1, target=vanish)
     assert not results
-    assert failures == ["sg13g2_inv_1: no transient ended within 0.2 s, the worker was stopped"]
+    assert failures == ["sg13g2_inv_1: the worker ended with exit code 3 and sent no result"]
+
+
+def test_a_runaway_transient_fails_by_its_count(at_root, tmp_path):
+    job = inverter_job(tmp_path)
+    # a hundredth of the time points the fine step needs
+    job.step["runaway"] = 0.01
+    limit = unseen.time_point_limit(job.transients[0], job.step)
+    assert 10 < limit < 1000
+    results, failures = unseen.run_jobs([job], 1)
+    assert len(failures) == 1
+    assert failures[0].startswith(f"sg13g2_inv_1: {job.transients[0].describe()}: the transient ran away: ")
+    assert f"stopped after {limit} time points at" in failures[0]
+
+
+def test_reference_energies_do_not_depend_on_jobs(at_root, tmp_path):
+    job = inverter_job(tmp_path, count=4)
+    edges, children = {}, {}
+    for jobs in (1, 2):
+        results, failures = unseen.run_jobs([job], jobs)
+        assert not failures
+        edges[jobs] = [record["edges"] for record in results["sg13g2_inv_1"]["records"]]
+        children[jobs] = results["sg13g2_inv_1"]["children"]
+    # two shares of two transients against four of one
+    assert (children[1], children[2]) == (2, 4)
+    assert edges[1] == edges[2]
+    assert len(edges[1]) == 4
+
+
+# children forked from one load; run() of the subclass kills its own child at the second transient
+KILLED = r"""
+import json, os, signal, sys
+from pathlib import Path
+from trawlib.characterize import config as config_module
+from trawlib.characterize.run import LocalSlots
+from trawlib.checks import unseen
+from trawlib.liberty import parse_file
+
+folder = Path(sys.argv[1])
+config = config_module.load("configs/sg13g2_typ.toml")
+job = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_inv_1")[0]
+job.run_dir = str(folder / "run")
+job.transients = job.transients[:3]
+target = job.transients[1]
+mode = "none"
+
+
+class Planted(unseen.Bench):
+    def run(self, transient, segment=None):
+        if transient == target and mode != "none":
+            marker = folder / mode
+            first = not marker.exists()
+            marker.write_text("hit")
+            if first or mode == "kill_always":
+                os.kill(os.getpid(), signal.SIGKILL)
+        return super().run(transient, segment)
+
+
+bench = unseen.load_bench(job, Planted)
+out = {}
+for mode, jobs in (("none", 1), ("kill_once", 2), ("kill_always", 2)):
+    result = unseen.simulate_cell(bench, LocalSlots(jobs), jobs)
+    for record in result["records"]:
+        record.pop("cpu_seconds", None)
+    out[mode] = dict(result, failures=unseen.record_failures(job, result), target=target.describe())
+print(json.dumps(out))
+"""
+
+
+def test_a_killed_child_fails_only_its_transient_which_is_retried_once(tmp_path):
+    out = json.loads(run_script(KILLED, tmp_path))
+    serial, once, always = out["none"], out["kill_once"], out["kill_always"]
+    assert serial["deaths"] == [] and not serial["failures"]
+    assert once["deaths"] == ["killed by signal 9"] and not once["failures"]
+    assert once["records"] == serial["records"]
+    assert always["deaths"] == ["killed by signal 9"] * 2
+    assert always["failures"] == [
+        f"sg13g2_inv_1: {always['target']}: the child running it killed by signal 9, also on the retry"
+    ]
+    assert always["records"][0] == serial["records"][0] and always["records"][2] == serial["records"][2]
+
+
+# the settle step against the fine step everywhere, at inv_1's smallest drawn slew and largest load
+STEPS = r"""
+import json, sys
+from pathlib import Path
+from trawlib.characterize import config as config_module
+from trawlib.checks import unseen
+from trawlib.liberty import parse_file
+
+folder = Path(sys.argv[1])
+config = config_module.load("configs/sg13g2_typ.toml")
+job, planned = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_inv_1")
+job.run_dir = str(folder / "run")
+raw = unseen.read_raw(config.raw_path("sg13g2_inv_1"), "sg13g2_inv_1", config.name)
+slew, load = min(transient.slew for transient in job.transients), planned[0][0].index_2[-1]
+window = unseen.window_ns(unseen.neighbour_segment(raw, "A", "arc", (), slew, load))
+transient = unseen.Transient("A", (), slew, load, window)
+job.transients = [transient]
+bench = unseen.load_bench(job)
+out = {}
+for name, step in (("settle", job.step), ("fine", dict(job.step, fraction=0.04, settle_ns=None))):
+    bench.step = step
+    out[name] = bench.run(transient)
+print(json.dumps(out))
+"""
+
+
+def test_the_settle_step_moves_the_reference_less_than_its_limit(tmp_path):
+    out = json.loads(run_script(STEPS, tmp_path))
+    settle, fine = out["settle"], out["fine"]
+    assert settle["status"] == fine["status"] == "ok"
+    assert settle["time_points"] < fine["time_points"] / 2
+    for coarse, reference in zip(settle["edges"], fine["edges"]):
+        assert (coarse["input"], coarse["output"]) == (reference["input"], reference["output"])
+        assert abs(coarse["energy_pj"] - reference["energy_pj"]) < max(0.05e-3, 0.0025 * abs(reference["energy_pj"]))
 
 
 # one real run
@@ -291,9 +555,11 @@ def test_inverter_against_ngspice(at_root, tmp_path, capsys):
     config.write_text(CONFIG.read_text().replace("points = 5", "points = 2"))
     report = tmp_path / "report.md"
     assert unseen.main(arguments(report, config=config)) == 0
-    out = capsys.readouterr().out
-    assert "all 4 points pass; 4 transients" in out
-    assert "miss" not in out
+    captured = capsys.readouterr()
+    # both tables of the one group share two points
+    assert "all 4 points pass; 2 transients" in captured.out
+    assert "sg13g2_inv_1: 2 transients, " in captured.err
+    assert "miss" not in captured.out
     rows = [line for line in report.read_text().splitlines() if line.startswith("| sg13g2_inv_1 ")]
     assert [row.split(" | ")[4] for row in rows] == ["rise_power", "fall_power"]
     assert all(row.endswith("| pass |") for row in rows)

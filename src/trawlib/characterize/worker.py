@@ -70,8 +70,9 @@ def breakpoint_times(slew, edges, stop, simulation):
     """Breakpoints in ns that hold the step fine over each input ramp and the output's response.
 
     ngspice starts the interval after a breakpoint at a tenth of its length and at most
-    doubles the step, so with breakpoints 2.5 fine steps apart no step inside the span
-    exceeds the fine step; outside it the coarse settle step applies.
+    doubles the step, so with breakpoints 2.5 fine steps apart a step inside the span
+    stays near the fine step (up to 1.33 of it was measured on inv_1); outside it the
+    coarse settle step applies.
     """
     ramp = slew / 0.6
     spacing = simulation["breakpoint_steps"] * fine_step(slew, simulation)

@@ -1,10 +1,13 @@
 import hashlib
 import itertools
 import json
+import math
 import multiprocessing
 import os
 import sys
 import time
+import traceback
+from bisect import bisect_left
 from dataclasses import dataclass
 from importlib import resources
 from multiprocessing.connection import wait
@@ -15,16 +18,24 @@ import numpy as np
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import subckt_ports
 from trawlib.characterize.logic import Function, when_text
+from trawlib.characterize.run import ChildPool, SlotLink, estimated_cost
 from trawlib.liberty import LibertyError, lookup, lookup_1d, parse_file, unquote
 from trawlib.reporting import provenance, write_report
 from trawlib.spice.ngspice import Ngspice, NgspiceError
 
 TABLES = ("rise_power", "fall_power")
 LEAD_NS = 0.1
-# window, in the characteriser's longest segments
+# window, in the longest segment of the characterised points around the drawn one
 WINDOW_SEGMENTS = 4
-STEPS_PER_RAMP = 25
-STEP_CEILING_NS = 0.02
+# the fine step holds over the ramp and this long after it, twice the characteriser's span
+OUTPUT_SPAN_NS = 1.0
+# breakpoints this share of a fine step apart; ngspice merges a breakpoint with a source
+# corner closer than its minimum break, a few femtoseconds, which must not stretch a step
+BREAKPOINT_SHARE = 0.99
+# rounding a step inside a fine span may pass the fine step by before the run fails
+STEP_SLACK = 1e-6
+# a transient may take this many times the time points its fine step needs over its whole length
+RUNAWAY = 4
 DRAW_ATTEMPTS = 1000
 # relative distance that counts as a grid or probe value
 NEAR = 1e-6
@@ -32,8 +43,6 @@ NEAR = 1e-6
 RAIL = 0.1
 # share of its allowance an edge may still gain in its window's last quarter
 SETTLED_SHARE = 0.05
-# a worker silent this long is taken as hung
-SILENCE_S = 600
 
 
 class UnseenError(ValueError):
@@ -63,8 +72,13 @@ class Table:
     states: tuple
 
     @property
+    def group(self):
+        """The internal_power group that holds the table; its tables share their points."""
+        return "/".join((self.cell, self.owner, self.related, self.when))
+
+    @property
     def identity(self):
-        return "/".join((self.cell, self.owner, self.related, self.when, self.name))
+        return f"{self.group}/{self.name}"
 
     def value(self, slew, load):
         if self.index_2 is None:
@@ -82,9 +96,21 @@ class Transient:
     load: float
     window: float
 
+    @property
+    def ramp(self):
+        return self.slew / 0.6
+
+    @property
+    def stop(self):
+        return LEAD_NS + 4 * self.window
+
     def describe(self):
         state = when_text(dict(self.side)) or "no side input"
         return f"{self.pin} at slew {self.slew:.6g} ns, load {self.load:.6g} pF ({state})"
+
+    def as_dict(self):
+        return {"pin": self.pin, "side": dict(self.side), "slew_ns": self.slew, "load_pf": self.load,
+                "window_ns": self.window}
 
 
 @dataclass
@@ -98,6 +124,10 @@ class CellJob:
     output: str
     bound_pct: float
     bound_fj: float
+    # the characteriser's [simulation] section, for the pool's cost estimate
+    simulation: dict
+    # fine step fraction and ceiling, the settle step (None for the fine step everywhere), the runaway factor
+    step: dict
     transients: list
 
 
@@ -141,8 +171,8 @@ def worst(comparisons):
     return max(comparisons, key=lambda comparison: comparison.ratio)
 
 
-def table_stream(seed, identity):
-    """A random stream of its own for each table, so no table's draw depends on another's."""
+def group_stream(seed, identity):
+    """A random stream of its own for each group, so no group's draw depends on another's."""
     digest = hashlib.sha256(identity.encode()).digest()
     words = [int.from_bytes(digest[start:start + 4], "little") for start in range(0, 16, 4)]
     return np.random.default_rng(np.random.SeedSequence([seed, *words]))
@@ -163,7 +193,8 @@ def draw_value(rng, index, excluded):
 
 
 def draw_points(table, seed, count, excluded_slews, excluded_loads, hidden_load):
-    rng = table_stream(seed, table.identity)
+    """Points of the table's group; the rise_power and fall_power tables of one group get the same."""
+    rng = group_stream(seed, table.group)
     points = []
     for _ in range(count):
         slew = draw_value(rng, table.index_1, excluded_slews)
@@ -298,6 +329,7 @@ def read_raw(path, cell, config_name):
             {
                 "pin": str(point["pin"]),
                 "kind": str(point["kind"]),
+                "side": tuple(sorted((str(name), int(level)) for name, level in point["side"].items())),
                 "slew_ns": float(point["slew_ns"]),
                 "load_pf": float(point["load_pf"]),
                 "segment_ns": float(point["segment_ns"]),
@@ -324,11 +356,33 @@ def excluded_values(raw, pin):
     return sorted(slews), sorted(loads)
 
 
-def longest_segment(raw, pin, kind):
-    segments = [point["segment_ns"] for point in raw["points"] if point["pin"] == pin and point["kind"] == kind]
+def _neighbours(values, value):
+    """The values next to value on either side, or value itself where it is one of them."""
+    index = bisect_left(values, value)
+    if index < len(values) and values[index] == value:
+        return {value}
+    return set(values[max(index - 1, 0):index + 1])
+
+
+def neighbour_segment(raw, pin, kind, side, slew, load):
+    """The longest segment of the characterised points that bracket a drawn point in its own state."""
+    records = [
+        point for point in raw["points"] if point["pin"] == pin and point["kind"] == kind and point["side"] == side
+    ]
+    state = when_text(dict(side)) or "no side input"
+    if not records:
+        raise UnseenError(f"{raw['cell']}: the raw file has no {kind} point of {pin} ({state})")
+    slews = _neighbours(sorted({point["slew_ns"] for point in records}), slew)
+    loads = _neighbours(sorted({point["load_pf"] for point in records}), load)
+    segments = [point["segment_ns"] for point in records if point["slew_ns"] in slews and point["load_pf"] in loads]
     if not segments:
-        raise UnseenError(f"{raw['cell']}: the raw file has no {kind} point of {pin}")
-    return max(segments)
+        raise UnseenError(
+            f"{raw['cell']}: no {kind} point of {pin} ({state}) next to slew {slew:.6g} ns, load {load:.6g} pF"
+        )
+    longest = max(segments)
+    if not longest > 0 or not np.isfinite(longest):
+        raise UnseenError(f"{raw['cell']}: a {kind} point of {pin} ({state}) has a segment of {longest} ns")
+    return longest
 
 
 def _level(value, vdd, what, where):
@@ -409,12 +463,61 @@ def edge_table(kind, input_direction, output_direction):
     return f"{input_direction}_power" if output_direction == "still" else None
 
 
+def fine_step(slew, step):
+    return min(step["fraction"] * slew / 0.6, step["ceiling_ns"])
+
+
+def time_point_limit(transient, step):
+    return math.ceil(step["runaway"] * transient.stop / fine_step(transient.slew, step))
+
+
+def fine_spans(transient, step):
+    """Stretches in ns held at the fine step: each input ramp and the output's motion after it."""
+    length = min(transient.ramp + step["span_ns"], transient.window / 4)
+    return [(LEAD_NS + index * transient.window, LEAD_NS + index * transient.window + length) for index in range(4)]
+
+
+def breakpoint_times(transient, step):
+    """Breakpoints in ns less than one fine step apart over each fine span; no step can cross one."""
+    spacing = BREAKPOINT_SHARE * fine_step(transient.slew, step)
+    times = []
+    for start, end in fine_spans(transient, step):
+        count = max(math.ceil((end - start) / spacing - 1e-9), 1)
+        times.extend(start + (end - start) * k / count for k in range(1, count + 1))
+    # as the characteriser found, a stop on the grid of settle steps after the last breakpoint
+    # can leave a sliver that ngspice fails as "timestep too small", and a breakpoint one
+    # settle step before the stop avoids it
+    last = transient.stop - step["settle_ns"]
+    if last > times[-1]:
+        times.append(last)
+    return times
+
+
+def largest_fine_ratio(time_s, transient, step):
+    """The longest step inside the fine spans over the fine step, at most one while ngspice keeps the breakpoints."""
+    time_ns = np.asarray(time_s) * 1e9
+    lengths = np.diff(time_ns)
+    inside = np.zeros(lengths.shape, dtype=bool)
+    for start, end in fine_spans(transient, step):
+        inside |= (time_ns[:-1] >= start) & (time_ns[1:] <= end)
+    return float(lengths[inside].max() / fine_step(transient.slew, step)) if inside.any() else 0.0
+
+
+def check_fine_steps(time_s, transient, step):
+    ratio = largest_fine_ratio(time_s, transient, step)
+    if ratio > 1 + STEP_SLACK:
+        fine_ps = fine_step(transient.slew, step) * 1e3
+        raise UnseenError(f"a step inside a fine span was {ratio:.7g} times the fine step of {fine_ps:.4g} ps")
+
+
 class Bench:
-    """One libngspice load driving one cell's unseen deck."""
+    """One libngspice load driving one cell's unseen deck; forked children run its transients."""
 
     def __init__(self, job):
         self.job = job
         self.vdd = job.vdd
+        self.step = job.step
+        self.simulation = job.simulation
         self.ngspice = Ngspice()
         try:
             self.ngspice.command("source unseen.sp")
@@ -425,8 +528,11 @@ class Bench:
         self.transients = 0
         self.cpu_seconds = 0.0
 
+    def fine_step_ns(self, transient):
+        return fine_step(transient.slew, self.step)
+
     def _drive(self, pin, pairs):
-        text = " ".join(f"{at * 1e-9:.9g} {volts:.6g}" for at, volts in pairs)
+        text = " ".join(f"{at * 1e-9:.12g} {volts:.6g}" for at, volts in pairs)
         self.ngspice.command(f"alter @vpin_{pin.lower()}[pwl] = [ {text} ]")
 
     def _hold(self, pin, level):
@@ -444,45 +550,70 @@ class Bench:
             self.ngspice.command("destroy all")
         return self.leakage[key]
 
-    def run(self, transient):
-        side = dict(transient.side)
-        pin = transient.pin
-        leakage = {level: self.supply_leakage({**side, pin: level}) for level in (0, 1)}
+    def all_leakage(self, transients):
+        """The leakage of every state the transients pass through, taken before the children fork."""
+        for transient in transients:
+            for level in (0, 1):
+                self.supply_leakage({**dict(transient.side), transient.pin: level})
 
-        ramp = transient.slew / 0.6
+    def _transient(self, transient):
+        ng = self.ngspice
+        ramp = transient.ramp
         starts = [LEAD_NS + k * transient.window for k in range(4)]
-        stop = LEAD_NS + 4 * transient.window
+        stop = transient.stop
         pairs = [(0.0, 0.0)]
         volts = 0.0
         for start in starts:
             pairs.append((start, volts))
             volts = self.vdd - volts
             pairs.append((start + ramp, volts))
-        for name, level in side.items():
+        for name, level in transient.side:
             self._hold(name, level)
-        self._drive(pin, pairs)
-        self.ngspice.command(f"alter cload = {transient.load * 1e-12:.9g}")
+        self._drive(transient.pin, pairs)
+        ng.command(f"alter cload = {transient.load * 1e-12:.9g}")
 
-        step = min(ramp / STEPS_PER_RAMP, STEP_CEILING_NS)
-        begun = time.process_time()
-        self.ngspice.command(f"tran {step * 1e-9:.6g} {stop * 1e-9:.9g} 0 {step * 1e-9:.6g}")
-        self.cpu_seconds += time.process_time() - begun
-        self.transients += 1
+        fine = fine_step(transient.slew, self.step) * 1e-9
+        limit = time_point_limit(transient, self.step)
+        ng.command("delete all")
+        if self.step["settle_ns"] is None:
+            ng.command(f"stop after {limit}")
+            ng.command(f"tran {fine:.6g} {stop * 1e-9:.12g} 0 {fine:.6g}")
+        else:
+            # the run pauses at its second time point to take the breakpoints
+            ng.command("stop after 2")
+            ng.command(f"tran {fine:.6g} {stop * 1e-9:.12g} 0 {self.step['settle_ns'] * 1e-9:.6g}")
+            for at in breakpoint_times(transient, self.step):
+                ng.breakpoint(at * 1e-9)
+            ng.command("delete all")
+            ng.command(f"stop after {limit}")
+            ng.command("resume")
         waves = {
-            "time": self.ngspice.vector("time"),
-            "in": self.ngspice.vector(pin.lower()),
-            "out": self.ngspice.vector(self.job.output.lower()),
-            "supply": -self.ngspice.vector("vvdd#branch"),
-            "meter": self.ngspice.vector("vmeter#branch"),
+            "time": ng.vector("time"),
+            "in": ng.vector(transient.pin.lower()),
+            "out": ng.vector(self.job.output.lower()),
+            "supply": -ng.vector("vvdd#branch"),
+            "meter": ng.vector("vmeter#branch"),
         }
-        self.ngspice.command("destroy all")
-        if abs(waves["time"][-1] - stop * 1e-9) > 1e-6 * stop * 1e-9:
-            raise UnseenError(f"the transient stopped at {waves['time'][-1]:.4g} s of {stop * 1e-9:.4g} s")
+        ng.command("destroy all")
+        ng.command("delete all")
+        reached = waves["time"][-1]
+        if abs(reached - stop * 1e-9) > 1e-6 * stop * 1e-9:
+            if len(waves["time"]) >= limit:
+                raise UnseenError(
+                    f"the transient ran away: it stopped after {limit} time points at {reached:.4g} s "
+                    f"of {stop * 1e-9:.4g} s"
+                )
+            raise UnseenError(f"the transient stopped at {reached:.4g} s of {stop * 1e-9:.4g} s")
+        return waves
 
+    def _edges(self, transient, waves):
+        side = dict(transient.side)
+        leakage = {level: self.supply_leakage({**side, transient.pin: level}) for level in (0, 1)}
+        starts = [LEAD_NS + k * transient.window for k in range(4)]
         edges = []
         for index in (2, 3):
             start = starts[index] * 1e-9
-            end = (starts[index + 1] if index < 3 else stop) * 1e-9
+            end = (starts[index + 1] if index < 3 else transient.stop) * 1e-9
             input_direction, output_direction = read_edge(
                 waves["time"], waves["in"], waves["out"], self.vdd, start, end
             )
@@ -504,75 +635,188 @@ class Bench:
             edges.append({"input": input_direction, "output": output_direction, "energy_pj": energies[1]})
         return edges
 
+    def run(self, transient, segment=None):
+        """One record: the two measured edges, or the reason the transient failed."""
+        begun = time.process_time()
+        try:
+            waves = self._transient(transient)
+        except (UnseenError, NgspiceError) as error:
+            return {"status": "failed", "reason": str(error)}
+        finally:
+            self.cpu_seconds += time.process_time() - begun
+            self.transients += 1
+        record = {
+            "status": "ok",
+            "time_points": int(len(waves["time"])),
+            "simulated_ns": transient.stop,
+        }
+        try:
+            if self.step["settle_ns"] is not None:
+                check_fine_steps(waves["time"], transient, self.step)
+            record["edges"] = self._edges(transient, waves)
+        except UnseenError as error:
+            return {"status": "failed", "reason": str(error)}
+        return record
 
-def _simulate_cell(job, sender):
+
+def load_bench(job, bench_type=Bench):
+    """The cell's one libngspice load, in its run folder, with the leakage of every state it needs."""
     os.environ["PDK"] = job.kit
     run_dir = Path(job.run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(job.spiceinit)
     (run_dir / "unseen.sp").write_text(job.deck)
     os.chdir(run_dir)
-    bench = Bench(job)
-    results = []
-    for transient in job.transients:
-        try:
-            results.append(bench.run(transient))
-        except Exception as error:
-            raise UnseenError(f"{transient.describe()}: {error}") from None
-        sender.send(("progress",))
-    return {"edges": results, "transients": bench.transients, "cpu_seconds": bench.cpu_seconds}
+    bench = bench_type(job)
+    bench.all_leakage(job.transients)
+    return bench
 
 
-def _cell_process(job, sender):
+def simulate_cell(bench, link, jobs):
+    """The cell's transients in children forked after the load, one record each in plan order."""
+    pool = ChildPool(bench, link, jobs)
+    transients = bench.job.transients
+    found = pool.simulate([(index, transient, transient.window) for index, transient in enumerate(transients)])
+    missing = [index for index in range(len(transients)) if index not in found]
+    if missing:
+        raise UnseenError(f"no record for {len(missing)} transients")
+    return {
+        "records": [found[index] for index in range(len(transients))],
+        "children": pool.children,
+        "deaths": [cause for _, cause in pool.deaths],
+    }
+
+
+def _cell_main(job, connection, jobs):
+    link = SlotLink(connection)
     try:
-        sender.send(("done", _simulate_cell(job, sender)))
-    except Exception as error:
-        sender.send(("error", f"{type(error).__name__}: {error}"))
+        message = connection.recv()
+        if message[0] != "go":
+            raise UnseenError(f"unexpected message from the scheduler: {message!r}")
+        bench = load_bench(job)
+        link.send("free")
+        link.send("result", job.cell, simulate_cell(bench, link, jobs))
+    except (UnseenError, NgspiceError) as error:
+        link.send("error", job.cell, f"{type(error).__name__}: {error}")
+    except BaseException:
+        link.send("error", job.cell, traceback.format_exc())
     finally:
-        sender.close()
+        connection.close()
 
 
-def run_jobs(jobs, workers, target=_cell_process):
-    """Each cell in a spawned process of its own; a worker silent for too long is stopped and failed."""
+def plan_cost(job):
+    return sum(estimated_cost(_CostModel(job), transient, transient.window) for transient in job.transients)
+
+
+class _CostModel:
+    """What the pool's cost estimate reads from a simulator, without loading one."""
+
+    def __init__(self, job):
+        self.simulation = job.simulation
+        self.step = job.step
+
+    def fine_step_ns(self, transient):
+        return fine_step(transient.slew, self.step)
+
+
+def run_jobs(jobs, slots, target=_cell_main):
+    """One worker a cell, spawned; all their children together hold at most slots at a time.
+
+    The load of a cell takes a slot until the worker gives it back. A worker that ends
+    without a result fails its cell.
+    """
     context = multiprocessing.get_context("spawn")
-    waiting = list(jobs)
-    running = {}
+    workers = {}
+    waiting = {}
+    for job in jobs:
+        parent, child = context.Pipe()
+        process = context.Process(target=target, args=(job, child, slots), name=f"unseen {job.cell}")
+        process.start()
+        child.close()
+        workers[parent] = {"job": job, "process": process, "held": 0, "started": None, "ended": False}
+        waiting[(parent, "load")] = plan_cost(job)
+    free = slots
     results, failures = {}, []
-    while waiting or running:
-        while waiting and len(running) < workers:
-            job = waiting.pop(0)
-            receiver, sender = context.Pipe(duplex=False)
-            process = context.Process(target=target, args=(job, sender), name=f"unseen {job.cell}")
-            process.start()
-            sender.close()
-            running[receiver] = [job, process, time.monotonic()]
-        for receiver in wait(list(running), timeout=1):
-            job, process, _ = running[receiver]
-            try:
-                message = receiver.recv()
-            except EOFError:
-                process.join()
-                message = ("error", f"the worker ended with exit code {process.exitcode} and sent no result")
-            if message[0] == "progress":
-                running[receiver][2] = time.monotonic()
-                continue
-            process.join()
-            receiver.close()
-            del running[receiver]
-            if message[0] == "done":
-                results[job.cell] = message[1]
-                print(f"{job.cell}: {message[1]['transients']} transients done", file=sys.stderr)
-            else:
-                failures.append(f"{job.cell}: {message[1]}")
-        now = time.monotonic()
-        for receiver, (job, process, heard) in list(running.items()):
-            if now - heard > SILENCE_S:
-                process.kill()
-                process.join()
-                receiver.close()
-                del running[receiver]
-                failures.append(f"{job.cell}: no transient ended within {SILENCE_S} s, the worker was stopped")
+    open_links = set(workers)
+    try:
+        while open_links:
+            while free > 0 and waiting:
+                connection, share_id = max(waiting, key=waiting.get)
+                del waiting[(connection, share_id)]
+                connection.send(("go", share_id))
+                workers[connection]["held"] += 1
+                free -= 1
+                if share_id == "load":
+                    workers[connection]["started"] = time.monotonic()
+            for connection in wait(list(open_links)):
+                entry = workers[connection]
+                try:
+                    message = connection.recv()
+                except EOFError:
+                    open_links.discard(connection)
+                    free += entry["held"]
+                    entry["held"] = 0
+                    for key in [key for key in waiting if key[0] is connection]:
+                        del waiting[key]
+                    if not entry["ended"]:
+                        entry["process"].join()
+                        failures.append(
+                            f"{entry['job'].cell}: the worker ended with exit code {entry['process'].exitcode} "
+                            "and sent no result"
+                        )
+                    continue
+                kind = message[0]
+                if kind == "want":
+                    waiting[(connection, message[1])] = message[2]
+                elif kind == "free":
+                    free += 1
+                    entry["held"] -= 1
+                elif kind in ("progress", "plan"):
+                    continue
+                elif kind == "result":
+                    entry["ended"] = True
+                    result = dict(message[2], wall_seconds=time.monotonic() - entry["started"])
+                    results[entry["job"].cell] = result
+                    failures.extend(record_failures(entry["job"], result))
+                    print(cell_summary(entry["job"].cell, result), file=sys.stderr)
+                elif kind == "error":
+                    entry["ended"] = True
+                    failures.append(f"{message[1]}: {message[2].rstrip()}")
+                else:
+                    raise UnseenError(f"unexpected message from a worker: {message!r}")
+    finally:
+        for entry in workers.values():
+            entry["process"].join()
     return results, failures
+
+
+def record_failures(job, result):
+    return [
+        f"{job.cell}: {transient.describe()}: {record.get('reason', 'no reason given')}"
+        for transient, record in zip(job.transients, result["records"])
+        if record.get("status") != "ok"
+    ]
+
+
+def cell_totals(result):
+    records = result["records"]
+    return {
+        "transients": sum(record.get("transients", 0) for record in records),
+        "simulated_us": sum(record.get("simulated_ns", 0.0) for record in records) * 1e-3,
+        "cpu_seconds": sum(record.get("cpu_seconds", 0.0) for record in records),
+        "wall_seconds": result["wall_seconds"],
+        "children": result["children"],
+    }
+
+
+def cell_summary(cell, result):
+    totals = cell_totals(result)
+    deaths = f", {len(result['deaths'])} children died" if result["deaths"] else ""
+    return (
+        f"{cell}: {totals['transients']} transients, {totals['simulated_us']:.1f} us simulated, "
+        f"{totals['cpu_seconds']:.1f} s CPU in ngspice, {totals['wall_seconds']:.1f} s wall, "
+        f"{totals['children']} children{deaths}"
+    )
 
 
 def spiceinit_text(path):
@@ -590,7 +834,8 @@ def deck_text(config, cell, netlist, inputs, output):
         section=corner["section"],
         netlist=Path(netlist).resolve(),
         temp=corner["temp"],
-        options=f"reltol={simulation['reltol']} method={simulation['method']}",
+        options=(f"reltol={simulation['reltol']} chgtol={simulation['chgtol']} trtol={simulation['trtol']} "
+                 f"method={simulation['method']}"),
         vdd=corner["vdd"],
         drivers="\n".join(f"vpin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in inputs),
         ports=" ".join(port.lower() for port in subckt_ports(netlist, cell)),
@@ -599,7 +844,34 @@ def deck_text(config, cell, netlist, inputs, output):
     )
 
 
-def plan_cell(config, library, cell):
+def window_ns(segment):
+    """WINDOW_SEGMENTS segments, rounded up to whole picoseconds so that the deck's times are exact in its text."""
+    return math.ceil(WINDOW_SEGMENTS * segment * 1000 - 1e-6) / 1000
+
+
+def reference_step(simulation, fine_everywhere=False):
+    """The reference's steps, each no coarser than the characteriser's."""
+    return {
+        "fraction": simulation["step_fraction"],
+        "ceiling_ns": simulation["step_ceiling_ns"],
+        "span_ns": max(OUTPUT_SPAN_NS, simulation["fine_span_ns"]),
+        "settle_ns": None if fine_everywhere else simulation["settle_step_ns"],
+        "runaway": RUNAWAY,
+    }
+
+
+def group_tables(tables):
+    """Tables by group, in library order; the tables of a group must share their axes."""
+    groups = {}
+    for table in tables:
+        groups.setdefault(table.group, []).append(table)
+    for members in groups.values():
+        if any((table.index_1, table.index_2) != (members[0].index_1, members[0].index_2) for table in members):
+            raise UnseenError(f"{members[0].group}: the rise_power and fall_power tables have different indices")
+    return list(groups.values())
+
+
+def plan_cell(config, library, cell, fine_everywhere=False):
     """The tables of a cell, their drawn points and the transients that cover them."""
     unseen = config.section("unseen")
     tables, inputs, output = read_tables(library, cell)
@@ -609,16 +881,18 @@ def plan_cell(config, library, cell):
         raise UnseenError(f"{config.raw_path(cell)}: no axes for {missing}")
     planned = []
     transients = {}
-    for table in tables:
-        slews, loads = excluded_values(raw, table.pin)
-        window = WINDOW_SEGMENTS * longest_segment(raw, table.pin, table.kind)
-        hidden_load = raw["pins"][table.pin]["hidden_load"]
-        for slew, load in draw_points(table, unseen["seed"], unseen["points"], slews, loads, hidden_load):
-            for side in table.states:
-                transient = Transient(table.pin, side, slew, load, window)
+    for members in group_tables(tables):
+        first = members[0]
+        slews, loads = excluded_values(raw, first.pin)
+        hidden_load = raw["pins"][first.pin]["hidden_load"]
+        for slew, load in draw_points(first, unseen["seed"], unseen["points"], slews, loads, hidden_load):
+            for side in first.states:
+                segment = neighbour_segment(raw, first.pin, first.kind, side, slew, load)
+                transient = Transient(first.pin, side, slew, load, window_ns(segment))
                 transients.setdefault(transient, len(transients))
-                planned.append((table, transient))
+                planned.extend((table, transient) for table in members)
     netlist = config.netlist(cell)
+    simulation = config.section("simulation")
     job = CellJob(
         cell=cell,
         kit=config.data["kit"],
@@ -629,6 +903,8 @@ def plan_cell(config, library, cell):
         output=output,
         bound_pct=unseen["bound_pct"],
         bound_fj=unseen["bound_fj"],
+        simulation=dict(simulation),
+        step=reference_step(simulation, fine_everywhere),
         transients=list(transients),
     )
     return job, planned
@@ -639,7 +915,7 @@ def compare(planned, job, result, bound_pct, bound_fj):
     order = {transient: index for index, transient in enumerate(job.transients)}
     comparisons = []
     for table, transient in planned:
-        edges = result["edges"][order[transient]]
+        edges = result["records"][order[transient]]["edges"]
         matching = [edge for edge in edges if edge_table(table.kind, edge["input"], edge["output"]) == table.name]
         if len(matching) != 1:
             seen = " and ".join(f"input {edge['input']} with output {edge['output']}" for edge in edges)
@@ -697,18 +973,25 @@ def overall_text(overall):
 
 def report_text(args, config, library_path, cells, rows, closing):
     unseen = config.section("unseen")
+    simulation = config.section("simulation")
+    step = reference_step(simulation)
     lines = [
         "# Power tables at unseen points",
         "",
         provenance(command_text(args)),
         "",
-        f"Library `{library_path}`, cells {', '.join(cells)}. Each rise_power and fall_power table gets "
-        f"{unseen['points']} points drawn log-uniformly inside its intervals (seed {unseen['seed']}), away from "
-        "every grid and probe value, each simulated in every state its group names with a window four times the "
-        "characteriser's longest segment. An edge's reference energy is what VDD delivers less the leakage of "
-        "the state before and after the input's half-supply crossing, less VDD times the load charge through "
-        f"an ammeter on a rising output. A point passes within {unseen['bound_pct']:g} % of the reference or "
-        f"{unseen['bound_fj']:g} fJ, whichever is larger; each row is the table's worst point by error over allowance.",
+        f"Library `{library_path}`, cells {', '.join(cells)}. Each internal_power group gets {unseen['points']} "
+        f"points drawn log-uniformly inside its intervals (seed {unseen['seed']}), away from every grid and probe "
+        "value, and its rise_power and fall_power tables are both compared there, since one transient measures "
+        "both edges. Each point is simulated in every state its group names, with windows four times the longest "
+        "segment that the characteriser used at the grid and probe points next to it in that state. No step is "
+        f"longer than {simulation['step_fraction'] * 100:g} % of the ramp or {simulation['step_ceiling_ns']:g} ns "
+        f"over each input ramp and the {step['span_ns']:g} ns after it, nor longer than "
+        f"{simulation['settle_step_ns']:g} ns elsewhere. An edge's reference energy is what VDD delivers less the "
+        "leakage of the state before and after the input's half-supply crossing, less VDD times the load charge "
+        "through an ammeter on a rising output. "
+        f"A point passes within {unseen['bound_pct']:g} % of the reference or {unseen['bound_fj']:g} fJ, whichever "
+        "is larger. Each row is the table's worst point by error over allowance.",
         "",
         "| " + " | ".join(HEADINGS) + " |",
         "|" + "---|" * len(HEADINGS),
@@ -742,6 +1025,9 @@ def check(args):
     plans = {cell: plan_cell(config, library, cell) for cell in cells}
 
     results, failures = run_jobs([job for job, _ in plans.values()], args.jobs)
+    missing = [cell for cell in cells if cell not in results]
+    if missing and not failures:
+        failures = [f"{cell}: no result" for cell in missing]
     if failures:
         raise UnseenError("simulation failed:\n  " + "\n  ".join(failures))
     unseen = config.section("unseen")
@@ -750,7 +1036,7 @@ def check(args):
         comparisons.extend(compare(planned, job, results[cell], unseen["bound_pct"], unseen["bound_fj"]))
     rows = table_rows(comparisons)
     misses = sum(comparison.missed for comparison in comparisons)
-    transients = sum(result["transients"] for result in results.values())
+    transients = sum(cell_totals(result)["transients"] for result in results.values())
     outcome = f"{misses} of {len(comparisons)} points miss the bound" if misses else f"all {len(comparisons)} points pass"
     closing = [
         overall_text(worst(rows)),
