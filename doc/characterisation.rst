@@ -35,9 +35,10 @@ Kit and corner
    * - Written library
      - ``trawlib_sg13g2_typ_1p20V_25C``
    * - Cells characterised
-     - sg13g2_inv_1, sg13g2_nand3_1, sg13g2_buf_8
-   * - Cells on the pending list
-     - sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nor2b_2
+     - sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1,
+       sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8
+   * - CI sample (``configs/sg13g2_typ_sample.toml``)
+     - sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8
 
 ``make extract`` runs ``signoff extract signoff/sg13g2_typ.toml`` on the cells
 of the config and leaves one netlist a cell in ``build/extracted/``. The
@@ -462,8 +463,11 @@ The library is written to ``build/lib/LIBRARY.lib`` with a comment that names
 the command which made it. ``make lib`` copies it to ``lib/``, and that copy is
 committed. A table whose grid differs from its template carries its own
 ``index_1`` and ``index_2``, and names a template of its own size, which the
-builder adds after the kit's three (``TIMING_DELAY_13x13ds1`` for a 13x13 delay
-table of ``TIMING_DELAY_7x7ds1``, with the index of the first such table).
+builder adds after the kit's three. A sized template belongs to one cell
+(``TIMING_DELAY_13x13ds1_sg13g2_nand3_1`` for a 13x13 delay table of
+``TIMING_DELAY_7x7ds1`` in nand3_1, with the index of the cell's first such
+table), so that a library assembled by ``trawlib subset`` and ``trawlib merge``
+from the same cells carries the same templates as one built whole.
 Liberty lets a table's index override a template of any size, but ABC, which
 Yosys runs for ``abc -liberty``, asserts that the two lengths agree and stops
 on a 13x13 table under a 7x7 template.

@@ -108,8 +108,8 @@ are not covered yet.
        its own cell functions. The characterised library maps through ABC.
        Its tables name templates of their own size, because ABC also stops on
        a 13x13 table under a 7x7 template. ABC needs a two-input gate as well,
-       so the three-cell library maps only a design of inverters until the
-       seven cells are written (listed miss ``miss:abc_three_cells``).
+       which the seven-cell library has: it maps ``small_logic.v`` through
+       ``abc -liberty``.
      - ``tests/test_consumers.py``, which maps each derived library that the
        tests write by ``extract`` and has OpenSTA read it with no warning, and
        which runs ABC on the committed and the built library.

@@ -202,11 +202,11 @@ Every library that trawlib writes is read by OpenSTA and Yosys in the tests.
 
 A derived library may lack the inverter that ABC needs, so ABC cannot map it,
 and the structural match stands in. A buffer is a wire in any design and has
-nothing to match. ABC needs a two-input gate as well: the three-cell library of
-sg13g2_inv_1, sg13g2_nand3_1 and sg13g2_buf_8 maps only a design of inverters
-(``tests/cases/mapping/inverters.v``), which shows that ABC reads its tables,
-and ``small_logic.v`` stands as the listed miss ``miss:abc_three_cells`` until
-the seven-cell library is written.
+nothing to match. ABC needs a two-input gate as well. The seven-cell library
+maps ``tests/cases/mapping/small_logic.v`` (a four-bit select of an and and a
+nor, and an or of exclusive-ors) through ``abc -liberty`` to inv_1, nand3_1,
+mux2_1, nor2b_2 and xnor2_1, and a design of inverters
+(``tests/cases/mapping/inverters.v``).
 
 
 Kit files
