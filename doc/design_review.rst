@@ -164,11 +164,17 @@ are not covered yet.
      - high
      - The table is redone from the measured counts of ``make bench``
        (``reports/bench.md``). Refinement probes cell centres only, and a
-       round after the first probes only the states that missed. The
-       sample that CI characterises when the seven cells do not fit is
-       xnor2_1 and buf_8, written down in the chapter "Characterisation"
-       with the measured reason.
-     - ``reports/bench.md``, ``tests/test_model.py`` (probe patterns)
+       round after the first probes only the states that missed. The seven
+       cells do not fit, so CI characterises the sample of
+       ``configs/sg13g2_typ_sample.toml`` (xnor2_1 and buf_8, with nor2b_2
+       for hidden power in the second simulations), writes it as a library of
+       its own next to its committed copy and assembles the seven-cell
+       library by subset and merge, as the chapter "Characterisation"
+       describes with the measured reason.
+     - ``reports/bench.md``, ``tests/test_model.py`` (probe patterns),
+       ``tests/test_library_build.py`` (subset and merge give the whole build),
+       ``tests/test_config.py`` (sample config), the ``rebuilt`` pairs and both
+       faults of ``signoff run``
    * - R15
      - A child that fails its whole share on one bad point would lose the rest
        of the share, and a per-share time-out discards finished work.
