@@ -327,10 +327,10 @@ allowance, all at 2.5074 ns and 1 fF on mux2_1, xnor2_1 and nor2b_2, the worst
 with 1e-16 C it moved by 0.72 at about the same CPU time, and with 1e-17 C by
 0.58 at half as much again.
 
-The committed report ``reports/sg13g2_typ/convergence.md`` covers the cells of
-the config. ``reports/sg13g2_typ/convergence_seven.md`` is the same study on the
-seven cells, run on the copy of the config that ``bench/characterize.py``
-writes.
+The committed report ``reports/sg13g2_typ/convergence.md`` covers the seven
+cells of the config, 964 figures, the largest change 0.91 of its allowance
+(buf_8 A ``rise_power`` at 2.5074 ns and 2.4 pF). CI runs the study on the
+sample.
 
 States and groups
 -----------------
@@ -583,7 +583,7 @@ drawn slew, and two drawn a221oi_1 points, the one with the largest load and
 the one with the smallest slew. The difference is the settle step's energy
 less the other. On all 20 transients of xnor2_1 the largest difference was
 0.0068 fJ (0.18 %), with 78,009 time points against 156,782. The test suite
-repeats the comparison at one inv_1 point and asks for less than 0.05 fJ or
+repeats the comparison at one buf_8 point and asks for less than 0.05 fJ or
 0.25 %.
 
 .. list-table::
@@ -651,17 +651,18 @@ transients and send back one record a transient through a pipe. ``-j`` bounds
 the loads and all children of all cells together, and the largest share waiting
 starts first. A child that dies fails only the transient in flight, which is
 run once more in a fresh child and fails if that child dies too. A test
-compares ``-j 1`` with ``-j 2`` on four inv_1 transients and finds the same
+compares ``-j 1`` with ``-j 2`` on four buf_8 transients and finds the same
 reference energies. The check fails when it cannot run, for a missing
 library or raw file, a deck that ngspice does not load, a worker that ends
 without a result or a failed transient.
 
-The run of the seven cells at ``-j 2`` on two cores took 303 s and passed at
-all 1,140 points, the worst at 0.166 of its allowance. The simulated time below
-is the length of all transients of a cell together. xnor2_1 and buf_8 alone
-took 18 s. The faults ``drop_cv2`` and ``xnor2_swap_rise_fall`` were each
-applied by hand to a copy, the library rebuilt and the check run on buf_8 and
-xnor2_1. Both missed the bound, at 1,061 and 4.7 times the allowance.
+A run of the seven cells at ``-j 2`` on two cores, with the code of commit
+a9b7e62, took 303 s and passed at all 1,140 points, the worst at 0.166 of its
+allowance. The simulated time below is the length of all transients of a cell
+together. xnor2_1 and buf_8 alone took 18 s. With the patch of ``drop_cv2`` or
+of ``xnor2_swap_rise_fall`` applied to a copy and the library rebuilt, the
+check on buf_8 and on xnor2_1 missed the bound, at 1,061 and 4.7 times the
+allowance, and the ``faults`` check of ``signoff run`` sees both miss.
 
 .. list-table::
    :header-rows: 1
@@ -971,35 +972,23 @@ seven-cell library" measured 2,395 transients for mux2_1 and stopped a221oi_1
 unfinished after 35 minutes at ``-j 4``. mux2_1 now takes 1,209. The goal of
 10 minutes at ``-j 8`` is missed by 2.7 minutes, and every other goal is met.
 
-CI characterises the cells of the config afresh. For the seven cells that
-cannot fit 40 minutes on two cores: the characterisation alone took 45.3
-minutes at ``-j 2``, and the unseen-point check, which runs one process a cell
-with windows four times the longest segment, plans 800 transients for a221oi_1
-with 337 µs of simulated time. When the seven cells are in the library, CI
-therefore characterises the fixed sample of xnor2_1 and buf_8 as a library of
-its own next to a committed copy for ``rebuilt``, and assembles the
-seven-cell library that signoff reads from the committed library by
-``trawlib subset`` and ``trawlib merge``. Until then the config holds
-inv_1, nand3_1 and buf_8, which fit.
+The seven cells cannot be characterised afresh in CI within 40 minutes on two
+cores: their characterisation alone took 45.3 minutes at ``-j 2``. ``make
+lib`` therefore characterises all seven, builds the sample library of
+``configs/sg13g2_typ_sample.toml`` from the same raw files, and both are
+committed. ``make test`` characterises the sample afresh (nor2b_2, xnor2_1 and
+buf_8) and assembles the seven-cell library that signoff reads: ``trawlib
+subset`` keeps the other four cells of the committed library, and ``trawlib
+merge`` adds the fresh sample. The sample config takes every setting and the
+raw folder from its base and names only its cells and library, so that a
+cell's records are the same in both. The sample cells come last in the
+config and every sized template belongs to one cell, so the assembled
+library equals a whole build when the fresh sample equals its committed copy,
+and ``rebuilt`` compares both libraries with their copies. xnor2_1 and buf_8
+carry the two planted faults, which rebuild the sample from its raw files, and
+nor2b_2 gives the second simulations a cell with hidden power. The simulating
+checks (unseen points, second simulations and the convergence study) run on
+the sample, and the completeness check, the kit comparison and signoff on the
+seven-cell library.
 
-On the two-core CI machine (a clean clone of commit ac1c757 run by
-``taskset -c 2,3 bash .ci/run`` with an empty HOME and ``CI=true``), ``make
-test`` took 1,491 s. Its characterisation of the three cells ran 1,928
-transients with 678.7 s of CPU in ngspice, the unit tests took 277 s, the
-unseen-point check 568.5 s for its 140 transients, and ``signoff run`` 187 s
-on the planted fault. The unseen-point check is now the longest step: its
-windows are four times the longest segment of an input, and those segments
-grew with the ladder and with the 13 points of nand3_1 that doubled.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 54
-
-   * - Run with the code of commit 2eda9ce, 8 processors
-     - Time
-   * - ``make lib JOBS=8`` (three cells)
-     - 1 min 35 s, 1,928 transients, 641.3 s of CPU in ngspice (inv_1 377
-       transients and 38.2 s, nand3_1 1,263 and 322.2 s, buf_8 288 and
-       280.9 s)
-   * - ``trawlib convergence`` on the seven cells, ``-j 7``
-     - 5 min 31 s
+CI_TIMES_PLACEHOLDER

@@ -24,7 +24,7 @@ def at_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
-def arguments(report, cells=("sg13g2_inv_1",), library=None, config=CONFIG):
+def arguments(report, cells=("sg13g2_buf_8",), library=None, config=CONFIG):
     return argparse.Namespace(
         config=str(config), cells=list(cells), library=library and str(library), jobs=1, report=str(report)
     )
@@ -139,11 +139,11 @@ def test_draw_hidden_keeps_the_load():
 def test_draw_of_real_tables_never_on_grid_or_probe_and_independent_of_selection(at_root):
     config = config_module.load(CONFIG)
     library = parse_file(config.library_path())
-    alone = unseen.plan_cell(config, library, "sg13g2_nand3_1")[1]
-    unseen.plan_cell(config, library, "sg13g2_inv_1")
-    again = unseen.plan_cell(config, library, "sg13g2_nand3_1")[1]
+    alone = unseen.plan_cell(config, library, "sg13g2_nor2b_2")[1]
+    unseen.plan_cell(config, library, "sg13g2_buf_8")
+    again = unseen.plan_cell(config, library, "sg13g2_nor2b_2")[1]
     assert [transient for _, transient in alone] == [transient for _, transient in again]
-    raw = unseen.read_raw(config.raw_path("sg13g2_nand3_1"), "sg13g2_nand3_1", config.name)
+    raw = unseen.read_raw(config.raw_path("sg13g2_nor2b_2"), "sg13g2_nor2b_2", config.name)
     for item, transient in alone:
         slews, loads = unseen.excluded_values(raw, item.pin)
         assert min(abs(transient.slew / slew - 1) for slew in slews) > unseen.NEAR
@@ -302,7 +302,8 @@ def test_missing_library_fails(at_root, tmp_path, capsys):
 
 
 def test_garbled_library_fails(at_root, tmp_path, capsys):
-    assert unseen.main(arguments(tmp_path / "report.md", library=CASES / "unseen_garbled.lib")) == 1
+    garbled = CASES / "unseen_garbled.lib"
+    assert unseen.main(arguments(tmp_path / "report.md", cells=("sg13g2_inv_1",), library=garbled)) == 1
     assert "values" in capsys.readouterr().err
 
 
@@ -312,17 +313,17 @@ def test_cell_without_power_tables_fails(at_root, tmp_path, capsys):
     end = text.index("    pin (A)")
     bare = tmp_path / "bare.lib"
     bare.write_text(text[:start] + "    }\n" + text[end:])
-    assert unseen.main(arguments(tmp_path / "report.md", library=bare)) == 1
+    assert unseen.main(arguments(tmp_path / "report.md", cells=("sg13g2_inv_1",), library=bare)) == 1
     assert "no power tables" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize(
     "text",
     [
-        '{"cell": "sg13g2_inv_1", "points": [',
-        '{"cell": "sg13g2_inv_1", "config": "sg13g2_typ", "points": []}',
+        '{"cell": "sg13g2_buf_8", "points": [',
+        '{"cell": "sg13g2_buf_8", "config": "sg13g2_typ", "points": []}',
         # a point whose state is not a mapping of pins to levels
-        '{"cell": "sg13g2_inv_1", "config": "sg13g2_typ", "pins": {}, "points": [{"pin": "A", "kind": "arc", '
+        '{"cell": "sg13g2_buf_8", "config": "sg13g2_typ", "pins": {}, "points": [{"pin": "A", "kind": "arc", '
         '"side": 1, "slew_ns": 0.1, "load_pf": 0.01, "segment_ns": 2.0}]}',
     ],
 )
@@ -330,13 +331,13 @@ def test_garbled_raw_file_fails(at_root, tmp_path, monkeypatch, capsys, text):
     config = tmp_path / "configs" / "copy.toml"
     config.parent.mkdir()
     shutil.copy(CONFIG, config)
-    raw = tmp_path / "build/raw/sg13g2_typ/sg13g2_inv_1.json"
+    raw = tmp_path / "build/raw/sg13g2_typ/sg13g2_buf_8.json"
     raw.parent.mkdir(parents=True)
     raw.write_text(text)
     library = ROOT / "build/lib/trawlib_sg13g2_typ_1p20V_25C.lib"
     monkeypatch.chdir(tmp_path)
     assert unseen.main(arguments(tmp_path / "report.md", library=library, config=config)) == 1
-    assert "sg13g2_inv_1.json" in capsys.readouterr().err
+    assert "sg13g2_buf_8.json" in capsys.readouterr().err
 
 
 def test_edge_that_fits_no_table_fails():
@@ -406,7 +407,7 @@ def test_a_step_just_past_the_fine_step_fails():
 
 def inverter_job(tmp_path, count=1):
     config = config_module.load(CONFIG)
-    job = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_inv_1")[0]
+    job = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_buf_8")[0]
     job.run_dir = str(tmp_path / "run")
     job.transients = job.transients[:count]
     return job
@@ -417,7 +418,7 @@ def test_failed_load_fails(at_root, tmp_path):
     job.deck = job.deck.replace(".include ", ".include /absent/")
     results, failures = unseen.run_jobs([job], 1)
     assert not results
-    assert len(failures) == 1 and failures[0].startswith("sg13g2_inv_1: ")
+    assert len(failures) == 1 and failures[0].startswith("sg13g2_buf_8: ")
     assert "source unseen.sp" in failures[0] and "Could not find include file" in failures[0]
 
 
@@ -429,7 +430,7 @@ def vanish(job, connection, jobs):
 def test_a_worker_that_ends_without_a_result_fails_its_cell(at_root, tmp_path):
     results, failures = unseen.run_jobs([inverter_job(tmp_path)], 1, target=vanish)
     assert not results
-    assert failures == ["sg13g2_inv_1: the worker ended with exit code 3 and sent no result"]
+    assert failures == ["sg13g2_buf_8: the worker ended with exit code 3 and sent no result"]
 
 
 def test_a_runaway_transient_fails_by_its_count(at_root, tmp_path):
@@ -440,7 +441,7 @@ def test_a_runaway_transient_fails_by_its_count(at_root, tmp_path):
     assert 10 < limit < 1000
     results, failures = unseen.run_jobs([job], 1)
     assert len(failures) == 1
-    assert failures[0].startswith(f"sg13g2_inv_1: {job.transients[0].describe()}: the transient ran away: ")
+    assert failures[0].startswith(f"sg13g2_buf_8: {job.transients[0].describe()}: the transient ran away: ")
     assert f"stopped after {limit} time points at" in failures[0]
 
 
@@ -450,8 +451,8 @@ def test_reference_energies_do_not_depend_on_jobs(at_root, tmp_path):
     for jobs in (1, 2):
         results, failures = unseen.run_jobs([job], jobs)
         assert not failures
-        edges[jobs] = [record["edges"] for record in results["sg13g2_inv_1"]["records"]]
-        children[jobs] = results["sg13g2_inv_1"]["children"]
+        edges[jobs] = [record["edges"] for record in results["sg13g2_buf_8"]["records"]]
+        children[jobs] = results["sg13g2_buf_8"]["children"]
     # two shares of two transients against four of one
     assert (children[1], children[2]) == (2, 4)
     assert edges[1] == edges[2]
@@ -469,7 +470,7 @@ from trawlib.liberty import parse_file
 
 folder = Path(sys.argv[1])
 config = config_module.load("configs/sg13g2_typ.toml")
-job = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_inv_1")[0]
+job = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_buf_8")[0]
 job.run_dir = str(folder / "run")
 job.transients = job.transients[:3]
 target = job.transients[1]
@@ -506,7 +507,7 @@ def test_a_killed_child_fails_only_its_transient_which_is_retried_once(tmp_path)
     assert once["records"] == serial["records"]
     assert always["deaths"] == ["killed by signal 9"] * 2
     assert always["failures"] == [
-        f"sg13g2_inv_1: {always['target']}: the child running it killed by signal 9, also on the retry"
+        f"sg13g2_buf_8: {always['target']}: the child running it killed by signal 9, also on the retry"
     ]
     assert always["records"][0] == serial["records"][0] and always["records"][2] == serial["records"][2]
 
@@ -521,9 +522,9 @@ from trawlib.liberty import parse_file
 
 folder = Path(sys.argv[1])
 config = config_module.load("configs/sg13g2_typ.toml")
-job, planned = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_inv_1")
+job, planned = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_buf_8")
 job.run_dir = str(folder / "run")
-raw = unseen.read_raw(config.raw_path("sg13g2_inv_1"), "sg13g2_inv_1", config.name)
+raw = unseen.read_raw(config.raw_path("sg13g2_buf_8"), "sg13g2_buf_8", config.name)
 slew, load = min(transient.slew for transient in job.transients), planned[0][0].index_2[-1]
 window = unseen.window_ns(unseen.neighbour_segment(raw, "A", "arc", (), slew, load))
 transient = unseen.Transient("A", (), slew, load, window)
@@ -558,12 +559,12 @@ def test_inverter_against_ngspice(at_root, tmp_path, capsys):
     captured = capsys.readouterr()
     # both tables of the one group share two points
     assert "all 4 points pass; 2 transients" in captured.out
-    assert "sg13g2_inv_1: 2 transients, " in captured.err
+    assert "sg13g2_buf_8: 2 transients, " in captured.err
     assert "miss" not in captured.out
-    rows = [line for line in report.read_text().splitlines() if line.startswith("| sg13g2_inv_1 ")]
+    rows = [line for line in report.read_text().splitlines() if line.startswith("| sg13g2_buf_8 ")]
     assert [row.split(" | ")[4] for row in rows] == ["rise_power", "fall_power"]
     assert all(row.endswith("| pass |") for row in rows)
-    assert (ROOT / "build/run/sg13g2_typ/unseen/sg13g2_inv_1/.spiceinit").read_text().endswith(
+    assert (ROOT / "build/run/sg13g2_typ/unseen/sg13g2_buf_8/.spiceinit").read_text().endswith(
         "set num_threads=1\n"
     )
     assert os.getcwd() == str(ROOT)
