@@ -991,4 +991,23 @@ checks (unseen points, second simulations and the convergence study) run on
 the sample, and the completeness check, the kit comparison and signoff on the
 seven-cell library.
 
-CI_TIMES_PLACEHOLDER
+On the two-core CI machine (a clean clone of commit 8149b2b run by ``taskset
+-c 0,1 bash .ci/run`` with an empty HOME and ``CI=true``), ``make test`` took
+1,048 s. Its characterisation of the sample ran 2,075 transients with 1,016 s
+of CPU in ngspice (nor2b_2 615 transients and 238.8 s, xnor2_1 1,172 and
+531.9 s, buf_8 288 and 245.6 s), the unit tests took 285.5 s, the unseen-point
+check 30.2 s for its 45 transients and 90 points, the second simulations
+17.8 s, and ``signoff run`` about 120 s with both planted faults (48 s).
+SIGNOFF PASS was its verdict, and the pending list held no row of a cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - Run with the code of commit ab58c27, 8 processors
+     - Time
+   * - ``trawlib characterize`` of the seven cells, ``-j 6``
+     - 15 min 34 s, 12,417 transients, 5,078.9 s of CPU in ngspice
+   * - ``make reports JOBS=6`` (unseen points, convergence and kit
+       comparison of the seven cells)
+     - 6 min 10 s
