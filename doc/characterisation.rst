@@ -1004,10 +1004,11 @@ SIGNOFF PASS was its verdict, and the pending list held no row of a cell.
    :header-rows: 1
    :widths: 46 54
 
-   * - Run with the code of commit ab58c27, 8 processors
+   * - Run on 8 processors
      - Time
-   * - ``trawlib characterize`` of the seven cells, ``-j 6``
+   * - ``trawlib characterize`` of the seven cells that made the committed
+       library (the characteriser of commit be048e6, ``-j 6``)
      - 15 min 34 s, 12,417 transients, 5,078.9 s of CPU in ngspice
-   * - ``make reports JOBS=6`` (unseen points, convergence and kit
-       comparison of the seven cells)
+   * - ``make reports JOBS=6`` at commit ca7349b (unseen points, convergence
+       and kit comparison of the seven cells)
      - 6 min 10 s
