@@ -12,7 +12,7 @@ CELLS = $(call cells_of,$(CONFIG))
 SAMPLE_CELLS = $(call cells_of,$(SAMPLE))
 REST = $(filter-out $(SAMPLE_CELLS),$(CELLS))
 
-.PHONY: setup extract characterize lib sample unit checks reports signoff test bench clean
+.PHONY: setup extract characterize lib sample unit checks power reports signoff test bench clean
 
 $(BIN)/trawlib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -49,6 +49,21 @@ checks: setup
 	$(BIN)/trawlib check second $(SAMPLE)
 	$(BIN)/trawlib convergence $(SAMPLE) -j $(JOBS) --report build/reports/convergence.md
 	$(BIN)/trawlib check kit $(CONFIG) --report build/reports/kit_power.md
+	$(MAKE) power
+
+# the own power sum against OpenSTA on both designs, from the seven-cell library
+POWER_CASES := tests/cases/power
+POWER_DESIGNS := small_logic_mapped:small_logic every_cell:every_cell
+power: setup
+	mkdir -p build/power
+	status=0; for pair in $(POWER_DESIGNS); do \
+	  design=$${pair%%:*}; vectors=$${pair##*:}; \
+	  $(BIN)/trawlib vcd build/lib/$(LIBRARY).lib $(POWER_CASES)/$$design.v $(POWER_CASES)/$$vectors.vec \
+	    -o build/power/$$design.vcd \
+	  && $(BIN)/trawlib check power build/lib/$(LIBRARY).lib $(POWER_CASES)/$$design.v build/power/$$design.vcd \
+	    --report build/reports/power_$$design.md \
+	  || status=1; \
+	done; exit $$status
 
 # committed reports, after make lib
 reports: setup

@@ -2,11 +2,11 @@ Design review
 =============
 
 The design review of the architecture raised eleven findings, R1 to R11, and a
-review of the throughput changes four more, R12 to R15. Each
+review of the throughput changes and the power sum five more, R12 to R16. Each
 row below gives the failing case as the review found it, its severity, the fix
 that the project carries or the reason there is none yet, and the test or run
-that covers the fix. R2, R5 and R8 concern parts that are not built yet, and
-are not covered yet.
+that covers the fix. R5 concerns a part that is not built yet, and is not
+covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -32,11 +32,24 @@ are not covered yet.
    * - R2
      - The own power sum weighted output groups by the probability of their
        ``when``, which OpenSTA 3.1.0 ignores, so a 1 % gate against OpenSTA
-       could not pass.
+       could not pass. Run on mux2_1-like cells at 1e8 toggles a second and
+       duty 0.5 on every input, OpenSTA reported 25.0 nW with S in one group
+       of 0.3 fJ, and 30.0 nW with S in two groups, of 0.3 and 0.3 fJ or of
+       0.2 fJ when !A&B and 0.4 fJ when A&!B. A state-weighted sum, each group
+       weighted by the probability of its ``when``, gives 25.0 nW in all
+       three cases. At duties of 0.8 on A, 0.3 on B and 0.6 on S the unequal
+       groups gave 35.43 nW in OpenSTA against 34.60 nW state-weighted.
      - high
-     - Not built yet. The own power sum (pending row ``power:sta_sum``) will
-       reproduce the model of OpenSTA.
-     - Not covered yet.
+     - The own power sum (``trawlib power``) weights each output group by
+       the related pin's density times the probability that the output is
+       sensitive to it, over the groups of the same ``related_pg_pin``,
+       without ``when``, as OpenSTA does. The chapter "Power", section
+       "Model", lists its rules and how each was measured.
+     - ``tests/test_power_model.py``: the mux cases as hand calculations,
+       with the state-weighted sum beside them, and the same cases run
+       through OpenSTA 3.1.0, which gave the hand figures within 1 %. ``make power``
+       in ``make test`` (``trawlib check power`` on two designs of the
+       seven-cell library, 1 % for each instance and the total).
    * - R3
      - The convergence rule was relative only. The output-fall energy of
        xnor2_1, about 0.3 fJ at 18.6 ps and 1 fF, moved by 29 %, 19 %, 5 % and
@@ -47,7 +60,8 @@ are not covered yet.
        follows the input ramp up to a ceiling.
      - ``trawlib convergence``, run by ``make test`` and, for the committed
        report ``reports/sg13g2_typ/convergence.md``, by ``make reports``. At
-       commit 4b48dca it finds 132 figures and none over its allowance.
+       commit ca7349b it finds 964 figures of the seven cells and none over
+       its allowance.
    * - R4
      - A failing case written here and listed as ``miss:NAME`` would fail the
        lock, which admits only ``tool:`` rows beyond the locked ones.
@@ -86,10 +100,11 @@ are not covered yet.
        nothing, because the kit splits the energy of a toggle evenly between
        its edges.
      - medium
-     - Not built yet. The kit comparison (pending row ``power:kit_compare``)
-       will compare rise plus fall of each group, with the per-edge errors in
-       a second, labelled histogram.
-     - Not covered yet.
+     - ``trawlib check kit`` compares rise plus fall of each group, states
+       matched by logic, and draws the per-edge errors in a second, labelled
+       histogram.
+     - ``tests/test_kit_power.py``. ``reports/sg13g2_typ/kit_power.md``
+       (median 8.93 % over 1,834 points at commit ca7349b).
    * - R9
      - Grouping at 2 %, probes at interval midpoints only (up to 4.8 % off at
        a cell centre) and integration at 0.5 % together exceeded the bound of
@@ -187,6 +202,27 @@ are not covered yet.
      - ``tests/test_children.py``: a child killed once (the point is retried
        and equals the serial record), killed twice (the point fails alone),
        and a controlled exit twice.
+   * - R16
+     - Two rules of the own power sum differed from OpenSTA 3.1.0 as
+       installed. OpenSTA takes the related pin's edge for every power group
+       of a pin pair from the sense of the first timing group of that pair,
+       non_unate counting as positive. A mux-like S with a 10 ps rise and a
+       1 ns fall slew gave 15 nW or 765 nW by the order of its timing groups
+       alone. OpenSTA also weights conditional leakage by the probability of
+       its ``when`` (100 pW when S and 10 pW when !S with S high 90 % of the
+       time gave 91 pW).
+     - medium
+     - The own sum takes the first timing group's sense and weights
+       conditional leakage by the probability of its ``when``, with
+       ``cell_leakage_power`` for the states that no group of nonzero leakage
+       covers. The library writer puts the timing group without ``when``
+       first.
+     - ``tests/test_power_model.py``: both timing group orders and a
+       non_unate first group on a related pin with unequal rise and fall
+       slews and energy tables of different slopes, and conditional leakage
+       at a duty of 0.9 with and without ``cell_leakage_power``, as hand
+       calculations and through OpenSTA 3.1.0. ``tests/test_library_build.py`` checks that the
+       group without ``when`` is written first.
 
 
 Second review of the plan
@@ -217,13 +253,16 @@ The issue "Cases from a second review of the plan" raised four more cases.
        ignores ``when`` on output groups and counts each group as a share of
        the output's toggles (the mux2_1-like case of the plan gives 30.0 nW
        with S in two groups against 25.0 nW in one).
-     - Held by the figures of the plan, not simulated here. Not built yet.
-     - The own power sum and OpenSTA comparison (pending row
-       ``power:sta_sum``) will also write, from the same raw data, a library
-       for OpenSTA with one output internal_power group for each related pin
-       and no ``when``. The state-dependent library stays for the event sum,
-       and the average power of OpenSTA is gated against a state-weighted sum.
-     - Not covered yet.
+     - Measured with OpenSTA 3.1.0 (R2): 25.0 nW with S in one group, 30.0 nW
+       in two, against 25.0 nW state-weighted. Not fixed in the library.
+     - The own power sum reproduces OpenSTA's model and is gated against
+       ``report_power`` within 1 %. The library keeps one group for each
+       state class, because the event energy sum of the study needs the
+       states, and the distance between OpenSTA's figure and the
+       state-weighted sum stays a reported figure, which the chain study
+       compares with ngspice.
+     - ``tests/test_power_model.py`` (both figures of each mux case), ``make
+       power``.
    * - 3
      - An arc dropped during a build can vanish while CI stays green.
      - Held by reasoning. Fixed.

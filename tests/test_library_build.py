@@ -75,13 +75,14 @@ def test_slowest_group_takes_the_larger_state_in_either_order():
     assert missing == []
     groups = timing_groups(write_and_read(cell), "A")
     whens = [group.attribute("when") for group in groups]
-    assert whens == ['"!B"', '"B"', None]
-    slowest = groups[2]
+    # the group without when first, so that OpenSTA's choice of slew edge is fixed
+    assert whens == [None, '"!B"', '"B"']
+    slowest = groups[0]
     assert slowest.attribute("timing_sense") == "non_unate"
     values = slowest.find("cell_rise", "delay_template").table("values")
     assert values[0, 0] == pytest.approx(0.15)
     assert values[1, 1] == pytest.approx(0.4 + 0.07)
-    assert {group.attribute("timing_sense") for group in groups[:2]} == {"positive_unate", "negative_unate"}
+    assert {group.attribute("timing_sense") for group in groups[1:]} == {"positive_unate", "negative_unate"}
 
 
 def test_energies_and_capacitance_reach_the_tables():

@@ -171,7 +171,44 @@ def command_check(args):
         from trawlib.checks.kit_power import main as kit
 
         return kit(args)
+    if args.check == "power":
+        from trawlib.checks.sta_power import main as power
+
+        return power(args)
     raise SystemExit(f"unknown check {args.check}")
+
+
+def command_vcd(args):
+    from trawlib.power.netlist import read_netlist
+    from trawlib.power.simulate import Simulator, library_cells, read_vectors
+    from trawlib.power.vcd import write_vcd
+
+    netlist = read_netlist(args.netlist)
+    simulator = Simulator(library_cells(args.liberty), netlist)
+    vectors = read_vectors(args.vectors, netlist)
+    values = [simulator.settle(row) for row in vectors.rows]
+    command = " ".join(shlex.quote(word) for word in ["trawlib", *args.argv])
+    write_vcd(args.output, netlist, vectors.times(), values, vectors.timescale, comment=f"Written by '{command}'.")
+    print(f"wrote {args.output} ({len(values)} vectors of {vectors.period} {vectors.unit}, "
+          f"{len(netlist.nets)} nets, {len(netlist.instances)} instances)")
+    return 0
+
+
+def command_power(args):
+    from trawlib.liberty import parse_file
+    from trawlib.power.model import KINDS, power_sum
+    from trawlib.power.netlist import read_netlist
+    from trawlib.power.vcd import activities, read_vcd
+
+    netlist = read_netlist(args.netlist)
+    result = power_sum(parse_file(args.liberty), netlist, activities(read_vcd(args.vcd), netlist), args.input_transition)
+    print(f"{'instance':<20} {'cell':<20} " + " ".join(f"{kind + ' W':>13}" for kind in (*KINDS, "total")))
+    for instance in netlist.instances:
+        figures = result.instances[instance.name]
+        print(f"{instance.name:<20} {instance.cell:<20} "
+              + " ".join(f"{figures[kind]:13.6e}" for kind in (*KINDS, "total")))
+    print(f"{'design':<41} " + " ".join(f"{result.total[kind]:13.6e}" for kind in (*KINDS, "total")))
+    return 0
 
 
 def parser():
@@ -252,7 +289,30 @@ def parser():
     kit.add_argument("--library")
     kit.add_argument("--cells", nargs="+")
     kit.add_argument("--report")
+    power_check = checks.add_parser("power", help="the own power sum against OpenSTA's report_power")
+    power_check.add_argument("liberty")
+    power_check.add_argument("netlist")
+    power_check.add_argument("vcd")
+    power_check.add_argument("--input-transition", type=float, default=0.1, metavar="NS")
+    power_check.add_argument("--period", type=float, default=10.0, metavar="NS",
+                             help="period of the virtual clock that read_vcd needs; activities do not depend on it")
+    power_check.add_argument("--report")
     check.set_defaults(run=command_check)
+
+    vcd = commands.add_parser("vcd", help="simulate a netlist over a vector file and write a VCD for OpenSTA")
+    vcd.add_argument("liberty")
+    vcd.add_argument("netlist")
+    vcd.add_argument("vectors")
+    vcd.add_argument("-o", "--output", required=True)
+    vcd.set_defaults(run=command_vcd)
+
+    power = commands.add_parser("power", help="OpenSTA's average power of each instance from a VCD")
+    power.add_argument("liberty")
+    power.add_argument("netlist")
+    power.add_argument("vcd")
+    power.add_argument("--input-transition", type=float, default=0.0, metavar="NS",
+                       help="slew of every primary input (default 0, as OpenSTA without set_input_transition)")
+    power.set_defaults(run=command_power)
     return top
 
 

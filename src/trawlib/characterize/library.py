@@ -142,15 +142,17 @@ def build_cell(raw, kit_function_text, templates, grouping):
             for state, _ in sensitizing
         }
         has_side = len(raw["inputs"]) > 1
-        for state, sense in sensitizing:
-            if has_side:
-                _timing_group(output, pin_name, sense, when_text(state), tables[side_key(state)], pin, templates)
+        # the group without when goes first: OpenSTA takes the first group's sense for the
+        # related pin's slew edge in every power group of the pin
         senses = {sense for _, sense in sensitizing}
         slowest = {
             name: np.max([tables[side_key(state)][name] for state, _ in sensitizing], axis=0)
             for name in model.TIMING_TABLES
         }
         _timing_group(output, pin_name, senses.pop() if len(senses) == 1 else "non_unate", None, slowest, pin, templates)
+        for state, sense in sensitizing:
+            if has_side:
+                _timing_group(output, pin_name, sense, when_text(state), tables[side_key(state)], pin, templates)
 
         classes = model.group_states([state for state, _ in sensitizing], tables, grouping)
         for members in classes:

@@ -578,6 +578,48 @@ def _cell_main(config_path, cell_name, connection, jobs):
         connection.close()
 
 
+def serve_slots(links, slots, handle, started=None, closed=None):
+    """Grant slots to spawned workers until every link closes; all their children hold at most slots.
+
+    links maps each worker's connection to the cost of its model load, which takes the first
+    slot. A worker asks with ('want', share, cost) and gives back with ('free',); the largest
+    cost waiting is served first. Every other message goes to handle(connection, message).
+    """
+    waiting = {(connection, "load"): cost for connection, cost in links.items()}
+    held = {connection: 0 for connection in links}
+    free = slots
+    open_links = set(links)
+    while open_links:
+        while free > 0 and waiting:
+            connection, share_id = max(waiting, key=waiting.get)
+            del waiting[(connection, share_id)]
+            connection.send(("go", share_id))
+            held[connection] += 1
+            free -= 1
+            if started is not None and share_id == "load":
+                started(connection)
+        for connection in wait(list(open_links)):
+            try:
+                message = connection.recv()
+            except EOFError:
+                # a worker that is gone gives back its slots and its waiting shares
+                open_links.discard(connection)
+                free += held[connection]
+                held[connection] = 0
+                for key in [key for key in waiting if key[0] is connection]:
+                    del waiting[key]
+                if closed is not None:
+                    closed(connection)
+                continue
+            if message[0] == "want":
+                waiting[(connection, message[1])] = message[2]
+            elif message[0] == "free":
+                free += 1
+                held[connection] -= 1
+            else:
+                handle(connection, message)
+
+
 def simulate_cells(config_path, cells, jobs, quiet=False):
     """Run one worker a cell; all their children together hold at most jobs slots."""
     from tqdm import tqdm
@@ -586,61 +628,36 @@ def simulate_cells(config_path, cells, jobs, quiet=False):
     kit = Kit(config)
     context = multiprocessing.get_context("spawn")
     workers = {}
-    waiting = {}
     for cell in cells:
         parent, child = context.Pipe()
         process = context.Process(target=_cell_main, args=(str(config_path), cell, child, jobs), daemon=False)
         process.start()
         child.close()
-        planned = planned_points(config, kit, cell)
-        workers[parent] = {"cell": cell, "process": process, "planned": planned, "sent": 0}
-        waiting[(parent, "load")] = planned
+        workers[parent] = {"cell": cell, "process": process, "planned": planned_points(config, kit, cell), "sent": 0}
 
     bar = tqdm(desc="points", unit="pt", total=sum(entry["planned"] for entry in workers.values()),
                disable=quiet, file=sys.stderr,
                mininterval=0.5 if sys.stderr.isatty() else 30)
-    free = jobs
-    held = {connection: 0 for connection in workers}
     results = []
     errors = []
-    open_links = set(workers)
+
+    def handle(connection, message):
+        kind = message[0]
+        if kind == "progress":
+            bar.update(message[1])
+        elif kind == "plan":
+            workers[connection]["sent"] += message[1]
+            bar.total = sum(max(entry["planned"], entry["sent"]) for entry in workers.values())
+            bar.refresh()
+        elif kind == "result":
+            results.append(message[1])
+        elif kind == "error":
+            errors.append(f"{message[1]}: {message[2]}")
+        else:
+            raise RunError(f"unexpected message from a worker: {message!r}")
+
     try:
-        while open_links:
-            while free > 0 and waiting:
-                connection, share_id = max(waiting, key=waiting.get)
-                del waiting[(connection, share_id)]
-                connection.send(("go", share_id))
-                held[connection] += 1
-                free -= 1
-            for connection in wait(list(open_links)):
-                try:
-                    message = connection.recv()
-                except EOFError:
-                    # a worker that is gone gives back its slots and its waiting shares
-                    open_links.discard(connection)
-                    free += held[connection]
-                    held[connection] = 0
-                    for key in [key for key in waiting if key[0] is connection]:
-                        del waiting[key]
-                    continue
-                kind = message[0]
-                if kind == "want":
-                    waiting[(connection, message[1])] = message[2]
-                elif kind == "free":
-                    free += 1
-                    held[connection] -= 1
-                elif kind == "progress":
-                    bar.update(message[1])
-                elif kind == "plan":
-                    workers[connection]["sent"] += message[1]
-                    bar.total = sum(max(entry["planned"], entry["sent"]) for entry in workers.values())
-                    bar.refresh()
-                elif kind == "result":
-                    results.append(message[1])
-                elif kind == "error":
-                    errors.append(f"{message[1]}: {message[2]}")
-                else:
-                    raise RunError(f"unexpected message from a worker: {message!r}")
+        serve_slots({connection: entry["planned"] for connection, entry in workers.items()}, jobs, handle)
     finally:
         bar.close()
         for entry in workers.values():

@@ -10,7 +10,6 @@ import traceback
 from bisect import bisect_left
 from dataclasses import dataclass
 from importlib import resources
-from multiprocessing.connection import wait
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,7 @@ import numpy as np
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import subckt_ports
 from trawlib.characterize.logic import Function, when_text
-from trawlib.characterize.run import ChildPool, SlotLink, estimated_cost
+from trawlib.characterize.run import ChildPool, SlotLink, estimated_cost, serve_slots
 from trawlib.liberty import LibertyError, lookup, lookup_1d, parse_file, unquote
 from trawlib.reporting import provenance, write_report
 from trawlib.spice.ngspice import Ngspice, NgspiceError
@@ -727,63 +726,45 @@ def run_jobs(jobs, slots, target=_cell_main):
     """
     context = multiprocessing.get_context("spawn")
     workers = {}
-    waiting = {}
     for job in jobs:
         parent, child = context.Pipe()
         process = context.Process(target=target, args=(job, child, slots), name=f"unseen {job.cell}")
         process.start()
         child.close()
-        workers[parent] = {"job": job, "process": process, "held": 0, "started": None, "ended": False}
-        waiting[(parent, "load")] = plan_cost(job)
-    free = slots
+        workers[parent] = {"job": job, "process": process, "started": None, "ended": False}
     results, failures = {}, []
-    open_links = set(workers)
+
+    def started(connection):
+        workers[connection]["started"] = time.monotonic()
+
+    def closed(connection):
+        entry = workers[connection]
+        if not entry["ended"]:
+            entry["process"].join()
+            failures.append(
+                f"{entry['job'].cell}: the worker ended with exit code {entry['process'].exitcode} and sent no result"
+            )
+
+    def handle(connection, message):
+        entry = workers[connection]
+        kind = message[0]
+        if kind in ("progress", "plan"):
+            return
+        if kind == "result":
+            entry["ended"] = True
+            result = dict(message[2], wall_seconds=time.monotonic() - entry["started"])
+            results[entry["job"].cell] = result
+            failures.extend(record_failures(entry["job"], result))
+            print(cell_summary(entry["job"].cell, result), file=sys.stderr)
+        elif kind == "error":
+            entry["ended"] = True
+            failures.append(f"{message[1]}: {message[2].rstrip()}")
+        else:
+            raise UnseenError(f"unexpected message from a worker: {message!r}")
+
     try:
-        while open_links:
-            while free > 0 and waiting:
-                connection, share_id = max(waiting, key=waiting.get)
-                del waiting[(connection, share_id)]
-                connection.send(("go", share_id))
-                workers[connection]["held"] += 1
-                free -= 1
-                if share_id == "load":
-                    workers[connection]["started"] = time.monotonic()
-            for connection in wait(list(open_links)):
-                entry = workers[connection]
-                try:
-                    message = connection.recv()
-                except EOFError:
-                    open_links.discard(connection)
-                    free += entry["held"]
-                    entry["held"] = 0
-                    for key in [key for key in waiting if key[0] is connection]:
-                        del waiting[key]
-                    if not entry["ended"]:
-                        entry["process"].join()
-                        failures.append(
-                            f"{entry['job'].cell}: the worker ended with exit code {entry['process'].exitcode} "
-                            "and sent no result"
-                        )
-                    continue
-                kind = message[0]
-                if kind == "want":
-                    waiting[(connection, message[1])] = message[2]
-                elif kind == "free":
-                    free += 1
-                    entry["held"] -= 1
-                elif kind in ("progress", "plan"):
-                    continue
-                elif kind == "result":
-                    entry["ended"] = True
-                    result = dict(message[2], wall_seconds=time.monotonic() - entry["started"])
-                    results[entry["job"].cell] = result
-                    failures.extend(record_failures(entry["job"], result))
-                    print(cell_summary(entry["job"].cell, result), file=sys.stderr)
-                elif kind == "error":
-                    entry["ended"] = True
-                    failures.append(f"{message[1]}: {message[2].rstrip()}")
-                else:
-                    raise UnseenError(f"unexpected message from a worker: {message!r}")
+        serve_slots({connection: plan_cost(entry["job"]) for connection, entry in workers.items()}, slots, handle,
+                    started=started, closed=closed)
     finally:
         for entry in workers.values():
             entry["process"].join()

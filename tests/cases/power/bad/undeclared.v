@@ -1,0 +1,6 @@
+module undeclared (a, y);
+  input a;
+  output y;
+  sg13g2_inv_1 u1 (.A(a), .Y(n));
+  assign y = n;
+endmodule

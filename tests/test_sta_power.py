@@ -1,0 +1,147 @@
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from trawlib.checks import sta_power
+from trawlib.checks.sta_power import Row, StaPowerError, compare, difference_pct, parse_report, worst
+
+REPORT = """Annotated 9 pin activities.
+trawlib: instances
+[
+{
+  "name": "u2",
+  "internal": 2.643725e-07,
+  "switching": 0.000000e+00,
+  "leakage": 0.000000e+00,
+  "total": 2.643725e-07
+}
+,
+{
+  "name": "u1",
+  "internal": 4.046916e-08,
+  "switching": 8.932393e-08,
+  "leakage": 1.000000e-11,
+  "total": 1.297931e-07
+}
+]
+trawlib: design
+{
+  "Combinational": {
+    "internal": 3.048416e-07,
+    "switching": 8.932393e-08,
+    "leakage": 1.000000e-11,
+    "total": 3.941755e-07
+  },
+  "Total": {
+    "internal": 3.048416e-07,
+    "switching": 8.932393e-08,
+    "leakage": 1.000000e-11,
+    "total": 3.941755e-07
+  }
+}
+"""
+
+
+def test_report_is_read_instance_by_instance():
+    found = parse_report(REPORT)
+    assert found.annotated == 9
+    assert found.instances["u1"] == {
+        "internal": 4.046916e-08, "switching": 8.932393e-08, "leakage": 1e-11, "total": 1.297931e-07,
+    }
+    assert found.design["internal"] == 3.048416e-07
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (REPORT.replace("trawlib: design", "trawlib: nothing"), "unexpected|lacks"),
+        ("Warning: t.tcl line 5, pin u9/A not found.\n" + REPORT, "unexpected output"),
+        (REPORT.replace("Annotated 9 pin activities.\n", ""), "annotated"),
+        (REPORT.replace('"internal": 4.046916e-08,', '"internal": nan,'), "JSON|number"),
+        (REPORT.replace('"name": "u1"', '"name": "u2"'), "twice"),
+        (REPORT.replace('  "Total"', '  "Sum"'), "Total"),
+        (REPORT + "Error: 820 No clocks have been defined.\n", "JSON"),
+        ("", "lacks"),
+    ],
+    ids=["missing section", "warning", "no annotation", "garbled number", "instance twice", "no total",
+         "trailing error", "empty"],
+)
+def test_a_garbled_or_incomplete_report_fails(text, message):
+    with pytest.raises(StaPowerError, match=message):
+        parse_report(text)
+
+
+def test_one_percent_limit_both_sides():
+    assert Row("u1", "internal", 1.0099, 1.0).passed
+    assert not Row("u1", "internal", 1.0101, 1.0).passed
+    assert Row("u1", "internal", 0.9901, 1.0).passed
+    assert not Row("u1", "internal", 0.9899, 1.0).passed
+
+
+def test_zeros_agree_and_a_zero_against_a_figure_does_not():
+    assert difference_pct(0.0, 0.0) == 0.0
+    assert math.isinf(difference_pct(1e-9, 0.0))
+    assert difference_pct(0.0, 1e-9) == pytest.approx(100.0)
+
+
+def test_worst_in_both_orders():
+    small, large = Row("u1", "internal", 1.002, 1.0), Row("u2", "switching", 1.0, 1.05)
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+
+
+def test_an_instance_missing_on_either_side_fails():
+    found = parse_report(REPORT)
+    own = SimpleNamespace(
+        instances={name: dict(figures) for name, figures in found.instances.items()}, total=dict(found.design)
+    )
+    rows = compare(own, found, ["u2", "u1"])
+    assert all(row.passed for row in rows) and len(rows) == 9
+    with pytest.raises(StaPowerError, match="no power for u3"):
+        compare(own, found, ["u2", "u1", "u3"])
+    with pytest.raises(StaPowerError, match="netlist lacks: u1"):
+        compare(own, found, ["u2"])
+
+
+def test_a_missing_tool_or_script_fails(monkeypatch, tmp_path):
+    with pytest.raises(StaPowerError, match="no such script"):
+        sta_power.run_sta("a.lib", "a.v", "t", "a.vcd", 0.1, 10, script=tmp_path / "absent.tcl")
+    monkeypatch.setattr(sta_power.shutil, "which", lambda name: None)
+    with pytest.raises(StaPowerError, match="sta is not on PATH"):
+        sta_power.run_sta("a.lib", "a.v", "t", "a.vcd", 0.1, 10)
+
+
+def arguments(tmp_path, **changes):
+    cases = sta_power.ROOT / "tests" / "cases" / "power"
+    values = dict(
+        liberty=str(sta_power.ROOT / "lib" / "trawlib_sg13g2_typ_1p20V_25C.lib"), netlist=str(cases / "one_gate.v"),
+        vcd=str(cases / "one_gate.vcd"), input_transition=0.1, period=10.0, report=str(tmp_path / "power.md"),
+    )
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+def test_one_mux_agrees_with_opensta(tmp_path, capsys):
+    assert sta_power.main(arguments(tmp_path)) == 0
+    assert "0 of 6 figures miss 1 %" in capsys.readouterr().out
+    assert "| g | internal |" in (tmp_path / "power.md").read_text()
+
+
+def test_a_doubled_density_fails_against_opensta(tmp_path, monkeypatch, capsys):
+    from trawlib.power import vcd
+    from trawlib.power.activity import Activity
+
+    found = vcd.activities
+
+    def doubled(*args, **kwargs):
+        return {net: Activity(2 * activity.density, activity.duty) for net, activity in found(*args, **kwargs).items()}
+
+    monkeypatch.setattr(vcd, "activities", doubled)
+    assert sta_power.main(arguments(tmp_path)) == 1
+    assert "miss" in capsys.readouterr().out
+
+
+def test_a_missing_netlist_fails(tmp_path, capsys):
+    assert sta_power.main(arguments(tmp_path, netlist=str(tmp_path / "absent.v"))) == 1
+    assert "absent.v" in capsys.readouterr().err

@@ -9,7 +9,7 @@ The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) w
 | Command | Does |
 |---|---|
 | `make lib` | set-up, extraction, characterisation of the seven cells, and the library and the sample library in `build/lib/` with their copies in `lib/` |
-| `make test` | set-up, then the sample characterised afresh, the seven-cell library assembled from it and the committed library, the unit tests, the project's own checks and `signoff run` |
+| `make test` | set-up, then the sample characterised afresh, the seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA among them) and `signoff run` |
 
 Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 12.7 minutes at `-j 8` and 45.3 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
 
@@ -24,6 +24,9 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib check second CONFIG` | one point of each kind of figure against an independent `ngspice` deck |
 | `trawlib check complete CONFIG` | every arc, state and table that the cell functions call for is written or pending |
 | `trawlib check kit CONFIG` | rise plus fall energy of each power group against the kit's typical tables, with histograms |
+| `trawlib vcd LIBERTY NETLIST VECTORS -o OUT` | zero-delay simulation of a gate-level netlist over a vector file, written as a VCD that OpenSTA reads |
+| `trawlib power LIBERTY NETLIST VCD` | internal, switching and leakage power of each instance with the average-power model of OpenSTA 3.1.0 |
+| `trawlib check power LIBERTY NETLIST VCD` | the own power sum against OpenSTA's `report_power`, 1 % for each instance and the total |
 | `trawlib read FILE` | parse a Liberty file and print a summary |
 | `trawlib roundtrip FILE` | parse, write and parse again, and print the first difference |
 | `trawlib subset FILE --cell NAME ... -o OUT` | the header and the named cells |
@@ -31,7 +34,7 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib scale FILE --cell NAME --group GROUP --factor F -o OUT` | multiply the tables of the named groups of a cell |
 | `trawlib set FILE PATH VALUE -o OUT` | set one attribute, such as `cell(sg13g2_inv_1)/pin(A)/capacitance` |
 
-The Liberty commands are described in `doc/liberty.rst`.
+The Liberty commands are described in `doc/liberty.rst`, and the power sum and its activities in `doc/power.rst`.
 
 ## Tools the project needs
 
@@ -40,7 +43,7 @@ The Liberty commands are described in `doc/liberty.rst`.
 | ngspice 45 with `libngspice.so` | every simulation; `ngspice` itself for the one-point second simulations |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
 | `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml`) |
-| OpenSTA and Yosys | the consumers of the library, run by `signoff` and by the tests of every written and derived library |
+| OpenSTA and Yosys | the consumers of the library, run by `signoff` and by the tests of every written and derived library; OpenSTA's `report_power` is the reference of the power sum |
 | Python 3.11 with numpy, tqdm and matplotlib; pytest for the tests | trawlib itself |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, which CI prints.
@@ -57,7 +60,8 @@ ngspice is driven through its shared library by trawlib's own ctypes binding (`s
 | `src/trawlib/spice/` | libngspice binding, deck templates, waveform measurement |
 | `src/trawlib/characterize/` | config, kit, states, point plans, workers, refinement, model and library builder, convergence study |
 | `src/trawlib/liberty/edit.py` | subset, merge, scale and set |
-| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check, the kit comparison, the OpenSTA and Yosys readers |
+| `src/trawlib/power/` | netlist reader, zero-delay simulation, VCD writer and reader, the own power sum |
+| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check, the kit comparison, the power comparison with OpenSTA, the OpenSTA and Yosys readers |
 | `sta/` | Tcl scripts for OpenSTA |
 | `bench/` | benchmarks, run by `make bench` and not by CI |
 | `configs/` | one TOML file per library; a sample config takes its base's settings and names its own cells |
