@@ -493,3 +493,11 @@ leakage on the two designs. Conditional leakage is compared with OpenSTA in
 ``small_logic.vec``) and ``every_cell.v`` (64 vectors of ``every_cell.vec``)
 from the seven-cell library in ``build/lib/`` and compares them at an input
 transition of 0.1 ns. The reports go to ``build/reports/power_DESIGN.md``.
+
+In the CI run of commit c8641ed (a clean clone, ``taskset -c 0,1 bash
+.ci/run``), the largest difference was 0.000038 % (switching power of
+``u_aoi1`` in ``every_cell.v``), and ``small_logic_mapped.v`` differed by at
+most 0.000036 %. The design totals were 6.401803e-06 W internal and
+1.664428e-06 W switching for ``every_cell.v``, and 3.691413e-06 W and
+1.189955e-06 W for ``small_logic_mapped.v``, on both sides. OpenSTA annotated
+59 and 64 pins from the dumps.
