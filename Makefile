@@ -12,7 +12,7 @@ CELLS = $(call cells_of,$(CONFIG))
 SAMPLE_CELLS = $(call cells_of,$(SAMPLE))
 REST = $(filter-out $(SAMPLE_CELLS),$(CELLS))
 
-.PHONY: setup extract characterize lib sample unit checks power reports signoff test bench clean
+.PHONY: setup extract characterize lib sample unit checks power study-ci study reports signoff test bench clean
 
 $(BIN)/trawlib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -49,6 +49,7 @@ checks: setup
 	$(BIN)/trawlib check second $(SAMPLE)
 	$(BIN)/trawlib convergence $(SAMPLE) -j $(JOBS) --report build/reports/convergence.md
 	$(BIN)/trawlib check kit $(CONFIG) --report build/reports/kit_power.md
+	$(BIN)/trawlib check paths $(CONFIG) -j $(JOBS) --report build/reports/timed_paths.md
 	$(MAKE) power
 
 # the own power sum against OpenSTA on both designs, from the seven-cell library
@@ -65,6 +66,15 @@ power: setup
 	  || status=1; \
 	done; exit $$status
 
+# the chain study: its CI size in make test, the whole list for the committed report
+study-ci: setup
+	$(BIN)/trawlib study simulate $(CONFIG) --ci -j $(JOBS)
+	$(BIN)/trawlib study report $(CONFIG) --ci --report build/reports/chains.md
+
+study: setup
+	$(BIN)/trawlib study simulate $(CONFIG) -j $(JOBS)
+	$(BIN)/trawlib study report $(CONFIG) --report reports/sg13g2_typ/chains.md
+
 # committed reports, after make lib
 reports: setup
 	$(BIN)/trawlib check unseen $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/unseen_energy.md
@@ -78,7 +88,7 @@ bench: setup extract
 	$(BIN)/python bench/parse.py --report reports/bench_parse.md
 	$(BIN)/python bench/characterize.py --jobs 8 2 --report reports/bench.md
 
-test: sample unit checks signoff
+test: sample unit checks study-ci signoff
 
 clean:
 	rm -rf build

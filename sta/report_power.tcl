@@ -6,6 +6,11 @@ link_design $::env(TRAWLIB_TOP)
 # read_vcd needs a clock; a virtual one at the vector period
 create_clock -name vectors -period $::env(TRAWLIB_PERIOD)
 set_input_transition $::env(TRAWLIB_INPUT_TRANSITION) [all_inputs]
+# a load on the outputs only when the caller names one, in fF whatever the library's unit
+if {[info exists ::env(TRAWLIB_LOAD_FF)]} {
+  set_cmd_units -capacitance fF
+  set_load $::env(TRAWLIB_LOAD_FF) [all_outputs]
+}
 read_vcd -scope $::env(TRAWLIB_TOP) $::env(TRAWLIB_VCD)
 
 puts "trawlib: instances"

@@ -175,6 +175,10 @@ def command_check(args):
         from trawlib.checks.sta_power import main as power
 
         return power(args)
+    if args.check == "paths":
+        from trawlib.checks.timed_paths import main as paths
+
+        return paths(args)
     raise SystemExit(f"unknown check {args.check}")
 
 
@@ -297,6 +301,13 @@ def parser():
     power_check.add_argument("--period", type=float, default=10.0, metavar="NS",
                              help="period of the virtual clock that read_vcd needs; activities do not depend on it")
     power_check.add_argument("--report")
+    paths = checks.add_parser("paths", help="OpenSTA's delay of a sensitised path of each chain against ngspice")
+    paths.add_argument("config")
+    paths.add_argument("--chains", nargs="+", help="chain names (default: the first [study] timed_paths of the list)")
+    paths.add_argument("--library")
+    paths.add_argument("--step", type=float, metavar="PS", help="largest ngspice time step (default 5)")
+    paths.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)
+    paths.add_argument("--report")
     check.set_defaults(run=command_check)
 
     vcd = commands.add_parser("vcd", help="simulate a netlist over a vector file and write a VCD for OpenSTA")
@@ -313,6 +324,11 @@ def parser():
     power.add_argument("--input-transition", type=float, default=0.0, metavar="NS",
                        help="slew of every primary input (default 0, as OpenSTA without set_input_transition)")
     power.set_defaults(run=command_power)
+
+    from trawlib.study.commands import add_parsers as add_study
+
+    study = commands.add_parser("study", help="the chain energy study")
+    add_study(study.add_subparsers(dest="study", required=True), jobs_default)
     return top
 
 

@@ -22,6 +22,10 @@ _SECTIONS = {
     "acceptance": ("timing_pct", "timing_ps", "energy_pct", "energy_fj"),
     "grouping": ("energy_pct", "energy_fj"),
     "unseen": ("seed", "points", "bound_pct", "bound_fj"),
+    "study": (
+        "seed", "chains", "ci_chains", "shortest", "longest", "least_per_cell", "vectors", "spacing_ns",
+        "ramp_ns", "last_load_ff", "timed_paths", "timed_bound_pct",
+    ),
 }
 _TOP = ("name", "library", "kit", "cells", "signoff")
 _KITS = ("ihp-sg13g2",)

@@ -122,7 +122,8 @@ def parse_report(text):
     return StaPower(instances, _figures(design["Total"], "design Total"), annotated)
 
 
-def run_sta(liberty, netlist, top, vcd, input_transition_ns, period_ns, script=SCRIPT):
+def run_sta(liberty, netlist, top, vcd, input_transition_ns, period_ns, script=SCRIPT, load_ff=None):
+    """OpenSTA's report of the netlist; load_ff, when given, is set on every output port."""
     if shutil.which("sta") is None:
         raise StaPowerError("sta is not on PATH")
     if not Path(script).is_file():
@@ -133,6 +134,9 @@ def run_sta(liberty, netlist, top, vcd, input_transition_ns, period_ns, script=S
         TRAWLIB_TOP=top, TRAWLIB_VCD=str(Path(vcd).resolve()),
         TRAWLIB_INPUT_TRANSITION=f"{input_transition_ns:g}", TRAWLIB_PERIOD=f"{period_ns:g}",
     )
+    environment.pop("TRAWLIB_LOAD_FF", None)
+    if load_ff is not None:
+        environment["TRAWLIB_LOAD_FF"] = f"{load_ff:.9g}"
     run = subprocess.run(
         ["sta", "-no_init", "-no_splash", "-exit", str(script)], env=environment, capture_output=True, text=True,
     )

@@ -1,0 +1,417 @@
+Energy study
+============
+
+The study checks the written library on small circuits instead of single cells. It
+draws 120 chains of three to six cells from the seven cells of the config, each with 24
+test vectors. ngspice simulates every chain on the extracted layouts over its vectors
+and gives the energy the supply delivers. trawlib predicts the same energy from the
+library tables by summing the events of a zero-delay walk through the vectors, and
+OpenSTA does it from a VCD. A second part compares OpenSTA's path delays with ngspice on
+sensitised paths of the chains.
+
+
+Chains and vectors
+------------------
+
+``trawlib study chains CONFIG`` draws the chain list and the vectors from ``[study]
+seed`` and writes ``study/sg13g2_typ/chains.txt`` and ``study/sg13g2_typ/vectors.txt``.
+Both files are committed. Each starts with comment lines that name the command and say
+how the list was drawn. The cells and their pins come from the config's written library,
+so the command needs ``build/lib`` (``make characterize`` or ``make sample``).
+
+The draw uses Python's ``random.Random`` with the seed. Each chain gets a uniform length
+from ``shortest`` to ``longest``, each stage a cell uniform among the config's cells, and
+each later stage a driven pin uniform among the inputs of its cell. A list in which a cell
+is in fewer than ``least_per_cell`` chains is drawn again from the same generator. After
+100 attempts the command fails and names the cell that fell short. The committed list
+came from the first attempt. It holds 33 chains of three cells, 29 of four, 35 of five
+and 23 of six, and each cell is in 51 to 62 chains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Name
+   * - Chain
+     - ``chain_000`` to ``chain_119``
+   * - Instance of stage k
+     - ``uk``
+   * - Output of stage k
+     - ``nk``, the last stage's output is ``y``
+   * - Primary input
+     - ``ik_PIN`` with the pin spelled as in the library, for example ``i2_A0`` or
+       ``i0_B_N``, in stage order and then pin order
+   * - SPICE supplies and load
+     - ``vdd``, ``vss`` and ``cload_y`` of ``last_load_ff`` (10 fF) on ``y``
+
+A line of the chain list reads ``chain_007 sg13g2_nand3_1 sg13g2_inv_1:A
+sg13g2_mux2_1:S``. The first stage is named by its cell, each later stage by its cell and
+the input pin that the previous output drives. All other inputs of a stage are primary
+inputs. A line of the vector list reads ``chain_007 initial i0_A=1 i0_B=0 ... toggles
+i0_A i2_S ...``. Vector 0 is the initial state, and vector k is vector k − 1 with toggle
+k flipped, so consecutive vectors differ in exactly one input.
+
+The vectors of a chain come from a generator seeded with the study seed and the chain's
+name. The initial state is uniform. Each of the 23 toggles is drawn among the inputs whose
+flip changes the output of a stage that has not toggled yet, and among all inputs once
+every stage has toggled. A sequence that leaves a stage still is drawn again, up to 100
+times. Every stage can toggle in these chains, since each stage has its own primary
+inputs besides the driven pin and no cell has a constant function. In the committed list
+every stage output of every chain toggles at least once.
+
+A chain is described once, as a ``Netlist`` of the power package. Its Verilog and the
+SPICE lines of the study's decks are both written from that object. The SPICE lines are
+one ``x`` line an instance on the subcircuits of ``build/extracted/CELL.spice``, with the
+ports in the order of each ``.subckt`` line. For the first 20 chains of the list the tests
+read the Verilog back and compare its instances, pins and nets with the SPICE lines.
+
+Reading the lists fails with the file and line on a garbled line, on a cell that is not
+in the library, on a driven pin that is not an input of its cell, and on a vector that
+names an input its chain does not have or leaves one without an initial level.
+
+
+Measured energy
+---------------
+
+``trawlib study simulate CONFIG [--chains N | --ci] [-j N] [--halved]`` simulates the
+first N chains of the list (default ``[study] chains``, ``--ci`` takes ``ci_chains``). Each
+chain runs in a spawned worker that loads the models and the chain's deck once through
+libngspice, with the kit's ``.spiceinit`` beside the deck and ``set num_threads=1``. A
+worker starts only when the scheduler of the characteriser grants it a slot, so at most
+``-j`` workers run at a time. The results go to ``build/study/sg13g2_typ/measured.json``,
+one record a chain with its energy, time points, transients and CPU time.
+
+Each primary input is a PWL source that holds the level of vector 0 and ramps full swing
+in ``ramp_ns`` (100 ps) from k × ``spacing_ns`` for toggle k. The transient starts from
+the DC operating point of vector 0 and ends at 24 × 2 ns = 48 ns. The step control is the
+characteriser's. Breakpoints hold the fine step of the 60 ps slew (7 ps) over each input
+ramp and the ``fine_span_ns`` after it, and the settle step of 0.1 ns bounds the step
+elsewhere, with the integration options of ``[simulation]``. The measured energy is VDD
+times the integral of the VDD supply current over the whole 48 ns, so the leakage is part
+of it. The input sources are separate sources, and the energy they deliver into the input
+pins is not counted. The record keeps it apart as ``input_sources_fj`` (−2.8 to 20.8 fJ on
+the first eight chains), together with ``static_fj``, the leakage of vector 0 over the
+sequence (0.02 to 0.07 fJ there).
+
+A transient that reaches ``max_time_points`` (200000) is stopped by ngspice's ``stop
+after`` count. Such a chain, a deck that ngspice refuses and a worker that ends without a
+result each fail the chain with its name and the reason. A failed chain has no energy in
+the file, and the command exits with status 1.
+
+``--halved`` runs each chain a second time in the same worker with the fine step and
+the settle step halved. On six chains of the list and on the three chains whose outputs
+moved latest after a toggle, the energies agree within 0.011 % and 0.048 fJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 18 18 20
+
+   * - Chain
+     - Stages
+     - Energy (fJ)
+     - Halved steps (fJ)
+     - Difference
+     - Time points
+   * - chain_000
+     - 3
+     - 158.928
+     - 158.913
+     - 0.0092 %
+     - 5196, 8720
+   * - chain_001
+     - 5
+     - 229.461
+     - 229.450
+     - 0.0049 %
+     - 5280, 8761
+   * - chain_002
+     - 5
+     - 328.056
+     - 328.036
+     - 0.0060 %
+     - 5161, 8690
+   * - chain_003
+     - 6
+     - 237.673
+     - 237.668
+     - 0.0022 %
+     - 5436, 8841
+   * - chain_004
+     - 3
+     - 197.998
+     - 197.987
+     - 0.0057 %
+     - 5304, 8786
+   * - chain_005
+     - 5
+     - 198.537
+     - 198.516
+     - 0.0110 %
+     - 5123, 8669
+   * - chain_016
+     - 4
+     - 436.573
+     - 436.534
+     - 0.0091 %
+     - 5444, 8928
+   * - chain_022
+     - 5
+     - 920.003
+     - 919.955
+     - 0.0052 %
+     - 6342, 9674
+   * - chain_023
+     - 5
+     - 538.200
+     - 538.189
+     - 0.0021 %
+     - 6167, 9376
+
+The latest half-supply crossing of a stage output came 0.59 ns after its toggle, on
+chain_023, inside the 0.6 ns of ramp and fine span. The record of each chain keeps this
+figure as ``latest_crossing_ns``.
+
+A second simulation checks one chain from an independent deck. The test writes the
+shortest chain with its sources into ``second_chain.sp`` and runs it with the ``ngspice``
+program at a fixed step of 7 ps. A current-controlled source copies the supply current
+into a 1 fF capacitor and ``.meas`` reads the charge at 48 ns. Its energy must lie within
+1 % of the study's figure. The deck shares the chain's SPICE lines and PWL sources with
+the study. Its step control, the integration of the supply and the ngspice program are
+its own. At 14, 7 and 3.5 ps it gave 159.18, 159.00 and 158.92 fJ for chain_000,
+whose study figure is 158.93 fJ.
+
+The runs below were made on this machine while other jobs used five of its eight cores.
+The CPU time of a chain is that of its worker process, load included (about 0.5 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Chains
+     - Wall
+     - CPU a chain
+   * - ``--chains 9 -j 3``
+     - 9
+     - 27 s
+     - 8.5 s
+   * - ``--ci -j 2``
+     - 30
+     - 114 s
+     - 7.4 s
+
+The full list of 120 chains at ``-j 3`` would take about 120 × 8 s / 3 ≈ 5 minutes.
+That is an estimate from these runs, not a run of the full list.
+
+
+Event sum
+---------
+
+The event sum predicts a chain's energy over its vectors from the library's
+tables, one event at a time (``trawlib.study.events.event_sum``). trawlib's
+zero-delay simulation settles every net for each vector. Between two vectors
+one primary input toggles, and every instance with a changed input has one
+event, at the time of the toggle. Because each stage feeds exactly one input of
+the next, an instance never sees two of its inputs change at once. If it did,
+the sum would stop with an error, as it cannot order them.
+
+Each event takes its tables from the state of the cell's inputs before the
+toggle.
+
+- When the output toggles, the energy is the output pin's ``internal_power``
+  group related to the toggling pin whose ``when`` holds, ``rise_power`` for a
+  rising output and ``fall_power`` for a falling one. Where the pin has groups
+  with ``when``, a group without ``when`` is not used. A single-input cell has
+  only the group without ``when``, and that one is used.
+- When the output stays, the energy is the hidden power of the input pin, from
+  its ``internal_power`` group whose ``when`` holds, ``rise_power`` for a
+  rising input and ``fall_power`` for a falling one. A hidden group that holds
+  while the output toggles would be added as well. In the written library none
+  does, as the hidden groups cover only the states in which the pin cannot
+  move the output.
+- An event that finds no table, or finds two groups that hold, stops the sum
+  with an error that names the cell, the pin, its edge and the levels of the
+  other inputs. No event is ever given a zero.
+
+The output table is read at the event's input slew and the load of the output
+net. A primary input is a ramp of ``ramp_ns`` over the full swing, so its
+20 % to 80 % slew is 0.6 times ``ramp_ns``, 0.06 ns in the study. The slew of a
+net that a cell drives is the ``rise_transition`` or ``fall_transition`` table
+of the timing group of that event, the one related to the toggling pin whose
+``when`` holds, at the event's input slew and load. The next cell sees the
+slew of the net's last event. The load of a net is the sum of the capacitances
+of the input pins on it, plus ``last_load_ff`` on the chain's output ``y``.
+The sum takes each pin's ``rise_capacitance`` for a rising net and its
+``fall_capacitance`` for a falling one. In the written library the two differ by
+at most 0.12 %.
+
+Each rising edge of a net that a cell drives adds the net's capacitance times
+VDD squared, which is the charge that the supply delivers into it. A falling
+edge adds nothing, as the charge goes to ground. Primary input nets add
+nothing, because their ideal sources charge them and ngspice's measured energy
+does not include that either. Leakage is each instance's leakage in each
+vector's state over the vector's spacing. The written library has no leakage
+yet, so this part is 0, and the report says so.
+
+The prediction of a chain is the list of its events and one entry for each cell
+kind. An entry holds the internal and hidden energy of that kind's instances,
+the switching energy of the nets they drive and their leakage. The entries add
+up to the chain's total. ``trawlib study report`` writes them for each chain to
+``build/study/CONFIG/vectors.json`` and every event, with its time, instance,
+pin, edges, state, group, slew, load and energy, to ``events.json`` beside it.
+
+A unit test checks the event sum of one two-stage chain of a small library in
+``tests/cases/study/`` against a hand calculation written out as arithmetic in
+the test. Its three toggles bring a choice between two ``when`` groups, two hidden
+events and a net that falls and then rises. Other tests make an event without
+a table, two groups that hold and a cell that is not in the library fail.
+
+
+OpenSTA against the event sum
+-----------------------------
+
+For the same chains and vectors, trawlib also asks OpenSTA 3.1.0 for its
+average power. Each chain's Verilog is written from the same description as its
+SPICE deck, and its VCD from the zero-delay simulation of its vectors, with
+time stamps in ps at the vector spacing. ``sta/report_power.tcl`` runs
+``report_power`` after ``read_vcd``, with ``set_input_transition`` at the
+primary inputs' slew and ``set_load`` of ``last_load_ff`` on the output. The
+script sets the load only when ``TRAWLIB_LOAD_FF`` is in its environment, so
+``trawlib check power`` runs as before. The design's total power times the
+length of the sequence (vectors times spacing, 48 ns) is OpenSTA's energy. The
+report fails if OpenSTA does not annotate every port and instance pin from the
+VCD.
+
+OpenSTA's figure is an average, and the event sum follows each event. OpenSTA
+weighs each ``when`` group by the probability of its condition with
+independent inputs at their duties, takes half the sum of the rise and fall
+energy per toggle, reads all tables at the greatest slew that propagation gives
+a net, and counts half of C times VDD squared for each toggle of a net. The
+event sum takes the group and edge of each event, the slew of that event and
+one C times VDD squared for each rising edge. Over the 24 vectors of each of the
+120 chains, OpenSTA's energy lay between 15.6 % below and 21.1 % above the event
+sum, with a median distance of 1.9 %.
+
+``trawlib study report CONFIG [--chains N] [--report FILE] [--library LIB]``
+reads ngspice's energies from ``build/study/CONFIG/measured.json``, written by
+``trawlib study simulate``, for the first N chains of the list (all of them by
+default). A chain missing there, or one whose simulation failed, fails the
+report, and the error lists each by name with its reason. The measured run must
+have the config's vectors, spacing, ramp and load, and each chain the cells of
+the list. The report, by default ``reports/CONFIG/chains.md``, gives each
+chain's measured, event sum and OpenSTA energies with their relative errors,
+the median and the worst absolute relative error of each method, and a scatter
+plot of both predictions against the measured energy with the 1:1 line. The
+energy that the ideal sources deliver into input pins is not part of the
+measured energy, and the report says so.
+
+``trawlib study report CONFIG --ci`` takes the first ``ci_chains`` chains. On the
+first 30 chains, measured by ``trawlib study simulate configs/sg13g2_typ.toml --ci
+-j 2``, the report ran in 6 s on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Method, first 30 chains
+     - Median error
+     - Worst error
+     - Worst chain
+   * - Event sum
+     - 1.37 %
+     - −5.36 %
+     - chain_025
+   * - OpenSTA
+     - 2.35 %
+     - −12.44 %
+     - chain_014
+
+
+Timed paths
+-----------
+
+``trawlib check paths CONFIG [--chains NAME ...] [-j N] [--report FILE]`` compares
+OpenSTA's delay of one sensitised path of each chain with ngspice. Without ``--chains``
+it takes the first ``[study] timed_paths`` (20) chains of the committed list. ``make
+checks``, part of ``make test``, runs it on the seven-cell library and writes
+``build/reports/timed_paths.md``. A chain passes when OpenSTA's delay lies within
+``timed_bound_pct`` (10 %) of ngspice's for a rising and for a falling input, and the
+command exits with status 1 when any chain misses or cannot run.
+
+The path starts at the first stage's first input in the library's pin order and runs
+through each later stage's driven pin to ``y``. Every other input of a stage is held at
+the first state that lets the path input move the stage's output. The states are counted
+from all zeros with the first listed input as the most significant bit, the order of
+``side_states`` in ``trawlib.characterize.logic``. The select of ``sg13g2_mux2_1`` thus
+gets A0 low and A1 high, and the path's sense at each stage comes from the cell function
+in the same state. A stage whose path input cannot move its output fails the chain.
+
+OpenSTA 3.1.0 reads the library and the chain's Verilog, written from the same
+description as the SPICE lines. The side inputs get ``set_case_analysis``, the path input
+``set_input_transition`` of 0.06 ns (20 % to 80 % of the 0.1 ns full-swing ramp) and
+``y`` a load of 10 fF. ``find_timing_paths -unconstrained -path_delay min_max`` gives the
+paths from each input edge to ``y``. The script prints each path's arrival in seconds at
+full precision, its end edge and its pins, and trawlib reads every line. Any other line,
+a warning included, fails the chain. So does a missing path, a second path of the same
+kind, an end edge that differs from the path's sense, or a path through other pins.
+
+ngspice runs the same chain from the extracted netlists with the models, options and
+``.spiceinit`` of the characteriser, through the ``ngspice`` program with ``.meas``. The
+path input ramps up over 0.1 ns from 0.2 ns and down from 3.2 ns, and the run ends at
+6.3 ns. The delay runs from the input's 50 % crossing to the next 50 % crossing of ``y``
+in the direction the path's sense gives. ``y`` must lie within 2 % of VDD of the expected
+rail before the first edge, before the second and at 6.2 ns, or the chain fails. ngspice
+stops a run after ``max_time_points`` (200000) time points, and a stopped run fails too.
+
+The largest time step is 5 ps, and ngspice's truncation error control takes smaller
+steps over the edges. With the step halved the delays of two chains moved by less than
+0.01 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 22 22 20
+
+   * - Chain
+     - Input edge
+     - ngspice, 5 ps (ns)
+     - ngspice, 2.5 ps (ns)
+     - Difference
+   * - chain_002
+     - rise
+     - 0.285431
+     - 0.285421
+     - 0.0035 %
+   * - chain_002
+     - fall
+     - 0.399435
+     - 0.399419
+     - 0.0040 %
+   * - chain_011
+     - rise
+     - 0.578118
+     - 0.578092
+     - 0.0045 %
+   * - chain_011
+     - fall
+     - 0.449364
+     - 0.449338
+     - 0.0058 %
+
+On the first 20 chains all 40 rows pass. The worst is chain_002 with a falling input,
+where OpenSTA gives 0.4312 ns and ngspice 0.3994 ns, 7.95 % apart. The median difference
+is 1.40 %, and OpenSTA's delay is the larger one in 36 of the 40 rows.
+
+The gate takes OpenSTA's max path, the path ``report_checks`` reports by default. The
+report shows the min path beside it. Both use the delay of the arc whose ``when`` holds
+in the state, but the slew at a cell's output differs. On chain_002 ``report_dcalc`` lists
+ten arcs from C1 to Y of ``sg13g2_a221oi_1``. The max path carries the largest of their
+rising slews (0.189 ns) to the next stage, and the min path the smallest (0.111 ns), which
+is that of the arc of the state. Neither keeps to the arc of the state in general. Against
+ngspice the min path's worst difference is 9.68 % (chain_016, falling input), larger than
+the max path's.
+
+Four runs of the gate on two cores (``taskset -c 2,3``, ``-j 2``), while other jobs ran
+on the other cores, took 20.0 s, 22.9 s, 24.4 s and 25.0 s. A chain took 0.8 s to 4.5 s,
+almost all of it in ngspice. Each chain is checked on one path only, at the typical
+corner of the config.

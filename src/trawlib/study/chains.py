@@ -1,0 +1,256 @@
+"""Chains of cells for the energy study, as a list file, a netlist, Verilog and SPICE.
+
+A chain list is plain text with one chain a line; ``#`` starts a comment that runs to the end
+of the line and blank lines are skipped::
+
+    chain_007 sg13g2_nand3_1 sg13g2_inv_1:A sg13g2_mux2_1:S
+
+The first stage is named by its cell, each later stage by cell:pin, the input pin that the
+previous stage's output drives. Every other input is a primary input of the chain.
+"""
+
+import os
+import re
+from dataclasses import dataclass, field
+
+from trawlib.power.netlist import Instance, Netlist
+
+SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+OUTPUT = "y"
+
+
+class ChainError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    cell: str
+    # the input pin fed by the previous stage's output; None for the first stage
+    driven: str | None
+
+
+def _input_pins(entry):
+    return list(entry.inputs) if hasattr(entry, "inputs") else list(entry)
+
+
+@dataclass
+class Chain:
+    name: str
+    stages: tuple
+    # where it was read
+    path: str = field(default="", compare=False)
+    line: int = field(default=0, compare=False)
+
+    def instance(self, k):
+        return f"u{k}"
+
+    def output_net(self, k):
+        return OUTPUT if k == len(self.stages) - 1 else f"n{k}"
+
+    def primary_input(self, k, pin):
+        return f"i{k}_{pin}"
+
+    def primary_inputs(self, library_pins):
+        """Primary input nets in stage order, then pin order; library_pins maps cell -> Cell or input pins."""
+        nets = []
+        for k, stage in enumerate(self.stages):
+            nets.extend(self.primary_input(k, pin) for pin in _input_pins(library_pins[stage.cell])
+                        if pin != stage.driven)
+        return nets
+
+    def pin_nets(self, k, pins, output=None):
+        """Net of each input pin of stage k, and of its output pin when given."""
+        driven = self.stages[k].driven
+        nets = {pin: self.output_net(k - 1) if pin == driven else self.primary_input(k, pin) for pin in pins}
+        if output is not None:
+            nets[output] = self.output_net(k)
+        return nets
+
+    def text(self):
+        words = [self.name, self.stages[0].cell]
+        words += [f"{stage.cell}:{stage.driven}" for stage in self.stages[1:]]
+        return " ".join(words)
+
+
+def _where(chain):
+    return f"{chain.path or 'chains'}:{chain.line}"
+
+
+def check_chain(chain, cells):
+    """A chain whose cells are in the library, with one output each, and valid driven pins."""
+    for k, stage in enumerate(chain.stages):
+        cell = cells.get(stage.cell)
+        if cell is None:
+            raise ChainError(f"{_where(chain)}: {chain.name} stage {k}: cell {stage.cell} is not in the library")
+        if len(cell.outputs) != 1:
+            raise ChainError(f"{_where(chain)}: {chain.name} stage {k}: cell {stage.cell} has "
+                             f"{len(cell.outputs)} combinational outputs, the study needs one")
+        if k == 0 and stage.driven is not None:
+            raise ChainError(f"{_where(chain)}: {chain.name}: the first stage has no driven pin")
+        if k > 0 and stage.driven not in cell.inputs:
+            raise ChainError(f"{_where(chain)}: {chain.name} stage {k}: {stage.cell} has no input {stage.driven}")
+    return chain
+
+
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def read_chains(path, cells=None):
+    """Chains of a list file; with the library's cells (library_cells) each chain is checked too."""
+    where = os.fspath(path)
+    chains = []
+    names = set()
+    with open(path) as stream:
+        text = stream.read()
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) < 2 or not _NAME.fullmatch(words[0]):
+            raise ChainError(f"{where}:{number}: expected 'NAME CELL CELL:PIN ...', found '{line}'")
+        if words[0] in names:
+            raise ChainError(f"{where}:{number}: chain {words[0]} appears twice")
+        stages = []
+        for index, word in enumerate(words[1:]):
+            parts = word.split(":")
+            if index == 0 and len(parts) == 1 and _NAME.fullmatch(parts[0]):
+                stages.append(Stage(parts[0], None))
+            elif index > 0 and len(parts) == 2 and all(_NAME.fullmatch(part) for part in parts):
+                stages.append(Stage(parts[0], parts[1]))
+            else:
+                form = "CELL" if index == 0 else "CELL:PIN"
+                raise ChainError(f"{where}:{number}: stage {index} '{word}' is not of the form {form}")
+        chain = Chain(words[0], tuple(stages), where, number)
+        if cells is not None:
+            check_chain(chain, cells)
+        names.add(chain.name)
+        chains.append(chain)
+    if not chains:
+        raise ChainError(f"{where}: no chains")
+    return chains
+
+
+def _comment(header):
+    return "".join(f"# {line}".rstrip() + "\n" for line in header.splitlines())
+
+
+def write_chains(path, chains, header):
+    text = _comment(header) + "".join(chain.text() + "\n" for chain in chains)
+    with open(path, "w") as stream:
+        stream.write(text)
+
+
+def netlist(chain, cells):
+    """The one description of a chain that its Verilog and SPICE are written from."""
+    check_chain(chain, cells)
+    inputs = chain.primary_inputs(cells)
+    instances = []
+    internal = []
+    for k, stage in enumerate(chain.stages):
+        cell = cells[stage.cell]
+        output = next(iter(cell.outputs))
+        instances.append(Instance(chain.instance(k), stage.cell, chain.pin_nets(k, cell.inputs, output)))
+        internal.append(chain.output_net(k))
+    return Netlist(chain.name, inputs, [OUTPUT], inputs + internal, instances, path=chain.path)
+
+
+def verilog_text(description):
+    """Structural Verilog of a Netlist: ports, wires and one instance a line with named pins."""
+    ports = description.inputs + description.outputs
+    wires = [net for net in description.nets if net not in ports]
+    lines = [f"module {description.module} ({', '.join(ports)});"]
+    lines += [f"  input {net};" for net in description.inputs]
+    lines += [f"  output {net};" for net in description.outputs]
+    lines += [f"  wire {net};" for net in wires]
+    for instance in description.instances:
+        pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins.items())
+        lines.append(f"  {instance.cell} {instance.name} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def spice_lines(description, ports, load_ff):
+    """One X line an instance on the extracted subcircuits and the load on the output.
+
+    ports maps each cell to its subcircuit's ports in order (trawlib.characterize.kit.subckt_ports).
+    """
+    lines = []
+    for instance in description.instances:
+        order = ports.get(instance.cell)
+        if order is None:
+            raise ChainError(f"{description.module}: no subcircuit ports for {instance.cell}")
+        nets = []
+        for port in order:
+            if port in SUPPLIES:
+                nets.append(SUPPLIES[port])
+            elif port in instance.pins:
+                nets.append(instance.pins[port])
+            else:
+                raise ChainError(f"{description.module}: port {port} of subcircuit {instance.cell} "
+                                 f"is not a pin of {instance.name}")
+        unknown = set(instance.pins) - set(order)
+        if unknown:
+            raise ChainError(f"{description.module}: subcircuit {instance.cell} lacks pins {sorted(unknown)}")
+        lines.append(f"x{instance.name} {' '.join(nets)} {instance.cell}")
+    for output in description.outputs:
+        lines.append(f"cload_{output} {output} 0 {load_ff * 1e-15:.9g}")
+    return lines
+
+
+def verilog(chain, cells):
+    return verilog_text(netlist(chain, cells))
+
+
+def spice(chain, cells, ports, load_ff):
+    return spice_lines(netlist(chain, cells), ports, load_ff)
+
+
+def library_ports(config, cell_names):
+    """Subcircuit ports of each cell's extracted netlist."""
+    from trawlib.characterize.kit import subckt_ports
+
+    return {name: subckt_ports(config.netlist(name), name) for name in cell_names}
+
+
+# whole lists drawn before a draw that misses least_per_cell fails
+DRAW_ATTEMPTS = 100
+
+
+def draw_chains(cell_names, cells, study, attempts=DRAW_ATTEMPTS):
+    """The chain list of [study] seed, and the attempt that met least_per_cell.
+
+    Each attempt draws every chain in turn: its length uniform in shortest..longest, each
+    stage's cell uniform among cell_names and each later stage's driven pin uniform among the
+    cell's inputs. An attempt where a cell is in fewer than least_per_cell chains is drawn again
+    from the same generator.
+    """
+    import random
+
+    for name in cell_names:
+        if name not in cells:
+            raise ChainError(f"cell {name} of the config is not in the library")
+    generator = random.Random(study["seed"])
+    least = study["least_per_cell"]
+    for attempt in range(1, attempts + 1):
+        chains = []
+        for index in range(study["chains"]):
+            length = generator.randint(study["shortest"], study["longest"])
+            stages = []
+            for k in range(length):
+                cell = generator.choice(cell_names)
+                stages.append(Stage(cell, None if k == 0 else generator.choice(cells[cell].inputs)))
+            chains.append(Chain(f"chain_{index:03d}", tuple(stages)))
+        counts = chain_counts(chains, cell_names)
+        if min(counts.values()) >= least:
+            return chains, attempt
+    fewest = min(counts, key=counts.get)
+    raise ChainError(f"no draw of {study['chains']} chains put every cell in {least} chains within {attempts} "
+                     f"attempts; the last had {fewest} in {counts[fewest]}")
+
+
+def chain_counts(chains, cell_names):
+    """Chains that hold each cell at least once."""
+    return {name: sum(1 for chain in chains if any(stage.cell == name for stage in chain.stages))
+            for name in cell_names}

@@ -11,7 +11,7 @@ The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) w
 | `make lib` | set-up, extraction, characterisation of the seven cells, and the library and the sample library in `build/lib/` with their copies in `lib/` |
 | `make test` | set-up, then the sample characterised afresh, the seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA among them) and `signoff run` |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 12.7 minutes at `-j 8` and 45.3 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
+Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 12.7 minutes at `-j 8` and 45.3 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`, and the chain study of all 120 chains by `make study`; `make test` runs the study on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
@@ -27,6 +27,10 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib vcd LIBERTY NETLIST VECTORS -o OUT` | zero-delay simulation of a gate-level netlist over a vector file, written as a VCD that OpenSTA reads |
 | `trawlib power LIBERTY NETLIST VCD` | internal, switching and leakage power of each instance with the average-power model of OpenSTA 3.1.0 |
 | `trawlib check power LIBERTY NETLIST VCD` | the own power sum against OpenSTA's `report_power`, 1 % for each instance and the total |
+| `trawlib study chains CONFIG` | draw the chain list and vectors of the study into `study/CONFIG/` (committed) |
+| `trawlib study simulate CONFIG [--ci] [-j N]` | ngspice energy of each chain over its vectors |
+| `trawlib study report CONFIG [--ci]` | event sum and OpenSTA's energy of each chain against ngspice, with a scatter plot |
+| `trawlib check paths CONFIG` | OpenSTA's path delay through sensitised chains against ngspice, 10 % on both edges |
 | `trawlib read FILE` | parse a Liberty file and print a summary |
 | `trawlib roundtrip FILE` | parse, write and parse again, and print the first difference |
 | `trawlib subset FILE --cell NAME ... -o OUT` | the header and the named cells |
@@ -34,7 +38,7 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib scale FILE --cell NAME --group GROUP --factor F -o OUT` | multiply the tables of the named groups of a cell |
 | `trawlib set FILE PATH VALUE -o OUT` | set one attribute, such as `cell(sg13g2_inv_1)/pin(A)/capacitance` |
 
-The Liberty commands are described in `doc/liberty.rst`, and the power sum and its activities in `doc/power.rst`.
+The Liberty commands are described in `doc/liberty.rst`, the power sum and its activities in `doc/power.rst`, and the chain study and timed paths in `doc/study.rst`.
 
 ## Tools the project needs
 
@@ -61,6 +65,8 @@ ngspice is driven through its shared library by trawlib's own ctypes binding (`s
 | `src/trawlib/characterize/` | config, kit, states, point plans, workers, refinement, model and library builder, convergence study |
 | `src/trawlib/liberty/edit.py` | subset, merge, scale and set |
 | `src/trawlib/power/` | netlist reader, zero-delay simulation, VCD writer and reader, the own power sum |
+| `src/trawlib/study/` | chains, vectors, chain simulation, event sum, OpenSTA's chain energy, the study report |
+| `study/` | the committed chain list and vectors of each config |
 | `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check, the kit comparison, the power comparison with OpenSTA, the OpenSTA and Yosys readers |
 | `sta/` | Tcl scripts for OpenSTA |
 | `bench/` | benchmarks, run by `make bench` and not by CI |
