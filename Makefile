@@ -67,13 +67,16 @@ power: setup
 	done; exit $$status
 
 # the chain study: its CI size in make test, the whole list for the committed report
+# the ranking's shift experiment is judged by tests/test_ranking.py, so make test runs this before pytest
 study-ci: setup
 	$(BIN)/trawlib study simulate $(CONFIG) --ci -j $(JOBS)
 	$(BIN)/trawlib study report $(CONFIG) --ci --report build/reports/chains.md
+	$(BIN)/trawlib study rank $(CONFIG) --ci --report build/reports/ranking.md
 
 study: setup
 	$(BIN)/trawlib study simulate $(CONFIG) -j $(JOBS)
 	$(BIN)/trawlib study report $(CONFIG) --report reports/sg13g2_typ/chains.md
+	$(BIN)/trawlib study rank $(CONFIG) --report reports/sg13g2_typ/ranking.md
 
 # committed reports, after make lib
 reports: setup
@@ -88,7 +91,7 @@ bench: setup extract
 	$(BIN)/python bench/parse.py --report reports/bench_parse.md
 	$(BIN)/python bench/characterize.py --jobs 8 2 --report reports/bench.md
 
-test: sample unit checks study-ci signoff
+test: sample study-ci unit checks signoff
 
 clean:
 	rm -rf build

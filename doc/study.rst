@@ -200,9 +200,13 @@ The CPU time of a chain is that of its worker process, load included (about 0.5 
      - 30
      - 114 s
      - 7.4 s
+   * - ``make study JOBS=6`` at commit ce04137, all chains
+     - 120
+     - 203 s
+     - 9.25 s
 
-The full list of 120 chains at ``-j 3`` would take about 120 × 8 s / 3 ≈ 5 minutes.
-That is an estimate from these runs, not a run of the full list.
+The run of all 120 chains gave energies from 78.0 to 2,768.6 fJ, median 285.1 fJ,
+with 652,890 time points in all and no failed chain.
 
 
 Event sum
@@ -327,6 +331,26 @@ first 30 chains, measured by ``trawlib study simulate configs/sg13g2_typ.toml --
      - −12.44 %
      - chain_014
 
+``make study JOBS=6`` at commit ce04137 ran all 120 chains and wrote
+``reports/sg13g2_typ/chains.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Method, 120 chains
+     - Median error
+     - Worst error
+     - Worst chain
+   * - Event sum
+     - 0.81 %
+     - +6.47 %
+     - chain_063
+   * - OpenSTA
+     - 2.07 %
+     - +23.36 %
+     - chain_065
+
 
 Timed paths
 -----------
@@ -415,3 +439,156 @@ Four runs of the gate on two cores (``taskset -c 2,3``, ``-j 2``), while other j
 on the other cores, took 20.0 s, 22.9 s, 24.4 s and 25.0 s. A chain took 0.8 s to 4.5 s,
 almost all of it in ngspice. Each chain is checked on one path only, at the typical
 corner of the config.
+
+
+Importance ranking
+------------------
+
+``trawlib study rank CONFIG [--library LIB] [--ci] [--report FILE]`` ranks the seven cell
+kinds by how much each one's energy in the library departs from ngspice, with the method of
+Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5. Chain
+energy takes the place of path delay. The command reads the chain list, the vectors and
+ngspice's energies in ``build/study/CONFIG/measured.json`` for the first ``chains`` chains,
+or the first ``ci_chains`` with ``--ci``. It writes every figure to
+``build/study/CONFIG/ranking.json`` (``ranking_ci.json`` with ``--ci``), and the report, by default
+``reports/CONFIG/ranking.md``, with three plots beside it.
+
+Each chain is a vector with one entry a cell kind, the event sum's energy of that kind over
+the chain's vectors in fJ, from LIB (by default the config's library in ``build/lib``).
+The entries add up to the chain's prediction, and y is the prediction minus the measured
+energy. The threshold is the median of y. A chain whose y is at most the threshold is
+labelled −1, the others +1. A linear SVM (scikit-learn's ``SVC`` with a linear kernel,
+``random_state`` 0) separates the two classes on the vectors as they are, neither centred
+nor scaled. The kinds are ranked by their weights, the largest first. A kind with a large
+positive weight is one whose chains the library over-predicts. A label vector of one class,
+a difference that is not a finite number and an SVM that has not converged within 10⁶
+iterations of libsvm each stop the command with an error. The report puts beside this
+ranking a second run on vectors in which each kind's entries are divided by its mean energy
+over the chains that hold it. That run ranks by the deviation of an average chain's energy
+rather than by the relative deviation of the kind.
+
+C is 0.001 per fJ squared. The soft margin needs C in the units of the vectors, and with
+entries of tens to hundreds of fJ libsvm did not converge within its limit in some of the
+baseline and shift runs at C = 0.1 on the 120 chains and at C = 1 on the first 30. At
+C = 0.0001, 0.001 and 0.01 all of them converged on both, and 0.001 is the middle of that
+range. At C = 0.001 the baseline of the 120 chains has 95
+support vectors, 87 of them at the bound, and the SVM puts 64 % of the chains in their own
+class, so the baseline labels are far from separable. The report gives the baseline ranking
+at a tenth and at ten times C. C was fixed after these trials, and on the first 30 chains
+at C = 0.0001 the systematic shift of ``sg13g2_a221oi_1`` below ranks second.
+
+The shift experiment multiplies one cell's ``rise_power`` and ``fall_power`` tables, all
+of its ``internal_power`` groups on the output and the input pins, by a factor in a copy of
+the library, with ``trawlib.liberty.edit.scale``, the operation that ``trawlib scale``
+runs. The event sum runs again on the copy, the measured energies stay, and the ranking is
+made again with the threshold at the new median. The cell should then rank first. The
+factors are 1.02, 1.05, 1.1, 1.15, 1.25 and 1.5 for each of ``sg13g2_a221oi_1``,
+``sg13g2_mux2_1``, ``sg13g2_xnor2_1``, ``sg13g2_nor2b_2``, ``sg13g2_nand3_1`` and
+``sg13g2_buf_8``. The switching energy of the nets is not in those tables, so a factor of
+1.25 raises a cell's energy by less than 25 %. Over the 120 chains the internal and hidden
+energy is 26 % of ``sg13g2_inv_1``'s energy and 88 % of ``sg13g2_buf_8``'s, and 48 % to
+71 % of the others'. A shift of a cell that is in none of the chains fails with an error.
+
+As in section 5.4 of the paper, a systematic shift multiplies every cell's tables by 1.10
+and one cell's by a further 1.25. In the paper the shift is in the silicon. Here it is in
+the library copy, the side of the prediction. As in section 5.3, the random study gives
+each of the seven cells a factor drawn from N(1, 0.2) with numpy's default generator
+seeded by ``[study] seed``, ranks, and takes Spearman's correlation between the weights
+and the factors. Its 20 draws give a median and a worst correlation, which are reported
+and not checked.
+
+The figures below come from ``trawlib study rank configs/sg13g2_typ.toml --ci`` and
+``trawlib study rank configs/sg13g2_typ.toml``, which wrote
+``reports/sg13g2_typ/ranking.md``. Both read the energies of ``trawlib study simulate
+configs/sg13g2_typ.toml -j 6`` and the library in ``build/lib``, which was the same as the
+committed one. The ``--ci`` run took 24 s and 32 s in two runs on one core
+(``taskset -c 6``), and the run of 120 chains took 66 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Rank
+     - First 30 chains (weight in 1/fJ)
+     - All 120 chains (weight in 1/fJ)
+   * - 1
+     - ``mux2_1`` (+0.0143)
+     - ``buf_8`` (+0.0039)
+   * - 2
+     - ``nor2b_2`` (+0.0033)
+     - ``mux2_1`` (+0.0031)
+   * - 3
+     - ``buf_8`` (+0.0011)
+     - ``nand3_1`` (+0.0012)
+   * - 4
+     - ``inv_1`` (−0.0030)
+     - ``inv_1`` (+0.0007)
+   * - 5
+     - ``xnor2_1`` (−0.0064)
+     - ``xnor2_1`` (−0.0002)
+   * - 6
+     - ``nand3_1`` (−0.0153)
+     - ``nor2b_2`` (−0.0081)
+   * - 7
+     - ``a221oi_1`` (−0.0333)
+     - ``a221oi_1`` (−0.0138)
+
+The two sizes agree on the last place, ``sg13g2_a221oi_1``, and on the 4th and 5th, and
+differ at the top. The event sum's errors are small, with a median of
+1.37 % on the first 30 chains, so the baseline weights rest on little. Every shifted cell
+ranks first at 1.25 on both sizes, alone and on top of the systematic shift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Shifted cell
+     - Rank at 1.25, 30 chains
+     - Ranked first from, 30 chains
+     - Rank at 1.25, 120 chains
+     - Ranked first from, 120 chains
+   * - ``a221oi_1``
+     - 1
+     - 1.25
+     - 1
+     - 1.1
+   * - ``mux2_1``
+     - 1
+     - 1.02
+     - 1
+     - 1.02
+   * - ``xnor2_1``
+     - 1
+     - 1.15
+     - 1
+     - 1.02
+   * - ``nor2b_2``
+     - 1
+     - 1.15
+     - 1
+     - 1.05
+   * - ``nand3_1``
+     - 1
+     - 1.1
+     - 1
+     - 1.02
+   * - ``buf_8``
+     - 1
+     - 1.1
+     - 1
+     - 1.02
+
+On the first 30 chains ``sg13g2_a221oi_1`` ranks first only from 1.25, the factor of the
+gate, and 4th at 1.15, so it has the least room. ``sg13g2_mux2_1`` ranks first at every
+factor, as it already does in the baseline of the 30 chains. The Spearman correlation of
+the random study has a median of 0.821 and is 0.393 at worst on the first 30 chains, and
+0.875 and 0.571 on the 120.
+
+``make test`` runs the ``--ci`` command after the chain study of CI size. A test of
+``tests/test_ranking.py`` reads ``ranking_ci.json`` for each of the six cells and requires it
+to rank first at 1.25, and another on top of the systematic shift. The file must hold the
+run of ``ci_chains`` chains with this C and ladder, and a missing file fails them. The other
+tests there check the split at and just past the median, the signs of the weights of two
+features whose labels force them, in both feature orders, the pick of the largest weight,
+labels of one class, a shift of a cell in no chain, an SVM that does not converge, and the
+command on two chains of the hand library of the event sum's test.

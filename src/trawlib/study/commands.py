@@ -74,9 +74,11 @@ def add_parsers(commands, jobs_default):
     simulate.add_argument("--quiet", action="store_true")
     simulate.set_defaults(run=command_simulate)
 
+    from trawlib.study.rank import add_parser as add_rank
     from trawlib.study.report import add_parser as add_report
 
     add_report(commands)
+    add_rank(commands)
 
 
 def _count(value):
