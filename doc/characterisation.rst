@@ -911,14 +911,21 @@ processors when it is not given.
    * - Target
      - Action
    * - ``make lib``
-     - set-up, extraction, characterisation and the copy to ``lib/``
+     - set-up, extraction, characterisation of the seven cells, the sample
+       library built from the same raw files, and the copies to ``lib/``
    * - ``make test``
-     - set-up, extraction, characterisation, the unit tests, the four checks
-       (with the unseen-point and convergence reports in ``build/reports/``)
-       and ``signoff run``
+     - set-up, extraction, the sample characterised afresh and the seven-cell
+       library assembled (``make sample``), the chain study, its ranking and
+       shift experiment on the first 30 chains (``make study-ci``), the unit
+       tests, the checks (completeness, unseen points, second simulations,
+       convergence, kit comparison, timed paths and ``make power``, with their
+       reports in ``build/reports/``) and ``signoff run``
    * - ``make reports``
-     - the unseen-point and convergence reports in ``reports/sg13g2_typ/``
-       for commit
+     - the unseen-point, convergence and kit reports in
+       ``reports/sg13g2_typ/`` for commit
+   * - ``make study``
+     - the chain study and ranking of all 120 chains, with their reports in
+       ``reports/sg13g2_typ/`` for commit
    * - ``make bench``
      - the parse benchmark and ``bench/characterize.py``, which characterises
        the seven cells afresh at ``-j 8`` and ``-j 2`` and times the

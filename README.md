@@ -11,7 +11,7 @@ The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) w
 | `make lib` | set-up, extraction, characterisation of the seven cells, and the library and the sample library in `build/lib/` with their copies in `lib/` |
 | `make test` | set-up, then the sample characterised afresh, the seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA among them) and `signoff run` |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 12.7 minutes at `-j 8` and 45.3 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`, and the chain study of all 120 chains by `make study`; `make test` runs the study on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
+Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 12.7 minutes at `-j 8` and 45.3 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
@@ -30,6 +30,7 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib study chains CONFIG` | draw the chain list and vectors of the study into `study/CONFIG/` (committed) |
 | `trawlib study simulate CONFIG [--ci] [-j N]` | ngspice energy of each chain over its vectors |
 | `trawlib study report CONFIG [--ci]` | event sum and OpenSTA's energy of each chain against ngspice, with a scatter plot |
+| `trawlib study rank CONFIG [--ci]` | linear SVM ranking of the cell kinds by chain energy, the shift experiment and the random study |
 | `trawlib check paths CONFIG` | OpenSTA's path delay through sensitised chains against ngspice, 10 % on both edges |
 | `trawlib read FILE` | parse a Liberty file and print a summary |
 | `trawlib roundtrip FILE` | parse, write and parse again, and print the first difference |
@@ -48,7 +49,7 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 | the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
 | `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml`) |
 | OpenSTA and Yosys | the consumers of the library, run by `signoff` and by the tests of every written and derived library; OpenSTA's `report_power` is the reference of the power sum |
-| Python 3.11 with numpy, tqdm and matplotlib; pytest for the tests | trawlib itself |
+| Python 3.11 with numpy, tqdm, matplotlib and scikit-learn; pytest for the tests | trawlib itself |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, which CI prints.
 
