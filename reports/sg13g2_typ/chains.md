@@ -1,8 +1,8 @@
 # Chain energies against ngspice, sg13g2_typ
 
-Made by `trawlib study report configs/sg13g2_typ.toml --report reports/sg13g2_typ/chains.md` at commit ce04137-dirty.
+Made by `trawlib study report configs/sg13g2_typ.toml --report reports/sg13g2_typ/chains.md` at commit 3aeb06a.
 
-The first 120 chains of the committed chain list of 120, each over its 24 vectors at 2 ns spacing, so a sequence of 48 ns. The measured energy is ngspice's integral of the VDD supply over the sequence, made by `trawlib study simulate configs/sg13g2_typ.toml -j 6`. The energy that the ideal sources deliver into input pins is not part of it.
+The first 120 chains of the committed chain list of 120, each over its 24 vectors at 2 ns spacing, so a sequence of 48 ns. The measured energy is ngspice's integral of the VDD supply over the sequence, made by `trawlib study simulate configs/sg13g2_typ.toml -j 4`. The energy that the ideal sources deliver into input pins is not part of it.
 
 The event sum takes the tables of build/lib/trawlib_sg13g2_typ_1p20V_25C.lib event by event, at slews from its own propagation (primary inputs 0.06 ns from 20 % to 80 %) and the load of each net (10 fF on the last output). It adds C times VDD squared for each rising net that a cell drives. Leakage is 0 in it because the library has no leakage yet.
 

@@ -1,8 +1,8 @@
 # Importance ranking of the cell kinds by energy, sg13g2_typ
 
-Made by `trawlib study rank configs/sg13g2_typ.toml` at commit ce04137-dirty.
+Made by `trawlib study rank configs/sg13g2_typ.toml --report reports/sg13g2_typ/ranking.md` at commit 3aeb06a.
 
-The first 120 chains of the committed list of 120. Each chain is a vector of the event sum's energy of each of the 7 cell kinds over its vectors, from build/lib/trawlib_sg13g2_typ_1p20V_25C.lib. The measured energies are ngspice's, made by `trawlib study simulate configs/sg13g2_typ.toml -j 6`. For each chain y is the predicted minus the measured energy. The threshold is the median of y, chains with y at most the threshold are labelled -1 and the others +1. A linear SVM (scikit-learn SVC with a linear kernel, C = 0.001 per fJ squared) separates the labels on the vectors in fJ, neither centred nor scaled, and the kinds are ranked by their weights, the largest first. The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5, with chain energy in place of path delay.
+The first 120 chains of the committed list of 120. Each chain is a vector of the event sum's energy of each of the 7 cell kinds over its vectors, from build/lib/trawlib_sg13g2_typ_1p20V_25C.lib. The measured energies are ngspice's, made by `trawlib study simulate configs/sg13g2_typ.toml -j 4`. For each chain y is the predicted minus the measured energy. The threshold is the median of y, chains with y at most the threshold are labelled -1 and the others +1. A linear SVM (scikit-learn SVC with a linear kernel, C = 0.001 per fJ squared) separates the labels on the vectors in fJ, neither centred nor scaled, and the kinds are ranked by their weights, the largest first. The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5, with chain energy in place of path delay.
 
 ## Baseline
 
