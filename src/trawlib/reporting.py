@@ -27,3 +27,23 @@ def write_report(path, text):
     temporary = path.with_name(path.name + ".tmp")
     temporary.write_text(text)
     temporary.replace(path)
+
+
+def new_figure(size):
+    """A matplotlib figure on the Agg canvas, which needs no display."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    drawn = Figure(figsize=size)
+    FigureCanvasAgg(drawn)
+    return drawn
+
+
+def save_figure(drawn, path):
+    """A PNG written beside its target and renamed, so a failure leaves no partial file."""
+    drawn.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    drawn.savefig(temporary, format="png", dpi=110)
+    temporary.replace(path)

@@ -7,7 +7,7 @@ import numpy as np
 from trawlib.characterize import config as config_module
 from trawlib.checks.unseen import UnseenError, read_tables
 from trawlib.liberty import LibertyError, parse_file
-from trawlib.reporting import provenance, write_report
+from trawlib.reporting import new_figure, provenance, save_figure, write_report
 
 EDGES = ("rise_power", "fall_power")
 # relative slack at the ends of our grid before a kit point counts as outside it
@@ -348,35 +348,21 @@ def report_text(command, library_path, kit_path, results, sum_image, edges_image
     return "\n".join(lines) + "\n"
 
 
-def _save(figure, path):
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-
-    FigureCanvasAgg(figure)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    figure.savefig(temporary, format="png", dpi=110)
-    temporary.replace(path)
-
-
 def draw_histograms(results, sum_path, edges_path):
-    from matplotlib.figure import Figure
-
     points = [point for result in results for point in result.points]
     sums = [point.sum_error for point in points if point.sum_error is not None]
     edges, _ = edge_errors(points)
 
-    figure = Figure(figsize=(7, 4.2))
+    figure = new_figure((7, 4.2))
     axes = figure.add_subplot()
     axes.hist(sums, bins=40, color="tab:blue")
     axes.axvline(0, color="black", linewidth=0.8)
     axes.set_title(f"Rise plus fall energy against the kit, {len(sums)} grid points")
     axes.set_xlabel("(ours - kit) / |kit|, %")
     axes.set_ylabel("points")
-    figure.tight_layout()
-    _save(figure, sum_path)
+    save_figure(figure, sum_path)
 
-    figure = Figure(figsize=(7, 4.6))
+    figure = new_figure((7, 4.6))
     axes = figure.add_subplot()
     every = edges["rise_power"] + edges["fall_power"]
     bins = np.histogram_bin_edges(every, bins=40)
@@ -391,8 +377,7 @@ def draw_histograms(results, sum_path, edges_path):
     axes.set_xlabel("(ours - kit) / |kit| of one edge, %")
     axes.set_ylabel("points")
     axes.legend()
-    figure.tight_layout()
-    _save(figure, edges_path)
+    save_figure(figure, edges_path)
 
 
 def command_text(args):

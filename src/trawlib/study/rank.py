@@ -19,7 +19,7 @@ import numpy as np
 
 from trawlib.liberty import parse_file
 from trawlib.liberty.edit import EditError, scale
-from trawlib.reporting import provenance, write_report
+from trawlib.reporting import new_figure, provenance, save_figure, write_report
 
 # the soft-margin constant in 1/fJ², as the vectors are in fJ; the rankings at a tenth and at
 # ten times it are reported beside it
@@ -416,26 +416,8 @@ def report_text(command, document, study, images):
     return "\n".join(lines) + "\n"
 
 
-def _figure(size):
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
-
-    figure = Figure(figsize=size)
-    FigureCanvasAgg(figure)
-    return figure
-
-
-def _save(figure, path):
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    figure.savefig(temporary, format="png", dpi=110)
-    temporary.replace(path)
-
-
 def draw_weights(document, path):
-    figure = _figure((9, 4))
+    figure = new_figure((9, 4))
     for index, (key, title) in enumerate((("baseline", "vectors in fJ"),
                                           ("baseline_normalised", "normalised by mean energy"))):
         axes = figure.add_subplot(1, 2, index + 1)
@@ -446,11 +428,11 @@ def draw_weights(document, path):
         axes.axhline(0, color="black", linewidth=0.8)
         axes.set_ylabel("SVM weight")
         axes.set_title(f"{title}, {document['chains']} chains")
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def draw_shift(document, path):
-    figure = _figure((6, 4.5))
+    figure = new_figure((6, 4.5))
     axes = figure.add_subplot()
     ladder = document["ladder"]
     for cell, row in document["shift"].items():
@@ -461,11 +443,11 @@ def draw_shift(document, path):
     axes.invert_yaxis()
     axes.set_title(f"shift of one cell, {document['chains']} chains")
     axes.legend(fontsize=8)
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def draw_random(document, path):
-    figure = _figure((6, 4.5))
+    figure = new_figure((6, 4.5))
     axes = figure.add_subplot()
     draws = document["random"]["draws"]
     for cell in document["cells"]:
@@ -480,7 +462,7 @@ def draw_random(document, path):
     axes.set_ylabel("SVM weight, each draw scaled to 0 .. 1")
     axes.set_title(f"{len(draws)} random draws, {document['chains']} chains")
     axes.legend(fontsize=8)
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def _write_json(path, document):

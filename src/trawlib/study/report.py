@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from trawlib.checks.sta_power import StaPowerError
-from trawlib.reporting import provenance, write_report
+from trawlib.reporting import new_figure, provenance, save_figure, write_report
 
 from .events import PARTS
 
@@ -165,11 +165,7 @@ def report_text(command, config, library_path, rows, image, count, listed, measu
 
 
 def draw_scatter(rows, path):
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
-
-    figure = Figure(figsize=(6, 6))
-    FigureCanvasAgg(figure)
+    figure = new_figure((6, 6))
     axes = figure.add_subplot()
     measured = [row.measured for row in rows]
     axes.scatter(measured, [row.predicted for row in rows], s=14, color="tab:blue", label="event sum")
@@ -181,12 +177,7 @@ def draw_scatter(rows, path):
     axes.set_ylabel("predicted energy, fJ")
     axes.set_title(f"{len(rows)} chains")
     axes.legend()
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    figure.savefig(temporary, format="png", dpi=110)
-    temporary.replace(path)
+    save_figure(figure, path)
 
 
 def _write_json(path, document):
