@@ -1006,6 +1006,10 @@ of CPU in ngspice (nor2b_2 615 transients and 238.8 s, xnor2_1 1,172 and
 check 30.2 s for its 45 transients and 90 points, the second simulations
 17.8 s, and ``signoff run`` about 120 s with both planted faults (48 s).
 SIGNOFF PASS was its verdict, and the pending list held no row of a cell.
+With the power comparison, the chain study and ranking on 30 chains and the
+timed-path gate added (chapters "Power" and "Energy study"), a clean clone of
+commit 78ecbe9 took 1,272 s in the same way. Its study simulated the 30 chains
+in 111 s, its unit tests took 339.5 s, and the timed paths 24.3 s.
 
 .. list-table::
    :header-rows: 1
