@@ -192,17 +192,22 @@ def _expand(name, netlist):
     return [net for net in inputs if net.startswith(name + "[") and re.fullmatch(r"\[\d+\]", net[len(name):])]
 
 
+def content_lines(path):
+    """Line number and text of each line of a list file, comments and blank lines left out."""
+    with open(path) as stream:
+        text = stream.read()
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if line:
+            yield number, line
+
+
 def read_vectors(path, netlist):
     where = os.fspath(path)
     period = unit = None
     inputs = None
     rows, lines = [], []
-    with open(path) as stream:
-        text = stream.read()
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
+    for number, line in content_lines(path):
         words = line.split()
         if words[0] == "period":
             match = re.fullmatch(r"period\s+([0-9]+)\s*(fs|ps|ns)", line)

@@ -14,6 +14,7 @@ import re
 from dataclasses import dataclass, field
 
 from trawlib.power.netlist import Instance, Netlist
+from trawlib.power.simulate import content_lines
 
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 OUTPUT = "y"
@@ -101,12 +102,7 @@ def read_chains(path, cells=None):
     where = os.fspath(path)
     chains = []
     names = set()
-    with open(path) as stream:
-        text = stream.read()
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
+    for number, line in content_lines(path):
         words = line.split()
         if len(words) < 2 or not _NAME.fullmatch(words[0]):
             raise ChainError(f"{where}:{number}: expected 'NAME CELL CELL:PIN ...', found '{line}'")

@@ -13,6 +13,8 @@ import os
 import re
 from dataclasses import dataclass, field
 
+from trawlib.power.simulate import content_lines
+
 
 class VectorError(ValueError):
     pass
@@ -64,12 +66,7 @@ def read_vectors(path, chains=None, cells=None, count=None):
     """Vectors of a list file by chain name; with chains and cells every entry is checked against its chain."""
     where = os.fspath(path)
     found = {}
-    with open(path) as stream:
-        text = stream.read()
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
+    for number, line in content_lines(path):
         words = line.split()
         if len(words) < 3 or not _NAME.fullmatch(words[0]) or words[1] != "initial" or "toggles" not in words:
             raise VectorError(f"{where}:{number}: expected 'CHAIN initial NET=0|1 ... toggles NET ...', "
