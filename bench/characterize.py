@@ -1,14 +1,8 @@
-"""Characterisation and unseen-point check of the seven cells at several -j, in one run.
-
-Each run is a fresh `trawlib characterize` (then `trawlib check unseen`) on a copy of the
-config that lists the seven cells under its own name, so build/raw of the project's config
-is not touched. CPU is that of the whole process tree, read from getrusage once it ends.
-"""
-
 import argparse
 import json
 import os
 import platform
+import re
 import resource
 import subprocess
 import sys
@@ -27,6 +21,7 @@ GOAL_EFFICIENCY = 0.8
 
 
 def bench_config(source, name):
+    # a copy under its own name leaves build/raw of the project's config alone
     lines = []
     for line in Path(source).read_text().splitlines():
         if line.startswith("name = "):
@@ -43,6 +38,7 @@ def bench_config(source, name):
 
 
 def timed(command):
+    # CPU of the whole process tree, read once it ends
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.perf_counter()
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -79,8 +75,9 @@ def unseen(config, jobs):
     wall, cpu, run = timed([sys.executable, "-m", "trawlib", "check", "unseen", str(config), "-j", str(jobs),
                             "--report", str(report)])
     points = sum(1 for line in report.read_text().splitlines() if line.startswith("| sg13g2_")) if report.is_file() else 0
+    loads = [int(match) for match in re.findall(r"(\d+) model loads?", run.stderr)]
     return {"wall": wall, "cpu": cpu, "jobs": jobs, "rows": points, "passed": run.returncode == 0,
-            "tail": run.stdout.strip().splitlines()[-1:] if run.stdout.strip() else []}
+            "model_loads": loads, "tail": run.stdout.strip().splitlines()[-1:] if run.stdout.strip() else []}
 
 
 def unseen_plan(config):
@@ -98,12 +95,16 @@ def unseen_plan(config):
     return plan
 
 
+def loads_text(loads):
+    return ", ".join(str(load) for load in sorted(set(loads))) if loads else "not reported"
+
+
 def efficiency(result):
     return result["cpu"] / (result["wall"] * result["jobs"])
 
 
 def main():
-    options = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    options = argparse.ArgumentParser(description="characterisation and unseen-point check of the seven cells")
     options.add_argument("--jobs", type=int, nargs="+", default=[8, 2])
     options.add_argument("--unseen", type=int, nargs="*", default=None,
                          help="the -j values whose runs also time the unseen-point check (default: all)")
@@ -122,6 +123,7 @@ def main():
             config = bench_config(args.config, f"bench_j{jobs}")
             started = commit()
             result = characterise(config, jobs)
+            saved.write_text(json.dumps(dict(result, commit=started), indent=1))
             if args.unseen is None or jobs in args.unseen:
                 result["unseen"] = unseen(config, jobs)
             else:
@@ -154,7 +156,7 @@ def main():
             f"| characterize -j {result['jobs']} | {result['commit']} | {result['affinity']} "
             f"| {result['wall']:.0f} s | {result['cpu']:.0f} s "
             f"| {efficiency(result):.2f} | {transients} | {1000 * result['cpu'] / transients:.0f} ms "
-            f"| {', '.join(str(load) for load in sorted(loads))} |"
+            f"| {loads_text(sorted(loads))} |"
         )
         check = result.get("unseen")
         if check is None:
@@ -163,7 +165,8 @@ def main():
         lines.append(
             f"| check unseen -j {check['jobs']} | {result['commit']} | {result['affinity']} "
             f"| {check['wall']:.0f} s | {check['cpu']:.0f} s "
-            f"| {efficiency(check):.2f} | {check['rows']} table rows, {'pass' if check['passed'] else 'miss'} | | 1 |"
+            f"| {efficiency(check):.2f} | {check['rows']} table rows, {'pass' if check['passed'] else 'miss'} | "
+            f"| {loads_text(check.get('model_loads', []))} |"
         )
     lines += [
         "",
@@ -191,11 +194,16 @@ def main():
         for cell, (count, simulated_ns) in plans[0].items():
             lines.append(f"| {cell} | {count} | {simulated_ns / 1000:.1f} us |")
     wall8 = [result["wall"] for result in runs if result["jobs"] == 8]
+    measured = [cell["model_loads"] for result in runs for cell in result["cells"].values()]
+    measured += [load for result in runs for load in result.get("unseen", {}).get("model_loads", [])]
+    lowest = min(efficiency(result) for result in runs)
     lines += [
         "",
         f"Goals: the seven cells in under {GOAL_WALL_S // 60} minutes wall at -j 8 "
-        f"({'met' if wall8 and wall8[0] < GOAL_WALL_S else 'not met' if wall8 else 'not run'}), one model load a cell, "
-        f"efficiency at least {GOAL_EFFICIENCY}.",
+        f"({'met' if wall8 and wall8[0] < GOAL_WALL_S else 'not met' if wall8 else 'not run'}); one model load a cell "
+        f"({'met' if measured and set(measured) == {1} else 'not met'}, counted by each session's sources in the "
+        f"workers and their children); efficiency at least {GOAL_EFFICIENCY} "
+        f"({'met' if lowest >= GOAL_EFFICIENCY else 'not met'}).",
     ]
     text = "\n".join(lines) + "\n"
     print(text)

@@ -30,6 +30,10 @@ Kit and corner
        kit's ``.spiceinit`` loads (psp103, psp103_nqs, r3_cmc, mosvar)
    * - Netlists
      - the layouts of the kit, extracted with capacitances by ``signoff extract``
+   * - Supplies (``[supplies]``)
+     - power VDD at 1.20 V, ground VSS at 0 V, one deck source a pin
+   * - Environment (``[environment]``)
+     - ``PDK=ihp-sg13g2``, which the kit's ``.spiceinit`` needs
    * - Header
      - the shipped ``sg13g2_stdcell_typ_1p20V_25C.lib``, read by trawlib's parser
    * - Written library
@@ -46,12 +50,23 @@ characteriser therefore simulates the netlist that signoff simulates. The pin
 directions of a cell are read from the shipped Liberty file, its area is the
 width times the height of its SIZE in the LEF of the kit, and its drive strength
 is the number after the last underscore of its name. The ports of the extracted
-netlist must be the Liberty pins together with VDD and VSS.
+netlist must be the Liberty pins together with the supply pins of the config.
+The ``.subckt`` line is read with its ``+`` continuation lines, and the cell
+name is matched without regard to case.
+
+The config and its kit description are the one place that names a supply pin
+or a kit. ``[supplies]`` lists the power pins, the primary one first, and the
+ground pins. Every deck has one source a supply pin, named ``v`` and the pin
+in lower case, and the supply waveform of a cell is the sum of what its power
+sources deliver. The written library takes its ``pg_pin`` groups,
+``voltage_map``, ``related_power_pin``, ``related_ground_pin`` and
+``related_pg_pin`` from the same list, with a second power pin written as the
+n-well and a second ground pin as the p-well bias.
 
 The header keeps the units, thresholds, nominal conditions and library-level
 ``default_*`` attributes of the shipped file. Its comment, date, revision,
 ``in_place_swap_mode``, wire-load models, templates and operating conditions are
-dropped. The builder then adds ``voltage_map`` for VDD and VSS, the
+dropped. The builder then adds ``voltage_map`` for each supply pin, the
 operating_conditions group ``tt_1p2V_25C`` named by
 ``default_operating_conditions``, and the three templates that the config names.
 No table value is taken from the shipped file. Energies are written in the
@@ -64,14 +79,18 @@ Simulation
 Worker and children
 ~~~~~~~~~~~~~~~~~~~
 
-A worker is one process for one cell. It owns the run folder
-``build/run/CONFIG/CELL/`` and writes there a ``.spiceinit``, which is the kit's
-file followed by ``set num_threads=1``, and a deck with the models, the extracted
-netlist, the supplies, one PWL source for each input and the load capacitor.
-ngspice 45 starts two OpenMP threads unless ``num_threads`` is set, and
-``OMP_NUM_THREADS`` does not stop it. The worker loads libngspice once, sources
-the deck once and finds the leakage of every input vector. It never runs a
-transient itself. Points are run by children that the worker forks after the
+A worker is one process for one cell. Its session (``spice/session.py``) owns
+the run folder ``build/run/CONFIG/CELL/`` and writes there a ``.spiceinit``,
+which is the kit's file followed by ``set num_threads=1``, and a deck with the
+models, the extracted netlist, the supplies, one PWL source for each input and
+the load capacitor. ngspice 45 starts two OpenMP threads unless
+``num_threads`` is set, and ``OMP_NUM_THREADS`` does not stop it. The worker
+loads libngspice once, sources the deck once and finds the leakage of every
+input vector. Each ``source`` of a deck counts as a model load. The worker and
+each child report their count, and the raw file holds the largest as
+``model_loads``. ``tests/test_children.py`` forks children after one load and
+reads 1, and reads 2 when a child sources the deck again. The worker never
+runs a transient itself. Points are run by children that the worker forks after the
 load, so each child inherits the loaded circuit and no child loads the models.
 A point is run by ``alter`` of the sources and the load followed by ``tran``,
 and its waveforms are read from memory.
@@ -89,7 +108,10 @@ by a time-out, and is then a failed point.
 
 The main process schedules all cells. ``-j`` is the number of slots, which the
 model loads and the children of all cells share, and a free slot goes to the
-waiting share with the largest expected cost of any cell. a221oi_1, with 21
+waiting share with the largest expected cost of any cell. The same scheduler
+(``spice/pool.py``) runs every simulating step alike: the convergence study
+and the unseen-point check have one worker a cell with children forked after
+its load, and the chain simulation and the timed paths one worker a chain. a221oi_1, with 21
 sensitizing states, therefore spreads over all slots. The records do not
 depend on ``-j`` or on the shares: every transient starts from the state of
 the load, and the first window of a point depends only on earlier rounds (see
@@ -131,26 +153,23 @@ time point (``stop after 2``), the breakpoints are added through
 would start the run over and drop them. ngspice starts the interval after a
 breakpoint at a tenth of its length and at most doubles the step, so with
 breakpoints ``breakpoint_steps`` (2.5) fine steps apart a step inside the span
-stays close to the fine step. It is not bounded by it: steps of up to 1.33
-fine steps were measured inside the span on inv_1, and the convergence study
-judges the spacing as it runs. The fine step is ``step_fraction`` of the full
+stays close to the fine step. It is not bounded by it, and the convergence
+study judges the spacing. The fine step is ``step_fraction`` of the full
 ramp, at most ``step_ceiling_ns``. The span starts with each edge and lasts the
 ramp plus ``fine_span_ns``, or up to the next edge. The maximum step of the
 run is ``settle_step_ns``. Inside that, ngspice's truncation error control
 sets the step, with ``trtol`` 1 and ``chgtol`` 1e-16 C (see `Convergence
-study`_). At ngspice's default ``trtol`` of 7, mux2_1 S with A0 high and A1
-low at 2.5074 ns and 1 fF moved by 3.8 times its allowance.
+study`_).
 
 The stop time of a run must not fall on the grid of settle steps after the
-last breakpoint. Where it did (xnor2_1 A with B low at 0.174 ns and 0.3 pF,
-20.58 ns segments), rounding left the last accepted time 3.9e-21 s short of
-the stop, and ngspice tried that sliver as a step and stopped with "Timestep
-too small ... trouble with node vin_b#branch". Its XSPICE build does not even
-out the last two steps before the final time. A breakpoint one settle step
-before the stop removes the sliver, because the steps after a breakpoint
-follow a fixed pattern. ``tests/test_timestep.py`` runs that point and the
-nor2b_2 case (A with B_N high at 0.174 ns and 0.6 pF), which failed the same
-way.
+last breakpoint. Where it does, rounding can leave the last accepted time a
+sliver short of the stop, and ngspice then tries that sliver as a step and
+stops with "Timestep too small". Its XSPICE build does not even out the last
+two steps before the final time. A breakpoint one settle step before the stop
+removes the sliver, because the steps after a breakpoint follow a fixed
+pattern. ``tests/test_timestep.py`` runs the two points that stopped in this
+way, xnor2_1 A with B low at 0.174 ns and 0.3 pF and nor2b_2 A with B_N high
+at 0.174 ns and 0.6 pF.
 
 Windows
 ~~~~~~~
@@ -158,15 +177,14 @@ Windows
 A segment is a length of the ladder 2^(k/``window_ladder``) ns. In the grid
 round a point takes the shortest ladder length that covers the full ramp plus
 ``settle_base_ns``, and for an arc point also ``settle_ns_per_pf`` times the
-load divided by the drive strength. A point of a later round takes the
-shortest ladder length that also covers the segments which the bracketing grid
-points of the same state and kind needed in earlier rounds. No window depends
-on a point that another child may or may not have finished, which matters
-because a near-zero energy moves with the window even when every settle rule
-holds (xnor2_1 B rising with A low at 18.6 ps and 1 fF gave −0.419, −0.413
-and −0.405 fJ with 1.0, 1.25 and 2.0 ns segments). The first edge starts
-0.05 ns into the run. At the end of each of the four segments the following
-must hold:
+load divided by the drive strength. A point of a later round takes the shortest
+ladder length that also covers the segments which the bracketing grid points of
+the same state and kind needed in earlier rounds. No window depends on a point
+that another child may or may not have finished. This matters because a
+near-zero energy can move with the length of the window even when every settle
+rule holds, and the records would then depend on the order in which the
+children finish. The first edge starts 0.05 ns into the run. At the end of each
+of the four segments the following must hold:
 
 * the output is within 10 % of VDD of the rail that the function gives,
 * the energy that the load still has to draw, C·\|v_out − rail\|·VDD, is below
@@ -182,7 +200,7 @@ measurement fails is a failed point. A failed point gives no value, and the
 arcs or the hidden power of its input are left out of the library and listed
 (see `Left-out items`_).
 
-Leakage is the current that VDD delivers at the DC operating point (``op``) of
+Leakage is the current that the power supplies deliver at the DC operating point (``op``) of
 an input vector. It is found once for each vector, taken off the supply charge
 of each edge and stored in the raw file. The library does not carry leakage yet.
 
@@ -318,19 +336,12 @@ near zero, where a relative rule does not converge.
 of a node is judged against ``reltol`` times its charge plus ``chgtol``, and on
 the fF nodes inside a cell the default of 1e-14 C switches that control off.
 Slow inputs of cells with inner stages then give fast output edges that the
-20 ps fine step does not resolve. With the default, three runs of the study on
-the seven cells, one with ``trtol`` 0.5, one with a 15 ps ceiling and one with
-breakpoints two fine steps apart, found 10 to 16 transitions each over their
-allowance, all at 2.5074 ns and 1 fF on mux2_1, xnor2_1 and nor2b_2, the worst
-5.6 to 10.8 times. At the settings of the table above but the default
-``chgtol``, mux2_1 S with A0 high and A1 low at that point moved by 10.8 times;
-with 1e-16 C it moved by 0.72 at about the same CPU time, and with 1e-17 C by
-0.58 at half as much again.
+20 ps fine step does not resolve.
 
-The committed report ``reports/sg13g2_typ/convergence.md`` covers the seven
-cells of the config, 964 figures, the largest change 0.91 of its allowance
-(buf_8 A ``rise_power`` at 2.5074 ns and 2.4 pF). CI runs the study on the
-sample.
+The committed report ``reports/sg13g2_typ/convergence.md``, made at commit
+ca7349b, covers the seven cells of the config with 964 figures. None is over
+its allowance, and the largest change is 0.91 of it (buf_8 A ``rise_power`` at
+2.5074 ns and 2.4 pF). CI runs the study on the sample.
 
 States and groups
 -----------------
@@ -576,93 +587,30 @@ needs more than four times the time points that its fine step would take over
 its whole length is stopped by ngspice's ``stop after`` and fails with that
 count.
 
-The coarser step after the fine span was compared with a run of the same
-transients whose step is at most a 25th of the ramp and 20 ps everywhere. The
-table gives buf_8 at its largest load of 2.4 pF, at its smallest and largest
-drawn slew, and two drawn a221oi_1 points, the one with the largest load and
-the one with the smallest slew. The difference is the settle step's energy
-less the other. On all 20 transients of xnor2_1 the largest difference was
-0.0068 fJ (0.18 %), with 78,009 time points against 156,782. The test suite
-repeats the comparison at one buf_8 point and asks for less than 0.05 fJ or
-0.25 %.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 14 14 10 10
-
-   * - Point and edge
-     - Fine everywhere fJ
-     - Settle step fJ
-     - Difference fJ
-     - Difference %
-     - Time points, settle step against fine
-   * - buf_8, slew 0.1375 ns, 2.4 pF, input rise
-     - 28.9902
-     - 28.9895
-     - -0.0006
-     - 0.002
-     - 3,425 against 19,945
-   * - buf_8, same point, input fall
-     - 42.6417
-     - 42.6336
-     - -0.0080
-     - 0.019
-     - same run
-   * - buf_8, slew 2.0152 ns, 2.4 pF, input rise
-     - 47.5117
-     - 47.5087
-     - -0.0030
-     - 0.006
-     - 6,417 against 12,908
-   * - buf_8, same point, input fall
-     - 61.7604
-     - 61.7515
-     - -0.0089
-     - 0.014
-     - same run
-   * - a221oi_1 B2 when A1&!A2&B1&!C1, slew 0.5110 ns, 0.2863 pF, input rise
-     - 1.7134
-     - 1.7141
-     - 0.0007
-     - 0.041
-     - 5,335 against 18,239
-   * - a221oi_1, same point, input fall
-     - 11.9108
-     - 11.9105
-     - -0.0003
-     - 0.003
-     - same run
-   * - a221oi_1 C1 when A1&!A2&!B1&B2, slew 0.0228 ns, 0.0709 pF, input rise
-     - 0.8368
-     - 0.8381
-     - 0.0013
-     - 0.156
-     - 8,573 against 100,289
-   * - a221oi_1, same point, input fall
-     - 8.9692
-     - 8.9649
-     - -0.0042
-     - 0.047
-     - same run
+``tests/test_unseen.py`` compares the coarser step after the fine span with a
+run of the same transient whose step is at most a 25th of the ramp and 20 ps
+everywhere, at buf_8's smallest drawn slew and largest load. It asks for less
+than 0.05 fJ or 0.25 % on each edge, whichever is larger, and for fewer than
+half the time points.
 
 Each cell is loaded once, in a worker of its own, which takes the leakage of
 every state its transients pass through and then forks children that run the
 transients and send back one record a transient through a pipe. ``-j`` bounds
 the loads and all children of all cells together, and the largest share waiting
 starts first. A child that dies fails only the transient in flight, which is
-run once more in a fresh child and fails if that child dies too. A test
-compares ``-j 1`` with ``-j 2`` on four buf_8 transients and finds the same
-reference energies. The check fails when it cannot run, for a missing
-library or raw file, a deck that ngspice does not load, a worker that ends
-without a result or a failed transient.
+run once more in a fresh child and fails if that child dies too. A test of
+``tests/test_unseen.py`` compares ``-j 1`` with ``-j 2`` on four buf_8
+transients and finds the same reference energies. The check fails when it
+cannot run, for a missing library or raw file, a deck that ngspice does not
+load, a worker that ends without a result or a failed transient.
 
-A run of the seven cells at ``-j 2`` on two cores, with the code of commit
-a9b7e62, took 303 s and passed at all 1,140 points, the worst at 0.166 of its
-allowance. The simulated time below is the length of all transients of a cell
-together. xnor2_1 and buf_8 alone took 18 s. With the patch of ``drop_cv2`` or
-of ``xnor2_swap_rise_fall`` applied to a copy and the library rebuilt, the
-check on buf_8 and on xnor2_1 missed the bound, at 1,061 and 4.7 times the
-allowance, and the ``faults`` check of ``signoff run`` sees both miss.
+The committed report ``reports/sg13g2_typ/unseen_energy.md``, made at commit
+ca7349b with ``-j 6``, passes at all 1,140 points of the seven cells, the
+worst at 0.166 of its allowance. An earlier run of the seven cells at ``-j 2``
+on two cores, with the code of commit a9b7e62, passed in the same way and took
+303 s. The table gives the transients of each cell in that run, their
+simulated time (the length of all transients of the cell together) and their
+CPU time in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -700,6 +648,11 @@ allowance, and the ``faults`` check of ``signoff run`` sees both miss.
      - 5
      - 0.5
      - 7.9
+
+With the patch of ``drop_cv2`` or of ``xnor2_swap_rise_fall`` applied to a
+copy and the sample rebuilt, the check on buf_8 and on xnor2_1 must miss the
+bound. The ``faults`` check of ``signoff run`` runs both, and in the CI run of
+commit 21cf3c2 it saw both miss.
 
 .. list-table::
    :header-rows: 1
@@ -742,16 +695,16 @@ config followed by ``run``, and a run that ngspice stops there fails.
        sense gives
    * - ``rise_power``, ``fall_power`` of the output
      - the grid point where the two differ most over all output groups
-       (for nand3_1, C when A&B at 2.5074 ns and 10.6 fF, with 14.3 fJ and 5.6 fJ,
-       and for xnor2_1, A when B at 2.5074 ns and 1.48 fF, with 8.5 fJ and 18.0 fJ)
+       (in the library committed in ab58c27, for nand3_1 C when A&B at
+       2.5074 ns and 10.6 fF, with 14.3 fJ and 5.6 fJ, and for xnor2_1 A when
+       B at 2.5074 ns and 1.48 fF, with 8.5 fJ and 18.0 fJ)
    * - hidden ``rise_power``, ``fall_power``
      - the first input with hidden power, the first state of its first group,
        the smallest slew (cells with non-sensitizing states)
    * - ``rise_capacitance``, ``fall_capacitance``
      - the middle input at the middle of its grid in each sensitizing state,
        and the median over the states, because the library writes the median
-       over all grid points of the pin (xnor2_1 B draws 4.94 fF with A low and
-       4.68 fF with A high)
+       over all grid points of the pin
 
 Completeness
 ~~~~~~~~~~~~
@@ -766,7 +719,8 @@ fails unless each missing item matches an ``arc:`` row of the pending list and
 each such row matches a missing item. A cell with a
 ``CONFIG:liberty:CELL/tt/present`` row must be absent from the library, and an
 item that the functions do not call for must not be written. On the library of
-commit 4b48dca it finds 30 items expected and 30 written.
+commit 4b48dca, which held three cells, it finds 30 items expected and 30
+written.
 
 Kit comparison
 ~~~~~~~~~~~~~~
@@ -834,9 +788,10 @@ unseen-point check on one of its cells, which must miss.
      - ``miss``
      - ``miss``
 
-With the per-edge rule the two tables of xnor2_1 differ by several fJ over
-most of the grid (8.5 fJ against 18.0 fJ for A when B at 2.5074 ns and
-1.48 fF), well past the 2 fJ floor of the check.
+With the per-edge rule the two tables of each output group of xnor2_1 differ
+by more than the 2 fJ floor of the check at every grid point of the library
+committed in ab58c27 (8.5 fJ against 18.0 fJ for A when B at 2.5074 ns and
+1.48 fF).
 
 signoff plants the fault in a copy of the project, and the command must pass
 without the patch and fail with it. The ``trawlib`` in ``.venv`` is an editable
@@ -850,7 +805,7 @@ Pending list
 
 ``signoff/pending`` is the one list of unmet figures, and CI prints it. It
 started as the locked list, and rows are removed as parts land. Each row is a
-key and a reason.
+key and a reason. The list holds these rows.
 
 .. list-table::
    :header-rows: 1
@@ -858,17 +813,21 @@ key and a reason.
 
    * - Key
      - Stands for
-   * - ``sg13g2_typ:liberty:CELL/tt/present``
-     - a cell not yet in the library, judged by signoff
    * - ``arc:*``
      - room for left-out items, each under an ``arc:`` key with its measured
        error
    * - ``miss:*``
      - room for failing cases written here, each a strict expected failure in
        the tests that names its ``miss:`` row
-   * - ``liberty:``, ``power:``, ``mapping:``, ``fault:``, ``study:``,
-       ``phase2:``
-     - parts of the project not built yet
+   * - ``phase2:leakage``
+     - state-dependent leakage, which is not characterised yet
+   * - ``phase2:sky130_twins``
+     - the sky130_fd_sc_hd twins of the seven cells, which are not
+       characterised yet
+
+A cell that the library lacks would stand under a row
+``sg13g2_typ:liberty:CELL/tt/present``, which signoff judges. All seven cells
+are in the library, and no such row stands.
 
 ``tests/test_pending.py`` keeps the strict expected failures and the ``miss:``
 rows in step. A row whose key starts with ``accuracy:`` or contains
@@ -901,6 +860,8 @@ processors when it is not given.
      - the second simulations
    * - ``trawlib check complete CONFIG [--library FILE] [--pending FILE]``
      - the completeness check
+   * - ``trawlib check kit CONFIG [--library FILE] [--cells ...] [--report FILE]``
+     - the kit comparison
    * - ``trawlib read FILE`` and the other Liberty commands
      - see the chapter "Liberty files" of this manual
 
@@ -931,8 +892,9 @@ processors when it is not given.
        the seven cells afresh at ``-j 8`` and ``-j 2`` and times the
        unseen-point check, into ``reports/bench.md``
 
-``JOBS=N`` sets the number of slots (``-j`` of trawlib). ``.ci/run`` runs ``make test`` and fails on
-SIGNOFF FAIL or SIGNOFF ERROR and on a pending row that names an accuracy check.
+``JOBS=N`` sets the number of slots (``-j`` of trawlib). ``.ci/run`` runs
+``make test`` and fails on SIGNOFF FAIL or SIGNOFF ERROR and on a pending row
+that names an accuracy check.
 
 
 Run time

@@ -1,12 +1,9 @@
 Design review
 =============
 
-The design review of the architecture raised eleven findings, R1 to R11, and a
-review of the throughput changes and the power sum five more, R12 to R16. Each
-row below gives the failing case as the review found it, its severity, the fix
-that the project carries or the reason there is none yet, and the test or run
-that covers the fix. R5 concerns a part that is not built yet, and is not
-covered yet.
+The table lists the findings against the design of trawlib. Each row gives the
+failing case, its severity, the fix or the reason there is none, and the test
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +16,8 @@ covered yet.
      - Covered by
    * - R1
      - The window ended with the output within 1 % of VDD, but the full
-       C·VDD² was subtracted (buf_8 at 2.5 ns and 2.4 pF gave 41.3 fJ against
-       52.4 fJ settled).
+       C·VDD² was subtracted, so the energy of a rising output was understated
+       by the share of the load charge that the supply had not yet delivered.
      - high
      - The load term is VDD·C·(v_end − v_start) over the window. A window
        closes only when the load has less than 0.1 fJ left to draw and the
@@ -32,13 +29,14 @@ covered yet.
    * - R2
      - The own power sum weighted output groups by the probability of their
        ``when``, which OpenSTA 3.1.0 ignores, so a 1 % gate against OpenSTA
-       could not pass. Run on mux2_1-like cells at 1e8 toggles a second and
-       duty 0.5 on every input, OpenSTA reported 25.0 nW with S in one group
-       of 0.3 fJ, and 30.0 nW with S in two groups, of 0.3 and 0.3 fJ or of
-       0.2 fJ when !A&B and 0.4 fJ when A&!B. A state-weighted sum, each group
-       weighted by the probability of its ``when``, gives 25.0 nW in all
-       three cases. At duties of 0.8 on A, 0.3 on B and 0.6 on S the unequal
-       groups gave 35.43 nW in OpenSTA against 34.60 nW state-weighted.
+       could not pass. On the mux2_1-like cells of
+       ``tests/test_power_model.py`` at 1e8 toggles a second and duty 0.5 on
+       every input, OpenSTA gives 25.0 nW with S in one group of 0.3 fJ, and
+       30.0 nW with S in two groups, of 0.3 and 0.3 fJ or of 0.2 fJ when !A&B
+       and 0.4 fJ when A&!B. A state-weighted sum, each group weighted by the
+       probability of its ``when``, gives 25.0 nW in all three cases. At
+       duties of 0.8 on A, 0.3 on B and 0.6 on S the unequal groups give
+       35.43 nW in OpenSTA against 34.60 nW state-weighted.
      - high
      - The own power sum (``trawlib power``) weights each output group by
        the related pin's density times the probability that the output is
@@ -47,13 +45,13 @@ covered yet.
        "Model", lists its rules and how each was measured.
      - ``tests/test_power_model.py``: the mux cases as hand calculations,
        with the state-weighted sum beside them, and the same cases run
-       through OpenSTA 3.1.0, which gave the hand figures within 1 %. ``make power``
-       in ``make test`` (``trawlib check power`` on two designs of the
-       seven-cell library, 1 % for each instance and the total).
+       through OpenSTA 3.1.0, which must give the hand figures within 1 %.
+       ``make power`` in ``make test`` (``trawlib check power`` on two
+       designs of the seven-cell library, 1 % for each instance and the
+       total).
    * - R3
-     - The convergence rule was relative only. The output-fall energy of
-       xnor2_1, about 0.3 fJ at 18.6 ps and 1 fF, moved by 29 %, 19 %, 5 % and
-       1.6 % as the step fell from 50 ps to 2 ps.
+     - The convergence rule was relative only, which an energy near zero
+       cannot meet, and some output-fall energies of xnor2_1 lie near zero.
      - high
      - Absolute floors. Energies must move by less than 0.25 % or 0.05 fJ,
        delays and transitions by less than 0.2 % or 0.05 ps. The maximum step
@@ -63,32 +61,41 @@ covered yet.
        commit ca7349b it finds 964 figures of the seven cells and none over
        its allowance.
    * - R4
-     - A failing case written here and listed as ``miss:NAME`` would fail the
-       lock, which admits only ``tool:`` rows beyond the locked ones.
+     - A failing test case of the project listed as ``miss:NAME`` would fail
+       the lock, which admits only ``tool:`` rows beyond the locked ones.
      - high
      - The locked pending list holds ``miss:*`` and ``arc:*``. A listed miss
        is a strict expected failure that names its row.
      - ``tests/test_pending.py``, which keeps strict expected failures and
        ``miss:`` rows in step.
    * - R5
-     - The sky130_fd_sc_hd templates carry placeholder indices 1 to 7, and
-       its cells have the supplies VPWR, VGND, VPB and VNB.
+     - The templates of the sky130_fd_sc_hd library carry placeholder
+       indices 1 to 7, and its cells have the supplies VPWR, VGND, VPB and
+       VNB.
      - high
-     - Not built yet. The sky130_fd_sc_hd twins (pending row
-       ``phase2:sky130_twins``) will take the indices from the tables of each
-       cell and the supplies from its pg_pin groups.
-     - Not covered yet.
+     - None, because the sky130_fd_sc_hd twins of the seven cells are not
+       built (pending row ``phase2:sky130_twins``). When they are, the
+       indices must come from the tables of each cell and the supplies from
+       its pg_pin groups.
+     - Not covered.
    * - R6
      - Under the kit's even split between edges, rise and fall of xnor2_1
-       differ by at most 1.65 fJ, inside the 2 fJ floor, so a swap of the two
-       would pass.
+       differ by at most 1.65 fJ in the kit's shipped
+       ``sg13g2_stdcell_typ_1p20V_25C.lib``, inside the 2 fJ floor, so a swap
+       of the two would pass.
      - high under the even split, avoided by the per-edge rule
      - The per-edge rule is kept. The second simulation of internal energy is
-       placed where rise and fall differ most, on nand3_1 at C, 2.5074 ns and
-       10.6 fF (14.3 fJ and 5.6 fJ).
+       placed where rise and fall differ most. In the committed library
+       ``lib/trawlib_sg13g2_typ_1p20V_25C.lib`` this is, for nand3_1, C when
+       A&B at 2.5074 ns and 10.6 fF (14.3 fJ and 5.6 fJ).
      - ``tests/test_second.py``, where a swapped edge and a dropped load term
-       in a copy of the library both fail. The swap fault itself comes with
-       xnor2_1 (pending row ``fault:xnor2_swap_rise_fall``).
+       in a copy of nor2b_2 both fail. The planted fault
+       ``xnor2_swap_rise_fall`` is a ``[[fault]]`` of
+       ``signoff/sg13g2_typ.toml``. Its patch
+       ``tests/faults/xnor2_swap_rise_fall.patch`` swaps the output rise and
+       fall tables of xnor2_1 in the builder, and ``signoff run`` in ``make
+       test`` builds the sample library with the patch applied and requires
+       ``trawlib check unseen`` on xnor2_1 to report a miss.
    * - R7
      - ``OMP_NUM_THREADS=1`` leaves ngspice 45 on two threads.
      - medium
@@ -106,9 +113,9 @@ covered yet.
      - ``tests/test_kit_power.py``. ``reports/sg13g2_typ/kit_power.md``
        (median 8.93 % over 1,834 points at commit ca7349b).
    * - R9
-     - Grouping at 2 %, probes at interval midpoints only (up to 4.8 % off at
-       a cell centre) and integration at 0.5 % together exceeded the bound of
-       5 % or 2 fJ.
+     - Grouping at 2 %, probes at interval midpoints only, which leave the
+       cell centres unprobed, and integration at 0.5 % together exceeded the
+       bound of 5 % or 2 fJ.
      - medium
      - Probes at cell centres too, grouping at 1 % or 0.25 fJ, integration at
        0.25 % or 0.05 fJ. Together with the refinement bound of 2.5 % or 1 fJ
@@ -121,10 +128,12 @@ covered yet.
      - medium
      - A derived library maps by Yosys ``extract`` against a design built from
        its own cell functions. The characterised library maps through ABC.
-       Its tables name templates of their own size, because ABC also stops on
-       a 13x13 table under a 7x7 template. ABC needs a two-input gate as well,
-       which the seven-cell library has: it maps ``small_logic.v`` through
-       ``abc -liberty``.
+       Its tables name templates of their own size, because ABC stops when
+       the index of a table and that of its template differ in length
+       (chapter "Characterisation", section "Written library"). ABC needs a
+       two-input gate as well (chapter "Liberty files", section
+       "Consumers"), which the seven-cell library has. It maps
+       ``tests/cases/mapping/small_logic.v`` through ``abc -liberty``.
      - ``tests/test_consumers.py``, which maps each derived library that the
        tests write by ``extract`` and has OpenSTA read it with no warning, and
        which runs ABC on the committed and the built library.
@@ -144,10 +153,9 @@ covered yet.
        for a template of the same name with another index.
    * - R12
      - A first window taken from whichever neighbour had finished makes the
-       library depend on ``-j``. Near-zero energies move with the window
-       (xnor2_1 B rising with A low at 18.6 ps and 1 fF: −0.419, −0.413 and
-       −0.405 fJ with 1.0, 1.25 and 2.0 ns segments), and ``rebuilt`` allows
-       energies 1 % with no floor.
+       library depend on ``-j``. A near-zero energy moves with the window
+       even when every settle rule holds, and ``rebuilt`` allows energies 1 %
+       with no floor.
      - high
      - First windows come from a fixed ladder, 2^(k/4) ns. The template round
        takes the ladder length that covers the config formula. A later round
@@ -157,13 +165,11 @@ covered yet.
        fine step is derived from the point and its window alone.
      - ``tests/test_children.py``: mux2_1 on a 2x2 grid with refinement, raw
        records at one and eight slots compared record for record, and the
-       same six inv_1 points run in two children and in six. ``make lib``
-       on the three cells and the seven-cell benchmark run, both at
-       ``-j 8`` with other cells competing for the slots, gave equal raw
-       records for inv_1, nand3_1 and buf_8.
+       same six inv_1 points run in two children and in six.
    * - R13
      - Accepting an arc at the full 5 % or 2 fJ on each state's own table uses
-       the budget twice, so a 4.8 % probe becomes 5.9 % at the unseen gate.
+       the budget twice, so a probe just inside the acceptance bound can fail
+       the unseen-point check.
      - high
      - The half bound stays the refinement target. Acceptance judges every
        probe against the written tables (for energy the mean of the grouped
@@ -171,7 +177,7 @@ covered yet.
        and transition. Probes between the two are counted in the refinement
        log.
      - ``tests/test_acceptance.py`` (a probe between target and acceptance,
-       one just past each bound, the worst in both orders, the class mean)
+       one just past each bound, the worst in both orders, the class mean).
    * - R14
      - The CI table counted grid transients twice and its probing rule saved
        nothing, and the sample that CI would characterise alone lacked xnor2_1
@@ -189,28 +195,31 @@ covered yet.
      - ``reports/bench.md``, ``tests/test_model.py`` (probe patterns),
        ``tests/test_library_build.py`` (subset and merge give the whole build),
        ``tests/test_config.py`` (sample config), the ``rebuilt`` pairs and both
-       faults of ``signoff run``
+       faults of ``signoff run``.
    * - R15
      - A child that fails its whole share on one bad point would lose the rest
        of the share, and a per-share time-out discards finished work.
      - medium
      - A child returns one record a point. On a death or a controlled exit of
-       ngspice only the point in flight fails; it is retried once, and a fresh
+       ngspice only the point in flight fails. It is retried once, and a fresh
        child forked from the clean load takes the rest. A runaway transient is
        bounded by ngspice's ``stop after`` count of time points
        (``max_time_points``), not by seconds.
      - ``tests/test_children.py``: a child killed once (the point is retried
-       and equals the serial record), killed twice (the point fails alone),
-       and a controlled exit twice.
+       and equals the serial record), killed twice (the point fails alone), a
+       controlled exit twice, and a child that loads the model a second time,
+       which is counted as a second load and gives the serial records
+       (``test_a_second_load_in_a_child_is_counted``).
    * - R16
      - Two rules of the own power sum differed from OpenSTA 3.1.0 as
        installed. OpenSTA takes the related pin's edge for every power group
        of a pin pair from the sense of the first timing group of that pair,
        non_unate counting as positive. A mux-like S with a 10 ps rise and a
-       1 ns fall slew gave 15 nW or 765 nW by the order of its timing groups
+       1 ns fall slew gives 15 nW or 765 nW by the order of its timing groups
        alone. OpenSTA also weights conditional leakage by the probability of
        its ``when`` (100 pW when S and 10 pW when !S with S high 90 % of the
-       time gave 91 pW).
+       time gives 91 pW). Both sets of figures are those of
+       ``tests/test_power_model.py``.
      - medium
      - The own sum takes the first timing group's sense and weights
        conditional leakage by the probability of its ``when``, with
@@ -221,62 +230,52 @@ covered yet.
        non_unate first group on a related pin with unequal rise and fall
        slews and energy tables of different slopes, and conditional leakage
        at a duty of 0.9 with and without ``cell_leakage_power``, as hand
-       calculations and through OpenSTA 3.1.0. ``tests/test_library_build.py`` checks that the
-       group without ``when`` is written first.
-
-
-Second review of the plan
--------------------------
-
-The issue "Cases from a second review of the plan" raised four more cases.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 27 18 30 20
-
-   * - Case
-     - Failing case
-     - Status
-     - Fix, or what will fix it
-     - Covered by
-   * - 1
+       calculations and through OpenSTA 3.1.0.
+       ``tests/test_library_build.py`` checks that the group without
+       ``when`` is written first.
+   * - S1
      - Starting each point from DC overstates the energy of repeated toggles
        in stacked cells, because the first edge also charges floating stack
-       nodes.
-     - Held by a run (nand3_1, A rising with B high and C low at 18.6 ps and
-       1 fF, −1.354 fJ from DC against −2.328 fJ repeated). Fixed.
+       nodes. On nand3_1, A rising with B high and C low at 18.6 ps and 1 fF
+       gave −1.354 fJ from DC against −2.328 fJ repeated (the script of
+       ``tests/test_repeated_edge.py`` run at commit 4b48dca).
+     - high
      - Each measured edge is preceded by one full cycle of the same input,
        and the unseen-point reference starts the same way.
-     - ``tests/test_repeated_edge.py``
-   * - 2
-     - The written power groups make OpenSTA report wrong power. OpenSTA
-       ignores ``when`` on output groups and counts each group as a share of
-       the output's toggles (the mux2_1-like case of the plan gives 30.0 nW
-       with S in two groups against 25.0 nW in one).
-     - Measured with OpenSTA 3.1.0 (R2): 25.0 nW with S in one group, 30.0 nW
-       in two, against 25.0 nW state-weighted. Not fixed in the library.
-     - The own power sum reproduces OpenSTA's model and is gated against
-       ``report_power`` within 1 %. The library keeps one group for each
-       state class, because the event energy sum of the study needs the
-       states, and the distance between OpenSTA's figure and the
-       state-weighted sum stays a reported figure, which the chain study
-       compares with ngspice.
+     - ``tests/test_repeated_edge.py``, which requires the edge from DC to
+       lie more than 0.5 fJ above the repeated one.
+   * - S2
+     - The written power groups make OpenSTA report a power that differs from
+       the state-weighted sum. OpenSTA ignores ``when`` on output groups and
+       counts each group as a share of the output's toggles, so the
+       mux2_1-like case of R2 gives 30.0 nW with S in two groups against
+       25.0 nW in one and 25.0 nW state-weighted.
+     - medium
+     - None in the library, which keeps one group for each state class,
+       because the event energy sum of the study needs the states. The own
+       power sum reproduces OpenSTA's model and is gated against
+       ``report_power`` within 1 %. The chain study compares both OpenSTA's
+       chain energy and the event sum with ngspice
+       (``reports/sg13g2_typ/chains.md``).
      - ``tests/test_power_model.py`` (both figures of each mux case), ``make
-       power``.
-   * - 3
+       power``. ``make study-ci`` in ``make test``.
+   * - S3
      - An arc dropped during a build can vanish while CI stays green.
-     - Held by reasoning. Fixed.
+     - high
      - ``trawlib check complete`` compares the items that the cell functions
        call for with the written library. It fails unless each missing item
        matches an ``arc:`` pending row and each such row matches a missing
-       item, and it runs in ``make test``. The rule that an event without a
-       table fails the event sum goes into the study part, which is not built
-       yet (``study:`` rows).
-     - ``tests/test_complete.py``
-   * - 4
+       item, and it runs in ``make test``. In the study part
+       (``src/trawlib/study/``), an event that finds no table in the library
+       fails the event sum.
+     - ``tests/test_complete.py``. ``tests/test_study_events.py``
+       (``test_event_without_a_table_fails`` for an input event without a
+       hidden power group, ``test_output_event_without_a_group_fails`` for an
+       output event without an output power group).
+   * - S4
      - Merge silently changes cells that rely on library defaults, because
        the ``default_*`` attributes are not compared.
-     - Held by reasoning. Fixed.
+     - medium
      - Merge compares each library-level attribute and group that a cell can
        inherit or refer to, the ``default_*`` attributes among them, and
        reports a difference as an error that names both values. An attribute

@@ -60,12 +60,12 @@ this error.
 
 Most statements of a kit file are read by one regular expression each, and the
 rest (comments inside a statement, values of several tokens, escaped strings,
-missing semicolons) by a token reader. When the statement pattern was added, its
-trees and positions were compared with those of the token reader alone (the
-parser of commit 5327aa7) on the 118 kit files of the machine and on 60,000
-mutations of the files in ``tests/cases/``. They were equal wherever both
-parsed, and where a broken file held two faults the new parser reported the
-earlier one.
+missing semicolons) by a token reader. When the statement pattern was added in
+commit 7825789, the trees and positions of that parser were compared with those
+of the token reader alone (the parser of commit 5327aa7) on the 118 kit files of
+the machine and on 60,000 mutations of the files in ``tests/cases/``. They were
+equal wherever both parsed, and where a broken file held two faults the new
+parser reported the earlier one.
 
 
 Commands
@@ -202,11 +202,13 @@ Every library that trawlib writes is read by OpenSTA and Yosys in the tests.
 
 A derived library may lack the inverter that ABC needs, so ABC cannot map it,
 and the structural match stands in. A buffer is a wire in any design and has
-nothing to match. ABC needs a two-input gate as well. The seven-cell library
+nothing to match. ABC needs a two-input gate as well. ``tests/test_consumers.py``
 maps ``tests/cases/mapping/small_logic.v`` (a four-bit select of an and and a
-nor, and an or of exclusive-ors) through ``abc -liberty`` to inv_1, nand3_1,
-mux2_1, nor2b_2 and xnor2_1, and a design of inverters
-(``tests/cases/mapping/inverters.v``).
+nor, and an or of exclusive-ors) with the committed and the built seven-cell
+library through ``abc -liberty``. It requires the result to hold only cells of
+the seven, with at least one mux2_1 or xnor2_1 among them. With the same
+libraries a design of inverters (``tests/cases/mapping/inverters.v``) must map
+to three inv_1.
 
 
 Kit files
@@ -227,8 +229,9 @@ Parse time
 ``sky130_fd_sc_hd__tt_025C_1v80.lib`` (12.8 MB) and
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` against OpenSTA's ``read_liberty`` in the
 same run, and gives trawlib's time as a ratio of OpenSTA's. The target is at
-most 1.5 on the sky130 file. ``reports/bench_parse.md`` holds the last run.
+most 1.5 on the sky130 file. ``reports/bench_parse.md`` holds the last run,
+made at commit 7825789, with a ratio of 1.27 on the sky130 file.
 
 The parser keeps Python's garbage collector off while it builds a tree. The tree
-holds no cycles, and the collector's passes over the growing tree cost about a
-third of the parse time of a kit file.
+holds no cycles, so the collector's passes over the growing tree would only
+cost time.

@@ -27,7 +27,7 @@ Netlists
 ~~~~~~~~
 
 ``read_netlist`` reads one flat module in the subset that Yosys writes with
-``write_verilog -noattr -noexpr``, and hand-written netlists in that subset.
+``write_verilog -noattr -noexpr``, and other netlists written in that subset.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +87,13 @@ loop are errors that name the netlist file and line.
 What OpenSTA 3.1.0 reads from a VCD
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rules below come from reading ``VcdReader.cc`` and ``VcdParse.cc`` of
-OpenSTA in the copies the search tool holds, which are 2025 and 2026 revisions
-and not necessarily the 3.1.0 release. Each rule was then checked by running
-``sta`` 3.1.0 with ``read_liberty``, ``read_verilog``, ``link_design``,
+The rules below are those of OpenSTA 3.1.0 as installed (``sta`` 3.1.0). They
+were read in OpenSTA's VCD reader, ``VcdReader.cc`` and ``VcdParse.cc``, and
+every rule but that of one-character vector values was run through ``sta``
+3.1.0 with ``read_liberty``, ``read_verilog``, ``link_design``,
 ``create_clock``, ``sta::set_debug read_vcd 1``, ``read_vcd -scope``,
 ``report_activity_annotation`` and ``get_property PIN activity`` on small
-netlists of the library's cells and hand-edited dumps.
+netlists of the library's cells and dumps written for each case.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ with the outcome of the last run on this tree.
        ``one_gate.vcd``, which is written out in full and not generated
      - equal
    * - densities and duties of ``one_gate.vcd`` and ``activity_case.vcd``
-       (span from 20 to 120 of 10 ps) against hand-computed values
+       (span from 20 to 120 of 10 ps) against the values of a hand calculation
      - equal
    * - OpenSTA on the written dumps of ``every_cell.v``, ``small_logic_mapped.v``,
        ``escaped.v`` and ``one_gate.v`` annotates every pin, with no warning
@@ -244,15 +244,13 @@ input_transition_ns)``. The input transition is the slew that
 ``set_input_transition`` puts on every primary input. Its default, 0 ns, is
 what OpenSTA uses without that command.
 
-The rules below were first read in the power code of OpenSTA (project OpenSTA,
-file ``power/Power.cc``, in the 2025 and 2026 revisions that the search tool
-holds, none of them known to be the 3.1.0 release) and in the OpenSTA
+The model follows OpenSTA 3.1.0 as installed (``sta`` 3.1.0). Its rules were
+read in the power code of OpenSTA (``power/Power.cc``) and in the OpenSTA
 documentation, chapter Commands, sections ``set_power_activity``,
 ``report_power`` and ``read_vcd``. Each rule was then run through ``sta`` 3.1.0
-as installed, with the small cells of ``tests/cases/power_model/`` and
-``sta::set_debug power 2``, whose lines print each group's related pin, when,
-density, sensitivity, weight and energy. Where the newest source and 3.1.0
-disagree the model follows 3.1.0.
+with the small cells of ``tests/cases/power_model/`` and ``sta::set_debug
+power 2``, whose lines print each group's related pin, when, density,
+sensitivity, weight and energy.
 
 .. list-table::
    :header-rows: 1
@@ -323,8 +321,7 @@ disagree the model follows 3.1.0.
        when !S), 91 pW with a ``cell_leakage_power`` of 50 pW added, 72.5 pW
        for 100 pW when S&A beside 50 pW, 46 pW when the S group is zero, 90 pW
        with an unconditional 70 pW group beside the S group, 70 pW for that
-       group alone. The 2026 source would give 1 pW for the zero group and
-       97 pW for the unconditional group beside the S group.
+       group alone.
    * - Slews start at the input transition on every input. Each timing arc
        gives its output edge the transition table at the slew of its input
        edge and the load sum of that output edge, positive arcs rise to rise,

@@ -25,7 +25,7 @@ each later stage a driven pin uniform among the inputs of its cell. A list in wh
 is in fewer than ``least_per_cell`` chains is drawn again from the same generator. After
 100 attempts the command fails and names the cell that fell short. The committed list
 came from the first attempt. It holds 33 chains of three cells, 29 of four, 35 of five
-and 23 of six, and each cell is in 51 to 62 chains.
+and 23 of six, and each cell is in 51 to 62 chains, as its comment lines say.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +56,10 @@ The vectors of a chain come from a generator seeded with the study seed and the 
 name. The initial state is uniform. Each of the 23 toggles is drawn among the inputs whose
 flip changes the output of a stage that has not toggled yet, and among all inputs once
 every stage has toggled. A sequence that leaves a stage still is drawn again, up to 100
-times. Every stage can toggle in these chains, since each stage has its own primary
-inputs besides the driven pin and no cell has a constant function. In the committed list
-every stage output of every chain toggles at least once.
+times. Every stage can toggle in these chains, since each stage has its own primary inputs
+besides the driven pin and no cell has a constant function. In the committed list every
+stage output of every chain toggles at least once, which ``tests/test_study_chains.py``
+checks.
 
 A chain is described once, as a ``Netlist`` of the power package. Its Verilog and the
 SPICE lines of the study's decks are both written from that object. The SPICE lines are
@@ -74,13 +75,14 @@ names an input its chain does not have or leaves one without an initial level.
 Measured energy
 ---------------
 
-``trawlib study simulate CONFIG [--chains N | --ci] [-j N] [--halved]`` simulates the
-first N chains of the list (default ``[study] chains``, ``--ci`` takes ``ci_chains``). Each
-chain runs in a spawned worker that loads the models and the chain's deck once through
-libngspice, with the kit's ``.spiceinit`` beside the deck and ``set num_threads=1``. A
-worker starts only when the scheduler of the characteriser grants it a slot, so at most
-``-j`` workers run at a time. The results go to ``build/study/sg13g2_typ/measured.json``,
-one record a chain with its energy, time points, transients and CPU time.
+``trawlib study simulate CONFIG [--chains N | --ci] [-j N] [--halved] [--quiet]``
+simulates the first N chains of the list (default ``[study] chains``, ``--ci`` takes
+``ci_chains``). Each chain runs in a spawned worker that loads the models and the chain's
+deck once through libngspice, with the kit's ``.spiceinit`` beside the deck and
+``set num_threads=1``. A worker starts only when the scheduler of the simulation core
+(``spice/pool.py``) grants it a slot, so at most ``-j`` workers run at a time. The results
+go to ``build/study/sg13g2_typ/measured.json``, one record a chain with its energy, time
+points, transients and CPU time.
 
 Each primary input is a PWL source that holds the level of vector 0 and ramps full swing
 in ``ramp_ns`` (100 ps) from k × ``spacing_ns`` for toggle k. The transient starts from
@@ -88,11 +90,11 @@ the DC operating point of vector 0 and ends at 24 × 2 ns = 48 ns. The step cont
 characteriser's. Breakpoints hold the fine step of the 60 ps slew (7 ps) over each input
 ramp and the ``fine_span_ns`` after it, and the settle step of 0.1 ns bounds the step
 elsewhere, with the integration options of ``[simulation]``. The measured energy is VDD
-times the integral of the VDD supply current over the whole 48 ns, so the leakage is part
-of it. The input sources are separate sources, and the energy they deliver into the input
-pins is not counted. The record keeps it apart as ``input_sources_fj`` (−2.8 to 20.8 fJ on
-the first eight chains), together with ``static_fj``, the leakage of vector 0 over the
-sequence (0.02 to 0.07 fJ there).
+times the integral of the current that the power supplies deliver over the whole 48 ns,
+so the leakage is part of it. The input sources are separate sources, and the energy they
+deliver into the input pins is not counted. The record keeps it apart as
+``input_sources_fj``, together with ``static_fj``, the leakage of vector 0 over the
+sequence.
 
 A transient that reaches ``max_time_points`` (200000) is stopped by ngspice's ``stop
 after`` count. Such a chain, a deck that ngspice refuses and a worker that ends without a
@@ -100,113 +102,29 @@ result each fail the chain with its name and the reason. A failed chain has no e
 the file, and the command exits with status 1.
 
 ``--halved`` runs each chain a second time in the same worker with the fine step and
-the settle step halved. On six chains of the list and on the three chains whose outputs
-moved latest after a toggle, the energies agree within 0.011 % and 0.048 fJ.
+the settle step halved, so that the step control can be judged on the chains themselves.
+The record of each chain also keeps ``latest_crossing_ns``, the latest half-supply
+crossing of a stage output after its toggle, which shows whether the outputs moved
+inside the 0.6 ns of ramp and fine span.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 10 18 18 18 20
-
-   * - Chain
-     - Stages
-     - Energy (fJ)
-     - Halved steps (fJ)
-     - Difference
-     - Time points
-   * - chain_000
-     - 3
-     - 158.928
-     - 158.913
-     - 0.0092 %
-     - 5196, 8720
-   * - chain_001
-     - 5
-     - 229.461
-     - 229.450
-     - 0.0049 %
-     - 5280, 8761
-   * - chain_002
-     - 5
-     - 328.056
-     - 328.036
-     - 0.0060 %
-     - 5161, 8690
-   * - chain_003
-     - 6
-     - 237.673
-     - 237.668
-     - 0.0022 %
-     - 5436, 8841
-   * - chain_004
-     - 3
-     - 197.998
-     - 197.987
-     - 0.0057 %
-     - 5304, 8786
-   * - chain_005
-     - 5
-     - 198.537
-     - 198.516
-     - 0.0110 %
-     - 5123, 8669
-   * - chain_016
-     - 4
-     - 436.573
-     - 436.534
-     - 0.0091 %
-     - 5444, 8928
-   * - chain_022
-     - 5
-     - 920.003
-     - 919.955
-     - 0.0052 %
-     - 6342, 9674
-   * - chain_023
-     - 5
-     - 538.200
-     - 538.189
-     - 0.0021 %
-     - 6167, 9376
-
-The latest half-supply crossing of a stage output came 0.59 ns after its toggle, on
-chain_023, inside the 0.6 ns of ramp and fine span. The record of each chain keeps this
-figure as ``latest_crossing_ns``.
-
-A second simulation checks one chain from an independent deck. The test writes the
-shortest chain with its sources into ``second_chain.sp`` and runs it with the ``ngspice``
+A second simulation checks one chain from an independent deck. A test of
+``tests/test_study_chains.py`` fills the deck template ``tests/cases/study/second_chain.sp``
+with the shortest chain of the list and its sources and runs it with the ``ngspice``
 program at a fixed step of 7 ps. A current-controlled source copies the supply current
 into a 1 fF capacitor and ``.meas`` reads the charge at 48 ns. Its energy must lie within
-1 % of the study's figure. The deck shares the chain's SPICE lines and PWL sources with
-the study. Its step control, the integration of the supply and the ngspice program are
-its own. At 14, 7 and 3.5 ps it gave 159.18, 159.00 and 158.92 fJ for chain_000,
-whose study figure is 158.93 fJ.
+1 % of the study's figure for the same chain. The deck shares the chain's SPICE lines and
+PWL sources with the study. Its step control, the integration of the supply and the
+ngspice program are its own.
 
-The runs below were made on this machine while other jobs used five of its eight cores.
-The CPU time of a chain is that of its worker process, load included (about 0.5 s).
+The CPU time of a chain is that of its worker process, model load included.
+``make study JOBS=6`` at commit ce04137 ran all 120 chains in 203 s of wall time, with
+9.25 s of CPU a chain, on this machine while other jobs used five of its eight cores. In
+the CI run of commit 78ecbe9 on two cores, the 30 chains of ``--ci`` took 111 s (chapter
+"Characterisation", section "Run time").
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Run
-     - Chains
-     - Wall
-     - CPU a chain
-   * - ``--chains 9 -j 3``
-     - 9
-     - 27 s
-     - 8.5 s
-   * - ``--ci -j 2``
-     - 30
-     - 114 s
-     - 7.4 s
-   * - ``make study JOBS=6`` at commit ce04137, all chains
-     - 120
-     - 203 s
-     - 9.25 s
-
-The run of all 120 chains gave energies from 78.0 to 2,768.6 fJ, median 285.1 fJ,
-with 652,890 time points in all and no failed chain.
+In ``reports/sg13g2_typ/chains.md`` (see `OpenSTA against the event sum`_) the energies
+of the 120 chains run from 78.0 to 2,768.6 fJ, with a median of 285 fJ, and no chain
+failed.
 
 
 Event sum
@@ -247,7 +165,7 @@ of the timing group of that event, the one related to the toggling pin whose
 slew of the net's last event. The load of a net is the sum of the capacitances
 of the input pins on it, plus ``last_load_ff`` on the chain's output ``y``.
 The sum takes each pin's ``rise_capacitance`` for a rising net and its
-``fall_capacitance`` for a falling one. In the written library the two differ by
+``fall_capacitance`` for a falling one. In the committed library the two differ by
 at most 0.12 %.
 
 Each rising edge of a net that a cell drives adds the net's capacitance times
@@ -294,8 +212,8 @@ energy per toggle, reads all tables at the greatest slew that propagation gives
 a net, and counts half of C times VDD squared for each toggle of a net. The
 event sum takes the group and edge of each event, the slew of that event and
 one C times VDD squared for each rising edge. Over the 24 vectors of each of the
-120 chains, OpenSTA's energy lay between 15.6 % below and 21.1 % above the event
-sum, with a median distance of 1.9 %.
+120 chains in ``reports/sg13g2_typ/chains.md``, OpenSTA's energy lies between
+15.6 % below and 21.1 % above the event sum, with a median distance of 1.9 %.
 
 ``trawlib study report CONFIG [--chains N] [--report FILE] [--library LIB]``
 reads ngspice's energies from ``build/study/CONFIG/measured.json``, written by
@@ -310,9 +228,9 @@ plot of both predictions against the measured energy with the 1:1 line. The
 energy that the ideal sources deliver into input pins is not part of the
 measured energy, and the report says so.
 
-``trawlib study report CONFIG --ci`` takes the first ``ci_chains`` chains. On the
-first 30 chains, measured by ``trawlib study simulate configs/sg13g2_typ.toml --ci
--j 2``, the report ran in 6 s on one core.
+``trawlib study report CONFIG --ci`` takes the first ``ci_chains`` chains. As committed
+in ce04137, ``reports/sg13g2_typ/chains.md`` covered the first 30 chains, measured by
+``trawlib study simulate configs/sg13g2_typ.toml --ci -j 2``.
 
 .. list-table::
    :header-rows: 1
@@ -331,8 +249,8 @@ first 30 chains, measured by ``trawlib study simulate configs/sg13g2_typ.toml --
      - −12.44 %
      - chain_014
 
-``make study JOBS=6`` at commit ce04137 ran all 120 chains and wrote
-``reports/sg13g2_typ/chains.md``.
+The report as it is now committed covers all 120 chains, measured by ``trawlib study
+simulate configs/sg13g2_typ.toml -j 4`` and reported at commit 3aeb06a.
 
 .. list-table::
    :header-rows: 1
@@ -355,10 +273,10 @@ first 30 chains, measured by ``trawlib study simulate configs/sg13g2_typ.toml --
 Timed paths
 -----------
 
-``trawlib check paths CONFIG [--chains NAME ...] [-j N] [--report FILE]`` compares
-OpenSTA's delay of one sensitised path of each chain with ngspice. Without ``--chains``
-it takes the first ``[study] timed_paths`` (20) chains of the committed list. ``make
-checks``, part of ``make test``, runs it on the seven-cell library and writes
+``trawlib check paths CONFIG [--chains NAME ...] [--library LIB] [--step PS] [-j N] [--report FILE]``
+compares OpenSTA's delay of one sensitised path of each chain with ngspice. Without
+``--chains`` it takes the first ``[study] timed_paths`` (20) chains of the committed list.
+``make checks``, part of ``make test``, runs it on the seven-cell library and writes
 ``build/reports/timed_paths.md``. A chain passes when OpenSTA's delay lies within
 ``timed_bound_pct`` (10 %) of ngspice's for a rising and for a falling input, and the
 command exits with status 1 when any chain misses or cannot run.
@@ -388,57 +306,22 @@ in the direction the path's sense gives. ``y`` must lie within 2 % of VDD of the
 rail before the first edge, before the second and at 6.2 ns, or the chain fails. ngspice
 stops a run after ``max_time_points`` (200000) time points, and a stopped run fails too.
 
-The largest time step is 5 ps, and ngspice's truncation error control takes smaller
-steps over the edges. With the step halved the delays of two chains moved by less than
-0.01 %.
+The largest time step is 5 ps, or ``--step`` in ps, and ngspice's truncation error
+control takes smaller steps over the edges.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 22 22 20
-
-   * - Chain
-     - Input edge
-     - ngspice, 5 ps (ns)
-     - ngspice, 2.5 ps (ns)
-     - Difference
-   * - chain_002
-     - rise
-     - 0.285431
-     - 0.285421
-     - 0.0035 %
-   * - chain_002
-     - fall
-     - 0.399435
-     - 0.399419
-     - 0.0040 %
-   * - chain_011
-     - rise
-     - 0.578118
-     - 0.578092
-     - 0.0045 %
-   * - chain_011
-     - fall
-     - 0.449364
-     - 0.449338
-     - 0.0058 %
-
-On the first 20 chains all 40 rows pass. The worst is chain_002 with a falling input,
-where OpenSTA gives 0.4312 ns and ngspice 0.3994 ns, 7.95 % apart. The median difference
-is 1.40 %, and OpenSTA's delay is the larger one in 36 of the 40 rows.
+In the CI run of commit 21cf3c2 all 40 rows of the first 20 chains passed. The worst
+difference was 7.95 %, on chain_002 with a falling input.
 
 The gate takes OpenSTA's max path, the path ``report_checks`` reports by default. The
 report shows the min path beside it. Both use the delay of the arc whose ``when`` holds
-in the state, but the slew at a cell's output differs. On chain_002 ``report_dcalc`` lists
-ten arcs from C1 to Y of ``sg13g2_a221oi_1``. The max path carries the largest of their
-rising slews (0.189 ns) to the next stage, and the min path the smallest (0.111 ns), which
-is that of the arc of the state. Neither keeps to the arc of the state in general. Against
-ngspice the min path's worst difference is 9.68 % (chain_016, falling input), larger than
-the max path's.
+in the state, but the slew at a cell's output differs. Where several arcs join the same
+two pins, as the ``when`` arcs from C1 to Y of ``sg13g2_a221oi_1`` do, the max path
+carries the largest of their output slews to the next stage and the min path the
+smallest. Neither keeps to the arc of the state in general.
 
-Four runs of the gate on two cores (``taskset -c 2,3``, ``-j 2``), while other jobs ran
-on the other cores, took 20.0 s, 22.9 s, 24.4 s and 25.0 s. A chain took 0.8 s to 4.5 s,
-almost all of it in ngspice. Each chain is checked on one path only, at the typical
-corner of the config.
+The gate took 24.3 s in the CI run of commit 78ecbe9 and 20.4 s in that of commit
+21cf3c2, both on two cores. Each chain is checked on one path only, at the typical corner
+of the config.
 
 
 Importance ranking
@@ -467,27 +350,21 @@ ranking a second run on vectors in which each kind's entries are divided by its 
 over the chains that hold it. That run ranks by the deviation of an average chain's energy
 rather than by the relative deviation of the kind.
 
-C is 0.001 per fJ squared. The soft margin needs C in the units of the vectors, and with
-entries of tens to hundreds of fJ libsvm did not converge within its limit in some of the
-baseline and shift runs at C = 0.1 on the 120 chains and at C = 1 on the first 30. At
-C = 0.0001, 0.001 and 0.01 all of them converged on both, and 0.001 is the middle of that
-range. At C = 0.001 the baseline of the 120 chains has 95
-support vectors, 87 of them at the bound, and the SVM puts 64 % of the chains in their own
-class, so the baseline labels are far from separable. The report gives the baseline ranking
-at a tenth and at ten times C. C was fixed after these trials, and on the first 30 chains
-at C = 0.0001 the systematic shift of ``sg13g2_a221oi_1`` below ranks second.
+C is 0.001 per fJ squared. The soft margin needs C in the units of the vectors, whose
+entries are tens to hundreds of fJ, and too large a C keeps libsvm from converging within
+its limit. C was fixed after trial runs on the same chains. The report gives the baseline
+ranking at a tenth and at ten times C as well.
 
 The shift experiment multiplies one cell's ``rise_power`` and ``fall_power`` tables, all
 of its ``internal_power`` groups on the output and the input pins, by a factor in a copy of
 the library, with ``trawlib.liberty.edit.scale``, the operation that ``trawlib scale``
 runs. The event sum runs again on the copy, the measured energies stay, and the ranking is
 made again with the threshold at the new median. The cell should then rank first. The
-factors are 1.02, 1.05, 1.1, 1.15, 1.25 and 1.5 for each of ``sg13g2_a221oi_1``,
-``sg13g2_mux2_1``, ``sg13g2_xnor2_1``, ``sg13g2_nor2b_2``, ``sg13g2_nand3_1`` and
-``sg13g2_buf_8``. The switching energy of the nets is not in those tables, so a factor of
-1.25 raises a cell's energy by less than 25 %. Over the 120 chains the internal and hidden
-energy is 26 % of ``sg13g2_inv_1``'s energy and 88 % of ``sg13g2_buf_8``'s, and 48 % to
-71 % of the others'. A shift of a cell that is in none of the chains fails with an error.
+factors are 1.02, 1.05, 1.1, 1.15, 1.25 and 1.5 for each cell of ``[study] shifted``:
+``sg13g2_a221oi_1``, ``sg13g2_mux2_1``, ``sg13g2_xnor2_1``, ``sg13g2_nor2b_2``,
+``sg13g2_nand3_1`` and ``sg13g2_buf_8``. The switching energy of the nets is not in those
+tables, so a factor of 1.25 raises a cell's energy by less than 25 %. A shift of a cell
+that is in none of the chains fails with an error.
 
 As in section 5.4 of the paper, a systematic shift multiplies every cell's tables by 1.10
 and one cell's by a further 1.25. In the paper the shift is in the silicon. Here it is in
@@ -497,98 +374,116 @@ seeded by ``[study] seed``, ranks, and takes Spearman's correlation between the 
 and the factors. Its 20 draws give a median and a worst correlation, which are reported
 and not checked.
 
-The figures below come from ``trawlib study rank configs/sg13g2_typ.toml --ci`` and
-``trawlib study rank configs/sg13g2_typ.toml``, which wrote
-``reports/sg13g2_typ/ranking.md``. Both read the energies of ``trawlib study simulate
-configs/sg13g2_typ.toml -j 6`` and the library in ``build/lib``, which was the same as the
-committed one. The ``--ci`` run took 24 s and 32 s in two runs on one core
-(``taskset -c 6``), and the run of 120 chains took 66 s.
+The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit 3aeb06a
+by ``trawlib study rank configs/sg13g2_typ.toml`` on all 120 chains, with the energies of
+``trawlib study simulate configs/sg13g2_typ.toml -j 4``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 44 44
+   :widths: 20 40 40
 
    * - Rank
-     - First 30 chains (weight in 1/fJ)
-     - All 120 chains (weight in 1/fJ)
+     - Cell
+     - Weight (1/fJ)
    * - 1
-     - ``mux2_1`` (+0.0143)
-     - ``buf_8`` (+0.0039)
+     - ``buf_8``
+     - +0.0039
    * - 2
-     - ``nor2b_2`` (+0.0033)
-     - ``mux2_1`` (+0.0031)
+     - ``mux2_1``
+     - +0.0031
    * - 3
-     - ``buf_8`` (+0.0011)
-     - ``nand3_1`` (+0.0012)
+     - ``nand3_1``
+     - +0.0012
    * - 4
-     - ``inv_1`` (−0.0030)
-     - ``inv_1`` (+0.0007)
+     - ``inv_1``
+     - +0.0007
    * - 5
-     - ``xnor2_1`` (−0.0064)
-     - ``xnor2_1`` (−0.0002)
+     - ``xnor2_1``
+     - −0.0002
    * - 6
-     - ``nand3_1`` (−0.0153)
-     - ``nor2b_2`` (−0.0081)
+     - ``nor2b_2``
+     - −0.0081
    * - 7
-     - ``a221oi_1`` (−0.0333)
-     - ``a221oi_1`` (−0.0138)
+     - ``a221oi_1``
+     - −0.0138
 
-The two sizes agree on the last place, ``sg13g2_a221oi_1``, and on the 4th and 5th, and
-differ at the top. The event sum's errors are small, with a median of
-1.37 % on the first 30 chains, so the baseline weights rest on little. Every shifted cell
-ranks first at 1.25 on both sizes, alone and on top of the systematic shift.
+At a tenth of C the report ranks ``xnor2_1`` 4th and ``inv_1`` 5th, and at ten times C it
+gives the order of the table. The event sum's errors are small, with a median of 0.81 %
+over the 120 chains (``reports/sg13g2_typ/chains.md``), so the baseline weights rest on
+little. Every shifted cell ranks first at 1.25, alone and on top of the systematic shift.
+The table gives the rank of each shifted cell at each factor of the ladder.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Shifted cell
-     - Rank at 1.25, 30 chains
-     - Ranked first from, 30 chains
-     - Rank at 1.25, 120 chains
-     - Ranked first from, 120 chains
-   * - ``a221oi_1``
-     - 1
+     - 1.02
+     - 1.05
+     - 1.1
+     - 1.15
      - 1.25
+     - 1.5
+     - Ranked first from
+   * - ``a221oi_1``
+     - 7
+     - 6
+     - 1
+     - 1
+     - 1
      - 1
      - 1.1
    * - ``mux2_1``
      - 1
-     - 1.02
+     - 1
+     - 1
+     - 1
+     - 1
      - 1
      - 1.02
    * - ``xnor2_1``
      - 1
-     - 1.15
+     - 1
+     - 1
+     - 1
+     - 1
      - 1
      - 1.02
    * - ``nor2b_2``
+     - 4
      - 1
-     - 1.15
+     - 1
+     - 1
+     - 1
      - 1
      - 1.05
    * - ``nand3_1``
      - 1
-     - 1.1
+     - 1
+     - 1
+     - 1
+     - 1
      - 1
      - 1.02
    * - ``buf_8``
      - 1
-     - 1.1
+     - 1
+     - 1
+     - 1
+     - 1
      - 1
      - 1.02
 
-On the first 30 chains ``sg13g2_a221oi_1`` ranks first only from 1.25, the factor of the
-gate, and 4th at 1.15, so it has the least room. ``sg13g2_mux2_1`` ranks first at every
-factor, as it already does in the baseline of the 30 chains. The Spearman correlation of
-the random study has a median of 0.821 and is 0.393 at worst on the first 30 chains, and
-0.875 and 0.571 on the 120.
+``sg13g2_a221oi_1``, last in the baseline, ranks first only from 1.1 and is 6th at 1.05,
+so it has the least room. The Spearman correlation of the random study has a median of
+0.875 and is 0.571 at worst.
 
 ``make test`` runs the ``--ci`` command after the chain study of CI size. A test of
-``tests/test_ranking.py`` reads ``ranking_ci.json`` for each of the six cells and requires it
-to rank first at 1.25, and another on top of the systematic shift. The file must hold the
-run of ``ci_chains`` chains with this C and ladder, and a missing file fails them. The other
-tests there check the split at and just past the median, the signs of the weights of two
-features whose labels force them, in both feature orders, the pick of the largest weight,
-labels of one class, a shift of a cell in no chain, an SVM that does not converge, and the
-command on two chains of the hand library of the event sum's test.
+``tests/test_ranking.py`` reads ``ranking_ci.json`` for each of the six cells and requires
+it to rank first at 1.25, and another on top of the systematic shift. The file must hold
+the run of ``ci_chains`` chains with this C and ladder, and a missing file fails them.
+Both passed for all six cells in the CI run of commit 21cf3c2. The other tests there check
+the split at and just past the median, the signs of the weights of two features whose
+labels force them, in both feature orders, the pick of the largest weight, labels of one
+class, a shift of a cell in no chain, an SVM that does not converge, and the command on
+two chains of the small library of the event sum's test.

@@ -18,7 +18,7 @@ def trawlib(*args, cwd=ROOT):
 
 def run_script(script, *args, timeout=300):
     """Run a Python script in a process of its own (one libngspice load a process) and return its last line."""
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT / "src"), str(ROOT / "tests")]))
     run = subprocess.run(
         [sys.executable, "-c", script, *map(str, args)], cwd=ROOT, env=environment,
         capture_output=True, text=True, timeout=timeout,

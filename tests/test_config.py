@@ -86,3 +86,30 @@ def test_sample_cells_and_library_must_differ_from_its_base(tmp_path):
         config.load(sample_variant(tmp_path, text.replace("typ_sample_", "typ_")))
     with pytest.raises(config.ConfigError, match="no such config"):
         config.load(sample_variant(tmp_path, text.replace('"sg13g2_typ.toml"', '"absent.toml"')))
+
+
+def test_supplies_give_the_deck_sources_in_order():
+    loaded = config.load(CONFIG)
+    assert [(supply.pin, supply.volts, supply.power) for supply in loaded.supplies] == [
+        ("VDD", 1.2, True), ("VSS", 0.0, False)]
+    assert loaded.supply_lines() == "vvdd vdd 0 1.2\nvvss vss 0 0"
+    assert loaded.primary_power == "VDD" and loaded.environment == {"PDK": "ihp-sg13g2"}
+
+
+def test_bias_pins_are_sources_of_their_own(tmp_path):
+    loaded = config.load(variant(tmp_path, 'power = ["VDD"]\nground = ["VSS"]',
+                                 'power = ["VPWR", "VPB"]\nground = ["VGND", "VNB"]'))
+    assert loaded.supply_lines() == "vvpwr vpwr 0 1.2\nvvpb vpb 0 1.2\nvvgnd vgnd 0 0\nvvnb vnb 0 0"
+    assert [supply.source for supply in loaded.power_supplies] == ["vvpwr", "vvpb"]
+
+
+def test_supplies_without_a_pin_or_with_one_twice_are_refused(tmp_path):
+    with pytest.raises(config.ConfigError, match="one pin name or more"):
+        config.load(variant(tmp_path, 'ground = ["VSS"]', "ground = []"))
+    with pytest.raises(config.ConfigError, match="twice"):
+        config.load(variant(tmp_path, 'ground = ["VSS"]', 'ground = ["vdd"]'))
+
+
+def test_short_names_drop_the_shared_prefix():
+    loaded = config.load(CONFIG)
+    assert [loaded.short_name(cell) for cell in ("sg13g2_inv_1", "sg13g2_a221oi_1")] == ["inv_1", "a221oi_1"]

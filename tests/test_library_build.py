@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from trawlib.characterize.library import build_cell
+from trawlib.characterize.library import Supplies, build_cell
 from trawlib.characterize.logic import Function, side_states
 from trawlib.liberty import parse_text, write_text
 
@@ -10,6 +10,7 @@ GROUPING = {"energy_pct": 1.0, "energy_fj": 0.25}
 SLEWS = [0.1, 0.2]
 LOADS = [0.001, 0.01]
 VDD = 1.2
+SUPPLIES = Supplies(("VDD",), ("VSS",))
 
 
 def arc_record(pin, state, slew, load, delay_ns, energy_fj):
@@ -71,7 +72,7 @@ def test_slowest_group_takes_the_larger_state_in_either_order():
         return base
 
     raw = raw_cell("case_xor2_1", "A^B", ["A", "B"], delay, lambda pin, state, i, j: 5.0 + i + j)
-    cell, missing = build_cell(raw, "(A^B)", TEMPLATES, GROUPING)
+    cell, missing = build_cell(raw, "(A^B)", TEMPLATES, GROUPING, SUPPLIES)
     assert missing == []
     groups = timing_groups(write_and_read(cell), "A")
     whens = [group.attribute("when") for group in groups]
@@ -87,7 +88,7 @@ def test_slowest_group_takes_the_larger_state_in_either_order():
 
 def test_energies_and_capacitance_reach_the_tables():
     raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda pin, state, i, j: 4.0 + i)
-    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING)
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES)
     assert missing == []
     written = write_and_read(cell)
     power = [group for group in written.find("pin", "Y").groups("internal_power")
@@ -108,7 +109,7 @@ def test_hidden_states_split_into_classes_when_they_differ():
         return 2.0 if sum(state.values()) == 2 else 2.5
 
     raw = raw_cell("case_nor3_1", "!(A+B+C)", ["A", "B", "C"], lambda *args: 0.1, lambda *args: 4.0, hidden)
-    cell, missing = build_cell(raw, "!(A+B+C)", TEMPLATES, GROUPING)
+    cell, missing = build_cell(raw, "!(A+B+C)", TEMPLATES, GROUPING, SUPPLIES)
     assert missing == []
     whens = sorted(group.attribute("when") for group in cell.find("pin", "A").groups("internal_power"))
     assert whens == ['"!B&C+B&!C"', '"B&C"']
@@ -118,7 +119,7 @@ def test_failed_arc_is_left_out_and_listed():
     raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
     raw["pins"]["B"]["arc_status"] = "a grid point failed: did not settle after 3 doublings"
     raw["pins"]["A"]["hidden_status"] = "rise_power still misses after 3 refinement rounds: 1.20 times the allowance"
-    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING)
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES)
     assert [item.key for item in missing] == [
         "case_nand2_1/B/A/timing", "case_nand2_1/B/A/power", "case_nand2_1/A/!B/hidden",
     ]
@@ -134,7 +135,7 @@ def test_failed_point_in_a_good_arc_is_an_error():
     from trawlib.characterize.model import ModelError
 
     with pytest.raises(ModelError):
-        build_cell(raw, "!(A*B)", TEMPLATES, GROUPING)
+        build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES)
 
 
 SIZED = """library (sized) {
@@ -221,3 +222,14 @@ def test_subset_and_merge_of_sized_libraries_give_the_whole_build():
     sized_templates(alone)
     assembled = merge([subset(whole, ["c"]), alone])
     assert write_text(assembled) == write_text(whole)
+
+
+def test_bias_pins_follow_the_primary_supplies():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    cell, _ = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, Supplies(("VPWR", "VPB"), ("VGND", "VNB")))
+    kinds = {group.args[0]: group.attribute("pg_type") for group in cell.groups("pg_pin")}
+    assert kinds == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    pin = cell.find("pin", "A")
+    assert (pin.attribute("related_power_pin"), pin.attribute("related_ground_pin")) == ('"VPWR"', '"VGND"')
+    related = {power.attribute("related_pg_pin") for pin in cell.groups("pin") for power in pin.groups("internal_power")}
+    assert related == {"VPWR"}

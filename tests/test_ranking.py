@@ -156,7 +156,7 @@ def test_shift_scales_internal_and_hidden_energy_and_not_switching():
     assert after["xnor"] == pytest.approx(before["xnor"])
 
 
-# the command on two chains of the hand library
+# the command on hand chains
 
 
 def _hand_study(tmp_path):
@@ -214,6 +214,15 @@ def test_ranking_of_a_shifted_cell_in_no_chain_fails(tmp_path, monkeypatch):
     assert not (tmp_path / "ranking.md").exists()
 
 
+def test_a_shifted_cell_that_is_no_cell_of_the_config_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _hand_study(tmp_path)
+    with pytest.raises(RankError, match="shifted cells nokit_inv are not cell kinds of the config"):
+        ranking.run(CONFIG, 2, tmp_path / "ranking.md", HAND, "trawlib study rank hand.toml",
+                    shifted=("nokit_inv",), draws=1)
+    assert not (tmp_path / "ranking.md").exists()
+
+
 def test_rank_command_without_measured_energies(tmp_path):
     import shutil
 
@@ -241,7 +250,7 @@ def gate():
     return document
 
 
-SHIFTED = [pytest.param(cell) for cell in ranking.SHIFTED]
+SHIFTED = config_module.load(ROOT / "configs" / "sg13g2_typ.toml").section("study")["shifted"]
 
 
 @pytest.mark.parametrize("cell", SHIFTED)

@@ -5,12 +5,16 @@ from pathlib import Path
 import pytest
 
 from trawlib.characterize import config as config_module
+from trawlib.characterize.kit import subckt_ports
+from trawlib.characterize.raw import read_raw
 from trawlib.checks import second
 from trawlib.liberty import ComplexAttribute, parse_file, parse_text, write_text
+from trawlib.spice.program import DeckError, read_measures, run_deck
 
 ROOT = Path(__file__).parent.parent
 CONFIG = ROOT / "configs" / "sg13g2_typ_sample.toml"
 LIBRARY = ROOT / "build" / "lib" / "trawlib_sg13g2_typ_sample_1p20V_25C.lib"
+ENVIRONMENT = config_module.load(CONFIG).environment
 
 OUTPUT = """
 Circuit: * trawlib second simulation: delay of sg13g2_nor2b_2 from b to y
@@ -71,7 +75,7 @@ def test_sign_zero_and_nan_fail():
 
 
 def test_measures_are_read():
-    values = second.read_measures(OUTPUT, ["cell_rise", "cell_fall"])
+    values = read_measures(OUTPUT, ["cell_rise", "cell_fall"])
     assert values == {"cell_rise": 1.239190e-10, "cell_fall": 2.099444e-10}
 
 
@@ -90,8 +94,8 @@ def test_measures_are_read():
     ids=["failed", "garbled", "nan", "missing", "no header", "twice", "cut short", "empty"],
 )
 def test_missing_or_garbled_measures_fail(text):
-    with pytest.raises(second.SecondError):
-        second.read_measures(text, ["cell_rise", "cell_fall"])
+    with pytest.raises(DeckError):
+        read_measures(text, ["cell_rise", "cell_fall"])
 
 
 RC = """* trawlib second simulation: rc test deck
@@ -108,24 +112,24 @@ c1 out 0 1p
 def test_a_meas_that_cannot_trigger_fails(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text(RC)
-    with pytest.raises(second.SecondError, match="never"):
-        second.read_measures(second.run_deck(deck, "ihp-sg13g2", 2000), ["delay", "never"])
+    with pytest.raises(DeckError, match="never"):
+        read_measures(run_deck(deck, ENVIRONMENT, 2000), ["delay", "never"])
 
 
 def test_a_deck_that_prints_nothing_fails(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text(RC.replace(".meas tran never", "* .meas tran never").replace(".tran 10p 5n", ""))
-    with pytest.raises(second.SecondError):
-        second.read_measures(second.run_deck(deck, "ihp-sg13g2", 2000), ["delay"])
+    with pytest.raises(DeckError):
+        read_measures(run_deck(deck, ENVIRONMENT, 2000), ["delay"])
 
 
 def test_a_run_past_its_count_of_time_points_fails(tmp_path):
     deck = tmp_path / "long.sp"
     deck.write_text(RC.replace(".tran 10p 5n", ".tran 1f 1m"))
-    with pytest.raises(second.SecondError, match="stopped the run after 2000 time points"):
-        second.run_deck(deck, "ihp-sg13g2", 2000)
+    with pytest.raises(DeckError, match="stopped the run after 2000 time points"):
+        run_deck(deck, ENVIRONMENT, 2000)
     deck.write_text(RC.replace(".meas tran never", "* .meas tran never"))
-    assert second.read_measures(second.run_deck(deck, "ihp-sg13g2", 2000), ["delay"])["delay"] > 0
+    assert read_measures(run_deck(deck, ENVIRONMENT, 2000), ["delay"])["delay"] > 0
 
 
 def test_a_missing_library_fails(at_root, tmp_path, capsys):
@@ -169,8 +173,8 @@ def test_a_library_without_the_table_cannot_run(at_root, table, kinds):
     strip(cell)
     library = parse_text(write_text(library), "stripped.lib")
     config = config_module.load(CONFIG)
-    raw = second.read_raw(config.raw_path("sg13g2_nor2b_2"))
-    ports = second.subckt_ports(config.netlist("sg13g2_nor2b_2"), "sg13g2_nor2b_2")
+    raw = read_raw(config.raw_path("sg13g2_nor2b_2"), "sg13g2_nor2b_2", config.name)
+    ports = subckt_ports(config.netlist("sg13g2_nor2b_2"), "sg13g2_nor2b_2")
     deck = second.Deck(config, "sg13g2_nor2b_2", raw, ports, ROOT / "build" / "unused")
     plans = second.plans(library.find("cell", "sg13g2_nor2b_2"), raw, deck)
     failing = {kind for kind, _, _, _, reason in plans if reason}
@@ -217,5 +221,5 @@ def test_the_sample_cells_against_their_second_simulations(at_root, capsys):
     assert all(line.endswith("pass") for line in figures)
     for name in ("cell_rise", "fall_transition", "hidden rise_power", "rise_power", "fall_capacitance"):
         assert any(f" {name} " in line for line in figures if line.startswith("sg13g2_nor2b_2"))
-    # xnor2_1 B draws 4.94 fF with A low and 4.68 fF with A high
+    # xnor2_1 B draws another charge with A low than with A high
     assert all("median of 2 states" in line for line in figures if " rise_capacitance " in line and "xnor2_1" in line)

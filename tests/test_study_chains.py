@@ -7,9 +7,11 @@ from pathlib import Path
 import pytest
 
 from trawlib.characterize import config as config_module
-from trawlib.checks.second import read_measures, run_deck
+from trawlib.characterize.worker import fine_step
 from trawlib.power.netlist import read_netlist
 from trawlib.power.simulate import library_cells
+from trawlib.spice.deck import seconds
+from trawlib.spice.program import read_measures, run_deck
 from trawlib.study import simulate
 from trawlib.study.chains import (
     Chain, ChainError, Stage, chain_counts, draw_chains, library_ports, netlist, read_chains, spice, verilog,
@@ -184,6 +186,7 @@ def _spice_instances(lines, ports):
 
 def test_verilog_and_spice_agree(tmp_path, at_root, config, cells, committed):
     ports = library_ports(config, config.cells)
+    supply_nodes = {supply.pin: supply.node for supply in config.supplies}
     for chain in committed[0][:20]:
         description = netlist(chain, cells)
         path = tmp_path / f"{chain.name}.v"
@@ -194,14 +197,14 @@ def test_verilog_and_spice_agree(tmp_path, at_root, config, cells, committed):
         assert sorted(read.nets) == sorted(description.nets)
         assert [(instance.name, instance.cell, instance.pins) for instance in read.instances] == \
                [(instance.name, instance.cell, instance.pins) for instance in description.instances]
-        lines = spice(chain, cells, ports, 10.0)
+        lines = spice(chain, cells, ports, config.supplies, 10.0)
         found = _spice_instances(lines, ports)
         assert list(found) == [instance.name for instance in description.instances]
         for instance in description.instances:
             cell, pins = found[instance.name]
             assert cell == instance.cell
-            assert pins == {**instance.pins, "VDD": "vdd", "VSS": "vss"}
-        spice_nets = {net for _, pins in found.values() for net in pins.values()} - {"vdd", "vss"}
+            assert pins == {**instance.pins, **supply_nodes}
+        spice_nets = {net for _, pins in found.values() for net in pins.values()} - set(supply_nodes.values())
         assert spice_nets == set(description.nets)
         assert lines[-1] == "cload_y y 0 1e-14"
 
@@ -221,7 +224,7 @@ def test_input_waves():
     assert waves["b"] == [(0.0, 1.2), (6.0, 1.2), (6.1, 0.0)]
 
 
-# ngspice
+# ngspice runs
 
 
 @pytest.fixture(scope="module")
@@ -267,18 +270,37 @@ def test_refused_deck_fails_by_name(shortest):
 def test_runaway_fails_by_name(shortest):
     _, _, _, results, failures, _ = shortest
     assert "chain_runaway" not in results
-    assert re.search(r"ran away: ngspice stopped it after 300 time points", failures["chain_runaway"])
+    assert re.search(r"ran away: ngspice stopped after 300 time points", failures["chain_runaway"])
+
+
+def second_deck(config, chain, cells, ports, vectors, step_ns):
+    """An independent deck for the ngspice program: fixed steps, the supply charge integrated by .meas."""
+    study = config.section("study")
+    simulation = config.section("simulation")
+    stop = (len(vectors.toggles) + 1) * study["spacing_ns"]
+    fields = simulate.deck_fields(config, chain, cells, ports)
+    fields.update(
+        options=f"reltol={simulation['reltol']} method={simulation['method']}",
+        sources=simulate.input_sources(config, vectors),
+        supply_charge="\n".join(f"fcharge_{supply.node} charge 0 {supply.source} 1"
+                                 for supply in config.power_supplies),
+        rail=f"{config.power_supplies[0].volts:.6g}",
+        step=f"{step_ns * 1e-9:.6g}",
+        stop=seconds(stop),
+        finish=seconds(stop + 0.1),
+    )
+    return (CASES / "second_chain.sp").read_text().format(**fields)
 
 
 def test_second_simulation_within_one_percent(shortest, config, cells, at_root):
     chain, ports, vectors, results, _, folder = shortest
     run_dir = folder / "second"
     run_dir.mkdir()
-    (run_dir / ".spiceinit").write_text(simulate.spiceinit_text(config.kit_file("spiceinit")))
+    (run_dir / ".spiceinit").write_text(config.spiceinit())
     deck = run_dir / "chain.sp"
-    step = simulate.fine_step(config.section("study")["ramp_ns"] * 0.6, config.section("simulation"))
-    deck.write_text(simulate.second_deck(config, chain, cells, ports, vectors, step))
-    measured = read_measures(run_deck(deck, config.data["kit"], 200000), ["energy"])
+    step = fine_step(config.section("study")["ramp_ns"] * 0.6, config.section("simulation"))
+    deck.write_text(second_deck(config, chain, cells, ports, vectors, step))
+    measured = read_measures(run_deck(deck, config.environment, 200000), ["energy"])
     second = measured["energy"] * 1e15
     study = results[chain.name]["energy_fj"]
     assert abs(second - study) <= 0.01 * study, (second, study)

@@ -6,13 +6,14 @@ import pytest
 from conftest import LIBRARY, ROOT
 from trawlib.characterize import config as config_module
 from trawlib.characterize.logic import Function
-from trawlib.checks import timed_paths
-from trawlib.checks.timed_paths import (
+from trawlib.power.simulate import Cell, library_cells
+from trawlib.spice.program import DeckError
+from trawlib.study import timed_paths
+from trawlib.study.chains import Chain, Stage
+from trawlib.study.timed_paths import (
     Row, Setting, TimedPath, TimedPathError, check_chain, choose, deck_text, parse_sta, sensitise, spice_delays,
     worst,
 )
-from trawlib.power.simulate import Cell, library_cells
-from trawlib.study.chains import Chain, Stage
 
 CONFIG = ROOT / "configs" / "sg13g2_typ.toml"
 
@@ -82,10 +83,8 @@ def test_a_pin_that_never_moves_the_output_fails():
 
 @pytest.mark.parametrize("failing", ["run_sta", "run_spice"])
 def test_a_failed_tool_fails_the_chain(cells, tmp_path, monkeypatch, failing):
-    from trawlib.checks.second import SecondError
-
     def fail(*args):
-        raise SecondError(f"{failing} failed")
+        raise DeckError(f"{failing} failed")
 
     monkeypatch.setattr(timed_paths, "run_sta", lambda *args: {"rise": {"max": 1e-10, "min": 1e-10},
                                                               "fall": {"max": 1e-10, "min": 1e-10}})

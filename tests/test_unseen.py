@@ -71,7 +71,7 @@ def test_worst_by_ratio_in_both_orders(order):
     assert unseen.worst(pair) is small
 
 
-# draws
+# drawn points
 
 
 def test_draw_is_log_uniform_inside_intervals():
@@ -143,7 +143,7 @@ def test_draw_of_real_tables_never_on_grid_or_probe_and_independent_of_selection
     unseen.plan_cell(config, library, "sg13g2_buf_8")
     again = unseen.plan_cell(config, library, "sg13g2_nor2b_2")[1]
     assert [transient for _, transient in alone] == [transient for _, transient in again]
-    raw = unseen.read_raw(config.raw_path("sg13g2_nor2b_2"), "sg13g2_nor2b_2", config.name)
+    raw = unseen.read_points(config.raw_path("sg13g2_nor2b_2"), "sg13g2_nor2b_2", config.name)
     for item, transient in alone:
         slews, loads = unseen.excluded_values(raw, item.pin)
         assert min(abs(transient.slew / slew - 1) for slew in slews) > unseen.NEAR
@@ -343,7 +343,8 @@ def test_garbled_raw_file_fails(at_root, tmp_path, monkeypatch, capsys, text):
 def test_edge_that_fits_no_table_fails():
     hidden = Table("cell_1", "A", "A", "-", "B", "rise_power", "hidden", (0.01, 0.1, 1.0), None, (1, 2, 3), ((),))
     transient = unseen.Transient("A", (("B", 1),), 0.05, 0.001, 4.0)
-    job = unseen.CellJob("cell_1", "ihp-sg13g2", "", "", "", 1.2, "Y", 5.0, 2.0, {}, {}, [transient])
+    job = unseen.CellJob(cell="cell_1", run_dir="", spiceinit="", deck="", environment={}, supplies=[], vdd=1.2,
+                         output="Y", bound_pct=5.0, bound_fj=2.0, simulation={}, step={}, transients=[transient])
     moving = {"records": [{"status": "ok", "edges": [{"input": "rise", "output": "fall", "energy_pj": 0.002},
                                                      {"input": "fall", "output": "rise", "energy_pj": 0.003}]}]}
     with pytest.raises(UnseenError, match="0 of them belong to rise_power"):
@@ -356,8 +357,8 @@ STEP = {"fraction": 0.07, "ceiling_ns": 0.02, "span_ns": 1.0, "settle_ns": 0.1, 
 def test_reference_step_follows_the_characteriser():
     simulation = {"step_fraction": 0.07, "step_ceiling_ns": 0.02, "fine_span_ns": 0.5, "settle_step_ns": 0.1}
     assert unseen.reference_step(simulation) == dict(STEP, runaway=unseen.RUNAWAY)
-    longer = unseen.reference_step(dict(simulation, fine_span_ns=1.5), fine_everywhere=True)
-    assert longer == dict(STEP, span_ns=1.5, settle_ns=None, runaway=unseen.RUNAWAY)
+    longer = unseen.reference_step(dict(simulation, fine_span_ns=1.5))
+    assert longer == dict(STEP, span_ns=1.5, runaway=unseen.RUNAWAY)
     # 0.3 ns of ramp: 21 ps, over the ceiling; 0.15 ns: 10.5 ps
     assert unseen.fine_step(0.18, STEP) == pytest.approx(0.02)
     assert unseen.fine_step(0.09, STEP) == pytest.approx(0.0105)
@@ -413,22 +414,30 @@ def inverter_job(tmp_path, count=1):
     return job
 
 
+def test_the_deck_takes_the_kit_facts_from_the_config(at_root, tmp_path):
+    config = config_module.load(CONFIG)
+    job = inverter_job(tmp_path)
+    assert config.supply_lines() in job.deck
+    assert job.supplies == [supply.source for supply in config.power_supplies]
+    assert job.environment == config.environment
+    assert job.spiceinit == config.spiceinit()
+
+
 def test_failed_load_fails(at_root, tmp_path):
     job = inverter_job(tmp_path)
     job.deck = job.deck.replace(".include ", ".include /absent/")
-    results, failures = unseen.run_jobs([job], 1)
+    results, failures = unseen.simulate_cells([job], 1)
     assert not results
     assert len(failures) == 1 and failures[0].startswith("sg13g2_buf_8: ")
     assert "source unseen.sp" in failures[0] and "Could not find include file" in failures[0]
 
 
-def vanish(job, connection, jobs):
-    connection.recv()
+def vanish(job, link, jobs):
     os._exit(3)
 
 
 def test_a_worker_that_ends_without_a_result_fails_its_cell(at_root, tmp_path):
-    results, failures = unseen.run_jobs([inverter_job(tmp_path)], 1, target=vanish)
+    results, failures = unseen.simulate_cells([inverter_job(tmp_path)], 1, target=vanish)
     assert not results
     assert failures == ["sg13g2_buf_8: the worker ended with exit code 3 and sent no result"]
 
@@ -439,7 +448,7 @@ def test_a_runaway_transient_fails_by_its_count(at_root, tmp_path):
     job.step["runaway"] = 0.01
     limit = unseen.time_point_limit(job.transients[0], job.step)
     assert 10 < limit < 1000
-    results, failures = unseen.run_jobs([job], 1)
+    results, failures = unseen.simulate_cells([job], 1)
     assert len(failures) == 1
     assert failures[0].startswith(f"sg13g2_buf_8: {job.transients[0].describe()}: the transient ran away: ")
     assert f"stopped after {limit} time points at" in failures[0]
@@ -449,24 +458,27 @@ def test_reference_energies_do_not_depend_on_jobs(at_root, tmp_path):
     job = inverter_job(tmp_path, count=4)
     edges, children = {}, {}
     for jobs in (1, 2):
-        results, failures = unseen.run_jobs([job], jobs)
+        results, failures = unseen.simulate_cells([job], jobs)
         assert not failures
         edges[jobs] = [record["edges"] for record in results["sg13g2_buf_8"]["records"]]
         children[jobs] = results["sg13g2_buf_8"]["children"]
+        # the children inherit the one load
+        assert results["sg13g2_buf_8"]["model_loads"] == 1
     # two shares of two transients against four of one
     assert (children[1], children[2]) == (2, 4)
     assert edges[1] == edges[2]
     assert len(edges[1]) == 4
 
 
-# children forked from one load; run() of the subclass kills its own child at the second transient
+# planted deaths in forked children
 KILLED = r"""
 import json, os, signal, sys
+sys.path.insert(0, "tests")
 from pathlib import Path
 from trawlib.characterize import config as config_module
-from trawlib.characterize.run import LocalSlots
 from trawlib.checks import unseen
 from trawlib.liberty import parse_file
+from local_slots import LocalSlots
 
 folder = Path(sys.argv[1])
 config = config_module.load("configs/sg13g2_typ.toml")
@@ -478,14 +490,14 @@ mode = "none"
 
 
 class Planted(unseen.Bench):
-    def run(self, transient, segment=None):
+    def run(self, transient):
         if transient == target and mode != "none":
             marker = folder / mode
             first = not marker.exists()
             marker.write_text("hit")
             if first or mode == "kill_always":
                 os.kill(os.getpid(), signal.SIGKILL)
-        return super().run(transient, segment)
+        return super().run(transient)
 
 
 bench = unseen.load_bench(job, Planted)
@@ -512,7 +524,7 @@ def test_a_killed_child_fails_only_its_transient_which_is_retried_once(tmp_path)
     assert always["records"][0] == serial["records"][0] and always["records"][2] == serial["records"][2]
 
 
-# the settle step against the fine step everywhere, at inv_1's smallest drawn slew and largest load
+# settle step against fine step, at buf_8's smallest drawn slew and largest load
 STEPS = r"""
 import json, sys
 from pathlib import Path
@@ -524,14 +536,16 @@ folder = Path(sys.argv[1])
 config = config_module.load("configs/sg13g2_typ.toml")
 job, planned = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_buf_8")
 job.run_dir = str(folder / "run")
-raw = unseen.read_raw(config.raw_path("sg13g2_buf_8"), "sg13g2_buf_8", config.name)
+raw = unseen.read_points(config.raw_path("sg13g2_buf_8"), "sg13g2_buf_8", config.name)
 slew, load = min(transient.slew for transient in job.transients), planned[0][0].index_2[-1]
 window = unseen.window_ns(unseen.neighbour_segment(raw, "A", "arc", (), slew, load))
 transient = unseen.Transient("A", (), slew, load, window)
 job.transients = [transient]
 bench = unseen.load_bench(job)
 out = {}
-for name, step in (("settle", job.step), ("fine", dict(job.step, fraction=0.04, settle_ns=None))):
+# the fine step everywhere: a settle step no longer than the fine step
+finest = min(0.04 * slew / 0.6, job.step["ceiling_ns"])
+for name, step in (("settle", job.step), ("fine", dict(job.step, fraction=0.04, settle_ns=finest))):
     bench.step = step
     out[name] = bench.run(transient)
 print(json.dumps(out))
@@ -560,6 +574,7 @@ def test_inverter_against_ngspice(at_root, tmp_path, capsys):
     # both tables of the one group share two points
     assert "all 4 points pass; 2 transients" in captured.out
     assert "sg13g2_buf_8: 2 transients, " in captured.err
+    assert ", 1 model load" in captured.err
     assert "miss" not in captured.out
     rows = [line for line in report.read_text().splitlines() if line.startswith("| sg13g2_buf_8 ")]
     assert [row.split(" | ")[4] for row in rows] == ["rise_power", "fall_power"]

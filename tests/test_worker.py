@@ -15,7 +15,7 @@ from trawlib.characterize.worker import CellSimulator
 config = config_module.load("configs/sg13g2_typ.toml")
 config.run_dir = lambda cell: Path(sys.argv[1])
 simulator = CellSimulator(config, Kit(config).cell("sg13g2_inv_1"))
-print("threads", simulator.ngspice.command("echo $num_threads")[-1].strip())
+print("threads", simulator.session.command("echo $num_threads")[-1].strip())
 """
 
 

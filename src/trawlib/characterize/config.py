@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from trawlib.spice.deck import dc_source, spiceinit_text
+
 
 class ConfigError(ValueError):
     pass
@@ -12,6 +14,7 @@ class ConfigError(ValueError):
 _SECTIONS = {
     "kit_files": ("liberty", "lef", "spiceinit", "netlist"),
     "corner": ("name", "models", "section", "vdd", "temp"),
+    "supplies": ("power", "ground"),
     "templates": ("delay", "power", "hidden"),
     "simulation": (
         "method", "reltol", "chgtol", "trtol", "step_fraction", "step_ceiling_ns", "fine_span_ns", "breakpoint_steps",
@@ -24,9 +27,11 @@ _SECTIONS = {
     "unseen": ("seed", "points", "bound_pct", "bound_fj"),
     "study": (
         "seed", "chains", "ci_chains", "shortest", "longest", "least_per_cell", "vectors", "spacing_ns",
-        "ramp_ns", "last_load_ff", "timed_paths", "timed_bound_pct",
+        "ramp_ns", "last_load_ff", "timed_paths", "timed_bound_pct", "shifted",
     ),
 }
+# sections keyed by kit names
+_FREE = ("environment",)
 _TOP = ("name", "library", "kit", "cells", "signoff")
 _KITS = ("ihp-sg13g2",)
 
@@ -36,6 +41,23 @@ def expand(text):
         return string.Template(text).substitute(os.environ)
     except KeyError as missing:
         raise ConfigError(f"'{text}' names {missing}, which is not set in the environment") from None
+
+
+@dataclass(frozen=True)
+class Supply:
+    """A supply or bias pin of the cells and the level its deck source holds."""
+
+    pin: str
+    volts: float
+    power: bool
+
+    @property
+    def node(self):
+        return self.pin.lower()
+
+    @property
+    def source(self):
+        return f"v{self.node}"
 
 
 @dataclass
@@ -64,6 +86,47 @@ class Config:
     def vdd(self):
         return float(self.data["corner"]["vdd"])
 
+    @property
+    def supplies(self):
+        """Power pins at VDD, then ground pins at 0 V, each in the order the config lists them."""
+        supplies = self.data["supplies"]
+        return ([Supply(pin, self.vdd, True) for pin in supplies["power"]]
+                + [Supply(pin, 0.0, False) for pin in supplies["ground"]])
+
+    @property
+    def power_supplies(self):
+        return [supply for supply in self.supplies if supply.power]
+
+    @property
+    def primary_power(self):
+        return self.data["supplies"]["power"][0]
+
+    @property
+    def primary_ground(self):
+        return self.data["supplies"]["ground"][0]
+
+    def supply_lines(self):
+        return "\n".join(dc_source(supply.source, supply.node, supply.volts) for supply in self.supplies)
+
+    @property
+    def environment(self):
+        return dict(self.data.get("environment", {}))
+
+    def spiceinit(self):
+        return spiceinit_text(self.kit_file("spiceinit"))
+
+    def model_fields(self):
+        """Fields every deck template takes for the corner's models and temperature."""
+        corner = self.data["corner"]
+        return {"corner": corner["name"], "models": corner["models"], "section": corner["section"],
+                "temp": corner["temp"]}
+
+    def short_name(self, cell):
+        """A cell's name less the prefix that every cell of the config shares."""
+        prefix = os.path.commonprefix(self.cells)
+        prefix = prefix[:prefix.rfind("_") + 1]
+        return cell[len(prefix):] or cell
+
     def run_dir(self, cell):
         return Path("build/run") / self.name / cell
 
@@ -73,8 +136,14 @@ class Config:
     def library_path(self):
         return Path("build/lib") / f"{self.data['library']}.lib"
 
+    def study_dir(self):
+        return Path("study") / self.name
 
-# a sample names its own library and cells and takes every other setting from its base
+    def study_build_dir(self):
+        return Path("build/study") / self.name
+
+
+# keys of a sample config
 _SAMPLE = ("base", "library", "cells")
 
 
@@ -113,12 +182,15 @@ def load(path):
     if "base" in data:
         data = _sample(path, data)
 
-    unknown = set(data) - set(_TOP) - set(_SECTIONS)
+    # top-level keys
+    unknown = set(data) - set(_TOP) - set(_SECTIONS) - set(_FREE)
     if unknown:
         raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
     for key in _TOP:
         if key not in data:
             raise ConfigError(f"{path}: missing key '{key}'")
+
+    # required sections
     for section, keys in _SECTIONS.items():
         if section not in data:
             raise ConfigError(f"{path}: missing section [{section}]")
@@ -128,8 +200,25 @@ def load(path):
             raise ConfigError(f"{path}: [{section}] lacks {missing}")
         if extra:
             raise ConfigError(f"{path}: [{section}] has unknown keys {extra}")
+
+    # kit and cells
     if data["kit"] not in _KITS:
         raise ConfigError(f"{path}: kit '{data['kit']}' is not one of {list(_KITS)}")
     if not data["cells"]:
         raise ConfigError(f"{path}: no cells")
+
+    # supply pins
+    supplies = data["supplies"]
+    for role in ("power", "ground"):
+        pins = supplies[role]
+        if not isinstance(pins, list) or not pins or not all(isinstance(pin, str) and pin for pin in pins):
+            raise ConfigError(f"{path}: [supplies] {role} must list one pin name or more")
+    pins = [pin.lower() for pin in supplies["power"] + supplies["ground"]]
+    if len(set(pins)) != len(pins):
+        raise ConfigError(f"{path}: [supplies] names a pin twice")
+
+    # environment strings
+    for name, value in data.get("environment", {}).items():
+        if not isinstance(value, str):
+            raise ConfigError(f"{path}: [environment] {name} must be a string")
     return Config(path, data)

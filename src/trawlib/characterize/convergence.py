@@ -1,14 +1,13 @@
-import multiprocessing
-import os
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from trawlib.characterize import config as config_module
 from trawlib.characterize import model
 from trawlib.characterize.kit import Kit
 from trawlib.characterize.plan import Point, cell_plan, side_key
-from trawlib.characterize.run import templates_of
+from trawlib.characterize.run import estimated_cost, templates_of
+from trawlib.characterize.worker import CellSimulator
 from trawlib.reporting import provenance, write_report
+from trawlib.spice.pool import ChildPool, run_workers
 
 ENERGY_PCT = 0.25
 ENERGY_FJ = 0.05
@@ -63,31 +62,48 @@ def _figures(record, vdd):
     return model.hidden_figures(record, vdd)
 
 
-def _cell_study(config_path, cell_name):
-    from trawlib.characterize.worker import CellSimulator
+def _point_study(simulator, point, settings):
+    """Figures of one point under each setting, in one child."""
+    results = []
+    for simulation in settings:
+        simulator.set_options(simulation)
+        record = simulator.run(point)
+        if record["status"] != "ok":
+            return {"status": "failed", "reason": record["reason"]}
+        results.append(_figures(record, simulator.config.vdd))
+    return {"status": "ok", "rows": compare(*results)}
 
+
+def _cell_study(job, link, jobs):
+    # cell and settings
+    config_path, cell_name = job
     config = config_module.load(config_path)
     kit = Kit(config)
     cell = kit.cell(cell_name)
-    root = os.getcwd()
     simulation = config.section("simulation")
+    settings = (simulation, refined_settings(simulation))
+
+    # load once, fork per corner
+    simulator = CellSimulator(config, cell)
+    link.send("free")
+    simulator.all_leakage()
+    points = corner_points(cell, templates_of(config, kit))
+    pool = ChildPool(
+        simulator.session, lambda point: _point_study(simulator, point, settings),
+        lambda point, reason: {"status": "failed", "reason": reason},
+        lambda point: estimated_cost(simulation, point, simulator.segment_ns(point)), link, jobs,
+    )
+    records = pool.simulate(list(enumerate(points)))
+
+    # rows in corner order
     rows = []
-    try:
-        simulator = CellSimulator(config, cell)
-        simulator.all_leakage()
-        for point in corner_points(cell, templates_of(config, kit)):
-            results = []
-            for settings in (simulation, refined_settings(simulation)):
-                simulator.set_options(settings)
-                record = simulator.run(point)
-                if record["status"] != "ok":
-                    raise model.ModelError(f"{cell_name} {point.as_dict()}: {record['reason']}")
-                results.append(_figures(record, config.vdd))
-            for figure, base, finer, ratio in compare(*results):
-                rows.append((cell_name, point.pin, dict(point.side), point.slew, point.load, figure, base, finer, ratio))
-    finally:
-        os.chdir(root)
-    return rows
+    for index, point in enumerate(points):
+        record = records.get(index, {"status": "failed", "reason": "no record"})
+        if record["status"] != "ok":
+            raise model.ModelError(f"{cell_name} {point.as_dict()}: {record['reason']}")
+        for figure, base, finer, ratio in record["rows"]:
+            rows.append((cell_name, point.pin, dict(point.side), point.slew, point.load, figure, base, finer, ratio))
+    return {"rows": rows, "model_loads": max(simulator.session.loads, pool.model_loads)}
 
 
 def _unit(figure, value):
@@ -97,12 +113,16 @@ def _unit(figure, value):
 
 
 def run_study(config, jobs, report):
-    context = multiprocessing.get_context("spawn")
-    rows = []
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, max_tasks_per_child=1) as pool:
-        futures = [pool.submit(_cell_study, str(config.path), cell) for cell in config.cells]
-        for future in futures:
-            rows.extend(future.result())
+    # simulate every cell
+    kit = Kit(config)
+    templates = templates_of(config, kit)
+    work = [(cell, len(corner_points(kit.cell(cell), templates)), (str(config.path), cell)) for cell in config.cells]
+    outcome = run_workers(work, jobs, _cell_study, expected=(model.ModelError,))
+    if outcome.failures:
+        raise model.ModelError("the study failed:\n" + "\n".join(f"{cell}: {text}" for cell, text in outcome.failures))
+
+    # worst and failed figures
+    rows = [row for cell in config.cells for row in outcome.results[cell]["rows"]]
     if not rows:
         raise model.ModelError("the study produced no figures")
     worst = max(rows, key=lambda row: row[-1])
@@ -110,6 +130,7 @@ def run_study(config, jobs, report):
     simulation = config.section("simulation")
     finer = refined_settings(simulation)
 
+    # markdown report
     lines = [
         "# Convergence study",
         "",
@@ -145,6 +166,8 @@ def run_study(config, jobs, report):
             f"| {_unit(figure, fine)} | {ratio:.2f} |"
         )
     write_report(Path(report), "\n".join(lines) + "\n")
+
+    # console summary
     print(f"{len(rows)} figures; largest change {worst[-1]:.2f} of its allowance "
           f"({worst[0]} {worst[1]} {worst[5]} at slew {worst[3]:g} ns, load {worst[4]:g} pF)")
     for row in failed:

@@ -5,8 +5,6 @@ from pathlib import Path
 from trawlib.characterize.logic import Function
 from trawlib.liberty import parse_file, unquote
 
-SUPPLIES = ("VDD", "VSS")
-
 
 class KitError(ValueError):
     pass
@@ -32,13 +30,15 @@ def drive_strength(name):
 
 
 def subckt_ports(netlist, cell):
+    """Ports of a cell's .subckt line, continuation lines joined and parameters dropped."""
     path = Path(netlist)
     if not path.is_file():
         raise KitError(f"{path}: no extracted netlist (run signoff extract first)")
-    for line in path.read_text().splitlines():
+    text = re.sub(r"\n[ \t]*\+", " ", path.read_text())
+    for line in text.splitlines():
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
     raise KitError(f"{path}: no .subckt {cell}")
 
 
@@ -92,6 +92,7 @@ class Kit:
             raise KitError(f"template {name} has no {which}") from None
 
     def cell(self, name):
+        # kit pins and functions
         group = self.kit_cell(name)
         directions, functions = {}, {}
         for pin in group.groups("pin"):
@@ -99,6 +100,8 @@ class Kit:
             directions[pin_name] = unquote(pin.attribute("direction") or "")
             if pin.attribute("function"):
                 functions[pin_name] = unquote(pin.attribute("function"))
+
+        # one output with a function
         outputs = [pin for pin, direction in directions.items() if direction == "output"]
         inputs = [pin for pin, direction in directions.items() if direction == "input"]
         if len(outputs) != 1 or outputs[0] not in functions:
@@ -107,10 +110,14 @@ class Kit:
         function = Function(functions[output])
         if sorted(function.pins) != sorted(inputs):
             raise KitError(f"cell {name}: function '{function.text}' does not use exactly the inputs {inputs}")
+
+        # netlist ports
         ports = subckt_ports(self.config.netlist(name), name)
-        expected = set(inputs) | {output} | set(SUPPLIES)
+        expected = set(inputs) | {output} | {supply.pin for supply in self.config.supplies}
         if set(ports) != expected:
             raise KitError(f"cell {name}: netlist ports {ports} differ from the Liberty pins {sorted(expected)}")
+
+        # cell area
         if name not in self.sizes:
             raise KitError(f"cell {name} has no SIZE in the kit LEF")
         width, height = self.sizes[name]

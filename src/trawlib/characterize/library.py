@@ -1,16 +1,15 @@
-import json
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from trawlib.characterize import model
 from trawlib.characterize.logic import when_of_class, when_text
 from trawlib.characterize.plan import side_key
-from trawlib.liberty import Attribute, ComplexAttribute, Group, quote, unquote
+from trawlib.characterize.raw import RawError, read_raw
+from trawlib.liberty import Attribute, ComplexAttribute, Group, quote, unquote, write_file
 
-# header attributes and groups of the kit file that are not carried over
+# kit header items left out
 _DROPPED = {
     "comment", "date", "revision", "in_place_swap_mode",
     "default_wire_load", "default_wire_load_area", "default_wire_load_capacitance",
@@ -35,16 +34,6 @@ class Missing:
         return f"arc:{self.key}  {self.reason}"
 
 
-def read_raw(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BuildError(f"{path}: no raw measurements (run trawlib characterize first)")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
-
-
 def _table(name, template, slews, loads, values):
     group = Group(name, [template])
     group.add(ComplexAttribute.from_array("index_1", slews))
@@ -56,6 +45,7 @@ def _table(name, template, slews, loads, values):
 
 
 def header(kit, config):
+    # kit header and voltage maps
     source = kit.library
     name = config.data["library"]
     corner = config.section("corner")
@@ -65,9 +55,10 @@ def header(kit, config):
             continue
         library.add(type(child)(child.name, child.value) if isinstance(child, Attribute)
                     else ComplexAttribute(child.name, list(child.values)))
-    library.add(ComplexAttribute("voltage_map", ["VDD", f"{corner['vdd']:g}"]))
-    library.add(ComplexAttribute("voltage_map", ["VSS", "0"]))
+    for supply in config.supplies:
+        library.add(ComplexAttribute("voltage_map", [supply.pin, f"{supply.volts:g}"]))
 
+    # operating conditions
     conditions = f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C".replace(".", "p")
     operating = library.add(Group("operating_conditions", [conditions]))
     operating.add(Attribute("process", "1"))
@@ -75,23 +66,46 @@ def header(kit, config):
     operating.add(Attribute("voltage", f"{corner['vdd']:g}"))
     library.add(Attribute("default_operating_conditions", conditions))
 
+    # kit templates
     for template in config.section("templates").values():
         library.add(kit.template(template))
     return library
 
 
-def _supply_pins(cell):
-    for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+@dataclass(frozen=True)
+class Supplies:
+    """The pg pins a written cell carries, primary power and ground first."""
+
+    power: tuple
+    ground: tuple
+
+    @classmethod
+    def of(cls, config):
+        supplies = config.section("supplies")
+        return cls(tuple(supplies["power"]), tuple(supplies["ground"]))
+
+    def pg_pins(self):
+        # further power pins are n-well bias, further ground pins p-well bias
+        yield self.power[0], "primary_power"
+        yield self.ground[0], "primary_ground"
+        for pin in self.power[1:]:
+            yield pin, "nwell"
+        for pin in self.ground[1:]:
+            yield pin, "pwell"
+
+
+def _supply_pins(cell, supplies):
+    for pin, kind in supplies.pg_pins():
         group = cell.add(Group("pg_pin", [pin]))
         group.add(Attribute("voltage_name", pin))
         group.add(Attribute("pg_type", kind))
 
 
-def _signal_pin(cell, name, direction):
+def _signal_pin(cell, name, direction, supplies):
     pin = cell.add(Group("pin", [name]))
     pin.add(Attribute("direction", direction))
-    pin.add(Attribute("related_power_pin", quote("VDD")))
-    pin.add(Attribute("related_ground_pin", quote("VSS")))
+    pin.add(Attribute("related_power_pin", quote(supplies.power[0])))
+    pin.add(Attribute("related_ground_pin", quote(supplies.ground[0])))
     return pin
 
 
@@ -113,21 +127,25 @@ def _state_name(state):
     return when_text(state) or "-"
 
 
-def build_cell(raw, kit_function_text, templates, grouping):
+def build_cell(raw, kit_function_text, templates, grouping, supplies):
     """The cell group and the items left out, from one cell's raw measurements."""
     vdd = raw["vdd"]
     points = model.index_points(raw["points"])
     cell_name = raw["cell"]
+
+    # cell and supply pins
     cell = Group("cell", [cell_name])
     cell.add(Attribute("area", f"{raw['area']:g}"))
-    _supply_pins(cell)
+    _supply_pins(cell, supplies)
     missing = []
 
-    output = _signal_pin(cell, raw["output"], "output")
+    # output pin
+    output = _signal_pin(cell, raw["output"], "output", supplies)
     output.add(Attribute("function", quote(kit_function_text)))
     largest_load = max(max(pin["loads"]) for pin in raw["pins"].values())
     output.add(Attribute("max_capacitance", f"{largest_load:g}"))
 
+    # timing and power per input
     for pin_name in raw["inputs"]:
         pin = raw["pins"][pin_name]
         sensitizing = [(state, sense) for state, sense in pin["sensitizing"]]
@@ -154,20 +172,22 @@ def build_cell(raw, kit_function_text, templates, grouping):
             if has_side:
                 _timing_group(output, pin_name, sense, when_text(state), tables[side_key(state)], pin, templates)
 
+        # power groups by class
         classes = model.group_states([state for state, _ in sensitizing], tables, grouping)
         for members in classes:
             power = output.add(Group("internal_power"))
             power.add(Attribute("related_pin", quote(pin_name)))
             if has_side:
                 power.add(Attribute("when", quote(when_of_class(members))))
-            power.add(Attribute("related_pg_pin", "VDD"))
+            power.add(Attribute("related_pg_pin", supplies.power[0]))
             values = model.class_tables(members, tables)
             for name in model.POWER_TABLES:
                 power.add(_table(name, templates["power"], pin["slews"], pin["loads"], values[name]))
 
+    # input pins and hidden power
     for pin_name in raw["inputs"]:
         pin = raw["pins"][pin_name]
-        group = _signal_pin(cell, pin_name, "input")
+        group = _signal_pin(cell, pin_name, "input", supplies)
         capacitance = _capacitance(raw["points"], pin_name, vdd)
         if capacitance is None:
             missing.append(Missing(f"{cell_name}/{pin_name}/capacitance", "no measured input charge"))
@@ -185,6 +205,8 @@ def build_cell(raw, kit_function_text, templates, grouping):
             for state in still:
                 missing.append(Missing(f"{prefix}/{_state_name(state)}/hidden", pin["hidden_status"]))
             continue
+
+        # hidden power by class
         tables = {
             side_key(state): model.hidden_tables(points, pin_name, state, pin["hidden_slews"], pin["hidden_load"], vdd)
             for state in still
@@ -192,7 +214,7 @@ def build_cell(raw, kit_function_text, templates, grouping):
         for members in model.group_states(still, tables, grouping):
             power = group.add(Group("internal_power"))
             power.add(Attribute("when", quote(when_of_class(members))))
-            power.add(Attribute("related_pg_pin", "VDD"))
+            power.add(Attribute("related_pg_pin", supplies.power[0]))
             values = model.class_tables(members, tables)
             for name in model.POWER_TABLES:
                 power.add(_table(name, templates["hidden"], pin["hidden_slews"], None, values[name]))
@@ -255,6 +277,7 @@ def sized_templates(library):
                     child.args = [name]
             visit(child, cell)
 
+    # sized templates after the kit's
     for cell in library.groups("cell"):
         visit(cell, unquote(cell.args[0]))
     last = max(index for index, node in enumerate(library.children) if getattr(node, "name", "") in _TEMPLATES)
@@ -265,18 +288,42 @@ def build_library(config, kit):
     library = header(kit, config)
     templates = config.section("templates")
     grouping = config.section("grouping")
+    supplies = Supplies.of(config)
+
+    # cells from their raw files
     missing = []
     for cell_name in config.cells:
-        raw = read_raw(config.raw_path(cell_name))
-        if raw["cell"] != cell_name or raw["config"] != config.name:
-            raise BuildError(f"{config.raw_path(cell_name)} holds {raw['cell']} of {raw['config']}")
+        try:
+            raw = read_raw(config.raw_path(cell_name), cell_name, config.name)
+        except RawError as error:
+            raise BuildError(str(error)) from None
         kit_output = kit.kit_cell(cell_name).find("pin", raw["output"])
         function = unquote(kit_output.attribute("function"))
         try:
-            cell, left_out = build_cell(raw, function, templates, grouping)
+            cell, left_out = build_cell(raw, function, templates, grouping, supplies)
         except model.ModelError as error:
             raise BuildError(f"{cell_name}: {error}") from None
         library.add(cell)
         missing.extend(left_out)
+
     sized_templates(library)
     return library, missing
+
+
+def write_library(config, kit):
+    """Build the config's library, write it and its list of items left out; the path and that list."""
+    library, missing = build_library(config, kit)
+    path = config.library_path()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    note = (
+        f"Generated by 'trawlib characterize {config.path}' from trawlib's own ngspice runs\n"
+        "on the extracted kit layouts. Do not edit; rebuild it."
+    )
+    write_file(library, path, header_comment=note)
+
+    # items left out, beside it
+    missing_path = path.with_suffix(".missing")
+    temporary = missing_path.with_suffix(".missing.tmp")
+    temporary.write_text("".join(item.row() + "\n" for item in missing))
+    temporary.replace(missing_path)
+    return path, library, missing

@@ -1,43 +1,22 @@
-import json
-import math
-import multiprocessing
-import os
-import signal
 import sys
 import time
-import traceback
 from bisect import bisect_left
-from multiprocessing.connection import wait
-from pathlib import Path
 
 from trawlib.characterize import config as config_module
 from trawlib.characterize import model
 from trawlib.characterize.kit import Kit
 from trawlib.characterize.plan import Point, cell_plan, grid_points, side_key
-
-# exit status of a child whose ngspice took its controlled exit
-CONTROLLED_EXIT = 86
-SHARE_POINTS = 24
+from trawlib.characterize.raw import write_raw
+from trawlib.characterize.worker import CellSimulator, fine_step
+from trawlib.spice.pool import ChildPool, transient_cost, run_workers
 
 
 class RunError(RuntimeError):
     pass
 
 
-def _write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
-    temporary.replace(path)
-
-
-def estimated_cost(simulator, point, segment):
-    """Time points a transient is expected to take, to start the longest work first."""
-    simulation = simulator.simulation
-    fine = simulator.fine_step_ns(point)
-    span = min(point.slew / 0.6 + simulation["fine_span_ns"], segment)
-    return 4 * (1.6 * span / fine + segment / simulation["settle_step_ns"])
+def estimated_cost(simulation, point, segment):
+    return transient_cost(point.slew / 0.6, segment, fine_step(point.slew, simulation), simulation)
 
 
 def _bracket(values, value):
@@ -50,161 +29,17 @@ def _bracket(values, value):
     return found
 
 
-class SlotLink:
-    """Asks the scheduler of all cells for a slot before each child starts."""
+def point_pool(simulator, link, jobs):
+    """Children forked from the simulator's load, each running (point, segment) items."""
 
-    def __init__(self, connection):
-        self.connection = connection
-        self.granted = []
+    def failed(work, reason):
+        point, segment = work
+        record = point.as_dict()
+        record.update(status="failed", reason=reason, segment_ns=segment, doublings=0)
+        return record
 
-    def send(self, *message):
-        self.connection.send(message)
-
-
-class LocalSlots:
-    """Slots of a cell run alone in this process, largest share first."""
-
-    def __init__(self, jobs):
-        self.free = jobs
-        self.waiting = {}
-        self.granted = []
-        self.connection = None
-
-    def send(self, *message):
-        if message[0] == "want":
-            self.waiting[message[1]] = message[2]
-        elif message[0] == "free":
-            self.free += 1
-        while self.free > 0 and self.waiting:
-            share_id = max(self.waiting, key=self.waiting.get)
-            del self.waiting[share_id]
-            self.granted.append(share_id)
-            self.free -= 1
-
-
-class ChildPool:
-    """Children forked from a worker that holds one loaded circuit.
-
-    Each child runs a share of the points and returns one record a point. A child that
-    dies, or whose ngspice takes its controlled exit, fails only the point in flight; that
-    point is tried once more and a fresh child takes the rest of the share.
-    """
-
-    def __init__(self, simulator, link, jobs, share_points=SHARE_POINTS):
-        self.simulator = simulator
-        self.link = link
-        self.jobs = jobs
-        self.share_points = share_points
-        self.shares = 0
-        self.children = 0
-        self.deaths = []
-
-    def simulate(self, items):
-        """Records for (key, point, segment) items, as a dict by key."""
-        items = sorted(items, key=lambda item: -estimated_cost(self.simulator, item[1], item[2]))
-        size = max(1, min(self.share_points, math.ceil(len(items) / max(2 * self.jobs, 1))))
-        waiting = {}
-        for start in range(0, len(items), size):
-            self._request(waiting, items[start:start + size], retried=set())
-        records = {}
-        running = {}
-        while waiting or running:
-            self._start_granted(waiting, running)
-            sources = [share["reader"] for share in running.values()]
-            if self.link.connection is not None:
-                sources.append(self.link.connection)
-            for source in wait(sources):
-                if source is self.link.connection:
-                    message = source.recv()
-                    if message[0] != "go":
-                        raise RunError(f"unexpected message from the scheduler: {message!r}")
-                    self.link.granted.append(message[1])
-                    continue
-                share_id = next(key for key, share in running.items() if share["reader"] is source)
-                share = running[share_id]
-                try:
-                    index, record = source.recv()
-                except EOFError:
-                    del running[share_id]
-                    self._ended(share, waiting, records)
-                    continue
-                key = share["items"][index][0]
-                records[key] = record
-                share["done"] = index + 1
-                self.link.send("progress", 1)
-        return records
-
-    def _request(self, waiting, items, retried):
-        self.shares += 1
-        share_id = self.shares
-        cost = sum(estimated_cost(self.simulator, point, segment) for _, point, segment in items)
-        waiting[share_id] = {"items": items, "retried": retried}
-        self.link.send("want", share_id, cost)
-
-    def _start_granted(self, waiting, running):
-        granted = self.link.granted
-        while granted:
-            share_id = granted.pop(0)
-            share = waiting.pop(share_id)
-            reader, writer = multiprocessing.Pipe(duplex=False)
-            pid = os.fork()
-            if pid == 0:
-                reader.close()
-                self._child(share["items"], writer)
-            writer.close()
-            self.children += 1
-            running[share_id] = dict(share, reader=reader, pid=pid, done=0)
-
-    def _child(self, items, writer):
-        status = 0
-        try:
-            signal.signal(signal.SIGINT, signal.SIG_DFL)
-            for index, (_, point, segment) in enumerate(items):
-                transients, seconds = self.simulator.transients, self.simulator.cpu_seconds
-                record = self.simulator.run(point, segment)
-                if self.simulator.ngspice.exited is not None:
-                    status = CONTROLLED_EXIT
-                    break
-                record["transients"] = self.simulator.transients - transients
-                record["cpu_seconds"] = round(self.simulator.cpu_seconds - seconds, 6)
-                writer.send((index, record))
-        except BaseException:
-            traceback.print_exc()
-            status = 1
-        finally:
-            writer.close()
-            os._exit(status)
-
-    def _ended(self, share, waiting, records):
-        _, status = os.waitpid(share["pid"], 0)
-        self.link.send("free")
-        items = share["items"]
-        done = share["done"]
-        if done == len(items) and status == 0:
-            return
-        if done == len(items):
-            raise RunError(f"a child exited with status {status} after its last record")
-        if os.WIFSIGNALED(status):
-            cause = f"killed by signal {os.WTERMSIG(status)}"
-        elif os.WEXITSTATUS(status) == CONTROLLED_EXIT:
-            cause = "ngspice took its controlled exit"
-        else:
-            cause = f"exited with status {os.WEXITSTATUS(status)}"
-        key, point, segment = items[done]
-        self.deaths.append((point.as_dict(), cause))
-        rest = items[done + 1:]
-        retried = set(share["retried"])
-        if key in retried:
-            record = point.as_dict()
-            record.update(status="failed", reason=f"the child running it {cause}, also on the retry",
-                          segment_ns=segment, doublings=0)
-            records[key] = record
-            self.link.send("progress", 1)
-        else:
-            retried.add(key)
-            rest = [items[done]] + rest
-        if rest:
-            self._request(waiting, rest, retried)
+    return ChildPool(simulator.session, lambda work: simulator.run(*work), failed,
+                     lambda work: estimated_cost(simulator.simulation, *work), link, jobs)
 
 
 class CellRun:
@@ -242,6 +77,7 @@ class CellRun:
         return self.simulator.segment_ns(point, at_least=longest)
 
     def simulate(self, points):
+        # points not yet simulated
         items = []
         seen = set()
         for point in points:
@@ -249,19 +85,24 @@ class CellRun:
             if key in self.records or key in seen:
                 continue
             seen.add(key)
-            items.append((key, point, self.first_segment(point)))
+            items.append((key, (point, self.first_segment(point))))
         if not items:
             return
+
+        # one batch through the pool
         self.batches += 1
         self.pool.link.send("plan", len(items))
         found = self.pool.simulate(items)
-        missing = [key for key, _, _ in items if key not in found]
+        missing = [key for key, _ in items if key not in found]
         if missing:
             raise RunError(f"{self.cell.name}: no record for {len(missing)} points")
         self.records.update(found)
 
     def run(self, leakage):
+        # grid points first
         self.simulate([point for plan in self.plans for point in grid_points(plan)])
+
+        # refine every input together
         log = {plan.pin: [] for plan in self.plans}
         status = {}
         steps = {}
@@ -277,6 +118,7 @@ class CellRun:
             for key in asked:
                 self._advance(key, steps[key], requests, status)
 
+        # raw measurements
         points = list(self.records.values())
         return {
             "cell": self.cell.name,
@@ -307,9 +149,9 @@ class CellRun:
             "transients": sum(record.get("transients", 0) for record in points),
             "cpu_seconds": sum(record.get("cpu_seconds", 0.0) for record in points),
             "doubled": sum(1 for record in points if record.get("doublings", 0) > 0),
-            "model_loads": 1,
+            "model_loads": max(self.simulator.session.loads, self.pool.model_loads),
             "children": self.pool.children,
-            "child_deaths": [{"point": point, "cause": cause} for point, cause in self.pool.deaths],
+            "child_deaths": [{"point": point.as_dict(), "cause": cause} for (point, _), cause in self.pool.deaths],
         }
 
     @staticmethod
@@ -333,10 +175,13 @@ class CellRun:
         states = [state for state, _ in plan.sensitizing]
         rounds = self.limits["rounds"]
         for round_number in range(1, rounds + 2):
+            # tables of this round
             try:
                 tables = self._arc_tables(plan, [state for state, _ in plan.sensitizing])
             except model.ModelError as error:
                 return f"a grid point failed: {error}"
+
+            # probes not yet run
             probes = [
                 probe for probe in model.arc_probes(plan.slews, plan.loads, self.limits["probes"])
                 if (round(probe[0], 9), round(probe[1], 9)) not in probed
@@ -349,6 +194,7 @@ class CellRun:
             yield points
             probed.update((round(slew, 9), round(load, 9)) for slew, load, _ in probes)
 
+            # misses against the tables
             new_slews, new_loads = {}, {}
             misses, worst, missing_states = 0, None, []
             for state in states:
@@ -375,6 +221,8 @@ class CellRun:
                         new_loads[load] = max(new_loads.get(load, 0.0), found[name])
                 if state_missed:
                     missing_states.append(state)
+
+            # values added to the grid
             entry = {"round": round_number, "arc_probes": len(points), "arc_misses": misses}
             log.append(entry)
             if misses == 0:
@@ -402,6 +250,8 @@ class CellRun:
             states = [state for state, _ in plan.still]
             slews, loads = plan.hidden_slews, None
             figures_of, written_of = model.hidden_figures, model.written_class_tables
+
+        # tables as written
         try:
             if kind == "arc":
                 tables = self._arc_tables(plan, states)
@@ -413,6 +263,8 @@ class CellRun:
         except model.ModelError as error:
             return f"a grid point failed: {error}"
         written = written_of(states, tables, self.grouping)
+
+        # probes inside the grid
         probes = []
         for record in self.records.values():
             if record["kind"] != kind or record["pin"] != plan.pin or record["role"] != "probe":
@@ -426,6 +278,8 @@ class CellRun:
             except model.ModelError as error:
                 return f"a probe failed at slew {slew:.6g} ns: {error}"
             probes.append((side_key(record["side"]), slew, load, figures))
+
+        # judge at the acceptance bound
         between, worst = model.judge_probes(probes, tables, written, slews, loads, self.limits, self.acceptance)
         log.append({"acceptance": "arcs" if kind == "arc" else "hidden", "probes": len(probes),
                     "probes_over_target": between,
@@ -443,6 +297,7 @@ class CellRun:
         states = [state for state, _ in plan.still]
         rounds = self.limits["rounds"]
         for round_number in range(1, rounds + 2):
+            # tables of this round
             try:
                 tables = {
                     side_key(state): model.hidden_tables(
@@ -452,6 +307,8 @@ class CellRun:
                 }
             except model.ModelError as error:
                 return f"a grid point failed: {error}"
+
+            # probes not yet run
             probes = [slew for slew in model.hidden_probes(plan.hidden_slews) if round(slew, 9) not in probed]
             points = [
                 Point(plan.pin, side_key(state), slew, plan.hidden_load, "hidden", "probe")
@@ -461,6 +318,7 @@ class CellRun:
             yield points
             probed.update(round(slew, 9) for slew in probes)
 
+            # misses against the tables
             new_slews = {}
             misses, worst, missing_states = 0, None, []
             for state in states:
@@ -484,6 +342,8 @@ class CellRun:
                     new_slews[slew] = max(new_slews.get(slew, 0.0), found[name])
                 if state_missed:
                     missing_states.append(state)
+
+            # slews added to the grid
             entry = {"round": round_number, "hidden_probes": len(points), "hidden_misses": misses}
             log.append(entry)
             if misses == 0:
@@ -531,140 +391,69 @@ def planned_points(config, kit, cell_name):
     return count
 
 
-def characterize_cell(config, cell, templates, link, jobs, simulator=None, raw_path=None):
-    """Load the cell once, refine it with forked children and write its raw file."""
-    from trawlib.characterize.worker import CellSimulator
-
-    root = os.getcwd()
-    try:
-        simulator = simulator or CellSimulator(config, cell)
-        leakage = simulator.all_leakage()
-        pool = ChildPool(simulator, link, jobs)
-        raw = CellRun(config, cell, templates, pool, simulator).run(leakage)
-    finally:
-        os.chdir(root)
-    if raw_path is not None:
-        _write_json(raw_path, raw)
-    return raw
+def characterize_cell(simulator, templates, link, jobs):
+    """Refine one loaded cell with children forked from its load; its raw measurements."""
+    leakage = simulator.all_leakage()
+    pool = point_pool(simulator, link, jobs)
+    return CellRun(simulator.config, simulator.cell, templates, pool, simulator).run(leakage)
 
 
-def _cell_main(config_path, cell_name, connection, jobs):
-    link = SlotLink(connection)
-    try:
-        config = config_module.load(config_path)
-        kit = Kit(config)
-        cell = kit.cell(cell_name)
-        raw_path = config.raw_path(cell_name).resolve()
-        message = connection.recv()
-        if message[0] != "go":
-            raise RunError(f"unexpected message from the scheduler: {message!r}")
-        started = time.process_time()
-        from trawlib.characterize.worker import CellSimulator
+def _cell_worker(job, link, jobs):
+    config_path, cell_name = job
+    config = config_module.load(config_path)
+    kit = Kit(config)
+    cell = kit.cell(cell_name)
+    raw_path = config.raw_path(cell_name).resolve()
+    started = time.process_time()
 
-        simulator = CellSimulator(config, cell)
-        link.send("free")
-        raw = characterize_cell(config, cell, templates_of(config, kit), link, jobs, simulator=simulator)
-        raw["worker_cpu_seconds"] = time.process_time() - started
-        _write_json(raw_path, raw)
-        failed = sum(1 for record in raw["points"] if record["status"] != "ok")
-        link.send("result", {
-            "cell": cell_name, "transients": raw["transients"], "cpu_seconds": raw["cpu_seconds"],
-            "failed": failed, "doubled": raw["doubled"], "children": raw["children"],
-            "model_loads": raw["model_loads"],
-        })
-    except BaseException:
-        link.send("error", cell_name, traceback.format_exc())
-    finally:
-        connection.close()
+    # load once, free the slot
+    simulator = CellSimulator(config, cell)
+    link.send("free")
 
-
-def serve_slots(links, slots, handle, started=None, closed=None):
-    """Grant slots to spawned workers until every link closes; all their children hold at most slots.
-
-    links maps each worker's connection to the cost of its model load, which takes the first
-    slot. A worker asks with ('want', share, cost) and gives back with ('free',); the largest
-    cost waiting is served first. Every other message goes to handle(connection, message).
-    """
-    waiting = {(connection, "load"): cost for connection, cost in links.items()}
-    held = {connection: 0 for connection in links}
-    free = slots
-    open_links = set(links)
-    while open_links:
-        while free > 0 and waiting:
-            connection, share_id = max(waiting, key=waiting.get)
-            del waiting[(connection, share_id)]
-            connection.send(("go", share_id))
-            held[connection] += 1
-            free -= 1
-            if started is not None and share_id == "load":
-                started(connection)
-        for connection in wait(list(open_links)):
-            try:
-                message = connection.recv()
-            except EOFError:
-                # a worker that is gone gives back its slots and its waiting shares
-                open_links.discard(connection)
-                free += held[connection]
-                held[connection] = 0
-                for key in [key for key in waiting if key[0] is connection]:
-                    del waiting[key]
-                if closed is not None:
-                    closed(connection)
-                continue
-            if message[0] == "want":
-                waiting[(connection, message[1])] = message[2]
-            elif message[0] == "free":
-                free += 1
-                held[connection] -= 1
-            else:
-                handle(connection, message)
+    # refine and write raw
+    raw = characterize_cell(simulator, templates_of(config, kit), link, jobs)
+    raw["worker_cpu_seconds"] = time.process_time() - started
+    write_raw(raw_path, raw)
+    return {
+        "cell": cell_name, "transients": raw["transients"], "cpu_seconds": raw["cpu_seconds"],
+        "failed": sum(1 for record in raw["points"] if record["status"] != "ok"), "doubled": raw["doubled"],
+        "children": raw["children"], "model_loads": raw["model_loads"],
+    }
 
 
 def simulate_cells(config_path, cells, jobs, quiet=False):
-    """Run one worker a cell; all their children together hold at most jobs slots."""
+    """One worker a cell; all their children together hold at most jobs slots."""
     from tqdm import tqdm
 
+    # progress over planned points
     config = config_module.load(config_path)
     kit = Kit(config)
-    context = multiprocessing.get_context("spawn")
-    workers = {}
-    for cell in cells:
-        parent, child = context.Pipe()
-        process = context.Process(target=_cell_main, args=(str(config_path), cell, child, jobs), daemon=False)
-        process.start()
-        child.close()
-        workers[parent] = {"cell": cell, "process": process, "planned": planned_points(config, kit, cell), "sent": 0}
-
-    bar = tqdm(desc="points", unit="pt", total=sum(entry["planned"] for entry in workers.values()),
-               disable=quiet, file=sys.stderr,
+    planned = {cell: planned_points(config, kit, cell) for cell in cells}
+    sent = dict.fromkeys(cells, 0)
+    bar = tqdm(desc="points", unit="pt", total=sum(planned.values()), disable=quiet, file=sys.stderr,
                mininterval=0.5 if sys.stderr.isatty() else 30)
-    results = []
-    errors = []
 
-    def handle(connection, message):
-        kind = message[0]
-        if kind == "progress":
+    def handle(cell, message):
+        if message[0] == "progress":
             bar.update(message[1])
-        elif kind == "plan":
-            workers[connection]["sent"] += message[1]
-            bar.total = sum(max(entry["planned"], entry["sent"]) for entry in workers.values())
+        elif message[0] == "plan":
+            sent[cell] += message[1]
+            bar.total = sum(max(planned[name], sent[name]) for name in cells)
             bar.refresh()
-        elif kind == "result":
-            results.append(message[1])
-        elif kind == "error":
-            errors.append(f"{message[1]}: {message[2]}")
-        else:
-            raise RunError(f"unexpected message from a worker: {message!r}")
+        elif message[0] != "result":
+            raise RunError(f"unexpected message from the worker of {cell}: {message!r}")
 
+    # one worker a cell
     try:
-        serve_slots({connection: entry["planned"] for connection, entry in workers.items()}, jobs, handle)
+        outcome = run_workers([(cell, planned[cell], (str(config_path), cell)) for cell in cells], jobs,
+                              _cell_worker, handle)
     finally:
         bar.close()
-        for entry in workers.values():
-            entry["process"].join()
-    if errors:
-        raise RunError("a cell worker failed:\n" + "\n".join(errors))
-    missing = sorted(set(cells) - {result["cell"] for result in results})
+
+    # failures and missing cells
+    if outcome.failures:
+        raise RunError("a cell worker failed:\n" + "\n".join(f"{cell}: {text}" for cell, text in outcome.failures))
+    missing = sorted(set(cells) - set(outcome.results))
     if missing:
         raise RunError(f"no result from the workers of {', '.join(missing)}")
-    return sorted(results, key=lambda result: result["cell"])
+    return [outcome.results[cell] for cell in sorted(cells)]

@@ -1,35 +1,20 @@
 import itertools
 import math
-import os
-import time
-from importlib import resources
 from pathlib import Path
 
 import numpy as np
 
 from trawlib.spice import measure
+from trawlib.spice.deck import held_source, integration_options, template, toggle_pairs
 from trawlib.spice.measure import MeasureError
-from trawlib.spice.ngspice import Ngspice, NgspiceError
+from trawlib.spice.ngspice import NgspiceError
+from trawlib.spice.session import Session
 
 LEAD_NS = 0.05
 
 
-def deck_template(name):
-    return resources.files("trawlib.spice").joinpath("decks", name).read_text()
-
-
-def spiceinit_text(kit_spiceinit):
-    text = Path(kit_spiceinit).read_text()
-    return text.rstrip("\n") + "\n\n* one thread a run\nset num_threads=1\n"
-
-
 def source_name(pin):
     return f"vin_{pin.lower()}"
-
-
-def integration_options(simulation):
-    return (f"reltol={simulation['reltol']} chgtol={simulation['chgtol']} method={simulation['method']} "
-            f"trtol={simulation['trtol']}")
 
 
 def ladder_length(minimum, per_octave):
@@ -40,26 +25,18 @@ def ladder_length(minimum, per_octave):
     return 2.0 ** (k / per_octave)
 
 
-def write_point_deck(run_dir, config, cell, simulation):
-    corner = config.section("corner")
-    inputs = "\n".join(f"{source_name(pin)} {pin.lower()} 0 pwl(0 0 1 0)" for pin in cell.inputs)
-    deck = deck_template("point.sp").format(
+def point_deck(config, cell, simulation):
+    return template("point.sp").format(
         cell=cell.name,
-        corner=corner["name"],
-        models=corner["models"],
-        section=corner["section"],
+        **config.model_fields(),
         netlist=Path(config.netlist(cell.name)).resolve(),
-        temp=corner["temp"],
         options=integration_options(simulation),
-        vdd=corner["vdd"],
-        inputs=inputs,
+        supplies=config.supply_lines(),
+        inputs="\n".join(held_source(source_name(pin), pin.lower()) for pin in cell.inputs),
         ports=" ".join(port.lower() for port in cell.ports),
         output=cell.output.lower(),
         load="1f",
     )
-    path = Path(run_dir) / "point.sp"
-    path.write_text(deck)
-    return path
 
 
 def fine_step(slew, simulation):
@@ -70,9 +47,8 @@ def breakpoint_times(slew, edges, stop, simulation):
     """Breakpoints in ns that hold the step fine over each input ramp and the output's response.
 
     ngspice starts the interval after a breakpoint at a tenth of its length and at most
-    doubles the step, so with breakpoints 2.5 fine steps apart a step inside the span
-    stays near the fine step (up to 1.33 of it was measured on inv_1); outside it the
-    coarse settle step applies.
+    doubles the step, so breakpoints a few fine steps apart keep a step inside the span
+    near the fine step. Outside the spans the settle step applies.
     """
     ramp = slew / 0.6
     spacing = simulation["breakpoint_steps"] * fine_step(slew, simulation)
@@ -82,9 +58,8 @@ def breakpoint_times(slew, edges, stop, simulation):
         span = min(ramp + simulation["fine_span_ns"], end - start)
         count = max(math.ceil(span / spacing - 1e-9), 1)
         times.extend(start + span * k / count for k in range(1, count + 1))
-    # the stop must not fall on the grid of settle steps after the last breakpoint: a
-    # sliver of a few hundred ulps is left there, and ngspice (built with XSPICE, which
-    # does not even out the steps before the final time) fails it as "timestep too small"
+    # keep the stop off the settle-step grid after the last breakpoint: ngspice with XSPICE does not
+    # even out the last steps, and fails the sliver of a few hundred ulps left there as "timestep too small"
     last = stop - simulation["settle_step_ns"]
     if last > times[-1]:
         times.append(last)
@@ -92,44 +67,28 @@ def breakpoint_times(slew, edges, stop, simulation):
 
 
 class CellSimulator:
-    """Owns one run folder and one libngspice load for one cell."""
+    """One cell's run folder and its one libngspice load."""
 
     def __init__(self, config, cell, simulation=None):
         self.config = config
         self.cell = cell
         self.simulation = dict(simulation or config.section("simulation"))
         self.vdd = config.vdd
-        self.run_dir = config.run_dir(cell.name).resolve()
-        self.run_dir.mkdir(parents=True, exist_ok=True)
-        (self.run_dir / ".spiceinit").write_text(spiceinit_text(config.kit_file("spiceinit")))
-        deck = write_point_deck(self.run_dir, config, cell, self.simulation)
-        os.environ["PDK"] = config.data["kit"]
-        os.chdir(self.run_dir)
-        self.ngspice = Ngspice()
-        self.ngspice.command(f"source {deck.name}")
-        self.transients = 0
-        self.cpu_seconds = 0.0
-        self._leakage = {}
+        self.supplies = [supply.source for supply in config.power_supplies]
+        self.session = Session(config.run_dir(cell.name), "point.sp", point_deck(config, cell, self.simulation),
+                               config.spiceinit(), config.environment)
 
     def set_options(self, simulation):
         self.simulation = dict(simulation)
-        self.ngspice.command(f"option {integration_options(simulation)}")
+        self.session.options(integration_options(simulation))
 
     def _set_level(self, pin, level):
-        volts = self.vdd * level
-        self.ngspice.command(f"alter @{source_name(pin)}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]")
+        self.session.hold(source_name(pin), self.vdd * level)
 
     def leakage(self, vector):
-        """Current delivered by VDD at the DC operating point of an input vector."""
-        key = tuple(sorted(vector.items()))
-        if key not in self._leakage:
-            for pin, level in vector.items():
-                self._set_level(pin, level)
-            self.ngspice.command("op")
-            current = -float(self.ngspice.vector("vvdd#branch")[0])
-            self.ngspice.command("destroy all")
-            self._leakage[key] = current
-        return self._leakage[key]
+        """Current the power supplies deliver at the DC operating point of an input vector."""
+        levels = {source_name(pin): self.vdd * level for pin, level in vector.items()}
+        return self.session.supply_current(levels, self.supplies)
 
     def all_leakage(self):
         result = {}
@@ -158,6 +117,7 @@ class CellSimulator:
 
     def run(self, point, segment=None):
         """Simulate a point, doubling the segment until every edge has settled."""
+        # double until every edge settles
         segment = segment or self.segment_ns(point)
         doublings = 0
         while True:
@@ -176,6 +136,8 @@ class CellSimulator:
                 return self._failed(point, segment, doublings, reason)
             segment *= 2
             doublings += 1
+
+        # measure a settled run
         if wrong:
             return self._failed(point, segment, doublings, "output did not reach the expected rail")
         try:
@@ -192,52 +154,32 @@ class CellSimulator:
         return record
 
     def transient(self, point, segment):
-        ng = self.ngspice
-        vdd = self.vdd
         ramp = point.slew / 0.6
         edges = [LEAD_NS + k * segment for k in range(4)]
         stop = LEAD_NS + 4 * segment
 
-        pairs = [(0.0, 0.0)]
-        level = 0.0
-        for start in edges:
-            pairs.append((start, level))
-            level = vdd - level
-            pairs.append((start + ramp, level))
-        pwl = " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in pairs)
+        # stimulus and load
         for pin, side_level in point.side:
             self._set_level(pin, side_level)
-        ng.command(f"alter @{source_name(point.pin)}[pwl] = [ {pwl} ]")
-        ng.command(f"alter cload = {point.load * 1e-12:.9g}")
+        self.session.drive(source_name(point.pin), toggle_pairs(edges, ramp, self.vdd))
+        self.session.alter("cload", point.load * 1e-12)
 
-        # the run pauses at its second time point to take the breakpoints; at the first,
-        # resume would start over and drop them
-        coarse = self.simulation["settle_step_ns"] * 1e-9
-        limit = self.simulation["max_time_points"]
-        started = time.process_time()
-        ng.command("delete all")
-        ng.command("stop after 2")
-        ng.command(f"tran {coarse:.6g} {stop * 1e-9:.9g} 0 {coarse:.6g}")
-        for at in self.breakpoints_ns(point, edges, stop):
-            ng.breakpoint(at * 1e-9)
-        ng.command("delete all")
-        ng.command(f"stop after {limit}")
-        ng.command("resume")
-        self.cpu_seconds += time.process_time() - started
-        self.transients += 1
+        # run and waveforms
+        coarse = self.simulation["settle_step_ns"]
+        vectors = self.session.transient(
+            stop, coarse, coarse, self.breakpoints_ns(point, edges, stop), self.simulation["max_time_points"],
+            [point.pin.lower(), self.cell.output.lower(), *(f"{source}#branch" for source in self.supplies),
+             f"{source_name(point.pin)}#branch"],
+        )
         waves = {
-            "time": ng.vector("time"),
-            "in": ng.vector(point.pin.lower()),
-            "out": ng.vector(self.cell.output.lower()),
-            "supply": -ng.vector("vvdd#branch"),
-            "input_current": -ng.vector(f"{source_name(point.pin)}#branch"),
+            "time": vectors["time"],
+            "in": vectors[point.pin.lower()],
+            "out": vectors[self.cell.output.lower()],
+            "supply": sum(-vectors[f"{source}#branch"] for source in self.supplies),
+            "input_current": -vectors[f"{source_name(point.pin)}#branch"],
         }
-        ng.command("destroy all")
-        if abs(waves["time"][-1] - stop * 1e-9) > 1e-6 * stop * 1e-9:
-            if len(waves["time"]) >= limit:
-                raise NgspiceError(f"stopped after {limit} time points at {waves['time'][-1]:.4g} s of {stop * 1e-9:.4g} s")
-            raise NgspiceError(f"transient stopped at {waves['time'][-1]:.4g} s of {stop * 1e-9:.4g} s")
 
+        # settling of each edge
         side = point.side_dict
         segments = []
         for index, start in enumerate(edges):
@@ -277,6 +219,8 @@ class CellSimulator:
             out_before = int(self.cell.function.evaluate({**side, point.pin: before}))
             out_after = int(self.cell.function.evaluate({**side, point.pin: after}))
             leak = self.leakage({**side, point.pin: before})
+
+            # charges and end levels
             edge = {
                 "output": "still" if out_before == out_after else ("rise" if out_after else "fall"),
                 "window_s": end - start,
@@ -286,6 +230,8 @@ class CellSimulator:
                 "v_out_start": measure.value_at(time_, waves["out"], start),
                 "v_out_end": measure.value_at(time_, waves["out"], end),
             }
+
+            # timing of a moving output
             if edge["output"] != "still":
                 delay, transition = measure.edge_timing(
                     time_, waves["in"], waves["out"], vdd,

@@ -10,7 +10,7 @@ from trawlib.liberty import LibertyError, parse_file
 from trawlib.reporting import new_figure, provenance, save_figure, write_report
 
 EDGES = ("rise_power", "fall_power")
-# relative slack at the ends of our grid before a kit point counts as outside it
+# relative slack at grid ends
 NEAR = 1e-9
 
 
@@ -71,7 +71,7 @@ class Point:
 @dataclass(frozen=True)
 class GroupResult:
     group: PowerGroup
-    # kit group, or None where the kit has none, with the states of ours it stands for
+    # (kit group or None, our states it stands for)
     matched: tuple
     points: tuple
 
@@ -108,6 +108,8 @@ def power_groups(library, cell, where):
         tables, inputs, output = read_tables(library, cell)
     except UnseenError as error:
         raise KitPowerError(f"{where}: {error}") from None
+
+    # tables by group and edge
     found = {}
     for table in tables:
         key = (table.owner, table.related, table.when)
@@ -117,6 +119,8 @@ def power_groups(library, cell, where):
                 f"{where}: {cell}/{table.owner} has two internal_power groups of {table.related} when {table.when}"
             )
         edges[table.name] = table
+
+    # groups with both edges
     groups = []
     for (owner, related, when), edges in found.items():
         for name in EDGES:
@@ -124,6 +128,8 @@ def power_groups(library, cell, where):
                 raise KitPowerError(f"{where}: {cell}/{owner} {related} when {when} has no {name}")
         rise, fall = edges["rise_power"], edges["fall_power"]
         groups.append(PowerGroup(cell, owner, related, when, rise.kind, rise, fall))
+
+    # no group without tables
     written = sum(len(pin.groups("internal_power")) for pin in library.find("cell", cell).groups("pin"))
     if written != len(groups):
         raise KitPowerError(f"{where}: {cell} has {written} internal_power groups, {len(groups)} of them with tables")
@@ -177,12 +183,16 @@ def compare_cell(library, kit_library, cell, library_path, kit_path):
     for path, source in ((library_path, library), (kit_path, kit_library)):
         if source.find("cell", cell) is None:
             raise KitPowerError(f"{path} has no cell {cell}")
+
+    # same pins in both
     groups, inputs, output = power_groups(library, cell, library_path)
     kit_groups, kit_inputs, kit_output = power_groups(kit_library, cell, kit_path)
     if (sorted(inputs), output) != (sorted(kit_inputs), kit_output):
         raise KitPowerError(
             f"{cell}: inputs {inputs} and output {output} differ from the kit's {kit_inputs} and {kit_output}"
         )
+
+    # groups against kit groups
     results = []
     for group in groups:
         matched = match(group, kit_groups)
@@ -293,6 +303,7 @@ def edge_errors(points):
 
 
 def report_text(command, library_path, kit_path, results, sum_image, edges_image):
+    # counts for the text
     points = [point for result in results for point in result.points]
     sums = [point.sum_error for point in points if point.sum_error is not None]
     _, edges_undefined = edge_errors(points)
@@ -300,6 +311,8 @@ def report_text(command, library_path, kit_path, results, sum_image, edges_image
     cells = by_cell(results)
     rows = [cell_fields(name, cell_results) for name, cell_results in cells.items()]
     rows.append(cell_fields("all", results))
+
+    # method and cell table
     lines = [
         "# Power tables against the kit",
         "",
@@ -319,6 +332,8 @@ def report_text(command, library_path, kit_path, results, sum_image, edges_image
         "",
     ]
     lines += _table(CELL_HEADINGS, rows)
+
+    # sums and edges
     lines += [
         "",
         f"The median magnitude of the sum error over all {len(sums)} compared points is "
@@ -329,8 +344,8 @@ def report_text(command, library_path, kit_path, results, sum_image, edges_image
         f"![Sum error]({sum_image})",
         "",
         "The errors of rise and fall apart are not comparable one by one. trawlib charges each edge with the "
-        "energy that VDD delivers during that edge, while the kit splits the energy of a toggle roughly evenly "
-        "between its two edges. They are drawn apart from the sums for that reason. "
+        "energy that the power supplies deliver during that edge, while the kit splits the energy of a toggle "
+        "roughly evenly between its two edges. They are drawn apart from the sums for that reason. "
         + ("No edge value of the kit is 0." if edges_undefined == 0 else
            f"The kit's tables hold 0 at {edges_undefined} edge values, which are left out of that histogram."),
         "",
@@ -339,6 +354,8 @@ def report_text(command, library_path, kit_path, results, sum_image, edges_image
         "Each row below is one group of our library with the median and the largest magnitude of its sum error.",
         "",
     ]
+
+    # group table
     lines += _table(GROUP_HEADINGS, [group_fields(result) for result in results])
     lines += [
         "",
@@ -353,6 +370,7 @@ def draw_histograms(results, sum_path, edges_path):
     sums = [point.sum_error for point in points if point.sum_error is not None]
     edges, _ = edge_errors(points)
 
+    # sum histogram
     figure = new_figure((7, 4.2))
     axes = figure.add_subplot()
     axes.hist(sums, bins=40, color="tab:blue")
@@ -362,6 +380,7 @@ def draw_histograms(results, sum_path, edges_path):
     axes.set_ylabel("points")
     save_figure(figure, sum_path)
 
+    # edge histograms
     figure = new_figure((7, 4.6))
     axes = figure.add_subplot()
     every = edges["rise_power"] + edges["fall_power"]
@@ -392,18 +411,21 @@ def command_text(args):
 
 
 def check(args):
+    # compare with the kit
     config = config_module.load(args.config)
     library_path = Path(args.library) if args.library else config.library_path()
     kit_path = config.kit_file("liberty")
     cells = args.cells or config.cells
     results = compare(library_path, kit_path, cells)
 
+    # report and plots
     report = Path(args.report) if args.report else Path("reports") / config.name / "kit_power.md"
     sum_image = f"{report.stem}_sum.png"
     edges_image = f"{report.stem}_edges.png"
     draw_histograms(results, report.with_name(sum_image), report.with_name(edges_image))
     write_report(report, report_text(command_text(args), library_path, kit_path, results, sum_image, edges_image))
 
+    # summary per cell
     for name, cell_results in by_cell(results).items():
         fields = cell_fields(name, cell_results)
         print(

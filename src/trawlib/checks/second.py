@@ -1,26 +1,25 @@
-import json
 import math
-import os
-import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
 
 import numpy as np
 
 from trawlib.characterize import config as config_module
+from trawlib.characterize.kit import KitError, subckt_ports
+from trawlib.characterize.raw import RawError, read_raw
 from trawlib.liberty import LibertyError, parse_file, unquote
+from trawlib.spice.deck import dc_source, pwl_source, seconds, template, toggle_pairs
+from trawlib.spice.program import DeckError, read_measures, run_deck
 
 LIMIT_PCT = 1.0
 LEAD_NS = 0.1
 TAIL_NS = 0.1
-# 20-80 % share of a ramp
+# slew over the full ramp
 SLEW_SHARE = 0.6
 
-# figures of each deck, with the unit and the factor from SI
+# each kind's deck and figures
 DECKS = {
     "delay": ("second_delay.sp", (("cell_rise", "cell_rise"), ("cell_fall", "cell_fall")), "ns", 1e9),
     "transition": (
@@ -62,59 +61,6 @@ def difference_pct(library, second):
 def compare(library, second, limit_pct=LIMIT_PCT):
     difference = difference_pct(library, second)
     return difference, difference <= limit_pct
-
-
-_HEADER = "Measurements for Transient Analysis"
-_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-
-
-def read_measures(text, names):
-    """Values of the named measures in ngspice's batch output; any missing or garbled one is an error."""
-    if _HEADER not in text:
-        raise SecondError("ngspice printed no transient measurements")
-    found = {}
-    for line in text.split(_HEADER, 1)[1].splitlines():
-        match = _MEASURE.match(line)
-        if match is None:
-            continue
-        name = match.group(1).lower()
-        if name in names:
-            if name in found:
-                raise SecondError(f"measure {name} printed twice")
-            found[name] = match.group(2)
-    values = {}
-    for name in names:
-        if name not in found:
-            raise SecondError(f"measure {name} printed nothing")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise SecondError(f"measure {name} printed '{found[name]}'") from None
-        if not math.isfinite(value):
-            raise SecondError(f"measure {name} printed '{found[name]}'")
-        values[name] = value
-    return values
-
-
-def run_deck(deck, kit, max_points):
-    """ngspice on one deck in its own folder, stopped after max_points time points; its output goes beside it."""
-    environment = dict(os.environ, PDK=kit)
-    try:
-        done = subprocess.run(
-            ["ngspice", "-p", deck.name], cwd=deck.parent, env=environment,
-            input=f"stop after {max_points}\nrun\nquit\n", capture_output=True, text=True,
-        )
-    except OSError as error:
-        raise SecondError(f"{deck.name}: {error}") from None
-    if "condition met: stop" in done.stdout + done.stderr:
-        raise SecondError(f"{deck.name}: ngspice stopped the run after {max_points} time points")
-    deck.with_suffix(".log").write_text(done.stdout + "\n" + done.stderr)
-    if done.returncode != 0:
-        raise SecondError(f"{deck.name}: ngspice exited with {done.returncode}")
-    errors = [line.strip() for line in done.stderr.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise SecondError(f"{deck.name}: {errors[0]}")
-    return done.stdout
 
 
 @dataclass
@@ -165,37 +111,15 @@ class Figure:
         return f"{head} {values}  difference {self.difference:7.3f} %  {verdict}"
 
 
-def read_raw(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise SecondError(f"{path}: no raw measurements") from None
-    except json.JSONDecodeError as error:
-        raise SecondError(f"{path}: {error}") from None
-
-
-def subckt_ports(netlist, cell):
-    """Port names on the .subckt line of a cell, continuation lines joined."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise SecondError(f"{netlist}: {error}") from None
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise SecondError(f"{netlist}: no .subckt {cell}")
-
-
-def node_names(ports, inputs, output, prefix="", supply="vdd"):
-    names = []
+def node_names(ports, inputs, output, supplies, prefix="", power=None):
+    """Nodes of a cell's ports: its pins with the prefix, its supply pins on their supplies' nodes,
+    or every power pin on one node when power names it."""
+    nodes = {supply.pin.upper(): power if power and supply.power else supply.node for supply in supplies}
     signals = {name.upper() for name in inputs + [output]}
+    names = []
     for port in ports:
-        if port.upper() == "VDD":
-            names.append(supply)
-        elif port.upper() == "VSS":
-            names.append("vss")
+        if port.upper() in nodes:
+            names.append(nodes[port.upper()])
         elif port.upper() in signals:
             names.append(prefix + port.lower())
         else:
@@ -289,8 +213,9 @@ def middle_pin(raw):
 
 
 def timing_choice(cell, raw, names):
-    """Delay and transition point: the middle input (nand3_1: B when A&C) at the middle slew and
-    load of its grid, where both output edges last tenths of a nanosecond, well over the step."""
+    """Delay and transition point: the middle input at the middle slew and load of its grid,
+    where both output edges last many steps."""
+    # middle input's timing group
     inputs = raw["inputs"]
     output = output_pin(cell)
     pin = middle_pin(raw)
@@ -300,6 +225,8 @@ def timing_choice(cell, raw, names):
         raise SecondError(f"no timing group of {pin}")
     group = (with_when or groups)[0]
     side = state_of(group.attribute("when"), inputs, pin) if group.attribute("when") else {}
+
+    # middle of each table
     values = {}
     for name in names:
         slews, tables, found = table(group, name)
@@ -315,8 +242,7 @@ def timing_choice(cell, raw, names):
 def capacitance_choice(cell, raw):
     """Capacitance points: the middle input at the grid middle in each of its sensitizing states.
     The library writes one figure a pin, the median over all its grid points, and the charge differs
-    between states (xnor2_1 B: 4.94 fF with A low, 4.68 fF with A high), so the second figure is the
-    median over the states."""
+    between states, so the second figure is the median over the states."""
     pin = middle_pin(raw)
     grid = raw["pins"][pin]
     if not grid["sensitizing"]:
@@ -324,6 +250,8 @@ def capacitance_choice(cell, raw):
     slew = grid["slews"][len(grid["slews"]) // 2]
     load = grid["loads"][len(grid["loads"]) // 2]
     points = [raw_point(raw, "arc", pin, side, slew, load) for side, _ in grid["sensitizing"]]
+
+    # library values
     group = cell.find("pin", pin)
     if group is None:
         raise SecondError(f"no pin {pin}")
@@ -338,8 +266,8 @@ def capacitance_choice(cell, raw):
 
 def energy_choice(cell, raw):
     """The output power grid point where rise_power and fall_power differ most, over every group:
-    a swapped edge there misses by that gap, a dropped load term by more (nand3_1: C when A&B at
-    2.51 ns, 10.6 fF, with 14.3 and 5.6 fJ, both far from zero)."""
+    a swapped edge there misses by that gap, a dropped load term by more."""
+    # largest rise and fall gap
     output = output_pin(cell)
     best = None
     groups = output.groups("internal_power")
@@ -356,6 +284,8 @@ def energy_choice(cell, raw):
         i, j = np.unravel_index(int(np.argmax(gap)), gap.shape)
         if best is None or gap[i, j] > best[0]:
             best = (gap[i, j], group, pin, slews[i], loads[j], float(rise[i, j]), float(fall[i, j]))
+
+    # its raw point
     _, group, pin, slew, load, rise_value, fall_value = best
     when = group.attribute("when")
     side = state_of(when, raw["inputs"], pin) if when else {}
@@ -364,8 +294,7 @@ def energy_choice(cell, raw):
 
 
 def hidden_choice(cell, raw):
-    """First input pin with hidden power (nand3_1: A), first state of its when, smallest slew: both
-    edges are about 2 fJ in magnitude, and A's states lie within 1 % of the class mean the library writes."""
+    """First input pin with hidden power, first state of its when, smallest slew."""
     for pin in raw["inputs"]:
         group = cell.find("pin", pin)
         if group is None:
@@ -394,7 +323,8 @@ class Deck:
         self.raw = raw
         self.ports = ports
         self.run_dir = run_dir
-        self.vdd = config.vdd
+        self.supplies = config.supplies
+        self.rail = config.power_supplies[0].volts
 
     def edges(self, point):
         starts = [LEAD_NS + index * point.segment for index in range(4)]
@@ -404,58 +334,54 @@ class Deck:
         simulation = self.config.section("simulation")
         return min(simulation["step_fraction"] * point.slew / SLEW_SHARE, simulation["step_ceiling_ns"])
 
+    def ports_of(self, prefix="", power=None):
+        return node_names(self.ports, self.raw["inputs"], self.raw["output"], self.supplies, prefix, power)
+
     def sources(self, point):
         starts, _ = self.edges(point)
-        ramp = point.slew / SLEW_SHARE
-        pairs = [(0.0, 0.0)]
-        volts = 0.0
-        for start in starts:
-            pairs.append((start, volts))
-            volts = self.vdd - volts
-            pairs.append((start + ramp, volts))
-        pwl = " ".join(f"{moment * 1e-9:.9g} {value:.6g}" for moment, value in pairs)
-        lines = [f"vin_{point.pin.lower()} {point.pin.lower()} 0 pwl({pwl})"]
+        pairs = toggle_pairs(starts, point.slew / SLEW_SHARE, self.rail)
+        lines = [pwl_source(f"vin_{point.pin.lower()}", point.pin.lower(), pairs)]
         for name, level in point.side.items():
-            lines.append(f"vside_{name.lower()} {name.lower()} 0 {level * self.vdd:.6g}")
+            lines.append(dc_source(f"vside_{name.lower()}", name.lower(), level * self.rail))
         return "\n".join(lines)
 
     def static(self, point, prefix, pin_level):
-        lines = []
+        """A copy held in one state, its power pins on one source of its own."""
+        power = f"{prefix}_power"
+        lines = [dc_source(f"v{prefix}", power, self.rail)]
         for name, level in {**point.side, point.pin: pin_level}.items():
-            lines.append(f"v{prefix}_{name.lower()} {prefix}_{name.lower()} 0 {level * self.vdd:.6g}")
-        ports = node_names(self.ports, self.raw["inputs"], self.raw["output"], f"{prefix}_", f"{prefix}_vdd")
-        return "\n".join(lines), ports
+            lines.append(dc_source(f"v{prefix}_{name.lower()}", f"{prefix}_{name.lower()}", level * self.rail))
+        return "\n".join(lines), self.ports_of(f"{prefix}_", power)
 
     def fields(self, point):
-        corner = self.config.section("corner")
         simulation = self.config.section("simulation")
         starts, stop = self.edges(point)
         step = self.step(point)
         return {
+            **self.config.model_fields(),
             "cell": self.cell,
             "pin": point.pin.lower(),
             "output": self.raw["output"].lower(),
-            "models": corner["models"],
-            "section": corner["section"],
             "netlist": Path(self.config.netlist(self.cell)).resolve(),
-            "temp": corner["temp"],
             "options": f"reltol={simulation['reltol']} method={simulation['method']}",
-            "vdd": f"{self.vdd:.6g}",
+            "rail": f"{self.rail:.6g}",
+            "supplies": self.config.supply_lines(),
+            "supply_charge": "\n".join(f"fcharge_{supply.node} charge 0 {supply.source} 1"
+                                        for supply in self.config.power_supplies),
             "sources": self.sources(point),
-            "ports": node_names(self.ports, self.raw["inputs"], self.raw["output"]),
+            "ports": self.ports_of(),
             "load": f"{point.load * 1e-12:.9g}",
             "step": f"{step * 1e-9:.6g}",
-            "stop": f"{stop * 1e-9:.9g}",
-            "finish": f"{(stop + TAIL_NS) * 1e-9:.9g}",
-            "window": f"{point.segment * 1e-9:.9g}",
-            "rise_start": f"{starts[2] * 1e-9:.9g}",
-            "fall_start": f"{starts[3] * 1e-9:.9g}",
+            "stop": seconds(stop),
+            "finish": seconds(stop + TAIL_NS),
+            "window": seconds(point.segment),
+            "rise_start": seconds(starts[2]),
+            "fall_start": seconds(starts[3]),
         }
 
     def write(self, kind, fields, index=None):
-        template = resources.files("trawlib.spice").joinpath("decks", DECKS[kind][0]).read_text()
         path = self.run_dir / (f"{kind}.sp" if index is None else f"{kind}_{index}.sp")
-        path.write_text(template.format(**fields))
+        path.write_text(template(DECKS[kind][0]).format(**fields))
         return path
 
 
@@ -465,8 +391,8 @@ def energy_fields(deck, point, sense, output_rises):
     starts, stop = deck.edges(point)
     input_rises = output_rises == (sense > 0)
     start, end = (starts[2], starts[3]) if input_rises else (starts[3], stop)
-    fields["start"] = f"{start * 1e-9:.9g}"
-    fields["end"] = f"{end * 1e-9:.9g}"
+    fields["start"] = seconds(start)
+    fields["end"] = seconds(end)
     fields["still_sources"], fields["still_ports"] = deck.static(point, "still", 0 if input_rises else 1)
     return fields
 
@@ -486,7 +412,7 @@ def plans(cell, raw, deck):
         point, sense, values = timing_choice(cell, raw, [measure for _, measure in DECKS[kind][1]])
         fields = deck.fields(point)
         fields.update(
-            half=f"{0.5 * deck.vdd:.6g}", low=f"{0.2 * deck.vdd:.6g}", high=f"{0.8 * deck.vdd:.6g}",
+            half=f"{0.5 * deck.rail:.6g}", low=f"{0.2 * deck.rail:.6g}", high=f"{0.8 * deck.rail:.6g}",
             rise_cause="rise" if sense > 0 else "fall", fall_cause="fall" if sense > 0 else "rise",
         )
         return point, values, fields
@@ -511,6 +437,7 @@ def plans(cell, raw, deck):
             runs.append(fields)
         return States(points), values, runs
 
+    # each deck in turn
     attempt("delay", lambda: timing("delay"))
     attempt("transition", lambda: timing("transition"))
     attempt("rise_energy", lambda: energy("rise_energy"))
@@ -532,19 +459,24 @@ def expected_figures(cell, raw):
 
 def check_cell(config, library, name, run_dir):
     """Figures of one cell, each with its library value and second simulation or a reason."""
+    # raw measurements and the cell
     try:
-        raw = read_raw(config.raw_path(name))
-    except SecondError as error:
+        raw = read_raw(config.raw_path(name), name, config.name)
+    except RawError as error:
         return [_failed(figure, str(error)) for figure in expected_figures(name, None)]
     cell = library.find("cell", name)
     if cell is None:
         return [_failed(figure, "cell not in the library") for figure in expected_figures(name, raw)]
+
+    # ports and run folder
     try:
         ports = subckt_ports(config.netlist(name), name)
         run_dir.mkdir(parents=True, exist_ok=True)
-        (run_dir / ".spiceinit").write_text(spiceinit_text(config.kit_file("spiceinit")))
-    except (SecondError, OSError, config_module.ConfigError) as error:
+        (run_dir / ".spiceinit").write_text(config.spiceinit())
+    except (KitError, OSError, config_module.ConfigError) as error:
         return [_failed(figure, str(error)) for figure in expected_figures(name, raw)]
+
+    # each plan and its runs
     deck = Deck(config, name, raw, ports, run_dir)
     max_points = config.section("simulation")["max_time_points"]
     figures = []
@@ -560,11 +492,14 @@ def check_cell(config, library, name, run_dir):
             runs = []
             for index, run_fields in enumerate(fields):
                 path = deck.write(kind, run_fields, index if len(fields) > 1 else None)
-                runs.append(read_measures(run_deck(path, config.data["kit"], max_points), [m for _, m in names]))
-        except SecondError as error:
+                output = run_deck(path, config.environment, max_points)
+                runs.append(read_measures(output, [measure for _, measure in names]))
+        except (DeckError, OSError) as error:
             for figure in kind_figures:
                 figure.reason = str(error)
             continue
+
+        # median over the runs
         for figure, (_, measure) in zip(kind_figures, names):
             figure.second = float(np.median([measured[measure] for measured in runs])) * scale
     return figures
@@ -575,12 +510,8 @@ def _failed(figure, reason):
     return figure
 
 
-def spiceinit_text(kit_spiceinit):
-    text = Path(kit_spiceinit).read_text()
-    return text.rstrip("\n") + "\n\n* one thread a run\nset num_threads=1\n"
-
-
 def main(args):
+    # config and library
     started = time.perf_counter()
     try:
         config = config_module.load(args.config)
@@ -589,11 +520,15 @@ def main(args):
     except (config_module.ConfigError, LibertyError, OSError) as error:
         print(f"second: fail: {error}")
         return 1
+
+    # cells asked for
     cells = getattr(args, "cells", None) or config.cells
     unknown = [cell for cell in cells if cell not in config.cells]
     if unknown:
         print(f"second: fail: {', '.join(unknown)} not in {args.config}")
         return 1
+
+    # figures of each cell
     figures = []
     for cell in cells:
         cell_figures = check_cell(config, library, cell, Path("build/run") / config.name / "second" / cell)
@@ -601,7 +536,9 @@ def main(args):
             print(figure.line())
         sys.stdout.flush()
         figures += cell_figures
+
+    # verdict and time
     failed = [figure for figure in figures if not figure.passed]
-    seconds = time.perf_counter() - started
-    print(f"second: {len(figures)} figures, {len(failed)} failed, limit {LIMIT_PCT:g} %, {seconds:.1f} s")
+    elapsed = time.perf_counter() - started
+    print(f"second: {len(figures)} figures, {len(failed)} failed, limit {LIMIT_PCT:g} %, {elapsed:.1f} s")
     return 1 if failed or not figures else 0

@@ -1,15 +1,10 @@
 import hashlib
 import itertools
-import json
 import math
-import multiprocessing
-import os
 import sys
 import time
-import traceback
 from bisect import bisect_left
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
 
 import numpy as np
@@ -17,30 +12,33 @@ import numpy as np
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import subckt_ports
 from trawlib.characterize.logic import Function, when_text
-from trawlib.characterize.run import ChildPool, SlotLink, estimated_cost, serve_slots
+from trawlib.characterize.raw import read_raw
 from trawlib.liberty import LibertyError, lookup, lookup_1d, parse_file, unquote
 from trawlib.reporting import provenance, write_report
-from trawlib.spice.ngspice import Ngspice, NgspiceError
+from trawlib.spice.deck import held_source, integration_options, template, toggle_pairs
+from trawlib.spice.ngspice import NgspiceError
+from trawlib.spice.pool import ChildPool, run_workers, transient_cost
+from trawlib.spice.session import Session
 
 TABLES = ("rise_power", "fall_power")
 LEAD_NS = 0.1
-# window, in the longest segment of the characterised points around the drawn one
+# window in longest neighbour segments
 WINDOW_SEGMENTS = 4
-# the fine step holds over the ramp and this long after it, twice the characteriser's span
+# fine span after each ramp
 OUTPUT_SPAN_NS = 1.0
 # breakpoints this share of a fine step apart; ngspice merges a breakpoint with a source
 # corner closer than its minimum break, a few femtoseconds, which must not stretch a step
 BREAKPOINT_SHARE = 0.99
-# rounding a step inside a fine span may pass the fine step by before the run fails
+# rounding slack on fine steps
 STEP_SLACK = 1e-6
-# a transient may take this many times the time points its fine step needs over its whole length
+# runaway factor on time points
 RUNAWAY = 4
 DRAW_ATTEMPTS = 1000
-# relative distance that counts as a grid or probe value
+# relative distance to grid values
 NEAR = 1e-6
-# share of VDD that counts as a rail
+# rail band, share of supply
 RAIL = 0.1
-# share of its allowance an edge may still gain in its window's last quarter
+# last-quarter gain, share of allowance
 SETTLED_SHARE = 0.05
 
 
@@ -59,7 +57,7 @@ class Table:
     cell: str
     # pin holding the group
     owner: str
-    # input whose edge the table describes
+    # input whose edge it describes
     pin: str
     related: str
     when: str
@@ -115,17 +113,19 @@ class Transient:
 @dataclass
 class CellJob:
     cell: str
-    kit: str
     run_dir: str
     spiceinit: str
     deck: str
+    environment: dict
+    # power supply sources
+    supplies: list
     vdd: float
     output: str
     bound_pct: float
     bound_fj: float
-    # the characteriser's [simulation] section, for the pool's cost estimate
+    # characteriser settings, for costs
     simulation: dict
-    # fine step fraction and ceiling, the settle step (None for the fine step everywhere), the runaway factor
+    # step settings of the reference
     step: dict
     transients: list
 
@@ -273,6 +273,7 @@ def _group_tables(cell, owner, pin, related, when, kind, group, states):
 
 def read_tables(library, cell_name):
     """Every power table of a cell, output and input pins, in library order."""
+    # pins and function
     cell = library.find("cell", cell_name)
     if cell is None:
         raise UnseenError(f"the library has no cell {cell_name}")
@@ -285,6 +286,8 @@ def read_tables(library, cell_name):
     if output.attribute("function") is None:
         raise UnseenError(f"{cell_name}/{outputs[0]}: no function")
     function = Function(unquote(output.attribute("function")))
+
+    # output power groups
     tables = []
     for group in output.groups("internal_power"):
         related = group.attribute("related_pin")
@@ -294,6 +297,8 @@ def read_tables(library, cell_name):
         when = unquote(group.attribute("when")) if group.attribute("when") else None
         states = group_states(when, function, inputs, related, moving=True)
         tables.extend(_group_tables(cell_name, outputs[0], related, related, when, "arc", group, states))
+
+    # hidden power of each input
     for name in inputs:
         for group in cell.find("pin", name).groups("internal_power"):
             when = unquote(group.attribute("when")) if group.attribute("when") else None
@@ -304,17 +309,10 @@ def read_tables(library, cell_name):
     return tables, inputs, outputs[0]
 
 
-def read_raw(path, cell, config_name):
+def read_points(path, cell, config_name):
     """The axes and points of a cell's raw measurements; energies are never read."""
-    path = Path(path)
-    if not path.is_file():
-        raise UnseenError(f"{path}: no raw measurements (run trawlib characterize first)")
+    raw = read_raw(path, cell, config_name)
     try:
-        raw = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise UnseenError(f"{path}: {error}") from None
-    try:
-        names = (raw["cell"], raw["config"])
         pins = {
             name: {
                 "slews": [float(value) for value in axes["slews"]],
@@ -337,8 +335,6 @@ def read_raw(path, cell, config_name):
         ]
     except (KeyError, TypeError, AttributeError, ValueError) as error:
         raise UnseenError(f"{path}: garbled raw measurements ({type(error).__name__}: {error})") from None
-    if names != (cell, config_name):
-        raise UnseenError(f"{path} holds {names[0]} of {names[1]}, not {cell} of {config_name}")
     return {"cell": cell, "pins": pins, "points": points}
 
 
@@ -398,6 +394,7 @@ def _direction(first, last):
 
 def read_edge(time, v_in, v_out, vdd, start, end):
     """Directions of the input and the output over one window, read from the waveform."""
+    # waveform checks
     time, v_in, v_out = (np.asarray(vector, dtype=float) for vector in (time, v_in, v_out))
     if time.ndim != 1 or time.size < 2 or v_in.shape != time.shape or v_out.shape != time.shape:
         raise EdgeError("the waveform needs time, input and output vectors of one length, two samples or more")
@@ -406,12 +403,16 @@ def read_edge(time, v_in, v_out, vdd, start, end):
     slack = 1e-9 * (time[-1] - time[0])
     if np.any(np.diff(time) < 0) or not time[0] - slack <= start < end <= time[-1] + slack:
         raise EdgeError(f"the window {start:.4g} s to {end:.4g} s does not lie in an ordered run")
+
+    # levels at both ends
     directions = {}
     for what, vector in (("input", v_in), ("output", v_out)):
         first = _level(float(np.interp(start, time, vector)), vdd, what, "start")
         last = _level(float(np.interp(end, time, vector)), vdd, what, "end")
         directions[what] = _direction(first, last)
     input_direction, output_direction = directions["input"], directions["output"]
+
+    # switching checks
     if input_direction == "still":
         raise EdgeError("the input did not switch in the window")
     if output_direction == "still":
@@ -483,9 +484,8 @@ def breakpoint_times(transient, step):
     for start, end in fine_spans(transient, step):
         count = max(math.ceil((end - start) / spacing - 1e-9), 1)
         times.extend(start + (end - start) * k / count for k in range(1, count + 1))
-    # as the characteriser found, a stop on the grid of settle steps after the last breakpoint
-    # can leave a sliver that ngspice fails as "timestep too small", and a breakpoint one
-    # settle step before the stop avoids it
+    # a breakpoint one settle step before the stop, as in the characteriser: otherwise ngspice
+    # may fail a sliver left at the stop as "timestep too small"
     last = transient.stop - step["settle_ns"]
     if last > times[-1]:
         times.append(last)
@@ -509,45 +509,35 @@ def check_fine_steps(time_s, transient, step):
         raise UnseenError(f"a step inside a fine span was {ratio:.7g} times the fine step of {fine_ps:.4g} ps")
 
 
+def source_name(pin):
+    return f"vpin_{pin.lower()}"
+
+
+def estimated_points(job, transient):
+    return transient_cost(transient.ramp, transient.window, fine_step(transient.slew, job.step), job.simulation)
+
+
+def failed_record(transient, reason):
+    return {"status": "failed", "reason": reason}
+
+
 class Bench:
-    """One libngspice load driving one cell's unseen deck; forked children run its transients."""
+    """One cell's unseen deck loaded in a session; forked children run its transients."""
 
     def __init__(self, job):
         self.job = job
         self.vdd = job.vdd
         self.step = job.step
-        self.simulation = job.simulation
-        self.ngspice = Ngspice()
-        try:
-            self.ngspice.command("source unseen.sp")
-        except NgspiceError as error:
-            said = " | ".join(line.strip() for line in self.ngspice.output[-4:] if line.strip())
-            raise UnseenError(f"{error}; ngspice said: {said}") from None
-        self.leakage = {}
-        self.transients = 0
-        self.cpu_seconds = 0.0
-
-    def fine_step_ns(self, transient):
-        return fine_step(transient.slew, self.step)
-
-    def _drive(self, pin, pairs):
-        text = " ".join(f"{at * 1e-9:.12g} {volts:.6g}" for at, volts in pairs)
-        self.ngspice.command(f"alter @vpin_{pin.lower()}[pwl] = [ {text} ]")
+        self.supplies = list(job.supplies)
+        self.session = Session(job.run_dir, "unseen.sp", job.deck, job.spiceinit, job.environment)
 
     def _hold(self, pin, level):
-        volts = level * self.vdd
-        self._drive(pin, [(0.0, volts), (1.0, volts)])
+        self.session.hold(source_name(pin), level * self.vdd)
 
     def supply_leakage(self, state):
-        """Current VDD delivers at the DC operating point of a full input state."""
-        key = tuple(sorted(state.items()))
-        if key not in self.leakage:
-            for pin, level in state.items():
-                self._hold(pin, level)
-            self.ngspice.command("op")
-            self.leakage[key] = -float(self.ngspice.vector("vvdd#branch")[0])
-            self.ngspice.command("destroy all")
-        return self.leakage[key]
+        """Current the power supplies deliver at the DC operating point of a full input state."""
+        levels = {source_name(pin): self.vdd * level for pin, level in state.items()}
+        return self.session.supply_current(levels, self.supplies)
 
     def all_leakage(self, transients):
         """The leakage of every state the transients pass through, taken before the children fork."""
@@ -555,55 +545,29 @@ class Bench:
             for level in (0, 1):
                 self.supply_leakage({**dict(transient.side), transient.pin: level})
 
-    def _transient(self, transient):
-        ng = self.ngspice
-        ramp = transient.ramp
+    def waveforms(self, transient):
+        # stimulus and load
         starts = [LEAD_NS + k * transient.window for k in range(4)]
-        stop = transient.stop
-        pairs = [(0.0, 0.0)]
-        volts = 0.0
-        for start in starts:
-            pairs.append((start, volts))
-            volts = self.vdd - volts
-            pairs.append((start + ramp, volts))
-        for name, level in transient.side:
-            self._hold(name, level)
-        self._drive(transient.pin, pairs)
-        ng.command(f"alter cload = {transient.load * 1e-12:.9g}")
+        for pin, level in transient.side:
+            self._hold(pin, level)
+        self.session.drive(source_name(transient.pin), toggle_pairs(starts, transient.ramp, self.vdd))
+        self.session.alter("cload", transient.load * 1e-12)
 
-        fine = fine_step(transient.slew, self.step) * 1e-9
-        limit = time_point_limit(transient, self.step)
-        ng.command("delete all")
-        if self.step["settle_ns"] is None:
-            ng.command(f"stop after {limit}")
-            ng.command(f"tran {fine:.6g} {stop * 1e-9:.12g} 0 {fine:.6g}")
-        else:
-            # the run pauses at its second time point to take the breakpoints
-            ng.command("stop after 2")
-            ng.command(f"tran {fine:.6g} {stop * 1e-9:.12g} 0 {self.step['settle_ns'] * 1e-9:.6g}")
-            for at in breakpoint_times(transient, self.step):
-                ng.breakpoint(at * 1e-9)
-            ng.command("delete all")
-            ng.command(f"stop after {limit}")
-            ng.command("resume")
-        waves = {
-            "time": ng.vector("time"),
-            "in": ng.vector(transient.pin.lower()),
-            "out": ng.vector(self.job.output.lower()),
-            "supply": -ng.vector("vvdd#branch"),
-            "meter": ng.vector("vmeter#branch"),
+        # run and waveforms
+        branches = [f"{source}#branch" for source in self.supplies]
+        node, output = transient.pin.lower(), self.job.output.lower()
+        vectors = self.session.transient(
+            transient.stop, fine_step(transient.slew, self.step), self.step["settle_ns"],
+            breakpoint_times(transient, self.step), time_point_limit(transient, self.step),
+            [node, output, *branches, "vmeter#branch"],
+        )
+        return {
+            "time": vectors["time"],
+            "in": vectors[node],
+            "out": vectors[output],
+            "supply": sum(-vectors[branch] for branch in branches),
+            "meter": vectors["vmeter#branch"],
         }
-        ng.command("destroy all")
-        ng.command("delete all")
-        reached = waves["time"][-1]
-        if abs(reached - stop * 1e-9) > 1e-6 * stop * 1e-9:
-            if len(waves["time"]) >= limit:
-                raise UnseenError(
-                    f"the transient ran away: it stopped after {limit} time points at {reached:.4g} s "
-                    f"of {stop * 1e-9:.4g} s"
-                )
-            raise UnseenError(f"the transient stopped at {reached:.4g} s of {stop * 1e-9:.4g} s")
-        return waves
 
     def _edges(self, transient, waves):
         side = dict(transient.side)
@@ -617,6 +581,8 @@ class Bench:
                 waves["time"], waves["in"], waves["out"], self.vdd, start, end
             )
             before = 0 if input_direction == "rise" else 1
+
+            # settled energy
             energies = [
                 edge_energy(
                     waves["time"], waves["in"], waves["supply"], waves["meter"], self.vdd, start, at,
@@ -634,38 +600,27 @@ class Bench:
             edges.append({"input": input_direction, "output": output_direction, "energy_pj": energies[1]})
         return edges
 
-    def run(self, transient, segment=None):
+    def run(self, transient):
         """One record: the two measured edges, or the reason the transient failed."""
-        begun = time.process_time()
         try:
-            waves = self._transient(transient)
-        except (UnseenError, NgspiceError) as error:
-            return {"status": "failed", "reason": str(error)}
-        finally:
-            self.cpu_seconds += time.process_time() - begun
-            self.transients += 1
+            waves = self.waveforms(transient)
+        except NgspiceError as error:
+            return failed_record(transient, str(error))
         record = {
             "status": "ok",
             "time_points": int(len(waves["time"])),
             "simulated_ns": transient.stop,
         }
         try:
-            if self.step["settle_ns"] is not None:
-                check_fine_steps(waves["time"], transient, self.step)
+            check_fine_steps(waves["time"], transient, self.step)
             record["edges"] = self._edges(transient, waves)
         except UnseenError as error:
-            return {"status": "failed", "reason": str(error)}
+            return failed_record(transient, str(error))
         return record
 
 
 def load_bench(job, bench_type=Bench):
-    """The cell's one libngspice load, in its run folder, with the leakage of every state it needs."""
-    os.environ["PDK"] = job.kit
-    run_dir = Path(job.run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(job.spiceinit)
-    (run_dir / "unseen.sp").write_text(job.deck)
-    os.chdir(run_dir)
+    """The cell's one model load, in its run folder, with the leakage of every state it needs."""
     bench = bench_type(job)
     bench.all_leakage(job.transients)
     return bench
@@ -673,102 +628,48 @@ def load_bench(job, bench_type=Bench):
 
 def simulate_cell(bench, link, jobs):
     """The cell's transients in children forked after the load, one record each in plan order."""
-    pool = ChildPool(bench, link, jobs)
-    transients = bench.job.transients
-    found = pool.simulate([(index, transient, transient.window) for index, transient in enumerate(transients)])
-    missing = [index for index in range(len(transients)) if index not in found]
+    job = bench.job
+    pool = ChildPool(bench.session, bench.run, failed_record, lambda transient: estimated_points(job, transient),
+                     link, jobs)
+    found = pool.simulate(list(enumerate(job.transients)))
+    missing = [index for index in range(len(job.transients)) if index not in found]
     if missing:
         raise UnseenError(f"no record for {len(missing)} transients")
     return {
-        "records": [found[index] for index in range(len(transients))],
+        "records": [found[index] for index in range(len(job.transients))],
         "children": pool.children,
         "deaths": [cause for _, cause in pool.deaths],
+        "model_loads": max(bench.session.loads, pool.model_loads),
     }
 
 
-def _cell_main(job, connection, jobs):
-    link = SlotLink(connection)
-    try:
-        message = connection.recv()
-        if message[0] != "go":
-            raise UnseenError(f"unexpected message from the scheduler: {message!r}")
-        bench = load_bench(job)
-        link.send("free")
-        link.send("result", job.cell, simulate_cell(bench, link, jobs))
-    except (UnseenError, NgspiceError) as error:
-        link.send("error", job.cell, f"{type(error).__name__}: {error}")
-    except BaseException:
-        link.send("error", job.cell, traceback.format_exc())
-    finally:
-        connection.close()
+def cell_worker(job, link, jobs):
+    begun = time.monotonic()
+    bench = load_bench(job)
+    link.send("free")
+    result = simulate_cell(bench, link, jobs)
+    result["wall_seconds"] = time.monotonic() - begun
+    return result
 
 
-def plan_cost(job):
-    return sum(estimated_cost(_CostModel(job), transient, transient.window) for transient in job.transients)
+def simulate_cells(jobs, slots, target=cell_worker):
+    """One spawned worker a cell; all their children together hold at most slots at a time."""
+    by_cell = {job.cell: job for job in jobs}
+    failures = []
 
+    def handle(cell, message):
+        if message[0] == "result":
+            failures.extend(record_failures(by_cell[cell], message[1]))
+            print(cell_summary(cell, message[1]), file=sys.stderr)
+        elif message[0] != "progress":
+            raise UnseenError(f"unexpected message from the worker of {cell}: {message!r}")
 
-class _CostModel:
-    """What the pool's cost estimate reads from a simulator, without loading one."""
-
-    def __init__(self, job):
-        self.simulation = job.simulation
-        self.step = job.step
-
-    def fine_step_ns(self, transient):
-        return fine_step(transient.slew, self.step)
-
-
-def run_jobs(jobs, slots, target=_cell_main):
-    """One worker a cell, spawned; all their children together hold at most slots at a time.
-
-    The load of a cell takes a slot until the worker gives it back. A worker that ends
-    without a result fails its cell.
-    """
-    context = multiprocessing.get_context("spawn")
-    workers = {}
-    for job in jobs:
-        parent, child = context.Pipe()
-        process = context.Process(target=target, args=(job, child, slots), name=f"unseen {job.cell}")
-        process.start()
-        child.close()
-        workers[parent] = {"job": job, "process": process, "started": None, "ended": False}
-    results, failures = {}, []
-
-    def started(connection):
-        workers[connection]["started"] = time.monotonic()
-
-    def closed(connection):
-        entry = workers[connection]
-        if not entry["ended"]:
-            entry["process"].join()
-            failures.append(
-                f"{entry['job'].cell}: the worker ended with exit code {entry['process'].exitcode} and sent no result"
-            )
-
-    def handle(connection, message):
-        entry = workers[connection]
-        kind = message[0]
-        if kind in ("progress", "plan"):
-            return
-        if kind == "result":
-            entry["ended"] = True
-            result = dict(message[2], wall_seconds=time.monotonic() - entry["started"])
-            results[entry["job"].cell] = result
-            failures.extend(record_failures(entry["job"], result))
-            print(cell_summary(entry["job"].cell, result), file=sys.stderr)
-        elif kind == "error":
-            entry["ended"] = True
-            failures.append(f"{message[1]}: {message[2].rstrip()}")
-        else:
-            raise UnseenError(f"unexpected message from a worker: {message!r}")
-
-    try:
-        serve_slots({connection: plan_cost(entry["job"]) for connection, entry in workers.items()}, slots, handle,
-                    started=started, closed=closed)
-    finally:
-        for entry in workers.values():
-            entry["process"].join()
-    return results, failures
+    # one worker a cell
+    costs = {job.cell: sum(estimated_points(job, transient) for transient in job.transients) for job in jobs}
+    outcome = run_workers([(job.cell, costs[job.cell], job) for job in jobs], slots, target, handle,
+                          expected=(UnseenError, NgspiceError))
+    failures.extend(f"{cell}: {text}" for cell, text in outcome.failures)
+    return outcome.results, failures
 
 
 def record_failures(job, result):
@@ -787,38 +688,30 @@ def cell_totals(result):
         "cpu_seconds": sum(record.get("cpu_seconds", 0.0) for record in records),
         "wall_seconds": result["wall_seconds"],
         "children": result["children"],
+        "model_loads": result["model_loads"],
     }
 
 
 def cell_summary(cell, result):
     totals = cell_totals(result)
+    loads = totals["model_loads"]
     deaths = f", {len(result['deaths'])} children died" if result["deaths"] else ""
     return (
         f"{cell}: {totals['transients']} transients, {totals['simulated_us']:.1f} us simulated, "
         f"{totals['cpu_seconds']:.1f} s CPU in ngspice, {totals['wall_seconds']:.1f} s wall, "
-        f"{totals['children']} children{deaths}"
+        f"{totals['children']} children, {loads} model load{'' if loads == 1 else 's'}{deaths}"
     )
 
 
-def spiceinit_text(path):
-    return Path(path).read_text().rstrip("\n") + "\n\n* one thread a run\nset num_threads=1\n"
-
-
-def deck_text(config, cell, netlist, inputs, output):
-    corner = config.section("corner")
-    simulation = config.section("simulation")
-    template = resources.files("trawlib.spice").joinpath("decks", "unseen.sp").read_text()
-    return template.format(
+def bench_deck(config, cell, inputs, output):
+    netlist = config.netlist(cell)
+    return template("unseen.sp").format(
         cell=cell,
-        corner=corner["name"],
-        models=corner["models"],
-        section=corner["section"],
+        **config.model_fields(),
         netlist=Path(netlist).resolve(),
-        temp=corner["temp"],
-        options=(f"reltol={simulation['reltol']} chgtol={simulation['chgtol']} trtol={simulation['trtol']} "
-                 f"method={simulation['method']}"),
-        vdd=corner["vdd"],
-        drivers="\n".join(f"vpin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in inputs),
+        options=integration_options(config.section("simulation")),
+        supplies=config.supply_lines(),
+        drivers="\n".join(held_source(source_name(pin), pin.lower()) for pin in inputs),
         ports=" ".join(port.lower() for port in subckt_ports(netlist, cell)),
         output=output.lower(),
         load="1f",
@@ -830,13 +723,13 @@ def window_ns(segment):
     return math.ceil(WINDOW_SEGMENTS * segment * 1000 - 1e-6) / 1000
 
 
-def reference_step(simulation, fine_everywhere=False):
+def reference_step(simulation):
     """The reference's steps, each no coarser than the characteriser's."""
     return {
         "fraction": simulation["step_fraction"],
         "ceiling_ns": simulation["step_ceiling_ns"],
         "span_ns": max(OUTPUT_SPAN_NS, simulation["fine_span_ns"]),
-        "settle_ns": None if fine_everywhere else simulation["settle_step_ns"],
+        "settle_ns": simulation["settle_step_ns"],
         "runaway": RUNAWAY,
     }
 
@@ -852,14 +745,17 @@ def group_tables(tables):
     return list(groups.values())
 
 
-def plan_cell(config, library, cell, fine_everywhere=False):
+def plan_cell(config, library, cell):
     """The tables of a cell, their drawn points and the transients that cover them."""
+    # tables and raw points
     unseen = config.section("unseen")
     tables, inputs, output = read_tables(library, cell)
-    raw = read_raw(config.raw_path(cell), cell, config.name)
+    raw = read_points(config.raw_path(cell), cell, config.name)
     missing = [name for name in inputs if name not in raw["pins"]]
     if missing:
         raise UnseenError(f"{config.raw_path(cell)}: no axes for {missing}")
+
+    # drawn points and their transients
     planned = []
     transients = {}
     for members in group_tables(tables):
@@ -872,20 +768,22 @@ def plan_cell(config, library, cell, fine_everywhere=False):
                 transient = Transient(first.pin, side, slew, load, window_ns(segment))
                 transients.setdefault(transient, len(transients))
                 planned.extend((table, transient) for table in members)
-    netlist = config.netlist(cell)
+
+    # the cell's job
     simulation = config.section("simulation")
     job = CellJob(
         cell=cell,
-        kit=config.data["kit"],
         run_dir=str((Path("build/run") / config.name / "unseen" / cell).resolve()),
-        spiceinit=spiceinit_text(config.kit_file("spiceinit")),
-        deck=deck_text(config, cell, netlist, inputs, output),
+        spiceinit=config.spiceinit(),
+        deck=bench_deck(config, cell, inputs, output),
+        environment=config.environment,
+        supplies=[supply.source for supply in config.power_supplies],
         vdd=config.vdd,
         output=output,
         bound_pct=unseen["bound_pct"],
         bound_fj=unseen["bound_fj"],
         simulation=dict(simulation),
-        step=reference_step(simulation, fine_everywhere),
+        step=reference_step(simulation),
         transients=list(transients),
     )
     return job, planned
@@ -956,6 +854,8 @@ def report_text(args, config, library_path, cells, rows, closing):
     unseen = config.section("unseen")
     simulation = config.section("simulation")
     step = reference_step(simulation)
+
+    # heading and method
     lines = [
         "# Power tables at unseen points",
         "",
@@ -968,15 +868,17 @@ def report_text(args, config, library_path, cells, rows, closing):
         "segment that the characteriser used at the grid and probe points next to it in that state. No step is "
         f"longer than {simulation['step_fraction'] * 100:g} % of the ramp or {simulation['step_ceiling_ns']:g} ns "
         f"over each input ramp and the {step['span_ns']:g} ns after it, nor longer than "
-        f"{simulation['settle_step_ns']:g} ns elsewhere. An edge's reference energy is what VDD delivers less the "
-        "leakage of the state before and after the input's half-supply crossing, less VDD times the load charge "
-        "through an ammeter on a rising output. "
+        f"{simulation['settle_step_ns']:g} ns elsewhere. An edge's reference energy is what the power supplies "
+        "deliver less the leakage of the state before and after the input's half-supply crossing, less the supply "
+        "voltage times the load charge through an ammeter on a rising output. "
         f"A point passes within {unseen['bound_pct']:g} % of the reference or {unseen['bound_fj']:g} fJ, whichever "
         "is larger. Each row is the table's worst point by error over allowance.",
         "",
         "| " + " | ".join(HEADINGS) + " |",
         "|" + "---|" * len(HEADINGS),
     ]
+
+    # rows and closing lines
     lines += ["| " + " | ".join(row_fields(row)) + " |" for row in rows]
     for line in closing:
         lines += ["", line[0].upper() + line[1:] + "."]
@@ -993,6 +895,8 @@ def print_rows(rows):
 def check(args):
     begun = time.monotonic()
     config = config_module.load(args.config)
+
+    # cells and library
     cells = args.cells or config.cells
     unknown = [cell for cell in cells if cell not in config.cells]
     if unknown:
@@ -1005,12 +909,15 @@ def check(args):
         raise UnseenError(f"{library_path}: the top group is {library.name}, not library")
     plans = {cell: plan_cell(config, library, cell) for cell in cells}
 
-    results, failures = run_jobs([job for job, _ in plans.values()], args.jobs)
+    # simulate every cell
+    results, failures = simulate_cells([job for job, _ in plans.values()], args.jobs)
     missing = [cell for cell in cells if cell not in results]
     if missing and not failures:
         failures = [f"{cell}: no result" for cell in missing]
     if failures:
         raise UnseenError("simulation failed:\n  " + "\n  ".join(failures))
+
+    # compare at every point
     unseen = config.section("unseen")
     comparisons = []
     for cell, (job, planned) in plans.items():
@@ -1024,6 +931,7 @@ def check(args):
         f"{outcome}; {transients} transients in {time.monotonic() - begun:.1f} s",
     ]
 
+    # print and report
     print_rows(rows)
     print("\n".join(closing))
     report = Path(args.report) if args.report else Path("reports") / config.name / "unseen_energy.md"

@@ -12,7 +12,7 @@ class EditError(ValueError):
     pass
 
 
-# header attributes that describe a file rather than its cells; merge keeps the first input's
+# file attributes; merge keeps the first input's
 DESCRIPTIVE = {"comment", "date", "revision"}
 
 
@@ -44,7 +44,7 @@ def subset(library: Group, cells: list[str]) -> Group:
     return Group(library.name, list(library.args), children, library.pos)
 
 
-# merge
+# merge libraries
 
 def _number(text: str) -> float | None:
     try:
@@ -95,6 +95,7 @@ def _group_key(group: Group) -> tuple:
 
 def header_conflicts(first: Group, second: Group) -> list[str]:
     """Each header item that a cell can inherit or refer to and that the two libraries set differently."""
+    # header attributes
     conflicts = []
     a, b = _header(first), _header(second)
     for name in sorted(set(a) | set(b)):
@@ -103,6 +104,8 @@ def header_conflicts(first: Group, second: Group) -> list[str]:
             conflicts.append(
                 f"{name}: {_shown(values_a)} in {_source(first)}, {_shown(values_b)} in {_source(second)}"
             )
+
+    # defines of both
     defines_a = {tuple(map(unquote, d.values[:2])): d for d in first.children if isinstance(d, Define)}
     for define in (d for d in second.children if isinstance(d, Define)):
         other = defines_a.get(tuple(map(unquote, define.values[:2])))
@@ -111,6 +114,8 @@ def header_conflicts(first: Group, second: Group) -> list[str]:
                 f"define ({', '.join(define.values[:2])}): {', '.join(other.values)} in {_source(first)}, "
                 f"{', '.join(define.values)} in {_source(second)}"
             )
+
+    # header groups
     groups_a = {_group_key(g): g for g in first.groups() if g.name != "cell"}
     for group in second.groups():
         other = groups_a.get(_group_key(group))
@@ -126,11 +131,15 @@ def merge(libraries: list[Group], name: str | None = None) -> Group:
     """One header and every cell; the headers must agree in all a cell can inherit or refer to."""
     if len(libraries) < 2:
         raise EditError("merge needs at least two libraries")
+
+    # header of the first
     first = libraries[0]
     header = [child for child in first.children if not (isinstance(child, Group) and child.name == "cell")]
     merged = Group(first.name, [name] if name else list(first.args), header, first.pos)
     owners = {cell: _source(first) for cell in _cells(first)}
     cells = list(first.groups("cell"))
+
+    # cells and header of others
     for library in libraries[1:]:
         conflicts = header_conflicts(merged, library)
         if conflicts:
@@ -158,7 +167,7 @@ def _after_defines(header: list) -> int:
     return places[-1] + 1 if places else 0
 
 
-# scale
+# scale tables
 
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -203,6 +212,8 @@ def scale(library: Group, cells: list[str], group_name: str, factor: float) -> G
     if not cells:
         raise EditError("scale needs at least one cell")
     _unknown(library, cells)
+
+    # named cells copied and scaled
     result = Group(library.name, list(library.args), list(library.children), library.pos)
     for index, child in enumerate(result.children):
         if not (isinstance(child, Group) and child.name == "cell" and unquote(child.args[0]) in cells):
@@ -227,7 +238,7 @@ def scale(library: Group, cells: list[str], group_name: str, factor: float) -> G
     return result
 
 
-# set
+# set one attribute
 
 _STEP = re.compile(r"\s*([A-Za-z_][\w.]*)\s*(?:\(([^()]*)\))?\s*(?:\[(\d+)\])?\s*$")
 
@@ -263,13 +274,14 @@ def _place(children: list, node) -> int:
 
 
 def set_attribute(library: Group, path: str, value: str) -> Group:
-    """Set one attribute addressed by a group path such as `cell(sg13g2_inv_1)/pin(A)/capacitance`.
+    """Set one attribute addressed by a group path such as `cell(CELL)/pin(A)/capacitance`.
 
     A group step without arguments matches any arguments; `[N]` picks among several matches.
     The value is written as given and must read as Liberty.
     """
     steps = _steps(path)
-    # groups along the path are copied, the rest of the tree is shared with `library`
+
+    # copy the groups along the path; the rest of the tree stays shared with `library`
     result = Group(library.name, list(library.args), list(library.children), library.pos)
     group, where = result, f"library ({', '.join(library.args)})"
     for name, arguments, index in steps[:-1]:
@@ -283,6 +295,8 @@ def set_attribute(library: Group, path: str, value: str) -> Group:
         group.children[_place(group.children, chosen)] = copied
         group = copied
         where = f"{where} > {name} ({', '.join(group.args)})"
+
+    # the value as liberty
     name, arguments, index = steps[-1]
     if arguments is not None:
         raise EditError(f"path {path!r} must end in an attribute name, not a group")
@@ -306,6 +320,8 @@ def set_attribute(library: Group, path: str, value: str) -> Group:
         raise EditError(f"value {value!r} for {name} is not one Liberty value")
     node = parsed.children[0]
     node.pos = None
+
+    # replace or insert
     if existing:
         target = _pick(existing, f"attribute {name}", index, where)
         group.children[_place(group.children, target)] = node

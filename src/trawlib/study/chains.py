@@ -1,22 +1,10 @@
-"""Chains of cells for the energy study, as a list file, a netlist, Verilog and SPICE.
-
-A chain list is plain text with one chain a line; ``#`` starts a comment that runs to the end
-of the line and blank lines are skipped::
-
-    chain_007 sg13g2_nand3_1 sg13g2_inv_1:A sg13g2_mux2_1:S
-
-The first stage is named by its cell, each later stage by cell:pin, the input pin that the
-previous stage's output drives. Every other input is a primary input of the chain.
-"""
-
 import os
 import re
 from dataclasses import dataclass, field
 
 from trawlib.power.netlist import Instance, Netlist
-from trawlib.power.simulate import content_lines
+from trawlib.power.simulate import content_lines, library_cells
 
-SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 OUTPUT = "y"
 
 
@@ -27,7 +15,7 @@ class ChainError(ValueError):
 @dataclass(frozen=True)
 class Stage:
     cell: str
-    # the input pin fed by the previous stage's output; None for the first stage
+    # pin the previous stage drives
     driven: str | None
 
 
@@ -98,7 +86,14 @@ _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def read_chains(path, cells=None):
-    """Chains of a list file; with the library's cells (library_cells) each chain is checked too."""
+    """Chains of a list file; with the library's cells (library_cells) each chain is checked too.
+
+    One chain a line, its name, its first stage's cell, then cell:pin for each later stage, the
+    input pin that the previous stage's output drives; every other input is a primary input of
+    the chain. ``#`` starts a comment that runs to the end of the line and blank lines are skipped::
+
+        chain_007 nand3_1 inv_1:A mux2_1:S
+    """
     where = os.fspath(path)
     chains = []
     names = set()
@@ -108,6 +103,8 @@ def read_chains(path, cells=None):
             raise ChainError(f"{where}:{number}: expected 'NAME CELL CELL:PIN ...', found '{line}'")
         if words[0] in names:
             raise ChainError(f"{where}:{number}: chain {words[0]} appears twice")
+
+        # first cell, then cell:pin
         stages = []
         for index, word in enumerate(words[1:]):
             parts = word.split(":")
@@ -118,6 +115,8 @@ def read_chains(path, cells=None):
             else:
                 form = "CELL" if index == 0 else "CELL:PIN"
                 raise ChainError(f"{where}:{number}: stage {index} '{word}' is not of the form {form}")
+
+        # checked against the library
         chain = Chain(words[0], tuple(stages), where, number)
         if cells is not None:
             check_chain(chain, cells)
@@ -167,11 +166,13 @@ def verilog_text(description):
     return "\n".join(lines) + "\n"
 
 
-def spice_lines(description, ports, load_ff):
+def spice_lines(description, ports, supplies, load_ff):
     """One X line an instance on the extracted subcircuits and the load on the output.
 
     ports maps each cell to its subcircuit's ports in order (trawlib.characterize.kit.subckt_ports).
     """
+    # one x line an instance
+    nodes = {supply.pin: supply.node for supply in supplies}
     lines = []
     for instance in description.instances:
         order = ports.get(instance.cell)
@@ -179,8 +180,8 @@ def spice_lines(description, ports, load_ff):
             raise ChainError(f"{description.module}: no subcircuit ports for {instance.cell}")
         nets = []
         for port in order:
-            if port in SUPPLIES:
-                nets.append(SUPPLIES[port])
+            if port in nodes:
+                nets.append(nodes[port])
             elif port in instance.pins:
                 nets.append(instance.pins[port])
             else:
@@ -190,6 +191,8 @@ def spice_lines(description, ports, load_ff):
         if unknown:
             raise ChainError(f"{description.module}: subcircuit {instance.cell} lacks pins {sorted(unknown)}")
         lines.append(f"x{instance.name} {' '.join(nets)} {instance.cell}")
+
+    # load on each output
     for output in description.outputs:
         lines.append(f"cload_{output} {output} 0 {load_ff * 1e-15:.9g}")
     return lines
@@ -199,8 +202,16 @@ def verilog(chain, cells):
     return verilog_text(netlist(chain, cells))
 
 
-def spice(chain, cells, ports, load_ff):
-    return spice_lines(netlist(chain, cells), ports, load_ff)
+def spice(chain, cells, ports, supplies, load_ff):
+    return spice_lines(netlist(chain, cells), ports, supplies, load_ff)
+
+
+def library(config):
+    """Pins and functions of the cells of the config's built library."""
+    path = config.library_path()
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no library (run trawlib characterize {config.path} first)")
+    return library_cells(path)
 
 
 def library_ports(config, cell_names):
@@ -210,23 +221,20 @@ def library_ports(config, cell_names):
     return {name: subckt_ports(config.netlist(name), name) for name in cell_names}
 
 
-# whole lists drawn before a draw that misses least_per_cell fails
+# draws before giving up
 DRAW_ATTEMPTS = 100
 
 
 def draw_chains(cell_names, cells, study, attempts=DRAW_ATTEMPTS):
-    """The chain list of [study] seed, and the attempt that met least_per_cell.
-
-    Each attempt draws every chain in turn: its length uniform in shortest..longest, each
-    stage's cell uniform among cell_names and each later stage's driven pin uniform among the
-    cell's inputs. An attempt where a cell is in fewer than least_per_cell chains is drawn again
-    from the same generator.
-    """
+    """The chain list of [study] seed, and the attempt that met least_per_cell."""
     import random
 
+    # config cells in the library
     for name in cell_names:
         if name not in cells:
             raise ChainError(f"cell {name} of the config is not in the library")
+
+    # redraw until least_per_cell holds
     generator = random.Random(study["seed"])
     least = study["least_per_cell"]
     for attempt in range(1, attempts + 1):

@@ -1,12 +1,3 @@
-"""The event sum: a chain's energy over its vectors from the library's tables, one event at a time.
-
-Each vector toggles one primary input. trawlib's zero-delay simulation gives every net before
-and after the toggle, and each instance whose input changed has one event, with the output arc's
-table when its output toggles, the input pin's hidden table when it stays. The group is the one
-whose ``when`` holds in the state before the toggle. Each rising net that a cell drives adds
-C times VDD squared. Primary inputs add nothing, as their ideal sources charge them.
-"""
-
 from dataclasses import dataclass, field
 
 from trawlib.characterize.logic import Function, FunctionError
@@ -17,7 +8,7 @@ from trawlib.power.simulate import Simulator
 from .chains import ChainError, netlist
 
 PARTS = ("internal", "hidden", "switching", "leakage")
-# a 20 % to 80 % slew of a linear ramp is 0.6 of its full swing
+# slew over the full ramp
 RAMP_SLEW = 0.6
 FEMTO = 1e-15
 
@@ -50,14 +41,14 @@ class Event:
     cell: str
     pin: str
     edge: str
-    # the other inputs of the cell: pin -> 0 or 1
+    # other inputs: pin to level
     state: dict
     # "rise", "fall", or None when the output stays
     output: str | None
-    # when text of the output arc's group and of the hidden group, "" for a group without when
+    # when of the arc and hidden groups, "" for a group without when
     group: str | None
     hidden_group: str | None
-    # input slew, output load and output slew in library units; load and output slew None when still
+    # in library units; load and output slew None when the output stays
     slew: float
     load: float | None
     output_slew: float | None
@@ -83,7 +74,7 @@ class Event:
 class ChainPrediction:
     chain: str
     events: list
-    # cell kind -> {"internal", "hidden", "switching", "leakage", "total"} in fJ
+    # fJ by cell kind and part
     kinds: dict
     total: dict
     duration_ns: float
@@ -211,11 +202,13 @@ def event_sum(library, chain, vectors, cells, config):
     for k, stage in enumerate(chain.stages):
         if stage.cell not in library:
             raise ChainError(f"{chain.name} stage {k}: cell {stage.cell} is not in library {library.power.name}")
+
+    # settled states and stage cells
     description = netlist(chain, cells)
     states = [Simulator(cells, description).settle(row) for row in vectors.states()]
     entries = [library.cell(stage.cell) for stage in chain.stages]
 
-    # loads of each net in library units, by edge
+    # net loads by edge
     femto_farads = FEMTO / units.capacitance
     loads = {net: {edge: 0.0 for edge in EDGES} for net in description.nets}
     for instance, entry in zip(description.instances, entries):
@@ -226,6 +219,7 @@ def event_sum(library, chain, vectors, cells, config):
         for edge in EDGES:
             loads[net][edge] += float(study["last_load_ff"]) * femto_farads
 
+    # events of each toggle
     slews = {net: RAMP_SLEW * float(study["ramp_ns"]) * 1e-9 / units.time for net in description.inputs}
     energy_fj = units.energy / FEMTO
     events = []
@@ -242,6 +236,7 @@ def event_sum(library, chain, vectors, cells, config):
             pin = changed[0]
             net = instance.pins[pin]
             edge = "rise" if after[net] else "fall"
+            # groups are chosen in the state before the toggle
             state = {name: before[instance.pins[name]] for name in pins}
             others = {name: level for name, level in state.items() if name != pin}
             output_net = instance.pins[entry.output.name]
@@ -252,6 +247,7 @@ def event_sum(library, chain, vectors, cells, config):
             if slew is None:
                 raise EventError(f"{chain.name} vector {k}: net {net} toggles before it has a slew")
 
+            # output power and slew
             internal = hidden = switching = 0.0
             group_text = hidden_text = load = output_slew = None
             where = (entry.name, pin, edge, others)
@@ -265,8 +261,11 @@ def event_sum(library, chain, vectors, cells, config):
                 arc = _one(timing, state, "timing group", *where)
                 output_slew = arc.transition[output].at(slew, load)
                 slews[output_net] = output_slew
+                # rising nets that a cell drives; the ideal sources charge the primary inputs
                 if output == "rise":
                     switching = (load * units.capacitance * (entry.voltage * units.voltage) ** 2) / FEMTO
+
+            # hidden power
             input_pin = entry.cell.pins[pin]
             holding = _holding(input_pin.groups, state)
             if output is None and not holding:
@@ -281,7 +280,7 @@ def event_sum(library, chain, vectors, cells, config):
             events.append(Event(k * spacing, instance.name, entry.name, pin, edge, others, output, group_text,
                                 hidden_text, slew, load, output_slew, internal, hidden, switching))
 
-    # leakage of every instance in every vector, each held for one spacing
+    # leakage, one spacing a vector
     leakage = {}
     for instance, entry in zip(description.instances, entries):
         pins = [pin.name for pin in entry.cell.inputs()]
@@ -290,6 +289,7 @@ def event_sum(library, chain, vectors, cells, config):
             leakage[instance.name] = leakage.get(instance.name, 0.0) + (
                 _leakage_w(entry, levels, units) * spacing * 1e-9 / FEMTO)
 
+    # sums by cell kind
     kinds = {}
     for instance, entry in zip(description.instances, entries):
         figures = kinds.setdefault(entry.name, {part: 0.0 for part in PARTS})

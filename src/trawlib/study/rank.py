@@ -1,13 +1,3 @@
-"""Importance ranking of cell kinds by the weights of a linear SVM, with chain energy in place of path delay.
-
-The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4
-and 5. Each chain is a vector of the event sum's energy of each cell kind. Its difference
-y = predicted - measured is split at a threshold into the classes -1 (y at most the threshold)
-and +1, a linear SVM separates the classes, and the kinds are ranked by their weights, the
-largest first. The shift experiment scales one cell's internal_power tables in a copy of the
-library with trawlib.liberty.edit.scale and asks whether that cell then ranks first.
-"""
-
 import json
 import shlex
 import sys
@@ -21,14 +11,12 @@ from trawlib.liberty import parse_file
 from trawlib.liberty.edit import EditError, scale
 from trawlib.reporting import new_figure, provenance, save_figure, write_report
 
-# the soft-margin constant in 1/fJ², as the vectors are in fJ; the rankings at a tenth and at
-# ten times it are reported beside it
+# soft margin in 1/fJ², as the vectors are in fJ; the report adds a tenth and ten times it
 C = 0.001
 # libsvm's iteration limit; an SVM that does not converge within it fails the run
 MAX_ITERATIONS = 1_000_000
 RANDOM_STATE = 0
 GROUP = "internal_power"
-SHIFTED = ("sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_nor2b_2", "sg13g2_nand3_1", "sg13g2_buf_8")
 LADDER = (1.02, 1.05, 1.1, 1.15, 1.25, 1.5)
 GATE_FACTOR = 1.25
 SYSTEMATIC = 1.10
@@ -71,6 +59,8 @@ def weights(vectors, labels, c=C):
         raise RankError(f"labels must be -1 or +1, found {sorted(set(labels.tolist()))}")
     if len(set(labels.tolist())) < 2:
         raise RankError(f"all {len(labels)} labels are {int(labels[0]):+d}, so no SVM can separate two classes")
+
+    # fit; a convergence warning fails
     machine = SVC(kernel="linear", C=c, random_state=RANDOM_STATE, max_iter=MAX_ITERATIONS)
     with warnings.catch_warnings():
         warnings.simplefilter("error", ConvergenceWarning)
@@ -154,6 +144,8 @@ def rank(cells, vectors, measured, threshold=None, c=C, normalise=False):
     """The ranking of the kinds from the chains' vectors in fJ and their measured energies in fJ.
 
     The prediction of a chain is the sum of its vector, as the event sum's entries add up to it.
+    The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4
+    and 5, with chain energy in place of path delay.
     """
     vectors = np.asarray(vectors, dtype=float)
     if vectors.ndim != 2 or vectors.shape[1] != len(cells):
@@ -187,23 +179,25 @@ class Study:
         from trawlib.power.simulate import library_cells
 
         from .chains import read_chains
-        from .commands import build_dir, study_dir
         from .report import read_measured
         from .vectors import read_vectors
 
+        # library and chains
         self.config = config
         study = config.section("study")
         self.library_path = Path(library_path)
         if not self.library_path.is_file():
             raise RankError(f"{self.library_path}: no library")
         self.pins = library_cells(self.library_path)
-        chains = read_chains(study_dir(config) / "chains.txt", self.pins)
+        chains = read_chains(config.study_dir() / "chains.txt", self.pins)
         if count < 1 or count > len(chains):
             raise RankError(f"{count} chains asked for, the list holds {len(chains)}")
         self.listed = len(chains)
         self.chains = chains[:count]
-        self.vectors = read_vectors(study_dir(config) / "vectors.txt", self.chains, self.pins, study["vectors"])
-        energies, self.measured_by = read_measured(build_dir(config) / "measured.json", self.chains, study)
+
+        # vectors and measured energies
+        self.vectors = read_vectors(config.study_dir() / "vectors.txt", self.chains, self.pins, study["vectors"])
+        energies, self.measured_by = read_measured(config.study_build_dir() / "measured.json", self.chains, study)
         self.measured = np.array([energies[chain.name] for chain in self.chains])
         self.cells = list(config.cells)
         self.library = parse_file(self.library_path)
@@ -229,13 +223,15 @@ def _key(factor):
     return f"{factor:g}"
 
 
-def experiment(study, shifted=SHIFTED, ladder=LADDER, draws=DRAWS):
+def experiment(study, shifted, ladder=LADDER, draws=DRAWS):
     """Every figure of the ranking study as one JSON-ready document."""
     unknown = [cell for cell in shifted if cell not in study.cells]
     if unknown:
         raise RankError(f"shifted cells {', '.join(unknown)} are not cell kinds of the config")
     if GATE_FACTOR not in ladder:
         raise RankError(f"the ladder {list(ladder)} lacks the gate's factor {GATE_FACTOR:g}")
+
+    # baseline rankings
     vectors = study.predict(study.library)
     baseline = rank(study.cells, vectors, study.measured)
     document = {
@@ -255,6 +251,8 @@ def experiment(study, shifted=SHIFTED, ladder=LADDER, draws=DRAWS):
         "shift": {},
         "systematic": {"every_cell": SYSTEMATIC, "further": GATE_FACTOR, "cells": {}},
     }
+
+    # shift of one cell
     for cell in shifted:
         row = {}
         for factor in ladder:
@@ -271,13 +269,16 @@ def experiment(study, shifted=SHIFTED, ladder=LADDER, draws=DRAWS):
             "rankings": {_key(factor): row[_key(factor)]["ranking"] for factor in ladder},
             "weights": {_key(factor): row[_key(factor)]["weights"] for factor in ladder},
         }
-    # every cell of the library copy at the systematic factor, then one cell further
+
+    # systematic shift plus one cell
     systematic = scale(study.library, study.cells, GROUP, SYSTEMATIC)
     for cell in shifted:
         library = shifted_library(systematic, {cell: GATE_FACTOR}, study.chains)
         found = rank(study.cells, study.predict(library), study.measured)
         document["systematic"]["cells"][cell] = {"rank": found.rank(cell), "ranking": found.order,
                                                  "weights": found.weights}
+
+    # random factors
     seed = int(study.config.section("study")["seed"])
     generator = np.random.default_rng(seed)
     rows = []
@@ -310,15 +311,12 @@ def misses(document):
     return found
 
 
-def _short(cell):
-    return cell.removeprefix("sg13g2_")
-
-
 def _weight(value):
     return f"{value:+.4g}"
 
 
 def report_text(command, document, study, images):
+    short = study.config.short_name
     count, listed = document["chains"], study.listed
     baseline, normal = document["baseline"], document["baseline_normalised"]
     labels = baseline["labels"]
@@ -348,12 +346,12 @@ def report_text(command, document, study, images):
         "|---|---|---|---|---|---|",
     ]
     for place, (cell, other) in enumerate(zip(baseline["ranking"], normal["ranking"]), 1):
-        lines.append(f"| {place} | {_short(cell)} | {_weight(baseline['weights'][cell])} | {_short(other)} | "
+        lines.append(f"| {place} | {short(cell)} | {_weight(baseline['weights'][cell])} | {short(other)} | "
                      f"{_weight(normal['weights'][other])} | {document['mean_energy_fj'][other]:.2f} |")
     others = document["baseline_at_C"]
     lines += [
         "",
-        "At C = " + " and at C = ".join(f"{key} the ranking is {', '.join(_short(cell) for cell in value)}"
+        "At C = " + " and at C = ".join(f"{key} the ranking is {', '.join(short(cell) for cell in value)}"
                                         for key, value in others.items()) + ".",
         "",
         f"![baseline weights]({images['weights']})",
@@ -374,7 +372,7 @@ def report_text(command, document, study, images):
     for cell, row in document["shift"].items():
         smallest = _key(row["smallest_first"]) if row["smallest_first"] is not None else "none"
         places = " | ".join(str(row["ranks"][_key(factor)]) for factor in document["ladder"])
-        lines.append(f"| {_short(cell)} | {places} | {smallest} | {row['normalised_rank_at_gate']} |")
+        lines.append(f"| {short(cell)} | {places} | {smallest} | {row['normalised_rank_at_gate']} |")
     lines += [
         "",
         f"![rank of each shifted cell against the factor]({images['shift']})",
@@ -390,7 +388,7 @@ def report_text(command, document, study, images):
         "|---|---|---|",
     ]
     for cell, row in document["systematic"]["cells"].items():
-        lines.append(f"| {_short(cell)} | {row['rank']} | {', '.join(_short(name) for name in row['ranking'])} |")
+        lines.append(f"| {short(cell)} | {row['rank']} | {', '.join(short(name) for name in row['ranking'])} |")
     random = document["random"]
     lines += [
         "",
@@ -406,8 +404,8 @@ def report_text(command, document, study, images):
         "|---|---|---|---|",
     ]
     for index, row in enumerate(random["draws"], 1):
-        lines.append(f"| {index} | {row['spearman']:.3f} | {_short(row['true_ranking'][0])} "
-                     f"({row['factors'][row['true_ranking'][0]]:.3f}) | {_short(row['ranking'][0])} |")
+        lines.append(f"| {index} | {row['spearman']:.3f} | {short(row['true_ranking'][0])} "
+                     f"({row['factors'][row['true_ranking'][0]]:.3f}) | {short(row['ranking'][0])} |")
     lines += ["", f"![weight against factor]({images['random']})"]
     found = misses(document)
     lines += ["", "## Misses", ""]
@@ -416,7 +414,7 @@ def report_text(command, document, study, images):
     return "\n".join(lines) + "\n"
 
 
-def draw_weights(document, path):
+def draw_weights(document, path, short):
     figure = new_figure((9, 4))
     for index, (key, title) in enumerate((("baseline", "vectors in fJ"),
                                           ("baseline_normalised", "normalised by mean energy"))):
@@ -424,19 +422,19 @@ def draw_weights(document, path):
         row = document[key]
         cells = row["ranking"]
         axes.bar(range(len(cells)), [row["weights"][cell] for cell in cells], color="tab:blue")
-        axes.set_xticks(range(len(cells)), [_short(cell) for cell in cells], rotation=45, ha="right")
+        axes.set_xticks(range(len(cells)), [short(cell) for cell in cells], rotation=45, ha="right")
         axes.axhline(0, color="black", linewidth=0.8)
         axes.set_ylabel("SVM weight")
         axes.set_title(f"{title}, {document['chains']} chains")
     save_figure(figure, path)
 
 
-def draw_shift(document, path):
+def draw_shift(document, path, short):
     figure = new_figure((6, 4.5))
     axes = figure.add_subplot()
     ladder = document["ladder"]
     for cell, row in document["shift"].items():
-        axes.plot(ladder, [row["ranks"][_key(factor)] for factor in ladder], marker="o", label=_short(cell))
+        axes.plot(ladder, [row["ranks"][_key(factor)] for factor in ladder], marker="o", label=short(cell))
     axes.set_xlabel("factor on the cell's internal_power tables")
     axes.set_ylabel("rank of the shifted cell")
     axes.set_yticks(range(1, len(document["cells"]) + 1))
@@ -446,7 +444,7 @@ def draw_shift(document, path):
     save_figure(figure, path)
 
 
-def draw_random(document, path):
+def draw_random(document, path, short):
     figure = new_figure((6, 4.5))
     axes = figure.add_subplot()
     draws = document["random"]["draws"]
@@ -457,7 +455,7 @@ def draw_random(document, path):
             low, high = min(weights_of), max(weights_of)
             factors.append(row["factors"][cell])
             values.append((row["weights"][cell] - low) / (high - low) if high > low else 0.0)
-        axes.scatter(factors, values, s=14, label=_short(cell))
+        axes.scatter(factors, values, s=14, label=short(cell))
     axes.set_xlabel("factor drawn for the cell")
     axes.set_ylabel("SVM weight, each draw scaled to 0 .. 1")
     axes.set_title(f"{len(draws)} random draws, {document['chains']} chains")
@@ -473,19 +471,19 @@ def _write_json(path, document):
     temporary.replace(path)
 
 
-def run(config, count, report_path, library_path, command, shifted=SHIFTED, draws=DRAWS, json_name="ranking.json"):
-    from .commands import build_dir
-
+def run(config, count, report_path, library_path, command, shifted=None, draws=DRAWS, json_name="ranking.json"):
     study = Study(config, count, library_path)
+    if shifted is None:
+        shifted = config.section("study")["shifted"]
     document = experiment(study, shifted, LADDER, draws)
     document = {"comment": f"Written by '{command}'.", "command": command, "library": str(library_path),
                 "measured_by": study.measured_by, **document}
-    _write_json(build_dir(config) / json_name, document)
+    _write_json(config.study_build_dir() / json_name, document)
     report_path = Path(report_path)
     images = {name: f"{report_path.stem}_{name}.png" for name in ("weights", "shift", "random")}
-    draw_weights(document, report_path.with_name(images["weights"]))
-    draw_shift(document, report_path.with_name(images["shift"]))
-    draw_random(document, report_path.with_name(images["random"]))
+    draw_weights(document, report_path.with_name(images["weights"]), config.short_name)
+    draw_shift(document, report_path.with_name(images["shift"]), config.short_name)
+    draw_random(document, report_path.with_name(images["random"]), config.short_name)
     write_report(report_path, report_text(command, document, study, images))
     return document
 
@@ -511,9 +509,11 @@ def command_rank(args):
     except (RankError, ReportError, EditError, ChainError, EventError, VectorError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # console summary
     baseline = document["baseline"]
     print(f"baseline on {document['chains']} chains: "
-          + ", ".join(f"{_short(cell)} {baseline['weights'][cell]:+.4g}" for cell in baseline["ranking"]))
+          + ", ".join(f"{config.short_name(cell)} {baseline['weights'][cell]:+.4g}" for cell in baseline["ranking"]))
     for cell, row in document["shift"].items():
         smallest = _key(row["smallest_first"]) if row["smallest_first"] is not None else "none"
         print(f"shift {cell}: rank {row['rank_at_gate']} at {_key(GATE_FACTOR)}, first from {smallest}, "
@@ -522,7 +522,7 @@ def command_rank(args):
     print(f"random draws: Spearman median {random['median_spearman']:.3f}, worst {random['worst_spearman']:.3f}")
     for text in misses(document):
         print(f"miss: {text}")
-    print(f"wrote {report} with its plots and {Path('build/study') / config.name / json_name}")
+    print(f"wrote {report} with its plots and {config.study_build_dir() / json_name}")
     return 0
 
 

@@ -1,5 +1,3 @@
-"""The chain study's report: ngspice's energy of each chain against the event sum and OpenSTA."""
-
 import json
 import math
 import shlex
@@ -50,12 +48,13 @@ def summary(errors):
     return statistics.median(abs(value) for value in errors.values()), worst, errors[worst]
 
 
-# settings that must be the same in the measured run and in the prediction
+# settings the measurement must share
 _SAME = ("vectors", "spacing_ns", "ramp_ns", "last_load_ff")
 
 
 def read_measured(path, chains, study):
     """ngspice's energy in fJ of each chain and the command that measured them; a chain missing or failed is an error."""
+    # the measured file
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: no measured energies (run trawlib study simulate first)")
@@ -66,12 +65,16 @@ def read_measured(path, chains, study):
     entries = document.get("chains") if isinstance(document, dict) else None
     if not isinstance(entries, dict):
         raise ReportError(f"{path}: no 'chains' object")
+
+    # same settings as the config
     settings = document.get("study")
     if not isinstance(settings, dict):
         raise ReportError(f"{path}: no 'study' settings")
     different = [key for key in _SAME if settings.get(key) != study[key]]
     if different:
         raise ReportError(f"{path}: measured with other settings of {', '.join(different)} than the config's")
+
+    # energy of each chain
     reasons = {}
     for item in document.get("failed") or []:
         if isinstance(item, dict) and "chain" in item:
@@ -95,6 +98,8 @@ def read_measured(path, chains, study):
             failed.append(f"{chain.name} (measured on cells {entry.get('cells')}, the list has {cells})")
             continue
         energies[chain.name] = float(value)
+
+    # missing and failed chains
     problems = []
     if missing:
         problems.append(f"chains not in {path}: {', '.join(missing)}")
@@ -123,14 +128,15 @@ def report_text(command, config, library_path, rows, image, count, listed, measu
         "",
         f"The first {count} chains of the committed chain list of {listed}, each over its {study['vectors']} vectors at "
         f"{float(study['spacing_ns']):g} ns spacing, so a sequence of {study['vectors'] * float(study['spacing_ns']):g} ns. "
-        f"The measured energy is ngspice's integral of the VDD supply over the sequence, made by `{measured_by}`. "
+        "The measured energy is ngspice's integral of the power supplies' current over the sequence times the "
+        f"supply voltage, made by `{measured_by}`. "
         "The energy that the ideal sources deliver into input pins is not part of it."
         + (f" The other {listed - count} chains were not part of this report." if listed > count else ""),
         "",
         f"The event sum takes the tables of {library_path} event by event, at slews from its own propagation "
         f"(primary inputs {slew:g} ns from 20 % to 80 %) and the load of each net "
-        f"({float(study['last_load_ff']):g} fF on the last output). It adds C times VDD squared for each rising net "
-        "that a cell drives. " + (
+        f"({float(study['last_load_ff']):g} fF on the last output). It adds C times the supply voltage squared for "
+        "each rising net that a cell drives. " + (
             "Leakage is 0 in it because the library has no leakage yet." if not leakage else
             "Its leakage is the library's leakage of each state over the time the state holds."),
         "",
@@ -144,12 +150,16 @@ def report_text(command, config, library_path, rows, image, count, listed, measu
         "| method | median error % | worst error % | worst chain |",
         "|---|---|---|---|",
     ]
+
+    # summary of each method
     for label, errors in (
         ("event sum", {row.chain: row.predicted_pct for row in rows}),
         ("OpenSTA", {row.chain: row.sta_pct for row in rows}),
     ):
         median, worst, value = summary(errors)
         lines.append(f"| {label} | {median:.2f} | {_pct(value)} | {worst} |")
+
+    # plot and chain table
     lines += [
         "",
         f"![event sum and OpenSTA against ngspice]({image})",
@@ -158,7 +168,7 @@ def report_text(command, config, library_path, rows, image, count, listed, measu
         "|---|---|---|---|---|---|---|",
     ]
     for row in rows:
-        lines.append(f"| {row.chain} | {' '.join(cell.removeprefix('sg13g2_') for cell in row.cells)} | "
+        lines.append(f"| {row.chain} | {' '.join(config.short_name(cell) for cell in row.cells)} | "
                      f"{_fj(row.measured)} | {_fj(row.predicted)} | {_pct(row.predicted_pct)} | "
                      f"{_fj(row.sta)} | {_pct(row.sta_pct)} |")
     return "\n".join(lines) + "\n"
@@ -192,25 +202,26 @@ def run(config, count, report_path, library_path, command):
     from trawlib.power.simulate import library_cells
 
     from .chains import read_chains
-    from .commands import build_dir, study_dir
     from .events import EventLibrary, event_sum
     from .opensta import sta_energy
     from .vectors import read_vectors
 
+    # chains, vectors and measured energies
     study = config.section("study")
     library_path = Path(library_path)
     if not library_path.is_file():
         raise ReportError(f"{library_path}: no library")
     cells = library_cells(library_path)
-    chains = read_chains(study_dir(config) / "chains.txt", cells)
+    chains = read_chains(config.study_dir() / "chains.txt", cells)
     if count < 1 or count > len(chains):
         raise ReportError(f"--chains {count}: the list holds {len(chains)} chains")
     listed = len(chains)
     chains = chains[:count]
-    vectors = read_vectors(study_dir(config) / "vectors.txt", chains, cells, study["vectors"])
-    folder = build_dir(config)
+    vectors = read_vectors(config.study_dir() / "vectors.txt", chains, cells, study["vectors"])
+    folder = config.study_build_dir()
     measured, measured_by = read_measured(folder / "measured.json", chains, study)
 
+    # predictions of each chain
     library = EventLibrary(library_path)
     rows, kinds, events = [], {}, {}
     leakage = False
@@ -230,6 +241,7 @@ def run(config, count, report_path, library_path, command):
         events[chain.name] = [event.row() for event in prediction.events]
         leakage = leakage or prediction.leakage_in_library
 
+    # json files
     _write_json(folder / "vectors.json", {
         "comment": f"Written by '{command}': the event sum of each chain by cell kind, in fJ over the sequence. "
                    + ("Leakage is 0 as the library has none yet." if not leakage else ""),
@@ -240,6 +252,8 @@ def run(config, count, report_path, library_path, command):
         "comment": f"Written by '{command}': every event of the event sum; slews in ns, loads in pF.",
         "chains": events,
     })
+
+    # plot and report
     report_path = Path(report_path)
     image = f"{report_path.stem}.png"
     draw_scatter(rows, report_path.with_name(image))
@@ -261,12 +275,13 @@ def command_report(args):
     except (ReportError, StaPowerError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # console summary
     for label, errors in (("event sum", {row.chain: row.predicted_pct for row in rows}),
                           ("OpenSTA", {row.chain: row.sta_pct for row in rows})):
         median, worst, value = summary(errors)
         print(f"{label}: median error {median:.2f} %, worst {value:+.2f} % ({worst}), {len(rows)} chains")
-    print(f"wrote {report}, {report.with_name(report.stem + '.png')} and {Path('build/study') / config.name}"
-          "/vectors.json")
+    print(f"wrote {report}, {report.with_name(report.stem + '.png')} and {config.study_build_dir() / 'vectors.json'}")
     return 0
 
 

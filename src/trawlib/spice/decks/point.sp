@@ -4,8 +4,7 @@
 .temp {temp}
 .options {options}
 
-vvdd vdd 0 {vdd}
-vvss vss 0 0
+{supplies}
 {inputs}
 
 xdut {ports} {cell}

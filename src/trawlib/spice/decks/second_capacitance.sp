@@ -4,8 +4,7 @@
 .temp {temp}
 .options {options}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+{supplies}
 {sources}
 xcell {ports} {cell}
 cload {output} 0 {load}
@@ -21,6 +20,6 @@ ccharge charge 0 1f
 .meas tran charge_rise find v(charge) at={rise_start}
 .meas tran charge_fall find v(charge) at={fall_start}
 .meas tran charge_stop find v(charge) at={stop}
-.meas tran rise_capacitance param='(charge_fall-charge_rise)*1e-15/{vdd}'
-.meas tran fall_capacitance param='(charge_fall-charge_stop)*1e-15/{vdd}'
+.meas tran rise_capacitance param='(charge_fall-charge_rise)*1e-15/{rail}'
+.meas tran fall_capacitance param='(charge_fall-charge_stop)*1e-15/{rail}'
 .end

@@ -4,8 +4,7 @@
 .temp {temp}
 .options {options}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+{supplies}
 {sources}
 xcell {ports} {cell}
 cload {output} 0 {load}

@@ -4,19 +4,17 @@
 .temp {temp}
 .options {options}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+{supplies}
 {sources}
 xcell {ports} {cell}
 cload {output} 0 {load}
 
 * static copy in the state before the edge
-vstill still_vdd 0 {vdd}
 {still_sources}
 xstill {still_ports} {cell}
 
 * supply charge in fC
-fcharge charge 0 vsupply 1
+{supply_charge}
 ccharge charge 0 1f
 .ic v(charge)=0
 
@@ -26,5 +24,5 @@ ccharge charge 0 1f
 .meas tran charge_start find v(charge) at={start}
 .meas tran charge_end find v(charge) at={end}
 .meas tran leakage find i(vstill) at={start}
-.meas tran fall_power param='{vdd}*((charge_end-charge_start)*1e-15+leakage*{window})'
+.meas tran fall_power param='{rail}*((charge_end-charge_start)*1e-15+leakage*{window})'
 .end

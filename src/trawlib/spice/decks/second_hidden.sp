@@ -4,22 +4,19 @@
 .temp {temp}
 .options {options}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+{supplies}
 {sources}
 xcell {ports} {cell}
 cload {output} 0 {load}
 
 * static copies with the pin low and high
-vlow low_vdd 0 {vdd}
 {low_sources}
 xlow {low_ports} {cell}
-vhigh high_vdd 0 {vdd}
 {high_sources}
 xhigh {high_ports} {cell}
 
 * supply charge in fC
-fcharge charge 0 vsupply 1
+{supply_charge}
 ccharge charge 0 1f
 .ic v(charge)=0
 
@@ -31,6 +28,6 @@ ccharge charge 0 1f
 .meas tran charge_stop find v(charge) at={stop}
 .meas tran leakage_low find i(vlow) at={rise_start}
 .meas tran leakage_high find i(vhigh) at={fall_start}
-.meas tran rise_power param='{vdd}*((charge_fall-charge_rise)*1e-15+leakage_low*{window})'
-.meas tran fall_power param='{vdd}*((charge_stop-charge_fall)*1e-15+leakage_high*{window})'
+.meas tran rise_power param='{rail}*((charge_fall-charge_rise)*1e-15+leakage_low*{window})'
+.meas tran fall_power param='{rail}*((charge_stop-charge_fall)*1e-15+leakage_high*{window})'
 .end

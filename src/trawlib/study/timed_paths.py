@@ -5,35 +5,33 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
 
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import KitError
 from trawlib.characterize.logic import side_states
-from trawlib.characterize.worker import integration_options, spiceinit_text
-from trawlib.checks.second import SecondError, read_measures, run_deck
 from trawlib.liberty import LibertyError
 from trawlib.power.netlist import NetlistError
 from trawlib.power.simulate import library_cells
 from trawlib.reporting import provenance, write_report
+from trawlib.spice.deck import dc_source, integration_options, pwl_source, seconds, template, toggle_pairs
+from trawlib.spice.pool import run_workers
+from trawlib.spice.program import DeckError, read_measures, run_deck
 from trawlib.study import chains as chains_module
-from trawlib.study.commands import study_dir
 
 ROOT = Path(__file__).resolve().parents[3]
 SCRIPT = ROOT / "sta" / "path_delay.tcl"
 EDGES = ("rise", "fall")
-# 20-80 % share of a full-swing ramp
+# slew over the full ramp
 SLEW_SHARE = 0.6
 STEP_PS = 5.0
 LEAD_NS = 0.2
-# time from one input edge to the next and to the end; the output must have settled by then
+# input edge to the next and to the end; the output must settle within it
 WINDOW_NS = 3.0
 # run past the last level, which ngspice cannot find at the final time point
 TAIL_NS = 0.1
-# share of VDD within which the output counts as settled at a rail
+# settled band, share of swing
 SETTLED_SHARE = 0.02
 MEASURES = ("delay_rise", "delay_fall", "level_start", "level_between", "level_end")
 
@@ -49,7 +47,7 @@ class TimedPath:
     chain: str
     input: str
     output: str
-    # side input net -> 0 or 1
+    # side input net to level
     side: dict
     # per stage: (cell, input pin, output pin, +1 or -1)
     arcs: list
@@ -74,6 +72,7 @@ def sensitise(chain, cells):
     Each stage's other inputs take the first sensitizing state of its path input, in the order
     the inputs are listed in the library.
     """
+    # one arc a stage
     side = {}
     arcs = []
     pins = []
@@ -95,6 +94,8 @@ def sensitise(chain, cells):
             side[chain.primary_input(k, name)] = level
         arcs.append((stage.cell, pin, output, 1 if sense == "positive_unate" else -1))
         pins += [f"{chain.instance(k)}/{pin}", f"{chain.instance(k)}/{output}"]
+
+    # input port to output port
     start = chain.primary_input(0, arcs[0][1])
     end = chain.output_net(len(chain.stages) - 1)
     return TimedPath(chain.name, start, end, side, arcs, [start, *pins, end])
@@ -106,6 +107,7 @@ _PATH = re.compile(r"trawlib: path (rise|fall) (min|max) ([\^v]) (\S+)((?: \S+)+
 
 def parse_sta(text, timed):
     """Max and min delay in seconds of each input edge; any other line, or a path that differs, fails."""
+    # counts and paths by line
     counts = {}
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -127,10 +129,10 @@ def parse_sta(text, timed):
         if (edge, kind) in found:
             raise TimedPathError(f"line {number}: a second {kind} path for a {edge} at {timed.input}")
         try:
-            seconds = float(value)
+            arrival = float(value)
         except ValueError:
             raise TimedPathError(f"line {number}: arrival '{value}' is not a number") from None
-        if not math.isfinite(seconds) or seconds <= 0:
+        if not math.isfinite(arrival) or arrival <= 0:
             raise TimedPathError(f"line {number}: arrival {value} is not a positive delay")
         expected = "^" if timed.output_edge(edge) == "rise" else "v"
         if end != expected:
@@ -140,7 +142,9 @@ def parse_sta(text, timed):
         if through != timed.pins:
             raise TimedPathError(f"line {number}: OpenSTA's {edge} path runs through {' '.join(through)}, "
                                  f"not {' '.join(timed.pins)}")
-        found[(edge, kind)] = seconds
+        found[(edge, kind)] = arrival
+
+    # both paths of each edge
     delays = {}
     for edge in EDGES:
         if edge not in counts:
@@ -192,45 +196,41 @@ class Setting:
         return SLEW_SHARE * self.ramp_ns
 
 
-def _seconds(value_ns):
-    return f"{value_ns * 1e-9:.9g}"
-
-
 def deck_text(setting, chain, timed):
     config = setting.config
-    corner = config.section("corner")
-    vdd = config.vdd
+    rail = config.power_supplies[0].volts
     rise_start = LEAD_NS
     fall_start = rise_start + setting.window_ns
     stop = fall_start + setting.window_ns
-    pairs = [(0.0, 0.0), (rise_start, 0.0), (rise_start + setting.ramp_ns, vdd),
-             (fall_start, vdd), (fall_start + setting.ramp_ns, 0.0)]
-    pwl = " ".join(f"{_seconds(moment)} {volts:.6g}" for moment, volts in pairs)
-    sources = [f"vpath {timed.input} 0 pwl({pwl})"]
-    sources += [f"vside_{name} {name} 0 {level * vdd:.6g}" for name, level in timed.side.items()]
+
+    # path input and side sources
+    pairs = toggle_pairs([rise_start, fall_start], setting.ramp_ns, rail)
+    sources = [pwl_source("vpath", timed.input, pairs)]
+    sources += [dc_source(f"vside_{name}", name, level * rail) for name, level in timed.side.items()]
+
+    # extracted cells of the chain
     kinds = sorted({stage.cell for stage in chain.stages})
     includes = [f".include {Path(config.netlist(cell)).resolve()}" for cell in kinds]
-    instances = chains_module.spice(chain, setting.cells, setting.ports, setting.load_ff)
-    template = resources.files("trawlib.spice").joinpath("decks", "timed_path.sp").read_text()
-    return template.format(
-        chain=chain.name, input=timed.input, output=timed.output,
-        models=corner["models"], section=corner["section"], includes="\n".join(includes), temp=corner["temp"],
-        options=integration_options(config.section("simulation")), vdd=f"{vdd:.6g}",
+    instances = chains_module.spice(chain, setting.cells, setting.ports, config.supplies, setting.load_ff)
+    return template("timed_path.sp").format(
+        **config.model_fields(),
+        chain=chain.name, input=timed.input, output=timed.output, includes="\n".join(includes),
+        options=integration_options(config.section("simulation")), supplies=config.supply_lines(),
         sources="\n".join(sources), instances="\n".join(instances),
-        step=f"{setting.step_ps * 1e-12:.6g}", stop=_seconds(stop), finish=_seconds(stop + TAIL_NS),
-        half=f"{0.5 * vdd:.6g}",
+        step=f"{setting.step_ps * 1e-12:.6g}", stop=seconds(stop), finish=seconds(stop + TAIL_NS),
+        half=f"{0.5 * rail:.6g}",
         rise_output=timed.output_edge("rise"), fall_output=timed.output_edge("fall"),
-        rise_start=_seconds(rise_start), fall_start=_seconds(fall_start),
+        rise_start=seconds(rise_start), fall_start=seconds(fall_start),
     )
 
 
-def spice_delays(measures, timed, vdd):
+def spice_delays(measures, timed, rail):
     """Delay in seconds of each input edge, once the output is seen settled at the right rail each time."""
     low_first = timed.sense > 0
-    expected = {"level_start": 0.0 if low_first else vdd, "level_between": vdd if low_first else 0.0,
-                "level_end": 0.0 if low_first else vdd}
+    expected = {"level_start": 0.0 if low_first else rail, "level_between": rail if low_first else 0.0,
+                "level_end": 0.0 if low_first else rail}
     for name, level in expected.items():
-        if abs(measures[name] - level) > SETTLED_SHARE * vdd:
+        if abs(measures[name] - level) > SETTLED_SHARE * rail:
             raise TimedPathError(f"{timed.output} is at {measures[name]:.4g} V for {name}, "
                                  f"not settled at {level:.4g} V")
     delays = {}
@@ -245,12 +245,12 @@ def spice_delays(measures, timed, vdd):
 def run_spice(setting, chain, timed, run_dir):
     config = setting.config
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(spiceinit_text(config.kit_file("spiceinit")))
+    (run_dir / ".spiceinit").write_text(config.spiceinit())
     deck = run_dir / "path.sp"
     deck.write_text(deck_text(setting, chain, timed))
     max_points = config.section("simulation")["max_time_points"]
-    measures = read_measures(run_deck(deck, config.data["kit"], max_points), MEASURES)
-    return spice_delays(measures, timed, config.vdd)
+    measures = read_measures(run_deck(deck, config.environment, max_points), MEASURES)
+    return spice_delays(measures, timed, config.power_supplies[0].volts)
 
 
 @dataclass
@@ -300,13 +300,15 @@ def check_chain(setting, chain, run_dir, bound_pct):
         timed = sensitise(chain, setting.cells)
         for row in rows:
             row.output_edge = timed.output_edge(row.edge)
+
+        # netlist and both tools
         run_dir.mkdir(parents=True, exist_ok=True)
         netlist_path = run_dir / f"{chain.name}.v"
         netlist_path.write_text(chains_module.verilog(chain, setting.cells))
         sta = run_sta(setting.liberty, netlist_path, chain.name, timed, setting.transition_ns,
                       setting.load_ff * 1e-3)
         spice = run_spice(setting, chain, timed, run_dir)
-    except (TimedPathError, SecondError, chains_module.ChainError, NetlistError, KitError, OSError,
+    except (TimedPathError, DeckError, chains_module.ChainError, NetlistError, KitError, OSError,
             config_module.ConfigError) as error:
         for row in rows:
             row.reason = str(error)
@@ -316,6 +318,11 @@ def check_chain(setting, chain, run_dir, bound_pct):
         row.sta_min = sta[row.edge]["min"]
         row.spice = spice[row.edge]
     return rows, time.perf_counter() - started
+
+
+def check_job(job, link, slots):
+    """check_chain in a worker of its own."""
+    return check_chain(*job)
 
 
 def choose(chains, names, count):
@@ -337,7 +344,7 @@ def _ns(value):
     return "-" if value is None else f"{value * 1e9:.6f}"
 
 
-def report_text(command, rows, seconds, setting, bound_pct):
+def report_text(command, rows, elapsed, setting, bound_pct):
     lines = [
         "# Timed paths against ngspice",
         "",
@@ -366,6 +373,8 @@ def report_text(command, rows, seconds, setting, bound_pct):
             f"| {row.chain} | {row.stages} | {row.edge} | {row.output_edge} | {_ns(row.sta)} | {_ns(row.sta_min)} | "
             f"{_ns(row.spice)} | {row.error_pct:.3f} | {'pass' if row.passed else 'miss'} |"
         )
+
+    # worst row and closing line
     found = worst(rows)
     failed = [row for row in rows if not row.passed]
     chains = len({row.chain for row in rows})
@@ -373,18 +382,19 @@ def report_text(command, rows, seconds, setting, bound_pct):
         head = f"The worst is {found.chain} with a {found.edge} at the input, which did not run."
     else:
         head = f"The worst is {found.chain} with a {found.edge} at the input, {found.error_pct:.3f} %."
-    lines += ["", f"{head} {len(failed)} of {len(rows)} rows fail. The {chains} chains took {seconds:.1f} s."]
+    lines += ["", f"{head} {len(failed)} of {len(rows)} rows fail. The {chains} chains took {elapsed:.1f} s."]
     return "\n".join(lines) + "\n"
 
 
 def main(args):
+    # config, chains and setting
     started = time.perf_counter()
     try:
         config = config_module.load(args.config)
         study = config.section("study")
         liberty = Path(args.library) if getattr(args, "library", None) else config.library_path()
         cells = library_cells(liberty)
-        listed = chains_module.read_chains(study_dir(config) / "chains.txt", cells)
+        listed = chains_module.read_chains(config.study_dir() / "chains.txt", cells)
         chosen = choose(listed, args.chains, study["timed_paths"])
         ports = chains_module.library_ports(config, sorted({stage.cell for chain in chosen for stage in chain.stages}))
         step = STEP_PS if getattr(args, "step", None) is None else args.step
@@ -395,25 +405,43 @@ def main(args):
             config_module.ConfigError) as error:
         print(f"paths: fail: {error}")
         return 1
+
+    # one worker a chain
     bound_pct = study["timed_bound_pct"]
     run_root = Path("build/run") / config.name / "paths"
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(check_chain, setting, chain, run_root / chain.name, bound_pct) for chain in chosen]
-        rows = []
-        for future in futures:
-            chain_rows, seconds = future.result()
-            for row in chain_rows:
-                print(row.line())
-            print(f"{chain_rows[0].chain}: {seconds:.1f} s")
-            sys.stdout.flush()
-            rows += chain_rows
-    seconds = time.perf_counter() - started
+    jobs = [(chain.name, len(chain.stages), (setting, chain, run_root / chain.name, bound_pct)) for chain in chosen]
+
+    def handle(name, message):
+        chain_rows, chain_seconds = message[1]
+        for row in chain_rows:
+            print(row.line())
+        print(f"{name}: {chain_seconds:.1f} s")
+        sys.stdout.flush()
+
+    outcome = run_workers(jobs, args.jobs, check_job, handle)
+
+    # rows in chain order
+    lost = dict(outcome.failures)
+    rows = []
+    for chain in chosen:
+        if chain.name in outcome.results:
+            rows += outcome.results[chain.name][0]
+            continue
+        # lost workers fail both rows
+        reason = lost.get(chain.name, "the worker sent no result")
+        for edge in EDGES:
+            row = Row(chain.name, len(chain.stages), edge, reason=reason, bound_pct=bound_pct)
+            print(row.line())
+            rows.append(row)
+
+    # summary and report
+    elapsed = time.perf_counter() - started
     found = worst(rows)
     failed = [row for row in rows if not row.passed]
     print(f"paths: {len(chosen)} chains, {len(rows)} rows, {len(failed)} failed, worst {found.chain} {found.edge} "
-          f"{found.error_pct:.3f} %, limit {bound_pct:g} %, {seconds:.1f} s")
+          f"{found.error_pct:.3f} %, limit {bound_pct:g} %, {elapsed:.1f} s")
     if args.report:
         command = " ".join(["trawlib", *getattr(args, "argv", ["check", "paths", args.config])])
-        write_report(args.report, report_text(command, rows, seconds, setting, bound_pct))
+        write_report(args.report, report_text(command, rows, elapsed, setting, bound_pct))
         print(f"wrote {args.report}")
     return 1 if failed else 0

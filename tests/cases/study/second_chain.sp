@@ -4,14 +4,13 @@
 .temp {temp}
 .options {options}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+{supplies}
 {sources}
 
 {instances}
 
 * supply charge in fC
-fcharge charge 0 vsupply 1
+{supply_charge}
 ccharge charge 0 1f
 .ic v(charge)=0
 
@@ -19,5 +18,5 @@ ccharge charge 0 1f
 .tran {step} {finish} 0 {step}
 
 .meas tran charge_end find v(charge) at={stop}
-.meas tran energy param='{vdd}*charge_end*1e-15'
+.meas tran energy param='{rail}*charge_end*1e-15'
 .end

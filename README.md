@@ -55,26 +55,28 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 
 ## Why libngspice
 
-ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the PSP models and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default.
+ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the PSP models and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`, in children forked after that load. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Every `source` of a deck is counted as a model load, by the worker and by each child, and the raw file of a cell gives the largest count (`model_loads`). Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default. The `ngspice` program runs only the independent decks of the second simulations and the timed paths.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `src/trawlib/liberty/` | Liberty parser, tree, writer and table lookup |
-| `src/trawlib/spice/` | libngspice binding, deck templates, waveform measurement |
-| `src/trawlib/characterize/` | config, kit, states, point plans, workers, refinement, model and library builder, convergence study |
-| `src/trawlib/liberty/edit.py` | subset, merge, scale and set |
+| `src/trawlib/liberty/` | Liberty parser, tree, writer, table lookup, the edits (subset, merge, scale, set) and their commands |
+| `src/trawlib/spice/` | the one simulation core: libngspice binding, the session that loads a deck once and runs operating points and transients in it, deck templates and source text, the runner of the `ngspice` program, the pool of forked children and slots, waveform measurement |
+| `src/trawlib/characterize/` | config and kit description (supplies, models, header, grids, netlist ports, raw files), states, point plans, workers, refinement, model and library builder and writer, convergence study |
 | `src/trawlib/power/` | netlist reader, zero-delay simulation, VCD writer and reader, the own power sum |
-| `src/trawlib/study/` | chains, vectors, chain simulation, event sum, OpenSTA's chain energy, the study report |
-| `study/` | the committed chain list and vectors of each config |
 | `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check, the kit comparison, the power comparison with OpenSTA, the OpenSTA and Yosys readers |
+| `src/trawlib/study/` | chains, vectors, chain simulation, event sum, OpenSTA's chain energy, timed paths, the study report and ranking |
+| `src/trawlib/cli.py` | the `trawlib` command: argument parsing and dispatch |
+| `study/` | the committed chain list and vectors of each config |
 | `sta/` | Tcl scripts for OpenSTA |
 | `bench/` | benchmarks, run by `make bench` and not by CI |
 | `configs/` | one TOML file per library; a sample config takes its base's settings and names its own cells |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `signoff/` | the signoff configurations, the locked limits and the pending list |
 | `lib/`, `reports/` | the committed library and short reports |
 | `doc/` | the reference manual |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted-fault patches |
+
+Imports go one way: `liberty/` and `spice/` know nothing of the rest, `characterize/` builds on them, then `power/`, `checks/` and `study/` in that order, and `cli.py` sits on top (`tests/test_imports.py`). Only the config and its kit description name a supply pin or a kit.
 
 The method is described in `doc/characterisation.rst`, and the project's design-review table is `doc/design_review.rst`.
