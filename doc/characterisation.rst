@@ -901,10 +901,13 @@ Run time
 --------
 
 ``make bench`` characterises the seven cells afresh at ``-j 8`` and ``-j 2``
-(``bench/characterize.py``) and writes ``reports/bench.md``. Its figures for the
-step control, children and probing rule are these. The ``-j 2`` run used the
-code of commit 2eda9ce and the ``-j 8`` run that of commit 8bf840e, which only
-merges the two acceptance routines into one.
+(``bench/characterize.py``) and writes ``reports/bench.md``. The ``-j 8`` run
+used commit 2377d69. The ``-j 2`` run, pinned to two processors, used the
+uncommitted tree that became that commit, whose characteriser kept the
+leakage of each state in the worker instead of the session. The raw records
+of all seven cells are equal between the two runs, record for record with the
+CPU fields left out. The model loads are counted by each session, in the
+workers and in their children, and the largest count of a cell is given.
 
 .. list-table::
    :header-rows: 1
@@ -915,34 +918,33 @@ merges the two acceptance routines into one.
      - ``-j 2``, 2 processors
      - Goal
    * - Wall time
-     - 12.7 min
-     - 45.3 min
+     - 10.7 min
+     - 44.1 min
      - under 10 min at ``-j 8``
    * - Transients
      - 12,417
      - 12,417
      -
    * - CPU of the whole process tree a transient
-     - 472 ms
-     - 431 ms
+     - 409 ms
+     - 423 ms
      -
    * - Parallel efficiency (CPU over wall times slots)
-     - 0.96
-     - 0.98
+     - 0.99
+     - 0.99
      - at least 0.8
-   * - Model loads a cell
+   * - Model loads a cell, measured
      - 1
      - 1
      - 1
 
-a221oi_1 takes 7,493 of the transients and about 60 % of the CPU. With the code
-of commit 5327aa7, the issue "Characteriser throughput and robustness for the
-seven-cell library" measured 2,395 transients for mux2_1 and stopped a221oi_1
-unfinished after 35 minutes at ``-j 4``. mux2_1 now takes 1,209. The goal of
-10 minutes at ``-j 8`` is missed by 2.7 minutes, and every other goal is met.
+a221oi_1 takes 7,493 of the transients and about 60 % of the ngspice CPU. The
+unseen-point check of the seven cells at ``-j 8`` took 70 s and passed at
+every table, with one model load a cell. The goal of 10 minutes at ``-j 8`` is
+missed by 0.7 minutes, and every other goal is met.
 
 The seven cells cannot be characterised afresh in CI within 40 minutes on two
-cores: their characterisation alone took 45.3 minutes at ``-j 2``. ``make
+cores: their characterisation alone took 44.1 minutes at ``-j 2``. ``make
 lib`` therefore characterises all seven, builds the sample library of
 ``configs/sg13g2_typ_sample.toml`` from the same raw files, and both are
 committed. ``make test`` characterises the sample afresh (nor2b_2, xnor2_1 and

@@ -11,7 +11,7 @@ The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) w
 | `make lib` | set-up, extraction, characterisation of the seven cells, and the library and the sample library in `build/lib/` with their copies in `lib/` |
 | `make test` | set-up, then the sample characterised afresh, the seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA among them) and `signoff run` |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 12.7 minutes at `-j 8` and 45.3 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
+Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
