@@ -975,6 +975,15 @@ timed-path gate added (chapters "Power" and "Energy study"), a clean clone of
 commit 78ecbe9 took 1,272 s in the same way. Its study simulated the 30 chains
 in 111 s, its unit tests took 339.5 s, and the timed paths 24.3 s.
 
+With the one simulation core of ``spice/``, a clean clone of commit 0481e43
+took 1,399 s in the same way. Its characterisation of the sample ran 2,075
+transients with 1,112.3 s of CPU in ngspice and one model load a cell, the
+study simulated the 30 chains in 128.8 s, the 751 unit tests took 369.0 s,
+the unseen-point check 34.6 s, the second simulations 17.3 s, the timed paths
+32.8 s, and the planted faults of ``signoff run`` 47 s. The timed paths now
+start one worker a chain through the pool, which costs a process start and
+the imports for each of the 20 chains. SIGNOFF PASS was its verdict.
+
 .. list-table::
    :header-rows: 1
    :widths: 46 54
