@@ -1,4 +1,5 @@
 import os
+import signal
 import time
 from pathlib import Path
 
@@ -85,14 +86,33 @@ def test_workers_hold_at_most_the_slots_and_failures_are_named(tmp_path):
     assert busiest == 2
 
 
-def test_an_unexpected_message_stops_the_run_without_waiting_on_workers(tmp_path):
+class Held(Exception):
+    pass
+
+
+def waiter(job, link, slots):
+    link.send("progress", 1)
+    link.send("want", 1, 1.0)
+    link.connection.recv()
+    return "granted"
+
+
+def test_an_unexpected_message_stops_the_run_without_waiting_on_workers():
     def handle(name, message):
         raise RuntimeError(f"refused {message[0]}")
 
-    begun = time.monotonic()
-    with pytest.raises(RuntimeError, match="refused progress"):
-        run_workers([(name, 1, (str(tmp_path), name)) for name in ("first", "second")], 1, sleeper, handle)
-    assert time.monotonic() - begun < 30
+    def held(number, frame):
+        raise Held("the run waited on a worker that waits for its slot")
+
+    # a worker left waiting for its slot would hold the run for ever
+    previous = signal.signal(signal.SIGALRM, held)
+    signal.alarm(30)
+    try:
+        with pytest.raises(RuntimeError, match="refused progress"):
+            run_workers([("waiting", 1, None)], 1, waiter, handle)
+    finally:
+        signal.alarm(0)
+        signal.signal(signal.SIGALRM, previous)
 
 
 def test_the_cost_grows_with_the_window_and_a_finer_step():
