@@ -122,3 +122,18 @@ def test_a_netlist_cell_outside_the_library_fails():
     assert consumers._instances(netlist.replace("nokit_and2_1", "sg13g2_inv_1"), {"sg13g2_inv_1"}) == {
         "sg13g2_inv_1": 2
     }
+
+
+def test_opensta_gets_only_the_settings_given(tmp_path, monkeypatch):
+    from trawlib.checks.consumers import opensta
+
+    script = tmp_path / "settings.tcl"
+    script.write_text('puts "stale [info exists env(TRAWLIB_STALE)] given $env(TRAWLIB_GIVEN)"\n')
+    monkeypatch.setenv("TRAWLIB_STALE", "1")
+    assert opensta(script, {"GIVEN": "7"}, ConsumerError).strip().splitlines()[-1] == "stale 0 given 7"
+    failing = tmp_path / "failing.tcl"
+    failing.write_text("exit 3\n")
+    with pytest.raises(ConsumerError, match="sta exited with 3"):
+        opensta(failing, {}, ConsumerError)
+    with pytest.raises(ConsumerError, match="no such script"):
+        opensta(tmp_path / "absent.tcl", {}, ConsumerError)

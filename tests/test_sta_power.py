@@ -107,7 +107,7 @@ def test_an_instance_missing_on_either_side_fails():
 def test_a_missing_tool_or_script_fails(monkeypatch, tmp_path):
     with pytest.raises(StaPowerError, match="no such script"):
         sta_power.run_sta("a.lib", "a.v", "t", "a.vcd", 0.1, 10, script=tmp_path / "absent.tcl")
-    monkeypatch.setattr(sta_power.shutil, "which", lambda name: None)
+    monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(StaPowerError, match="sta is not on PATH"):
         sta_power.run_sta("a.lib", "a.v", "t", "a.vcd", 0.1, 10)
 

@@ -23,6 +23,24 @@ def _tool(name):
     return path
 
 
+def opensta(script, settings, error):
+    """OpenSTA on a Tcl script that reads its TRAWLIB_ settings; its output, or error on a failed run."""
+    if shutil.which("sta") is None:
+        raise error("sta is not on PATH")
+    if not Path(script).is_file():
+        raise error(f"{script}: no such script")
+
+    # no stale setting from the caller's environment
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("TRAWLIB_")}
+    environment.update({f"TRAWLIB_{name}": value for name, value in settings.items()})
+    run = subprocess.run(
+        ["sta", "-no_init", "-no_splash", "-exit", str(script)], env=environment, capture_output=True, text=True,
+    )
+    if run.returncode != 0:
+        raise error(f"sta exited with {run.returncode}: {(run.stdout + run.stderr)[-2000:]}")
+    return run.stdout + run.stderr
+
+
 def _cell_names(liberty):
     return [unquote(cell.args[0]) for cell in parse_file(liberty).groups("cell")]
 

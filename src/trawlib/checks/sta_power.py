@@ -1,13 +1,11 @@
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from trawlib.checks.consumers import opensta
 from trawlib.liberty import LibertyError
 from trawlib.reporting import provenance, write_report
 
@@ -124,25 +122,13 @@ def parse_report(text):
 
 def run_sta(liberty, netlist, top, vcd, input_transition_ns, period_ns, script=SCRIPT, load_ff=None):
     """OpenSTA's report of the netlist; load_ff, when given, is set on every output port."""
-    if shutil.which("sta") is None:
-        raise StaPowerError("sta is not on PATH")
-    if not Path(script).is_file():
-        raise StaPowerError(f"{script}: no such script")
-    environment = dict(
-        os.environ,
-        TRAWLIB_LIBERTY=str(Path(liberty).resolve()), TRAWLIB_NETLIST=str(Path(netlist).resolve()),
-        TRAWLIB_TOP=top, TRAWLIB_VCD=str(Path(vcd).resolve()),
-        TRAWLIB_INPUT_TRANSITION=f"{input_transition_ns:g}", TRAWLIB_PERIOD=f"{period_ns:g}",
-    )
-    environment.pop("TRAWLIB_LOAD_FF", None)
+    settings = {
+        "LIBERTY": str(Path(liberty).resolve()), "NETLIST": str(Path(netlist).resolve()), "TOP": top,
+        "VCD": str(Path(vcd).resolve()), "INPUT_TRANSITION": f"{input_transition_ns:g}", "PERIOD": f"{period_ns:g}",
+    }
     if load_ff is not None:
-        environment["TRAWLIB_LOAD_FF"] = f"{load_ff:.9g}"
-    run = subprocess.run(
-        ["sta", "-no_init", "-no_splash", "-exit", str(script)], env=environment, capture_output=True, text=True,
-    )
-    if run.returncode != 0:
-        raise StaPowerError(f"sta exited with {run.returncode}: {(run.stdout + run.stderr)[-2000:]}")
-    return parse_report(run.stdout + run.stderr)
+        settings["LOAD_FF"] = f"{load_ff:.9g}"
+    return parse_report(opensta(script, settings, StaPowerError))
 
 
 def compare(own, sta, instance_names):

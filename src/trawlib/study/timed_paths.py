@@ -1,8 +1,5 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -11,6 +8,7 @@ from pathlib import Path
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import KitError
 from trawlib.characterize.logic import side_states
+from trawlib.checks.consumers import opensta
 from trawlib.liberty import LibertyError
 from trawlib.power.netlist import NetlistError
 from trawlib.power.simulate import library_cells
@@ -159,23 +157,13 @@ def parse_sta(text, timed):
 
 
 def run_sta(liberty, netlist_path, top, timed, transition_ns, load_pf, script=SCRIPT):
-    if shutil.which("sta") is None:
-        raise TimedPathError("sta is not on PATH")
-    if not Path(script).is_file():
-        raise TimedPathError(f"{script}: no such script")
-    environment = dict(
-        os.environ,
-        TRAWLIB_LIBERTY=str(Path(liberty).resolve()), TRAWLIB_NETLIST=str(Path(netlist_path).resolve()),
-        TRAWLIB_TOP=top, TRAWLIB_INPUT=timed.input, TRAWLIB_OUTPUT=timed.output,
-        TRAWLIB_CASES=" ".join(f"{name}={level}" for name, level in timed.side.items()),
-        TRAWLIB_INPUT_TRANSITION=f"{transition_ns:.9g}", TRAWLIB_LOAD=f"{load_pf:.9g}",
-    )
-    run = subprocess.run(
-        ["sta", "-no_init", "-no_splash", "-exit", str(script)], env=environment, capture_output=True, text=True,
-    )
-    if run.returncode != 0:
-        raise TimedPathError(f"sta exited with {run.returncode}: {(run.stdout + run.stderr)[-2000:]}")
-    return parse_sta(run.stdout + run.stderr, timed)
+    settings = {
+        "LIBERTY": str(Path(liberty).resolve()), "NETLIST": str(Path(netlist_path).resolve()), "TOP": top,
+        "INPUT": timed.input, "OUTPUT": timed.output,
+        "CASES": " ".join(f"{name}={level}" for name, level in timed.side.items()),
+        "INPUT_TRANSITION": f"{transition_ns:.9g}", "LOAD": f"{load_pf:.9g}",
+    }
+    return parse_sta(opensta(script, settings, TimedPathError), timed)
 
 
 @dataclass
