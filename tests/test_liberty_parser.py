@@ -214,3 +214,60 @@ def test_bundle_and_bus_groups():
     assert bundle.find("pin", "D0").attribute("capacitance") == "0.001"
     assert [pin.args for pin in cell.find("bus", "Q").groups("pin")] == [["Q[3:0]"], ["Q[2]"]]
     assert tree.find("type", "bus4").attribute("bit_from") == "3"
+
+
+@pytest.mark.parametrize(
+    "name, column, message",
+    [
+        ("byte_before_name.lib", 1, "byte 0xdd outside a string or comment"),
+        ("bytes_before_string.lib", 16, "byte 0xe3 outside a string or comment"),
+    ],
+)
+def test_bytes_outside_strings_are_refused(name, column, message):
+    path = CASES / "bytes" / name
+    with pytest.raises(LibertyError) as caught:
+        parse_file(path)
+    assert (caught.value.file, caught.value.line, caught.value.column) == (str(path), 17, column)
+    assert caught.value.message == message
+
+
+@pytest.mark.parametrize(
+    "character, message",
+    [
+        ("\x00", "control character 0x00"),
+        ("\x0c", "control character 0x0c"),
+        ("\x1f", "control character 0x1f"),
+        ("\x7f", "control character 0x7f"),
+        ("\x80", "character U+0080"),
+        ("\u00e9", "character U+00E9"),
+        ("\u00a0", "character U+00A0"),
+        ("\udc80", "byte 0x80"),
+        ("\udcff", "byte 0xff"),
+    ],
+)
+@pytest.mark.parametrize("place", ["before a name", "in a name", "before a value", "in a group argument"])
+def test_characters_outside_printable_ascii_are_refused(character, message, place):
+    text = {
+        "before a name": "library (x) {\n  a : 1;\n  {c}b : 2;\n}\n",
+        "in a name": "library (x) {\n  a : 1;\n  b{c} : 2;\n}\n",
+        "before a value": "library (x) {\n  a : 1;\n  b : {c}2;\n}\n",
+        "in a group argument": "library (x) {\n  a : 1;\n  g (n{c}) {\n  }\n}\n",
+    }[place].replace("{c}", character)
+    with pytest.raises(LibertyError) as caught:
+        parse_text(text, "x.lib")
+    assert caught.value.line == 3
+    assert caught.value.column == text.split("\n")[2].index(character) + 1
+    assert caught.value.message == f"{message} outside a string or comment"
+
+
+def test_printable_ascii_space_and_tab_are_read():
+    # the edges of the allowed set: space, tab, '!' and '~'
+    tree = parse_text("library (x) {\n\ta : !~;\n  b : 1;\n}\n")
+    assert tree.children == [Attribute("a", "!~"), Attribute("b", "1")]
+
+
+@pytest.mark.parametrize("character", ["\x01", "\x0c", "\x7f", "\u00e9", "\udcdd"])
+def test_any_character_is_kept_inside_strings_and_comments(character):
+    text = f'library (x) {{\n  a : "p{character}q";\n  /* {character} */ b : 2; // {character}\n}}\n'
+    tree = parse_text(text)
+    assert tree.children == [Attribute("a", f'"p{character}q"'), Attribute("b", "2")]

@@ -22,15 +22,20 @@ class LibertyError(Exception):
         return f"{self.file}:{self.line}:{self.column}: {self.message}"
 
 
-# whitespace, comments and continuations are swallowed before each token;
-# a word may hold a bus range such as A[9:0]
+# Outside strings and comments a file holds printable ASCII, space, tab and
+# line ends only; any other character is a token of its own and an error.
+# A word may hold a bus range such as A[9:0].
+_PRINTABLE = "".join(chr(code) for code in range(0x21, 0x7F))
+_WORD = "[" + "".join(re.escape(c) for c in _PRINTABLE if c not in '{}():;,"\\/[') + "]"
+_RANGE = "[" + "".join(re.escape(c) for c in _PRINTABLE if c not in '{}();,"\\]') + "]"
+_NAME = "[" + "".join(re.escape(c) for c in _PRINTABLE if c not in '{}():;,"\\/') + "]"
 _TOKEN = re.compile(
-    r"""
-    (?>(?:\s++|/\*.*?\*/|//[^\n]*+|\\[ \t]*+\r?\n)*)
+    rf"""
+    (?>(?:[ \t\r\n]++|/\*.*?\*/|//[^\n]*+|\\[ \t]*+\r?\n)*)
     (?:
-        (?P<punct>[{}():;,])
+        (?P<punct>[{{}}():;,])
       | (?P<string>"[^"\\]*+(?:\\.[^"\\]*+)*+")
-      | (?P<word>(?:[^\s{}():;,"\\/\[]++|\[[^\s{}();,"\\\]]*+\]|\[|/(?![/*]))++)
+      | (?P<word>(?:{_WORD}++|\[{_RANGE}*+\]|\[|/(?![/*]))++)
       | (?P<end>\Z)
       | (?P<bad>/\*|.)
     )
@@ -42,13 +47,13 @@ _TOKEN = re.compile(
 # `name (args) ;`, `name (args) {` and `}`, with single-token values and no
 # comment inside. Anything else falls back to the token reader, which is
 # exact but slower; both give the same tree.
-_SPACE = r"(?:\s++|\\[ \t]*+\r?\n)*+"
-_ITEM = r'(?:"[^"\\\n]*+"|[^\s{}():;,"\\/]++)'
+_SPACE = r"(?:[ \t\r\n]++|\\[ \t]*+\r?\n)*+"
+_ITEM = rf'(?:"[^"\\\n]*+"|{_NAME}++)'
 _STATEMENT = re.compile(
     rf"""
-    \s*+
+    [ \t\r\n]*+
     (?:
-        (?P<name>[^\s{{}}():;,"\\/]++) {_SPACE}
+        (?P<name>{_NAME}++) {_SPACE}
         (?:
             : {_SPACE} (?P<value>{_ITEM}) {_SPACE} ;
           | \( {_SPACE} (?P<args>{_ITEM}(?:{_SPACE},{_SPACE}{_ITEM})*+)? {_SPACE} \) {_SPACE} (?P<open>[{{;])
@@ -62,6 +67,18 @@ _ITEMS = re.compile(_ITEM)
 _CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
 _BAD = {'"': "unterminated string", "/*": "unterminated comment", "\\": "stray backslash"}
 _VALUE = {"word", "string"}
+
+
+def _unexpected(character: str) -> str:
+    code = ord(character)
+    if 0xDC80 <= code <= 0xDCFF:
+        # an undecodable byte, kept by surrogateescape
+        return f"byte 0x{code - 0xDC00:02x} outside a string or comment"
+    if code < 0x20 or code == 0x7F:
+        return f"control character 0x{code:02x} outside a string or comment"
+    if code > 0x7F:
+        return f"character U+{code:04X} outside a string or comment"
+    return f"unexpected character {character!r}"
 
 
 def parse_text(text: str, filename: str = "<text>") -> Group:
@@ -130,7 +147,7 @@ class _Parser:
         start, end = match.span(kind)
         token = self.text[start:end]
         if kind == "bad":
-            raise self.error(_BAD.get(token, f"unexpected character {token!r}"), start)
+            raise self.error(_BAD.get(token) or _unexpected(token), start)
         return (token if kind == "punct" else kind), token, start, end
 
     def unexpected(self, token: tuple, expected: str) -> LibertyError:
