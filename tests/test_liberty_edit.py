@@ -6,7 +6,7 @@ import pytest
 
 from conftest import trawlib
 from trawlib.liberty import Attribute, Group, difference, parse_file, parse_text, unquote
-from trawlib.liberty.edit import EditError, header_conflicts, merge, scale, set_attribute, subset
+from trawlib.liberty.edit import EditError, header_conflicts, merge, remove, scale, set_attribute, subset
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -144,6 +144,49 @@ def test_merge_refuses_a_cell_in_two_inputs():
         merge([subset(library, ["sg13g2_inv_1"]), subset(library, ["sg13g2_inv_1", "sg13g2_buf_8"])])
 
 
+def waveforms(name, second_index="0.1"):
+    # three header groups that share a name and argument, as many asap7 files hold
+    groups = "".join(
+        f"  normalized_driver_waveform (waveform_template_name) {{\n"
+        f"    driver_waveform_name : \"{label}\";\n"
+        f"    index_1 (\"{index}\");\n"
+        f"  }}\n"
+        for label, index in [("rise", "0.1"), ("fall", second_index), ("both", "0.3")]
+    )
+    return parse_text(f"library ({name}) {{\n  time_unit : \"1ps\";\n{groups}  cell ({name}_x) {{ area : 1; }}\n}}\n",
+                      f"{name}.lib")
+
+
+def test_merge_pairs_groups_of_one_name_in_their_order():
+    merged = merge([waveforms("a"), waveforms("b")])
+    assert cell_names(merged) == ["a_x", "b_x"]
+    assert [group.attribute("driver_waveform_name") for group in merged.groups("normalized_driver_waveform")] == [
+        '"rise"', '"fall"', '"both"']
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_merge_refuses_the_second_of_three_groups_of_one_name(order):
+    inputs = {"a": waveforms("a"), "b": waveforms("b", second_index="0.2")}
+    first, second = (inputs[letter] for letter in order)
+    with pytest.raises(EditError) as caught:
+        merge([first, second])
+    message = str(caught.value)
+    assert message.count("differs") == 1
+    assert "normalized_driver_waveform (waveform_template_name) differs" in message
+    assert 'index_1 ("0.1")' in message and 'index_1 ("0.2")' in message
+    assert ":9:5" in message and "driver_waveform_name" not in message
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_merge_refuses_another_count_of_groups_of_one_name(order):
+    shorter = waveforms("b")
+    shorter.children = [child for child in shorter.children if child.name != "normalized_driver_waveform"
+                        or child.attribute("driver_waveform_name") != '"both"']
+    inputs = {"a": waveforms("a"), "b": shorter}
+    with pytest.raises(EditError, match=r"normalized_driver_waveform \(waveform_template_name\): (3|2) groups in "):
+        merge([inputs[letter] for letter in order])
+
+
 # scale
 
 def power_tables(cell):
@@ -245,6 +288,93 @@ def test_set_refuses_bad_paths_and_values(path, value, message):
         set_attribute(parse_file(LIBRARY), path, value)
 
 
+def voltage_maps(library):
+    return [child.values for child in library.children if child.name == "voltage_map"]
+
+
+def test_set_addresses_a_complex_attribute_by_its_first_value():
+    library = parse_file(LIBRARY)
+    changed = set_attribute(library, "voltage_map(VSS)", "(VSS, 0.1)")
+    assert voltage_maps(changed) == [["VDD", "1.2"], ["VSS", "0.1"]]
+    added = set_attribute(library, 'voltage_map("VBIAS")', "(VBIAS, 0.6)")
+    assert voltage_maps(added) == [["VDD", "1.2"], ["VSS", "0"], ["VBIAS", "0.6"]]
+    places = [index for index, child in enumerate(added.children) if child.name == "voltage_map"]
+    assert places == [places[0], places[0] + 1, places[0] + 2]
+    assert voltage_maps(library) == [["VDD", "1.2"], ["VSS", "0"]]
+
+
+def test_set_adds_a_second_keyed_attribute_and_keeps_the_first():
+    # the kit header has no voltage_map; the two supplies are added one after the other
+    library = parse_text("library (k) {\n  nom_voltage : 1.2;\n  cell (x) { area : 1; }\n}\n", "k.lib")
+    library = set_attribute(library, "voltage_map(VDD)", "(VDD, 1.2)")
+    library = set_attribute(library, "voltage_map(VSS)", "(VSS, 0)")
+    assert voltage_maps(library) == [["VDD", "1.2"], ["VSS", "0"]]
+    assert [child.name for child in library.children] == ["nom_voltage", "voltage_map", "voltage_map", "cell"]
+
+
+@pytest.mark.parametrize(
+    "path, value, message",
+    [
+        ("voltage_map(VSS)", "(VDD, 0)", "does not begin with VSS"),
+        ("voltage_map(VSS)", "0", "does not begin with VSS"),
+        ("voltage_map[1]", "(VDD, 0)", "address a voltage_map by its first value, such as voltage_map\\(VDD\\)"),
+        ("voltage_map(VSS)[1]", "(VSS, 0)", "out of range"),
+        ("cell(sg13g2_inv_1)/pin(A)", "1", "must end in an attribute, not a group"),
+    ],
+)
+def test_set_refuses_a_value_that_changes_the_key(path, value, message):
+    with pytest.raises(EditError, match=message):
+        set_attribute(parse_file(LIBRARY), path, value)
+
+
+def test_set_replaces_the_only_keyed_attribute_only_under_its_key():
+    library = parse_text("library (k) {\n  voltage_map (VDD, 1.2);\n}\n", "k.lib")
+    with pytest.raises(EditError, match="would replace voltage_map \\(VDD, 1.2\\)"):
+        set_attribute(library, "voltage_map", "(VSS, 0)")
+    assert voltage_maps(set_attribute(library, "voltage_map", "(VDD, 1.08)")) == [["VDD", "1.08"]]
+
+
+# remove
+
+def test_remove_an_attribute_a_keyed_attribute_a_group_and_a_cell():
+    library = parse_file(LIBRARY)
+    assert library.attribute("default_max_fanout") is not None
+    assert remove(library, "default_max_fanout").attribute("default_max_fanout") is None
+    assert voltage_maps(remove(library, "voltage_map(VDD)")) == [["VSS", "0"]]
+    assert voltage_maps(remove(library, "voltage_map[1]")) == [["VDD", "1.2"]]
+    without = remove(library, "cell(sg13g2_inv_1)")
+    assert "sg13g2_inv_1" not in cell_names(without) and len(cell_names(without)) == 6
+    pin = remove(library, "cell(sg13g2_nand3_1)/pin(Y)/timing[0]").find("cell", "sg13g2_nand3_1").find("pin", "Y")
+    assert len(pin.groups("timing")) == len(library.find("cell", "sg13g2_nand3_1").find("pin", "Y").groups("timing")) - 1
+    # the input is left as it was
+    assert cell_names(library)[0] == "sg13g2_inv_1" and len(voltage_maps(library)) == 2
+
+
+def test_remove_of_several_matches_needs_an_index_or_every():
+    library = parse_file(LIBRARY)
+    with pytest.raises(EditError, match="has 2 voltage_map; add \\[N\\]"):
+        remove(library, "voltage_map")
+    assert voltage_maps(remove(library, "voltage_map", every=True)) == []
+    assert cell_names(remove(library, "cell", every=True)) == []
+
+
+@pytest.mark.parametrize(
+    "path, message",
+    [
+        ("voltage_map(VBIAS)", "has no voltage_map \\(VBIAS\\)"),
+        ("cell(nokit_inv_1)", "has no cell \\(nokit_inv_1\\)"),
+        ("voltage_map[2]", "out of range"),
+        ("cell(nokit_inv_1)/area", "no group cell"),
+        ("cell(sg13g2_inv_1)//area", "cannot read step"),
+    ],
+)
+def test_remove_refuses_what_it_cannot_find(path, message):
+    with pytest.raises(EditError, match=message):
+        remove(parse_file(LIBRARY), path)
+    with pytest.raises(EditError, match=message):
+        remove(parse_file(LIBRARY), path, every=True)
+
+
 # difference
 
 def test_difference_names_path_values_and_positions():
@@ -302,6 +432,7 @@ def bad_commands(source):
         "merge": ["merge", LIBRARY, source],
         "scale": ["scale", source, "--cell", "sg13g2_inv_1", "--group", "internal_power", "--factor", "2"],
         "set": ["set", source, "cell(sg13g2_inv_1)/area", "1"],
+        "remove": ["remove", source, "cell(sg13g2_inv_1)"],
     }
 
 
@@ -314,6 +445,9 @@ CONFLICTS = {
     "conflicting headers": ["merge", MERGE / "nom_voltage_a.lib", MERGE / "nom_voltage_b.lib"],
     "cell twice": ["merge", LIBRARY, LIBRARY],
     "bad value": ["set", LIBRARY, "cell(sg13g2_inv_1)/area", '"open'],
+    "path without value": ["set", LIBRARY, "cell(sg13g2_inv_1)/area", "1", "cell(sg13g2_buf_8)/area"],
+    "bad second value": ["set", LIBRARY, "cell(sg13g2_inv_1)/area", "1", "cell(sg13g2_buf_8)/area", '"open'],
+    "unknown cell to remove": ["remove", LIBRARY, "cell(sg13g2_inv_1)", "cell(nokit_inv_1)"],
 }
 
 
@@ -354,7 +488,7 @@ def test_roundtrip_prints_the_first_difference(monkeypatch, capsys):
     def shifted(group, header_comment=None):
         return original(group, header_comment).replace("area : 5.4432;", "area : 5.4433;", 1)
 
-    monkeypatch.setattr("trawlib.liberty.write_text", shifted)
+    monkeypatch.setattr("trawlib.liberty.roundtrip.write_text", shifted)
     assert cli.main(["roundtrip", str(LIBRARY)]) == 1
     printed = capsys.readouterr().out
     assert "cell (sg13g2_inv_1): area : 5.4432 at " in printed and "area : 5.4433 at " in printed
@@ -377,3 +511,16 @@ def test_written_comment_holds_the_command_line(tmp_path):
     assert output.read_text().startswith(
         f"/*\n  Written by 'trawlib subset {LIBRARY} --cell sg13g2_inv_1 -o {output}'.\n*/\n"
     )
+
+
+def test_set_and_remove_commands_take_several_paths(tmp_path):
+    output = tmp_path / "out.lib"
+    result = trawlib("set", LIBRARY, "voltage_map(VSS)", "(VSS, 0.1)", "voltage_map(VBIAS)", "(VBIAS, 0.6)",
+                     "-o", output)
+    assert result.returncode == 0, result.stderr
+    assert voltage_maps(parse_file(output)) == [["VDD", "1.2"], ["VSS", "0.1"], ["VBIAS", "0.6"]]
+    result = trawlib("remove", output, "cell(sg13g2_inv_1)", "cell(sg13g2_buf_8)", "voltage_map", "--all",
+                     "-o", output)
+    assert result.returncode == 0, result.stderr
+    removed = parse_file(output)
+    assert voltage_maps(removed) == [] and len(cell_names(removed)) == 5

@@ -30,6 +30,7 @@ _CHECKS = {
     "kit": "trawlib.checks.kit_power:main",
     "power": "trawlib.checks.sta_power:main",
     "paths": "trawlib.study.timed_paths:main",
+    "outside": "trawlib.checks.outside:main",
 }
 
 
@@ -70,12 +71,19 @@ def parser():
     scale.add_argument("-o", "--output", required=True)
     scale.set_defaults(run=_run("trawlib.liberty.commands:scale"))
 
-    set_command = commands.add_parser("set", help="set one attribute addressed by a group path")
+    set_command = commands.add_parser("set", help="set attributes addressed by group paths")
     set_command.add_argument("file")
-    set_command.add_argument("path", help="for example cell(CELL)/pin(A)/capacitance")
-    set_command.add_argument("value")
+    set_command.add_argument("pairs", nargs="+", metavar="PATH VALUE",
+                             help="a path such as cell(CELL)/pin(A)/capacitance and its value, once or more")
     set_command.add_argument("-o", "--output", required=True)
     set_command.set_defaults(run=_run("trawlib.liberty.commands:set_value"))
+
+    remove = commands.add_parser("remove", help="remove the attributes or groups addressed by group paths")
+    remove.add_argument("file")
+    remove.add_argument("paths", nargs="+", metavar="path", help="for example voltage_map(VSS) or cell(sg13g2_inv_1)")
+    remove.add_argument("--all", action="store_true", help="remove every match of a path, not exactly one")
+    remove.add_argument("-o", "--output", required=True)
+    remove.set_defaults(run=_run("trawlib.liberty.commands:remove"))
 
     # characterisation commands
     jobs_default = os.cpu_count() or 1
@@ -133,6 +141,11 @@ def parser():
     paths.add_argument("--step", type=float, metavar="PS", help="largest ngspice time step (default 5)")
     paths.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)
     paths.add_argument("--report")
+    outside = checks.add_parser("outside", help="round trip of the Liberty files of other kits and flows on the machine")
+    outside.add_argument("config", help="the folders and the fixed list, for example configs/outside_liberty.toml")
+    outside.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)
+    outside.add_argument("--pending", default="signoff/pending")
+    outside.add_argument("--report")
     check.set_defaults(run=_check)
 
     # power commands

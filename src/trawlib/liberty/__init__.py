@@ -1,5 +1,6 @@
 from .lookup import lookup, lookup_1d
 from .parser import LibertyError, parse_file, parse_text, read_text
+from .roundtrip import round_trip
 from .tree import Attribute, ComplexAttribute, Define, Group, difference, quote, unquote
 from .writer import write_file, write_text
 
@@ -15,6 +16,7 @@ __all__ = [
     "parse_file",
     "parse_text",
     "read_text",
+    "round_trip",
     "quote",
     "unquote",
     "write_file",

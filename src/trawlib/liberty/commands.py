@@ -1,6 +1,6 @@
 import shlex
 
-from trawlib.liberty import difference, parse_file, parse_text, write_file, write_text
+from trawlib.liberty import parse_file, round_trip, write_file
 from trawlib.liberty import edit
 
 
@@ -19,17 +19,11 @@ def read(args):
 
 
 def roundtrip(args):
-    first = parse_file(args.file)
-    text = write_text(first)
-    second = parse_text(text, filename=f"{args.file} (written)")
-    found = difference(first, second)
+    library, found = round_trip(args.file)
     if found is not None:
         print(f"{args.file}: round trip differs at {found}")
         return 1
-    if write_text(second) != text:
-        print(f"{args.file}: a second write differs from the first")
-        return 1
-    print(f"{args.file}: round trip equal, {len(first.groups('cell'))} cells")
+    print(f"{args.file}: round trip equal, {len(library.groups('cell'))} cells")
     return 0
 
 
@@ -57,4 +51,16 @@ def scale(args):
 
 
 def set_value(args):
-    return _derived(args, edit.set_attribute(parse_file(args.file), args.path, args.value))
+    if len(args.pairs) % 2:
+        raise edit.EditError(f"set takes a path and a value, once or more, not {len(args.pairs)} words")
+    library = parse_file(args.file)
+    for path, value in zip(args.pairs[::2], args.pairs[1::2]):
+        library = edit.set_attribute(library, path, value)
+    return _derived(args, library)
+
+
+def remove(args):
+    library = parse_file(args.file)
+    for path in args.paths:
+        library = edit.remove(library, path, every=args.all)
+    return _derived(args, library)

@@ -15,6 +15,9 @@ class EditError(ValueError):
 # file attributes; merge keeps the first input's
 DESCRIPTIVE = {"comment", "date", "revision"}
 
+# complex attributes whose first value names what they describe
+KEYED = {"voltage_map"}
+
 
 def _source(library: Group) -> str:
     return library.pos[0] if library.pos else library.args[0] if library.args else "<library>"
@@ -67,8 +70,8 @@ def _header(library: Group) -> dict[str, list[tuple[str, ...]]]:
     for child in library.children:
         if isinstance(child, (Group, Define)) or child.name in DESCRIPTIVE:
             continue
-        if child.name == "voltage_map" and child.values:
-            found.setdefault(f"voltage_map ({unquote(child.values[0])})", []).append(tuple(child.values[1:]))
+        if child.name in KEYED and child.values:
+            found.setdefault(f"{child.name} ({unquote(child.values[0])})", []).append(tuple(child.values[1:]))
         elif isinstance(child, Attribute):
             found.setdefault(child.name, []).append((child.value,))
         else:
@@ -115,16 +118,31 @@ def header_conflicts(first: Group, second: Group) -> list[str]:
                 f"{', '.join(define.values)} in {_source(second)}"
             )
 
-    # header groups
-    groups_a = {_group_key(g): g for g in first.groups() if g.name != "cell"}
-    for group in second.groups():
-        other = groups_a.get(_group_key(group))
-        if group.name == "cell" or other is None:
+    # header groups, those that share a name and arguments paired in their order
+    groups_a, groups_b = _header_groups(first), _header_groups(second)
+    for key, found_b in groups_b.items():
+        found_a = groups_a.get(key)
+        if found_a is None:
             continue
-        found = difference(other, group)
-        if found is not None:
-            conflicts.append(f"{group.name} ({', '.join(group.args)}) differs: {found}")
+        label = f"{key[0]} ({', '.join(found_b[0].args)})"
+        if len(found_a) != len(found_b):
+            conflicts.append(
+                f"{label}: {len(found_a)} groups in {_source(first)}, {len(found_b)} in {_source(second)}"
+            )
+            continue
+        for group_a, group_b in zip(found_a, found_b):
+            found = difference(group_a, group_b)
+            if found is not None:
+                conflicts.append(f"{label} differs: {found}")
     return conflicts
+
+
+def _header_groups(library: Group) -> dict[tuple, list[Group]]:
+    found: dict[tuple, list[Group]] = {}
+    for group in library.groups():
+        if group.name != "cell":
+            found.setdefault(_group_key(group), []).append(group)
+    return found
 
 
 def merge(libraries: list[Group], name: str | None = None) -> Group:
@@ -238,7 +256,7 @@ def scale(library: Group, cells: list[str], group_name: str, factor: float) -> G
     return result
 
 
-# set one attribute
+# set and remove by path
 
 _STEP = re.compile(r"\s*([A-Za-z_][\w.]*)\s*(?:\(([^()]*)\))?\s*(?:\[(\d+)\])?\s*$")
 
@@ -273,21 +291,24 @@ def _place(children: list, node) -> int:
     return next(index for index, child in enumerate(children) if child is node)
 
 
-def set_attribute(library: Group, path: str, value: str) -> Group:
-    """Set one attribute addressed by a group path such as `cell(CELL)/pin(A)/capacitance`.
+def _key(text: str) -> str:
+    return " ".join(unquote(text).split())
 
-    A group step without arguments matches any arguments; `[N]` picks among several matches.
-    The value is written as given and must read as Liberty.
-    """
-    steps = _steps(path)
 
-    # copy the groups along the path; the rest of the tree stays shared with `library`
+def _leading(node, arguments: list[str]) -> bool:
+    """Whether a complex attribute's values begin with `arguments`, quotes and spaces ignored."""
+    return len(node.values) >= len(arguments) and [_key(v) for v in node.values[: len(arguments)]] == arguments
+
+
+def _walk(library: Group, steps) -> tuple[Group, Group, str]:
+    """A copy of `library` with the groups along the path copied, the last of them, and its place."""
+    # the rest of the tree stays shared with `library`
     result = Group(library.name, list(library.args), list(library.children), library.pos)
     group, where = result, f"library ({', '.join(library.args)})"
-    for name, arguments, index in steps[:-1]:
+    for name, arguments, index in steps:
         found = [
             child for child in group.groups(name)
-            if arguments is None or [" ".join(unquote(a).split()) for a in child.args] == arguments
+            if arguments is None or [_key(a) for a in child.args] == arguments
         ]
         label = name if arguments is None else f"{name} ({', '.join(arguments)})"
         chosen = _pick(found, f"group {label}", index, where)
@@ -295,15 +316,42 @@ def set_attribute(library: Group, path: str, value: str) -> Group:
         group.children[_place(group.children, chosen)] = copied
         group = copied
         where = f"{where} > {name} ({', '.join(group.args)})"
+    return result, group, where
+
+
+def _attributes(group: Group, name: str, arguments: list[str] | None) -> list:
+    """Attributes `name`; with arguments, the complex ones whose values begin with them."""
+    return [
+        child for child in group.children
+        if not isinstance(child, Group) and child.name == name
+        and (arguments is None or (isinstance(child, ComplexAttribute) and _leading(child, arguments)))
+    ]
+
+
+def _label(name: str, arguments: list[str] | None) -> str:
+    return name if arguments is None else f"{name} ({', '.join(arguments)})"
+
+
+def set_attribute(library: Group, path: str, value: str) -> Group:
+    """Set one attribute addressed by a group path such as `cell(CELL)/pin(A)/capacitance`.
+
+    A group step without arguments matches any arguments; `[N]` picks among several matches.
+    A last step with arguments, such as `voltage_map(VSS)`, addresses the complex attribute
+    whose values begin with them. The value is written as given and must read as Liberty.
+    """
+    steps = _steps(path)
+    name, arguments, index = steps[-1]
+    result, group, where = _walk(library, steps[:-1])
 
     # the value as liberty
-    name, arguments, index = steps[-1]
-    if arguments is not None:
-        raise EditError(f"path {path!r} must end in an attribute name, not a group")
-    existing = [child for child in group.children if not isinstance(child, Group) and child.name == name]
+    existing = _attributes(group, name, arguments)
+    if not existing and arguments is not None and any(
+        [_key(a) for a in child.args] == arguments for child in group.groups(name)
+    ):
+        raise EditError(f"path {path!r} must end in an attribute, not a group")
     complex_kind = (
         isinstance(existing[0], ComplexAttribute) if existing
-        else value.strip().startswith("(") and value.strip().endswith(")")
+        else arguments is not None or (value.strip().startswith("(") and value.strip().endswith(")"))
     )
     if complex_kind:
         inner = value.strip()
@@ -321,13 +369,57 @@ def set_attribute(library: Group, path: str, value: str) -> Group:
     node = parsed.children[0]
     node.pos = None
 
+    # the value must keep the key that the path gives, and a keyed attribute its key
+    if arguments is not None and not _leading(node, arguments):
+        raise EditError(f"value {value!r} does not begin with {', '.join(arguments)} as the path {path!r} does")
+    if arguments is None and name in KEYED and existing and isinstance(node, ComplexAttribute):
+        target = existing[0] if index is None or index >= len(existing) else existing[index]
+        if node.values[:1] and target.values[:1] and _key(node.values[0]) != _key(target.values[0]):
+            raise EditError(
+                f"value {value!r} would replace {name} ({', '.join(target.values)}); "
+                f"address a {name} by its first value, such as {name}({_key(node.values[0])})"
+            )
+
     # replace or insert
     if existing:
-        target = _pick(existing, f"attribute {name}", index, where)
+        target = _pick(existing, f"attribute {_label(name, arguments)}", index, where)
         group.children[_place(group.children, target)] = node
     elif index is not None:
-        raise EditError(f"{where} has no attribute {name}")
+        raise EditError(f"{where} has no attribute {_label(name, arguments)}")
     else:
-        places = [i for i, child in enumerate(group.children) if isinstance(child, Group)]
-        group.children.insert(places[0] if places else len(group.children), node)
+        group.children.insert(_insertion(group, name), node)
+    return result
+
+
+def _insertion(group: Group, name: str) -> int:
+    """After the last attribute of that name, else before the first group."""
+    same = [i for i, child in enumerate(group.children) if not isinstance(child, Group) and child.name == name]
+    if same:
+        return same[-1] + 1
+    places = [i for i, child in enumerate(group.children) if isinstance(child, Group)]
+    return places[0] if places else len(group.children)
+
+
+def remove(library: Group, path: str, every: bool = False) -> Group:
+    """Remove the attribute or group addressed by a path; with `every`, all that it matches.
+
+    A last step without arguments matches the attributes of that name and the groups of that
+    name whatever their arguments; with arguments, the groups with those arguments and the
+    complex attributes whose values begin with them.
+    """
+    steps = _steps(path)
+    name, arguments, index = steps[-1]
+    result, group, where = _walk(library, steps[:-1])
+    found = _attributes(group, name, arguments) + [
+        child for child in group.groups(name) if arguments is None or [_key(a) for a in child.args] == arguments
+    ]
+    found.sort(key=lambda node: _place(group.children, node))
+    description = _label(name, arguments)
+    if every and index is None:
+        if not found:
+            raise EditError(f"{where} has no {description}")
+        chosen = found
+    else:
+        chosen = [_pick(found, description, index, where)]
+    group.children = [child for child in group.children if not any(child is node for node in chosen)]
     return result

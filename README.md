@@ -37,7 +37,8 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib subset FILE --cell NAME ... -o OUT` | the header and the named cells |
 | `trawlib merge A B ... -o OUT` | one header and all cells; the headers must agree in all that a cell inherits |
 | `trawlib scale FILE --cell NAME --group GROUP --factor F -o OUT` | multiply the tables of the named groups of a cell |
-| `trawlib set FILE PATH VALUE -o OUT` | set one attribute, such as `cell(sg13g2_inv_1)/pin(A)/capacitance` |
+| `trawlib set FILE PATH VALUE ... -o OUT` | set attributes, such as `cell(sg13g2_inv_1)/pin(A)/capacitance` or `voltage_map(VSS)` |
+| `trawlib remove FILE PATH ... [--all] -o OUT` | remove attributes or groups, such as `cell(sg13g2_inv_1)` or `voltage_map(VSS)` |
 
 The Liberty commands are described in `doc/liberty.rst`, the power sum and its activities in `doc/power.rst`, and the chain study and timed paths in `doc/study.rst`.
 
