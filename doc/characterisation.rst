@@ -63,12 +63,24 @@ sources deliver. The written library takes its ``pg_pin`` groups,
 ``related_pg_pin`` from the same list, with a second power pin written as the
 n-well and a second ground pin as the p-well bias.
 
-The header keeps the units, thresholds, nominal conditions and library-level
-``default_*`` attributes of the shipped file. Its comment, date, revision,
-``in_place_swap_mode``, wire-load models, templates and operating conditions are
-dropped. The builder then adds ``voltage_map`` for each supply pin, the
-operating_conditions group ``tt_1p2V_25C`` named by
-``default_operating_conditions``, and the three templates that the config names.
+The header keeps every simple and complex attribute of the shipped file's
+library group (units, thresholds, nominal conditions, the ``default_*`` limits
+and ``in_place_swap_mode``) apart from those that describe the file or the
+kit's wire-load models. Its comment, date and revision, the wire-load groups,
+``wire_load_selection``, the six ``default_wire_load*`` attributes and the
+templates are dropped. The wire-load models are the kit's estimates of
+net parasitics for synthesis, tables that no simulation here measures. The
+builder then adds ``voltage_map`` for each supply pin, the operating
+conditions, and the kit's three templates that the config names. An
+``operating_conditions`` group of the kit whose process is 1 and whose voltage
+and temperature are those of the corner is copied with its name and named by
+``default_operating_conditions`` (``sg13g2_stdcell_typ_1p20V_25C`` for the
+typical corner), because it states the conditions that were simulated. A kit
+without one gets a group named after the corner, such as ``tt_1p2V_25C``.
+Each cell keeps the kit's ``cell_footprint``, since its layout is the kit's.
+The cell swap of the chapter "Liberty files" shows the few header changes
+that remain to put the cells into the kit's own library.
+
 No table value is taken from the shipped file. Energies are written in the
 derived unit of the library, capacitance times voltage squared, which is 1 pJ.
 

@@ -282,3 +282,51 @@ or run that covers it.
        set in one header only is a difference too.
      - ``tests/test_merge_cases.py`` (two headers that differ only in
        default_max_transition, both orders) and ``tests/test_liberty_edit.py``.
+   * - S5
+     - Merge refused two subsets of one asap7 file, because a header that
+       holds several groups of one name and argument (three
+       ``normalized_driver_waveform (waveform_template_name)``) was compared
+       group against the last group of that key.
+     - medium
+     - Groups that share a name and argument are paired in their order in
+       the file, and both headers must hold as many.
+     - ``tests/test_liberty_edit.py`` (three such groups, equal and then
+       differing in the second, both orders, and another count)
+   * - S6
+     - ``set`` could not add a second ``voltage_map``: a path without an
+       index replaced the map of VDD by that of VSS, ``voltage_map[1]`` was
+       out of range, and nothing could be removed, so trawlib's cells could
+       not be put into the kit's library.
+     - medium
+     - A last step with arguments (``voltage_map(VSS)``) addresses the
+       complex attribute whose values begin with them, and a path without
+       arguments may not change the supply of a ``voltage_map``. ``set`` takes
+       several pairs, and ``remove`` removes attributes and groups. The cell
+       swap is a recipe in the Liberty chapter.
+     - ``tests/test_liberty_edit.py``, and ``tests/test_swap.py``, which runs
+       the recipe from the manual, reads the result with OpenSTA and maps a
+       design with Yosys
+   * - S7
+     - A byte that is not ASCII outside a string (``\xddrelated_pin``, or
+       five bytes before a quoted value) was read as part of a word, so a
+       file that OpenSTA refuses round-tripped.
+     - medium
+     - Outside strings and comments the lexer reads printable ASCII, space,
+       tab and line ends only, and any other character is an error at its
+       line and column.
+     - ``tests/test_liberty_parser.py`` (both byte cases in
+       ``tests/cases/bytes/``, each class of character at four places), and
+       ``tests/test_liberty_mutation.py`` (inserted characters at 300 places,
+       inside and outside strings and comments)
+   * - S8
+     - The characterisation chapter said that the header keeps the kit's
+       ``default_*`` attributes, but the six ``default_wire_load*`` attributes
+       were dropped, and the written operating conditions had a name of their
+       own for the kit's own corner.
+     - low
+     - The chapter lists what the header keeps and drops, with the reason for
+       the wire-load models. The kit's ``operating_conditions`` group at the
+       corner is written with its name, ``in_place_swap_mode`` is kept, and
+       each cell keeps the kit's ``cell_footprint``.
+     - ``tests/test_library_build.py`` (the kit's group at the corner, and a
+       voltage just off it), ``tests/test_swap.py``

@@ -45,6 +45,13 @@ The parser reads the Liberty that the kits on the machine use.
    * - numbers
      - as words, ``2.5074e+00``, ``1'b0``, ``200k``
 
+Outside strings and comments the parser reads printable ASCII, space, tab, line
+feed and carriage return. Any other character there, such as a control
+character, a form feed, a character beyond ASCII or a byte that is not UTF-8, is
+a syntax error at its line and column (``x.lib:17:1: byte 0xdd outside a string
+or comment``), because OpenSTA refuses such a file as well. Inside a string or a
+comment every character is kept.
+
 A simple attribute whose value has several tokens on one line (``0.3 * VDD``)
 keeps them joined by one space. A missing semicolon after a statement is
 accepted. A file whose name ends in ``.gz`` is read through gzip.
@@ -55,8 +62,12 @@ the including file could not be written back without losing the split.
 A syntax error stops the parse and names file, line and column of the first
 fault in the file, for example ``x.lib:5:3: group cell (b) is not closed``.
 Nothing else escapes the parser: 2,000 random mutations of a small case, drawn
-from a fixed seed in ``tests/test_liberty_mutation.py``, each parse or raise
-this error.
+from a fixed seed in ``tests/test_liberty_mutation.py`` and including inserted
+control characters, non-ASCII characters and undecodable bytes, each parse or
+raise this error. The same test inserts each of twelve such characters at 300
+places of the case and requires an error at exactly that line and column
+outside strings and comments, and the character kept (or the comment dropped)
+inside them.
 
 Most statements of a kit file are read by one regular expression each, and the
 rest (comments inside a statement, values of several tokens, escaped strings,
@@ -94,13 +105,15 @@ the command line that made it.
      - one header and the cells of every input, in input order
    * - ``trawlib scale FILE --cell NAME ... --group GROUP --factor F -o OUT``
      - multiply the tables inside every group ``GROUP`` of the named cells
-   * - ``trawlib set FILE PATH VALUE -o OUT``
-     - set one attribute addressed by a group path
+   * - ``trawlib set FILE PATH VALUE ... -o OUT``
+     - set attributes addressed by group paths, one pair after the other
+   * - ``trawlib remove FILE PATH ... [--all] -o OUT``
+     - remove the attributes or groups addressed by group paths
 
 Each command exits 0 on success and 1 with a message on standard error when
 its input is bad: a file that is missing or does not parse, a cell that the
 file does not hold, a factor that is not a finite number, headers that do not
-agree, or a value that is not Liberty.
+agree, a path that addresses nothing, or a value that is not Liberty.
 
 Merge
 ~~~~~
@@ -119,7 +132,9 @@ cells, and are taken from the first input.
 
 A header group that both inputs hold under the same name, such as a
 ``lu_table_template``, an ``operating_conditions`` group or a wire-load model,
-must be equal in both. A header group or ``define`` found in one input only is
+must be equal in both. Groups that share a name and argument, such as the three
+``normalized_driver_waveform (waveform_template_name)`` groups of many asap7
+files, are paired in their order in the file, and both inputs must hold as many. A header group or ``define`` found in one input only is
 carried into the merged header, since no cell of the other input refers to it.
 
 The error names every difference and both values with their files::
@@ -167,11 +182,63 @@ and ends in an attribute name:
 A step ``name(args)`` matches a child group by name and arguments, quotes
 ignored. A step without parentheses matches the groups of that name whatever
 their arguments. Where a step matches more than one node, ``[N]`` picks one,
-counting from 0. An existing attribute keeps its place; a new simple attribute
-is placed before the first group of its parent. The value is written as given
-and must read as one Liberty value, so a string needs its quotes
-(``'"!(A)"'``). A complex attribute takes its values in parentheses:
-``trawlib set lib.lib 'voltage_map[0]' '(VDD, 1.08)' -o out.lib``.
+counting from 0. A last step with arguments addresses the complex attribute
+whose values begin with them, so ``voltage_map(VSS)`` is the map of VSS
+whatever its voltage. An existing attribute keeps its place. A new attribute is
+placed after the last attribute of the same name, or else before the first group
+of its parent. The value is written as given and must read as one Liberty
+value, so a string needs its quotes (``'"!(A)"'``). A complex attribute takes
+its values in parentheses, and they must begin with the arguments of the path::
+
+    trawlib set lib.lib 'voltage_map(VDD)' '(VDD, 1.08)' 'voltage_map(VBIAS)' '(VBIAS, 0.6)' -o out.lib
+
+The first of these pairs replaces the map of VDD and the second adds one for
+VBIAS. A ``voltage_map`` names its supply in its first value, so a path without
+arguments may not replace the map of one supply by that of another.
+
+Remove
+~~~~~~
+
+``remove`` takes the same paths. A last step without parentheses matches the
+attributes and the groups of that name, and a last step with arguments the
+groups with those arguments and the complex attributes whose values begin with
+them. Each path must match exactly one node, or ``[N]`` picks one, or ``--all``
+removes every match. ``trawlib remove lib.lib 'cell(sg13g2_inv_1)'
+'default_max_fanout' -o out.lib`` removes a cell and an attribute.
+
+Cell swap
+~~~~~~~~~
+
+The seven characterised cells replace their namesakes in the kit's typical
+library in four commands, run from the project's root:
+
+.. code-block:: sh
+
+    kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+    mkdir -p build/swap
+    trawlib remove $kit 'cell(sg13g2_inv_1)' 'cell(sg13g2_nand3_1)' 'cell(sg13g2_mux2_1)' \
+      'cell(sg13g2_a221oi_1)' 'cell(sg13g2_nor2b_2)' 'cell(sg13g2_xnor2_1)' 'cell(sg13g2_buf_8)' \
+      -o build/swap/kit_rest.lib
+    trawlib set build/swap/kit_rest.lib 'voltage_map(VDD)' '(VDD, 1.2)' 'voltage_map(VSS)' '(VSS, 0)' \
+      -o build/swap/kit_rest.lib
+    trawlib set lib/trawlib_sg13g2_typ_1p20V_25C.lib default_wire_load '"1k"' \
+      default_wire_load_selection '"4_metls_routing"' default_wire_load_mode '"top"' \
+      default_wire_load_area 0.29 default_wire_load_capacitance 0.0003 default_wire_load_resistance 0.0057 \
+      -o build/swap/cells.lib
+    trawlib merge build/swap/kit_rest.lib build/swap/cells.lib -o build/swap/sg13g2_stdcell_typ_1p20V_25C.lib
+
+The kit's file has no ``voltage_map``, and the ``pg_pin`` groups of the seven
+cells name VDD and VSS, so the kit's part gains the two maps. trawlib's library
+holds no wire-load model, so it takes the kit's six ``default_wire_load*``
+attributes, and the merged library keeps the kit's wire-load groups. Every other
+header item already agrees: trawlib writes the kit's units, thresholds,
+``default_*`` limits, ``in_place_swap_mode``, templates and operating
+conditions, and each cell keeps the kit's ``cell_footprint``. The merged
+library takes the kit's name. ``tests/test_swap.py`` runs the four commands of
+this block as they are written here, then requires OpenSTA to read the merged
+library of 84 cells with no other output, Yosys with ABC to map
+``tests/cases/mapping/small_logic.v`` with it, and each of the seven cells to
+equal trawlib's cell and each other cell the kit's.
 
 
 Consumers
@@ -220,6 +287,27 @@ Kit files
 included) and ``$PDK_ROOT/sky130_fd_sc_hdll/``, whose three Liberty files are
 gzipped. The files are read where they lie. On this machine that is 118 files,
 and all of them round trip.
+
+
+Files from other kits
+---------------------
+
+``make outside`` runs ``trawlib check outside configs/outside_liberty.toml``,
+which reads every Liberty file that the folders of that config hold on the
+machine: the asap7, ihp-sg13g2 and sky130 platform libraries of the OpenROAD
+flow, sky130_fd_io and the sky130 SRAM macros. A folder that is not on the
+machine is reported as absent, and a run that reads no file fails. Each file
+is parsed, written and parsed again. A file that fails this round trip is read
+by OpenSTA. When OpenSTA reports an error too, the file counts as refused by
+both and passes. When OpenSTA reads it, the file must stand in
+``signoff/pending`` as ``miss:outside:`` and its file name, and a row of that
+kind that names no failing file fails the check. ``reports/outside_liberty.md``
+holds the counts of the last run, the command and the commit that made it.
+
+The config also holds a fixed list of one file a folder, the smallest file
+whose header holds groups that share a name and argument, or the smallest file
+where the folder has none. ``tests/test_outside.py`` round-trips this list in
+``make test`` and fails when a listed file is missing.
 
 
 Parse time

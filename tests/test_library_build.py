@@ -3,7 +3,7 @@ import pytest
 
 from trawlib.characterize.library import Supplies, build_cell
 from trawlib.characterize.logic import Function, side_states
-from trawlib.liberty import parse_text, write_text
+from trawlib.liberty import Group, parse_text, write_text
 
 TEMPLATES = {"delay": "delay_template", "power": "power_template", "hidden": "hidden_template"}
 GROUPING = {"energy_pct": 1.0, "energy_fj": 0.25}
@@ -233,3 +233,58 @@ def test_bias_pins_follow_the_primary_supplies():
     assert (pin.attribute("related_power_pin"), pin.attribute("related_ground_pin")) == ('"VPWR"', '"VGND"')
     related = {power.attribute("related_pg_pin") for pin in cell.groups("pin") for power in pin.groups("internal_power")}
     assert related == {"VPWR"}
+
+
+KIT_HEADER = """library (kit) {
+  comment : "kit";
+  time_unit : "1ns";
+  in_place_swap_mode : match_footprint;
+  default_wire_load_mode : "top";
+  default_max_fanout : 8;
+  operating_conditions (kit_fast) {
+    process : 1;
+    temperature : -40;
+    voltage : 1.32;
+  }
+  operating_conditions (kit_typ) {
+    process : 1;
+    temperature : 25;
+    voltage : VOLTAGE;
+    tree_type : "balanced_tree";
+  }
+  default_operating_conditions : kit_typ;
+  wire_load ("Zero") {
+    resistance : 0.0001;
+  }
+}
+"""
+
+
+class HeaderKit:
+    def __init__(self, voltage):
+        self.library = parse_text(KIT_HEADER.replace("VOLTAGE", voltage))
+
+    def template(self, name):
+        return Group("lu_table_template", [name])
+
+
+@pytest.mark.parametrize("voltage, name", [("1.2", "kit_typ"), ("1.20", "kit_typ"), ("1.21", "tt_1p2V_25C")])
+def test_header_takes_the_kit_conditions_only_at_the_corner(voltage, name):
+    from trawlib.characterize import config as config_module
+    from trawlib.characterize.library import header
+
+    config = config_module.load("configs/sg13g2_typ_sample.toml")
+    library = header(HeaderKit(voltage), config)
+    assert library.attribute("default_operating_conditions") == name
+    assert [group.args[0] for group in library.groups("operating_conditions")] == [name]
+    conditions = library.find("operating_conditions", name)
+    if name == "kit_typ":
+        assert conditions.attribute("tree_type") == '"balanced_tree"' and conditions.attribute("voltage") == voltage
+    else:
+        assert [child.name for child in conditions.children] == ["process", "temperature", "voltage"]
+        assert conditions.attribute("voltage") == "1.2"
+    # kept and dropped
+    assert library.attribute("in_place_swap_mode") == "match_footprint"
+    assert library.attribute("default_max_fanout") == "8"
+    assert library.attribute("default_wire_load_mode") is None and library.attribute("comment") is None
+    assert not library.groups("wire_load")

@@ -11,7 +11,7 @@ from trawlib.liberty import Attribute, ComplexAttribute, Group, quote, unquote, 
 
 # kit header items left out
 _DROPPED = {
-    "comment", "date", "revision", "in_place_swap_mode",
+    "comment", "date", "revision",
     "default_wire_load", "default_wire_load_area", "default_wire_load_capacitance",
     "default_wire_load_mode", "default_wire_load_resistance", "default_wire_load_selection",
     "wire_load", "wire_load_selection", "wire_load_table",
@@ -58,18 +58,43 @@ def header(kit, config):
     for supply in config.supplies:
         library.add(ComplexAttribute("voltage_map", [supply.pin, f"{supply.volts:g}"]))
 
-    # operating conditions
-    conditions = f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C".replace(".", "p")
-    operating = library.add(Group("operating_conditions", [conditions]))
-    operating.add(Attribute("process", "1"))
-    operating.add(Attribute("temperature", f"{corner['temp']:g}"))
-    operating.add(Attribute("voltage", f"{corner['vdd']:g}"))
-    library.add(Attribute("default_operating_conditions", conditions))
+    # operating conditions, the kit's own where they are the corner
+    operating = _kit_conditions(source, corner)
+    if operating is None:
+        conditions = f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C".replace(".", "p")
+        operating = Group("operating_conditions", [conditions])
+        operating.add(Attribute("process", "1"))
+        operating.add(Attribute("temperature", f"{corner['temp']:g}"))
+        operating.add(Attribute("voltage", f"{corner['vdd']:g}"))
+    library.add(operating)
+    library.add(Attribute("default_operating_conditions", operating.args[0]))
 
     # kit templates
     for template in config.section("templates").values():
         library.add(kit.template(template))
     return library
+
+
+def _kit_conditions(source, corner):
+    """A copy of the kit's operating_conditions group at process 1 and the corner's voltage and temperature."""
+    for group in source.groups("operating_conditions"):
+        values = {}
+        for name in ("process", "temperature", "voltage"):
+            try:
+                values[name] = float(unquote(group.attribute(name) or ""))
+            except ValueError:
+                values[name] = None
+        if values == {"process": 1.0, "temperature": float(corner["temp"]), "voltage": float(corner["vdd"])}:
+            return Group(group.name, list(group.args), [_copy(child) for child in group.children])
+    return None
+
+
+def _copy(node):
+    if isinstance(node, Group):
+        return Group(node.name, list(node.args), [_copy(child) for child in node.children])
+    if isinstance(node, Attribute):
+        return Attribute(node.name, node.value)
+    return ComplexAttribute(node.name, list(node.values))
 
 
 @dataclass(frozen=True)
@@ -297,12 +322,17 @@ def build_library(config, kit):
             raw = read_raw(config.raw_path(cell_name), cell_name, config.name)
         except RawError as error:
             raise BuildError(str(error)) from None
-        kit_output = kit.kit_cell(cell_name).find("pin", raw["output"])
+        kit_cell = kit.kit_cell(cell_name)
+        kit_output = kit_cell.find("pin", raw["output"])
         function = unquote(kit_output.attribute("function"))
         try:
             cell, left_out = build_cell(raw, function, templates, grouping, supplies)
         except model.ModelError as error:
             raise BuildError(f"{cell_name}: {error}") from None
+        # the layout's footprint, for in_place_swap_mode
+        footprint = kit_cell.attribute("cell_footprint")
+        if footprint is not None:
+            cell.children.insert(1, Attribute("cell_footprint", footprint))
         library.add(cell)
         missing.extend(left_out)
 
