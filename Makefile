@@ -12,7 +12,7 @@ CELLS = $(call cells_of,$(CONFIG))
 SAMPLE_CELLS = $(call cells_of,$(SAMPLE))
 REST = $(filter-out $(SAMPLE_CELLS),$(CELLS))
 
-.PHONY: setup extract characterize lib sample unit checks power study-ci study reports signoff test bench clean
+.PHONY: setup extract characterize lib sample unit checks power study-ci study reports outside signoff test bench clean
 
 $(BIN)/trawlib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -83,6 +83,10 @@ reports: setup
 	$(BIN)/trawlib check unseen $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/unseen_energy.md
 	$(BIN)/trawlib convergence $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/convergence.md
 	$(BIN)/trawlib check kit $(CONFIG) --report reports/sg13g2_typ/kit_power.md
+
+# every Liberty file of the other kits and flows on this machine, where make unit reads only the fixed list of the config
+outside: setup
+	$(BIN)/trawlib check outside configs/outside_liberty.toml -j $(JOBS) --report build/reports/outside_liberty.md
 
 signoff:
 	signoff run $(SIGNOFF)
