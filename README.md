@@ -49,6 +49,7 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 | ngspice 45 with `libngspice.so` | every simulation; `ngspice` itself for the one-point second simulations |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
 | `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml`) |
+| the OpenROAD flow's platform libraries in `$FLOW_HOME`, and sky130_fd_io and the sky130 SRAM macros in `$PDK_ROOT` | the round trip of Liberty files from outside the project (`make outside`, and its fixed list in the tests) |
 | OpenSTA and Yosys | the consumers of the library, run by `signoff` and by the tests of every written and derived library; OpenSTA's `report_power` is the reference of the power sum |
 | Python 3.11 with numpy, tqdm, matplotlib and scikit-learn; pytest for the tests | trawlib itself |
 
