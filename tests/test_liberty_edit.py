@@ -319,6 +319,7 @@ def test_set_adds_a_second_keyed_attribute_and_keeps_the_first():
         ("voltage_map(VSS)", "0", "does not begin with VSS"),
         ("voltage_map[1]", "(VDD, 0)", "address a voltage_map by its first value, such as voltage_map\\(VDD\\)"),
         ("voltage_map(VSS)[1]", "(VSS, 0)", "out of range"),
+        ("voltage_map[2]", "(VSS, 0)", "has 2 attribute voltage_map, so \\[2\\] is out of range"),
         ("cell(sg13g2_inv_1)/pin(A)", "1", "must end in an attribute, not a group"),
     ],
 )

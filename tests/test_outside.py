@@ -114,7 +114,7 @@ def test_absent_folder_is_reported(tmp_path, monkeypatch):
     status, report = check(tmp_path, write_config(tmp_path, paths))
     assert status == 0
     assert f"| kit1 | `{tmp_path / 'gone'}` | absent |" in report
-    assert "| kit2 | `$TRAWLIB_NO_KIT/lib` | absent ($TRAWLIB_NO_KIT is not set) |" in report
+    assert "| kit2 | `$TRAWLIB_NO_KIT/lib` | absent: '$TRAWLIB_NO_KIT/lib' names 'TRAWLIB_NO_KIT'" in report
 
 
 def test_folders_without_files_fail(tmp_path, capsys):

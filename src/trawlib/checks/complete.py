@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from trawlib.characterize.logic import Function, side_states, when_text
+from trawlib.checks.pending import pending_keys
 from trawlib.liberty import parse_file, unquote
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -105,17 +106,8 @@ def library_items(library, inputs_of):
 
 def pending_rows(path, config_name):
     """Arc rows and the config's cell rows of the pending list, as key patterns."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompletenessError(f"{path}: no pending list")
     arcs, cells = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2:
-            raise CompletenessError(f"{path}:{number}: a row needs a key and a reason")
-        key = parts[0]
+    for key in pending_keys(path, CompletenessError):
         if key.startswith("arc:") and key != "arc:*":
             arcs.append(key[len("arc:"):])
         elif key.startswith(f"{config_name}:liberty:") and key.endswith("/present"):

@@ -1,7 +1,5 @@
 import datetime
 import multiprocessing
-import os
-import re
 import shutil
 import sys
 import time
@@ -9,13 +7,15 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from trawlib.characterize import config as config_module
+from trawlib.characterize.config import ConfigError
 from trawlib.checks.consumers import READ_SCRIPT, opensta
+from trawlib.checks.pending import pending_keys
 from trawlib.liberty import LibertyError, round_trip
 from trawlib.reporting import commit, write_report
 
 PENDING_KEY = "miss:outside:"
 SYNTAX_EXIT = "sta exited with 1:"
-_VARIABLE = re.compile(r"\$(?:\{(\w+)\}|(\w+))")
 
 
 class OutsideError(ValueError):
@@ -51,17 +51,11 @@ class Outcome:
 
 
 def expand(text):
-    """The text with $NAME and ${NAME} taken from the environment, and the first name that is not set."""
-    unset = []
-
-    def value(match):
-        name = match.group(1) or match.group(2)
-        if name not in os.environ:
-            unset.append(name)
-            return match.group(0)
-        return os.environ[name]
-
-    return _VARIABLE.sub(value, text), (unset[0] if unset else None)
+    """The text with its variables from the environment, and None; or None and why not."""
+    try:
+        return config_module.expand(text), None
+    except ConfigError as error:
+        return None, str(error)
 
 
 # config
@@ -111,7 +105,7 @@ def folder_files(folder):
     """The sorted files that a folder holds, or None and why it is absent."""
     text, unset = expand(folder.written)
     if unset:
-        return None, f"absent (${unset} is not set)"
+        return None, f"absent: {unset}"
     path = Path(text)
     if not path.is_dir():
         return None, "absent"
@@ -123,20 +117,10 @@ def folder_files(folder):
 
 def pending_files(path):
     """The file names that the pending list holds under miss:outside:."""
-    path = Path(path)
-    if not path.is_file():
-        raise OutsideError(f"{path}: no pending list")
-    names = set()
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2:
-            raise OutsideError(f"{path}:{number}: a row needs a key and a reason")
-        key = parts[0]
-        if key.startswith(PENDING_KEY) and key != PENDING_KEY + "*":
-            names.add(key[len(PENDING_KEY):])
-    return names
+    return {
+        key[len(PENDING_KEY):] for key in pending_keys(path, OutsideError)
+        if key.startswith(PENDING_KEY) and key != PENDING_KEY + "*"
+    }
 
 
 # one file, in a worker
@@ -201,7 +185,7 @@ def round_trip_ci(config_path, jobs=1):
     for written in config.ci:
         text, unset = expand(written)
         if unset:
-            problems.append(f"{written}: ${unset} is not set")
+            problems.append(unset)
         elif not Path(text).is_file():
             problems.append(f"{text}: listed file is missing")
         else:

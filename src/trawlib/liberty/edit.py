@@ -310,8 +310,7 @@ def _walk(library: Group, steps) -> tuple[Group, Group, str]:
             child for child in group.groups(name)
             if arguments is None or [_key(a) for a in child.args] == arguments
         ]
-        label = name if arguments is None else f"{name} ({', '.join(arguments)})"
-        chosen = _pick(found, f"group {label}", index, where)
+        chosen = _pick(found, f"group {_label(name, arguments)}", index, where)
         copied = Group(chosen.name, list(chosen.args), list(chosen.children), chosen.pos)
         group.children[_place(group.children, chosen)] = copied
         group = copied
@@ -372,8 +371,8 @@ def set_attribute(library: Group, path: str, value: str) -> Group:
     # the value must keep the key that the path gives, and a keyed attribute its key
     if arguments is not None and not _leading(node, arguments):
         raise EditError(f"value {value!r} does not begin with {', '.join(arguments)} as the path {path!r} does")
-    if arguments is None and name in KEYED and existing and isinstance(node, ComplexAttribute):
-        target = existing[0] if index is None or index >= len(existing) else existing[index]
+    target = _pick(existing, f"attribute {_label(name, arguments)}", index, where) if existing else None
+    if arguments is None and name in KEYED and target is not None and isinstance(node, ComplexAttribute):
         if node.values[:1] and target.values[:1] and _key(node.values[0]) != _key(target.values[0]):
             raise EditError(
                 f"value {value!r} would replace {name} ({', '.join(target.values)}); "
@@ -381,8 +380,7 @@ def set_attribute(library: Group, path: str, value: str) -> Group:
             )
 
     # replace or insert
-    if existing:
-        target = _pick(existing, f"attribute {_label(name, arguments)}", index, where)
+    if target is not None:
         group.children[_place(group.children, target)] = node
     elif index is not None:
         raise EditError(f"{where} has no attribute {_label(name, arguments)}")
