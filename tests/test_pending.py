@@ -2,6 +2,8 @@ import ast
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).parent.parent
 PENDING = ROOT / "signoff" / "pending"
 ACCURACY = re.compile(r"^(accuracy:|\S*:reference|\S*:arcs)")
@@ -44,3 +46,16 @@ def test_every_listed_miss_has_its_row_and_every_row_its_test():
     rows = {key for key in pending_keys() if key.startswith("miss:") and key != "miss:*"}
     assert marks - rows == set(), "strict expected failures without a pending row"
     assert rows - marks == set(), "miss: rows without a test"
+
+
+def test_pending_reader_takes_keys_and_refuses_a_bare_key_or_a_missing_list(tmp_path):
+    from trawlib.checks.pending import pending_keys
+
+    rows = tmp_path / "pending"
+    rows.write_text("arc:x/A  a reason\n\nmiss:outside:a.lib  another reason\n")
+    assert pending_keys(rows, ValueError) == ["arc:x/A", "miss:outside:a.lib"]
+    rows.write_text("arc:x/A  a reason\nmiss:outside:a.lib\n")
+    with pytest.raises(ValueError, match=":2: a row needs a key and a reason"):
+        pending_keys(rows, ValueError)
+    with pytest.raises(ValueError, match="no pending list"):
+        pending_keys(tmp_path / "absent", ValueError)
