@@ -271,7 +271,10 @@ sensitivity, weight and energy.
    * - A pin toggles at most once per mean of the least rise and the least
        fall slew on it.
      - At 5 toggles a ns on every pin of ``chain.v`` the output of ``u1``
-       took 2/(0.396970 + 0.413333) a ns. On ``nand.v`` at 30 a ns the
+       took 2/(0.396970 + 0.413333) a ns, the limit of 2.468212 a ns. At
+       0.99 of that limit on every pin ``u1`` kept its density, and at 1.01
+       it was held to the limit while ``a``, whose limit is 2.5 a ns, kept
+       1.01 of it. On ``nand.v`` at 30 a ns the
        output of ``u1`` kept 11.000 a ns, which the least slews allow and the
        greatest do not, and ``u2/Y`` was held to 7.054 a ns.
    * - Output groups. Each ``internal_power`` group of an output has the weight
@@ -312,16 +315,10 @@ sensitivity, weight and energy.
        model refuses such a library.
      - 4.32e-7 W for 0.006 pF at 1.2 V and 1e8 toggles a second. A cell
        without pg pins printed ``volt = 0.00`` and no switching power.
-   * - Leakage: the conditional ``leakage_power`` groups weighted by P(when),
-       plus ``cell_leakage_power`` times one less the summed P(when) of the
-       conditional groups of nonzero leakage. Unconditional ``leakage_power``
-       groups are dropped beside conditional ones and summed otherwise.
-       ``default_cell_leakage_power`` is not used.
-     - With S high 90 % and A 50 % of the time: 91 pW (100 pW when S, 10 pW
-       when !S), 91 pW with a ``cell_leakage_power`` of 50 pW added, 72.5 pW
-       for 100 pW when S&A beside 50 pW, 46 pW when the S group is zero, 90 pW
-       with an unconditional 70 pW group beside the S group, 70 pW for that
-       group alone.
+   * - Leakage: conditional groups weighted by P(when), with
+       ``cell_leakage_power`` for the states they leave, each related pg pin
+       on its own. The rules are given in full under Leakage below.
+     - The 16 cells of ``leaks.v``, from 46 pW to 191.9 pW.
    * - Slews start at the input transition on every input. Each timing arc
        gives its output edge the transition table at the slew of its input
        edge and the load sum of that output edge, positive arcs rise to rise,
@@ -351,6 +348,154 @@ sensitivity, weight and energy.
 A cell with ``ff``, ``latch``, ``statetable``, bus or bundle groups, a tristate
 or inout pin, a non-combinational timing group, or a power group with several
 related pins is refused with an error that names the cell and pin.
+
+
+Leakage
+~~~~~~~
+
+The leakage of an instance comes from the ``leakage_power`` groups and the
+``cell_leakage_power`` of its cell, with P(when) computed from the duties of
+the input pins as if they were independent. The rules are those of OpenSTA
+3.1.0 as installed, measured with ``report_power`` and ``sta::set_debug power
+2`` on the leakage cells of ``tests/cases/power_model/``.
+
+A group counts when it has no ``related_pg_pin`` or when its ``related_pg_pin``
+is a pg pin of ``pg_type`` ``primary_power``, a second ``primary_power`` pin
+included. A group on a pg pin of any other type (``nwell``, ``pwell``,
+``deepnwell``, ``deeppwell``, ``backup_power``, ``internal_power``,
+``internal_ground``, ``primary_ground`` or ``backup_ground``) is left out
+entirely, wherever it is listed. The groups that count are summed for each
+related pg pin separately, and the groups without one form a set of their own.
+For each such set:
+
+* The conditional groups are weighted by P(when).
+* ``cell_leakage_power`` is added, weighted by one less the summed P(when) of
+  the conditional groups of nonzero leakage in the set. A group of zero leakage
+  therefore leaves its states to ``cell_leakage_power``. The sum is not
+  clipped at 1, so conditions that overlap can take this term below zero.
+* An unconditional group counts only in a set without conditional groups, and
+  ``cell_leakage_power`` is then not added.
+
+A cell without a group that counts takes its ``cell_leakage_power``, or no
+leakage without one. ``default_cell_leakage_power`` is not used. Because the
+sets are summed, ``cell_leakage_power`` is added once for each pg pin that
+carries conditional groups.
+
+The figures below were measured with S high 90 % and A high 50 % of the time.
+The tests named are in ``tests/test_power_model.py``, and the own sum gives
+the same figures. ``test_opensta_gives_the_same_figures[leaks]`` runs the 16
+cells of ``leaks.v`` through ``sta`` on every test run. The rows that edit a
+cell (the S group twice, the unconditional group on VDD, the reversed order)
+and the nine other pg types of ``test_leakage_on_other_pg_types_does_not_count``
+were run through ``sta`` once, and the tests hold the own sum to their
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 42 10 28
+
+   * - Cell
+     - Groups
+     - OpenSTA
+     - Test
+   * - ``leak_when``
+     - 100 pW when S, 10 pW when !S
+     - 91 pW
+     - ``test_conditional_leakage``
+   * - ``leak_nwell``, ``leak_nwell_first``
+     - the same on VDD, and 1 pW when S and 1000 pW when !S on an ``nwell``
+       pin, listed after or before those on VDD
+     - 91 pW
+     - ``test_conditional_leakage``,
+       ``test_leakage_on_other_pg_types_does_not_count``
+   * - ``leak_ground``
+     - the same with the second pair on the ``primary_ground`` pin VSS
+     - 91 pW
+     - ``test_conditional_leakage``
+   * - ``leak_second_power``
+     - the same with the second pair on a second ``primary_power`` pin
+     - 191.9 pW
+     - ``test_conditional_leakage``,
+       ``test_leakage_on_a_second_primary_power_pin_counts``
+   * - ``leak_both``
+     - 100 pW when S, 10 pW when !S, ``cell_leakage_power`` 50 pW
+     - 91 pW
+     - ``test_conditional_leakage``
+   * - ``leak_single``
+     - 100 pW when S beside ``cell_leakage_power`` 55 pW
+     - 95.5 pW
+     - ``test_conditional_leakage``
+   * -
+     - the S group twice beside 55 pW
+     - 136 pW
+     - ``test_overlapping_conditions_take_cell_leakage_below_zero``
+   * - ``leak_cell``
+     - ``cell_leakage_power`` 55 pW alone
+     - 55 pW
+     - ``test_conditional_leakage``
+   * - ``leak_partial``
+     - 100 pW when S&A beside ``cell_leakage_power`` 50 pW
+     - 72.5 pW
+     - ``test_conditional_leakage``
+   * - ``leak_zero``
+     - 0 pW when S, 10 pW when !S, ``cell_leakage_power`` 50 pW
+     - 46 pW
+     - ``test_conditional_leakage``
+   * - ``leak_unconditional``
+     - an unconditional 70 pW beside 100 pW when S, in either order
+     - 90 pW
+     - ``test_conditional_leakage``,
+       ``test_unconditional_leakage_after_the_condition``
+   * - ``leak_plain``
+     - an unconditional 70 pW alone
+     - 70 pW
+     - ``test_conditional_leakage``
+   * - ``leak_cell_unconditional``
+     - an unconditional 70 pW beside ``cell_leakage_power`` 50 pW
+     - 70 pW
+     - ``test_conditional_leakage``
+   * -
+     - the same and an unconditional 30 pW on VDD
+     - 100 pW
+     - ``test_unconditional_groups_on_two_pg_pins_both_count``
+   * - ``leak_well_only``
+     - an unconditional 70 pW and 1000 pW when S on a ``pwell`` pin,
+       ``cell_leakage_power`` 50 pW
+     - 70 pW
+     - ``test_conditional_leakage``
+   * - ``leak_two_supplies``
+     - 100 pW when S on VDD, 10 pW when !S on a second ``primary_power`` pin,
+       ``cell_leakage_power`` 50 pW
+     - 141 pW
+     - ``test_conditional_leakage``
+   * - ``leak_split_unconditional``
+     - an unconditional 70 pW without ``related_pg_pin`` beside 100 pW when S
+       on VDD
+     - 160 pW
+     - ``test_conditional_leakage``
+
+The own sum refuses a cell whose leakage OpenSTA would read doubtfully, with
+an error that names the cell. ``test_garbled_leakage_pg_pin_fails``,
+``test_two_unconditional_groups_on_one_pg_pin_fail`` and
+``test_leakage_group_without_value_fails`` cover these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Refused
+     - OpenSTA 3.1.0
+   * - A ``related_pg_pin`` that names no pg pin of the cell
+     - Warns ``port VX not found`` and counts the group as one without
+       ``related_pg_pin``.
+   * - A ``related_pg_pin`` whose pg pin has no ``pg_type``
+     - Leaves the group out.
+   * - A pg pin with an unknown ``pg_type``
+     - Stops reading the library with error 1291, ``unknown pg_type``.
+   * - Two unconditional groups on the same pg pin, or both without one
+     - Keeps the last of them.
+
+A group without ``value`` is refused as well.
 
 
 Measured agreement
@@ -446,9 +591,10 @@ largest difference between OpenSTA and the own sum over all cases was below
      - 7.259339e-07
      - 7.259339e-07
    * - ``leaks.v``
-     - l1 to l6
+     - l1 to l16
      - leakage
-     - 9.1, 9.1, 7.25, 4.6, 9.0, 7.0 e-11
+     - 9.1, 9.1, 7.25, 4.6, 9.0, 7.0, 9.1, 9.1, 9.1, 19.19, 7.0, 9.55, 5.5,
+       14.1, 16.0, 7.0 e-11
      - the same
    * - ``swapped.v``, 0.4 ns
      - u1 and u3
@@ -456,6 +602,16 @@ largest difference between OpenSTA and the own sum over all cases was below
      - 1.156364e-06
      - 1.156364e-06
    * - ``chain.v`` at 5 a ns
+     - u1
+     - internal
+     - 3.679880e-05
+     - 3.679880e-05
+   * - ``chain.v`` at 0.99 of the limit
+     - u1
+     - internal
+     - 3.643082e-05
+     - 3.643081e-05
+   * - ``chain.v`` at 1.01 of the limit
      - u1
      - internal
      - 3.679880e-05
@@ -481,10 +637,15 @@ that counts the annotated pins or part of the JSON. A warning, an error, an
 instance that either side lacks or a missing section fails the check.
 
 Each instance's internal, switching and leakage power and the design's must
-agree within 1 % of OpenSTA's figure, and two zeros agree. The library has no
-leakage yet (pending row ``phase2:leakage``), so both sides give 0 W of
-leakage on the two designs. Conditional leakage is compared with OpenSTA in
-``tests/test_power_model.py`` on cells written for it.
+agree within 1 % of OpenSTA's figure, and two zeros agree. A figure that is
+not a number, a boolean included, or a missing figure fails the check.
+Leakage of tens of pW is held to the same limit as the other figures.
+``tests/test_sta_power.py`` shows that a leakage figure 0.99 % above or below
+OpenSTA's passes and one 1.01 % above or below fails, for an instance and for
+the design, and runs the check through ``sta`` with 45 pW of
+``cell_leakage_power`` on the mux of ``one_gate.v``. The leakage rules
+themselves are compared with OpenSTA in ``tests/test_power_model.py`` on the
+cells written for them.
 
 ``make power`` writes the dumps of ``small_logic_mapped.v`` (64 vectors of
 ``small_logic.vec``) and ``every_cell.v`` (64 vectors of ``every_cell.vec``)

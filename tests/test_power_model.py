@@ -62,8 +62,10 @@ NAND = make_netlist("nand", ["a", "b"], ["y"], [
     ("u1", "nand2", {"A": "a", "B": "b", "Y": "n"}),
     ("u2", "inv", {"A": "n", "Y": "y"}),
 ])
-LEAK_CELLS = ["leak_when", "leak_both", "leak_partial", "leak_zero", "leak_unconditional", "leak_plain"]
-LEAKS = make_netlist("leaks", ["a", "s"], [f"y{number}" for number in range(1, 7)], [
+LEAK_CELLS = ["leak_when", "leak_both", "leak_partial", "leak_zero", "leak_unconditional", "leak_plain",
+              "leak_nwell", "leak_nwell_first", "leak_ground", "leak_second_power", "leak_well_only", "leak_single",
+              "leak_cell", "leak_two_supplies", "leak_split_unconditional", "leak_cell_unconditional"]
+LEAKS = make_netlist("leaks", ["a", "s"], [f"y{number}" for number in range(1, len(LEAK_CELLS) + 1)], [
     (f"l{number}", cell, {"A": "a", "S": "s", "Y": f"y{number}"}) for number, cell in enumerate(LEAK_CELLS, 1)
 ])
 SWAPPED = make_netlist("swapped", ["a"], ["y1", "y2"], [
@@ -190,6 +192,21 @@ def leak_hand():
         # the unconditional group is dropped beside a conditional one
         "l5": 0.9 * 0.1,
         "l6": 0.07,
+        # the nwell and ground groups do not count, listed after or before those on VDD
+        "l7": 0.9 * 0.1 + 0.1 * 0.01,
+        "l8": 0.9 * 0.1 + 0.1 * 0.01,
+        "l9": 0.9 * 0.1 + 0.1 * 0.01,
+        # a second primary_power pin counts
+        "l10": 0.9 * 0.1 + 0.1 * 0.01 + 0.9 * 0.001 + 0.1 * 1.0,
+        # without a counted condition the unconditional group stands alone, cell_leakage_power is dropped
+        "l11": 0.07,
+        "l12": 0.9 * 0.1 + 0.055 * (1 - 0.9),
+        "l13": 0.055,
+        # cell_leakage_power fills the states of each pg pin on its own
+        "l14": 0.9 * 0.1 + 0.05 * (1 - 0.9) + 0.1 * 0.01 + 0.05 * (1 - 0.1),
+        # the unconditional group without a pg pin is not beside the VDD condition
+        "l15": 0.07 + 0.9 * 0.1,
+        "l16": 0.07,
     }
     return {name: {"internal": 0.0, "switching": 0.0, "leakage": value * NW} for name, value in leakage.items()}
 
@@ -259,6 +276,36 @@ def test_density_limited_by_slew():
     assert result.activities["u1", "A"].density == pytest.approx(1 / 0.4e-9)
 
 
+def slew_limit():
+    """The density at which n1 is held, one toggle per mean of its rise and fall slews."""
+    rise, fall = chain_slews()
+    return 2 / ((rise + fall) * 1e-9)
+
+
+def chain_cap_hand(ratio):
+    """The chain with every pin at ratio times the limit of n1; a allows 2.5e9 and y1 3.55e9 toggles a second."""
+    rise, fall = chain_slews()
+    density = ratio * slew_limit()
+    held = min(density, slew_limit())
+    return {
+        "u1": {"internal": chain_u1_energy() * held, "switching": 0.5 * 0.006 * PF * VDD**2 * held, "leakage": 3 * NW},
+        "u2": {"internal": inverter_energy_unloaded(rise, fall) * density, "switching": 0.0, "leakage": 3 * NW},
+        "u3": {"internal": 0.0, "switching": 0.0, "leakage": 0.0},
+    }
+
+
+@pytest.mark.parametrize("ratio", [0.99, 1.01])
+def test_density_near_the_slew_limit(ratio):
+    activities = every_net(CHAIN, Activity(ratio * slew_limit(), 0.5))
+    result = power_sum(LIBRARY, CHAIN, activities, 0.4)
+    assert_figures(result, chain_cap_hand(ratio))
+    assert result.activities["u1", "Y"].density == pytest.approx(min(ratio, 1.0) * slew_limit())
+    assert result.activities["u2", "A"].density == pytest.approx(min(ratio, 1.0) * slew_limit())
+    assert result.activities["u1", "A"].density == pytest.approx(ratio * slew_limit())
+    assert result.activities["u2", "Y"].density == pytest.approx(ratio * slew_limit())
+    assert ratio * slew_limit() < 2.5e9
+
+
 def test_mux_groups_share_the_output_toggles():
     result = power_sum(LIBRARY, MUXES, MUX_ACTIVITIES, 0.1)
     hand = mux_hand()
@@ -312,7 +359,59 @@ def test_greatest_slew_over_arcs():
 def test_conditional_leakage():
     result = power_sum(LIBRARY, LEAKS, LEAK_ACTIVITIES, 0.1)
     assert_figures(result, leak_hand())
-    assert result.instances["l1"]["leakage"] == pytest.approx(91e-12)
+    figures = {name: result.instances[name]["leakage"] for name in ("l1", "l7", "l8", "l10", "l12", "l13", "l14")}
+    assert figures == pytest.approx({"l1": 91e-12, "l7": 91e-12, "l8": 91e-12, "l10": 191.9e-12,
+                                     "l12": 95.5e-12, "l13": 55e-12, "l14": 141e-12})
+
+
+def cell_library(cell, old, new, count=1):
+    """cells.lib with text replaced inside one cell."""
+    text = LIBRARY_PATH.read_text()
+    start = text.index(f"cell ({cell})")
+    end = text.find("  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    body = text[start:end]
+    assert body.count(old) == count, (cell, old)
+    return parse_text(text[:start] + body.replace(old, new) + text[end:], filename=f"cells.lib, {cell} edited")
+
+
+@pytest.mark.parametrize("pg_type", ["nwell", "pwell", "deepnwell", "deeppwell", "backup_power", "internal_power",
+                                     "internal_ground", "primary_ground", "backup_ground"])
+def test_leakage_on_other_pg_types_does_not_count(pg_type):
+    library = cell_library("leak_nwell", "pg_type : nwell", f"pg_type : {pg_type}")
+    result = power_sum(library, LEAKS, LEAK_ACTIVITIES, 0.1)
+    assert result.instances["l7"]["leakage"] == pytest.approx(91e-12)
+
+
+def test_leakage_on_a_second_primary_power_pin_counts():
+    library = cell_library("leak_nwell", "pg_type : nwell", "pg_type : primary_power")
+    result = power_sum(library, LEAKS, LEAK_ACTIVITIES, 0.1)
+    assert result.instances["l7"]["leakage"] == pytest.approx(191.9e-12)
+
+
+def test_unconditional_leakage_after_the_condition():
+    library = cell_library("leak_unconditional", '    leakage_power () { value : 0.07; }\n'
+                           '    leakage_power () { when : "S"; value : 0.1; }\n',
+                           '    leakage_power () { when : "S"; value : 0.1; }\n'
+                           '    leakage_power () { value : 0.07; }\n')
+    result = power_sum(library, LEAKS, LEAK_ACTIVITIES, 0.1)
+    assert result.instances["l5"]["leakage"] == pytest.approx(90e-12)
+
+
+def test_overlapping_conditions_take_cell_leakage_below_zero():
+    library = cell_library("leak_single", '    leakage_power () { when : "S"; value : 0.1; }\n',
+                           '    leakage_power () { when : "S"; value : 0.1; }\n' * 2)
+    result = power_sum(library, LEAKS, LEAK_ACTIVITIES, 0.1)
+    # OpenSTA 3.1.0 gives 136 pW: the summed probability 1.8 is not clipped at 1
+    assert result.instances["l12"]["leakage"] == pytest.approx((0.9 * 0.1 * 2 + 0.055 * (1 - 1.8)) * NW)
+
+
+def test_unconditional_groups_on_two_pg_pins_both_count():
+    library = cell_library("leak_cell_unconditional", "    leakage_power () { value : 0.07; }\n",
+                           "    leakage_power () { value : 0.07; }\n"
+                           "    leakage_power () { value : 0.03; related_pg_pin : VDD; }\n")
+    result = power_sum(library, LEAKS, LEAK_ACTIVITIES, 0.1)
+    assert result.instances["l16"]["leakage"] == pytest.approx(100e-12)
 
 
 def test_template_with_load_first():
@@ -408,6 +507,37 @@ def test_unconnected_input_fails():
         power_sum(LIBRARY, netlist, every_net(netlist, Activity(1e8, 0.5)), 0.1)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("related_pg_pin : VNW; }", "related_pg_pin : VX; }",
+     r"cell leak_nwell: leakage_power related_pg_pin VX is not a pg_pin of the cell"),
+    ("pg_type : nwell; ", "",
+     r"cell leak_nwell: pg_pin VNW of a leakage_power group has no pg_type"),
+    ("pg_type : nwell;", "pg_type : nwel;",
+     r"cell leak_nwell: pg_pin VNW has the unknown pg_type nwel"),
+])
+def test_garbled_leakage_pg_pin_fails(old, new, message):
+    count = 2 if "related_pg_pin" in old else 1
+    library = cell_library("leak_nwell", old, new, count)
+    with pytest.raises(PowerError, match=message):
+        power_sum(library, LEAKS, LEAK_ACTIVITIES, 0.1)
+
+
+def test_two_unconditional_groups_on_one_pg_pin_fail():
+    # OpenSTA keeps the last of them
+    library = cell_library("leak_plain", "    leakage_power () { value : 0.07; }\n",
+                           "    leakage_power () { value : 0.07; }\n    leakage_power () { value : 0.03; }\n")
+    message = r"cell leak_plain: two leakage_power groups without when and without related_pg_pin"
+    with pytest.raises(PowerError, match=message):
+        power_sum(library, LEAKS, LEAK_ACTIVITIES, 0.1)
+
+
+def test_leakage_group_without_value_fails():
+    library = cell_library("leak_when", 'leakage_power () { when : "S"; value : 0.1; }',
+                           'leakage_power () { when : "S"; }')
+    with pytest.raises(PowerError, match=r"cell leak_when: a leakage_power group has no value"):
+        power_sum(library, LEAKS, LEAK_ACTIVITIES, 0.1)
+
+
 def test_output_without_supply_voltage_fails():
     library = parse_text(LIBRARY_PATH.read_text().replace("  voltage_map (VDD, 1.2);\n", ""), filename="novdd.lib")
     with pytest.raises(PowerError, match=r"cell inv pin Y: no supply voltage"):
@@ -445,16 +575,21 @@ def test_command_fails_on_a_missing_cell(tmp_path):
 
 # OpenSTA 3.1.0 on the same cases; a missing sta fails
 
+# 1.01 of the density limit is only 1 % above it, so the two cases beside the limit are held to 0.1 %
 STA_CASES = {
-    "chain": (CHAIN, CHAIN_ACTIVITIES, 0.4, chain_hand),
-    "chain_rise_fall_swapped": (CHAIN, CHAIN_ACTIVITIES, 0.4, chain_swapped_hand),
-    "muxes": (MUXES, MUX_ACTIVITIES, 0.1, mux_hand),
-    "muxes_skewed": (MUXES, SKEWED_ACTIVITIES, 0.1, None),
-    "hidden": (HIDDEN, HIDDEN_ACTIVITIES, 0.1, hidden_hand),
-    "nand": (NAND, NAND_ACTIVITIES, 0.1, nand_hand),
-    "leaks": (LEAKS, LEAK_ACTIVITIES, 0.1, leak_hand),
-    "swapped": (SWAPPED, SWAPPED_ACTIVITIES, 0.4, swapped_hand),
-    "chain_limited": (CHAIN, every_net(CHAIN, Activity(5e9, 0.5)), 0.4, None),
+    "chain": (CHAIN, CHAIN_ACTIVITIES, 0.4, chain_hand, 1.0),
+    "chain_rise_fall_swapped": (CHAIN, CHAIN_ACTIVITIES, 0.4, chain_swapped_hand, 1.0),
+    "muxes": (MUXES, MUX_ACTIVITIES, 0.1, mux_hand, 1.0),
+    "muxes_skewed": (MUXES, SKEWED_ACTIVITIES, 0.1, None, 1.0),
+    "hidden": (HIDDEN, HIDDEN_ACTIVITIES, 0.1, hidden_hand, 1.0),
+    "nand": (NAND, NAND_ACTIVITIES, 0.1, nand_hand, 1.0),
+    "leaks": (LEAKS, LEAK_ACTIVITIES, 0.1, leak_hand, 1.0),
+    "swapped": (SWAPPED, SWAPPED_ACTIVITIES, 0.4, swapped_hand, 1.0),
+    "chain_limited": (CHAIN, every_net(CHAIN, Activity(5e9, 0.5)), 0.4, None, 1.0),
+    "chain_below_limit": (CHAIN, every_net(CHAIN, Activity(0.99 * slew_limit(), 0.5)), 0.4,
+                          lambda: chain_cap_hand(0.99), 0.1),
+    "chain_past_limit": (CHAIN, every_net(CHAIN, Activity(1.01 * slew_limit(), 0.5)), 0.4,
+                         lambda: chain_cap_hand(1.01), 0.1),
 }
 
 
@@ -484,7 +619,7 @@ def sta_power(netlist, activities, transition, tmp_path, library=LIBRARY_PATH):
 
 @pytest.mark.parametrize("case", STA_CASES)
 def test_opensta_gives_the_same_figures(case, tmp_path):
-    netlist, activities, transition, hand = STA_CASES[case]
+    netlist, activities, transition, hand, percent = STA_CASES[case]
     library, library_path = LIBRARY, LIBRARY_PATH
     if case == "chain_rise_fall_swapped":
         library_path = tmp_path / "swapped.lib"
@@ -495,8 +630,8 @@ def test_opensta_gives_the_same_figures(case, tmp_path):
     assert sorted(sta) == sorted(own.instances)
     for name, figures in own.instances.items():
         for kind in KINDS:
-            assert within(figures[kind], sta[name][kind]), (name, kind, figures[kind], sta[name][kind])
+            assert within(figures[kind], sta[name][kind], percent), (name, kind, figures[kind], sta[name][kind])
     if hand is not None:
         for name, figures in hand().items():
             for kind, value in figures.items():
-                assert within(sta[name][kind], value), (name, kind, sta[name][kind], value)
+                assert within(sta[name][kind], value, percent), (name, kind, sta[name][kind], value)

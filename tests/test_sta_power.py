@@ -1,10 +1,12 @@
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from trawlib.checks import sta_power
 from trawlib.checks.sta_power import Row, StaPowerError, compare, difference_pct, parse_report, worst
+from trawlib.liberty import Attribute, parse_file, write_file
 
 REPORT = """Annotated 9 pin activities.
 trawlib: instances
@@ -91,6 +93,65 @@ def test_worst_in_both_orders():
     assert worst([large, small]) is large
 
 
+U1_LEAKAGE = '''  "switching": 8.932393e-08,
+  "leakage": 1.000000e-11,
+  "total": 1.297931e-07'''
+TOTAL_LEAKAGE = '''  "Total": {
+    "internal": 3.048416e-07,
+    "switching": 8.932393e-08,
+    "leakage": 1.000000e-11,'''
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (U1_LEAKAGE, U1_LEAKAGE.replace('  "leakage": 1.000000e-11,\n', ""), "instance u1: no number for leakage"),
+        (U1_LEAKAGE, U1_LEAKAGE.replace("1.000000e-11", "null"), "instance u1: no number for leakage"),
+        (U1_LEAKAGE, U1_LEAKAGE.replace("1.000000e-11", '"1.000000e-11"'), "instance u1: no number for leakage"),
+        (U1_LEAKAGE, U1_LEAKAGE.replace("1.000000e-11", "true"), "instance u1: no number for leakage"),
+        (U1_LEAKAGE, U1_LEAKAGE.replace("1.000000e-11", "1.0e-11x"), "not the JSON"),
+        (TOTAL_LEAKAGE, TOTAL_LEAKAGE.replace('\n    "leakage": 1.000000e-11,', ""),
+         "design Total: no number for leakage"),
+        (TOTAL_LEAKAGE, TOTAL_LEAKAGE.replace("1.000000e-11", "false"), "design Total: no number for leakage"),
+    ],
+    ids=["instance missing", "instance null", "instance string", "instance boolean", "instance garbled",
+         "total missing", "total boolean"],
+)
+def test_a_missing_or_garbled_leakage_fails(old, new, message):
+    assert REPORT.count(old) == 1 and new != old
+    with pytest.raises(StaPowerError, match=message):
+        parse_report(REPORT.replace(old, new))
+
+
+# leakage of tens of pW, as the library with leakage gives
+LEAKY = (REPORT.replace(U1_LEAKAGE, U1_LEAKAGE.replace("1.000000e-11", "4.600000e-11"))
+         .replace('  "leakage": 0.000000e+00,', '  "leakage": 9.100000e-11,')
+         .replace('"leakage": 1.000000e-11,', '"leakage": 1.370000e-10,'))
+
+
+@pytest.mark.parametrize("factor, passed", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)],
+                         ids=["own 0.99 % above", "own 1.01 % above", "own 0.99 % below", "own 1.01 % below"])
+@pytest.mark.parametrize("name", ["u1", "u2", "design"])
+def test_leakage_within_one_percent(name, factor, passed):
+    found = parse_report(LEAKY)
+    assert found.instances["u1"]["leakage"] == 4.6e-11
+    assert found.instances["u2"]["leakage"] == 9.1e-11
+    assert found.design["leakage"] == 1.37e-10
+    own = SimpleNamespace(
+        instances={key: dict(figures) for key, figures in found.instances.items()}, total=dict(found.design)
+    )
+    figures = own.total if name == "design" else own.instances[name]
+    figures["leakage"] *= factor
+    rows = compare(own, found, ["u2", "u1"])
+    for row in rows:
+        if (row.name, row.kind) == (name, "leakage"):
+            assert row.passed is passed, row
+            assert row.difference_pct == pytest.approx(abs(factor - 1) * 100)
+        else:
+            assert row.passed, row
+    assert (worst(rows).name, worst(rows).kind) == (name, "leakage")
+
+
 def test_an_instance_missing_on_either_side_fails():
     found = parse_report(REPORT)
     own = SimpleNamespace(
@@ -140,6 +201,41 @@ def test_a_doubled_density_fails_against_opensta(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(vcd, "activities", doubled)
     assert sta_power.main(arguments(tmp_path)) == 1
     assert "miss" in capsys.readouterr().out
+
+
+def leaky_library(tmp_path):
+    """The library with its mux's leakage replaced by 45 pW of cell_leakage_power alone."""
+    library = parse_file(arguments(tmp_path).liberty)
+    cell = library.find("cell", "sg13g2_mux2_1")
+    cell.children = [child for child in cell.children if child.name not in ("leakage_power", "cell_leakage_power")]
+    cell.children.insert(1, Attribute("cell_leakage_power", "45"))
+    path = tmp_path / "leaky.lib"
+    write_file(library, path)
+    return str(path)
+
+
+@pytest.mark.parametrize("factor, misses", [(1.0, 0), (1.0099, 0), (1.0101, 2), (0.9901, 0), (0.9899, 2)])
+def test_leakage_against_opensta(tmp_path, monkeypatch, capsys, factor, misses):
+    from trawlib.power import model
+
+    found = model.power_sum
+
+    def scaled(*args, **kwargs):
+        result = found(*args, **kwargs)
+        for figures in result.instances.values():
+            figures["leakage"] *= factor
+        result.total["leakage"] *= factor
+        return result
+
+    monkeypatch.setattr(model, "power_sum", scaled)
+    assert sta_power.main(arguments(tmp_path, liberty=leaky_library(tmp_path))) == (1 if misses else 0)
+    out = capsys.readouterr().out
+    assert f"{misses} of 6 figures miss 1 %" in out
+    rows = {tuple(line.split()[:2]): line.split() for line in out.splitlines() if line.split()[1:2] == ["leakage"]}
+    assert sorted(rows) == [("design", "leakage"), ("g", "leakage")]
+    for row in rows.values():
+        assert float(row[5]) == pytest.approx(4.5e-11, rel=1e-5)
+        assert row[-1] == ("miss" if misses else "pass")
 
 
 def test_a_missing_netlist_fails(tmp_path, capsys):

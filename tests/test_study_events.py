@@ -154,7 +154,9 @@ def test_parts_add_up_on_the_committed_chains():
         assert sum(prediction.vector(kinds)) == pytest.approx(prediction.energy_fj, rel=1e-12)
         assert sum(event.energy_fj for event in prediction.events) + prediction.total["leakage"] == pytest.approx(
             prediction.energy_fj, rel=1e-12)
-        assert prediction.total["leakage"] == 0
+        # 58 pW (inv_1) to 638 pW (buf_8) a cell over 48 ns
+        assert prediction.leakage_in_library
+        assert 0.002 * len(chain.stages) < prediction.total["leakage"] < 0.04 * len(chain.stages)
 
 
 def test_opensta_switching_of_the_hand_chain(hand, tmp_path):

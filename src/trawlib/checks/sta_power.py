@@ -59,7 +59,7 @@ def _figures(entry, where):
     figures = {}
     for kind in KINDS + ("total",):
         value = entry.get(kind)
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise StaPowerError(f"{where}: no number for {kind}")
         figures[kind] = float(value)
     return figures

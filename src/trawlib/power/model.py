@@ -16,6 +16,8 @@ _OPPOSITE = {"rise": "fall", "fall": "rise"}
 _SLEW = ("input_net_transition", "input_transition_time")
 _LOAD = ("total_output_net_capacitance",)
 _PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+PG_TYPES = ("primary_power", "primary_ground", "backup_power", "backup_ground", "internal_power",
+            "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell")
 
 
 class PowerError(ValueError):
@@ -104,7 +106,10 @@ class Cell:
     pins: dict
     voltages: dict
     leakage: float | None
+    # (when, value) of every leakage_power group that counts
     leakage_groups: list
+    # the same groups by related_pg_pin, None for groups without one
+    leakage_supplies: dict = field(default_factory=dict)
 
     def inputs(self):
         return [pin for pin in self.pins.values() if pin.direction == "input"]
@@ -172,11 +177,16 @@ class PowerLibrary:
         for kind in ("ff", "latch", "statetable", "bus", "bundle"):
             if group.groups(kind):
                 raise PowerError(f"{where}: {kind} groups are not modelled")
-        voltages = {}
+        voltages, pg_types = {}, {}
         for pg_pin in group.groups("pg_pin"):
+            pg_name = unquote(pg_pin.args[0])
             voltage_name = pg_pin.attribute("voltage_name")
             if voltage_name is not None and unquote(voltage_name) in self.supplies:
-                voltages[unquote(pg_pin.args[0])] = self.supplies[unquote(voltage_name)]
+                voltages[pg_name] = self.supplies[unquote(voltage_name)]
+            pg_type = pg_pin.attribute("pg_type")
+            pg_types[pg_name] = unquote(pg_type) if pg_type is not None else None
+            if pg_types[pg_name] is not None and pg_types[pg_name] not in PG_TYPES:
+                raise PowerError(f"{where}: pg_pin {pg_name} has the unknown pg_type {pg_types[pg_name]}")
         pins = {}
         for pin_group in group.groups("pin"):
             for pin_name in pin_group.args:
@@ -190,7 +200,24 @@ class PowerLibrary:
             if value is None:
                 raise PowerError(f"{where}: a leakage_power group has no value")
             condition = self._condition(cell, leakage.attribute("when"), where)
-            cell.leakage_groups.append((condition, _number(value, f"{where} leakage_power")))
+            value = _number(value, f"{where} leakage_power")
+            supply = leakage.attribute("related_pg_pin")
+            if supply is not None:
+                supply = unquote(supply)
+                if supply not in pg_types:
+                    raise PowerError(f"{where}: leakage_power related_pg_pin {supply} is not a pg_pin of the cell")
+                if pg_types[supply] is None:
+                    raise PowerError(f"{where}: pg_pin {supply} of a leakage_power group has no pg_type")
+                # OpenSTA 3.1.0 leaves out the groups of well, ground, backup and internal pg pins
+                if pg_types[supply] != "primary_power":
+                    continue
+            groups = cell.leakage_supplies.setdefault(supply, [])
+            if condition is None and any(when is None for when, _ in groups):
+                # OpenSTA would keep the last one alone
+                raise PowerError(f"{where}: two leakage_power groups without when "
+                                 + (f"on pg_pin {supply}" if supply else "and without related_pg_pin"))
+            groups.append((condition, value))
+            cell.leakage_groups.append((condition, value))
         if (cell.leakage is not None or cell.leakage_groups) and self.units.leakage is None:
             raise PowerError(f"{where}: leakage without a leakage_power_unit in the library")
         self._check(cell)
@@ -581,26 +608,29 @@ def _instance_power(cells, cell, pins, nets, activities):
             energy = sum(group.energy[edge].at(state.slew[edge][1], 0.0) for edge in EDGES) / 2
             duty = 1.0 if group.when is None else probability(group.when, duties)
             internal += energy * units.energy * duty * activities[pin.name].density
-    leakage = _leakage(cell, duties) * (units.leakage or 0.0)
+    leakage = cell_leakage(cell, duties) * (units.leakage or 0.0)
     return {"internal": internal, "switching": switching, "leakage": leakage,
             "total": internal + switching + leakage}
 
 
-def _leakage(cell, duties):
-    """Conditional groups by P(when); cell_leakage_power for the rest of the states."""
-    conditional = [(when, value) for when, value in cell.leakage_groups if when is not None]
-    plain = [value for when, value in cell.leakage_groups if when is None]
-    covered = 0.0
+def cell_leakage(cell, duties):
+    """Each related pg pin on its own: conditional groups by P(when) and cell_leakage_power for the
+    states they leave, or else the unconditional group; cell_leakage_power alone without groups."""
+    if not cell.leakage_supplies:
+        return cell.leakage or 0.0
     leakage = 0.0
-    if conditional:
+    for groups in cell.leakage_supplies.values():
+        conditional = [(when, value) for when, value in groups if when is not None]
+        if not conditional:
+            leakage += sum(value for _, value in groups)
+            continue
+        covered = 0.0
         for when, value in conditional:
             share = probability(when, duties)
             leakage += value * share
             # a group of zero leakage leaves its states to cell_leakage_power
             if value > 0:
                 covered += share
-    else:
-        leakage = sum(plain)
-    if cell.leakage is not None:
-        leakage += cell.leakage * (1.0 - covered)
+        if cell.leakage is not None:
+            leakage += cell.leakage * (1.0 - covered)
     return leakage

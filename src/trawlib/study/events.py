@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from trawlib.characterize.logic import Function, FunctionError
 from trawlib.liberty import Group, parse_file, unquote
-from trawlib.power.model import EDGES, PowerError, PowerLibrary
+from trawlib.power.model import EDGES, PowerError, PowerLibrary, cell_leakage
 from trawlib.power.simulate import Simulator
 
 from .chains import ChainError, netlist
@@ -173,19 +173,8 @@ def _one(groups, state, what, cell, pin, edge, others):
 
 
 def _leakage_w(entry, state, units):
-    """Leakage power in one state: the conditional groups that hold, cell_leakage_power for the rest."""
-    cell = entry.cell
-    conditional = [(when, value) for when, value in cell.leakage_groups if when is not None]
-    plain = [value for when, value in cell.leakage_groups if when is None]
-    if conditional:
-        holding = [value for when, value in conditional if when.evaluate(state)]
-        value = sum(holding)
-        # a group of zero leakage leaves its states to cell_leakage_power, as in the power sum
-        if not any(item > 0 for item in holding):
-            value += cell.leakage or 0.0
-    else:
-        value = sum(plain) + (cell.leakage or 0.0)
-    return value * (units.leakage or 0.0)
+    """Leakage power in one state: the power sum's leakage with every input held at its level."""
+    return cell_leakage(entry.cell, {pin: float(level) for pin, level in state.items()}) * (units.leakage or 0.0)
 
 
 def event_sum(library, chain, vectors, cells, config):

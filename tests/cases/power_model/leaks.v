@@ -1,10 +1,20 @@
-module leaks (a, s, y1, y2, y3, y4, y5, y6);
+module leaks (a, s, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15, y16);
   input a, s;
-  output y1, y2, y3, y4, y5, y6;
+  output y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15, y16;
   leak_when l1 (.A(a), .S(s), .Y(y1));
   leak_both l2 (.A(a), .S(s), .Y(y2));
   leak_partial l3 (.A(a), .S(s), .Y(y3));
   leak_zero l4 (.A(a), .S(s), .Y(y4));
   leak_unconditional l5 (.A(a), .S(s), .Y(y5));
   leak_plain l6 (.A(a), .S(s), .Y(y6));
+  leak_nwell l7 (.A(a), .S(s), .Y(y7));
+  leak_nwell_first l8 (.A(a), .S(s), .Y(y8));
+  leak_ground l9 (.A(a), .S(s), .Y(y9));
+  leak_second_power l10 (.A(a), .S(s), .Y(y10));
+  leak_well_only l11 (.A(a), .S(s), .Y(y11));
+  leak_single l12 (.A(a), .S(s), .Y(y12));
+  leak_cell l13 (.A(a), .S(s), .Y(y13));
+  leak_two_supplies l14 (.A(a), .S(s), .Y(y14));
+  leak_split_unconditional l15 (.A(a), .S(s), .Y(y15));
+  leak_cell_unconditional l16 (.A(a), .S(s), .Y(y16));
 endmodule
