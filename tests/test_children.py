@@ -43,7 +43,7 @@ class Planted(CellSimulator):
 config = config_module.load("configs/sg13g2_typ.toml")
 config.run_dir = lambda cell: folder / "run"
 simulator = Planted(config, Kit(config).cell("sg13g2_inv_1"))
-simulator.all_leakage()
+simulator.all_quiescent_currents()
 points = [Point("A", (), slew, load, "arc") for slew in (0.0186, 0.2698) for load in (0.001, 0.0302, 0.3)]
 items = [(point_key("arc", "A", (), p.slew, p.load), (p, simulator.segment_ns(p))) for p in points]
 pool_module.SHARE_POINTS = share

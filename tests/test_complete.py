@@ -30,7 +30,8 @@ def test_expected_items_of_a_nand2():
     assert "case_nand2_1/A/slowest/timing" in items
     assert "case_nand2_1/B/!A/hidden" in items
     assert "case_nand2_1/A/B/power" in items
-    assert len(items) == 1 + 2 * 5
+    assert items["case_nand2_1/leakage"] == ("!A&!B", "!A&B", "A&!B", "A&B")
+    assert len(items) == 2 + 2 * 5
 
 
 def test_dropped_hidden_group_fails_unless_listed():
@@ -96,3 +97,55 @@ def test_garbled_or_missing_pending_list_fails(tmp_path):
         pending_rows(path, "lib")
     with pytest.raises(CompletenessError):
         pending_rows(tmp_path / "absent", "lib")
+
+
+# leakage
+
+def leakage_groups(library):
+    return library.find("cell", "case_nand2_1").groups("leakage_power")
+
+
+def drop_leakage(library, keep_mean):
+    cell = library.find("cell", "case_nand2_1")
+    cell.children = [child for child in cell.children
+                     if getattr(child, "name", "") != "leakage_power"
+                     and (keep_mean or getattr(child, "name", "") != "cell_leakage_power")]
+    return library
+
+
+def test_missing_leakage_state_fails_unless_listed():
+    library = parse_file(CASE)
+    cell = library.find("cell", "case_nand2_1")
+    cell.children.remove(leakage_groups(library)[1])
+    assert problems(library) == ["case_nand2_1/leakage is neither in the library nor on the pending list"]
+    assert problems(library, arc_rows=["case_nand2_1/leakage"]) == []
+
+
+def test_cell_without_leakage_must_be_listed():
+    library = drop_leakage(parse_file(CASE), keep_mean=False)
+    assert problems(library) == ["case_nand2_1/leakage is neither in the library nor on the pending list"]
+    assert problems(library, arc_rows=["case_nand2_1/leakage"]) == []
+    assert problems(parse_file(CASE), arc_rows=["case_nand2_1/leakage"]) == [
+        "pending row arc:case_nand2_1/leakage matches nothing left out: remove it"]
+
+
+@pytest.mark.parametrize("when, message", [
+    ("A", "does not name every input"),
+    ("A|B", "is not one state"),
+    ("!A&!B", "written twice"),
+    ("A&!C", "does not name every input"),
+])
+def test_leakage_group_not_one_new_state_fails(when, message):
+    library = parse_file(CASE)
+    leakage_groups(library)[3].children[0].value = f'"{when}"'
+    with pytest.raises(CompletenessError, match=message):
+        library_items(library, INPUTS)
+
+
+def test_leakage_groups_without_the_mean_fail():
+    library = drop_leakage(parse_file(CASE), keep_mean=True)
+    cell = library.find("cell", "case_nand2_1")
+    cell.children = [child for child in cell.children if getattr(child, "name", "") != "cell_leakage_power"]
+    cell.children.insert(0, leakage_groups(parse_file(CASE))[0])
+    with pytest.raises(CompletenessError, match="leakage groups without cell_leakage_power"):
+        library_items(library, INPUTS)

@@ -1,6 +1,7 @@
 import pytest
 
-from trawlib.characterize.convergence import allowance, compare, refined_settings
+from trawlib.characterize.convergence import allowance, compare, leakage_rows, refined_settings
+from trawlib.characterize.model import ModelError
 
 
 def test_finer_settings_halve_the_step_and_tighten_reltol():
@@ -41,3 +42,42 @@ def test_change_is_the_same_either_way(swap):
 def test_runs_with_different_figures_are_refused():
     with pytest.raises(ValueError):
         compare({"rise_power": 0.01}, {"fall_power": 0.01})
+
+
+# leakage
+
+def leakage_run(*values, status="ok"):
+    states = [{"when": when, "status": status, "reason": "the operating point did not converge",
+               "power_w": value} for when, value in zip(("!A", "A"), values)]
+    return {"states": states}
+
+
+def test_leakage_change_just_past_half_a_percent():
+    rows = leakage_rows("inv", leakage_run(37.69e-12, 78.89e-12), leakage_run(37.5e-12, 78.5e-12))
+    ratios = {row[1]: row[-1] for row in rows}
+    # 0.19 pW of 37.5 pW is 0.507 %, 0.39 pW of 78.5 pW is 0.497 %
+    assert ratios["!A"] == pytest.approx(0.19 / 37.5 / 0.005)
+    assert ratios["!A"] > 1.0
+    assert ratios["A"] < 1.0
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_leakage_change_either_way(swap):
+    runs = [leakage_run(10.0e-12, 20.0e-12), leakage_run(10.04e-12, 20.0e-12)]
+    if swap:
+        runs.reverse()
+    rows = leakage_rows("inv", *runs)
+    assert rows[0][-1] == pytest.approx(0.04 / (0.005 * runs[1]["states"][0]["power_w"] * 1e12), rel=1e-6)
+    assert rows[1][-1] == 0.0
+
+
+def test_failed_leakage_state_stops_the_study():
+    with pytest.raises(ModelError, match="inv leakage !A: the operating point did not converge"):
+        leakage_rows("inv", leakage_run(1e-12, 2e-12, status="failed"), leakage_run(1e-12, 2e-12))
+
+
+def test_leakage_runs_of_different_states_fail():
+    finer = leakage_run(1e-12, 2e-12)
+    finer["states"].pop()
+    with pytest.raises(ValueError):
+        leakage_rows("inv", leakage_run(1e-12, 2e-12), finer)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from trawlib.characterize.library import Supplies, build_cell
+from trawlib.characterize.library import BuildError, Supplies, build_cell, leakage_unit
 from trawlib.characterize.logic import Function, side_states
 from trawlib.liberty import Group, parse_text, write_text
 
@@ -11,6 +11,7 @@ SLEWS = [0.1, 0.2]
 LOADS = [0.001, 0.01]
 VDD = 1.2
 SUPPLIES = Supplies(("VDD",), ("VSS",))
+PW = 1e-12
 
 
 def arc_record(pin, state, slew, load, delay_ns, energy_fj):
@@ -49,7 +50,13 @@ def raw_cell(name, function_text, inputs, delay, energy, hidden=lambda pin, stat
         for state, _ in still:
             for slew in SLEWS:
                 points.append(hidden_record(pin, state, slew, hidden(pin, state, slew)))
-    return {"cell": name, "vdd": VDD, "area": 5.0, "inputs": inputs, "output": "Y", "pins": pins, "points": points}
+    states = []
+    for number in range(2 ** len(inputs)):
+        state = {pin: (number >> (len(inputs) - 1 - index)) & 1 for index, pin in enumerate(inputs)}
+        when = "&".join(pin if level else "!" + pin for pin, level in state.items())
+        states.append({"when": when, "state": state, "status": "ok", "power_w": (10.0 + number) * PW})
+    return {"cell": name, "vdd": VDD, "area": 5.0, "inputs": inputs, "output": "Y", "pins": pins, "points": points,
+            "leakage": {"gmin": 1e-18, "states": states}}
 
 
 def write_and_read(cell):
@@ -72,7 +79,7 @@ def test_slowest_group_takes_the_larger_state_in_either_order():
         return base
 
     raw = raw_cell("case_xor2_1", "A^B", ["A", "B"], delay, lambda pin, state, i, j: 5.0 + i + j)
-    cell, missing = build_cell(raw, "(A^B)", TEMPLATES, GROUPING, SUPPLIES)
+    cell, missing = build_cell(raw, "(A^B)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
     groups = timing_groups(write_and_read(cell), "A")
     whens = [group.attribute("when") for group in groups]
@@ -88,7 +95,7 @@ def test_slowest_group_takes_the_larger_state_in_either_order():
 
 def test_energies_and_capacitance_reach_the_tables():
     raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda pin, state, i, j: 4.0 + i)
-    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES)
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
     written = write_and_read(cell)
     power = [group for group in written.find("pin", "Y").groups("internal_power")
@@ -109,7 +116,7 @@ def test_hidden_states_split_into_classes_when_they_differ():
         return 2.0 if sum(state.values()) == 2 else 2.5
 
     raw = raw_cell("case_nor3_1", "!(A+B+C)", ["A", "B", "C"], lambda *args: 0.1, lambda *args: 4.0, hidden)
-    cell, missing = build_cell(raw, "!(A+B+C)", TEMPLATES, GROUPING, SUPPLIES)
+    cell, missing = build_cell(raw, "!(A+B+C)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
     whens = sorted(group.attribute("when") for group in cell.find("pin", "A").groups("internal_power"))
     assert whens == ['"!B&C+B&!C"', '"B&C"']
@@ -119,7 +126,7 @@ def test_failed_arc_is_left_out_and_listed():
     raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
     raw["pins"]["B"]["arc_status"] = "a grid point failed: did not settle after 3 doublings"
     raw["pins"]["A"]["hidden_status"] = "rise_power still misses after 3 refinement rounds: 1.20 times the allowance"
-    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES)
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert [item.key for item in missing] == [
         "case_nand2_1/B/A/timing", "case_nand2_1/B/A/power", "case_nand2_1/A/!B/hidden",
     ]
@@ -135,7 +142,7 @@ def test_failed_point_in_a_good_arc_is_an_error():
     from trawlib.characterize.model import ModelError
 
     with pytest.raises(ModelError):
-        build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES)
+        build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
 
 
 SIZED = """library (sized) {
@@ -226,7 +233,7 @@ def test_subset_and_merge_of_sized_libraries_give_the_whole_build():
 
 def test_bias_pins_follow_the_primary_supplies():
     raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
-    cell, _ = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, Supplies(("VPWR", "VPB"), ("VGND", "VNB")))
+    cell, _ = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, Supplies(("VPWR", "VPB"), ("VGND", "VNB")), PW)
     kinds = {group.args[0]: group.attribute("pg_type") for group in cell.groups("pg_pin")}
     assert kinds == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
     pin = cell.find("pin", "A")
@@ -288,3 +295,81 @@ def test_header_takes_the_kit_conditions_only_at_the_corner(voltage, name):
     assert library.attribute("default_max_fanout") == "8"
     assert library.attribute("default_wire_load_mode") is None and library.attribute("comment") is None
     assert not library.groups("wire_load")
+
+
+# leakage
+
+def test_leakage_group_a_state_and_their_mean():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
+    cell = write_and_read(cell)
+    assert missing == []
+    groups = cell.groups("leakage_power")
+    assert [group.attribute("when") for group in groups] == ['"!A&!B"', '"!A&B"', '"A&!B"', '"A&B"']
+    assert [float(group.attribute("value")) for group in groups] == [10.0, 11.0, 12.0, 13.0]
+    assert {group.attribute("related_pg_pin") for group in groups} == {"VDD"}
+    assert float(cell.attribute("cell_leakage_power")) == pytest.approx(11.5)
+    names = [child.name for child in cell.children]
+    assert names.index("cell_leakage_power") < names.index("leakage_power") < names.index("pg_pin")
+
+
+def test_leakage_keeps_six_digits_of_the_smallest_state():
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    raw["leakage"]["states"][0]["power_w"] = 1.234567e-16
+    raw["leakage"]["states"][1]["power_w"] = 78.51437e-12
+    cell, _ = build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, PW)
+    values = [group.attribute("value") for group in cell.groups("leakage_power")]
+    assert values == ["0.000123457", "78.5144"]
+
+
+def test_leakage_in_the_unit_of_the_header():
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    cell, _ = build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, 1e-9)
+    assert [group.attribute("value") for group in cell.groups("leakage_power")] == ["0.01", "0.011"]
+
+
+def test_leakage_goes_on_the_primary_power_pin():
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    cell, _ = build_cell(raw, "!A", TEMPLATES, GROUPING, Supplies(("VPWR", "VPB"), ("VGND", "VNB")), PW)
+    assert {group.attribute("related_pg_pin") for group in cell.groups("leakage_power")} == {"VPWR"}
+
+
+def test_failed_leakage_state_leaves_the_cell_leakage_out():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    raw["leakage"]["states"][2] = {"when": "A&!B", "state": {"A": 1, "B": 0}, "status": "failed",
+                                   "reason": "the output is at 0.6 V, not at the 1.2 V rail of the function"}
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
+    assert cell.groups("leakage_power") == []
+    assert cell.attribute("cell_leakage_power") is None
+    assert [item.row() for item in missing] == [
+        "arc:case_nand2_1/leakage  1 of 4 leakage states failed (A&!B: the output is at 0.6 V, "
+        "not at the 1.2 V rail of the function)"]
+
+
+@pytest.mark.parametrize("change", ["drop", "repeat", "none"])
+def test_missing_or_repeated_leakage_states_fail(change):
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    if change == "drop":
+        del raw["leakage"]["states"][1]
+    elif change == "repeat":
+        raw["leakage"]["states"][1] = raw["leakage"]["states"][0]
+    else:
+        del raw["leakage"]
+    with pytest.raises(BuildError, match="case_nand2_1: .*leakage states"):
+        build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
+
+
+@pytest.mark.parametrize("text, watts", [('"1pW"', 1e-12), ('"1nW"', 1e-9), ("1uW", 1e-6), ('"10pW"', 1e-11)])
+def test_leakage_unit_of_the_header(text, watts):
+    assert leakage_unit(parse_text(f"library (x) {{ leakage_power_unit : {text}; }}")) == pytest.approx(watts)
+
+
+@pytest.mark.parametrize("text", ['"1pF"', '"pW"', '"1 kW"'])
+def test_garbled_leakage_unit_fails(text):
+    with pytest.raises(BuildError, match="leakage_power_unit"):
+        leakage_unit(parse_text(f"library (x) {{ leakage_power_unit : {text}; }}"))
+
+
+def test_missing_leakage_unit_fails():
+    with pytest.raises(BuildError, match="leakage_power_unit"):
+        leakage_unit(parse_text("library (x) { time_unit : \"1ns\"; }"))

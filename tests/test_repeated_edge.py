@@ -27,7 +27,7 @@ for side in ((("B", 1), ("C", 0)), (("B", 0), ("C", 0))):
     segment = simulator.segment_ns(point)
     run = simulator.transient(point, segment)
     waves, edges = run["waves"], run["edges"]
-    leak = simulator.leakage({**dict(side), "A": 0})
+    leak = simulator.quiescent_current({**dict(side), "A": 0})
     first = measure.integral(waves["time"], waves["supply"], edges[0] * 1e-9, edges[1] * 1e-9)
     first -= leak * segment * 1e-9
     record = simulator.run(point)

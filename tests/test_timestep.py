@@ -24,7 +24,7 @@ config = config_module.load("configs/sg13g2_typ.toml")
 config.run_dir = lambda cell: Path(sys.argv[1])
 cell, pin, side, slew, load = json.loads(sys.argv[2])
 simulator = CellSimulator(config, Kit(config).cell(cell))
-simulator.all_leakage()
+simulator.all_quiescent_currents()
 record = simulator.run(Point(pin, tuple(sorted(side.items())), slew, load, "arc"))
 print(json.dumps([record["status"], record.get("reason", ""), record["segment_ns"]]))
 """
@@ -95,7 +95,7 @@ from trawlib.characterize.worker import CellSimulator
 config = config_module.load("configs/sg13g2_typ.toml")
 config.run_dir = lambda cell: Path(sys.argv[1])
 simulator = CellSimulator(config, Kit(config).cell("sg13g2_inv_1"))
-simulator.all_leakage()
+simulator.all_quiescent_currents()
 point = Point("A", (), 0.0186, 0.001, "arc")
 out = []
 for limit in (50, 200000):

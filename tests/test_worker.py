@@ -47,7 +47,7 @@ config = config_module.load("configs/sg13g2_typ.toml")
 config.run_dir = lambda cell: Path(sys.argv[1])
 simulation = dict(config.section("simulation"), settle_base_ns=0.05, settle_ns_per_pf=0.0)
 simulator = CellSimulator(config, Kit(config).cell("sg13g2_inv_1"), simulation)
-simulator.all_leakage()
+simulator.all_quiescent_currents()
 point = Point("A", (), 0.0186, 0.3, "arc")
 records = {}
 for doublings in (1, 3):

@@ -17,13 +17,14 @@ _SECTIONS = {
     "supplies": ("power", "ground"),
     "templates": ("delay", "power", "hidden"),
     "simulation": (
-        "method", "reltol", "chgtol", "trtol", "step_fraction", "step_ceiling_ns", "fine_span_ns", "breakpoint_steps",
+        "method", "reltol", "chgtol", "trtol", "gmin", "step_fraction", "step_ceiling_ns", "fine_span_ns", "breakpoint_steps",
         "settle_step_ns", "max_time_points", "settle_energy_fj", "settle_current_fraction", "window_doublings",
         "settle_base_ns", "settle_ns_per_pf", "window_ladder",
     ),
     "refinement": ("rounds", "values_per_axis", "probes", "timing_pct", "timing_ps", "energy_pct", "energy_fj"),
     "acceptance": ("timing_pct", "timing_ps", "energy_pct", "energy_fj"),
     "grouping": ("energy_pct", "energy_fj"),
+    "leakage": ("gmin",),
     "unseen": ("seed", "points", "bound_pct", "bound_fj"),
     "study": (
         "seed", "chains", "ci_chains", "shortest", "longest", "least_per_cell", "vectors", "spacing_ns",

@@ -13,6 +13,7 @@ ENERGY_PCT = 0.25
 ENERGY_FJ = 0.05
 TIMING_PCT = 0.2
 TIMING_PS = 0.05
+LEAKAGE_PCT = 0.5
 
 
 def refined_settings(simulation):
@@ -39,6 +40,21 @@ def compare(base, finer):
     for figure in sorted(base):
         change = abs(base[figure] - finer[figure])
         rows.append((figure, base[figure], finer[figure], change / allowance(figure, finer[figure])))
+    return rows
+
+
+def leakage_rows(cell_name, base, finer):
+    """Rows of (cell, state, base W, finer W, change over allowance) of two leakage runs of a cell."""
+    rows = []
+    for first, second in zip(base["states"], finer["states"], strict=True):
+        for state in (first, second):
+            if state["status"] != "ok":
+                raise model.ModelError(f"{cell_name} leakage {state['when']}: {state['reason']}")
+        if first["when"] != second["when"]:
+            raise ValueError(f"{cell_name}: the two leakage runs give the states {first['when']} and {second['when']}")
+        change = abs(first["power_w"] - second["power_w"])
+        rows.append((cell_name, first["when"], first["power_w"], second["power_w"],
+                     change / (LEAKAGE_PCT / 100 * abs(second["power_w"]))))
     return rows
 
 
@@ -86,7 +102,10 @@ def _cell_study(job, link, jobs):
     # load once, fork per corner
     simulator = CellSimulator(config, cell)
     link.send("free")
-    simulator.all_leakage()
+    simulator.all_quiescent_currents()
+    gmin = config.section("leakage")["gmin"]
+    leakage = leakage_rows(cell_name, simulator.leakage_states(),
+                           simulator.leakage_states(gmin=gmin / 10, reltol=simulation["reltol"] / 10))
     points = corner_points(cell, templates_of(config, kit))
     pool = ChildPool(
         simulator.session, lambda point: _point_study(simulator, point, settings),
@@ -103,7 +122,7 @@ def _cell_study(job, link, jobs):
             raise model.ModelError(f"{cell_name} {point.as_dict()}: {record['reason']}")
         for figure, base, finer, ratio in record["rows"]:
             rows.append((cell_name, point.pin, dict(point.side), point.slew, point.load, figure, base, finer, ratio))
-    return {"rows": rows, "model_loads": max(simulator.session.loads, pool.model_loads)}
+    return {"rows": rows, "leakage": leakage, "model_loads": max(simulator.session.loads, pool.model_loads)}
 
 
 def _unit(figure, value):
@@ -123,10 +142,14 @@ def run_study(config, jobs, report):
 
     # worst and failed figures
     rows = [row for cell in config.cells for row in outcome.results[cell]["rows"]]
-    if not rows:
+    leakage = [row for cell in config.cells for row in outcome.results[cell]["leakage"]]
+    if not rows or not leakage:
         raise model.ModelError("the study produced no figures")
     worst = max(rows, key=lambda row: row[-1])
     failed = [row for row in rows if row[-1] > 1.0]
+    worst_leakage = max(leakage, key=lambda row: row[-1])
+    failed_leakage = [row for row in leakage if row[-1] > 1.0]
+    gmin = config.section("leakage")["gmin"]
     simulation = config.section("simulation")
     finer = refined_settings(simulation)
 
@@ -165,6 +188,24 @@ def run_study(config, jobs, report):
             f"| {cell} | {pin} | {side_text} | {slew:g} | {load:g} | {figure} | {_unit(figure, base)} "
             f"| {_unit(figure, fine)} | {ratio:.2f} |"
         )
+
+    # leakage section
+    lines += [
+        "",
+        "## Leakage",
+        "",
+        f"Every input state's leakage at its operating point, with gmin {gmin:g} S and reltol "
+        f"{simulation['reltol']:g}, and again with gmin {gmin / 10:g} S and reltol {simulation['reltol'] / 10:g}. "
+        f"Each state must move by less than {LEAKAGE_PCT} %.",
+        "",
+        f"{len(leakage)} states, {len(failed_leakage)} over their allowance. The largest change is "
+        f"{worst_leakage[-1] * LEAKAGE_PCT:.2g} % ({worst_leakage[0]} {worst_leakage[1]}).",
+        "",
+        "| Cell | State | Run (pW) | Finer run (pW) | Change (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for cell, state, base, fine, ratio in leakage:
+        lines.append(f"| {cell} | {state} | {base * 1e12:.8g} | {fine * 1e12:.8g} | {ratio * LEAKAGE_PCT:.2g} |")
     write_report(Path(report), "\n".join(lines) + "\n")
 
     # console summary
@@ -172,5 +213,9 @@ def run_study(config, jobs, report):
           f"({worst[0]} {worst[1]} {worst[5]} at slew {worst[3]:g} ns, load {worst[4]:g} pF)")
     for row in failed:
         print(f"over: {row[0]} {row[1]} {row[5]} at slew {row[3]:g} ns, load {row[4]:g} pF: {row[-1]:.2f}")
+    print(f"{len(leakage)} leakage states; largest change {worst_leakage[-1] * LEAKAGE_PCT:.2g} % "
+          f"({worst_leakage[0]} {worst_leakage[1]})")
+    for row in failed_leakage:
+        print(f"over: {row[0]} leakage {row[1]}: {row[-1] * LEAKAGE_PCT:.2g} %")
     print(f"wrote {report}")
-    return 1 if failed else 0
+    return 1 if failed or failed_leakage else 0

@@ -19,6 +19,10 @@ _DROPPED = {
 }
 
 
+_POWER_UNIT = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*([munpf]?)W\s*$")
+_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 class BuildError(ValueError):
     pass
 
@@ -152,17 +156,50 @@ def _state_name(state):
     return when_text(state) or "-"
 
 
-def build_cell(raw, kit_function_text, templates, grouping, supplies):
-    """The cell group and the items left out, from one cell's raw measurements."""
+def leakage_unit(library):
+    """The header's leakage_power_unit in W."""
+    attribute = library.attribute("leakage_power_unit")
+    match = _POWER_UNIT.match(unquote(attribute or ""))
+    if match is None:
+        raise BuildError(f"leakage_power_unit is {attribute!r}, not a power such as 1pW")
+    return float(match.group(1)) * _PREFIX[match.group(2)]
+
+
+def _leakage(cell, raw, unit, supplies, missing):
+    """One leakage_power group a state and their mean, or the cell's leakage listed as left out."""
+    leakage = raw.get("leakage")
+    if not isinstance(leakage, dict) or not isinstance(leakage.get("states"), list):
+        raise BuildError(f"{raw['cell']}: the raw measurements hold no leakage states; characterise the cell again")
+    states = leakage["states"]
+    expected = 2 ** len(raw["inputs"])
+    if len(states) != expected or len({state["when"] for state in states}) != expected:
+        raise BuildError(f"{raw['cell']}: {len(states)} leakage states in the raw measurements, not {expected}")
+    failed = [state for state in states if state["status"] != "ok"]
+    if failed:
+        reasons = "; ".join(f"{state['when']}: {state['reason']}" for state in failed)
+        missing.append(Missing(f"{raw['cell']}/leakage", f"{len(failed)} of {expected} leakage states failed ({reasons})"))
+        return
+    values = [state["power_w"] / unit for state in states]
+    cell.add(Attribute("cell_leakage_power", f"{sum(values) / len(values):.6g}"))
+    for state, value in zip(states, values):
+        group = cell.add(Group("leakage_power"))
+        group.add(Attribute("when", quote(state["when"])))
+        group.add(Attribute("value", f"{value:.6g}"))
+        group.add(Attribute("related_pg_pin", supplies.power[0]))
+
+
+def build_cell(raw, kit_function_text, templates, grouping, supplies, unit):
+    """The cell group and the items left out, from one cell's raw measurements; unit is the leakage unit in W."""
     vdd = raw["vdd"]
     points = model.index_points(raw["points"])
     cell_name = raw["cell"]
 
-    # cell and supply pins
+    # cell, leakage and supply pins
     cell = Group("cell", [cell_name])
     cell.add(Attribute("area", f"{raw['area']:g}"))
-    _supply_pins(cell, supplies)
     missing = []
+    _leakage(cell, raw, unit, supplies, missing)
+    _supply_pins(cell, supplies)
 
     # output pin
     output = _signal_pin(cell, raw["output"], "output", supplies)
@@ -314,6 +351,10 @@ def build_library(config, kit):
     templates = config.section("templates")
     grouping = config.section("grouping")
     supplies = Supplies.of(config)
+    try:
+        unit = leakage_unit(library)
+    except BuildError as error:
+        raise BuildError(f"{config.kit_file('liberty')}: {error}") from None
 
     # cells from their raw files
     missing = []
@@ -326,7 +367,7 @@ def build_library(config, kit):
         kit_output = kit_cell.find("pin", raw["output"])
         function = unquote(kit_output.attribute("function"))
         try:
-            cell, left_out = build_cell(raw, function, templates, grouping, supplies)
+            cell, left_out = build_cell(raw, function, templates, grouping, supplies, unit)
         except model.ModelError as error:
             raise BuildError(f"{cell_name}: {error}") from None
         # the layout's footprint, for in_place_swap_mode

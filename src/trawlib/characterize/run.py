@@ -98,7 +98,7 @@ class CellRun:
             raise RunError(f"{self.cell.name}: no record for {len(missing)} points")
         self.records.update(found)
 
-    def run(self, leakage):
+    def run(self, quiescent, leakage):
         # grid points first
         self.simulate([point for plan in self.plans for point in grid_points(plan)])
 
@@ -130,7 +130,8 @@ class CellRun:
             "output": self.cell.output,
             "function": self.cell.function.text,
             "simulation": self.simulator.simulation,
-            "leakage_a": leakage,
+            "quiescent_a": quiescent,
+            "leakage": leakage,
             "pins": {
                 plan.pin: {
                     "slews": plan.slews,
@@ -393,9 +394,10 @@ def planned_points(config, kit, cell_name):
 
 def characterize_cell(simulator, templates, link, jobs):
     """Refine one loaded cell with children forked from its load; its raw measurements."""
-    leakage = simulator.all_leakage()
+    quiescent = simulator.all_quiescent_currents()
+    leakage = simulator.leakage_states()
     pool = point_pool(simulator, link, jobs)
-    return CellRun(simulator.config, simulator.cell, templates, pool, simulator).run(leakage)
+    return CellRun(simulator.config, simulator.cell, templates, pool, simulator).run(quiescent, leakage)
 
 
 def _cell_worker(job, link, jobs):

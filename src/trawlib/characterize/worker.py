@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from trawlib.characterize.logic import when_text
 from trawlib.spice import measure
 from trawlib.spice.deck import held_source, integration_options, template, toggle_pairs
 from trawlib.spice.measure import MeasureError
@@ -11,10 +12,18 @@ from trawlib.spice.ngspice import NgspiceError
 from trawlib.spice.session import Session
 
 LEAD_NS = 0.05
+# an output within this share of VDD of its rail is at the rail
+RAIL_SHARE = 0.1
 
 
 def source_name(pin):
     return f"vin_{pin.lower()}"
+
+
+def input_states(inputs):
+    """Every input vector of a cell, the first input the most significant."""
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        yield dict(zip(inputs, levels))
 
 
 def ladder_length(minimum, per_octave):
@@ -85,18 +94,63 @@ class CellSimulator:
     def _set_level(self, pin, level):
         self.session.hold(source_name(pin), self.vdd * level)
 
-    def leakage(self, vector):
-        """Current the power supplies deliver at the DC operating point of an input vector."""
+    def quiescent_current(self, vector):
+        """Current the power supplies deliver at the DC operating point of an input vector, at the transients'
+        options: the level a transient's supply current settles to."""
         levels = {source_name(pin): self.vdd * level for pin, level in vector.items()}
         return self.session.supply_current(levels, self.supplies)
 
-    def all_leakage(self):
+    def all_quiescent_currents(self):
         result = {}
-        for levels in itertools.product((0, 1), repeat=len(self.cell.inputs)):
-            vector = dict(zip(self.cell.inputs, levels))
-            name = "&".join(pin if level else "!" + pin for pin, level in vector.items())
-            result[name] = self.leakage(vector)
+        for vector in input_states(self.cell.inputs):
+            result[when_text(vector)] = self.quiescent_current(vector)
         return result
+
+    def leakage_states(self, gmin=None, reltol=None):
+        """Leakage of every input state: what every source of the deck delivers at the DC operating point.
+
+        The operating points run at the leakage gmin, and the transients' gmin and reltol are set again after them.
+        """
+        gmin = self.config.section("leakage")["gmin"] if gmin is None else gmin
+        reltol = self.simulation["reltol"] if reltol is None else reltol
+        supplies = {supply.pin: supply.source for supply in self.config.supplies}
+        inputs = {pin: source_name(pin) for pin in self.cell.inputs}
+        output = self.cell.output.lower()
+        states = []
+        self.session.options(f"gmin={gmin:.6g} reltol={reltol:.6g}")
+        try:
+            for vector in input_states(self.cell.inputs):
+                states.append(self._leakage_state(vector, supplies, inputs, output))
+        finally:
+            self.session.options(f"gmin={self.simulation['gmin']:.6g} reltol={self.simulation['reltol']:.6g}")
+        return {"gmin": gmin, "reltol": reltol, "supply_sources": supplies, "input_sources": inputs, "states": states}
+
+    def _leakage_state(self, vector, supplies, inputs, output):
+        record = {"when": when_text(vector), "state": dict(vector)}
+
+        # sources at their levels
+        levels = {supply.source: supply.volts for supply in self.config.supplies}
+        for pin, level in vector.items():
+            levels[inputs[pin]] = self.vdd * level
+            self._set_level(pin, level)
+
+        # operating point
+        try:
+            currents, voltages = self.session.operating_point(list(levels), [output])
+        except NgspiceError as error:
+            record.update(status="failed", reason=f"the operating point did not converge: {error}")
+            return record
+        rail = self.vdd * self.cell.function.evaluate(vector)
+        power = sum(levels[source] * currents[source] for source in levels)
+        record.update(levels_v=levels, currents_a=currents, output_v=voltages[output], rail_v=rail, power_w=power)
+        if not all(math.isfinite(value) for value in (*currents.values(), voltages[output])):
+            record.update(status="failed", reason="the operating point gave a value that is not a number")
+        elif abs(voltages[output] - rail) >= RAIL_SHARE * self.vdd:
+            record.update(status="failed",
+                          reason=f"the output is at {voltages[output]:.4g} V, not at the {rail:g} V rail of the function")
+        else:
+            record["status"] = "ok"
+        return record
 
     def formula_ns(self, point):
         ramp = point.slew / 0.6
@@ -191,7 +245,7 @@ class CellSimulator:
     def _settle(self, point, waves, side, level, start, end):
         vdd = self.vdd
         rail = vdd * self.cell.function.evaluate({**side, point.pin: level})
-        leak = self.leakage({**side, point.pin: level})
+        leak = self.quiescent_current({**side, point.pin: level})
         time_, supply = waves["time"], waves["supply"]
         inside = (time_ >= start) & (time_ <= end)
         peak = float(np.max(np.abs(supply[inside] - leak)))
@@ -202,7 +256,7 @@ class CellSimulator:
             residual < self.simulation["settle_energy_fj"] * 1e-15
             and final <= self.simulation["settle_current_fraction"] * peak
         )
-        return {"settled": bool(settled), "at_rail": abs(v_end - rail) < 0.1 * vdd}
+        return {"settled": bool(settled), "at_rail": abs(v_end - rail) < RAIL_SHARE * vdd}
 
     def _measure(self, point, result):
         waves = result["waves"]
@@ -218,13 +272,13 @@ class CellSimulator:
             after = 1 - before
             out_before = int(self.cell.function.evaluate({**side, point.pin: before}))
             out_after = int(self.cell.function.evaluate({**side, point.pin: after}))
-            leak = self.leakage({**side, point.pin: before})
+            leak = self.quiescent_current({**side, point.pin: before})
 
             # charges and end levels
             edge = {
                 "output": "still" if out_before == out_after else ("rise" if out_after else "fall"),
                 "window_s": end - start,
-                "leakage_a": leak,
+                "quiescent_a": leak,
                 "supply_charge_c": measure.integral(time_, waves["supply"], start, end) - leak * (end - start),
                 "input_charge_c": measure.integral(time_, waves["input_current"], start, end),
                 "v_out_start": measure.value_at(time_, waves["out"], start),

@@ -20,6 +20,7 @@ def expected_items(cells):
     for name, (function_text, inputs) in cells.items():
         function = Function(function_text)
         items[f"{name}/present"] = ()
+        items[f"{name}/leakage"] = tuple(when_text(state) for state in _all_states(inputs))
         for pin in inputs:
             sensitizing, still = side_states(function, inputs, pin)
             items[f"{name}/{pin}/capacitance"] = ()
@@ -32,6 +33,31 @@ def expected_items(cells):
             for state, _ in still:
                 items[f"{name}/{pin}/{when_text(state)}/hidden"] = POWER
     return items
+
+
+def _all_states(inputs):
+    for levels in range(2 ** len(inputs)):
+        yield {name: (levels >> (len(inputs) - 1 - index)) & 1 for index, name in enumerate(inputs)}
+
+
+def _leakage_states(cell, name, inputs):
+    """The states of a cell's leakage groups, which must each name every input once."""
+    states = []
+    for group in cell.groups("leakage_power"):
+        when = group.attribute("when")
+        if when is None:
+            raise CompletenessError(f"{name}: a leakage_power group without a when")
+        function = Function(unquote(when))
+        if sorted(function.pins) != sorted(inputs):
+            raise CompletenessError(f"{name}: leakage when '{unquote(when)}' does not name every input")
+        holding = [state for state in _all_states(inputs) if function.evaluate(state)]
+        if len(holding) != 1:
+            raise CompletenessError(f"{name}: leakage when '{unquote(when)}' is not one state")
+        state = when_text(holding[0])
+        if state in states:
+            raise CompletenessError(f"{name}: leakage state {state} is written twice")
+        states.append(state)
+    return states
 
 
 def _states(when, inputs, pin):
@@ -66,6 +92,11 @@ def library_items(library, inputs_of):
             raise CompletenessError(f"cell {name} is not in the config")
         inputs = inputs_of[name]
         add(f"{name}/present", ())
+        states = _leakage_states(cell, name, inputs)
+        if cell.attribute("cell_leakage_power") is not None:
+            add(f"{name}/leakage", states)
+        elif states:
+            raise CompletenessError(f"{name}: leakage groups without cell_leakage_power")
         for pin in cell.groups("pin"):
             pin_name = unquote(pin.args[0])
             direction = unquote(pin.attribute("direction") or "")

@@ -17,7 +17,7 @@ def spiceinit_text(kit_spiceinit):
 
 def integration_options(simulation):
     return (f"reltol={simulation['reltol']} chgtol={simulation['chgtol']} method={simulation['method']} "
-            f"trtol={simulation['trtol']}")
+            f"trtol={simulation['trtol']} gmin={simulation['gmin']}")
 
 
 def seconds(value_ns):

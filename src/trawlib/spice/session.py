@@ -58,12 +58,16 @@ class Session:
     def hold(self, source, volts):
         self.ngspice.command(f"alter @{source}[pwl] = [ 0 {volts:.6g} 1 {volts:.6g} ]")
 
-    def operating_point(self, sources):
-        """Current each named source delivers into the circuit at the DC operating point, in A."""
+    def operating_point(self, sources, nodes=()):
+        """Current each named source delivers into the circuit (A) and the named node voltages (V) at the DC
+        operating point."""
         self.ngspice.command("op")
-        currents = {source: -float(self.ngspice.vector(f"{source}#branch")[0]) for source in sources}
-        self.ngspice.command("destroy all")
-        return currents
+        try:
+            currents = {source: -float(self.ngspice.vector(f"{source}#branch")[0]) for source in sources}
+            voltages = {node: float(self.ngspice.vector(node)[0]) for node in nodes}
+        finally:
+            self.ngspice.command("destroy all")
+        return currents, voltages
 
     def supply_current(self, levels, supplies):
         """What the named supplies deliver together at the operating point, each source held at its level.
@@ -74,7 +78,7 @@ class Session:
         if key not in self._operating_points:
             for source, volts in levels.items():
                 self.hold(source, volts)
-            currents = self.operating_point(supplies)
+            currents, _ = self.operating_point(supplies)
             self._operating_points[key] = sum(currents[source] for source in supplies)
         return self._operating_points[key]
 

@@ -1,5 +1,10 @@
 library (complete_case) {
   cell (case_nand2_1) {
+    cell_leakage_power : 11.5;
+    leakage_power () { when : "!A&!B"; value : 10; related_pg_pin : VDD; }
+    leakage_power () { when : "!A&B"; value : 11; related_pg_pin : VDD; }
+    leakage_power () { when : "A&!B"; value : 12; related_pg_pin : VDD; }
+    leakage_power () { when : "B&A"; value : 13; related_pg_pin : VDD; }
     pin (Y) {
       direction : output;
       function : "!(A*B)";
