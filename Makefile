@@ -47,8 +47,10 @@ checks: setup
 	$(BIN)/trawlib check complete $(CONFIG)
 	$(BIN)/trawlib check unseen $(SAMPLE) -j $(JOBS) --report build/reports/unseen_energy.md
 	$(BIN)/trawlib check second $(SAMPLE)
+	$(BIN)/trawlib check leakage $(SAMPLE) -j $(JOBS) --report build/reports/leakage.md
 	$(BIN)/trawlib convergence $(SAMPLE) -j $(JOBS) --report build/reports/convergence.md
 	$(BIN)/trawlib check kit $(CONFIG) --report build/reports/kit_power.md
+	$(BIN)/trawlib check kit $(SAMPLE) --report build/reports/kit_power_sample.md --leakage-report build/reports/kit_leakage.md
 	$(BIN)/trawlib check paths $(CONFIG) -j $(JOBS) --report build/reports/timed_paths.md
 	$(MAKE) power
 
@@ -82,7 +84,7 @@ study: setup
 reports: setup
 	$(BIN)/trawlib check unseen $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/unseen_energy.md
 	$(BIN)/trawlib convergence $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/convergence.md
-	$(BIN)/trawlib check kit $(CONFIG) --report reports/sg13g2_typ/kit_power.md
+	$(BIN)/trawlib check kit $(CONFIG) --report reports/sg13g2_typ/kit_power.md --leakage-report reports/sg13g2_typ/kit_leakage.md
 
 # every Liberty file of the other kits and flows on this machine, where make unit reads only the fixed list of the config
 outside: setup

@@ -40,7 +40,7 @@ def config_file(tmp_path, kit=KIT):
 def arguments(tmp_path, library=OURS, kit=KIT, cells=None):
     return argparse.Namespace(
         config=str(config_file(tmp_path, kit)), library=str(library), cells=cells,
-        report=str(tmp_path / "reports" / "kit_power.md"),
+        report=str(tmp_path / "reports" / "kit_power.md"), leakage_report=None,
     )
 
 

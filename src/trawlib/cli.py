@@ -31,6 +31,7 @@ _CHECKS = {
     "power": "trawlib.checks.sta_power:main",
     "paths": "trawlib.study.timed_paths:main",
     "outside": "trawlib.checks.outside:main",
+    "leakage": "trawlib.checks.leakage:main",
 }
 
 
@@ -126,6 +127,7 @@ def parser():
     kit.add_argument("--library")
     kit.add_argument("--cells", nargs="+")
     kit.add_argument("--report")
+    kit.add_argument("--leakage-report", help="also compare each state's leakage with the kit's, into this report")
     power_check = checks.add_parser("power", help="the own power sum against OpenSTA's report_power")
     power_check.add_argument("liberty")
     power_check.add_argument("netlist")
@@ -146,6 +148,13 @@ def parser():
     outside.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)
     outside.add_argument("--pending", default="signoff/pending")
     outside.add_argument("--report")
+    leakage = checks.add_parser("leakage", help="state leakage of the library against ngspice operating points")
+    leakage.add_argument("config")
+    leakage.add_argument("--cells", nargs="+")
+    leakage.add_argument("--library")
+    leakage.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)
+    leakage.add_argument("--pending", default="signoff/pending")
+    leakage.add_argument("--report")
     check.set_defaults(run=_check)
 
     # power commands

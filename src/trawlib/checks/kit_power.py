@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from trawlib.characterize import config as config_module
+from trawlib.checks import kit_leakage
 from trawlib.checks.unseen import UnseenError, read_tables
 from trawlib.liberty import LibertyError, parse_file
 from trawlib.reporting import new_figure, provenance, save_figure, write_report
@@ -407,6 +408,8 @@ def command_text(args):
         words.append(f"--library {args.library}")
     if args.report:
         words.append(f"--report {args.report}")
+    if args.leakage_report:
+        words.append(f"--leakage-report {args.leakage_report}")
     return " ".join(words)
 
 
@@ -417,6 +420,12 @@ def check(args):
     kit_path = config.kit_file("liberty")
     cells = args.cells or config.cells
     results = compare(library_path, kit_path, cells)
+    leakage = None
+    if args.leakage_report:
+        libraries = (read_library(library_path, "library (run trawlib characterize or trawlib build first)"),
+                     read_library(kit_path, "kit Liberty file"))
+        leakage, settings = kit_leakage.compare(libraries, (library_path, kit_path), cells, config.raw_path,
+                                                config.name)
 
     # report and plots
     report = Path(args.report) if args.report else Path("reports") / config.name / "kit_power.md"
@@ -435,6 +444,13 @@ def check(args):
     fields = cell_fields("all", results)
     print(f"all: median {fields[5]} % over {fields[3]} points, kit sum 0 at {fields[4]} more")
     print(f"wrote {report}")
+
+    # leakage report
+    if leakage is not None:
+        text = kit_leakage.report_text(command_text(args), library_path, kit_path, leakage, settings)
+        write_report(args.leakage_report, text)
+        kit_leakage.summary(leakage)
+        print(f"wrote {args.leakage_report}")
     return 0
 
 
