@@ -212,9 +212,13 @@ measurement fails is a failed point. A failed point gives no value, and the
 arcs or the hidden power of its input are left out of the library and listed
 (see `Left-out items`_).
 
-Leakage is the current that the power supplies deliver at the DC operating point (``op``) of
-an input vector. It is found once for each vector, taken off the supply charge
-of each edge and stored in the raw file. The library does not carry leakage yet.
+The quiescent current of an input vector is the current that the power
+supplies deliver at its DC operating point (``op``) with the transients'
+options. It is found once for each vector, taken off the supply charge of each
+edge and stored in the raw file as ``quiescent_a``. It is the level to which a
+transient's supply current settles, and differs from the leakage of the
+library (see `Leakage`_), which also counts the inputs and is solved at a
+smaller ``gmin``.
 
 Settings
 ~~~~~~~~
@@ -330,6 +334,71 @@ swap of the two tables is seen by the checks (the design review of the
 architecture, finding R6).
 
 
+Leakage
+-------
+
+The leakage of a cell is written state by state. The worker finds the DC
+operating point of every input vector in its loaded circuit, 60 states for the
+seven cells, before it forks its children. The leakage power of a state is
+the power that every source of the deck delivers at that point, the sum of
+each source's level times the current it delivers. The sources are the
+supplies and one source a input. An input held high delivers the gate leakage
+of its input devices, which the driving cell supplies from its own VDD, and
+sources at 0 V deliver none. The gate share is large on sg13g2: inv_1 with A
+high draws 45.0 pA from VDD and 20.4 pA through A, 54.0 pW from VDD alone and
+78.5 pW in all, where the kit gives 82.5 pW for ``A&!Y``. Counting the supply
+alone would miss the kit's figure by a factor of 1.5.
+
+The operating points run with ``gmin`` at the config's ``[leakage] gmin``,
+1e-18 S. ngspice places ``gmin`` across the junctions of some device models,
+and at 1.8 V its default of 1e-12 S passes 1.8 pA, as much as a state's
+leakage on sky130. The PSP models of sg13g2 are not affected, and inv_1 gives
+the same currents to six digits at 1e-12 S and 1e-18 S. After the states the
+worker sets ``gmin`` and ``reltol`` back to the transients' values of
+``[simulation]``, where ``gmin`` is ngspice's default of 1e-12 S.
+
+A state is failed when its operating point does not converge, gives a value
+that is not a number, or leaves the output more than 10 % of VDD from the rail
+that the function gives. A failed state leaves the whole leakage of its cell
+out of the library, listed as ``arc:CELL/leakage`` with the reason of each
+failed state. The raw file holds under ``leakage`` the ``gmin`` and
+``reltol`` of the run, the supply and input sources by pin, and for every state
+its ``when``, status, the level and delivered current of every source, the
+output voltage, the rail and the power.
+
+Each state is written as its own ``leakage_power`` group, with a ``when`` that
+names every input in the order of the cell's pins, a ``value`` in the header's
+``leakage_power_unit`` (1 pW for sg13g2) and ``related_pg_pin`` set to the
+primary supply. States are not grouped. ``cell_leakage_power`` is the mean
+over all states, each input equally likely high or low. Values are written
+with six significant digits, so the smallest state keeps at least four.
+
+.. code-block:: text
+
+   cell (sg13g2_inv_1) {
+     area : 5.4432;
+     cell_footprint : "inv";
+     cell_leakage_power : 57.9978;
+     leakage_power () {
+       when : "!A";
+       value : 37.4812;
+       related_pg_pin : VDD;
+     }
+     leakage_power () {
+       when : "A";
+       value : 78.5144;
+       related_pg_pin : VDD;
+     }
+     ...
+
+``tests/test_leakage_states.py`` runs inv_1 and computes each state's power
+by hand from the printed currents, and checks the currents against the figures
+above within 1 %, the ``gmin`` and ``reltol`` set back after the states, and a
+state off its rail and one whose operating point fails. A reverse-biased diode
+shows that the option reaches the operating point: 1.01 pA at 1e-12 S, 0.01 pA
+at 1e-18 S and 1.01 pA again after ``gmin`` is set back.
+
+
 Convergence study
 -----------------
 
@@ -343,6 +412,9 @@ rule. Energies must move by less than 0.25 % or 0.05 fJ, and delays and
 transitions by less than 0.2 % or 0.05 ps, whichever is larger, taken on the
 finer run. The absolute floors are needed because some output-fall energies lie
 near zero, where a relative rule does not converge.
+
+Every leakage state is solved again with ``gmin`` and ``reltol`` each divided
+by ten, and must move by less than 0.5 %.
 
 ``chgtol`` is 1e-16 C, a hundredth of ngspice's default. The truncation error
 of a node is judged against ``reltol`` times its charge plus ``chgtol``, and on
@@ -503,6 +575,10 @@ on a 13x13 table under a 7x7 template.
      - Written for
    * - ``area``
      - each cell, from the LEF
+   * - ``cell_leakage_power``
+     - each cell, the mean of its states' leakage
+   * - ``leakage_power`` with ``when``, ``value`` and ``related_pg_pin : VDD``
+     - each input state of a cell (see `Leakage`_)
    * - ``pg_pin (VDD)``, ``pg_pin (VSS)``
      - each cell, with ``voltage_name`` and ``pg_type``
    * - ``timing`` with ``cell_rise``, ``cell_fall``, ``rise_transition``,
@@ -533,8 +609,8 @@ Left-out items
 ~~~~~~~~~~~~~~
 
 The builder writes each left-out item to ``build/lib/LIBRARY.missing`` as a row
-``arc:CELL/PIN/STATE/KIND`` or ``arc:CELL/PIN/capacitance`` followed by the
-reason, and prints it. KIND is ``timing``, ``power`` or ``hidden``. Such a row
+``arc:CELL/PIN/STATE/KIND``, ``arc:CELL/PIN/capacitance`` or
+``arc:CELL/leakage`` followed by the reason, and prints it. KIND is ``timing``, ``power`` or ``hidden``. Such a row
 must be copied to ``signoff/pending`` before ``trawlib check complete`` passes.
 The run at commit 4b48dca left nothing out, and so did ``make lib`` for the
 library of commit 2eda9ce and the seven-cell benchmark run of that commit.
@@ -557,6 +633,10 @@ Checks
      - one point of each kind of figure against a deck run by the ``ngspice``
        program
      - 1 % of the smaller magnitude
+   * - ``trawlib check leakage``
+     - every leakage state of every cell against an operating-point deck run
+       by the ``ngspice`` program
+     - 2 % of the simulated power
    * - ``trawlib check complete``
      - the items that the cell functions call for against the written library
        and the pending list
@@ -718,6 +798,36 @@ config followed by ``run``, and a run that ngspice stops there fails.
        and the median over the states, because the library writes the median
        over all grid points of the pin
 
+Leakage check
+~~~~~~~~~~~~~
+
+``trawlib check leakage CONFIG`` solves every input state of every cell of the
+config again and compares it with the written ``leakage_power`` group. Its deck
+(``spice/decks/leakage_check.sp``) is written apart from the worker's. It
+holds one copy of the cell for each state, each on supply and input sources of
+its own, with a 0 V ammeter between each source and its pin, and sets ``gmin``
+to the config's ``[leakage] gmin``. The ``ngspice`` program runs the
+operating point once a cell and prints every source voltage, ammeter current
+and output voltage between two markers. An ammeter reads positive when its
+source delivers into the cell, and the power of a state is the sum over its
+sources of voltage times that current. Any line between the markers that is
+not one of the requested values, a value printed twice or not at all, and a
+value that is not a number fail the cell.
+
+A state passes within 2 % of the simulated power, with its output within
+10 % of VDD of the rail that the function gives. A state without a group, a
+group whose ``when`` is not one full state, a state written twice, a group
+without ``value`` or on a pin that is not a power supply, a missing
+``cell_leakage_power``, a missing cell and a library without
+``leakage_power_unit`` fail. A cell whose leakage matches an
+``arc:CELL/leakage`` row of the pending list is printed as listed, and fails
+if it carries leakage all the same. The check prints one line a state and the
+worst state, and ``--report`` writes them as a table. The bound is small
+because both sides solve the same circuit with the same models, and it still
+catches a factor of 2, a state written under the wrong ``when``, a current read
+from the wrong source and the default ``gmin`` on sky130. ``make test`` runs it
+on the sample.
+
 Completeness
 ~~~~~~~~~~~~
 
@@ -725,8 +835,11 @@ Completeness
 cell of the config must carry. These are the cell itself, the capacitance of
 each input, the slowest timing group of each input with a sensitizing state, a
 timing group for each sensitizing state where the cell has more than one input,
-output power for each sensitizing state and hidden power for each
-non-sensitizing state. An item with a missing table counts as missing. The check
+output power for each sensitizing state, hidden power for each
+non-sensitizing state, and the leakage of the cell, which is
+``cell_leakage_power`` with one ``leakage_power`` group for each input state.
+A leakage group whose ``when`` is not exactly one state over every input, or
+names a state twice, is an error. An item with a missing table counts as missing. The check
 fails unless each missing item matches an ``arc:`` row of the pending list and
 each such row matches a missing item. A cell with a
 ``CONFIG:liberty:CELL/tt/present`` row must be absent from the library, and an
@@ -758,6 +871,27 @@ and exits with 1 only when it cannot run, for a missing library or kit file, a
 cell missing from either, or a table that cannot be read. The median error of
 delays and slews against the kit is the reference check of signoff and is not
 computed here.
+
+With ``--leakage-report FILE`` the command also compares leakage, in a report
+of its own (``reports/CONFIG/kit_leakage.md``). Each state of a cell's
+``leakage_power`` groups is matched by logic to the kit group whose ``when``
+holds in it. The kit's conditions also name the output pin, so they are
+evaluated with the state's inputs and the output that the function gives, and
+exactly one kit group must hold. The report gives for each cell both
+``cell_leakage_power`` figures and the median error of its states, and over all
+states the median error magnitude, the worst state and a histogram. From the
+raw files it gives the share of each cell's leakage that the supplies and the
+inputs deliver. A state that failed in the raw file is listed with its reason,
+and a library whose leakage disagrees with its raw file, in a state written or
+left out, fails the command.
+
+The report of the library built at commit b51d344 with the uncommitted
+leakage work (``reports/sg13g2_typ/kit_leakage.md``) compares all 60 states.
+Every cell lies below the kit, its ``cell_leakage_power`` by 7.9 % (buf_8) to
+10.9 % (nand3_1). The median error magnitude is 8.07 %, and the worst state is
+a221oi_1 with only B1 high, 113.9 pW against 154.7 pW (−26.4 %). The inputs
+deliver 5.8 % (buf_8) to 38.7 % (a221oi_1) of a cell's leakage summed over its
+states.
 
 
 Signoff
@@ -831,8 +965,6 @@ key and a reason. The list holds these rows.
    * - ``miss:*``
      - room for failing cases written here, each a strict expected failure in
        the tests that names its ``miss:`` row
-   * - ``phase2:leakage``
-     - state-dependent leakage, which is not characterised yet
    * - ``phase2:sky130_twins``
      - the sky130_fd_sc_hd twins of the seven cells, which are not
        characterised yet
@@ -870,6 +1002,8 @@ processors when it is not given.
      - the unseen-point energy check
    * - ``trawlib check second CONFIG [--cells ...] [--library FILE]``
      - the second simulations
+   * - ``trawlib check leakage CONFIG [--cells ...] [--library FILE] [-j N] [--pending FILE] [--report FILE]``
+     - the leakage check
    * - ``trawlib check complete CONFIG [--library FILE] [--pending FILE]``
      - the completeness check
    * - ``trawlib check kit CONFIG [--library FILE] [--cells ...] [--report FILE]``
@@ -891,8 +1025,8 @@ processors when it is not given.
        library assembled (``make sample``), the chain study, its ranking and
        shift experiment on the first 30 chains (``make study-ci``), the unit
        tests, the checks (completeness, unseen points, second simulations,
-       convergence, kit comparison, timed paths and ``make power``, with their
-       reports in ``build/reports/``) and ``signoff run``
+       leakage, convergence, kit comparison, timed paths and ``make power``,
+       with their reports in ``build/reports/``) and ``signoff run``
    * - ``make reports``
      - the unseen-point, convergence and kit reports in
        ``reports/sg13g2_typ/`` for commit

@@ -233,6 +233,25 @@ or run that covers it.
        calculations and through OpenSTA 3.1.0.
        ``tests/test_library_build.py`` checks that the group without
        ``when`` is written first.
+   * - R17
+     - Leakage at ``gmin`` 1e-15 S fails the 0.5 % convergence row on
+       sky130: sky130_fd_sc_hd__a221oi_1 in A1&A2&!B1&!B2&!C1 gave 0.2053 pW
+       at 1e-15 S, 0.1892 pW at 1e-16 S and 0.1874 pW at 1e-18 S, and 16 of
+       its 32 states moved by 1.4 % to 8.5 %. A leakage check solving at the
+       same ``gmin`` shares the bias and cannot see it.
+     - medium
+     - Every leakage operating point runs at ``gmin`` 1e-18 S, in the worker
+       and in the leakage check's own deck, and the worker sets the
+       transients' ``gmin`` and ``reltol`` back after the states. The
+       convergence study solves every state again with ``gmin`` and
+       ``reltol`` divided by ten and allows 0.5 %.
+     - ``tests/test_leakage_states.py`` (a reverse-biased diode shows the
+       option reaching the operating point and being set back, inv_1's
+       options before and after its states), ``tests/test_convergence.py``
+       (a state just past 0.5 %, both orders), ``trawlib convergence`` in
+       ``make test`` and ``reports/sg13g2_typ/convergence.md``. The sky130
+       states themselves come with the twins (pending row
+       ``phase2:sky130_twins``).
    * - S1
      - Starting each point from DC overstates the energy of repeated toggles
        in stacked cells, because the first edge also charges floating stack
@@ -330,3 +349,32 @@ or run that covers it.
        each cell keeps the kit's ``cell_footprint``.
      - ``tests/test_library_build.py`` (the kit's group at the corner, and a
        voltage just off it), ``tests/test_swap.py``
+   * - S9
+     - Leakage counted from the supply alone misses the gate leakage that an
+       input held high draws from the cell that drives it. On sg13g2 that is
+       a quarter of the state or more: inv_1 with A high draws 45.0 pA from
+       VDD and 20.4 pA through A, 54.0 pW from VDD alone against 78.5 pW in
+       all, where the kit gives 82.5 pW.
+     - high
+     - The leakage of a state is what every source of the deck delivers at
+       its operating point, the supplies and each input held high. The raw
+       file keeps the current of every source, and the kit comparison
+       reports the share of the supplies and of the inputs.
+     - ``tests/test_leakage_states.py`` (the power of each inv_1 state by
+       hand from the printed currents), ``trawlib check leakage`` in ``make
+       test`` (an independent deck with its own sign convention)
+   * - S10
+     - OpenSTA 3.1.0 counts a ``leakage_power`` group only when it has no
+       ``related_pg_pin`` or names a pin of ``pg_type`` primary_power. Two
+       more groups on an nwell pin (1 pW when S, 1000 pW when !S) beside
+       100 pW when S and 10 pW when !S at a duty of 0.9 still give 91 pW.
+       Leakage written on a bias pin would be lost to ``report_power``.
+     - medium
+     - The library writes every leakage group on the primary power pin
+       (``related_pg_pin : VDD``, on sky130 ``VPWR`` with VPB counted in the
+       same figure). The own power sum leaves out groups on other pg pins as
+       OpenSTA does.
+     - ``tests/test_library_build.py`` (groups on the primary pin with bias
+       pins present), ``tests/test_power_model.py`` (groups on an nwell pin
+       and on a second primary_power pin, as hand calculations and through
+       OpenSTA 3.1.0)

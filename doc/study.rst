@@ -173,8 +173,12 @@ VDD squared, which is the charge that the supply delivers into it. A falling
 edge adds nothing, as the charge goes to ground. Primary input nets add
 nothing, because their ideal sources charge them and ngspice's measured energy
 does not include that either. Leakage is each instance's leakage in each
-vector's state over the vector's spacing. The written library has no leakage
-yet, so this part is 0, and the report says so.
+vector's state over the vector's spacing, from the ``leakage_power`` group
+whose ``when`` holds in that state. The library's leakage of a state also
+counts the gate leakage that its inputs draw, which for a cell driven by a
+primary input comes from an ideal source that the measured energy leaves out.
+Over a 48 ns sequence the mean leakage of a cell comes to 0.003 fJ (inv_1,
+58.0 pW) up to 0.031 fJ (buf_8, 638 pW), far below the chain energies.
 
 The prediction of a chain is the list of its events and one entry for each cell
 kind. An entry holds the internal and hidden energy of that kind's instances,

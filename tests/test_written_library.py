@@ -77,3 +77,16 @@ def test_every_table_has_the_size_of_its_template(path):
                     assert len(group.table(which)) == len(template.table(which)), (group.pos, which)
             tables += 1
     assert tables > 0
+
+
+def test_leakage_of_every_state_and_its_mean(built):
+    kit = parse_file(CONFIG.kit_file("liberty"))
+    kit_values = {group.attribute("value") for cell in kit.groups("cell") for group in cell.groups("leakage_power")}
+    for cell in built.groups("cell"):
+        inputs = [pin.args[0] for pin in cell.groups("pin") if pin.attribute("direction") == "input"]
+        groups = cell.groups("leakage_power")
+        values = [float(group.attribute("value")) for group in groups]
+        assert len(groups) == 2 ** len(inputs)
+        assert {group.attribute("related_pg_pin") for group in groups} == {"VDD"}
+        assert float(cell.attribute("cell_leakage_power")) == pytest.approx(sum(values) / len(values), rel=1e-5)
+        assert {group.attribute("value") for group in groups} & kit_values == set()

@@ -17,11 +17,12 @@ The `trawlib` command inside `.venv` does the steps one by one:
 
 | Command | Does |
 |---|---|
-| `trawlib characterize CONFIG [-j N]` | simulate every cell of the config, refine the grids, write raw measurements and the library |
+| `trawlib characterize CONFIG [-j N]` | simulate every cell of the config, refine the grids, find the leakage of every input state, write raw measurements and the library |
 | `trawlib build CONFIG` | rebuild the library from the raw measurements in seconds, without ngspice |
 | `trawlib convergence CONFIG --report FILE` | the integration-setting study at the corners of each cell's grid |
 | `trawlib check unseen CONFIG` | every power table against direct ngspice runs at unseen points |
 | `trawlib check second CONFIG` | one point of each kind of figure against an independent `ngspice` deck |
+| `trawlib check leakage CONFIG` | the leakage of every input state against an independent `ngspice` operating-point deck, 2 % |
 | `trawlib check complete CONFIG` | every arc, state and table that the cell functions call for is written or pending |
 | `trawlib check kit CONFIG` | rise plus fall energy of each power group against the kit's typical tables, with histograms |
 | `trawlib vcd LIBERTY NETLIST VECTORS -o OUT` | zero-delay simulation of a gate-level netlist over a vector file, written as a VCD that OpenSTA reads |
@@ -46,7 +47,7 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 with `libngspice.so` | every simulation; `ngspice` itself for the one-point second simulations |
+| ngspice 45 with `libngspice.so` | every simulation; `ngspice` itself for the second simulations and the leakage check |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
 | `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml`) |
 | the OpenROAD flow's platform libraries in `$FLOW_HOME`, and sky130_fd_io and the sky130 SRAM macros in `$PDK_ROOT` | the round trip of Liberty files from outside the project (`make outside`, and its fixed list in the tests) |
@@ -57,7 +58,7 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 
 ## Why libngspice
 
-ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the PSP models and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`, in children forked after that load. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Every `source` of a deck is counted as a model load, by the worker and by each child, and the raw file of a cell gives the largest count (`model_loads`). Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default. The `ngspice` program runs only the independent decks of the second simulations and the timed paths.
+ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the PSP models and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`, in children forked after that load. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Every `source` of a deck is counted as a model load, by the worker and by each child, and the raw file of a cell gives the largest count (`model_loads`). Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default. The `ngspice` program runs only the independent decks of the second simulations, the leakage check and the timed paths.
 
 ## Layout
 
@@ -67,7 +68,7 @@ ngspice is driven through its shared library by trawlib's own ctypes binding (`s
 | `src/trawlib/spice/` | the one simulation core: libngspice binding, the session that loads a deck once and runs operating points and transients in it, deck templates and source text, the runner of the `ngspice` program, the pool of forked children and slots, waveform measurement |
 | `src/trawlib/characterize/` | config and kit description (supplies, models, header, grids, netlist ports, raw files), states, point plans, workers, refinement, model and library builder and writer, convergence study |
 | `src/trawlib/power/` | netlist reader, zero-delay simulation, VCD writer and reader, the own power sum |
-| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the completeness check, the kit comparison, the power comparison with OpenSTA, the OpenSTA and Yosys readers |
+| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the leakage check, the completeness check, the kit comparison, the power comparison with OpenSTA, the OpenSTA and Yosys readers |
 | `src/trawlib/study/` | chains, vectors, chain simulation, event sum, OpenSTA's chain energy, timed paths, the study report and ranking |
 | `src/trawlib/cli.py` | the `trawlib` command: argument parsing and dispatch |
 | `study/` | the committed chain list and vectors of each config |
