@@ -391,9 +391,9 @@ with six significant digits, so the smallest state keeps at least four.
      }
      ...
 
-``tests/test_leakage_states.py`` runs inv_1 and computes each state's power
-by hand from the printed currents, and checks the currents against the figures
-above within 1 %, the ``gmin`` and ``reltol`` set back after the states, and a
+``tests/test_leakage_states.py`` runs inv_1, recomputes each state's power
+as the level times the current of each source, and checks the currents against
+the figures above within 1 %, the ``gmin`` and ``reltol`` set back after the states, and a
 state off its rail and one whose operating point fails. A reverse-biased diode
 shows that the option reaches the operating point: 1.01 pA at 1e-12 S, 0.01 pA
 at 1e-18 S and 1.01 pA again after ``gmin`` is set back.
@@ -885,8 +885,8 @@ inputs deliver. A state that failed in the raw file is listed with its reason,
 and a library whose leakage disagrees with its raw file, in a state written or
 left out, fails the command.
 
-The report of the library built at commit b51d344 with the uncommitted
-leakage work (``reports/sg13g2_typ/kit_leakage.md``) compares all 60 states.
+The report made at commit 57e6479 (``reports/sg13g2_typ/kit_leakage.md``)
+compares all 60 states.
 Every cell lies below the kit, its ``cell_leakage_power`` by 7.9 % (buf_8) to
 10.9 % (nand3_1). The median error magnitude is 8.07 %, and the worst state is
 a221oi_1 with only B1 high, 113.9 pW against 154.7 pW (−26.4 %). The inputs

@@ -81,7 +81,7 @@ def test_every_source_of_a_state_delivers_its_share(inverter):
     assert (low["when"], high["when"]) == ("!A", "A")
     assert low["status"] == high["status"] == "ok"
 
-    # by hand from the currents: VDD at 1.2 V and A at 1.2 V when high, VSS and a low A at 0 V deliver none
+    # level times current of each source: VDD at 1.2 V and A at 1.2 V when high, VSS and a low A at 0 V deliver none
     for state, input_volts in ((low, 0.0), (high, 1.2)):
         currents = state["currents_a"]
         hand = 1.2 * currents["vvdd"] + input_volts * currents["vin_a"]

@@ -40,23 +40,33 @@ def read_measures(text, names):
     return values
 
 
-def run_deck(deck, environment, max_points):
-    """The ngspice program on one deck in its own folder, stopped after max_points time points."""
+def _ngspice(deck, environment, commands):
+    """The ngspice program on one deck in its own folder, fed commands; its output is kept in a .log beside it."""
     try:
         done = subprocess.run(
             ["ngspice", "-p", deck.name], cwd=deck.parent, env=dict(os.environ, **environment),
-            input=f"stop after {max_points}\nrun\nquit\n", capture_output=True, text=True,
+            input=commands, capture_output=True, text=True,
         )
     except OSError as error:
         raise DeckError(f"{deck.name}: {error}") from None
-    if "condition met: stop" in done.stdout + done.stderr:
-        raise DeckError(f"{deck.name}: ngspice stopped the run after {max_points} time points")
     deck.with_suffix(".log").write_text(done.stdout + "\n" + done.stderr)
     if done.returncode != 0:
         raise DeckError(f"{deck.name}: ngspice exited with {done.returncode}")
-    errors = [line.strip() for line in done.stderr.splitlines() if line.lstrip().lower().startswith("error")]
+    return done
+
+
+def _first_error(deck, text):
+    errors = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if errors:
         raise DeckError(f"{deck.name}: {errors[0]}")
+
+
+def run_deck(deck, environment, max_points):
+    """The ngspice program on one deck in its own folder, stopped after max_points time points."""
+    done = _ngspice(deck, environment, f"stop after {max_points}\nrun\nquit\n")
+    if "condition met: stop" in done.stdout + done.stderr:
+        raise DeckError(f"{deck.name}: ngspice stopped the run after {max_points} time points")
+    _first_error(deck, done.stderr)
     return done.stdout
 
 
@@ -125,20 +135,8 @@ def read_operating_point(text, names):
 def run_operating_point(deck, environment, names):
     """The ngspice program on one deck's DC operating point, and the named vectors it printed.
 
-    The deck's folder must hold the .spiceinit the kit needs. The output goes to a .log beside the deck.
+    The deck's folder must hold the .spiceinit the kit needs.
     """
-    try:
-        done = subprocess.run(
-            ["ngspice", "-p", deck.name], cwd=deck.parent, env=dict(os.environ, **environment),
-            input=operating_point_commands(names), capture_output=True, text=True,
-        )
-    except OSError as error:
-        raise DeckError(f"{deck.name}: {error}") from None
-    deck.with_suffix(".log").write_text(done.stdout + "\n" + done.stderr)
-    if done.returncode != 0:
-        raise DeckError(f"{deck.name}: ngspice exited with {done.returncode}")
-    errors = [line.strip() for line in (done.stdout + "\n" + done.stderr).splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise DeckError(f"{deck.name}: {errors[0]}")
+    done = _ngspice(deck, environment, operating_point_commands(names))
+    _first_error(deck, done.stdout + "\n" + done.stderr)
     return read_operating_point(done.stdout, names)
