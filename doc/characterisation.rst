@@ -423,9 +423,10 @@ Slow inputs of cells with inner stages then give fast output edges that the
 20 ps fine step does not resolve.
 
 The committed report ``reports/sg13g2_typ/convergence.md``, made at commit
-ca7349b, covers the seven cells of the config with 964 figures. None is over
-its allowance, and the largest change is 0.91 of it (buf_8 A ``rise_power`` at
-2.5074 ns and 2.4 pF). CI runs the study on the sample.
+57e6479, covers the seven cells of the config with 964 figures and 60 leakage
+states. No figure is over its allowance, and the largest change is 0.91 of it
+(buf_8 A ``rise_power`` at 2.5074 ns and 2.4 pF). The largest leakage change
+is 0.00022 % (a221oi_1 in A1&A2&B1&B2&!C1). CI runs the study on the sample.
 
 States and groups
 -----------------

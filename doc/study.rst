@@ -254,7 +254,12 @@ in ce04137, ``reports/sg13g2_typ/chains.md`` covered the first 30 chains, measur
      - chain_014
 
 The report as it is now committed covers all 120 chains, measured by ``trawlib study
-simulate configs/sg13g2_typ.toml -j 4`` and reported at commit 3aeb06a.
+simulate configs/sg13g2_typ.toml -j 3`` and reported at commit 57e6479, the first with
+leakage in the library. Against the report of commit 3aeb06a, whose library had none,
+the measured energies are the same, and each chain's event sum rose by 0.01 fJ to
+0.11 fJ and its OpenSTA energy by 0.01 fJ to 0.12 fJ, both by 0.05 fJ on average. The event sum's worst error moved from
++6.47 % to +6.49 %, and OpenSTA's median from 2.07 % to 2.08 % and its worst from
++23.36 % to +23.40 %.
 
 .. list-table::
    :header-rows: 1
@@ -266,11 +271,11 @@ simulate configs/sg13g2_typ.toml -j 4`` and reported at commit 3aeb06a.
      - Worst chain
    * - Event sum
      - 0.81 %
-     - +6.47 %
+     - +6.49 %
      - chain_063
    * - OpenSTA
-     - 2.07 %
-     - +23.36 %
+     - 2.08 %
+     - +23.40 %
      - chain_065
 
 
@@ -378,9 +383,12 @@ seeded by ``[study] seed``, ranks, and takes Spearman's correlation between the 
 and the factors. Its 20 draws give a median and a worst correlation, which are reported
 and not checked.
 
-The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit 3aeb06a
+The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit 9cd3b24
 by ``trawlib study rank configs/sg13g2_typ.toml`` on all 120 chains, with the energies of
-``trawlib study simulate configs/sg13g2_typ.toml -j 4``.
+``trawlib study simulate configs/sg13g2_typ.toml -j 3``. The leakage that the library gained
+at that commit moved the threshold from 1.728 fJ to 1.781 fJ and the weights in their
+fourth digit, and left the order, the shift experiment and the random draws as they were
+at commit 3aeb06a.
 
 .. list-table::
    :header-rows: 1

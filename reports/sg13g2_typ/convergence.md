@@ -1,6 +1,6 @@
 # Convergence study
 
-Made by `trawlib convergence configs/sg13g2_typ.toml --report reports/sg13g2_typ/convergence.md` at commit ca7349b.
+Made by `trawlib convergence configs/sg13g2_typ.toml --report reports/sg13g2_typ/convergence.md` at commit 57e6479.
 
 Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) with the settings below, and again with the fine step, its ceiling and the settle step halved and reltol and chgtol ten times tighter. Energies must move by less than 0.25 % or 0.05 fJ, delays and transitions by less than 0.2 % or 0.05 ps, whichever is larger.
 
@@ -982,3 +982,72 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | fall_transition | 908.091 ps | 908.038 ps | 0.03 |
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | rise_power | 53.6890 fJ | 53.5666 fJ | 0.91 |
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | rise_transition | 1211.999 ps | 1211.935 ps | 0.03 |
+
+## Leakage
+
+Every input state's leakage at its operating point, with gmin 1e-18 S and reltol 0.0001, and again with gmin 1e-19 S and reltol 1e-05. Each state must move by less than 0.5 %.
+
+60 states, 0 over their allowance. The largest change is 0.00022 % (sg13g2_a221oi_1 A1&A2&B1&B2&!C1).
+
+| Cell | State | Run (pW) | Finer run (pW) | Change (%) |
+|---|---|---|---|---|
+| sg13g2_inv_1 | !A | 37.481226 | 37.481226 | 0 |
+| sg13g2_inv_1 | A | 78.514373 | 78.514373 | 0 |
+| sg13g2_nand3_1 | !A&!B&!C | 57.72944 | 57.72944 | 0 |
+| sg13g2_nand3_1 | !A&!B&C | 64.851409 | 64.851409 | 0 |
+| sg13g2_nand3_1 | !A&B&!C | 43.742389 | 43.742389 | 0 |
+| sg13g2_nand3_1 | !A&B&C | 84.941382 | 84.941382 | 0 |
+| sg13g2_nand3_1 | A&!B&!C | 40.800471 | 40.800471 | 0 |
+| sg13g2_nand3_1 | A&!B&C | 59.002449 | 59.002449 | 0 |
+| sg13g2_nand3_1 | A&B&!C | 34.925509 | 34.925506 | 6e-06 |
+| sg13g2_nand3_1 | A&B&C | 235.54291 | 235.54291 | 0 |
+| sg13g2_mux2_1 | !A0&!A1&!S | 200.71101 | 200.71101 | 0 |
+| sg13g2_mux2_1 | !A0&!A1&S | 233.84684 | 233.84684 | 6.1e-07 |
+| sg13g2_mux2_1 | !A0&A1&!S | 197.02242 | 197.02248 | 2.7e-05 |
+| sg13g2_mux2_1 | !A0&A1&S | 252.45033 | 252.45033 | 0 |
+| sg13g2_mux2_1 | A0&!A1&!S | 219.31455 | 219.31455 | 0 |
+| sg13g2_mux2_1 | A0&!A1&S | 230.15843 | 230.15835 | 3.4e-05 |
+| sg13g2_mux2_1 | A0&A1&!S | 214.69158 | 214.69158 | 0 |
+| sg13g2_mux2_1 | A0&A1&S | 247.82745 | 247.82745 | 2.6e-07 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&!B2&!C1 | 119.72382 | 119.72382 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&!B2&C1 | 151.72147 | 151.72147 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&B2&!C1 | 139.8138 | 139.8138 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&B2&C1 | 157.14968 | 157.14968 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&!C1 | 113.87487 | 113.87487 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&C1 | 157.14969 | 157.14969 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&B2&!C1 | 173.80412 | 173.80412 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&B2&C1 | 130.73311 | 130.73311 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&!B2&!C1 | 139.81381 | 139.81381 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&!B2&C1 | 157.14962 | 157.14962 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&B2&!C1 | 159.90393 | 159.90379 | 8.4e-05 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&B2&C1 | 162.57779 | 162.57779 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&B1&!B2&!C1 | 133.96499 | 133.96486 | 9.9e-05 |
+| sg13g2_a221oi_1 | !A1&A2&B1&!B2&C1 | 162.57787 | 162.57787 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&B1&B2&!C1 | 179.23221 | 179.23221 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&B1&B2&C1 | 136.16124 | 136.16124 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&!B2&!C1 | 113.87485 | 113.87485 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&!B2&C1 | 157.14961 | 157.14961 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&B2&!C1 | 133.96497 | 133.96484 | 9.9e-05 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&B2&C1 | 162.57784 | 162.57784 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&B1&!B2&!C1 | 108.02604 | 108.02591 | 0.00012 |
+| sg13g2_a221oi_1 | A1&!A2&B1&!B2&C1 | 162.57785 | 162.57785 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&B1&B2&!C1 | 179.23218 | 179.23218 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&B1&B2&C1 | 136.16123 | 136.16123 | 0 |
+| sg13g2_a221oi_1 | A1&A2&!B1&!B2&!C1 | 136.03007 | 136.03007 | 0 |
+| sg13g2_a221oi_1 | A1&A2&!B1&!B2&C1 | 106.04527 | 106.04527 | 0 |
+| sg13g2_a221oi_1 | A1&A2&!B1&B2&!C1 | 159.86948 | 159.86948 | 1.8e-10 |
+| sg13g2_a221oi_1 | A1&A2&!B1&B2&C1 | 124.3295 | 124.3295 | 0 |
+| sg13g2_a221oi_1 | A1&A2&B1&!B2&!C1 | 159.86946 | 159.86946 | 0 |
+| sg13g2_a221oi_1 | A1&A2&B1&!B2&C1 | 124.32937 | 124.32937 | 0 |
+| sg13g2_a221oi_1 | A1&A2&B1&B2&!C1 | 122.55361 | 122.55387 | 0.00022 |
+| sg13g2_a221oi_1 | A1&A2&B1&B2&C1 | 133.47447 | 133.47447 | 0 |
+| sg13g2_nor2b_2 | !A&!B_N | 169.42316 | 169.42302 | 8.2e-05 |
+| sg13g2_nor2b_2 | !A&B_N | 216.92277 | 216.92277 | 3.4e-07 |
+| sg13g2_nor2b_2 | A&!B_N | 153.13219 | 153.13219 | 0 |
+| sg13g2_nor2b_2 | A&B_N | 261.64176 | 261.64176 | 0 |
+| sg13g2_xnor2_1 | !A&!B | 100.39072 | 100.39072 | 0 |
+| sg13g2_xnor2_1 | !A&B | 202.67361 | 202.67361 | 0 |
+| sg13g2_xnor2_1 | A&!B | 196.81544 | 196.81544 | 0 |
+| sg13g2_xnor2_1 | A&B | 211.23997 | 211.23997 | 0 |
+| sg13g2_buf_8 | !A | 740.56004 | 740.56004 | 0 |
+| sg13g2_buf_8 | A | 535.39254 | 535.39254 | 0 |

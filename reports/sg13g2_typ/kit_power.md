@@ -1,6 +1,6 @@
 # Power tables against the kit
 
-Made by `trawlib check kit configs/sg13g2_typ.toml --report reports/sg13g2_typ/kit_power.md` at commit ca7349b.
+Made by `trawlib check kit configs/sg13g2_typ.toml --report reports/sg13g2_typ/kit_power.md --leakage-report reports/sg13g2_typ/kit_leakage.md` at commit 57e6479.
 
 Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib` against the shipped typical tables in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group of our library stands for the side-input states where its `when` holds, or without a `when` the states where its related pin switches the output (hidden power, where it does not). Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit table, with our value looked up in our table. A state that meets the same kit group as another state of the group adds no points of its own, because both values are then the same.
 
@@ -21,7 +21,7 @@ The median magnitude of the sum error over all 1834 compared points is 8.93 %. E
 
 ![Sum error](kit_power_sum.png)
 
-The errors of rise and fall apart are not comparable one by one. trawlib charges each edge with the energy that VDD delivers during that edge, while the kit splits the energy of a toggle roughly evenly between its two edges. They are drawn apart from the sums for that reason. No edge value of the kit is 0.
+The errors of rise and fall apart are not comparable one by one. trawlib charges each edge with the energy that the power supplies deliver during that edge, while the kit splits the energy of a toggle roughly evenly between its two edges. They are drawn apart from the sums for that reason. No edge value of the kit is 0.
 
 ![Per-edge errors, not comparable one by one](kit_power_edges.png)
 

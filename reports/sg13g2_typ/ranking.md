@@ -1,22 +1,22 @@
 # Importance ranking of the cell kinds by energy, sg13g2_typ
 
-Made by `trawlib study rank configs/sg13g2_typ.toml --report reports/sg13g2_typ/ranking.md` at commit 3aeb06a.
+Made by `trawlib study rank configs/sg13g2_typ.toml --report reports/sg13g2_typ/ranking.md` at commit 9cd3b24.
 
-The first 120 chains of the committed list of 120. Each chain is a vector of the event sum's energy of each of the 7 cell kinds over its vectors, from build/lib/trawlib_sg13g2_typ_1p20V_25C.lib. The measured energies are ngspice's, made by `trawlib study simulate configs/sg13g2_typ.toml -j 4`. For each chain y is the predicted minus the measured energy. The threshold is the median of y, chains with y at most the threshold are labelled -1 and the others +1. A linear SVM (scikit-learn SVC with a linear kernel, C = 0.001 per fJ squared) separates the labels on the vectors in fJ, neither centred nor scaled, and the kinds are ranked by their weights, the largest first. The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5, with chain energy in place of path delay.
+The first 120 chains of the committed list of 120. Each chain is a vector of the event sum's energy of each of the 7 cell kinds over its vectors, from build/lib/trawlib_sg13g2_typ_1p20V_25C.lib. The measured energies are ngspice's, made by `trawlib study simulate configs/sg13g2_typ.toml -j 3`. For each chain y is the predicted minus the measured energy. The threshold is the median of y, chains with y at most the threshold are labelled -1 and the others +1. A linear SVM (scikit-learn SVC with a linear kernel, C = 0.001 per fJ squared) separates the labels on the vectors in fJ, neither centred nor scaled, and the kinds are ranked by their weights, the largest first. The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5, with chain energy in place of path delay.
 
 ## Baseline
 
-The threshold is 1.728 fJ, with 60 chains labelled -1 and 60 labelled +1. The normalised run divides each kind's entries by its mean energy over the chains that hold it.
+The threshold is 1.781 fJ, with 60 chains labelled -1 and 60 labelled +1. The normalised run divides each kind's entries by its mean energy over the chains that hold it.
 
 | rank | cell | weight (1/fJ) | normalised run | weight | mean energy fJ |
 |---|---|---|---|---|---|
-| 1 | buf_8 | +0.003942 | buf_8 | +0.0319 | 321.84 |
-| 2 | mux2_1 | +0.003058 | mux2_1 | +0.007431 | 112.07 |
-| 3 | nand3_1 | +0.001156 | nand3_1 | +0.006406 | 37.96 |
-| 4 | inv_1 | +0.000679 | inv_1 | +0.005787 | 51.55 |
-| 5 | xnor2_1 | -0.000249 | xnor2_1 | +9.609e-05 | 115.95 |
-| 6 | nor2b_2 | -0.008106 | nor2b_2 | -0.01033 | 91.63 |
-| 7 | a221oi_1 | -0.01383 | a221oi_1 | -0.01446 | 55.69 |
+| 1 | buf_8 | +0.003941 | buf_8 | +0.03189 | 321.88 |
+| 2 | mux2_1 | +0.003061 | mux2_1 | +0.00743 | 112.09 |
+| 3 | nand3_1 | +0.001153 | nand3_1 | +0.006405 | 37.96 |
+| 4 | inv_1 | +0.0006756 | inv_1 | +0.005787 | 51.55 |
+| 5 | xnor2_1 | -0.0002498 | xnor2_1 | +9.66e-05 | 115.96 |
+| 6 | nor2b_2 | -0.008106 | nor2b_2 | -0.01033 | 91.65 |
+| 7 | a221oi_1 | -0.01383 | a221oi_1 | -0.01446 | 55.70 |
 
 At C = 0.0001 the ranking is buf_8, mux2_1, nand3_1, xnor2_1, inv_1, nor2b_2, a221oi_1 and at C = 0.01 the ranking is buf_8, mux2_1, nand3_1, inv_1, xnor2_1, nor2b_2, a221oi_1.
 
