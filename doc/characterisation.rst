@@ -1131,6 +1131,14 @@ the unseen-point check 34.6 s, the second simulations 17.3 s, the timed paths
 start one worker a chain through the pool, which costs a process start and
 the imports for each of the 20 chains. SIGNOFF PASS was its verdict.
 
+With state leakage, a clean clone of commit 9cd3b24 took 1,580 s in the same
+way, while the full ranking study ran on another processor of the machine. Its
+characterisation of the sample ran 2,075 transients with 1,100.1 s of CPU in
+ngspice, the 1,007 unit tests took 390.6 s, the leakage check 0.9 s for the 10
+states of the sample, and the three planted faults of ``signoff run`` 57 s.
+SIGNOFF PASS was its verdict. The kit comparison of the sample with its
+leakage report, which ``make test`` adds, took 3.5 s alone on one processor.
+
 .. list-table::
    :header-rows: 1
    :widths: 46 54
@@ -1143,3 +1151,11 @@ the imports for each of the 20 chains. SIGNOFF PASS was its verdict.
    * - ``make reports JOBS=6`` at commit ca7349b (unseen points, convergence
        and kit comparison of the seven cells)
      - 6 min 10 s
+   * - ``make lib JOBS=4`` with the characteriser of commit 2971c3d, which
+       made the committed library with state leakage (extraction,
+       characterisation and both builds)
+     - 23 min 10 s, 12,417 transients, 5,180.7 s of CPU in ngspice
+   * - ``trawlib convergence configs/sg13g2_typ.toml -j 3`` at commit 57e6479
+     - 3 min 1 s
+   * - ``trawlib study rank configs/sg13g2_typ.toml`` at commit 9cd3b24
+     - 15 min 10 s
