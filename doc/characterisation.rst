@@ -1131,13 +1131,18 @@ the unseen-point check 34.6 s, the second simulations 17.3 s, the timed paths
 start one worker a chain through the pool, which costs a process start and
 the imports for each of the 20 chains. SIGNOFF PASS was its verdict.
 
-With state leakage, a clean clone of commit 9cd3b24 took 1,580 s in the same
-way, while the full ranking study ran on another processor of the machine. Its
-characterisation of the sample ran 2,075 transients with 1,100.1 s of CPU in
-ngspice, the 1,007 unit tests took 390.6 s, the leakage check 0.9 s for the 10
-states of the sample, and the three planted faults of ``signoff run`` 57 s.
-SIGNOFF PASS was its verdict. The kit comparison of the sample with its
-leakage report, which ``make test`` adds, took 3.5 s alone on one processor.
+With state leakage, a clean clone of commit 1ef61c5 took 1,528 s in the same
+way. Its characterisation of the sample ran 2,075 transients with 1,073.4 s
+of CPU in ngspice, the 1,007 unit tests took 394.2 s, the leakage check 1.0 s
+for the 10 states of the sample, and the three planted faults of ``signoff
+run`` 54 s. SIGNOFF PASS was its verdict. The kit comparison of the sample
+with its leakage report, which ``make test`` adds, took 3.5 s alone on one
+processor. Most of the rise over the 1,421 s of the run before leakage came
+from the ranking of the CI chains, whose event sums evaluated every leakage
+group as a probability over all input states. Inputs held at a level now
+give the group's value directly, with the same figures, and ``trawlib study
+rank configs/sg13g2_typ.toml --ci`` went from 176.6 s to 34.0 s, measured
+alone on one processor.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ import pytest
 from conftest import trawlib
 from trawlib.liberty import parse_file, parse_text
 from trawlib.power.activity import Activity
-from trawlib.power.model import PowerError, power_sum
+from trawlib.power.model import PowerError, power_sum, probability
 from trawlib.power.netlist import Instance, Netlist, read_netlist
 
 CASES = Path(__file__).parent / "cases" / "power_model"
@@ -635,3 +635,17 @@ def test_opensta_gives_the_same_figures(case, tmp_path):
         for name, figures in hand().items():
             for kind, value in figures.items():
                 assert within(sta[name][kind], value, percent), (name, kind, sta[name][kind], value)
+
+
+@pytest.mark.parametrize("duties, expected", [
+    ({"A": 1.0, "B": 0.0, "C": 1.0}, 1.0),
+    ({"A": 0.0, "B": 0.0, "C": 1.0}, 0.0),
+    ({"A": 1.0, "B": 1.0, "C": 1.0}, 0.0),
+    # just off a level the sum over states runs: 0.999 * 0.999 * 0.999
+    ({"A": 0.999, "B": 0.001, "C": 0.999}, 0.999**3),
+    ({"A": 1.0, "B": 0.5, "C": 1.0}, 0.5),
+])
+def test_probability_of_inputs_at_and_near_a_level(duties, expected):
+    from trawlib.characterize.logic import Function
+
+    assert probability(Function("A&!B&C"), duties) == pytest.approx(expected, rel=1e-12)

@@ -371,6 +371,9 @@ def _rows(group, name, where):
 def probability(function, duties):
     """P(function = 1) with independent inputs at the given duties."""
     names = function.pins
+    # inputs held at a level: the function's value, without the sum over every state
+    if all(duties[name] in (0.0, 1.0) for name in names):
+        return float(function.evaluate({name: int(duties[name]) for name in names}))
     total = 0.0
     for levels in itertools.product((0, 1), repeat=len(names)):
         state = dict(zip(names, levels))
