@@ -26,16 +26,22 @@ def read_measures(text, names):
             if name in found:
                 raise DeckError(f"measure {name} printed twice")
             found[name] = match.group(2)
+    return _numbers(found, names, "measure")
+
+
+def _numbers(found, names, what):
+    """The printed text of each name as a finite number; a missing or garbled one is an error."""
     values = {}
     for name in names:
-        if name not in found:
-            raise DeckError(f"measure {name} printed nothing")
+        text = found.get(name.lower())
+        if text is None:
+            raise DeckError(f"{what} {name} printed nothing")
         try:
-            value = float(found[name])
+            value = float(text)
         except ValueError:
-            raise DeckError(f"measure {name} printed '{found[name]}'") from None
+            raise DeckError(f"{what} {name} printed '{text}'") from None
         if not math.isfinite(value):
-            raise DeckError(f"measure {name} printed '{found[name]}'")
+            raise DeckError(f"{what} {name} printed '{text}'")
         values[name] = value
     return values
 
@@ -117,19 +123,7 @@ def read_operating_point(text, names):
         found[name] = match.group(2)
 
     # finite numbers
-    values = {}
-    for name in names:
-        text_value = found.get(name.lower())
-        if text_value is None:
-            raise DeckError(f"operating point printed no {name}")
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise DeckError(f"operating point printed {name} = '{text_value}'") from None
-        if not math.isfinite(value):
-            raise DeckError(f"operating point printed {name} = '{text_value}'")
-        values[name] = value
-    return values
+    return _numbers(found, names, "operating point vector")
 
 
 def run_operating_point(deck, environment, names):
