@@ -114,7 +114,7 @@ CELL = r"""
 import json, sys
 from pathlib import Path
 from trawlib.characterize import config as config_module
-from trawlib.characterize.kit import Kit
+from trawlib.characterize.kit import Grid, Kit
 from trawlib.characterize.run import characterize_cell
 from trawlib.characterize.worker import CellSimulator
 from local_slots import LocalSlots
@@ -124,8 +124,8 @@ config = config_module.load("configs/sg13g2_typ.toml")
 config.run_dir = lambda cell: folder
 # one round that may add one value to each axis keeps the test short
 config.data["refinement"] = dict(config.section("refinement"), rounds=1, values_per_axis=1)
-templates = ([0.0186, 2.5074], [0.001, 0.3], [0.0186, 2.5074])
-raw = characterize_cell(CellSimulator(config, Kit(config).cell("sg13g2_mux2_1")), templates, LocalSlots(jobs), jobs)
+grid = Grid([0.0186, 2.5074], [0.001, 0.3], [0.0186, 2.5074])
+raw = characterize_cell(CellSimulator(config, Kit(config).cell("sg13g2_mux2_1")), grid, LocalSlots(jobs), jobs)
 for record in raw["points"]:
     record.pop("cpu_seconds")
 points = sorted(raw["points"], key=lambda record: json.dumps(record, sort_keys=True))

@@ -113,3 +113,24 @@ def test_supplies_without_a_pin_or_with_one_twice_are_refused(tmp_path):
 def test_short_names_drop_the_shared_prefix():
     loaded = config.load(CONFIG)
     assert [loaded.short_name(cell) for cell in ("sg13g2_inv_1", "sg13g2_a221oi_1")] == ["inv_1", "a221oi_1"]
+
+
+def test_grid_source_must_be_named(tmp_path):
+    with pytest.raises(config.ConfigError, match="indices must be one of"):
+        config.load(variant(tmp_path, 'indices = "template"', 'indices = "kit"'))
+    with pytest.raises(config.ConfigError, match=r"\[templates\] lacks \['indices'\]"):
+        config.load(variant(tmp_path, 'indices = "template"\n', ""))
+
+
+def test_a_library_without_a_chain_study():
+    loaded = config.load(CONFIG.parent / "sky130hd_tt.toml")
+    assert loaded.power_supplies[1].pin == "VPB" and loaded.vdd == 1.8
+    with pytest.raises(config.ConfigError, match=r"no section \[study\]"):
+        loaded.section("study")
+
+
+def test_model_file_path_is_expanded(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/case/pdk")
+    fields = config.load(CONFIG.parent / "sky130hd_tt.toml").model_fields()
+    assert fields["models"] == "/case/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+    assert config.load(CONFIG).model_fields()["models"] == "cornerMOSlv.lib"

@@ -373,3 +373,114 @@ def test_garbled_leakage_unit_fails(text):
 def test_missing_leakage_unit_fails():
     with pytest.raises(BuildError, match="leakage_power_unit"):
         leakage_unit(parse_text("library (x) { time_unit : \"1ns\"; }"))
+
+
+# sky130-style header and supply pins
+
+RAMP = """library (kit) {
+  leakage_power_unit : "1nW";
+  voltage_map (VPWR, 1.8);
+  voltage_map (KAPWR, 1.8);
+  define (sim_opt, timing, string);
+  lu_table_template (driver_waveform_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("1, 2");
+    index_2 ("1, 2");
+  }
+  normalized_driver_waveform (driver_waveform_template) {
+    index_1 ("0.01, 1.5");
+    index_2 ("0, 0.5, 1");
+    driver_waveform_name : "ramp";
+    values ("0, 0.0083333333, 0.016666667", "0, 1.25, LAST");
+  }
+}
+"""
+
+
+class RampKit:
+    def __init__(self, last):
+        self.library = parse_text(RAMP.replace("LAST", last))
+
+    def template(self, name):
+        for group in self.library.groups("lu_table_template"):
+            if group.args[0] == name:
+                return group
+        return Group("lu_table_template", [name])
+
+
+# the full swing of the 1.5 ns row takes 2.5 ns; the ramp test allows 1e-3 of it
+@pytest.mark.parametrize("last, kept", [("2.5", True), ("2.50249", True), ("2.50251", False), ("2.49749", False)])
+def test_driver_waveform_kept_only_as_the_stimulus_ramp(last, kept):
+    from trawlib.characterize import config as config_module
+    from trawlib.characterize.library import header
+
+    config = config_module.load("configs/sky130hd_tt.toml")
+    library = header(RampKit(last), config)
+    assert bool(library.groups("normalized_driver_waveform")) is kept
+    assert bool(library.find("lu_table_template", "driver_waveform_template")) is kept
+
+
+@pytest.mark.parametrize("last", ["2.5x", '2.5", "1'])
+def test_garbled_driver_waveform_fails(last):
+    from trawlib.characterize import config as config_module
+    from trawlib.characterize.library import header
+
+    with pytest.raises(BuildError, match="normalized_driver_waveform"):
+        header(RampKit(last), config_module.load("configs/sky130hd_tt.toml"))
+
+
+def test_header_writes_the_config_voltage_maps_and_keeps_defines():
+    from trawlib.characterize import config as config_module
+    from trawlib.characterize.library import header
+    from trawlib.liberty import Define
+
+    config = config_module.load("configs/sky130hd_tt.toml")
+    library = header(RampKit("2.5"), config)
+    maps = [child.values for child in library.children if child.name == "voltage_map"]
+    assert maps == [["VPWR", "1.8"], ["VPB", "1.8"], ["VGND", "0"], ["VNB", "0"]]
+    assert [type(child) for child in library.children if child.name == "define"] == [Define]
+
+
+KIT_PG_PINS = """cell (case_inv_1) {
+  pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; voltage_name : "VGND"; }
+  pg_pin ("VNB") { pg_type : "pwell"; physical_connection : "device_layer"; voltage_name : "VNB"; }
+  pg_pin ("VPB") { pg_type : "nwell"; physical_connection : "device_layer"; voltage_name : "VPB"; }
+  pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; voltage_name : "VPWR"; }
+}
+"""
+SKY_SUPPLIES = Supplies(("VPWR", "VPB"), ("VGND", "VNB"))
+
+
+def test_kit_pg_pins_replace_the_written_ones_in_place():
+    from trawlib.characterize.library import _kit_pg_pins
+
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    cell, _ = build_cell(raw, "!A", TEMPLATES, GROUPING, SKY_SUPPLIES, PW)
+    before = [child.name for child in cell.children]
+    _kit_pg_pins(cell, parse_text(KIT_PG_PINS), SKY_SUPPLIES)
+    assert [child.name for child in cell.children] == before
+    pins = cell.groups("pg_pin")
+    assert [group.args[0] for group in pins] == ['"VGND"', '"VNB"', '"VPB"', '"VPWR"']
+    assert pins[3].attribute("related_bias_pin") == '"VPB"'
+    assert pins[1].attribute("physical_connection") == '"device_layer"'
+
+
+@pytest.mark.parametrize("old, new", [('pg_type : "nwell"', 'pg_type : "primary_power"'),
+                                      ('pg_pin ("VNB")', 'pg_pin ("VSUB")')])
+def test_kit_pg_pins_unlike_the_config_fail(old, new):
+    from trawlib.characterize.library import _kit_pg_pins
+
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    cell, _ = build_cell(raw, "!A", TEMPLATES, GROUPING, SKY_SUPPLIES, PW)
+    with pytest.raises(BuildError, match="case_inv_1: the kit's pg pins"):
+        _kit_pg_pins(cell, parse_text(KIT_PG_PINS.replace(old, new)), SKY_SUPPLIES)
+
+
+def test_kit_without_pg_pins_keeps_the_written_ones():
+    from trawlib.characterize.library import _kit_pg_pins
+
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    cell, _ = build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, PW)
+    _kit_pg_pins(cell, parse_text("cell (case_inv_1) { area : 1; }"), SUPPLIES)
+    assert [group.args[0] for group in cell.groups("pg_pin")] == ["VDD", "VSS"]

@@ -15,7 +15,7 @@ _SECTIONS = {
     "kit_files": ("liberty", "lef", "spiceinit", "netlist"),
     "corner": ("name", "models", "section", "vdd", "temp"),
     "supplies": ("power", "ground"),
-    "templates": ("delay", "power", "hidden"),
+    "templates": ("delay", "power", "hidden", "indices"),
     "simulation": (
         "method", "reltol", "chgtol", "trtol", "gmin", "step_fraction", "step_ceiling_ns", "fine_span_ns", "breakpoint_steps",
         "settle_step_ns", "max_time_points", "settle_energy_fj", "settle_current_fraction", "window_doublings",
@@ -33,8 +33,12 @@ _SECTIONS = {
 }
 # sections keyed by kit names
 _FREE = ("environment",)
+# a library without a chain study
+_OPTIONAL = ("study",)
 _TOP = ("name", "library", "kit", "cells", "signoff")
-_KITS = ("ihp-sg13g2",)
+_KITS = ("ihp-sg13g2", "sky130hd")
+# where a cell's first grid comes from
+_INDICES = ("template", "cell")
 
 
 def expand(text):
@@ -75,6 +79,8 @@ class Config:
         return list(self.data["cells"])
 
     def section(self, name):
+        if name not in self.data:
+            raise ConfigError(f"{self.path}: no section [{name}]")
         return self.data[name]
 
     def kit_file(self, key, **fields):
@@ -119,7 +125,7 @@ class Config:
     def model_fields(self):
         """Fields every deck template takes for the corner's models and temperature."""
         corner = self.data["corner"]
-        return {"corner": corner["name"], "models": corner["models"], "section": corner["section"],
+        return {"corner": corner["name"], "models": expand(corner["models"]), "section": corner["section"],
                 "temp": corner["temp"]}
 
     def short_name(self, cell):
@@ -193,6 +199,8 @@ def load(path):
 
     # required sections
     for section, keys in _SECTIONS.items():
+        if section not in data and section in _OPTIONAL:
+            continue
         if section not in data:
             raise ConfigError(f"{path}: missing section [{section}]")
         missing = [key for key in keys if key not in data[section]]
@@ -207,6 +215,9 @@ def load(path):
         raise ConfigError(f"{path}: kit '{data['kit']}' is not one of {list(_KITS)}")
     if not data["cells"]:
         raise ConfigError(f"{path}: no cells")
+    if data["templates"]["indices"] not in _INDICES:
+        raise ConfigError(f"{path}: [templates] indices must be one of {list(_INDICES)}, "
+                          f"not {data['templates']['indices']!r}")
 
     # supply pins
     supplies = data["supplies"]

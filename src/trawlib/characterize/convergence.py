@@ -4,7 +4,7 @@ from trawlib.characterize import config as config_module
 from trawlib.characterize import model
 from trawlib.characterize.kit import Kit
 from trawlib.characterize.plan import Point, cell_plan, side_key
-from trawlib.characterize.run import estimated_cost, templates_of
+from trawlib.characterize.run import estimated_cost
 from trawlib.characterize.worker import CellSimulator
 from trawlib.reporting import provenance, write_report
 from trawlib.spice.pool import ChildPool, run_workers
@@ -58,9 +58,9 @@ def leakage_rows(cell_name, base, finer):
     return rows
 
 
-def corner_points(cell, templates):
+def corner_points(cell, grid):
     points = []
-    for plan in cell_plan(cell, *templates):
+    for plan in cell_plan(cell, grid):
         for state, _ in plan.sensitizing:
             for slew in (plan.slews[0], plan.slews[-1]):
                 for load in (plan.loads[0], plan.loads[-1]):
@@ -106,7 +106,7 @@ def _cell_study(job, link, jobs):
     gmin = config.section("leakage")["gmin"]
     leakage = leakage_rows(cell_name, simulator.leakage_states(),
                            simulator.leakage_states(gmin=gmin / 10, reltol=simulation["reltol"] / 10))
-    points = corner_points(cell, templates_of(config, kit))
+    points = corner_points(cell, kit.grid(cell_name))
     pool = ChildPool(
         simulator.session, lambda point: _point_study(simulator, point, settings),
         lambda point, reason: {"status": "failed", "reason": reason},
@@ -134,8 +134,7 @@ def _unit(figure, value):
 def run_study(config, jobs, report):
     # simulate every cell
     kit = Kit(config)
-    templates = templates_of(config, kit)
-    work = [(cell, len(corner_points(kit.cell(cell), templates)), (str(config.path), cell)) for cell in config.cells]
+    work = [(cell, len(corner_points(kit.cell(cell), kit.grid(cell))), (str(config.path), cell)) for cell in config.cells]
     outcome = run_workers(work, jobs, _cell_study, expected=(model.ModelError,))
     if outcome.failures:
         raise model.ModelError("the study failed:\n" + "\n".join(f"{cell}: {text}" for cell, text in outcome.failures))

@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from trawlib.characterize.logic import Function
 from trawlib.liberty import parse_file, unquote
 
@@ -20,6 +22,25 @@ class Cell:
     area: float
     drive: int
     kit_directions: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Grid:
+    """A cell's first index values: input slews (ns) and loads (pF) of its arcs, and slews of its hidden power."""
+
+    slews: list
+    loads: list
+    hidden_slews: list
+
+
+def placeholder(values):
+    """An index that only counts its entries, 1 to N."""
+    return len(values) > 1 and np.array_equal(np.asarray(values, dtype=float), np.arange(1, len(values) + 1))
+
+
+def scaled_loads(template_loads, drive):
+    """The template's load axis scaled by the drive strength, its first value kept."""
+    return [template_loads[0]] + [load * drive for load in template_loads[1:]]
 
 
 def drive_strength(name):
@@ -87,9 +108,56 @@ class Kit:
 
     def template_index(self, name, which):
         try:
-            return [float(value) for value in self.template(name).table(which)]
+            values = [float(value) for value in self.template(name).table(which)]
         except KeyError:
             raise KitError(f"template {name} has no {which}") from None
+        if placeholder(values):
+            raise KitError(f"{self.liberty_path}: template {name} has the placeholder {which} 1 to {len(values)}, "
+                           "which is no grid; take each cell's own indices")
+        return values
+
+    def grid(self, name):
+        """The first grid of a cell, from the kit's templates or from the cell's own tables."""
+        templates = self.config.section("templates")
+        if templates["indices"] == "template":
+            return Grid(
+                self.template_index(templates["delay"], "index_1"),
+                scaled_loads(self.template_index(templates["delay"], "index_2"), drive_strength(name)),
+                self.template_index(templates["hidden"], "index_1"),
+            )
+        return self._cell_grid(name)
+
+    def _cell_grid(self, name):
+        # every arc table of the output must share one grid
+        group = self.kit_cell(name)
+        found, hidden = set(), set()
+        for pin in group.groups("pin"):
+            for timing in pin.groups("timing"):
+                for table in timing.groups():
+                    if table.name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        found.add(self._cell_index(name, table, "index_1") + self._cell_index(name, table, "index_2"))
+            for power in pin.groups("internal_power"):
+                for table in power.groups():
+                    if table.complex_attribute("index_1") is not None and table.complex_attribute("index_2") is None:
+                        hidden.add(self._cell_index(name, table, "index_1"))
+        if len(found) != 1:
+            raise KitError(f"{self.liberty_path}: cell {name} has {len(found)} grids of timing tables, not one")
+        slews, loads = found.pop()
+        if len(hidden) > 1:
+            raise KitError(f"{self.liberty_path}: cell {name} has {len(hidden)} grids of input-pin power tables, not one")
+        # a cell without input-pin power tables takes its arcs' slews for hidden power
+        hidden_slews = hidden.pop()[0] if hidden else slews
+        return Grid(list(slews), list(loads), list(hidden_slews))
+
+    def _cell_index(self, name, table, which):
+        try:
+            values = tuple(float(value) for value in table.table(which))
+        except ValueError as error:
+            raise KitError(f"{self.liberty_path}: cell {name}: {error}") from None
+        if placeholder(values):
+            raise KitError(f"{self.liberty_path}: cell {name} has a {table.name} table with the placeholder {which} "
+                           f"1 to {len(values)}, which is no grid")
+        return (values,)
 
     def cell(self, name):
         # kit pins and functions

@@ -16,7 +16,10 @@ _DROPPED = {
     "default_wire_load_mode", "default_wire_load_resistance", "default_wire_load_selection",
     "wire_load", "wire_load_selection", "wire_load_table",
     "lu_table_template", "power_lut_template", "operating_conditions", "default_operating_conditions",
+    "voltage_map",
 }
+# a ramp's time at each share of the swing within this share of its full swing time
+_RAMP_TOLERANCE = 1e-3
 
 
 _POWER_UNIT = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*([munpf]?)W\s*$")
@@ -57,8 +60,7 @@ def header(kit, config):
     for child in source.children:
         if isinstance(child, Group) or child.name in _DROPPED:
             continue
-        library.add(type(child)(child.name, child.value) if isinstance(child, Attribute)
-                    else ComplexAttribute(child.name, list(child.values)))
+        library.add(_copy(child))
     for supply in config.supplies:
         library.add(ComplexAttribute("voltage_map", [supply.pin, f"{supply.volts:g}"]))
 
@@ -73,10 +75,33 @@ def header(kit, config):
     library.add(operating)
     library.add(Attribute("default_operating_conditions", operating.args[0]))
 
-    # kit templates
-    for template in config.section("templates").values():
-        library.add(kit.template(template))
+    # kit templates, and the driver waveform where it is the stimulus's ramp
+    templates = config.section("templates")
+    for role in ("delay", "power", "hidden"):
+        library.add(kit.template(templates[role]))
+    for waveform in source.groups("normalized_driver_waveform"):
+        if straight_ramp(waveform):
+            library.add(kit.template(unquote(waveform.args[0])))
+            library.add(_copy(waveform))
     return library
+
+
+def straight_ramp(waveform):
+    """A normalized_driver_waveform whose every row is a straight ramp with its 20 % to 80 % time the slew.
+
+    signoff drives its runs with the library's waveform, so only the stimulus's own ramp is kept.
+    """
+    try:
+        slews = waveform.table("index_1")
+        shares = waveform.table("index_2")
+        times = np.atleast_2d(waveform.table("values"))
+    except (KeyError, ValueError) as error:
+        raise BuildError(f"normalized_driver_waveform: {error}") from None
+    if times.shape != (len(slews), len(shares)):
+        raise BuildError(f"normalized_driver_waveform: values of shape {times.shape} for an index of "
+                         f"{len(slews)} by {len(shares)}")
+    ramps = np.outer(slews / 0.6, shares)
+    return bool(np.all(np.abs(times - ramps) <= _RAMP_TOLERANCE * (slews / 0.6)[:, None]))
 
 
 def _kit_conditions(source, corner):
@@ -98,7 +123,7 @@ def _copy(node):
         return Group(node.name, list(node.args), [_copy(child) for child in node.children])
     if isinstance(node, Attribute):
         return Attribute(node.name, node.value)
-    return ComplexAttribute(node.name, list(node.values))
+    return type(node)(node.name, list(node.values))
 
 
 @dataclass(frozen=True)
@@ -128,6 +153,21 @@ def _supply_pins(cell, supplies):
         group = cell.add(Group("pg_pin", [pin]))
         group.add(Attribute("voltage_name", pin))
         group.add(Attribute("pg_type", kind))
+
+
+def _kit_pg_pins(cell, kit_cell, supplies):
+    """The kit's own pg_pin groups in place of the written ones, where the kit has them for the same supplies."""
+    kit_pins = kit_cell.groups("pg_pin")
+    if not kit_pins:
+        return
+    name = unquote(cell.args[0])
+    kinds = {unquote(group.args[0]): unquote(group.attribute("pg_type") or "") for group in kit_pins}
+    written = dict(supplies.pg_pins())
+    if kinds != written:
+        raise BuildError(f"{name}: the kit's pg pins {kinds} differ from the config's supplies {written}")
+    first = next(index for index, node in enumerate(cell.children) if getattr(node, "name", "") == "pg_pin")
+    cell.children = [node for node in cell.children if getattr(node, "name", "") != "pg_pin"]
+    cell.children[first:first] = [_copy(group) for group in kit_pins]
 
 
 def _signal_pin(cell, name, direction, supplies):
@@ -311,19 +351,21 @@ def sized_templates(library):
     A sized template belongs to one cell, so that a library assembled by subset and
     merge from the same cells carries the same templates.
     """
-    templates = {group.args[0]: group for group in library.children if getattr(group, "name", "") in _TEMPLATES}
+    templates = {unquote(group.args[0]): group for group in library.children
+                 if getattr(group, "name", "") in _TEMPLATES}
     added = {}
 
     def visit(group, cell):
         for child in group.groups():
-            template = templates.get(child.args[0]) if child.args else None
+            template = templates.get(unquote(child.args[0])) if child.args else None
             if template is not None and child.complex_attribute("index_1") is not None:
                 size = (_index_length(child, "index_1"), _index_length(child, "index_2"))
                 if size != (_index_length(template, "index_1"), _index_length(template, "index_2")):
                     text = f"{size[0]}x{size[1] or 1}"
-                    name = _SIZE.sub(text, template.args[0], count=1)
-                    if name == template.args[0]:
-                        name = f"{template.args[0]}_{text}"
+                    kit_name = unquote(template.args[0])
+                    name = _SIZE.sub(text, kit_name, count=1)
+                    if name == kit_name:
+                        name = f"{kit_name}_{text}"
                     name = f"{name}_{cell}"
                     if name in templates:
                         raise BuildError(f"template {name} of the kit does not have the size {text}")
@@ -370,6 +412,7 @@ def build_library(config, kit):
             cell, left_out = build_cell(raw, function, templates, grouping, supplies, unit)
         except model.ModelError as error:
             raise BuildError(f"{cell_name}: {error}") from None
+        _kit_pg_pins(cell, kit_cell, supplies)
         # the layout's footprint, for in_place_swap_mode
         footprint = kit_cell.attribute("cell_footprint")
         if footprint is not None:

@@ -44,12 +44,7 @@ class PinPlan:
     added: dict = field(default_factory=lambda: {"slews": [], "loads": [], "hidden_slews": []})
 
 
-def cell_loads(template_loads, drive):
-    return [template_loads[0]] + [load * drive for load in template_loads[1:]]
-
-
-def cell_plan(cell, delay_slews, delay_loads, hidden_slews):
-    loads = cell_loads(delay_loads, cell.drive)
+def cell_plan(cell, grid):
     plans = []
     for pin in cell.inputs:
         sensitizing, still = side_states(cell.function, cell.inputs, pin)
@@ -57,10 +52,10 @@ def cell_plan(cell, delay_slews, delay_loads, hidden_slews):
             pin=pin,
             sensitizing=sensitizing,
             still=still,
-            slews=list(delay_slews),
-            loads=list(loads),
-            hidden_slews=list(hidden_slews),
-            hidden_load=loads[0],
+            slews=list(grid.slews),
+            loads=list(grid.loads),
+            hidden_slews=list(grid.hidden_slews),
+            hidden_load=grid.loads[0],
         ))
     return plans
 

@@ -45,14 +45,14 @@ def point_pool(simulator, link, jobs):
 class CellRun:
     """Grid points, refinement rounds and the raw file of one cell, inside one worker."""
 
-    def __init__(self, config, cell, templates, pool, simulator):
+    def __init__(self, config, cell, grid, pool, simulator):
         self.config = config
         self.cell = cell
         self.pool = pool
         self.simulator = simulator
         self.vdd = config.vdd
         self.records = {}
-        self.plans = cell_plan(cell, *templates)
+        self.plans = cell_plan(cell, grid)
         self.limits = config.section("refinement")
         self.acceptance = config.section("acceptance")
         self.grouping = config.section("grouping")
@@ -373,31 +373,22 @@ def _miss_text(worst, bound):
     return f"{name} misses {bound} by {ratio:.2f} times its allowance at {where} ({when})"
 
 
-def templates_of(config, kit):
-    names = config.section("templates")
-    return (
-        kit.template_index(names["delay"], "index_1"),
-        kit.template_index(names["delay"], "index_2"),
-        kit.template_index(names["hidden"], "index_1"),
-    )
-
-
 def planned_points(config, kit, cell_name):
     """Grid points and first-round probes of a cell, the planned work before refinement adds any."""
     count = 0
-    for plan in cell_plan(kit.cell(cell_name), *templates_of(config, kit)):
+    for plan in cell_plan(kit.cell(cell_name), kit.grid(cell_name)):
         count += len(grid_points(plan))
         count += len(plan.sensitizing) * len(model.arc_probes(plan.slews, plan.loads, config.section("refinement")["probes"]))
         count += len(plan.still) * len(model.hidden_probes(plan.hidden_slews))
     return count
 
 
-def characterize_cell(simulator, templates, link, jobs):
+def characterize_cell(simulator, grid, link, jobs):
     """Refine one loaded cell with children forked from its load; its raw measurements."""
     quiescent = simulator.all_quiescent_currents()
     leakage = simulator.leakage_states()
     pool = point_pool(simulator, link, jobs)
-    return CellRun(simulator.config, simulator.cell, templates, pool, simulator).run(quiescent, leakage)
+    return CellRun(simulator.config, simulator.cell, grid, pool, simulator).run(quiescent, leakage)
 
 
 def _cell_worker(job, link, jobs):
@@ -413,7 +404,7 @@ def _cell_worker(job, link, jobs):
     link.send("free")
 
     # refine and write raw
-    raw = characterize_cell(simulator, templates_of(config, kit), link, jobs)
+    raw = characterize_cell(simulator, kit.grid(cell_name), link, jobs)
     raw["worker_cpu_seconds"] = time.process_time() - started
     write_raw(raw_path, raw)
     return {
