@@ -21,9 +21,9 @@ RAW = CASES / "raw"
 CELLS = ["case_inv_1", "case_nand2_1"]
 
 
-def compared(ours=OURS, kit=KIT, raw=RAW, cells=CELLS):
+def compared(ours=OURS, kit=KIT, raw=RAW, cells=CELLS, primary="VDD"):
     results, _ = kit_leakage.compare((read_library(ours, "library"), read_library(kit, "kit")), (ours, kit), cells,
-                                     lambda cell: raw / f"{cell}.json", "case")
+                                     lambda cell: raw / f"{cell}.json", "case", primary)
     return {result.cell: result for result in results}
 
 
@@ -151,9 +151,74 @@ def test_cell_figures():
 def test_cell_shares():
     result = compared()["case_inv_1"]
     # A: 1.2 V x 45 pA from VDD, 1.2 V x 20.4 pA from A; !A: 1.2 V x 37 pA from VDD, A at 0 V
-    assert result.power("supply") == pytest.approx(54e-12 + 44.4e-12)
+    assert result.power("VDD") == pytest.approx(54e-12 + 44.4e-12)
+    assert result.power("VSS") == 0.0
     assert result.power("inputs") == pytest.approx(24.48e-12)
-    assert kit_leakage.share_fields(result) == ("case_inv_1", "2 of 2", "122.9", "98.4", "24.48", "80.1", "19.9")
+    assert kit_leakage.share_fields(result, ["VDD", "inputs"]) == ("case_inv_1", "2 of 2", "122.9", "80.1", "19.9")
+
+
+def with_nwell(cell, raw):
+    """A second supply pin VNW at 1.2 V beside VDD, drawing 10 pA in case_inv_1 with A high."""
+    raw["leakage"]["supply_sources"]["VNW"] = "vvnw"
+    for record in raw["leakage"]["states"]:
+        current = 1e-11 if cell == "case_inv_1" and record["state"]["A"] == 1 else 0.0
+        record["currents_a"]["vvnw"] = current
+        record["levels_v"]["vvnw"] = 1.2
+        record["power_w"] += 1.2 * current
+
+
+def test_every_supply_pin_has_its_share(tmp_path):
+    results = compared(raw=raw_folder(tmp_path, with_nwell))
+    shown, silent = kit_leakage.sources(list(results.values()), "VDD")
+    assert (shown, silent) == (["VDD", "VNW", "inputs"], ["VSS"])
+    result = results["case_inv_1"]
+    assert result.power("VNW") == pytest.approx(12e-12)
+    # VDD 98.4 pW, VNW 12 pW and the inputs 24.48 pW of 134.88 pW
+    assert kit_leakage.share_fields(result, shown) == ("case_inv_1", "2 of 2", "134.9", "73.0", "8.9", "18.1")
+    text = kit_leakage.report_text("command", OURS, KIT, list(results.values()), [(1e-18, 1e-4)], "VDD")
+    assert "| cell | states measured | power pW | VDD % | VNW % | inputs % |" in text
+    assert "VSS delivers no power in any measured state and has no column." in text
+    assert "| cell | state | kit when | ours pW | kit pW | error % | VNW % | inputs % |" in text
+    # 12 pW and 24.48 pW of the 90.48 pW measured in A
+    assert "| case_inv_1 | A | `A&!Y` | 78.48 | 80 | -1.90 | 13.3 | 27.1 |" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_share_outside_the_primary_pin_in_both_orders(order):
+    states = [SimpleNamespace(name=name, measured=kit_leakage.Measured((("VDD", vdd), ("inputs", inputs)),
+                                                                       vdd + inputs))
+              for name, vdd, inputs in (("low", 9.0, 1.0), ("high", 6.0, 4.0), ("middle", 8.0, 2.0))][::order]
+    assert kit_leakage.largest_outside(states, "VDD").name == "high"
+
+
+def test_primary_power_pin_only(tmp_path):
+    def without_inputs(cell, raw):
+        for record in raw["leakage"]["states"]:
+            for source in record["currents_a"]:
+                if source.startswith("vin_"):
+                    record["power_w"] -= record["levels_v"][source] * record["currents_a"][source]
+                    record["currents_a"][source] = 0.0
+
+    results = list(compared(raw=raw_folder(tmp_path, without_inputs)).values())
+    assert kit_leakage.sources(results, "VDD") == (["VDD"], ["VSS", "inputs"])
+    text = kit_leakage.report_text("command", OURS, KIT, results, [(1e-18, 1e-4)], "VDD")
+    assert "VSS and the input sources deliver no power in any measured state and have no column." in text
+    assert "Every compared state draws its power from VDD alone." in text
+    assert "| cell | state | kit when | ours pW | kit pW | error % |\n" in text
+
+
+def test_primary_power_pin_not_in_the_raw_fails():
+    with pytest.raises(KitLeakageError, match=r"supply sources of \['VDD', 'VSS'\], not of the primary power pin VPWR"):
+        compared(primary="VPWR")
+
+
+def test_kit_conditions_naming_the_output_are_counted():
+    results = compared()
+    # both of case_inv_1, and !A&!B&Y and (A&B&!Y) of case_nand2_1
+    assert [(result.kit_naming_output, result.kit_groups) for result in results.values()] == [(2, 2), (2, 4)]
+    text = kit_leakage.report_text("command", OURS, KIT, list(results.values()), [(1e-18, 1e-4)], "VDD")
+    assert "The output pin is named in 4 of the kit's 6 conditions of these cells." in text
+    assert "leakage_power_unit of their own file (ours 1 nW, the kit's 1 pW)" in text
 
 
 def test_median_magnitude_and_worst_of_all_states():
@@ -198,8 +263,8 @@ def test_failed_state_is_listed_and_the_cell_not_compared(tmp_path):
     result = results["case_inv_1"]
     assert (result.ours, result.states) == (None, ())
     assert [(item.when, item.reason) for item in result.failed] == [("!A", "the operating point did not converge")]
-    assert kit_leakage.share_fields(result)[1] == "1 of 2"
-    text = kit_leakage.report_text("command", OURS, KIT, list(results.values()), [(1e-18, 1e-4)])
+    assert kit_leakage.share_fields(result, ["VDD"])[1] == "1 of 2"
+    text = kit_leakage.report_text("command", OURS, KIT, list(results.values()), [(1e-18, 1e-4)], "VDD")
     assert "| case_inv_1 | !A | the operating point did not converge |" in text
     assert "| case_inv_1 | 0 of 2 | - | 60 | - | - |" in text
 
@@ -283,8 +348,10 @@ def test_command_writes_both_reports(tmp_path, monkeypatch, capsys):
     text = (tmp_path / "reports" / "kit_leakage.md").read_text()
     assert "--leakage-report reports/kit_leakage.md`" in text
     assert "The largest is 40.00 % in case_nand2_1 with A&B (ours 84 pW, kit 60 pW)." in text
-    assert "the supplies deliver 54 pW and all sources together 78.48 pW, where the kit holds 80 pW" in text
+    assert ("In case_inv_1 with A, the state with the largest share outside VDD, VDD delivers 54 pW and all sources "
+            "together 78.48 pW, where the kit holds 80 pW.") in text
     assert "| case_inv_1 | A | `A&!Y` | 78.48 | 80 | -1.90 | 31.2 |" in text
+    assert "VSS delivers no power in any measured state and has no column." in text
     assert "Every leakage state of the raw measurements has converged." in text
     assert (tmp_path / "reports" / "kit_power.md").is_file()
 

@@ -14,6 +14,8 @@ from trawlib.reporting import provenance
 POWER_SLACK = 1e-9
 MOST_BINS = 12
 PICO = 1e12
+# the input sources together, beside the supply pins by name
+INPUTS = "inputs"
 
 
 class KitLeakageError(ValueError):
@@ -22,11 +24,18 @@ class KitLeakageError(ValueError):
 
 @dataclass(frozen=True)
 class Measured:
-    """One state's operating point in the raw measurements, power in W."""
+    """One state's operating point in the raw measurements, power in W: ((source, power), ...) with each supply
+    pin by name and the input sources together, and their sum."""
 
-    supply: float
-    inputs: float
+    sources: tuple
     power: float
+
+    def part(self, name):
+        return dict(self.sources).get(name, 0.0)
+
+    def outside(self, primary):
+        """The power of every source but the primary power pin."""
+        return sum(value for name, value in self.sources if name != primary)
 
 
 @dataclass(frozen=True)
@@ -68,6 +77,11 @@ class CellResult:
     failed: tuple
     measured: tuple
     count: int
+    # the kit's leakage_power groups of the cell, and how many of their conditions name the output
+    kit_groups: int
+    kit_naming_output: int
+    # leakage_power_unit in W, ours and the kit's
+    units: tuple
 
     @property
     def error(self):
@@ -78,7 +92,10 @@ class CellResult:
         return median([state.error for state in self.states])
 
     def power(self, part):
-        return sum(getattr(measured, part) for measured in self.measured)
+        """The power in W summed over the measured states, of all sources or of one."""
+        if part == "power":
+            return sum(measured.power for measured in self.measured)
+        return sum(measured.part(part) for measured in self.measured)
 
 
 def median(values):
@@ -213,10 +230,11 @@ def _sources(leakage, key, where):
 
 
 def measure(record, supplies, inputs, where):
-    """Supply, input and total power of one state that converged."""
+    """The power of each supply pin and of the inputs together in one state that converged; supplies maps a pin to
+    its source."""
     levels = _field(record, "levels_v", dict, where)
     currents = _field(record, "currents_a", dict, where)
-    every = set(supplies) | set(inputs)
+    every = set(supplies.values()) | set(inputs)
     if set(levels) != every or set(currents) != every:
         raise KitLeakageError(
             f"{where}: the sources {sorted(levels)} and {sorted(currents)} are not the supplies and inputs "
@@ -231,21 +249,24 @@ def measure(record, supplies, inputs, where):
         raise KitLeakageError(
             f"{where}: power_w {power:.6g} W is not positive or not the sum {total:.6g} W of its terms"
         )
-    return Measured(sum(terms[source] for source in supplies), sum(terms[source] for source in inputs), power)
+    parts = [(pin, terms[source]) for pin, source in supplies.items()]
+    return Measured(tuple(parts) + ((INPUTS, sum(terms[source] for source in inputs)),), power)
 
 
-def read_leakage(path, cell, config_name, inputs):
+def read_leakage(path, cell, config_name, inputs, primary):
     """The measured and the failed states of a cell's raw leakage, and its gmin and reltol."""
     raw = read_raw(path, cell, config_name)
     leakage = raw.get("leakage")
     if not isinstance(leakage, dict):
         raise KitLeakageError(f"{path}: no leakage measurements (run trawlib characterize again)")
     settings = (_real(leakage.get("gmin"), f"{path}: gmin"), _real(leakage.get("reltol"), f"{path}: reltol"))
-    supplies = set(_sources(leakage, "supply_sources", path).values())
+    supplies = _sources(leakage, "supply_sources", path)
+    if primary not in supplies or INPUTS in supplies:
+        raise KitLeakageError(f"{path}: supply sources of {sorted(supplies)}, not of the primary power pin {primary}")
     input_sources = _sources(leakage, "input_sources", path)
     if sorted(input_sources) != sorted(inputs):
         raise KitLeakageError(f"{path}: input sources of {sorted(input_sources)}, not of the inputs {inputs}")
-    if set(supplies) & set(input_sources.values()):
+    if set(supplies.values()) & set(input_sources.values()):
         raise KitLeakageError(f"{path}: a source is both a supply and an input")
 
     # states by their levels
@@ -272,7 +293,7 @@ def read_leakage(path, cell, config_name, inputs):
     return measured, failed, settings
 
 
-def compare_cell(library, kit_library, cell, paths, raw_path, config_name):
+def compare_cell(library, kit_library, cell, paths, raw_path, config_name, primary):
     library_path, kit_path = paths
     group, inputs, output, function = cell_pins(library, cell, library_path)
     kit_cell, kit_inputs, kit_output, kit_function = cell_pins(kit_library, cell, kit_path)
@@ -295,7 +316,7 @@ def compare_cell(library, kit_library, cell, paths, raw_path, config_name):
         raise KitLeakageError(f"{kit_path}: {cell} has no cell_leakage_power")
     kit_total = number(kit_total, f"{kit_path}: {cell} cell_leakage_power") * kit_unit
     ours_total = group.attribute("cell_leakage_power")
-    measured, failed, settings = read_leakage(raw_path(cell), cell, config_name, inputs)
+    measured, failed, settings = read_leakage(raw_path(cell), cell, config_name, inputs, primary)
 
     # the library against the raw states
     if failed:
@@ -323,18 +344,22 @@ def compare_cell(library, kit_library, cell, paths, raw_path, config_name):
                               measured[state]))
     if kit_total <= 0:
         raise KitLeakageError(f"{kit_path}: {cell} cell_leakage_power is {kit_total:g}, so no error can be formed")
+    naming = sum(when is not None and output in condition(when, f"{kit_path}: {cell} when {when}").pins
+                 for when, _ in kit_groups)
     return CellResult(cell, ours_total, kit_total, tuple(compared), tuple(failed),
-                      tuple(measured[state] for state in states if state in measured), len(states)), settings
+                      tuple(measured[state] for state in states if state in measured), len(states),
+                      len(kit_groups), naming, (ours_unit, kit_unit)), settings
 
 
-def compare(libraries, paths, cells, raw_path, config_name):
+def compare(libraries, paths, cells, raw_path, config_name, primary):
     """Each cell's leakage against the kit's; libraries and paths are ours and the kit's, raw_path gives a cell's
-    raw file."""
+    raw file, primary is the primary power pin."""
     library, kit_library = libraries
     library_path, kit_path = paths
     results, settings = [], set()
     for cell in cells:
-        result, setting = compare_cell(library, kit_library, cell, (library_path, kit_path), raw_path, config_name)
+        result, setting = compare_cell(library, kit_library, cell, (library_path, kit_path), raw_path, config_name,
+                                       primary)
         results.append(result)
         settings.add(setting)
     return results, sorted(settings)
@@ -358,6 +383,13 @@ def bins(errors):
     for error in errors:
         counts[math.floor((error - lower) / width)] += 1
     return [(lower + index * width, lower + (index + 1) * width, count) for index, count in enumerate(counts)]
+
+
+def _unit_text(value):
+    for prefix, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
+        if value >= scale * (1 - 1e-9):
+            return f"{value / scale:.6g} {prefix}W"
+    return f"{value:.6g} W"
 
 
 def _picowatts(value):
@@ -385,29 +417,70 @@ def cell_fields(result):
     )
 
 
-def share_fields(result):
+def _source_text(name):
+    return "the input sources" if name == INPUTS else name
+
+
+def sources(results, primary):
+    """The sources that deliver power in some measured state, the primary power pin first, and those that never do."""
+    names = [primary]
+    for result in results:
+        for measured in result.measured:
+            names += [name for name, _ in measured.sources if name not in names]
+    every = [measured for result in results for measured in result.measured]
+    delivering = [name for name in names if name == primary or any(measured.part(name) != 0 for measured in every)]
+    return delivering, [name for name in names if name not in delivering]
+
+
+def share_fields(result, names):
     power = result.power("power")
-    return (
-        result.cell, f"{len(result.measured)} of {result.count}", _picowatts(power),
-        _picowatts(result.power("supply")), _picowatts(result.power("inputs")),
-        _share(result.power("supply"), power), _share(result.power("inputs"), power),
-    )
+    return ((result.cell, f"{len(result.measured)} of {result.count}", _picowatts(power))
+            + tuple(_share(result.power(name), power) for name in names))
 
 
-def state_fields(state):
+def state_fields(state, names):
     return (
         state.cell, state.when, f"`{state.kit_when}`", _picowatts(state.ours), _picowatts(state.kit),
-        _percent(state.error), _share(state.measured.inputs, state.measured.power),
-    )
+        _percent(state.error),
+    ) + tuple(_share(state.measured.part(name), state.measured.power) for name in names)
+
+
+def largest_outside(states, primary):
+    """The state with the largest share of its power from sources other than the primary power pin, the first of
+    equals."""
+    return max(states, key=lambda state: state.measured.outside(primary) / state.measured.power)
+
+
+def _heading(name):
+    return f"{name} %"
 
 
 def _settings_text(settings):
     return " and ".join(f"gmin {gmin:g} S, reltol {reltol:g}" for gmin, reltol in settings)
 
 
-def report_text(command, library_path, kit_path, results, settings):
+def _list_text(names):
+    names = [_source_text(name) for name in names]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def _verbs(names):
+    return "deliver" if len(names) > 1 or names == [INPUTS] else "delivers"
+
+
+def _has(names):
+    return "have" if len(names) > 1 or names == [INPUTS] else "has"
+
+
+def report_text(command, library_path, kit_path, results, settings, primary):
     states = [state for result in results for state in result.states]
     failed = [item for result in results for item in result.failed]
+    shown, silent = sources(results, primary)
+    others = shown[1:]
+    conditions = sum(result.kit_groups for result in results)
+    naming = sum(result.kit_naming_output for result in results)
+    units = " and ".join(sorted({f"ours {_unit_text(result.units[0])}, the kit's {_unit_text(result.units[1])}"
+                                 for result in results}))
 
     # method and cells
     lines = [
@@ -418,10 +491,11 @@ def report_text(command, library_path, kit_path, results, settings):
         f"Library `{library_path}` against the shipped leakage in `{kit_path}`, cells "
         f"{', '.join(result.cell for result in results)}. Each leakage_power group of our library holds in exactly "
         "one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds "
-        "in it. The kit's conditions also name the output pin, so they are evaluated with the inputs of the state "
-        "and the output level that the cell's function gives. Both values are converted to W with the "
-        "leakage_power_unit of their own file and are shown in pW. The error of a state is our value less the "
-        "kit's, over the kit's.",
+        "in it. The kit's conditions are evaluated with the inputs of the state and the output level that the "
+        f"cell's function gives, so a condition may name the output pin. The output pin is named in {naming} of "
+        f"the kit's {conditions} conditions of these cells. Both values are converted to W with the "
+        f"leakage_power_unit of their own file ({units}) and are shown in pW. The error of a state is our value "
+        "less the kit's, over the kit's.",
         "",
         "Each row below gives the cell_leakage_power of both libraries, its error and the median error of the "
         "cell's states.",
@@ -451,26 +525,31 @@ def report_text(command, library_path, kit_path, results, settings):
     # shares
     lines += [
         "",
-        "## Supply and input shares",
+        "## Shares of the sources",
         "",
         "The raw measurements hold the current that each source of the deck delivers at the operating point of "
         f"each state ({_settings_text(settings)}). A state's power is the sum of level times current over every "
-        "source. The supply share is the part that the supply sources deliver, and the input share is the part "
-        "that the input sources deliver into the gates of the cell. The shares of a cell below are of its power "
-        "summed over its measured states.",
+        "source, and our library writes that sum. The share of a supply pin is the part that its source delivers, "
+        "and the share of the input sources is the part that they deliver into the gates of the cell. The shares "
+        f"of a cell below are of its power summed over its measured states. {primary} is the primary power pin. "
+        + ("" if not silent else
+           f"{_list_text(silent)} {_verbs(silent)} no power in any measured state and {_has(silent)} no column."),
         "",
     ]
-    lines += _table(("cell", "states measured", "power pW", "supplies pW", "inputs pW", "supply %", "input %"),
-                    [share_fields(result) for result in results])
+    lines += _table(("cell", "states measured", "power pW") + tuple(_heading(name) for name in shown),
+                    [share_fields(result, shown) for result in results])
     if states:
-        gate = max(states, key=lambda state: state.measured.inputs / state.measured.power)
-        lines += [
-            "",
-            "Counting the supply current alone would leave out the input share. In "
-            f"{gate.cell} with {gate.when}, the state with the largest input share, the supplies deliver "
-            f"{_picowatts(gate.measured.supply)} pW and all sources together {_picowatts(gate.measured.power)} pW, "
-            f"where the kit holds {_picowatts(gate.kit)} pW.",
-        ]
+        share = largest_outside(states, primary)
+        if share.measured.outside(primary) != 0:
+            lines += [
+                "",
+                f"Counting {primary} alone would leave out the other sources. In {share.cell} with {share.when}, "
+                f"the state with the largest share outside {primary}, {primary} delivers "
+                f"{_picowatts(share.measured.part(primary))} pW and all sources together "
+                f"{_picowatts(share.measured.power)} pW, where the kit holds {_picowatts(share.kit)} pW.",
+            ]
+        else:
+            lines += ["", f"Every compared state draws its power from {primary} alone."]
 
     # failed states
     lines += ["", "## Failed states", ""]
@@ -486,8 +565,9 @@ def report_text(command, library_path, kit_path, results, settings):
 
     # every state
     lines += ["", "## Every state", ""]
-    lines += _table(("cell", "state", "kit when", "ours pW", "kit pW", "error %", "input share %"),
-                    [state_fields(state) for state in states])
+    lines += _table(("cell", "state", "kit when", "ours pW", "kit pW", "error %")
+                    + tuple(_heading(name) for name in others),
+                    [state_fields(state, others) for state in states])
     lines += ["", "This comparison is a report and has no bound."]
     return "\n".join(lines) + "\n"
 

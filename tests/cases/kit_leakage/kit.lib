@@ -1,6 +1,7 @@
 /* Hand-written case for tests/test_kit_leakage.py: a made-up kit in pW whose conditions may name the output; flat power tables as ours. */
 library (case_kit) {
   time_unit : "1ns";
+  voltage_unit : "1V";
   leakage_power_unit : "1pW";
   capacitive_load_unit (1, pf);
   cell (case_inv_1) {

@@ -1,6 +1,7 @@
 /* Hand-written case for tests/test_kit_leakage.py: our leakage in nW, one group a full input state; flat power tables for the energy part of the command. */
 library (case_ours) {
   time_unit : "1ns";
+  voltage_unit : "1V";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, pf);
   cell (case_inv_1) {

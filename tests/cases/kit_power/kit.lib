@@ -1,6 +1,7 @@
-/* Hand-written case for tests/test_kit_power.py: a made-up kit with its own grids and when texts. */
+/* Hand-written case for tests/test_kit_power.py: a made-up kit with its own grids and when texts. Its case_nor2b_1 has no when at all, input-pin groups on both inputs and edges of opposite signs. */
 library (case_kit) {
   time_unit : "1ns";
+  voltage_unit : "1V";
   capacitive_load_unit (1, pf);
   cell (case_inv_1) {
     pin (Y) {
@@ -110,6 +111,64 @@ library (case_kit) {
         fall_power (hidden_2) {
           index_1 ("0.1, 0.3");
           values ("-1, 2");
+        }
+      }
+    }
+  }
+  cell (case_nor2b_1) {
+    pin (Y) {
+      direction : "output";
+      function : "!(A | !B_N)";
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("12.5, 12.5", "12.5, 12.5");
+        }
+        fall_power (power_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("-0.5, -0.5", "-0.5, -0.5");
+        }
+      }
+      internal_power () {
+        related_pin : "B_N";
+        rise_power (power_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("11, 11", "11, 11");
+        }
+        fall_power (power_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("2, 2", "2, 2");
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      internal_power () {
+        rise_power (hidden_2) {
+          index_1 ("0.1, 0.3");
+          values ("-8, -8");
+        }
+        fall_power (hidden_2) {
+          index_1 ("0.1, 0.3");
+          values ("9, 9");
+        }
+      }
+    }
+    pin (B_N) {
+      direction : "input";
+      internal_power () {
+        rise_power (hidden_2) {
+          index_1 ("0.1, 0.3");
+          values ("4, 4");
+        }
+        fall_power (hidden_2) {
+          index_1 ("0.1, 0.3");
+          values ("11, 11");
         }
       }
     }

@@ -1,6 +1,7 @@
 /* Hand-written case for tests/test_kit_power.py: our side of the kit comparison. */
 library (case_ours) {
   time_unit : "1ns";
+  voltage_unit : "1V";
   capacitive_load_unit (1, pf);
   cell (case_inv_1) {
     pin (Y) {
@@ -98,6 +99,68 @@ library (case_ours) {
         fall_power (hidden_3) {
           index_1 ("0.1, 0.2, 0.4");
           values ("0, 0, 1");
+        }
+      }
+    }
+  }
+  cell (case_nor2b_1) {
+    pin (Y) {
+      direction : output;
+      function : "!A&B_N";
+      internal_power () {
+        related_pin : "A";
+        when : "B_N";
+        rise_power (power_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("20, 20", "20, 20");
+        }
+        fall_power (power_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("6, 6", "6, 6");
+        }
+      }
+      internal_power () {
+        related_pin : "B_N";
+        when : "!A";
+        rise_power (power_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("14, 14", "14, 14");
+        }
+        fall_power (power_2x2) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.03");
+          values ("16, 16", "16, 16");
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      internal_power () {
+        when : "!B_N";
+        rise_power (hidden_2) {
+          index_1 ("0.1, 0.3");
+          values ("-7, -7");
+        }
+        fall_power (hidden_2) {
+          index_1 ("0.1, 0.3");
+          values ("7, 7");
+        }
+      }
+    }
+    pin (B_N) {
+      direction : input;
+      internal_power () {
+        when : "A";
+        rise_power (hidden_2) {
+          index_1 ("0.1, 0.3");
+          values ("3, 3");
+        }
+        fall_power (hidden_2) {
+          index_1 ("0.1, 0.3");
+          values ("12, 12");
         }
       }
     }
