@@ -5,8 +5,18 @@ from pathlib import Path
 
 import pytest
 
+from trawlib.characterize import config as config_module
+
 ROOT = Path(__file__).parent.parent
 LIBRARY = ROOT / "lib" / "trawlib_sg13g2_typ_1p20V_25C.lib"
+# the configs whose seven-cell library is committed in lib/, as the Makefile names them
+LIBRARIES = ("sg13g2_typ", "sky130hd_tt")
+
+
+def committed(name):
+    """The committed library of a config, and its cells by their name less the kit's prefix."""
+    config = config_module.load(ROOT / "configs" / f"{name}.toml")
+    return ROOT / "lib" / f"{config.data['library']}.lib", {config.short_name(cell): cell for cell in config.cells}
 
 
 def trawlib(*args, cwd=ROOT):
@@ -27,13 +37,14 @@ def run_script(script, *args, timeout=300):
     return run.stdout.strip().splitlines()[-1]
 
 
-def write_cases(folder):
-    """Derived libraries written by each command from the committed library."""
+def write_cases(folder, name="sg13g2_typ"):
+    """Derived libraries written by each command from the committed library of a config."""
+    library, cells = committed(name)
     commands = {
-        "subset_nand3.lib": ["subset", LIBRARY, "--cell", "sg13g2_nand3_1"],
-        "subset_inv_buf.lib": ["subset", LIBRARY, "--cell", "sg13g2_inv_1", "sg13g2_buf_8"],
-        "scaled.lib": ["scale", LIBRARY, "--cell", "sg13g2_inv_1", "--group", "internal_power", "--factor", "1.25"],
-        "set.lib": ["set", LIBRARY, "cell(sg13g2_inv_1)/pin(A)/capacitance", "0.005"],
+        "subset_nand3.lib": ["subset", library, "--cell", cells["nand3_1"]],
+        "subset_inv_buf.lib": ["subset", library, "--cell", cells["inv_1"], cells["buf_8"]],
+        "scaled.lib": ["scale", library, "--cell", cells["inv_1"], "--group", "internal_power", "--factor", "1.25"],
+        "set.lib": ["set", library, f"cell({cells['inv_1']})/pin(A)/capacitance", "0.005"],
     }
     for name, command in commands.items():
         result = trawlib(*command, "-o", folder / name)
@@ -48,3 +59,14 @@ def derived(tmp_path_factory):
     return write_cases(tmp_path_factory.mktemp("derived"))
 
 
+@pytest.fixture(scope="session")
+def derived_of(tmp_path_factory, derived):
+    """The derived libraries of a config, written once a session."""
+    written = {LIBRARIES[0]: derived}
+
+    def of(name):
+        if name not in written:
+            written[name] = write_cases(tmp_path_factory.mktemp(f"derived_{name}"), name)
+        return written[name]
+
+    return of

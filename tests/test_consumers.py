@@ -6,53 +6,64 @@ from trawlib.characterize import config as config_module
 from trawlib.checks import consumers
 from trawlib.checks.consumers import ConsumerError, extract_sources, sta_read, yosys_abc, yosys_extract
 
-from conftest import LIBRARY
+from conftest import LIBRARIES, LIBRARY, committed
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 MAPPING = CASES / "mapping"
-BUILT = ROOT / config_module.load(ROOT / "configs" / "sg13g2_typ.toml").library_path()
-
-
-def derived_names():
-    return ["subset_nand3", "subset_inv_buf", "scaled", "set", "merged"]
-
-
-@pytest.mark.parametrize("index", range(5), ids=derived_names())
-def test_opensta_reads_each_derived_library_cleanly(derived, index):
-    assert sta_read(derived[index]) >= 1
-
-
-@pytest.mark.parametrize("index", range(5), ids=derived_names())
-def test_yosys_maps_its_own_functions_with_each_derived_library(derived, index):
-    found = yosys_extract(derived[index])
-    # buf_8 is a wire in any design and has nothing to match
-    assert "sg13g2_buf_8" not in found and all(count == 1 for count in found.values())
-
-
-@pytest.mark.parametrize("path", [LIBRARY, BUILT], ids=["committed", "built"])
-def test_opensta_reads_the_written_library(path):
-    assert sta_read(path) == 7
-
-
-@pytest.mark.parametrize("path", [LIBRARY, BUILT], ids=["committed", "built"])
-def test_abc_reads_the_written_library(path):
-    # a design of inverters only needs no two-input gate, so it shows that ABC reads the tables
-    assert yosys_abc(path, MAPPING / "inverters.v", "inverters") == {"sg13g2_inv_1": 3}
-
-
 SEVEN = {
     "sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_mux2_1", "sg13g2_a221oi_1", "sg13g2_nor2b_2", "sg13g2_xnor2_1",
     "sg13g2_buf_8",
 }
 
 
-@pytest.mark.parametrize("path", [LIBRARY, BUILT], ids=["committed", "built"])
-def test_abc_maps_a_small_design_with_the_seven_cell_library(path):
-    found = yosys_abc(path, MAPPING / "small_logic.v", "small_logic")
-    assert set(found) <= SEVEN
+def derived_names():
+    return ["subset_nand3", "subset_inv_buf", "scaled", "set", "merged"]
+
+
+def written(config, which):
+    """The committed library of a config, or the one the build wrote."""
+    if which == "committed":
+        return committed(config)[0]
+    return ROOT / config_module.load(ROOT / "configs" / f"{config}.toml").library_path()
+
+
+@pytest.mark.parametrize("config", LIBRARIES)
+@pytest.mark.parametrize("index", range(5), ids=derived_names())
+def test_opensta_reads_each_derived_library_cleanly(derived_of, config, index):
+    assert sta_read(derived_of(config)[index]) >= 1
+
+
+@pytest.mark.parametrize("config", LIBRARIES)
+@pytest.mark.parametrize("index", range(5), ids=derived_names())
+def test_yosys_maps_its_own_functions_with_each_derived_library(derived_of, config, index):
+    found = yosys_extract(derived_of(config)[index])
+    # buf_8 is a wire in any design and has nothing to match
+    assert committed(config)[1]["buf_8"] not in found and all(count == 1 for count in found.values())
+
+
+@pytest.mark.parametrize("config", LIBRARIES)
+@pytest.mark.parametrize("which", ["committed", "built"])
+def test_opensta_reads_the_written_library(config, which):
+    assert sta_read(written(config, which)) == 7
+
+
+@pytest.mark.parametrize("config", LIBRARIES)
+@pytest.mark.parametrize("which", ["committed", "built"])
+def test_abc_reads_the_written_library(config, which):
+    # a design of inverters only needs no two-input gate, so it shows that ABC reads the tables
+    inverter = committed(config)[1]["inv_1"]
+    assert yosys_abc(written(config, which), MAPPING / "inverters.v", "inverters") == {inverter: 3}
+
+
+@pytest.mark.parametrize("config", LIBRARIES)
+@pytest.mark.parametrize("which", ["committed", "built"])
+def test_abc_maps_a_small_design_with_the_seven_cell_library(config, which):
+    cells = committed(config)[1]
+    found = yosys_abc(written(config, which), MAPPING / "small_logic.v", "small_logic")
+    assert set(found) <= set(cells.values()) and len(cells) == 7
     # the select and the exclusive-or of the design need cells beyond the inverter
-    assert found.get("sg13g2_mux2_1", 0) + found.get("sg13g2_xnor2_1", 0) > 0
+    assert found.get(cells["mux2_1"], 0) + found.get(cells["xnor2_1"], 0) > 0
 
 
 def test_sta_read_fails_on_a_warning(tmp_path):
@@ -98,6 +109,20 @@ def test_extract_sources_put_larger_functions_first():
     assert needles.index("module sg13g2_nand3_1") < needles.index("module sg13g2_inv_1")
     assert "assign Y = ~((A & B) & C);" in needles
     assert "assign c2_Y = ~((c2_A & c2_B) & c2_C);" in design
+
+
+def test_a_sum_of_four_products_is_written_balanced_and_maps(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(
+        'library (c) {\n  cell (c1) {\n'
+        + "".join(f"    pin ({name}) {{ direction : input; }}\n" for name in ("A1", "A2", "B1", "B2", "C1"))
+        + '    pin (Y) { direction : output; '
+        'function : "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)"; }\n  }\n}\n'
+    )
+    assert consumers.cell_functions(path)["c1"][1]["Y"] == (
+        "((((~A1 & ~B1) & ~C1) | ((~A1 & ~B2) & ~C1)) | (((~A2 & ~B1) & ~C1) | ((~A2 & ~B2) & ~C1)))"
+    )
+    assert yosys_extract(path) == {"c1": 1}
 
 
 @pytest.mark.parametrize(

@@ -414,6 +414,95 @@ def test_unconditional_groups_on_two_pg_pins_both_count():
     assert result.instances["l16"]["leakage"] == pytest.approx(100e-12)
 
 
+TWIN_HEADER = """  voltage_map (VPWR, 1.8);
+  voltage_map (VPB, 1.8);
+  voltage_map (VGND, 0);
+  voltage_map (VNB, 0);
+  operating_conditions (typical) { process : 1; temperature : 25; voltage : 1.2; }
+  default_operating_conditions : typical;
+"""
+TWIN_SUPPLIES = """    leakage_power () { when : "!A"; value : 0.2; related_pg_pin : VPWR; }
+    leakage_power () { when : "A"; value : 2.7; related_pg_pin : VPWR; }
+    leakage_power () { when : "A"; value : 1000; related_pg_pin : VPB; }
+    pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; voltage_name : "VGND"; }
+    pg_pin ("VNB") { pg_type : "pwell"; physical_connection : "device_layer"; voltage_name : "VNB"; }
+    pg_pin ("VPB") { pg_type : "nwell"; physical_connection : "device_layer"; voltage_name : "VPB"; }
+    pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; voltage_name : "VPWR"; }
+"""
+# a at 0.8, so n1 at 0.2
+TWIN_ACTIVITIES = every_net(CHAIN, Activity(1e8, 0.5), a=Activity(1e8, 0.8), n1=Activity(1e8, 0.2))
+
+
+def twin_text(unit, power_pin=True):
+    """cells.lib with inv written as the sky130_fd_sc_hd twins are: the kit's four pg pins, VPWR at 1.8 V
+    where VDD and the operating conditions are at 1.2 V, leakage by state on VPWR in the given unit,
+    and a group on the nwell pin VPB."""
+    text = LIBRARY_PATH.read_text()
+    for old, new in (('  leakage_power_unit : "1nW";\n', f'  leakage_power_unit : "{unit}";\n'),
+                     ("  voltage_map (VPW, 0);\n", "  voltage_map (VPW, 0);\n" + TWIN_HEADER)):
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    start = text.index("cell (inv)")
+    end = text.index("  cell (", start + 1)
+    body = text[start:end]
+    supplies = ("    cell_leakage_power : 3.0;\n    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }\n"
+                "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }\n")
+    pins = [("related_power_pin : VDD;", 'related_power_pin : "VPWR";' if power_pin else "", 2),
+            ("related_ground_pin : VSS;", 'related_ground_pin : "VGND";', 2),
+            ("related_pg_pin : VDD;", "related_pg_pin : VPWR;", 1),
+            (supplies, "    cell_leakage_power : 1.45;\n" + TWIN_SUPPLIES, 1)]
+    for old, new, count in pins:
+        assert body.count(old) == count, old
+        body = body.replace(old, new)
+    return text[:start] + body + text[end:]
+
+
+def twin_hand(unit, volts=1.8):
+    """The chain with the twin inverters: VPWR's voltage on n1, the states' leakage by the duty of A."""
+    hand = chain_hand()
+    hand["u1"]["switching"] = 0.5 * 0.006 * PF * volts**2 * 1e8
+    hand["u1"]["leakage"] = (0.2 * 0.2 + 0.8 * 2.7) * unit
+    hand["u2"]["leakage"] = (0.8 * 0.2 + 0.2 * 2.7) * unit
+    return hand
+
+
+TWIN_CASES = {
+    "nW": ("1nW", 1e-9, True, 1.8),
+    "pW": ("1pW", 1e-12, True, 1.8),
+    # without related_power_pin the operating conditions give the voltage
+    "no power pin": ("1nW", 1e-9, False, 1.2),
+}
+
+
+@pytest.mark.parametrize("case", TWIN_CASES)
+def test_twin_supplies_units_and_leakage(case, tmp_path):
+    unit_text, unit, power_pin, volts = TWIN_CASES[case]
+    path = tmp_path / "twin.lib"
+    path.write_text(twin_text(unit_text, power_pin))
+    result = power_sum(parse_file(path), CHAIN, TWIN_ACTIVITIES, 0.4)
+    hand = twin_hand(unit, volts)
+    assert_figures(result, hand)
+    assert result.instances["u1"]["leakage"] == pytest.approx(2.2 * unit)
+    sta = sta_power(CHAIN, TWIN_ACTIVITIES, 0.4, tmp_path, path)
+    for name, figures in hand.items():
+        for kind, value in figures.items():
+            assert within(sta[name][kind], value), (name, kind, sta[name][kind], value)
+
+
+def test_twin_leakage_unit_is_read():
+    leakages = {}
+    for unit in ("1nW", "1pW"):
+        result = power_sum(parse_text(twin_text(unit), filename=f"twin {unit}"), CHAIN, TWIN_ACTIVITIES, 0.4)
+        leakages[unit] = result.instances["u2"]["leakage"]
+    assert leakages["1nW"] == pytest.approx(1000 * leakages["1pW"]) and leakages["1pW"] == pytest.approx(0.7e-12)
+
+
+def test_twin_without_a_leakage_unit_fails():
+    text = twin_text("1nW").replace('  leakage_power_unit : "1nW";\n', "")
+    with pytest.raises(PowerError, match=r"cell inv: leakage without a leakage_power_unit"):
+        power_sum(parse_text(text, filename="twin.lib"), CHAIN, TWIN_ACTIVITIES, 0.4)
+
+
 def test_template_with_load_first():
     result = power_sum(LIBRARY, SWAPPED, SWAPPED_ACTIVITIES, 0.4)
     assert_figures(result, swapped_hand())

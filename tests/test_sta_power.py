@@ -4,6 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from conftest import LIBRARIES, committed, trawlib
 from trawlib.checks import sta_power
 from trawlib.checks.sta_power import Row, StaPowerError, compare, difference_pct, parse_report, worst
 from trawlib.liberty import Attribute, parse_file, write_file
@@ -241,3 +242,38 @@ def test_leakage_against_opensta(tmp_path, monkeypatch, capsys, factor, misses):
 def test_a_missing_netlist_fails(tmp_path, capsys):
     assert sta_power.main(arguments(tmp_path, netlist=str(tmp_path / "absent.v"))) == 1
     assert "absent.v" in capsys.readouterr().err
+
+
+EVERY_CELL = {"sg13g2_typ": "every_cell", "sky130hd_tt": "sky130_every_cell"}
+
+
+@pytest.mark.parametrize("factor, misses", [(1.0, 0), (1.0101, 15)], ids=["as summed", "own leakage 1.01 % up"])
+@pytest.mark.parametrize("config", LIBRARIES)
+def test_every_cell_design_against_opensta(tmp_path, monkeypatch, capsys, config, factor, misses):
+    from trawlib.power import model
+
+    found = model.power_sum
+
+    def scaled(*args, **kwargs):
+        result = found(*args, **kwargs)
+        for figures in result.instances.values():
+            figures["leakage"] *= factor
+        result.total["leakage"] *= factor
+        return result
+
+    monkeypatch.setattr(model, "power_sum", scaled)
+    cases = sta_power.ROOT / "tests" / "cases" / "power"
+    design, library = EVERY_CELL[config], committed(config)[0]
+    vcd = tmp_path / f"{design}.vcd"
+    run = trawlib("vcd", library, cases / f"{design}.v", cases / f"{design}.vec", "-o", vcd)
+    assert run.returncode == 0, run.stderr
+    values = arguments(tmp_path, liberty=str(library), netlist=str(cases / f"{design}.v"), vcd=str(vcd))
+    assert sta_power.main(values) == (1 if misses else 0)
+    out = capsys.readouterr().out
+    assert f"{misses} of 45 figures miss 1 %" in out
+    leakage = [line.split() for line in out.splitlines() if line.split()[1:2] == ["leakage"]]
+    assert len(leakage) == 15
+    for row in leakage:
+        # own and OpenSTA's leakage of every instance and of the design are above zero
+        assert float(row[3]) > 0 and float(row[5]) > 0, row
+        assert row[-1] == ("miss" if misses else "pass"), row

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import LIBRARY, ROOT, trawlib
+from conftest import LIBRARY, ROOT, committed, trawlib
 from trawlib.power.activity import Activity
 from trawlib.power.netlist import read_netlist
 from trawlib.power.simulate import library_cells, read_vectors, simulate
@@ -16,10 +16,10 @@ CASES = ROOT / "tests" / "cases" / "power"
 BAD = CASES / "bad"
 
 
-def write_design(tmp_path, design, vectors):
+def write_design(tmp_path, design, vectors, library=LIBRARY):
     netlist = read_netlist(CASES / f"{design}.v")
     table = read_vectors(CASES / f"{vectors}.vec", netlist)
-    values = simulate(library_cells(LIBRARY), netlist, table)
+    values = simulate(library_cells(library), netlist, table)
     path = tmp_path / f"{design}.vcd"
     write_vcd(path, netlist, table.times(), values, table.timescale)
     return netlist, path
@@ -140,18 +140,18 @@ def test_writer_refuses_bad_arguments(tmp_path):
         write_vcd(tmp_path / "a.vcd", netlist, [0, 5], [{**row, "y": None}], "1ns")
 
 
-def sta_read(netlist, top, vcd):
+def sta_read(netlist, top, vcd, library=LIBRARY):
     sta = shutil.which("sta")
     assert sta, "sta is not on PATH"
-    environment = dict(os.environ, TRAWLIB_LIBERTY=str(LIBRARY), TRAWLIB_NETLIST=str(netlist), TRAWLIB_TOP=top,
+    environment = dict(os.environ, TRAWLIB_LIBERTY=str(library), TRAWLIB_NETLIST=str(netlist), TRAWLIB_TOP=top,
                        TRAWLIB_VCD=str(vcd))
     return subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(CASES / "read_vcd.tcl")],
                           env=environment, capture_output=True, text=True)
 
 
-def run_sta(netlist, top, vcd):
+def run_sta(netlist, top, vcd, library=LIBRARY):
     """OpenSTA's reading of a VCD, parsed line by line: any line not understood fails."""
-    run = sta_read(netlist, top, vcd)
+    run = sta_read(netlist, top, vcd, library)
     assert run.returncode == 0 and not run.stderr, run.stdout + run.stderr
     found = {"debug": {}, "activity": {}, "unannotated": None, "annotated": None, "counted": None, "listed": []}
     listing = False
@@ -199,13 +199,16 @@ def agree(ours, theirs, span_seconds):
 
 
 @pytest.mark.parametrize(
-    "design, vectors, top",
-    [("every_cell", "every_cell", "every_cell"), ("small_logic_mapped", "small_logic", "small_logic"),
-     ("escaped", "escaped", "top$1"), ("one_gate", "one_gate", "one_gate")],
+    "design, vectors, top, config",
+    [("every_cell", "every_cell", "every_cell", "sg13g2_typ"),
+     ("small_logic_mapped", "small_logic", "small_logic", "sg13g2_typ"),
+     ("escaped", "escaped", "top$1", "sg13g2_typ"), ("one_gate", "one_gate", "one_gate", "sg13g2_typ"),
+     ("sky130_every_cell", "sky130_every_cell", "sky130_every_cell", "sky130hd_tt")],
 )
-def test_opensta_annotates_every_pin_as_trawlib_reads_it(tmp_path, design, vectors, top):
-    netlist, path = write_design(tmp_path, design, vectors)
-    theirs = run_sta(CASES / f"{design}.v", top, path)
+def test_opensta_annotates_every_pin_as_trawlib_reads_it(tmp_path, design, vectors, top, config):
+    library = committed(config)[0]
+    netlist, path = write_design(tmp_path, design, vectors, library)
+    theirs = run_sta(CASES / f"{design}.v", top, path, library)
     pins = len(netlist.inputs) + len(netlist.outputs) + sum(
         len(instance.pins) for instance in netlist.instances)
     assert (theirs["annotated"], theirs["counted"], theirs["unannotated"], theirs["listed"]) == (pins, pins, 0, [])

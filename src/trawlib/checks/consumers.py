@@ -64,6 +64,20 @@ def sta_read(liberty, script=READ_SCRIPT):
 
 # yosys
 
+def _operands(node, kind):
+    """The operands of a chain of one operator, left to right."""
+    if node[0] == kind:
+        return _operands(node[1], kind) + _operands(node[2], kind)
+    return [node]
+
+
+def _balanced(items, operator):
+    if len(items) == 1:
+        return items[0]
+    middle = (len(items) + 1) // 2
+    return f"({_balanced(items[:middle], operator)} {operator} {_balanced(items[middle:], operator)})"
+
+
 def _verilog(node):
     kind = node[0]
     if kind == "pin":
@@ -73,7 +87,9 @@ def _verilog(node):
     if kind == "not":
         return f"~{_verilog(node[1])}"
     operator = {"and": "&", "or": "|", "xor": "^"}[kind]
-    return f"({_verilog(node[1])} {operator} {_verilog(node[2])})"
+    # a chain is written as a balanced tree: extract of Yosys 0.69 found no match of a four-term
+    # sum of products written left-deep, nor of the balanced one with its default port swaps
+    return _balanced([_verilog(item) for item in _operands(node, kind)], operator)
 
 
 def cell_functions(liberty):
@@ -166,10 +182,11 @@ def yosys_extract(liberty):
         Path(folder, "needles.v").write_text(needles)
         Path(folder, "derived_top.v").write_text(design)
         counts = "".join(f"select -assert-count {count} t:{name}\n" for name, count in expected.items())
+        # needle and design come from one text with the operands in one order, so no port swap is needed
         netlist = _yosys(
             "read_verilog needles.v\nproc\ntechmap\nopt_clean\ndesign -stash needles\n"
             f"read_liberty -lib {liberty}\nread_verilog derived_top.v\nhierarchy -top derived_top\n"
-            "proc\ntechmap\nopt_clean\nextract -map %needles\nopt_clean\n"
+            "proc\ntechmap\nopt_clean\nextract -nodefaultswaps -map %needles\nopt_clean\n"
             "select -assert-none t:$*\n" + counts + "write_verilog -noattr mapped.v\n",
             folder,
         )

@@ -1,4 +1,4 @@
-"""Writes small_logic.vec and every_cell.vec: seeded random vectors, the same on every run."""
+"""Writes small_logic.vec, every_cell.vec and sky130_every_cell.vec: seeded random vectors, the same on every run."""
 
 import random
 from pathlib import Path
@@ -8,6 +8,7 @@ DESIGNS = {
     # file: (inputs line, bits a vector, vectors, seed)
     "small_logic.vec": ("a[3:0] b[3:0] sel", 9, 64, 1),
     "every_cell.vec": ("i[7:0]", 8, 64, 2),
+    "sky130_every_cell.vec": ("i[7:0]", 8, 64, 3),
 }
 
 
