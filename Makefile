@@ -1,16 +1,14 @@
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 BIN := $(VENV)/bin
-CONFIG := configs/sg13g2_typ.toml
-SAMPLE := configs/sg13g2_typ_sample.toml
-SIGNOFF := signoff/sg13g2_typ.toml
-LIBRARY := trawlib_sg13g2_typ_1p20V_25C
-SAMPLE_LIBRARY := trawlib_sg13g2_typ_sample_1p20V_25C
 JOBS ?= $(shell nproc)
-cells_of = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("$(1)", "rb"))["cells"]))')
-CELLS = $(call cells_of,$(CONFIG))
-SAMPLE_CELLS = $(call cells_of,$(SAMPLE))
-REST = $(filter-out $(SAMPLE_CELLS),$(CELLS))
+# the libraries: configs/NAME.toml, its CI sample configs/NAME_sample.toml and signoff/NAME.toml
+LIBRARIES := sg13g2_typ sky130hd_tt
+# the library of the chain study
+CONFIG := configs/sg13g2_typ.toml
+toml_of = $(shell $(PYTHON) -c 'import tomllib; value = tomllib.load(open("$(1)", "rb"))["$(2)"]; print(" ".join(value) if isinstance(value, list) else value)')
+cells_of = $(call toml_of,$(1),cells)
+library_of = $(call toml_of,$(1),library)
 
 .PHONY: setup extract characterize lib sample unit checks power study-ci study reports outside signoff test bench clean
 
@@ -21,49 +19,60 @@ $(BIN)/trawlib: pyproject.toml
 
 setup: $(BIN)/trawlib
 
-extract:
-	signoff extract $(SIGNOFF) $(sort $(CELLS))
+extract: $(addprefix extract-,$(LIBRARIES))
+extract-%:
+	signoff extract signoff/$*.toml $(sort $(call cells_of,configs/$*.toml))
 
-characterize: setup extract
-	$(BIN)/trawlib characterize $(CONFIG) -j $(JOBS)
-	$(BIN)/trawlib build $(SAMPLE)
+characterize: $(addprefix characterize-,$(LIBRARIES))
+characterize-%: setup extract-%
+	$(BIN)/trawlib characterize configs/$*.toml -j $(JOBS)
+	$(BIN)/trawlib build configs/$*_sample.toml
 
-# the main job: the library, the sample built from the same raw measurements, and their committed copies
-lib: characterize
-	cp build/lib/$(LIBRARY).lib build/lib/$(SAMPLE_LIBRARY).lib lib/
+# the main job: each library, its sample built from the same raw measurements, and their committed copies
+lib: $(addprefix lib-,$(LIBRARIES))
+lib-%: characterize-%
+	cp build/lib/$(call library_of,configs/$*.toml).lib build/lib/$(call library_of,configs/$*_sample.toml).lib lib/
 
-# CI: the sample afresh, and the library assembled from it and the committed copy of the other cells
-sample: setup extract
-	$(BIN)/trawlib characterize $(SAMPLE) -j $(JOBS)
-	mkdir -p build/assembly
-	$(BIN)/trawlib subset lib/$(LIBRARY).lib $(addprefix --cell ,$(REST)) -o build/assembly/rest.lib
-	$(BIN)/trawlib merge build/assembly/rest.lib build/lib/$(SAMPLE_LIBRARY).lib -o build/lib/$(LIBRARY).lib
+# CI: each sample afresh, and its library assembled from it and the committed copy of the other cells
+sample: $(addprefix sample-,$(LIBRARIES))
+sample-%: setup extract-%
+	$(BIN)/trawlib characterize configs/$*_sample.toml -j $(JOBS)
+	mkdir -p build/assembly/$*
+	$(BIN)/trawlib subset lib/$(call library_of,configs/$*.toml).lib \
+	  $(addprefix --cell ,$(filter-out $(call cells_of,configs/$*_sample.toml),$(call cells_of,configs/$*.toml))) \
+	  -o build/assembly/$*/rest.lib
+	$(BIN)/trawlib merge build/assembly/$*/rest.lib build/lib/$(call library_of,configs/$*_sample.toml).lib \
+	  -o build/lib/$(call library_of,configs/$*.toml).lib
 
 unit: setup extract
 	$(BIN)/python -m pytest -q
 
 # the simulating checks run on the cells simulated in this build
-checks: setup
-	$(BIN)/trawlib check complete $(CONFIG)
-	$(BIN)/trawlib check unseen $(SAMPLE) -j $(JOBS) --report build/reports/unseen_energy.md
-	$(BIN)/trawlib check second $(SAMPLE)
-	$(BIN)/trawlib check leakage $(SAMPLE) -j $(JOBS) --report build/reports/leakage.md
-	$(BIN)/trawlib convergence $(SAMPLE) -j $(JOBS) --report build/reports/convergence.md
-	$(BIN)/trawlib check kit $(CONFIG) --report build/reports/kit_power.md
-	$(BIN)/trawlib check kit $(SAMPLE) --report build/reports/kit_power_sample.md --leakage-report build/reports/kit_leakage.md
-	$(BIN)/trawlib check paths $(CONFIG) -j $(JOBS) --report build/reports/timed_paths.md
+checks: $(addprefix checks-,$(LIBRARIES))
+	$(BIN)/trawlib check paths $(CONFIG) -j $(JOBS) --report build/reports/sg13g2_typ/timed_paths.md
 	$(MAKE) power
+checks-%: setup
+	$(BIN)/trawlib check complete configs/$*.toml
+	$(BIN)/trawlib check unseen configs/$*_sample.toml -j $(JOBS) --report build/reports/$*/unseen_energy.md
+	$(BIN)/trawlib check second configs/$*_sample.toml
+	$(BIN)/trawlib check leakage configs/$*_sample.toml -j $(JOBS) --report build/reports/$*/leakage.md
+	$(BIN)/trawlib convergence configs/$*_sample.toml -j $(JOBS) --report build/reports/$*/convergence.md
+	$(BIN)/trawlib check kit configs/$*.toml --report build/reports/$*/kit_power.md
+	$(BIN)/trawlib check kit configs/$*_sample.toml --report build/reports/$*/kit_power_sample.md \
+	  --leakage-report build/reports/$*/kit_leakage.md
 
-# the own power sum against OpenSTA on both designs, from the seven-cell library
+# the own power sum against OpenSTA, on designs mapped to each seven-cell library
 POWER_CASES := tests/cases/power
-POWER_DESIGNS := small_logic_mapped:small_logic every_cell:every_cell
+# library:design:vectors
+POWER_DESIGNS := $(call library_of,configs/sg13g2_typ.toml):small_logic_mapped:small_logic \
+  $(call library_of,configs/sg13g2_typ.toml):every_cell:every_cell \
+  $(call library_of,configs/sky130hd_tt.toml):sky130_every_cell:sky130_every_cell
 power: setup
 	mkdir -p build/power
-	status=0; for pair in $(POWER_DESIGNS); do \
-	  design=$${pair%%:*}; vectors=$${pair##*:}; \
-	  $(BIN)/trawlib vcd build/lib/$(LIBRARY).lib $(POWER_CASES)/$$design.v $(POWER_CASES)/$$vectors.vec \
-	    -o build/power/$$design.vcd \
-	  && $(BIN)/trawlib check power build/lib/$(LIBRARY).lib $(POWER_CASES)/$$design.v build/power/$$design.vcd \
+	status=0; for triple in $(POWER_DESIGNS); do \
+	  library=build/lib/$${triple%%:*}.lib; rest=$${triple#*:}; design=$${rest%%:*}; vectors=$${rest#*:}; \
+	  $(BIN)/trawlib vcd $$library $(POWER_CASES)/$$design.v $(POWER_CASES)/$$vectors.vec -o build/power/$$design.vcd \
+	  && $(BIN)/trawlib check power $$library $(POWER_CASES)/$$design.v build/power/$$design.vcd \
 	    --report build/reports/power_$$design.md \
 	  || status=1; \
 	done; exit $$status
@@ -72,8 +81,8 @@ power: setup
 # the ranking's shift experiment is judged by tests/test_ranking.py, so make test runs this before pytest
 study-ci: setup
 	$(BIN)/trawlib study simulate $(CONFIG) --ci -j $(JOBS)
-	$(BIN)/trawlib study report $(CONFIG) --ci --report build/reports/chains.md
-	$(BIN)/trawlib study rank $(CONFIG) --ci --report build/reports/ranking.md
+	$(BIN)/trawlib study report $(CONFIG) --ci --report build/reports/sg13g2_typ/chains.md
+	$(BIN)/trawlib study rank $(CONFIG) --ci --report build/reports/sg13g2_typ/ranking.md
 
 study: setup
 	$(BIN)/trawlib study simulate $(CONFIG) -j $(JOBS)
@@ -81,17 +90,19 @@ study: setup
 	$(BIN)/trawlib study rank $(CONFIG) --report reports/sg13g2_typ/ranking.md
 
 # committed reports, after make lib
-reports: setup
-	$(BIN)/trawlib check unseen $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/unseen_energy.md
-	$(BIN)/trawlib convergence $(CONFIG) -j $(JOBS) --report reports/sg13g2_typ/convergence.md
-	$(BIN)/trawlib check kit $(CONFIG) --report reports/sg13g2_typ/kit_power.md --leakage-report reports/sg13g2_typ/kit_leakage.md
+reports: $(addprefix reports-,$(LIBRARIES))
+reports-%: setup
+	$(BIN)/trawlib check unseen configs/$*.toml -j $(JOBS) --report reports/$*/unseen_energy.md
+	$(BIN)/trawlib convergence configs/$*.toml -j $(JOBS) --report reports/$*/convergence.md
+	$(BIN)/trawlib check kit configs/$*.toml --report reports/$*/kit_power.md --leakage-report reports/$*/kit_leakage.md
 
 # every Liberty file of the other kits and flows on this machine, where make unit reads only the fixed list of the config
 outside: setup
 	$(BIN)/trawlib check outside configs/outside_liberty.toml -j $(JOBS) --report build/reports/outside_liberty.md
 
-signoff:
-	signoff run $(SIGNOFF)
+signoff: $(addprefix signoff-,$(LIBRARIES))
+signoff-%:
+	signoff run signoff/$*.toml
 
 bench: setup extract
 	$(BIN)/python bench/parse.py --report reports/bench_parse.md

@@ -484,3 +484,13 @@ def test_kit_without_pg_pins_keeps_the_written_ones():
     cell, _ = build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, PW)
     _kit_pg_pins(cell, parse_text("cell (case_inv_1) { area : 1; }"), SUPPLIES)
     assert [group.args[0] for group in cell.groups("pg_pin")] == ["VDD", "VSS"]
+
+
+def test_kept_driver_waveform_holds_the_ramp_written_here():
+    from trawlib.characterize import config as config_module
+    from trawlib.characterize.library import header
+
+    waveform = header(RampKit("2.5"), config_module.load("configs/sky130hd_tt.toml")).groups(
+        "normalized_driver_waveform")[0]
+    assert waveform.attribute("driver_waveform_name") == '"ramp"'
+    assert waveform.complex_attribute("values").values == ['"0, 0.00833333, 0.0166667"', '"0, 1.25, 2.5"']

@@ -82,8 +82,21 @@ def header(kit, config):
     for waveform in source.groups("normalized_driver_waveform"):
         if straight_ramp(waveform):
             library.add(kit.template(unquote(waveform.args[0])))
-            library.add(_copy(waveform))
+            library.add(_ramp_waveform(waveform))
     return library
+
+
+def _ramp_waveform(waveform):
+    """The stimulus's own ramp on the index of the kit's waveform, its times written here."""
+    slews, shares = waveform.table("index_1"), waveform.table("index_2")
+    group = Group(waveform.name, list(waveform.args))
+    for name in ("index_1", "index_2"):
+        group.add(_copy(waveform.complex_attribute(name)))
+    for child in waveform.children:
+        if isinstance(child, Attribute):
+            group.add(_copy(child))
+    group.add(ComplexAttribute.from_array("values", np.outer(slews / 0.6, shares)))
+    return group
 
 
 def straight_ramp(waveform):

@@ -1,17 +1,24 @@
 # trawlib
 
-trawlib is a Python library and command-line tool for Liberty files and for characterising the power of standard cells. It reads and writes Liberty with an exact round trip, and it characterises the delay, transition, internal power and hidden power of IHP sg13g2 cells with ngspice. Every number in a written library comes from trawlib's own ngspice runs on the kit's layouts extracted with capacitances.
+trawlib is a Python library and command-line tool for Liberty files and for characterising the power of standard cells. It reads and writes Liberty with an exact round trip, and it characterises the delay, transition, internal power, hidden power and state leakage of standard cells with ngspice. Every number in a written library comes from trawlib's own ngspice runs on the kit's layouts extracted with capacitances.
 
-The first library is `trawlib_sg13g2_typ_1p20V_25C` (process tt, 1.20 V, 25 C) with sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1 and sg13g2_buf_8. The committed copy is `lib/trawlib_sg13g2_typ_1p20V_25C.lib`. Next to it lies `lib/trawlib_sg13g2_typ_sample_1p20V_25C.lib`, the library of the CI sample (nor2b_2, xnor2_1 and buf_8), built from the same raw measurements. Whatever is not built yet stands on `signoff/pending`.
+There are two libraries, each with its config in `configs/` and its committed copy in `lib/`:
+
+| Library | Kit and corner | Cells |
+|---|---|---|
+| `trawlib_sg13g2_typ_1p20V_25C` | ihp-sg13g2, process tt, 1.20 V, 25 C | sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8 |
+| `trawlib_sky130hd_tt_1p80V_25C` | sky130A sky130_fd_sc_hd, process tt, 1.80 V, 25 C | the twins sky130_fd_sc_hd__inv_1, __nand3_1, __mux2_1, __a221oi_1, __nor2b_2, __xnor2_1, __buf_8 |
+
+Beside each lies the library of its CI sample, built from the same raw measurements: `lib/trawlib_sg13g2_typ_sample_1p20V_25C.lib` (nor2b_2, xnor2_1 and buf_8) and `lib/trawlib_sky130hd_tt_sample_1p80V_25C.lib` (nor2b_2 and xnor2_1). Whatever is not built yet stands on `signoff/pending`.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make lib` | set-up, extraction, characterisation of the seven cells, and the library and the sample library in `build/lib/` with their copies in `lib/` |
-| `make test` | set-up, then the sample characterised afresh, the seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA among them) and `signoff run` |
+| `make lib` | set-up, extraction, characterisation of the seven cells of each kit, and each library and its sample library in `build/lib/` with their copies in `lib/` (`make lib-sg13g2_typ` or `make lib-sky130hd_tt` for one of them) |
+| `make test` | set-up, then each sample characterised afresh, each seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA among them) and `signoff run` on each library |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. The seven cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises the sample afresh and takes the other four cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
+Both create `.venv` with Python 3.11 and install trawlib into it. The seven sg13g2 cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises each sample afresh and takes the other cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
@@ -49,7 +56,8 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 |---|---|
 | ngspice 45 with `libngspice.so` | every simulation; `ngspice` itself for the second simulations and the leakage check |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
-| `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml`) |
+| the sky130A kit in `$PDK_ROOT` (sky130_fd_pr models in `libs.tech/combined`, `libs.tech/ngspice/spinit`, sky130_fd_sc_hd) | the same for the twins |
+| `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml` and `signoff run signoff/sky130hd_tt.toml`) |
 | the OpenROAD flow's platform libraries in `$FLOW_HOME`, and sky130_fd_io and the sky130 SRAM macros in `$PDK_ROOT` | the round trip of Liberty files from outside the project (`make outside`, and its fixed list in the tests) |
 | OpenSTA and Yosys | the consumers of the library, run by `signoff` and by the tests of every written and derived library; OpenSTA's `report_power` is the reference of the power sum |
 | Python 3.11 with numpy, tqdm, matplotlib and scikit-learn; pytest for the tests | trawlib itself |
