@@ -83,7 +83,7 @@ def xnor(*groups):
 
 
 def reading(power, output):
-    return leakage.Reading((), {"VDD": 1.0}, {"VDD": power}, output)
+    return leakage.Reading((), {"VDD": 1.0, "VSS": 0.0}, {"VDD": power, "VSS": -power}, output)
 
 
 def result(library, simulated, reason=""):
@@ -123,14 +123,26 @@ def test_worst_in_either_order():
 def test_power_of_the_printed_currents():
     readings = INVERTER.readings(read_operating_point(OUTPUT, INVERTER.names()))
 
-    # A high: VDD and the input deliver, VSS takes both back at 0 V
+    # A high: VDD and the input deliver, VSS takes both back at 0 V; read against the 1.2 V top,
+    # VDD and A drop out and VSS gives the power
     assert readings[1].levels == (1,)
-    assert readings[1].power == pytest.approx(1.2 * 45.027118287e-12 + 1.2 * 20.401525955e-12, rel=1e-9)
+    assert readings[1].power == pytest.approx(1.2 * 65.42867050e-12, rel=1e-9)
+    assert readings[1].power == pytest.approx(1.2 * 45.027118287e-12 + 1.2 * 20.401525955e-12, rel=1e-5)
     assert readings[1].power == pytest.approx(78.5144e-12, rel=1e-5)
 
-    # A low: the input source sits at 0 V and delivers nothing
-    assert readings[0].power == pytest.approx(1.2 * 31.234355163e-12, rel=1e-9)
+    # A low: the input source sits at 0 V and takes current back with VSS
+    assert readings[0].power == pytest.approx(1.2 * (15.42514363e-12 + 15.80921146e-12), rel=1e-9)
+    assert readings[0].power == pytest.approx(1.2 * 31.234355163e-12, rel=1e-5)
     assert readings[0].output == pytest.approx(1.2, rel=1e-6)
+
+
+def test_power_is_read_against_the_highest_level():
+    # the currents sum to 1e-17 A, not zero, as a rounded current from the top would leave them
+    volts = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0, "A": 1.8}
+    currents = {"VPWR": 2.0e-15, "VPB": 9.01e-15, "VGND": -1.0e-15, "VNB": -10.0e-15, "A": 0.0}
+    assert leakage.state_power(volts, currents) == pytest.approx(1.8 * 11.0e-15, rel=1e-12)
+    assert leakage.state_power(dict(reversed(list(volts.items()))), currents) == pytest.approx(1.8 * 11.0e-15,
+                                                                                               rel=1e-12)
 
 
 def test_an_unparsed_line_fails():
@@ -272,7 +284,7 @@ def test_the_smallest_sample_cell_against_ngspice(tmp_path, monkeypatch):
     assert ".options gmin=1e-18" in (tmp_path / "leakage_check.sp").read_text()
     for item in readings:
         assert 1e-12 < item.power < 1e-8
-        assert item.power == pytest.approx(sum(item.volts[pin] * item.currents[pin] for pin in item.volts))
+        assert item.power == pytest.approx(sum(item.volts[pin] * item.currents[pin] for pin in item.volts), rel=1e-4)
 
     # a library a little either side of the limit
     def judged(factor):

@@ -81,11 +81,14 @@ def test_every_source_of_a_state_delivers_its_share(inverter):
     assert (low["when"], high["when"]) == ("!A", "A")
     assert low["status"] == high["status"] == "ok"
 
-    # level times current of each source: VDD at 1.2 V and A at 1.2 V when high, VSS and a low A at 0 V deliver none
+    # level times current of each source: VDD at 1.2 V and A at 1.2 V when high, VSS and a low A at 0 V deliver
+    # none; the power is read against the 1.2 V top, where only the sources at 0 V count
     for state, input_volts in ((low, 0.0), (high, 1.2)):
         currents = state["currents_a"]
-        hand = 1.2 * currents["vvdd"] + input_volts * currents["vin_a"]
-        assert state["power_w"] == pytest.approx(hand, rel=1e-12)
+        delivered = 1.2 * currents["vvdd"] + input_volts * currents["vin_a"]
+        returned = -1.2 * currents["vvss"] - (1.2 if input_volts == 0.0 else 0.0) * currents["vin_a"]
+        assert state["power_w"] == pytest.approx(returned, rel=1e-12)
+        assert state["power_w"] == pytest.approx(delivered, rel=1e-5)
         assert sum(currents.values()) == pytest.approx(0.0, abs=1e-6 * currents["vvdd"])
 
     # the gate share of A high is a quarter of the state, as the design measured (45.0 pA and 20.4 pA)

@@ -141,7 +141,11 @@ class CellSimulator:
             record.update(status="failed", reason=f"the operating point did not converge: {error}")
             return record
         rail = self.vdd * self.cell.function.evaluate(vector)
-        power = sum(levels[source] * currents[source] for source in levels)
+        # the currents of all sources sum to zero, so each level is taken against the highest: the
+        # sources there, whose currents BSIM4's body resistors leave as small differences of large
+        # ones, drop out
+        top = max(levels.values())
+        power = sum((levels[source] - top) * currents[source] for source in levels)
         record.update(levels_v=levels, currents_a=currents, output_v=voltages[output], rail_v=rail, power_w=power)
         if not all(math.isfinite(value) for value in (*currents.values(), voltages[output])):
             record.update(status="failed", reason="the operating point gave a value that is not a number")

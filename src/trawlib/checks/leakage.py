@@ -128,8 +128,14 @@ def written_states(cell, inputs, unit, power_pins):
 
 
 def state_power(volts, currents):
-    """Power that the sources deliver: each source's voltage times the current it drives into its pin."""
-    return sum(volts[pin] * currents[pin] for pin in volts)
+    """Power that the sources deliver, each source's voltage times the current it drives into its pin.
+
+    The currents sum to zero, so the voltages are taken against the highest of them: the sources at the
+    top drop out. On sky130 the current from VPB is a small difference of currents in the body resistors
+    at 1.8 V and reads only to about 7e-18 A, 1.4 % of the smallest state, where the pins near 0 V read it.
+    """
+    top = max(volts.values())
+    return sum((volts[pin] - top) * currents[pin] for pin in volts)
 
 
 @dataclass
