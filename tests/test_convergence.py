@@ -1,6 +1,6 @@
 import pytest
 
-from trawlib.characterize.convergence import allowance, compare, leakage_rows, refined_settings
+from trawlib.characterize.convergence import allowance, compare, leakage_rows, refined_settings, study_totals
 from trawlib.characterize.model import ModelError
 
 
@@ -81,3 +81,26 @@ def test_leakage_runs_of_different_states_fail():
     finer["states"].pop()
     with pytest.raises(ValueError):
         leakage_rows("inv", leakage_run(1e-12, 2e-12), finer)
+
+
+# cost of the study
+
+def test_totals_add_every_cell():
+    totals = study_totals([{"transients": 304, "cpu_seconds": 20.5, "model_loads": 1},
+                           {"transients": 96, "cpu_seconds": 4.25, "model_loads": 1}])
+    assert totals == {"transients": 400, "cpu_seconds": pytest.approx(24.75), "model_loads": 2}
+
+
+@pytest.mark.parametrize("result", [
+    {"cpu_seconds": 1.0, "model_loads": 1},
+    {"transients": "many", "cpu_seconds": 1.0, "model_loads": 1},
+    {"transients": 10, "cpu_seconds": -1.0, "model_loads": 1},
+], ids=["missing", "garbled", "negative"])
+def test_a_cell_without_its_counts_fails(result):
+    with pytest.raises(ModelError, match="gave no count"):
+        study_totals([{"transients": 10, "cpu_seconds": 1.0, "model_loads": 1}, result])
+
+
+def test_no_cell_fails():
+    with pytest.raises(ModelError):
+        study_totals([])

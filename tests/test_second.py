@@ -223,3 +223,85 @@ def test_the_sample_cells_against_their_second_simulations(at_root, capsys):
         assert any(f" {name} " in line for line in figures if line.startswith("sg13g2_nor2b_2"))
     # xnor2_1 B draws another charge with A low than with A high
     assert all("median of 2 states" in line for line in figures if " rise_capacitance " in line and "xnor2_1" in line)
+
+
+TWINS = ROOT / "configs" / "sky130hd_tt_sample.toml"
+TWINS_LIBRARY = ROOT / "build" / "lib" / "trawlib_sky130hd_tt_sample_1p80V_25C.lib"
+
+
+def point_at(slew):
+    return second.Point("arc", "A", {}, slew, 0.001, 1.0)
+
+
+@pytest.mark.parametrize(
+    "share, capped",
+    [(0.999, False), (1.001, True)],
+    ids=["fine step just under the timing step", "fine step just past it"],
+)
+def test_timing_decks_take_the_lesser_step(share, capped):
+    config = config_module.load(CONFIG)
+    simulation = config.section("simulation")
+    deck = second.Deck(config, "sg13g2_nor2b_2", None, [], ROOT / "build" / "unused")
+    # the slew whose fine step is the given share of the timing step
+    slew = share * second.TIMING_STEP_NS * second.SLEW_SHARE / simulation["step_fraction"]
+    fine = simulation["step_fraction"] * slew / second.SLEW_SHARE
+    assert deck.step(point_at(slew)) == pytest.approx(fine)
+    expected = second.TIMING_STEP_NS if capped else fine
+    assert deck.step(point_at(slew), second.TIMING_STEP_NS) == pytest.approx(expected)
+
+
+def test_the_ceiling_of_the_characteriser_still_holds_under_the_timing_step():
+    config = config_module.load(CONFIG)
+    deck = second.Deck(config, "sg13g2_nor2b_2", None, [], ROOT / "build" / "unused")
+    ceiling = config.section("simulation")["step_ceiling_ns"]
+    assert deck.step(point_at(2.5)) == pytest.approx(ceiling)
+    assert deck.step(point_at(2.5), 10 * ceiling) == pytest.approx(ceiling)
+
+
+def twin_plans():
+    assert TWINS_LIBRARY.is_file(), f"library missing: {TWINS_LIBRARY}"
+    config = config_module.load(TWINS)
+    cell = "sky130_fd_sc_hd__nor2b_2"
+    raw = read_raw(config.raw_path(cell), cell, config.name)
+    deck = second.Deck(config, cell, raw, subckt_ports(config.netlist(cell), cell), ROOT / "build" / "unused")
+    plans = second.plans(parse_file(TWINS_LIBRARY).find("cell", cell), raw, deck)
+    assert all(not reason for *_, reason in plans), [reason for *_, reason in plans]
+    return config, {kind: fields for kind, _, _, fields, _ in plans}
+
+
+def test_timing_decks_of_the_twins_run_at_the_timing_step(at_root):
+    _, fields = twin_plans()
+    # the middle of the twins' grid is 282 ps, whose fine step is the 20 ps ceiling
+    for kind in ("delay", "transition"):
+        assert float(fields[kind][0]["step"]) == pytest.approx(second.TIMING_STEP_NS * 1e-9)
+    assert float(fields["capacitance"][0]["step"]) == pytest.approx(20e-12)
+
+
+def test_the_charge_of_the_twins_counts_every_power_supply(at_root):
+    config, fields = twin_plans()
+    power = {supply.pin for supply in config.power_supplies}
+    assert len(power) == 2
+    for kind in ("rise_energy", "fall_energy", "hidden"):
+        lines = fields[kind][0]["supply_charge"].splitlines()
+        assert sorted(lines) == sorted(f"fcharge_{supply.node} charge 0 {supply.source} 1"
+                                       for supply in config.power_supplies)
+
+
+def test_static_copies_put_every_power_pin_on_their_own_source(at_root):
+    config, fields = twin_plans()
+    ports = ["A", "B_N", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    nodes = second.node_names(ports, ["A", "B_N"], "Y", config.supplies, "still_", "still_power").split()
+    assert nodes == ["still_a", "still_b_n", "vgnd", "vnb", "still_power", "still_power", "still_y"]
+    assert second.node_names(ports, ["A", "B_N"], "Y", config.supplies).split() == [
+        "a", "b_n", "vgnd", "vnb", "vpb", "vpwr", "y"]
+    for kind, copies in (("rise_energy", ("still",)), ("fall_energy", ("still",)), ("hidden", ("low", "high"))):
+        for copy in copies:
+            sources = fields[kind][0][f"{copy}_sources"].splitlines()
+            assert sum(line.split()[1] == f"{copy}_power" for line in sources) == 1
+            assert fields[kind][0][f"{copy}_ports"].split().count(f"{copy}_power") == len(config.power_supplies)
+
+
+def test_a_port_that_is_neither_pin_nor_supply_fails():
+    config = config_module.load(TWINS)
+    with pytest.raises(second.SecondError, match="VPWR2"):
+        second.node_names(["A", "VPWR2", "Y"], ["A"], "Y", config.supplies)

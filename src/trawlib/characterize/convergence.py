@@ -1,3 +1,4 @@
+import time
 from pathlib import Path
 
 from trawlib.characterize import config as config_module
@@ -116,13 +117,28 @@ def _cell_study(job, link, jobs):
 
     # rows in corner order
     rows = []
+    transients, seconds = 0, 0.0
     for index, point in enumerate(points):
         record = records.get(index, {"status": "failed", "reason": "no record"})
         if record["status"] != "ok":
             raise model.ModelError(f"{cell_name} {point.as_dict()}: {record['reason']}")
         for figure, base, finer, ratio in record["rows"]:
             rows.append((cell_name, point.pin, dict(point.side), point.slew, point.load, figure, base, finer, ratio))
-    return {"rows": rows, "leakage": leakage, "model_loads": max(simulator.session.loads, pool.model_loads)}
+        transients += record["transients"]
+        seconds += record["cpu_seconds"]
+    return {"rows": rows, "leakage": leakage, "model_loads": max(simulator.session.loads, pool.model_loads),
+            "transients": transients, "cpu_seconds": seconds}
+
+
+def study_totals(results):
+    """Transients, CPU seconds in ngspice and model loads of every cell's study together."""
+    totals = {}
+    for key in ("transients", "cpu_seconds", "model_loads"):
+        values = [result.get(key) for result in results]
+        if not values or any(not isinstance(value, (int, float)) or value < 0 for value in values):
+            raise model.ModelError(f"a cell's study gave no count of {key.replace('_', ' ')}")
+        totals[key] = sum(values)
+    return totals
 
 
 def _unit(figure, value):
@@ -133,6 +149,7 @@ def _unit(figure, value):
 
 def run_study(config, jobs, report):
     # simulate every cell
+    begun = time.monotonic()
     kit = Kit(config)
     work = [(cell, len(corner_points(kit.cell(cell), kit.grid(cell))), (str(config.path), cell)) for cell in config.cells]
     outcome = run_workers(work, jobs, _cell_study, expected=(model.ModelError,))
@@ -151,6 +168,9 @@ def run_study(config, jobs, report):
     gmin = config.section("leakage")["gmin"]
     simulation = config.section("simulation")
     finer = refined_settings(simulation)
+    totals = study_totals([outcome.results[cell] for cell in config.cells])
+    cost = (f"{totals['transients']} transients, {totals['cpu_seconds']:.1f} s CPU in ngspice, "
+            f"{totals['model_loads']} model loads, {time.monotonic() - begun:.1f} s in all")
 
     # markdown report
     lines = [
@@ -176,7 +196,7 @@ def run_study(config, jobs, report):
         "",
         f"{len(rows)} figures, {len(failed)} over their allowance. The largest change is "
         f"{worst[-1]:.2f} of its allowance ({worst[0]} {worst[1]} {worst[5]} at slew {worst[3]:g} ns, "
-        f"load {worst[4]:g} pF).",
+        f"load {worst[4]:g} pF). Cost of the study: {cost}.",
         "",
         "| Cell | Pin | Side | Slew (ns) | Load (pF) | Figure | Run | Finer run | Change / allowance |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -216,5 +236,6 @@ def run_study(config, jobs, report):
           f"({worst_leakage[0]} {worst_leakage[1]})")
     for row in failed_leakage:
         print(f"over: {row[0]} leakage {row[1]}: {row[-1] * LEAKAGE_PCT:.2g} %")
+    print(cost)
     print(f"wrote {report}")
     return 1 if failed or failed_leakage else 0

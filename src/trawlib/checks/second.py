@@ -18,6 +18,10 @@ LEAD_NS = 0.1
 TAIL_NS = 0.1
 # slew over the full ramp
 SLEW_SHARE = 0.6
+# .meas reads a crossing on the straight line between two time points, so the timing decks hold their
+# step far below the fastest output edge: a 39 ps output fall read 7 % long at 20 ps steps and 0.01 %
+# long at 1 ps
+TIMING_STEP_NS = 0.001
 
 # each kind's deck and figures
 DECKS = {
@@ -213,8 +217,7 @@ def middle_pin(raw):
 
 
 def timing_choice(cell, raw, names):
-    """Delay and transition point: the middle input at the middle slew and load of its grid,
-    where both output edges last many steps."""
+    """Delay and transition point: the middle input at the middle slew and load of its grid."""
     # middle input's timing group
     inputs = raw["inputs"]
     output = output_pin(cell)
@@ -330,9 +333,10 @@ class Deck:
         starts = [LEAD_NS + index * point.segment for index in range(4)]
         return starts, LEAD_NS + 4 * point.segment
 
-    def step(self, point):
+    def step(self, point, ceiling=None):
         simulation = self.config.section("simulation")
-        return min(simulation["step_fraction"] * point.slew / SLEW_SHARE, simulation["step_ceiling_ns"])
+        step = min(simulation["step_fraction"] * point.slew / SLEW_SHARE, simulation["step_ceiling_ns"])
+        return step if ceiling is None else min(step, ceiling)
 
     def ports_of(self, prefix="", power=None):
         return node_names(self.ports, self.raw["inputs"], self.raw["output"], self.supplies, prefix, power)
@@ -353,10 +357,10 @@ class Deck:
             lines.append(dc_source(f"v{prefix}_{name.lower()}", f"{prefix}_{name.lower()}", level * self.rail))
         return "\n".join(lines), self.ports_of(f"{prefix}_", power)
 
-    def fields(self, point):
+    def fields(self, point, ceiling=None):
         simulation = self.config.section("simulation")
         starts, stop = self.edges(point)
-        step = self.step(point)
+        step = self.step(point, ceiling)
         return {
             **self.config.model_fields(),
             "cell": self.cell,
@@ -410,7 +414,7 @@ def plans(cell, raw, deck):
 
     def timing(kind):
         point, sense, values = timing_choice(cell, raw, [measure for _, measure in DECKS[kind][1]])
-        fields = deck.fields(point)
+        fields = deck.fields(point, TIMING_STEP_NS)
         fields.update(
             half=f"{0.5 * deck.rail:.6g}", low=f"{0.2 * deck.rail:.6g}", high=f"{0.8 * deck.rail:.6g}",
             rise_cause="rise" if sense > 0 else "fall", fall_cause="fall" if sense > 0 else "rise",
