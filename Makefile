@@ -106,7 +106,8 @@ signoff-%:
 
 bench: setup extract
 	$(BIN)/python bench/parse.py --report reports/bench_parse.md
-	$(BIN)/python bench/characterize.py --jobs 8 2 --report reports/bench.md
+	$(BIN)/python bench/characterize.py --config configs/sg13g2_typ.toml --jobs 8 2 --report reports/bench.md
+	$(BIN)/python bench/characterize.py --config configs/sky130hd_tt.toml --jobs 8 --report reports/bench.md
 
 test: sample study-ci unit checks signoff
 
