@@ -134,3 +134,10 @@ def test_model_file_path_is_expanded(monkeypatch):
     fields = config.load(CONFIG.parent / "sky130hd_tt.toml").model_fields()
     assert fields["models"] == "/case/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
     assert config.load(CONFIG).model_fields()["models"] == "cornerMOSlv.lib"
+
+
+@pytest.mark.parametrize("name", ["sg13g2_typ", "sky130hd_tt"])
+def test_sample_cells_come_last_in_their_base(name):
+    # merge appends the fresh sample to the subset of the rest, which then holds the order of a whole build
+    base, sample = config.load(CONFIG.parent / f"{name}.toml"), config.load(CONFIG.parent / f"{name}_sample.toml")
+    assert base.cells[-len(sample.cells):] == sample.cells
