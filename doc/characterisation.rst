@@ -15,71 +15,130 @@ a grid needs more points.
 Kit and corner
 --------------
 
+Each library has a config of its own in ``configs/``, and the same code
+characterises both. The config and its kit description are the one place that
+names a kit, a supply pin, a model file or a header file.
+
 .. list-table::
    :header-rows: 1
-   :widths: 28 72
+   :widths: 22 39 39
 
    * - Item
-     - Value
+     - ``configs/sg13g2_typ.toml``
+     - ``configs/sky130hd_tt.toml``
    * - Kit and library
      - ihp-sg13g2, sg13g2_stdcell
+     - sky130A, sky130_fd_sc_hd (``kit = "sky130hd"``)
    * - Corner
      - typical, process tt, 1.20 V, 25 C
+     - typical, process tt, 1.80 V, 25 C
    * - Device models
      - ``cornerMOSlv.lib``, section ``mos_tt``, with the OSDI modules that the
        kit's ``.spiceinit`` loads (psp103, psp103_nqs, r3_cmc, mosvar)
+     - ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, section
+       ``tt`` (BSIM4), the models that signoff uses for this kit
+   * - Kit part of the run folder's ``.spiceinit``
+     - the kit's ``.spiceinit``
+     - the kit's ``libs.tech/ngspice/spinit``, which sets ``ngbehavior=hsa``
+       and ``ng_nomodcheck``, because the kit has no ``.spiceinit``
    * - Netlists
      - the layouts of the kit, extracted with capacitances by ``signoff extract``
+     - the same
    * - Supplies (``[supplies]``)
-     - power VDD at 1.20 V, ground VSS at 0 V, one deck source a pin
+     - power VDD at 1.20 V, ground VSS at 0 V
+     - power VPWR and VPB at 1.80 V, ground VGND and VNB at 0 V
    * - Environment (``[environment]``)
      - ``PDK=ihp-sg13g2``, which the kit's ``.spiceinit`` needs
+     - none
    * - Header
      - the shipped ``sg13g2_stdcell_typ_1p20V_25C.lib``, read by trawlib's parser
+     - the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib``
+   * - Templates (``[templates]``)
+     - ``TIMING_DELAY_7x7ds1``, ``POWER_7x7ds1``, ``passive_POWER_7x1ds1``,
+       ``indices = "template"``
+     - ``del_1_7_7``, ``power_outputs_1``, ``power_inputs_1``,
+       ``indices = "cell"``
    * - Written library
      - ``trawlib_sg13g2_typ_1p20V_25C``
+     - ``trawlib_sky130hd_tt_1p80V_25C``
    * - Cells characterised
      - sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1,
        sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8
-   * - CI sample (``configs/sg13g2_typ_sample.toml``)
+     - the twins sky130_fd_sc_hd__inv_1, __nand3_1, __mux2_1, __a221oi_1,
+       __nor2b_2, __xnor2_1, __buf_8
+   * - CI sample
      - sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8
+       (``configs/sg13g2_typ_sample.toml``)
+     - sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__xnor2_1
+       (``configs/sky130hd_tt_sample.toml``, library
+       ``trawlib_sky130hd_tt_sample_1p80V_25C``)
+   * - Signoff configuration
+     - ``signoff/sg13g2_typ.toml``
+     - ``signoff/sky130hd_tt.toml``
+   * - Chain study (``[study]``)
+     - yes
+     - none, the section is optional
 
-``make extract`` runs ``signoff extract signoff/sg13g2_typ.toml`` on the cells
-of the config and leaves one netlist a cell in ``build/extracted/``. The
-characteriser therefore simulates the netlist that signoff simulates. The pin
-directions of a cell are read from the shipped Liberty file, its area is the
-width times the height of its SIZE in the LEF of the kit, and its drive strength
-is the number after the last underscore of its name. The ports of the extracted
-netlist must be the Liberty pins together with the supply pins of the config.
-The ``.subckt`` line is read with its ``+`` continuation lines, and the cell
-name is matched without regard to case.
+The twins are the seven cells of sky130_fd_sc_hd with the functions of the
+sg13g2 cells. Both configs share every setting of ``[simulation]``,
+``[refinement]``, ``[acceptance]``, ``[grouping]`` and ``[leakage]`` except
+``settle_ns_per_pf``, which is 60 on sky130 and 30 on sg13g2, and the unseen
+points are drawn from seed 20261219 on sg13g2 and 20261221 on sky130.
 
-The config and its kit description are the one place that names a supply pin
-or a kit. ``[supplies]`` lists the power pins, the primary one first, and the
-ground pins. Every deck has one source a supply pin, named ``v`` and the pin
-in lower case, and the supply waveform of a cell is the sum of what its power
-sources deliver. The written library takes its ``pg_pin`` groups,
-``voltage_map``, ``related_power_pin``, ``related_ground_pin`` and
-``related_pg_pin`` from the same list, with a second power pin written as the
-n-well and a second ground pin as the p-well bias.
+``make extract-NAME`` runs ``signoff extract signoff/NAME.toml`` on the cells
+of ``configs/NAME.toml`` and leaves one netlist a cell in ``build/extracted/``.
+The characteriser therefore simulates the netlist that signoff simulates. The
+pin directions of a cell are read from the shipped Liberty file, its area is
+the width times the height of its SIZE in the LEF of the kit, and its drive
+strength is the number after the last underscore of its name. The ports of the
+extracted netlist must be the Liberty pins together with the supply pins of the
+config. The ``.subckt`` line is read with its ``+`` continuation lines, and the
+cell name is matched without regard to case.
 
-The header keeps every simple and complex attribute of the shipped file's
-library group (units, thresholds, nominal conditions, the ``default_*`` limits
-and ``in_place_swap_mode``) apart from those that describe the file or the
-kit's wire-load models. Its comment, date and revision, the wire-load groups,
-``wire_load_selection``, the six ``default_wire_load*`` attributes and the
-templates are dropped. The wire-load models are the kit's estimates of
-net parasitics for synthesis, tables that no simulation here measures. The
-builder then adds ``voltage_map`` for each supply pin, the operating
-conditions, and the kit's three templates that the config names. An
-``operating_conditions`` group of the kit whose process is 1 and whose voltage
-and temperature are those of the corner is copied with its name and named by
-``default_operating_conditions`` (``sg13g2_stdcell_typ_1p20V_25C`` for the
-typical corner), because it states the conditions that were simulated. A kit
-without one gets a group named after the corner, such as ``tt_1p2V_25C``.
-Each cell keeps the kit's ``cell_footprint``, since its layout is the kit's.
-The cell swap of the chapter "Liberty files" shows the few header changes
-that remain to put the cells into the kit's own library.
+``[supplies]`` lists the power pins, the primary one first, and the ground
+pins. Every deck has one source a supply pin, named ``v`` and the pin in lower
+case, and the supply waveform of a cell is the sum of what its power sources
+deliver. On sky130 the bias pins VPB and VNB are on sources of their own, so
+the current of each is recorded, and energy and leakage count what VPWR and
+VPB deliver together. The written library takes its ``voltage_map``,
+``related_power_pin``, ``related_ground_pin`` and ``related_pg_pin`` from the
+same list. Its ``pg_pin`` groups are written from the list too, with a second
+power pin as the n-well and a second ground pin as the p-well bias, unless the
+kit's cell has ``pg_pin`` groups of its own. A cell then takes the kit's groups
+as the kit writes them (``pg_type``, ``related_bias_pin``,
+``physical_connection``), and they must be the config's supplies in the
+config's roles, or the build fails. The sky130_fd_sc_hd cells have such
+groups. The sg13g2 kit has none, so its cells keep the written ones.
+
+The header keeps every simple and complex attribute and every ``define`` of
+the shipped file's library group (units, thresholds, nominal conditions, the
+``default_*`` limits and ``in_place_swap_mode``) apart from those that describe
+the file, the kit's wire-load models or its supplies. Its comment, date and
+revision, the wire-load groups, ``wire_load_selection``, the six
+``default_wire_load*`` attributes, the kit's ``voltage_map`` attributes and
+the templates are dropped. The wire-load models are the kit's estimates of net
+parasitics for synthesis, tables that no simulation here measures. The sky130
+file maps eight supply names, of which the twins use four. A ``define`` stays a
+``define``. The builder then adds ``voltage_map`` for each supply pin of the
+config, the operating conditions, and the kit's three templates that the
+config names. An ``operating_conditions`` group of the kit whose process is 1
+and whose voltage and temperature are those of the corner is copied with its
+name and named by ``default_operating_conditions``
+(``sg13g2_stdcell_typ_1p20V_25C`` and ``tt_025C_1v80``), because it states the
+conditions that were simulated. A kit without one gets a group named after
+the corner, such as ``tt_1p2V_25C``. Each cell keeps the kit's
+``cell_footprint``, since its layout is the kit's. The cell swap of the
+chapter "Liberty files" shows the few header changes that remain to put the
+cells into the kit's own library.
+
+signoff drives its own runs with the library's ``normalized_driver_waveform``,
+so the header holds one only where it is the stimulus of this chapter. The
+kit's waveform is kept when every row is a straight ramp whose 20 % to 80 %
+time is the row's slew, each value within 1e-3 of the full swing time. Its
+index and name are kept with its template, and its values are written here as
+the ramp on that index, so no value of the kit's table reaches the library.
+The sky130 file's waveform is such a ramp. A waveform that is not is left out,
+and one that cannot be read fails the build.
 
 No table value is taken from the shipped file. Energies are written in the
 derived unit of the library, capacitance times voltage squared, which is 1 pJ.
@@ -93,19 +152,20 @@ Worker and children
 
 A worker is one process for one cell. Its session (``spice/session.py``) owns
 the run folder ``build/run/CONFIG/CELL/`` and writes there a ``.spiceinit``,
-which is the kit's file followed by ``set num_threads=1``, and a deck with the
-models, the extracted netlist, the supplies, one PWL source for each input and
-the load capacitor. ngspice 45 starts two OpenMP threads unless
-``num_threads`` is set, and ``OMP_NUM_THREADS`` does not stop it. The worker
-loads libngspice once, sources the deck once and finds the leakage of every
-input vector. Each ``source`` of a deck counts as a model load. The worker and
-each child report their count, and the raw file holds the largest as
-``model_loads``. ``tests/test_children.py`` forks children after one load and
-reads 1, and reads 2 when a child sources the deck again. The worker never
-runs a transient itself. Points are run by children that the worker forks after the
-load, so each child inherits the loaded circuit and no child loads the models.
-A point is run by ``alter`` of the sources and the load followed by ``tran``,
-and its waveforms are read from memory.
+which is the kit's file of ``[kit_files] spiceinit`` followed by ``set
+num_threads=1``, and a deck with the models, the extracted netlist, the
+supplies, one PWL source for each input and the load capacitor. ngspice 45
+starts two OpenMP threads unless ``num_threads`` is set, and
+``OMP_NUM_THREADS`` does not stop it. The worker loads libngspice once, sources
+the deck once and finds the leakage of every input vector. Each ``source`` of a
+deck counts as a model load. The worker and each child report their count, and
+the raw file holds the largest as ``model_loads``. ``tests/test_children.py``
+forks children after one load and reads 1, and reads 2 when a child sources the
+deck again. The worker never runs a transient itself. Points are run by
+children that the worker forks after the load, so each child inherits the
+loaded circuit and no child loads the models. A point is run by ``alter`` of
+the sources and the load followed by ``tran``, and its waveforms are read from
+memory.
 
 The points of a refinement step are sorted by their expected cost, largest
 first, and cut into shares of at most 24 points, or fewer so that each slot
@@ -212,6 +272,17 @@ measurement fails is a failed point. A failed point gives no value, and the
 arcs or the hidden power of its input are left out of the library and listed
 (see `Left-out items`_).
 
+The end of a segment must fall on the very time of the next edge's corner in
+the deck, so deck times are written with 17 significant digits, every digit of
+the double (``seconds`` in ``spice/deck.py``). With nine digits a segment's end
+lay up to 48 as after the next edge's corner. Where ngspice put a time point
+0.25 fs after the corner, the settle test read the start of the next edge and
+doubled the window. With the code before commit 26371b9, a point of
+sky130_fd_sc_hd__a221oi_1 read 1.85 µA there, 1.23 % of the peak, and
+``trawlib convergence configs/sky130hd_tt.toml`` failed on three figures:
+xnor2_1 at 1.08 of its allowance, and a221oi_1 pin A2 at 3.02 (fall) and
+2.69 (rise).
+
 The quiescent current of an input vector is the current that the power
 supplies deliver at its DC operating point (``op``) with the transients'
 options. It is found once for each vector, taken off the supply charge of each
@@ -222,6 +293,9 @@ smaller ``gmin``.
 
 Settings
 ~~~~~~~~
+
+The table gives the values of both configs, which differ only in
+``settle_ns_per_pf``.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +339,7 @@ Settings
      - 1.0
      - segment length beyond the ramp
    * - ``settle_ns_per_pf``
-     - 30.0
+     - 30.0, 60.0 on sky130
      - segment length added per pF of load and unit of drive, arc points only
    * - ``window_ladder``
      - 4
@@ -286,7 +360,9 @@ Measurements
 ------------
 
 Each measured edge has a window from the start of its ramp to the start of the
-next edge, or to the end of the run for the fourth edge.
+next edge, or to the end of the run for the fourth edge. VDD below is the
+supply voltage of the corner, and the supply current is what all power pins of
+the config deliver together, VPWR and VPB on sky130.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +375,7 @@ next edge, or to the end of the run for the fourth edge.
    * - Transition
      - time between the 20 % and 80 % crossings of the output
    * - Supply charge Q
-     - integral of the VDD current over the window, less the leakage of the
+     - integral of the supply current over the window, less the leakage of the
        state before the edge times the window
    * - Internal energy, output rising
      - VDD·Q − VDD·C·(v_end − v_start), with the output voltage at the ends of
@@ -322,13 +398,15 @@ measured.
 Energy of each edge
 ~~~~~~~~~~~~~~~~~~~
 
-Each edge is charged with the energy that VDD delivers during that edge. The
-kit's tables split a toggle's energy roughly evenly between its edges instead.
-In the library written by ``trawlib characterize configs/sg13g2_typ.toml`` at
+Each edge is charged with the energy that the supply delivers during that edge.
+The sg13g2 tables split a toggle's energy roughly evenly between its edges
+instead. The sky130_fd_sc_hd tables follow a split of their own, and the kit
+comparison counts the points where their rise and fall have opposite signs. In
+the library written by ``trawlib characterize configs/sg13g2_typ.toml`` at
 commit 4b48dca, inv_1 at 18.6 ps and 1 fF has a rise_power of 3.769 fJ and a
 fall_power of −0.541 fJ, where the shipped library gives 1.518 fJ and 1.549 fJ.
-Only the sums, 3.228 fJ and 3.068 fJ, compare between the two. The per-edge rule
-is kept because it gives the energy of each event, which an event-by-event
+Only the sums, 3.228 fJ and 3.068 fJ, compare between the two. The per-edge
+rule is kept because it gives the energy of each event, which an event-by-event
 energy sum needs, and because it keeps rise and fall far enough apart that a
 swap of the two tables is seen by the checks (the design review of the
 architecture, finding R6).
@@ -339,15 +417,27 @@ Leakage
 
 The leakage of a cell is written state by state. The worker finds the DC
 operating point of every input vector in its loaded circuit, 60 states for the
-seven cells, before it forks its children. The leakage power of a state is
-the power that every source of the deck delivers at that point, the sum of
-each source's level times the current it delivers. The sources are the
-supplies and one source a input. An input held high delivers the gate leakage
-of its input devices, which the driving cell supplies from its own VDD, and
-sources at 0 V deliver none. The gate share is large on sg13g2: inv_1 with A
-high draws 45.0 pA from VDD and 20.4 pA through A, 54.0 pW from VDD alone and
-78.5 pW in all, where the kit gives 82.5 pW for ``A&!Y``. Counting the supply
-alone would miss the kit's figure by a factor of 1.5.
+seven cells of each kit, before it forks its children. The leakage power of a
+state is the power that every source of the deck delivers at that point. The
+sources are the supplies and one source a input. An input held high delivers
+the gate leakage of its input devices, which the driving cell supplies from its
+own VDD, and sources at 0 V deliver none. The gate share is large on sg13g2:
+inv_1 with A high draws 45.0 pA from VDD and 20.4 pA through A, 54.0 pW from
+VDD alone and 78.5 pW in all, where the kit gives 82.5 pW for ``A&!Y``.
+Counting the supply alone would miss the kit's figure by a factor of 1.5.
+
+The power is read against the highest source level, top. It is the sum over the
+sources of (level − top) times the current that each delivers. The currents of
+all sources sum to zero, so this equals the sum of level times current, and the
+sources at the top level drop out of it. It is taken so because of the sky130
+models, whose BSIM4 devices route the bulk current through body resistors
+(``rbodymod`` 1), so the current of VPB is a small difference of larger
+currents at 1.8 V and reads only to about 7e-18 A, while the pins near 0 V read
+the same leakage cleanly. Summed as level times current, the first library of
+the twins, characterised at 7d9695b's tree, held nand3_1 in ``!A&!B&!C`` 1.36 %
+high (10.098 fW against the 9.963 fW read at the ground pins), and the leakage
+check disagreed with it by up to 0.68 %. The worker and the leakage check both
+read the power against the top level since commit 26371b9.
 
 The operating points run with ``gmin`` at the config's ``[leakage] gmin``,
 1e-18 S. ngspice places ``gmin`` across the junctions of some device models,
@@ -368,8 +458,11 @@ output voltage, the rail and the power.
 
 Each state is written as its own ``leakage_power`` group, with a ``when`` that
 names every input in the order of the cell's pins, a ``value`` in the header's
-``leakage_power_unit`` (1 pW for sg13g2) and ``related_pg_pin`` set to the
-primary supply. States are not grouped. ``cell_leakage_power`` is the mean
+``leakage_power_unit`` (1 pW for sg13g2, 1 nW for sky130) and
+``related_pg_pin`` set to the primary power pin. On sky130 that is VPWR, and
+the value holds what VPWR and VPB deliver together, because OpenSTA 3.1.0
+does not count a leakage group on a pg pin of type ``nwell`` (chapter "Power",
+section "Leakage"). States are not grouped. ``cell_leakage_power`` is the mean
 over all states, each input equally likely high or low. Values are written
 with six significant digits, so the smallest state keeps at least four.
 
@@ -392,9 +485,10 @@ with six significant digits, so the smallest state keeps at least four.
      ...
 
 ``tests/test_leakage_states.py`` runs inv_1, recomputes each state's power
-as the level times the current of each source, and checks the currents against
-the figures above within 1 %, the ``gmin`` and ``reltol`` set back after the states, and a
-state off its rail and one whose operating point fails. A reverse-biased diode
+from the current of each source, both against the top level and as level
+times current, and checks the currents against the figures above within 1 %,
+the ``gmin`` and ``reltol`` set back after the states, and a state off its
+rail and one whose operating point fails. A reverse-biased diode
 shows that the option reaches the operating point: 1.01 pA at 1e-12 S, 0.01 pA
 at 1e-18 S and 1.01 pA again after ``gmin`` is set back.
 
@@ -427,6 +521,18 @@ The committed report ``reports/sg13g2_typ/convergence.md``, made at commit
 states. No figure is over its allowance, and the largest change is 0.91 of it
 (buf_8 A ``rise_power`` at 2.5074 ns and 2.4 pF). The largest leakage change
 is 0.00022 % (a221oi_1 in A1&A2&B1&B2&!C1). CI runs the study on the sample.
+
+The report ends with the cost of the study, which is its transients, their CPU
+in ngspice, the model loads and the time in all. On the twins, ``trawlib
+convergence configs/sky130hd_tt.toml -j 8`` on the work tree of commit 26371b9
+gives 964 figures, none over its allowance, the largest change 0.84 of it
+(xnor2_1 A ``rise_transition`` at 1.5 ns and 0.5 fF). Its 60 leakage states
+move by at most 0.045 % (nand3_1 in A&!B&!C). It ran 440 transients with 295.7
+s of CPU in ngspice and 7 model loads, in 53.6 s. On the same tree, ``trawlib
+convergence configs/sky130hd_tt_sample.toml`` gives 152 figures, the largest
+change 0.84 of its allowance, and at most 0.0039 % on a leakage state. ``make
+reports`` writes the study of the twins to
+``reports/sky130hd_tt/convergence.md``.
 
 States and groups
 -----------------
@@ -464,11 +570,33 @@ are not grouped.
 Grids and refinement
 --------------------
 
-The slew axis of an arc grid is ``index_1`` of the delay template. The load axis
-is its ``index_2`` times the drive strength, with the first value kept at 1 fF,
-so buf_8 runs from 1 fF to 2.4 pF. The hidden slew axis is ``index_1`` of the
-hidden template. A grid belongs to an input and is shared by all its states, so
-that the states can be grouped. Refinement then proceeds as follows.
+The first grid of a cell is set by ``indices`` in ``[templates]``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - ``indices``
+     - First grid
+   * - ``template`` (sg13g2)
+     - The slew axis of an arc grid is ``index_1`` of the delay template, and
+       the load axis its ``index_2`` times the drive strength, with the first
+       value kept at 1 fF, so buf_8 runs from 1 fF to 2.4 pF. The hidden slew
+       axis is ``index_1`` of the hidden template.
+   * - ``cell`` (sky130)
+     - Each cell's grid is read from its own tables in the kit file, without
+       scaling. Slews and loads come from its timing tables, which must all
+       share one grid, or the cell fails. The hidden slews come from its
+       input-pin power tables, or are the arc slews where it has none. In the
+       kit file the grid of inv_1 spans 10 ps to 1.5 ns and 0.5 fF to 181 fF,
+       and that of buf_8 10 ps to 5 ns and 0.5 fF to 5 pF.
+
+An index 1 to N only counts its entries. The templates of sky130_fd_sc_hd
+hold such placeholder indices, and one is refused as a grid, whether it comes
+from a template or from a cell's table (``tests/test_grid.py``, which also
+reads inv_1's grid from the kit file). A grid belongs to an input and is
+shared by all its states, so that the states can be grouped. Refinement then
+proceeds in the same way from either kind of first grid.
 
 1. The grid is simulated in each state.
 2. Probes are placed at the centre of each grid cell, where both values are
@@ -563,10 +691,12 @@ builder adds after the kit's three. A sized template belongs to one cell
 (``TIMING_DELAY_13x13ds1_sg13g2_nand3_1`` for a 13x13 delay table of
 ``TIMING_DELAY_7x7ds1`` in nand3_1, with the index of the cell's first such
 table), so that a library assembled by ``trawlib subset`` and ``trawlib merge``
-from the same cells carries the same templates as one built whole.
-Liberty lets a table's index override a template of any size, but ABC, which
-Yosys runs for ``abc -liberty``, asserts that the two lengths agree and stops
-on a 13x13 table under a 7x7 template.
+from the same cells carries the same templates as one built whole. A kit
+template whose name holds no size gets the size after its name, and the name is
+written without the kit's quotes (``del_1_7_7_13x13_sky130_fd_sc_hd__inv_1``
+for ``"del_1_7_7"``). Liberty lets a table's index override a template of any
+size, but ABC, which Yosys runs for ``abc -liberty``, asserts that the two
+lengths agree and stops on a 13x13 table under a 7x7 template.
 
 .. list-table::
    :header-rows: 1
@@ -578,10 +708,15 @@ on a 13x13 table under a 7x7 template.
      - each cell, from the LEF
    * - ``cell_leakage_power``
      - each cell, the mean of its states' leakage
-   * - ``leakage_power`` with ``when``, ``value`` and ``related_pg_pin : VDD``
+   * - ``leakage_power`` with ``when``, ``value`` and ``related_pg_pin`` on
+       the primary power pin (VDD, VPWR)
      - each input state of a cell (see `Leakage`_)
-   * - ``pg_pin (VDD)``, ``pg_pin (VSS)``
-     - each cell, with ``voltage_name`` and ``pg_type``
+   * - ``pg_pin``
+     - each supply pin of the config in each cell, with ``voltage_name`` and
+       ``pg_type``, or the kit's own ``pg_pin`` groups of the cell where it has
+       them (see `Kit and corner`_)
+   * - ``related_power_pin``, ``related_ground_pin``
+     - each signal pin, the primary power and ground pins
    * - ``timing`` with ``cell_rise``, ``cell_fall``, ``rise_transition``,
        ``fall_transition``
      - each sensitizing state of an input, with ``when`` and ``timing_sense``,
@@ -590,12 +725,12 @@ on a 13x13 table under a 7x7 template.
    * - ``internal_power`` in the output pin, with ``rise_power`` (output rising)
        and ``fall_power``
      - each class of sensitizing states of an input, with ``related_pin``,
-       ``related_pg_pin : VDD`` and, where the cell has more than one input,
-       ``when``
+       ``related_pg_pin`` on the primary power pin and, where the cell has more
+       than one input, ``when``
    * - ``internal_power`` in an input pin, with ``rise_power`` (input rising)
        and ``fall_power``
      - each class of non-sensitizing states of the input, with ``when`` and
-       ``related_pg_pin : VDD``, on the hidden template
+       ``related_pg_pin`` on the primary power pin, on the hidden template
    * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
      - each input, the mean of rise and fall for ``capacitance``
    * - ``max_capacitance``
@@ -605,6 +740,13 @@ on a 13x13 table under a 7x7 template.
 
 The group without ``when`` takes the timing sense that its states share, or
 ``non_unate`` when they differ.
+
+``tests/test_written_library.py`` reads the built and the committed library
+of both configs. It requires that no row of a kit table reaches the library,
+that ``voltage_map`` holds every supply of the config once at its level, that
+signal pins and power and leakage groups name the primary pins, that the twins
+carry the kit's ``pg_pin`` groups, that every table has the size of its
+template, and that no table has a placeholder index.
 
 Left-out items
 ~~~~~~~~~~~~~~
@@ -742,6 +884,9 @@ CPU time in ngspice.
      - 0.5
      - 7.9
 
+``make reports`` writes the check of the twins to
+``reports/sky130hd_tt/unseen_energy.md``.
+
 With the patch of ``drop_cv2`` or of ``xnor2_swap_rise_fall`` applied to a
 copy and the sample rebuilt, the check on buf_8 and on xnor2_1 must miss the
 bound. The ``faults`` check of ``signoff run`` runs both, and in the CI run of
@@ -755,7 +900,7 @@ commit 21cf3c2 it saw both miss.
      - Value
      - Meaning
    * - ``seed``
-     - 20261219
+     - 20261219, 20261221 on sky130
      - seed of the draws
    * - ``points``
      - 5
@@ -770,11 +915,15 @@ Second simulations
 Each figure below is compared once for each cell with a deck written apart from
 the characteriser, run by the ``ngspice`` program and measured with ``.meas``. The deck
 uses the segment length of the raw point, ``reltol``, method, and the fine step
-of the characteriser as its maximum step over the whole run.
-Supply charge is integrated by a current-controlled source into a 1 fF
-capacitor, and leakage comes from a static copy of the cell in the state before
-the edge. The deck is run by ``stop after`` with ``max_time_points`` of the
-config followed by ``run``, and a run that ngspice stops there fails.
+of the characteriser as its maximum step over the whole run. The delay and
+transition decks run at the smaller of that step and 1 ps, because ``.meas``
+reads a crossing on the straight line between two time points. Before commit
+9e9af57, at the 20 ps step, a 39 ps output fall of nor2b_2 read 7 % long. The
+charge of every power supply (VPWR and VPB on sky130) is integrated by a
+current-controlled source into a 1 fF capacitor, and leakage comes from a
+static copy of the cell in the state before the edge, with all its power pins
+on one source. The deck is run by ``stop after`` with ``max_time_points`` of
+the config followed by ``run``, and a run that ngspice stops there fails.
 
 .. list-table::
    :header-rows: 1
@@ -799,6 +948,19 @@ config followed by ``run``, and a run that ngspice stops there fails.
        and the median over the states, because the library writes the median
        over all grid points of the pin
 
+CI runs the second simulations on the sample only. On the twins' sample,
+``trawlib check second configs/sky130hd_tt_sample.toml`` passes all 12 decks,
+the worst figure 0.271 % from its deck.
+
+On the seven twins the check has one known miss. ``trawlib check second
+configs/sky130hd_tt.toml`` on the first library of the twins finds inv_1
+``fall_power`` at pin A, 1.5 ns and 9.52 fF, at −3.103 aJ in the library
+against −3.243 aJ in the deck. The point is the one where rise and fall differ
+most, which for inv_1 puts ``fall_power`` near zero, and the 1 % bound has no
+absolute floor. The deck's own figure is not settled there either, and with its
+step at 20, 5 and 1 ps it gives −3.26, −5.16 and −5.27 aJ. Every other figure
+of the seven twins passes.
+
 Leakage check
 ~~~~~~~~~~~~~
 
@@ -810,10 +972,11 @@ its own, with a 0 V ammeter between each source and its pin, and sets ``gmin``
 to the config's ``[leakage] gmin``. The ``ngspice`` program runs the
 operating point once a cell and prints every source voltage, ammeter current
 and output voltage between two markers. An ammeter reads positive when its
-source delivers into the cell, and the power of a state is the sum over its
-sources of voltage times that current. Any line between the markers that is
-not one of the requested values, a value printed twice or not at all, and a
-value that is not a number fail the cell.
+source delivers into the cell. The power of a state is the sum over its
+sources of (voltage − top) times that current, where top is the highest source
+voltage, for the reason given under `Leakage`_. Any line between the markers
+that is not one of the requested values, a value printed twice or not at all,
+and a value that is not a number fail the cell.
 
 A state passes within 2 % of the simulated power, with its output within
 10 % of VDD of the rail that the function gives. A state without a group, a
@@ -827,7 +990,7 @@ worst state, and ``--report`` writes them as a table. The bound is small
 because both sides solve the same circuit with the same models, and it still
 catches a factor of 2, a state written under the wrong ``when``, a current read
 from the wrong source and the default ``gmin`` on sky130. ``make test`` runs it
-on the sample.
+on the sample of each config.
 
 Completeness
 ~~~~~~~~~~~~
@@ -852,42 +1015,70 @@ Kit comparison
 ~~~~~~~~~~~~~~
 
 ``trawlib check kit CONFIG`` compares each internal_power group of the written
-library with the shipped typical tables of the kit, at the grid points of the
-kit's table, and writes ``reports/CONFIG/kit_power.md`` with two histograms
-beside it. The side-input states of a group are those where its ``when``
-holds, or without a ``when`` those where the related pin switches the output
-(for hidden power, those where it does not). Each state is matched to the kit
-group of the same pins whose ``when`` holds in that state, and otherwise to
-the kit group of those pins without a ``when``. A group whose pins have no kit
-group, as most sg13g2 inputs carry no internal_power, is counted as having no
-kit table. Our value at a kit point comes from the lookup in our table.
+library with the tables of the kit's Liberty file of the config, at the grid
+points of the kit's table, and writes the report of ``--report`` with two
+histograms beside it. The units of both files are read from their headers
+(``time_unit``, ``voltage_unit`` and ``capacitive_load_unit``, energy being
+capacitance times voltage squared), and the kit's indices and energies are
+converted to the written library's units before lookup. A unit that is
+missing or cannot be read fails the command. The side-input states of a group
+are those where its ``when`` holds, or without a ``when`` those where the
+related pin switches the output (for hidden power, those where it does not).
+Each state is matched to the kit group of the same pins whose ``when`` holds
+in that state, and otherwise to the kit group of those pins without a
+``when``. A group whose pins have no kit group, as most sg13g2 inputs carry no
+internal_power, is counted as having no kit table. Our value at a kit point
+comes from the lookup in our table.
+
+A toggle that switches the output is charged with the output's group of the
+toggling pin and also with that pin's own input-pin group that holds in the
+same state, found by the same rule. The own power sum charges an input-pin
+group without ``when`` on every toggle of its pin, as OpenSTA 3.1.0 does
+(chapter "Power", section "Model"). sky130_fd_sc_hd writes the energy of a
+gate's inner inverter in such a group, so an output group alone would leave
+it out of the kit's side. Each output group is therefore compared as its rise
+plus fall energy together with the rise plus fall energy of that input-pin
+group at the same slew, in both libraries. The report names such a match
+``X + A Y``, the output group X with the input-pin group Y of pin A, and
+counts the points where an input-pin group is added. The rule holds for both
+kits. The committed ``reports/sg13g2_typ/kit_power.md`` (commit ca7349b) was
+made before it.
 
 Only the sum of rise and fall is compared, as its error in percent of the
 kit's sum. Under the rule of `Energy of each edge`_ the two edges apart are not
-comparable one by one, so their errors are drawn in a second histogram that
-says so. A point where the kit's sum is 0 has no relative error and is counted
-apart. The report gives the median magnitude of the sum error over all points
-and for each cell, and the median and largest for each group. It has no bound
-and exits with 1 only when it cannot run, for a missing library or kit file, a
-cell missing from either, or a table that cannot be read. The median error of
-delays and slews against the kit is the reference check of signoff and is not
-computed here.
+comparable one by one, so their errors, of each group's own tables alone, are
+drawn in a second histogram that says so. A point where the kit's sum is 0 has
+no relative error and is counted apart. The report gives the median magnitude
+of the sum error over all points, over output groups and over input-pin
+groups, and for each cell, the largest error with its group and point, and
+the median and largest for each group. Each histogram spans the 1st to 99th
+percentile of its errors widened by half that span on each side, and the
+errors beyond it are counted in its end bins and in its title. The report has
+no bound and exits with 1 only when it cannot run, for a missing library or
+kit file, a cell missing from either, a unit or a table that cannot be read,
+or kit groups whose ``when`` overlap. The median error of delays and slews
+against the kit is the reference check of signoff and is not computed here.
 
 With ``--leakage-report FILE`` the command also compares leakage, in a report
-of its own (``reports/CONFIG/kit_leakage.md``). Each state of a cell's
-``leakage_power`` groups is matched by logic to the kit group whose ``when``
-holds in it. The kit's conditions also name the output pin, so they are
-evaluated with the state's inputs and the output that the function gives, and
-exactly one kit group must hold. The report gives for each cell both
-``cell_leakage_power`` figures and the median error of its states, and over all
-states the median error magnitude, the worst state and a histogram. From the
-raw files it gives the share of each cell's leakage that the supplies and the
-inputs deliver. A state that failed in the raw file is listed with its reason,
-and a library whose leakage disagrees with its raw file, in a state written or
+of its own. Each state of a cell's ``leakage_power`` groups is matched by
+logic to the kit group whose ``when`` holds in it. The kit's conditions may
+name the output pin, so they are evaluated with the state's inputs and the
+output that the function gives, and exactly one kit group must hold. The
+report counts the conditions that name the output and gives the
+``leakage_power_unit`` of both files. It gives for each cell both
+``cell_leakage_power`` figures and the median error of its states, and over
+all states the median error magnitude, the worst state and a histogram. From
+the raw files it gives the share of each cell's leakage that each supply pin
+delivers, by name, and that the inputs deliver together, for the cells and
+for each state, and the state with the largest share outside the primary
+power pin. A state that failed in the raw file is listed with its reason, and
+a library whose leakage disagrees with its raw file, in a state written or
 left out, fails the command.
 
-The report made at commit 57e6479 (``reports/sg13g2_typ/kit_leakage.md``)
-compares all 60 states.
+``make reports`` writes both reports of each config to
+``reports/NAME/kit_power.md`` and ``reports/NAME/kit_leakage.md``, where those
+of the twins hold their figures. The leakage report made at commit 57e6479
+(``reports/sg13g2_typ/kit_leakage.md``) compares all 60 states of sg13g2.
 Every cell lies below the kit, its ``cell_leakage_power`` by 7.9 % (buf_8) to
 10.9 % (nand3_1). The median error magnitude is 8.07 %, and the worst state is
 a221oi_1 with only B1 high, 113.9 pW against 154.7 pW (−26.4 %). The inputs
@@ -898,17 +1089,24 @@ states.
 Signoff
 -------
 
-``signoff run signoff/sg13g2_typ.toml`` judges the library. The configuration
-includes the locked ``signoff/sg13g2_typ.limits.toml`` (kind models, the kit,
-corner tt at 1.2 V and 25 C, the seven cells, parasitics ``c``) and adds the
-seven-cell library as the corner's ``lib``, the committed and built libraries
-as ``rebuilt`` pairs and the planted faults ``drop_cv2`` and
-``xnor2_swap_rise_fall``. The last line of the run is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on
-the pending list.
+Each library has a signoff configuration of its own, and ``make signoff``
+runs ``signoff run`` on each (``make signoff-NAME`` for one). The last line of
+a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that all that failed stands on the pending list.
 
-Both faults rebuild the sample library from its raw measurements and run the
-unseen-point check on one of its cells, which must miss.
+``signoff/sg13g2_typ.toml`` includes the locked
+``signoff/sg13g2_typ.limits.toml`` (kind models, the kit, corner tt at 1.2 V
+and 25 C, the seven cells and the flip-flop sg13g2_dfrbpq_1, parasitics ``c``)
+and adds the seven-cell library as the corner's ``lib``, the committed and
+built sg13g2 libraries (``lib/trawlib_sg13g2_typ*.lib``) as ``rebuilt`` pairs
+and the planted faults ``drop_cv2``, ``xnor2_swap_rise_fall`` and
+``leakage_supply_only``. The flip-flop is not characterised yet, so the run
+ends SIGNOFF OPEN with its row ``sg13g2_typ:liberty:sg13g2_dfrbpq_1/tt/present``
+open (see `Pending list`_).
+
+The faults run on sg13g2 only. ``drop_cv2`` and ``xnor2_swap_rise_fall``
+rebuild the sample library from its raw measurements and run the unseen-point
+check on one of its cells, which must miss.
 
 .. list-table::
    :header-rows: 1
@@ -946,6 +1144,44 @@ install that points at the original tree and would run the unpatched code. The
 build and command therefore run ``python -m trawlib`` with ``PYTHONPATH=src`` and
 relative paths, so that the copy's patched code is used.
 
+``leakage_supply_only`` writes each leakage state as the power of the supply
+sources alone, without the gate leakage that the inputs held high deliver. It
+rebuilds the sample library in the same way, and ``trawlib check leakage
+configs/sg13g2_typ_sample.toml -j 1`` must miss.
+
+Configuration of the twins
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/sky130hd_tt.toml`` includes the locked
+``signoff/sky130hd_tt.limits.toml`` (kind models, kit sky130hd, corner tt at
+1.8 V and 25 C, the seven twins, parasitics ``c``) and adds the assembled
+library of the twins as the corner's ``lib``, the committed and built sky130
+libraries (``lib/trawlib_sky130hd_tt*.lib``) as ``rebuilt`` pairs, and
+``[spice] options = "gmin=1e-18"``.
+
+The option runs signoff's leakage at the ``gmin`` of the characteriser. At
+signoff's own ``gmin`` of 1e-15 S, on the first library of the twins, its
+leakage of nand3_1 in ``!A&!B&!C`` was 0.01372 pW against the library's
+0.0101 pW, a factor of 1.36 where signoff allows 1.35, because at 1e-15 S the
+junctions still pass 3.2 fW of the state's 10 fW. This is the bias of finding
+R17 of the chapter "Design review". With the option, ``signoff run signoff/sky130hd_tt.toml`` at commit
+05bb6a8 on that library ended SIGNOFF PASS in 15 s on 8 processors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Outcome
+   * - liberty
+     - 25 items
+   * - logic
+     - 7 of 7
+   * - reference
+     - median 5.655 % over 23,328 entries, inv_1 furthest at 9.93 %
+   * - arcs
+     - 486 of 486
+
 
 Pending list
 ------------
@@ -966,13 +1202,19 @@ key and a reason. The list holds these rows.
    * - ``miss:*``
      - room for failing cases written here, each a strict expected failure in
        the tests that names its ``miss:`` row
-   * - ``phase2:sky130_twins``
-     - the sky130_fd_sc_hd twins of the seven cells, which are not
-       characterised yet
+   * - ``sg13g2_typ:liberty:sg13g2_dfrbpq_1/tt/present``
+     - the flip-flop sg13g2_dfrbpq_1, which the locked limits of tt list and
+       which is not characterised yet
+   * - ``sg13g2_slow:liberty:CELL/ss/present``
+     - the seven cells and the flip-flop at the slow corner, one row a cell,
+       because the corner is not characterised yet
+   * - ``sg13g2_fast:liberty:CELL/ff/present``
+     - the same at the fast corner
 
-A cell that the library lacks would stand under a row
-``sg13g2_typ:liberty:CELL/tt/present``, which signoff judges. All seven cells
-are in the library, and no such row stands.
+A cell that a library lacks stands under a row
+``NAME:liberty:CELL/CORNER/present`` of this kind, which signoff judges. The
+seven cells of each kit are in their library at tt, so no such row of
+``sg13g2_typ`` or ``sky130hd_tt`` stands but the flip-flop's.
 
 ``tests/test_pending.py`` keeps the strict expected failures and the ``miss:``
 rows in step. A row whose key starts with ``accuracy:`` or contains
@@ -998,7 +1240,8 @@ processors when it is not given.
    * - ``trawlib build CONFIG``
      - build and write the library from the raw files
    * - ``trawlib convergence CONFIG [-j N] --report FILE``
-     - the convergence study
+     - the convergence study, with its transients, CPU in ngspice and model
+       loads
    * - ``trawlib check unseen CONFIG [--cells ...] [--library FILE] [-j N] [--report FILE]``
      - the unseen-point energy check
    * - ``trawlib check second CONFIG [--cells ...] [--library FILE]``
@@ -1007,7 +1250,7 @@ processors when it is not given.
      - the leakage check
    * - ``trawlib check complete CONFIG [--library FILE] [--pending FILE]``
      - the completeness check
-   * - ``trawlib check kit CONFIG [--library FILE] [--cells ...] [--report FILE]``
+   * - ``trawlib check kit CONFIG [--library FILE] [--cells ...] [--report FILE] [--leakage-report FILE]``
      - the kit comparison
    * - ``trawlib read FILE`` and the other Liberty commands
      - see the chapter "Liberty files" of this manual
@@ -1019,25 +1262,37 @@ processors when it is not given.
    * - Target
      - Action
    * - ``make lib``
-     - set-up, extraction, characterisation of the seven cells, the sample
-       library built from the same raw files, and the copies to ``lib/``
+     - for each library, set-up, extraction, characterisation of its seven
+       cells, the sample library built from the same raw files, and the copies
+       of both to ``lib/``
    * - ``make test``
-     - set-up, extraction, the sample characterised afresh and the seven-cell
-       library assembled (``make sample``), the chain study, its ranking and
-       shift experiment on the first 30 chains (``make study-ci``), the unit
-       tests, the checks (completeness, unseen points, second simulations,
-       leakage, convergence, kit comparison, timed paths and ``make power``,
-       with their reports in ``build/reports/``) and ``signoff run``
+     - set-up, extraction, each sample characterised afresh and its
+       seven-cell library assembled (``make sample``), the chain study, its
+       ranking and shift experiment on the first 30 chains (``make
+       study-ci``), the unit tests, the checks of each library (completeness,
+       unseen points, second simulations, leakage, convergence and kit
+       comparison, with their reports in ``build/reports/NAME/``), the timed
+       paths, ``make power``, and ``signoff run`` on each library
    * - ``make reports``
-     - the unseen-point, convergence and kit reports in
-       ``reports/sg13g2_typ/`` for commit
+     - the unseen-point, convergence and kit reports of each library in
+       ``reports/NAME/`` for commit
    * - ``make study``
-     - the chain study and ranking of all 120 chains, with their reports in
-       ``reports/sg13g2_typ/`` for commit
+     - the chain study and ranking of all 120 chains of sg13g2, with their
+       reports in ``reports/sg13g2_typ/`` for commit
    * - ``make bench``
-     - the parse benchmark and ``bench/characterize.py``, which characterises
-       the seven cells afresh at ``-j 8`` and ``-j 2`` and times the
-       unseen-point check, into ``reports/bench.md``
+     - the parse benchmark, and ``bench/characterize.py`` once a config, which
+       characterises its cells afresh and times the unseen-point check, the
+       sg13g2 cells at ``-j 8`` and ``-j 2`` and the twins at ``-j 8``.
+       ``reports/bench.md`` keeps a section a config, and a run replaces the
+       section of its own config.
+
+The targets ``extract``, ``characterize``, ``lib``, ``sample``, ``checks``,
+``reports`` and ``signoff`` run one rule a library of ``LIBRARIES``
+(``sg13g2_typ`` and ``sky130hd_tt``), and each rule can be run alone, such as
+``make lib-sky130hd_tt`` or ``make checks-sg13g2_typ``. The rule of NAME reads
+``configs/NAME.toml``, its sample ``configs/NAME_sample.toml`` and
+``signoff/NAME.toml``. The chain study and the timed paths run on sg13g2
+alone.
 
 ``JOBS=N`` sets the number of slots (``-j`` of trawlib). ``.ci/run`` runs
 ``make test`` and fails on SIGNOFF FAIL or SIGNOFF ERROR and on a pending row
@@ -1047,9 +1302,14 @@ that names an accuracy check.
 Run time
 --------
 
-``make bench`` characterises the seven cells afresh at ``-j 8`` and ``-j 2``
-(``bench/characterize.py``) and writes ``reports/bench.md``. The ``-j 8`` run
-used commit 2377d69. The ``-j 2`` run, pinned to two processors, used the
+``make bench`` runs ``bench/characterize.py`` once a config. It characterises
+the seven sg13g2 cells afresh at ``-j 8`` and ``-j 2`` and the twins at
+``-j 8``, times the unseen-point check on each library it writes, and keeps a
+section a config in ``reports/bench.md``. Each run also gives the CPU that the
+rest of the machine used meanwhile and the time the hypervisor took from it
+(steal), both read from ``/proc/stat``. The sg13g2 figures below are those of
+``reports/bench.md`` made at commit 6863e8c from the saved runs. Its ``-j 8``
+run used commit 2377d69. The ``-j 2`` run, pinned to two processors, used the
 uncommitted tree that became that commit, whose characteriser kept the
 leakage of each state in the worker instead of the session. The raw records
 of all seven cells are equal between the two runs, record for record with the
@@ -1090,8 +1350,18 @@ unseen-point check of the seven cells at ``-j 8`` took 70 s and passed at
 every table, with one model load a cell. The goal of 10 minutes at ``-j 8`` is
 missed by 0.7 minutes, and every other goal is met.
 
-The seven cells cannot be characterised afresh in CI within 40 minutes on two
-cores: their characterisation alone took 44.1 minutes at ``-j 2``. ``make
+The first characterisation of the seven twins, ``trawlib characterize
+configs/sky130hd_tt.toml -j 8`` on the tree of commit 7d9695b, ran 10,088
+transients with 2,168.6 s of CPU in ngspice in 5 min 43 s, with one model
+load a cell. a221oi_1 took 6,048 of the transients, and 217 of its points
+doubled a window. That tree still wrote deck times with nine digits (see
+`Windows`_). One model load of sky130 costs about 7.5 s of CPU, so every deck
+that the ``ngspice`` program runs on sky130 counts, in the second
+simulations and the leakage check alike. ``make bench`` writes the section of
+the twins in ``reports/bench.md``.
+
+The seven sg13g2 cells cannot be characterised afresh in CI within 40 minutes
+on two cores: their characterisation alone took 44.1 minutes at ``-j 2``. ``make
 lib`` therefore characterises all seven, builds the sample library of
 ``configs/sg13g2_typ_sample.toml`` from the same raw files, and both are
 committed. ``make test`` characterises the sample afresh (nor2b_2, xnor2_1 and
@@ -1099,15 +1369,21 @@ buf_8) and assembles the seven-cell library that signoff reads: ``trawlib
 subset`` keeps the other four cells of the committed library, and ``trawlib
 merge`` adds the fresh sample. The sample config takes every setting and the
 raw folder from its base and names only its cells and library, so that a
-cell's records are the same in both. The sample cells come last in the
+cell's records are the same in both. The sample cells come last in the sg13g2
 config and every sized template belongs to one cell, so the assembled
 library equals a whole build when the fresh sample equals its committed copy,
 and ``rebuilt`` compares both libraries with their copies. xnor2_1 and buf_8
 carry the two planted faults, which rebuild the sample from its raw files, and
 nor2b_2 gives the second simulations a cell with hidden power. The simulating
-checks (unseen points, second simulations and the convergence study) run on
-the sample, and the completeness check, the kit comparison and signoff on the
-seven-cell library.
+checks (unseen points, second simulations, leakage and the convergence study)
+run on the sample, and the completeness check, the kit comparison and signoff
+on the seven-cell library.
+
+The twins enter CI in the same way with ``configs/sky130hd_tt_sample.toml``.
+Its sample is nor2b_2, which carries hidden power and a drive of two, and
+xnor2_1, with arcs of both senses on one pin, and the other five twins come
+from the committed library. The twins have their own checks on the sample and
+their own ``signoff run``, and no planted fault.
 
 On the two-core CI machine (a clean clone of commit 8149b2b run by ``taskset
 -c 0,1 bash .ci/run`` with an empty HOME and ``CI=true``), ``make test`` took
@@ -1164,3 +1440,18 @@ alone on one processor.
      - 3 min 1 s
    * - ``trawlib study rank configs/sg13g2_typ.toml`` at commit 9cd3b24
      - 15 min 10 s
+   * - ``trawlib characterize configs/sky130hd_tt.toml -j 8`` on the tree of
+       commit 7d9695b, the first library of the twins
+     - 5 min 43 s, 10,088 transients, 2,168.6 s of CPU in ngspice
+   * - ``trawlib convergence configs/sky130hd_tt.toml -j 8`` on the work tree
+       of commit 26371b9
+     - 53.6 s, 440 transients, 295.7 s of CPU in ngspice
+   * - ``signoff run signoff/sky130hd_tt.toml`` at commit 05bb6a8
+     - 15 s
+
+
+CI run
+------
+
+This section lists the measured steps of ``make test`` on a clean clone on
+two cores, each ``signoff run`` among them.

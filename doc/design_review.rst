@@ -47,8 +47,8 @@ or run that covers it.
        with the state-weighted sum beside them, and the same cases run
        through OpenSTA 3.1.0, which must give the hand figures within 1 %.
        ``make power`` in ``make test`` (``trawlib check power`` on two
-       designs of the seven-cell library, 1 % for each instance and the
-       total).
+       designs of the sg13g2 library and one of the twins, 1 % for each
+       instance and the total).
    * - R3
      - The convergence rule was relative only, which an energy near zero
        cannot meet, and some output-fall energies of xnor2_1 lie near zero.
@@ -59,7 +59,9 @@ or run that covers it.
      - ``trawlib convergence``, run by ``make test`` and, for the committed
        report ``reports/sg13g2_typ/convergence.md``, by ``make reports``. At
        commit ca7349b it finds 964 figures of the seven cells and none over
-       its allowance.
+       its allowance. On the twins, ``trawlib convergence
+       configs/sky130hd_tt.toml -j 8`` on the work tree of commit 26371b9
+       finds 964 figures and none over its allowance.
    * - R4
      - A failing test case of the project listed as ``miss:NAME`` would fail
        the lock, which admits only ``tool:`` rows beyond the locked ones.
@@ -73,11 +75,20 @@ or run that covers it.
        indices 1 to 7, and its cells have the supplies VPWR, VGND, VPB and
        VNB.
      - high
-     - None, because the sky130_fd_sc_hd twins of the seven cells are not
-       built (pending row ``phase2:sky130_twins``). When they are, the
-       indices must come from the tables of each cell and the supplies from
-       its pg_pin groups.
-     - Not covered.
+     - The config of the twins reads each cell's first grid from its own
+       tables in the kit file (``indices = "cell"`` in ``[templates]``), and
+       an index 1 to N is refused as a grid, from a template or from a cell's
+       table. The config names the four supplies, each on a source of its own,
+       and energy and leakage count VPWR and VPB together. Each cell takes the
+       kit's ``pg_pin`` groups, which must be the config's supplies in the
+       config's roles (chapter "Characterisation", sections "Kit and corner"
+       and "Grids and refinement").
+     - ``tests/test_grid.py`` (a placeholder in a template and in a cell
+       table, two grids in one cell, inv_1's grid read from the kit file).
+       ``tests/test_library_build.py`` (the kit's pg pins in place, pins
+       unlike the config, a kit without pg pins). ``tests/test_written_library.py``
+       (the library of the twins carries the kit's pg pins and no
+       placeholder index).
    * - R6
      - Under the kit's even split between edges, rise and fall of xnor2_1
        differ by at most 1.65 fJ in the kit's shipped
@@ -108,8 +119,9 @@ or run that covers it.
        its edges.
      - medium
      - ``trawlib check kit`` compares rise plus fall of each group, states
-       matched by logic, and draws the per-edge errors in a second, labelled
-       histogram.
+       matched by logic, an output group together with the input-pin group of
+       its toggling pin in both libraries, and draws the per-edge errors in a
+       second, labelled histogram.
      - ``tests/test_kit_power.py``. ``reports/sg13g2_typ/kit_power.md``
        (median 8.93 % over 1,834 points at commit ca7349b).
    * - R9
@@ -132,11 +144,12 @@ or run that covers it.
        the index of a table and that of its template differ in length
        (chapter "Characterisation", section "Written library"). ABC needs a
        two-input gate as well (chapter "Liberty files", section
-       "Consumers"), which the seven-cell library has. It maps
+       "Consumers"), which the seven-cell library of each kit has. It maps
        ``tests/cases/mapping/small_logic.v`` through ``abc -liberty``.
-     - ``tests/test_consumers.py``, which maps each derived library that the
-       tests write by ``extract`` and has OpenSTA read it with no warning, and
-       which runs ABC on the committed and the built library.
+     - ``tests/test_consumers.py``, which maps each derived library of both
+       kits that the tests write by ``extract`` and has OpenSTA read it with
+       no warning, and which runs ABC on the committed and the built library
+       of each kit.
        ``tests/test_library_build.py`` and ``tests/test_written_library.py``
        (template sizes).
    * - R11
@@ -244,14 +257,33 @@ or run that covers it.
        and in the leakage check's own deck, and the worker sets the
        transients' ``gmin`` and ``reltol`` back after the states. The
        convergence study solves every state again with ``gmin`` and
-       ``reltol`` divided by ten and allows 0.5 %.
+       ``reltol`` divided by ten and allows 0.5 %. The signoff configuration
+       of the twins runs signoff's leakage at the same ``gmin``
+       (``[spice] options``).
      - ``tests/test_leakage_states.py`` (a reverse-biased diode shows the
        option reaching the operating point and being set back, inv_1's
        options before and after its states), ``tests/test_convergence.py``
        (a state just past 0.5 %, both orders), ``trawlib convergence`` in
-       ``make test`` and ``reports/sg13g2_typ/convergence.md``. The sky130
-       states themselves come with the twins (pending row
-       ``phase2:sky130_twins``).
+       ``make test`` and ``reports/sg13g2_typ/convergence.md``. On the
+       sky130 states, the leakage row of the convergence study of the twins
+       (``trawlib convergence configs/sky130hd_tt.toml -j 8`` on the work tree
+       of commit 26371b9, 60 states, the largest change 0.045 %, nand3_1 in
+       A&!B&!C), and ``trawlib check leakage`` on the twins' sample in ``make
+       test``.
+   * - R18
+     - The CI table of the architecture (section "CI") did not add up. Its
+       rows summed to more than its stated total, the signoff run had no row,
+       and the sample took longer in a measured CI log of commit 21cf3c2 than
+       the table gave. With the twins and two more sg13g2 corners, each with a
+       sample, checks and a whole signoff run, the estimate passed the 60
+       minutes that CI may take.
+     - high
+     - The CI table is filled from a measured run of a clean clone on two
+       cores, step by step with each signoff run. The twins enter CI with a
+       sample of two cells (nor2b_2 and xnor2_1), and further corners enter
+       CI only when a measured run leaves room for them under 40 minutes.
+     - The CI table of the chapter "Characterisation" (section "CI run") and
+       the measured run of a clean clone that it records.
    * - S1
      - Starting each point from DC overstates the energy of repeated toggles
        in stacked cells, because the first edge also charges floating stack

@@ -261,19 +261,25 @@ Every library that trawlib writes is read by OpenSTA and Yosys in the tests.
        through ``synth`` and ``abc -liberty``
    * - Yosys with ``extract``
      - a derived library maps a design that holds each of its cells' functions
-       once, by structural matching against needles written from the same
-       functions, and the mapped netlist holds one instance of each cell and
-       nothing else
+       once, by structural matching (``extract -nodefaultswaps``) against
+       needles written from the same functions, and the mapped netlist holds
+       one instance of each cell and nothing else
    * - trawlib
      - ``trawlib roundtrip`` on every derived file
 
 A derived library may lack the inverter that ABC needs, so ABC cannot map it,
 and the structural match stands in. A buffer is a wire in any design and has
-nothing to match. ABC needs a two-input gate as well. ``tests/test_consumers.py``
-maps ``tests/cases/mapping/small_logic.v`` (a four-bit select of an and and a
-nor, and an or of exclusive-ors) with the committed and the built seven-cell
-library through ``abc -liberty``. It requires the result to hold only cells of
-the seven, with at least one mux2_1 or xnor2_1 among them. With the same
+nothing to match. Needles and design are written with every chain of one
+operator as a balanced tree, its operands in one order, so that ``extract``
+needs no port swap.
+Yosys 0.69 found no match of a four-term sum of products written left-deep,
+nor of the balanced one with its default port swaps. ABC needs a two-input
+gate as well. ``tests/test_consumers.py`` derives the libraries of both
+kits, and maps ``tests/cases/mapping/small_logic.v`` (a four-bit select of an
+and and a nor, and an or of exclusive-ors) with the committed and the built
+seven-cell library of each kit through ``abc -liberty``. It requires the
+result to hold only cells of the seven, with at least one mux2_1 or xnor2_1
+among them. With the same
 libraries a design of inverters (``tests/cases/mapping/inverters.v``) must map
 to three inv_1.
 

@@ -7,7 +7,8 @@ compares its sum with OpenSTA's on the same inputs. The dump comes from
 trawlib's own zero-delay simulation of a vector file, and OpenSTA reads the
 same dump, so both sides use the same toggle densities and duties. ``make
 power``, part of ``make test``, runs the comparison on two designs of the
-seven-cell library and fails when any figure differs by more than 1 %.
+sg13g2 library and one of the sky130_fd_sc_hd twins, and fails when any
+figure differs by more than 1 %.
 
 
 Activities
@@ -195,8 +196,9 @@ map_small_logic.ys`` (``synth``, ``abc -liberty`` with the committed library,
 holds a generic ``$_`` cell or a cell that is not in the library. It has 15
 instances of six of the seven cells. ``every_cell.v`` is not generated. It
 instantiates each of the seven cells twice, the second instance of each cell
-fed from other instances. ``gen_vectors.py`` writes 64 seeded random vectors
-for each design.
+fed from other instances. ``sky130_every_cell.v`` is the same design with the
+seven twins, and is not generated either. ``gen_vectors.py`` writes 64 seeded
+random vectors for each design, ``sky130_every_cell.vec`` from seed 3.
 
 ``tests/test_power_netlist.py`` and ``tests/test_vcd.py`` run the checks below,
 with the outcome of the last run on this tree.
@@ -230,6 +232,12 @@ with the outcome of the last run on this tree.
      - equal on all four designs and on ``activity_case.vcd``
    * - garbled netlists, vector files and dumps fail with file and line
      - each fails as expected
+
+The same tests run ``sky130_every_cell.v`` with the committed library of the
+twins. They require every instance output to toggle at least 3 times, the two
+instances of each twin to see different states, and OpenSTA to annotate every
+pin of the written dump, with the same transitions, densities and duties as
+trawlib.
 
 
 Model
@@ -344,6 +352,18 @@ sensitivity, weight and energy.
    * - An unconnected output still has internal power at zero load.
      - ``inv`` with ``.Y()`` and with Y left out reported the internal power
        of a connected one.
+
+The library of the twins gives each cell four pg pins and writes leakage in
+nW. ``test_twin_supplies_units_and_leakage`` in ``tests/test_power_model.py``
+writes the inverter of the hand cases as the twins are written: the kit's four
+``pg_pin`` groups, a ``voltage_map`` of VPWR at 1.8 V where the operating
+conditions give 1.2 V, leakage by state on VPWR in units of 1 nW and of 1 pW,
+and a group on the nwell pin VPB. Switching takes 1.8 V from the
+``voltage_map`` of the ``related_power_pin``, or 1.2 V from the operating
+conditions when the pin has none, leakage follows the header's
+``leakage_power_unit``, and the group on VPB does not count, in the hand
+figures and through OpenSTA 3.1.0 alike. A library whose cells carry leakage
+without a ``leakage_power_unit`` is refused.
 
 A cell with ``ff``, ``latch``, ``statetable``, bus or bundle groups, a tristate
 or inout pin, a non-combinational timing group, or a power group with several
@@ -649,8 +669,13 @@ cells written for them.
 
 ``make power`` writes the dumps of ``small_logic_mapped.v`` (64 vectors of
 ``small_logic.vec``) and ``every_cell.v`` (64 vectors of ``every_cell.vec``)
-from the seven-cell library in ``build/lib/`` and compares them at an input
-transition of 0.1 ns. The reports go to ``build/reports/power_DESIGN.md``.
+from the sg13g2 library in ``build/lib/``, and of ``sky130_every_cell.v``
+(64 vectors of ``sky130_every_cell.vec``) from the library of the twins there,
+and compares them at an input transition of 0.1 ns. The reports go to
+``build/reports/power_DESIGN.md``. ``tests/test_sta_power.py`` runs the
+every-cell design of each kit through the check with its committed library.
+All 45 figures must pass as summed, and the 15 leakage figures must miss when
+the own leakage is raised by 1.01 %.
 
 In the CI run of commit c8641ed (a clean clone, ``taskset -c 0,1 bash
 .ci/run``), the largest difference was 0.000038 % (switching power of
@@ -659,3 +684,8 @@ most 0.000036 %. The design totals were 6.401803e-06 W internal and
 1.664428e-06 W switching for ``every_cell.v``, and 3.691413e-06 W and
 1.189955e-06 W for ``small_logic_mapped.v``, on both sides. OpenSTA annotated
 59 and 64 pins from the dumps.
+
+``make power`` on the work tree of commit 05bb6a8, with the first library of
+the twins, held every instance of ``sky130_every_cell.v`` within 0.000038 % of
+OpenSTA. The design totals were 1.060019e-05 W internal, 2.945231e-06 W
+switching and 7.365242e-11 W leakage, on both sides.

@@ -18,7 +18,7 @@ Beside each lies the library of its CI sample, built from the same raw measureme
 | `make lib` | set-up, extraction, characterisation of the seven cells of each kit, and each library and its sample library in `build/lib/` with their copies in `lib/` (`make lib-sg13g2_typ` or `make lib-sky130hd_tt` for one of them) |
 | `make test` | set-up, then each sample characterised afresh, each seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA among them) and `signoff run` on each library |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. The seven sg13g2 cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises each sample afresh and takes the other cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven cells at `-j 8` and `-j 2` into `reports/bench.md`.
+Both create `.venv` with Python 3.11 and install trawlib into it. The seven sg13g2 cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises each sample afresh and takes the other cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade in `reports/NAME/` for each library by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven sg13g2 cells at `-j 8` and `-j 2` and of the twins at `-j 8` into `reports/bench.md`, which keeps a section a config.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
@@ -31,7 +31,7 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib check second CONFIG` | one point of each kind of figure against an independent `ngspice` deck |
 | `trawlib check leakage CONFIG` | the leakage of every input state against an independent `ngspice` operating-point deck, 2 % |
 | `trawlib check complete CONFIG` | every arc, state and table that the cell functions call for is written or pending |
-| `trawlib check kit CONFIG` | rise plus fall energy of each power group against the kit's typical tables, with histograms |
+| `trawlib check kit CONFIG` | rise plus fall energy of each power group against the kit's tables of the corner, in the units of both headers, each output group with the input-pin group of its toggling pin, with histograms, and with `--leakage-report` every leakage state and the share of each source |
 | `trawlib vcd LIBERTY NETLIST VECTORS -o OUT` | zero-delay simulation of a gate-level netlist over a vector file, written as a VCD that OpenSTA reads |
 | `trawlib power LIBERTY NETLIST VCD` | internal, switching and leakage power of each instance with the average-power model of OpenSTA 3.1.0 |
 | `trawlib check power LIBERTY NETLIST VCD` | the own power sum against OpenSTA's `report_power`, 1 % for each instance and the total |
@@ -66,7 +66,7 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 
 ## Why libngspice
 
-ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the PSP models and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`, in children forked after that load. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Every `source` of a deck is counted as a model load, by the worker and by each child, and the raw file of a cell gives the largest count (`model_loads`). Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default. The `ngspice` program runs only the independent decks of the second simulations, the leakage check and the timed paths.
+ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the kit's device models (PSP through OSDI modules on sg13g2, BSIM4 on sky130) and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`, in children forked after that load. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Every `source` of a deck is counted as a model load, by the worker and by each child, and the raw file of a cell gives the largest count (`model_loads`). Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default. That `.spiceinit` is the kit's own file followed by this line. The sky130A kit ships no `.spiceinit`, so its `libs.tech/ngspice/spinit` takes that place, which sets `ngbehavior=hsa`, the compatibility mode that its models need, and `ng_nomodcheck`. A sky130 model load costs about 7.5 s of CPU (the first characterisation of the twins, at commit 7d9695b's tree), and every deck that the `ngspice` program runs on sky130 pays it again. The `ngspice` program runs only the independent decks of the second simulations, the leakage check and the timed paths.
 
 ## Layout
 

@@ -1,5 +1,9 @@
 # Characterisation benchmark
 
+Each section holds the last run of `bench/characterize.py` on one config. A run replaces the section of its own config and leaves the others as they stand.
+
+## sg13g2_typ
+
 Made by `python bench/characterize.py --jobs 8 2 --saved --report reports/bench.md` at commit 6863e8c.
 
 Machine: 8 processors, x86_64. Each run characterises the seven cells afresh, and where the table gives its figures, then runs the unseen-point check on the library it wrote. CPU is that of the whole process tree; efficiency is CPU over wall time times the jobs.
