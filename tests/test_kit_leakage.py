@@ -158,11 +158,12 @@ def test_cell_shares():
 
 
 def with_nwell(cell, raw):
-    """A second supply pin VNW at 1.2 V beside VDD, drawing 10 pA in case_inv_1 with A high."""
+    """A second supply pin VNW at 1.2 V beside VDD, drawing 10 pA in case_inv_1 with A high that VSS takes back."""
     raw["leakage"]["supply_sources"]["VNW"] = "vvnw"
     for record in raw["leakage"]["states"]:
         current = 1e-11 if cell == "case_inv_1" and record["state"]["A"] == 1 else 0.0
         record["currents_a"]["vvnw"] = current
+        record["currents_a"]["vvss"] -= current
         record["levels_v"]["vvnw"] = 1.2
         record["power_w"] += 1.2 * current
 
@@ -197,6 +198,7 @@ def test_primary_power_pin_only(tmp_path):
             for source in record["currents_a"]:
                 if source.startswith("vin_"):
                     record["power_w"] -= record["levels_v"][source] * record["currents_a"][source]
+                    record["currents_a"]["vvss"] += record["currents_a"][source]
                     record["currents_a"][source] = 0.0
 
     results = list(compared(raw=raw_folder(tmp_path, without_inputs)).values())
@@ -377,3 +379,21 @@ def test_command_with_missing_raw_writes_no_report(tmp_path, monkeypatch, capsys
     assert "no raw measurements" in capsys.readouterr().err
     assert not (tmp_path / "kit_leakage.md").exists()
     assert not (tmp_path / "kit_power.md").exists()
+
+
+def test_power_is_checked_against_the_top_level(tmp_path):
+    # currents that leave 1e-14 A in their sum, as the rounding of a large current from the top leaves them:
+    # power_w is the figure at the ground pins, 1.2 V times the 6.54e-11 A that VSS takes back
+    def change(cell, raw):
+        if cell == "case_inv_1":
+            raw["leakage"]["states"][1]["currents_a"]["vvdd"] = 4.501e-11
+
+    compared(raw=raw_folder(tmp_path, change))
+
+    def wrong(cell, raw):
+        change(cell, raw)
+        if cell == "case_inv_1":
+            raw["leakage"]["states"][1]["power_w"] = 1.2 * (4.501e-11 + 2.04e-11)
+
+    with pytest.raises(KitLeakageError, match="not the sum 7.848e-11 W"):
+        compared(raw=raw_folder(tmp_path / "wrong", wrong))

@@ -215,8 +215,8 @@ def leaky_library(tmp_path):
     return str(path)
 
 
-@pytest.mark.parametrize("factor, misses", [(1.0, 0), (1.0099, 0), (1.0101, 2), (0.9901, 0), (0.9899, 2)])
-def test_leakage_against_opensta(tmp_path, monkeypatch, capsys, factor, misses):
+def scale_own_leakage(monkeypatch, factor):
+    """The own sum with every leakage figure multiplied by factor."""
     from trawlib.power import model
 
     found = model.power_sum
@@ -229,6 +229,11 @@ def test_leakage_against_opensta(tmp_path, monkeypatch, capsys, factor, misses):
         return result
 
     monkeypatch.setattr(model, "power_sum", scaled)
+
+
+@pytest.mark.parametrize("factor, misses", [(1.0, 0), (1.0099, 0), (1.0101, 2), (0.9901, 0), (0.9899, 2)])
+def test_leakage_against_opensta(tmp_path, monkeypatch, capsys, factor, misses):
+    scale_own_leakage(monkeypatch, factor)
     assert sta_power.main(arguments(tmp_path, liberty=leaky_library(tmp_path))) == (1 if misses else 0)
     out = capsys.readouterr().out
     assert f"{misses} of 6 figures miss 1 %" in out
@@ -250,18 +255,7 @@ EVERY_CELL = {"sg13g2_typ": "every_cell", "sky130hd_tt": "sky130_every_cell"}
 @pytest.mark.parametrize("factor, misses", [(1.0, 0), (1.0101, 15)], ids=["as summed", "own leakage 1.01 % up"])
 @pytest.mark.parametrize("config", LIBRARIES)
 def test_every_cell_design_against_opensta(tmp_path, monkeypatch, capsys, config, factor, misses):
-    from trawlib.power import model
-
-    found = model.power_sum
-
-    def scaled(*args, **kwargs):
-        result = found(*args, **kwargs)
-        for figures in result.instances.values():
-            figures["leakage"] *= factor
-        result.total["leakage"] *= factor
-        return result
-
-    monkeypatch.setattr(model, "power_sum", scaled)
+    scale_own_leakage(monkeypatch, factor)
     cases = sta_power.ROOT / "tests" / "cases" / "power"
     design, library = EVERY_CELL[config], committed(config)[0]
     vcd = tmp_path / f"{design}.vcd"

@@ -10,7 +10,7 @@ from trawlib.characterize.raw import read_raw
 from trawlib.liberty import unquote
 from trawlib.reporting import provenance
 
-# power_w against the sum of its terms, which the characteriser writes from the same doubles
+# power_w against the sum of its terms against the top level, which the characteriser writes from the same doubles
 POWER_SLACK = 1e-9
 MOST_BINS = 12
 PICO = 1e12
@@ -243,8 +243,12 @@ def measure(record, supplies, inputs, where):
     terms = {}
     for source in every:
         terms[source] = _real(levels[source], f"{where}, {source}") * _real(currents[source], f"{where}, {source}")
+
+    # the characteriser takes every level against the highest, where the terms differ from it by the rounding
+    # left in the sum of the currents
     power = _real(record.get("power_w"), where)
-    total = sum(terms.values())
+    top = max(levels[source] for source in every)
+    total = sum((levels[source] - top) * currents[source] for source in every)
     if power <= 0 or abs(total - power) > POWER_SLACK * abs(power):
         raise KitLeakageError(
             f"{where}: power_w {power:.6g} W is not positive or not the sum {total:.6g} W of its terms"
