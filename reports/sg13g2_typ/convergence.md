@@ -1,6 +1,6 @@
 # Convergence study
 
-Made by `trawlib convergence configs/sg13g2_typ.toml --report reports/sg13g2_typ/convergence.md` at commit 57e6479.
+Made by `trawlib convergence configs/sg13g2_typ.toml --report reports/sg13g2_typ/convergence.md` at commit 2bf97d4.
 
 Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) with the settings below, and again with the fine step, its ceiling and the settle step halved and reltol and chgtol ten times tighter. Energies must move by less than 0.25 % or 0.05 fJ, delays and transitions by less than 0.2 % or 0.05 ps, whichever is larger.
 
@@ -14,7 +14,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | truncation error factor (trtol) | 1 | 1 |
 | charge tolerance (chgtol) | 1e-16 C | 1e-17 C |
 
-964 figures, 0 over their allowance. The largest change is 0.91 of its allowance (sg13g2_buf_8 A rise_power at slew 2.5074 ns, load 2.4 pF).
+964 figures, 0 over their allowance. The largest change is 0.91 of its allowance (sg13g2_buf_8 A rise_power at slew 2.5074 ns, load 2.4 pF). Cost of the study: 436 transients, 483.5 s CPU in ngspice, 7 model loads, 65.3 s in all.
 
 | Cell | Pin | Side | Slew (ns) | Load (pF) | Figure | Run | Finer run | Change / allowance |
 |---|---|---|---|---|---|---|---|---|
@@ -24,12 +24,12 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_transition | 8.981 ps | 8.971 ps | 0.20 |
 | sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_power | 3.7660 fJ | 3.7672 fJ | 0.02 |
 | sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_transition | 11.781 ps | 11.773 ps | 0.15 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_fall | 673.858 ps | 673.859 ps | 0.00 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_rise | 843.573 ps | 843.520 ps | 0.03 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_fall | 673.860 ps | 673.859 ps | 0.00 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_rise | 843.573 ps | 843.521 ps | 0.03 |
 | sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_power | -0.1623 fJ | -0.1627 fJ | 0.01 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_transition | 896.623 ps | 896.102 ps | 0.29 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_power | 4.1820 fJ | 4.1830 fJ | 0.02 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_transition | 1206.677 ps | 1206.400 ps | 0.11 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_transition | 896.628 ps | 896.102 ps | 0.29 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_power | 4.1818 fJ | 4.1830 fJ | 0.02 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_transition | 1206.674 ps | 1206.400 ps | 0.11 |
 | sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_fall | 150.351 ps | 150.337 ps | 0.05 |
 | sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_rise | 109.535 ps | 109.538 ps | 0.01 |
 | sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_power | 9.1588 fJ | 9.1573 fJ | 0.03 |
@@ -49,11 +49,11 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.001 | rise_power | 5.4657 fJ | 5.4680 fJ | 0.05 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.001 | rise_transition | 18.057 ps | 18.048 ps | 0.18 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.3 | cell_fall | 1819.988 ps | 1819.969 ps | 0.01 |
-| sg13g2_nand3_1 | A | B&C | 0.0186 | 0.3 | cell_rise | 849.150 ps | 849.101 ps | 0.03 |
+| sg13g2_nand3_1 | A | B&C | 0.0186 | 0.3 | cell_rise | 849.152 ps | 849.101 ps | 0.03 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.3 | fall_power | 0.9184 fJ | 0.9133 fJ | 0.10 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.3 | fall_transition | 2387.219 ps | 2386.950 ps | 0.06 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.3 | rise_power | 5.8432 fJ | 5.8432 fJ | 0.00 |
-| sg13g2_nand3_1 | A | B&C | 0.0186 | 0.3 | rise_transition | 1213.294 ps | 1213.024 ps | 0.11 |
+| sg13g2_nand3_1 | A | B&C | 0.0186 | 0.3 | rise_transition | 1213.299 ps | 1213.024 ps | 0.11 |
 | sg13g2_nand3_1 | A | B&C | 2.5074 | 0.001 | cell_fall | 283.133 ps | 283.166 ps | 0.06 |
 | sg13g2_nand3_1 | A | B&C | 2.5074 | 0.001 | cell_rise | 129.903 ps | 129.934 ps | 0.12 |
 | sg13g2_nand3_1 | A | B&C | 2.5074 | 0.001 | fall_power | 8.4286 fJ | 8.4264 fJ | 0.04 |
@@ -77,17 +77,17 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_nand3_1 | B | A&C | 0.0186 | 0.001 | rise_power | 6.6609 fJ | 6.6603 fJ | 0.01 |
 | sg13g2_nand3_1 | B | A&C | 0.0186 | 0.001 | rise_transition | 20.948 ps | 20.939 ps | 0.17 |
 | sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | cell_fall | 1825.335 ps | 1825.307 ps | 0.01 |
-| sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | cell_rise | 852.022 ps | 851.975 ps | 0.03 |
-| sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | fall_power | 0.9417 fJ | 0.9386 fJ | 0.06 |
-| sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | fall_transition | 2387.220 ps | 2386.950 ps | 0.06 |
-| sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | rise_power | 6.9337 fJ | 6.9340 fJ | 0.01 |
+| sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | cell_rise | 852.022 ps | 851.974 ps | 0.03 |
+| sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | fall_power | 0.9395 fJ | 0.9386 fJ | 0.02 |
+| sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | fall_transition | 2387.219 ps | 2386.950 ps | 0.06 |
+| sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | rise_power | 6.9340 fJ | 6.9340 fJ | 0.00 |
 | sg13g2_nand3_1 | B | A&C | 0.0186 | 0.3 | rise_transition | 1216.544 ps | 1216.392 ps | 0.06 |
 | sg13g2_nand3_1 | B | A&C | 2.5074 | 0.001 | cell_fall | 294.201 ps | 294.236 ps | 0.06 |
 | sg13g2_nand3_1 | B | A&C | 2.5074 | 0.001 | cell_rise | 169.834 ps | 169.873 ps | 0.12 |
 | sg13g2_nand3_1 | B | A&C | 2.5074 | 0.001 | fall_power | 7.2919 fJ | 7.2903 fJ | 0.03 |
 | sg13g2_nand3_1 | B | A&C | 2.5074 | 0.001 | fall_transition | 267.284 ps | 267.222 ps | 0.12 |
 | sg13g2_nand3_1 | B | A&C | 2.5074 | 0.001 | rise_power | 14.2973 fJ | 14.2971 fJ | 0.00 |
-| sg13g2_nand3_1 | B | A&C | 2.5074 | 0.001 | rise_transition | 273.948 ps | 273.866 ps | 0.15 |
+| sg13g2_nand3_1 | B | A&C | 2.5074 | 0.001 | rise_transition | 273.949 ps | 273.866 ps | 0.15 |
 | sg13g2_nand3_1 | B | A&C | 2.5074 | 0.3 | cell_fall | 2692.972 ps | 2693.038 ps | 0.01 |
 | sg13g2_nand3_1 | B | A&C | 2.5074 | 0.3 | cell_rise | 1932.475 ps | 1932.545 ps | 0.02 |
 | sg13g2_nand3_1 | B | A&C | 2.5074 | 0.3 | fall_power | 1.7290 fJ | 1.7283 fJ | 0.01 |
@@ -114,7 +114,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_nand3_1 | C | A&B | 2.5074 | 0.001 | cell_rise | 203.041 ps | 203.092 ps | 0.13 |
 | sg13g2_nand3_1 | C | A&B | 2.5074 | 0.001 | fall_power | 7.1843 fJ | 7.1827 fJ | 0.03 |
 | sg13g2_nand3_1 | C | A&B | 2.5074 | 0.001 | fall_transition | 258.307 ps | 258.195 ps | 0.22 |
-| sg13g2_nand3_1 | C | A&B | 2.5074 | 0.001 | rise_power | 15.4921 fJ | 15.4919 fJ | 0.00 |
+| sg13g2_nand3_1 | C | A&B | 2.5074 | 0.001 | rise_power | 15.4920 fJ | 15.4919 fJ | 0.00 |
 | sg13g2_nand3_1 | C | A&B | 2.5074 | 0.001 | rise_transition | 273.821 ps | 273.717 ps | 0.19 |
 | sg13g2_nand3_1 | C | A&B | 2.5074 | 0.3 | cell_fall | 2571.030 ps | 2571.100 ps | 0.01 |
 | sg13g2_nand3_1 | C | A&B | 2.5074 | 0.3 | cell_rise | 1935.625 ps | 1935.704 ps | 0.02 |
@@ -132,10 +132,10 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.001 | fall_transition | 27.936 ps | 27.924 ps | 0.21 |
 | sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.001 | rise_power | 5.4042 fJ | 5.4015 fJ | 0.05 |
 | sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.001 | rise_transition | 21.599 ps | 21.586 ps | 0.26 |
-| sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.3 | cell_fall | 775.601 ps | 775.566 ps | 0.02 |
+| sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.3 | cell_fall | 775.601 ps | 775.567 ps | 0.02 |
 | sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.3 | cell_rise | 906.046 ps | 905.984 ps | 0.03 |
 | sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.3 | fall_power | 11.5371 fJ | 11.5370 fJ | 0.00 |
-| sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.3 | fall_transition | 903.539 ps | 903.003 ps | 0.30 |
+| sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.3 | fall_transition | 903.539 ps | 903.001 ps | 0.30 |
 | sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.3 | rise_power | 6.0062 fJ | 6.0035 fJ | 0.05 |
 | sg13g2_mux2_1 | A0 | !A1&!S | 0.0186 | 0.3 | rise_transition | 1211.131 ps | 1210.835 ps | 0.12 |
 | sg13g2_mux2_1 | A0 | !A1&!S | 2.5074 | 0.001 | cell_fall | 405.539 ps | 405.578 ps | 0.05 |
@@ -154,7 +154,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_mux2_1 | A0 | A1&!S | 0.0186 | 0.001 | cell_rise | 71.182 ps | 71.188 ps | 0.04 |
 | sg13g2_mux2_1 | A0 | A1&!S | 0.0186 | 0.001 | fall_power | 11.6431 fJ | 11.6440 fJ | 0.02 |
 | sg13g2_mux2_1 | A0 | A1&!S | 0.0186 | 0.001 | fall_transition | 24.707 ps | 24.696 ps | 0.23 |
-| sg13g2_mux2_1 | A0 | A1&!S | 0.0186 | 0.001 | rise_power | 4.5217 fJ | 4.5154 fJ | 0.12 |
+| sg13g2_mux2_1 | A0 | A1&!S | 0.0186 | 0.001 | rise_power | 4.5214 fJ | 4.5154 fJ | 0.12 |
 | sg13g2_mux2_1 | A0 | A1&!S | 0.0186 | 0.001 | rise_transition | 23.160 ps | 23.146 ps | 0.27 |
 | sg13g2_mux2_1 | A0 | A1&!S | 0.0186 | 0.3 | cell_fall | 773.575 ps | 773.538 ps | 0.02 |
 | sg13g2_mux2_1 | A0 | A1&!S | 0.0186 | 0.3 | cell_rise | 903.964 ps | 903.903 ps | 0.03 |
@@ -174,7 +174,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_mux2_1 | A0 | A1&!S | 2.5074 | 0.3 | fall_transition | 909.194 ps | 909.153 ps | 0.02 |
 | sg13g2_mux2_1 | A0 | A1&!S | 2.5074 | 0.3 | rise_power | 11.5533 fJ | 11.5393 fJ | 0.28 |
 | sg13g2_mux2_1 | A0 | A1&!S | 2.5074 | 0.3 | rise_transition | 1214.298 ps | 1214.242 ps | 0.02 |
-| sg13g2_mux2_1 | A0 | !A1&S | 0.0186 | 0.001 | fall_power | 1.8022 fJ | 1.8032 fJ | 0.02 |
+| sg13g2_mux2_1 | A0 | !A1&S | 0.0186 | 0.001 | fall_power | 1.8028 fJ | 1.8032 fJ | 0.01 |
 | sg13g2_mux2_1 | A0 | !A1&S | 0.0186 | 0.001 | rise_power | -1.7677 fJ | -1.7687 fJ | 0.02 |
 | sg13g2_mux2_1 | A0 | !A1&S | 2.5074 | 0.001 | fall_power | 1.9201 fJ | 1.9203 fJ | 0.00 |
 | sg13g2_mux2_1 | A0 | !A1&S | 2.5074 | 0.001 | rise_power | -1.8885 fJ | -1.8886 fJ | 0.00 |
@@ -190,10 +190,10 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_mux2_1 | A1 | !A0&S | 0.0186 | 0.3 | fall_transition | 903.552 ps | 903.002 ps | 0.30 |
 | sg13g2_mux2_1 | A1 | !A0&S | 0.0186 | 0.3 | rise_power | 4.9888 fJ | 4.9868 fJ | 0.04 |
 | sg13g2_mux2_1 | A1 | !A0&S | 0.0186 | 0.3 | rise_transition | 1211.135 ps | 1210.842 ps | 0.12 |
-| sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | cell_fall | 408.152 ps | 408.199 ps | 0.06 |
+| sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | cell_fall | 408.151 ps | 408.199 ps | 0.06 |
 | sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | cell_rise | 367.826 ps | 367.856 ps | 0.04 |
-| sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | fall_power | 20.1106 fJ | 20.1086 fJ | 0.04 |
-| sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | fall_transition | 88.410 ps | 88.358 ps | 0.30 |
+| sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | fall_power | 20.1105 fJ | 20.1086 fJ | 0.04 |
+| sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | fall_transition | 88.411 ps | 88.358 ps | 0.30 |
 | sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | rise_power | 11.3827 fJ | 11.3785 fJ | 0.08 |
 | sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.001 | rise_transition | 73.594 ps | 73.542 ps | 0.35 |
 | sg13g2_mux2_1 | A1 | !A0&S | 2.5074 | 0.3 | cell_fall | 1165.010 ps | 1165.006 ps | 0.00 |
@@ -205,7 +205,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_mux2_1 | A1 | A0&S | 0.0186 | 0.001 | cell_fall | 106.140 ps | 106.143 ps | 0.02 |
 | sg13g2_mux2_1 | A1 | A0&S | 0.0186 | 0.001 | cell_rise | 74.194 ps | 74.200 ps | 0.04 |
 | sg13g2_mux2_1 | A1 | A0&S | 0.0186 | 0.001 | fall_power | 13.1332 fJ | 13.1344 fJ | 0.02 |
-| sg13g2_mux2_1 | A1 | A0&S | 0.0186 | 0.001 | fall_transition | 25.055 ps | 25.043 ps | 0.24 |
+| sg13g2_mux2_1 | A1 | A0&S | 0.0186 | 0.001 | fall_transition | 25.056 ps | 25.043 ps | 0.26 |
 | sg13g2_mux2_1 | A1 | A0&S | 0.0186 | 0.001 | rise_power | 3.8026 fJ | 3.7965 fJ | 0.12 |
 | sg13g2_mux2_1 | A1 | A0&S | 0.0186 | 0.001 | rise_transition | 23.799 ps | 23.786 ps | 0.27 |
 | sg13g2_mux2_1 | A1 | A0&S | 0.0186 | 0.3 | cell_fall | 781.415 ps | 781.378 ps | 0.02 |
@@ -239,11 +239,11 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_mux2_1 | S | !A0&A1 | 0.0186 | 0.3 | cell_fall | 772.453 ps | 772.417 ps | 0.02 |
 | sg13g2_mux2_1 | S | !A0&A1 | 0.0186 | 0.3 | cell_rise | 904.241 ps | 904.168 ps | 0.04 |
 | sg13g2_mux2_1 | S | !A0&A1 | 0.0186 | 0.3 | fall_power | 17.9303 fJ | 17.9350 fJ | 0.09 |
-| sg13g2_mux2_1 | S | !A0&A1 | 0.0186 | 0.3 | fall_transition | 903.855 ps | 903.305 ps | 0.30 |
-| sg13g2_mux2_1 | S | !A0&A1 | 0.0186 | 0.3 | rise_power | 6.9078 fJ | 6.8991 fJ | 0.17 |
+| sg13g2_mux2_1 | S | !A0&A1 | 0.0186 | 0.3 | fall_transition | 903.855 ps | 903.306 ps | 0.30 |
+| sg13g2_mux2_1 | S | !A0&A1 | 0.0186 | 0.3 | rise_power | 6.9007 fJ | 6.8992 fJ | 0.03 |
 | sg13g2_mux2_1 | S | !A0&A1 | 0.0186 | 0.3 | rise_transition | 1211.125 ps | 1210.827 ps | 0.12 |
 | sg13g2_mux2_1 | S | !A0&A1 | 2.5074 | 0.001 | cell_fall | 377.291 ps | 377.312 ps | 0.03 |
-| sg13g2_mux2_1 | S | !A0&A1 | 2.5074 | 0.001 | cell_rise | 362.228 ps | 362.263 ps | 0.05 |
+| sg13g2_mux2_1 | S | !A0&A1 | 2.5074 | 0.001 | cell_rise | 362.229 ps | 362.263 ps | 0.05 |
 | sg13g2_mux2_1 | S | !A0&A1 | 2.5074 | 0.001 | fall_power | 29.7841 fJ | 29.7803 fJ | 0.05 |
 | sg13g2_mux2_1 | S | !A0&A1 | 2.5074 | 0.001 | fall_transition | 64.123 ps | 64.061 ps | 0.48 |
 | sg13g2_mux2_1 | S | !A0&A1 | 2.5074 | 0.001 | rise_power | 18.5952 fJ | 18.5905 fJ | 0.09 |
@@ -260,14 +260,14 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.001 | fall_transition | 25.052 ps | 25.043 ps | 0.19 |
 | sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.001 | rise_power | 13.7352 fJ | 13.7351 fJ | 0.00 |
 | sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.001 | rise_transition | 21.658 ps | 21.645 ps | 0.27 |
-| sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | cell_fall | 813.839 ps | 813.790 ps | 0.03 |
+| sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | cell_fall | 813.835 ps | 813.790 ps | 0.03 |
 | sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | cell_rise | 947.920 ps | 947.850 ps | 0.04 |
 | sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | fall_power | 14.0852 fJ | 14.0760 fJ | 0.19 |
-| sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | fall_transition | 904.051 ps | 903.505 ps | 0.30 |
-| sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | rise_power | 14.3877 fJ | 14.3920 fJ | 0.09 |
+| sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | fall_transition | 904.052 ps | 903.505 ps | 0.30 |
+| sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | rise_power | 14.3905 fJ | 14.3920 fJ | 0.03 |
 | sg13g2_mux2_1 | S | A0&!A1 | 0.0186 | 0.3 | rise_transition | 1211.100 ps | 1210.794 ps | 0.13 |
 | sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.001 | cell_fall | 444.927 ps | 444.926 ps | 0.00 |
-| sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.001 | cell_rise | 377.606 ps | 377.618 ps | 0.02 |
+| sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.001 | cell_rise | 377.605 ps | 377.618 ps | 0.02 |
 | sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.001 | fall_power | 19.1079 fJ | 19.1023 fJ | 0.11 |
 | sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.001 | fall_transition | 29.337 ps | 29.296 ps | 0.71 |
 | sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.001 | rise_power | 19.7471 fJ | 19.7434 fJ | 0.07 |
@@ -278,26 +278,26 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.3 | fall_transition | 903.319 ps | 903.260 ps | 0.03 |
 | sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.3 | rise_power | 20.2941 fJ | 20.2755 fJ | 0.37 |
 | sg13g2_mux2_1 | S | A0&!A1 | 2.5074 | 0.3 | rise_transition | 1210.772 ps | 1210.702 ps | 0.03 |
-| sg13g2_mux2_1 | S | !A0&!A1 | 0.0186 | 0.001 | fall_power | 6.2715 fJ | 6.2743 fJ | 0.06 |
+| sg13g2_mux2_1 | S | !A0&!A1 | 0.0186 | 0.001 | fall_power | 6.2715 fJ | 6.2742 fJ | 0.06 |
 | sg13g2_mux2_1 | S | !A0&!A1 | 0.0186 | 0.001 | rise_power | 1.1953 fJ | 1.1904 fJ | 0.10 |
 | sg13g2_mux2_1 | S | !A0&!A1 | 2.5074 | 0.001 | fall_power | 12.4337 fJ | 12.4335 fJ | 0.00 |
 | sg13g2_mux2_1 | S | !A0&!A1 | 2.5074 | 0.001 | rise_power | 7.2042 fJ | 7.2030 fJ | 0.02 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | cell_fall | 48.549 ps | 48.564 ps | 0.15 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | cell_fall | 48.547 ps | 48.564 ps | 0.17 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | cell_rise | 74.331 ps | 74.332 ps | 0.01 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | fall_power | 1.5644 fJ | 1.5596 fJ | 0.10 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | fall_transition | 45.279 ps | 45.266 ps | 0.14 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | rise_power | 10.7567 fJ | 10.7587 fJ | 0.04 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | fall_power | 1.5678 fJ | 1.5596 fJ | 0.16 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | fall_transition | 45.278 ps | 45.266 ps | 0.13 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | rise_power | 10.7570 fJ | 10.7587 fJ | 0.03 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.001 | rise_transition | 58.997 ps | 58.991 ps | 0.06 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.3 | cell_fall | 1272.257 ps | 1272.220 ps | 0.01 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.3 | cell_fall | 1272.254 ps | 1272.220 ps | 0.01 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.3 | cell_rise | 2231.860 ps | 2231.820 ps | 0.01 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.3 | fall_power | 1.8237 fJ | 1.8221 fJ | 0.03 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.3 | fall_power | 1.8307 fJ | 1.8221 fJ | 0.17 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.3 | fall_transition | 1666.517 ps | 1666.149 ps | 0.11 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.3 | rise_power | 11.3270 fJ | 11.3269 fJ | 0.00 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.0186 | 0.3 | rise_transition | 3045.635 ps | 3045.461 ps | 0.03 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.001 | cell_fall | 356.991 ps | 357.068 ps | 0.11 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.001 | cell_fall | 356.990 ps | 357.068 ps | 0.11 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.001 | cell_rise | 260.054 ps | 260.088 ps | 0.07 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.001 | fall_power | 8.0408 fJ | 8.0399 fJ | 0.02 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.001 | fall_transition | 323.188 ps | 323.112 ps | 0.12 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.001 | fall_transition | 323.190 ps | 323.112 ps | 0.12 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.001 | rise_power | 16.0106 fJ | 16.0096 fJ | 0.02 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.001 | rise_transition | 310.844 ps | 310.741 ps | 0.17 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.3 | cell_fall | 2278.578 ps | 2278.662 ps | 0.02 |
@@ -306,9 +306,9 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.3 | fall_transition | 1787.400 ps | 1787.174 ps | 0.06 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.3 | rise_power | 11.7063 fJ | 11.7133 fJ | 0.14 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&!B2&!C1 | 2.5074 | 0.3 | rise_transition | 3074.347 ps | 3074.190 ps | 0.03 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.0186 | 0.001 | cell_fall | 47.286 ps | 47.300 ps | 0.14 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.0186 | 0.001 | cell_fall | 47.284 ps | 47.300 ps | 0.16 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.0186 | 0.001 | cell_rise | 84.774 ps | 84.774 ps | 0.00 |
-| sg13g2_a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.0186 | 0.001 | fall_power | 1.5065 fJ | 1.5016 fJ | 0.10 |
+| sg13g2_a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.0186 | 0.001 | fall_power | 1.5105 fJ | 1.5016 fJ | 0.18 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.0186 | 0.001 | fall_transition | 44.037 ps | 44.025 ps | 0.13 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.0186 | 0.001 | rise_power | 10.4286 fJ | 10.4289 fJ | 0.01 |
 | sg13g2_a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.0186 | 0.001 | rise_transition | 71.427 ps | 71.420 ps | 0.05 |
@@ -400,11 +400,11 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.001 | fall_transition | 290.163 ps | 290.069 ps | 0.16 |
 | sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.001 | rise_power | 16.6479 fJ | 16.6472 fJ | 0.01 |
 | sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.001 | rise_transition | 306.739 ps | 306.634 ps | 0.17 |
-| sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | cell_fall | 2192.862 ps | 2192.942 ps | 0.02 |
+| sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | cell_fall | 2192.860 ps | 2192.942 ps | 0.02 |
 | sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | cell_rise | 3309.739 ps | 3309.790 ps | 0.01 |
 | sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | fall_power | 2.5073 fJ | 2.5067 fJ | 0.01 |
-| sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | fall_transition | 1759.456 ps | 1759.240 ps | 0.06 |
-| sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | rise_power | 12.8342 fJ | 12.8405 fJ | 0.13 |
+| sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | fall_transition | 1759.443 ps | 1759.241 ps | 0.06 |
+| sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | rise_power | 12.8343 fJ | 12.8405 fJ | 0.12 |
 | sg13g2_a221oi_1 | A2 | A1&!B1&B2&!C1 | 2.5074 | 0.3 | rise_transition | 3689.072 ps | 3688.931 ps | 0.02 |
 | sg13g2_a221oi_1 | A2 | A1&B1&!B2&!C1 | 0.0186 | 0.001 | cell_fall | 51.560 ps | 51.559 ps | 0.02 |
 | sg13g2_a221oi_1 | A2 | A1&B1&!B2&!C1 | 0.0186 | 0.001 | cell_rise | 107.493 ps | 107.496 ps | 0.01 |
@@ -446,16 +446,16 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 0.0186 | 0.3 | fall_transition | 1658.247 ps | 1657.905 ps | 0.10 |
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 0.0186 | 0.3 | rise_power | 9.2089 fJ | 9.2091 fJ | 0.00 |
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 0.0186 | 0.3 | rise_transition | 3048.492 ps | 3048.317 ps | 0.03 |
-| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | cell_fall | 308.284 ps | 308.351 ps | 0.11 |
+| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | cell_fall | 308.288 ps | 308.351 ps | 0.10 |
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | cell_rise | 278.785 ps | 278.825 ps | 0.07 |
-| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | fall_power | 7.9770 fJ | 7.9762 fJ | 0.02 |
-| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | fall_transition | 315.657 ps | 315.564 ps | 0.15 |
+| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | fall_power | 7.9771 fJ | 7.9762 fJ | 0.02 |
+| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | fall_transition | 315.645 ps | 315.564 ps | 0.13 |
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | rise_power | 14.4913 fJ | 14.4906 fJ | 0.01 |
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.001 | rise_transition | 313.773 ps | 313.685 ps | 0.14 |
-| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | cell_fall | 2268.750 ps | 2268.821 ps | 0.02 |
-| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | cell_rise | 3000.762 ps | 3000.819 ps | 0.01 |
+| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | cell_fall | 2268.750 ps | 2268.822 ps | 0.02 |
+| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | cell_rise | 3000.763 ps | 3000.819 ps | 0.01 |
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | fall_power | 2.7245 fJ | 2.7241 fJ | 0.01 |
-| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | fall_transition | 1781.316 ps | 1781.094 ps | 0.06 |
+| sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | fall_transition | 1781.316 ps | 1781.092 ps | 0.06 |
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | rise_power | 9.7331 fJ | 9.7407 fJ | 0.15 |
 | sg13g2_a221oi_1 | B1 | !A1&!A2&B2&!C1 | 2.5074 | 0.3 | rise_transition | 3075.018 ps | 3074.859 ps | 0.03 |
 | sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 0.0186 | 0.001 | cell_fall | 45.106 ps | 45.117 ps | 0.13 |
@@ -477,10 +477,10 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.001 | rise_power | 14.1647 fJ | 14.1640 fJ | 0.02 |
 | sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.001 | rise_transition | 330.698 ps | 330.616 ps | 0.12 |
 | sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.3 | cell_fall | 2268.837 ps | 2268.910 ps | 0.02 |
-| sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.3 | cell_rise | 3443.354 ps | 3443.398 ps | 0.01 |
+| sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.3 | cell_rise | 3443.358 ps | 3443.398 ps | 0.01 |
 | sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.3 | fall_power | 2.6824 fJ | 2.6819 fJ | 0.01 |
 | sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.3 | fall_transition | 1781.275 ps | 1781.046 ps | 0.06 |
-| sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.3 | rise_power | 9.6834 fJ | 9.6890 fJ | 0.11 |
+| sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.3 | rise_power | 9.6837 fJ | 9.6890 fJ | 0.11 |
 | sg13g2_a221oi_1 | B1 | !A1&A2&B2&!C1 | 2.5074 | 0.3 | rise_transition | 3673.586 ps | 3673.442 ps | 0.02 |
 | sg13g2_a221oi_1 | B1 | A1&!A2&B2&!C1 | 0.0186 | 0.001 | cell_fall | 45.390 ps | 45.398 ps | 0.09 |
 | sg13g2_a221oi_1 | B1 | A1&!A2&B2&!C1 | 0.0186 | 0.001 | cell_rise | 92.544 ps | 92.547 ps | 0.02 |
@@ -519,7 +519,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 0.0186 | 0.3 | cell_fall | 1266.002 ps | 1265.957 ps | 0.02 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 0.0186 | 0.3 | cell_rise | 2237.444 ps | 2237.405 ps | 0.01 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 0.0186 | 0.3 | fall_power | 1.6426 fJ | 1.6415 fJ | 0.02 |
-| sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 0.0186 | 0.3 | fall_transition | 1658.255 ps | 1657.906 ps | 0.11 |
+| sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 0.0186 | 0.3 | fall_transition | 1658.255 ps | 1657.907 ps | 0.11 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 0.0186 | 0.3 | rise_power | 10.4420 fJ | 10.4429 fJ | 0.02 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 0.0186 | 0.3 | rise_transition | 3057.444 ps | 3057.269 ps | 0.03 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.001 | cell_fall | 316.301 ps | 316.366 ps | 0.10 |
@@ -528,17 +528,17 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.001 | fall_transition | 283.007 ps | 282.918 ps | 0.16 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.001 | rise_power | 15.5026 fJ | 15.5023 fJ | 0.01 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.001 | rise_transition | 312.688 ps | 312.598 ps | 0.14 |
-| sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.3 | cell_fall | 2184.186 ps | 2184.258 ps | 0.02 |
+| sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.3 | cell_fall | 2184.186 ps | 2184.259 ps | 0.02 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.3 | cell_rise | 3010.625 ps | 3010.675 ps | 0.01 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.3 | fall_power | 2.4782 fJ | 2.4779 fJ | 0.01 |
-| sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.3 | fall_transition | 1753.909 ps | 1753.693 ps | 0.06 |
+| sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.3 | fall_transition | 1753.909 ps | 1753.694 ps | 0.06 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.3 | rise_power | 11.0597 fJ | 11.0669 fJ | 0.14 |
 | sg13g2_a221oi_1 | B2 | !A1&!A2&B1&!C1 | 2.5074 | 0.3 | rise_transition | 3083.592 ps | 3083.433 ps | 0.03 |
 | sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.001 | cell_fall | 48.669 ps | 48.668 ps | 0.01 |
 | sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.001 | cell_rise | 92.078 ps | 92.083 ps | 0.03 |
 | sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.001 | fall_power | 1.5065 fJ | 1.5034 fJ | 0.06 |
 | sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.001 | fall_transition | 38.813 ps | 38.801 ps | 0.15 |
-| sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.001 | rise_power | 10.1070 fJ | 10.1074 fJ | 0.01 |
+| sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.001 | rise_power | 10.1081 fJ | 10.1074 fJ | 0.01 |
 | sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.001 | rise_transition | 80.602 ps | 80.593 ps | 0.06 |
 | sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.3 | cell_fall | 1266.205 ps | 1266.159 ps | 0.02 |
 | sg13g2_a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.0186 | 0.3 | cell_rise | 2703.334 ps | 2703.304 ps | 0.01 |
@@ -622,10 +622,10 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 0.0186 | 0.3 | fall_transition | 905.171 ps | 904.626 ps | 0.30 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 0.0186 | 0.3 | rise_power | 7.6003 fJ | 7.6009 fJ | 0.01 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 0.0186 | 0.3 | rise_transition | 3048.492 ps | 3048.317 ps | 0.03 |
-| sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | cell_fall | 195.483 ps | 195.521 ps | 0.10 |
+| sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | cell_fall | 195.485 ps | 195.521 ps | 0.09 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | cell_rise | 296.924 ps | 296.963 ps | 0.06 |
-| sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | fall_power | 7.9229 fJ | 7.9216 fJ | 0.03 |
-| sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | fall_transition | 293.377 ps | 293.291 ps | 0.15 |
+| sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | fall_power | 7.9226 fJ | 7.9216 fJ | 0.02 |
+| sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | fall_transition | 293.373 ps | 293.291 ps | 0.14 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | rise_power | 14.6345 fJ | 14.6342 fJ | 0.00 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.001 | rise_transition | 325.881 ps | 325.796 ps | 0.13 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&!B1&B2 | 2.5074 | 0.3 | cell_fall | 1798.055 ps | 1798.146 ps | 0.03 |
@@ -663,12 +663,12 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.001 | fall_power | 0.5628 fJ | 0.5616 fJ | 0.02 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.001 | fall_transition | 16.960 ps | 16.950 ps | 0.19 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.001 | rise_power | 7.2787 fJ | 7.2790 fJ | 0.01 |
-| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.001 | rise_transition | 58.391 ps | 58.380 ps | 0.10 |
+| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.001 | rise_transition | 58.391 ps | 58.380 ps | 0.09 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | cell_fall | 680.760 ps | 680.755 ps | 0.00 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | cell_rise | 2210.039 ps | 2210.002 ps | 0.01 |
-| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | fall_power | 0.8180 fJ | 0.8178 fJ | 0.00 |
-| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | fall_transition | 905.160 ps | 904.626 ps | 0.29 |
-| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | rise_power | 7.6000 fJ | 7.6008 fJ | 0.02 |
+| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | fall_power | 0.8195 fJ | 0.8178 fJ | 0.03 |
+| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | fall_transition | 905.157 ps | 904.626 ps | 0.29 |
+| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | rise_power | 7.6006 fJ | 7.6008 fJ | 0.00 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.0186 | 0.3 | rise_transition | 3045.635 ps | 3045.461 ps | 0.03 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.001 | cell_fall | 194.754 ps | 194.792 ps | 0.10 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.001 | cell_rise | 295.340 ps | 295.377 ps | 0.06 |
@@ -676,10 +676,10 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.001 | fall_transition | 292.901 ps | 292.816 ps | 0.15 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.001 | rise_power | 14.6472 fJ | 14.6469 fJ | 0.01 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.001 | rise_transition | 324.822 ps | 324.738 ps | 0.13 |
-| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.3 | cell_fall | 1798.050 ps | 1798.141 ps | 0.03 |
+| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.3 | cell_fall | 1798.050 ps | 1798.142 ps | 0.03 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.3 | cell_rise | 3089.301 ps | 3089.346 ps | 0.01 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.3 | fall_power | 2.0683 fJ | 2.0679 fJ | 0.01 |
-| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.3 | fall_transition | 1177.615 ps | 1177.551 ps | 0.03 |
+| sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.3 | fall_transition | 1177.615 ps | 1177.550 ps | 0.03 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.3 | rise_power | 8.6615 fJ | 8.6679 fJ | 0.13 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&!B2 | 2.5074 | 0.3 | rise_transition | 3074.392 ps | 3074.229 ps | 0.03 |
 | sg13g2_a221oi_1 | C1 | !A1&A2&!B1&B2 | 0.0186 | 0.001 | cell_fall | 25.031 ps | 25.038 ps | 0.15 |
@@ -732,15 +732,15 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | C1 | !A1&A2&B1&!B2 | 2.5074 | 0.3 | rise_transition | 3682.947 ps | 3682.805 ps | 0.02 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.001 | cell_fall | 25.054 ps | 25.061 ps | 0.14 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.001 | cell_rise | 62.985 ps | 62.991 ps | 0.05 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.001 | fall_power | 0.5660 fJ | 0.5640 fJ | 0.04 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.001 | fall_power | 0.5670 fJ | 0.5640 fJ | 0.06 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.001 | fall_transition | 19.604 ps | 19.605 ps | 0.02 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.001 | rise_power | 8.5982 fJ | 8.5991 fJ | 0.02 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.001 | rise_power | 8.5981 fJ | 8.5991 fJ | 0.02 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.001 | rise_transition | 66.189 ps | 66.175 ps | 0.10 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | cell_fall | 681.570 ps | 681.579 ps | 0.01 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | cell_fall | 681.569 ps | 681.579 ps | 0.01 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | cell_rise | 2219.906 ps | 2219.870 ps | 0.01 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | fall_power | 0.8180 fJ | 0.8179 fJ | 0.00 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | fall_transition | 908.374 ps | 907.983 ps | 0.22 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | rise_power | 8.9777 fJ | 8.9784 fJ | 0.01 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | fall_transition | 908.367 ps | 907.983 ps | 0.21 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | rise_power | 8.9779 fJ | 8.9784 fJ | 0.01 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.0186 | 0.3 | rise_transition | 3054.585 ps | 3054.410 ps | 0.03 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.001 | cell_fall | 200.720 ps | 200.720 ps | 0.00 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.001 | cell_rise | 332.938 ps | 332.988 ps | 0.07 |
@@ -749,17 +749,17 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.001 | rise_power | 15.6901 fJ | 15.6899 fJ | 0.00 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.001 | rise_transition | 335.263 ps | 335.191 ps | 0.11 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | cell_fall | 1799.390 ps | 1799.462 ps | 0.02 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | cell_rise | 3099.099 ps | 3099.148 ps | 0.01 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | cell_rise | 3099.099 ps | 3099.149 ps | 0.01 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | fall_power | 1.9983 fJ | 1.9977 fJ | 0.01 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | fall_transition | 1180.946 ps | 1180.879 ps | 0.03 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | rise_power | 10.0457 fJ | 10.0526 fJ | 0.14 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | rise_transition | 3082.615 ps | 3082.453 ps | 0.03 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | rise_power | 10.0457 fJ | 10.0527 fJ | 0.14 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&!B2 | 2.5074 | 0.3 | rise_transition | 3082.615 ps | 3082.452 ps | 0.03 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.001 | cell_fall | 25.153 ps | 25.160 ps | 0.13 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.001 | cell_rise | 75.287 ps | 75.292 ps | 0.04 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.001 | fall_power | 0.6006 fJ | 0.5986 fJ | 0.04 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.001 | fall_transition | 19.599 ps | 19.600 ps | 0.00 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.001 | rise_power | 8.5960 fJ | 8.5975 fJ | 0.03 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.001 | rise_transition | 80.502 ps | 80.493 ps | 0.05 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.001 | rise_transition | 80.502 ps | 80.493 ps | 0.06 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.3 | cell_fall | 681.636 ps | 681.646 ps | 0.01 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.3 | cell_rise | 2686.896 ps | 2686.867 ps | 0.01 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.0186 | 0.3 | fall_power | 0.8444 fJ | 0.8436 fJ | 0.02 |
@@ -791,7 +791,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 0.0186 | 0.3 | rise_power | 10.3515 fJ | 10.3521 fJ | 0.01 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 0.0186 | 0.3 | rise_transition | 3685.783 ps | 3685.633 ps | 0.02 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 2.5074 | 0.001 | cell_fall | 200.055 ps | 200.031 ps | 0.06 |
-| sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 2.5074 | 0.001 | cell_rise | 402.532 ps | 402.589 ps | 0.07 |
+| sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 2.5074 | 0.001 | cell_rise | 402.532 ps | 402.588 ps | 0.07 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 2.5074 | 0.001 | fall_power | 7.5119 fJ | 7.5109 fJ | 0.02 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 2.5074 | 0.001 | fall_transition | 356.612 ps | 356.533 ps | 0.11 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 2.5074 | 0.001 | rise_power | 16.4003 fJ | 16.4001 fJ | 0.00 |
@@ -803,7 +803,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 2.5074 | 0.3 | rise_power | 11.3419 fJ | 11.3476 fJ | 0.11 |
 | sg13g2_a221oi_1 | C1 | A1&!A2&B1&!B2 | 2.5074 | 0.3 | rise_transition | 3693.413 ps | 3693.268 ps | 0.02 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&B1&B2 | 0.0186 | 0.001 | fall_power | 0.4144 fJ | 0.4154 fJ | 0.02 |
-| sg13g2_a221oi_1 | C1 | !A1&!A2&B1&B2 | 0.0186 | 0.001 | rise_power | -0.4153 fJ | -0.4155 fJ | 0.00 |
+| sg13g2_a221oi_1 | C1 | !A1&!A2&B1&B2 | 0.0186 | 0.001 | rise_power | -0.4151 fJ | -0.4155 fJ | 0.01 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&B1&B2 | 2.5074 | 0.001 | fall_power | 0.4153 fJ | 0.4156 fJ | 0.01 |
 | sg13g2_a221oi_1 | C1 | !A1&!A2&B1&B2 | 2.5074 | 0.001 | rise_power | -0.4156 fJ | -0.4157 fJ | 0.00 |
 | sg13g2_nor2b_2 | A | B_N | 0.0186 | 0.001 | cell_fall | 17.385 ps | 17.390 ps | 0.11 |
@@ -815,14 +815,14 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_nor2b_2 | A | B_N | 0.0186 | 0.6 | cell_fall | 694.588 ps | 694.578 ps | 0.01 |
 | sg13g2_nor2b_2 | A | B_N | 0.0186 | 0.6 | cell_rise | 1748.258 ps | 1748.211 ps | 0.01 |
 | sg13g2_nor2b_2 | A | B_N | 0.0186 | 0.6 | fall_power | -0.6395 fJ | -0.6407 fJ | 0.02 |
-| sg13g2_nor2b_2 | A | B_N | 0.0186 | 0.6 | fall_transition | 924.390 ps | 923.867 ps | 0.28 |
+| sg13g2_nor2b_2 | A | B_N | 0.0186 | 0.6 | fall_transition | 924.390 ps | 923.869 ps | 0.28 |
 | sg13g2_nor2b_2 | A | B_N | 0.0186 | 0.6 | rise_power | 9.4822 fJ | 9.4825 fJ | 0.00 |
 | sg13g2_nor2b_2 | A | B_N | 0.0186 | 0.6 | rise_transition | 2419.956 ps | 2419.745 ps | 0.04 |
 | sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.001 | cell_fall | 119.324 ps | 119.331 ps | 0.03 |
 | sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.001 | cell_rise | 155.049 ps | 155.070 ps | 0.07 |
 | sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.001 | fall_power | 15.8439 fJ | 15.8411 fJ | 0.06 |
 | sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.001 | fall_transition | 228.317 ps | 228.242 ps | 0.16 |
-| sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.001 | rise_power | 26.0506 fJ | 26.0499 fJ | 0.01 |
+| sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.001 | rise_power | 26.0505 fJ | 26.0499 fJ | 0.01 |
 | sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.001 | rise_transition | 238.472 ps | 238.371 ps | 0.21 |
 | sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.6 | cell_fall | 1815.626 ps | 1815.718 ps | 0.03 |
 | sg13g2_nor2b_2 | A | B_N | 2.5074 | 0.6 | cell_rise | 2677.128 ps | 2677.197 ps | 0.01 |
@@ -881,7 +881,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_xnor2_1 | A | !B | 2.5074 | 0.001 | rise_power | 13.3050 fJ | 13.3047 fJ | 0.01 |
 | sg13g2_xnor2_1 | A | !B | 2.5074 | 0.001 | rise_transition | 249.597 ps | 249.477 ps | 0.24 |
 | sg13g2_xnor2_1 | A | !B | 2.5074 | 0.3 | cell_fall | 2174.943 ps | 2175.013 ps | 0.02 |
-| sg13g2_xnor2_1 | A | !B | 2.5074 | 0.3 | cell_rise | 2559.160 ps | 2559.222 ps | 0.01 |
+| sg13g2_xnor2_1 | A | !B | 2.5074 | 0.3 | cell_rise | 2559.160 ps | 2559.223 ps | 0.01 |
 | sg13g2_xnor2_1 | A | !B | 2.5074 | 0.3 | fall_power | 2.1305 fJ | 2.1296 fJ | 0.02 |
 | sg13g2_xnor2_1 | A | !B | 2.5074 | 0.3 | fall_transition | 1741.694 ps | 1741.514 ps | 0.05 |
 | sg13g2_xnor2_1 | A | !B | 2.5074 | 0.3 | rise_power | 8.1564 fJ | 8.1644 fJ | 0.16 |
@@ -896,7 +896,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_xnor2_1 | A | B | 0.0186 | 0.3 | cell_rise | 897.448 ps | 897.381 ps | 0.04 |
 | sg13g2_xnor2_1 | A | B | 0.0186 | 0.3 | fall_power | 11.8854 fJ | 11.8866 fJ | 0.02 |
 | sg13g2_xnor2_1 | A | B | 0.0186 | 0.3 | fall_transition | 1640.354 ps | 1639.978 ps | 0.11 |
-| sg13g2_xnor2_1 | A | B | 0.0186 | 0.3 | rise_power | 3.1715 fJ | 3.1709 fJ | 0.01 |
+| sg13g2_xnor2_1 | A | B | 0.0186 | 0.3 | rise_power | 3.1714 fJ | 3.1709 fJ | 0.01 |
 | sg13g2_xnor2_1 | A | B | 0.0186 | 0.3 | rise_transition | 1212.011 ps | 1211.709 ps | 0.12 |
 | sg13g2_xnor2_1 | A | B | 2.5074 | 0.001 | cell_fall | 339.056 ps | 339.076 ps | 0.03 |
 | sg13g2_xnor2_1 | A | B | 2.5074 | 0.001 | cell_rise | 343.728 ps | 343.753 ps | 0.04 |
@@ -929,11 +929,11 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_xnor2_1 | B | !A | 2.5074 | 0.001 | rise_power | 14.0726 fJ | 14.0723 fJ | 0.00 |
 | sg13g2_xnor2_1 | B | !A | 2.5074 | 0.001 | rise_transition | 275.203 ps | 275.116 ps | 0.16 |
 | sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | cell_fall | 2169.760 ps | 2169.835 ps | 0.02 |
-| sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | cell_rise | 2692.432 ps | 2692.502 ps | 0.01 |
+| sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | cell_rise | 2692.432 ps | 2692.499 ps | 0.01 |
 | sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | fall_power | 1.1302 fJ | 1.1288 fJ | 0.03 |
 | sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | fall_transition | 1736.741 ps | 1736.543 ps | 0.06 |
-| sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | rise_power | 8.1531 fJ | 8.1616 fJ | 0.17 |
-| sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | rise_transition | 2502.404 ps | 2502.231 ps | 0.03 |
+| sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | rise_power | 8.1531 fJ | 8.1611 fJ | 0.16 |
+| sg13g2_xnor2_1 | B | !A | 2.5074 | 0.3 | rise_transition | 2502.404 ps | 2502.230 ps | 0.03 |
 | sg13g2_xnor2_1 | B | A | 0.0186 | 0.001 | cell_fall | 68.950 ps | 68.952 ps | 0.01 |
 | sg13g2_xnor2_1 | B | A | 0.0186 | 0.001 | cell_rise | 67.285 ps | 67.288 ps | 0.02 |
 | sg13g2_xnor2_1 | B | A | 0.0186 | 0.001 | fall_power | 11.3910 fJ | 11.3910 fJ | 0.00 |
@@ -987,67 +987,67 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 
 Every input state's leakage at its operating point, with gmin 1e-18 S and reltol 0.0001, and again with gmin 1e-19 S and reltol 1e-05. Each state must move by less than 0.5 %.
 
-60 states, 0 over their allowance. The largest change is 0.00022 % (sg13g2_a221oi_1 A1&A2&B1&B2&!C1).
+60 states, 0 over their allowance. The largest change is 5.3e-07 % (sg13g2_nand3_1 A&B&!C).
 
 | Cell | State | Run (pW) | Finer run (pW) | Change (%) |
 |---|---|---|---|---|
 | sg13g2_inv_1 | !A | 37.481226 | 37.481226 | 0 |
-| sg13g2_inv_1 | A | 78.514373 | 78.514373 | 0 |
+| sg13g2_inv_1 | A | 78.514405 | 78.514405 | 0 |
 | sg13g2_nand3_1 | !A&!B&!C | 57.72944 | 57.72944 | 0 |
-| sg13g2_nand3_1 | !A&!B&C | 64.851409 | 64.851409 | 0 |
-| sg13g2_nand3_1 | !A&B&!C | 43.742389 | 43.742389 | 0 |
-| sg13g2_nand3_1 | !A&B&C | 84.941382 | 84.941382 | 0 |
-| sg13g2_nand3_1 | A&!B&!C | 40.800471 | 40.800471 | 0 |
-| sg13g2_nand3_1 | A&!B&C | 59.002449 | 59.002449 | 0 |
-| sg13g2_nand3_1 | A&B&!C | 34.925509 | 34.925506 | 6e-06 |
-| sg13g2_nand3_1 | A&B&C | 235.54291 | 235.54291 | 0 |
-| sg13g2_mux2_1 | !A0&!A1&!S | 200.71101 | 200.71101 | 0 |
-| sg13g2_mux2_1 | !A0&!A1&S | 233.84684 | 233.84684 | 6.1e-07 |
-| sg13g2_mux2_1 | !A0&A1&!S | 197.02242 | 197.02248 | 2.7e-05 |
-| sg13g2_mux2_1 | !A0&A1&S | 252.45033 | 252.45033 | 0 |
-| sg13g2_mux2_1 | A0&!A1&!S | 219.31455 | 219.31455 | 0 |
-| sg13g2_mux2_1 | A0&!A1&S | 230.15843 | 230.15835 | 3.4e-05 |
-| sg13g2_mux2_1 | A0&A1&!S | 214.69158 | 214.69158 | 0 |
-| sg13g2_mux2_1 | A0&A1&S | 247.82745 | 247.82745 | 2.6e-07 |
+| sg13g2_nand3_1 | !A&!B&C | 64.851494 | 64.851494 | 5.8e-09 |
+| sg13g2_nand3_1 | !A&B&!C | 43.742473 | 43.742473 | 0 |
+| sg13g2_nand3_1 | !A&B&C | 84.941554 | 84.941554 | 0 |
+| sg13g2_nand3_1 | A&!B&!C | 40.800557 | 40.800557 | 0 |
+| sg13g2_nand3_1 | A&!B&C | 59.002618 | 59.002618 | 0 |
+| sg13g2_nand3_1 | A&B&!C | 34.925673 | 34.925674 | 5.3e-07 |
+| sg13g2_nand3_1 | A&B&C | 235.543 | 235.543 | 0 |
+| sg13g2_mux2_1 | !A0&!A1&!S | 200.71093 | 200.71093 | 0 |
+| sg13g2_mux2_1 | !A0&!A1&S | 233.84682 | 233.84682 | 6.7e-10 |
+| sg13g2_mux2_1 | !A0&A1&!S | 197.02232 | 197.02231 | 2.1e-08 |
+| sg13g2_mux2_1 | !A0&A1&S | 252.45031 | 252.45031 | 0 |
+| sg13g2_mux2_1 | A0&!A1&!S | 219.31451 | 219.31451 | 0 |
+| sg13g2_mux2_1 | A0&!A1&S | 230.15831 | 230.15831 | 8.9e-09 |
+| sg13g2_mux2_1 | A0&A1&!S | 214.6915 | 214.6915 | 0 |
+| sg13g2_mux2_1 | A0&A1&S | 247.82736 | 247.82736 | 9.5e-10 |
 | sg13g2_a221oi_1 | !A1&!A2&!B1&!B2&!C1 | 119.72382 | 119.72382 | 0 |
-| sg13g2_a221oi_1 | !A1&!A2&!B1&!B2&C1 | 151.72147 | 151.72147 | 0 |
-| sg13g2_a221oi_1 | !A1&!A2&!B1&B2&!C1 | 139.8138 | 139.8138 | 0 |
-| sg13g2_a221oi_1 | !A1&!A2&!B1&B2&C1 | 157.14968 | 157.14968 | 0 |
-| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&!C1 | 113.87487 | 113.87487 | 0 |
-| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&C1 | 157.14969 | 157.14969 | 0 |
-| sg13g2_a221oi_1 | !A1&!A2&B1&B2&!C1 | 173.80412 | 173.80412 | 0 |
-| sg13g2_a221oi_1 | !A1&!A2&B1&B2&C1 | 130.73311 | 130.73311 | 0 |
-| sg13g2_a221oi_1 | !A1&A2&!B1&!B2&!C1 | 139.81381 | 139.81381 | 0 |
-| sg13g2_a221oi_1 | !A1&A2&!B1&!B2&C1 | 157.14962 | 157.14962 | 0 |
-| sg13g2_a221oi_1 | !A1&A2&!B1&B2&!C1 | 159.90393 | 159.90379 | 8.4e-05 |
-| sg13g2_a221oi_1 | !A1&A2&!B1&B2&C1 | 162.57779 | 162.57779 | 0 |
-| sg13g2_a221oi_1 | !A1&A2&B1&!B2&!C1 | 133.96499 | 133.96486 | 9.9e-05 |
-| sg13g2_a221oi_1 | !A1&A2&B1&!B2&C1 | 162.57787 | 162.57787 | 0 |
-| sg13g2_a221oi_1 | !A1&A2&B1&B2&!C1 | 179.23221 | 179.23221 | 0 |
-| sg13g2_a221oi_1 | !A1&A2&B1&B2&C1 | 136.16124 | 136.16124 | 0 |
-| sg13g2_a221oi_1 | A1&!A2&!B1&!B2&!C1 | 113.87485 | 113.87485 | 0 |
-| sg13g2_a221oi_1 | A1&!A2&!B1&!B2&C1 | 157.14961 | 157.14961 | 0 |
-| sg13g2_a221oi_1 | A1&!A2&!B1&B2&!C1 | 133.96497 | 133.96484 | 9.9e-05 |
-| sg13g2_a221oi_1 | A1&!A2&!B1&B2&C1 | 162.57784 | 162.57784 | 0 |
-| sg13g2_a221oi_1 | A1&!A2&B1&!B2&!C1 | 108.02604 | 108.02591 | 0.00012 |
-| sg13g2_a221oi_1 | A1&!A2&B1&!B2&C1 | 162.57785 | 162.57785 | 0 |
-| sg13g2_a221oi_1 | A1&!A2&B1&B2&!C1 | 179.23218 | 179.23218 | 0 |
-| sg13g2_a221oi_1 | A1&!A2&B1&B2&C1 | 136.16123 | 136.16123 | 0 |
-| sg13g2_a221oi_1 | A1&A2&!B1&!B2&!C1 | 136.03007 | 136.03007 | 0 |
-| sg13g2_a221oi_1 | A1&A2&!B1&!B2&C1 | 106.04527 | 106.04527 | 0 |
-| sg13g2_a221oi_1 | A1&A2&!B1&B2&!C1 | 159.86948 | 159.86948 | 1.8e-10 |
-| sg13g2_a221oi_1 | A1&A2&!B1&B2&C1 | 124.3295 | 124.3295 | 0 |
-| sg13g2_a221oi_1 | A1&A2&B1&!B2&!C1 | 159.86946 | 159.86946 | 0 |
-| sg13g2_a221oi_1 | A1&A2&B1&!B2&C1 | 124.32937 | 124.32937 | 0 |
-| sg13g2_a221oi_1 | A1&A2&B1&B2&!C1 | 122.55361 | 122.55387 | 0.00022 |
-| sg13g2_a221oi_1 | A1&A2&B1&B2&C1 | 133.47447 | 133.47447 | 0 |
-| sg13g2_nor2b_2 | !A&!B_N | 169.42316 | 169.42302 | 8.2e-05 |
-| sg13g2_nor2b_2 | !A&B_N | 216.92277 | 216.92277 | 3.4e-07 |
-| sg13g2_nor2b_2 | A&!B_N | 153.13219 | 153.13219 | 0 |
-| sg13g2_nor2b_2 | A&B_N | 261.64176 | 261.64176 | 0 |
-| sg13g2_xnor2_1 | !A&!B | 100.39072 | 100.39072 | 0 |
-| sg13g2_xnor2_1 | !A&B | 202.67361 | 202.67361 | 0 |
-| sg13g2_xnor2_1 | A&!B | 196.81544 | 196.81544 | 0 |
-| sg13g2_xnor2_1 | A&B | 211.23997 | 211.23997 | 0 |
-| sg13g2_buf_8 | !A | 740.56004 | 740.56004 | 0 |
-| sg13g2_buf_8 | A | 535.39254 | 535.39254 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&!B2&C1 | 151.72152 | 151.72152 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&B2&!C1 | 139.81391 | 139.81391 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&!B1&B2&C1 | 157.14983 | 157.14983 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&!C1 | 113.87495 | 113.87495 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&!B2&C1 | 157.14982 | 157.14982 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&B2&!C1 | 173.80408 | 173.80408 | 0 |
+| sg13g2_a221oi_1 | !A1&!A2&B1&B2&C1 | 130.73315 | 130.73315 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&!B2&!C1 | 139.81389 | 139.81389 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&!B2&C1 | 157.14975 | 157.14975 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&B2&!C1 | 159.90398 | 159.90398 | 5.3e-09 |
+| sg13g2_a221oi_1 | !A1&A2&!B1&B2&C1 | 162.57809 | 162.57809 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&B1&!B2&!C1 | 133.96503 | 133.96503 | 4e-08 |
+| sg13g2_a221oi_1 | !A1&A2&B1&!B2&C1 | 162.57808 | 162.57808 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&B1&B2&!C1 | 179.23226 | 179.23226 | 0 |
+| sg13g2_a221oi_1 | !A1&A2&B1&B2&C1 | 136.16149 | 136.16149 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&!B2&!C1 | 113.87494 | 113.87494 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&!B2&C1 | 157.14974 | 157.14974 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&B2&!C1 | 133.96503 | 133.96503 | 4.2e-08 |
+| sg13g2_a221oi_1 | A1&!A2&!B1&B2&C1 | 162.57808 | 162.57808 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&B1&!B2&!C1 | 108.02608 | 108.02608 | 1e-07 |
+| sg13g2_a221oi_1 | A1&!A2&B1&!B2&C1 | 162.57807 | 162.57807 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&B1&B2&!C1 | 179.23223 | 179.23223 | 0 |
+| sg13g2_a221oi_1 | A1&!A2&B1&B2&C1 | 136.16148 | 136.16148 | 0 |
+| sg13g2_a221oi_1 | A1&A2&!B1&!B2&!C1 | 136.03016 | 136.03016 | 0 |
+| sg13g2_a221oi_1 | A1&A2&!B1&!B2&C1 | 106.04529 | 106.04529 | 0 |
+| sg13g2_a221oi_1 | A1&A2&!B1&B2&!C1 | 159.86967 | 159.86967 | 1.8e-10 |
+| sg13g2_a221oi_1 | A1&A2&!B1&B2&C1 | 124.32942 | 124.32942 | 0 |
+| sg13g2_a221oi_1 | A1&A2&B1&!B2&!C1 | 159.86963 | 159.86963 | 0 |
+| sg13g2_a221oi_1 | A1&A2&B1&!B2&C1 | 124.32941 | 124.32941 | 0 |
+| sg13g2_a221oi_1 | A1&A2&B1&B2&!C1 | 122.55386 | 122.55386 | 3.6e-07 |
+| sg13g2_a221oi_1 | A1&A2&B1&B2&C1 | 133.47453 | 133.47453 | 0 |
+| sg13g2_nor2b_2 | !A&!B_N | 169.42308 | 169.42308 | 1.3e-07 |
+| sg13g2_nor2b_2 | !A&B_N | 216.92275 | 216.92275 | 4.5e-08 |
+| sg13g2_nor2b_2 | A&!B_N | 153.13211 | 153.13211 | 0 |
+| sg13g2_nor2b_2 | A&B_N | 261.64196 | 261.64196 | 0 |
+| sg13g2_xnor2_1 | !A&!B | 100.39077 | 100.39077 | 0 |
+| sg13g2_xnor2_1 | !A&B | 202.6737 | 202.6737 | 0 |
+| sg13g2_xnor2_1 | A&!B | 196.81541 | 196.81541 | 0 |
+| sg13g2_xnor2_1 | A&B | 211.24008 | 211.24008 | 0 |
+| sg13g2_buf_8 | !A | 740.55986 | 740.55986 | 0 |
+| sg13g2_buf_8 | A | 535.39265 | 535.39265 | 0 |

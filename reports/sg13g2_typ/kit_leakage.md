@@ -1,8 +1,8 @@
 # Leakage against the kit
 
-Made by `trawlib check kit configs/sg13g2_typ.toml --report reports/sg13g2_typ/kit_power.md --leakage-report reports/sg13g2_typ/kit_leakage.md` at commit 57e6479.
+Made by `trawlib check kit configs/sg13g2_typ.toml --report reports/sg13g2_typ/kit_power.md --leakage-report reports/sg13g2_typ/kit_leakage.md` at commit 2bf97d4.
 
-Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib` against the shipped leakage in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions also name the output pin, so they are evaluated with the inputs of the state and the output level that the cell's function gives. Both values are converted to W with the leakage_power_unit of their own file and are shown in pW. The error of a state is our value less the kit's, over the kit's.
+Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib` against the shipped leakage in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions are evaluated with the inputs of the state and the output level that the cell's function gives, so a condition may name the output pin. The output pin is named in 34 of the kit's 55 conditions of these cells. Both values are converted to W with the leakage_power_unit of their own file (ours 1 pW, the kit's 1 pW) and are shown in pW. The error of a state is our value less the kit's, over the kit's.
 
 Each row below gives the cell_leakage_power of both libraries, its error and the median error of the cell's states.
 
@@ -28,21 +28,21 @@ The median magnitude of the error over all 60 compared states is 8.07 %. The lar
 | -5 | 0 | 5 |
 | 0 | 5 | 1 |
 
-## Supply and input shares
+## Shares of the sources
 
-The raw measurements hold the current that each source of the deck delivers at the operating point of each state (gmin 1e-18 S, reltol 0.0001). A state's power is the sum of level times current over every source. The supply share is the part that the supply sources deliver, and the input share is the part that the input sources deliver into the gates of the cell. The shares of a cell below are of its power summed over its measured states.
+The raw measurements hold the current that each source of the deck delivers at the operating point of each state (gmin 1e-18 S, reltol 0.0001). A state's power is the sum of level times current over every source, and our library writes that sum. The share of a supply pin is the part that its source delivers, and the share of the input sources is the part that they deliver into the gates of the cell. The shares of a cell below are of its power summed over its measured states. VDD is the primary power pin. VSS delivers no power in any measured state and has no column.
 
-| cell | states measured | power pW | supplies pW | inputs pW | supply % | input % |
-|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 2 of 2 | 116 | 91.51 | 24.48 | 78.9 | 21.1 |
-| sg13g2_nand3_1 | 8 of 8 | 621.5 | 446.7 | 174.8 | 71.9 | 28.1 |
-| sg13g2_mux2_1 | 8 of 8 | 1796 | 1488 | 307.9 | 82.9 | 17.1 |
-| sg13g2_a221oi_1 | 32 of 32 | 4595 | 2818 | 1777 | 61.3 | 38.7 |
-| sg13g2_nor2b_2 | 4 of 4 | 801.1 | 665.9 | 135.2 | 83.1 | 16.9 |
-| sg13g2_xnor2_1 | 4 of 4 | 711.1 | 554.9 | 156.2 | 78.0 | 22.0 |
-| sg13g2_buf_8 | 2 of 2 | 1276 | 1203 | 73.45 | 94.2 | 5.8 |
+| cell | states measured | power pW | VDD % | inputs % |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 2 of 2 | 116 | 78.9 | 21.1 |
+| sg13g2_nand3_1 | 8 of 8 | 621.5 | 71.9 | 28.1 |
+| sg13g2_mux2_1 | 8 of 8 | 1796 | 82.9 | 17.1 |
+| sg13g2_a221oi_1 | 32 of 32 | 4595 | 61.3 | 38.7 |
+| sg13g2_nor2b_2 | 4 of 4 | 801.1 | 83.1 | 16.9 |
+| sg13g2_xnor2_1 | 4 of 4 | 711.1 | 78.0 | 22.0 |
+| sg13g2_buf_8 | 2 of 2 | 1276 | 94.2 | 5.8 |
 
-Counting the supply current alone would leave out the input share. In sg13g2_a221oi_1 with A1&A2&B1&B2&C1, the state with the largest input share, the supplies deliver 14.01 pW and all sources together 133.5 pW, where the kit holds 138.6 pW.
+Counting VDD alone would leave out the other sources. In sg13g2_a221oi_1 with A1&A2&B1&B2&C1, the state with the largest share outside VDD, VDD delivers 14.01 pW and all sources together 133.5 pW, where the kit holds 138.6 pW.
 
 ## Failed states
 
@@ -50,7 +50,7 @@ Every leakage state of the raw measurements has converged.
 
 ## Every state
 
-| cell | state | kit when | ours pW | kit pW | error % | input share % |
+| cell | state | kit when | ours pW | kit pW | error % | inputs % |
 |---|---|---|---|---|---|---|
 | sg13g2_inv_1 | !A | `!A&Y` | 37.48 | 43.54 | -13.91 | 0.0 |
 | sg13g2_inv_1 | A | `A&!Y` | 78.51 | 82.47 | -4.80 | 31.2 |

@@ -1,30 +1,30 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sg13g2_typ.toml -j 6 --report reports/sg13g2_typ/unseen_energy.md` at commit ca7349b.
+Made by `trawlib check unseen configs/sg13g2_typ.toml -j 8 --report reports/sg13g2_typ/unseen_energy.md` at commit 2bf97d4.
 
-Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group gets 5 points drawn log-uniformly inside its intervals (seed 20261219), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what VDD delivers less the leakage of the state before and after the input's half-supply crossing, less VDD times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance.
+Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group gets 5 points drawn log-uniformly inside its intervals (seed 20261219), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance.
 
 | cell | pin | related pin | when | table | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2_inv_1 | Y | A | - | rise_power | 0.021 | 0.51 | 0.010 | slew 0.11344 ns, load 0.079169 pF, state - | pass |
 | sg13g2_inv_1 | Y | A | - | fall_power | 0.015 | 2.84 | 0.008 | slew 0.12436 ns, load 0.0058812 pF, state - | pass |
-| sg13g2_nand3_1 | Y | A | B&C | rise_power | 0.031 | 0.51 | 0.016 | slew 1.0533 ns, load 0.093994 pF, state B&C | pass |
+| sg13g2_nand3_1 | Y | A | B&C | rise_power | 0.029 | 0.48 | 0.015 | slew 1.0533 ns, load 0.093994 pF, state B&C | pass |
 | sg13g2_nand3_1 | Y | A | B&C | fall_power | 0.033 | 2.82 | 0.017 | slew 1.0533 ns, load 0.093994 pF, state B&C | pass |
 | sg13g2_nand3_1 | Y | B | A&C | rise_power | 0.051 | 0.76 | 0.025 | slew 0.065179 ns, load 0.0093535 pF, state A&C | pass |
-| sg13g2_nand3_1 | Y | B | A&C | fall_power | 0.008 | 1.03 | 0.004 | slew 0.4891 ns, load 0.086256 pF, state A&C | pass |
+| sg13g2_nand3_1 | Y | B | A&C | fall_power | 0.008 | 1.04 | 0.004 | slew 0.4891 ns, load 0.086256 pF, state A&C | pass |
 | sg13g2_nand3_1 | Y | C | A&B | rise_power | 0.147 | 1.82 | 0.073 | slew 0.3037 ns, load 0.0010112 pF, state A&B | pass |
 | sg13g2_nand3_1 | Y | C | A&B | fall_power | 0.037 | 6.54 | 0.019 | slew 0.3037 ns, load 0.0010112 pF, state A&B | pass |
 | sg13g2_nand3_1 | A | - | !B&!C+!B&C+B&!C | rise_power | 0.012 | 0.51 | 0.006 | slew 0.11323 ns, load 0.001 pF, state B&!C | pass |
 | sg13g2_nand3_1 | A | - | !B&!C+!B&C+B&!C | fall_power | 0.002 | 0.10 | 0.001 | slew 0.15339 ns, load 0.001 pF, state B&!C | pass |
 | sg13g2_nand3_1 | B | - | !A&!C+!A&C+A&!C | rise_power | 0.007 | 0.37 | 0.003 | slew 0.10177 ns, load 0.001 pF, state !A&C | pass |
-| sg13g2_nand3_1 | B | - | !A&!C+!A&C+A&!C | fall_power | 0.040 | 2.16 | 0.020 | slew 0.022148 ns, load 0.001 pF, state !A&C | pass |
-| sg13g2_nand3_1 | C | - | !A&!B+!A&B+A&!B | rise_power | 0.001 | 0.07 | 0.001 | slew 0.39577 ns, load 0.001 pF, state A&!B | pass |
+| sg13g2_nand3_1 | B | - | !A&!C+!A&C+A&!C | fall_power | 0.040 | 2.17 | 0.020 | slew 0.022148 ns, load 0.001 pF, state !A&C | pass |
+| sg13g2_nand3_1 | C | - | !A&!B+!A&B+A&!B | rise_power | 0.001 | 0.06 | 0.001 | slew 0.46446 ns, load 0.001 pF, state !A&!B | pass |
 | sg13g2_nand3_1 | C | - | !A&!B+!A&B+A&!B | fall_power | 0.003 | 0.18 | 0.001 | slew 1.6026 ns, load 0.001 pF, state !A&B | pass |
 | sg13g2_mux2_1 | X | A0 | !A1&!S | rise_power | 0.057 | 0.90 | 0.028 | slew 0.64934 ns, load 0.0017387 pF, state !A1&!S | pass |
 | sg13g2_mux2_1 | X | A0 | !A1&!S | fall_power | 0.016 | 0.14 | 0.008 | slew 0.19132 ns, load 0.065582 pF, state !A1&!S | pass |
 | sg13g2_mux2_1 | X | A0 | A1&!S | rise_power | 0.029 | 0.30 | 0.015 | slew 2.0371 ns, load 0.044468 pF, state A1&!S | pass |
 | sg13g2_mux2_1 | X | A0 | A1&!S | fall_power | 0.056 | 0.45 | 0.028 | slew 0.53575 ns, load 0.040918 pF, state A1&!S | pass |
-| sg13g2_mux2_1 | X | A1 | !A0&S | rise_power | 0.028 | 0.26 | 0.014 | slew 2.4678 ns, load 0.039573 pF, state !A0&S | pass |
+| sg13g2_mux2_1 | X | A1 | !A0&S | rise_power | 0.027 | 0.25 | 0.014 | slew 2.4678 ns, load 0.039573 pF, state !A0&S | pass |
 | sg13g2_mux2_1 | X | A1 | !A0&S | fall_power | 0.041 | 0.30 | 0.020 | slew 0.69554 ns, load 0.052028 pF, state !A0&S | pass |
 | sg13g2_mux2_1 | X | A1 | A0&S | rise_power | 0.032 | 0.89 | 0.016 | slew 0.2562 ns, load 0.007018 pF, state A0&S | pass |
 | sg13g2_mux2_1 | X | A1 | A0&S | fall_power | 0.085 | 0.61 | 0.043 | slew 0.66092 ns, load 0.013285 pF, state A0&S | pass |
@@ -34,18 +34,18 @@ Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2
 | sg13g2_mux2_1 | X | S | A0&!A1 | fall_power | 0.127 | 0.87 | 0.064 | slew 0.67376 ns, load 0.048195 pF, state A0&!A1 | pass |
 | sg13g2_mux2_1 | A0 | - | !A1&S | rise_power | 0.014 | 0.72 | 0.007 | slew 2.2901 ns, load 0.001 pF, state !A1&S | pass |
 | sg13g2_mux2_1 | A0 | - | !A1&S | fall_power | 0.013 | 0.66 | 0.006 | slew 2.2901 ns, load 0.001 pF, state !A1&S | pass |
-| sg13g2_mux2_1 | A0 | - | A1&S | rise_power | 0.001 | 0.33 | 0.001 | slew 0.10395 ns, load 0.001 pF, state A1&S | pass |
+| sg13g2_mux2_1 | A0 | - | A1&S | rise_power | 0.001 | 0.19 | 0.000 | slew 0.26578 ns, load 0.001 pF, state A1&S | pass |
 | sg13g2_mux2_1 | A0 | - | A1&S | fall_power | 0.002 | 0.44 | 0.001 | slew 0.10395 ns, load 0.001 pF, state A1&S | pass |
 | sg13g2_mux2_1 | A1 | - | !A0&!S | rise_power | 0.006 | 0.22 | 0.003 | slew 1.5713 ns, load 0.001 pF, state !A0&!S | pass |
-| sg13g2_mux2_1 | A1 | - | !A0&!S | fall_power | 0.005 | 0.19 | 0.003 | slew 1.5713 ns, load 0.001 pF, state !A0&!S | pass |
-| sg13g2_mux2_1 | A1 | - | A0&!S | rise_power | 0.001 | 0.09 | 0.000 | slew 0.053044 ns, load 0.001 pF, state A0&!S | pass |
+| sg13g2_mux2_1 | A1 | - | !A0&!S | fall_power | 0.005 | 0.18 | 0.002 | slew 1.5713 ns, load 0.001 pF, state !A0&!S | pass |
+| sg13g2_mux2_1 | A1 | - | A0&!S | rise_power | 0.001 | 0.09 | 0.000 | slew 0.92183 ns, load 0.001 pF, state A0&!S | pass |
 | sg13g2_mux2_1 | A1 | - | A0&!S | fall_power | 0.001 | 0.13 | 0.000 | slew 0.4991 ns, load 0.001 pF, state A0&!S | pass |
 | sg13g2_mux2_1 | S | - | !A0&!A1 | rise_power | 0.045 | 4.15 | 0.022 | slew 0.050416 ns, load 0.001 pF, state !A0&!A1 | pass |
 | sg13g2_mux2_1 | S | - | !A0&!A1 | fall_power | 0.046 | 0.75 | 0.023 | slew 0.050416 ns, load 0.001 pF, state !A0&!A1 | pass |
 | sg13g2_mux2_1 | S | - | A0&A1 | rise_power | 0.020 | 3.29 | 0.010 | slew 0.17119 ns, load 0.001 pF, state A0&A1 | pass |
 | sg13g2_mux2_1 | S | - | A0&A1 | fall_power | 0.020 | 0.30 | 0.010 | slew 0.17119 ns, load 0.001 pF, state A0&A1 | pass |
 | sg13g2_a221oi_1 | Y | A1 | A2&!B1&!B2&!C1 | rise_power | 0.180 | 1.63 | 0.090 | slew 0.22361 ns, load 0.047283 pF, state A2&!B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | Y | A1 | A2&!B1&!B2&!C1 | fall_power | 0.145 | 7.74 | 0.072 | slew 0.42606 ns, load 0.0010443 pF, state A2&!B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | Y | A1 | A2&!B1&!B2&!C1 | fall_power | 0.145 | 7.75 | 0.073 | slew 0.42606 ns, load 0.0010443 pF, state A2&!B1&!B2&!C1 | pass |
 | sg13g2_a221oi_1 | Y | A1 | A2&!B1&B2&!C1 | rise_power | 0.215 | 1.96 | 0.107 | slew 0.24686 ns, load 0.10817 pF, state A2&!B1&B2&!C1 | pass |
 | sg13g2_a221oi_1 | Y | A1 | A2&!B1&B2&!C1 | fall_power | 0.134 | 4.05 | 0.067 | slew 1.2704 ns, load 0.015312 pF, state A2&!B1&B2&!C1 | pass |
 | sg13g2_a221oi_1 | Y | A1 | A2&B1&!B2&!C1 | rise_power | 0.240 | 1.94 | 0.120 | slew 0.7382 ns, load 0.1941 pF, state A2&B1&!B2&!C1 | pass |
@@ -53,7 +53,7 @@ Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2
 | sg13g2_a221oi_1 | Y | A2 | A1&!B1&!B2&!C1 | rise_power | 0.222 | 1.77 | 0.111 | slew 0.49687 ns, load 0.08525 pF, state A1&!B1&!B2&!C1 | pass |
 | sg13g2_a221oi_1 | Y | A2 | A1&!B1&!B2&!C1 | fall_power | 0.098 | 5.78 | 0.049 | slew 0.49687 ns, load 0.08525 pF, state A1&!B1&!B2&!C1 | pass |
 | sg13g2_a221oi_1 | Y | A2 | A1&!B1&B2&!C1 | rise_power | 0.233 | 1.88 | 0.116 | slew 0.47602 ns, load 0.19045 pF, state A1&!B1&B2&!C1 | pass |
-| sg13g2_a221oi_1 | Y | A2 | A1&!B1&B2&!C1 | fall_power | 0.115 | 6.60 | 0.057 | slew 0.1157 ns, load 0.12285 pF, state A1&!B1&B2&!C1 | pass |
+| sg13g2_a221oi_1 | Y | A2 | A1&!B1&B2&!C1 | fall_power | 0.114 | 6.50 | 0.057 | slew 0.47602 ns, load 0.19045 pF, state A1&!B1&B2&!C1 | pass |
 | sg13g2_a221oi_1 | Y | A2 | A1&B1&!B2&!C1 | rise_power | 0.332 | 2.40 | 0.166 | slew 1.1978 ns, load 0.13365 pF, state A1&B1&!B2&!C1 | pass |
 | sg13g2_a221oi_1 | Y | A2 | A1&B1&!B2&!C1 | fall_power | 0.097 | 6.07 | 0.049 | slew 0.22817 ns, load 0.055002 pF, state A1&B1&!B2&!C1 | pass |
 | sg13g2_a221oi_1 | Y | B1 | !A1&!A2&B2&!C1 | rise_power | 0.068 | 0.76 | 0.034 | slew 0.028558 ns, load 0.0057257 pF, state !A1&!A2&B2&!C1 | pass |
@@ -78,24 +78,24 @@ Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2
 | sg13g2_a221oi_1 | Y | C1 | !A1&A2&!B1&B2 | fall_power | 0.032 | 1.11 | 0.016 | slew 2.1073 ns, load 0.064257 pF, state !A1&A2&!B1&B2 | pass |
 | sg13g2_a221oi_1 | Y | C1 | !A1&A2&B1&!B2+A1&!A2&!B1&B2 | rise_power | 0.091 | 1.01 | 0.045 | slew 0.022803 ns, load 0.07094 pF, state A1&!A2&!B1&B2 | pass |
 | sg13g2_a221oi_1 | Y | C1 | !A1&A2&B1&!B2+A1&!A2&!B1&B2 | fall_power | 0.021 | 2.43 | 0.010 | slew 0.52362 ns, load 0.013768 pF, state !A1&A2&B1&!B2 | pass |
-| sg13g2_a221oi_1 | Y | C1 | A1&!A2&B1&!B2 | rise_power | 0.132 | 1.27 | 0.066 | slew 0.66702 ns, load 0.2354 pF, state A1&!A2&B1&!B2 | pass |
+| sg13g2_a221oi_1 | Y | C1 | A1&!A2&B1&!B2 | rise_power | 0.132 | 1.28 | 0.066 | slew 0.66702 ns, load 0.2354 pF, state A1&!A2&B1&!B2 | pass |
 | sg13g2_a221oi_1 | Y | C1 | A1&!A2&B1&!B2 | fall_power | 0.012 | 1.59 | 0.006 | slew 0.28677 ns, load 0.056112 pF, state A1&!A2&B1&!B2 | pass |
-| sg13g2_a221oi_1 | A1 | - | !A2&!B1&!B2&!C1+!A2&!B1&B2&!C1+!A2&B1&!B2&!C1 | rise_power | 0.005 | 0.23 | 0.003 | slew 0.040428 ns, load 0.001 pF, state !A2&!B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | A1 | - | !A2&!B1&!B2&!C1+!A2&!B1&B2&!C1+!A2&B1&!B2&!C1 | rise_power | 0.003 | 0.12 | 0.001 | slew 0.040428 ns, load 0.001 pF, state !A2&!B1&!B2&!C1 | pass |
 | sg13g2_a221oi_1 | A1 | - | !A2&!B1&!B2&!C1+!A2&!B1&B2&!C1+!A2&B1&!B2&!C1 | fall_power | 0.003 | 0.13 | 0.001 | slew 0.040428 ns, load 0.001 pF, state !A2&!B1&B2&!C1 | pass |
 | sg13g2_a221oi_1 | A1 | - | !A2&!B1&!B2&C1+!A2&!B1&B2&C1+!A2&B1&!B2&C1+!A2&B1&B2&!C1+!A2&B1&B2&C1 | rise_power | 0.001 | 0.06 | 0.000 | slew 0.11302 ns, load 0.001 pF, state !A2&!B1&!B2&C1 | pass |
 | sg13g2_a221oi_1 | A1 | - | !A2&!B1&!B2&C1+!A2&!B1&B2&C1+!A2&B1&!B2&C1+!A2&B1&B2&!C1+!A2&B1&B2&C1 | fall_power | 0.001 | 0.04 | 0.000 | slew 0.11302 ns, load 0.001 pF, state !A2&B1&!B2&C1 | pass |
-| sg13g2_a221oi_1 | A1 | - | A2&!B1&!B2&C1+A2&!B1&B2&C1+A2&B1&!B2&C1+A2&B1&B2&!C1+A2&B1&B2&C1 | rise_power | 0.022 | 1.60 | 0.011 | slew 0.098746 ns, load 0.001 pF, state A2&B1&B2&!C1 | pass |
+| sg13g2_a221oi_1 | A1 | - | A2&!B1&!B2&C1+A2&!B1&B2&C1+A2&B1&!B2&C1+A2&B1&B2&!C1+A2&B1&B2&C1 | rise_power | 0.022 | 1.58 | 0.011 | slew 0.098618 ns, load 0.001 pF, state A2&B1&B2&!C1 | pass |
 | sg13g2_a221oi_1 | A1 | - | A2&!B1&!B2&C1+A2&!B1&B2&C1+A2&B1&!B2&C1+A2&B1&B2&!C1+A2&B1&B2&C1 | fall_power | 0.025 | 1.78 | 0.012 | slew 0.098746 ns, load 0.001 pF, state A2&B1&B2&!C1 | pass |
 | sg13g2_a221oi_1 | A2 | - | !A1&!B1&!B2&!C1+!A1&!B1&B2&!C1+!A1&B1&!B2&!C1 | rise_power | 0.001 | 0.04 | 0.000 | slew 0.46834 ns, load 0.001 pF, state !A1&B1&!B2&!C1 | pass |
 | sg13g2_a221oi_1 | A2 | - | !A1&!B1&!B2&!C1+!A1&!B1&B2&!C1+!A1&B1&!B2&!C1 | fall_power | 0.017 | 0.84 | 0.008 | slew 1.5893 ns, load 0.001 pF, state !A1&!B1&B2&!C1 | pass |
-| sg13g2_a221oi_1 | A2 | - | !A1&!B1&!B2&C1+!A1&!B1&B2&C1+!A1&B1&!B2&C1+!A1&B1&B2&!C1+!A1&B1&B2&C1 | rise_power | 0.002 | 0.10 | 0.001 | slew 0.10162 ns, load 0.001 pF, state !A1&B1&!B2&C1 | pass |
+| sg13g2_a221oi_1 | A2 | - | !A1&!B1&!B2&C1+!A1&!B1&B2&C1+!A1&B1&!B2&C1+!A1&B1&B2&!C1+!A1&B1&B2&C1 | rise_power | 0.001 | 0.07 | 0.001 | slew 0.10162 ns, load 0.001 pF, state !A1&!B1&B2&C1 | pass |
 | sg13g2_a221oi_1 | A2 | - | !A1&!B1&!B2&C1+!A1&!B1&B2&C1+!A1&B1&!B2&C1+!A1&B1&B2&!C1+!A1&B1&B2&C1 | fall_power | 0.001 | 0.05 | 0.000 | slew 0.10162 ns, load 0.001 pF, state !A1&!B1&B2&C1 | pass |
 | sg13g2_a221oi_1 | A2 | - | A1&!B1&!B2&C1+A1&!B1&B2&C1+A1&B1&!B2&C1+A1&B1&B2&!C1+A1&B1&B2&C1 | rise_power | 0.022 | 1.57 | 0.011 | slew 0.10391 ns, load 0.001 pF, state A1&B1&B2&!C1 | pass |
 | sg13g2_a221oi_1 | A2 | - | A1&!B1&!B2&C1+A1&!B1&B2&C1+A1&B1&!B2&C1+A1&B1&B2&!C1+A1&B1&B2&C1 | fall_power | 0.024 | 1.75 | 0.012 | slew 0.10391 ns, load 0.001 pF, state A1&B1&B2&!C1 | pass |
-| sg13g2_a221oi_1 | B1 | - | !A1&!A2&!B2&!C1+!A1&A2&!B2&!C1+A1&!A2&!B2&!C1 | rise_power | 0.003 | 0.11 | 0.001 | slew 0.15188 ns, load 0.001 pF, state !A1&!A2&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | B1 | - | !A1&!A2&!B2&!C1+!A1&A2&!B2&!C1+A1&!A2&!B2&!C1 | fall_power | 0.001 | 0.06 | 0.001 | slew 0.052876 ns, load 0.001 pF, state !A1&!A2&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | B1 | - | !A1&!A2&!B2&C1+!A1&A2&!B2&C1+A1&!A2&!B2&C1 | rise_power | 0.002 | 0.10 | 0.001 | slew 0.021556 ns, load 0.001 pF, state !A1&!A2&!B2&C1 | pass |
-| sg13g2_a221oi_1 | B1 | - | !A1&!A2&!B2&C1+!A1&A2&!B2&C1+A1&!A2&!B2&C1 | fall_power | 0.001 | 0.08 | 0.001 | slew 0.021556 ns, load 0.001 pF, state !A1&A2&!B2&C1 | pass |
+| sg13g2_a221oi_1 | B1 | - | !A1&!A2&!B2&!C1+!A1&A2&!B2&!C1+A1&!A2&!B2&!C1 | rise_power | 0.002 | 0.11 | 0.001 | slew 0.15188 ns, load 0.001 pF, state !A1&!A2&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | B1 | - | !A1&!A2&!B2&!C1+!A1&A2&!B2&!C1+A1&!A2&!B2&!C1 | fall_power | 0.001 | 0.06 | 0.001 | slew 0.052876 ns, load 0.001 pF, state !A1&A2&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | B1 | - | !A1&!A2&!B2&C1+!A1&A2&!B2&C1+A1&!A2&!B2&C1 | rise_power | 0.001 | 0.06 | 0.001 | slew 0.097001 ns, load 0.001 pF, state A1&!A2&!B2&C1 | pass |
+| sg13g2_a221oi_1 | B1 | - | !A1&!A2&!B2&C1+!A1&A2&!B2&C1+A1&!A2&!B2&C1 | fall_power | 0.001 | 0.06 | 0.001 | slew 0.021556 ns, load 0.001 pF, state !A1&A2&!B2&C1 | pass |
 | sg13g2_a221oi_1 | B1 | - | !A1&!A2&B2&C1+!A1&A2&B2&C1+A1&!A2&B2&C1 | rise_power | 0.026 | 1.87 | 0.013 | slew 0.067416 ns, load 0.001 pF, state !A1&!A2&B2&C1 | pass |
 | sg13g2_a221oi_1 | B1 | - | !A1&!A2&B2&C1+!A1&A2&B2&C1+A1&!A2&B2&C1 | fall_power | 0.029 | 2.08 | 0.015 | slew 0.067416 ns, load 0.001 pF, state !A1&!A2&B2&C1 | pass |
 | sg13g2_a221oi_1 | B1 | - | A1&A2&!B2&!C1+A1&A2&!B2&C1+A1&A2&B2&!C1+A1&A2&B2&C1 | rise_power | 0.112 | 22.32 | 0.056 | slew 0.73659 ns, load 0.001 pF, state A1&A2&!B2&!C1 | pass |
@@ -104,16 +104,16 @@ Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2
 | sg13g2_a221oi_1 | B2 | - | !A1&!A2&!B1&!C1+!A1&A2&!B1&!C1+A1&!A2&!B1&!C1 | fall_power | 0.018 | 0.95 | 0.009 | slew 0.098913 ns, load 0.001 pF, state !A1&!A2&!B1&!C1 | pass |
 | sg13g2_a221oi_1 | B2 | - | !A1&!A2&!B1&C1+!A1&A2&!B1&C1+A1&!A2&!B1&C1 | rise_power | 0.001 | 0.06 | 0.000 | slew 0.1042 ns, load 0.001 pF, state A1&!A2&!B1&C1 | pass |
 | sg13g2_a221oi_1 | B2 | - | !A1&!A2&!B1&C1+!A1&A2&!B1&C1+A1&!A2&!B1&C1 | fall_power | 0.001 | 0.04 | 0.000 | slew 0.1042 ns, load 0.001 pF, state !A1&A2&!B1&C1 | pass |
-| sg13g2_a221oi_1 | B2 | - | !A1&!A2&B1&C1+!A1&A2&B1&C1+A1&!A2&B1&C1 | rise_power | 0.033 | 2.43 | 0.017 | slew 0.049832 ns, load 0.001 pF, state !A1&!A2&B1&C1 | pass |
-| sg13g2_a221oi_1 | B2 | - | !A1&!A2&B1&C1+!A1&A2&B1&C1+A1&!A2&B1&C1 | fall_power | 0.038 | 2.75 | 0.019 | slew 0.049832 ns, load 0.001 pF, state !A1&!A2&B1&C1 | pass |
+| sg13g2_a221oi_1 | B2 | - | !A1&!A2&B1&C1+!A1&A2&B1&C1+A1&!A2&B1&C1 | rise_power | 0.034 | 2.51 | 0.017 | slew 0.049832 ns, load 0.001 pF, state !A1&!A2&B1&C1 | pass |
+| sg13g2_a221oi_1 | B2 | - | !A1&!A2&B1&C1+!A1&A2&B1&C1+A1&!A2&B1&C1 | fall_power | 0.038 | 2.76 | 0.019 | slew 0.049832 ns, load 0.001 pF, state !A1&!A2&B1&C1 | pass |
 | sg13g2_a221oi_1 | B2 | - | A1&A2&!B1&!C1+A1&A2&!B1&C1+A1&A2&B1&!C1+A1&A2&B1&C1 | rise_power | 0.111 | 22.79 | 0.055 | slew 0.87921 ns, load 0.001 pF, state A1&A2&!B1&!C1 | pass |
 | sg13g2_a221oi_1 | B2 | - | A1&A2&!B1&!C1+A1&A2&!B1&C1+A1&A2&B1&!C1+A1&A2&B1&C1 | fall_power | 0.087 | 16.63 | 0.043 | slew 1.6766 ns, load 0.001 pF, state A1&A2&!B1&!C1 | pass |
 | sg13g2_a221oi_1 | C1 | - | !A1&!A2&B1&B2+!A1&A2&B1&B2+A1&!A2&B1&B2+A1&A2&!B1&!B2+A1&A2&!B1&B2+A1&A2&B1&!B2+A1&A2&B1&B2 | rise_power | 0.028 | 7.65 | 0.014 | slew 1.5489 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
-| sg13g2_a221oi_1 | C1 | - | !A1&!A2&B1&B2+!A1&A2&B1&B2+A1&!A2&B1&B2+A1&A2&!B1&!B2+A1&A2&!B1&B2+A1&A2&B1&!B2+A1&A2&B1&B2 | fall_power | 0.028 | 7.64 | 0.014 | slew 1.5489 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
+| sg13g2_a221oi_1 | C1 | - | !A1&!A2&B1&B2+!A1&A2&B1&B2+A1&!A2&B1&B2+A1&A2&!B1&!B2+A1&A2&!B1&B2+A1&A2&B1&!B2+A1&A2&B1&B2 | fall_power | 0.028 | 7.62 | 0.014 | slew 1.5489 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
 | sg13g2_nor2b_2 | Y | A | B_N | rise_power | 0.042 | 0.48 | 0.021 | slew 0.076496 ns, load 0.014417 pF, state B_N | pass |
 | sg13g2_nor2b_2 | Y | A | B_N | fall_power | 0.028 | 2.08 | 0.014 | slew 0.076496 ns, load 0.014417 pF, state B_N | pass |
-| sg13g2_nor2b_2 | Y | B_N | !A | rise_power | 0.128 | 1.15 | 0.064 | slew 0.01918 ns, load 0.011206 pF, state !A | pass |
-| sg13g2_nor2b_2 | Y | B_N | !A | fall_power | 0.136 | 1.17 | 0.068 | slew 0.01918 ns, load 0.011206 pF, state !A | pass |
+| sg13g2_nor2b_2 | Y | B_N | !A | rise_power | 0.129 | 1.16 | 0.064 | slew 0.01918 ns, load 0.011206 pF, state !A | pass |
+| sg13g2_nor2b_2 | Y | B_N | !A | fall_power | 0.137 | 1.18 | 0.069 | slew 0.01918 ns, load 0.011206 pF, state !A | pass |
 | sg13g2_nor2b_2 | A | - | !B_N | rise_power | 0.003 | 0.23 | 0.001 | slew 0.032562 ns, load 0.001 pF, state !B_N | pass |
 | sg13g2_nor2b_2 | A | - | !B_N | fall_power | 0.002 | 0.16 | 0.001 | slew 0.032562 ns, load 0.001 pF, state !B_N | pass |
 | sg13g2_nor2b_2 | B_N | - | A | rise_power | 0.040 | 1.65 | 0.020 | slew 0.10998 ns, load 0.001 pF, state A | pass |
@@ -122,13 +122,13 @@ Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2
 | sg13g2_xnor2_1 | Y | A | !B | fall_power | 0.066 | 5.46 | 0.033 | slew 0.21853 ns, load 0.069581 pF, state !B | pass |
 | sg13g2_xnor2_1 | Y | A | B | rise_power | 0.082 | 1.56 | 0.041 | slew 1.3676 ns, load 0.069533 pF, state B | pass |
 | sg13g2_xnor2_1 | Y | A | B | fall_power | 0.078 | 0.53 | 0.039 | slew 1.3676 ns, load 0.069533 pF, state B | pass |
-| sg13g2_xnor2_1 | Y | B | !A | rise_power | 0.083 | 0.70 | 0.041 | slew 1.8348 ns, load 0.0021724 pF, state !A | pass |
+| sg13g2_xnor2_1 | Y | B | !A | rise_power | 0.082 | 0.70 | 0.041 | slew 1.8348 ns, load 0.0021724 pF, state !A | pass |
 | sg13g2_xnor2_1 | Y | B | !A | fall_power | 0.104 | 4.77 | 0.052 | slew 1.4516 ns, load 0.0067812 pF, state !A | pass |
 | sg13g2_xnor2_1 | Y | B | A | rise_power | 0.020 | 0.38 | 0.010 | slew 0.83513 ns, load 0.16298 pF, state A | pass |
 | sg13g2_xnor2_1 | Y | B | A | fall_power | 0.029 | 0.26 | 0.015 | slew 0.02392 ns, load 0.0032985 pF, state A | pass |
 | sg13g2_buf_8 | X | A | - | rise_power | 0.200 | 0.53 | 0.100 | slew 1.1277 ns, load 0.011396 pF, state - | pass |
-| sg13g2_buf_8 | X | A | - | fall_power | 0.193 | 0.37 | 0.074 | slew 1.1277 ns, load 0.011396 pF, state - | pass |
+| sg13g2_buf_8 | X | A | - | fall_power | 0.192 | 0.37 | 0.074 | slew 1.1277 ns, load 0.011396 pF, state - | pass |
 
 Overall worst: sg13g2_a221oi_1/Y/A2/A1&B1&!B2&!C1/rise_power at slew 1.1978 ns, load 0.13365 pF, state A1&B1&!B2&!C1: 0.332 fJ (2.40 %), 0.166 of the allowance, pass.
 
-All 1140 points pass; 570 transients in 88.3 s.
+All 1140 points pass; 570 transients in 65.3 s.
