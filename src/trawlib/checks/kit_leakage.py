@@ -533,7 +533,8 @@ def report_text(command, library_path, kit_path, results, settings, primary):
         "",
         "The raw measurements hold the current that each source of the deck delivers at the operating point of "
         f"each state ({_settings_text(settings)}). A state's power is the sum of level times current over every "
-        "source, and our library writes that sum. The share of a supply pin is the part that its source delivers, "
+        "source, and our library writes that sum with each level taken against the highest, which gives the same "
+        "power because the currents sum to zero. The share of a supply pin is the part that its source delivers, "
         "and the share of the input sources is the part that they deliver into the gates of the cell. The shares "
         f"of a cell below are of its power summed over its measured states. {primary} is the primary power pin. "
         + ("" if not silent else
