@@ -40,3 +40,28 @@ The unseen-point check was not run on the seven cells here. It plans these trans
 | sg13g2_a221oi_1 | 400 | 30.5 us |
 
 Goals: the seven cells in under 10 minutes wall at -j 8 (not met); one model load a cell (met, counted by each session's sources in the workers and their children); efficiency at least 0.8 (met).
+
+## sky130hd_tt
+
+Made by `python bench/characterize.py --config configs/sky130hd_tt.toml --jobs 8 --saved --report reports/bench.md` at commit 9ac76ba.
+
+Machine: 8 processors, x86_64. Each run characterises the cells of sky130hd_tt afresh, and where the table gives its figures, then runs the unseen-point check on the library it wrote. CPU is that of the whole process tree; efficiency is CPU over wall time times the jobs. Other CPU is what the rest of the machine used meanwhile, and steal is the time the hypervisor took from the machine's processors, both read from /proc/stat, the first less the run's own CPU.
+
+| Run | Commit | Processors | Wall | CPU | Efficiency | Transients | CPU a transient (whole tree) | Model loads a cell | Other CPU | Steal |
+|---|---|---|---|---|---|---|---|---|---|---|
+| characterize -j 8 | c3b8ff0 | 8 | 309 s | 2405 s | 0.97 | 10088 | 238 ms | 1 | 12 s | 7 s |
+| check unseen -j 8 | c3b8ff0 | 8 | 61 s | 453 s | 0.93 | 126 table rows, pass | | 1 | 1 s | 2 s |
+
+Per cell, run with -j 8:
+
+| Cell | Points | Transients | ngspice CPU | CPU a transient | Doubled | Failed | Children |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 373 | 373 | 21 s | 56 ms | 0 | 0 | 115 |
+| sky130_fd_sc_hd__nand3_1 | 890 | 895 | 104 s | 116 ms | 5 | 0 | 90 |
+| sky130_fd_sc_hd__mux2_1 | 996 | 999 | 251 s | 251 ms | 3 | 0 | 64 |
+| sky130_fd_sc_hd__a221oi_1 | 5831 | 6048 | 1164 s | 192 ms | 217 | 0 | 254 |
+| sky130_fd_sc_hd__buf_8 | 315 | 315 | 194 s | 617 ms | 0 | 0 | 110 |
+| sky130_fd_sc_hd__nor2b_2 | 541 | 552 | 109 s | 198 ms | 11 | 0 | 117 |
+| sky130_fd_sc_hd__xnor2_1 | 896 | 906 | 178 s | 196 ms | 10 | 0 | 96 |
+
+Goals: the cells of sky130hd_tt in under 10 minutes wall at -j 8 (met); one model load a cell (met, counted by each session's sources in the workers and their children); efficiency at least 0.8 (met).

@@ -1,6 +1,6 @@
 # Leakage against the kit
 
-Made by `trawlib check kit configs/sg13g2_typ.toml --report reports/sg13g2_typ/kit_power.md --leakage-report reports/sg13g2_typ/kit_leakage.md` at commit 2bf97d4.
+Made by `trawlib check kit configs/sg13g2_typ.toml --report reports/sg13g2_typ/kit_power.md --leakage-report reports/sg13g2_typ/kit_leakage.md` at commit 9ac76ba.
 
 Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib` against the shipped leakage in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions are evaluated with the inputs of the state and the output level that the cell's function gives, so a condition may name the output pin. The output pin is named in 34 of the kit's 55 conditions of these cells. Both values are converted to W with the leakage_power_unit of their own file (ours 1 pW, the kit's 1 pW) and are shown in pW. The error of a state is our value less the kit's, over the kit's.
 
@@ -30,7 +30,7 @@ The median magnitude of the error over all 60 compared states is 8.07 %. The lar
 
 ## Shares of the sources
 
-The raw measurements hold the current that each source of the deck delivers at the operating point of each state (gmin 1e-18 S, reltol 0.0001). A state's power is the sum of level times current over every source, and our library writes that sum. The share of a supply pin is the part that its source delivers, and the share of the input sources is the part that they deliver into the gates of the cell. The shares of a cell below are of its power summed over its measured states. VDD is the primary power pin. VSS delivers no power in any measured state and has no column.
+The raw measurements hold the current that each source of the deck delivers at the operating point of each state (gmin 1e-18 S, reltol 0.0001). A state's power is the sum of level times current over every source, and our library writes that sum with each level taken against the highest, which gives the same power because the currents sum to zero. The share of a supply pin is the part that its source delivers, and the share of the input sources is the part that they deliver into the gates of the cell. The shares of a cell below are of its power summed over its measured states. VDD is the primary power pin. VSS delivers no power in any measured state and has no column.
 
 | cell | states measured | power pW | VDD % | inputs % |
 |---|---|---|---|---|
