@@ -361,7 +361,9 @@ def report_text(args, config, library_path, results, closing):
         f"Library `{library_path}`. Every input state of each cell is held by a copy of the cell in one deck, on "
         "supply and input sources of its own, and solved at the DC operating point by the ngspice program with "
         f"gmin at {config.section('leakage')['gmin']:g} S. The state's leakage is the sum over the sources of "
-        "each source's voltage times the current it delivers into its pin, read from a 0 V ammeter in series. "
+        "each source's voltage times the current it delivers into its pin, read from a 0 V ammeter in series, "
+        "with the voltages taken against the highest so that the sources there, whose currents are the least "
+        "exact, drop out of the sum. "
         f"A state passes within {LIMIT_PCT:g} % of that sum with its output within {RAIL_SHARE * 100:g} % of VDD "
         "of the rail the function gives. A state without a group, a group that does not name one full state, "
         "a repeated state and a missing cell fail.",
