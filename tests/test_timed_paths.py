@@ -7,6 +7,7 @@ from conftest import LIBRARY, ROOT
 from trawlib.characterize import config as config_module
 from trawlib.characterize.logic import Function
 from trawlib.power.simulate import Cell, library_cells
+from trawlib.spice.deck import seconds
 from trawlib.spice.program import DeckError
 from trawlib.study import timed_paths
 from trawlib.study.chains import Chain, Stage
@@ -113,9 +114,14 @@ def test_the_deck_waits_for_the_output_edge_of_the_path(cells, monkeypatch):
     chain = chain_of("sg13g2_buf_8", "sg13g2_inv_1:A")
     ports = {"sg13g2_buf_8": ["X", "A", "VDD", "VSS"], "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
     text = deck_text(Setting(config, LIBRARY, cells, ports, 0.1, 10.0), chain, sensitise(chain, cells))
-    assert "trig v(i0_A) val=0.6 rise=1 targ v(y) val=0.6 fall=1 td=2e-10" in text
-    assert "trig v(i0_A) val=0.6 fall=1 targ v(y) val=0.6 rise=1 td=3.2e-09" in text
-    assert "vpath i0_A 0 pwl(0 0 2e-10 0 3e-10 1.2 3.2e-09 1.2 3.3e-09 0)" in text
+    # deck times carry every digit of the double, 0.2 ns as 2.0000000000000003e-10
+    rise, fall = seconds(0.2), seconds(3.2)
+    assert f"trig v(i0_A) val=0.6 rise=1 targ v(y) val=0.6 fall=1 td={rise}" in text
+    assert f"trig v(i0_A) val=0.6 fall=1 targ v(y) val=0.6 rise=1 td={fall}" in text
+    source = next(line for line in text.splitlines() if line.startswith("vpath i0_A 0 pwl("))
+    corners = [float(word) for word in source[len("vpath i0_A 0 pwl("):-1].split()]
+    assert corners == pytest.approx([0, 0, 0.2e-9, 0, 0.3e-9, 1.2, 3.2e-9, 1.2, 3.3e-9, 0], rel=1e-12, abs=1e-24)
+    assert float(rise) == 0.2 * 1e-9 and float(fall) == 3.2 * 1e-9
 
 
 def levels(start, between, end):

@@ -111,3 +111,17 @@ def test_a_run_is_stopped_by_its_count_of_time_points(tmp_path):
     assert first == "failed" and "stopped after 50 time points" in reason
     # the next run starts afresh from the paused one
     assert second == "ok"
+
+
+@pytest.mark.parametrize("at_ns", [17.020562748477143, 0.2, 1536.123456789, 0.0])
+def test_deck_times_read_back_as_the_measured_doubles(at_ns):
+    from trawlib.spice.deck import pwl_text, seconds
+
+    assert float(seconds(at_ns)) == at_ns * 1e-9
+    assert float(pwl_text([(at_ns, 1.2)]).split()[0]) == at_ns * 1e-9
+
+
+def test_nine_digits_put_a_corner_before_the_window_end():
+    # the window end of xnor2_1 that the nine-digit deck text missed by 48 as
+    at_ns = 17.020562748477143
+    assert at_ns * 1e-9 - float(f"{at_ns * 1e-9:.9g}") == pytest.approx(4.8e-17, rel=0.05)
