@@ -516,23 +516,32 @@ the fF nodes inside a cell the default of 1e-14 C switches that control off.
 Slow inputs of cells with inner stages then give fast output edges that the
 20 ps fine step does not resolve.
 
-The committed report ``reports/sg13g2_typ/convergence.md``, made at commit
-57e6479, covers the seven cells of the config with 964 figures and 60 leakage
-states. No figure is over its allowance, and the largest change is 0.91 of it
-(buf_8 A ``rise_power`` at 2.5074 ns and 2.4 pF). The largest leakage change
-is 0.00022 % (a221oi_1 in A1&A2&B1&B2&!C1). CI runs the study on the sample.
+The committed reports of both configs, made at commit 2bf97d4, each cover the
+seven cells with 964 figures and 60 leakage states, and no figure or state is
+over its allowance. CI runs the study on each sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - ``reports/NAME/convergence.md``
+     - sg13g2_typ
+     - sky130hd_tt
+   * - Largest change
+     - 0.91 of its allowance, buf_8 A ``rise_power`` at 2.5074 ns and 2.4 pF
+     - 0.84 of its allowance, xnor2_1 A ``rise_transition`` at 1.5 ns and
+       0.5 fF
+   * - Largest leakage change
+     - 5.3e-7 %, nand3_1 in A&B&!C
+     - 0.045 %, nand3_1 in A&!B&!C
+   * - Cost
+     - 436 transients, 483.5 s of CPU in ngspice, 7 model loads, 65.3 s on 8
+       processors
+     - 440 transients, 285.7 s of CPU in ngspice, 7 model loads, 53.8 s on 8
+       processors
 
 The report ends with the cost of the study, which is its transients, their CPU
-in ngspice, the model loads and the time in all. On the twins, ``trawlib
-convergence configs/sky130hd_tt.toml -j 8`` on the work tree of commit 26371b9
-gives 964 figures, none over its allowance, the largest change 0.84 of it
-(xnor2_1 A ``rise_transition`` at 1.5 ns and 0.5 fF). Its 60 leakage states
-move by at most 0.045 % (nand3_1 in A&!B&!C). It ran 440 transients with 295.7
-s of CPU in ngspice and 7 model loads, in 53.6 s. On the same tree, ``trawlib
-convergence configs/sky130hd_tt_sample.toml`` gives 152 figures, the largest
-change 0.84 of its allowance, and at most 0.0039 % on a leakage state. ``make
-reports`` writes the study of the twins to
-``reports/sky130hd_tt/convergence.md``.
+in ngspice, the model loads and the time in all.
 
 States and groups
 -----------------
@@ -840,8 +849,13 @@ cannot run, for a missing library or raw file, a deck that ngspice does not
 load, a worker that ends without a result or a failed transient.
 
 The committed report ``reports/sg13g2_typ/unseen_energy.md``, made at commit
-ca7349b with ``-j 6``, passes at all 1,140 points of the seven cells, the
-worst at 0.166 of its allowance. An earlier run of the seven cells at ``-j 2``
+2bf97d4 with ``-j 8``, passes at all 1,140 points of the seven cells, the
+worst at 0.166 of its allowance (a221oi_1 A2 ``rise_power`` at 1.198 ns and
+134 fF, 0.332 fJ or 2.40 %). That of the twins,
+``reports/sky130hd_tt/unseen_energy.md``, made at the same commit, passes at
+all 1,140 points with 570 transients in 60.6 s, the worst at 0.317 of its
+allowance (a221oi_1 A2 ``fall_power`` at 16.7 ps and 27.1 fF, 0.635 fJ or
+9.73 %). An earlier run of the seven cells at ``-j 2``
 on two cores, with the code of commit a9b7e62, passed in the same way and took
 303 s. The table gives the transients of each cell in that run, their
 simulated time (the length of all transients of the cell together) and their
@@ -883,9 +897,6 @@ CPU time in ngspice.
      - 5
      - 0.5
      - 7.9
-
-``make reports`` writes the check of the twins to
-``reports/sky130hd_tt/unseen_energy.md``.
 
 With the patch of ``drop_cv2`` or of ``xnor2_swap_rise_fall`` applied to a
 copy and the sample rebuilt, the check on buf_8 and on xnor2_1 must miss the
@@ -952,14 +963,18 @@ CI runs the second simulations on the sample only. On the twins' sample,
 ``trawlib check second configs/sky130hd_tt_sample.toml`` passes all 12 decks,
 the worst figure 0.271 % from its deck.
 
-On the seven twins the check has one known miss. ``trawlib check second
-configs/sky130hd_tt.toml`` on the first library of the twins finds inv_1
-``fall_power`` at pin A, 1.5 ns and 9.52 fF, at −3.103 aJ in the library
-against −3.243 aJ in the deck. The point is the one where rise and fall differ
-most, which for inv_1 puts ``fall_power`` near zero, and the 1 % bound has no
-absolute floor. The deck's own figure is not settled there either, and with its
-step at 20, 5 and 1 ps it gives −3.26, −5.16 and −5.27 aJ. Every other figure
-of the seven twins passes.
+On the seven twins the check has one known miss, which stands unmended.
+``trawlib check second configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__inv_1``
+on the committed library at commit 24aa3d2 finds inv_1 ``fall_power`` at pin A,
+1.5 ns and 9.52 fF, at −3.103 aJ in the library against −3.243 aJ in the deck
+(4.53 %). The point is the one where rise and fall differ most, which for
+inv_1 puts ``fall_power`` near zero (its ``rise_power`` there is 7.88 fJ), and
+the 1 % bound has no absolute floor. The deck's own figure is not settled there
+either, and on the first library of the twins it gave −3.26, −5.16 and
+−5.27 aJ with its step at 20, 5 and 1 ps. The 2.2 aJ between the library and
+the finest deck lies far inside the 0.05 fJ floor of the convergence study and
+the 2 fJ of the unseen-point check. Every other figure of the seven twins
+passed on the first library.
 
 Leakage check
 ~~~~~~~~~~~~~
@@ -990,7 +1005,10 @@ worst state, and ``--report`` writes them as a table. The bound is small
 because both sides solve the same circuit with the same models, and it still
 catches a factor of 2, a state written under the wrong ``when``, a current read
 from the wrong source and the default ``gmin`` on sky130. ``make test`` runs it
-on the sample of each config.
+on the sample of each config. On the committed library of the twins,
+``trawlib check leakage configs/sky130hd_tt.toml -j 8`` at commit 3660c36
+passes all 60 states in 15.2 s, the worst a221oi_1 in A1&!A2&B1&B2&!C1 at
+5.47e-4 %.
 
 Completeness
 ~~~~~~~~~~~~
@@ -1041,8 +1059,9 @@ plus fall energy together with the rise plus fall energy of that input-pin
 group at the same slew, in both libraries. The report names such a match
 ``X + A Y``, the output group X with the input-pin group Y of pin A, and
 counts the points where an input-pin group is added. The rule holds for both
-kits. The committed ``reports/sg13g2_typ/kit_power.md`` (commit ca7349b) was
-made before it.
+kits. On sg13g2 it moves mux2_1 X from S from 38 % and 51 % in the report of
+commit ca7349b to 5.8 % and 2.5 %, and the median over all points from 8.93 %
+to 7.47 %.
 
 Only the sum of rise and fall is compared, as its error in percent of the
 kit's sum. Under the rule of `Energy of each edge`_ the two edges apart are not
@@ -1076,14 +1095,45 @@ a library whose leakage disagrees with its raw file, in a state written or
 left out, fails the command.
 
 ``make reports`` writes both reports of each config to
-``reports/NAME/kit_power.md`` and ``reports/NAME/kit_leakage.md``, where those
-of the twins hold their figures. The leakage report made at commit 57e6479
-(``reports/sg13g2_typ/kit_leakage.md``) compares all 60 states of sg13g2.
-Every cell lies below the kit, its ``cell_leakage_power`` by 7.9 % (buf_8) to
-10.9 % (nand3_1). The median error magnitude is 8.07 %, and the worst state is
-a221oi_1 with only B1 high, 113.9 pW against 154.7 pW (−26.4 %). The inputs
-deliver 5.8 % (buf_8) to 38.7 % (a221oi_1) of a cell's leakage summed over its
-states.
+``reports/NAME/kit_power.md`` and ``reports/NAME/kit_leakage.md``. The table
+gives the medians of the reports made at commit 9ac76ba.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Median error magnitude
+     - sg13g2
+     - sky130_fd_sc_hd
+   * - Power, rise plus fall, all points
+     - 7.47 % of 1,834
+     - 9.49 % of 1,743
+   * - Power, output groups
+     - 7.50 %
+     - 8.60 %
+   * - Power, input-pin groups
+     - 4.64 %
+     - 99.85 %
+   * - Leakage, all states
+     - 8.07 % of 60
+     - 43.30 % of 60
+
+Every sg13g2 cell lies below the kit, its ``cell_leakage_power`` by 7.9 %
+(buf_8) to 10.9 % (nand3_1), and the worst state is a221oi_1 with only B1
+high, 113.9 pW against 154.7 pW (−26.4 %). The inputs deliver 5.8 % (buf_8) to
+38.7 % (a221oi_1) of a cell's leakage summed over its states.
+
+The twins' input-pin groups hold the difference of two large edges. Over
+their points the kit's rise plus fall has a median magnitude of 0.72 fJ
+against 4.47 fJ for the larger edge, so their relative errors are large where
+the energies are not. Their leakage agrees with the kit where the output is
+high (inv_1 with A low, +4.7 %) and differs where it is low, where VPB
+delivers 91 % to 97 % of each cell's leakage through the body of the p-device
+that is off (inv_1 with A high, 2.708 pW against the kit's 10.46 pW). The
+``cell_leakage_power`` of the twins lies from −72.7 % (inv_1) to +115.8 %
+(buf_8) of the kit's, and the worst state is a221oi_1 with every input high,
+2.701 pW against 0.1882 pW. signoff's own leakage items, which simulate the
+library's states with all sources, pass on every twin (section `Signoff`_).
 
 
 Signoff
@@ -1355,10 +1405,44 @@ configs/sky130hd_tt.toml -j 8`` on the tree of commit 7d9695b, ran 10,088
 transients with 2,168.6 s of CPU in ngspice in 5 min 43 s, with one model
 load a cell. a221oi_1 took 6,048 of the transients, and 217 of its points
 doubled a window. That tree still wrote deck times with nine digits (see
-`Windows`_). One model load of sky130 costs about 7.5 s of CPU, so every deck
-that the ``ngspice`` program runs on sky130 counts, in the second
-simulations and the leakage check alike. ``make bench`` writes the section of
-the twins in ``reports/bench.md``.
+`Windows`_). One model load of sky130 costs 8 to 10 s of CPU (three runs of
+``ngspice -b`` on a deck that loads the models and solves one operating point
+of inv_1), so every deck that the ``ngspice`` program runs on sky130 counts,
+in the second simulations and the leakage check alike.
+
+The benchmark of the twins in ``reports/bench.md`` characterised them afresh
+at commit c3b8ff0 on an otherwise idle machine of 8 processors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Seven twins, ``-j 8``
+     - Measured
+     - Goal
+   * - Wall time
+     - 309 s
+     - under 10 min
+   * - Transients
+     - 10,088
+     -
+   * - CPU of the whole process tree a transient
+     - 238 ms
+     -
+   * - Parallel efficiency
+     - 0.97
+     - at least 0.8
+   * - Model loads a cell, measured
+     - 1
+     - 1
+   * - Unseen-point check, ``-j 8``
+     - 61 s, 126 table rows, pass
+     -
+
+a221oi_1 takes 6,048 of the transients and 1,164 s of the 2,021 s of ngspice
+CPU. The transients of every cell and the points that doubled a window are
+those of the first characterisation, so the nine-digit deck times doubled no
+window of the twins at the config's own settings.
 
 The seven sg13g2 cells cannot be characterised afresh in CI within 40 minutes
 on two cores: their characterisation alone took 44.1 minutes at ``-j 2``. ``make
@@ -1448,6 +1532,14 @@ alone on one processor.
      - 53.6 s, 440 transients, 295.7 s of CPU in ngspice
    * - ``signoff run signoff/sky130hd_tt.toml`` at commit 05bb6a8
      - 15 s
+   * - ``make lib JOBS=8`` at commit 30b2294, which made both committed
+       libraries (extraction, characterisation and both builds of each kit;
+       the library of the twins was then built again by ``trawlib build`` with
+       the sample's cells last in its config)
+     - 15 min 51 s; sg13g2 12,417 transients and 4,685.4 s of CPU in
+       ngspice, the twins 10,088 transients and 1,977.0 s
+   * - ``make reports JOBS=8`` at commit 2bf97d4, both libraries
+     - 4 min 18 s
 
 
 CI run

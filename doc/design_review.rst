@@ -123,7 +123,8 @@ or run that covers it.
        its toggling pin in both libraries, and draws the per-edge errors in a
        second, labelled histogram.
      - ``tests/test_kit_power.py``. ``reports/sg13g2_typ/kit_power.md``
-       (median 8.93 % over 1,834 points at commit ca7349b).
+       (median 7.47 % over 1,834 points at commit 9ac76ba) and
+       ``reports/sky130hd_tt/kit_power.md`` (9.49 % over 1,743 points).
    * - R9
      - Grouping at 2 %, probes at interval midpoints only, which leave the
        cell centres unprobed, and integration at 0.5 % together exceeded the

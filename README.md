@@ -66,7 +66,7 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 
 ## Why libngspice
 
-ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the kit's device models (PSP through OSDI modules on sg13g2, BSIM4 on sky130) and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`, in children forked after that load. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Every `source` of a deck is counted as a model load, by the worker and by each child, and the raw file of a cell gives the largest count (`model_loads`). Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default. That `.spiceinit` is the kit's own file followed by this line. The sky130A kit ships no `.spiceinit`, so its `libs.tech/ngspice/spinit` takes that place, which sets `ngbehavior=hsa`, the compatibility mode that its models need, and `ng_nomodcheck`. A sky130 model load costs about 7.5 s of CPU (the first characterisation of the twins, at commit 7d9695b's tree), and every deck that the `ngspice` program runs on sky130 pays it again. The `ngspice` program runs only the independent decks of the second simulations, the leakage check and the timed paths.
+ngspice is driven through its shared library by trawlib's own ctypes binding (`src/trawlib/spice/ngspice.py`), not through the `ngspice` program. A worker loads the library once per cell, sources one deck with the kit's device models (PSP through OSDI modules on sg13g2, BSIM4 on sky130) and the extracted netlist, and then runs each point by `alter` of the sources and the load followed by `tran`, in children forked after that load. The models and OSDI modules are therefore loaded once per cell instead of once per point, and the waveforms are read from memory instead of from files. Every `source` of a deck is counted as a model load, by the worker and by each child, and the raw file of a cell gives the largest count (`model_loads`). Each worker runs ngspice with one thread (`set num_threads=1` in its run folder's `.spiceinit`), because ngspice 45 starts two OpenMP threads by default. That `.spiceinit` is the kit's own file followed by this line. The sky130A kit ships no `.spiceinit`, so its `libs.tech/ngspice/spinit` takes that place, which sets `ngbehavior=hsa`, the compatibility mode that its models need, and `ng_nomodcheck`. A sky130 model load costs 8 to 10 s of CPU (three runs of `ngspice -b` on a deck that loads the models and solves one operating point of sky130_fd_sc_hd__inv_1), and every deck that the `ngspice` program runs on sky130 pays it again. The `ngspice` program runs only the independent decks of the second simulations, the leakage check and the timed paths.
 
 ## Layout
 
