@@ -21,9 +21,9 @@ def integration_options(simulation):
 
 
 def seconds(value_ns):
-    # the shortest text that reads back as the same double, so that a corner in the deck falls on the very
-    # time that the caller measures from: nine digits left xnor2_1's window end 48 as after the next edge's corner
-    return repr(float(value_ns) * 1e-9)
+    # every digit of the double, so that a corner in the deck falls on the very time that the caller
+    # measures from: nine digits left xnor2_1's window end 48 as after the next edge's corner
+    return f"{value_ns * 1e-9:.17g}"
 
 
 def pwl_text(pairs):
