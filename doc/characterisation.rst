@@ -1545,5 +1545,72 @@ alone on one processor.
 CI run
 ------
 
-This section lists the measured steps of ``make test`` on a clean clone on
-two cores, each ``signoff run`` among them.
+The table lists the measured steps of ``make test`` on a clean clone of
+commit 0d34ec5, run by ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`` on two processors, with each line of its output stamped with the
+time since the start. A step's time runs from its first command to the first
+command of the next step, so the rows add up to the whole. ``make test`` took
+1,511 s (25.2 minutes) and exited 0, under the 40 minutes that CI may take.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 62 16 22
+
+   * - Step
+     - Time
+     - Figures
+   * - set-up: ``.venv`` and ``pip install`` with an empty HOME
+     - 50.6 s
+     -
+   * - ``signoff extract`` of the sg13g2 cells
+     - 4.6 s
+     -
+   * - sg13g2 sample characterised afresh
+     - 376.1 s
+     - 2,075 transients, 698.7 s of CPU in ngspice
+   * - sg13g2 library assembled by subset and merge
+     - 0.9 s
+     -
+   * - ``signoff extract`` of the twins
+     - 5.0 s
+     -
+   * - sky130_fd_sc_hd sample characterised afresh
+     - 145.9 s
+     - 1,458 transients, 231.9 s of CPU in ngspice
+   * - library of the twins assembled by subset and merge
+     - 0.8 s
+     -
+   * - chain study of 30 chains: simulation, report and ranking
+     - 127.2 s
+     - 92.0 s, 5.2 s and 30.0 s
+   * - unit tests
+     - 388.5 s
+     - 1,147 passed
+   * - sg13g2 checks: completeness, unseen points, second simulations,
+       leakage, convergence, kit comparison of the library and of the sample
+     - 100.8 s
+     - unseen 22.7 s, second 36.1 s, convergence 33.2 s
+   * - sky130_fd_sc_hd checks, the same
+     - 167.1 s
+     - unseen 18.4 s, second 100.9 s, leakage 10.2 s, convergence 28.8 s
+   * - timed paths of 20 chains
+     - 26.0 s
+     - 40 rows, worst 7.950 %
+   * - ``make power``, three designs
+     - 4.8 s
+     - 0 of 138 figures miss 1 %
+   * - ``signoff run signoff/sg13g2_typ.toml``, with three planted faults
+     - 84.7 s
+     - SIGNOFF OPEN, the flip-flop's row open; faults 3 of 3 in 54 s
+   * - ``signoff run signoff/sky130hd_tt.toml``
+     - 28.0 s
+     - SIGNOFF PASS, arcs 486 of 486
+   * - whole ``make test``
+     - 1,511 s
+     -
+
+The second simulations of the twins take 100.9 s for 18 figures in 12 decks,
+each of which loads the sky130 models again at 8 to 10 s of CPU (section
+`Run time`_). The steps of the twins alone (extraction, sample, assembly,
+checks and signoff) take 346.8 s, and their unit tests are part of the
+388.5 s.

@@ -283,8 +283,10 @@ or run that covers it.
        cores, step by step with each signoff run. The twins enter CI with a
        sample of two cells (nor2b_2 and xnor2_1), and further corners enter
        CI only when a measured run leaves room for them under 40 minutes.
-     - The CI table of the chapter "Characterisation" (section "CI run") and
-       the measured run of a clean clone that it records.
+     - The CI table of the chapter "Characterisation" (section "CI run"):
+       a clean clone of commit 0d34ec5 on two processors took 1,511 s with
+       both libraries, its 15 steps adding up to the whole, each signoff run
+       among them (84.7 s and 28.0 s).
    * - S1
      - Starting each point from DC overstates the energy of repeated toggles
        in stacked cells, because the first edge also charges floating stack
