@@ -79,13 +79,19 @@ def test_hidden_lookup_off_our_grid_in_last_interval():
     assert point.sum_error == pytest.approx(-12.5)
 
 
-def test_kit_point_outside_our_grid_is_counted(tmp_path):
+def kit_with_slews(tmp_path, cell, pin, slews, name):
+    """A copy of the kit with the slew index of the first power group of a pin replaced."""
     library = parse_file(KIT)
-    group = library.find("cell", "case_inv_1").find("pin", "Y").groups("internal_power")[0]
+    group = library.find("cell", cell).find("pin", pin).groups("internal_power")[0]
     for table in group.groups():
-        table.complex_attribute("index_1").values = ['"0.1, 0.5"']
-    kit = tmp_path / "wide.lib"
+        table.complex_attribute("index_1").values = [slews]
+    kit = tmp_path / name
     kit.write_text(write_text(library))
+    return kit
+
+
+def test_kit_point_outside_our_grid_is_counted(tmp_path):
+    kit = kit_with_slews(tmp_path, "case_inv_1", "Y", '"0.1, 0.5"', "wide.lib")
     points = kit_power.compare(OURS, kit, ["case_inv_1"])[0].points
     assert [point.outside for point in points] == [False, False, True, True]
     # extrapolated from our last slew interval, 6.5 at 0.2 ns and 12 at 0.4 ns
@@ -93,12 +99,7 @@ def test_kit_point_outside_our_grid_is_counted(tmp_path):
 
 
 def test_kit_point_outside_the_kit_input_grid_is_counted(tmp_path):
-    library = parse_file(KIT)
-    group = library.find("cell", "case_mux2_1").find("pin", "S").groups("internal_power")[0]
-    for table in group.groups():
-        table.complex_attribute("index_1").values = ['"0.1, 0.2"']
-    kit = tmp_path / "short_input.lib"
-    kit.write_text(write_text(library))
+    kit = kit_with_slews(tmp_path, "case_mux2_1", "S", '"0.1, 0.2"', "short_input.lib")
     found = {(item.group.owner, item.group.related, item.group.when): item
              for item in kit_power.compare(OURS, kit, ["case_mux2_1"])}
     assert [point.outside for point in found[("X", "S", "!A0&A1")].points] == [False, False, True, True]
