@@ -81,6 +81,8 @@ def test_two_grids_in_one_cell_are_refused():
 def test_garbled_or_missing_cell_fails():
     with pytest.raises(KitError, match="case_and2_1"):
         case_kit("cell").grid("case_and2_1")
+    with pytest.raises(KitError, match="case_or2_1: .*no index_2"):
+        case_kit("cell").grid("case_or2_1")
     with pytest.raises(KitError, match="no cell nokit_inv_1"):
         case_kit("cell").grid("nokit_inv_1")
 

@@ -152,7 +152,7 @@ class Kit:
     def _cell_index(self, name, table, which):
         try:
             values = tuple(float(value) for value in table.table(which))
-        except ValueError as error:
+        except (KeyError, ValueError) as error:
             raise KitError(f"{self.liberty_path}: cell {name}: {error}") from None
         if placeholder(values):
             raise KitError(f"{self.liberty_path}: cell {name} has a {table.name} table with the placeholder {which} "

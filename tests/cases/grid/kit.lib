@@ -146,4 +146,23 @@ library (grid_case) {
       }
     }
   }
+  cell (case_or2_1) {
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (X) {
+      direction : output;
+      function : "A+B";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_placeholder) {
+          index_1 ("0.01, 0.1, 1.5");
+          values ("1, 2, 3");
+        }
+      }
+    }
+  }
 }
