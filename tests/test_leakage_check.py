@@ -9,11 +9,12 @@ from trawlib.characterize.config import Supply
 from trawlib.characterize.kit import Kit
 from trawlib.characterize.logic import Function
 from trawlib.checks import leakage
-from trawlib.liberty import parse_text
+from trawlib.liberty import parse_file, parse_text
 from trawlib.spice.program import DeckError, read_operating_point
 
 ROOT = Path(__file__).parent.parent
 SAMPLE = ROOT / "configs" / "sg13g2_typ_sample.toml"
+SAMPLE_LIBRARY = ROOT / "lib" / "trawlib_sg13g2_typ_sample_1p20V_25C.lib"
 SUPPLIES = [Supply("VDD", 1.2, True), Supply("VSS", 0.0, False)]
 INVERTER = leakage.Bench("sg13g2_inv_1", ["A"], "Y", ["Y", "A", "VDD", "VSS"], SUPPLIES, 1.2)
 
@@ -300,11 +301,12 @@ def test_a_listed_cell_passes_only_without_leakage(monkeypatch):
     config = config_module.load(SAMPLE)
     kit = Kit(config)
     without = parse_text('library (x) { cell (sg13g2_buf_8) { area : 1; } }')
-    results = leakage.check_cell(config, kit, without, 1e-12, "sg13g2_buf_8", Path("unused"), listed=True)
-    assert [(item.listed, item.passed) for item in results] == [(True, True)]
+    plan, results = leakage.plan_cell(config, kit, without, 1e-12, "sg13g2_buf_8", listed=True)
+    assert plan is None and [(item.listed, item.passed) for item in results] == [(True, True)]
     assert "left out, listed as arc:sg13g2_buf_8/leakage" in results[0].line()
     with_leakage = parse_text('library (x) { cell (sg13g2_buf_8) { cell_leakage_power : 1; } }')
-    results = leakage.check_cell(config, kit, with_leakage, 1e-12, "sg13g2_buf_8", Path("unused"), listed=True)
+    plan, results = leakage.plan_cell(config, kit, with_leakage, 1e-12, "sg13g2_buf_8", listed=True)
+    assert plan is None
     assert not results[0].passed and "on the pending list, but the cell has leakage" in results[0].reason
     with pytest.raises(leakage.LeakageError, match="no state was compared"):
         leakage.worst([leakage.Result("sg13g2_buf_8", "-", listed=True)])
@@ -317,3 +319,52 @@ def test_a_state_past_the_limit_says_miss_and_a_passing_one_does_not():
     assert past.line().endswith("miss")
     assert within.line().endswith("pass") and "miss" not in within.line()
     assert failed.line().endswith("fail: no leakage_power group")
+
+
+def sample_check(cells, run_root, jobs, target=leakage.bench_worker):
+    config = config_module.load(SAMPLE)
+    library = parse_file(SAMPLE_LIBRARY)
+    return leakage.check_cells(config, Kit(config), library, leakage.power_unit(library), cells,
+                               dict.fromkeys(cells, False), run_root, jobs, target)
+
+
+def test_results_do_not_depend_on_jobs(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    cells = ["sg13g2_xnor2_1", "sg13g2_buf_8"]
+    serial = sample_check(cells, tmp_path / "one", 1)
+    parallel = sample_check(cells, tmp_path / "two", 2)
+    assert serial == parallel
+    assert [item.cell for item in parallel] == ["sg13g2_xnor2_1"] * 4 + ["sg13g2_buf_8"] * 2
+    assert all(not item.reason and item.simulated > 0 for item in parallel)
+    assert sorted(folder.name for folder in (tmp_path / "two").iterdir()) == sorted(cells)
+
+
+def stray_subcircuit(job, link, slots):
+    """xnor2_1's deck also names a subcircuit that no netlist holds."""
+    config, bench, run_dir = job
+    if bench.cell == "sg13g2_xnor2_1":
+        bench.text = lambda fields, text=bench.text: text(fields).replace("\n.end", "\nxstray stray nowhere\n.end")
+    return leakage.simulate(config, bench, run_dir)
+
+
+def crash(job, link, slots):
+    if job[1].cell == "sg13g2_xnor2_1":
+        os._exit(3)
+    return leakage.bench_worker(job, link, slots)
+
+
+@pytest.mark.parametrize(
+    "target, reason",
+    [(stray_subcircuit, "DeckError: leakage_check.sp: Error: unknown subckt"), (crash, "exit code 3")],
+    ids=["deck error", "crash"],
+)
+def test_a_failed_worker_fails_every_state_of_its_cell(tmp_path, monkeypatch, target, reason):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    results = sample_check(["sg13g2_buf_8", "sg13g2_xnor2_1"], tmp_path, 2, target)
+    assert [(item.cell, item.passed) for item in results] == ([("sg13g2_buf_8", True)] * 2
+                                                              + [("sg13g2_xnor2_1", False)] * 4)
+    for item in results[2:]:
+        assert item.simulated is None and reason in item.reason
+        assert item.line().startswith("sg13g2_xnor2_1") and "fail: " in item.line()

@@ -4,17 +4,17 @@ import math
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import Kit, KitError
-from trawlib.characterize.logic import FunctionError
+from trawlib.characterize.logic import Function, FunctionError
 from trawlib.checks.pending import pending_keys
 from trawlib.liberty import Attribute, LibertyError, parse_file, unquote
 from trawlib.reporting import provenance, write_report
 from trawlib.spice.deck import template
+from trawlib.spice.pool import run_workers
 from trawlib.spice.program import DeckError, run_operating_point
 
 LIMIT_PCT = 2.0
@@ -310,8 +310,23 @@ def compare_cell(cell, inputs, function, vdd, written, problems, readings, failu
     return results
 
 
-def check_cell(config, kit, library, unit, name, run_dir, listed=False):
-    """Results of one cell: each state against its own operating point, and the faults of its groups.
+@dataclass
+class Plan:
+    """One cell's bench and the states its groups write, judged once its readings are back."""
+
+    bench: Bench
+    function: Function
+    written: dict
+    problems: list
+
+    def results(self, readings, failure=""):
+        bench = self.bench
+        return compare_cell(bench.cell, bench.inputs, self.function, bench.vdd, self.written, self.problems,
+                            readings, failure)
+
+
+def plan_cell(config, kit, library, unit, name, listed=False):
+    """The Plan of one cell, or None and the cell's results when it has nothing to simulate.
 
     A cell whose leakage is left out and listed on the pending list gives one listed row, and fails if it
     carries leakage all the same.
@@ -320,21 +335,52 @@ def check_cell(config, kit, library, unit, name, run_dir, listed=False):
         cell = kit.cell(name)
         bench = Bench(name, cell.inputs, cell.output, cell.ports, config.supplies, config.vdd)
     except (KitError, FunctionError, LeakageError) as error:
-        return [Result(name, "-", reason=str(error))]
+        return None, [Result(name, "-", reason=str(error))]
     group = library.find("cell", name)
     if group is None:
-        return [Result(name, "-", reason="cell not in the library")]
+        return None, [Result(name, "-", reason="cell not in the library")]
     if listed:
         if group.groups("leakage_power") or group.attribute("cell_leakage_power") is not None:
-            return [Result(name, "-", reason=f"arc:{name}/leakage is on the pending list, but the cell has leakage")]
-        return [Result(name, "-", listed=True)]
+            reason = f"arc:{name}/leakage is on the pending list, but the cell has leakage"
+            return None, [Result(name, "-", reason=reason)]
+        return None, [Result(name, "-", listed=True)]
     power_pins = [supply.pin for supply in config.power_supplies]
     written, problems = written_states(group, cell.inputs, unit, power_pins)
-    try:
-        readings, failure = simulate(config, bench, run_dir), ""
-    except (DeckError, LeakageError, config_module.ConfigError, OSError) as error:
-        readings, failure = None, str(error)
-    return compare_cell(name, cell.inputs, cell.function, config.vdd, written, problems, readings, failure)
+    return Plan(bench, cell.function, written, problems), []
+
+
+def bench_worker(job, link, slots):
+    """One cell's readings, simulated in a worker of its own."""
+    return simulate(*job)
+
+
+def simulate_benches(config, benches, run_root, slots, target=bench_worker):
+    """Readings of each bench by cell, and the reason of each cell that gave none.
+
+    One worker a cell runs its deck in its own run folder, and at most slots run at a time.
+    """
+    jobs = [(bench.cell, len(bench.states), (config, bench, run_root / bench.cell)) for bench in benches]
+    outcome = run_workers(jobs, slots, target,
+                          expected=(DeckError, LeakageError, config_module.ConfigError, OSError))
+    failures = {}
+    for name, text in outcome.failures:
+        # a traceback goes to stderr whole, its last line into the report
+        print(f"{name}: {text}", file=sys.stderr)
+        failures[name] = text.strip().splitlines()[-1]
+    return outcome.results, failures
+
+
+def check_cells(config, kit, library, unit, cells, listed, run_root, slots, target=bench_worker):
+    """Results of every cell in the order given, the same for any slots and any order the runs end in."""
+    plans, results = {}, {}
+    for name in cells:
+        plans[name], results[name] = plan_cell(config, kit, library, unit, name, listed[name])
+    readings, failures = simulate_benches(config, [plan.bench for plan in plans.values() if plan is not None],
+                                          run_root, slots, target)
+    for name, plan in plans.items():
+        if plan is not None:
+            results[name] = plan.results(readings.get(name), failures.get(name, ""))
+    return [result for name in cells for result in results[name]]
 
 
 def command_text(args):
@@ -391,20 +437,15 @@ def check(args):
     unit = power_unit(library)
     kit = Kit(config)
 
-    # every cell, a few at a time
+    # every cell, one worker each
     run_root = Path("build/run") / config.name / "leakage_check"
     rows = [key[len("arc:"):] for key in pending_keys(getattr(args, "pending", "signoff/pending"), LeakageError)
             if key.startswith("arc:")]
     listed = {name: any(fnmatch.fnmatchcase(f"{name}/leakage", row) for row in rows if row != "*") for name in cells}
-    results = []
-    with ThreadPoolExecutor(max_workers=getattr(args, "jobs", 1)) as pool:
-        runs = pool.map(lambda name: check_cell(config, kit, library, unit, name, run_root / name, listed[name]),
-                        cells)
-        for cell_results in runs:
-            for result in cell_results:
-                print(result.line())
-            sys.stdout.flush()
-            results += cell_results
+    results = check_cells(config, kit, library, unit, cells, listed, run_root, getattr(args, "jobs", 1))
+    for result in results:
+        print(result.line())
+    sys.stdout.flush()
 
     # verdict and worst state
     failed = [result for result in results if not result.passed]
