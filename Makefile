@@ -3,14 +3,20 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 # the libraries: configs/NAME.toml, its CI sample configs/NAME_sample.toml and signoff/NAME.toml
-LIBRARIES := sg13g2_typ sky130hd_tt
+# CI checks the first two on their samples in full, and the further corners on their inv_1 samples
+MAIN_LIBRARIES := sg13g2_typ sky130hd_tt
+CORNER_LIBRARIES := sg13g2_slow sg13g2_fast
+LIBRARIES := $(MAIN_LIBRARIES) $(CORNER_LIBRARIES)
+# the sg13g2 corner set, slowest first
+CORNER_SET := configs/sg13g2_slow.toml configs/sg13g2_typ.toml configs/sg13g2_fast.toml
+POWER_CASES := tests/cases/power
 # the library of the chain study
 CONFIG := configs/sg13g2_typ.toml
 toml_of = $(shell $(PYTHON) -c 'import tomllib; value = tomllib.load(open("$(1)", "rb"))["$(2)"]; print(" ".join(value) if isinstance(value, list) else value)')
 cells_of = $(call toml_of,$(1),cells)
 library_of = $(call toml_of,$(1),library)
 
-.PHONY: setup extract characterize lib sample unit checks power study-ci study reports outside signoff test bench clean
+.PHONY: setup extract characterize lib sample unit checks power corners study-ci study reports outside signoff test bench clean
 
 $(BIN)/trawlib: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -48,7 +54,7 @@ unit: setup extract
 	$(BIN)/python -m pytest -q
 
 # the simulating checks run on the cells simulated in this build
-checks: $(addprefix checks-,$(LIBRARIES))
+checks: $(addprefix checks-,$(MAIN_LIBRARIES)) $(addprefix corner-checks-,$(CORNER_LIBRARIES))
 	$(BIN)/trawlib check paths $(CONFIG) -j $(JOBS) --report build/reports/sg13g2_typ/timed_paths.md
 	$(MAKE) power
 checks-%: setup
@@ -61,8 +67,21 @@ checks-%: setup
 	$(BIN)/trawlib check kit configs/$*_sample.toml --report build/reports/$*/kit_power_sample.md \
 	  --leakage-report build/reports/$*/kit_leakage.md
 
+corner-checks-%: setup
+	$(BIN)/trawlib check complete configs/$*.toml
+	$(BIN)/trawlib check unseen configs/$*_sample.toml -j $(JOBS) --report build/reports/$*/unseen_energy.md
+	$(BIN)/trawlib check leakage configs/$*_sample.toml -j $(JOBS) --report build/reports/$*/leakage.md
+
+# the check across corners, and OpenSTA on the small design at every corner with the activities of its vectors
+corners: setup
+	$(BIN)/trawlib check corners $(CORNER_SET) --report build/reports/corners.md
+	mkdir -p build/power
+	$(BIN)/trawlib vcd build/lib/$(call library_of,configs/sg13g2_typ.toml).lib $(POWER_CASES)/small_logic_mapped.v \
+	  $(POWER_CASES)/small_logic.vec -o build/power/corners_small_logic.vcd
+	$(BIN)/trawlib check sta-corners $(CORNER_SET) --netlist $(POWER_CASES)/small_logic_mapped.v \
+	  --vcd build/power/corners_small_logic.vcd --report build/reports/sta_corners.md
+
 # the own power sum against OpenSTA, on designs mapped to each seven-cell library
-POWER_CASES := tests/cases/power
 # library:design:vectors
 POWER_DESIGNS := $(call library_of,configs/sg13g2_typ.toml):small_logic_mapped:small_logic \
   $(call library_of,configs/sg13g2_typ.toml):every_cell:every_cell \
@@ -108,8 +127,10 @@ bench: setup extract
 	$(BIN)/python bench/parse.py --report reports/bench_parse.md
 	$(BIN)/python bench/characterize.py --config configs/sg13g2_typ.toml --jobs 8 2 --report reports/bench.md
 	$(BIN)/python bench/characterize.py --config configs/sky130hd_tt.toml --jobs 8 --report reports/bench.md
+	$(BIN)/python bench/characterize.py --config configs/sg13g2_slow.toml --jobs 8 --report reports/bench.md
+	$(BIN)/python bench/characterize.py --config configs/sg13g2_fast.toml --jobs 8 --report reports/bench.md
 
-test: sample study-ci unit checks signoff
+test: sample study-ci unit checks corners signoff
 
 clean:
 	rm -rf build

@@ -2,23 +2,25 @@
 
 trawlib is a Python library and command-line tool for Liberty files and for characterising the power of standard cells. It reads and writes Liberty with an exact round trip, and it characterises the delay, transition, internal power, hidden power and state leakage of standard cells with ngspice. Every number in a written library comes from trawlib's own ngspice runs on the kit's layouts extracted with capacitances.
 
-There are two libraries, each with its config in `configs/` and its committed copy in `lib/`:
+There are four libraries, each with its config in `configs/` and its committed copy in `lib/`:
 
 | Library | Kit and corner | Cells |
 |---|---|---|
 | `trawlib_sg13g2_typ_1p20V_25C` | ihp-sg13g2, process tt, 1.20 V, 25 C | sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8 |
+| `trawlib_sg13g2_slow_1p08V_125C` | ihp-sg13g2, process ss, 1.08 V, 125 C | the same seven sg13g2 cells |
+| `trawlib_sg13g2_fast_1p32V_m40C` | ihp-sg13g2, process ff, 1.32 V, -40 C | the same seven sg13g2 cells |
 | `trawlib_sky130hd_tt_1p80V_25C` | sky130A sky130_fd_sc_hd, process tt, 1.80 V, 25 C | the twins sky130_fd_sc_hd__inv_1, __nand3_1, __mux2_1, __a221oi_1, __nor2b_2, __xnor2_1, __buf_8 |
 
-Beside each lies the library of its CI sample, built from the same raw measurements: `lib/trawlib_sg13g2_typ_sample_1p20V_25C.lib` (nor2b_2, xnor2_1 and buf_8) and `lib/trawlib_sky130hd_tt_sample_1p80V_25C.lib` (nor2b_2 and xnor2_1). Whatever is not built yet stands on `signoff/pending`.
+Beside each lies the library of its CI sample, built from the same raw measurements: `lib/trawlib_sg13g2_typ_sample_1p20V_25C.lib` (nor2b_2, xnor2_1 and buf_8), `lib/trawlib_sg13g2_slow_sample_1p08V_125C.lib` and `lib/trawlib_sg13g2_fast_sample_1p32V_m40C.lib` (inv_1) and `lib/trawlib_sky130hd_tt_sample_1p80V_25C.lib` (nor2b_2 and xnor2_1). The three sg13g2 libraries are one corner set, which `trawlib check corners` and OpenSTA read together. Whatever is not built yet stands on `signoff/pending`.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make lib` | set-up, extraction, characterisation of the seven cells of each kit, and each library and its sample library in `build/lib/` with their copies in `lib/` (`make lib-sg13g2_typ` or `make lib-sky130hd_tt` for one of them) |
-| `make test` | set-up, then each sample characterised afresh, each seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA among them) and `signoff run` on each library |
+| `make lib` | set-up, extraction, characterisation of the seven cells of each library, and each library and its sample library in `build/lib/` with their copies in `lib/` (`make lib-NAME` for one of them, NAME being sg13g2_typ, sg13g2_slow, sg13g2_fast or sky130hd_tt) |
+| `make test` | set-up, then each sample characterised afresh, each seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA and the check across corners among them) and `signoff run` on each library |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. The seven sg13g2 cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises each sample afresh and takes the other cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade in `reports/NAME/` for each library by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven sg13g2 cells at `-j 8` and `-j 2` and of the twins at `-j 8` into `reports/bench.md`, which keeps a section a config.
+Both create `.venv` with Python 3.11 and install trawlib into it. The seven sg13g2 cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises each sample afresh and takes the other cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade in `reports/NAME/` for each library by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven sg13g2 cells at `-j 8` and `-j 2`, of the twins at `-j 8` and of the slow and fast sg13g2 corners at `-j 8` into `reports/bench.md`, which keeps a section a config.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
@@ -32,6 +34,8 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib check leakage CONFIG` | the leakage of every input state against an independent `ngspice` operating-point deck, 2 % |
 | `trawlib check complete CONFIG` | every arc, state and table that the cell functions call for is written or pending |
 | `trawlib check kit CONFIG` | rise plus fall energy of each power group against the kit's tables of the corner, in the units of both headers, each output group with the input-pin group of its toggling pin, with histograms, and with `--leakage-report` every leakage state and the share of each source |
+| `trawlib check corners SLOW TYPICAL FAST` | the libraries of three configs of one kit, slowest first: every delay entry on the index points that the three share ordered slow above typical above fast, and slews, energies and leakage reported in the same form |
+| `trawlib check sta-corners CONFIG ... --netlist V --vcd VCD` | OpenSTA reads the configs' libraries with `define_corners` (`sta/corners.tcl`) and reports the design's worst path and power at each corner, with no warning |
 | `trawlib vcd LIBERTY NETLIST VECTORS -o OUT` | zero-delay simulation of a gate-level netlist over a vector file, written as a VCD that OpenSTA reads |
 | `trawlib power LIBERTY NETLIST VCD` | internal, switching and leakage power of each instance with the average-power model of OpenSTA 3.1.0 |
 | `trawlib check power LIBERTY NETLIST VCD` | the own power sum against OpenSTA's `report_power`, 1 % for each instance and the total |
@@ -55,9 +59,9 @@ The Liberty commands are described in `doc/liberty.rst`, the power sum and its a
 | Tool | Used for |
 |---|---|
 | ngspice 45 with `libngspice.so` | every simulation; `ngspice` itself for the second simulations and the leakage check |
-| the ihp-sg13g2 kit in `$PDK_ROOT` | models, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header and cell functions |
+| the ihp-sg13g2 kit in `$PDK_ROOT` | models of the corners tt, ss and ff, OSDI modules and `.spiceinit`, layouts, LEF, the Liberty header of each corner and cell functions |
 | the sky130A kit in `$PDK_ROOT` (sky130_fd_pr models in `libs.tech/combined`, `libs.tech/ngspice/spinit`, sky130_fd_sc_hd) | the same for the twins |
-| `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/sg13g2_typ.toml` and `signoff run signoff/sky130hd_tt.toml`) |
+| `signoff` | extraction (`signoff extract`) and the sign-off (`signoff run signoff/NAME.toml` for each of the four libraries) |
 | the OpenROAD flow's platform libraries in `$FLOW_HOME`, and sky130_fd_io and the sky130 SRAM macros in `$PDK_ROOT` | the round trip of Liberty files from outside the project (`make outside`, and its fixed list in the tests) |
 | OpenSTA and Yosys | the consumers of the library, run by `signoff` and by the tests of every written and derived library; OpenSTA's `report_power` is the reference of the power sum |
 | Python 3.11 with numpy, tqdm, matplotlib and scikit-learn; pytest for the tests | trawlib itself |
@@ -76,7 +80,7 @@ ngspice is driven through its shared library by trawlib's own ctypes binding (`s
 | `src/trawlib/spice/` | the one simulation core: libngspice binding, the session that loads a deck once and runs operating points and transients in it, deck templates and source text, the runner of the `ngspice` program, the pool of forked children and slots, waveform measurement |
 | `src/trawlib/characterize/` | config and kit description (supplies, models, header, grids, netlist ports, raw files), states, point plans, workers, refinement, model and library builder and writer, convergence study |
 | `src/trawlib/power/` | netlist reader, zero-delay simulation, VCD writer and reader, the own power sum |
-| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the leakage check, the completeness check, the kit comparison, the power comparison with OpenSTA, the OpenSTA and Yosys readers |
+| `src/trawlib/checks/` | the unseen-point energy check, the one-point second simulations, the leakage check, the completeness check, the kit comparison, the power comparison with OpenSTA, the check across corners and OpenSTA at every corner, the OpenSTA and Yosys readers |
 | `src/trawlib/study/` | chains, vectors, chain simulation, event sum, OpenSTA's chain energy, timed paths, the study report and ranking |
 | `src/trawlib/cli.py` | the `trawlib` command: argument parsing and dispatch |
 | `study/` | the committed chain list and vectors of each config |
