@@ -32,6 +32,8 @@ _CHECKS = {
     "paths": "trawlib.study.timed_paths:main",
     "outside": "trawlib.checks.outside:main",
     "leakage": "trawlib.checks.leakage:main",
+    "corners": "trawlib.checks.corners:main",
+    "sta-corners": "trawlib.checks.sta_corners:main",
 }
 
 
@@ -155,6 +157,17 @@ def parser():
     leakage.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)
     leakage.add_argument("--pending", default="signoff/pending")
     leakage.add_argument("--report")
+    corners = checks.add_parser("corners", help="delay order entry by entry across the corner libraries of one kit")
+    corners.add_argument("configs", nargs=3, metavar="CONFIG", help="three configs of one kit, slowest corner first")
+    corners.add_argument("--pending", default="signoff/pending")
+    corners.add_argument("--report")
+    sta_corners = checks.add_parser("sta-corners", help="OpenSTA's worst path and power of a design at every corner")
+    sta_corners.add_argument("configs", nargs="+", metavar="CONFIG", help="configs of one kit, one a corner")
+    sta_corners.add_argument("--netlist", required=True)
+    sta_corners.add_argument("--vcd", required=True)
+    sta_corners.add_argument("--input-transition", type=float, default=0.1, metavar="NS")
+    sta_corners.add_argument("--period", type=float, default=10.0, metavar="NS", help="the VCD's vector period")
+    sta_corners.add_argument("--report")
     check.set_defaults(run=_check)
 
     # power commands
