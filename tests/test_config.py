@@ -136,7 +136,7 @@ def test_model_file_path_is_expanded(monkeypatch):
     assert config.load(CONFIG).model_fields()["models"] == "cornerMOSlv.lib"
 
 
-@pytest.mark.parametrize("name", ["sg13g2_typ", "sky130hd_tt"])
+@pytest.mark.parametrize("name", ["sg13g2_typ", "sg13g2_slow", "sg13g2_fast", "sky130hd_tt"])
 def test_sample_cells_come_last_in_their_base(name):
     # merge appends the fresh sample to the subset of the rest, which then holds the order of a whole build
     base, sample = config.load(CONFIG.parent / f"{name}.toml"), config.load(CONFIG.parent / f"{name}_sample.toml")
