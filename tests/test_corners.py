@@ -243,7 +243,7 @@ def test_table_that_cannot_be_read_fails(corners, capsys):
     corners.edit("slow", set_entry("case_nand2_1", "Y", "A", "cell_rise", 0, 0, "fast", when="B"))
     code, output = corners.run(capsys)
     assert code == 1
-    assert "not a number" in output
+    assert "expected a finite number, found 'fast'" in output
 
 
 def test_values_that_do_not_fit_the_indices_fail(corners, capsys):

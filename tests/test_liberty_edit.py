@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import trawlib
-from trawlib.liberty import Attribute, Group, difference, parse_file, parse_text, unquote
+from trawlib.liberty import Attribute, Group, LibertyError, difference, parse_file, parse_text, unquote
 from trawlib.liberty.edit import EditError, header_conflicts, merge, remove, scale, set_attribute, subset
 
 ROOT = Path(__file__).parent.parent
@@ -235,8 +235,9 @@ def test_scale_refuses_a_cell_without_the_group():
 
 
 def test_scale_refuses_a_table_that_is_not_numbers():
+    # a simple attribute keeps no statement text, so its own place is named
     library = parse_text('library (x) { cell (c) { leakage_power () { value : "1, x"; } } }')
-    with pytest.raises(EditError, match="not a list of numbers"):
+    with pytest.raises(LibertyError, match=r"^<text>:1:45: value: expected a finite number, found 'x'$"):
         scale(library, ["c"], "leakage_power", 2)
 
 

@@ -97,3 +97,39 @@ def test_2d_bad_inputs(index_1, index_2, values):
 def test_1d_bad_inputs(index_1, values):
     with pytest.raises(ValueError):
         lookup_1d(index_1, values, 1.0)
+
+
+LARGEST = 1.7976931348623157e308
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -float("inf")])
+@pytest.mark.parametrize("where", ["index_1", "index_2", "values", "x", "y"])
+def test_2d_refuses_numbers_that_are_not_finite(where, bad):
+    inputs = {"index_1": list(INDEX_1), "index_2": list(INDEX_2), "values": [list(row) for row in VALUES],
+              "x": 1.25, "y": 17.5}
+    if where == "values":
+        inputs["values"][1][2] = bad
+    elif where in ("x", "y"):
+        inputs[where] = bad
+    else:
+        inputs[where][-1] = bad
+    with pytest.raises(ValueError, match="not finite"):
+        lookup(inputs["index_1"], inputs["index_2"], inputs["values"], inputs["x"], inputs["y"])
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -float("inf")])
+def test_1d_refuses_numbers_that_are_not_finite(bad):
+    with pytest.raises(ValueError, match="values holds a number that is not finite"):
+        lookup_1d([1.0, 2.0], [1.0, bad], 1.5)
+    with pytest.raises(ValueError, match="x holds a number that is not finite"):
+        lookup_1d([1.0, 2.0], [1.0, 2.0], bad)
+
+
+def test_largest_double_is_read_and_an_overflowing_result_refused():
+    assert lookup_1d([1.0, 2.0], [0.0, LARGEST], 2.0) == LARGEST
+    assert lookup([1.0, 2.0], [1.0, 2.0], [[0.0, 0.0], [0.0, -LARGEST]], 2.0, 2.0) == -LARGEST
+    # one interval past the grid doubles the last value
+    with pytest.raises(ValueError, match="the table at 3 gives inf, which is not finite"):
+        lookup_1d([1.0, 2.0], [0.0, LARGEST], 3.0)
+    with pytest.raises(ValueError, match="the table at 3, 2 gives -inf, which is not finite"):
+        lookup([1.0, 2.0], [1.0, 2.0], [[0.0, 0.0], [0.0, -LARGEST]], 3.0, 2.0)

@@ -117,12 +117,18 @@ def test_table_shapes():
 def test_table_errors():
     group = parse_text('library (x) {\n  t () {\n    values ("1, x");\n    index_1 ("1", "2, 3");\n  }\n}\n')
     table = group.groups("t")[0]
-    with pytest.raises(ValueError, match=r"^<text>:3:5: values"):
+    with pytest.raises(ValueError, match=r"^<text>:3:17: values: expected a finite number, found 'x'$"):
         table.table()
-    with pytest.raises(ValueError, match="index_1"):
+    with pytest.raises(ValueError, match=r"^<text>:4:19: index_1: row 2 has 2 numbers, row 1 has 1$"):
         table.table("index_1")
     with pytest.raises(KeyError, match="index_2"):
         table.table("index_2")
+
+
+def test_table_built_in_code_names_no_place():
+    group = Group("t", [], [ComplexAttribute.from_array("values", [1.0, float("nan")])])
+    with pytest.raises(ValueError, match=r"^\(no position\):0:0: values: expected a finite number, found 'nan'$"):
+        group.table()
 
 
 def test_from_array():

@@ -561,7 +561,7 @@ def test_missing_cell_without_a_file_names_the_instance():
 @pytest.mark.parametrize("values, message", [
     ('("0.010", "0.030, 0.050")', r"row 1 has 1 values for 2 points of index_2"),
     ('("0.010, 0.020")', r"1 rows of values for 2 points of index_1"),
-    ('("0.010, 0.020", "0.030, x")', r"values holds something that is not a number"),
+    ('("0.010, 0.020", "0.030, x")', r"short\.lib:\d+:\d+: values: expected a finite number, found 'x'"),
 ])
 def test_table_with_too_few_points(values, message):
     text = LIBRARY_PATH.read_text().replace('rise_power (energy_2x2) { values ("0.010, 0.020", "0.030, 0.050"); }',

@@ -9,7 +9,7 @@ import numpy as np
 from trawlib.characterize import config as config_module
 from trawlib.characterize.logic import Function, FunctionError, when_text
 from trawlib.checks.pending import pending_keys
-from trawlib.liberty import Attribute, LibertyError, parse_file, unquote
+from trawlib.liberty import Attribute, LibertyError, TableError, parse_file, table_rows, unquote
 from trawlib.reporting import provenance, write_report
 
 # two index values closer than this share of the larger are one point
@@ -195,11 +195,11 @@ def _rows(group, name, where):
     if attribute is None:
         raise CornerError(f"{where}: no {name}")
     try:
-        rows = [[float(text) for text in unquote(row).split(",")] for row in attribute.values]
-    except ValueError:
-        raise CornerError(f"{where}: {name} holds a value that is not a number") from None
-    if not rows or not all(math.isfinite(value) for row in rows for value in row):
-        raise CornerError(f"{where}: {name} holds a value that is not finite")
+        rows = table_rows(attribute)
+    except TableError as error:
+        raise CornerError(f"{where}: {error}") from None
+    if not rows:
+        raise CornerError(f"{where}: {name} holds no value")
     return rows
 
 

@@ -1,7 +1,7 @@
 from .lookup import lookup, lookup_1d
 from .parser import LibertyError, parse_file, parse_text, read_text
 from .roundtrip import round_trip
-from .tree import Attribute, ComplexAttribute, Define, Group, difference, quote, unquote
+from .tree import Attribute, ComplexAttribute, Define, Group, TableError, difference, quote, table_rows, unquote
 from .writer import write_file, write_text
 
 __all__ = [
@@ -18,6 +18,8 @@ __all__ = [
     "read_text",
     "round_trip",
     "quote",
+    "TableError",
+    "table_rows",
     "unquote",
     "write_file",
     "write_text",

@@ -5,7 +5,7 @@ import math
 import re
 
 from .parser import LibertyError, parse_text
-from .tree import Attribute, ComplexAttribute, Define, Group, difference, unquote
+from .tree import Attribute, ComplexAttribute, Define, Group, difference, number, table_items, table_position, unquote
 
 
 class EditError(ValueError):
@@ -49,16 +49,10 @@ def subset(library: Group, cells: list[str]) -> Group:
 
 # merge libraries
 
-def _number(text: str) -> float | None:
-    try:
-        return float(text)
-    except ValueError:
-        return None
-
-
 def _same(a: str, b: str) -> bool:
-    """Equal as numbers where both are numbers, otherwise equal without quotes and spaces."""
-    x, y = _number(unquote(a)), _number(unquote(b))
+    """Equal as numbers where both are finite numbers, otherwise equal without quotes and spaces."""
+    # 1e999 and 2e999 would both read as inf
+    x, y = number(unquote(a).strip()), number(unquote(b).strip())
     if x is not None and y is not None:
         return x == y
     return " ".join(unquote(a).split()) == " ".join(unquote(b).split())
@@ -187,18 +181,26 @@ def _after_defines(header: list) -> int:
 
 # scale tables
 
-_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-def _scaled(text: str, factor: float, where: str) -> str:
-    def one(match: re.Match) -> str:
-        return f"{float(match.group()) * factor:.10g}"
-
-    body = unquote(text)
-    if any(item.strip() and not _NUMBER.fullmatch(item.strip()) for item in body.split(",")):
-        raise EditError(f"{where}: not a list of numbers: {text}")
-    scaled = _NUMBER.sub(one, body)
-    return f'"{scaled}"' if text.startswith('"') else scaled
+def _scaled(node: Attribute | ComplexAttribute, factor: float) -> list[str]:
+    """The rows of a table attribute with every number multiplied, the text between numbers kept."""
+    rows = [node.value] if isinstance(node, Attribute) else node.values
+    scaled = []
+    for row, (text, items) in enumerate(zip(rows, table_items(node))):
+        parts, last = [], 0
+        for start, end, value in items:
+            # ten digits can round a finite product past the largest double
+            written = f"{value * factor:.10g}"
+            if number(written) is None:
+                where = "{}:{}:{}".format(*table_position(node, row, start))
+                raise EditError(
+                    f"{where}: {node.name}: {text[start:end]} times {factor!r} is written {written}, "
+                    "which is not a finite number"
+                )
+            parts += [text[last:start], written]
+            last = end
+        parts.append(text[last:])
+        scaled.append("".join(parts))
+    return scaled
 
 
 def _tables(group: Group):
@@ -217,10 +219,6 @@ def _groups_named(group: Group, name: str):
             yield child
         else:
             yield from _groups_named(child, name)
-
-
-def _position(node) -> str:
-    return "{}:{}:{}".format(*node.pos) if node.pos else node.name
 
 
 def scale(library: Group, cells: list[str], group_name: str, factor: float) -> Group:
@@ -245,9 +243,9 @@ def scale(library: Group, cells: list[str], group_name: str, factor: float) -> G
         for target in targets:
             for _, node in _tables(target):
                 if isinstance(node, Attribute):
-                    node.value = _scaled(node.value, factor, _position(node))
+                    node.value = _scaled(node, factor)[0]
                 else:
-                    node.values = [_scaled(row, factor, _position(node)) for row in node.values]
+                    node.values = _scaled(node, factor)
                 count += 1
         if not count:
             raise EditError(

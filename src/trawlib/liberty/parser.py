@@ -5,21 +5,7 @@ import gzip
 import os
 import re
 
-from .tree import Attribute, ComplexAttribute, Define, Group
-
-
-class LibertyError(Exception):
-    """A syntax error, shown as `FILE:LINE:COLUMN: message`."""
-
-    def __init__(self, message: str, file: str, line: int, column: int):
-        super().__init__(message, file, line, column)
-        self.message = message
-        self.file = file
-        self.line = line
-        self.column = column
-
-    def __str__(self) -> str:
-        return f"{self.file}:{self.line}:{self.column}: {self.message}"
+from .tree import Attribute, ComplexAttribute, Define, Group, LibertyError
 
 
 # Outside strings and comments a file holds printable ASCII, space, tab and
@@ -129,6 +115,8 @@ class _Parser:
         self.root = Group("")
         self.stack = [self.root]
         self.closed: int | None = None
+        # offset just past the last '{' read, where a lone ';' may not come first
+        self.opened: int | None = None
         # nodes and their offsets, given positions in one pass at the end
         self.nodes: list = []
         self.offsets: list[int] = []
@@ -182,6 +170,7 @@ class _Parser:
                 continue
             name = match["name"]
             value = match["value"]
+            start = match.start("name")
             if value is not None:
                 node = Attribute(name, value)
             else:
@@ -189,13 +178,14 @@ class _Parser:
                 if match["open"] == "{":
                     node = Group(name, args, [])
                     stack.append(node)
+                    self.opened = position
                 elif name == "define":
                     node = Define(name, args)
                 else:
-                    node = ComplexAttribute(name, args)
+                    node = ComplexAttribute(name, args, source=text[start:position])
             top.children.append(node)
             add_node(node)
-            add_offset(match.start("name"))
+            add_offset(start)
         self.place()
         top = stack[-1]
         if top is not root:
@@ -234,16 +224,21 @@ class _Parser:
                 node = Attribute(name, " ".join(texts))
             elif following[0] == "(":
                 args, end = self.arguments(following[3])
-                if self.token(end)[0] == "{":
+                brace = self.token(end)
+                if brace[0] == "{":
                     group = Group(name, args, [])
                     stack[-1].children.append(group)
                     self.nodes.append(group)
                     self.offsets.append(start)
                     stack.append(group)
-                    return self.token(end)[3]
+                    self.opened = brace[3]
+                    return brace[3]
                 if name == "include_file":
                     raise self.error("include_file is not supported", start)
-                node = Define(name, args) if name == "define" else ComplexAttribute(name, args)
+                if name == "define":
+                    node = Define(name, args)
+                else:
+                    node = ComplexAttribute(name, args, source=self.text[start:end])
             else:
                 raise self.unexpected(following, f"':' or '(' after {name}")
             if stack[-1] is root:
@@ -261,6 +256,9 @@ class _Parser:
             return self.semicolon(end)
         if kind == "end":
             return -1
+        # OpenSTA reads any number of ';' after a statement, but none first in a group or the file
+        if kind == ";" and self.opened is not None and self.token(self.opened)[2] != start:
+            return end
         raise self.unexpected(first, "an attribute or group name")
 
     def place(self) -> None:
@@ -286,8 +284,14 @@ class _Parser:
             if token[0] not in _VALUE:
                 raise self.unexpected(token, "an argument")
             texts = [token[1]]
+            quoted = token[0] == "string"
             token = self.token(token[3])
             while token[0] in _VALUE:
+                # words may run together, but OpenSTA reads a string beside a value as two values
+                if quoted:
+                    raise self.unexpected(token, "',' or ')' after a string")
+                if token[0] == "string":
+                    raise self.unexpected(token, "',' before a string")
                 texts.append(token[1])
                 token = self.token(token[3])
             args.append(" ".join(texts))

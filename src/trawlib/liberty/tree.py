@@ -1,11 +1,34 @@
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
 Position = tuple[str, int, int]
+
+
+class LibertyError(Exception):
+    """A fault in a Liberty file, shown as `FILE:LINE:COLUMN: message`."""
+
+    def __init__(self, message: str, file: str, line: int, column: int):
+        super().__init__(message, file, line, column)
+        self.message = message
+        self.file = file
+        self.line = line
+        self.column = column
+
+    def __str__(self) -> str:
+        return f"{self.file}:{self.line}:{self.column}: {self.message}"
+
+
+class TableError(LibertyError, ValueError):
+    """A table item that is not a finite number, or a row of another length, at its place in the file.
+
+    It is a ValueError as well, because the callers of Group.table catch ValueError.
+    """
+
 
 _ESCAPE = re.compile(r"\\[ \t]*\r?\n|\\(.)", re.S)
 
@@ -38,11 +61,16 @@ class Attribute:
 
 @dataclass(slots=True)
 class ComplexAttribute:
-    """A complex attribute `name (v1, v2) ;`, values kept as written."""
+    """A complex attribute `name (v1, v2) ;`, values kept as written.
+
+    `source` is the statement as the parser read it, from which an error names the line and
+    column of one number inside a table row.
+    """
 
     name: str
     values: list[str]
     pos: Position | None = field(default=None, compare=False, repr=False)
+    source: str | None = field(default=None, compare=False, repr=False)
 
     @classmethod
     def from_array(cls, name: str, array, digits: int = 6) -> ComplexAttribute:
@@ -139,18 +167,24 @@ class Group:
         return attribute
 
     def table(self, name: str = "values") -> np.ndarray:
-        """Complex attribute `name` as floats: 2-D for several rows or beside an index_2."""
+        """Complex attribute `name` as finite floats: 2-D for several rows or beside an index_2.
+
+        An item that is not a finite number, or a row of another length than the first, raises
+        TableError, a ValueError, at its line and column.
+        """
         attribute = self.complex_attribute(name)
         if attribute is None:
             raise KeyError(f"{self.name} ({', '.join(self.args)}) has no {name}")
-        try:
-            rows = [[float(x) for x in unquote(row).split(",")] for row in attribute.values]
-            if len(rows) > 1 or (name == "values" and self.complex_attribute("index_2")):
-                return np.array(rows, dtype=float)
-            return np.array(rows[0] if rows else [], dtype=float)
-        except ValueError as error:
-            where = "{}:{}:{}: ".format(*attribute.pos) if attribute.pos else ""
-            raise ValueError(f"{where}{name}: {error}") from None
+        rows = table_rows(attribute)
+        for index, row in enumerate(rows[1:], 1):
+            if len(row) != len(rows[0]):
+                raise TableError(
+                    f"{name}: row {index + 1} has {len(row)} numbers, row 1 has {len(rows[0])}",
+                    *table_position(attribute, index, 0),
+                )
+        if len(rows) > 1 or (name == "values" and self.complex_attribute("index_2")):
+            return np.array(rows, dtype=float)
+        return np.array(rows[0] if rows else [], dtype=float)
 
 
 Node = Attribute | ComplexAttribute | Group
@@ -195,3 +229,108 @@ def difference(first: Group, second: Group) -> str | None:
         return f"{_label(first)} at {_where(first)} against {_label(second)} at {_where(second)}"
     found = compare(first, second)
     return None if found is None else " > ".join(path) + ": " + found
+
+
+# numbers of tables
+
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+_PIECE = re.compile(r"(?:[ \t\r\n]|\\[ \t]*\r?\n)*(?P<item>.*?)(?:[ \t\r\n]|\\[ \t]*\r?\n)*", re.S)
+# what the lexer skips between two tokens
+_GAP = re.compile(r"(?:[ \t\r\n]+|/\*.*?\*/|//[^\n]*|\\[ \t]*\r?\n)*", re.S)
+
+
+def number(text: str) -> float | None:
+    """The value of a Liberty number that is finite as a double, or None."""
+    if _NUMBER.fullmatch(text):
+        value = float(text)
+        if math.isfinite(value):
+            return value
+    return None
+
+
+def table_items(node: ComplexAttribute | Attribute) -> list[list[tuple[int, int, float]]]:
+    """The items of each row of a table attribute (`values`, `index_N`, a simple `value`): start, end and value.
+
+    Start and end index the row as written, quotes included. An item that is not a finite number
+    raises TableError at its own line and column.
+    """
+    rows = [node.value] if isinstance(node, Attribute) else node.values
+    found = []
+    for row, text in enumerate(rows):
+        quoted = len(text) >= 2 and text[0] == '"' and text[-1] == '"'
+        first, last = (1, len(text) - 1) if quoted else (0, len(text))
+        items = []
+        while True:
+            comma = text.find(",", first, last)
+            end = last if comma < 0 else comma
+            start, stop = _PIECE.fullmatch(text, first, end).span("item")
+            value = number(text[start:stop])
+            if value is None:
+                shown = text[start:stop]
+                shown = repr(shown if len(shown) <= 24 else shown[:20] + "...") if shown else "nothing"
+                message = f"{node.name}: expected a finite number, found {shown}"
+                raise TableError(message, *table_position(node, row, start))
+            items.append((start, stop, value))
+            if comma < 0:
+                break
+            first = comma + 1
+        found.append(items)
+    return found
+
+
+def table_rows(node: ComplexAttribute | Attribute) -> list[list[float]]:
+    """The rows of a table attribute as finite floats; TableError at the first item that is not one."""
+    # the common case in one pass; float() also takes what is not a Liberty number (nan, inf, 1_0),
+    # so anything but finite plain numbers goes the slow way, which finds the item's place
+    rows = [node.value] if isinstance(node, Attribute) else node.values
+    try:
+        found = []
+        for text in rows:
+            if "_" in text or "\\" in text:
+                raise ValueError(text)
+            inner = text[1:-1] if len(text) >= 2 and text[0] == '"' and text[-1] == '"' else text
+            found.append([float(item) for item in inner.split(",")])
+        if all(math.isfinite(value) for row in found for value in row):
+            return found
+    except ValueError:
+        pass
+    return [[value for _, _, value in items] for items in table_items(node)]
+
+
+def table_position(node: ComplexAttribute | Attribute, row: int, offset: int) -> Position:
+    """File, line and column of character `offset` of row `row` of a parsed attribute.
+
+    A node built in code, or whose rows were changed after the parse, gives its own position.
+    """
+    if node.pos is None:
+        return ("(no position)", 0, 0)
+    source = getattr(node, "source", None)
+    start = None if source is None else _row_start(source, node.name, node.values, row)
+    if start is None:
+        return node.pos
+    at = start + offset
+    filename, line, column = node.pos
+    breaks = source.count("\n", 0, at)
+    if breaks:
+        return (filename, line + breaks, at - source.rfind("\n", 0, at))
+    return (filename, line, column + at)
+
+
+def _row_start(source: str, name: str, values: list[str], row: int) -> int | None:
+    """Offset in the statement `source` of the first character of row `row`, or None when it is not as written."""
+    if not source.startswith(name):
+        return None
+    at = _GAP.match(source, len(name)).end()
+    if not source.startswith("(", at):
+        return None
+    at += 1
+    for value in values[:row]:
+        at = _GAP.match(source, at).end()
+        if not source.startswith(value, at):
+            return None
+        at = _GAP.match(source, at + len(value)).end()
+        if not source.startswith(",", at):
+            return None
+        at += 1
+    at = _GAP.match(source, at).end()
+    return at if source.startswith(values[row], at) else None

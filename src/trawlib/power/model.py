@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from trawlib.characterize.logic import Function, FunctionError
-from trawlib.liberty import ComplexAttribute, lookup, lookup_1d, unquote
+from trawlib.liberty import ComplexAttribute, TableError, lookup, lookup_1d, table_rows, unquote
 
 from .activity import Activity
 from .netlist import CONSTANTS
@@ -363,9 +363,9 @@ def _rows(group, name, where):
     if attribute is None:
         raise PowerError(f"{where}: no {name}")
     try:
-        return [[float(item) for item in unquote(row).split(",")] for row in attribute.values]
-    except ValueError:
-        raise PowerError(f"{where}: {name} holds something that is not a number") from None
+        return table_rows(attribute)
+    except TableError as error:
+        raise PowerError(f"{where}: {error}") from None
 
 
 def probability(function, duties):

@@ -1,0 +1,61 @@
+/* an inverter whose rise_power table holds nan */
+library (reader_inverter) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  define (drive_note, cell, string);
+  power_lut_template (energy_2x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.01");
+  }
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.01");
+  }
+  cell (reader_inv_1) {
+    area : 5;
+    drive_note : "weak";
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        cell_rise (delay_2x2) {
+          values ("0.01, 0.02", "0.03, 0.04");
+        }
+        rise_transition (delay_2x2) {
+          values ("0.01, 0.02", "0.03, 0.04");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.01, 0.02", "0.03, 0.04");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.01, 0.02", "0.03, 0.04");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_2x2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.01");
+          values ("0.001, 0.002", "0.003, nan");
+        }
+        fall_power (energy_2x2) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.01");
+          values ("0.001, 0.002", "0.003, 0.004");
+        }
+      }
+    }
+  }
+}
