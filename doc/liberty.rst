@@ -54,7 +54,22 @@ comment every character is kept.
 
 A simple attribute whose value has several tokens on one line (``0.3 * VDD``)
 keeps them joined by one space. A missing semicolon after a statement is
-accepted. A file whose name ends in ``.gz`` is read through gzip.
+accepted, and so is any number of lone semicolons after a statement or after a
+group's closing brace, as OpenSTA 3.1.0 reads them without a message. A lone
+semicolon first in a group or before the library group is a syntax error, as it
+is in OpenSTA. Lone semicolons are not kept in the tree, so a written file
+holds none. In a complex attribute a string stands alone between commas:
+``("1, 2"3, 4)`` is refused at the ``3``. ``tests/test_reader_repairs.py``
+runs OpenSTA on each such case in ``tests/cases/reader/`` and requires the
+same verdict. A file whose name ends in ``.gz`` is read through gzip.
+
+A number of a table (an item of ``values`` or ``index_N``, or a ``value``)
+must be a finite double. ``nan``, ``inf``, ``1e999`` or a word is refused at
+the line and column of the item itself, by the one reader that the table
+lookup, ``trawlib scale``, merge's comparison of header numbers, the power
+model and the checks share. The largest double, 1.7976931348623157e308, is
+read, and 1.8e308 is refused. Scale also refuses a product whose written text
+would not be finite.
 
 ``include_file`` is refused with an error at its position, because an edit of
 the including file could not be written back without losing the split.

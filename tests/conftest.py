@@ -11,6 +11,8 @@ ROOT = Path(__file__).parent.parent
 LIBRARY = ROOT / "lib" / "trawlib_sg13g2_typ_1p20V_25C.lib"
 # the configs whose seven-cell library is committed in lib/, as the Makefile names them
 LIBRARIES = ("sg13g2_typ", "sky130hd_tt")
+# the further corners of sg13g2, whose written libraries the consumers read too
+CORNER_LIBRARIES = ("sg13g2_slow", "sg13g2_fast")
 
 
 def committed(name):

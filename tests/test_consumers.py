@@ -6,7 +6,7 @@ from trawlib.characterize import config as config_module
 from trawlib.checks import consumers
 from trawlib.checks.consumers import ConsumerError, extract_sources, sta_read, yosys_abc, yosys_extract
 
-from conftest import LIBRARIES, LIBRARY, committed
+from conftest import CORNER_LIBRARIES, LIBRARIES, LIBRARY, committed
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -42,13 +42,13 @@ def test_yosys_maps_its_own_functions_with_each_derived_library(derived_of, conf
     assert committed(config)[1]["buf_8"] not in found and all(count == 1 for count in found.values())
 
 
-@pytest.mark.parametrize("config", LIBRARIES)
+@pytest.mark.parametrize("config", LIBRARIES + CORNER_LIBRARIES)
 @pytest.mark.parametrize("which", ["committed", "built"])
 def test_opensta_reads_the_written_library(config, which):
     assert sta_read(written(config, which)) == 7
 
 
-@pytest.mark.parametrize("config", LIBRARIES)
+@pytest.mark.parametrize("config", LIBRARIES + CORNER_LIBRARIES)
 @pytest.mark.parametrize("which", ["committed", "built"])
 def test_abc_reads_the_written_library(config, which):
     # a design of inverters only needs no two-input gate, so it shows that ABC reads the tables
@@ -56,7 +56,7 @@ def test_abc_reads_the_written_library(config, which):
     assert yosys_abc(written(config, which), MAPPING / "inverters.v", "inverters") == {inverter: 3}
 
 
-@pytest.mark.parametrize("config", LIBRARIES)
+@pytest.mark.parametrize("config", LIBRARIES + CORNER_LIBRARIES)
 @pytest.mark.parametrize("which", ["committed", "built"])
 def test_abc_maps_a_small_design_with_the_seven_cell_library(config, which):
     cells = committed(config)[1]

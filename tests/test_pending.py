@@ -7,6 +7,8 @@ import pytest
 ROOT = Path(__file__).parent.parent
 PENDING = ROOT / "signoff" / "pending"
 ACCURACY = re.compile(r"^(accuracy:|\S*:reference|\S*:arcs)")
+# an item of signoff's arcs check that signoff cannot serve, named alone, as .ci/run allows
+TOOL_ITEM = re.compile(r"^[^ *]+:arcs:[^ *]+ +tool:")
 
 
 def pending_keys():
@@ -37,8 +39,27 @@ def test_every_pending_row_has_a_key_and_a_reason():
             assert len(line.split(None, 1)) == 2, line
 
 
+def refused(line):
+    return bool(ACCURACY.match(line)) and not TOOL_ITEM.match(line)
+
+
 def test_no_pending_row_names_an_accuracy_check():
-    assert [key for key in pending_keys() if ACCURACY.match(key)] == []
+    assert [line for line in PENDING.read_text().splitlines() if refused(line)] == []
+
+
+@pytest.mark.parametrize("line, refused_row", [
+    ("sg13g2_slow:arcs:sg13g2_nor2b_2/ss/energy/A  tool: signoff starts each edge from DC", False),
+    ("sg13g2_slow:arcs:sg13g2_nor2b_2/ss/energy/A  the energy misses", True),
+    ("sg13g2_slow:arcs:*  tool: every item", True),
+    ("sg13g2_slow:arcs:sg13g2_nor2b_2/*  tool: every item of a cell", True),
+    ("sg13g2_slow:arcs  tool: the whole check", True),
+    ("*:arcs:sg13g2_nor2b_2/ss/energy/A  tool: any library", True),
+    ("sg13g2_slow:reference  tool: the kit median", True),
+    ("accuracy:unseen  tool: the unseen points", True),
+    ("sg13g2_slow:liberty:sg13g2_dfrbpq_1/ss/present  the cell is not characterised", False),
+])
+def test_only_a_named_arcs_item_of_a_tool_fault_may_stand(line, refused_row):
+    assert refused(line) == refused_row
 
 
 def test_every_listed_miss_has_its_row_and_every_row_its_test():

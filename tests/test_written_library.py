@@ -7,7 +7,8 @@ from trawlib.characterize import config as config_module
 from trawlib.liberty import parse_file, parse_text, unquote, write_text
 
 ROOT = Path(__file__).parent.parent
-CONFIGS = {name: config_module.load(ROOT / "configs" / f"{name}.toml") for name in ("sg13g2_typ", "sky130hd_tt")}
+CONFIGS = {name: config_module.load(ROOT / "configs" / f"{name}.toml") for name in ("sg13g2_typ", "sg13g2_slow", "sg13g2_fast",
+                                                                                     "sky130hd_tt")}
 # configs whose cells carry bias pins beside the primary supplies
 BIASED = [name for name, config in CONFIGS.items() if len(config.supplies) > 2]
 COPIES = [pytest.param(name, copy, id=f"{name}-{copy}") for name in CONFIGS for copy in ("built", "committed")]
