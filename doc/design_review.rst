@@ -287,6 +287,44 @@ or run that covers it.
        a clean clone of commit 0d34ec5 on two processors took 1,511 s with
        both libraries, its 15 steps adding up to the whole, each signoff run
        among them (84.7 s and 28.0 s).
+   * - R20
+     - The flip-flop cannot be added to the tt library: signoff reports "1
+       cells of the lib are not in library.cells", and the project cannot
+       extend the locked cell list ("library.cells is already set ... by an
+       included file").
+     - high
+     - The locked limits files of tt, ss and ff list sg13g2_dfrbpq_1, and the
+       locked pending list holds its row at each corner until it lands.
+     - ``signoff lock`` and the lock check of every ``signoff run``: the
+       three signoff runs of sg13g2 in ``make test`` end with the flip-flop's
+       row open (``sg13g2_typ:liberty:sg13g2_dfrbpq_1/tt/present`` and its
+       ss and ff rows) and no other liberty item failing.
+   * - R21
+     - A corner configuration without a locked limits file has no legal
+       pending row: a cell left out at ss
+       (``sg13g2_slow:liberty:sg13g2_buf_8/ss/present``) fails the lock with
+       "1 pending rows are not on the locked list", so a miss would fail CI
+       instead of being listed.
+     - medium
+     - Locked limits files for ss and ff, and locked rows for every cell at
+       each corner. ``signoff/sg13g2_slow.toml`` and
+       ``signoff/sg13g2_fast.toml`` include them, and the rows of the seven
+       cells were removed as each corner's library landed.
+     - ``signoff run signoff/sg13g2_slow.toml`` and ``signoff run
+       signoff/sg13g2_fast.toml`` in ``make test`` (lock 3 of 3, rebuilt 2
+       of 2, arcs 483 of 484 at ss with the one item on the list as a fault
+       of signoff, 484 of 484 at ff), and ``signoff lock``.
+   * - R23
+     - With both kits, three corners and one-cell samples costing a third of
+       the tt sample, CI came to about 42.5 minutes before the corner and
+       flop checks, past the 40-minute rule, so ss and ff would never enter
+       CI.
+     - medium
+     - The corner samples are inv_1 alone (377 transients at ss and 373 at
+       ff, under 31 s of ngspice CPU each). The flop is in no CI sample. The
+       sum is measured step by step on a clean clone.
+     - The CI table of the chapter "Characterisation" (section "CI run"),
+       CI_R23_FIGURES.
    * - S1
      - Starting each point from DC overstates the energy of repeated toggles
        in stacked cells, because the first edge also charges floating stack

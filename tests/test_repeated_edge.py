@@ -37,14 +37,19 @@ print(json.dumps(result))
 """
 
 
-def test_hidden_rise_of_a_stacked_input_is_the_repeated_edge(tmp_path):
+def run_energies(script, tmp_path):
+    """The JSON of the last line that the script prints, run with the work tree's code."""
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     run = subprocess.run(
-        [sys.executable, "-c", SCRIPT, str(tmp_path)], cwd=ROOT, env=environment,
+        [sys.executable, "-c", script, str(tmp_path)], cwd=ROOT, env=environment,
         capture_output=True, text=True, timeout=300,
     )
     assert run.returncode == 0, run.stderr[-2000:]
-    energies = json.loads(run.stdout.strip().splitlines()[-1])
+    return json.loads(run.stdout.strip().splitlines()[-1])
+
+
+def test_hidden_rise_of_a_stacked_input_is_the_repeated_edge(tmp_path):
+    energies = run_energies(SCRIPT, tmp_path)
     from_dc, repeated = energies["B1C0"]
     # started from DC the rise also charges the floating stack nodes
     assert from_dc - repeated > 0.5
@@ -84,13 +89,7 @@ print(json.dumps([figures["rise_power"] * 1e3, figures["fall_power"] * 1e3, firs
 
 
 def test_hidden_fall_from_dc_at_the_slow_corner_is_what_signoff_adds(tmp_path):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    run = subprocess.run(
-        [sys.executable, "-c", SLOW_SCRIPT, str(tmp_path)], cwd=ROOT, env=environment,
-        capture_output=True, text=True, timeout=300,
-    )
-    assert run.returncode == 0, run.stderr[-2000:]
-    rise, fall, fall_from_dc = json.loads(run.stdout.strip().splitlines()[-1])
+    rise, fall, fall_from_dc = run_energies(SLOW_SCRIPT, tmp_path)
     # repeated, the two edges cancel: the supply lends the charge on one edge and takes it back on the other
     assert abs(rise + fall) < 0.05
     # from DC the fall draws more by the stack node's charge

@@ -245,14 +245,12 @@ def _when(group):
     return "-" if when is None else "".join(unquote(when).split())
 
 
-def _scalar(text, where):
+def _scalar(attribute, where):
+    """The one finite number of a simple attribute, by the Liberty reader's rule."""
     try:
-        value = float(unquote(text))
-    except ValueError:
-        raise CornerError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise CornerError(f"{where}: '{text}' is not finite")
-    return np.array(value)
+        return np.array(table_rows(attribute)[0][0])
+    except TableError as error:
+        raise CornerError(f"{where}: {error}") from None
 
 
 def cell_tables(corner, name):
@@ -268,16 +266,16 @@ def cell_tables(corner, name):
 
     # leakage
     for group in cell.groups("leakage_power"):
-        values = [child.value for child in group.children if isinstance(child, Attribute) and child.name == "value"]
+        values = [child for child in group.children if isinstance(child, Attribute) and child.name == "value"]
         when = _when(group)
         if len(values) != 1:
             raise CornerError(f"{where} leakage_power when {when}: {len(values)} values")
         add(Table("leakage", name, "-", "-", when, "", "leakage_power", (), (),
                   _scalar(values[0], f"{where} leakage_power when {when}")))
-    total = cell.attribute("cell_leakage_power")
-    if total is not None:
+    totals = [child for child in cell.children if isinstance(child, Attribute) and child.name == "cell_leakage_power"]
+    if totals:
         add(Table("leakage", name, "-", "-", "-", "", "cell_leakage_power", (), (),
-                  _scalar(total, f"{where} cell_leakage_power")))
+                  _scalar(totals[0], f"{where} cell_leakage_power")))
 
     # timing and power of every pin
     for pin in cell.groups("pin"):
