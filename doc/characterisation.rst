@@ -1534,6 +1534,10 @@ processors when it is not given.
      - the completeness check
    * - ``trawlib check kit CONFIG [--library FILE] [--cells ...] [--report FILE] [--leakage-report FILE]``
      - the kit comparison
+   * - ``trawlib check corners SLOW TYPICAL FAST [--pending FILE] [--report FILE]``
+     - the check across corners
+   * - ``trawlib check sta-corners CONFIG ... --netlist V --vcd VCD [--input-transition NS] [--period NS] [--report FILE]``
+     - OpenSTA at every corner against the own power sum
    * - ``trawlib read FILE`` and the other Liberty commands
      - see the chapter "Liberty files" of this manual
 
@@ -1553,8 +1557,10 @@ processors when it is not given.
        ranking and shift experiment on the first 30 chains (``make
        study-ci``), the unit tests, the checks of each library (completeness,
        unseen points, second simulations, leakage, convergence and kit
-       comparison, with their reports in ``build/reports/NAME/``), the timed
-       paths, ``make power``, and ``signoff run`` on each library
+       comparison, with their reports in ``build/reports/NAME/``) and of each
+       further corner (completeness, unseen points and leakage), the timed
+       paths, ``make power``, ``make corners``, and ``signoff run`` on each
+       library
    * - ``make reports``
      - the unseen-point, convergence and kit reports of each library in
        ``reports/NAME/`` for commit
@@ -1564,14 +1570,20 @@ processors when it is not given.
    * - ``make bench``
      - the parse benchmark, and ``bench/characterize.py`` once a config, which
        characterises its cells afresh and times the unseen-point check, the
-       sg13g2 cells at ``-j 8`` and ``-j 2`` and the twins at ``-j 8``.
+       sg13g2 cells at ``-j 8`` and ``-j 2``, the twins and the slow and fast
+       sg13g2 corners at ``-j 8``.
        ``reports/bench.md`` keeps a section a config, and a run replaces the
        section of its own config.
 
-The targets ``extract``, ``characterize``, ``lib``, ``sample``, ``checks``,
-``reports`` and ``signoff`` run one rule a library of ``LIBRARIES``
-(``sg13g2_typ`` and ``sky130hd_tt``), and each rule can be run alone, such as
-``make lib-sky130hd_tt`` or ``make checks-sg13g2_typ``. The rule of NAME reads
+The targets ``extract``, ``characterize``, ``lib``, ``sample``, ``reports``
+and ``signoff`` run one rule a library of ``LIBRARIES`` (``sg13g2_typ``,
+``sky130hd_tt``, ``sg13g2_slow`` and ``sg13g2_fast``), and each rule can be
+run alone, such as ``make lib-sky130hd_tt`` or ``make signoff-sg13g2_slow``.
+``checks`` runs ``checks-NAME`` on the two typical libraries and
+``corner-checks-NAME`` on the further corners. ``make corners`` runs
+``trawlib check corners`` and ``trawlib check sta-corners`` on the three
+sg13g2 configs, slowest first, with the small design of the chapter "Power"
+and a VCD of its vectors. The rule of NAME reads
 ``configs/NAME.toml``, its sample ``configs/NAME_sample.toml`` and
 ``signoff/NAME.toml``. The chain study and the timed paths run on sg13g2
 alone.
@@ -1700,6 +1712,17 @@ Its sample is nor2b_2, which carries hidden power and a drive of two, and
 xnor2_1, with arcs of both senses on one pin, and the other five twins come
 from the committed library. The twins have their own checks on the sample and
 their own ``signoff run``, and no planted fault.
+
+The slow and fast sg13g2 corners enter CI with a sample of inv_1 alone, the
+cheapest cell (377 transients at ss and 373 at ff, under 31 s of ngspice CPU
+each), which still carries the corner's header, models, windows, energy rule
+and leakage states. Each corner's library is assembled from its committed copy
+and the fresh inv_1 by subset and merge, and both are ``rebuilt`` pairs. The
+completeness check, the unseen-point check and the leakage check run on each
+corner (``make corner-checks-NAME``), ``make corners`` runs the check across
+corners and OpenSTA on the three libraries, and ``signoff run`` runs whole on
+each corner. The convergence study, the second simulations and the kit
+comparison of the corners are in the committed reports and not in CI.
 
 On the two-core CI machine (a clean clone of commit 8149b2b run by ``taskset
 -c 0,1 bash .ci/run`` with an empty HOME and ``CI=true``), ``make test`` took
