@@ -65,3 +65,53 @@ Per cell, run with -j 8:
 | sky130_fd_sc_hd__xnor2_1 | 896 | 906 | 178 s | 196 ms | 10 | 0 | 96 |
 
 Goals: the cells of sky130hd_tt in under 10 minutes wall at -j 8 (met); one model load a cell (met, counted by each session's sources in the workers and their children); efficiency at least 0.8 (met).
+
+## sg13g2_slow
+
+Made by `python bench/characterize.py --config configs/sg13g2_slow.toml --jobs 8 --report reports/bench.md` at commit d4ce89e.
+
+Machine: 8 processors, x86_64. Each run characterises the cells of sg13g2_slow afresh, and where the table gives its figures, then runs the unseen-point check on the library it wrote. CPU is that of the whole process tree; efficiency is CPU over wall time times the jobs. Other CPU is what the rest of the machine used meanwhile, and steal is the time the hypervisor took from the machine's processors, both read from /proc/stat, the first less the run's own CPU.
+
+| Run | Commit | Processors | Wall | CPU | Efficiency | Transients | CPU a transient (whole tree) | Model loads a cell | Other CPU | Steal |
+|---|---|---|---|---|---|---|---|---|---|---|
+| characterize -j 8 | d4ce89e | 8 | 771 s | 5316 s | 0.86 | 12560 | 423 ms | 1 | 795 s | 22 s |
+| check unseen -j 8 | d4ce89e | 8 | 72 s | 556 s | 0.96 | 108 table rows, pass | | 1 | 1 s | 1 s |
+
+Per cell, run with -j 8:
+
+| Cell | Points | Transients | ngspice CPU | CPU a transient | Doubled | Failed | Children |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 377 | 377 | 32 s | 84 ms | 0 | 0 | 117 |
+| sg13g2_nand3_1 | 1246 | 1316 | 302 s | 230 ms | 64 | 0 | 121 |
+| sg13g2_mux2_1 | 1206 | 1215 | 592 s | 487 ms | 7 | 0 | 95 |
+| sg13g2_a221oi_1 | 6931 | 7730 | 3142 s | 406 ms | 687 | 0 | 292 |
+| sg13g2_nor2b_2 | 612 | 653 | 265 s | 405 ms | 41 | 0 | 116 |
+| sg13g2_xnor2_1 | 944 | 980 | 424 s | 433 ms | 36 | 0 | 94 |
+| sg13g2_buf_8 | 289 | 289 | 212 s | 735 ms | 0 | 0 | 102 |
+
+Goals: the cells of sg13g2_slow in under 10 minutes wall at -j 8 (not met); one model load a cell (met, counted by each session's sources in the workers and their children); efficiency at least 0.8 (met).
+
+## sg13g2_fast
+
+Made by `python bench/characterize.py --config configs/sg13g2_fast.toml --jobs 8 --report reports/bench.md` at commit d4ce89e.
+
+Machine: 8 processors, x86_64. Each run characterises the cells of sg13g2_fast afresh, and where the table gives its figures, then runs the unseen-point check on the library it wrote. CPU is that of the whole process tree; efficiency is CPU over wall time times the jobs. Other CPU is what the rest of the machine used meanwhile, and steal is the time the hypervisor took from the machine's processors, both read from /proc/stat, the first less the run's own CPU.
+
+| Run | Commit | Processors | Wall | CPU | Efficiency | Transients | CPU a transient (whole tree) | Model loads a cell | Other CPU | Steal |
+|---|---|---|---|---|---|---|---|---|---|---|
+| characterize -j 8 | d4ce89e | 8 | 558 s | 4425 s | 0.99 | 11905 | 372 ms | 1 | 5 s | 4 s |
+| check unseen -j 8 | d4ce89e | 8 | 58 s | 443 s | 0.95 | 122 table rows, pass | | 1 | 1 s | 0 s |
+
+Per cell, run with -j 8:
+
+| Cell | Points | Transients | ngspice CPU | CPU a transient | Doubled | Failed | Children |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 373 | 373 | 29 s | 77 ms | 0 | 0 | 115 |
+| sg13g2_nand3_1 | 1250 | 1261 | 257 s | 204 ms | 10 | 0 | 121 |
+| sg13g2_mux2_1 | 1202 | 1207 | 567 s | 470 ms | 5 | 0 | 96 |
+| sg13g2_a221oi_1 | 6971 | 7014 | 2364 s | 337 ms | 28 | 0 | 294 |
+| sg13g2_nor2b_2 | 692 | 692 | 244 s | 352 ms | 0 | 0 | 116 |
+| sg13g2_xnor2_1 | 979 | 979 | 358 s | 366 ms | 0 | 0 | 122 |
+| sg13g2_buf_8 | 379 | 379 | 292 s | 771 ms | 0 | 0 | 106 |
+
+Goals: the cells of sg13g2_fast in under 10 minutes wall at -j 8 (met); one model load a cell (met, counted by each session's sources in the workers and their children); efficiency at least 0.8 (met).
