@@ -1688,6 +1688,48 @@ CPU. The transients of every cell and the points that doubled a window are
 those of the first characterisation, so the nine-digit deck times doubled no
 window of the twins at the config's own settings.
 
+The benchmarks of the slow and fast corners in ``reports/bench.md``
+characterised the seven cells afresh at commit d4ce89e on 8 processors.
+During the slow run the rest of the machine used 795 s of CPU (unit tests of
+other work), and during the fast run 5 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Seven cells, ``-j 8``
+     - ss
+     - ff
+   * - Wall time
+     - 771 s (goal of 10 minutes not met)
+     - 558 s
+   * - Transients
+     - 12,560
+     - 11,905
+   * - CPU of the whole process tree a transient
+     - 423 ms
+     - 372 ms
+   * - Parallel efficiency
+     - 0.86
+     - 0.99
+   * - Model loads a cell, measured
+     - 1
+     - 1
+   * - Points that doubled a window
+     - 835
+     - 43
+   * - Unseen-point check, ``-j 8``
+     - 72 s, 108 table rows, pass
+     - 58 s, 122 table rows, pass
+
+The transients, doublings and failed points of every cell are those of the
+characterisations committed in ``lib/``. a221oi_1 takes 7,730 of the
+transients at ss and 3,142 s of the ngspice CPU, and its 687 points that
+doubled a window cost it 799 transients more than its points. The unseen-point
+check at ss compares 108 table rows, where the fast corner has 122, because
+the states of a221oi_1 group into fewer classes at ss: its library writes 26
+power groups for the cell there, against 33 at tt and ff.
+
 The seven sg13g2 cells cannot be characterised afresh in CI within 40 minutes
 on two cores: their characterisation alone took 44.1 minutes at ``-j 2``. ``make
 lib`` therefore characterises all seven, builds the sample library of
@@ -1801,11 +1843,11 @@ CI run
 ------
 
 The table lists the measured steps of ``make test`` on a clean clone of
-commit 0d34ec5, run by ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+commit c0b651f, run by ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
 .ci/run`` on two processors, with each line of its output stamped with the
 time since the start. A step's time runs from its first command to the first
 command of the next step, so the rows add up to the whole. ``make test`` took
-1,511 s (25.2 minutes) and exited 0, under the 40 minutes that CI may take.
+1,661 s (27.7 minutes) and exited 0, under the 40 minutes that CI may take.
 
 .. list-table::
    :header-rows: 1
@@ -1815,57 +1857,99 @@ command of the next step, so the rows add up to the whole. ``make test`` took
      - Time
      - Figures
    * - set-up: ``.venv`` and ``pip install`` with an empty HOME
-     - 50.6 s
+     - 50.8 s
      -
    * - ``signoff extract`` of the sg13g2 cells
-     - 4.6 s
+     - 5.7 s
      -
    * - sg13g2 sample characterised afresh
-     - 376.1 s
-     - 2,075 transients, 698.7 s of CPU in ngspice
+     - 398.2 s
+     - 2,075 transients, 742.4 s of CPU in ngspice
    * - sg13g2 library assembled by subset and merge
-     - 0.9 s
+     - 1.3 s
      -
    * - ``signoff extract`` of the twins
-     - 5.0 s
+     - 6.1 s
      -
    * - sky130_fd_sc_hd sample characterised afresh
-     - 145.9 s
-     - 1,458 transients, 231.9 s of CPU in ngspice
+     - 138.0 s
+     - 1,458 transients, 217.1 s of CPU in ngspice
    * - library of the twins assembled by subset and merge
+     - 1.1 s
+     -
+   * - ``signoff extract`` of the sg13g2 cells for the slow corner
+     - 5.8 s
+     -
+   * - slow sample (inv_1) characterised afresh
+     - 22.8 s
+     - 377 transients, 28.1 s of CPU in ngspice
+   * - slow library assembled by subset and merge
+     - 1.1 s
+     -
+   * - ``signoff extract`` for the fast corner
+     - 4.0 s
+     -
+   * - fast sample (inv_1) characterised afresh
+     - 19.9 s
+     - 373 transients, 25.0 s of CPU in ngspice
+   * - fast library assembled by subset and merge
      - 0.8 s
      -
    * - chain study of 30 chains: simulation, report and ranking
-     - 127.2 s
-     - 92.0 s, 5.2 s and 30.0 s
+     - 145.7 s
+     - 101.8 s, 6.1 s and 37.8 s
    * - unit tests
-     - 388.5 s
-     - 1,147 passed
+     - 413.7 s
+     - 1,334 passed
    * - sg13g2 checks: completeness, unseen points, second simulations,
        leakage, convergence, kit comparison of the library and of the sample
-     - 100.8 s
-     - unseen 22.7 s, second 36.1 s, convergence 33.2 s
+     - 101.5 s
+     - unseen 23.8 s, second 34.8 s, convergence 33.4 s
    * - sky130_fd_sc_hd checks, the same
-     - 167.1 s
-     - unseen 18.4 s, second 100.9 s, leakage 10.2 s, convergence 28.8 s
+     - 176.2 s
+     - unseen 21.3 s, second 107.4 s, leakage 10.0 s, convergence 28.2 s
+   * - slow corner checks: completeness, unseen points and leakage on inv_1
+     - 3.6 s
+     - 198 items written; unseen worst 0.009 of the allowance; leakage worst
+       3.52e-04 %
+   * - fast corner checks, the same
+     - 3.3 s
+     - 198 items written; unseen worst 0.030; leakage worst 9.76e-05 %
    * - timed paths of 20 chains
-     - 26.0 s
+     - 21.2 s
      - 40 rows, worst 7.950 %
    * - ``make power``, three designs
-     - 4.8 s
+     - 4.1 s
      - 0 of 138 figures miss 1 %
+   * - ``make corners``: the check across corners and OpenSTA at each corner
+     - 2.6 s
+     - 10,846 delay entries, none out of order; power at each corner within
+       0.0001 % of the own sum
    * - ``signoff run signoff/sg13g2_typ.toml``, with three planted faults
-     - 84.7 s
-     - SIGNOFF OPEN, the flip-flop's row open; faults 3 of 3 in 54 s
+     - 72.7 s
+     - SIGNOFF OPEN, the flip-flop's row open; faults 3 of 3 in 43 s
    * - ``signoff run signoff/sky130hd_tt.toml``
-     - 28.0 s
-     - SIGNOFF PASS, arcs 486 of 486
+     - 19.2 s
+     - SIGNOFF PASS
+   * - ``signoff run signoff/sg13g2_slow.toml``
+     - 19.9 s
+     - SIGNOFF OPEN, the flip-flop's row and nor2b_2's energy item open;
+       arcs 483 of 484
+   * - ``signoff run signoff/sg13g2_fast.toml``
+     - 21.2 s
+     - SIGNOFF OPEN, the flip-flop's row open; arcs 484 of 484
    * - whole ``make test``
-     - 1,511 s
+     - 1,661 s
      -
 
-The second simulations of the twins take 100.9 s for 18 figures in 12 decks,
+The steps of the two further corners take 105.0 s: their extraction, samples
+and assembly 54.4 s, their checks 6.9 s, the check across corners and OpenSTA
+2.6 s, and their signoff runs 41.1 s. Their unit tests are part of the
+413.7 s. The earlier run of commit 0d34ec5, without the corners, took 1,511 s
+in the same way, its unit tests 388.5 s for 1,147 tests.
+
+The second simulations of the twins take 107.4 s for 18 figures in 12 decks,
 each of which loads the sky130 models again at 8 to 10 s of CPU (section
 `Run time`_). The steps of the twins alone (extraction, sample, assembly,
-checks and signoff) take 346.8 s, and their unit tests are part of the
-388.5 s.
+checks and signoff) take 340.6 s, and their unit tests are part of the
+413.7 s.

@@ -284,9 +284,9 @@ or run that covers it.
        sample of two cells (nor2b_2 and xnor2_1), and further corners enter
        CI only when a measured run leaves room for them under 40 minutes.
      - The CI table of the chapter "Characterisation" (section "CI run"):
-       a clean clone of commit 0d34ec5 on two processors took 1,511 s with
-       both libraries, its 15 steps adding up to the whole, each signoff run
-       among them (84.7 s and 28.0 s).
+       a clean clone of commit c0b651f on two processors took 1,661 s with
+       the four libraries, its 26 steps adding up to the whole, each signoff
+       run among them (72.7 s, 19.2 s, 19.9 s and 21.2 s).
    * - R20
      - The flip-flop cannot be added to the tt library: signoff reports "1
        cells of the lib are not in library.cells", and the project cannot
@@ -323,8 +323,10 @@ or run that covers it.
      - The corner samples are inv_1 alone (377 transients at ss and 373 at
        ff, under 31 s of ngspice CPU each). The flop is in no CI sample. The
        sum is measured step by step on a clean clone.
-     - The CI table of the chapter "Characterisation" (section "CI run"),
-       CI_R23_FIGURES.
+     - The CI table of the chapter "Characterisation" (section "CI run"): a
+       clean clone of commit c0b651f on two processors took 1,661 s with both
+       kits and the three sg13g2 corners, of which the steps of the slow and
+       fast corners took 105.0 s, each signoff run among them.
    * - S1
      - Starting each point from DC overstates the energy of repeated toggles
        in stacked cells, because the first edge also charges floating stack
