@@ -988,7 +988,13 @@ holds one copy of the cell for each state, each on supply and input sources of
 its own, with a 0 V ammeter between each source and its pin, and sets ``gmin``
 to the config's ``[leakage] gmin``. The ``ngspice`` program runs the
 operating point once a cell and prints every source voltage, ammeter current
-and output voltage between two markers. An ammeter reads positive when its
+and output voltage between two markers. Each cell's deck runs in a worker of
+its own in its own run folder, through the pool of ``spice/`` that every
+simulating step shares, so ``-j`` bounds the ngspice runs that go at once, and
+the rows come out in the config's cell order whatever the order in which the
+runs end. A worker that fails or ends without a result fails its cell's
+states with the reason. ``tests/test_leakage_check.py`` compares ``-j 1`` with
+``-j 2`` and plants a deck error and a worker's exit. An ammeter reads positive when its
 source delivers into the cell. The power of a state is the sum over its
 sources of (voltage − top) times that current, where top is the highest source
 voltage, for the reason given under `Leakage`_. Any line between the markers
@@ -1007,7 +1013,8 @@ worst state, and ``--report`` writes them as a table. The bound is small
 because both sides solve the same circuit with the same models, and it still
 catches a factor of 2, a state written under the wrong ``when``, a current read
 from the wrong source and the default ``gmin`` on sky130. ``make test`` runs it
-on the sample of each config. On the committed library of the twins,
+on the sample of each config, the inv_1 samples of the slow and fast corners
+among them. On the committed library of the twins,
 ``trawlib check leakage configs/sky130hd_tt.toml -j 8`` at commit 3660c36
 passes all 60 states in 15.2 s, the worst a221oi_1 in A1&!A2&B1&B2&!C1 at
 5.47e-4 %.
