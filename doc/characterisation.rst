@@ -732,7 +732,9 @@ lengths agree and stops on a 13x13 table under a 7x7 template.
        ``fall_transition``
      - each sensitizing state of an input, with ``when`` and ``timing_sense``,
        where the cell has more than one input, and one group for each input
-       without ``when`` that holds the slowest state at each index
+       without ``when`` whose delay tables hold the largest delay of the
+       input's sensitizing states, and whose transition tables the largest
+       transition, entry by entry
    * - ``internal_power`` in the output pin, with ``rise_power`` (output rising)
        and ``fall_power``
      - each class of sensitizing states of an input, with ``related_pin``,
@@ -1024,8 +1026,8 @@ Completeness
 
 ``trawlib check complete`` derives from the cell functions the items that each
 cell of the config must carry. These are the cell itself, the capacitance of
-each input, the slowest timing group of each input with a sensitizing state, a
-timing group for each sensitizing state where the cell has more than one input,
+each input, the timing group without ``when`` of each input with a sensitizing
+state, a timing group for each sensitizing state where the cell has more than one input,
 output power for each sensitizing state, hidden power for each
 non-sensitizing state, and the leakage of the cell, which is
 ``cell_leakage_power`` with one ``leakage_power`` group for each input state.

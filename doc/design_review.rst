@@ -453,3 +453,10 @@ or run that covers it.
        pins present), ``tests/test_power_model.py`` (groups on an nwell pin
        and on a second primary_power pin, as hand calculations and through
        OpenSTA 3.1.0)
+   * - S11
+     - The manual called the group without ``when`` the slowest state; each
+       entry is the largest over states (xnor2_1 A, tt, 2.14 ns, 1.2 fF, at
+       3b4d60c: delay 323 ps of B, transition 230 ps of !B).
+     - low
+     - The manual says so.
+     - None
