@@ -9,6 +9,8 @@ CORNER_LIBRARIES := sg13g2_slow sg13g2_fast
 LIBRARIES := $(MAIN_LIBRARIES) $(CORNER_LIBRARIES)
 # the sg13g2 corner set, slowest first
 CORNER_SET := configs/sg13g2_slow.toml configs/sg13g2_typ.toml configs/sg13g2_fast.toml
+# the libraries whose configs hold [fanout_paths]: a path with fanout through every input of every cell
+FANOUT_LIBRARIES := sg13g2_typ sg13g2_slow sg13g2_fast
 POWER_CASES := tests/cases/power
 # the library of the chain study
 CONFIG := configs/sg13g2_typ.toml
@@ -53,10 +55,14 @@ sample-%: setup extract-%
 unit: setup extract
 	$(BIN)/python -m pytest -q
 
-# the simulating checks run on the cells simulated in this build
-checks: $(addprefix checks-,$(MAIN_LIBRARIES)) $(addprefix corner-checks-,$(CORNER_LIBRARIES))
+# the simulating checks run on the cells simulated in this build; the timed paths, the chains' and those with
+# fanout at each corner, run on whole libraries
+checks: $(addprefix checks-,$(MAIN_LIBRARIES)) $(addprefix corner-checks-,$(CORNER_LIBRARIES)) \
+  $(addprefix fanout-paths-,$(FANOUT_LIBRARIES))
 	$(BIN)/trawlib check paths $(CONFIG) -j $(JOBS) --report build/reports/sg13g2_typ/timed_paths.md
 	$(MAKE) power
+fanout-paths-%: setup
+	$(BIN)/trawlib check paths configs/$*.toml --fanout -j $(JOBS) --report build/reports/$*/fanout_paths.md
 checks-%: setup
 	$(BIN)/trawlib check complete configs/$*.toml
 	$(BIN)/trawlib check unseen configs/$*_sample.toml -j $(JOBS) --report build/reports/$*/unseen_energy.md
@@ -114,6 +120,8 @@ reports-%: setup
 	$(BIN)/trawlib check unseen configs/$*.toml -j $(JOBS) --report reports/$*/unseen_energy.md
 	$(BIN)/trawlib convergence configs/$*.toml -j $(JOBS) --report reports/$*/convergence.md
 	$(BIN)/trawlib check kit configs/$*.toml --report reports/$*/kit_power.md --leakage-report reports/$*/kit_leakage.md
+	$(if $(filter $*,$(FANOUT_LIBRARIES)),$(BIN)/trawlib check paths configs/$*.toml --fanout -j $(JOBS) \
+	  --report reports/$*/fanout_paths.md)
 
 # every Liberty file of the other kits and flows on this machine, where make unit reads only the fixed list of the config
 outside: setup

@@ -140,7 +140,10 @@ def parser():
     power_check.add_argument("--report")
     paths = checks.add_parser("paths", help="OpenSTA's delay of a sensitised path of each chain against ngspice")
     paths.add_argument("config")
-    paths.add_argument("--chains", nargs="+", help="chain names (default: the first [study] timed_paths of the list)")
+    paths.add_argument("--fanout", action="store_true",
+                       help="the paths with fanout of [fanout_paths], one for each input of each cell, not the chains")
+    paths.add_argument("--chains", nargs="+", help="chain names (default: the first [study] timed_paths of the list; "
+                       "with --fanout, every path, named CELL_PIN)")
     paths.add_argument("--library")
     paths.add_argument("--step", type=float, metavar="PS", help="largest ngspice time step (default 5)")
     paths.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)

@@ -30,11 +30,12 @@ _SECTIONS = {
         "seed", "chains", "ci_chains", "shortest", "longest", "least_per_cell", "vectors", "spacing_ns",
         "ramp_ns", "last_load_ff", "timed_paths", "timed_bound_pct", "shifted",
     ),
+    "fanout_paths": ("driver", "receivers", "wire_ff", "transitions_ns", "bound_pct"),
 }
 # sections keyed by kit names
 _FREE = ("environment",)
-# a library without a chain study
-_OPTIONAL = ("study",)
+# sections a library may go without: the chain study, the paths with fanout
+_OPTIONAL = ("study", "fanout_paths")
 _TOP = ("name", "library", "kit", "cells", "signoff")
 _KITS = ("ihp-sg13g2", "sky130hd")
 # where a cell's first grid comes from

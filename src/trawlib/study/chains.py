@@ -30,6 +30,8 @@ class Chain:
     # where it was read
     path: str = field(default="", compare=False)
     line: int = field(default=0, compare=False)
+    # receivers on the output: (cell, pin) of one-input cells whose outputs drive nothing
+    fanout: tuple = ()
 
     def instance(self, k):
         return f"u{k}"
@@ -39,6 +41,12 @@ class Chain:
 
     def primary_input(self, k, pin):
         return f"i{k}_{pin}"
+
+    def receiver(self, j):
+        return f"r{j}"
+
+    def receiver_net(self, j):
+        return f"z{j}"
 
     def primary_inputs(self, library_pins):
         """Primary input nets in stage order, then pin order; library_pins maps cell -> Cell or input pins."""
@@ -79,6 +87,13 @@ def check_chain(chain, cells):
             raise ChainError(f"{_where(chain)}: {chain.name}: the first stage has no driven pin")
         if k > 0 and stage.driven not in cell.inputs:
             raise ChainError(f"{_where(chain)}: {chain.name} stage {k}: {stage.cell} has no input {stage.driven}")
+    for j, (name, pin) in enumerate(chain.fanout):
+        cell = cells.get(name)
+        if cell is None:
+            raise ChainError(f"{_where(chain)}: {chain.name} receiver {j}: cell {name} is not in the library")
+        if list(cell.inputs) != [pin] or len(cell.outputs) != 1:
+            raise ChainError(f"{_where(chain)}: {chain.name} receiver {j}: {name} is not a cell with the one input "
+                             f"{pin} and one output")
     return chain
 
 
@@ -148,6 +163,10 @@ def netlist(chain, cells):
         output = next(iter(cell.outputs))
         instances.append(Instance(chain.instance(k), stage.cell, chain.pin_nets(k, cell.inputs, output)))
         internal.append(chain.output_net(k))
+    for j, (name, pin) in enumerate(chain.fanout):
+        output = next(iter(cells[name].outputs))
+        instances.append(Instance(chain.receiver(j), name, {pin: OUTPUT, output: chain.receiver_net(j)}))
+        internal.append(chain.receiver_net(j))
     return Netlist(chain.name, inputs, [OUTPUT], inputs + internal, instances, path=chain.path)
 
 

@@ -184,7 +184,9 @@ class Setting:
         return SLEW_SHARE * self.ramp_ns
 
 
-def deck_text(setting, chain, timed):
+def deck_text(setting, chain, timed, extra=""):
+    """The path's deck; extra holds further lines, such as measures, that may name {stop}, {rise_start} and
+    {fall_start}."""
     config = setting.config
     rail = config.power_supplies[0].volts
     rise_start = LEAD_NS
@@ -209,6 +211,7 @@ def deck_text(setting, chain, timed):
         half=f"{0.5 * rail:.6g}",
         rise_output=timed.output_edge("rise"), fall_output=timed.output_edge("fall"),
         rise_start=seconds(rise_start), fall_start=seconds(fall_start),
+        extra=extra.format(stop=seconds(stop), rise_start=seconds(rise_start), fall_start=seconds(fall_start)),
     )
 
 
@@ -375,6 +378,11 @@ def report_text(command, rows, elapsed, setting, bound_pct):
 
 
 def main(args):
+    if getattr(args, "fanout", False):
+        from trawlib.study import fanout_paths
+
+        return fanout_paths.main(args)
+
     # config, chains and setting
     started = time.perf_counter()
     try:

@@ -16,4 +16,5 @@
 .meas tran level_start find v({output}) at={rise_start}
 .meas tran level_between find v({output}) at={fall_start}
 .meas tran level_end find v({output}) at={stop}
+{extra}
 .end
