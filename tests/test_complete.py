@@ -16,7 +16,15 @@ def problems(library, arc_rows=(), pending_cells=()):
 
 def without_hidden_of_b(library):
     pin = library.find("cell", "case_nand2_1").find("pin", "B")
-    pin.children = [child for child in pin.children if getattr(child, "name", "") != "internal_power"]
+    pin.children = [child for child in pin.children
+                    if getattr(child, "name", "") != "internal_power" or child.attribute("when") is None]
+    return library
+
+
+def without_late_of_a(library):
+    pin = library.find("cell", "case_nand2_1").find("pin", "A")
+    pin.children = [child for child in pin.children
+                    if getattr(child, "name", "") != "internal_power" or child.attribute("when") is not None]
     return library
 
 
@@ -30,8 +38,21 @@ def test_expected_items_of_a_nand2():
     assert "case_nand2_1/A/slowest/timing" in items
     assert "case_nand2_1/B/!A/hidden" in items
     assert "case_nand2_1/A/B/power" in items
+    assert items["case_nand2_1/A/late"] == ("rise_power", "fall_power")
     assert items["case_nand2_1/leakage"] == ("!A&!B", "!A&B", "A&!B", "A&B")
-    assert len(items) == 2 + 2 * 5
+    assert len(items) == 2 + 2 * 6
+
+
+def test_dropped_late_group_fails_unless_listed():
+    library = without_late_of_a(parse_file(CASE))
+    assert problems(library) == ["case_nand2_1/A/late is neither in the library nor on the pending list"]
+    assert problems(library, arc_rows=["case_nand2_1/A/late"]) == []
+
+
+def test_a_hidden_when_that_holds_in_no_state_fails():
+    text = write_text(parse_file(CASE)).replace('when : "!A";', 'when : "A&!A";', 1)
+    with pytest.raises(CompletenessError, match="holds in no state"):
+        library_items(parse_text(text), INPUTS)
 
 
 def test_dropped_hidden_group_fails_unless_listed():

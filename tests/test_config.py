@@ -129,6 +129,17 @@ def test_a_library_without_a_chain_study():
         loaded.section("study")
 
 
+def test_paths_with_fanout_are_optional_and_checked_as_any_section(tmp_path):
+    loaded = config.load(CONFIG.parent / "sky130hd_tt.toml")
+    with pytest.raises(config.ConfigError, match=r"no section \[fanout_paths\]"):
+        loaded.section("fanout_paths")
+    assert config.load(CONFIG).section("fanout_paths")["receivers"] == 3
+    with pytest.raises(config.ConfigError, match=r"\[fanout_paths\] has unknown keys \['wires'\]"):
+        config.load(variant(tmp_path, "wire_ff = 5.0", "wire_ff = 5.0\nwires = 2"))
+    with pytest.raises(config.ConfigError, match=r"\[fanout_paths\] lacks \['bound_pct'\]"):
+        config.load(variant(tmp_path, "\nbound_pct = 10.0\n", "\n"))
+
+
 def test_model_file_path_is_expanded(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/case/pdk")
     fields = config.load(CONFIG.parent / "sky130hd_tt.toml").model_fields()

@@ -159,3 +159,33 @@ def test_one_path_against_opensta_and_ngspice(tmp_path, monkeypatch, capsys):
     # two transitions, both edges, each with a delay and the energy of the cycle
     assert text.count("| sg13g2_inv_1_A |") == 4
     assert code in (0, 1)
+
+
+def test_whole_swing_capacitance_misses_the_gate(tmp_path, monkeypatch, capsys):
+    # the pins as the library of 3b4d60c wrote them, from the charge of a whole swing
+    monkeypatch.chdir(ROOT)
+    library = tmp_path / "whole_swing.lib"
+    pins = {("sg13g2_inv_1", "A"): 0.003095, ("sg13g2_nor2b_2", "A"): 0.00608}
+    settings = [value for (cell, pin), farads in pins.items() for name in ("capacitance", "rise_capacitance",
+                "fall_capacitance") for value in (f"cell({cell})/pin({pin})/{name}", f"{farads:g}")]
+    from conftest import trawlib
+    trawlib("set", str(LIBRARY), *settings, "-o", str(library))
+    report = tmp_path / "fanout.md"
+    args = SimpleNamespace(config=str(CONFIG), library=str(library), chains=["sg13g2_nor2b_2_A"], step=None, jobs=2,
+                           report=str(report), fanout=True, argv=["check", "paths", str(CONFIG), "--fanout"])
+    assert fanout_paths.main(args) == 1
+    # issue 31: 234.98 ps in OpenSTA against 206.8 ps in ngspice for a rising 0.5 ns input, +13.6 %
+    row = next(line for line in report.read_text().splitlines()
+               if line.startswith("| sg13g2_nor2b_2_A | 0.5 | rise | rise |"))
+    fields = [field.strip() for field in row.strip("|").split("|")]
+    assert fields[7] == "miss" and 12.0 < float(fields[6]) < 15.0
+
+
+def test_energy_ends_are_the_least_and_greatest_in_either_order(config):
+    rows = [
+        FanoutRow("a_A", 2, "rise", "fall", 1e-10, 1e-10, 1e-10, transition_ns=0.1, sta_fj=10.5, spice_fj=10.0),
+        FanoutRow("b_B", 2, "rise", "rise", 1e-10, 1e-10, 1e-10, transition_ns=0.1, sta_fj=9.5, spice_fj=10.0),
+    ]
+    for order in (rows, rows[::-1]):
+        text = fanout_paths.report_text("x", order, 1.0, config, 10.0)
+        assert "from -5.00 % (b_B at 0.1 ns) to +5.00 % (a_A at 0.1 ns)" in text

@@ -8,7 +8,7 @@ import pytest
 
 from trawlib.checks import kit_power
 from trawlib.checks.kit_power import KitPowerError, median_magnitude, shown_range, worst
-from trawlib.liberty import parse_file, write_text
+from trawlib.liberty import parse_file, unquote, write_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "configs/sg13g2_typ.toml"
@@ -254,24 +254,39 @@ def test_kit_input_group_whose_when_holds_comes_before_the_one_without(tmp_path)
     assert [point.sum_error for point in result.points] == [pytest.approx(-60.0)] * 4
 
 
-def test_our_input_group_without_when_counts_on_our_side(tmp_path):
+def test_our_input_group_without_when_is_the_late_charge_and_left_out(tmp_path):
     library = parse_file(OURS)
     cell = library.find("cell", "case_mux2_1")
-    hidden = parse_file(OURS).find("cell", "case_mux2_1").find("pin", "A0").groups("internal_power")[0]
-    hidden.children = [child for child in hidden.children if getattr(child, "name", "") != "when"]
-    cell.find("pin", "A1").children.append(hidden)
+    late = parse_file(OURS).find("cell", "case_mux2_1").find("pin", "A0").groups("internal_power")[0]
+    late.children = [child for child in late.children if getattr(child, "name", "") != "when"]
+    cell.find("pin", "A1").children.append(late)
     ours = tmp_path / "plain_input.lib"
     ours.write_text(write_text(library))
     found = {(item.group.owner, item.group.related, item.group.when): item
              for item in kit_power.compare(ours, KIT, ["case_mux2_1"])}
+    plain = {(item.group.owner, item.group.related, item.group.when): item
+             for item in kit_power.compare(OURS, KIT, ["case_mux2_1"])}
+    # no group of A1 on our side, and X from A1 compares as it does without the group
+    assert ("A1", "-", "-") not in found
     result = found[("X", "A1", "-")]
-    assert [item.input.owner for item in result.matched] == ["A1", "A1"]
-    # ours 2 + 2 and 1 + 1 against the kit's 4 and 2
-    assert [error for _, _, error in errors(result)] == [pytest.approx(50.0)] * 4 + [pytest.approx(200.0)] * 4
-    assert kit_power.group_fields(result)[4] == (
-        "no when (ours + A1 no when) (1 state), `A0` (ours + A1 no when) (1 state)"
-    )
-    assert found[("A1", "-", "-")].without_kit
+    assert [item.input for item in result.matched] == [None, None]
+    assert errors(result) == errors(plain[("X", "A1", "-")])
+    assert kit_power.group_fields(result)[4] == "no when (1 state), `A0` (1 state)"
+
+
+def test_the_kit_input_group_without_when_still_counts_on_its_side():
+    kit = parse_file(KIT)
+    hidden = parse_file(OURS).find("cell", "case_mux2_1").find("pin", "A0").groups("internal_power")[0]
+    hidden.children = [child for child in hidden.children if getattr(child, "name", "") != "when"]
+    kit.find("cell", "case_mux2_1").find("pin", "A1").children.append(hidden)
+    groups, _, _ = kit_power.power_groups(kit, "case_mux2_1", KIT)
+    assert ("A1", "-", "-") in {(group.owner, group.related, group.when) for group in groups}
+    # on our side the same group is the late charge and is left out
+    ours, _, _ = kit_power.power_groups(kit, "case_mux2_1", KIT, late_charge=True)
+    assert ("A1", "-", "-") not in {(group.owner, group.related, group.when) for group in ours}
+    plain = sum(1 for pin in kit.find("cell", "case_mux2_1").groups("pin") if unquote(pin.attribute("direction")) == "input"
+                for group in pin.groups("internal_power") if group.attribute("when") is None)
+    assert plain >= 1 and len(ours) == len(groups) - plain
 
 
 def test_kit_input_groups_that_overlap_in_a_switching_state_fail(tmp_path):

@@ -14,13 +14,17 @@ SUPPLIES = Supplies(("VDD",), ("VSS",))
 PW = 1e-12
 
 
-def arc_record(pin, state, slew, load, delay_ns, energy_fj):
+def arc_record(pin, state, slew, load, delay_ns, energy_fj, threshold_ff=1.5, total_ff=2.0):
+    """An arc point whose input takes threshold_ff up to its delay threshold and total_ff over the edge."""
     edges = {}
     for direction, output, start, end in (("rise", "fall", VDD, 0.0), ("fall", "rise", 0.0, VDD)):
         charge = energy_fj * 1e-15 / VDD + (load * 1e-12 * (end - start) if output == "rise" else 0.0)
+        sign = 1 if direction == "rise" else -1
         edges[direction] = {
             "output": output, "supply_charge_c": charge, "v_out_start": start, "v_out_end": end,
-            "delay_s": delay_ns * 1e-9, "transition_s": 2 * delay_ns * 1e-9, "input_charge_c": 2e-15 * VDD,
+            "delay_s": delay_ns * 1e-9, "transition_s": 2 * delay_ns * 1e-9,
+            "input_charge_c": sign * total_ff * 1e-15 * VDD,
+            "input_charge_threshold_c": sign * threshold_ff * 1e-15 * 0.5 * VDD,
         }
     return {"pin": pin, "side": state, "slew_ns": slew, "load_pf": load, "kind": "arc", "role": "grid",
             "status": "ok", "edges": edges}
@@ -105,10 +109,69 @@ def test_energies_and_capacitance_reach_the_tables():
     assert power.find("rise_power", "power_template").table("values") == pytest.approx(np.array([[4e-3, 4e-3], [5e-3, 5e-3]]))
     assert power.find("fall_power", "power_template").table("values") == pytest.approx(np.array([[4e-3, 4e-3], [5e-3, 5e-3]]))
     pin_a = written.find("pin", "A")
-    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(0.002)
+    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(0.0015)
     hidden = pin_a.groups("internal_power")[0]
     assert hidden.attribute("when") == '"!B"'
     assert hidden.find("rise_power", "hidden_template").table("values") == pytest.approx([-2e-3, -2e-3])
+
+
+def with_charges(raw, threshold, total):
+    """Input charges of every arc point of pin A from functions of its slew and load index."""
+    for record in raw["points"]:
+        if record["kind"] != "arc" or record["pin"] != "A":
+            continue
+        i, j = SLEWS.index(record["slew_ns"]), LOADS.index(record["load_pf"])
+        for direction, sign in (("rise", 1), ("fall", -1)):
+            edge = record["edges"][direction]
+            edge["input_charge_threshold_c"] = sign * threshold(direction, i, j) * 1e-15 * 0.5 * VDD
+            edge["input_charge_c"] = sign * total(i, j) * 1e-15 * VDD
+    return raw
+
+
+def test_capacitance_is_the_median_charge_to_the_threshold_over_its_swing():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    # rise 1.0, 1.2, 1.4, 1.6 fF and fall 2.0, 2.1, 2.2, 2.6 fF over the four points
+    fall = {(0, 0): 2.6, (0, 1): 2.0, (1, 0): 2.2, (1, 1): 2.1}
+    with_charges(raw, lambda direction, i, j: 1.0 + 0.4 * i + 0.2 * j if direction == "rise" else fall[(i, j)],
+                 lambda i, j: 3.0)
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
+    assert missing == []
+    pin_a = write_and_read(cell).find("pin", "A")
+    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(1.3e-3)
+    assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(2.15e-3)
+    assert float(pin_a.attribute("capacitance")) == pytest.approx(1.725e-3)
+
+
+def test_late_charge_is_the_rest_of_a_rising_input_at_each_slew():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    # rise capacitance 1.3 fF; whole-edge charge 2.0 and 2.2 fF at the first slew, 2.4 and 2.6 at the second
+    with_charges(raw, lambda direction, i, j: 1.0 + 0.4 * i + 0.2 * j, lambda i, j: 2.0 + 0.4 * i + 0.2 * j)
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
+    assert missing == []
+    pin_a = write_and_read(cell).find("pin", "A")
+    late = [group for group in pin_a.groups("internal_power") if group.attribute("when") is None]
+    # after the hidden group, on the arcs' slews; 1.44 V^2 times (2.1 - 1.3) fF and (2.5 - 1.3) fF, in pJ
+    assert pin_a.groups("internal_power")[-1] is late[0]
+    rise = late[0].find("rise_power", "hidden_template")
+    assert rise.table("index_1") == pytest.approx(SLEWS)
+    assert rise.table("values") == pytest.approx([1.44 * 0.8e-3, 1.44 * 1.2e-3])
+    assert late[0].find("fall_power", "hidden_template").table("values") == pytest.approx([0.0, 0.0])
+    assert late[0].attribute("related_pg_pin") == "VDD"
+
+
+def test_raw_points_without_the_threshold_charge_fail():
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    del raw["points"][0]["edges"]["rise"]["input_charge_threshold_c"]
+    with pytest.raises(BuildError, match="no input charge up to the delay threshold; characterise the cell again"):
+        build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, PW)
+
+
+def test_a_failed_arc_leaves_the_late_charge_out_and_listed():
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    raw["pins"]["A"]["arc_status"] = "a grid point failed"
+    cell, missing = build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, PW)
+    assert "case_inv_1/A/late" in [item.key for item in missing]
+    assert not write_and_read(cell).find("pin", "A").groups("internal_power")
 
 
 def test_hidden_states_split_into_classes_when_they_differ():
@@ -118,7 +181,8 @@ def test_hidden_states_split_into_classes_when_they_differ():
     raw = raw_cell("case_nor3_1", "!(A+B+C)", ["A", "B", "C"], lambda *args: 0.1, lambda *args: 4.0, hidden)
     cell, missing = build_cell(raw, "!(A+B+C)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
-    whens = sorted(group.attribute("when") for group in cell.find("pin", "A").groups("internal_power"))
+    whens = sorted(group.attribute("when") for group in cell.find("pin", "A").groups("internal_power")
+                   if group.attribute("when") is not None)
     assert whens == ['"!B&C+B&!C"', '"B&C"']
 
 
@@ -128,11 +192,14 @@ def test_failed_arc_is_left_out_and_listed():
     raw["pins"]["A"]["hidden_status"] = "rise_power still misses after 3 refinement rounds: 1.20 times the allowance"
     cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert [item.key for item in missing] == [
-        "case_nand2_1/B/A/timing", "case_nand2_1/B/A/power", "case_nand2_1/A/!B/hidden",
+        "case_nand2_1/B/A/timing", "case_nand2_1/B/A/power", "case_nand2_1/A/!B/hidden", "case_nand2_1/B/late",
     ]
     assert missing[0].row().startswith("arc:case_nand2_1/B/A/timing  a grid point failed")
+    assert missing[3].row().startswith("arc:case_nand2_1/B/late  a grid point failed")
     assert timing_groups(cell, "B") == []
-    assert cell.find("pin", "A").groups("internal_power") == []
+    # A keeps its late charge, B has none
+    assert [group.attribute("when") for group in cell.find("pin", "A").groups("internal_power")] == [None]
+    assert [group.attribute("when") for group in cell.find("pin", "B").groups("internal_power")] == ['"!A"']
 
 
 def test_failed_point_in_a_good_arc_is_an_error():

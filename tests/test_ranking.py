@@ -261,3 +261,21 @@ def test_shifted_cell_ranks_first(gate, cell):
 @pytest.mark.parametrize("cell", SHIFTED)
 def test_shifted_cell_ranks_first_on_a_systematic_shift(gate, cell):
     assert gate["systematic"]["cells"][cell]["rank"] == 1, gate["systematic"]["cells"][cell]["ranking"]
+
+
+def test_shift_leaves_the_late_input_charge_alone(tmp_path):
+    from test_study_events import with_late_groups
+
+    path = tmp_path / "late.lib"
+    path.write_text(with_late_groups(HAND.read_text()))
+    library = parse_file(path)
+    cells = library_cells(path)
+    before = event_sum(library, CHAIN, VECTORS, cells, CONFIG).kinds
+    shifted = shifted_library(library, {"nand": 1.25, "xnor": 2.0}, [CHAIN])
+    after = event_sum(shifted, CHAIN, VECTORS, cells, CONFIG).kinds
+    # the late group of nand A is charged to xnor's switching, which no shift touches
+    assert after["xnor"]["switching"] == pytest.approx(before["xnor"]["switching"])
+    assert after["nand"]["internal"] == pytest.approx(1.25 * before["nand"]["internal"])
+    late = [group for group in shifted.find("cell", "nand").find("pin", "A").groups("internal_power")
+            if group.attribute("when") is None]
+    assert [row for row in late[0].groups("rise_power")[0].table().tolist()] == [0.005, 0.015]

@@ -147,14 +147,14 @@ def test_a_cell_absent_from_the_library_fails(at_root):
     config = config_module.load(CONFIG)
     library = parse_text('library (empty) {\n}\n', "empty.lib")
     figures = second.check_cell(config, library, "sg13g2_nor2b_2", ROOT / "build" / "unused")
-    assert len(figures) == 10
+    assert len(figures) == 11
     assert all(not figure.passed and "not in the library" in figure.reason for figure in figures)
 
 
 @pytest.mark.parametrize(
     "table, kinds",
     [
-        ("rise_capacitance", {"capacitance"}),
+        ("rise_capacitance", {"capacitance", "late"}),
         ("cell_rise", {"delay"}),
         ("fall_transition", {"transition"}),
         ("fall_power", {"rise_energy", "fall_energy", "hidden"}),
@@ -179,6 +179,50 @@ def test_a_library_without_the_table_cannot_run(at_root, table, kinds):
     plans = second.plans(library.find("cell", "sg13g2_nor2b_2"), raw, deck)
     failing = {kind for kind, _, _, _, reason in plans if reason}
     assert failing == kinds
+
+
+def nor2b_plans(library):
+    config = config_module.load(CONFIG)
+    raw = read_raw(config.raw_path("sg13g2_nor2b_2"), "sg13g2_nor2b_2", config.name)
+    ports = subckt_ports(config.netlist("sg13g2_nor2b_2"), "sg13g2_nor2b_2")
+    deck = second.Deck(config, "sg13g2_nor2b_2", raw, ports, ROOT / "build" / "unused")
+    return {kind: reason for kind, _, _, _, reason in second.plans(library.find("cell", "sg13g2_nor2b_2"), raw, deck)}
+
+
+@pytest.mark.parametrize("factor", [1.0001, 0.9999, 2.0])
+def test_a_capacitance_that_is_not_the_median_of_its_raw_points_fails(at_root, factor):
+    library = parse_file(LIBRARY)
+    pin = library.find("cell", "sg13g2_nor2b_2").find("pin", "B_N")
+    pin.set("fall_capacitance", f"{float(pin.attribute('fall_capacitance')) * factor:.9g}")
+    reasons = nor2b_plans(library)
+    assert "is not" in reasons["capacitance"] and "the median of its raw points" in reasons["capacitance"]
+    assert reasons["delay"] == ""
+
+
+def test_the_library_capacitance_is_the_median_of_its_raw_points(at_root):
+    reasons = nor2b_plans(parse_file(LIBRARY))
+    assert reasons["capacitance"] == "" and reasons["late"] == ""
+
+
+@pytest.mark.parametrize("factor", [1.001, 0.5])
+def test_a_late_charge_that_is_not_the_median_of_its_raw_points_fails(at_root, factor):
+    library = parse_file(LIBRARY)
+    pin = library.find("cell", "sg13g2_nor2b_2").find("pin", "B_N")
+    late = [group for group in pin.groups("internal_power") if group.attribute("when") is None][0]
+    rise = late.groups("rise_power")[0]
+    index = next(i for i, child in enumerate(rise.children) if getattr(child, "name", None) == "values")
+    rise.children[index] = ComplexAttribute.from_array("values", rise.table("values") * factor)
+    reasons = nor2b_plans(library)
+    assert "late rise_power" in reasons["late"] and "the median of its raw points" in reasons["late"]
+    assert reasons["capacitance"] == ""
+
+
+def test_a_pin_without_its_late_group_cannot_run_the_late_figure(at_root):
+    library = parse_file(LIBRARY)
+    pin = library.find("cell", "sg13g2_nor2b_2").find("pin", "B_N")
+    pin.children = [child for child in pin.children
+                    if getattr(child, "name", None) != "internal_power" or child.attribute("when") is not None]
+    assert "0 internal_power groups without when" in nor2b_plans(library)["late"]
 
 
 def swap_edges(group):
@@ -217,9 +261,10 @@ def test_the_sample_cells_against_their_second_simulations(at_root, capsys):
     lines = capsys.readouterr().out.splitlines()
     figures = [line for line in lines if line.startswith("sg13g2_")]
     assert status == 0, "\n".join(lines)
-    assert len(figures) == 26
+    assert len(figures) == 29
     assert all(line.endswith("pass") for line in figures)
-    for name in ("cell_rise", "fall_transition", "hidden rise_power", "rise_power", "fall_capacitance"):
+    for name in ("cell_rise", "fall_transition", "hidden rise_power", "rise_power", "fall_capacitance",
+                 "late rise_power"):
         assert any(f" {name} " in line for line in figures if line.startswith("sg13g2_nor2b_2"))
     # xnor2_1 B draws another charge with A low than with A high
     assert all("median of 2 states" in line for line in figures if " rise_capacitance " in line and "xnor2_1" in line)

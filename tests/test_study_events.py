@@ -257,3 +257,36 @@ def test_report_command_without_measured_energies(tmp_path):
     assert result.returncode == 1
     assert "build/study/sg13g2_typ/measured.json: no measured energies" in result.stderr
     assert not (tmp_path / "chains.md").exists()
+
+
+# the late input charge: an input group without when, charged to the driver of the pin's net
+
+def with_late_groups(text):
+    """The hand library with a late group on nand A (rise 0.005 to 0.015 pJ) and on xnor A (0.5 pJ)."""
+    late_nand = ('      internal_power () {\n        related_pg_pin : VDD;\n'
+                 '        rise_power (energy_2) { values ("0.005, 0.015"); }\n'
+                 '        fall_power (energy_2) { values ("0, 0"); }\n      }\n')
+    late_xnor = late_nand.replace('"0.005, 0.015"', '"0.5, 0.5"')
+    nand_a = text.index("pin (A)", text.index("cell (nand)"))
+    nand_a_end = text.index("\n    }\n", nand_a) + 1
+    text = text[:nand_a_end] + late_nand + text[nand_a_end:]
+    xnor_a = text.index("pin (A)", text.index("cell (xnor)"))
+    xnor_a_end = text.index("\n    }\n", xnor_a) + 1
+    return text[:xnor_a_end] + late_xnor + text[xnor_a_end:]
+
+
+def test_the_late_charge_goes_with_the_rising_net_of_its_driver(tmp_path):
+    path = tmp_path / "late.lib"
+    path.write_text(with_late_groups(HAND.read_text()))
+    cells = library_cells(path)
+    plain = event_sum(EventLibrary(HAND), CHAIN, VECTORS, library_cells(HAND), CONFIG)
+    late = event_sum(EventLibrary(path), CHAIN, VECTORS, cells, CONFIG)
+    # toggle 3: n0 rises at 0.092 ns into nand A, whose late rise_power is 0.005 + 0.72 * 0.010 pJ
+    n0_rise_slew = 0.092
+    extra = (0.005 + (n0_rise_slew - 0.02) / 0.1 * 0.010) * 1000
+    assert late.kinds["xnor"]["switching"] == pytest.approx(plain.kinds["xnor"]["switching"] + extra)
+    # n0's fall carries the zero fall_power; the receivers' own parts and xnor A on a primary input add nothing
+    assert late.kinds["nand"] == pytest.approx(plain.kinds["nand"])
+    for part in ("internal", "hidden", "leakage"):
+        assert late.kinds["xnor"][part] == pytest.approx(plain.kinds["xnor"][part])
+    assert late.total["total"] == pytest.approx(plain.total["total"] + extra)

@@ -38,6 +38,8 @@ _CHECKS = {
 
 
 def _check(args):
+    if args.check == "paths" and args.fanout:
+        return _run("trawlib.study.fanout_paths:main")(args)
     return _run(_CHECKS[args.check])(args)
 
 

@@ -5,6 +5,7 @@ import numpy as np
 
 from trawlib.characterize import model
 from trawlib.characterize.logic import when_of_class, when_text
+from trawlib.characterize.model import INPUT_THRESHOLD
 from trawlib.characterize.plan import side_key
 from trawlib.characterize.raw import RawError, read_raw
 from trawlib.liberty import Attribute, ComplexAttribute, Group, quote, unquote, write_file
@@ -192,17 +193,46 @@ def _signal_pin(cell, name, direction, supplies):
 
 
 def _capacitance(points, pin, vdd):
-    charges = {"rise": [], "fall": []}
+    """Rise and fall capacitance in pF: the charge the input source delivers from the start of its ramp to the
+    input's delay threshold, over the swing to that threshold, the median over the pin's grid arc points.
+
+    A driver's delay ends as its net reaches the threshold, so this is the charge its delay sees.
+    """
+    swings = {"rise": INPUT_THRESHOLD * vdd, "fall": (1 - INPUT_THRESHOLD) * vdd}
+    capacitances = {"rise": [], "fall": []}
     for record in points:
         if record["kind"] == "arc" and record["pin"] == pin and record["role"] == "grid" and record["status"] == "ok":
             for direction, edge in record["edges"].items():
-                charges[direction].append(abs(edge["input_charge_c"]))
-    if not charges["rise"] or not charges["fall"]:
+                if "input_charge_threshold_c" not in edge:
+                    raise BuildError(f"{pin}: the raw measurements hold no input charge up to the delay threshold; "
+                                     "characterise the cell again")
+                capacitances[direction].append(abs(edge["input_charge_threshold_c"]) / swings[direction])
+    if not capacitances["rise"] or not capacitances["fall"]:
         return None
-    # charge over swing, in pF
-    rise = float(np.median(charges["rise"])) / vdd * 1e12
-    fall = float(np.median(charges["fall"])) / vdd * 1e12
-    return rise, fall
+    return tuple(float(np.median(capacitances[direction])) * 1e12 for direction in ("rise", "fall"))
+
+
+def late_charge_tables(points, pin, states, slews, loads, vdd, rise_capacitance):
+    """Energy in pJ that a driver delivers into the pin beyond its rise_capacitance (in pF) at each slew.
+
+    On a rising input the driver's supply delivers VDD times the charge that the pin takes over the
+    whole edge, the Miller charge of the cell's own output swing and the gate charge above the
+    threshold among it, where the switching energy of the net counts only rise_capacitance times
+    VDD squared. The rest, the median over the pin's sensitizing states and loads at each slew, is
+    the rise_power of the pin's group without when. On a falling input the driver's supply delivers
+    nothing, so its fall_power is zero.
+    """
+    rise = np.zeros(len(slews))
+    for i, slew in enumerate(slews):
+        energies = []
+        for state in states:
+            for load in loads:
+                record = points.get(model.point_key("arc", pin, state, slew, load))
+                if record is None or record["status"] != "ok":
+                    raise BuildError(f"{pin}: no measured arc point at slew {slew:.6g} ns, load {load:.6g} pF")
+                energies.append(vdd * abs(record["edges"]["rise"]["input_charge_c"]) * 1e12)
+        rise[i] = float(np.median(energies)) - rise_capacitance * vdd**2
+    return {"rise_power": rise, "fall_power": np.zeros(len(slews))}
 
 
 def _state_name(state):
@@ -312,27 +342,37 @@ def build_cell(raw, kit_function_text, templates, grouping, supplies, unit):
             group.add(Attribute("rise_capacitance", f"{rise:.6g}"))
             group.add(Attribute("fall_capacitance", f"{fall:.6g}"))
         group.add(Attribute("max_transition", f"{max(pin['slews']):g}"))
-        still = [state for state, _ in pin["still"]]
-        if not still:
-            continue
         prefix = f"{cell_name}/{pin_name}"
-        if pin["hidden_status"] != "ok":
+        still = [state for state, _ in pin["still"]]
+        if still and pin["hidden_status"] != "ok":
             for state in still:
                 missing.append(Missing(f"{prefix}/{_state_name(state)}/hidden", pin["hidden_status"]))
-            continue
+        elif still:
+            # hidden power by class
+            tables = {
+                side_key(state): model.hidden_tables(points, pin_name, state, pin["hidden_slews"], pin["hidden_load"],
+                                                     vdd)
+                for state in still
+            }
+            for members in model.group_states(still, tables, grouping):
+                power = group.add(Group("internal_power"))
+                power.add(Attribute("when", quote(when_of_class(members))))
+                power.add(Attribute("related_pg_pin", supplies.power[0]))
+                values = model.class_tables(members, tables)
+                for name in model.POWER_TABLES:
+                    power.add(_table(name, templates["hidden"], pin["hidden_slews"], None, values[name]))
 
-        # hidden power by class
-        tables = {
-            side_key(state): model.hidden_tables(points, pin_name, state, pin["hidden_slews"], pin["hidden_load"], vdd)
-            for state in still
-        }
-        for members in model.group_states(still, tables, grouping):
-            power = group.add(Group("internal_power"))
-            power.add(Attribute("when", quote(when_of_class(members))))
-            power.add(Attribute("related_pg_pin", supplies.power[0]))
-            values = model.class_tables(members, tables)
-            for name in model.POWER_TABLES:
-                power.add(_table(name, templates["hidden"], pin["hidden_slews"], None, values[name]))
+        # the late input charge, after the hidden groups, on the arcs' slews
+        sensitizing = [state for state, _ in pin["sensitizing"]]
+        if pin["arc_status"] != "ok" or capacitance is None or not sensitizing:
+            reason = pin["arc_status"] if pin["arc_status"] != "ok" else "no measured input charge"
+            missing.append(Missing(f"{prefix}/late", reason))
+            continue
+        values = late_charge_tables(points, pin_name, sensitizing, pin["slews"], pin["loads"], vdd, capacitance[0])
+        power = group.add(Group("internal_power"))
+        power.add(Attribute("related_pg_pin", supplies.power[0]))
+        for name in model.POWER_TABLES:
+            power.add(_table(name, templates["hidden"], pin["slews"], None, values[name]))
     return cell, missing
 
 

@@ -26,6 +26,7 @@ def expected_items(cells):
             items[f"{name}/{pin}/capacitance"] = ()
             if sensitizing:
                 items[f"{name}/{pin}/slowest/timing"] = TIMING
+                items[f"{name}/{pin}/late"] = POWER
             for state, _ in sensitizing:
                 if len(inputs) > 1:
                     items[f"{name}/{pin}/{when_text(state)}/timing"] = TIMING
@@ -105,10 +106,15 @@ def library_items(library, inputs_of):
                     add(f"{name}/{pin_name}/capacitance", ())
                 for power in pin.groups("internal_power"):
                     when = power.attribute("when")
-                    states = _states(unquote(when) if when else None, inputs, pin_name)
-                    if not states or states == ["-"]:
-                        raise CompletenessError(f"{name}/{pin_name}: hidden power without a when")
                     tables = [group.name for group in power.groups() if group.name in POWER]
+                    # the group without when holds the late input charge
+                    if when is None:
+                        add(f"{name}/{pin_name}/late", tables)
+                        continue
+                    states = _states(unquote(when), inputs, pin_name)
+                    if not states:
+                        raise CompletenessError(f"{name}/{pin_name}: hidden power whose when '{unquote(when)}' "
+                                                "holds in no state")
                     for state in states:
                         add(f"{name}/{pin_name}/{state}/hidden", tables)
                 continue

@@ -205,10 +205,14 @@ def units_text(units):
             f"{quantity(units.voltage, 'V')}, so energy {quantity(units.energy, 'J')}")
 
 
-def power_groups(library, cell, where):
-    """Every power group of a cell with both its tables, and the cell's inputs and output."""
+def power_groups(library, cell, where, late_charge=False):
+    """Every power group of a cell with both its tables, and the cell's inputs and output.
+
+    With late_charge the library is trawlib's, and the late input charge, its input groups without when, is
+    left out: the kit's capacitance takes the whole charge of a swing, so its tables hold no such share.
+    """
     try:
-        tables, inputs, output = read_tables(library, cell)
+        tables, inputs, output = read_tables(library, cell, late_charge)
     except UnseenError as error:
         raise KitPowerError(f"{where}: {error}") from None
 
@@ -233,7 +237,10 @@ def power_groups(library, cell, where):
         groups.append(PowerGroup(cell, owner, related, when, rise.kind, rise, fall))
 
     # no group without tables
-    written = sum(len(pin.groups("internal_power")) for pin in library.find("cell", cell).groups("pin"))
+    written = sum(
+        1 for pin in library.find("cell", cell).groups("pin") for group in pin.groups("internal_power")
+        if not (late_charge and group.attribute("related_pin") is None and group.attribute("when") is None)
+    )
     if written != len(groups):
         raise KitPowerError(f"{where}: {cell} has {written} internal_power groups, {len(groups)} of them with tables")
     return groups, inputs, output
@@ -324,7 +331,7 @@ def compare_cell(library, kit_library, cell, paths, units):
             raise KitPowerError(f"{path} has no cell {cell}")
 
     # same pins in both
-    groups, inputs, output = power_groups(library, cell, library_path)
+    groups, inputs, output = power_groups(library, cell, library_path, late_charge=True)
     kit_groups, kit_inputs, kit_output = power_groups(kit_library, cell, kit_path)
     if (sorted(inputs), output) != (sorted(kit_inputs), kit_output):
         raise KitPowerError(
@@ -506,6 +513,9 @@ def report_text(command, paths, results, units, images):
         f"Library `{library_path}` against the shipped tables in `{kit_path}`, cells {', '.join(cells)}. "
         "Each internal_power group of our library stands for the side-input states where its `when` holds, or "
         "without a `when` the states where its related pin switches the output (hidden power, where it does not). "
+        "The group without `when` of each of our inputs, the late input charge, is left out: it holds the share "
+        "of a rising input's charge that our pin capacitance, taken up to the delay threshold, leaves to the "
+        "driver, and the kit's pin capacitance splits that charge otherwise. "
         "Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, "
         "or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit "
         "table, with our value looked up in our table. A state that meets the same kit groups as another state "

@@ -8,6 +8,7 @@ import numpy as np
 
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import KitError, subckt_ports
+from trawlib.characterize.model import INPUT_THRESHOLD
 from trawlib.characterize.raw import RawError, read_raw
 from trawlib.liberty import LibertyError, parse_file, unquote
 from trawlib.spice.deck import dc_source, pwl_source, seconds, template, toggle_pairs
@@ -43,6 +44,7 @@ DECKS = {
         (("rise_capacitance", "rise_capacitance"), ("fall_capacitance", "fall_capacitance")),
         "pF", 1e12,
     ),
+    "late": ("second_capacitance.sp", (("late rise_power", "late_rise_power"),), "pJ", 1e12),
 }
 
 
@@ -181,7 +183,7 @@ def sense_in(raw, pin, side):
     raise SecondError(f"{pin} does not move the output when {side}")
 
 
-def raw_point(raw, kind, pin, side, slew, load):
+def raw_record(raw, kind, pin, side, slew, load):
     """The raw record a library entry was made from; the last of equal keys, as the library takes."""
     chosen = None
     for record in raw["points"]:
@@ -195,21 +197,27 @@ def raw_point(raw, kind, pin, side, slew, load):
         raise SecondError(f"no raw {kind} point of {pin} at slew {slew:.6g} ns, load {load:.6g} pF")
     if chosen["status"] != "ok":
         raise SecondError(f"raw point failed: {chosen.get('reason', '')}")
+    return chosen
+
+
+def raw_point(raw, kind, pin, side, slew, load):
+    chosen = raw_record(raw, kind, pin, side, slew, load)
     return Point(kind, pin, dict(side), chosen["slew_ns"], chosen["load_pf"], chosen["segment_ns"])
 
 
 class States:
     """The points of one figure that is a median over the pin's states."""
 
-    def __init__(self, points):
+    def __init__(self, points, note=""):
         self.points = points
+        self.note = note
 
     def text(self):
         first = self.points[0]
         if len(self.points) == 1:
-            return first.text()
+            return first.text() + self.note
         return (f"pin {first.pin}, median of {len(self.points)} states, "
-                f"slew {first.slew:.6g} ns, load {first.load:.6g} pF")
+                f"slew {first.slew:.6g} ns, load {first.load:.6g} pF{self.note}")
 
 
 def middle_pin(raw):
@@ -242,10 +250,35 @@ def timing_choice(cell, raw, names):
     return point, sense_in(raw, pin, side), values
 
 
+# a library figure and the same figure recomputed from the raw points agree to the written digits
+AGGREGATE_RTOL = 1e-5
+
+
+def _grid_arcs(raw, pin):
+    return [record for record in raw["points"] if record["kind"] == "arc" and record["pin"] == pin
+            and record["role"] == "grid" and record["status"] == "ok"]
+
+
+def point_capacitance(record, direction, vdd):
+    """Capacitance of one raw edge in pF: the charge up to the delay threshold over the swing to it."""
+    swing = (INPUT_THRESHOLD if direction == "rise" else 1 - INPUT_THRESHOLD) * vdd
+    return abs(record["edges"][direction]["input_charge_threshold_c"]) / swing * 1e12
+
+
+def _aggregate(library_value, recomputed, what):
+    if not math.isclose(library_value, recomputed, rel_tol=AGGREGATE_RTOL, abs_tol=1e-12):
+        raise SecondError(f"the library's {what} {library_value:.6g} is not {recomputed:.6g}, the median of its raw "
+                          "points")
+
+
 def capacitance_choice(cell, raw):
     """Capacitance points: the middle input at the grid middle in each of its sensitizing states.
-    The library writes one figure a pin, the median over all its grid points, and the charge differs
-    between states, so the second figure is the median over the states."""
+
+    The library writes one figure a pin, the median over all its grid points, which no single point
+    gives, as the charge up to the threshold grows with the slew. So the second simulation is
+    compared with the raw records of the same points, the median over the states, and the library's
+    figure must be the median of the raw grid points to the digits written.
+    """
     pin = middle_pin(raw)
     grid = raw["pins"][pin]
     if not grid["sensitizing"]:
@@ -254,17 +287,53 @@ def capacitance_choice(cell, raw):
     load = grid["loads"][len(grid["loads"]) // 2]
     points = [raw_point(raw, "arc", pin, side, slew, load) for side, _ in grid["sensitizing"]]
 
-    # library values
+    # the library's figures are the medians of the raw grid
     group = cell.find("pin", pin)
     if group is None:
         raise SecondError(f"no pin {pin}")
+    records = _grid_arcs(raw, pin)
     values = {}
-    for name in ("rise_capacitance", "fall_capacitance"):
+    for direction in ("rise", "fall"):
+        name = f"{direction}_capacitance"
         text = group.attribute(name)
         if text is None:
             raise SecondError(f"pin {pin} has no {name}")
-        values[name] = float(unquote(text))
+        try:
+            median = float(np.median([point_capacitance(record, direction, raw["vdd"]) for record in records]))
+        except KeyError as error:
+            raise SecondError(f"a raw point of {pin} has no {error}") from None
+        _aggregate(float(unquote(text)), median, name)
+        chosen = [raw_record(raw, "arc", pin, point.side, slew, load) for point in points]
+        values[name] = float(np.median([point_capacitance(record, direction, raw["vdd"]) for record in chosen]))
     return points, values
+
+
+def late_choice(cell, raw):
+    """The late input charge at the capacitance points, with the library's rise_capacitance in both figures.
+
+    The library's table at the grid's middle slew must be the median over the states and loads of the raw
+    points at that slew; the second simulation is compared with the raw records of its points.
+    """
+    points, _ = capacitance_choice(cell, raw)
+    pin, slew = points[0].pin, points[0].slew
+    group = cell.find("pin", pin)
+    rise_capacitance = float(unquote(group.attribute("rise_capacitance")))
+    groups = [power for power in group.groups("internal_power") if power.attribute("when") is None]
+    if len(groups) != 1:
+        raise SecondError(f"pin {pin} has {len(groups)} internal_power groups without when, not 1")
+    slews, rise, _ = table(groups[0], "rise_power")
+    found = [index for index, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-5)]
+    if len(found) != 1:
+        raise SecondError(f"the late charge of {pin} has no entry at slew {slew:.6g} ns")
+    vdd = raw["vdd"]
+
+    def late(record):
+        return vdd * abs(record["edges"]["rise"]["input_charge_c"]) * 1e12 - rise_capacitance * vdd**2
+
+    at_slew = [record for record in _grid_arcs(raw, pin) if math.isclose(record["slew_ns"], slew, rel_tol=1e-9)]
+    _aggregate(float(rise[found[0]]), float(np.median([late(record) for record in at_slew])), "late rise_power")
+    chosen = [raw_record(raw, "arc", pin, point.side, slew, point.load) for point in points]
+    return points, {"late_rise_power": float(np.median([late(record) for record in chosen]))}, rise_capacitance
 
 
 def energy_choice(cell, raw):
@@ -302,12 +371,11 @@ def hidden_choice(cell, raw):
         group = cell.find("pin", pin)
         if group is None:
             raise SecondError(f"no pin {pin}")
-        powers = group.groups("internal_power")
+        # the group without when holds the late input charge
+        powers = [power for power in group.groups("internal_power") if power.attribute("when")]
         if not powers:
             continue
         power = powers[0]
-        if not power.attribute("when"):
-            raise SecondError(f"hidden power of {pin} without a when")
         side = state_of(power.attribute("when"), raw["inputs"], pin)
         slews, rise, _ = table(power, "rise_power")
         _, fall, _ = table(power, "fall_power")
@@ -432,14 +500,25 @@ def plans(cell, raw, deck):
         fields["high_sources"], fields["high_ports"] = deck.static(point, "high", 1)
         return point, values, fields
 
-    def capacitance():
-        points, values = capacitance_choice(cell, raw)
+    def capacitance(choice):
+        points, values, *library_capacitance = choice(cell, raw)
         runs = []
         for point in points:
             fields = deck.fields(point)
-            fields["pin_source"] = f"vin_{point.pin.lower()}"
+            starts, _ = deck.edges(point)
+            ramp = point.slew / SLEW_SHARE
+            fields.update(
+                pin_source=f"vin_{point.pin.lower()}",
+                rise_threshold=seconds(starts[2] + INPUT_THRESHOLD * ramp),
+                fall_threshold=seconds(starts[3] + (1 - INPUT_THRESHOLD) * ramp),
+                rise_swing=f"{INPUT_THRESHOLD * deck.rail:.9g}",
+                fall_swing=f"{(1 - INPUT_THRESHOLD) * deck.rail:.9g}",
+                # the late charge takes the library's rise_capacitance, as the library does
+                late_capacitance=f"{(library_capacitance[0] if library_capacitance else 0.0) * 1e-12:.9g}",
+            )
             runs.append(fields)
-        return States(points), values, runs
+        # the figure on the library's side is that of the raw records of the points
+        return States(points, ", raw points"), values, runs
 
     # each deck in turn
     attempt("delay", lambda: timing("delay"))
@@ -448,7 +527,8 @@ def plans(cell, raw, deck):
     attempt("fall_energy", lambda: energy("fall_energy"))
     if has_hidden(raw):
         attempt("hidden", hidden)
-    attempt("capacitance", capacitance)
+    attempt("capacitance", lambda: capacitance(capacitance_choice))
+    attempt("late", lambda: capacitance(late_choice))
     return result
 
 

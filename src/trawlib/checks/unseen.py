@@ -271,8 +271,12 @@ def _group_tables(cell, owner, pin, related, when, kind, group, states):
     return tables
 
 
-def read_tables(library, cell_name):
-    """Every power table of a cell, output and input pins, in library order."""
+def read_tables(library, cell_name, late_charge=False):
+    """Every power table of a cell, output and input pins, in library order.
+
+    With late_charge the library is one that trawlib writes, whose input groups without when hold the late
+    input charge, a median over the input's sensitizing states and loads at each slew; they are left out.
+    """
     # pins and function
     cell = library.find("cell", cell_name)
     if cell is None:
@@ -301,6 +305,8 @@ def read_tables(library, cell_name):
     # hidden power of each input
     for name in inputs:
         for group in cell.find("pin", name).groups("internal_power"):
+            if late_charge and group.attribute("when") is None:
+                continue
             when = unquote(group.attribute("when")) if group.attribute("when") else None
             states = group_states(when, function, inputs, name, moving=False)
             tables.extend(_group_tables(cell_name, name, name, "-", when, "hidden", group, states))
@@ -749,7 +755,7 @@ def plan_cell(config, library, cell):
     """The tables of a cell, their drawn points and the transients that cover them."""
     # tables and raw points
     unseen = config.section("unseen")
-    tables, inputs, output = read_tables(library, cell)
+    tables, inputs, output = read_tables(library, cell, late_charge=True)
     raw = read_points(config.raw_path(cell), cell, config.name)
     missing = [name for name in inputs if name not in raw["pins"]]
     if missing:
@@ -861,8 +867,10 @@ def report_text(args, config, library_path, cells, rows, closing):
         "",
         provenance(command_text(args)),
         "",
-        f"Library `{library_path}`, cells {', '.join(cells)}. Each internal_power group gets {unseen['points']} "
-        f"points drawn log-uniformly inside its intervals (seed {unseen['seed']}), away from every grid and probe "
+        f"Library `{library_path}`, cells {', '.join(cells)}. Each internal_power group of an output, and each "
+        "group with a `when` of an input, gets "
+        f"{unseen['points']} points drawn log-uniformly inside its intervals (seed {unseen['seed']}), away from "
+        "every grid and probe "
         "value, and its rise_power and fall_power tables are both compared there, since one transient measures "
         "both edges. Each point is simulated in every state its group names, with windows four times the longest "
         "segment that the characteriser used at the grid and probe points next to it in that state. No step is "
@@ -872,7 +880,10 @@ def report_text(args, config, library_path, cells, rows, closing):
         "deliver less the leakage of the state before and after the input's half-supply crossing, less the supply "
         "voltage times the load charge through an ammeter on a rising output. "
         f"A point passes within {unseen['bound_pct']:g} % of the reference or {unseen['bound_fj']:g} fJ, whichever "
-        "is larger. Each row is the table's worst point by error over allowance.",
+        "is larger. Each row is the table's worst point by error over allowance. The group without `when` of "
+        "each input, the late input charge, is a median over the input's sensitizing states and loads at each "
+        "slew, not the table of one state, so no point is drawn in it; `trawlib check second` simulates it at "
+        "one slew.",
         "",
         "| " + " | ".join(HEADINGS) + " |",
         "|" + "---|" * len(HEADINGS),

@@ -207,6 +207,11 @@ def event_sum(library, chain, vectors, cells, config):
     for net in description.outputs:
         for edge in EDGES:
             loads[net][edge] += float(study["last_load_ff"]) * femto_farads
+    # the late input charge of the pins on each net: their groups without when, which the net's driver supplies
+    late = {net: [] for net in description.nets}
+    for instance, entry in zip(description.instances, entries):
+        for pin in entry.cell.inputs():
+            late[instance.pins[pin.name]] += [group for group in pin.groups if group.when is None]
 
     # events of each toggle
     slews = {net: RAMP_SLEW * float(study["ramp_ns"]) * 1e-9 / units.time for net in description.inputs}
@@ -250,13 +255,16 @@ def event_sum(library, chain, vectors, cells, config):
                 arc = _one(timing, state, "timing group", *where)
                 output_slew = arc.transition[output].at(slew, load)
                 slews[output_net] = output_slew
-                # rising nets that a cell drives; the ideal sources charge the primary inputs
+                # rising nets that a cell drives, and the late charge of the pins on each edge of them; the ideal
+                # sources charge the primary inputs
                 if output == "rise":
                     switching = (load * units.capacitance * (entry.voltage * units.voltage) ** 2) / FEMTO
+                switching += sum(group.energy[output].at(output_slew, 0.0) for group in late[output_net]) * energy_fj
 
-            # hidden power
+            # hidden power: the group with a when that holds; a group without when is the late charge, counted above
             input_pin = entry.cell.pins[pin]
-            holding = _holding(input_pin.groups, state)
+            holding = [group for group in input_pin.groups if group.when is not None and group.when.evaluate(state)]
+
             if output is None and not holding:
                 raise EventError(f"cell {entry.name} pin {pin} {edge} with {_state_text(others)}: "
                                  "the output stays and no hidden power group holds")

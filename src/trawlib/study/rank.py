@@ -1,3 +1,4 @@
+import copy
 import json
 import shlex
 import sys
@@ -156,10 +157,18 @@ def rank(cells, vectors, measured, threshold=None, c=C, normalise=False):
     return Ranking(list(cells), [float(value) for value in found], threshold, labels.tolist())
 
 
+def _late_groups(cell):
+    """The late input charge of each input pin: its internal_power groups without when."""
+    return [group for pin in cell.groups("pin") for group in pin.groups(GROUP) if group.attribute("when") is None
+            and group.attribute("related_pin") is None]
+
+
 def shifted_library(library, factors, chains):
     """A copy of the library with each named cell's internal_power tables times its factor.
 
-    A cell in none of the chains cannot move a ranking, and asking for its shift is an error.
+    The late input charge of each input keeps its value: the event sum charges it to the net's driver
+    with the switching energy, which the shift leaves alone. A cell in none of the chains cannot move a
+    ranking, and asking for its shift is an error.
     """
     for cell in factors:
         holding = [chain for chain in chains if any(stage.cell == cell for stage in chain.stages)]
@@ -169,6 +178,11 @@ def shifted_library(library, factors, chains):
     for factor in sorted(set(factors.values())):
         named = [cell for cell, value in factors.items() if value == factor]
         result = scale(result, named, GROUP, factor)
+
+    # the late groups as they were
+    for name in factors:
+        for kept, scaled in zip(_late_groups(library.find("cell", name)), _late_groups(result.find("cell", name))):
+            scaled.children = copy.deepcopy(kept.children)
     return result
 
 

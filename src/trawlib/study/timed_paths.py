@@ -378,11 +378,6 @@ def report_text(command, rows, elapsed, setting, bound_pct):
 
 
 def main(args):
-    if getattr(args, "fanout", False):
-        from trawlib.study import fanout_paths
-
-        return fanout_paths.main(args)
-
     # config, chains and setting
     started = time.perf_counter()
     try:

@@ -64,6 +64,10 @@ library (complete_case) {
         rise_power (h) { values ("1"); }
         fall_power (h) { values ("1"); }
       }
+      internal_power () {
+        rise_power (h) { values ("1"); }
+        fall_power (h) { values ("0"); }
+      }
     }
     pin (B) {
       direction : input;
@@ -73,6 +77,10 @@ library (complete_case) {
         when : "!A";
         rise_power (h) { values ("1"); }
         fall_power (h) { values ("1"); }
+      }
+      internal_power () {
+        rise_power (h) { values ("1"); }
+        fall_power (h) { values ("0"); }
       }
     }
   }

@@ -18,8 +18,12 @@ ccharge charge 0 1f
 .tran {step} {finish} 0 {step}
 
 .meas tran charge_rise find v(charge) at={rise_start}
+.meas tran charge_rise_threshold find v(charge) at={rise_threshold}
 .meas tran charge_fall find v(charge) at={fall_start}
+.meas tran charge_fall_threshold find v(charge) at={fall_threshold}
 .meas tran charge_stop find v(charge) at={stop}
-.meas tran rise_capacitance param='(charge_fall-charge_rise)*1e-15/{rail}'
-.meas tran fall_capacitance param='(charge_fall-charge_stop)*1e-15/{rail}'
+* up to the delay threshold over the swing to it, and on a rise the rest of the charge times the rail
+.meas tran rise_capacitance param='(charge_rise_threshold-charge_rise)*1e-15/{rise_swing}'
+.meas tran fall_capacitance param='(charge_fall-charge_fall_threshold)*1e-15/{fall_swing}'
+.meas tran late_rise_power param='(charge_fall-charge_rise)*1e-15*{rail}-{late_capacitance}*{rail}*{rail}'
 .end
