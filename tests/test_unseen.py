@@ -583,3 +583,17 @@ def test_inverter_against_ngspice(at_root, tmp_path, capsys):
         "set num_threads=1\n"
     )
     assert os.getcwd() == str(ROOT)
+
+
+def test_the_late_input_charge_is_not_drawn():
+    from conftest import LIBRARY
+
+    library = parse_file(LIBRARY)
+    tables, inputs, _ = unseen.read_tables(library, "sg13g2_nor2b_2", late_charge=True)
+    owners = {(table.owner, table.when) for table in tables}
+    # A keeps its hidden group, neither input its group without when
+    assert ("A", "!B_N") in owners
+    assert not [table for table in tables if table.owner in inputs and table.when == "-"]
+    # read as a plain hidden group, the late charge of inv_1 would stand for no state
+    with pytest.raises(UnseenError, match="stands for no state"):
+        unseen.read_tables(library, "sg13g2_inv_1")

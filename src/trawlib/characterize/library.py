@@ -368,7 +368,9 @@ def build_cell(raw, kit_function_text, templates, grouping, supplies, unit):
             reason = pin["arc_status"] if pin["arc_status"] != "ok" else "no measured input charge"
             missing.append(Missing(f"{prefix}/late", reason))
             continue
-        values = late_charge_tables(points, pin_name, sensitizing, pin["slews"], pin["loads"], vdd, capacitance[0])
+        # against the rise_capacitance as written, which OpenSTA's switching energy takes
+        written = float(f"{capacitance[0]:.6g}")
+        values = late_charge_tables(points, pin_name, sensitizing, pin["slews"], pin["loads"], vdd, written)
         power = group.add(Group("internal_power"))
         power.add(Attribute("related_pg_pin", supplies.power[0]))
         for name in model.POWER_TABLES:
