@@ -1,6 +1,6 @@
 # Convergence study
 
-Made by `trawlib convergence configs/sg13g2_fast.toml --report reports/sg13g2_fast/convergence.md` at commit 06cccb3.
+Made by `trawlib convergence configs/sg13g2_fast.toml --report reports/sg13g2_fast/convergence.md` at commit c2c15eb.
 
 Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) with the settings below, and again with the fine step, its ceiling and the settle step halved and reltol and chgtol ten times tighter. Energies must move by less than 0.25 % or 0.05 fJ, delays and transitions by less than 0.2 % or 0.05 ps, whichever is larger.
 
@@ -14,34 +14,10 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | truncation error factor (trtol) | 1 | 1 |
 | charge tolerance (chgtol) | 1e-16 C | 1e-17 C |
 
-964 figures, 0 over their allowance. The largest change is 0.95 of its allowance (sg13g2_buf_8 A rise_power at slew 2.5074 ns, load 2.4 pF). Cost of the study: 366 transients, 356.8 s CPU in ngspice, 7 model loads, 121.7 s in all.
+964 figures, 0 over their allowance. The largest change is 0.95 of its allowance (sg13g2_buf_8 A rise_power at slew 2.5074 ns, load 2.4 pF). Cost of the study: 366 transients, 299.5 s CPU in ngspice, 7 model loads, 55.3 s in all.
 
 | Cell | Pin | Side | Slew (ns) | Load (pF) | Figure | Run | Finer run | Change / allowance |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | cell_fall | 13.889 ps | 13.891 ps | 0.05 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | cell_rise | 14.406 ps | 14.406 ps | 0.01 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_power | -0.8701 fJ | -0.8741 fJ | 0.08 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_transition | 7.577 ps | 7.566 ps | 0.21 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_power | 4.6160 fJ | 4.6167 fJ | 0.01 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_transition | 9.082 ps | 9.075 ps | 0.15 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_fall | 451.974 ps | 451.982 ps | 0.01 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_rise | 537.634 ps | 537.638 ps | 0.00 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_power | -0.3158 fJ | -0.3207 fJ | 0.10 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_transition | 614.345 ps | 614.012 ps | 0.27 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_power | 5.1769 fJ | 5.1765 fJ | 0.01 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_transition | 773.404 ps | 773.168 ps | 0.15 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_fall | 105.756 ps | 105.727 ps | 0.14 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_rise | 53.317 ps | 53.300 ps | 0.15 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_power | 29.5433 fJ | 29.5409 fJ | 0.03 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_transition | 201.974 ps | 201.856 ps | 0.29 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | rise_power | 35.3813 fJ | 35.3797 fJ | 0.02 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | rise_transition | 202.091 ps | 201.986 ps | 0.26 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | cell_fall | 1403.150 ps | 1403.231 ps | 0.03 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | cell_rise | 1454.593 ps | 1454.668 ps | 0.03 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | fall_power | 7.5507 fJ | 7.5479 fJ | 0.06 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | fall_transition | 1020.505 ps | 1020.435 ps | 0.03 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | rise_power | 14.4254 fJ | 14.4286 fJ | 0.06 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | rise_transition | 1174.791 ps | 1174.712 ps | 0.03 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.001 | cell_fall | 30.688 ps | 30.691 ps | 0.05 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.001 | cell_rise | 18.110 ps | 18.110 ps | 0.01 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.001 | fall_power | 0.3658 fJ | 0.3599 fJ | 0.12 |
@@ -982,6 +958,30 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | fall_transition | 630.277 ps | 630.180 ps | 0.08 |
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | rise_power | 119.5896 fJ | 119.3050 fJ | 0.95 |
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | rise_transition | 784.237 ps | 784.167 ps | 0.04 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | cell_fall | 13.889 ps | 13.891 ps | 0.05 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | cell_rise | 14.406 ps | 14.406 ps | 0.01 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_power | -0.8701 fJ | -0.8741 fJ | 0.08 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_transition | 7.577 ps | 7.566 ps | 0.21 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_power | 4.6160 fJ | 4.6167 fJ | 0.01 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_transition | 9.082 ps | 9.075 ps | 0.15 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_fall | 451.974 ps | 451.982 ps | 0.01 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_rise | 537.634 ps | 537.638 ps | 0.00 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_power | -0.3158 fJ | -0.3207 fJ | 0.10 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_transition | 614.345 ps | 614.012 ps | 0.27 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_power | 5.1769 fJ | 5.1765 fJ | 0.01 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_transition | 773.404 ps | 773.168 ps | 0.15 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_fall | 105.756 ps | 105.727 ps | 0.14 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_rise | 53.317 ps | 53.300 ps | 0.15 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_power | 29.5433 fJ | 29.5409 fJ | 0.03 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_transition | 201.974 ps | 201.856 ps | 0.29 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | rise_power | 35.3813 fJ | 35.3797 fJ | 0.02 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | rise_transition | 202.091 ps | 201.986 ps | 0.26 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | cell_fall | 1403.150 ps | 1403.231 ps | 0.03 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | cell_rise | 1454.593 ps | 1454.668 ps | 0.03 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | fall_power | 7.5507 fJ | 7.5479 fJ | 0.06 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | fall_transition | 1020.505 ps | 1020.435 ps | 0.03 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | rise_power | 14.4254 fJ | 14.4286 fJ | 0.06 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | rise_transition | 1174.791 ps | 1174.712 ps | 0.03 |
 
 ## Leakage
 
@@ -991,8 +991,6 @@ Every input state's leakage at its operating point, with gmin 1e-18 S and reltol
 
 | Cell | State | Run (pW) | Finer run (pW) | Change (%) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | !A | 65.702036 | 65.702036 | 0 |
-| sg13g2_inv_1 | A | 151.19085 | 151.19085 | 0 |
 | sg13g2_nand3_1 | !A&!B&!C | 179.05256 | 179.05256 | 0 |
 | sg13g2_nand3_1 | !A&!B&C | 240.84133 | 240.84133 | 0 |
 | sg13g2_nand3_1 | !A&B&!C | 122.64302 | 122.64302 | 0 |
@@ -1051,3 +1049,5 @@ Every input state's leakage at its operating point, with gmin 1e-18 S and reltol
 | sg13g2_xnor2_1 | A&B | 556.20138 | 556.20138 | 2.9e-12 |
 | sg13g2_buf_8 | !A | 1406.6335 | 1406.6335 | 0 |
 | sg13g2_buf_8 | A | 979.18875 | 979.18875 | 0 |
+| sg13g2_inv_1 | !A | 65.702036 | 65.702036 | 0 |
+| sg13g2_inv_1 | A | 151.19085 | 151.19085 | 0 |

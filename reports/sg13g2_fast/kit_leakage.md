@@ -1,20 +1,20 @@
 # Leakage against the kit
 
-Made by `trawlib check kit configs/sg13g2_fast.toml --report reports/sg13g2_fast/kit_power.md --leakage-report reports/sg13g2_fast/kit_leakage.md` at commit 06cccb3.
+Made by `trawlib check kit configs/sg13g2_fast.toml --report reports/sg13g2_fast/kit_power.md --leakage-report reports/sg13g2_fast/kit_leakage.md` at commit 4bdcd04.
 
-Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib` against the shipped leakage in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions are evaluated with the inputs of the state and the output level that the cell's function gives, so a condition may name the output pin. The output pin is named in 34 of the kit's 55 conditions of these cells. Both values are converted to W with the leakage_power_unit of their own file (ours 1 pW, the kit's 1 pW) and are shown in pW. The error of a state is our value less the kit's, over the kit's.
+Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib` against the shipped leakage in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions are evaluated with the inputs of the state and the output level that the cell's function gives, so a condition may name the output pin. The output pin is named in 34 of the kit's 55 conditions of these cells. Both values are converted to W with the leakage_power_unit of their own file (ours 1 pW, the kit's 1 pW) and are shown in pW. The error of a state is our value less the kit's, over the kit's.
 
 Each row below gives the cell_leakage_power of both libraries, its error and the median error of the cell's states.
 
 | cell | states compared | ours pW | kit pW | error % | median state error % |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 2 of 2 | 108.4 | 118.5 | -8.47 | -10.57 |
 | sg13g2_nand3_1 | 8 of 8 | 208.8 | 230.6 | -9.42 | -11.65 |
 | sg13g2_mux2_1 | 8 of 8 | 513.9 | 559.1 | -8.08 | -7.79 |
 | sg13g2_a221oi_1 | 32 of 32 | 424.3 | 469.3 | -9.59 | -5.28 |
 | sg13g2_nor2b_2 | 4 of 4 | 451.3 | 489.6 | -7.82 | -7.25 |
 | sg13g2_xnor2_1 | 4 of 4 | 405.9 | 440.2 | -7.80 | -6.97 |
 | sg13g2_buf_8 | 2 of 2 | 1193 | 1303 | -8.44 | -8.84 |
+| sg13g2_inv_1 | 2 of 2 | 108.4 | 118.5 | -8.47 | -10.57 |
 
 The median magnitude of the error over all 60 compared states is 7.32 %. The largest is -30.40 % in sg13g2_a221oi_1 with !A1&!A2&B1&!B2&!C1 (ours 250.6 pW, kit 360.1 pW). The errors fall into these bins, each of which holds its lower bound.
 
@@ -39,13 +39,13 @@ The raw measurements hold the current that each source of the deck delivers at t
 
 | cell | states measured | power pW | VDD % | inputs % |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 2 of 2 | 216.9 | 43.6 | 56.4 |
 | sg13g2_nand3_1 | 8 of 8 | 1671 | 49.1 | 50.9 |
 | sg13g2_mux2_1 | 8 of 8 | 4111 | 62.6 | 37.4 |
 | sg13g2_a221oi_1 | 32 of 32 | 1.358e+04 | 34.0 | 66.0 |
 | sg13g2_nor2b_2 | 4 of 4 | 1805 | 62.7 | 37.3 |
 | sg13g2_xnor2_1 | 4 of 4 | 1624 | 51.7 | 48.3 |
 | sg13g2_buf_8 | 2 of 2 | 2386 | 84.6 | 15.4 |
+| sg13g2_inv_1 | 2 of 2 | 216.9 | 43.6 | 56.4 |
 
 Counting VDD alone would leave out the other sources. In sg13g2_a221oi_1 with A1&A2&B1&B2&C1, the state with the largest share outside VDD, VDD delivers 6.16 pW and all sources together 609.5 pW, where the kit holds 622.8 pW.
 
@@ -57,8 +57,6 @@ Every leakage state of the raw measurements has converged.
 
 | cell | state | kit when | ours pW | kit pW | error % | inputs % |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | !A | `!A&Y` | 65.7 | 79.04 | -16.87 | 0.0 |
-| sg13g2_inv_1 | A | `A&!Y` | 151.2 | 157.9 | -4.26 | 80.9 |
 | sg13g2_nand3_1 | !A&!B&!C | `!A&!B&!C` | 179.1 | 209.4 | -14.51 | 0.0 |
 | sg13g2_nand3_1 | !A&!B&C | `!A&!B&C` | 240.8 | 264 | -8.79 | 49.9 |
 | sg13g2_nand3_1 | !A&B&!C | `!A&B&!C` | 122.6 | 146.4 | -16.22 | 2.4 |
@@ -117,5 +115,7 @@ Every leakage state of the raw measurements has converged.
 | sg13g2_xnor2_1 | A&B | `A&B&Y` | 556.2 | 585.6 | -5.02 | 79.3 |
 | sg13g2_buf_8 | !A | `!A&!X` | 1407 | 1500 | -6.22 | 0.0 |
 | sg13g2_buf_8 | A | `A&X` | 979.2 | 1106 | -11.45 | 37.5 |
+| sg13g2_inv_1 | !A | `!A&Y` | 65.7 | 79.04 | -16.87 | 0.0 |
+| sg13g2_inv_1 | A | `A&!Y` | 151.2 | 157.9 | -4.26 | 80.9 |
 
 This comparison is a report and has no bound.

@@ -1,8 +1,8 @@
 # Power tables against the kit
 
-Made by `trawlib check kit configs/sg13g2_fast.toml --report reports/sg13g2_fast/kit_power.md --leakage-report reports/sg13g2_fast/kit_leakage.md` at commit 06cccb3.
+Made by `trawlib check kit configs/sg13g2_fast.toml --report reports/sg13g2_fast/kit_power.md --leakage-report reports/sg13g2_fast/kit_leakage.md` at commit 4bdcd04.
 
-Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib` against the shipped tables in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group of our library stands for the side-input states where its `when` holds, or without a `when` the states where its related pin switches the output (hidden power, where it does not). Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit table, with our value looked up in our table. A state that meets the same kit groups as another state of the group adds no points of its own, because both values are then the same.
+Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib` against the shipped tables in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each internal_power group of our library stands for the side-input states where its `when` holds, or without a `when` the states where its related pin switches the output (hidden power, where it does not). The group without `when` of each of our inputs, the late input charge, is left out: it holds the share of a rising input's charge that our pin capacitance, taken up to the delay threshold, leaves to the driver, and the kit's pin capacitance splits that charge otherwise. Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit table, with our value looked up in our table. A state that meets the same kit groups as another state of the group adds no points of its own, because both values are then the same.
 
 A toggle that switches the output is charged with the output pin's group of the toggling pin and also with the input-pin group of that pin that holds in the state, found by the same rule (trawlib's own power sum, which follows OpenSTA 3.1.0, charges an input-pin group without `when` on every toggle of its pin). The energy compared for an output group is therefore its rise plus fall energy plus the rise plus fall energy of that input-pin group at the same slew, in each library. A kit group written as `X + A Y` is the output group X together with the input-pin group Y of pin A. Such an input-pin group is added at 147 of the points of output groups.
 
@@ -12,13 +12,13 @@ The sum error at a point is our rise plus fall energy less the kit's, over the m
 
 | cell | groups | groups without kit table | points | kit sum 0 | output groups median % | input-pin groups median % | median of magnitude % |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 0 | 49 | 0 | 7.11 | - | 7.11 |
 | sg13g2_nand3_1 | 6 | 3 | 147 | 0 | 6.87 | - | 6.87 |
 | sg13g2_mux2_1 | 12 | 4 | 308 | 0 | 3.94 | 6.52 | 4.12 |
 | sg13g2_a221oi_1 | 33 | 15 | 980 | 0 | 11.13 | - | 11.13 |
 | sg13g2_nor2b_2 | 4 | 1 | 105 | 0 | 6.92 | 19.52 | 7.09 |
 | sg13g2_xnor2_1 | 4 | 0 | 196 | 0 | 3.87 | - | 3.87 |
 | sg13g2_buf_8 | 1 | 0 | 49 | 0 | 6.85 | - | 6.85 |
+| sg13g2_inv_1 | 1 | 0 | 49 | 0 | 7.11 | - | 7.11 |
 | all | 61 | 23 | 1834 | 0 | 7.31 | 6.60 | 7.28 |
 
 The median magnitude of the sum error over all 1834 compared points is 7.28 %, 7.31 % over output groups and 6.60 % over input-pin groups. The largest is 118.59 % in sg13g2_a221oi_1 Y related C1 when A1&!A2&B1&!B2 at slew 0.174 ns, load 0.3 pF (ours 13.6 fJ, kit 6.223 fJ). Every kit point lies inside the grids that are looked up.
@@ -37,7 +37,6 @@ Each row below is one group of our library with the median and the largest magni
 
 | cell | pin | related pin | when | kit group | states | points | kit sum 0 | median % | worst % | worst point |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | Y | A | - | no when | 1 | 49 | 0 | 7.11 | 56.33 | slew 0.0966 ns, load 0.3 pF |
 | sg13g2_nand3_1 | Y | A | B&C | no when | 1 | 49 | 0 | 10.06 | 42.24 | slew 0.0186 ns, load 0.3 pF |
 | sg13g2_nand3_1 | Y | B | A&C | no when | 1 | 49 | 0 | 5.46 | 23.75 | slew 0.0186 ns, load 0.3 pF |
 | sg13g2_nand3_1 | Y | C | A&B | no when | 1 | 49 | 0 | 5.02 | 9.96 | slew 0.174 ns, load 0.3 pF |
@@ -98,5 +97,6 @@ Each row below is one group of our library with the median and the largest magni
 | sg13g2_xnor2_1 | Y | B | !A | `!A` | 1 | 49 | 0 | 4.96 | 13.53 | slew 0.0186 ns, load 0.3 pF |
 | sg13g2_xnor2_1 | Y | B | A | `A` | 1 | 49 | 0 | 2.48 | 11.37 | slew 0.0966 ns, load 0.3 pF |
 | sg13g2_buf_8 | X | A | - | no when | 1 | 49 | 0 | 6.85 | -13.18 | slew 0.0186 ns, load 0.312 pF |
+| sg13g2_inv_1 | Y | A | - | no when | 1 | 49 | 0 | 7.11 | 56.33 | slew 0.0966 ns, load 0.3 pF |
 
 The median error of delays and slews against the kit is the reference check of signoff and is not computed here. This comparison is a report and has no bound.

@@ -1,13 +1,11 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sg13g2_fast.toml -j 4 --report reports/sg13g2_fast/unseen_energy.md` at commit 06cccb3.
+Made by `trawlib check unseen configs/sg13g2_fast.toml -j 6 --report reports/sg13g2_fast/unseen_energy.md` at commit c2c15eb.
 
-Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group gets 5 points drawn log-uniformly inside its intervals (seed 20261223), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance.
+Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each internal_power group of an output, and each group with a `when` of an input, gets 5 points drawn log-uniformly inside its intervals (seed 20261223), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance. The group without `when` of each input, the late input charge, is a median over the input's sensitizing states and loads at each slew, not the table of one state, so no point is drawn in it; `trawlib check second` simulates it at one slew.
 
 | cell | pin | related pin | when | table | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | Y | A | - | rise_power | 0.061 | 0.72 | 0.030 | slew 0.83791 ns, load 0.069672 pF, state - | pass |
-| sg13g2_inv_1 | Y | A | - | fall_power | 0.059 | 2.40 | 0.030 | slew 0.83791 ns, load 0.069672 pF, state - | pass |
 | sg13g2_nand3_1 | Y | A | B&C | rise_power | 0.131 | 0.81 | 0.066 | slew 1.8876 ns, load 0.077598 pF, state B&C | pass |
 | sg13g2_nand3_1 | Y | A | B&C | fall_power | 0.122 | 1.38 | 0.061 | slew 1.8876 ns, load 0.077598 pF, state B&C | pass |
 | sg13g2_nand3_1 | Y | B | A&C | rise_power | 0.048 | 0.33 | 0.024 | slew 0.79277 ns, load 0.0033714 pF, state A&C | pass |
@@ -128,7 +126,9 @@ Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib`, cells sg13g2_inv_1, sg13
 | sg13g2_xnor2_1 | Y | B | A | fall_power | 0.075 | 0.25 | 0.037 | slew 2.0583 ns, load 0.06481 pF, state A | pass |
 | sg13g2_buf_8 | X | A | - | rise_power | 0.471 | 0.70 | 0.139 | slew 1.1245 ns, load 1.6493 pF, state - | pass |
 | sg13g2_buf_8 | X | A | - | fall_power | 0.196 | 0.40 | 0.080 | slew 0.075484 ns, load 0.0096388 pF, state - | pass |
+| sg13g2_inv_1 | Y | A | - | rise_power | 0.061 | 0.72 | 0.030 | slew 0.83791 ns, load 0.069672 pF, state - | pass |
+| sg13g2_inv_1 | Y | A | - | fall_power | 0.059 | 2.40 | 0.030 | slew 0.83791 ns, load 0.069672 pF, state - | pass |
 
 Overall worst: sg13g2_a221oi_1/Y/A2/A1&B1&!B2&!C1/rise_power at slew 0.086928 ns, load 0.074334 pF, state A1&B1&!B2&!C1: 0.290 fJ (1.72 %), 0.145 of the allowance, pass.
 
-All 1140 points pass; 570 transients in 153.7 s.
+All 1140 points pass; 570 transients in 75.7 s.

@@ -1,6 +1,6 @@
 # Convergence study
 
-Made by `trawlib convergence configs/sg13g2_slow.toml --report reports/sg13g2_slow/convergence.md` at commit d4ce89e.
+Made by `trawlib convergence configs/sg13g2_slow.toml --report reports/sg13g2_slow/convergence.md` at commit c2c15eb.
 
 Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) with the settings below, and again with the fine step, its ceiling and the settle step halved and reltol and chgtol ten times tighter. Energies must move by less than 0.25 % or 0.05 fJ, delays and transitions by less than 0.2 % or 0.05 ps, whichever is larger.
 
@@ -14,34 +14,10 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | truncation error factor (trtol) | 1 | 1 |
 | charge tolerance (chgtol) | 1e-16 C | 1e-17 C |
 
-964 figures, 0 over their allowance. The largest change is 0.75 of its allowance (sg13g2_mux2_1 S rise_transition at slew 2.5074 ns, load 0.001 pF). Cost of the study: 510 transients, 554.8 s CPU in ngspice, 7 model loads, 126.7 s in all.
+964 figures, 0 over their allowance. The largest change is 0.75 of its allowance (sg13g2_mux2_1 S rise_transition at slew 2.5074 ns, load 0.001 pF). Cost of the study: 510 transients, 375.1 s CPU in ngspice, 7 model loads, 87.2 s in all.
 
 | Cell | Pin | Side | Slew (ns) | Load (pF) | Figure | Run | Finer run | Change / allowance |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | cell_fall | 24.444 ps | 24.451 ps | 0.13 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | cell_rise | 26.300 ps | 26.304 ps | 0.07 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_power | -0.2645 fJ | -0.2672 fJ | 0.05 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_transition | 14.340 ps | 14.330 ps | 0.20 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_power | 3.0698 fJ | 3.0720 fJ | 0.05 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_transition | 18.033 ps | 18.026 ps | 0.14 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_fall | 1121.563 ps | 1121.542 ps | 0.01 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_rise | 1317.659 ps | 1317.615 ps | 0.02 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_power | -0.0343 fJ | -0.0344 fJ | 0.00 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_transition | 1486.756 ps | 1486.425 ps | 0.11 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_power | 3.3228 fJ | 3.3232 fJ | 0.01 |
-| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_transition | 1865.110 ps | 1864.890 ps | 0.06 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_fall | 223.081 ps | 223.122 ps | 0.09 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_rise | 183.517 ps | 183.545 ps | 0.08 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_power | 3.3197 fJ | 3.3185 fJ | 0.02 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_transition | 278.204 ps | 278.111 ps | 0.17 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | rise_power | 6.5843 fJ | 6.5844 fJ | 0.00 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | rise_transition | 283.869 ps | 283.784 ps | 0.15 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | cell_fall | 2296.341 ps | 2296.415 ps | 0.02 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | cell_rise | 2461.049 ps | 2461.115 ps | 0.01 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | fall_power | 0.2566 fJ | 0.2561 fJ | 0.01 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | fall_transition | 1601.476 ps | 1601.248 ps | 0.07 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | rise_power | 3.5145 fJ | 3.5225 fJ | 0.16 |
-| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | rise_transition | 1955.096 ps | 1954.945 ps | 0.04 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.001 | cell_fall | 68.814 ps | 68.825 ps | 0.08 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.001 | cell_rise | 35.409 ps | 35.415 ps | 0.09 |
 | sg13g2_nand3_1 | A | B&C | 0.0186 | 0.001 | fall_power | 0.7272 fJ | 0.7221 fJ | 0.10 |
@@ -982,6 +958,30 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | fall_transition | 1499.175 ps | 1499.136 ps | 0.01 |
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | rise_power | 31.6932 fJ | 31.6744 fJ | 0.24 |
 | sg13g2_buf_8 | A | - | 2.5074 | 2.4 | rise_transition | 1870.496 ps | 1870.458 ps | 0.01 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | cell_fall | 24.444 ps | 24.451 ps | 0.13 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | cell_rise | 26.300 ps | 26.304 ps | 0.07 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_power | -0.2645 fJ | -0.2672 fJ | 0.05 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | fall_transition | 14.340 ps | 14.330 ps | 0.20 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_power | 3.0698 fJ | 3.0720 fJ | 0.05 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.001 | rise_transition | 18.033 ps | 18.026 ps | 0.14 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_fall | 1121.563 ps | 1121.542 ps | 0.01 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | cell_rise | 1317.659 ps | 1317.615 ps | 0.02 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_power | -0.0343 fJ | -0.0344 fJ | 0.00 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | fall_transition | 1486.756 ps | 1486.425 ps | 0.11 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_power | 3.3228 fJ | 3.3232 fJ | 0.01 |
+| sg13g2_inv_1 | A | - | 0.0186 | 0.3 | rise_transition | 1865.110 ps | 1864.890 ps | 0.06 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_fall | 223.081 ps | 223.122 ps | 0.09 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | cell_rise | 183.517 ps | 183.545 ps | 0.08 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_power | 3.3197 fJ | 3.3185 fJ | 0.02 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | fall_transition | 278.204 ps | 278.111 ps | 0.17 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | rise_power | 6.5843 fJ | 6.5844 fJ | 0.00 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.001 | rise_transition | 283.869 ps | 283.784 ps | 0.15 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | cell_fall | 2296.341 ps | 2296.415 ps | 0.02 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | cell_rise | 2461.049 ps | 2461.115 ps | 0.01 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | fall_power | 0.2566 fJ | 0.2561 fJ | 0.01 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | fall_transition | 1601.476 ps | 1601.248 ps | 0.07 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | rise_power | 3.5145 fJ | 3.5225 fJ | 0.16 |
+| sg13g2_inv_1 | A | - | 2.5074 | 0.3 | rise_transition | 1955.096 ps | 1954.945 ps | 0.04 |
 
 ## Leakage
 
@@ -991,8 +991,6 @@ Every input state's leakage at its operating point, with gmin 1e-18 S and reltol
 
 | Cell | State | Run (pW) | Finer run (pW) | Change (%) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | !A | 131.91454 | 131.91454 | 2.9e-09 |
-| sg13g2_inv_1 | A | 474.99554 | 474.99554 | 0 |
 | sg13g2_nand3_1 | !A&!B&!C | 34.146338 | 34.146338 | 0 |
 | sg13g2_nand3_1 | !A&!B&C | 46.018093 | 46.018093 | 3.7e-08 |
 | sg13g2_nand3_1 | !A&B&!C | 42.7807 | 42.7807 | 0 |
@@ -1051,3 +1049,5 @@ Every input state's leakage at its operating point, with gmin 1e-18 S and reltol
 | sg13g2_xnor2_1 | A&B | 854.27191 | 854.27191 | 0 |
 | sg13g2_buf_8 | !A | 4195.4092 | 4195.4092 | 0 |
 | sg13g2_buf_8 | A | 2479.2759 | 2479.2759 | 2.2e-08 |
+| sg13g2_inv_1 | !A | 131.91454 | 131.91454 | 2.9e-09 |
+| sg13g2_inv_1 | A | 474.99554 | 474.99554 | 0 |

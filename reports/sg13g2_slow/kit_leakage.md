@@ -1,20 +1,20 @@
 # Leakage against the kit
 
-Made by `trawlib check kit configs/sg13g2_slow.toml --report reports/sg13g2_slow/kit_power.md --leakage-report reports/sg13g2_slow/kit_leakage.md` at commit d4ce89e.
+Made by `trawlib check kit configs/sg13g2_slow.toml --report reports/sg13g2_slow/kit_power.md --leakage-report reports/sg13g2_slow/kit_leakage.md` at commit 4bdcd04.
 
-Library `build/lib/trawlib_sg13g2_slow_1p08V_125C.lib` against the shipped leakage in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions are evaluated with the inputs of the state and the output level that the cell's function gives, so a condition may name the output pin. The output pin is named in 34 of the kit's 55 conditions of these cells. Both values are converted to W with the leakage_power_unit of their own file (ours 1 pW, the kit's 1 pW) and are shown in pW. The error of a state is our value less the kit's, over the kit's.
+Library `build/lib/trawlib_sg13g2_slow_1p08V_125C.lib` against the shipped leakage in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions are evaluated with the inputs of the state and the output level that the cell's function gives, so a condition may name the output pin. The output pin is named in 34 of the kit's 55 conditions of these cells. Both values are converted to W with the leakage_power_unit of their own file (ours 1 pW, the kit's 1 pW) and are shown in pW. The error of a state is our value less the kit's, over the kit's.
 
 Each row below gives the cell_leakage_power of both libraries, its error and the median error of the cell's states.
 
 | cell | states compared | ours pW | kit pW | error % | median state error % |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | 2 of 2 | 303.5 | 306.5 | -1.00 | -1.54 |
 | sg13g2_nand3_1 | 8 of 8 | 246.3 | 251.5 | -2.04 | -6.45 |
 | sg13g2_mux2_1 | 8 of 8 | 1044 | 1057 | -1.23 | -1.22 |
 | sg13g2_a221oi_1 | 32 of 32 | 546 | 594 | -8.09 | -1.08 |
 | sg13g2_nor2b_2 | 4 of 4 | 1071 | 1082 | -1.04 | -1.04 |
 | sg13g2_xnor2_1 | 4 of 4 | 846.9 | 857.2 | -1.20 | -1.04 |
 | sg13g2_buf_8 | 2 of 2 | 3337 | 3371 | -0.99 | -1.07 |
+| sg13g2_inv_1 | 2 of 2 | 303.5 | 306.5 | -1.00 | -1.54 |
 
 The median magnitude of the error over all 60 compared states is 1.13 %. The largest is -26.52 % in sg13g2_a221oi_1 with !A1&!A2&B1&!B2&!C1 (ours 293.3 pW, kit 399.2 pW). The errors fall into these bins, each of which holds its lower bound.
 
@@ -34,13 +34,13 @@ The raw measurements hold the current that each source of the deck delivers at t
 
 | cell | states measured | power pW | VDD % | inputs % |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 2 of 2 | 606.9 | 99.3 | 0.7 |
 | sg13g2_nand3_1 | 8 of 8 | 1971 | 98.4 | 1.6 |
 | sg13g2_mux2_1 | 8 of 8 | 8352 | 99.4 | 0.6 |
 | sg13g2_a221oi_1 | 32 of 32 | 1.747e+04 | 98.3 | 1.7 |
 | sg13g2_nor2b_2 | 4 of 4 | 4284 | 99.4 | 0.6 |
 | sg13g2_xnor2_1 | 4 of 4 | 3388 | 99.2 | 0.8 |
 | sg13g2_buf_8 | 2 of 2 | 6675 | 99.8 | 0.2 |
+| sg13g2_inv_1 | 2 of 2 | 606.9 | 99.3 | 0.7 |
 
 Counting VDD alone would leave out the other sources. In sg13g2_nand3_1 with !A&!B&C, the state with the largest share outside VDD, VDD delivers 42.01 pW and all sources together 46.02 pW, where the kit holds 49.7 pW.
 
@@ -52,8 +52,6 @@ Every leakage state of the raw measurements has converged.
 
 | cell | state | kit when | ours pW | kit pW | error % | inputs % |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | !A | `!A&Y` | 131.9 | 135.3 | -2.49 | 0.0 |
-| sg13g2_inv_1 | A | `A&!Y` | 475 | 477.8 | -0.58 | 0.9 |
 | sg13g2_nand3_1 | !A&!B&!C | `!A&!B&!C` | 34.15 | 38.56 | -11.44 | 0.0 |
 | sg13g2_nand3_1 | !A&!B&C | `!A&!B&C` | 46.02 | 49.7 | -7.41 | 8.7 |
 | sg13g2_nand3_1 | !A&B&!C | `!A&B&!C` | 42.78 | 46.41 | -7.82 | 6.6 |
@@ -112,5 +110,7 @@ Every leakage state of the raw measurements has converged.
 | sg13g2_xnor2_1 | A&B | `A&B&Y` | 854.3 | 863.2 | -1.04 | 1.8 |
 | sg13g2_buf_8 | !A | `!A&!X` | 4195 | 4227 | -0.75 | 0.0 |
 | sg13g2_buf_8 | A | `A&X` | 2479 | 2514 | -1.40 | 0.5 |
+| sg13g2_inv_1 | !A | `!A&Y` | 131.9 | 135.3 | -2.49 | 0.0 |
+| sg13g2_inv_1 | A | `A&!Y` | 475 | 477.8 | -0.58 | 0.9 |
 
 This comparison is a report and has no bound.

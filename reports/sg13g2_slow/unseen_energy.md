@@ -1,13 +1,11 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sg13g2_slow.toml -j 5 --report reports/sg13g2_slow/unseen_energy.md` at commit d4ce89e.
+Made by `trawlib check unseen configs/sg13g2_slow.toml -j 6 --report reports/sg13g2_slow/unseen_energy.md` at commit c2c15eb.
 
-Library `build/lib/trawlib_sg13g2_slow_1p08V_125C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group gets 5 points drawn log-uniformly inside its intervals (seed 20261222), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance.
+Library `build/lib/trawlib_sg13g2_slow_1p08V_125C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each internal_power group of an output, and each group with a `when` of an input, gets 5 points drawn log-uniformly inside its intervals (seed 20261222), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance. The group without `when` of each input, the late input charge, is a median over the input's sensitizing states and loads at each slew, not the table of one state, so no point is drawn in it; `trawlib check second` simulates it at one slew.
 
 | cell | pin | related pin | when | table | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | Y | A | - | rise_power | 0.015 | 0.45 | 0.008 | slew 0.74015 ns, load 0.013081 pF, state - | pass |
-| sg13g2_inv_1 | Y | A | - | fall_power | 0.019 | 306.27 | 0.009 | slew 0.74015 ns, load 0.013081 pF, state - | pass |
 | sg13g2_nand3_1 | Y | A | B&C | rise_power | 0.022 | 0.48 | 0.011 | slew 0.040159 ns, load 0.24842 pF, state B&C | pass |
 | sg13g2_nand3_1 | Y | A | B&C | fall_power | 0.022 | 2.48 | 0.011 | slew 0.040159 ns, load 0.24842 pF, state B&C | pass |
 | sg13g2_nand3_1 | Y | B | A&C | rise_power | 0.093 | 1.62 | 0.046 | slew 2.089 ns, load 0.28119 pF, state A&C | pass |
@@ -114,7 +112,9 @@ Library `build/lib/trawlib_sg13g2_slow_1p08V_125C.lib`, cells sg13g2_inv_1, sg13
 | sg13g2_xnor2_1 | Y | B | A | fall_power | 0.062 | 0.69 | 0.031 | slew 0.63862 ns, load 0.0020629 pF, state A | pass |
 | sg13g2_buf_8 | X | A | - | rise_power | 0.063 | 0.28 | 0.031 | slew 0.18702 ns, load 0.31856 pF, state - | pass |
 | sg13g2_buf_8 | X | A | - | fall_power | 0.067 | 0.20 | 0.034 | slew 1.0465 ns, load 0.048006 pF, state - | pass |
+| sg13g2_inv_1 | Y | A | - | rise_power | 0.015 | 0.45 | 0.008 | slew 0.74015 ns, load 0.013081 pF, state - | pass |
+| sg13g2_inv_1 | Y | A | - | fall_power | 0.019 | 306.27 | 0.009 | slew 0.74015 ns, load 0.013081 pF, state - | pass |
 
 Overall worst: sg13g2_a221oi_1/Y/A2/A1&B1&!B2&!C1/rise_power at slew 0.15441 ns, load 0.030228 pF, state A1&B1&!B2&!C1: 0.415 fJ (3.81 %), 0.207 of the allowance, pass.
 
-All 1140 points pass; 570 transients in 104.8 s.
+All 1140 points pass; 570 transients in 90.3 s.

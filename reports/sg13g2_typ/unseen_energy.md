@@ -1,8 +1,8 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sg13g2_typ.toml -j 8 --report reports/sg13g2_typ/unseen_energy.md` at commit 2bf97d4.
+Made by `trawlib check unseen configs/sg13g2_typ.toml -j 6 --report reports/sg13g2_typ/unseen_energy.md` at commit c2c15eb.
 
-Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group gets 5 points drawn log-uniformly inside its intervals (seed 20261219), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance.
+Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group of an output, and each group with a `when` of an input, gets 5 points drawn log-uniformly inside its intervals (seed 20261219), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance. The group without `when` of each input, the late input charge, is a median over the input's sensitizing states and loads at each slew, not the table of one state, so no point is drawn in it; `trawlib check second` simulates it at one slew.
 
 | cell | pin | related pin | when | table | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -131,4 +131,4 @@ Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2
 
 Overall worst: sg13g2_a221oi_1/Y/A2/A1&B1&!B2&!C1/rise_power at slew 1.1978 ns, load 0.13365 pF, state A1&B1&!B2&!C1: 0.332 fJ (2.40 %), 0.166 of the allowance, pass.
 
-All 1140 points pass; 570 transients in 65.3 s.
+All 1140 points pass; 570 transients in 99.3 s.

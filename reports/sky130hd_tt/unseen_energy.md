@@ -1,8 +1,8 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sky130hd_tt.toml -j 8 --report reports/sky130hd_tt/unseen_energy.md` at commit 2bf97d4.
+Made by `trawlib check unseen configs/sky130hd_tt.toml -j 8 --report reports/sky130hd_tt/unseen_energy.md` at commit 4bdcd04.
 
-Library `build/lib/trawlib_sky130hd_tt_1p80V_25C.lib`, cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__xnor2_1. Each internal_power group gets 5 points drawn log-uniformly inside its intervals (seed 20261221), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance.
+Library `build/lib/trawlib_sky130hd_tt_1p80V_25C.lib`, cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__xnor2_1. Each internal_power group of an output, and each group with a `when` of an input, gets 5 points drawn log-uniformly inside its intervals (seed 20261221), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance. The group without `when` of each input, the late input charge, is a median over the input's sensitizing states and loads at each slew, not the table of one state, so no point is drawn in it; `trawlib check second` simulates it at one slew.
 
 | cell | pin | related pin | when | table | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -135,4 +135,4 @@ Library `build/lib/trawlib_sky130hd_tt_1p80V_25C.lib`, cells sky130_fd_sc_hd__in
 
 Overall worst: sky130_fd_sc_hd__a221oi_1/Y/A2/A1&!B1&!B2&!C1/fall_power at slew 0.016696 ns, load 0.027129 pF, state A1&!B1&!B2&!C1: 0.635 fJ (9.73 %), 0.317 of the allowance, pass.
 
-All 1140 points pass; 570 transients in 60.6 s.
+All 1140 points pass; 570 transients in 32.2 s.
