@@ -460,3 +460,9 @@ or run that covers it.
      - low
      - The manual says so.
      - None
+   * - S12
+     - Whole-swing capacitance loaded drivers with late charge: a fanout path
+       through nor2b_2 A ran 13.6 % slow at tt.
+     - high
+     - Capacitance up to the delay threshold, the rest as late input charge.
+     - ``trawlib check paths --fanout``, three corners

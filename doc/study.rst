@@ -151,7 +151,8 @@ toggle.
   rising input and ``fall_power`` for a falling one. A hidden group that holds
   while the output toggles would be added as well. In the written library none
   does, as the hidden groups cover only the states in which the pin cannot
-  move the output.
+  move the output. The input pin's group without ``when``, the late input
+  charge, is not taken here but with the net's switching energy below.
 - An event that finds no table, or finds two groups that hold, stops the sum
   with an error that names the cell, the pin, its edge and the levels of the
   other inputs. No event is ever given a zero.
@@ -166,11 +167,15 @@ slew of the net's last event. The load of a net is the sum of the capacitances
 of the input pins on it, plus ``last_load_ff`` on the chain's output ``y``.
 The sum takes each pin's ``rise_capacitance`` for a rising net and its
 ``fall_capacitance`` for a falling one. In the committed library the two differ by
-at most 0.12 %.
+at most 6.7 % (a221oi_1 A1, 2.323 fF and 2.479 fF).
 
 Each rising edge of a net that a cell drives adds the net's capacitance times
-VDD squared, which is the charge that the supply delivers into it. A falling
-edge adds nothing, as the charge goes to ground. Primary input nets add
+VDD squared, and the ``rise_power`` of the late input charge of each pin on
+the net at the net's slew. Together they are the charge that the supply
+delivers into the net (chapter "Characterisation", section "Input
+capacitance"). A falling edge adds the ``fall_power`` of the late input
+charge, which is zero in the written library, as the charge goes to ground.
+Both count as switching energy of the driving cell. Primary input nets add
 nothing, because their ideal sources charge them and ngspice's measured energy
 does not include that either. Leakage is each instance's leakage in each
 vector's state over the vector's spacing, from the ``leakage_power`` group
@@ -254,12 +259,18 @@ in ce04137, ``reports/sg13g2_typ/chains.md`` covered the first 30 chains, measur
      - chain_014
 
 The report as it is now committed covers all 120 chains, measured by ``trawlib study
-simulate configs/sg13g2_typ.toml -j 3`` and reported at commit 57e6479, the first with
-leakage in the library. Against the report of commit 3aeb06a, whose library had none,
-the measured energies are the same, and each chain's event sum rose by 0.01 fJ to
-0.11 fJ and its OpenSTA energy by 0.01 fJ to 0.12 fJ, both by 0.05 fJ on average. The event sum's worst error moved from
-+6.47 % to +6.49 %, and OpenSTA's median from 2.07 % to 2.08 % and its worst from
-+23.36 % to +23.40 %.
+simulate configs/sg13g2_typ.toml -j 4`` and reported at commit 4bdcd04, the first with the
+input capacitance up to the delay threshold and the late input charge. The report of
+commit 57e6479, with the capacitance of the whole swing, gave the event sum a median error
+of 0.81 % and a worst of +6.49 %, and OpenSTA 2.08 % and +23.40 %.
+
+OpenSTA's energies rose by 14.57 fJ a chain on average, because it charges the late input
+charge of the pins that the primary inputs drive, which ngspice's ideal sources supply and
+the measured energy leaves out. That charge, summed over the rising toggles of each
+chain's primary inputs at their 0.06 ns slew, comes to 14.34 fJ a chain on average and
+follows OpenSTA's rise chain by chain with a correlation of 0.96 (a script run on the
+committed library and both reports). The event sum leaves it out, as it leaves out the
+switching energy of those nets.
 
 .. list-table::
    :header-rows: 1
@@ -270,12 +281,12 @@ the measured energies are the same, and each chain's event sum rose by 0.01 fJ t
      - Worst error
      - Worst chain
    * - Event sum
-     - 0.81 %
-     - +6.49 %
+     - 0.85 %
+     - +6.17 %
      - chain_063
    * - OpenSTA
-     - 2.08 %
-     - +23.40 %
+     - 4.53 %
+     - +37.49 %
      - chain_065
 
 
@@ -333,8 +344,85 @@ The gate took 24.3 s in the CI run of commit 78ecbe9 and 20.4 s in that of commi
 of the config.
 
 
-Importance ranking
-------------------
+Paths with fanout
+-----------------
+
+``trawlib check paths CONFIG --fanout [--chains NAME ...] [--library LIB] [--step PS] [-j N] [--report FILE]``
+times a path through every input of every cell of the config, with the settings of its
+``[fanout_paths]`` section. A ``driver`` cell (``sg13g2_inv_1``) takes the input port and
+drives one input of the cell on test. The cell's output drives the input of
+``receivers`` (3) more driver cells, whose outputs are left open, and ``wire_ff`` (5 fF),
+a ``set_load`` in OpenSTA and an ideal capacitor in ngspice. The path is named
+``CELL_PIN``. Side inputs are held at the first sensitizing state, counted from all zeros,
+as on the chains. Each path runs at each of ``transitions_ns`` (0.1 ns and 0.5 ns, from
+20 % to 80 % of a straight ramp), and passes within ``bound_pct`` (10 %) for a rising and
+for a falling input. Everything else is done as for the chains above, with one
+worker a path and transition. The configs of the three sg13g2 corners hold the section,
+and ``make checks`` runs the check on each of their libraries.
+
+A chain's pin sees one driver and no fanout, and the chains' 0.06 ns input is faster than
+most nets, so the chains left unseen a capacitance that a driver's delay does not see
+(chapter "Characterisation", section "Input capacitance").
+
+The report gives the energy of one cycle beside the delays, and does not gate it.
+ngspice's energy is what its power supplies deliver over the run, plus what the path
+input's source delivers over its rise. OpenSTA's is ``report_power`` over a VCD of the
+same cycle, read with ``read_vcd``, plus the switching energy of the input net, the
+driver's input capacitance times VDD². OpenSTA gives a net that a port drives no
+switching energy, while the late input charge of the driver's pin is in its tables, so
+this keeps both sides counting the whole charge of the input net.
+
+The table gives ``reports/NAME/fanout_paths.md``, written by ``make reports`` at commit
+4bdcd04, beside the same check on the libraries of commit 751121f, whose capacitance was
+the charge of the whole swing. Errors are OpenSTA's delay less ngspice's, over ngspice's,
+and the energy errors are of the rising input's row, one a path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 26 26 26
+
+   * - Corner
+     - Transition
+     - Delay error, 751121f
+     - Delay error, 4bdcd04
+     - Energy error, 4bdcd04
+   * - tt
+     - 0.1 ns
+     - +3.35 % to +12.50 %, 7 of 34 miss
+     - −4.69 % to +0.44 %
+     - −1.26 % to +6.74 %
+   * - tt
+     - 0.5 ns
+     - +3.88 % to +13.61 %, 11 of 34 miss
+     - −3.07 % to +1.20 %
+     - +0.07 % to +8.19 %
+   * - ss
+     - 0.1 ns
+     - +1.91 % to +11.75 %, 6 of 34 miss
+     - −7.68 % to −0.06 %
+     - −1.04 % to +6.98 %
+   * - ss
+     - 0.5 ns
+     - +4.11 % to +13.01 %, 11 of 34 miss
+     - −3.30 % to +1.12 %
+     - −0.27 % to +7.41 %
+   * - ff
+     - 0.1 ns
+     - +3.55 % to +12.45 %, 9 of 34 miss
+     - −3.34 % to +0.64 %
+     - −1.58 % to +5.60 %
+   * - ff
+     - 0.5 ns
+     - +3.32 % to +13.55 %, 13 of 34 miss
+     - −4.04 % to +1.63 %
+     - −0.35 % to +10.31 %
+
+The worst delay at each corner is that of buf_8 A with a falling input. On the libraries
+of 751121f the energy errors ran from −0.86 % to +10.65 %, so the late input charge
+keeps OpenSTA's energy of the paths where it was. Energy errors above 5 % come on the
+paths through xnor2_1 at every corner, through a221oi_1 C1 at tt and ff, and through
+nand3_1 and three more a221oi_1 inputs at ff with 0.5 ns. Each corner's 34 runs took 6 s
+to 7 s on eight processors.
 
 ``trawlib study rank CONFIG [--library LIB] [--ci] [--report FILE]`` ranks the seven cell
 kinds by how much each one's energy in the library departs from ngspice, with the method of
@@ -371,7 +459,9 @@ runs. The event sum runs again on the copy, the measured energies stay, and the 
 made again with the threshold at the new median. The cell should then rank first. The
 factors are 1.02, 1.05, 1.1, 1.15, 1.25 and 1.5 for each cell of ``[study] shifted``:
 ``sg13g2_a221oi_1``, ``sg13g2_mux2_1``, ``sg13g2_xnor2_1``, ``sg13g2_nor2b_2``,
-``sg13g2_nand3_1`` and ``sg13g2_buf_8``. The switching energy of the nets is not in those
+``sg13g2_nand3_1`` and ``sg13g2_buf_8``. The groups without ``when`` of the input pins,
+the late input charge, keep their values, as the event sum counts them in the switching
+energy of the net's driver. The switching energy of the nets is not in the shifted
 tables, so a factor of 1.25 raises a cell's energy by less than 25 %. A shift of a cell
 that is in none of the chains fails with an error.
 
@@ -383,12 +473,12 @@ seeded by ``[study] seed``, ranks, and takes Spearman's correlation between the 
 and the factors. Its 20 draws give a median and a worst correlation, which are reported
 and not checked.
 
-The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit 9cd3b24
+The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit 4bdcd04
 by ``trawlib study rank configs/sg13g2_typ.toml`` on all 120 chains, with the energies of
-``trawlib study simulate configs/sg13g2_typ.toml -j 3``. The leakage that the library gained
-at that commit moved the threshold from 1.728 fJ to 1.781 fJ and the weights in their
-fourth digit, and left the order, the shift experiment and the random draws as they were
-at commit 3aeb06a.
+``trawlib study simulate configs/sg13g2_typ.toml -j 4``. The input capacitance up to the
+threshold and the late input charge moved the threshold from 1.781 fJ to 1.663 fJ. In
+the report of commit 9cd3b24, before them, the order was buf_8, mux2_1, nand3_1, inv_1,
+xnor2_1, nor2b_2 and a221oi_1, with inv_1 at +0.0007 and xnor2_1 at −0.0002.
 
 .. list-table::
    :header-rows: 1
@@ -399,28 +489,29 @@ at commit 3aeb06a.
      - Weight (1/fJ)
    * - 1
      - ``buf_8``
-     - +0.0039
+     - +0.0045
    * - 2
      - ``mux2_1``
-     - +0.0031
+     - +0.0002
    * - 3
      - ``nand3_1``
-     - +0.0012
+     - −0.0007
    * - 4
-     - ``inv_1``
-     - +0.0007
-   * - 5
      - ``xnor2_1``
-     - −0.0002
+     - −0.0012
+   * - 5
+     - ``inv_1``
+     - −0.0054
    * - 6
      - ``nor2b_2``
-     - −0.0081
+     - −0.0058
    * - 7
      - ``a221oi_1``
-     - −0.0138
+     - −0.0133
 
-At a tenth of C the report ranks ``xnor2_1`` 4th and ``inv_1`` 5th, and at ten times C it
-gives the order of the table. The event sum's errors are small, with a median of 0.81 %
+At a tenth of C the report ranks buf_8, nand3_1, mux2_1, xnor2_1, nor2b_2, inv_1 and
+a221oi_1, and at ten times C buf_8, mux2_1, xnor2_1, nand3_1, inv_1, nor2b_2 and a221oi_1.
+The event sum's errors are small, with a median of 0.85 %
 over the 120 chains (``reports/sg13g2_typ/chains.md``), so the baseline weights rest on
 little. Every shifted cell ranks first at 1.25, alone and on top of the systematic shift.
 The table gives the rank of each shifted cell at each factor of the ladder.
@@ -439,7 +530,7 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - Ranked first from
    * - ``a221oi_1``
      - 7
-     - 6
+     - 4
      - 1
      - 1
      - 1
@@ -462,7 +553,7 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - 1
      - 1.02
    * - ``nor2b_2``
-     - 4
+     - 3
      - 1
      - 1
      - 1
@@ -470,13 +561,13 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - 1
      - 1.05
    * - ``nand3_1``
+     - 3
      - 1
      - 1
      - 1
      - 1
      - 1
-     - 1
-     - 1.02
+     - 1.05
    * - ``buf_8``
      - 1
      - 1
@@ -486,9 +577,9 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - 1
      - 1.02
 
-``sg13g2_a221oi_1``, last in the baseline, ranks first only from 1.1 and is 6th at 1.05,
+``sg13g2_a221oi_1``, last in the baseline, ranks first only from 1.1 and is 4th at 1.05,
 so it has the least room. The Spearman correlation of the random study has a median of
-0.875 and is 0.571 at worst.
+0.857 and is 0.571 at worst.
 
 ``make test`` runs the ``--ci`` command after the chain study of CI size. A test of
 ``tests/test_ranking.py`` reads ``ranking_ci.json`` for each of the six cells and requires

@@ -18,9 +18,9 @@ Beside each lies the library of its CI sample, built from the same raw measureme
 | Command | Does |
 |---|---|
 | `make lib` | set-up, extraction, characterisation of the seven cells of each library, and each library and its sample library in `build/lib/` with their copies in `lib/` (`make lib-NAME` for one of them, NAME being sg13g2_typ, sg13g2_slow, sg13g2_fast or sky130hd_tt) |
-| `make test` | set-up, then each sample characterised afresh, each seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA and the check across corners among them) and `signoff run` on each library |
+| `make test` | set-up, then each sample characterised afresh, each seven-cell library assembled from it and the committed library, the unit tests, the project's own checks (the power comparison with OpenSTA, the paths with fanout at each sg13g2 corner and the check across corners among them) and `signoff run` on each library |
 
-Both create `.venv` with Python 3.11 and install trawlib into it. The seven sg13g2 cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises each sample afresh and takes the other cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison) are remade in `reports/NAME/` for each library by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven sg13g2 cells at `-j 8` and `-j 2`, of the twins at `-j 8` and of the slow and fast sg13g2 corners at `-j 8` into `reports/bench.md`, which keeps a section a config.
+Both create `.venv` with Python 3.11 and install trawlib into it. The seven sg13g2 cells took 10.7 minutes at `-j 8` and 44.1 minutes at `-j 2` in the benchmark of `reports/bench.md`, which is more than CI can spend, so `make test` characterises each sample afresh and takes the other cells from the committed library by `trawlib subset` and `trawlib merge`. `JOBS=N` sets how many ngspice runs go at once over all cells (default: the number of cores). The committed reports (unseen points, convergence, kit comparison, and for sg13g2 the paths with fanout) are remade in `reports/NAME/` for each library by `make reports` after `make lib`, and the chain study and ranking of all 120 chains by `make study`; `make test` runs the study and the shift experiment on its first 30 chains and the timed-path gate on 20. `make bench` times the parser against OpenSTA into `reports/bench_parse.md`, and the characterisation and unseen-point check of the seven sg13g2 cells at `-j 8` and `-j 2`, of the twins at `-j 8` and of the slow and fast sg13g2 corners at `-j 8` into `reports/bench.md`, which keeps a section a config.
 
 The `trawlib` command inside `.venv` does the steps one by one:
 
@@ -44,6 +44,7 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib study report CONFIG [--ci]` | event sum and OpenSTA's energy of each chain against ngspice, with a scatter plot |
 | `trawlib study rank CONFIG [--ci]` | linear SVM ranking of the cell kinds by chain energy, the shift experiment and the random study |
 | `trawlib check paths CONFIG` | OpenSTA's path delay through sensitised chains against ngspice, 10 % on both edges |
+| `trawlib check paths CONFIG --fanout` | the same for a path with fanout through every input of every cell, at each input transition of the config's `[fanout_paths]` |
 | `trawlib read FILE` | parse a Liberty file and print a summary |
 | `trawlib roundtrip FILE` | parse, write and parse again, and print the first difference |
 | `trawlib subset FILE --cell NAME ... -o OUT` | the header and the named cells |
