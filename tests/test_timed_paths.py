@@ -265,3 +265,16 @@ def test_one_short_chain_against_opensta_and_ngspice(tmp_path, monkeypatch, caps
     report = (tmp_path / "timed_paths.md").read_text()
     assert "| chain_000 | 3 | rise | fall |" in report
     assert "| chain_000 | 3 | fall | rise |" in report
+
+
+def test_lost_workers_fail_their_rows_in_job_order(capsys):
+    outcome = SimpleNamespace(results={"b": ([Row("b", 2, "rise", sta=1e-10, spice=1e-10)], 0.1)},
+                              failures=[("a", "worker died with signal 9")])
+    rows = timed_paths.gathered_rows(["a", "b", "c"], outcome, lambda name, reason: [
+        Row(name, 2, edge, reason=reason) for edge in ("rise", "fall")])
+    assert [(row.chain, row.edge, row.reason) for row in rows] == [
+        ("a", "rise", "worker died with signal 9"), ("a", "fall", "worker died with signal 9"),
+        ("b", "rise", ""), ("c", "rise", "the worker sent no result"), ("c", "fall", "the worker sent no result"),
+    ]
+    assert not rows[0].passed and rows[2].passed
+    assert capsys.readouterr().out.count("fail:") == 4

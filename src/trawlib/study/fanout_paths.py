@@ -292,19 +292,10 @@ def main(args):
         sys.stdout.flush()
 
     outcome = run_workers(jobs, args.jobs, check_job, handle)
-
-    # rows in job order
-    lost = dict(outcome.failures)
-    rows = []
-    for name, _, job in jobs:
-        if name in outcome.results:
-            rows += outcome.results[name][0]
-            continue
-        for edge in EDGES:
-            row = FanoutRow(job[1].name, 2, edge, reason=lost.get(name, "the worker sent no result"),
-                            bound_pct=bound_pct, transition_ns=job[0].transition_ns)
-            print(row.line())
-            rows.append(row)
+    by_name = {name: job for name, _, job in jobs}
+    rows = timed_paths.gathered_rows(list(by_name), outcome, lambda name, reason: [
+        FanoutRow(by_name[name][1].name, 2, edge, reason=reason, bound_pct=bound_pct,
+                  transition_ns=by_name[name][0].transition_ns) for edge in EDGES])
 
     elapsed = time.perf_counter() - started
     found = timed_paths.worst(rows)

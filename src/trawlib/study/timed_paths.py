@@ -316,6 +316,20 @@ def check_job(job, link, slots):
     return check_chain(*job)
 
 
+def gathered_rows(names, outcome, failed):
+    """The rows of each job in order; a job whose worker was lost takes the rows of failed(name, reason)."""
+    lost = dict(outcome.failures)
+    rows = []
+    for name in names:
+        if name in outcome.results:
+            rows += outcome.results[name][0]
+            continue
+        for row in failed(name, lost.get(name, "the worker sent no result")):
+            print(row.line())
+            rows.append(row)
+    return rows
+
+
 def choose(chains, names, count):
     """The first count chains of the list, or the named ones in the order given."""
     if not names:
@@ -410,20 +424,9 @@ def main(args):
         sys.stdout.flush()
 
     outcome = run_workers(jobs, args.jobs, check_job, handle)
-
-    # rows in chain order
-    lost = dict(outcome.failures)
-    rows = []
-    for chain in chosen:
-        if chain.name in outcome.results:
-            rows += outcome.results[chain.name][0]
-            continue
-        # lost workers fail both rows
-        reason = lost.get(chain.name, "the worker sent no result")
-        for edge in EDGES:
-            row = Row(chain.name, len(chain.stages), edge, reason=reason, bound_pct=bound_pct)
-            print(row.line())
-            rows.append(row)
+    stages = {chain.name: len(chain.stages) for chain in chosen}
+    rows = gathered_rows([chain.name for chain in chosen], outcome, lambda name, reason: [
+        Row(name, stages[name], edge, reason=reason, bound_pct=bound_pct) for edge in EDGES])
 
     # summary and report
     elapsed = time.perf_counter() - started
