@@ -1387,12 +1387,12 @@ entry just out of order on each side, equal entries, both orders of the least
 ratio, a missing library, a config of another kit, a cell missing at one
 corner with and without its row, and a table without shared points.
 
-On the committed libraries (commit d4ce89e) it compared 10,846 delay entries
-of the seven cells, none out of order. The least ratio of slow to typical is
+In the CI run of commit 6d33d7b it compared 10,846 delay entries of the seven
+cells, none out of order. The least ratio of slow to typical is
 1.274 (inv_1 cell_rise at 1.78 ns and 0.18 pF) and of typical to fast 1.143
 (nand3_1 A cell_fall at 2.5074 ns and 1 fF). The 10,846 slew entries are in
 order too. Energies are lower at ss and higher at ff, with VDD squared, so
-4,829 of the 5,194 energy entries compared lie in the other order, and all 67
+5,205 of the 5,598 energy entries compared lie in the other order, and all 67
 leakage entries do, because ff leaks more than tt (inv_1 with A high: 151.2 pW
 against 78.5 pW). Energy groups whose state classes differ between corners
 are reported as tables present at some corners only.
@@ -1406,9 +1406,16 @@ of each kind is compared with the own power sum of that corner's library, 1 %
 (chapter "Power"). OpenSTA 3.1.0 gives every corner after the first that it
 reports zero power unless the activities are set again, so the script reads
 the VCD once before each corner's ``report_power``. On the small design of
-the power chapter the worst path from a[1] to any takes 398.5 ps at ss,
-264.8 ps at tt and 179.8 ps at ff, and the power is 3.961 µW, 4.884 µW and
-6.125 µW, each within 0.0001 % of the own sum. ``tests/test_sta_corners.py``
+the power chapter, in the CI run of commit 6d33d7b, the worst path from a[1]
+to any takes 383.45 ps at ss, 255.16 ps at tt and 173.56 ps at ff, and the
+power is 4.508 µW, 5.558 µW and 6.941 µW, each within 0.0001 % of the own
+sum. With the capacitance of the whole swing they were 398.5 ps, 264.8 ps and
+179.8 ps, and 3.961 µW, 4.884 µW and 6.125 µW. OpenSTA now charges the late
+input charge of the pins that the design's inputs drive, where it gives those
+nets no switching energy, which raised the chains' energies of the chapter
+"Energy study" by as much as that charge (section "OpenSTA against the event
+sum"). That share was
+not measured apart on this design. ``tests/test_sta_corners.py``
 covers a warning, a missing or garbled section, the 1 % limit on both sides, a
 zero power at a later corner, and the run on the committed libraries.
 
@@ -1940,11 +1947,11 @@ CI run
 ------
 
 The table lists the measured steps of ``make test`` on a clean clone of
-commit c0b651f, run by ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+commit 6d33d7b, run by ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
 .ci/run`` on two processors, with each line of its output stamped with the
 time since the start. A step's time runs from its first command to the first
 command of the next step, so the rows add up to the whole. ``make test`` took
-1,661 s (27.7 minutes) and exited 0, under the 40 minutes that CI may take.
+1,380 s (23.0 minutes) and exited 0, under the 40 minutes that CI may take.
 
 .. list-table::
    :header-rows: 1
@@ -1954,99 +1961,106 @@ command of the next step, so the rows add up to the whole. ``make test`` took
      - Time
      - Figures
    * - set-up: ``.venv`` and ``pip install`` with an empty HOME
-     - 50.8 s
+     - 32.3 s
      -
    * - ``signoff extract`` of the sg13g2 cells
-     - 5.7 s
+     - 3.4 s
      -
    * - sg13g2 sample characterised afresh
-     - 398.2 s
-     - 2,075 transients, 742.4 s of CPU in ngspice
+     - 348.7 s
+     - 2,075 transients, 650.9 s of CPU in ngspice
    * - sg13g2 library assembled by subset and merge
-     - 1.3 s
+     - 1.0 s
      -
    * - ``signoff extract`` of the twins
-     - 6.1 s
+     - 4.2 s
      -
    * - sky130_fd_sc_hd sample characterised afresh
-     - 138.0 s
-     - 1,458 transients, 217.1 s of CPU in ngspice
+     - 111.4 s
+     - 1,458 transients, 176.8 s of CPU in ngspice
    * - library of the twins assembled by subset and merge
-     - 1.1 s
+     - 0.7 s
      -
    * - ``signoff extract`` of the sg13g2 cells for the slow corner
-     - 5.8 s
+     - 3.7 s
      -
    * - slow sample (inv_1) characterised afresh
-     - 22.8 s
-     - 377 transients, 28.1 s of CPU in ngspice
+     - 19.4 s
+     - 377 transients, 25.3 s of CPU in ngspice
    * - slow library assembled by subset and merge
-     - 1.1 s
+     - 0.9 s
      -
    * - ``signoff extract`` for the fast corner
      - 4.0 s
      -
    * - fast sample (inv_1) characterised afresh
-     - 19.9 s
-     - 373 transients, 25.0 s of CPU in ngspice
+     - 19.2 s
+     - 373 transients, 25.4 s of CPU in ngspice
    * - fast library assembled by subset and merge
-     - 0.8 s
+     - 0.6 s
      -
    * - chain study of 30 chains: simulation, report and ranking
-     - 145.7 s
-     - 101.8 s, 6.1 s and 37.8 s
+     - 109.9 s
+     - 78.4 s, 4.8 s and 26.7 s
    * - unit tests
-     - 413.7 s
-     - 1,334 passed
+     - 295.6 s
+     - 1,377 passed
    * - sg13g2 checks: completeness, unseen points, second simulations,
        leakage, convergence, kit comparison of the library and of the sample
-     - 101.5 s
-     - unseen 23.8 s, second 34.8 s, convergence 33.4 s
+     - 87.2 s
+     - unseen 18.2 s, second 31.4 s (29 figures), convergence 31.8 s
    * - sky130_fd_sc_hd checks, the same
-     - 176.2 s
-     - unseen 21.3 s, second 107.4 s, leakage 10.0 s, convergence 28.2 s
+     - 149.3 s
+     - unseen 14.9 s, second 105.0 s (20 figures), leakage 6.6 s,
+       convergence 16.9 s
    * - slow corner checks: completeness, unseen points and leakage on inv_1
-     - 3.6 s
-     - 198 items written; unseen worst 0.009 of the allowance; leakage worst
-       3.52e-04 %
+     - 2.1 s
+     - 215 items written; unseen worst 0.009 of the allowance; leakage
+       worst 3.52e-04 %
    * - fast corner checks, the same
-     - 3.3 s
-     - 198 items written; unseen worst 0.030; leakage worst 9.76e-05 %
+     - 2.3 s
+     - 215 items written; unseen worst 0.030; leakage worst 9.76e-05 %
+   * - paths with fanout at tt, ss and ff
+     - 50.0 s
+     - 68 rows each, none missing; worst 4.689 %, 7.678 % and 4.035 %
    * - timed paths of 20 chains
-     - 21.2 s
-     - 40 rows, worst 7.950 %
+     - 14.5 s
+     - 40 rows, worst 6.939 %
    * - ``make power``, three designs
-     - 4.1 s
+     - 2.8 s
      - 0 of 138 figures miss 1 %
    * - ``make corners``: the check across corners and OpenSTA at each corner
-     - 2.6 s
+     - 1.9 s
      - 10,846 delay entries, none out of order; power at each corner within
        0.0001 % of the own sum
    * - ``signoff run signoff/sg13g2_typ.toml``, with three planted faults
-     - 72.7 s
-     - SIGNOFF OPEN, the flip-flop's row open; faults 3 of 3 in 43 s
+     - 54.6 s
+     - SIGNOFF OPEN, the flip-flop's row and inv_1's capacitance item open;
+       arcs 486 of 487; faults 3 of 3 in 38 s
    * - ``signoff run signoff/sky130hd_tt.toml``
-     - 19.2 s
-     - SIGNOFF PASS
+     - 18.5 s
+     - SIGNOFF PASS, arcs 486 of 486
    * - ``signoff run signoff/sg13g2_slow.toml``
-     - 19.9 s
-     - SIGNOFF OPEN, the flip-flop's row and nor2b_2's energy item open;
-       arcs 483 of 484
+     - 21.5 s
+     - SIGNOFF OPEN, the flip-flop's row and three arcs items open; arcs
+       481 of 484
    * - ``signoff run signoff/sg13g2_fast.toml``
-     - 21.2 s
-     - SIGNOFF OPEN, the flip-flop's row open; arcs 484 of 484
+     - 20.2 s
+     - SIGNOFF OPEN, the flip-flop's row and inv_1's capacitance item open;
+       arcs 483 of 484
    * - whole ``make test``
-     - 1,661 s
+     - 1,380 s
      -
 
-The steps of the two further corners take 105.0 s: their extraction, samples
-and assembly 54.4 s, their checks 6.9 s, the check across corners and OpenSTA
-2.6 s, and their signoff runs 41.1 s. Their unit tests are part of the
-413.7 s. The earlier run of commit 0d34ec5, without the corners, took 1,511 s
-in the same way, its unit tests 388.5 s for 1,147 tests.
+The paths with fanout take 50.0 s for 204 paths in 102 decks at the three
+corners. The steps of the two further corners (extraction, samples, assembly,
+checks, paths with fanout at ss and ff, and signoff) take 127.5 s, and their
+unit tests are part of the 295.6 s. The run of commit c0b651f, before the
+paths with fanout, took 1,661 s in the same way, and its unit tests 413.7 s
+for 1,334 tests.
 
-The second simulations of the twins take 107.4 s for 18 figures in 12 decks,
+The second simulations of the twins take 105.0 s for 20 figures in 15 decks,
 each of which loads the sky130 models again at 8 to 10 s of CPU (section
 `Run time`_). The steps of the twins alone (extraction, sample, assembly,
-checks and signoff) take 340.6 s, and their unit tests are part of the
-413.7 s.
+checks and signoff) take 284.1 s, and their unit tests are part of the
+295.6 s.

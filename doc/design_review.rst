@@ -284,9 +284,9 @@ or run that covers it.
        sample of two cells (nor2b_2 and xnor2_1), and further corners enter
        CI only when a measured run leaves room for them under 40 minutes.
      - The CI table of the chapter "Characterisation" (section "CI run"):
-       a clean clone of commit c0b651f on two processors took 1,661 s with
-       the four libraries, its 26 steps adding up to the whole, each signoff
-       run among them (72.7 s, 19.2 s, 19.9 s and 21.2 s).
+       a clean clone of commit 6d33d7b on two processors took 1,380 s with
+       the four libraries, its 28 steps adding up to the whole, each signoff
+       run among them (54.6 s, 18.5 s, 21.5 s and 20.2 s).
    * - R20
      - The flip-flop cannot be added to the tt library: signoff reports "1
        cells of the lib are not in library.cells", and the project cannot
@@ -311,9 +311,9 @@ or run that covers it.
        ``signoff/sg13g2_fast.toml`` include them, and the rows of the seven
        cells were removed as each corner's library landed.
      - ``signoff run signoff/sg13g2_slow.toml`` and ``signoff run
-       signoff/sg13g2_fast.toml`` in ``make test`` (lock 3 of 3, rebuilt 2
-       of 2, arcs 483 of 484 at ss with the one item on the list as a fault
-       of signoff, 484 of 484 at ff), and ``signoff lock``.
+       signoff/sg13g2_fast.toml`` in ``make test`` (rebuilt 2 of 2, arcs 481
+       of 484 at ss and 483 of 484 at ff, the items on the list as faults of
+       signoff), and ``signoff lock``.
    * - R23
      - With both kits, three corners and one-cell samples costing a third of
        the tt sample, CI came to about 42.5 minutes before the corner and
@@ -324,9 +324,9 @@ or run that covers it.
        ff, under 31 s of ngspice CPU each). The flop is in no CI sample. The
        sum is measured step by step on a clean clone.
      - The CI table of the chapter "Characterisation" (section "CI run"): a
-       clean clone of commit c0b651f on two processors took 1,661 s with both
+       clean clone of commit 6d33d7b on two processors took 1,380 s with both
        kits and the three sg13g2 corners, of which the steps of the slow and
-       fast corners took 105.0 s, each signoff run among them.
+       fast corners took 127.5 s, each signoff run among them.
    * - S1
      - Starting each point from DC overstates the energy of repeated toggles
        in stacked cells, because the first edge also charges floating stack

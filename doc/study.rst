@@ -329,8 +329,10 @@ stops a run after ``max_time_points`` (200000) time points, and a stopped run fa
 The largest time step is 5 ps, or ``--step`` in ps, and ngspice's truncation error
 control takes smaller steps over the edges.
 
-In the CI run of commit 21cf3c2 all 40 rows of the first 20 chains passed. The worst
-difference was 7.95 %, on chain_002 with a falling input.
+In the CI run of commit 6d33d7b all 40 rows of the first 20 chains passed. The worst
+difference was 6.939 %, on chain_005 with a rising input. With the capacitance of the
+whole swing, in the CI run of commit 21cf3c2, it was 7.95 %, on chain_002 with a falling
+input.
 
 The gate takes OpenSTA's max path, the path ``report_checks`` reports by default. The
 report shows the min path beside it. Both use the delay of the arc whose ``when`` holds
@@ -339,8 +341,7 @@ two pins, as the ``when`` arcs from C1 to Y of ``sg13g2_a221oi_1`` do, the max p
 carries the largest of their output slews to the next stage and the min path the
 smallest. Neither keeps to the arc of the state in general.
 
-The gate took 24.3 s in the CI run of commit 78ecbe9 and 20.4 s in that of commit
-21cf3c2, both on two cores. Each chain is checked on one path only, at the typical corner
+The gate took 14.5 s in the CI run of commit 6d33d7b on two cores. Each chain is checked on one path only, at the typical corner
 of the config.
 
 
