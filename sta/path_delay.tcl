@@ -12,6 +12,12 @@ foreach word $::env(TRAWLIB_CASES) {
 set_input_transition $::env(TRAWLIB_INPUT_TRANSITION) [get_ports $::env(TRAWLIB_INPUT)]
 set_load $::env(TRAWLIB_LOAD) [get_ports $::env(TRAWLIB_OUTPUT)]
 
+# wire capacitance in pF as net=value words
+foreach word $::env(TRAWLIB_NET_LOADS) {
+  lassign [split $word =] name value
+  set_load $value [get_nets $name]
+}
+
 # data_arrival_time is in seconds at full precision; pins run from the end to the start
 foreach edge {rise fall} {
   set ends [find_timing_paths -unconstrained -path_delay min_max -${edge}_from [get_ports $::env(TRAWLIB_INPUT)] \

@@ -154,7 +154,7 @@ def test_one_path_against_opensta_and_ngspice(tmp_path, monkeypatch, capsys):
                            report=str(report), fanout=True, argv=["check", "paths", str(CONFIG), "--fanout"])
     code = fanout_paths.main(args)
     out = capsys.readouterr().out
-    assert "paths: 1 fanout paths at 2 transitions, 4 rows" in out
+    assert "paths: 1 fanout paths at 2 transitions, 0 chains at 2 transitions, 4 rows" in out
     text = report.read_text()
     # two transitions, both edges, each with a delay and the energy of the cycle
     assert text.count("| sg13g2_inv_1_A |") == 4

@@ -9,14 +9,16 @@ import pytest
 
 from trawlib.characterize import config as config_module
 from trawlib.checks import unseen
+from trawlib.characterize.logic import Function
 from trawlib.checks.unseen import Comparison, EdgeError, Table, UnseenError
-from trawlib.liberty import parse_file
+from trawlib.liberty import parse_file, parse_text
 
 from conftest import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "configs/sg13g2_typ.toml"
 CASES = ROOT / "tests/cases"
+LATE = CASES / "unseen_late.lib"
 
 
 @pytest.fixture
@@ -534,7 +536,7 @@ from trawlib.liberty import parse_file
 
 folder = Path(sys.argv[1])
 config = config_module.load("configs/sg13g2_typ.toml")
-job, planned = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_buf_8")
+job, planned, _ = unseen.plan_cell(config, parse_file(config.library_path()), "sg13g2_buf_8")
 job.run_dir = str(folder / "run")
 raw = unseen.read_points(config.raw_path("sg13g2_buf_8"), "sg13g2_buf_8", config.name)
 slew, load = min(transient.slew for transient in job.transients), planned[0][0].index_2[-1]
@@ -571,14 +573,18 @@ def test_inverter_against_ngspice(at_root, tmp_path, capsys):
     report = tmp_path / "report.md"
     assert unseen.main(arguments(report, config=config)) == 0
     captured = capsys.readouterr()
-    # both tables of the one group share two points
-    assert "all 4 points pass; 2 transients" in captured.out
+    # both tables of the one group share two points, and each point's rising input its late charge
+    assert "all 4 table points and all 2 late-charge points pass; 2 transients" in captured.out
     assert "sg13g2_buf_8: 2 transients, " in captured.err
     assert ", 1 model load" in captured.err
     assert "miss" not in captured.out
-    rows = [line for line in report.read_text().splitlines() if line.startswith("| sg13g2_buf_8 ")]
+    text = report.read_text()
+    tables, late = text.split("## Late input charge")
+    rows = [line for line in tables.splitlines() if line.startswith("| sg13g2_buf_8 ")]
     assert [row.split(" | ")[4] for row in rows] == ["rise_power", "fall_power"]
-    assert all(row.endswith("| pass |") for row in rows)
+    late_rows = [line for line in late.splitlines() if line.startswith("| sg13g2_buf_8 ")]
+    assert [row.split(" | ")[1:4] for row in late_rows] == [["A", "arc", "-"]]
+    assert all(row.endswith("| pass |") for row in rows + late_rows)
     assert (ROOT / "build/run/sg13g2_typ/unseen/sg13g2_buf_8/.spiceinit").read_text().endswith(
         "set num_threads=1\n"
     )
@@ -597,3 +603,280 @@ def test_the_late_input_charge_is_not_drawn():
     # read as a plain hidden group, the late charge of inv_1 would stand for no state
     with pytest.raises(UnseenError, match="stands for no state"):
         unseen.read_tables(library, "sg13g2_inv_1")
+
+
+# late input charge
+
+A21OI = Function("!((A1 & A2) | B1)")
+
+
+@pytest.mark.parametrize(
+    "when, kind, states",
+    [
+        (None, "late", [(("A2", 0), ("B1", 0)), (("A2", 0), ("B1", 1)), (("A2", 1), ("B1", 0)),
+                        (("A2", 1), ("B1", 1))]),
+        ("!A2", "hidden", [(("A2", 0), ("B1", 0)), (("A2", 0), ("B1", 1))]),
+        ("B1", "hidden", [(("A2", 0), ("B1", 1)), (("A2", 1), ("B1", 1))]),
+        ("A2&!B1", "late", [(("A2", 1), ("B1", 0))]),
+    ],
+)
+def test_input_group_kinds(when, kind, states):
+    assert unseen.input_group(when, A21OI, ["A1", "A2", "B1"], "A1") == (kind, tuple(states))
+
+
+def test_input_group_that_mixes_moving_and_still_states_fails():
+    with pytest.raises(UnseenError, match=r"when '!B1' covers states that move the output \(A2&!B1\) and states "
+                                          r"that leave it still \(!A2&!B1\)"):
+        unseen.input_group("!B1", A21OI, ["A1", "A2", "B1"], "A1")
+
+
+def test_a_library_with_a_mixed_group_fails_the_check(at_root):
+    library = parse_file(LATE)
+    for read in (lambda: unseen.read_tables(library, "case_a21oi_1", late_charge=True),
+                 lambda: unseen.read_late_charge(library, "case_a21oi_1"),
+                 lambda: unseen.plan_cell(config_module.load(CONFIG), library, "case_a21oi_1")):
+        with pytest.raises(UnseenError, match="neither hidden power nor late input charge"):
+            read()
+
+
+def test_late_groups_of_todays_library():
+    library = parse_file(LATE)
+    tables, _, _ = unseen.read_tables(library, "case_nor2b_1", late_charge=True)
+    assert [(table.owner, table.when, table.kind) for table in tables if table.name == "rise_power"] == [
+        ("Y", "B_N", "arc"), ("Y", "!A", "arc"), ("A", "!B_N", "hidden"), ("B_N", "A", "hidden")
+    ]
+    late, capacitances = unseen.read_late_charge(library, "case_nor2b_1")
+    assert [(table.owner, table.when, table.name, table.kind, table.states) for table in late] == [
+        ("A", "-", "rise_power", "late", ((("B_N", 0),), (("B_N", 1),))),
+        ("B_N", "-", "rise_power", "late", ((("A", 0),), (("A", 1),))),
+    ]
+    assert capacitances == {"A": 0.00443965, "B_N": 0.00227237}
+
+
+def late_items(cell, kinds):
+    library = parse_file(LATE)
+    late, capacitances = unseen.read_late_charge(library, cell)
+    return unseen.late_plan(cell, late, capacitances, kinds)
+
+
+HIDDEN = unseen.Transient("A", (("B_N", 0),), 0.2, 0.001, 4.0)
+ARC = unseen.Transient("A", (("B_N", 1),), 1.1, 0.02, 8.0)
+
+
+def test_late_groups_of_the_coming_library_sum_in_their_states():
+    library = parse_file(LATE)
+    tables, _, _ = unseen.read_tables(library, "case_nor2b_2", late_charge=True)
+    assert [(table.owner, table.when) for table in tables if table.owner == "A"] == [("A", "!B_N")] * 2
+    (hidden, _), (arc, _) = late_items("case_nor2b_2", {HIDDEN: "hidden", ARC: "arc"})
+    assert hidden.whens == "-" and arc.whens == "- + B_N"
+    assert hidden.value(0.2, 0.001) == pytest.approx(-0.000911)
+    assert arc.value(0.2, 0.02) == pytest.approx(-0.000911 + 0.003273)
+    # halfway between 0.2 and 2 ns
+    assert arc.value(1.1, 0.02) == pytest.approx(-0.0009055 + 0.0033365)
+
+
+def test_points_of_one_kind_and_groups_share_an_item():
+    other = unseen.Transient("A", (("B_N", 0),), 0.5, 0.001, 4.0)
+    planned = late_items("case_nor2b_1", {HIDDEN: "hidden", ARC: "arc", other: "hidden"})
+    assert [late.points for late, _ in planned] == ["hidden", "arc", "hidden"]
+    assert planned[0][0] is planned[2][0] and planned[0][0] != planned[1][0]
+    assert [transient for _, transient in planned] == [HIDDEN, ARC, other]
+
+
+def test_an_input_without_late_groups_is_charged_nothing():
+    transient = unseen.Transient("B_N", (("A", 0),), 0.2, 0.02, 4.0)
+    (late, _), = late_items("case_nor2b_2", {transient: "arc"})
+    assert late.whens == "none" and late.value(0.2, 0.02) == 0.0
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("      rise_capacitance : 0.00443965;\n", "", "case_nor2b_1/A: no rise_capacitance"),
+        ("rise_capacitance : 0.00443965;", "rise_capacitance : 0.0044x;", "is not a number"),
+        ('values ("0.0023, 0.002362, 0.0025");', 'values ("0.0023, 0.002362");', "values have shape"),
+        ("""        rise_power (passive_POWER_3x1) {
+          index_1 ("0.02, 0.2, 2");
+          values ("0.0023, 0.002362, 0.0025");
+        }
+""", "", "the late-charge group without when has no rise_power"),
+    ],
+)
+def test_garbled_late_group_fails(tmp_path, old, new, message):
+    text = LATE.read_text()
+    assert old in text
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace(old, new, 1))
+    with pytest.raises(UnseenError, match=message):
+        unseen.read_late_charge(parse_file(garbled), "case_nor2b_1")
+
+
+def late_job(transients):
+    return unseen.CellJob(cell="case_nor2b_1", run_dir="", spiceinit="", deck="", environment={}, supplies=[],
+                          vdd=1.2, output="Y", bound_pct=5.0, bound_fj=2.0, simulation={}, step={},
+                          transients=list(transients))
+
+
+def input_charge(late_pj, rise_capacitance=0.00443965, vdd=1.2):
+    """The input source's charge in C that gives a late charge in pJ."""
+    return (late_pj + rise_capacitance * vdd**2) / vdd * 1e-12
+
+
+def late_record(charge_c, output="still"):
+    rising = {"input": "rise", "output": output, "energy_pj": 0.001}
+    if charge_c is not None:
+        rising["input_charge_c"] = charge_c
+    falling = {"input": "fall", "output": {"still": "still", "fall": "rise"}[output], "energy_pj": 0.001}
+    return {"status": "ok", "edges": [rising, falling]}
+
+
+def compare_late(cell, kinds, records):
+    job = late_job(kinds)
+    return unseen.compare_late(late_items(cell, kinds), job, {"records": records}, 5.0, 2.0)
+
+
+def test_late_figure_of_a_hand_case():
+    # 6 fC at 1.2 V less 4.43965 fF at 1.2 V squared
+    assert unseen.late_measured(6e-15, 1.2, 0.00443965) == pytest.approx(0.0072 - 0.006393096)
+    hidden, arc = compare_late("case_nor2b_1", {HIDDEN: "hidden", ARC: "arc"},
+                               [late_record(6e-15), late_record(7.3e-15, "fall")])
+    assert hidden.reference_pj == pytest.approx(0.000806904)
+    assert hidden.table_pj == pytest.approx(0.002362)
+    assert hidden.error_pj == pytest.approx(0.002362 - 0.000806904)
+    assert not hidden.missed
+    # halfway between 0.002362 at 0.2 ns and 0.0025 at 2 ns
+    assert arc.table_pj == pytest.approx(0.002431)
+    assert arc.reference_pj == pytest.approx(1.2 * 7.3e-3 - 0.006393096)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_late_charge_just_past_the_floor_misses(sign):
+    records = [late_record(input_charge(0.002362 + sign * error)) for error in (0.0020001, 0.0019999)]
+    past, inside = (compare_late("case_nor2b_1", {HIDDEN: "hidden"}, [record])[0] for record in records)
+    assert past.missed and past.ratio == pytest.approx(1.00005, rel=1e-6)
+    assert not inside.missed and inside.ratio == pytest.approx(0.99995, rel=1e-6)
+
+
+@pytest.mark.parametrize("charge_c", [None, float("nan"), "4.6e-15"])
+def test_missing_input_charge_fails(charge_c):
+    with pytest.raises(UnseenError, match=r"no input charge was measured over the rising input edge"):
+        compare_late("case_nor2b_1", {HIDDEN: "hidden"}, [late_record(charge_c)])
+
+
+def test_a_rising_edge_that_belongs_to_another_kind_of_point_fails():
+    with pytest.raises(UnseenError, match="the output is fall on the rising input edge"):
+        compare_late("case_nor2b_1", {HIDDEN: "hidden"}, [late_record(input_charge(0.0), "fall")])
+    record = late_record(input_charge(0.0))
+    record["edges"][0]["input"] = "fall"
+    with pytest.raises(UnseenError, match="shows 0 rising input edges"):
+        compare_late("case_nor2b_1", {HIDDEN: "hidden"}, [record])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_late_rows_take_the_worst_point_in_both_orders(order):
+    other = unseen.Transient("A", (("B_N", 0),), 0.5, 0.001, 4.0)
+    # 1.5 fJ off against 2.5 fJ off
+    kinds = {HIDDEN: "hidden", other: "hidden"}
+    records = [late_record(input_charge(0.002362 - 0.0015)), late_record(input_charge(0.0024 + 0.0025))]
+    comparisons = compare_late("case_nor2b_1", kinds, records)
+    rows = unseen.table_rows([comparisons[index] for index in order])
+    assert len(rows) == 1 and rows[0] is comparisons[1] and rows[0].missed
+
+
+def test_the_sensitizing_median_misses_at_a_hidden_point():
+    # the fault of issue 36, nor2b_2 A with B_N low at tt: 2.362 fJ in the library against -0.911 fJ
+    arc = unseen.Transient("A", (("B_N", 1),), 0.2, 0.02, 8.0)
+    records = [late_record(input_charge(-0.000911)), late_record(input_charge(0.002362), "fall")]
+    hidden_today, arc_today = compare_late("case_nor2b_1", {HIDDEN: "hidden", arc: "arc"}, records)
+    assert hidden_today.missed and hidden_today.error_pj == pytest.approx(0.003273)
+    assert not arc_today.missed
+    # the coming library, whose group without when holds the late charge of the still states
+    hidden_coming, arc_coming = compare_late("case_nor2b_2", {HIDDEN: "hidden", arc: "arc"}, records)
+    assert not hidden_coming.missed and not arc_coming.missed
+
+
+def test_outcome_counts_the_late_charge():
+    table_pass = comparison(0.001, 0.100)
+    late_miss = comparison(0.0021, 0.0)
+    assert unseen.outcome_text([table_pass], [table_pass]) == "all 1 table points and all 1 late-charge points pass"
+    assert unseen.outcome_text([table_pass, table_pass], [late_miss, table_pass]) == (
+        "0 of 2 table points and 1 of 2 late-charge points miss the bound"
+    )
+
+
+def test_a_late_miss_fails_the_check_and_has_its_own_rows(at_root, tmp_path, monkeypatch, capsys):
+    library = parse_file(LATE)
+    tables, _, _ = unseen.read_tables(library, "case_nor2b_1", late_charge=True)
+    hidden = [table for table in tables if table.owner == "A"]
+    planned = [(table, HIDDEN) for table in hidden]
+    late = late_items("case_nor2b_1", {HIDDEN: "hidden"})
+    job = late_job([HIDDEN])
+    record = late_record(input_charge(-0.000911))
+    record["edges"][0]["energy_pj"] = hidden[0].value(HIDDEN.slew, HIDDEN.load)
+    record["edges"][1]["energy_pj"] = hidden[1].value(HIDDEN.slew, HIDDEN.load)
+    result = {"records": [record], "wall_seconds": 0.1, "children": 1, "model_loads": 1}
+    monkeypatch.setattr(unseen, "plan_cell", lambda config, library, cell: (job, planned, late))
+    monkeypatch.setattr(unseen, "simulate_cells", lambda jobs, slots: ({"sg13g2_nor2b_2": result}, []))
+    report = tmp_path / "report.md"
+    assert unseen.main(arguments(report, cells=("sg13g2_nor2b_2",), library=LATE)) == 1
+    out = capsys.readouterr().out
+    assert "0 of 2 table points and 1 of 1 late-charge points miss the bound" in out
+    tables_part, late_part = report.read_text().split("## Late input charge")
+    assert [line.split(" | ")[4] for line in tables_part.splitlines() if line.startswith("| case_nor2b_1 ")] == [
+        "rise_power", "fall_power"
+    ]
+    (row,) = [line for line in late_part.splitlines() if line.startswith("| case_nor2b_1 ")]
+    assert row == ("| case_nor2b_1 | A | hidden | - | 2.362 | -0.911 | 3.273 | 359.28 | 1.637 | "
+                   "slew 0.2 ns, load 0.001 pF, state !B_N | miss |")
+    assert "less the input's rise_capacitance as written times the supply voltage squared" in late_part
+
+
+# nor2b_2 A against ngspice, one hidden and one arc point
+LATE_RUN = r"""
+import json, sys
+from pathlib import Path
+from trawlib.characterize import config as config_module
+from trawlib.checks import unseen
+from trawlib.liberty import parse_file
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1])
+    config = config_module.load("configs/sg13g2_typ.toml")
+    cell = "sg13g2_nor2b_2"
+    simulation = config.section("simulation")
+    hidden = unseen.Transient("A", (("B_N", 0),), 0.3, 0.001, 4.0)
+    arc = unseen.Transient("A", (("B_N", 1),), 0.3, 0.02, 8.0)
+    job = unseen.CellJob(
+        cell=cell, run_dir=str(folder / "run"), spiceinit=config.spiceinit(),
+        deck=unseen.bench_deck(config, cell, ["A", "B_N"], "Y"), environment=config.environment,
+        supplies=[supply.source for supply in config.power_supplies], vdd=config.vdd, output="Y", bound_pct=5.0,
+        bound_fj=2.0, simulation=dict(simulation), step=unseen.reference_step(simulation), transients=[hidden, arc],
+    )
+    late, capacitances = unseen.read_late_charge(parse_file("lib/trawlib_sg13g2_typ_1p20V_25C.lib"), cell)
+    planned = unseen.late_plan(cell, late, capacitances, {hidden: "hidden", arc: "arc"})
+    results, failures = unseen.simulate_cells([job], 1)
+    rows = unseen.compare_late(planned, job, results[cell], 5.0, 2.0) if not failures else []
+    print(json.dumps({"failures": failures, "rows": [[row.table_pj, row.reference_pj, row.missed] for row in rows]}))
+"""
+
+
+def test_the_committed_library_charges_a_hidden_toggle_of_nor2b_2_too_much(tmp_path):
+    out = json.loads(run_script(LATE_RUN, tmp_path))
+    assert out["failures"] == []
+    (library_hidden, reference_hidden, missed_hidden), (library_arc, reference_arc, missed_arc) = out["rows"]
+    assert library_hidden == library_arc == pytest.approx(0.002362, abs=2e-6)
+    assert reference_hidden < -0.0005 and missed_hidden
+    assert not missed_arc
+
+
+def test_a_group_of_trawlibs_library_without_a_table_fails():
+    text = LATE.read_text()
+    start = text.index("cell (case_nor2b_1)")
+    hidden = text.index('when : "!B_N";', start)
+    table = text.index("fall_power", hidden)
+    end = text.index("}", table) + 1
+    library = parse_text(text[:table] + text[end:])
+    with pytest.raises(unseen.UnseenError, match="has no fall_power"):
+        unseen.read_tables(library, "case_nor2b_1", late_charge=True)
+    # a kit's library is read as it is
+    unseen.read_tables(library, "case_nor2b_1")

@@ -143,11 +143,12 @@ def parser():
     paths = checks.add_parser("paths", help="OpenSTA's delay of a sensitised path of each chain against ngspice")
     paths.add_argument("config")
     paths.add_argument("--fanout", action="store_true",
-                       help="the paths with fanout of [fanout_paths], one for each input of each cell, not the chains")
+                       help="the paths with fanout of [fanout_paths], one for each input of each cell, and the chains "
+                       "with fanout on every net of study/fanout_chains.toml, not the study's chains")
     paths.add_argument("--chains", nargs="+", help="chain names (default: the first [study] timed_paths of the list; "
-                       "with --fanout, every path, named CELL_PIN)")
+                       "with --fanout, every path and chain with fanout, a path named CELL_PIN)")
     paths.add_argument("--library")
-    paths.add_argument("--step", type=float, metavar="PS", help="largest ngspice time step (default 5)")
+    paths.add_argument("--step", type=float, metavar="PS", help="largest ngspice time step (default 5, and 1 for the chains with fanout)")
     paths.add_argument("-j", "--jobs", type=_jobs, default=jobs_default)
     paths.add_argument("--report")
     outside = checks.add_parser("outside", help="round trip of the Liberty files of other kits and flows on the machine")

@@ -84,6 +84,31 @@ class Table:
 
 
 @dataclass(frozen=True)
+class LateCharge:
+    """What the library charges an input's rising edge beyond rise_capacitance times VDD squared, at one kind of
+    point: the sum of the input's late-charge groups that hold in the point's state."""
+
+    cell: str
+    pin: str
+    # hidden or arc, the kind of the points it is compared at
+    points: str
+    tables: tuple
+    # pF, as written
+    rise_capacitance: float
+
+    @property
+    def whens(self):
+        return " + ".join(table.when for table in self.tables) or "none"
+
+    @property
+    def identity(self):
+        return f"{self.cell}/{self.pin}/late charge at {self.points} points ({self.whens})"
+
+    def value(self, slew, load):
+        return sum((table.value(slew, load) for table in self.tables), 0.0)
+
+
+@dataclass(frozen=True)
 class Transient:
     """Two cycles of one input with the side inputs held; the second cycle is measured."""
 
@@ -132,7 +157,7 @@ class CellJob:
 
 @dataclass
 class Comparison:
-    table: Table
+    table: Table | LateCharge
     side: tuple
     slew: float
     load: float
@@ -249,12 +274,47 @@ def group_states(when, function, inputs, pin, moving):
     return tuple(states)
 
 
-def _group_tables(cell, owner, pin, related, when, kind, group, states):
+def _moves(function, pin, state):
+    state = dict(state)
+    return function.evaluate({**state, pin: 0}) != function.evaluate({**state, pin: 1})
+
+
+def _states_text(states):
+    return ", ".join(when_text(dict(state)) or "no side input" for state in states)
+
+
+def input_group(when, function, inputs, pin):
+    """The kind of an input pin's group in a library that trawlib writes, and the states it holds in.
+
+    A group without when is late input charge and holds in every state. A group with a when is hidden power
+    if every state it covers leaves the output still, late input charge if every state it covers moves it.
+    """
+    if when is None:
+        others = [name for name in inputs if name != pin]
+        every = itertools.product((0, 1), repeat=len(others))
+        return "late", tuple(tuple(sorted(zip(others, levels))) for levels in every)
+    states = group_states(when, function, inputs, pin, moving=False)
+    moving = [state for state in states if _moves(function, pin, state)]
+    if not moving:
+        return "hidden", states
+    if len(moving) == len(states):
+        return "late", states
+    still = [state for state in states if state not in moving]
+    raise UnseenError(
+        f"the group of {pin} when '{when}' covers states that move the output ({_states_text(moving)}) and states "
+        f"that leave it still ({_states_text(still)}), so it is neither hidden power nor late input charge"
+    )
+
+
+def _group_tables(cell, owner, pin, related, when, kind, group, states, complete=False):
+    """The group's tables; complete asks for both, as every group of a library that trawlib writes has them."""
     tables = []
     for name in TABLES:
         found = group.groups(name)
         if len(found) > 1:
             raise UnseenError(f"{cell}/{owner}: an internal_power group has {len(found)} {name} tables")
+        if not found and complete:
+            raise UnseenError(f"{cell}/{owner} {related} {when or '-'}: an internal_power group has no {name}")
         if not found:
             continue
         where = f"{cell}/{owner} {related} {when or '-'} {name}"
@@ -264,20 +324,15 @@ def _group_tables(cell, owner, pin, related, when, kind, group, states):
             index_2 = _axis(found[0], "index_2", where)
             values = _values(found[0], (len(index_1), len(index_2)), where)
         elif found[0].complex_attribute("index_2") is not None:
-            raise UnseenError(f"{where}: hidden power has an index_2")
+            raise UnseenError(f"{where}: {kind} power has an index_2")
         else:
             values = _values(found[0], (len(index_1),), where)
         tables.append(Table(cell, owner, pin, related, when or "-", name, kind, index_1, index_2, values, states))
     return tables
 
 
-def read_tables(library, cell_name, late_charge=False):
-    """Every power table of a cell, output and input pins, in library order.
-
-    With late_charge the library is one that trawlib writes, whose input groups without when hold the late
-    input charge, a median over the input's sensitizing states and loads at each slew; they are left out.
-    """
-    # pins and function
+def _cell_pins(library, cell_name):
+    """A cell's group, inputs, one output and its function."""
     cell = library.find("cell", cell_name)
     if cell is None:
         raise UnseenError(f"the library has no cell {cell_name}")
@@ -289,30 +344,79 @@ def read_tables(library, cell_name, late_charge=False):
     output = cell.find("pin", outputs[0])
     if output.attribute("function") is None:
         raise UnseenError(f"{cell_name}/{outputs[0]}: no function")
-    function = Function(unquote(output.attribute("function")))
+    return cell, inputs, outputs[0], Function(unquote(output.attribute("function")))
+
+
+def read_tables(library, cell_name, late_charge=False):
+    """Every power table of a cell, output and input pins, in library order.
+
+    With late_charge the library is one that trawlib writes, and its input groups of late input charge are
+    left out: the group without when, and groups whose when covers only states that move the output.
+    """
+    # pins and function
+    cell, inputs, output_name, function = _cell_pins(library, cell_name)
+    output = cell.find("pin", output_name)
 
     # output power groups
     tables = []
     for group in output.groups("internal_power"):
         related = group.attribute("related_pin")
         if related is None or unquote(related) not in inputs:
-            raise UnseenError(f"{cell_name}/{outputs[0]}: internal_power with related_pin {related}")
+            raise UnseenError(f"{cell_name}/{output_name}: internal_power with related_pin {related}")
         related = unquote(related)
         when = unquote(group.attribute("when")) if group.attribute("when") else None
         states = group_states(when, function, inputs, related, moving=True)
-        tables.extend(_group_tables(cell_name, outputs[0], related, related, when, "arc", group, states))
+        tables.extend(_group_tables(cell_name, output_name, related, related, when, "arc", group, states,
+                                    late_charge))
 
     # hidden power of each input
     for name in inputs:
         for group in cell.find("pin", name).groups("internal_power"):
-            if late_charge and group.attribute("when") is None:
-                continue
             when = unquote(group.attribute("when")) if group.attribute("when") else None
-            states = group_states(when, function, inputs, name, moving=False)
-            tables.extend(_group_tables(cell_name, name, name, "-", when, "hidden", group, states))
+            if late_charge:
+                kind, states = input_group(when, function, inputs, name)
+                if kind == "late":
+                    continue
+            else:
+                states = group_states(when, function, inputs, name, moving=False)
+            tables.extend(_group_tables(cell_name, name, name, "-", when, "hidden", group, states, late_charge))
     if not tables:
         raise UnseenError(f"{cell_name} has no power tables in the library")
-    return tables, inputs, outputs[0]
+    return tables, inputs, output_name
+
+
+def _rise_capacitance(pin, where):
+    text = pin.attribute("rise_capacitance")
+    if text is None:
+        raise UnseenError(f"{where}: no rise_capacitance, which the late input charge is counted beyond")
+    try:
+        value = float(unquote(text))
+    except ValueError:
+        raise UnseenError(f"{where}: rise_capacitance {text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise UnseenError(f"{where}: rise_capacitance {value} is not a positive number")
+    return value
+
+
+def read_late_charge(library, cell_name):
+    """The rise_power tables of a cell's late-charge groups, in library order, and each input's rise_capacitance."""
+    cell, inputs, _, function = _cell_pins(library, cell_name)
+    tables, capacitances = [], {}
+    for name in inputs:
+        pin = cell.find("pin", name)
+        capacitances[name] = _rise_capacitance(pin, f"{cell_name}/{name}")
+        for group in pin.groups("internal_power"):
+            when = unquote(group.attribute("when")) if group.attribute("when") else None
+            kind, states = input_group(when, function, inputs, name)
+            if kind != "late":
+                continue
+            rise = [table for table in _group_tables(cell_name, name, name, "-", when, "late", group, states)
+                    if table.name == "rise_power"]
+            if not rise:
+                named = f"when '{when}'" if when else "without when"
+                raise UnseenError(f"{cell_name}/{name}: the late-charge group {named} has no rise_power")
+            tables.extend(rise)
+    return tables, capacitances
 
 
 def read_points(path, cell, config_name):
@@ -462,6 +566,12 @@ def edge_energy(time, v_in, supply, meter, vdd, start, end, output, leak_before,
     return energy * 1e12
 
 
+def late_measured(input_charge_c, vdd, rise_capacitance):
+    """What a rising input takes beyond rise_capacitance (pF) times VDD squared, in pJ, from the charge its source
+    delivers over the edge's window."""
+    return vdd * input_charge_c * 1e12 - rise_capacitance * vdd**2
+
+
 def edge_table(kind, input_direction, output_direction):
     """The table an edge belongs to in a group of the kind, None when it belongs to none."""
     if kind == "arc":
@@ -562,10 +672,11 @@ class Bench:
         # run and waveforms
         branches = [f"{source}#branch" for source in self.supplies]
         node, output = transient.pin.lower(), self.job.output.lower()
+        driver = f"{source_name(transient.pin)}#branch"
         vectors = self.session.transient(
             transient.stop, fine_step(transient.slew, self.step), self.step["settle_ns"],
             breakpoint_times(transient, self.step), time_point_limit(transient, self.step),
-            [node, output, *branches, "vmeter#branch"],
+            [node, output, *branches, "vmeter#branch", driver],
         )
         return {
             "time": vectors["time"],
@@ -573,7 +684,20 @@ class Bench:
             "out": vectors[output],
             "supply": sum(-vectors[branch] for branch in branches),
             "meter": vectors["vmeter#branch"],
+            "input": -vectors[driver],
         }
+
+    def _input_charge(self, waves, start, end):
+        """Charge the input's source delivers over a rising edge's window, settled as the edge's energy must be."""
+        charges = [charge(waves["time"], waves["input"], start, at) for at in (end - 0.25 * (end - start), end)]
+        moved = self.vdd * abs(charges[1] - charges[0]) * 1e12
+        allowed = self.job.bound_fj * 1e-3
+        if moved > SETTLED_SHARE * allowed:
+            raise EdgeError(
+                f"the input's charge times the supply still moved {moved * 1e3:.3g} fJ in the last quarter of its "
+                f"window, more than {SETTLED_SHARE:.0%} of the {allowed * 1e3:.3g} fJ floor"
+            )
+        return charges[1]
 
     def _edges(self, transient, waves):
         side = dict(transient.side)
@@ -603,7 +727,10 @@ class Bench:
                     f"the input-{input_direction} energy still moved {moved * 1e3:.3g} fJ in the last quarter "
                     f"of its window, more than {SETTLED_SHARE:.0%} of the {allowed * 1e3:.3g} fJ allowed"
                 )
-            edges.append({"input": input_direction, "output": output_direction, "energy_pj": energies[1]})
+            edge = {"input": input_direction, "output": output_direction, "energy_pj": energies[1]}
+            if input_direction == "rise":
+                edge["input_charge_c"] = self._input_charge(waves, start, end)
+            edges.append(edge)
         return edges
 
     def run(self, transient):
@@ -751,11 +878,25 @@ def group_tables(tables):
     return list(groups.values())
 
 
+def late_plan(cell, late_tables, capacitances, kinds):
+    """The late charge compared at each transient's rising input edge; the points of one input and kind that
+    sum the same groups share one item."""
+    items, planned = {}, []
+    for transient, kind in kinds.items():
+        holding = tuple(table for table in late_tables if table.pin == transient.pin and transient.side in table.states)
+        key = (transient.pin, kind, holding)
+        if key not in items:
+            items[key] = LateCharge(cell, transient.pin, kind, holding, capacitances[transient.pin])
+        planned.append((items[key], transient))
+    return planned
+
+
 def plan_cell(config, library, cell):
-    """The tables of a cell, their drawn points and the transients that cover them."""
+    """The tables of a cell, their drawn points, the transients that cover them and the late charge at each."""
     # tables and raw points
     unseen = config.section("unseen")
     tables, inputs, output = read_tables(library, cell, late_charge=True)
+    late_tables, capacitances = read_late_charge(library, cell)
     raw = read_points(config.raw_path(cell), cell, config.name)
     missing = [name for name in inputs if name not in raw["pins"]]
     if missing:
@@ -764,6 +905,7 @@ def plan_cell(config, library, cell):
     # drawn points and their transients
     planned = []
     transients = {}
+    kinds = {}
     for members in group_tables(tables):
         first = members[0]
         slews, loads = excluded_values(raw, first.pin)
@@ -773,6 +915,7 @@ def plan_cell(config, library, cell):
                 segment = neighbour_segment(raw, first.pin, first.kind, side, slew, load)
                 transient = Transient(first.pin, side, slew, load, window_ns(segment))
                 transients.setdefault(transient, len(transients))
+                kinds.setdefault(transient, first.kind)
                 planned.extend((table, transient) for table in members)
 
     # the cell's job
@@ -792,7 +935,7 @@ def plan_cell(config, library, cell):
         step=reference_step(simulation),
         transients=list(transients),
     )
-    return job, planned
+    return job, planned, late_plan(cell, late_tables, capacitances, kinds)
 
 
 def compare(planned, job, result, bound_pct, bound_fj):
@@ -817,6 +960,31 @@ def compare(planned, job, result, bound_pct, bound_fj):
     return comparisons
 
 
+def compare_late(planned, job, result, bound_pct, bound_fj):
+    """The library's late charge against the reference at the rising input edge of every simulated point."""
+    order = {transient: index for index, transient in enumerate(job.transients)}
+    comparisons = []
+    for late, transient in planned:
+        edges = result["records"][order[transient]]["edges"]
+        where = f"{late.identity} at {transient.describe()}"
+        rising = [edge for edge in edges if edge["input"] == "rise"]
+        if len(rising) != 1:
+            raise UnseenError(f"{where}: the waveform shows {len(rising)} rising input edges, not one")
+        edge = rising[0]
+        if (edge["output"] == "still") != (late.points == "hidden"):
+            raise UnseenError(f"{where}: the output is {edge['output']} on the rising input edge")
+        input_charge = edge.get("input_charge_c")
+        if not isinstance(input_charge, float) or not math.isfinite(input_charge):
+            raise UnseenError(f"{where}: no input charge was measured over the rising input edge")
+        reference = late_measured(input_charge, job.vdd, late.rise_capacitance)
+        value = late.value(transient.slew, transient.load)
+        error, allowed, ratio = judge(value, reference, bound_pct, bound_fj)
+        comparisons.append(
+            Comparison(late, transient.side, transient.slew, transient.load, value, reference, error, allowed, ratio)
+        )
+    return comparisons
+
+
 def table_rows(comparisons):
     """The worst point of each table, in the order the tables were read."""
     by_table = {}
@@ -832,6 +1000,20 @@ def row_fields(comparison):
     table = comparison.table
     return (
         table.cell, table.owner, table.related, table.when, table.name,
+        f"{comparison.error_pj * 1e3:.3f}", f"{comparison.percent:.2f}", f"{comparison.ratio:.3f}",
+        comparison.point(), comparison.verdict,
+    )
+
+
+LATE_HEADINGS = ("cell", "pin", "points", "groups", "library fJ", "reference fJ", "worst error fJ", "worst error %",
+                 "ratio", "point", "result")
+
+
+def late_fields(comparison):
+    late = comparison.table
+    return (
+        late.cell, late.pin, late.points, late.whens,
+        f"{comparison.table_pj * 1e3:.3f}", f"{comparison.reference_pj * 1e3:.3f}",
         f"{comparison.error_pj * 1e3:.3f}", f"{comparison.percent:.2f}", f"{comparison.ratio:.3f}",
         comparison.point(), comparison.verdict,
     )
@@ -856,7 +1038,31 @@ def overall_text(overall):
     )
 
 
-def report_text(args, config, library_path, cells, rows, closing):
+def late_text(worst_late):
+    return (
+        f"the worst late charge is {worst_late.table.identity} at {worst_late.point()}, where the library charges "
+        f"{worst_late.table_pj * 1e3:.3f} fJ and ngspice gives {worst_late.reference_pj * 1e3:.3f} fJ, "
+        f"{worst_late.ratio:.3f} of the allowance, {worst_late.verdict}"
+    )
+
+
+def outcome_text(comparisons, late_comparisons):
+    counts = [
+        (sum(comparison.missed for comparison in items), len(items), what)
+        for items, what in ((comparisons, "table points"), (late_comparisons, "late-charge points"))
+    ]
+    if not any(missed for missed, _, _ in counts):
+        return " and ".join(f"all {total} {what}" for _, total, what in counts) + " pass"
+    return " and ".join(f"{missed} of {total} {what}" for missed, total, what in counts) + " miss the bound"
+
+
+def markdown_table(headings, rows):
+    return ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)] + [
+        "| " + " | ".join(row) + " |" for row in rows
+    ]
+
+
+def report_text(args, config, library_path, cells, rows, late_rows, closing):
     unseen = config.section("unseen")
     simulation = config.section("simulation")
     step = reference_step(simulation)
@@ -868,7 +1074,7 @@ def report_text(args, config, library_path, cells, rows, closing):
         provenance(command_text(args)),
         "",
         f"Library `{library_path}`, cells {', '.join(cells)}. Each internal_power group of an output, and each "
-        "group with a `when` of an input, gets "
+        "hidden power group of an input, gets "
         f"{unseen['points']} points drawn log-uniformly inside its intervals (seed {unseen['seed']}), away from "
         "every grid and probe "
         "value, and its rise_power and fall_power tables are both compared there, since one transient measures "
@@ -880,25 +1086,39 @@ def report_text(args, config, library_path, cells, rows, closing):
         "deliver less the leakage of the state before and after the input's half-supply crossing, less the supply "
         "voltage times the load charge through an ammeter on a rising output. "
         f"A point passes within {unseen['bound_pct']:g} % of the reference or {unseen['bound_fj']:g} fJ, whichever "
-        "is larger. Each row is the table's worst point by error over allowance. The group without `when` of "
-        "each input, the late input charge, is a median over the input's sensitizing states and loads at each "
-        "slew, not the table of one state, so no point is drawn in it; `trawlib check second` simulates it at "
-        "one slew.",
+        "is larger. Each row is the table's worst point by error over allowance. No point is drawn in the "
+        "groups of late input charge, which the second table checks at these same points.",
         "",
-        "| " + " | ".join(HEADINGS) + " |",
-        "|" + "---|" * len(HEADINGS),
+        *markdown_table(HEADINGS, [row_fields(row) for row in rows]),
+        "",
+        "## Late input charge",
+        "",
+        "On a rising edge an input takes charge from its driver, whose supply delivers the supply voltage times "
+        "that charge. The switching energy of the driving net counts rise_capacitance times the supply voltage "
+        "squared of this energy, and the library charges the rest as late input charge, in the rise_power of the "
+        "input's groups without `when` and of its groups whose `when` covers only states that move the output. A "
+        "group whose `when` covers only states that leave the output still is hidden power, as above, and a group "
+        "that covers both fails the check. At every point of the table above, hidden points with the output still "
+        "and arc points with it moving, the bench integrates the current of the input's source over the window of "
+        "the rising input edge, the window whose energy the table above compares. The reference is the supply "
+        "voltage times that charge, less the input's rise_capacitance as written times the supply voltage "
+        "squared. The library's figure is the sum of rise_power at the point's slew over the input's late-charge "
+        "groups that hold in the point's state. The bound is the same. Each row is the worst point of one input "
+        "at one kind of point, and its groups column gives the `when` of each group summed there, with - for the "
+        "group without `when`.",
+        "",
+        *markdown_table(LATE_HEADINGS, [late_fields(row) for row in late_rows]),
     ]
 
-    # rows and closing lines
-    lines += ["| " + " | ".join(row_fields(row)) + " |" for row in rows]
+    # closing lines
     for line in closing:
         lines += ["", line[0].upper() + line[1:] + "."]
     return "\n".join(lines) + "\n"
 
 
-def print_rows(rows):
-    fields = [HEADINGS] + [row_fields(row) for row in rows]
-    widths = [max(len(line[column]) for line in fields) for column in range(len(HEADINGS))]
+def print_rows(headings, rows):
+    fields = [headings] + rows
+    widths = [max(len(line[column]) for line in fields) for column in range(len(headings))]
     for line in fields:
         print("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
 
@@ -921,7 +1141,7 @@ def check(args):
     plans = {cell: plan_cell(config, library, cell) for cell in cells}
 
     # simulate every cell
-    results, failures = simulate_cells([job for job, _ in plans.values()], args.jobs)
+    results, failures = simulate_cells([job for job, _, _ in plans.values()], args.jobs)
     missing = [cell for cell in cells if cell not in results]
     if missing and not failures:
         failures = [f"{cell}: no result" for cell in missing]
@@ -930,23 +1150,27 @@ def check(args):
 
     # compare at every point
     unseen = config.section("unseen")
-    comparisons = []
-    for cell, (job, planned) in plans.items():
+    comparisons, late_comparisons = [], []
+    for cell, (job, planned, late) in plans.items():
         comparisons.extend(compare(planned, job, results[cell], unseen["bound_pct"], unseen["bound_fj"]))
+        late_comparisons.extend(compare_late(late, job, results[cell], unseen["bound_pct"], unseen["bound_fj"]))
     rows = table_rows(comparisons)
-    misses = sum(comparison.missed for comparison in comparisons)
+    late_rows = table_rows(late_comparisons)
+    misses = sum(comparison.missed for comparison in comparisons + late_comparisons)
     transients = sum(cell_totals(result)["transients"] for result in results.values())
-    outcome = f"{misses} of {len(comparisons)} points miss the bound" if misses else f"all {len(comparisons)} points pass"
     closing = [
         overall_text(worst(rows)),
-        f"{outcome}; {transients} transients in {time.monotonic() - begun:.1f} s",
+        late_text(worst(late_rows)),
+        f"{outcome_text(comparisons, late_comparisons)}; {transients} transients in {time.monotonic() - begun:.1f} s",
     ]
 
     # print and report
-    print_rows(rows)
+    print_rows(HEADINGS, [row_fields(row) for row in rows])
+    print()
+    print_rows(LATE_HEADINGS, [late_fields(row) for row in late_rows])
     print("\n".join(closing))
     report = Path(args.report) if args.report else Path("reports") / config.name / "unseen_energy.md"
-    write_report(report, report_text(args, config, library_path, cells, rows, closing))
+    write_report(report, report_text(args, config, library_path, cells, rows, late_rows, closing))
     print(f"wrote {report}")
     return 1 if misses else 0
 

@@ -1,7 +1,9 @@
+import math
 import os
 import re
 from dataclasses import dataclass, field
 
+from trawlib.characterize.logic import side_states
 from trawlib.power.netlist import Instance, Netlist
 from trawlib.power.simulate import content_lines, library_cells
 
@@ -13,10 +15,24 @@ class ChainError(ValueError):
 
 
 @dataclass(frozen=True)
+class Receiver:
+    cell: str
+    # pin the stage output drives
+    pin: str
+    # the other inputs as (pin, level) pairs
+    held: tuple = ()
+
+
+@dataclass(frozen=True)
 class Stage:
     cell: str
     # pin the previous stage drives
     driven: str | None
+    # the other inputs as (pin, level) pairs; None leaves them to the first sensitizing state
+    held: tuple | None = None
+    # what the output drives besides the next stage
+    receivers: tuple = ()
+    wire_ff: float = 0.0
 
 
 def _input_pins(entry):
@@ -48,13 +64,44 @@ class Chain:
     def receiver_net(self, j):
         return f"z{j}"
 
+    def stage_receiver(self, k, j):
+        return f"r{k}_{j}"
+
+    def stage_receiver_net(self, k, j):
+        return f"z{k}_{j}"
+
+    def held_input(self, k, j, pin):
+        return f"h{k}_{j}_{pin}"
+
     def primary_inputs(self, library_pins):
-        """Primary input nets in stage order, then pin order; library_pins maps cell -> Cell or input pins."""
+        """Primary input nets in stage order, then pin order; library_pins maps cell -> Cell or input pins.
+
+        The held inputs of a stage's receivers follow the stage's own.
+        """
         nets = []
         for k, stage in enumerate(self.stages):
             nets.extend(self.primary_input(k, pin) for pin in _input_pins(library_pins[stage.cell])
                         if pin != stage.driven)
+            for j, receiver in enumerate(stage.receivers):
+                nets.extend(self.held_input(k, j, pin) for pin in _input_pins(library_pins[receiver.cell])
+                            if pin != receiver.pin)
         return nets
+
+    def held_levels(self):
+        """Level of each held input of the stages' receivers."""
+        return {self.held_input(k, j, pin): level for k, stage in enumerate(self.stages)
+                for j, receiver in enumerate(stage.receivers) for pin, level in receiver.held}
+
+    def wires(self):
+        """Wire capacitance in fF of each stage output that carries one."""
+        return {self.output_net(k): stage.wire_ff for k, stage in enumerate(self.stages) if stage.wire_ff}
+
+    def cells(self):
+        """Every cell the chain instantiates, receivers included."""
+        names = {stage.cell for stage in self.stages}
+        names |= {receiver.cell for stage in self.stages for receiver in stage.receivers}
+        names |= {name for name, _ in self.fanout}
+        return names
 
     def pin_nets(self, k, pins, output=None):
         """Net of each input pin of stage k, and of its output pin when given."""
@@ -71,11 +118,30 @@ class Chain:
 
 
 def _where(chain):
+    if chain.path and not chain.line:
+        return chain.path
     return f"{chain.path or 'chains'}:{chain.line}"
 
 
+def _check_held(where, cell, pin, held):
+    """Held levels that name exactly the inputs of cell other than pin, each 0 or 1."""
+    names = [name for name, _ in held]
+    for name, level in held:
+        if name not in cell.inputs:
+            raise ChainError(f"{where}: held input {name} is not an input of {cell.name}")
+        if name == pin:
+            raise ChainError(f"{where}: {pin} of {cell.name} is driven and cannot be held")
+        if isinstance(level, bool) or level not in (0, 1):
+            raise ChainError(f"{where}: {name} of {cell.name} is held at {level!r}, not 0 or 1")
+    if len(set(names)) != len(names):
+        raise ChainError(f"{where}: an input of {cell.name} is held twice")
+    missing = [name for name in cell.inputs if name != pin and name not in names]
+    if missing:
+        raise ChainError(f"{where}: inputs {', '.join(missing)} of {cell.name} are neither driven nor held")
+
+
 def check_chain(chain, cells):
-    """A chain whose cells are in the library, with one output each, and valid driven pins."""
+    """A chain whose cells are in the library, with one output each, valid driven pins, held inputs and receivers."""
     for k, stage in enumerate(chain.stages):
         cell = cells.get(stage.cell)
         if cell is None:
@@ -87,6 +153,30 @@ def check_chain(chain, cells):
             raise ChainError(f"{_where(chain)}: {chain.name}: the first stage has no driven pin")
         if k > 0 and stage.driven not in cell.inputs:
             raise ChainError(f"{_where(chain)}: {chain.name} stage {k}: {stage.cell} has no input {stage.driven}")
+
+        # held side inputs must let the path pin move the output
+        where = f"{_where(chain)}: {chain.name} stage {k}"
+        pin = cell.inputs[0] if k == 0 else stage.driven
+        if stage.held is not None:
+            _check_held(where, cell, pin, stage.held)
+            sensitizing, _ = side_states(next(iter(cell.outputs.values())), cell.inputs, pin)
+            if dict(stage.held) not in [state for state, _ in sensitizing]:
+                raise ChainError(f"{where}: the held inputs of {stage.cell} do not let {pin} move its output")
+
+        # receivers of the stage output
+        if isinstance(stage.wire_ff, bool) or not isinstance(stage.wire_ff, (int, float)) \
+                or not (math.isfinite(stage.wire_ff) and stage.wire_ff >= 0):
+            raise ChainError(f"{where}: wire of {stage.wire_ff!r} fF is not a capacitance")
+        for j, receiver in enumerate(stage.receivers):
+            load = cells.get(receiver.cell)
+            if load is None:
+                raise ChainError(f"{where} receiver {j}: cell {receiver.cell} is not in the library")
+            if len(load.outputs) != 1:
+                raise ChainError(f"{where} receiver {j}: cell {receiver.cell} has {len(load.outputs)} "
+                                 f"combinational outputs, the study needs one")
+            if receiver.pin not in load.inputs:
+                raise ChainError(f"{where} receiver {j}: {receiver.cell} has no input {receiver.pin}")
+            _check_held(f"{where} receiver {j}", load, receiver.pin, receiver.held)
     for j, (name, pin) in enumerate(chain.fanout):
         cell = cells.get(name)
         if cell is None:
@@ -163,6 +253,14 @@ def netlist(chain, cells):
         output = next(iter(cell.outputs))
         instances.append(Instance(chain.instance(k), stage.cell, chain.pin_nets(k, cell.inputs, output)))
         internal.append(chain.output_net(k))
+    for k, stage in enumerate(chain.stages):
+        for j, receiver in enumerate(stage.receivers):
+            load = cells[receiver.cell]
+            pins = {pin: chain.output_net(k) if pin == receiver.pin else chain.held_input(k, j, pin)
+                    for pin in load.inputs}
+            pins[next(iter(load.outputs))] = chain.stage_receiver_net(k, j)
+            instances.append(Instance(chain.stage_receiver(k, j), receiver.cell, pins))
+            internal.append(chain.stage_receiver_net(k, j))
     for j, (name, pin) in enumerate(chain.fanout):
         output = next(iter(cells[name].outputs))
         instances.append(Instance(chain.receiver(j), name, {pin: OUTPUT, output: chain.receiver_net(j)}))
@@ -185,10 +283,11 @@ def verilog_text(description):
     return "\n".join(lines) + "\n"
 
 
-def spice_lines(description, ports, supplies, load_ff):
-    """One X line an instance on the extracted subcircuits and the load on the output.
+def spice_lines(description, ports, supplies, load_ff, wires=None):
+    """One X line an instance on the extracted subcircuits, the load on the output and the wire of each net.
 
-    ports maps each cell to its subcircuit's ports in order (trawlib.characterize.kit.subckt_ports).
+    ports maps each cell to its subcircuit's ports in order (trawlib.characterize.kit.subckt_ports);
+    wires maps a net to its capacitance in fF.
     """
     # one x line an instance
     nodes = {supply.pin: supply.node for supply in supplies}
@@ -214,6 +313,12 @@ def spice_lines(description, ports, supplies, load_ff):
     # load on each output
     for output in description.outputs:
         lines.append(f"cload_{output} {output} 0 {load_ff * 1e-15:.9g}")
+
+    # wire on each net
+    for net, wire_ff in (wires or {}).items():
+        if net not in description.nets:
+            raise ChainError(f"{description.module}: wire on {net}, which is not a net of the chain")
+        lines.append(f"cwire_{net} {net} 0 {wire_ff * 1e-15:.9g}")
     return lines
 
 
@@ -222,7 +327,7 @@ def verilog(chain, cells):
 
 
 def spice(chain, cells, ports, supplies, load_ff):
-    return spice_lines(netlist(chain, cells), ports, supplies, load_ff)
+    return spice_lines(netlist(chain, cells), ports, supplies, load_ff, chain.wires())
 
 
 def library(config):

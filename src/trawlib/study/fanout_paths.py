@@ -5,12 +5,16 @@ drives the input of a number of receivers, copies of the driver, and a wire capa
 the path input to that output is gated against ngspice's on both input edges. The energy of one cycle is
 reported beside it: OpenSTA's report_power over the cycle, with the switching of the input net that a driver
 would supply, against the energy that ngspice's supplies and the rising input source deliver.
+
+The chains of a list, whose every net drives receivers and a wire, are gated the same way without the energy.
 """
 
 import math
+import re
 import sys
 import time
-from dataclasses import dataclass
+import tomllib
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from trawlib.characterize import config as config_module
@@ -30,6 +34,15 @@ from trawlib.study import timed_paths
 from trawlib.study.timed_paths import EDGES, SLEW_SHARE, Row, Setting, TimedPathError
 
 SECTION = "fanout_paths"
+# the chains with fanout on every net, shared by every corner
+CHAINS = Path("study") / "fanout_chains.toml"
+CHAIN_KEYS = {
+    "name": str, "cell": str, "pin": str, "stages": int, "held": dict, "receiver": str, "receiver_pin": str,
+    "receiver_held": dict, "receivers": int, "wire_ff": float,
+}
+KINDS = {str: "a string", int: "an integer", dict: "a table", float: "a number"}
+CHAIN_STEP_PS = 1.0
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 FEMTO = 1e-15
 # the VCD of the cycle counts in ps
 TIMESCALE = "1ps"
@@ -53,14 +66,20 @@ class FanoutRow(Row):
         return f"{self.transition_ns:g} ns  " + super().line()
 
 
-def fanout_chains(config, cells):
-    """One path for each input of each cell of the config, in the config's order of cells and pins."""
+def _driver(config, cells):
     section = config.section(SECTION)
     driver = cells.get(section["driver"])
     if driver is None:
         raise TimedPathError(f"the driver {section['driver']} is not in the library")
     if len(driver.inputs) != 1 or len(driver.outputs) != 1:
         raise TimedPathError(f"the driver {driver.name} must have one input and one output")
+    return driver
+
+
+def fanout_chains(config, cells):
+    """One path for each input of each cell of the config, in the config's order of cells and pins."""
+    section = config.section(SECTION)
+    driver = _driver(config, cells)
     receivers = section["receivers"]
     if isinstance(receivers, bool) or not isinstance(receivers, int) or receivers < 0:
         raise TimedPathError(f"[{SECTION}] receivers must be a count, not {receivers!r}")
@@ -75,17 +94,103 @@ def fanout_chains(config, cells):
     return chains
 
 
-def transitions(config):
-    """The input transitions of the section, each a positive number of ns, none twice."""
-    values = config.section(SECTION)["transitions_ns"]
+def _transitions(values, where):
     if not isinstance(values, list) or not values:
-        raise TimedPathError(f"[{SECTION}] transitions_ns must be a list of transitions in ns")
+        raise TimedPathError(f"{where} transitions_ns must be a list of transitions in ns")
     for value in values:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
-            raise TimedPathError(f"[{SECTION}] transitions_ns holds {value!r}, not a positive number of ns")
+            raise TimedPathError(f"{where} transitions_ns holds {value!r}, not a positive number of ns")
     if len(set(values)) != len(values):
-        raise TimedPathError(f"[{SECTION}] transitions_ns names a transition twice")
+        raise TimedPathError(f"{where} transitions_ns names a transition twice")
     return [float(value) for value in values]
+
+
+def transitions(config):
+    """The input transitions of the section, each a positive number of ns, none twice."""
+    return _transitions(config.section(SECTION)["transitions_ns"], f"[{SECTION}]")
+
+
+def _typed(value, kind):
+    if isinstance(value, bool):
+        return False
+    if kind is float:
+        return isinstance(value, (int, float)) and math.isfinite(value)
+    return isinstance(value, kind)
+
+
+def _chain_entry(entry, path, index, driver, cells):
+    """One [[chain]] table as a chain of the driver and its stages."""
+    where = f"{path}: chain {index}"
+    if not isinstance(entry, dict):
+        raise chains_module.ChainError(f"{where}: a chain must be a table")
+    missing = [key for key in CHAIN_KEYS if key not in entry]
+    if missing:
+        raise chains_module.ChainError(f"{where}: lacks {', '.join(missing)}")
+    unknown = [key for key in entry if key not in CHAIN_KEYS]
+    if unknown:
+        raise chains_module.ChainError(f"{where}: unknown keys {', '.join(unknown)}")
+    for key, kind in CHAIN_KEYS.items():
+        if not _typed(entry[key], kind):
+            raise chains_module.ChainError(f"{where}: {key} = {entry[key]!r} is not {KINDS[kind]}")
+    if not NAME.fullmatch(entry["name"]):
+        raise chains_module.ChainError(f"{where}: name {entry['name']!r} is not a name")
+    where = f"{path}: {entry['name']}"
+    for key in ("stages", "receivers"):
+        if entry[key] < 1:
+            raise chains_module.ChainError(f"{where}: {key} = {entry[key]} is not a count of one or more")
+    if entry["wire_ff"] < 0:
+        raise chains_module.ChainError(f"{where}: wire_ff = {entry['wire_ff']!r} is negative")
+
+    # cells, pins and held inputs in the library
+    for key, pin_key in (("cell", "pin"), ("receiver", "receiver_pin")):
+        cell = cells.get(entry[key])
+        if cell is None:
+            raise chains_module.ChainError(f"{where}: {key} {entry[key]} is not in the library")
+        if entry[pin_key] not in cell.inputs:
+            raise chains_module.ChainError(f"{where}: {entry[key]} has no input {entry[pin_key]}")
+    held = {}
+    for key, name in (("held", entry["cell"]), ("receiver_held", entry["receiver"])):
+        unknown = [pin for pin in entry[key] if pin not in cells[name].inputs]
+        if unknown:
+            raise chains_module.ChainError(f"{where}: {key} names {', '.join(unknown)}, not an input of {name}")
+        held[key] = tuple((pin, entry[key][pin]) for pin in cells[name].inputs if pin in entry[key])
+
+    receiver = chains_module.Receiver(entry["receiver"], entry["receiver_pin"], held["receiver_held"])
+    stage = chains_module.Stage(entry["cell"], entry["pin"], held["held"], (receiver,) * entry["receivers"],
+                                float(entry["wire_ff"]))
+    chain = chains_module.Chain(entry["name"], (chains_module.Stage(driver.name, None), *[stage] * entry["stages"]),
+                                path=str(path))
+    return chains_module.check_chain(chain, cells)
+
+
+def read_fanout_chains(path, config, cells):
+    """The chains of the list and their input transitions, each checked against the library."""
+    where = str(path)
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise chains_module.ChainError(f"{where}: {error}") from None
+    except FileNotFoundError:
+        raise chains_module.ChainError(f"{where}: no such list of chains") from None
+    unknown = [key for key in data if key not in ("transitions_ns", "chain")]
+    if unknown:
+        raise chains_module.ChainError(f"{where}: unknown keys {', '.join(unknown)}")
+    for key in ("transitions_ns", "chain"):
+        if key not in data:
+            raise chains_module.ChainError(f"{where}: lacks {key}")
+    entries = data["chain"]
+    if not isinstance(entries, list) or not entries:
+        raise chains_module.ChainError(f"{where}: no chains")
+    values = _transitions(data["transitions_ns"], f"{where}:")
+
+    driver = _driver(config, cells)
+    chains = [_chain_entry(entry, where, index, driver, cells) for index, entry in enumerate(entries)]
+    names = [chain.name for chain in chains]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise chains_module.ChainError(f"{where}: chain {', '.join(twice)} appears twice")
+    return chains, values
 
 
 def energy_measures(config):
@@ -178,9 +283,16 @@ def check_path(setting, chain, run_dir, bound_pct, input_capacitance_pf):
     return rows, time.perf_counter() - started
 
 
+def check_chain(setting, chain, run_dir, bound_pct):
+    """Rows of both edges of one chain with fanout on every net, at the setting's transition."""
+    rows, seconds = timed_paths.check_chain(setting, chain, run_dir, bound_pct)
+    return [FanoutRow(**asdict(row), transition_ns=setting.transition_ns) for row in rows], seconds
+
+
 def check_job(job, link, slots):
-    """check_path in a worker of its own."""
-    return check_path(*job)
+    """check_path or check_chain in a worker of its own."""
+    check, arguments = job
+    return check(*arguments)
 
 
 def input_capacitance(liberty, driver):
@@ -198,13 +310,53 @@ def _ns(value):
     return "-" if value is None else f"{value * 1e9:.6f}"
 
 
-def report_text(command, rows, elapsed, config, bound_pct):
-    section = config.section(SECTION)
+def _held_text(held):
+    return " and ".join(f"{pin} {'high' if level else 'low'}" for pin, level in held) or "none"
+
+
+def chains_text(chains, step_ps, bound_pct):
+    """The description and table of the chains with fanout on every net."""
     lines = [
-        f"# Paths with fanout against ngspice, {config.name}",
+        f"The chains of {CHAINS} start at an input port that drives {chains[0].stages[0].cell}, whose output drives "
+        f"the first of a series of equal stages. Every stage output, the last one included, also drives its "
+        f"receivers and carries its wire, and the path ends at the last stage output with no other load. OpenSTA "
+        f"holds the other inputs of the stages and receivers by `set_case_analysis` and sets the wire on each net "
+        f"by `set_load`. ngspice drives the same ramp through one full cycle first and takes the delays of the "
+        f"second rise and fall, from the input's 50 % crossing to the output's, at a largest step of "
+        f"{step_ps:g} ps. The gate compares OpenSTA's max path with ngspice and passes within {bound_pct:g} %.",
         "",
-        provenance(command),
-        "",
+        "| chain | stage | stages | held | receiver | held | receivers a net | wire fF a net |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for chain in chains:
+        stage = chain.stages[-1]
+        receiver = stage.receivers[0]
+        lines.append(f"| {chain.name} | {stage.cell} {stage.driven} | {len(chain.stages) - 1} | "
+                     f"{_held_text(stage.held)} | {receiver.cell} {receiver.pin} | "
+                     f"{_held_text(receiver.held)} | {len(stage.receivers)} | {stage.wire_ff:g} |")
+    return lines
+
+
+def _worst_text(found, head):
+    where = f"{head} {found.chain} at {found.transition_ns:g} ns with a {found.edge} at the input"
+    if found.reason:
+        return f"{where}, which did not run."
+    return f"{where}, {found.error_pct:.3f} %."
+
+
+def _delay_cells(row):
+    if row.reason:
+        reason = " ".join(row.reason.split()).replace("|", "/")
+        return (f"| {row.chain} | {row.transition_ns:g} | {row.edge} | {row.output_edge or '-'} | - | - | - | "
+                f"fail: {reason} |")
+    return (f"| {row.chain} | {row.transition_ns:g} | {row.edge} | {row.output_edge} | {_ns(row.sta)} | "
+            f"{_ns(row.spice)} | {(row.sta - row.spice) / row.spice * 100:+.3f} | "
+            f"{'pass' if row.passed else 'miss'} |")
+
+
+def paths_text(rows, section, bound_pct):
+    """The description, table and worst row of the two-stage paths."""
+    lines = [
         f"For each input of each cell of the config, a path from an input port through {section['driver']} to that "
         f"input, with the cell's other inputs held by `set_case_analysis` at the first state, counted from all "
         f"zeros, that lets the input move the output. The output drives the input of {section['receivers']} "
@@ -224,32 +376,46 @@ def report_text(command, rows, elapsed, config, bound_pct):
     ]
     for row in rows:
         if row.reason:
-            reason = " ".join(row.reason.split()).replace("|", "/")
-            lines.append(f"| {row.chain} | {row.transition_ns:g} | {row.edge} | {row.output_edge or '-'} | - | - | - | "
-                         f"fail: {reason} | - | - | - |")
+            lines.append(_delay_cells(row) + " - | - | - |")
             continue
-        lines.append(
-            f"| {row.chain} | {row.transition_ns:g} | {row.edge} | {row.output_edge} | {_ns(row.sta)} | "
-            f"{_ns(row.spice)} | {(row.sta - row.spice) / row.spice * 100:+.3f} | {'pass' if row.passed else 'miss'} | "
-            f"{row.sta_fj:.3f} | {row.spice_fj:.3f} | {row.energy_error_pct:+.2f} |"
-        )
-    found = timed_paths.worst(rows)
-    failed = [row for row in rows if not row.passed]
+        lines.append(f"{_delay_cells(row)} {row.sta_fj:.3f} | {row.spice_fj:.3f} | {row.energy_error_pct:+.2f} |")
+    lines += ["", _worst_text(timed_paths.worst(rows), "The worst is")]
     energies = [row for row in rows if row.edge == EDGES[0] and not row.reason]
-    lines.append("")
-    if found.reason:
-        lines.append(f"The worst is {found.chain} at {found.transition_ns:g} ns with a {found.edge} at the input, "
-                     f"which did not run.")
-    else:
-        lines.append(f"The worst is {found.chain} at {found.transition_ns:g} ns with a {found.edge} at the input, "
-                     f"{found.error_pct:.3f} %.")
     if energies:
         low = min(energies, key=lambda row: row.energy_error_pct)
         high = max(energies, key=lambda row: row.energy_error_pct)
         lines.append(f"Energy errors run from {low.energy_error_pct:+.2f} % ({low.chain} at {low.transition_ns:g} ns) "
                      f"to {high.energy_error_pct:+.2f} % ({high.chain} at {high.transition_ns:g} ns).")
-    lines.append(f"{len(failed)} of {len(rows)} rows fail. The {len(rows) // 2} runs took {elapsed:.1f} s.")
+    return lines
+
+
+def report_text(command, rows, elapsed, config, bound_pct, chain_rows=(), chains=(), chain_step_ps=CHAIN_STEP_PS):
+    lines = [f"# Paths with fanout against ngspice, {config.name}", "", provenance(command)]
+    if rows:
+        lines += ["", *paths_text(rows, config.section(SECTION), bound_pct)]
+
+    # chains with fanout on every net
+    if chain_rows:
+        lines += ["", "## Chains with fanout on every net", "", *chains_text(chains, chain_step_ps, bound_pct), "",
+                  "| chain | transition ns | input | output | OpenSTA ns | ngspice ns | error % | result |",
+                  "|---|---|---|---|---|---|---|---|", *[_delay_cells(row) for row in chain_rows], "",
+                  _worst_text(timed_paths.worst(chain_rows), "The worst chain is")]
+
+    every = [*rows, *chain_rows]
+    failed = [row for row in every if not row.passed]
+    lines.append(f"{len(failed)} of {len(every)} rows fail. The {len(every) // 2} runs took {elapsed:.1f} s.")
     return "\n".join(lines) + "\n"
+
+
+def _chosen(paths, chains, names):
+    """The named paths and chains, or all of both."""
+    shared = sorted({path.name for path in paths} & {chain.name for chain in chains})
+    if shared:
+        raise TimedPathError(f"{CHAINS} names a chain like a path: {', '.join(shared)}")
+    if not names:
+        return paths, chains
+    chosen = {chain.name for chain in timed_paths.choose([*paths, *chains], names, 0)}
+    return [path for path in paths if path.name in chosen], [chain for chain in chains if chain.name in chosen]
 
 
 def main(args):
@@ -259,32 +425,40 @@ def main(args):
         config.section(SECTION)
         liberty = Path(args.library) if getattr(args, "library", None) else config.library_path()
         cells = library_cells(liberty)
-        chains = fanout_chains(config, cells)
-        if args.chains:
-            chains = timed_paths.choose(chains, args.chains, len(chains))
+        listed, chain_transitions = read_fanout_chains(CHAINS, config, cells)
+        paths, chains = _chosen(fanout_chains(config, cells), listed, args.chains)
         section = config.section(SECTION)
-        ports = chains_module.library_ports(config, sorted({name for chain in chains
-                                                             for name in [stage.cell for stage in chain.stages]}))
+        ports = chains_module.library_ports(config, sorted({name for chain in [*paths, *chains]
+                                                             for name in chain.cells()}))
         capacitance = input_capacitance(liberty, section["driver"])
-        step = timed_paths.STEP_PS if getattr(args, "step", None) is None else args.step
+        given = getattr(args, "step", None)
+        step = timed_paths.STEP_PS if given is None else given
+        chain_step = CHAIN_STEP_PS if given is None else given
         if not (math.isfinite(step) and step > 0):
             raise TimedPathError(f"the step must be a positive number of ps, not {step:g}")
         settings = [Setting(config, liberty, cells, ports, transition / SLEW_SHARE, float(section["wire_ff"]), step)
                     for transition in transitions(config)]
+        chain_settings = [Setting(config, liberty, cells, ports, transition / SLEW_SHARE, 0.0, chain_step,
+                                  leading_cycles=1) for transition in chain_transitions]
     except (TimedPathError, chains_module.ChainError, NetlistError, KitError, LibertyError, PowerError, OSError,
             KeyError, config_module.ConfigError) as error:
         print(f"paths: fail: {error}")
         return 1
 
-    # one worker a path and transition
+    # one worker a path or chain and transition
     bound_pct = float(section["bound_pct"])
     run_root = Path("build/run") / config.name / "fanout_paths"
     jobs = []
     for setting in settings:
+        for path in paths:
+            run_dir = run_root / f"{path.name}_{setting.transition_ns:g}ns"
+            jobs.append((f"{path.name}@{setting.transition_ns:g}", 1,
+                         (check_path, (setting, path, run_dir, bound_pct, capacitance))))
+    for setting in chain_settings:
         for chain in chains:
-            name = f"{chain.name}@{setting.transition_ns:g}"
-            jobs.append((name, 1, (setting, chain, run_root / f"{chain.name}_{setting.transition_ns:g}ns", bound_pct,
-                                   capacitance)))
+            run_dir = run_root / f"{chain.name}_{setting.transition_ns:g}ns"
+            jobs.append((f"{chain.name}@{setting.transition_ns:g}", 1,
+                         (check_chain, (setting, chain, run_dir, bound_pct))))
 
     def handle(name, message):
         for row in message[1][0]:
@@ -292,18 +466,23 @@ def main(args):
         sys.stdout.flush()
 
     outcome = run_workers(jobs, args.jobs, check_job, handle)
-    by_name = {name: job for name, _, job in jobs}
-    rows = timed_paths.gathered_rows(list(by_name), outcome, lambda name, reason: [
-        FanoutRow(by_name[name][1].name, 2, edge, reason=reason, bound_pct=bound_pct,
+    by_name = {name: job[1] for name, _, job in jobs}
+    every = timed_paths.gathered_rows(list(by_name), outcome, lambda name, reason: [
+        FanoutRow(by_name[name][1].name, len(by_name[name][1].stages), edge, reason=reason, bound_pct=bound_pct,
                   transition_ns=by_name[name][0].transition_ns) for edge in EDGES])
+    chain_names = {chain.name for chain in chains}
+    rows = [row for row in every if row.chain not in chain_names]
+    chain_rows = [row for row in every if row.chain in chain_names]
 
     elapsed = time.perf_counter() - started
-    found = timed_paths.worst(rows)
-    failed = [row for row in rows if not row.passed]
-    print(f"paths: {len(chains)} fanout paths at {len(settings)} transitions, {len(rows)} rows, {len(failed)} failed, worst {found.chain} "
+    found = timed_paths.worst(every)
+    failed = [row for row in every if not row.passed]
+    print(f"paths: {len(paths)} fanout paths at {len(settings)} transitions, {len(chains)} chains at "
+          f"{len(chain_settings)} transitions, {len(every)} rows, {len(failed)} failed, worst {found.chain} "
           f"{found.transition_ns:g} ns {found.edge} {found.error_pct:.3f} %, limit {bound_pct:g} %, {elapsed:.1f} s")
     if args.report:
         command = " ".join(["trawlib", *getattr(args, "argv", ["check", "paths", args.config, "--fanout"])])
-        write_report(args.report, report_text(command, rows, elapsed, config, bound_pct))
+        write_report(args.report, report_text(command, rows, elapsed, config, bound_pct, chain_rows, chains,
+                                              chain_step))
         print(f"wrote {args.report}")
     return 1 if failed else 0

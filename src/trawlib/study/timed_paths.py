@@ -2,7 +2,7 @@ import math
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from trawlib.characterize import config as config_module
@@ -51,6 +51,8 @@ class TimedPath:
     arcs: list
     # from the input port to the output port, as OpenSTA names them
     pins: list
+    # net to wire capacitance in fF
+    wires: dict = field(default_factory=dict)
 
     @property
     def sense(self):
@@ -67,8 +69,9 @@ class TimedPath:
 def sensitise(chain, cells):
     """The path from the first stage's first input through each driven pin to the output.
 
-    Each stage's other inputs take the first sensitizing state of its path input, in the order
-    the inputs are listed in the library.
+    Each stage's other inputs take the levels the stage holds them at, or else the first sensitizing
+    state of its path input, in the order the inputs are listed in the library. The held inputs of
+    the receivers follow those of the stages.
     """
     # one arc a stage
     side = {}
@@ -88,15 +91,22 @@ def sensitise(chain, cells):
         if not sensitizing:
             raise TimedPathError(f"{chain.name} stage {k}: no state of {stage.cell} lets {pin} move {output}")
         state, sense = sensitizing[0]
+        if stage.held is not None:
+            chosen = [(found, found_sense) for found, found_sense in sensitizing if found == dict(stage.held)]
+            if not chosen:
+                raise TimedPathError(f"{chain.name} stage {k}: the held inputs of {stage.cell} do not let {pin} "
+                                     f"move {output}")
+            state, sense = chosen[0]
         for name, level in state.items():
             side[chain.primary_input(k, name)] = level
         arcs.append((stage.cell, pin, output, 1 if sense == "positive_unate" else -1))
         pins += [f"{chain.instance(k)}/{pin}", f"{chain.instance(k)}/{output}"]
 
     # input port to output port
+    side.update(chain.held_levels())
     start = chain.primary_input(0, arcs[0][1])
     end = chain.output_net(len(chain.stages) - 1)
-    return TimedPath(chain.name, start, end, side, arcs, [start, *pins, end])
+    return TimedPath(chain.name, start, end, side, arcs, [start, *pins, end], chain.wires())
 
 
 _PATHS = re.compile(r"trawlib: paths (rise|fall) (\d+)")
@@ -162,6 +172,7 @@ def run_sta(liberty, netlist_path, top, timed, transition_ns, load_pf, script=SC
         "INPUT": timed.input, "OUTPUT": timed.output,
         "CASES": " ".join(f"{name}={level}" for name, level in timed.side.items()),
         "INPUT_TRANSITION": f"{transition_ns:.9g}", "LOAD": f"{load_pf:.9g}",
+        "NET_LOADS": " ".join(f"{net}={wire_ff * 1e-3:.9g}" for net, wire_ff in timed.wires.items()),
     }
     return parse_sta(opensta(script, settings, TimedPathError), timed)
 
@@ -178,6 +189,8 @@ class Setting:
     load_ff: float
     step_ps: float = STEP_PS
     window_ns: float = WINDOW_NS
+    # cycles of the path input ahead of the measured rise and fall
+    leading_cycles: int = 0
 
     @property
     def transition_ns(self):
@@ -189,17 +202,17 @@ def deck_text(setting, chain, timed, extra=""):
     {fall_start}."""
     config = setting.config
     rail = config.power_supplies[0].volts
-    rise_start = LEAD_NS
-    fall_start = rise_start + setting.window_ns
+    starts = [LEAD_NS + index * setting.window_ns for index in range(2 * setting.leading_cycles + 2)]
+    rise_start, fall_start = starts[-2:]
     stop = fall_start + setting.window_ns
 
     # path input and side sources
-    pairs = toggle_pairs([rise_start, fall_start], setting.ramp_ns, rail)
+    pairs = toggle_pairs(starts, setting.ramp_ns, rail)
     sources = [pwl_source("vpath", timed.input, pairs)]
     sources += [dc_source(f"vside_{name}", name, level * rail) for name, level in timed.side.items()]
 
     # extracted cells of the chain
-    kinds = sorted({stage.cell for stage in chain.stages})
+    kinds = sorted(chain.cells())
     includes = [f".include {Path(config.netlist(cell)).resolve()}" for cell in kinds]
     instances = chains_module.spice(chain, setting.cells, setting.ports, config.supplies, setting.load_ff)
     return template("timed_path.sp").format(
@@ -210,7 +223,7 @@ def deck_text(setting, chain, timed, extra=""):
         step=f"{setting.step_ps * 1e-12:.6g}", stop=seconds(stop), finish=seconds(stop + TAIL_NS),
         half=f"{0.5 * rail:.6g}",
         rise_output=timed.output_edge("rise"), fall_output=timed.output_edge("fall"),
-        rise_start=seconds(rise_start), fall_start=seconds(fall_start),
+        rise_start=seconds(rise_start), fall_start=seconds(fall_start), edge=setting.leading_cycles + 1,
         extra=extra.format(stop=seconds(stop), rise_start=seconds(rise_start), fall_start=seconds(fall_start)),
     )
 

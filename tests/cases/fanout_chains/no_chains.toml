@@ -1,0 +1,1 @@
+transitions_ns = [0.05, 0.5]
