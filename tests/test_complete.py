@@ -8,23 +8,25 @@ from trawlib.liberty import parse_file, parse_text, write_text
 CASE = Path(__file__).parent / "cases" / "complete" / "nand2.lib"
 CELLS = {"case_nand2_1": ("!(A*B)", ["A", "B"])}
 INPUTS = {"case_nand2_1": ["A", "B"]}
+FUNCTIONS = {"case_nand2_1": "!(A*B)"}
 
 
 def problems(library, arc_rows=(), pending_cells=()):
-    return compare(expected_items(CELLS), library_items(library, INPUTS), list(arc_rows), list(pending_cells))
+    written = library_items(library, INPUTS, FUNCTIONS)
+    return compare(expected_items(CELLS), written, list(arc_rows), list(pending_cells))
 
 
 def without_hidden_of_b(library):
     pin = library.find("cell", "case_nand2_1").find("pin", "B")
     pin.children = [child for child in pin.children
-                    if getattr(child, "name", "") != "internal_power" or child.attribute("when") is None]
+                    if getattr(child, "name", "") != "internal_power" or child.attribute("when") != '"!A"']
     return library
 
 
-def without_late_of_a(library):
+def without_late_of_a(library, when=None):
     pin = library.find("cell", "case_nand2_1").find("pin", "A")
     pin.children = [child for child in pin.children
-                    if getattr(child, "name", "") != "internal_power" or child.attribute("when") is not None]
+                    if getattr(child, "name", "") != "internal_power" or child.attribute("when") != when]
     return library
 
 
@@ -39,8 +41,35 @@ def test_expected_items_of_a_nand2():
     assert "case_nand2_1/B/!A/hidden" in items
     assert "case_nand2_1/A/B/power" in items
     assert items["case_nand2_1/A/late"] == ("rise_power", "fall_power")
+    assert items["case_nand2_1/A/B/late"] == ("rise_power", "fall_power")
     assert items["case_nand2_1/leakage"] == ("!A&!B", "!A&B", "A&!B", "A&B")
-    assert len(items) == 2 + 2 * 6
+    assert len(items) == 2 + 2 * 7
+
+
+def test_a_pin_that_moves_the_output_in_every_state_has_one_late_item():
+    items = expected_items({"case_xor2_1": ("A^B", ["A", "B"])})
+    assert "case_xor2_1/A/late" in items
+    assert not [key for key in items if key.endswith("/late") and key.count("/") == 3]
+
+
+def test_dropped_late_group_of_moving_states_fails_unless_listed():
+    library = without_late_of_a(parse_file(CASE), '"B"')
+    assert problems(library) == ["case_nand2_1/A/B/late is neither in the library nor on the pending list"]
+    assert problems(library, arc_rows=["case_nand2_1/A/B/late"]) == []
+
+
+def test_an_input_group_over_moving_and_still_states_fails():
+    text = CASE.read_text().replace('when : "B";\n        rise_power (h) { values ("2"); }',
+                                    'when : "B+!B";\n        rise_power (h) { values ("2"); }', 1)
+    assert "B+!B" in text
+    with pytest.raises(CompletenessError, match="move the output and in states that leave it still"):
+        library_items(parse_text(text), INPUTS, FUNCTIONS)
+
+
+def test_without_the_function_every_input_group_with_a_when_is_hidden_power():
+    items = library_items(parse_file(CASE), INPUTS)
+    assert "case_nand2_1/A/B/hidden" in items
+    assert "case_nand2_1/A/B/late" not in items
 
 
 def test_dropped_late_group_fails_unless_listed():

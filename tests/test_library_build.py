@@ -109,7 +109,9 @@ def test_energies_and_capacitance_reach_the_tables():
     assert power.find("rise_power", "power_template").table("values") == pytest.approx(np.array([[4e-3, 4e-3], [5e-3, 5e-3]]))
     assert power.find("fall_power", "power_template").table("values") == pytest.approx(np.array([[4e-3, 4e-3], [5e-3, 5e-3]]))
     pin_a = written.find("pin", "A")
-    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(0.0015)
+    # 1.5 fF up to the threshold and 0.9 of the way to the whole edge's 2.0 fF
+    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(0.00195)
+    assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(0.001725)
     hidden = pin_a.groups("internal_power")[0]
     assert hidden.attribute("when") == '"!B"'
     assert hidden.find("rise_power", "hidden_template").table("values") == pytest.approx([-2e-3, -2e-3])
@@ -128,35 +130,71 @@ def with_charges(raw, threshold, total):
     return raw
 
 
-def test_capacitance_is_the_median_charge_to_the_threshold_over_its_swing():
+def test_capacitance_takes_a_share_of_the_charge_beyond_the_threshold_by_edge():
     raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
-    # rise 1.0, 1.2, 1.4, 1.6 fF and fall 2.0, 2.1, 2.2, 2.6 fF over the four points
+    # up to the threshold rise 1.0, 1.2, 1.4, 1.6 fF and fall 2.0, 2.1, 2.2, 2.6 fF over the four points,
+    # 3 fF over the whole edge
     fall = {(0, 0): 2.6, (0, 1): 2.0, (1, 0): 2.2, (1, 1): 2.1}
     with_charges(raw, lambda direction, i, j: 1.0 + 0.4 * i + 0.2 * j if direction == "rise" else fall[(i, j)],
                  lambda i, j: 3.0)
     cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
     pin_a = write_and_read(cell).find("pin", "A")
-    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(1.3e-3)
-    assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(2.15e-3)
-    assert float(pin_a.attribute("capacitance")) == pytest.approx(1.725e-3)
+    # the median of 1.3 fF and 0.9 of the way to 3 fF on a rise, of 2.15 fF and 0.45 of the way on a fall
+    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(2.83e-3)
+    assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(2.5325e-3)
+    assert float(pin_a.attribute("capacitance")) == pytest.approx(2.68125e-3)
 
 
-def test_late_charge_is_the_rest_of_a_rising_input_at_each_slew():
-    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
-    # rise capacitance 1.3 fF; whole-edge charge 2.0 and 2.2 fF at the first slew, 2.4 and 2.6 at the second
+def test_late_charge_of_a_pin_that_always_moves_the_output_is_one_group():
+    raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
+    # threshold charge 1.3 fF at the median; whole-edge charge 2.0 and 2.2 fF at the first slew, 2.4 and 2.6 at
+    # the second
     with_charges(raw, lambda direction, i, j: 1.0 + 0.4 * i + 0.2 * j, lambda i, j: 2.0 + 0.4 * i + 0.2 * j)
-    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
+    cell, missing = build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
-    pin_a = write_and_read(cell).find("pin", "A")
-    late = [group for group in pin_a.groups("internal_power") if group.attribute("when") is None]
-    # after the hidden group, on the arcs' slews; 1.44 V^2 times (2.1 - 1.3) fF and (2.5 - 1.3) fF, in pJ
-    assert pin_a.groups("internal_power")[-1] is late[0]
+    late = write_and_read(cell).find("pin", "A").groups("internal_power")
+    assert [group.attribute("when") for group in late] == [None]
+    # rise capacitance 1.3 fF and 0.9 of the 1 fF beyond it, so 1.44 V^2 times (2.1 - 2.2) fF and
+    # (2.5 - 2.2) fF, in pJ
     rise = late[0].find("rise_power", "hidden_template")
     assert rise.table("index_1") == pytest.approx(SLEWS)
-    assert rise.table("values") == pytest.approx([1.44 * 0.8e-3, 1.44 * 1.2e-3])
+    assert rise.table("values") == pytest.approx([1.44 * -0.1e-3, 1.44 * 0.3e-3])
     assert late[0].find("fall_power", "hidden_template").table("values") == pytest.approx([0.0, 0.0])
     assert late[0].attribute("related_pg_pin") == "VDD"
+
+
+def test_late_charge_splits_into_the_still_states_and_the_rest_of_each_moving_class():
+    raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+    with_charges(raw, lambda direction, i, j: 1.0 + 0.4 * i + 0.2 * j, lambda i, j: 2.0 + 0.4 * i + 0.2 * j)
+    # the hidden edge of A takes 1 fC, 1.2 fJ
+    cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
+    assert missing == []
+    groups = write_and_read(cell).find("pin", "A").groups("internal_power")
+    assert [group.attribute("when") for group in groups] == ['"!B"', None, '"B"']
+
+    # without when: 1.2 fJ less 1.44 V^2 times the rise capacitance of 2.2 fF, at the hidden slews
+    base = groups[1].find("rise_power", "hidden_template").table("values")
+    assert base == pytest.approx([1.2e-3 - 3.168e-3] * 2)
+    # when B: what the moving state takes beyond it, 1.44 V^2 times (2.1 - 2.2) fF and (2.5 - 2.2) fF in all
+    extra = groups[2].find("rise_power", "hidden_template").table("values")
+    assert np.asarray(base) + np.asarray(extra) == pytest.approx([1.44 * -0.1e-3, 1.44 * 0.3e-3])
+    assert groups[2].find("fall_power", "hidden_template").table("values") == pytest.approx([0.0, 0.0])
+
+
+def test_moving_states_whose_late_charge_differs_get_a_group_each():
+    raw = raw_cell("case_mux2_1", "A0&!S+A1&S", ["A0", "A1", "S"], lambda *args: 0.1, lambda *args: 4.0)
+    for record in raw["points"]:
+        if record["kind"] == "arc" and record["pin"] == "S":
+            # 2 fC with A0 high, 3 fC with A1 high
+            record["edges"]["rise"]["input_charge_c"] = (2e-15 if record["side"]["A0"] else 3e-15)
+    cell, missing = build_cell(raw, "A0&!S+A1&S", TEMPLATES, GROUPING, SUPPLIES, PW)
+    assert missing == []
+    groups = write_and_read(cell).find("pin", "S").groups("internal_power")
+    late = {group.attribute("when"): group.find("rise_power", "hidden_template").table("values")
+            for group in groups if group.attribute("when") in (None, '"A0&!A1"', '"!A0&A1"')}
+    assert set(late) == {None, '"A0&!A1"', '"!A0&A1"'}
+    assert np.asarray(late['"!A0&A1"']) - np.asarray(late['"A0&!A1"']) == pytest.approx([1.2e-3, 1.2e-3])
 
 
 def test_raw_points_without_the_threshold_charge_fail():
@@ -181,9 +219,10 @@ def test_hidden_states_split_into_classes_when_they_differ():
     raw = raw_cell("case_nor3_1", "!(A+B+C)", ["A", "B", "C"], lambda *args: 0.1, lambda *args: 4.0, hidden)
     cell, missing = build_cell(raw, "!(A+B+C)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
-    whens = sorted(group.attribute("when") for group in cell.find("pin", "A").groups("internal_power")
-                   if group.attribute("when") is not None)
-    assert whens == ['"!B&C+B&!C"', '"B&C"']
+    # the late charge of the one moving state follows them
+    whens = [group.attribute("when") for group in cell.find("pin", "A").groups("internal_power")]
+    assert sorted(whens[:2]) == ['"!B&C+B&!C"', '"B&C"']
+    assert whens[2:] == [None, '"!B&!C"']
 
 
 def test_failed_arc_is_left_out_and_listed():
@@ -192,13 +231,15 @@ def test_failed_arc_is_left_out_and_listed():
     raw["pins"]["A"]["hidden_status"] = "rise_power still misses after 3 refinement rounds: 1.20 times the allowance"
     cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert [item.key for item in missing] == [
-        "case_nand2_1/B/A/timing", "case_nand2_1/B/A/power", "case_nand2_1/A/!B/hidden", "case_nand2_1/B/late",
+        "case_nand2_1/B/A/timing", "case_nand2_1/B/A/power", "case_nand2_1/A/!B/hidden", "case_nand2_1/A/late",
+        "case_nand2_1/B/late",
     ]
     assert missing[0].row().startswith("arc:case_nand2_1/B/A/timing  a grid point failed")
-    assert missing[3].row().startswith("arc:case_nand2_1/B/late  a grid point failed")
+    assert missing[3].row().startswith("arc:case_nand2_1/A/late  rise_power still misses")
+    assert missing[4].row().startswith("arc:case_nand2_1/B/late  a grid point failed")
     assert timing_groups(cell, "B") == []
-    # A keeps its late charge, B has none
-    assert [group.attribute("when") for group in cell.find("pin", "A").groups("internal_power")] == [None]
+    # the late charge of A takes its hidden points, of B its arcs
+    assert cell.find("pin", "A").groups("internal_power") == []
     assert [group.attribute("when") for group in cell.find("pin", "B").groups("internal_power")] == ['"!A"']
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from trawlib.characterize.logic import Function, FunctionError, side_states, when_of_class, when_text
+from trawlib.characterize.logic import Function, FunctionError, input_group_kind, side_states, when_of_class, when_text
 
 
 def truth(text, pins):
@@ -60,3 +60,17 @@ def test_when_texts():
     assert when_text({"B": 1, "C": 0}) == "B&!C"
     assert when_text({}) == ""
     assert when_of_class([{"B": 0, "C": 0}, {"B": 1, "C": 0}]) == "!B&!C+B&!C"
+
+
+def test_input_group_kind_reads_the_states_of_the_when():
+    function = Function("!(A*B)")
+    assert input_group_kind(None, function, ["A", "B"], "A") == "late"
+    assert input_group_kind("B", function, ["A", "B"], "A") == "late"
+    assert input_group_kind("!B", function, ["A", "B"], "A") == "hidden"
+
+
+@pytest.mark.parametrize("when, message", [("B+!B", "move the output and in states that leave it still"),
+                                           ("B&!B", "holds in no state")])
+def test_an_input_group_over_both_kinds_or_none_fails(when, message):
+    with pytest.raises(FunctionError, match=message):
+        input_group_kind(when, Function("!(A*B)"), ["A", "B"], "A")

@@ -290,3 +290,31 @@ def test_the_late_charge_goes_with_the_rising_net_of_its_driver(tmp_path):
     for part in ("internal", "hidden", "leakage"):
         assert late.kinds["xnor"][part] == pytest.approx(plain.kinds["xnor"][part])
     assert late.total["total"] == pytest.approx(plain.total["total"] + extra)
+
+
+def with_moving_late_group(text):
+    """The late groups of with_late_groups and one more on nand A, 0.1 pJ when B, where A moves the output."""
+    text = with_late_groups(text)
+    group = ('      internal_power () {\n        when : "B";\n        related_pg_pin : VDD;\n'
+             '        rise_power (energy_2) { values ("0.1, 0.1"); }\n'
+             '        fall_power (energy_2) { values ("0, 0"); }\n      }\n')
+    nand_a = text.index("pin (A)", text.index("cell (nand)"))
+    end = text.index("\n    }\n", nand_a) + 1
+    return text[:end] + group + text[end:]
+
+
+def test_a_late_group_with_a_when_counts_only_where_the_receiver_moves(tmp_path):
+    plain, moving = tmp_path / "late.lib", tmp_path / "moving.lib"
+    plain.write_text(with_late_groups(HAND.read_text()))
+    moving.write_text(with_moving_late_group(HAND.read_text()))
+
+    def both(vectors):
+        return [event_sum(EventLibrary(path), CHAIN, vectors, library_cells(path), CONFIG) for path in (plain, moving)]
+
+    # the hand vectors raise n0 into nand A with B low, where the output stays
+    before, after = both(VECTORS)
+    assert after.total == pytest.approx(before.total)
+    # with i1_B held high, raising xnor B lifts n0 into nand A with B high, and the nand's output falls
+    before, after = both(Vectors("hand", {"i0_A": 0, "i0_B": 0, "i1_B": 1}, ["i0_A", "i0_B"]))
+    assert after.kinds["xnor"]["switching"] == pytest.approx(before.kinds["xnor"]["switching"] + 100.0)
+    assert after.kinds["nand"] == pytest.approx(before.kinds["nand"])

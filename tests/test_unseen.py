@@ -831,18 +831,37 @@ def test_a_late_miss_fails_the_check_and_has_its_own_rows(at_root, tmp_path, mon
     assert "less the input's rise_capacitance as written times the supply voltage squared" in late_part
 
 
-# nor2b_2 A against ngspice, one hidden and one arc point
+# nor2b_2 A against ngspice, one hidden and one arc point, on a copy of the committed library whose pin A charges
+# the late charge of its moving state in every state, in one group without when
 LATE_RUN = r"""
 import json, sys
 from pathlib import Path
+import numpy as np
 from trawlib.characterize import config as config_module
 from trawlib.checks import unseen
-from trawlib.liberty import parse_file
+from trawlib.liberty import ComplexAttribute, parse_file
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1])
     config = config_module.load("configs/sg13g2_typ.toml")
     cell = "sg13g2_nor2b_2"
+    library = parse_file("lib/trawlib_sg13g2_typ_1p20V_25C.lib")
+
+    # the fault: the group without when takes the late charge of B_N high, and the group when B_N goes
+    pin = library.find("cell", cell).find("pin", "A")
+    plain = [group for group in pin.groups("internal_power") if group.attribute("when") is None][0]
+    moving = [group for group in pin.groups("internal_power") if group.attribute("when") == '"B_N"'][0]
+    base = plain.groups("rise_power")[0]
+    extra = moving.groups("rise_power")[0]
+    slews = extra.table("index_1")
+    values = np.interp(slews, base.table("index_1"), base.table("values")) + extra.table("values")
+    for name in ("rise_power", "fall_power"):
+        table = plain.groups(name)[0]
+        table.children = [child for child in table.children if child.name not in ("index_1", "values")]
+        table.children += [ComplexAttribute.from_array("index_1", slews),
+                           ComplexAttribute.from_array("values", values if name == "rise_power" else 0 * values)]
+    pin.children = [child for child in pin.children if child is not moving]
+
     simulation = config.section("simulation")
     hidden = unseen.Transient("A", (("B_N", 0),), 0.3, 0.001, 4.0)
     arc = unseen.Transient("A", (("B_N", 1),), 0.3, 0.02, 8.0)
@@ -852,7 +871,7 @@ if __name__ == "__main__":
         supplies=[supply.source for supply in config.power_supplies], vdd=config.vdd, output="Y", bound_pct=5.0,
         bound_fj=2.0, simulation=dict(simulation), step=unseen.reference_step(simulation), transients=[hidden, arc],
     )
-    late, capacitances = unseen.read_late_charge(parse_file("lib/trawlib_sg13g2_typ_1p20V_25C.lib"), cell)
+    late, capacitances = unseen.read_late_charge(library, cell)
     planned = unseen.late_plan(cell, late, capacitances, {hidden: "hidden", arc: "arc"})
     results, failures = unseen.simulate_cells([job], 1)
     rows = unseen.compare_late(planned, job, results[cell], 5.0, 2.0) if not failures else []
@@ -860,12 +879,12 @@ if __name__ == "__main__":
 """
 
 
-def test_the_committed_library_charges_a_hidden_toggle_of_nor2b_2_too_much(tmp_path):
+def test_a_hidden_toggle_charged_the_late_charge_of_a_moving_state_misses(tmp_path):
     out = json.loads(run_script(LATE_RUN, tmp_path))
     assert out["failures"] == []
     (library_hidden, reference_hidden, missed_hidden), (library_arc, reference_arc, missed_arc) = out["rows"]
-    assert library_hidden == library_arc == pytest.approx(0.002362, abs=2e-6)
-    assert reference_hidden < -0.0005 and missed_hidden
+    assert library_hidden == pytest.approx(library_arc)
+    assert reference_hidden < library_hidden - 0.002 and missed_hidden
     assert not missed_arc
 
 

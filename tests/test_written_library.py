@@ -71,7 +71,10 @@ def test_round_trip(name, copy):
 
 
 def test_no_kit_table_reaches_the_library(built, kit):
-    assert values_rows(built) & values_rows(kit) == set()
+    # a row of zeros, such as the fall_power of the late input charge, carries nothing from the kit
+    shared = {row for row in values_rows(built) & values_rows(kit) if any(float(value) for value in
+                                                                         row.strip('"').split(","))}
+    assert shared == set()
 
 
 def test_committed_copy_says_how_it_was_made(config):

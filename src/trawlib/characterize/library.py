@@ -5,7 +5,7 @@ import numpy as np
 
 from trawlib.characterize import model
 from trawlib.characterize.logic import when_of_class, when_text
-from trawlib.characterize.model import INPUT_THRESHOLD
+from trawlib.characterize.model import INPUT_THRESHOLD, LATE_SHARE
 from trawlib.characterize.plan import side_key
 from trawlib.characterize.raw import RawError, read_raw
 from trawlib.liberty import Attribute, ComplexAttribute, Group, quote, unquote, write_file
@@ -193,10 +193,13 @@ def _signal_pin(cell, name, direction, supplies):
 
 
 def _capacitance(points, pin, vdd):
-    """Rise and fall capacitance in pF: the charge the input source delivers from the start of its ramp to the
-    input's delay threshold, over the swing to that threshold, the median over the pin's grid arc points.
+    """Rise and fall capacitance in pF, the median over the pin's grid arc points.
 
-    A driver's delay ends as its net reaches the threshold, so this is the charge its delay sees.
+    A point's capacitance is the charge that the input source delivers from the start of its ramp to the
+    input's delay threshold, over the swing to the threshold, and LATE_SHARE of the way from there to the
+    charge of the whole edge over the whole swing. The charge up to the threshold is what a driver's delay sees;
+    the rest flows as the receiving cell switches and slows the upper part of the net's edge, which OpenSTA
+    reads from the driver's transition table at the same capacitance.
     """
     swings = {"rise": INPUT_THRESHOLD * vdd, "fall": (1 - INPUT_THRESHOLD) * vdd}
     capacitances = {"rise": [], "fall": []}
@@ -206,33 +209,68 @@ def _capacitance(points, pin, vdd):
                 if "input_charge_threshold_c" not in edge:
                     raise BuildError(f"{pin}: the raw measurements hold no input charge up to the delay threshold; "
                                      "characterise the cell again")
-                capacitances[direction].append(abs(edge["input_charge_threshold_c"]) / swings[direction])
+                threshold = abs(edge["input_charge_threshold_c"]) / swings[direction]
+                whole = abs(edge["input_charge_c"]) / vdd
+                capacitances[direction].append(threshold + LATE_SHARE[direction] * (whole - threshold))
     if not capacitances["rise"] or not capacitances["fall"]:
         return None
     return tuple(float(np.median(capacitances[direction])) * 1e12 for direction in ("rise", "fall"))
 
 
-def late_charge_tables(points, pin, states, slews, loads, vdd, rise_capacitance):
-    """Energy in pJ that a driver delivers into the pin beyond its rise_capacitance (in pF) at each slew.
+def _rise_charge_energy(record, vdd):
+    """VDD times the charge that the input source delivers over the rising edge's window, in pJ."""
+    return vdd * abs(record["edges"]["rise"]["input_charge_c"]) * 1e12
 
-    On a rising input the driver's supply delivers VDD times the charge that the pin takes over the
-    whole edge, the Miller charge of the cell's own output swing and the gate charge above the
-    threshold among it, where the switching energy of the net counts only rise_capacitance times
-    VDD squared. The rest, the median over the pin's sensitizing states and loads at each slew, is
-    the rise_power of the pin's group without when. On a falling input the driver's supply delivers
-    nothing, so its fall_power is zero.
-    """
+
+def _late_rise(points, kind, pin, states, slews, loads, vdd, rise_capacitance):
+    """The median energy of a rising input over the states and loads at each slew, less rise_capacitance * VDD^2."""
     rise = np.zeros(len(slews))
     for i, slew in enumerate(slews):
         energies = []
         for state in states:
             for load in loads:
-                record = points.get(model.point_key("arc", pin, state, slew, load))
+                record = points.get(model.point_key(kind, pin, state, slew, load))
                 if record is None or record["status"] != "ok":
-                    raise BuildError(f"{pin}: no measured arc point at slew {slew:.6g} ns, load {load:.6g} pF")
-                energies.append(vdd * abs(record["edges"]["rise"]["input_charge_c"]) * 1e12)
+                    raise BuildError(f"{pin}: no measured {kind} point at slew {slew:.6g} ns, load {load:.6g} pF")
+                energies.append(_rise_charge_energy(record, vdd))
         rise[i] = float(np.median(energies)) - rise_capacitance * vdd**2
-    return {"rise_power": rise, "fall_power": np.zeros(len(slews))}
+    return rise
+
+
+def late_charge_groups(points, pin_name, pin, vdd, rise_capacitance, grouping):
+    """The late input charge of a pin in pJ: the table of its group without when, and a class table for each group
+    with a when, as (states, slews, {rise_power, fall_power}).
+
+    On a rising input the driver's supply delivers VDD times the charge that the pin takes over the whole edge,
+    where the net's switching energy counts only rise_capacitance times VDD squared. The group without when holds
+    the rest in the states that leave the output still, the median over them at the hidden slews. Where the
+    output moves, the input also takes the Miller charge of the output's swing, so each class of sensitizing
+    states gets a group with its when that holds what it takes beyond the group without when. A pin whose every
+    state moves the output has the one group, the median over its states and loads. A falling input draws
+    nothing from the driver's supply, so every fall_power is zero.
+    """
+    sensitizing = [state for state, _ in pin["sensitizing"]]
+    still = [state for state, _ in pin["still"]]
+    if not still:
+        rise = _late_rise(points, "arc", pin_name, sensitizing, pin["slews"], pin["loads"], vdd, rise_capacitance)
+        return (None, pin["slews"], {"rise_power": rise, "fall_power": np.zeros(len(rise))}), []
+
+    # states that leave the output still
+    hidden_slews = pin["hidden_slews"]
+    base = _late_rise(points, "hidden", pin_name, still, hidden_slews, [pin["hidden_load"]], vdd, rise_capacitance)
+    base_at_arcs = np.interp(pin["slews"], hidden_slews, base)
+
+    # sensitizing classes beyond it
+    tables = {}
+    for state in sensitizing:
+        rise = _late_rise(points, "arc", pin_name, [state], pin["slews"], pin["loads"], vdd, rise_capacitance)
+        tables[side_key(state)] = {"rise_power": rise, "fall_power": np.zeros(len(rise))}
+    classes = []
+    for members in model.group_states(sensitizing, tables, grouping):
+        values = model.class_tables(members, tables)
+        values["rise_power"] = values["rise_power"] - base_at_arcs
+        classes.append((members, pin["slews"], values))
+    return (None, hidden_slews, {"rise_power": base, "fall_power": np.zeros(len(base))}), classes
 
 
 def _state_name(state):
@@ -362,19 +400,28 @@ def build_cell(raw, kit_function_text, templates, grouping, supplies, unit):
                 for name in model.POWER_TABLES:
                     power.add(_table(name, templates["hidden"], pin["hidden_slews"], None, values[name]))
 
-        # the late input charge, after the hidden groups, on the arcs' slews
+        # the late input charge, after the hidden groups
         sensitizing = [state for state, _ in pin["sensitizing"]]
-        if pin["arc_status"] != "ok" or capacitance is None or not sensitizing:
-            reason = pin["arc_status"] if pin["arc_status"] != "ok" else "no measured input charge"
+        hidden_failed = bool(pin["still"]) and pin["hidden_status"] != "ok"
+        if pin["arc_status"] != "ok" or hidden_failed or capacitance is None or not sensitizing:
+            if pin["arc_status"] != "ok":
+                reason = pin["arc_status"]
+            elif hidden_failed:
+                reason = pin["hidden_status"]
+            else:
+                reason = "no measured input charge"
             missing.append(Missing(f"{prefix}/late", reason))
             continue
         # against the rise_capacitance as written, which OpenSTA's switching energy takes
         written = float(f"{capacitance[0]:.6g}")
-        values = late_charge_tables(points, pin_name, sensitizing, pin["slews"], pin["loads"], vdd, written)
-        power = group.add(Group("internal_power"))
-        power.add(Attribute("related_pg_pin", supplies.power[0]))
-        for name in model.POWER_TABLES:
-            power.add(_table(name, templates["hidden"], pin["slews"], None, values[name]))
+        base, classes = late_charge_groups(points, pin_name, pin, vdd, written, grouping)
+        for members, slews, values in [base, *classes]:
+            power = group.add(Group("internal_power"))
+            if members is not None:
+                power.add(Attribute("when", quote(when_of_class(members))))
+            power.add(Attribute("related_pg_pin", supplies.power[0]))
+            for name in model.POWER_TABLES:
+                power.add(_table(name, templates["hidden"], slews, None, values[name]))
     return cell, missing
 
 

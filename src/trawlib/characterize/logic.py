@@ -149,3 +149,23 @@ def when_text(state):
 
 def when_of_class(states):
     return "+".join(when_text(state) for state in states)
+
+
+def input_group_kind(when, function, inputs, pin):
+    """What an internal_power group of an input pin holds, by the states of its when.
+
+    trawlib writes the late input charge in the group without when and in groups whose when names states that
+    move the output, and hidden power in groups whose when names states that leave it still.
+    """
+    if when is None:
+        return "late"
+    condition = Function(when)
+    sensitizing, still = side_states(function, inputs, pin)
+    moving = [state for state, _ in sensitizing if condition.evaluate({**state, pin: 0})]
+    staying = [state for state, _ in still if condition.evaluate({**state, pin: 0})]
+    if moving and staying:
+        raise FunctionError(f"the when '{when}' of an input group of {pin} holds in states that move the output "
+                            "and in states that leave it still")
+    if not moving and not staying:
+        raise FunctionError(f"the when '{when}' of an input group of {pin} holds in no state")
+    return "late" if moving else "hidden"

@@ -2,7 +2,7 @@ import fnmatch
 import sys
 from pathlib import Path
 
-from trawlib.characterize.logic import Function, side_states, when_text
+from trawlib.characterize.logic import Function, FunctionError, input_group_kind, side_states, when_text
 from trawlib.checks.pending import pending_keys
 from trawlib.liberty import parse_file, unquote
 
@@ -31,6 +31,9 @@ def expected_items(cells):
                 if len(inputs) > 1:
                     items[f"{name}/{pin}/{when_text(state)}/timing"] = TIMING
                 items[f"{name}/{pin}/{when_text(state) or '-'}/power"] = POWER
+                # the Miller charge of the output's swing, beyond the late charge of the states that leave it still
+                if still:
+                    items[f"{name}/{pin}/{when_text(state)}/late"] = POWER
             for state, _ in still:
                 items[f"{name}/{pin}/{when_text(state)}/hidden"] = POWER
     return items
@@ -78,8 +81,11 @@ def _states(when, inputs, pin):
     return states
 
 
-def library_items(library, inputs_of):
-    """Items the written library carries, with the tables each one has."""
+def library_items(library, inputs_of, functions=None):
+    """Items the written library carries, with the tables each one has.
+
+    functions maps a cell to its function text; without it every input group with a when is hidden power.
+    """
     items = {}
 
     def add(key, tables):
@@ -115,8 +121,9 @@ def library_items(library, inputs_of):
                     if not states:
                         raise CompletenessError(f"{name}/{pin_name}: hidden power whose when '{unquote(when)}' "
                                                 "holds in no state")
+                    kind = _input_group_kind(functions, name, inputs, pin_name, unquote(when))
                     for state in states:
-                        add(f"{name}/{pin_name}/{state}/hidden", tables)
+                        add(f"{name}/{pin_name}/{state}/{kind}", tables)
                 continue
             for timing in pin.groups("timing"):
                 related = unquote(timing.attribute("related_pin") or "")
@@ -139,6 +146,16 @@ def library_items(library, inputs_of):
                 for state in states:
                     add(f"{name}/{related}/{state}/power", tables)
     return items
+
+
+def _input_group_kind(functions, name, inputs, pin, when):
+    """hidden or late, by the states of the when; hidden where the cell's function is not given."""
+    if functions is None or name not in functions:
+        return "hidden"
+    try:
+        return input_group_kind(when, Function(functions[name]), inputs, pin)
+    except FunctionError as error:
+        raise CompletenessError(f"{name}/{pin}: {error}") from None
 
 
 def pending_rows(path, config_name):
@@ -196,7 +213,8 @@ def main(args):
         print(f"error: {library_path}: no library", file=sys.stderr)
         return 1
     try:
-        written = library_items(parse_file(library_path), {name: inputs for name, (_, inputs) in cells.items()})
+        written = library_items(parse_file(library_path), {name: inputs for name, (_, inputs) in cells.items()},
+                                {name: function for name, (function, _) in cells.items()})
         arc_rows, pending_cells = pending_rows(args.pending, config.name)
     except CompletenessError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from trawlib.characterize import config as config_module
+from trawlib.characterize.logic import Function, FunctionError, input_group_kind
 from trawlib.checks import kit_leakage
 from trawlib.checks.unseen import UnseenError, read_tables
 from trawlib.liberty import LibertyError, parse_file, unquote
@@ -237,13 +238,27 @@ def power_groups(library, cell, where, late_charge=False):
         groups.append(PowerGroup(cell, owner, related, when, rise.kind, rise, fall))
 
     # no group without tables
+    group_of_cell = library.find("cell", cell)
+    function = Function(unquote(group_of_cell.find("pin", output).attribute("function") or '""'))
     written = sum(
-        1 for pin in library.find("cell", cell).groups("pin") for group in pin.groups("internal_power")
-        if not (late_charge and group.attribute("related_pin") is None and group.attribute("when") is None)
+        1 for pin in group_of_cell.groups("pin") for group in pin.groups("internal_power")
+        if not (late_charge and _late(group, pin, inputs, function))
     )
     if written != len(groups):
         raise KitPowerError(f"{where}: {cell} has {written} internal_power groups, {len(groups)} of them with tables")
     return groups, inputs, output
+
+
+def _late(group, pin, inputs, function):
+    """An input group that trawlib writes for the late input charge."""
+    if group.attribute("related_pin") is not None or unquote(pin.attribute("direction") or "") != "input":
+        return False
+    when = group.attribute("when")
+    try:
+        return input_group_kind(None if when is None else unquote(when), function, inputs,
+                                unquote(pin.args[0])) == "late"
+    except FunctionError as error:
+        raise KitPowerError(str(error)) from None
 
 
 def holding(groups, pair, state, where):

@@ -8,7 +8,8 @@ import numpy as np
 
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import KitError, subckt_ports
-from trawlib.characterize.model import INPUT_THRESHOLD
+from trawlib.characterize.logic import Function, FunctionError, input_group_kind
+from trawlib.characterize.model import INPUT_THRESHOLD, LATE_SHARE
 from trawlib.characterize.raw import RawError, read_raw
 from trawlib.liberty import LibertyError, parse_file, unquote
 from trawlib.spice.deck import dc_source, pwl_source, seconds, template, toggle_pairs
@@ -260,9 +261,13 @@ def _grid_arcs(raw, pin):
 
 
 def point_capacitance(record, direction, vdd):
-    """Capacitance of one raw edge in pF: the charge up to the delay threshold over the swing to it."""
+    """Capacitance of one raw edge in pF: the charge up to the delay threshold over the swing to it, and
+    LATE_SHARE of the way to the charge of the whole edge over the whole swing."""
     swing = (INPUT_THRESHOLD if direction == "rise" else 1 - INPUT_THRESHOLD) * vdd
-    return abs(record["edges"][direction]["input_charge_threshold_c"]) / swing * 1e12
+    edge = record["edges"][direction]
+    threshold = abs(edge["input_charge_threshold_c"]) / swing
+    whole = abs(edge["input_charge_c"]) / vdd
+    return (threshold + LATE_SHARE[direction] * (whole - threshold)) * 1e12
 
 
 def _aggregate(library_value, recomputed, what):
@@ -308,30 +313,84 @@ def capacitance_choice(cell, raw):
     return points, values
 
 
+def _late_groups(cell, raw, pin):
+    """The pin's late charge groups: the one without when, and those whose when names states that move the output."""
+    group = cell.find("pin", pin)
+    function = Function(unquote(output_pin(cell).attribute("function")))
+    plain, moving = [], []
+    for power in group.groups("internal_power"):
+        when = power.attribute("when")
+        try:
+            kind = input_group_kind(None if when is None else unquote(when), function, raw["inputs"], pin)
+        except FunctionError as error:
+            raise SecondError(str(error)) from None
+        if when is None:
+            plain.append(power)
+        elif kind == "late":
+            moving.append(power)
+    if len(plain) != 1:
+        raise SecondError(f"pin {pin} has {len(plain)} internal_power groups without when, not 1")
+    return plain[0], moving
+
+
+def _entry(group, slew, what):
+    slews, values, _ = table(group, "rise_power")
+    found = [index for index, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-5)]
+    if len(found) != 1:
+        raise SecondError(f"{what} has no entry at slew {slew:.6g} ns")
+    return float(values[found[0]])
+
+
 def late_choice(cell, raw):
     """The late input charge at the capacitance points, with the library's rise_capacitance in both figures.
 
-    The library's table at the grid's middle slew must be the median over the states and loads of the raw
-    points at that slew; the second simulation is compared with the raw records of its points.
+    The library's tables must be the medians of the raw points: with states that leave the output still, the
+    group without when at each hidden slew over those states, and each class of moving states at the grid's
+    middle slew the mean over its states of their medians over the loads; without such states, the group
+    without when at that slew over every state and load. The second simulation is compared with the raw
+    records of its points.
     """
     points, _ = capacitance_choice(cell, raw)
     pin, slew = points[0].pin, points[0].slew
-    group = cell.find("pin", pin)
-    rise_capacitance = float(unquote(group.attribute("rise_capacitance")))
-    groups = [power for power in group.groups("internal_power") if power.attribute("when") is None]
-    if len(groups) != 1:
-        raise SecondError(f"pin {pin} has {len(groups)} internal_power groups without when, not 1")
-    slews, rise, _ = table(groups[0], "rise_power")
-    found = [index for index, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-5)]
-    if len(found) != 1:
-        raise SecondError(f"the late charge of {pin} has no entry at slew {slew:.6g} ns")
+    grid = raw["pins"][pin]
+    rise_capacitance = float(unquote(cell.find("pin", pin).attribute("rise_capacitance")))
+    plain, moving = _late_groups(cell, raw, pin)
     vdd = raw["vdd"]
 
     def late(record):
-        return vdd * abs(record["edges"]["rise"]["input_charge_c"]) * 1e12 - rise_capacitance * vdd**2
+        try:
+            return vdd * abs(record["edges"]["rise"]["input_charge_c"]) * 1e12 - rise_capacitance * vdd**2
+        except KeyError as error:
+            raise SecondError(f"a raw point of {pin} has no {error}") from None
 
     at_slew = [record for record in _grid_arcs(raw, pin) if math.isclose(record["slew_ns"], slew, rel_tol=1e-9)]
-    _aggregate(float(rise[found[0]]), float(np.median([late(record) for record in at_slew])), "late rise_power")
+    if not grid["still"]:
+        if moving:
+            raise SecondError(f"pin {pin} moves the output in every state but has late charge groups with a when")
+        _aggregate(_entry(plain, slew, f"the late charge of {pin}"),
+                   float(np.median([late(record) for record in at_slew])), "late rise_power")
+    else:
+        # states that leave the output still
+        for hidden_slew in grid["hidden_slews"]:
+            records = [raw_record(raw, "hidden", pin, side, hidden_slew, grid["hidden_load"])
+                       for side, _ in grid["still"]]
+            _aggregate(_entry(plain, hidden_slew, f"the late charge of {pin}"),
+                       float(np.median([late(record) for record in records])), "late rise_power without when")
+
+        # each class of moving states beyond it
+        slews, base, _ = table(plain, "rise_power")
+        beneath = float(np.interp(slew, slews, base))
+        covered = []
+        for power in moving:
+            states = [state for state, _ in grid["sensitizing"]
+                      if Function(unquote(power.attribute("when"))).evaluate({**state, pin: 0})]
+            medians = [float(np.median([late(record) for record in at_slew if record["side"] == state]))
+                       for state in states]
+            _aggregate(beneath + _entry(power, slew, f"the late charge of {pin} when {unquote(power.attribute('when'))}"),
+                       float(np.mean(medians)), f"late rise_power when {unquote(power.attribute('when'))}")
+            covered += states
+        if sorted(map(str, covered)) != sorted(str(state) for state, _ in grid["sensitizing"]):
+            raise SecondError(f"the late charge groups of {pin} do not cover each moving state once")
     chosen = [raw_record(raw, "arc", pin, point.side, slew, point.load) for point in points]
     return points, {"late_rise_power": float(np.median([late(record) for record in chosen]))}, rise_capacitance
 
@@ -371,8 +430,10 @@ def hidden_choice(cell, raw):
         group = cell.find("pin", pin)
         if group is None:
             raise SecondError(f"no pin {pin}")
-        # the group without when holds the late input charge
-        powers = [power for power in group.groups("internal_power") if power.attribute("when")]
+        # the late input charge is in the group without when and in those that hold while the output moves
+        function = Function(unquote(output_pin(cell).attribute("function")))
+        powers = [power for power in group.groups("internal_power") if power.attribute("when")
+                  and input_group_kind(unquote(power.attribute("when")), function, raw["inputs"], pin) == "hidden"]
         if not powers:
             continue
         power = powers[0]
@@ -513,6 +574,8 @@ def plans(cell, raw, deck):
                 fall_threshold=seconds(starts[3] + (1 - INPUT_THRESHOLD) * ramp),
                 rise_swing=f"{INPUT_THRESHOLD * deck.rail:.9g}",
                 fall_swing=f"{(1 - INPUT_THRESHOLD) * deck.rail:.9g}",
+                rise_share=f"{LATE_SHARE['rise']:.9g}",
+                fall_share=f"{LATE_SHARE['fall']:.9g}",
                 # the late charge takes the library's rise_capacitance, as the library does
                 late_capacitance=f"{(library_capacitance[0] if library_capacitance else 0.0) * 1e-12:.9g}",
             )

@@ -172,6 +172,22 @@ def _one(groups, state, what, cell, pin, edge, others):
     return found[0]
 
 
+def _late_groups(receivers, before, after):
+    """The late input charge groups of the receivers of a toggling net, in the state before the toggle.
+
+    The group without when holds in every state. A group with a when is late charge where the receiver's output
+    moves, and hidden power, which the receiver's own event counts, where it stays.
+    """
+    groups = []
+    for instance, entry, pin in receivers:
+        state = {name: before[net] for name, net in instance.pins.items() if name != entry.output.name}
+        output_net = instance.pins[entry.output.name]
+        moves = before[output_net] != after[output_net]
+        groups += [group for group in pin.groups
+                   if group.when is None or (moves and group.when.evaluate(state))]
+    return groups
+
+
 def _leakage_w(entry, state, units):
     """Leakage power in one state: the power sum's leakage with every input held at its level."""
     return cell_leakage(entry.cell, {pin: float(level) for pin, level in state.items()}) * (units.leakage or 0.0)
@@ -207,11 +223,11 @@ def event_sum(library, chain, vectors, cells, config):
     for net in description.outputs:
         for edge in EDGES:
             loads[net][edge] += float(study["last_load_ff"]) * femto_farads
-    # the late input charge of the pins on each net: their groups without when, which the net's driver supplies
-    late = {net: [] for net in description.nets}
+    # the input pins on each net, whose late input charge the net's driver supplies
+    receivers = {net: [] for net in description.nets}
     for instance, entry in zip(description.instances, entries):
         for pin in entry.cell.inputs():
-            late[instance.pins[pin.name]] += [group for group in pin.groups if group.when is None]
+            receivers[instance.pins[pin.name]].append((instance, entry, pin))
 
     # events of each toggle
     slews = {net: RAMP_SLEW * float(study["ramp_ns"]) * 1e-9 / units.time for net in description.inputs}
@@ -259,11 +275,15 @@ def event_sum(library, chain, vectors, cells, config):
                 # sources charge the primary inputs
                 if output == "rise":
                     switching = (load * units.capacitance * (entry.voltage * units.voltage) ** 2) / FEMTO
-                switching += sum(group.energy[output].at(output_slew, 0.0) for group in late[output_net]) * energy_fj
+                switching += sum(group.energy[output].at(output_slew, 0.0)
+                                 for group in _late_groups(receivers[output_net], before, after)) * energy_fj
 
-            # hidden power: the group with a when that holds; a group without when is the late charge, counted above
+            # hidden power: the group with a when that holds while the output stays; the groups without when, and
+            # those that hold while it moves, are the late charge, counted above
             input_pin = entry.cell.pins[pin]
             holding = [group for group in input_pin.groups if group.when is not None and group.when.evaluate(state)]
+            if output is not None:
+                holding = []
 
             if output is None and not holding:
                 raise EventError(f"cell {entry.name} pin {pin} {edge} with {_state_text(others)}: "

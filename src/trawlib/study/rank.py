@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from trawlib.liberty import parse_file
+from trawlib.characterize.logic import Function, input_group_kind
+from trawlib.liberty import parse_file, unquote
 from trawlib.liberty.edit import EditError, scale
 from trawlib.reporting import new_figure, provenance, save_figure, write_report
 
@@ -158,9 +159,23 @@ def rank(cells, vectors, measured, threshold=None, c=C, normalise=False):
 
 
 def _late_groups(cell):
-    """The late input charge of each input pin: its internal_power groups without when."""
-    return [group for pin in cell.groups("pin") for group in pin.groups(GROUP) if group.attribute("when") is None
-            and group.attribute("related_pin") is None]
+    """The late input charge of each input pin, its groups that input_group_kind names late."""
+    pins = cell.groups("pin")
+    inputs = [unquote(pin.args[0]) for pin in pins if unquote(pin.attribute("direction") or "") == "input"]
+    functions = [unquote(pin.attribute("function")) for pin in pins if pin.attribute("function") is not None]
+    if len(functions) != 1:
+        raise RankError(f"cell {unquote(cell.args[0])}: {len(functions)} output functions, the shift needs one")
+    function = Function(functions[0])
+    groups = []
+    for pin in pins:
+        name = unquote(pin.args[0])
+        if name not in inputs:
+            continue
+        for group in pin.groups(GROUP):
+            when = group.attribute("when")
+            if input_group_kind(None if when is None else unquote(when), function, inputs, name) == "late":
+                groups.append(group)
+    return groups
 
 
 def shifted_library(library, factors, chains):

@@ -67,6 +67,10 @@ library (complete_case) {
       internal_power () {
         rise_power (h) { values ("1"); }
         fall_power (h) { values ("0"); }
+      }      internal_power () {
+        when : "B";
+        rise_power (h) { values ("2"); }
+        fall_power (h) { values ("0"); }
       }
     }
     pin (B) {
@@ -80,6 +84,10 @@ library (complete_case) {
       }
       internal_power () {
         rise_power (h) { values ("1"); }
+        fall_power (h) { values ("0"); }
+      }      internal_power () {
+        when : "A";
+        rise_power (h) { values ("2"); }
         fall_power (h) { values ("0"); }
       }
     }
