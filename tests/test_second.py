@@ -264,7 +264,7 @@ def test_the_sample_cells_against_their_second_simulations(at_root, capsys):
     assert len(figures) == 29
     assert all(line.endswith("pass") for line in figures)
     for name in ("cell_rise", "fall_transition", "hidden rise_power", "rise_power", "fall_capacitance",
-                 "late rise_power"):
+                 "rising input energy"):
         assert any(f" {name} " in line for line in figures if line.startswith("sg13g2_nor2b_2"))
     # xnor2_1 B draws another charge with A low than with A high
     assert all("median of 2 states" in line for line in figures if " rise_capacitance " in line and "xnor2_1" in line)

@@ -45,7 +45,7 @@ DECKS = {
         (("rise_capacitance", "rise_capacitance"), ("fall_capacitance", "fall_capacitance")),
         "pF", 1e12,
     ),
-    "late": ("second_capacitance.sp", (("late rise_power", "late_rise_power"),), "pJ", 1e12),
+    "late": ("second_capacitance.sp", (("rising input energy", "input_rise_energy"),), "pJ", 1e12),
 }
 
 
@@ -342,7 +342,11 @@ def _entry(group, slew, what):
 
 
 def late_choice(cell, raw):
-    """The late input charge at the capacitance points, with the library's rise_capacitance in both figures.
+    """The energy of a rising input at the capacitance points, VDD times the charge that its source delivers.
+
+    The late rise_power is that energy less rise_capacitance times VDD^2, which near the whole swing's
+    capacitance leaves a small difference of two large figures; the second simulation therefore checks the
+    energy, and the library's late tables are held to the raw points.
 
     The library's tables must be the medians of the raw points: with states that leave the output still, the
     group without when at each hidden slew over those states, and each class of moving states at the grid's
@@ -392,7 +396,8 @@ def late_choice(cell, raw):
         if sorted(map(str, covered)) != sorted(str(state) for state, _ in grid["sensitizing"]):
             raise SecondError(f"the late charge groups of {pin} do not cover each moving state once")
     chosen = [raw_record(raw, "arc", pin, point.side, slew, point.load) for point in points]
-    return points, {"late_rise_power": float(np.median([late(record) for record in chosen]))}, rise_capacitance
+    energies = [late(record) + rise_capacitance * vdd**2 for record in chosen]
+    return points, {"input_rise_energy": float(np.median(energies))}
 
 
 def energy_choice(cell, raw):
@@ -562,7 +567,7 @@ def plans(cell, raw, deck):
         return point, values, fields
 
     def capacitance(choice):
-        points, values, *library_capacitance = choice(cell, raw)
+        points, values = choice(cell, raw)
         runs = []
         for point in points:
             fields = deck.fields(point)
@@ -576,8 +581,6 @@ def plans(cell, raw, deck):
                 fall_swing=f"{(1 - INPUT_THRESHOLD) * deck.rail:.9g}",
                 rise_share=f"{LATE_SHARE['rise']:.9g}",
                 fall_share=f"{LATE_SHARE['fall']:.9g}",
-                # the late charge takes the library's rise_capacitance, as the library does
-                late_capacitance=f"{(library_capacitance[0] if library_capacitance else 0.0) * 1e-12:.9g}",
             )
             runs.append(fields)
         # the figure on the library's side is that of the raw records of the points

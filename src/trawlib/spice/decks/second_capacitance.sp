@@ -22,11 +22,11 @@ ccharge charge 0 1f
 .meas tran charge_fall find v(charge) at={fall_start}
 .meas tran charge_fall_threshold find v(charge) at={fall_threshold}
 .meas tran charge_stop find v(charge) at={stop}
-* up to the delay threshold over the swing to it and a share of the way to the whole edge over the rail, and on
-* a rise the rest of the charge times the rail
+* up to the delay threshold over the swing to it and a share of the way to the whole edge over the rail, and
+* the whole charge of a rise times the rail
 .meas tran rise_threshold param='(charge_rise_threshold-charge_rise)*1e-15/{rise_swing}'
 .meas tran fall_threshold param='(charge_fall-charge_fall_threshold)*1e-15/{fall_swing}'
 .meas tran rise_capacitance param='rise_threshold+{rise_share}*((charge_fall-charge_rise)*1e-15/{rail}-rise_threshold)'
 .meas tran fall_capacitance param='fall_threshold+{fall_share}*((charge_fall-charge_stop)*1e-15/{rail}-fall_threshold)'
-.meas tran late_rise_power param='(charge_fall-charge_rise)*1e-15*{rail}-{late_capacitance}*{rail}*{rail}'
+.meas tran input_rise_energy param='(charge_fall-charge_rise)*1e-15*{rail}'
 .end
