@@ -464,5 +464,18 @@ or run that covers it.
      - Whole-swing capacitance loaded drivers with late charge: a fanout path
        through nor2b_2 A ran 13.6 % slow at tt.
      - high
-     - Capacitance up to the delay threshold, the rest as late input charge.
+     - Capacitance below the whole swing (S13), the rest as late input charge.
      - ``trawlib check paths --fanout``, three corners
+   * - S13
+     - Capacitance up to the threshold left transitions short: chains with
+       fanout on every net ran 23.7 % fast at ss.
+     - high
+     - Capacitance takes 0.9 (rise) or 0.45 (fall) of the later charge, a
+       compromise.
+     - Chains of ``trawlib check paths --fanout``
+   * - S14
+     - The late charge without ``when`` charged hidden toggles as sensitizing
+       ones, 4.2 fJ over at ff.
+     - high
+     - Still states without ``when``, each moving class with its own.
+     - Late-charge rows of ``trawlib check unseen``

@@ -148,11 +148,10 @@ toggle.
   only the group without ``when``, and that one is used.
 - When the output stays, the energy is the hidden power of the input pin, from
   its ``internal_power`` group whose ``when`` holds, ``rise_power`` for a
-  rising input and ``fall_power`` for a falling one. A hidden group that holds
-  while the output toggles would be added as well. In the written library none
-  does, as the hidden groups cover only the states in which the pin cannot
-  move the output. The input pin's group without ``when``, the late input
-  charge, is not taken here but with the net's switching energy below.
+  rising input and ``fall_power`` for a falling one. The input pin's group
+  without ``when``, and its groups that hold while the output toggles, are the
+  late input charge, which is not taken here but with the net's switching
+  energy below.
 - An event that finds no table, or finds two groups that hold, stops the sum
   with an error that names the cell, the pin, its edge and the levels of the
   other inputs. No event is ever given a zero.
@@ -166,12 +165,15 @@ of the timing group of that event, the one related to the toggling pin whose
 slew of the net's last event. The load of a net is the sum of the capacitances
 of the input pins on it, plus ``last_load_ff`` on the chain's output ``y``.
 The sum takes each pin's ``rise_capacitance`` for a rising net and its
-``fall_capacitance`` for a falling one. In the committed library the two differ by
-at most 6.7 % (a221oi_1 A1, 2.323 fF and 2.479 fF).
+``fall_capacitance`` for a falling one, which differ because the capacitance
+takes a larger share of the charge beyond the delay threshold on a rising input
+(inv_1 A at tt, 3.012 fF and 2.648 fF).
 
 Each rising edge of a net that a cell drives adds the net's capacitance times
 VDD squared, and the ``rise_power`` of the late input charge of each pin on
-the net at the net's slew. Together they are the charge that the supply
+the net at the net's slew, from the pin's group without ``when`` and from its
+groups whose ``when`` holds in the state of the pin's cell before the toggle
+where that cell's output toggles too. Together they are the charge that the supply
 delivers into the net (chapter "Characterisation", section "Input
 capacitance"). A falling edge adds the ``fall_power`` of the late input
 charge, which is zero in the written library, as the charge goes to ground.
@@ -221,8 +223,8 @@ energy per toggle, reads all tables at the greatest slew that propagation gives
 a net, and counts half of C times VDD squared for each toggle of a net. The
 event sum takes the group and edge of each event, the slew of that event and
 one C times VDD squared for each rising edge. Over the 24 vectors of each of the
-120 chains in ``reports/sg13g2_typ/chains.md``, OpenSTA's energy lies between
-15.6 % below and 21.1 % above the event sum, with a median distance of 1.9 %.
+120 chains in ``reports/sg13g2_typ/chains.md`` of commit 2bfdab2, OpenSTA's energy lies
+between 21.5 % below and 14.4 % above the event sum, with a median distance of 3.4 %.
 
 ``trawlib study report CONFIG [--chains N] [--report FILE] [--library LIB]``
 reads ngspice's energies from ``build/study/CONFIG/measured.json``, written by
@@ -259,18 +261,14 @@ in ce04137, ``reports/sg13g2_typ/chains.md`` covered the first 30 chains, measur
      - chain_014
 
 The report as it is now committed covers all 120 chains, measured by ``trawlib study
-simulate configs/sg13g2_typ.toml -j 4`` and reported at commit 4bdcd04, the first with the
-input capacitance up to the delay threshold and the late input charge. The report of
-commit 57e6479, with the capacitance of the whole swing, gave the event sum a median error
-of 0.81 % and a worst of +6.49 %, and OpenSTA 2.08 % and +23.40 %.
-
-OpenSTA's energies rose by 14.57 fJ a chain on average, because it charges the late input
-charge of the pins that the primary inputs drive, which ngspice's ideal sources supply and
-the measured energy leaves out. That charge, summed over the rising toggles of each
-chain's primary inputs at their 0.06 ns slew, comes to 14.34 fJ a chain on average and
-follows OpenSTA's rise chain by chain with a correlation of 0.96 (a script run on the
-committed library and both reports). The event sum leaves it out, as it leaves out the
-switching energy of those nets.
+simulate configs/sg13g2_typ.toml -j 8`` and reported at commit 2bfdab2. OpenSTA lies
+below ngspice on most chains, by 4.83 % on average. Beside the grouping of its power
+groups, it charges the late input charge of the pins that the primary inputs drive,
+which ngspice's ideal sources supply and the measured energy leaves out, and that
+charge is negative in the states that leave a pin's output still (chapter
+"Characterisation", section "Input capacitance"). How much of the difference each of
+these takes has not been measured apart for this library. The event sum leaves the
+primary inputs' late charge out, as it leaves out the switching energy of those nets.
 
 .. list-table::
    :header-rows: 1
@@ -281,13 +279,13 @@ switching energy of those nets.
      - Worst error
      - Worst chain
    * - Event sum
-     - 0.85 %
-     - +6.17 %
-     - chain_063
+     - 0.71 %
+     - −6.88 %
+     - chain_035
    * - OpenSTA
-     - 4.53 %
-     - +37.49 %
-     - chain_065
+     - 4.49 %
+     - −23.93 %
+     - chain_105
 
 
 Timed paths
@@ -329,9 +327,8 @@ stops a run after ``max_time_points`` (200000) time points, and a stopped run fa
 The largest time step is 5 ps, or ``--step`` in ps, and ngspice's truncation error
 control takes smaller steps over the edges.
 
-In the CI run of commit 6d33d7b all 40 rows of the first 20 chains passed. The worst
-difference was 6.939 %, on chain_005 with a rising input. With the capacitance of the
-whole swing, in the CI run of commit 21cf3c2, it was 7.95 %, on chain_002 with a falling
+Run by ``trawlib check paths configs/sg13g2_typ.toml -j 8`` at commit 2bfdab2, all 40 rows
+of the first 20 chains pass. The worst difference is 6.200 %, on chain_002 with a falling
 input.
 
 The gate takes OpenSTA's max path, the path ``report_checks`` reports by default. The
@@ -361,69 +358,125 @@ for a falling input. Everything else is done as for the chains above, with one
 worker a path and transition. The configs of the three sg13g2 corners hold the section,
 and ``make checks`` runs the check on each of their libraries.
 
-A chain's pin sees one driver and no fanout, and the chains' 0.06 ns input is faster than
-most nets, so the chains left unseen a capacitance that a driver's delay does not see
-(chapter "Characterisation", section "Input capacitance").
-
-The report gives the energy of one cycle beside the delays, and does not gate it.
-ngspice's energy is what its power supplies deliver over the run, plus what the path
-input's source delivers over its rise. OpenSTA's is ``report_power`` over a VCD of the
-same cycle, read with ``read_vcd``, plus the switching energy of the input net, the
-driver's input capacitance times VDD². OpenSTA gives a net that a port drives no
-switching energy, while the late input charge of the driver's pin is in its tables, so
-this keeps both sides counting the whole charge of the input net.
-
-The table gives ``reports/NAME/fanout_paths.md``, written by ``make reports`` at commit
-4bdcd04, beside the same check on the libraries of commit 751121f, whose capacitance was
-the charge of the whole swing. Errors are OpenSTA's delay less ngspice's, over ngspice's,
-and the energy errors are of the rising input's row, one a path.
+The same command times the chains of ``study/fanout_chains.toml``, whose every net drives
+several pins. The driver of ``[fanout_paths]`` takes the input port and drives the first of
+a series of equal stages. Every stage output, the last one included, also drives the
+input of its receivers, with their other inputs held, and carries its wire, and the path
+ends at the last stage output. The file holds three chains and their own input
+transitions (0.05 ns and 0.5 ns).
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 26 26 26
+   :widths: 24 30 30 16
+
+   * - Chain
+     - Stages after the driver
+     - Receivers on every net
+     - Wire a net
+   * - ``inv_1_fanout_four``
+     - six inv_1 through A
+     - A of three inv_1
+     - none
+   * - ``inv_1_fanout_two``
+     - eight inv_1 through A
+     - A of one inv_1
+     - 1 fF
+   * - ``nand3_1_fanout_two``
+     - six nand3_1 through A, B and C high
+     - B of one nand3_1, A and C high
+     - none
+
+OpenSTA sets the wire on each net with ``set_load``. ngspice drives one full cycle before
+the measured rise and fall, and its largest step is 1 ps. The chains pass within the same
+``bound_pct`` on both input edges. The two-stage paths hold one driver and one receiving
+pin each, so only one of their nets carries an edge shaped by receiving cells, and their
+last net needs only the charge up to the delay threshold. The chains need the transition
+of nets full of receiving pins. Between them they fix the share of the later charge that
+the input capacitance takes (chapter "Characterisation", section "Input capacitance").
+
+The report gives the energy of one cycle of each two-stage path beside the delays, and
+does not gate it. ngspice's energy is what its power supplies deliver over the run, plus
+what the path input's source delivers over its rise. OpenSTA's is ``report_power`` over a
+VCD of the same cycle, read with ``read_vcd``, plus the switching energy of the input net,
+the driver's input capacitance times VDD². OpenSTA gives a net that a port drives no
+switching energy, while the late input charge of the driver's pin is in its tables, so
+this keeps both sides counting the whole charge of the input net.
+
+The tables give ``reports/NAME/fanout_paths.md``, written at commit 2bfdab2 by the
+commands of ``make reports``. Errors are OpenSTA's delay less ngspice's, over ngspice's,
+and the energy errors are of the rising input's row, one a path. No row misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 36 34
 
    * - Corner
      - Transition
-     - Delay error, 751121f
-     - Delay error, 4bdcd04
-     - Energy error, 4bdcd04
+     - Delay error, two-stage paths
+     - Energy error, two-stage paths
    * - tt
      - 0.1 ns
-     - +3.35 % to +12.50 %, 7 of 34 miss
-     - −4.69 % to +0.44 %
-     - −1.26 % to +6.74 %
+     - +0.19 % to +9.22 %
+     - −0.87 % to +6.66 %
    * - tt
      - 0.5 ns
-     - +3.88 % to +13.61 %, 11 of 34 miss
-     - −3.07 % to +1.20 %
-     - +0.07 % to +8.19 %
+     - +0.27 % to +8.91 %
+     - −0.18 % to +8.05 %
    * - ss
      - 0.1 ns
-     - +1.91 % to +11.75 %, 6 of 34 miss
-     - −7.68 % to −0.06 %
-     - −1.04 % to +6.98 %
+     - −0.11 % to +9.22 %
+     - −0.61 % to +7.03 %
    * - ss
      - 0.5 ns
-     - +4.11 % to +13.01 %, 11 of 34 miss
-     - −3.30 % to +1.12 %
-     - −0.27 % to +7.41 %
+     - +0.75 % to +8.94 %
+     - −0.21 % to +7.41 %
    * - ff
      - 0.1 ns
-     - +3.55 % to +12.45 %, 9 of 34 miss
-     - −3.34 % to +0.64 %
-     - −1.58 % to +5.60 %
+     - +0.47 % to +9.14 %
+     - −1.13 % to +5.97 %
    * - ff
      - 0.5 ns
-     - +3.32 % to +13.55 %, 13 of 34 miss
-     - −4.04 % to +1.63 %
-     - −0.35 % to +10.31 %
+     - 0.00 % to +9.40 %
+     - −0.73 % to +10.41 %
 
-The worst delay at each corner is that of buf_8 A with a falling input. On the libraries
-of 751121f the energy errors ran from −0.86 % to +10.65 %, so the late input charge
-keeps OpenSTA's energy of the paths where it was. Energy errors above 5 % come on the
-paths through xnor2_1 at every corner, through a221oi_1 C1 at tt and ff, and through
-nand3_1 and three more a221oi_1 inputs at ff with 0.5 ns. Each corner's 34 runs took 6 s
-to 7 s on eight processors.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner and transition
+     - ``inv_1_fanout_four``
+     - ``inv_1_fanout_two``
+     - ``nand3_1_fanout_two``
+   * - tt, 0.05 ns
+     - −9.09 % to −8.91 %
+     - −6.37 % to −6.24 %
+     - −1.44 % to −1.31 %
+   * - tt, 0.5 ns
+     - −5.88 % to −4.79 %
+     - −3.09 % to −2.43 %
+     - 0.00 % to +1.12 %
+   * - ss, 0.05 ns
+     - −9.67 % to −9.66 %
+     - −7.52 % to −7.21 %
+     - −2.15 % to −2.08 %
+   * - ss, 0.5 ns
+     - −6.69 % to −5.77 %
+     - −4.22 % to −3.51 %
+     - −0.66 % to +0.27 %
+   * - ff, 0.05 ns
+     - −8.65 % to −8.34 %
+     - −6.08 % to −5.92 %
+     - −0.59 % to −0.09 %
+   * - ff, 0.5 ns
+     - −5.02 % to −4.15 %
+     - −2.90 % to −2.20 %
+     - +1.08 % to +2.72 %
+
+The two-stage paths are slow and the chains fast, and the worst of each comes close to
+the bound: a221oi_1 C1 at 0.1 ns with a rising input, +9.22 % at tt and ss, nand3_1 A at
+ff and 0.5 ns with a falling input, +9.40 %, and the fanout-four chain at ss and 0.05 ns,
+−9.67 %. Energy errors above 5 % come on the paths through xnor2_1 and a221oi_1 C1 at
+every corner, and at ff with 0.5 ns through a221oi_1 B1 and B2 and nand3_1 B and C.
 
 ``trawlib study rank CONFIG [--library LIB] [--ci] [--report FILE]`` ranks the seven cell
 kinds by how much each one's energy in the library departs from ngspice, with the method of
@@ -474,12 +527,9 @@ seeded by ``[study] seed``, ranks, and takes Spearman's correlation between the 
 and the factors. Its 20 draws give a median and a worst correlation, which are reported
 and not checked.
 
-The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit 4bdcd04
+The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit 2bfdab2
 by ``trawlib study rank configs/sg13g2_typ.toml`` on all 120 chains, with the energies of
-``trawlib study simulate configs/sg13g2_typ.toml -j 4``. The input capacitance up to the
-threshold and the late input charge moved the threshold from 1.781 fJ to 1.663 fJ. In
-the report of commit 9cd3b24, before them, the order was buf_8, mux2_1, nand3_1, inv_1,
-xnor2_1, nor2b_2 and a221oi_1, with inv_1 at +0.0007 and xnor2_1 at −0.0002.
+``trawlib study simulate configs/sg13g2_typ.toml -j 8``. The threshold is −1.919 fJ.
 
 .. list-table::
    :header-rows: 1
@@ -490,29 +540,28 @@ xnor2_1, nor2b_2 and a221oi_1, with inv_1 at +0.0007 and xnor2_1 at −0.0002.
      - Weight (1/fJ)
    * - 1
      - ``buf_8``
-     - +0.0045
+     - +0.0063
    * - 2
-     - ``mux2_1``
-     - +0.0002
+     - ``inv_1``
+     - +0.0054
    * - 3
-     - ``nand3_1``
-     - −0.0007
+     - ``mux2_1``
+     - +0.0029
    * - 4
      - ``xnor2_1``
-     - −0.0012
+     - −0.0006
    * - 5
-     - ``inv_1``
-     - −0.0054
+     - ``nand3_1``
+     - −0.0017
    * - 6
-     - ``nor2b_2``
-     - −0.0058
-   * - 7
      - ``a221oi_1``
-     - −0.0133
+     - −0.0028
+   * - 7
+     - ``nor2b_2``
+     - −0.0061
 
-At a tenth of C the report ranks buf_8, nand3_1, mux2_1, xnor2_1, nor2b_2, inv_1 and
-a221oi_1, and at ten times C buf_8, mux2_1, xnor2_1, nand3_1, inv_1, nor2b_2 and a221oi_1.
-The event sum's errors are small, with a median of 0.85 %
+At a tenth of C and at ten times C the report ranks the kinds in the same order. The
+event sum's errors are small, with a median of 0.71 %
 over the 120 chains (``reports/sg13g2_typ/chains.md``), so the baseline weights rest on
 little. Every shifted cell ranks first at 1.25, alone and on top of the systematic shift.
 The table gives the rank of each shifted cell at each factor of the ladder.
@@ -530,13 +579,13 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - 1.5
      - Ranked first from
    * - ``a221oi_1``
-     - 7
-     - 4
+     - 3
      - 1
      - 1
      - 1
      - 1
-     - 1.1
+     - 1
+     - 1.05
    * - ``mux2_1``
      - 1
      - 1
@@ -554,21 +603,21 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - 1
      - 1.02
    * - ``nor2b_2``
-     - 3
      - 1
      - 1
      - 1
      - 1
      - 1
-     - 1.05
+     - 1
+     - 1.02
    * - ``nand3_1``
-     - 3
      - 1
      - 1
      - 1
      - 1
      - 1
-     - 1.05
+     - 1
+     - 1.02
    * - ``buf_8``
      - 1
      - 1
@@ -578,9 +627,9 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - 1
      - 1.02
 
-``sg13g2_a221oi_1``, last in the baseline, ranks first only from 1.1 and is 4th at 1.05,
-so it has the least room. The Spearman correlation of the random study has a median of
-0.857 and is 0.571 at worst.
+``sg13g2_a221oi_1`` ranks first only from 1.05 and is 3rd at 1.02, so it has the least
+room. The Spearman correlation of the random study has a median of 0.911 and is 0.429 at
+worst.
 
 ``make test`` runs the ``--ci`` command after the chain study of CI size. A test of
 ``tests/test_ranking.py`` reads ``ranking_ci.json`` for each of the six cells and requires

@@ -1,6 +1,6 @@
 # Power tables against the kit
 
-Made by `trawlib check kit configs/sg13g2_slow.toml --report reports/sg13g2_slow/kit_power.md --leakage-report reports/sg13g2_slow/kit_leakage.md` at commit 4bdcd04.
+Made by `trawlib check kit configs/sg13g2_slow.toml --report reports/sg13g2_slow/kit_power.md --leakage-report reports/sg13g2_slow/kit_leakage.md` at commit 2bfdab2.
 
 Library `build/lib/trawlib_sg13g2_slow_1p08V_125C.lib` against the shipped tables in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each internal_power group of our library stands for the side-input states where its `when` holds, or without a `when` the states where its related pin switches the output (hidden power, where it does not). The group without `when` of each of our inputs, the late input charge, is left out: it holds the share of a rising input's charge that our pin capacitance, taken up to the delay threshold, leaves to the driver, and the kit's pin capacitance splits that charge otherwise. Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit table, with our value looked up in our table. A state that meets the same kit groups as another state of the group adds no points of its own, because both values are then the same.
 

@@ -1,24 +1,24 @@
 # Importance ranking of the cell kinds by energy, sg13g2_typ
 
-Made by `trawlib study rank configs/sg13g2_typ.toml --report reports/sg13g2_typ/ranking.md` at commit 4bdcd04.
+Made by `trawlib study rank configs/sg13g2_typ.toml --report reports/sg13g2_typ/ranking.md` at commit 2bfdab2.
 
-The first 120 chains of the committed list of 120. Each chain is a vector of the event sum's energy of each of the 7 cell kinds over its vectors, from build/lib/trawlib_sg13g2_typ_1p20V_25C.lib. The measured energies are ngspice's, made by `trawlib study simulate configs/sg13g2_typ.toml -j 4`. For each chain y is the predicted minus the measured energy. The threshold is the median of y, chains with y at most the threshold are labelled -1 and the others +1. A linear SVM (scikit-learn SVC with a linear kernel, C = 0.001 per fJ squared) separates the labels on the vectors in fJ, neither centred nor scaled, and the kinds are ranked by their weights, the largest first. The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5, with chain energy in place of path delay.
+The first 120 chains of the committed list of 120. Each chain is a vector of the event sum's energy of each of the 7 cell kinds over its vectors, from build/lib/trawlib_sg13g2_typ_1p20V_25C.lib. The measured energies are ngspice's, made by `trawlib study simulate configs/sg13g2_typ.toml -j 8`. For each chain y is the predicted minus the measured energy. The threshold is the median of y, chains with y at most the threshold are labelled -1 and the others +1. A linear SVM (scikit-learn SVC with a linear kernel, C = 0.001 per fJ squared) separates the labels on the vectors in fJ, neither centred nor scaled, and the kinds are ranked by their weights, the largest first. The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5, with chain energy in place of path delay.
 
 ## Baseline
 
-The threshold is 1.663 fJ, with 60 chains labelled -1 and 60 labelled +1. The normalised run divides each kind's entries by its mean energy over the chains that hold it.
+The threshold is -1.919 fJ, with 60 chains labelled -1 and 60 labelled +1. The normalised run divides each kind's entries by its mean energy over the chains that hold it.
 
 | rank | cell | weight (1/fJ) | normalised run | weight | mean energy fJ |
 |---|---|---|---|---|---|
-| 1 | buf_8 | +0.004546 | buf_8 | +0.0323 | 321.81 |
-| 2 | mux2_1 | +0.0001719 | nand3_1 | +0.00655 | 37.89 |
-| 3 | nand3_1 | -0.0006916 | mux2_1 | +0.00184 | 111.94 |
-| 4 | xnor2_1 | -0.001229 | xnor2_1 | -0.0006171 | 115.85 |
-| 5 | inv_1 | -0.005363 | inv_1 | -0.00207 | 51.47 |
-| 6 | nor2b_2 | -0.005798 | nor2b_2 | -0.007499 | 91.54 |
-| 7 | a221oi_1 | -0.01325 | a221oi_1 | -0.01168 | 55.64 |
+| 1 | buf_8 | +0.006321 | buf_8 | +0.03521 | 320.33 |
+| 2 | inv_1 | +0.005446 | inv_1 | +0.0183 | 50.48 |
+| 3 | mux2_1 | +0.002889 | mux2_1 | +0.007596 | 110.97 |
+| 4 | xnor2_1 | -0.0006048 | a221oi_1 | +0.001797 | 54.61 |
+| 5 | nand3_1 | -0.001696 | xnor2_1 | +0.0004778 | 113.28 |
+| 6 | a221oi_1 | -0.002807 | nand3_1 | -0.005873 | 37.27 |
+| 7 | nor2b_2 | -0.006104 | nor2b_2 | -0.01454 | 90.14 |
 
-At C = 0.0001 the ranking is buf_8, nand3_1, mux2_1, xnor2_1, nor2b_2, inv_1, a221oi_1 and at C = 0.01 the ranking is buf_8, mux2_1, xnor2_1, nand3_1, inv_1, nor2b_2, a221oi_1.
+At C = 0.0001 the ranking is buf_8, inv_1, mux2_1, xnor2_1, nand3_1, a221oi_1, nor2b_2 and at C = 0.01 the ranking is buf_8, inv_1, mux2_1, xnor2_1, nand3_1, a221oi_1, nor2b_2.
 
 ![baseline weights](ranking_weights.png)
 
@@ -28,11 +28,11 @@ For each cell a copy of the library has that cell's `rise_power` and `fall_power
 
 | cell | 1.02 | 1.05 | 1.1 | 1.15 | 1.25 | 1.5 | smallest factor ranked first | normalised run at 1.25 |
 |---|---|---|---|---|---|---|---|---|
-| a221oi_1 | 7 | 4 | 1 | 1 | 1 | 1 | 1.1 | 1 |
+| a221oi_1 | 3 | 1 | 1 | 1 | 1 | 1 | 1.05 | 1 |
 | mux2_1 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
 | xnor2_1 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
-| nor2b_2 | 3 | 1 | 1 | 1 | 1 | 1 | 1.05 | 1 |
-| nand3_1 | 3 | 1 | 1 | 1 | 1 | 1 | 1.05 | 1 |
+| nor2b_2 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
+| nand3_1 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
 | buf_8 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
 
 ![rank of each shifted cell against the factor](ranking_shift.png)
@@ -43,39 +43,39 @@ As in section 5.4 of the paper, every cell's tables are multiplied by 1.1 and on
 
 | cell | rank | ranking |
 |---|---|---|
-| a221oi_1 | 1 | a221oi_1, buf_8, inv_1, xnor2_1, mux2_1, nor2b_2, nand3_1 |
-| mux2_1 | 1 | mux2_1, buf_8, nand3_1, nor2b_2, a221oi_1, xnor2_1, inv_1 |
-| xnor2_1 | 1 | xnor2_1, buf_8, inv_1, mux2_1, nand3_1, nor2b_2, a221oi_1 |
-| nor2b_2 | 1 | nor2b_2, buf_8, mux2_1, inv_1, xnor2_1, nand3_1, a221oi_1 |
-| nand3_1 | 1 | nand3_1, buf_8, mux2_1, nor2b_2, a221oi_1, inv_1, xnor2_1 |
-| buf_8 | 1 | buf_8, inv_1, mux2_1, nor2b_2, xnor2_1, nand3_1, a221oi_1 |
+| a221oi_1 | 1 | a221oi_1, buf_8, inv_1, mux2_1, nor2b_2, xnor2_1, nand3_1 |
+| mux2_1 | 1 | mux2_1, a221oi_1, buf_8, inv_1, xnor2_1, nor2b_2, nand3_1 |
+| xnor2_1 | 1 | xnor2_1, buf_8, mux2_1, nand3_1, nor2b_2, inv_1, a221oi_1 |
+| nor2b_2 | 1 | nor2b_2, buf_8, mux2_1, inv_1, xnor2_1, a221oi_1, nand3_1 |
+| nand3_1 | 1 | nand3_1, buf_8, inv_1, mux2_1, xnor2_1, nor2b_2, a221oi_1 |
+| buf_8 | 1 | buf_8, inv_1, mux2_1, xnor2_1, nand3_1, nor2b_2, a221oi_1 |
 
 ## Random factors
 
-As in section 5.3 of the paper, each of the 7 cells gets a factor drawn from N(1, 0.2) with numpy's default generator seeded by 20261220, all cells of a draw in one copy of the library. Over 20 draws the Spearman correlation between the weights and the factors has a median of 0.857 and is 0.571 at worst. It is a reported figure, not a gate.
+As in section 5.3 of the paper, each of the 7 cells gets a factor drawn from N(1, 0.2) with numpy's default generator seeded by 20261220, all cells of a draw in one copy of the library. Over 20 draws the Spearman correlation between the weights and the factors has a median of 0.911 and is 0.429 at worst. It is a reported figure, not a gate.
 
 | draw | Spearman | largest factor | ranked first |
 |---|---|---|---|
-| 1 | 1.000 | nor2b_2 (1.182) | nor2b_2 |
-| 2 | 0.893 | inv_1 (1.289) | nand3_1 |
-| 3 | 0.857 | buf_8 (1.023) | buf_8 |
+| 1 | 0.964 | nor2b_2 (1.182) | nor2b_2 |
+| 2 | 0.964 | inv_1 (1.289) | inv_1 |
+| 3 | 0.679 | buf_8 (1.023) | buf_8 |
 | 4 | 0.679 | xnor2_1 (1.035) | xnor2_1 |
-| 5 | 0.750 | nand3_1 (1.435) | nand3_1 |
-| 6 | 0.964 | buf_8 (1.158) | buf_8 |
+| 5 | 0.786 | nand3_1 (1.435) | nand3_1 |
+| 6 | 0.893 | buf_8 (1.158) | nand3_1 |
 | 7 | 0.964 | xnor2_1 (1.343) | mux2_1 |
-| 8 | 0.750 | inv_1 (1.162) | buf_8 |
-| 9 | 0.929 | a221oi_1 (1.489) | a221oi_1 |
-| 10 | 0.607 | inv_1 (1.115) | xnor2_1 |
-| 11 | 0.893 | mux2_1 (1.078) | mux2_1 |
-| 12 | 0.750 | mux2_1 (1.234) | mux2_1 |
-| 13 | 0.893 | inv_1 (1.034) | buf_8 |
+| 8 | 0.714 | inv_1 (1.162) | buf_8 |
+| 9 | 0.750 | a221oi_1 (1.489) | a221oi_1 |
+| 10 | 0.964 | inv_1 (1.115) | xnor2_1 |
+| 11 | 0.964 | mux2_1 (1.078) | mux2_1 |
+| 12 | 0.857 | mux2_1 (1.234) | mux2_1 |
+| 13 | 1.000 | inv_1 (1.034) | inv_1 |
 | 14 | 0.964 | nor2b_2 (1.259) | nor2b_2 |
-| 15 | 0.571 | mux2_1 (1.007) | nand3_1 |
-| 16 | 0.929 | inv_1 (1.356) | mux2_1 |
-| 17 | 0.786 | a221oi_1 (1.161) | a221oi_1 |
-| 18 | 0.857 | nand3_1 (1.088) | nor2b_2 |
-| 19 | 0.607 | nand3_1 (1.271) | buf_8 |
-| 20 | 0.857 | a221oi_1 (1.472) | a221oi_1 |
+| 15 | 0.964 | mux2_1 (1.007) | mux2_1 |
+| 16 | 0.964 | inv_1 (1.356) | inv_1 |
+| 17 | 0.857 | a221oi_1 (1.161) | a221oi_1 |
+| 18 | 0.929 | nand3_1 (1.088) | inv_1 |
+| 19 | 0.429 | nand3_1 (1.271) | buf_8 |
+| 20 | 0.750 | a221oi_1 (1.472) | a221oi_1 |
 
 ![weight against factor](ranking_random.png)
 

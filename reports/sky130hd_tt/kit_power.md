@@ -1,6 +1,6 @@
 # Power tables against the kit
 
-Made by `trawlib check kit configs/sky130hd_tt.toml --report reports/sky130hd_tt/kit_power.md --leakage-report reports/sky130hd_tt/kit_leakage.md` at commit 4bdcd04.
+Made by `trawlib check kit configs/sky130hd_tt.toml --report reports/sky130hd_tt/kit_power.md --leakage-report reports/sky130hd_tt/kit_leakage.md` at commit 2bfdab2.
 
 Library `build/lib/trawlib_sky130hd_tt_1p80V_25C.lib` against the shipped tables in `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__xnor2_1. Each internal_power group of our library stands for the side-input states where its `when` holds, or without a `when` the states where its related pin switches the output (hidden power, where it does not). The group without `when` of each of our inputs, the late input charge, is left out: it holds the share of a rising input's charge that our pin capacitance, taken up to the delay threshold, leaves to the driver, and the kit's pin capacitance splits that charge otherwise. Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit table, with our value looked up in our table. A state that meets the same kit groups as another state of the group adds no points of its own, because both values are then the same.
 
