@@ -15,6 +15,19 @@ LIBRARIES = ("sg13g2_typ", "sky130hd_tt")
 CORNER_LIBRARIES = ("sg13g2_slow", "sg13g2_fast")
 
 
+# the committed typical library and its config, where a test module does not name its own
+@pytest.fixture(scope="module")
+def cells():
+    from trawlib.power.simulate import library_cells
+
+    return library_cells(LIBRARY)
+
+
+@pytest.fixture(scope="module")
+def config():
+    return config_module.load(ROOT / "configs" / "sg13g2_typ.toml")
+
+
 def committed(name):
     """The committed library of a config, and its cells by their name less the kit's prefix."""
     config = config_module.load(ROOT / "configs" / f"{name}.toml")

@@ -6,7 +6,6 @@ import pytest
 
 from conftest import LIBRARY, ROOT
 from trawlib.characterize import config as config_module
-from trawlib.power.simulate import library_cells
 from trawlib.spice.deck import seconds
 from trawlib.study import fanout_paths, timed_paths
 from trawlib.study.chains import Chain, ChainError, Receiver, Stage, check_chain, netlist, spice_lines, verilog
@@ -16,16 +15,6 @@ from trawlib.study.timed_paths import Setting, TimedPathError, deck_text, sensit
 CONFIG = ROOT / "configs" / "sg13g2_typ.toml"
 CASES = ROOT / "tests" / "cases" / "fanout_chains"
 PORTS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_nand3_1": ["Y", "A", "B", "C", "VDD", "VSS"]}
-
-
-@pytest.fixture(scope="module")
-def cells():
-    return library_cells(LIBRARY)
-
-
-@pytest.fixture(scope="module")
-def config():
-    return config_module.load(CONFIG)
 
 
 @pytest.fixture(scope="module")

@@ -6,17 +6,12 @@ import sys
 
 import pytest
 
-from conftest import LIBRARY, ROOT, committed
+from conftest import ROOT, committed
 from trawlib.power.netlist import NetlistError, read_netlist
 from trawlib.power.simulate import Simulator, VectorError, library_cells, read_vectors, simulate
 
 CASES = ROOT / "tests" / "cases" / "power"
 BAD = CASES / "bad"
-
-
-@pytest.fixture(scope="module")
-def cells():
-    return library_cells(LIBRARY)
 
 
 @functools.cache

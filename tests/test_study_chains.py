@@ -6,10 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from trawlib.characterize import config as config_module
 from trawlib.characterize.worker import fine_step
 from trawlib.power.netlist import read_netlist
-from trawlib.power.simulate import library_cells
 from trawlib.spice.deck import seconds
 from trawlib.spice.program import read_measures, run_deck
 from trawlib.study import simulate
@@ -25,16 +23,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "configs/sg13g2_typ.toml"
 CASES = ROOT / "tests/cases/study"
 LIST = ROOT / "study/sg13g2_typ"
-
-
-@pytest.fixture(scope="module")
-def cells():
-    return library_cells(LIBRARY)
-
-
-@pytest.fixture(scope="module")
-def config():
-    return config_module.load(CONFIG)
 
 
 @pytest.fixture(scope="module")

@@ -19,11 +19,6 @@ from trawlib.study.timed_paths import (
 CONFIG = ROOT / "configs" / "sg13g2_typ.toml"
 
 
-@pytest.fixture(scope="module")
-def cells():
-    return library_cells(LIBRARY)
-
-
 def chain_of(*stages):
     first, *rest = stages
     return Chain("chain_900", (Stage(first, None), *(Stage(*stage.split(":")) for stage in rest)))

@@ -140,15 +140,19 @@ def _check_held(where, cell, pin, held):
         raise ChainError(f"{where}: inputs {', '.join(missing)} of {cell.name} are neither driven nor held")
 
 
+def _one_output_cell(where, cells, name):
+    cell = cells.get(name)
+    if cell is None:
+        raise ChainError(f"{where}: cell {name} is not in the library")
+    if len(cell.outputs) != 1:
+        raise ChainError(f"{where}: cell {name} has {len(cell.outputs)} combinational outputs, the study needs one")
+    return cell
+
+
 def check_chain(chain, cells):
     """A chain whose cells are in the library, with one output each, valid driven pins, held inputs and receivers."""
     for k, stage in enumerate(chain.stages):
-        cell = cells.get(stage.cell)
-        if cell is None:
-            raise ChainError(f"{_where(chain)}: {chain.name} stage {k}: cell {stage.cell} is not in the library")
-        if len(cell.outputs) != 1:
-            raise ChainError(f"{_where(chain)}: {chain.name} stage {k}: cell {stage.cell} has "
-                             f"{len(cell.outputs)} combinational outputs, the study needs one")
+        cell = _one_output_cell(f"{_where(chain)}: {chain.name} stage {k}", cells, stage.cell)
         if k == 0 and stage.driven is not None:
             raise ChainError(f"{_where(chain)}: {chain.name}: the first stage has no driven pin")
         if k > 0 and stage.driven not in cell.inputs:
@@ -168,12 +172,7 @@ def check_chain(chain, cells):
                 or not (math.isfinite(stage.wire_ff) and stage.wire_ff >= 0):
             raise ChainError(f"{where}: wire of {stage.wire_ff!r} fF is not a capacitance")
         for j, receiver in enumerate(stage.receivers):
-            load = cells.get(receiver.cell)
-            if load is None:
-                raise ChainError(f"{where} receiver {j}: cell {receiver.cell} is not in the library")
-            if len(load.outputs) != 1:
-                raise ChainError(f"{where} receiver {j}: cell {receiver.cell} has {len(load.outputs)} "
-                                 f"combinational outputs, the study needs one")
+            load = _one_output_cell(f"{where} receiver {j}", cells, receiver.cell)
             if receiver.pin not in load.inputs:
                 raise ChainError(f"{where} receiver {j}: {receiver.cell} has no input {receiver.pin}")
             _check_held(f"{where} receiver {j}", load, receiver.pin, receiver.held)
