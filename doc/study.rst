@@ -635,7 +635,12 @@ worst.
 ``tests/test_ranking.py`` reads ``ranking_ci.json`` for each of the six cells and requires
 it to rank first at 1.25, and another on top of the systematic shift. The file must hold
 the run of ``ci_chains`` chains with this C and ladder, and a missing file fails them.
-Both passed for all six cells in the CI run of commit 21cf3c2. The other tests there check
+On the libraries of commit 2bfdab2, run by ``trawlib study rank configs/sg13g2_typ.toml
+--ci``, five cells rank first at 1.25 and all six on the systematic shift. buf_8 ranks
+second at every factor of the ladder, behind nand3_1 (weights 0.0296 and 0.0440 per fJ
+at 1.25), while its normalised run ranks it first. That case stands as a strict expected
+failure and as the row ``miss:ranking_ci_shift_buf_8`` of the pending list. On all 120
+chains buf_8 ranks first from 1.02. The other tests there check
 the split at and just past the median, the signs of the weights of two features whose
 labels force them, in both feature orders, the pick of the largest weight, labels of one
 class, a shift of a cell in no chain, an SVM that does not converge, and the command on

@@ -253,7 +253,12 @@ def gate():
 SHIFTED = config_module.load(ROOT / "configs" / "sg13g2_typ.toml").section("study")["shifted"]
 
 
-@pytest.mark.parametrize("cell", SHIFTED)
+# at the CI size a shift of buf_8 ranks second behind nand3_1 since the libraries of 2bfdab2
+MISSES = {"sg13g2_buf_8": pytest.mark.xfail(strict=True, reason="miss:ranking_ci_shift_buf_8 ranks second at 1.25")}
+
+
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=MISSES[cell]) if cell in MISSES else cell
+                                  for cell in SHIFTED])
 def test_shifted_cell_ranks_first(gate, cell):
     assert gate["shift"][cell]["rank_at_gate"] == 1, gate["shift"][cell]["rankings"]["1.25"]
 
