@@ -1982,11 +1982,14 @@ CI run
 ------
 
 The table lists the measured steps of ``make test`` on a clean clone of
-commit 6d33d7b, run by ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+commit 5cd3019, run by ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
 .ci/run`` on two processors, with each line of its output stamped with the
-time since the start. A step's time runs from its first command to the first
-command of the next step, so the rows add up to the whole. ``make test`` took
-1,380 s (23.0 minutes) and exited 0, under the 40 minutes that CI may take.
+time. A step's time runs from its first command to the first command of the
+next step, so the rows add up to the whole. ``make test`` took 2,188 s (36.5
+minutes) and exited 0, under the 60 minutes that CI may take. Other work ran
+on the machine's other processors during the sg13g2 sample's characterisation,
+which took 933.4 s of CPU in ngspice where an earlier run on an idle machine
+took 650.9 s for the same 2,075 transients, so that step's time is high.
 
 .. list-table::
    :header-rows: 1
@@ -1996,106 +1999,96 @@ command of the next step, so the rows add up to the whole. ``make test`` took
      - Time
      - Figures
    * - set-up: ``.venv`` and ``pip install`` with an empty HOME
-     - 32.3 s
+     - 46 s
      -
    * - ``signoff extract`` of the sg13g2 cells
-     - 3.4 s
+     - 4 s
      -
    * - sg13g2 sample characterised afresh
-     - 348.7 s
-     - 2,075 transients, 650.9 s of CPU in ngspice
+     - 503 s
+     - 2,075 transients, 933.4 s of CPU in ngspice
    * - sg13g2 library assembled by subset and merge
-     - 1.0 s
+     - 1 s
      -
    * - ``signoff extract`` of the twins
-     - 4.2 s
+     - 5 s
      -
    * - sky130_fd_sc_hd sample characterised afresh
-     - 111.4 s
-     - 1,458 transients, 176.8 s of CPU in ngspice
+     - 170 s
+     - 1,458 transients, 267.9 s of CPU in ngspice
    * - library of the twins assembled by subset and merge
-     - 0.7 s
+     - 1 s
      -
    * - ``signoff extract`` of the sg13g2 cells for the slow corner
-     - 3.7 s
+     - 4 s
      -
    * - slow sample (inv_1) characterised afresh
-     - 19.4 s
-     - 377 transients, 25.3 s of CPU in ngspice
+     - 26 s
+     - 377 transients, 33.8 s of CPU in ngspice
    * - slow library assembled by subset and merge
-     - 0.9 s
+     - 1 s
      -
    * - ``signoff extract`` for the fast corner
-     - 4.0 s
+     - 5 s
      -
    * - fast sample (inv_1) characterised afresh
-     - 19.2 s
-     - 373 transients, 25.4 s of CPU in ngspice
+     - 26 s
+     - 373 transients, 35.4 s of CPU in ngspice
    * - fast library assembled by subset and merge
-     - 0.6 s
+     - 2 s
      -
    * - chain study of 30 chains: simulation, report and ranking
-     - 109.9 s
-     - 78.4 s, 4.8 s and 26.7 s
+     - 159 s
+     - 102 s, 7 s and 50 s
    * - unit tests
-     - 295.6 s
-     - 1,377 passed
-   * - sg13g2 checks: completeness, unseen points, second simulations,
-       leakage, convergence, kit comparison of the library and of the sample
-     - 87.2 s
-     - unseen 18.2 s, second 31.4 s (29 figures), convergence 31.8 s
+     - 456 s
+     - 1,464 passed, 1 an expected failure
+   * - sg13g2 checks: completeness, unseen points, second simulations, leakage,
+       convergence, kit comparison of the library and of the sample
+     - 119 s
+     - unseen 30 s (90 table and 45 late-charge points), second 40 s (29
+       figures), convergence 40 s
    * - sky130_fd_sc_hd checks, the same
-     - 149.3 s
-     - unseen 14.9 s, second 105.0 s (20 figures), leakage 6.6 s,
-       convergence 16.9 s
+     - 212 s
+     - unseen 23 s, second 134 s (20 figures), leakage 9 s, convergence 36 s
    * - slow corner checks: completeness, unseen points and leakage on inv_1
-     - 2.1 s
-     - 215 items written; unseen worst 0.009 of the allowance; leakage
-       worst 3.52e-04 %
+     - 4 s
+     - 247 items written; unseen worst 0.009 of the allowance
    * - fast corner checks, the same
-     - 2.3 s
-     - 215 items written; unseen worst 0.030; leakage worst 9.76e-05 %
-   * - paths with fanout at tt, ss and ff
-     - 50.0 s
-     - 68 rows each, none missing; worst 4.689 %, 7.678 % and 4.035 %
+     - 4 s
+     - 247 items written; unseen worst 0.030
+   * - paths with fanout and chains with fanout at tt, ss and ff
+     - 261 s
+     - 80 rows each, none missing; worst 9.223 %, 9.669 % and 9.397 %
    * - timed paths of 20 chains
-     - 14.5 s
-     - 40 rows, worst 6.939 %
+     - 24 s
+     - 40 rows, worst 6.200 %
    * - ``make power``, three designs
-     - 2.8 s
+     - 4 s
      - 0 of 138 figures miss 1 %
    * - ``make corners``: the check across corners and OpenSTA at each corner
-     - 1.9 s
+     - 3 s
      - 10,846 delay entries, none out of order; power at each corner within
        0.0001 % of the own sum
    * - ``signoff run signoff/sg13g2_typ.toml``, with three planted faults
-     - 54.6 s
-     - SIGNOFF OPEN, the flip-flop's row and inv_1's capacitance item open;
-       arcs 486 of 487; faults 3 of 3 in 38 s
+     - 73 s
+     - SIGNOFF OPEN, the flip-flop's row open; arcs 487 of 487; faults 3 of 3
+       in 46 s
    * - ``signoff run signoff/sky130hd_tt.toml``
-     - 18.5 s
+     - 26 s
      - SIGNOFF PASS, arcs 486 of 486
    * - ``signoff run signoff/sg13g2_slow.toml``
-     - 21.5 s
-     - SIGNOFF OPEN, the flip-flop's row and three arcs items open; arcs
-       481 of 484
+     - 22 s
+     - SIGNOFF OPEN, the flip-flop's row and nor2b_2's energy item of pin A
+       open; arcs 483 of 484
    * - ``signoff run signoff/sg13g2_fast.toml``
-     - 20.2 s
-     - SIGNOFF OPEN, the flip-flop's row and inv_1's capacitance item open;
-       arcs 483 of 484
+     - 26 s
+     - SIGNOFF OPEN, the flip-flop's row open; arcs 484 of 484
    * - whole ``make test``
-     - 1,380 s
+     - 2,188 s
      -
 
-The paths with fanout take 50.0 s for 204 paths in 102 decks at the three
-corners. The steps of the two further corners (extraction, samples, assembly,
-checks, paths with fanout at ss and ff, and signoff) take 127.5 s, and their
-unit tests are part of the 295.6 s. The run of commit c0b651f, before the
-paths with fanout, took 1,661 s in the same way, and its unit tests 413.7 s
-for 1,334 tests.
-
-The second simulations of the twins take 105.0 s for 20 figures in 15 decks,
-each of which loads the sky130 models again at 8 to 10 s of CPU (section
-`Run time`_). The steps of the twins alone (extraction, sample, assembly,
-checks and signoff) take 284.1 s, and their unit tests are part of the
-295.6 s.
+The paths with fanout and the chains with fanout take 261 s at the three
+corners, 92 s, 90 s and 78 s, where the paths alone took 50.0 s in the run of
+commit 6d33d7b. The second simulations of the twins take 134 s for 20 figures in
+15 decks, each of which loads the sky130 models again (section `Run time`_).

@@ -284,9 +284,9 @@ or run that covers it.
        sample of two cells (nor2b_2 and xnor2_1), and further corners enter
        CI only when a measured run leaves room for them under 40 minutes.
      - The CI table of the chapter "Characterisation" (section "CI run"):
-       a clean clone of commit 6d33d7b on two processors took 1,380 s with
-       the four libraries, its 28 steps adding up to the whole, each signoff
-       run among them (54.6 s, 18.5 s, 21.5 s and 20.2 s).
+       a clean clone of commit 5cd3019 on two processors took 2,188 s with
+       the four libraries, its 27 steps adding up to the whole, each signoff
+       run among them (73 s, 26 s, 22 s and 26 s).
    * - R20
      - The flip-flop cannot be added to the tt library: signoff reports "1
        cells of the lib are not in library.cells", and the project cannot
