@@ -7,18 +7,12 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import LIBRARY, ROOT
-from trawlib.characterize import config as config_module
 from trawlib.study import fanout_paths, timed_paths
 from trawlib.study.chains import ChainError, Chain, Stage, netlist, verilog
 from trawlib.study.fanout_paths import FanoutRow, energy_measures, fanout_chains, spice_energy, transitions
 from trawlib.study.timed_paths import TimedPathError
 
 CONFIG = ROOT / "configs" / "sg13g2_typ.toml"
-
-
-@pytest.fixture
-def config():
-    return config_module.load(CONFIG)
 
 
 def with_section(config, **changes):

@@ -361,11 +361,14 @@ def late_choice(cell, raw):
     plain, moving = _late_groups(cell, raw, pin)
     vdd = raw["vdd"]
 
-    def late(record):
+    def energy(record):
         try:
-            return vdd * abs(record["edges"]["rise"]["input_charge_c"]) * 1e12 - rise_capacitance * vdd**2
+            return vdd * abs(record["edges"]["rise"]["input_charge_c"]) * 1e12
         except KeyError as error:
             raise SecondError(f"a raw point of {pin} has no {error}") from None
+
+    def late(record):
+        return energy(record) - rise_capacitance * vdd**2
 
     at_slew = [record for record in _grid_arcs(raw, pin) if math.isclose(record["slew_ns"], slew, rel_tol=1e-9)]
     if not grid["still"]:
@@ -396,8 +399,7 @@ def late_choice(cell, raw):
         if sorted(map(str, covered)) != sorted(str(state) for state, _ in grid["sensitizing"]):
             raise SecondError(f"the late charge groups of {pin} do not cover each moving state once")
     chosen = [raw_record(raw, "arc", pin, point.side, slew, point.load) for point in points]
-    energies = [late(record) + rise_capacitance * vdd**2 for record in chosen]
-    return points, {"input_rise_energy": float(np.median(energies))}
+    return points, {"input_rise_energy": float(np.median([energy(record) for record in chosen]))}
 
 
 def energy_choice(cell, raw):
