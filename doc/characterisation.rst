@@ -428,7 +428,16 @@ three inv_1 inputs, whose delay needs only the charge up to the threshold, and
 so a smaller share. With the shares written both kinds hold 10 %, but the
 worst of them comes within 0.33 % of the bound (the fanout-four chain at ss,
 9.67 % fast, in reports/sg13g2_slow/fanout_paths.md), so a change to a cell,
-a corner or the method must be judged on both kinds of path again.
+a corner or the method must be judged on both kinds of path again. Nets with
+more pins than these miss. The gate does not run those nets, and nothing runs
+them in CI. In a run of ``trawlib check paths configs/sg13g2_slow.toml
+--fanout`` on the library committed at c17d4d4, with six-stage inv_1 chains at
+fanout five and eight added to the list for that run only, the chains ran fast
+at 0.05 ns: −10.85 % at fanout five, −13.10 % at fanout eight, and −13.03 % at
+fanout eight with 2 fF a net. OpenSTA 3.1.0 reads a pin as one capacitance an
+edge, for the driver's delay and its transition alike. The net of a path's end
+needs C_t, and a net whose receivers are on the path needs about C_w. No
+single figure serves both.
 
 The driver's supply still delivers the whole charge of a rising net. The
 switching energy of the net counts the rise capacitance times VDD², and the
