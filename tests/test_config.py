@@ -133,11 +133,24 @@ def test_paths_with_fanout_are_optional_and_checked_as_any_section(tmp_path):
     loaded = config.load(CONFIG.parent / "sky130hd_tt.toml")
     with pytest.raises(config.ConfigError, match=r"no section \[fanout_paths\]"):
         loaded.section("fanout_paths")
-    assert config.load(CONFIG).section("fanout_paths")["receivers"] == 3
+    section = config.load(CONFIG).section("fanout_paths")
+    assert section["loads"][0] == {"receivers": 3, "wire_ff": 5.0, "transitions_ns": [0.1, 0.5]}
+    assert section["pin_loaded_bound_pct"] == 20.0
     with pytest.raises(config.ConfigError, match=r"\[fanout_paths\] has unknown keys \['wires'\]"):
-        config.load(variant(tmp_path, "wire_ff = 5.0", "wire_ff = 5.0\nwires = 2"))
+        config.load(variant(tmp_path, "pin_loaded_bound_pct = 20.0", "pin_loaded_bound_pct = 20.0\nwires = 2"))
     with pytest.raises(config.ConfigError, match=r"\[fanout_paths\] lacks \['bound_pct'\]"):
         config.load(variant(tmp_path, "\nbound_pct = 10.0\n", "\n"))
+    with pytest.raises(config.ConfigError, match=r"\[fanout_paths\] lacks \['pin_loaded_bound_pct'\]"):
+        config.load(variant(tmp_path, "\npin_loaded_bound_pct = 20.0\n", "\n"))
+
+
+def test_the_old_keys_of_paths_with_fanout_are_refused(tmp_path):
+    loads = ("loads = [\n  { receivers = 3, wire_ff = 5.0, transitions_ns = [0.1, 0.5] },\n"
+             "  { receivers = 5, wire_ff = 0.0, transitions_ns = [0.1] },\n]\n")
+    with pytest.raises(config.ConfigError, match=r"\[fanout_paths\] lacks \['loads'\]"):
+        config.load(variant(tmp_path, loads, "receivers = 3\nwire_ff = 5.0\ntransitions_ns = [0.1, 0.5]\n"))
+    with pytest.raises(config.ConfigError, match=r"\[fanout_paths\] has unknown keys \['receivers'\]"):
+        config.load(variant(tmp_path, loads, f"{loads}receivers = 3\n"))
 
 
 def test_model_file_path_is_expanded(monkeypatch):

@@ -1,5 +1,6 @@
 import copy
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -9,7 +10,7 @@ from trawlib.characterize import config as config_module
 from trawlib.spice.deck import seconds
 from trawlib.study import fanout_paths, timed_paths
 from trawlib.study.chains import Chain, ChainError, Receiver, Stage, check_chain, netlist, spice_lines, verilog
-from trawlib.study.fanout_paths import FanoutRow, read_fanout_chains
+from trawlib.study.fanout_paths import FanoutRow, loads, path_bound, read_fanout_chains
 from trawlib.study.timed_paths import Setting, TimedPathError, deck_text, sensitise
 
 CONFIG = ROOT / "configs" / "sg13g2_typ.toml"
@@ -31,23 +32,34 @@ def short(config, cells):
 # the list
 
 
-def test_the_committed_list_holds_the_three_chains_of_the_issue(committed):
+def test_the_committed_list_holds_the_chains_of_the_issue_and_fanout_five_and_eight(committed):
     chains, transitions = committed
     assert transitions == [0.05, 0.5]
-    assert [chain.name for chain in chains] == ["inv_1_fanout_four", "inv_1_fanout_two", "nand3_1_fanout_two"]
-    four, two, nand = chains
+    assert [chain.name for chain in chains] == [
+        "inv_1_fanout_four", "inv_1_fanout_two", "nand3_1_fanout_two", "inv_1_fanout_five", "inv_1_fanout_eight",
+        "inv_1_fanout_five_wire", "inv_1_fanout_eight_wire"]
+    four, two, nand, *wider = chains
     inverter = Receiver("sg13g2_inv_1", "A")
     assert four.stages == (Stage("sg13g2_inv_1", None), *[Stage("sg13g2_inv_1", "A", (), (inverter,) * 3, 0.0)] * 6)
     assert two.stages == (Stage("sg13g2_inv_1", None), *[Stage("sg13g2_inv_1", "A", (), (inverter,), 1.0)] * 8)
     receiver = Receiver("sg13g2_nand3_1", "B", (("A", 1), ("C", 1)))
     assert nand.stages[1:] == (Stage("sg13g2_nand3_1", "A", (("B", 1), ("C", 1)), (receiver,), 0.0),) * 6
+    for chain, (receivers, wire) in zip(wider, [(4, 0.0), (7, 0.0), (4, 2.0), (7, 2.0)], strict=True):
+        assert chain.stages == (Stage("sg13g2_inv_1", None),
+                                *[Stage("sg13g2_inv_1", "A", (), (inverter,) * receivers, wire)] * 6)
+
+
+def test_every_committed_chain_is_pin_loaded(committed, cells, config):
+    assert [path_bound(chain, cells, config.section(fanout_paths.SECTION)) for chain in committed[0]] == [20.0] * 7
 
 
 def test_every_config_with_fanout_paths_shares_the_driver(committed):
     for name in ("sg13g2_typ", "sg13g2_slow", "sg13g2_fast"):
-        section = config_module.load(ROOT / "configs" / f"{name}.toml").section(fanout_paths.SECTION)
+        loaded = config_module.load(ROOT / "configs" / f"{name}.toml")
+        section = loaded.section(fanout_paths.SECTION)
         assert all(chain.stages[0].cell == section["driver"] for chain in committed[0])
-        assert section["bound_pct"] == 10.0
+        assert section["bound_pct"] == 10.0 and section["pin_loaded_bound_pct"] == 20.0
+        assert loads(loaded) == [fanout_paths.Load(3, 5.0, (0.1, 0.5)), fanout_paths.Load(5, 0.0, (0.1,))]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -96,16 +108,23 @@ def test_a_driver_that_is_not_in_the_library_fails(config, cells):
 
 
 def test_a_chain_named_like_a_path_fails(config, cells):
-    chains, _ = read_fanout_chains(CASES / "path_name.toml", config, cells)
-    with pytest.raises(TimedPathError, match="names a chain like a path: sg13g2_inv_1_A"):
+    chains, _ = read_fanout_chains(CASES / "path_name_load.toml", config, cells)
+    with pytest.raises(TimedPathError, match="names a chain like a path: sg13g2_inv_1_A_into_5$"):
         fanout_paths._chosen(fanout_paths.fanout_chains(config, cells), chains, None)
+
+
+def test_a_chain_named_like_an_input_without_a_load_is_no_path(config, cells):
+    chains, _ = read_fanout_chains(CASES / "path_name.toml", config, cells)
+    paths = fanout_paths.fanout_chains(config, cells)
+    assert fanout_paths._chosen(paths, chains, None) == (paths, chains)
 
 
 def test_paths_and_chains_are_chosen_by_name(config, cells, short):
     paths = fanout_paths.fanout_chains(config, cells)
     chains = list(short.values())
-    chosen = fanout_paths._chosen(paths, chains, ["nand3_1_fanout_three", "sg13g2_inv_1_A"])
-    assert [[chain.name for chain in kind] for kind in chosen] == [["sg13g2_inv_1_A"], ["nand3_1_fanout_three"]]
+    found, chosen = fanout_paths._chosen(paths, chains, ["nand3_1_fanout_three", "sg13g2_inv_1_A_into_5"])
+    assert [(path.name, load) for path, load in found] == [("sg13g2_inv_1_A_into_5", loads(config)[1])]
+    assert [chain.name for chain in chosen] == ["nand3_1_fanout_three"]
     assert fanout_paths._chosen(paths, chains, None) == (paths, chains)
     with pytest.raises(TimedPathError, match="no chain nokit"):
         fanout_paths._chosen(paths, chains, ["nokit"])
@@ -249,14 +268,14 @@ def test_held_receiver_inputs_get_their_own_sources(committed, cells, config, mo
 # the gate and the report
 
 
-def chain_row(sta, spice, name="inv_1_fanout_four", edge="rise"):
-    return FanoutRow(name, 7, edge, "fall", sta, sta, spice, bound_pct=10.0, transition_ns=0.05)
+def chain_row(sta, spice, name="inv_1_fanout_four", edge="rise", kit=None):
+    return FanoutRow(name, 7, edge, "fall", sta, sta, spice, bound_pct=20.0, transition_ns=0.05, kit=kit)
 
 
-def test_a_row_just_past_ten_percent_misses_either_way():
-    assert chain_row(1.0999e-10, 1e-10).passed and chain_row(0.9001e-10, 1e-10).passed
-    assert not chain_row(1.1001e-10, 1e-10).passed
-    assert not chain_row(0.8999e-10, 1e-10).passed
+def test_a_chain_row_just_past_twenty_percent_misses_either_way():
+    assert chain_row(1.1999e-10, 1e-10).passed and chain_row(0.8001e-10, 1e-10).passed
+    assert not chain_row(1.2001e-10, 1e-10).passed
+    assert not chain_row(0.7999e-10, 1e-10).passed
 
 
 def test_a_chain_row_without_a_figure_fails():
@@ -270,33 +289,72 @@ def test_a_failed_tool_fails_both_edges_of_a_chain(committed, cells, config, tmp
 
     monkeypatch.setattr(timed_paths, "run_sta", broken)
     setting = Setting(config, LIBRARY, cells, PORTS, 0.05 / 0.6, 0.0, 1.0, leading_cycles=1)
-    rows, _ = fanout_paths.check_chain(setting, committed[0][0], tmp_path, 10.0)
+    rows, _ = fanout_paths.check_chain(setting, committed[0][0], tmp_path, 20.0, config.kit_file("liberty"))
     assert [(row.edge, row.reason, row.transition_ns) for row in rows] == [
         ("rise", "sta exited with 1", pytest.approx(0.05)), ("fall", "sta exited with 1", pytest.approx(0.05))]
     assert not any(row.passed for row in rows)
 
 
+def spice_stub(monkeypatch):
+    # no ngspice run; the rows take these delays
+    monkeypatch.setattr(timed_paths, "run_spice", lambda *args: {"rise": 1e-10, "fall": 1e-10})
+
+
+def test_a_failed_kit_timing_fails_both_edges_of_a_chain(committed, cells, config, tmp_path, monkeypatch):
+    kit_liberty = config.kit_file("liberty")
+    run_sta = timed_paths.run_sta
+
+    def failing(liberty, *args, **kwargs):
+        if Path(liberty) == kit_liberty:
+            raise TimedPathError("sta exited with 1")
+        return run_sta(liberty, *args, **kwargs)
+
+    monkeypatch.setattr(timed_paths, "run_sta", failing)
+    spice_stub(monkeypatch)
+    setting = Setting(config, LIBRARY, cells, PORTS, 0.05 / 0.6, 0.0, 1.0, leading_cycles=1)
+    rows, _ = fanout_paths.check_chain(setting, committed[0][0], tmp_path, 20.0, kit_liberty)
+    assert [row.reason for row in rows] == [f"the kit's library {kit_liberty}: sta exited with 1"] * 2
+    assert not any(row.passed for row in rows)
+    assert [row.kit for row in rows] == [None, None]
+
+
+def test_the_kit_column_is_opensta_on_the_kit_library(committed, cells, config, tmp_path, monkeypatch):
+    spice_stub(monkeypatch)
+    kit_liberty = config.kit_file("liberty")
+    chain = committed[0][0]
+    setting = Setting(config, LIBRARY, cells, PORTS, 0.05 / 0.6, 0.0, 1.0, leading_cycles=1)
+    rows, _ = fanout_paths.check_chain(setting, chain, tmp_path, 20.0, kit_liberty)
+    kit = timed_paths.run_sta(kit_liberty, tmp_path / f"{chain.name}.v", chain.name, sensitise(chain, cells), 0.05, 0.0)
+    assert [row.kit for row in rows] == [kit[row.edge]["max"] for row in rows]
+    assert all(row.kit != row.sta for row in rows)
+
+
 def test_the_report_gives_the_chains_a_table_of_their_own(config, committed):
     path = FanoutRow("a_A", 2, "rise", "fall", 1e-10, 1e-10, 1e-10, transition_ns=0.1, sta_fj=10.0, spice_fj=10.0)
-    small = chain_row(0.95e-10, 1e-10)
-    large = chain_row(0.77e-10, 1e-10, "inv_1_fanout_two", "fall")
+    small = chain_row(0.95e-10, 1e-10, kit=1.04e-10)
+    large = chain_row(0.77e-10, 1e-10, "inv_1_fanout_two", "fall", kit=0.85e-10)
     for rows in ([small, large], [large, small]):
-        text = fanout_paths.report_text("x", [path], 1.0, config, 10.0, rows, committed[0])
-        assert "| inv_1_fanout_two | 0.05 | fall | fall | 0.077000 | 0.100000 | -23.000 | miss |" in text
+        text = fanout_paths.report_text("x", [path], 1.0, config, rows, committed[0])
+        assert ("| chain | transition ns | input | output | OpenSTA ns | ngspice ns | error % | bound % | result | "
+                "kit ns | kit error % |\n" + "|---" * 11 + "|\n") in text
+        assert ("| inv_1_fanout_two | 0.05 | fall | fall | 0.077000 | 0.100000 | -23.000 | 20 | miss | 0.085000 | "
+                "-15.000 |\n") in text
         assert "| nand3_1_fanout_two | sg13g2_nand3_1 A | 6 | B high and C high | sg13g2_nand3_1 B | " \
                "A high and C high | 1 | 0 |" in text
-        assert "The worst chain is inv_1_fanout_two at 0.05 ns with a fall at the input, 23.000 %." in text
+        assert ("The worst chain is inv_1_fanout_two at 0.05 ns with a fall at the input, 23.000 % against its bound "
+                "of 20 %.\nOn the kit's library the errors run from -15.00 % (inv_1_fanout_two at 0.05 ns, fall) to "
+                "+4.00 % (inv_1_fanout_four at 0.05 ns, rise), and 1 of 2 rows miss 10 %, 0 miss 20 %.") in text
         assert "The worst is a_A at 0.1 ns" in text
         assert "1 of 3 rows fail." in text
         assert text.index("| path |") < text.index("## Chains with fanout on every net")
 
 
 def test_the_report_without_paths_has_only_the_chains(config, committed):
-    failed = FanoutRow("inv_1_fanout_four", 7, "rise", reason="no | path", transition_ns=0.5)
-    text = fanout_paths.report_text("x", [], 1.0, config, 10.0, [failed], committed[0])
+    failed = FanoutRow("inv_1_fanout_four", 7, "rise", reason="no | path", bound_pct=20.0, transition_ns=0.5)
+    text = fanout_paths.report_text("x", [], 1.0, config, [failed], committed[0])
     assert "| path |" not in text
-    assert "| inv_1_fanout_four | 0.5 | rise | - | - | - | - | fail: no / path |" in text
-    assert "which did not run.\n1 of 1 rows fail." in text
+    assert "| inv_1_fanout_four | 0.5 | rise | - | - | - | - | 20 | fail: no / path | - | - |\n" in text
+    assert "which did not run.\nThe kit's library was not timed.\n1 of 1 rows fail." in text
 
 
 def arguments(tmp_path, **changes):
@@ -325,8 +383,11 @@ def test_one_chain_against_opensta_and_ngspice(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     code = fanout_paths.main(arguments(tmp_path))
     out = capsys.readouterr().out
-    assert "paths: 0 fanout paths at 2 transitions, 1 chains at 2 transitions, 4 rows" in out
+    assert "paths: 0 fanout paths, 1 chains at 2 transitions, 4 rows" in out
     text = (tmp_path / "fanout.md").read_text()
     rows = [line for line in text.splitlines() if line.startswith("| inv_1_fanout_four | 0.")]
     assert len(rows) == 4 and not any("fail:" in line for line in rows)
+    for row in rows:
+        fields = [field.strip() for field in row.strip("|").split("|")]
+        assert fields[7] == "20" and float(fields[9]) > 0 and math.isfinite(float(fields[10]))
     assert code in (0, 1)

@@ -109,76 +109,87 @@ def test_energies_and_capacitance_reach_the_tables():
     assert power.find("rise_power", "power_template").table("values") == pytest.approx(np.array([[4e-3, 4e-3], [5e-3, 5e-3]]))
     assert power.find("fall_power", "power_template").table("values") == pytest.approx(np.array([[4e-3, 4e-3], [5e-3, 5e-3]]))
     pin_a = written.find("pin", "A")
-    # 1.5 fF up to the threshold and 0.9 of the way to the whole edge's 2.0 fF
-    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(0.00195)
-    assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(0.001725)
+    # the whole edge's 2.4 fC over 1.2 V
+    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(0.002)
+    assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(0.002)
     hidden = pin_a.groups("internal_power")[0]
     assert hidden.attribute("when") == '"!B"'
     assert hidden.find("rise_power", "hidden_template").table("values") == pytest.approx([-2e-3, -2e-3])
 
 
-def with_charges(raw, threshold, total):
-    """Input charges of every arc point of pin A from functions of its slew and load index."""
+def with_charges(raw, whole, threshold=lambda direction, i, j: 1.0):
+    """Input charges in fC of every arc point of pin A, over the edge and up to its delay threshold, from
+    functions of the edge and the point's slew and load index."""
     for record in raw["points"]:
         if record["kind"] != "arc" or record["pin"] != "A":
             continue
         i, j = SLEWS.index(record["slew_ns"]), LOADS.index(record["load_pf"])
         for direction, sign in (("rise", 1), ("fall", -1)):
             edge = record["edges"][direction]
-            edge["input_charge_threshold_c"] = sign * threshold(direction, i, j) * 1e-15 * 0.5 * VDD
-            edge["input_charge_c"] = sign * total(i, j) * 1e-15 * VDD
+            edge["input_charge_c"] = sign * whole(direction, i, j) * 1e-15
+            edge["input_charge_threshold_c"] = sign * threshold(direction, i, j) * 1e-15
     return raw
 
 
-def test_capacitance_takes_a_share_of_the_charge_beyond_the_threshold_by_edge():
+# whole charges in fC at the four grid points, by edge
+WHOLE = {"rise": {(0, 0): 3.0, (0, 1): 2.4, (1, 0): 4.8, (1, 1): 3.6},
+         "fall": {(0, 0): 1.44, (0, 1): 3.0, (1, 0): 1.2, (1, 1): 1.8}}
+
+
+def test_capacitance_is_the_median_whole_charge_over_vdd_by_edge():
     raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
-    # up to the threshold rise 1.0, 1.2, 1.4, 1.6 fF and fall 2.0, 2.1, 2.2, 2.6 fF over the four points,
-    # 3 fF over the whole edge
-    fall = {(0, 0): 2.6, (0, 1): 2.0, (1, 0): 2.2, (1, 1): 2.1}
-    with_charges(raw, lambda direction, i, j: 1.0 + 0.4 * i + 0.2 * j if direction == "rise" else fall[(i, j)],
-                 lambda i, j: 3.0)
+    with_charges(raw, lambda direction, i, j: WHOLE[direction][(i, j)])
     cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
     pin_a = write_and_read(cell).find("pin", "A")
-    # the median of 1.3 fF and 0.9 of the way to 3 fF on a rise, of 2.15 fF and 0.45 of the way on a fall
-    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(2.83e-3)
-    assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(2.5325e-3)
-    assert float(pin_a.attribute("capacitance")) == pytest.approx(2.68125e-3)
+    # over 1.2 V rise 2.0, 2.5, 3.0, 4.0 fF, median 2.75; fall 1.0, 1.2, 1.5, 2.5 fF, median 1.35
+    assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(2.75e-3)
+    assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(1.35e-3)
+    assert float(pin_a.attribute("capacitance")) == pytest.approx(2.05e-3)
+
+
+def test_the_charge_up_to_the_threshold_does_not_move_the_capacitance():
+    cells = []
+    for threshold in (lambda direction, i, j: 0.5, lambda direction, i, j: 2.0 + i - 0.5 * j):
+        raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
+        cells.append(build_cell(with_charges(raw, lambda direction, i, j: WHOLE[direction][(i, j)], threshold),
+                                "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)[0])
+    assert write_text(cells[0]) == write_text(cells[1])
+    assert float(cells[0].find("pin", "A").attribute("rise_capacitance")) == pytest.approx(2.75e-3)
 
 
 def test_late_charge_of_a_pin_that_always_moves_the_output_is_one_group():
     raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
-    # threshold charge 1.3 fF at the median; whole-edge charge 2.0 and 2.2 fF at the first slew, 2.4 and 2.6 at
-    # the second
-    with_charges(raw, lambda direction, i, j: 1.0 + 0.4 * i + 0.2 * j, lambda i, j: 2.0 + 0.4 * i + 0.2 * j)
+    # whole-edge charge 2.4 and 2.64 fC at the first slew, 2.88 and 3.12 at the second
+    with_charges(raw, lambda direction, i, j: 2.4 + 0.48 * i + 0.24 * j)
     cell, missing = build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
     late = write_and_read(cell).find("pin", "A").groups("internal_power")
     assert [group.attribute("when") for group in late] == [None]
-    # rise capacitance 1.3 fF and 0.9 of the 1 fF beyond it, so 1.44 V^2 times (2.1 - 2.2) fF and
-    # (2.5 - 2.2) fF, in pJ
+    # rise capacitance 2.76 fC / 1.2 V = 2.3 fF, 3.312 fJ at 1.44 V^2; 1.2 V times 2.52 fC is 3.024 fJ and
+    # times 3.0 fC 3.6 fJ
     rise = late[0].find("rise_power", "hidden_template")
     assert rise.table("index_1") == pytest.approx(SLEWS)
-    assert rise.table("values") == pytest.approx([1.44 * -0.1e-3, 1.44 * 0.3e-3])
+    assert rise.table("values") == pytest.approx([-0.288e-3, 0.288e-3])
     assert late[0].find("fall_power", "hidden_template").table("values") == pytest.approx([0.0, 0.0])
     assert late[0].attribute("related_pg_pin") == "VDD"
 
 
 def test_late_charge_splits_into_the_still_states_and_the_rest_of_each_moving_class():
     raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
-    with_charges(raw, lambda direction, i, j: 1.0 + 0.4 * i + 0.2 * j, lambda i, j: 2.0 + 0.4 * i + 0.2 * j)
+    with_charges(raw, lambda direction, i, j: 2.4 + 0.48 * i + 0.24 * j)
     # the hidden edge of A takes 1 fC, 1.2 fJ
     cell, missing = build_cell(raw, "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)
     assert missing == []
     groups = write_and_read(cell).find("pin", "A").groups("internal_power")
     assert [group.attribute("when") for group in groups] == ['"!B"', None, '"B"']
 
-    # without when: 1.2 fJ less 1.44 V^2 times the rise capacitance of 2.2 fF, at the hidden slews
+    # without when: 1.2 fJ less 1.44 V^2 times the rise capacitance of 2.3 fF, at the hidden slews
     base = groups[1].find("rise_power", "hidden_template").table("values")
-    assert base == pytest.approx([1.2e-3 - 3.168e-3] * 2)
-    # when B: what the moving state takes beyond it, 1.44 V^2 times (2.1 - 2.2) fF and (2.5 - 2.2) fF in all
+    assert base == pytest.approx([-2.112e-3] * 2)
+    # when B: what the moving state takes beyond it, 3.024 and 3.6 fJ less 3.312 fJ in all
     extra = groups[2].find("rise_power", "hidden_template").table("values")
-    assert np.asarray(base) + np.asarray(extra) == pytest.approx([1.44 * -0.1e-3, 1.44 * 0.3e-3])
+    assert np.asarray(base) + np.asarray(extra) == pytest.approx([-0.288e-3, 0.288e-3])
     assert groups[2].find("fall_power", "hidden_template").table("values") == pytest.approx([0.0, 0.0])
 
 
@@ -197,10 +208,10 @@ def test_moving_states_whose_late_charge_differs_get_a_group_each():
     assert np.asarray(late['"!A0&A1"']) - np.asarray(late['"A0&!A1"']) == pytest.approx([1.2e-3, 1.2e-3])
 
 
-def test_raw_points_without_the_threshold_charge_fail():
+def test_raw_points_without_the_input_charge_fail():
     raw = raw_cell("case_inv_1", "!A", ["A"], lambda *args: 0.1, lambda *args: 4.0)
-    del raw["points"][0]["edges"]["rise"]["input_charge_threshold_c"]
-    with pytest.raises(BuildError, match="no input charge up to the delay threshold; characterise the cell again"):
+    del raw["points"][0]["edges"]["fall"]["input_charge_c"]
+    with pytest.raises(BuildError, match="A: a raw fall edge holds no input charge; characterise the cell again"):
         build_cell(raw, "!A", TEMPLATES, GROUPING, SUPPLIES, PW)
 
 

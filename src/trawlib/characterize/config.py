@@ -30,7 +30,7 @@ _SECTIONS = {
         "seed", "chains", "ci_chains", "shortest", "longest", "least_per_cell", "vectors", "spacing_ns",
         "ramp_ns", "last_load_ff", "timed_paths", "timed_bound_pct", "shifted",
     ),
-    "fanout_paths": ("driver", "receivers", "wire_ff", "transitions_ns", "bound_pct"),
+    "fanout_paths": ("driver", "loads", "bound_pct", "pin_loaded_bound_pct"),
 }
 # sections keyed by kit names
 _FREE = ("environment",)

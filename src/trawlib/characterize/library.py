@@ -5,7 +5,6 @@ import numpy as np
 
 from trawlib.characterize import model
 from trawlib.characterize.logic import when_of_class, when_text
-from trawlib.characterize.model import INPUT_THRESHOLD, LATE_SHARE
 from trawlib.characterize.plan import side_key
 from trawlib.characterize.raw import RawError, read_raw
 from trawlib.liberty import Attribute, ComplexAttribute, Group, quote, unquote, write_file
@@ -195,23 +194,17 @@ def _signal_pin(cell, name, direction, supplies):
 def _capacitance(points, pin, vdd):
     """Rise and fall capacitance in pF, the median over the pin's grid arc points.
 
-    A point's capacitance is the charge that the input source delivers from the start of its ramp to the
-    input's delay threshold, over the swing to the threshold, and LATE_SHARE of the way from there to the
-    charge of the whole edge over the whole swing. The charge up to the threshold is what a driver's delay sees;
-    the rest flows as the receiving cell switches and slows the upper part of the net's edge, which OpenSTA
-    reads from the driver's transition table at the same capacitance.
+    A point's capacitance is the whole charge that the input source delivers over the edge, over the whole swing.
+    A driver's delay sees only the charge up to the input's delay threshold; the rest flows as the receiving cell
+    switches. Taking it all errs on the side of the larger capacitance and the slower driver.
     """
-    swings = {"rise": INPUT_THRESHOLD * vdd, "fall": (1 - INPUT_THRESHOLD) * vdd}
     capacitances = {"rise": [], "fall": []}
     for record in points:
         if record["kind"] == "arc" and record["pin"] == pin and record["role"] == "grid" and record["status"] == "ok":
             for direction, edge in record["edges"].items():
-                if "input_charge_threshold_c" not in edge:
-                    raise BuildError(f"{pin}: the raw measurements hold no input charge up to the delay threshold; "
-                                     "characterise the cell again")
-                threshold = abs(edge["input_charge_threshold_c"]) / swings[direction]
-                whole = abs(edge["input_charge_c"]) / vdd
-                capacitances[direction].append(threshold + LATE_SHARE[direction] * (whole - threshold))
+                if "input_charge_c" not in edge:
+                    raise BuildError(f"{pin}: a raw {direction} edge holds no input charge; characterise the cell again")
+                capacitances[direction].append(abs(edge["input_charge_c"]) / vdd)
     if not capacitances["rise"] or not capacitances["fall"]:
         return None
     return tuple(float(np.median(capacitances[direction])) * 1e12 for direction in ("rise", "fall"))

@@ -7,8 +7,6 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 # the delay threshold of an input, as a share of VDD (the header's input_threshold_pct_rise and _fall)
 INPUT_THRESHOLD = 0.5
-# the share of an input's charge beyond its delay threshold that its capacitance takes, by input edge
-LATE_SHARE = {"rise": 0.9, "fall": 0.45}
 
 
 class ModelError(ValueError):

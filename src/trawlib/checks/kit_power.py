@@ -209,8 +209,11 @@ def units_text(units):
 def power_groups(library, cell, where, late_charge=False):
     """Every power group of a cell with both its tables, and the cell's inputs and output.
 
-    With late_charge the library is trawlib's, and the late input charge, its input groups without when, is
-    left out: the kit's capacitance takes the whole charge of a swing, so its tables hold no such share.
+    With late_charge the library is trawlib's, and its late input charge groups are left out. Its pin capacitance
+    is the median whole charge of the pin's grid arc points over VDD; the input group without when holds what a
+    rising input takes beyond rise_capacitance times VDD squared in the states that leave the output still, the
+    groups with a when what sensitizing classes take beyond that. The kit's pin capacitance splits that charge
+    otherwise.
     """
     try:
         tables, inputs, output = read_tables(library, cell, late_charge)
@@ -528,9 +531,11 @@ def report_text(command, paths, results, units, images):
         f"Library `{library_path}` against the shipped tables in `{kit_path}`, cells {', '.join(cells)}. "
         "Each internal_power group of our library stands for the side-input states where its `when` holds, or "
         "without a `when` the states where its related pin switches the output (hidden power, where it does not). "
-        "The group without `when` of each of our inputs, the late input charge, is left out: it holds the share "
-        "of a rising input's charge that our pin capacitance, taken up to the delay threshold, leaves to the "
-        "driver, and the kit's pin capacitance splits that charge otherwise. "
+        "The late input charge groups of our inputs are left out of the comparison. Our pin capacitance is the "
+        "median whole charge of the pin's grid arc points over VDD; the input group without `when` holds what a "
+        "rising input takes beyond rise_capacitance times VDD squared in the states that leave the output still, "
+        "and the groups with a `when` what sensitizing classes take beyond that. The kit's pin capacitance splits "
+        "that charge otherwise. "
         "Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, "
         "or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit "
         "table, with our value looked up in our table. A state that meets the same kit groups as another state "

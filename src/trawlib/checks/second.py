@@ -9,7 +9,6 @@ import numpy as np
 from trawlib.characterize import config as config_module
 from trawlib.characterize.kit import KitError, subckt_ports
 from trawlib.characterize.logic import Function, FunctionError, input_group_kind
-from trawlib.characterize.model import INPUT_THRESHOLD, LATE_SHARE
 from trawlib.characterize.raw import RawError, read_raw
 from trawlib.liberty import LibertyError, parse_file, unquote
 from trawlib.spice.deck import dc_source, pwl_source, seconds, template, toggle_pairs
@@ -261,13 +260,8 @@ def _grid_arcs(raw, pin):
 
 
 def point_capacitance(record, direction, vdd):
-    """Capacitance of one raw edge in pF: the charge up to the delay threshold over the swing to it, and
-    LATE_SHARE of the way to the charge of the whole edge over the whole swing."""
-    swing = (INPUT_THRESHOLD if direction == "rise" else 1 - INPUT_THRESHOLD) * vdd
-    edge = record["edges"][direction]
-    threshold = abs(edge["input_charge_threshold_c"]) / swing
-    whole = abs(edge["input_charge_c"]) / vdd
-    return (threshold + LATE_SHARE[direction] * (whole - threshold)) * 1e12
+    """Capacitance of one raw edge in pF: the charge of the whole edge over the whole swing."""
+    return abs(record["edges"][direction]["input_charge_c"]) / vdd * 1e12
 
 
 def _aggregate(library_value, recomputed, what):
@@ -280,7 +274,7 @@ def capacitance_choice(cell, raw):
     """Capacitance points: the middle input at the grid middle in each of its sensitizing states.
 
     The library writes one figure a pin, the median over all its grid points, which no single point
-    gives, as the charge up to the threshold grows with the slew. So the second simulation is
+    gives, as the charge grows with the slew and the load. So the second simulation is
     compared with the raw records of the same points, the median over the states, and the library's
     figure must be the median of the raw grid points to the digits written.
     """
@@ -344,7 +338,7 @@ def _entry(group, slew, what):
 def late_choice(cell, raw):
     """The energy of a rising input at the capacitance points, VDD times the charge that its source delivers.
 
-    The late rise_power is that energy less rise_capacitance times VDD^2, which near the whole swing's
+    The late rise_power is that energy less rise_capacitance times VDD^2, which at the whole swing's
     capacitance leaves a small difference of two large figures; the second simulation therefore checks the
     energy, and the library's late tables are held to the raw points.
 
@@ -573,17 +567,7 @@ def plans(cell, raw, deck):
         runs = []
         for point in points:
             fields = deck.fields(point)
-            starts, _ = deck.edges(point)
-            ramp = point.slew / SLEW_SHARE
-            fields.update(
-                pin_source=f"vin_{point.pin.lower()}",
-                rise_threshold=seconds(starts[2] + INPUT_THRESHOLD * ramp),
-                fall_threshold=seconds(starts[3] + (1 - INPUT_THRESHOLD) * ramp),
-                rise_swing=f"{INPUT_THRESHOLD * deck.rail:.9g}",
-                fall_swing=f"{(1 - INPUT_THRESHOLD) * deck.rail:.9g}",
-                rise_share=f"{LATE_SHARE['rise']:.9g}",
-                fall_share=f"{LATE_SHARE['fall']:.9g}",
-            )
+            fields["pin_source"] = f"vin_{point.pin.lower()}"
             runs.append(fields)
         # the figure on the library's side is that of the raw records of the points
         return States(points, ", raw points"), values, runs

@@ -1,10 +1,11 @@
-"""Two-stage paths with fanout, one for every input of every cell of a config, against ngspice.
+"""Two-stage paths with fanout, one for every input of every cell of a config and every load, against ngspice.
 
 A driver cell takes the path input as a straight ramp and drives one input of the cell on test, whose output
 drives the input of a number of receivers, copies of the driver, and a wire capacitance. OpenSTA's delay from
-the path input to that output is gated against ngspice's on both input edges. The energy of one cycle is
-reported beside it: OpenSTA's report_power over the cycle, with the switching of the input net that a driver
-would supply, against the energy that ngspice's supplies and the rising input source deliver.
+the path input to that output is gated against ngspice's on both input edges, and the kit's own library is
+timed on the same netlist beside it. The energy of one cycle is reported too: OpenSTA's report_power over the
+cycle, with the switching of the input net that a driver would supply, against the energy that ngspice's
+supplies and the rising input source deliver.
 
 The chains of a list, whose every net drives receivers and a wire, are gated the same way without the energy.
 """
@@ -41,6 +42,7 @@ CHAIN_KEYS = {
     "receiver_held": dict, "receivers": int, "wire_ff": float,
 }
 KINDS = {str: "a string", int: "an integer", dict: "a table", float: "a number"}
+LOAD_KEYS = ("receivers", "wire_ff", "transitions_ns")
 CHAIN_STEP_PS = 1.0
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 FEMTO = 1e-15
@@ -55,6 +57,14 @@ class FanoutRow(Row):
     transition_ns: float = 0.0
     sta_fj: float | None = None
     spice_fj: float | None = None
+    # OpenSTA on the kit's own library of the corner
+    kit: float | None = None
+
+    @property
+    def kit_error_pct(self):
+        if self.reason or self.kit is None or self.spice is None or not self.spice > 0:
+            return math.inf
+        return (self.kit - self.spice) / self.spice * 100
 
     @property
     def energy_error_pct(self):
@@ -76,22 +86,100 @@ def _driver(config, cells):
     return driver
 
 
+@dataclass(frozen=True)
+class Load:
+    """What the output of the cell on test drives, and the input transitions it is timed at."""
+
+    receivers: int
+    wire_ff: float
+    transitions: tuple
+
+    @property
+    def suffix(self):
+        wire = f"_{self.wire_ff:g}fF".replace(".", "p") if self.wire_ff else ""
+        return f"into_{self.receivers}{wire}"
+
+
+def loads(config):
+    """The loads of the section, each a count of receivers, a wire and its input transitions, none twice."""
+    entries = config.section(SECTION)["loads"]
+    if not isinstance(entries, list) or not entries:
+        raise TimedPathError(f"[{SECTION}] loads must be a list of tables")
+    found = []
+    for index, entry in enumerate(entries):
+        where = f"[{SECTION}] load {index}"
+        if not isinstance(entry, dict) or sorted(entry) != sorted(LOAD_KEYS):
+            raise TimedPathError(f"{where} must be a table of {', '.join(LOAD_KEYS)}")
+        receivers = entry["receivers"]
+        if isinstance(receivers, bool) or not isinstance(receivers, int) or receivers < 0:
+            raise TimedPathError(f"{where}: receivers must be a count, not {receivers!r}")
+        wire = entry["wire_ff"]
+        if isinstance(wire, bool) or not isinstance(wire, (int, float)) or not (math.isfinite(wire) and wire >= 0):
+            raise TimedPathError(f"{where}: wire_ff must be a capacitance in fF, not {wire!r}")
+        load = Load(receivers, float(wire), tuple(_transitions(entry["transitions_ns"], f"{where}:")))
+        if not NAME.fullmatch(load.suffix):
+            raise TimedPathError(f"{where}: wire_ff = {wire!r} gives no name for its paths")
+        if any(load.suffix == other.suffix for other in found):
+            raise TimedPathError(f"{where} gives its paths the names of another load's")
+        found.append(load)
+    return found
+
+
 def fanout_chains(config, cells):
-    """One path for each input of each cell of the config, in the config's order of cells and pins."""
-    section = config.section(SECTION)
+    """One path for each input of each cell of the config and each load, in the config's order of loads, cells
+    and pins, with its load."""
     driver = _driver(config, cells)
-    receivers = section["receivers"]
-    if isinstance(receivers, bool) or not isinstance(receivers, int) or receivers < 0:
-        raise TimedPathError(f"[{SECTION}] receivers must be a count, not {receivers!r}")
-    chains = []
-    for name in config.cells:
-        cell = cells.get(name)
-        if cell is None:
-            raise TimedPathError(f"cell {name} of the config is not in the library")
-        for pin in cell.inputs:
-            stages = (chains_module.Stage(driver.name, None), chains_module.Stage(name, pin))
-            chains.append(chains_module.Chain(f"{name}_{pin}", stages, fanout=((driver.name, driver.inputs[0]),) * receivers))
-    return chains
+    paths = []
+    for load in loads(config):
+        for name in config.cells:
+            cell = cells.get(name)
+            if cell is None:
+                raise TimedPathError(f"cell {name} of the config is not in the library")
+            for pin in cell.inputs:
+                stages = (chains_module.Stage(driver.name, None), chains_module.Stage(name, pin))
+                chain = chains_module.Chain(f"{name}_{pin}_{load.suffix}", stages,
+                                            fanout=((driver.name, driver.inputs[0]),) * load.receivers)
+                paths.append((chain, load))
+    return paths
+
+
+def side_pins(chain, cells):
+    """The input pins that each net of the path drives besides the path's own, by net.
+
+    The path's nets are its input and each stage's output, and its own pins are the input of each stage that
+    the path runs through.
+    """
+    description = chains_module.netlist(chain, cells)
+    first = cells[chain.stages[0].cell].inputs[0]
+    own = {(chain.instance(k), first if k == 0 else stage.driven) for k, stage in enumerate(chain.stages)}
+    counts = {chain.primary_input(0, first): 0}
+    counts.update((chain.output_net(k), 0) for k in range(len(chain.stages)))
+    for instance in description.instances:
+        for pin in cells[instance.cell].inputs:
+            net = instance.pins[pin]
+            if net in counts and (instance.name, pin) not in own:
+                counts[net] += 1
+    return counts
+
+
+def bounds(section):
+    """The section's bound and pin-loaded bound in %; the wider one lies between the bound and twice it."""
+    found = []
+    for key in ("bound_pct", "pin_loaded_bound_pct"):
+        value = section[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            raise TimedPathError(f"[{SECTION}] {key} must be a positive number of %, not {value!r}")
+        found.append(float(value))
+    if not found[0] <= found[1] <= 2 * found[0]:
+        raise TimedPathError(f"[{SECTION}] pin_loaded_bound_pct = {found[1]:g} must lie between bound_pct = "
+                             f"{found[0]:g} and twice it")
+    return tuple(found)
+
+
+def path_bound(chain, cells, section):
+    """The gate's bound in % for a path: the wider one where a net of the path drives an input pin off it."""
+    plain, pin_loaded = bounds(section)
+    return pin_loaded if any(side_pins(chain, cells).values()) else plain
 
 
 def _transitions(values, where):
@@ -103,11 +191,6 @@ def _transitions(values, where):
     if len(set(values)) != len(values):
         raise TimedPathError(f"{where} transitions_ns names a transition twice")
     return [float(value) for value in values]
-
-
-def transitions(config):
-    """The input transitions of the section, each a positive number of ns, none twice."""
-    return _transitions(config.section(SECTION)["transitions_ns"], f"[{SECTION}]")
 
 
 def _typed(value, kind):
@@ -253,7 +336,18 @@ def sta_energy(setting, chain, timed, run_dir, input_capacitance_pf):
     return report.design["total"] * duration_s + input_capacitance_pf * 1e-12 * rail**2
 
 
-def check_path(setting, chain, run_dir, bound_pct, input_capacitance_pf):
+def kit_delays(setting, chain, run_dir, kit_liberty):
+    """OpenSTA's max delay of each input edge on the kit's own library, on the netlist that the path wrote."""
+    timed = timed_paths.sensitise(chain, setting.cells)
+    try:
+        sta = timed_paths.run_sta(kit_liberty, run_dir / f"{chain.name}.v", chain.name, timed, setting.transition_ns,
+                                  setting.load_ff * 1e-3)
+    except TimedPathError as error:
+        raise TimedPathError(f"the kit's library {kit_liberty}: {error}") from None
+    return {edge: sta[edge]["max"] for edge in EDGES}
+
+
+def check_path(setting, chain, run_dir, bound_pct, input_capacitance_pf, kit_liberty):
     """Rows of both edges of one path at the setting's transition; a path that cannot run fails both."""
     started = time.perf_counter()
     rows = [FanoutRow(chain.name, len(chain.stages), edge, bound_pct=bound_pct, transition_ns=setting.transition_ns)
@@ -267,6 +361,7 @@ def check_path(setting, chain, run_dir, bound_pct, input_capacitance_pf):
         netlist_path.write_text(chains_module.verilog(chain, setting.cells))
         sta = timed_paths.run_sta(setting.liberty, netlist_path, chain.name, timed, setting.transition_ns,
                                   setting.load_ff * 1e-3)
+        kit = kit_delays(setting, chain, run_dir, kit_liberty)
         spice, spice_joules = run_spice(setting, chain, timed, run_dir)
         sta_joules = sta_energy(setting, chain, timed, run_dir, input_capacitance_pf)
     except (TimedPathError, DeckError, chains_module.ChainError, NetlistError, KitError, StaPowerError, OSError,
@@ -278,15 +373,29 @@ def check_path(setting, chain, run_dir, bound_pct, input_capacitance_pf):
         row.sta = sta[row.edge]["max"]
         row.sta_min = sta[row.edge]["min"]
         row.spice = spice[row.edge]
+        row.kit = kit[row.edge]
         row.sta_fj = sta_joules / FEMTO
         row.spice_fj = spice_joules / FEMTO
     return rows, time.perf_counter() - started
 
 
-def check_chain(setting, chain, run_dir, bound_pct):
-    """Rows of both edges of one chain with fanout on every net, at the setting's transition."""
-    rows, seconds = timed_paths.check_chain(setting, chain, run_dir, bound_pct)
-    return [FanoutRow(**asdict(row), transition_ns=setting.transition_ns) for row in rows], seconds
+def check_chain(setting, chain, run_dir, bound_pct, kit_liberty):
+    """Rows of both edges of one chain with fanout on every net, at the setting's transition, with the kit's
+    library timed on the same netlist."""
+    found, seconds = timed_paths.check_chain(setting, chain, run_dir, bound_pct)
+    rows = [FanoutRow(**asdict(row), transition_ns=setting.transition_ns) for row in found]
+    if any(row.reason for row in rows):
+        return rows, seconds
+    started = time.perf_counter()
+    try:
+        kit = kit_delays(setting, chain, run_dir, kit_liberty)
+    except (TimedPathError, chains_module.ChainError, OSError) as error:
+        for row in rows:
+            row.reason = str(error)
+        return rows, seconds + time.perf_counter() - started
+    for row in rows:
+        row.kit = kit[row.edge]
+    return rows, seconds + time.perf_counter() - started
 
 
 def check_job(job, link, slots):
@@ -314,7 +423,16 @@ def _held_text(held):
     return " and ".join(f"{pin} {'high' if level else 'low'}" for pin, level in held) or "none"
 
 
-def chains_text(chains, step_ps, bound_pct):
+def bounds_text(section):
+    """How the gate picks the bound of a path."""
+    return (f"The gate compares OpenSTA's max path with ngspice. A path passes within {section['bound_pct']:g} % "
+            f"where its nets drive no input pin besides the path's own, and within "
+            f"{section['pin_loaded_bound_pct']:g} % where a net of the path also drives input pins off the path "
+            f"(a pin-loaded path), as the bound column says. The kit's own library of the corner is timed by "
+            f"OpenSTA on the same netlist and reported beside, not gated.")
+
+
+def chains_text(chains, step_ps, section):
     """The description and table of the chains with fanout on every net."""
     lines = [
         f"The chains of {CHAINS} start at an input port that drives {chains[0].stages[0].cell}, whose output drives "
@@ -323,7 +441,7 @@ def chains_text(chains, step_ps, bound_pct):
         f"holds the other inputs of the stages and receivers by `set_case_analysis` and sets the wire on each net "
         f"by `set_load`. ngspice drives the same ramp through one full cycle first and takes the delays of the "
         f"second rise and fall, from the input's 50 % crossing to the output's, at a largest step of "
-        f"{step_ps:g} ps. The gate compares OpenSTA's max path with ngspice and passes within {bound_pct:g} %.",
+        f"{step_ps:g} ps. {bounds_text(section)}",
         "",
         "| chain | stage | stages | held | receiver | held | receivers a net | wire fF a net |",
         "|---|---|---|---|---|---|---|---|",
@@ -341,45 +459,72 @@ def _worst_text(found, head):
     where = f"{head} {found.chain} at {found.transition_ns:g} ns with a {found.edge} at the input"
     if found.reason:
         return f"{where}, which did not run."
-    return f"{where}, {found.error_pct:.3f} %."
+    return f"{where}, {found.error_pct:.3f} % against its bound of {found.bound_pct:g} %."
+
+
+def kit_text(rows, section):
+    """The spread of the kit library's errors and its misses at both bounds."""
+    timed = [row for row in rows if not row.reason]
+    if not timed:
+        return "The kit's library was not timed."
+    low = min(timed, key=lambda row: row.kit_error_pct)
+    high = max(timed, key=lambda row: row.kit_error_pct)
+    misses = [sum(abs(row.kit_error_pct) > float(section[key]) for row in timed)
+              for key in ("bound_pct", "pin_loaded_bound_pct")]
+    return (f"On the kit's library the errors run from {low.kit_error_pct:+.2f} % ({low.chain} at "
+            f"{low.transition_ns:g} ns, {low.edge}) to {high.kit_error_pct:+.2f} % ({high.chain} at "
+            f"{high.transition_ns:g} ns, {high.edge}), and {misses[0]} of {len(timed)} rows miss "
+            f"{section['bound_pct']:g} %, {misses[1]} miss {section['pin_loaded_bound_pct']:g} %.")
+
+
+DELAY_HEADINGS = ("transition ns", "input", "output", "OpenSTA ns", "ngspice ns", "error %", "bound %", "result",
+                  "kit ns", "kit error %")
 
 
 def _delay_cells(row):
     if row.reason:
         reason = " ".join(row.reason.split()).replace("|", "/")
         return (f"| {row.chain} | {row.transition_ns:g} | {row.edge} | {row.output_edge or '-'} | - | - | - | "
-                f"fail: {reason} |")
+                f"{row.bound_pct:g} | fail: {reason} | - | - |")
     return (f"| {row.chain} | {row.transition_ns:g} | {row.edge} | {row.output_edge} | {_ns(row.sta)} | "
-            f"{_ns(row.spice)} | {(row.sta - row.spice) / row.spice * 100:+.3f} | "
-            f"{'pass' if row.passed else 'miss'} |")
+            f"{_ns(row.spice)} | {(row.sta - row.spice) / row.spice * 100:+.3f} | {row.bound_pct:g} | "
+            f"{'pass' if row.passed else 'miss'} | {_ns(row.kit)} | {row.kit_error_pct:+.3f} |")
 
 
-def paths_text(rows, section, bound_pct):
-    """The description, table and worst row of the two-stage paths."""
+def _heading(first, extra=()):
+    names = (first, *DELAY_HEADINGS, *extra)
+    return [f"| {' | '.join(names)} |", "|" + "---|" * len(names)]
+
+
+def paths_text(rows, section, loads_):
+    """The description, loads, table and worst row of the two-stage paths."""
     lines = [
-        f"For each input of each cell of the config, a path from an input port through {section['driver']} to that "
-        f"input, with the cell's other inputs held by `set_case_analysis` at the first state, counted from all "
-        f"zeros, that lets the input move the output. The output drives the input of {section['receivers']} "
-        f"{section['driver']} and {section['wire_ff']:g} fF of wire. OpenSTA 3.1.0 gives the delay from the input "
-        f"port to the output at each input transition (20 % to 80 % of a straight ramp). ngspice simulates the "
-        f"extracted netlists with the same ramp, rising and then falling, at a largest step of "
-        f"{timed_paths.STEP_PS:g} ps. The gate compares OpenSTA's max path with ngspice and passes within "
-        f"{bound_pct:g} %.",
+        f"For each input of each cell of the config and each load below, a path from an input port through "
+        f"{section['driver']} to that input, with the cell's other inputs held by `set_case_analysis` at the first "
+        f"state, counted from all zeros, that lets the input move the output. The output drives the input of the "
+        f"load's copies of {section['driver']} and its wire, and the path's name ends in the load. OpenSTA 3.1.0 "
+        f"gives the delay from the input port to the output at each input transition of the load (20 % to 80 % of "
+        f"a straight ramp). ngspice simulates the extracted netlists with the same ramp, rising and then falling, "
+        f"at a largest step of {timed_paths.STEP_PS:g} ps. {bounds_text(section)}",
+        "",
+        "| load | receivers | wire fF | transitions ns |",
+        "|---|---|---|---|",
+        *[f"| {load.suffix} | {load.receivers} | {load.wire_ff:g} | {', '.join(f'{value:g}' for value in load.transitions)} |"
+          for load in loads_],
         "",
         "The energy of a cycle is reported, not gated. ngspice's is what the power supplies deliver over the run "
         "and what the path input's source delivers over its rise. OpenSTA's is `report_power` over the same cycle, "
         "read from a VCD of it, plus the switching of the input net, the driver's input capacitance times VDD "
         "squared, which OpenSTA gives a port's net no share of.",
         "",
-        "| path | transition ns | input | output | OpenSTA ns | ngspice ns | error % | result | OpenSTA fJ | ngspice fJ | energy error % |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        *_heading("path", ("OpenSTA fJ", "ngspice fJ", "energy error %")),
     ]
     for row in rows:
         if row.reason:
             lines.append(_delay_cells(row) + " - | - | - |")
             continue
         lines.append(f"{_delay_cells(row)} {row.sta_fj:.3f} | {row.spice_fj:.3f} | {row.energy_error_pct:+.2f} |")
-    lines += ["", _worst_text(timed_paths.worst(rows), "The worst is")]
+    lines += ["", _worst_text(timed_paths.worst(rows), "The worst is"), kit_text(rows, section)]
     energies = [row for row in rows if row.edge == EDGES[0] and not row.reason]
     if energies:
         low = min(energies, key=lambda row: row.energy_error_pct)
@@ -389,17 +534,17 @@ def paths_text(rows, section, bound_pct):
     return lines
 
 
-def report_text(command, rows, elapsed, config, bound_pct, chain_rows=(), chains=(), chain_step_ps=CHAIN_STEP_PS):
+def report_text(command, rows, elapsed, config, chain_rows=(), chains=(), chain_step_ps=CHAIN_STEP_PS):
+    section = config.section(SECTION)
     lines = [f"# Paths with fanout against ngspice, {config.name}", "", provenance(command)]
     if rows:
-        lines += ["", *paths_text(rows, config.section(SECTION), bound_pct)]
+        lines += ["", *paths_text(rows, section, loads(config))]
 
     # chains with fanout on every net
     if chain_rows:
-        lines += ["", "## Chains with fanout on every net", "", *chains_text(chains, chain_step_ps, bound_pct), "",
-                  "| chain | transition ns | input | output | OpenSTA ns | ngspice ns | error % | result |",
-                  "|---|---|---|---|---|---|---|---|", *[_delay_cells(row) for row in chain_rows], "",
-                  _worst_text(timed_paths.worst(chain_rows), "The worst chain is")]
+        lines += ["", "## Chains with fanout on every net", "", *chains_text(chains, chain_step_ps, section), "",
+                  *_heading("chain"), *[_delay_cells(row) for row in chain_rows], "",
+                  _worst_text(timed_paths.worst(chain_rows), "The worst chain is"), kit_text(chain_rows, section)]
 
     every = [*rows, *chain_rows]
     failed = [row for row in every if not row.passed]
@@ -408,27 +553,30 @@ def report_text(command, rows, elapsed, config, bound_pct, chain_rows=(), chains
 
 
 def _chosen(paths, chains, names):
-    """The named paths and chains, or all of both."""
-    shared = sorted({path.name for path in paths} & {chain.name for chain in chains})
+    """The named paths with their loads and the named chains, or all of both."""
+    shared = sorted({path.name for path, _ in paths} & {chain.name for chain in chains})
     if shared:
         raise TimedPathError(f"{CHAINS} names a chain like a path: {', '.join(shared)}")
     if not names:
         return paths, chains
-    chosen = {chain.name for chain in timed_paths.choose([*paths, *chains], names, 0)}
-    return [path for path in paths if path.name in chosen], [chain for chain in chains if chain.name in chosen]
+    chosen = {chain.name for chain in timed_paths.choose([*(path for path, _ in paths), *chains], names, 0)}
+    return [(path, load) for path, load in paths if path.name in chosen], [chain for chain in chains
+                                                                          if chain.name in chosen]
 
 
 def main(args):
     started = time.perf_counter()
     try:
         config = config_module.load(args.config)
-        config.section(SECTION)
+        section = config.section(SECTION)
         liberty = Path(args.library) if getattr(args, "library", None) else config.library_path()
+        kit_liberty = Path(config.kit_file("liberty"))
+        if not kit_liberty.is_file():
+            raise TimedPathError(f"the kit's library {kit_liberty} is not a file")
         cells = library_cells(liberty)
         listed, chain_transitions = read_fanout_chains(CHAINS, config, cells)
         paths, chains = _chosen(fanout_chains(config, cells), listed, args.chains)
-        section = config.section(SECTION)
-        ports = chains_module.library_ports(config, sorted({name for chain in [*paths, *chains]
+        ports = chains_module.library_ports(config, sorted({name for chain in [*(path for path, _ in paths), *chains]
                                                              for name in chain.cells()}))
         capacitance = input_capacitance(liberty, section["driver"])
         given = getattr(args, "step", None)
@@ -436,8 +584,7 @@ def main(args):
         chain_step = CHAIN_STEP_PS if given is None else given
         if not (math.isfinite(step) and step > 0):
             raise TimedPathError(f"the step must be a positive number of ps, not {step:g}")
-        settings = [Setting(config, liberty, cells, ports, transition / SLEW_SHARE, float(section["wire_ff"]), step)
-                    for transition in transitions(config)]
+        bounds = {chain.name: path_bound(chain, cells, section) for chain in [*(path for path, _ in paths), *chains]}
         chain_settings = [Setting(config, liberty, cells, ports, transition / SLEW_SHARE, 0.0, chain_step,
                                   leading_cycles=1) for transition in chain_transitions]
     except (TimedPathError, chains_module.ChainError, NetlistError, KitError, LibertyError, PowerError, OSError,
@@ -446,19 +593,19 @@ def main(args):
         return 1
 
     # one worker a path or chain and transition
-    bound_pct = float(section["bound_pct"])
     run_root = Path("build/run") / config.name / "fanout_paths"
     jobs = []
-    for setting in settings:
-        for path in paths:
+    for path, load in paths:
+        for transition in load.transitions:
+            setting = Setting(config, liberty, cells, ports, transition / SLEW_SHARE, load.wire_ff, step)
             run_dir = run_root / f"{path.name}_{setting.transition_ns:g}ns"
             jobs.append((f"{path.name}@{setting.transition_ns:g}", 1,
-                         (check_path, (setting, path, run_dir, bound_pct, capacitance))))
+                         (check_path, (setting, path, run_dir, bounds[path.name], capacitance, kit_liberty))))
     for setting in chain_settings:
         for chain in chains:
             run_dir = run_root / f"{chain.name}_{setting.transition_ns:g}ns"
             jobs.append((f"{chain.name}@{setting.transition_ns:g}", 1,
-                         (check_chain, (setting, chain, run_dir, bound_pct))))
+                         (check_chain, (setting, chain, run_dir, bounds[chain.name], kit_liberty))))
 
     def handle(name, message):
         for row in message[1][0]:
@@ -468,8 +615,9 @@ def main(args):
     outcome = run_workers(jobs, args.jobs, check_job, handle)
     by_name = {name: job[1] for name, _, job in jobs}
     every = timed_paths.gathered_rows(list(by_name), outcome, lambda name, reason: [
-        FanoutRow(by_name[name][1].name, len(by_name[name][1].stages), edge, reason=reason, bound_pct=bound_pct,
-                  transition_ns=by_name[name][0].transition_ns) for edge in EDGES])
+        FanoutRow(by_name[name][1].name, len(by_name[name][1].stages), edge, reason=reason,
+                  bound_pct=bounds[by_name[name][1].name], transition_ns=by_name[name][0].transition_ns)
+        for edge in EDGES])
     chain_names = {chain.name for chain in chains}
     rows = [row for row in every if row.chain not in chain_names]
     chain_rows = [row for row in every if row.chain in chain_names]
@@ -477,12 +625,11 @@ def main(args):
     elapsed = time.perf_counter() - started
     found = timed_paths.worst(every)
     failed = [row for row in every if not row.passed]
-    print(f"paths: {len(paths)} fanout paths at {len(settings)} transitions, {len(chains)} chains at "
-          f"{len(chain_settings)} transitions, {len(every)} rows, {len(failed)} failed, worst {found.chain} "
-          f"{found.transition_ns:g} ns {found.edge} {found.error_pct:.3f} %, limit {bound_pct:g} %, {elapsed:.1f} s")
+    print(f"paths: {len(paths)} fanout paths, {len(chains)} chains at {len(chain_settings)} transitions, "
+          f"{len(every)} rows, {len(failed)} failed, worst {found.chain} {found.transition_ns:g} ns {found.edge} "
+          f"{found.error_pct:.3f} % against {found.bound_pct:g} %, {elapsed:.1f} s")
     if args.report:
         command = " ".join(["trawlib", *getattr(args, "argv", ["check", "paths", args.config, "--fanout"])])
-        write_report(args.report, report_text(command, rows, elapsed, config, bound_pct, chain_rows, chains,
-                                              chain_step))
+        write_report(args.report, report_text(command, rows, elapsed, config, chain_rows, chains, chain_step))
         print(f"wrote {args.report}")
     return 1 if failed else 0

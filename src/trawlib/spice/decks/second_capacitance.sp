@@ -18,15 +18,10 @@ ccharge charge 0 1f
 .tran {step} {finish} 0 {step}
 
 .meas tran charge_rise find v(charge) at={rise_start}
-.meas tran charge_rise_threshold find v(charge) at={rise_threshold}
 .meas tran charge_fall find v(charge) at={fall_start}
-.meas tran charge_fall_threshold find v(charge) at={fall_threshold}
 .meas tran charge_stop find v(charge) at={stop}
-* up to the delay threshold over the swing to it and a share of the way to the whole edge over the rail, and
-* the whole charge of a rise times the rail
-.meas tran rise_threshold param='(charge_rise_threshold-charge_rise)*1e-15/{rise_swing}'
-.meas tran fall_threshold param='(charge_fall-charge_fall_threshold)*1e-15/{fall_swing}'
-.meas tran rise_capacitance param='rise_threshold+{rise_share}*((charge_fall-charge_rise)*1e-15/{rail}-rise_threshold)'
-.meas tran fall_capacitance param='fall_threshold+{fall_share}*((charge_fall-charge_stop)*1e-15/{rail}-fall_threshold)'
+* the whole charge of each edge over the rail, and the whole charge of a rise times the rail
+.meas tran rise_capacitance param='(charge_fall-charge_rise)*1e-15/{rail}'
+.meas tran fall_capacitance param='(charge_fall-charge_stop)*1e-15/{rail}'
 .meas tran input_rise_energy param='(charge_fall-charge_rise)*1e-15*{rail}'
 .end
