@@ -1,6 +1,6 @@
 # Leakage against the kit
 
-Made by `trawlib check kit configs/sg13g2_fast.toml --report reports/sg13g2_fast/kit_power.md --leakage-report reports/sg13g2_fast/kit_leakage.md` at commit 2bfdab2.
+Made by `trawlib check kit configs/sg13g2_fast.toml --report reports/sg13g2_fast/kit_power.md --leakage-report reports/sg13g2_fast/kit_leakage.md` at commit fff58f8.
 
 Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib` against the shipped leakage in `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions are evaluated with the inputs of the state and the output level that the cell's function gives, so a condition may name the output pin. The output pin is named in 34 of the kit's 55 conditions of these cells. Both values are converted to W with the leakage_power_unit of their own file (ours 1 pW, the kit's 1 pW) and are shown in pW. The error of a state is our value less the kit's, over the kit's.
 

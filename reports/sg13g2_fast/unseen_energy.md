@@ -1,6 +1,6 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sg13g2_fast.toml -j 8 --report reports/sg13g2_fast/unseen_energy.md` at commit 2bfdab2.
+Made by `trawlib check unseen configs/sg13g2_fast.toml -j 2 --report reports/sg13g2_fast/unseen_energy.md` at commit fff58f8.
 
 Library `build/lib/trawlib_sg13g2_fast_1p32V_m40C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each internal_power group of an output, and each hidden power group of an input, gets 5 points drawn log-uniformly inside its intervals (seed 20261223), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance. No point is drawn in the groups of late input charge, which the second table checks at these same points.
 
@@ -135,40 +135,40 @@ On a rising edge an input takes charge from its driver, whose supply delivers th
 
 | cell | pin | points | groups | library fJ | reference fJ | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_nand3_1 | A | arc | - + B&C | 0.174 | 0.179 | 0.005 | 2.55 | 0.002 | slew 2.4289 ns, load 0.066407 pF, state B&C | pass |
-| sg13g2_nand3_1 | B | arc | - + A&C | 0.112 | 0.151 | 0.038 | 25.52 | 0.019 | slew 0.34525 ns, load 0.24684 pF, state A&C | pass |
-| sg13g2_nand3_1 | C | arc | - + A&B | 0.079 | 0.118 | 0.039 | 33.13 | 0.020 | slew 0.21875 ns, load 0.28263 pF, state A&B | pass |
-| sg13g2_nand3_1 | A | hidden | - | -2.092 | -1.975 | 0.117 | 5.91 | 0.058 | slew 0.0533 ns, load 0.001 pF, state B&!C | pass |
-| sg13g2_nand3_1 | B | hidden | - | -1.986 | -1.257 | 0.729 | 57.96 | 0.364 | slew 0.6258 ns, load 0.001 pF, state !A&C | pass |
-| sg13g2_nand3_1 | C | hidden | - | -1.055 | -1.012 | 0.044 | 4.31 | 0.022 | slew 0.16005 ns, load 0.001 pF, state !A&B | pass |
-| sg13g2_mux2_1 | A0 | arc | - + !A1&!S+A1&!S | 0.118 | 0.111 | 0.006 | 5.56 | 0.003 | slew 0.11066 ns, load 0.012047 pF, state A1&!S | pass |
-| sg13g2_mux2_1 | A1 | arc | - + !A0&S+A0&S | 0.182 | 0.195 | 0.014 | 7.02 | 0.007 | slew 0.22637 ns, load 0.099359 pF, state A0&S | pass |
-| sg13g2_mux2_1 | S | arc | - + !A0&A1 | 0.861 | 0.930 | 0.069 | 7.42 | 0.035 | slew 0.35843 ns, load 0.26692 pF, state !A0&A1 | pass |
-| sg13g2_mux2_1 | S | arc | - + A0&!A1 | -0.527 | -0.496 | 0.031 | 6.31 | 0.016 | slew 0.14058 ns, load 0.11399 pF, state A0&!A1 | pass |
-| sg13g2_mux2_1 | A0 | hidden | - | -1.850 | -1.858 | 0.008 | 0.43 | 0.004 | slew 0.1331 ns, load 0.001 pF, state !A1&S | pass |
-| sg13g2_mux2_1 | A1 | hidden | - | -2.585 | -2.552 | 0.033 | 1.28 | 0.016 | slew 0.088548 ns, load 0.001 pF, state A0&!S | pass |
-| sg13g2_mux2_1 | S | hidden | - | -0.255 | -0.234 | 0.022 | 9.26 | 0.011 | slew 0.080491 ns, load 0.001 pF, state A0&A1 | pass |
-| sg13g2_a221oi_1 | A1 | arc | - + A2&!B1&!B2&!C1+A2&!B1&B2&!C1+A2&B1&!B2&!C1 | 0.126 | 0.172 | 0.046 | 27.03 | 0.023 | slew 0.080324 ns, load 0.24934 pF, state A2&B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | A2 | arc | - + A1&!B1&!B2&!C1+A1&!B1&B2&!C1+A1&B1&!B2&!C1 | 0.111 | 0.187 | 0.075 | 40.38 | 0.038 | slew 0.97576 ns, load 0.19835 pF, state A1&!B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | B1 | arc | - + !A1&!A2&B2&!C1+!A1&A2&B2&!C1+A1&!A2&B2&!C1 | 0.135 | 0.175 | 0.041 | 23.17 | 0.020 | slew 0.5619 ns, load 0.21763 pF, state A1&!A2&B2&!C1 | pass |
-| sg13g2_a221oi_1 | B2 | arc | - + !A1&!A2&B1&!C1+!A1&A2&B1&!C1+A1&!A2&B1&!C1 | 0.093 | 0.170 | 0.078 | 45.57 | 0.039 | slew 0.34528 ns, load 0.25088 pF, state !A1&!A2&B1&!C1 | pass |
-| sg13g2_a221oi_1 | C1 | arc | - + !A1&!A2&!B1&!B2+!A1&!A2&!B1&B2+!A1&!A2&B1&!B2+!A1&A2&!B1&!B2+!A1&A2&!B1&B2+!A1&A2&B1&!B2+A1&!A2&!B1&!B2+A1&!A2&!B1&B2+A1&!A2&B1&!B2 | 0.160 | 0.150 | 0.010 | 6.66 | 0.005 | slew 0.061072 ns, load 0.017667 pF, state !A1&A2&!B1&B2 | pass |
-| sg13g2_a221oi_1 | A1 | hidden | - | -1.159 | -1.793 | 0.634 | 35.38 | 0.317 | slew 1.0708 ns, load 0.001 pF, state !A2&!B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | A2 | hidden | - | -1.306 | -1.244 | 0.062 | 4.97 | 0.031 | slew 0.12413 ns, load 0.001 pF, state A1&!B1&!B2&C1 | pass |
-| sg13g2_a221oi_1 | B1 | hidden | - | -1.545 | -1.153 | 0.391 | 33.95 | 0.196 | slew 0.85128 ns, load 0.001 pF, state A1&!A2&B2&C1 | pass |
-| sg13g2_a221oi_1 | B2 | hidden | - | -1.242 | -1.925 | 0.683 | 35.48 | 0.342 | slew 0.11199 ns, load 0.001 pF, state A1&A2&!B1&!C1 | pass |
-| sg13g2_a221oi_1 | C1 | hidden | - | -1.957 | -1.948 | 0.010 | 0.49 | 0.005 | slew 2.4904 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
-| sg13g2_nor2b_2 | A | arc | - + B_N | 0.286 | 0.297 | 0.010 | 3.46 | 0.005 | slew 0.73457 ns, load 0.50016 pF, state B_N | pass |
-| sg13g2_nor2b_2 | B_N | arc | - + !A | 0.115 | 0.117 | 0.002 | 1.99 | 0.001 | slew 0.061848 ns, load 0.14643 pF, state !A | pass |
-| sg13g2_nor2b_2 | A | hidden | - | -3.877 | -3.882 | 0.004 | 0.11 | 0.002 | slew 0.17637 ns, load 0.001 pF, state !B_N | pass |
-| sg13g2_nor2b_2 | B_N | hidden | - | 0.120 | 0.118 | 0.002 | 1.59 | 0.001 | slew 0.78151 ns, load 0.001 pF, state A | pass |
-| sg13g2_xnor2_1 | A | arc | - | 0.122 | 0.190 | 0.067 | 35.54 | 0.034 | slew 0.75294 ns, load 0.0099212 pF, state B | pass |
-| sg13g2_xnor2_1 | B | arc | - | 0.125 | -0.320 | 0.445 | 139.01 | 0.222 | slew 1.6659 ns, load 0.021299 pF, state A | pass |
-| sg13g2_buf_8 | A | arc | - | 0.408 | 0.426 | 0.018 | 4.25 | 0.009 | slew 1.1245 ns, load 1.6493 pF, state - | pass |
-| sg13g2_inv_1 | A | arc | - | 0.146 | 0.149 | 0.004 | 2.35 | 0.002 | slew 0.1139 ns, load 0.27819 pF, state - | pass |
+| sg13g2_nand3_1 | A | arc | - + B&C | -0.000 | 0.004 | 0.005 | 108.64 | 0.002 | slew 2.4289 ns, load 0.066407 pF, state B&C | pass |
+| sg13g2_nand3_1 | B | arc | - + A&C | -0.003 | 0.036 | 0.038 | 107.19 | 0.019 | slew 0.34525 ns, load 0.24684 pF, state A&C | pass |
+| sg13g2_nand3_1 | C | arc | - + A&B | -0.003 | 0.036 | 0.039 | 108.92 | 0.020 | slew 0.21875 ns, load 0.28263 pF, state A&B | pass |
+| sg13g2_nand3_1 | A | hidden | - | -2.266 | -2.150 | 0.117 | 5.43 | 0.058 | slew 0.0533 ns, load 0.001 pF, state B&!C | pass |
+| sg13g2_nand3_1 | B | hidden | - | -2.100 | -1.372 | 0.729 | 53.11 | 0.364 | slew 0.6258 ns, load 0.001 pF, state !A&C | pass |
+| sg13g2_nand3_1 | C | hidden | - | -1.138 | -1.094 | 0.044 | 3.98 | 0.022 | slew 0.16005 ns, load 0.001 pF, state !A&B | pass |
+| sg13g2_mux2_1 | A0 | arc | - + !A1&!S+A1&!S | -0.000 | -0.006 | 0.006 | 99.62 | 0.003 | slew 0.11066 ns, load 0.012047 pF, state A1&!S | pass |
+| sg13g2_mux2_1 | A1 | arc | - + !A0&S+A0&S | 0.008 | 0.022 | 0.014 | 61.96 | 0.007 | slew 0.22637 ns, load 0.099359 pF, state A0&S | pass |
+| sg13g2_mux2_1 | S | arc | - + !A0&A1 | 0.680 | 0.749 | 0.069 | 9.22 | 0.035 | slew 0.35843 ns, load 0.26692 pF, state !A0&A1 | pass |
+| sg13g2_mux2_1 | S | arc | - + A0&!A1 | -0.708 | -0.677 | 0.031 | 4.63 | 0.016 | slew 0.14058 ns, load 0.11399 pF, state A0&!A1 | pass |
+| sg13g2_mux2_1 | A0 | hidden | - | -1.967 | -1.975 | 0.008 | 0.41 | 0.004 | slew 0.1331 ns, load 0.001 pF, state !A1&S | pass |
+| sg13g2_mux2_1 | A1 | hidden | - | -2.758 | -2.725 | 0.033 | 1.20 | 0.016 | slew 0.088548 ns, load 0.001 pF, state A0&!S | pass |
+| sg13g2_mux2_1 | S | hidden | - | -0.436 | -0.415 | 0.022 | 5.22 | 0.011 | slew 0.080491 ns, load 0.001 pF, state A0&A1 | pass |
+| sg13g2_a221oi_1 | A1 | arc | - + A2&!B1&!B2&!C1+A2&!B1&B2&!C1+A2&B1&!B2&!C1 | -0.007 | 0.040 | 0.046 | 117.46 | 0.023 | slew 0.080324 ns, load 0.24934 pF, state A2&B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | A2 | arc | - + A1&!B1&!B2&!C1+A1&!B1&B2&!C1+A1&B1&!B2&!C1 | 0.001 | 0.077 | 0.075 | 98.20 | 0.038 | slew 0.97576 ns, load 0.19835 pF, state A1&!B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | B1 | arc | - + !A1&!A2&B2&!C1+!A1&A2&B2&!C1+A1&!A2&B2&!C1 | -0.002 | 0.039 | 0.041 | 105.17 | 0.020 | slew 0.5619 ns, load 0.21763 pF, state A1&!A2&B2&!C1 | pass |
+| sg13g2_a221oi_1 | B2 | arc | - + !A1&!A2&B1&!C1+!A1&A2&B1&!C1+A1&!A2&B1&!C1 | -0.007 | 0.070 | 0.078 | 110.17 | 0.039 | slew 0.34528 ns, load 0.25088 pF, state !A1&!A2&B1&!C1 | pass |
+| sg13g2_a221oi_1 | C1 | arc | - + !A1&!A2&!B1&!B2+!A1&!A2&!B1&B2+!A1&!A2&B1&!B2+!A1&A2&!B1&!B2+!A1&A2&!B1&B2+!A1&A2&B1&!B2+A1&!A2&!B1&!B2+A1&!A2&!B1&B2+A1&!A2&B1&!B2 | -0.001 | -0.011 | 0.010 | 91.18 | 0.005 | slew 0.061072 ns, load 0.017667 pF, state !A1&A2&!B1&B2 | pass |
+| sg13g2_a221oi_1 | A1 | hidden | - | -1.291 | -1.925 | 0.634 | 32.95 | 0.317 | slew 1.0708 ns, load 0.001 pF, state !A2&!B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | A2 | hidden | - | -1.416 | -1.354 | 0.062 | 4.57 | 0.031 | slew 0.12413 ns, load 0.001 pF, state A1&!B1&!B2&C1 | pass |
+| sg13g2_a221oi_1 | B1 | hidden | - | -1.681 | -1.290 | 0.391 | 30.35 | 0.196 | slew 0.85128 ns, load 0.001 pF, state A1&!A2&B2&C1 | pass |
+| sg13g2_a221oi_1 | B2 | hidden | - | -1.342 | -2.025 | 0.683 | 33.73 | 0.342 | slew 0.11199 ns, load 0.001 pF, state A1&A2&!B1&!C1 | pass |
+| sg13g2_a221oi_1 | C1 | hidden | - | -2.118 | -2.109 | 0.010 | 0.45 | 0.005 | slew 2.4904 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
+| sg13g2_nor2b_2 | A | arc | - + B_N | 0.001 | 0.011 | 0.010 | 95.01 | 0.005 | slew 0.73457 ns, load 0.50016 pF, state B_N | pass |
+| sg13g2_nor2b_2 | B_N | arc | - + !A | -0.001 | 0.001 | 0.002 | 275.93 | 0.001 | slew 0.061848 ns, load 0.14643 pF, state !A | pass |
+| sg13g2_nor2b_2 | A | hidden | - | -4.163 | -4.167 | 0.004 | 0.10 | 0.002 | slew 0.17637 ns, load 0.001 pF, state !B_N | pass |
+| sg13g2_nor2b_2 | B_N | hidden | - | 0.004 | 0.002 | 0.002 | 92.60 | 0.001 | slew 0.78151 ns, load 0.001 pF, state A | pass |
+| sg13g2_xnor2_1 | A | arc | - | 0.016 | 0.083 | 0.067 | 80.80 | 0.034 | slew 0.75294 ns, load 0.0099212 pF, state B | pass |
+| sg13g2_xnor2_1 | B | arc | - | 0.010 | -0.435 | 0.445 | 102.26 | 0.222 | slew 1.6659 ns, load 0.021299 pF, state A | pass |
+| sg13g2_buf_8 | A | arc | - | 0.001 | 0.019 | 0.018 | 96.04 | 0.009 | slew 1.1245 ns, load 1.6493 pF, state - | pass |
+| sg13g2_inv_1 | A | arc | - | 0.000 | 0.004 | 0.004 | 97.52 | 0.002 | slew 0.1139 ns, load 0.27819 pF, state - | pass |
 
 Overall worst: sg13g2_a221oi_1/Y/A2/A1&B1&!B2&!C1/rise_power at slew 0.086928 ns, load 0.074334 pF, state A1&B1&!B2&!C1: 0.290 fJ (1.72 %), 0.145 of the allowance, pass.
 
-The worst late charge is sg13g2_nand3_1/B/late charge at hidden points (-) at slew 0.6258 ns, load 0.001 pF, state !A&C, where the library charges -1.986 fJ and ngspice gives -1.257 fJ, 0.364 of the allowance, pass.
+The worst late charge is sg13g2_nand3_1/B/late charge at hidden points (-) at slew 0.6258 ns, load 0.001 pF, state !A&C, where the library charges -2.100 fJ and ngspice gives -1.372 fJ, 0.364 of the allowance, pass.
 
-All 1140 table points and all 570 late-charge points pass; 570 transients in 63.4 s.
+All 1140 table points and all 570 late-charge points pass; 570 transients in 200.2 s.

@@ -1,6 +1,6 @@
 # Convergence study
 
-Made by `trawlib convergence configs/sg13g2_slow.toml --report reports/sg13g2_slow/convergence.md` at commit 2bfdab2.
+Made by `trawlib convergence configs/sg13g2_slow.toml --report reports/sg13g2_slow/convergence.md` at commit fff58f8.
 
 Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) with the settings below, and again with the fine step, its ceiling and the settle step halved and reltol and chgtol ten times tighter. Energies must move by less than 0.25 % or 0.05 fJ, delays and transitions by less than 0.2 % or 0.05 ps, whichever is larger.
 
@@ -14,7 +14,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | truncation error factor (trtol) | 1 | 1 |
 | charge tolerance (chgtol) | 1e-16 C | 1e-17 C |
 
-964 figures, 0 over their allowance. The largest change is 0.75 of its allowance (sg13g2_mux2_1 S rise_transition at slew 2.5074 ns, load 0.001 pF). Cost of the study: 510 transients, 542.0 s CPU in ngspice, 7 model loads, 73.3 s in all.
+964 figures, 0 over their allowance. The largest change is 0.75 of its allowance (sg13g2_mux2_1 S rise_transition at slew 2.5074 ns, load 0.001 pF). Cost of the study: 510 transients, 470.8 s CPU in ngspice, 7 model loads, 246.0 s in all.
 
 | Cell | Pin | Side | Slew (ns) | Load (pF) | Figure | Run | Finer run | Change / allowance |
 |---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sg13g2_slow.toml -j 8 --report reports/sg13g2_slow/unseen_energy.md` at commit 2bfdab2.
+Made by `trawlib check unseen configs/sg13g2_slow.toml -j 2 --report reports/sg13g2_slow/unseen_energy.md` at commit fff58f8.
 
 Library `build/lib/trawlib_sg13g2_slow_1p08V_125C.lib`, cells sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8, sg13g2_inv_1. Each internal_power group of an output, and each hidden power group of an input, gets 5 points drawn log-uniformly inside its intervals (seed 20261222), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance. No point is drawn in the groups of late input charge, which the second table checks at these same points.
 
@@ -121,40 +121,40 @@ On a rising edge an input takes charge from its driver, whose supply delivers th
 
 | cell | pin | points | groups | library fJ | reference fJ | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_nand3_1 | A | arc | - + B&C | 0.109 | 0.104 | 0.005 | 5.04 | 0.003 | slew 0.040159 ns, load 0.24842 pF, state B&C | pass |
-| sg13g2_nand3_1 | B | arc | - + A&C | 0.086 | 0.127 | 0.041 | 32.52 | 0.021 | slew 2.089 ns, load 0.28119 pF, state A&C | pass |
-| sg13g2_nand3_1 | C | arc | - + A&B | 0.058 | 0.100 | 0.042 | 42.21 | 0.021 | slew 0.82821 ns, load 0.12185 pF, state A&B | pass |
-| sg13g2_nand3_1 | A | hidden | - | -1.265 | -1.201 | 0.064 | 5.36 | 0.032 | slew 0.083337 ns, load 0.001 pF, state B&!C | pass |
-| sg13g2_nand3_1 | B | hidden | - | -1.183 | -0.788 | 0.395 | 50.12 | 0.198 | slew 1.3775 ns, load 0.001 pF, state !A&C | pass |
-| sg13g2_nand3_1 | C | hidden | - | -0.681 | -0.650 | 0.031 | 4.81 | 0.016 | slew 0.023178 ns, load 0.001 pF, state !A&B | pass |
-| sg13g2_mux2_1 | A0 | arc | - + !A1&!S+A1&!S | 0.083 | 0.082 | 0.001 | 1.74 | 0.001 | slew 0.15095 ns, load 0.26514 pF, state !A1&!S | pass |
-| sg13g2_mux2_1 | A1 | arc | - + !A0&S+A0&S | 0.134 | 0.142 | 0.008 | 5.56 | 0.004 | slew 1.8497 ns, load 0.035946 pF, state A0&S | pass |
-| sg13g2_mux2_1 | S | arc | - + !A0&A1 | 0.567 | 0.622 | 0.055 | 8.79 | 0.027 | slew 2.185 ns, load 0.10898 pF, state !A0&A1 | pass |
-| sg13g2_mux2_1 | S | arc | - + A0&!A1 | -0.320 | -0.276 | 0.044 | 15.80 | 0.022 | slew 0.17112 ns, load 0.20556 pF, state A0&!A1 | pass |
-| sg13g2_mux2_1 | A0 | hidden | - | -1.081 | -1.067 | 0.014 | 1.27 | 0.007 | slew 2.0169 ns, load 0.001 pF, state !A1&S | pass |
-| sg13g2_mux2_1 | A1 | hidden | - | -1.570 | -1.553 | 0.018 | 1.13 | 0.009 | slew 0.33956 ns, load 0.001 pF, state A0&!S | pass |
-| sg13g2_mux2_1 | S | hidden | - | -0.129 | -0.113 | 0.016 | 13.85 | 0.008 | slew 1.4545 ns, load 0.001 pF, state A0&A1 | pass |
-| sg13g2_a221oi_1 | A1 | arc | - + A2&!B1&!B2&!C1+A2&!B1&B2&!C1+A2&B1&!B2&!C1 | 0.085 | 0.120 | 0.035 | 29.45 | 0.018 | slew 2.1628 ns, load 0.29144 pF, state A2&B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | A2 | arc | - + A1&!B1&!B2&!C1+A1&!B1&B2&!C1+A1&B1&!B2&!C1 | 0.048 | 0.148 | 0.100 | 67.79 | 0.050 | slew 0.37508 ns, load 0.24744 pF, state A1&B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | B1 | arc | - + !A1&!A2&B2&!C1+!A1&A2&B2&!C1+A1&!A2&B2&!C1 | 0.085 | 0.125 | 0.040 | 32.12 | 0.020 | slew 1.4732 ns, load 0.22133 pF, state A1&!A2&B2&!C1 | pass |
-| sg13g2_a221oi_1 | B2 | arc | - + !A1&!A2&B1&!C1+!A1&A2&B1&!C1+A1&!A2&B1&!C1 | 0.069 | 0.156 | 0.088 | 56.06 | 0.044 | slew 0.13727 ns, load 0.18594 pF, state !A1&A2&B1&!C1 | pass |
-| sg13g2_a221oi_1 | C1 | arc | - + !A1&!A2&!B1&!B2+!A1&!A2&!B1&B2+!A1&!A2&B1&!B2+!A1&A2&!B1&!B2+!A1&A2&!B1&B2+!A1&A2&B1&!B2+A1&!A2&!B1&!B2+A1&!A2&!B1&B2+A1&!A2&B1&!B2 | 0.103 | 0.097 | 0.006 | 6.14 | 0.003 | slew 0.052873 ns, load 0.063126 pF, state !A1&!A2&B1&!B2 | pass |
-| sg13g2_a221oi_1 | A1 | hidden | - | -0.749 | -1.060 | 0.311 | 29.32 | 0.155 | slew 1.0546 ns, load 0.001 pF, state !A2&!B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | A2 | hidden | - | -0.853 | -0.809 | 0.044 | 5.46 | 0.022 | slew 0.066479 ns, load 0.001 pF, state A1&!B1&!B2&C1 | pass |
-| sg13g2_a221oi_1 | B1 | hidden | - | -0.877 | -1.134 | 0.257 | 22.65 | 0.128 | slew 0.028773 ns, load 0.001 pF, state A1&A2&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | B2 | hidden | - | -0.789 | -1.124 | 0.335 | 29.83 | 0.168 | slew 0.16584 ns, load 0.001 pF, state A1&A2&!B1&!C1 | pass |
-| sg13g2_a221oi_1 | C1 | hidden | - | -1.182 | -1.154 | 0.028 | 2.40 | 0.014 | slew 1.5115 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
-| sg13g2_nor2b_2 | A | arc | - + B_N | 0.188 | 0.182 | 0.006 | 3.23 | 0.003 | slew 0.19339 ns, load 0.19256 pF, state B_N | pass |
-| sg13g2_nor2b_2 | B_N | arc | - + !A | 0.078 | 0.074 | 0.004 | 4.91 | 0.002 | slew 0.028487 ns, load 0.059615 pF, state !A | pass |
-| sg13g2_nor2b_2 | A | hidden | - | -2.325 | -2.329 | 0.004 | 0.16 | 0.002 | slew 0.08889 ns, load 0.001 pF, state !B_N | pass |
-| sg13g2_nor2b_2 | B_N | hidden | - | 0.084 | 0.082 | 0.003 | 3.12 | 0.001 | slew 0.65037 ns, load 0.001 pF, state A | pass |
-| sg13g2_xnor2_1 | A | arc | - | 0.064 | 0.149 | 0.085 | 56.99 | 0.042 | slew 0.070669 ns, load 0.18891 pF, state B | pass |
-| sg13g2_xnor2_1 | B | arc | - | 0.091 | 0.264 | 0.172 | 65.37 | 0.086 | slew 1.2867 ns, load 0.047179 pF, state !A | pass |
-| sg13g2_buf_8 | A | arc | - | 0.295 | 0.292 | 0.003 | 0.88 | 0.001 | slew 0.25787 ns, load 0.026733 pF, state - | pass |
-| sg13g2_inv_1 | A | arc | - | 0.094 | 0.092 | 0.002 | 2.34 | 0.001 | slew 0.46904 ns, load 0.021494 pF, state - | pass |
+| sg13g2_nand3_1 | A | arc | - + B&C | -0.002 | -0.007 | 0.005 | 76.44 | 0.003 | slew 0.040159 ns, load 0.24842 pF, state B&C | pass |
+| sg13g2_nand3_1 | B | arc | - + A&C | 0.005 | 0.047 | 0.041 | 88.97 | 0.021 | slew 2.089 ns, load 0.28119 pF, state A&C | pass |
+| sg13g2_nand3_1 | C | arc | - + A&B | -0.002 | 0.040 | 0.042 | 104.60 | 0.021 | slew 0.82821 ns, load 0.12185 pF, state A&B | pass |
+| sg13g2_nand3_1 | A | hidden | - | -1.376 | -1.312 | 0.064 | 4.91 | 0.032 | slew 0.083337 ns, load 0.001 pF, state B&!C | pass |
+| sg13g2_nand3_1 | B | hidden | - | -1.264 | -0.869 | 0.395 | 45.47 | 0.198 | slew 1.3775 ns, load 0.001 pF, state !A&C | pass |
+| sg13g2_nand3_1 | C | hidden | - | -0.741 | -0.709 | 0.031 | 4.41 | 0.016 | slew 0.023178 ns, load 0.001 pF, state !A&B | pass |
+| sg13g2_mux2_1 | A0 | arc | - + !A1&!S+A1&!S | -0.000 | -0.002 | 0.001 | 94.44 | 0.001 | slew 0.15095 ns, load 0.26514 pF, state !A1&!S | pass |
+| sg13g2_mux2_1 | A1 | arc | - + !A0&S+A0&S | 0.005 | 0.013 | 0.008 | 61.16 | 0.004 | slew 1.8497 ns, load 0.035946 pF, state A0&S | pass |
+| sg13g2_mux2_1 | S | arc | - + !A0&A1 | 0.447 | 0.502 | 0.055 | 10.89 | 0.027 | slew 2.185 ns, load 0.10898 pF, state !A0&A1 | pass |
+| sg13g2_mux2_1 | S | arc | - + A0&!A1 | -0.440 | -0.396 | 0.044 | 11.02 | 0.022 | slew 0.17112 ns, load 0.20556 pF, state A0&!A1 | pass |
+| sg13g2_mux2_1 | A0 | hidden | - | -1.164 | -1.151 | 0.014 | 1.17 | 0.007 | slew 2.0169 ns, load 0.001 pF, state !A1&S | pass |
+| sg13g2_mux2_1 | A1 | hidden | - | -1.699 | -1.682 | 0.018 | 1.04 | 0.009 | slew 0.33956 ns, load 0.001 pF, state A0&!S | pass |
+| sg13g2_mux2_1 | S | hidden | - | -0.249 | -0.233 | 0.016 | 6.72 | 0.008 | slew 1.4545 ns, load 0.001 pF, state A0&A1 | pass |
+| sg13g2_a221oi_1 | A1 | arc | - + A2&!B1&!B2&!C1+A2&!B1&B2&!C1+A2&B1&!B2&!C1 | 0.003 | 0.038 | 0.035 | 92.71 | 0.018 | slew 2.1628 ns, load 0.29144 pF, state A2&B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | A2 | arc | - + A1&!B1&!B2&!C1+A1&!B1&B2&!C1+A1&B1&!B2&!C1 | -0.023 | 0.077 | 0.100 | 129.92 | 0.050 | slew 0.37508 ns, load 0.24744 pF, state A1&B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | B1 | arc | - + !A1&!A2&B2&!C1+!A1&A2&B2&!C1+A1&!A2&B2&!C1 | 0.000 | 0.040 | 0.040 | 98.81 | 0.020 | slew 1.4732 ns, load 0.22133 pF, state A1&!A2&B2&!C1 | pass |
+| sg13g2_a221oi_1 | B2 | arc | - + !A1&!A2&B1&!C1+!A1&A2&B1&!C1+A1&!A2&B1&!C1 | -0.003 | 0.085 | 0.088 | 103.40 | 0.044 | slew 0.13727 ns, load 0.18594 pF, state !A1&A2&B1&!C1 | pass |
+| sg13g2_a221oi_1 | C1 | arc | - + !A1&!A2&!B1&!B2+!A1&!A2&!B1&B2+!A1&!A2&B1&!B2+!A1&A2&!B1&!B2+!A1&A2&!B1&B2+!A1&A2&B1&!B2+A1&!A2&!B1&!B2+A1&!A2&!B1&B2+A1&!A2&B1&!B2 | -0.001 | -0.007 | 0.006 | 83.50 | 0.003 | slew 0.052873 ns, load 0.063126 pF, state !A1&!A2&B1&!B2 | pass |
+| sg13g2_a221oi_1 | A1 | hidden | - | -0.831 | -1.142 | 0.311 | 27.22 | 0.155 | slew 1.0546 ns, load 0.001 pF, state !A2&!B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | A2 | hidden | - | -0.924 | -0.879 | 0.044 | 5.02 | 0.022 | slew 0.066479 ns, load 0.001 pF, state A1&!B1&!B2&C1 | pass |
+| sg13g2_a221oi_1 | B1 | hidden | - | -0.961 | -1.218 | 0.257 | 21.09 | 0.128 | slew 0.028773 ns, load 0.001 pF, state A1&A2&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | B2 | hidden | - | -0.861 | -1.196 | 0.335 | 28.05 | 0.168 | slew 0.16584 ns, load 0.001 pF, state A1&A2&!B1&!C1 | pass |
+| sg13g2_a221oi_1 | C1 | hidden | - | -1.286 | -1.258 | 0.028 | 2.20 | 0.014 | slew 1.5115 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
+| sg13g2_nor2b_2 | A | arc | - + B_N | 0.001 | -0.005 | 0.006 | 125.54 | 0.003 | slew 0.19339 ns, load 0.19256 pF, state B_N | pass |
+| sg13g2_nor2b_2 | B_N | arc | - + !A | -0.003 | -0.007 | 0.004 | 53.99 | 0.002 | slew 0.028487 ns, load 0.059615 pF, state !A | pass |
+| sg13g2_nor2b_2 | A | hidden | - | -2.512 | -2.516 | 0.004 | 0.15 | 0.002 | slew 0.08889 ns, load 0.001 pF, state !B_N | pass |
+| sg13g2_nor2b_2 | B_N | hidden | - | 0.003 | 0.001 | 0.003 | 357.97 | 0.001 | slew 0.65037 ns, load 0.001 pF, state A | pass |
+| sg13g2_xnor2_1 | A | arc | - | -0.009 | 0.076 | 0.085 | 111.82 | 0.042 | slew 0.070669 ns, load 0.18891 pF, state B | pass |
+| sg13g2_xnor2_1 | B | arc | - | 0.010 | 0.182 | 0.172 | 94.57 | 0.086 | slew 1.2867 ns, load 0.047179 pF, state !A | pass |
+| sg13g2_buf_8 | A | arc | - | -0.000 | -0.003 | 0.003 | 94.95 | 0.001 | slew 0.25787 ns, load 0.026733 pF, state - | pass |
+| sg13g2_inv_1 | A | arc | - | 0.000 | -0.002 | 0.002 | 125.72 | 0.001 | slew 0.46904 ns, load 0.021494 pF, state - | pass |
 
 Overall worst: sg13g2_a221oi_1/Y/A2/A1&B1&!B2&!C1/rise_power at slew 0.15441 ns, load 0.030228 pF, state A1&B1&!B2&!C1: 0.415 fJ (3.81 %), 0.207 of the allowance, pass.
 
-The worst late charge is sg13g2_nand3_1/B/late charge at hidden points (-) at slew 1.3775 ns, load 0.001 pF, state !A&C, where the library charges -1.183 fJ and ngspice gives -0.788 fJ, 0.198 of the allowance, pass.
+The worst late charge is sg13g2_nand3_1/B/late charge at hidden points (-) at slew 1.3775 ns, load 0.001 pF, state !A&C, where the library charges -1.264 fJ and ngspice gives -0.869 fJ, 0.198 of the allowance, pass.
 
-All 1140 table points and all 570 late-charge points pass; 570 transients in 67.9 s.
+All 1140 table points and all 570 late-charge points pass; 570 transients in 246.9 s.

@@ -1,6 +1,6 @@
 # Convergence study
 
-Made by `trawlib convergence configs/sg13g2_typ.toml --report reports/sg13g2_typ/convergence.md` at commit 2bfdab2.
+Made by `trawlib convergence configs/sg13g2_typ.toml --report reports/sg13g2_typ/convergence.md` at commit fff58f8.
 
 Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) with the settings below, and again with the fine step, its ceiling and the settle step halved and reltol and chgtol ten times tighter. Energies must move by less than 0.25 % or 0.05 fJ, delays and transitions by less than 0.2 % or 0.05 ps, whichever is larger.
 
@@ -14,7 +14,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | truncation error factor (trtol) | 1 | 1 |
 | charge tolerance (chgtol) | 1e-16 C | 1e-17 C |
 
-964 figures, 0 over their allowance. The largest change is 0.91 of its allowance (sg13g2_buf_8 A rise_power at slew 2.5074 ns, load 2.4 pF). Cost of the study: 436 transients, 503.9 s CPU in ngspice, 7 model loads, 67.8 s in all.
+964 figures, 0 over their allowance. The largest change is 0.91 of its allowance (sg13g2_buf_8 A rise_power at slew 2.5074 ns, load 2.4 pF). Cost of the study: 436 transients, 420.8 s CPU in ngspice, 7 model loads, 220.1 s in all.
 
 | Cell | Pin | Side | Slew (ns) | Load (pF) | Figure | Run | Finer run | Change / allowance |
 |---|---|---|---|---|---|---|---|---|

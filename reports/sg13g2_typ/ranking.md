@@ -1,24 +1,24 @@
 # Importance ranking of the cell kinds by energy, sg13g2_typ
 
-Made by `trawlib study rank configs/sg13g2_typ.toml --report reports/sg13g2_typ/ranking.md` at commit 2bfdab2.
+Made by `trawlib study rank configs/sg13g2_typ.toml --report reports/sg13g2_typ/ranking.md` at commit fff58f8.
 
-The first 120 chains of the committed list of 120. Each chain is a vector of the event sum's energy of each of the 7 cell kinds over its vectors, from build/lib/trawlib_sg13g2_typ_1p20V_25C.lib. The measured energies are ngspice's, made by `trawlib study simulate configs/sg13g2_typ.toml -j 8`. For each chain y is the predicted minus the measured energy. The threshold is the median of y, chains with y at most the threshold are labelled -1 and the others +1. A linear SVM (scikit-learn SVC with a linear kernel, C = 0.001 per fJ squared) separates the labels on the vectors in fJ, neither centred nor scaled, and the kinds are ranked by their weights, the largest first. The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5, with chain energy in place of path delay.
+The first 120 chains of the committed list of 120. Each chain is a vector of the event sum's energy of each of the 7 cell kinds over its vectors, from build/lib/trawlib_sg13g2_typ_1p20V_25C.lib. The measured energies are ngspice's, made by `trawlib study simulate configs/sg13g2_typ.toml -j 7`. For each chain y is the predicted minus the measured energy. The threshold is the median of y, chains with y at most the threshold are labelled -1 and the others +1. A linear SVM (scikit-learn SVC with a linear kernel, C = 0.001 per fJ squared) separates the labels on the vectors in fJ, neither centred nor scaled, and the kinds are ranked by their weights, the largest first. The method is that of Design-Silicon Timing Correlation: A Data Mining Perspective, sections 4 and 5, with chain energy in place of path delay.
 
 ## Baseline
 
-The threshold is -1.919 fJ, with 60 chains labelled -1 and 60 labelled +1. The normalised run divides each kind's entries by its mean energy over the chains that hold it.
+The threshold is -1.859 fJ, with 60 chains labelled -1 and 60 labelled +1. The normalised run divides each kind's entries by its mean energy over the chains that hold it.
 
 | rank | cell | weight (1/fJ) | normalised run | weight | mean energy fJ |
 |---|---|---|---|---|---|
-| 1 | buf_8 | +0.006321 | buf_8 | +0.03521 | 320.33 |
-| 2 | inv_1 | +0.005446 | inv_1 | +0.0183 | 50.48 |
-| 3 | mux2_1 | +0.002889 | mux2_1 | +0.007596 | 110.97 |
-| 4 | xnor2_1 | -0.0006048 | a221oi_1 | +0.001797 | 54.61 |
-| 5 | nand3_1 | -0.001696 | xnor2_1 | +0.0004778 | 113.28 |
-| 6 | a221oi_1 | -0.002807 | nand3_1 | -0.005873 | 37.27 |
-| 7 | nor2b_2 | -0.006104 | nor2b_2 | -0.01454 | 90.14 |
+| 1 | buf_8 | +0.006559 | buf_8 | +0.03647 | 320.35 |
+| 2 | mux2_1 | +0.004784 | inv_1 | +0.01437 | 50.49 |
+| 3 | inv_1 | +0.002451 | mux2_1 | +0.009769 | 111.01 |
+| 4 | xnor2_1 | -0.002692 | a221oi_1 | +0.001804 | 54.63 |
+| 5 | a221oi_1 | -0.004067 | xnor2_1 | -0.001063 | 113.29 |
+| 6 | nor2b_2 | -0.007693 | nand3_1 | -0.008423 | 37.29 |
+| 7 | nand3_1 | -0.008797 | nor2b_2 | -0.01246 | 90.18 |
 
-At C = 0.0001 the ranking is buf_8, inv_1, mux2_1, xnor2_1, nand3_1, a221oi_1, nor2b_2 and at C = 0.01 the ranking is buf_8, inv_1, mux2_1, xnor2_1, nand3_1, a221oi_1, nor2b_2.
+At C = 0.0001 the ranking is buf_8, mux2_1, inv_1, xnor2_1, a221oi_1, nand3_1, nor2b_2 and at C = 0.01 the ranking is buf_8, mux2_1, inv_1, xnor2_1, a221oi_1, nor2b_2, nand3_1.
 
 ![baseline weights](ranking_weights.png)
 
@@ -32,7 +32,7 @@ For each cell a copy of the library has that cell's `rise_power` and `fall_power
 | mux2_1 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
 | xnor2_1 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
 | nor2b_2 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
-| nand3_1 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
+| nand3_1 | 2 | 1 | 1 | 1 | 1 | 1 | 1.05 | 1 |
 | buf_8 | 1 | 1 | 1 | 1 | 1 | 1 | 1.02 | 1 |
 
 ![rank of each shifted cell against the factor](ranking_shift.png)
@@ -64,7 +64,7 @@ As in section 5.3 of the paper, each of the 7 cells gets a factor drawn from N(1
 | 6 | 0.893 | buf_8 (1.158) | nand3_1 |
 | 7 | 0.964 | xnor2_1 (1.343) | mux2_1 |
 | 8 | 0.714 | inv_1 (1.162) | buf_8 |
-| 9 | 0.750 | a221oi_1 (1.489) | a221oi_1 |
+| 9 | 0.893 | a221oi_1 (1.489) | a221oi_1 |
 | 10 | 0.964 | inv_1 (1.115) | xnor2_1 |
 | 11 | 0.964 | mux2_1 (1.078) | mux2_1 |
 | 12 | 0.857 | mux2_1 (1.234) | mux2_1 |

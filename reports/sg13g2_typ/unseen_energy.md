@@ -1,6 +1,6 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sg13g2_typ.toml -j 8 --report reports/sg13g2_typ/unseen_energy.md` at commit 2bfdab2.
+Made by `trawlib check unseen configs/sg13g2_typ.toml -j 2 --report reports/sg13g2_typ/unseen_energy.md` at commit fff58f8.
 
 Library `build/lib/trawlib_sg13g2_typ_1p20V_25C.lib`, cells sg13g2_inv_1, sg13g2_nand3_1, sg13g2_mux2_1, sg13g2_a221oi_1, sg13g2_nor2b_2, sg13g2_xnor2_1, sg13g2_buf_8. Each internal_power group of an output, and each hidden power group of an input, gets 5 points drawn log-uniformly inside its intervals (seed 20261219), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance. No point is drawn in the groups of late input charge, which the second table checks at these same points.
 
@@ -135,40 +135,40 @@ On a rising edge an input takes charge from its driver, whose supply delivers th
 
 | cell | pin | points | groups | library fJ | reference fJ | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A | arc | - | 0.120 | 0.113 | 0.007 | 6.29 | 0.004 | slew 0.068868 ns, load 0.0013225 pF, state - | pass |
-| sg13g2_nand3_1 | A | arc | - + B&C | 0.142 | 0.138 | 0.004 | 2.57 | 0.002 | slew 0.14179 ns, load 0.0069742 pF, state B&C | pass |
-| sg13g2_nand3_1 | B | arc | - + A&C | 0.096 | 0.121 | 0.025 | 20.87 | 0.013 | slew 0.4891 ns, load 0.086256 pF, state A&C | pass |
-| sg13g2_nand3_1 | C | arc | - + A&B | 0.072 | 0.101 | 0.029 | 28.70 | 0.015 | slew 0.24937 ns, load 0.10682 pF, state A&B | pass |
-| sg13g2_nand3_1 | A | hidden | - | -1.635 | -1.549 | 0.086 | 5.56 | 0.043 | slew 0.15339 ns, load 0.001 pF, state B&!C | pass |
-| sg13g2_nand3_1 | B | hidden | - | -1.549 | -1.005 | 0.543 | 54.03 | 0.272 | slew 2.0229 ns, load 0.001 pF, state !A&C | pass |
-| sg13g2_nand3_1 | C | hidden | - | -0.833 | -0.800 | 0.033 | 4.14 | 0.017 | slew 0.39577 ns, load 0.001 pF, state !A&B | pass |
-| sg13g2_mux2_1 | A0 | arc | - + !A1&!S+A1&!S | 0.103 | 0.100 | 0.003 | 2.52 | 0.001 | slew 0.64934 ns, load 0.0017387 pF, state !A1&!S | pass |
-| sg13g2_mux2_1 | A1 | arc | - + !A0&S+A0&S | 0.161 | 0.150 | 0.011 | 7.22 | 0.005 | slew 0.29337 ns, load 0.014164 pF, state !A0&S | pass |
-| sg13g2_mux2_1 | S | arc | - + !A0&A1 | 0.695 | 0.752 | 0.058 | 7.65 | 0.029 | slew 0.040953 ns, load 0.11871 pF, state !A0&A1 | pass |
-| sg13g2_mux2_1 | S | arc | - + A0&!A1 | -0.411 | -0.375 | 0.036 | 9.69 | 0.018 | slew 0.1528 ns, load 0.28948 pF, state A0&!A1 | pass |
-| sg13g2_mux2_1 | A0 | hidden | - | -1.420 | -1.415 | 0.005 | 0.37 | 0.003 | slew 2.2901 ns, load 0.001 pF, state !A1&S | pass |
-| sg13g2_mux2_1 | A1 | hidden | - | -2.058 | -2.029 | 0.029 | 1.44 | 0.015 | slew 0.053044 ns, load 0.001 pF, state A0&!S | pass |
-| sg13g2_mux2_1 | S | hidden | - | -0.175 | -0.160 | 0.015 | 9.61 | 0.008 | slew 0.26575 ns, load 0.001 pF, state A0&A1 | pass |
-| sg13g2_a221oi_1 | A1 | arc | - + A2&!B1&!B2&!C1+A2&!B1&B2&!C1+A2&B1&!B2&!C1 | 0.100 | 0.154 | 0.054 | 35.20 | 0.027 | slew 0.7382 ns, load 0.1941 pF, state A2&B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | A2 | arc | - + A1&!B1&!B2&!C1+A1&!B1&B2&!C1+A1&B1&!B2&!C1 | 0.091 | 0.183 | 0.092 | 50.50 | 0.046 | slew 2.4789 ns, load 0.21753 pF, state A1&!B1&B2&!C1 | pass |
-| sg13g2_a221oi_1 | B1 | arc | - + !A1&!A2&B2&!C1+!A1&A2&B2&!C1+A1&!A2&B2&!C1 | 0.107 | 0.156 | 0.049 | 31.63 | 0.025 | slew 0.84635 ns, load 0.23885 pF, state !A1&A2&B2&!C1 | pass |
-| sg13g2_a221oi_1 | B2 | arc | - + !A1&!A2&B1&!C1+!A1&A2&B1&!C1+A1&!A2&B1&!C1 | 0.069 | 0.161 | 0.092 | 57.00 | 0.046 | slew 0.048853 ns, load 0.2498 pF, state !A1&A2&B1&!C1 | pass |
-| sg13g2_a221oi_1 | C1 | arc | - + !A1&!A2&!B1&!B2+!A1&!A2&!B1&B2+!A1&!A2&B1&!B2+!A1&A2&!B1&!B2+!A1&A2&!B1&B2+!A1&A2&B1&!B2+A1&!A2&!B1&!B2+A1&!A2&!B1&B2+A1&!A2&B1&!B2 | 0.131 | 0.123 | 0.008 | 6.85 | 0.004 | slew 0.063605 ns, load 0.061098 pF, state A1&!A2&!B1&B2 | pass |
-| sg13g2_a221oi_1 | A1 | hidden | - | -0.937 | -1.383 | 0.446 | 32.23 | 0.223 | slew 0.83382 ns, load 0.001 pF, state !A2&!B1&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | A2 | hidden | - | -1.044 | -0.993 | 0.051 | 5.17 | 0.026 | slew 0.15107 ns, load 0.001 pF, state A1&!B1&!B2&C1 | pass |
-| sg13g2_a221oi_1 | B1 | hidden | - | -1.125 | -1.481 | 0.356 | 24.04 | 0.178 | slew 0.075833 ns, load 0.001 pF, state A1&A2&!B2&!C1 | pass |
-| sg13g2_a221oi_1 | B2 | hidden | - | -1.010 | -1.501 | 0.491 | 32.72 | 0.246 | slew 0.048072 ns, load 0.001 pF, state A1&A2&!B1&!C1 | pass |
-| sg13g2_a221oi_1 | C1 | hidden | - | -1.536 | -1.529 | 0.007 | 0.48 | 0.004 | slew 1.8611 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
-| sg13g2_nor2b_2 | A | arc | - + B_N | 0.235 | 0.226 | 0.010 | 4.34 | 0.005 | slew 0.086603 ns, load 0.0052008 pF, state B_N | pass |
-| sg13g2_nor2b_2 | B_N | arc | - + !A | 0.100 | 0.101 | 0.001 | 1.13 | 0.001 | slew 1.6635 ns, load 0.13748 pF, state !A | pass |
-| sg13g2_nor2b_2 | A | hidden | - | -3.041 | -3.050 | 0.009 | 0.30 | 0.005 | slew 0.032562 ns, load 0.001 pF, state !B_N | pass |
-| sg13g2_nor2b_2 | B_N | hidden | - | 0.102 | 0.100 | 0.002 | 2.19 | 0.001 | slew 0.10998 ns, load 0.001 pF, state A | pass |
-| sg13g2_xnor2_1 | A | arc | - | 0.114 | 0.192 | 0.078 | 40.77 | 0.039 | slew 1.3676 ns, load 0.069533 pF, state B | pass |
-| sg13g2_xnor2_1 | B | arc | - | 0.106 | 0.324 | 0.218 | 67.14 | 0.109 | slew 1.8348 ns, load 0.0021724 pF, state !A | pass |
-| sg13g2_buf_8 | A | arc | - | 0.339 | 0.343 | 0.004 | 1.24 | 0.002 | slew 2.0152 ns, load 1.7418 pF, state - | pass |
+| sg13g2_inv_1 | A | arc | - | 0.000 | -0.007 | 0.007 | 101.67 | 0.004 | slew 0.068868 ns, load 0.0013225 pF, state - | pass |
+| sg13g2_nand3_1 | A | arc | - + B&C | 0.001 | -0.003 | 0.004 | 129.14 | 0.002 | slew 0.14179 ns, load 0.0069742 pF, state B&C | pass |
+| sg13g2_nand3_1 | B | arc | - + A&C | -0.001 | 0.024 | 0.025 | 104.27 | 0.013 | slew 0.4891 ns, load 0.086256 pF, state A&C | pass |
+| sg13g2_nand3_1 | C | arc | - + A&B | -0.003 | 0.026 | 0.029 | 113.00 | 0.015 | slew 0.24937 ns, load 0.10682 pF, state A&B | pass |
+| sg13g2_nand3_1 | A | hidden | - | -1.776 | -1.690 | 0.086 | 5.09 | 0.043 | slew 0.15339 ns, load 0.001 pF, state B&!C | pass |
+| sg13g2_nand3_1 | B | hidden | - | -1.645 | -1.102 | 0.543 | 49.29 | 0.272 | slew 2.0229 ns, load 0.001 pF, state !A&C | pass |
+| sg13g2_nand3_1 | C | hidden | - | -0.909 | -0.876 | 0.033 | 3.78 | 0.017 | slew 0.39577 ns, load 0.001 pF, state !A&B | pass |
+| sg13g2_mux2_1 | A0 | arc | - + !A1&!S+A1&!S | 0.001 | -0.002 | 0.003 | 140.14 | 0.001 | slew 0.64934 ns, load 0.0017387 pF, state !A1&!S | pass |
+| sg13g2_mux2_1 | A1 | arc | - + !A0&S+A0&S | 0.006 | -0.004 | 0.011 | 245.14 | 0.005 | slew 0.29337 ns, load 0.014164 pF, state !A0&S | pass |
+| sg13g2_mux2_1 | S | arc | - + !A0&A1 | 0.544 | 0.602 | 0.058 | 9.56 | 0.029 | slew 0.040953 ns, load 0.11871 pF, state !A0&A1 | pass |
+| sg13g2_mux2_1 | S | arc | - + A0&!A1 | -0.561 | -0.525 | 0.036 | 6.92 | 0.018 | slew 0.1528 ns, load 0.28948 pF, state A0&!A1 | pass |
+| sg13g2_mux2_1 | A0 | hidden | - | -1.523 | -1.517 | 0.005 | 0.35 | 0.003 | slew 2.2901 ns, load 0.001 pF, state !A1&S | pass |
+| sg13g2_mux2_1 | A1 | hidden | - | -2.213 | -2.184 | 0.029 | 1.34 | 0.015 | slew 0.053044 ns, load 0.001 pF, state A0&!S | pass |
+| sg13g2_mux2_1 | S | hidden | - | -0.326 | -0.310 | 0.015 | 4.95 | 0.008 | slew 0.26575 ns, load 0.001 pF, state A0&A1 | pass |
+| sg13g2_a221oi_1 | A1 | arc | - + A2&!B1&!B2&!C1+A2&!B1&B2&!C1+A2&B1&!B2&!C1 | -0.004 | 0.050 | 0.054 | 108.10 | 0.027 | slew 0.7382 ns, load 0.1941 pF, state A2&B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | A2 | arc | - + A1&!B1&!B2&!C1+A1&!B1&B2&!C1+A1&B1&!B2&!C1 | -0.001 | 0.091 | 0.092 | 101.33 | 0.046 | slew 2.4789 ns, load 0.21753 pF, state A1&!B1&B2&!C1 | pass |
+| sg13g2_a221oi_1 | B1 | arc | - + !A1&!A2&B2&!C1+!A1&A2&B2&!C1+A1&!A2&B2&!C1 | 0.000 | 0.049 | 0.049 | 99.82 | 0.025 | slew 0.84635 ns, load 0.23885 pF, state !A1&A2&B2&!C1 | pass |
+| sg13g2_a221oi_1 | B2 | arc | - + !A1&!A2&B1&!C1+!A1&A2&B1&!C1+A1&!A2&B1&!C1 | -0.015 | 0.077 | 0.092 | 119.29 | 0.046 | slew 0.048853 ns, load 0.2498 pF, state !A1&A2&B1&!C1 | pass |
+| sg13g2_a221oi_1 | C1 | arc | - + !A1&!A2&!B1&!B2+!A1&!A2&!B1&B2+!A1&!A2&B1&!B2+!A1&A2&!B1&!B2+!A1&A2&!B1&B2+!A1&A2&B1&!B2+A1&!A2&!B1&!B2+A1&!A2&!B1&B2+A1&!A2&B1&!B2 | -0.001 | -0.009 | 0.008 | 90.95 | 0.004 | slew 0.063605 ns, load 0.061098 pF, state A1&!A2&!B1&B2 | pass |
+| sg13g2_a221oi_1 | A1 | hidden | - | -1.041 | -1.486 | 0.446 | 29.99 | 0.223 | slew 0.83382 ns, load 0.001 pF, state !A2&!B1&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | A2 | hidden | - | -1.136 | -1.085 | 0.051 | 4.73 | 0.026 | slew 0.15107 ns, load 0.001 pF, state A1&!B1&!B2&C1 | pass |
+| sg13g2_a221oi_1 | B1 | hidden | - | -1.231 | -1.587 | 0.356 | 22.42 | 0.178 | slew 0.075833 ns, load 0.001 pF, state A1&A2&!B2&!C1 | pass |
+| sg13g2_a221oi_1 | B2 | hidden | - | -1.094 | -1.585 | 0.491 | 30.99 | 0.246 | slew 0.048072 ns, load 0.001 pF, state A1&A2&!B1&!C1 | pass |
+| sg13g2_a221oi_1 | C1 | hidden | - | -1.668 | -1.661 | 0.007 | 0.44 | 0.004 | slew 1.8611 ns, load 0.001 pF, state A1&A2&!B1&!B2 | pass |
+| sg13g2_nor2b_2 | A | arc | - + B_N | 0.000 | -0.009 | 0.010 | 104.27 | 0.005 | slew 0.086603 ns, load 0.0052008 pF, state B_N | pass |
+| sg13g2_nor2b_2 | B_N | arc | - + !A | -0.000 | 0.001 | 0.001 | 123.36 | 0.001 | slew 1.6635 ns, load 0.13748 pF, state !A | pass |
+| sg13g2_nor2b_2 | A | hidden | - | -3.276 | -3.285 | 0.009 | 0.28 | 0.005 | slew 0.032562 ns, load 0.001 pF, state !B_N | pass |
+| sg13g2_nor2b_2 | B_N | hidden | - | 0.001 | -0.001 | 0.002 | 301.85 | 0.001 | slew 0.10998 ns, load 0.001 pF, state A | pass |
+| sg13g2_xnor2_1 | A | arc | - | 0.024 | 0.102 | 0.078 | 76.51 | 0.039 | slew 1.3676 ns, load 0.069533 pF, state B | pass |
+| sg13g2_xnor2_1 | B | arc | - | 0.010 | 0.228 | 0.218 | 95.58 | 0.109 | slew 1.8348 ns, load 0.0021724 pF, state !A | pass |
+| sg13g2_buf_8 | A | arc | - | -0.001 | 0.004 | 0.004 | 116.01 | 0.002 | slew 2.0152 ns, load 1.7418 pF, state - | pass |
 
 Overall worst: sg13g2_a221oi_1/Y/A2/A1&B1&!B2&!C1/rise_power at slew 1.1978 ns, load 0.13365 pF, state A1&B1&!B2&!C1: 0.332 fJ (2.40 %), 0.166 of the allowance, pass.
 
-The worst late charge is sg13g2_nand3_1/B/late charge at hidden points (-) at slew 2.0229 ns, load 0.001 pF, state !A&C, where the library charges -1.549 fJ and ngspice gives -1.005 fJ, 0.272 of the allowance, pass.
+The worst late charge is sg13g2_nand3_1/B/late charge at hidden points (-) at slew 2.0229 ns, load 0.001 pF, state !A&C, where the library charges -1.645 fJ and ngspice gives -1.102 fJ, 0.272 of the allowance, pass.
 
-All 1140 table points and all 570 late-charge points pass; 570 transients in 70.6 s.
+All 1140 table points and all 570 late-charge points pass; 570 transients in 227.5 s.

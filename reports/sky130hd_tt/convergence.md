@@ -1,6 +1,6 @@
 # Convergence study
 
-Made by `trawlib convergence configs/sky130hd_tt.toml --report reports/sky130hd_tt/convergence.md` at commit 2bfdab2.
+Made by `trawlib convergence configs/sky130hd_tt.toml --report reports/sky130hd_tt/convergence.md` at commit fff58f8.
 
 Each cell is simulated at the four corners of its grid (hidden power at both ends of its slew axis) with the settings below, and again with the fine step, its ceiling and the settle step halved and reltol and chgtol ten times tighter. Energies must move by less than 0.25 % or 0.05 fJ, delays and transitions by less than 0.2 % or 0.05 ps, whichever is larger.
 
@@ -14,7 +14,7 @@ Each cell is simulated at the four corners of its grid (hidden power at both end
 | truncation error factor (trtol) | 1 | 1 |
 | charge tolerance (chgtol) | 1e-16 C | 1e-17 C |
 
-964 figures, 0 over their allowance. The largest change is 0.84 of its allowance (sky130_fd_sc_hd__xnor2_1 A rise_transition at slew 1.5 ns, load 0.0005 pF). Cost of the study: 440 transients, 202.6 s CPU in ngspice, 7 model loads, 37.6 s in all.
+964 figures, 0 over their allowance. The largest change is 0.84 of its allowance (sky130_fd_sc_hd__xnor2_1 A rise_transition at slew 1.5 ns, load 0.0005 pF). Cost of the study: 440 transients, 258.3 s CPU in ngspice, 7 model loads, 180.4 s in all.
 
 | Cell | Pin | Side | Slew (ns) | Load (pF) | Figure | Run | Finer run | Change / allowance |
 |---|---|---|---|---|---|---|---|---|

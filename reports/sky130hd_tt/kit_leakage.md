@@ -1,6 +1,6 @@
 # Leakage against the kit
 
-Made by `trawlib check kit configs/sky130hd_tt.toml --report reports/sky130hd_tt/kit_power.md --leakage-report reports/sky130hd_tt/kit_leakage.md` at commit 2bfdab2.
+Made by `trawlib check kit configs/sky130hd_tt.toml --report reports/sky130hd_tt/kit_power.md --leakage-report reports/sky130hd_tt/kit_leakage.md` at commit fff58f8.
 
 Library `build/lib/trawlib_sky130hd_tt_1p80V_25C.lib` against the shipped leakage in `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__xnor2_1. Each leakage_power group of our library holds in exactly one full input state. That state is matched by logic to the kit's leakage_power group whose `when` holds in it. The kit's conditions are evaluated with the inputs of the state and the output level that the cell's function gives, so a condition may name the output pin. The output pin is named in 0 of the kit's 60 conditions of these cells. Both values are converted to W with the leakage_power_unit of their own file (ours 1 nW, the kit's 1 nW) and are shown in pW. The error of a state is our value less the kit's, over the kit's.
 

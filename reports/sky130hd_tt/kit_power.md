@@ -1,8 +1,8 @@
 # Power tables against the kit
 
-Made by `trawlib check kit configs/sky130hd_tt.toml --report reports/sky130hd_tt/kit_power.md --leakage-report reports/sky130hd_tt/kit_leakage.md` at commit 2bfdab2.
+Made by `trawlib check kit configs/sky130hd_tt.toml --report reports/sky130hd_tt/kit_power.md --leakage-report reports/sky130hd_tt/kit_leakage.md` at commit fff58f8.
 
-Library `build/lib/trawlib_sky130hd_tt_1p80V_25C.lib` against the shipped tables in `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__xnor2_1. Each internal_power group of our library stands for the side-input states where its `when` holds, or without a `when` the states where its related pin switches the output (hidden power, where it does not). The group without `when` of each of our inputs, the late input charge, is left out: it holds the share of a rising input's charge that our pin capacitance, taken up to the delay threshold, leaves to the driver, and the kit's pin capacitance splits that charge otherwise. Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit table, with our value looked up in our table. A state that meets the same kit groups as another state of the group adds no points of its own, because both values are then the same.
+Library `build/lib/trawlib_sky130hd_tt_1p80V_25C.lib` against the shipped tables in `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__xnor2_1. Each internal_power group of our library stands for the side-input states where its `when` holds, or without a `when` the states where its related pin switches the output (hidden power, where it does not). The late input charge groups of our inputs are left out of the comparison. Our pin capacitance is the median whole charge of the pin's grid arc points over VDD; the input group without `when` holds what a rising input takes beyond rise_capacitance times VDD squared in the states that leave the output still, and the groups with a `when` what sensitizing classes take beyond that. The kit's pin capacitance splits that charge otherwise. Each state is matched by logic to the kit group of the same pin and related pin whose `when` holds in it, or to the kit group of those pins without a `when`. The two are compared at the grid points of the kit table, with our value looked up in our table. A state that meets the same kit groups as another state of the group adds no points of its own, because both values are then the same.
 
 A toggle that switches the output is charged with the output pin's group of the toggling pin and also with the input-pin group of that pin that holds in the state, found by the same rule (trawlib's own power sum, which follows OpenSTA 3.1.0, charges an input-pin group without `when` on every toggle of its pin). The energy compared for an output group is therefore its rise plus fall energy plus the rise plus fall energy of that input-pin group at the same slew, in each library. A kit group written as `X + A Y` is the output group X together with the input-pin group Y of pin A. Such an input-pin group is added at 1225 of the points of output groups.
 

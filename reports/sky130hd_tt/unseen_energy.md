@@ -1,6 +1,6 @@
 # Power tables at unseen points
 
-Made by `trawlib check unseen configs/sky130hd_tt.toml -j 8 --report reports/sky130hd_tt/unseen_energy.md` at commit 2bfdab2.
+Made by `trawlib check unseen configs/sky130hd_tt.toml -j 2 --report reports/sky130hd_tt/unseen_energy.md` at commit fff58f8.
 
 Library `build/lib/trawlib_sky130hd_tt_1p80V_25C.lib`, cells sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__xnor2_1. Each internal_power group of an output, and each hidden power group of an input, gets 5 points drawn log-uniformly inside its intervals (seed 20261221), away from every grid and probe value, and its rise_power and fall_power tables are both compared there, since one transient measures both edges. Each point is simulated in every state its group names, with windows four times the longest segment that the characteriser used at the grid and probe points next to it in that state. No step is longer than 7 % of the ramp or 0.02 ns over each input ramp and the 1 ns after it, nor longer than 0.1 ns elsewhere. An edge's reference energy is what the power supplies deliver less the leakage of the state before and after the input's half-supply crossing, less the supply voltage times the load charge through an ammeter on a rising output. A point passes within 5 % of the reference or 2 fJ, whichever is larger. Each row is the table's worst point by error over allowance. No point is drawn in the groups of late input charge, which the second table checks at these same points.
 
@@ -139,40 +139,40 @@ On a rising edge an input takes charge from its driver, whose supply delivers th
 
 | cell | pin | points | groups | library fJ | reference fJ | worst error fJ | worst error % | ratio | point | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A | arc | - | 0.048 | 0.034 | 0.014 | 40.56 | 0.007 | slew 0.027146 ns, load 0.0015332 pF, state - | pass |
-| sky130_fd_sc_hd__nand3_1 | A | arc | - + B&C | 0.076 | 0.064 | 0.012 | 18.49 | 0.006 | slew 0.040915 ns, load 0.064146 pF, state B&C | pass |
-| sky130_fd_sc_hd__nand3_1 | B | arc | - + A&C | 0.060 | 0.095 | 0.036 | 37.35 | 0.018 | slew 0.020652 ns, load 0.10094 pF, state A&C | pass |
-| sky130_fd_sc_hd__nand3_1 | C | arc | - + A&B | 0.019 | 0.043 | 0.024 | 56.34 | 0.012 | slew 0.016875 ns, load 0.00093473 pF, state A&B | pass |
-| sky130_fd_sc_hd__nand3_1 | A | hidden | - | -2.093 | -2.036 | 0.057 | 2.81 | 0.029 | slew 0.17238 ns, load 0.0005 pF, state B&!C | pass |
-| sky130_fd_sc_hd__nand3_1 | B | hidden | - | -1.881 | -1.046 | 0.835 | 79.79 | 0.417 | slew 1.4234 ns, load 0.0005 pF, state !A&C | pass |
-| sky130_fd_sc_hd__nand3_1 | C | hidden | - | -0.875 | -0.823 | 0.052 | 6.28 | 0.026 | slew 0.010556 ns, load 0.0005 pF, state !A&B | pass |
-| sky130_fd_sc_hd__mux2_1 | A0 | arc | - + !A1&!S+A1&!S | 0.061 | 0.050 | 0.011 | 22.76 | 0.006 | slew 0.020452 ns, load 0.001821 pF, state A1&!S | pass |
-| sky130_fd_sc_hd__mux2_1 | A1 | arc | - + !A0&S+A0&S | 0.107 | 0.097 | 0.010 | 10.00 | 0.005 | slew 0.018413 ns, load 0.0049132 pF, state !A0&S | pass |
-| sky130_fd_sc_hd__mux2_1 | S | arc | - + !A0&A1 | 1.314 | 1.343 | 0.030 | 2.20 | 0.015 | slew 1.1727 ns, load 0.090421 pF, state !A0&A1 | pass |
-| sky130_fd_sc_hd__mux2_1 | S | arc | - + A0&!A1 | -1.138 | -1.108 | 0.030 | 2.73 | 0.015 | slew 0.010369 ns, load 0.12774 pF, state A0&!A1 | pass |
-| sky130_fd_sc_hd__mux2_1 | A0 | hidden | - | -1.304 | -1.330 | 0.026 | 1.96 | 0.013 | slew 0.38604 ns, load 0.0005 pF, state A1&S | pass |
-| sky130_fd_sc_hd__mux2_1 | A1 | hidden | - | -1.726 | -1.760 | 0.034 | 1.94 | 0.017 | slew 0.017786 ns, load 0.0005 pF, state A0&!S | pass |
-| sky130_fd_sc_hd__mux2_1 | S | hidden | - | -0.031 | -0.058 | 0.027 | 46.89 | 0.014 | slew 0.019745 ns, load 0.0005 pF, state !A0&!A1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | A1 | arc | - + A2&!B1&!B2&!C1+A2&!B1&B2&!C1+A2&B1&!B2&!C1 | 0.059 | 0.086 | 0.027 | 31.11 | 0.013 | slew 0.035144 ns, load 0.032232 pF, state A2&!B1&!B2&!C1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | A2 | arc | - + A1&!B1&!B2&!C1+A1&!B1&B2&!C1+A1&B1&!B2&!C1 | 0.025 | 0.087 | 0.062 | 71.47 | 0.031 | slew 0.03165 ns, load 0.034208 pF, state A1&B1&!B2&!C1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | B1 | arc | - + !A1&!A2&B2&!C1+!A1&A2&B2&!C1+A1&!A2&B2&!C1 | 0.073 | 0.098 | 0.025 | 25.08 | 0.012 | slew 0.1534 ns, load 0.036247 pF, state !A1&A2&B2&!C1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | B2 | arc | - + !A1&!A2&B1&!C1+!A1&A2&B1&!C1+A1&!A2&B1&!C1 | 0.036 | 0.096 | 0.060 | 62.78 | 0.030 | slew 0.18061 ns, load 0.04295 pF, state A1&!A2&B1&!C1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | C1 | arc | - + !A1&!A2&!B1&!B2+!A1&!A2&!B1&B2+!A1&!A2&B1&!B2+!A1&A2&!B1&!B2+!A1&A2&!B1&B2+!A1&A2&B1&!B2+A1&!A2&!B1&!B2+A1&!A2&!B1&B2+A1&!A2&B1&!B2 | 0.064 | 0.051 | 0.013 | 25.83 | 0.007 | slew 0.016983 ns, load 0.0013406 pF, state A1&!A2&!B1&!B2 | pass |
-| sky130_fd_sc_hd__a221oi_1 | A1 | hidden | - | -0.951 | -2.037 | 1.086 | 53.31 | 0.543 | slew 1.1409 ns, load 0.0005 pF, state !A2&!B1&!B2&!C1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | A2 | hidden | - | -0.874 | -0.813 | 0.062 | 7.59 | 0.031 | slew 0.014059 ns, load 0.0005 pF, state A1&B1&B2&!C1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | B1 | hidden | - | -1.130 | -2.787 | 1.657 | 59.46 | 0.829 | slew 0.013275 ns, load 0.0005 pF, state A1&A2&!B2&!C1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | B2 | hidden | - | -0.820 | -2.523 | 1.703 | 67.51 | 0.851 | slew 0.58262 ns, load 0.0005 pF, state A1&A2&!B1&!C1 | pass |
-| sky130_fd_sc_hd__a221oi_1 | C1 | hidden | - | -2.658 | -2.669 | 0.011 | 0.41 | 0.005 | slew 0.068877 ns, load 0.0005 pF, state A1&A2&B1&B2 | pass |
-| sky130_fd_sc_hd__buf_8 | A | arc | - | 0.134 | 0.127 | 0.006 | 5.09 | 0.003 | slew 0.22339 ns, load 1.884 pF, state - | pass |
-| sky130_fd_sc_hd__nor2b_2 | A | arc | - + B_N | 0.080 | 0.130 | 0.050 | 38.63 | 0.025 | slew 1.0318 ns, load 0.056465 pF, state B_N | pass |
-| sky130_fd_sc_hd__nor2b_2 | B_N | arc | - + !A | 0.078 | 0.074 | 0.003 | 4.42 | 0.002 | slew 0.073392 ns, load 0.039456 pF, state !A | pass |
-| sky130_fd_sc_hd__nor2b_2 | A | hidden | - | -1.741 | -1.765 | 0.024 | 1.38 | 0.012 | slew 0.053102 ns, load 0.0005 pF, state !B_N | pass |
-| sky130_fd_sc_hd__nor2b_2 | B_N | hidden | - | 0.084 | 0.072 | 0.012 | 16.75 | 0.006 | slew 0.012282 ns, load 0.0005 pF, state A | pass |
-| sky130_fd_sc_hd__xnor2_1 | A | arc | - | 0.021 | 0.101 | 0.080 | 79.27 | 0.040 | slew 0.43472 ns, load 0.01405 pF, state B | pass |
-| sky130_fd_sc_hd__xnor2_1 | B | arc | - | 0.087 | -0.119 | 0.206 | 172.90 | 0.103 | slew 0.032717 ns, load 0.0008685 pF, state !A | pass |
+| sky130_fd_sc_hd__inv_1 | A | arc | - | -0.001 | -0.015 | 0.014 | 91.36 | 0.007 | slew 0.027146 ns, load 0.0015332 pF, state - | pass |
+| sky130_fd_sc_hd__nand3_1 | A | arc | - + B&C | -0.001 | -0.012 | 0.012 | 95.28 | 0.006 | slew 0.040915 ns, load 0.064146 pF, state B&C | pass |
+| sky130_fd_sc_hd__nand3_1 | B | arc | - + A&C | -0.005 | 0.030 | 0.036 | 117.68 | 0.018 | slew 0.020652 ns, load 0.10094 pF, state A&C | pass |
+| sky130_fd_sc_hd__nand3_1 | C | arc | - + A&B | -0.016 | 0.009 | 0.024 | 275.23 | 0.012 | slew 0.016875 ns, load 0.00093473 pF, state A&B | pass |
+| sky130_fd_sc_hd__nand3_1 | A | hidden | - | -2.170 | -2.113 | 0.057 | 2.71 | 0.029 | slew 0.17238 ns, load 0.0005 pF, state B&!C | pass |
+| sky130_fd_sc_hd__nand3_1 | B | hidden | - | -1.946 | -1.111 | 0.835 | 75.12 | 0.417 | slew 1.4234 ns, load 0.0005 pF, state !A&C | pass |
+| sky130_fd_sc_hd__nand3_1 | C | hidden | - | -0.910 | -0.858 | 0.052 | 6.03 | 0.026 | slew 0.010556 ns, load 0.0005 pF, state !A&B | pass |
+| sky130_fd_sc_hd__mux2_1 | A0 | arc | - + !A1&!S+A1&!S | -0.003 | -0.014 | 0.011 | 80.36 | 0.006 | slew 0.020452 ns, load 0.001821 pF, state A1&!S | pass |
+| sky130_fd_sc_hd__mux2_1 | A1 | arc | - + !A0&S+A0&S | -0.002 | -0.012 | 0.010 | 83.48 | 0.005 | slew 0.018413 ns, load 0.0049132 pF, state !A0&S | pass |
+| sky130_fd_sc_hd__mux2_1 | S | arc | - + !A0&A1 | 1.197 | 1.226 | 0.030 | 2.41 | 0.015 | slew 1.1727 ns, load 0.090421 pF, state !A0&A1 | pass |
+| sky130_fd_sc_hd__mux2_1 | S | arc | - + A0&!A1 | -1.255 | -1.225 | 0.030 | 2.47 | 0.015 | slew 0.010369 ns, load 0.12774 pF, state A0&!A1 | pass |
+| sky130_fd_sc_hd__mux2_1 | A0 | hidden | - | -1.368 | -1.394 | 0.026 | 1.87 | 0.013 | slew 0.38604 ns, load 0.0005 pF, state A1&S | pass |
+| sky130_fd_sc_hd__mux2_1 | A1 | hidden | - | -1.835 | -1.869 | 0.034 | 1.82 | 0.017 | slew 0.017786 ns, load 0.0005 pF, state A0&!S | pass |
+| sky130_fd_sc_hd__mux2_1 | S | hidden | - | -0.147 | -0.175 | 0.027 | 15.49 | 0.014 | slew 0.019745 ns, load 0.0005 pF, state !A0&!A1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | A1 | arc | - + A2&!B1&!B2&!C1+A2&!B1&B2&!C1+A2&B1&!B2&!C1 | -0.006 | 0.021 | 0.027 | 126.03 | 0.013 | slew 0.035144 ns, load 0.032232 pF, state A2&!B1&!B2&!C1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | A2 | arc | - + A1&!B1&!B2&!C1+A1&!B1&B2&!C1+A1&B1&!B2&!C1 | -0.009 | 0.053 | 0.062 | 117.00 | 0.031 | slew 0.03165 ns, load 0.034208 pF, state A1&B1&!B2&!C1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | B1 | arc | - + !A1&!A2&B2&!C1+!A1&A2&B2&!C1+A1&!A2&B2&!C1 | -0.003 | 0.021 | 0.025 | 114.66 | 0.012 | slew 0.1534 ns, load 0.036247 pF, state !A1&A2&B2&!C1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | B2 | arc | - + !A1&!A2&B1&!C1+!A1&A2&B1&!C1+A1&!A2&B1&!C1 | -0.003 | 0.057 | 0.060 | 105.95 | 0.030 | slew 0.18061 ns, load 0.04295 pF, state A1&!A2&B1&!C1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | C1 | arc | - + !A1&!A2&!B1&!B2+!A1&!A2&!B1&B2+!A1&!A2&B1&!B2+!A1&A2&!B1&!B2+!A1&A2&!B1&B2+!A1&A2&B1&!B2+A1&!A2&!B1&!B2+A1&!A2&!B1&B2+A1&!A2&B1&!B2 | -0.005 | -0.018 | 0.013 | 73.86 | 0.007 | slew 0.016983 ns, load 0.0013406 pF, state A1&!A2&!B1&!B2 | pass |
+| sky130_fd_sc_hd__a221oi_1 | A1 | hidden | - | -1.016 | -2.101 | 1.086 | 51.67 | 0.543 | slew 1.1409 ns, load 0.0005 pF, state !A2&!B1&!B2&!C1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | A2 | hidden | - | -0.908 | -0.846 | 0.062 | 7.28 | 0.031 | slew 0.014059 ns, load 0.0005 pF, state A1&B1&B2&!C1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | B1 | hidden | - | -1.206 | -2.863 | 1.657 | 57.88 | 0.829 | slew 0.013275 ns, load 0.0005 pF, state A1&A2&!B2&!C1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | B2 | hidden | - | -0.859 | -2.562 | 1.703 | 66.48 | 0.851 | slew 0.58262 ns, load 0.0005 pF, state A1&A2&!B1&!C1 | pass |
+| sky130_fd_sc_hd__a221oi_1 | C1 | hidden | - | -2.727 | -2.738 | 0.011 | 0.40 | 0.005 | slew 0.068877 ns, load 0.0005 pF, state A1&A2&B1&B2 | pass |
+| sky130_fd_sc_hd__buf_8 | A | arc | - | 0.003 | -0.004 | 0.006 | 173.31 | 0.003 | slew 0.22339 ns, load 1.884 pF, state - | pass |
+| sky130_fd_sc_hd__nor2b_2 | A | arc | - + B_N | 0.007 | 0.058 | 0.050 | 87.38 | 0.025 | slew 1.0318 ns, load 0.056465 pF, state B_N | pass |
+| sky130_fd_sc_hd__nor2b_2 | B_N | arc | - + !A | -0.000 | -0.004 | 0.003 | 92.88 | 0.002 | slew 0.073392 ns, load 0.039456 pF, state !A | pass |
+| sky130_fd_sc_hd__nor2b_2 | A | hidden | - | -1.813 | -1.838 | 0.024 | 1.33 | 0.012 | slew 0.053102 ns, load 0.0005 pF, state !B_N | pass |
+| sky130_fd_sc_hd__nor2b_2 | B_N | hidden | - | 0.006 | -0.006 | 0.012 | 193.01 | 0.006 | slew 0.012282 ns, load 0.0005 pF, state A | pass |
+| sky130_fd_sc_hd__xnor2_1 | A | arc | - | 0.063 | 0.143 | 0.080 | 56.11 | 0.040 | slew 0.43472 ns, load 0.01405 pF, state B | pass |
+| sky130_fd_sc_hd__xnor2_1 | B | arc | - | 0.005 | -0.201 | 0.206 | 102.39 | 0.103 | slew 0.032717 ns, load 0.0008685 pF, state !A | pass |
 
 Overall worst: sky130_fd_sc_hd__a221oi_1/Y/A2/A1&!B1&!B2&!C1/fall_power at slew 0.016696 ns, load 0.027129 pF, state A1&!B1&!B2&!C1: 0.635 fJ (9.73 %), 0.317 of the allowance, pass.
 
-The worst late charge is sky130_fd_sc_hd__a221oi_1/B2/late charge at hidden points (-) at slew 0.58262 ns, load 0.0005 pF, state A1&A2&!B1&!C1, where the library charges -0.820 fJ and ngspice gives -2.523 fJ, 0.851 of the allowance, pass.
+The worst late charge is sky130_fd_sc_hd__a221oi_1/B2/late charge at hidden points (-) at slew 0.58262 ns, load 0.0005 pF, state A1&A2&!B1&!C1, where the library charges -0.859 fJ and ngspice gives -2.562 fJ, 0.851 of the allowance, pass.
 
-All 1140 table points and all 570 late-charge points pass; 570 transients in 43.0 s.
+All 1140 table points and all 570 late-charge points pass; 570 transients in 156.6 s.
