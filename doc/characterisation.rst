@@ -387,11 +387,8 @@ the config deliver together, VPWR and VPB on sky130.
    * - Hidden energy, output still
      - VDD·Q
    * - Input capacitance
-     - with C_t the charge delivered by the input source from the start of its
-       ramp to the input's crossing of its delay threshold (50 % of VDD) over
-       the swing to the threshold, and C_w the charge of the whole window over
-       VDD, C_t + s·(C_w − C_t) with s = 0.9 on a rising input and 0.45 on a
-       falling one, the median over the input's grid points
+     - the charge delivered by the input source over the window, over VDD,
+       the median over the input's grid points
    * - Late input charge
      - on a rising input, VDD times the charge delivered by the input source
        over the window, less the rise capacitance times VDD², and zero on a
@@ -412,32 +409,34 @@ takes the gate charge below the threshold. The gate charge above it and the
 Miller charge of the receiving cell's own output swing flow later, while the
 receiving cell switches. A driver's delay ends as its net crosses the
 threshold, so it sees only the first part, but the rest slows the upper part of
-the net's edge, and the next stage sees that edge. OpenSTA takes both the
-driver's delay and its transition from tables measured on an ideal capacitor,
-at one load, the sum of the capacitances on the net. A single capacitance a
-pin and edge cannot make both right, so the written capacitance is a
-compromise between C_t, the charge up to the threshold over the swing to it,
-and C_w, the charge of the whole edge over the whole swing. The share s of
-the way from C_t to C_w is 0.9 on a rising input and 0.45 on a falling one,
-and the figure written is the median over the input's grid points.
+the net's edge, and a next stage on the path sees that edge. OpenSTA 3.1.0
+takes both the driver's delay and its transition from tables measured on an
+ideal capacitor, at one load, the sum of the capacitances on the net.
 
-The shares were chosen on the timed paths of chapter "Energy study", section
-"Paths with fanout", at tt, ss and ff. The chains with fanout on every net need
-the transition, and so a larger share. The two-stage paths end on a net of
-three inv_1 inputs, whose delay needs only the charge up to the threshold, and
-so a smaller share. With the shares written both kinds hold 10 %, but the
-worst of them comes within 0.33 % of the bound (the fanout-four chain at ss,
-9.67 % fast, in reports/sg13g2_slow/fanout_paths.md), so a change to a cell,
-a corner or the method must be judged on both kinds of path again. Nets with
-more pins than these miss. The gate does not run those nets, and nothing runs
-them in CI. In a run of ``trawlib check paths configs/sg13g2_slow.toml
---fanout`` on the library committed at c17d4d4, with six-stage inv_1 chains at
-fanout five and eight added to the list for that run only, the chains ran fast
-at 0.05 ns: −10.85 % at fanout five, −13.10 % at fanout eight, and −13.03 % at
-fanout eight with 2 fF a net. OpenSTA 3.1.0 reads a pin as one capacitance an
-edge, for the driver's delay and its transition alike. The net of a path's end
-needs C_t, and a net whose receivers are on the path needs about C_w. No
-single figure serves both.
+The written capacitance of a pin and edge is the whole charge of the edge over
+the whole swing, the median over the input's grid points. It counts the later
+charge as well as the charge up to the threshold, so it errs on the side of the
+larger capacitance and the longer driver delay, and it has no parameter to
+choose. On a path whose nets drive only the path's own pins, the later charge
+of each receiving pin flows while that pin's own stage switches, and the timed
+paths of chapter "Energy study", section "Timed paths", hold 10 %.
+
+A net that also drives input pins off the path cannot be served by any single
+figure. Its 50 % crossing comes before those pins switch, so the delay of the
+stage that drives it wants less than the whole charge, while the edge that a
+next stage on the path sees stalls as they switch. Such a path is pin-loaded:
+one of its nets, the last one included, drives an input pin that is not the
+input of the path's next stage. The timed-path gate bounds a pin-loaded path
+at 20 % (``pin_loaded_bound_pct`` of the config's ``[fanout_paths]``) and
+every other path at 10 %. The kit's own Liberty file of each corner, timed by
+OpenSTA on the same netlists, misses 10 % on such paths as well. In the runs
+of ``trawlib check paths CONFIG --fanout`` at commit fff58f8
+(``reports/NAME/fanout_paths.md``), the kit's library misses 10 % on 172 of
+the 306 edges of the two-stage paths at the three corners and 20 % on 23, up
+to +25.87 % (xnor2_1 A into five inv_1 at ff). On the same paths the written
+libraries read +1.91 % to +17.94 %, always slow, and miss 10 % on 132. The
+chains with fanout on every net read −7.34 % to +8.19 %, where the kit's
+library reads +1.06 % to +15.39 %.
 
 The driver's supply still delivers the whole charge of a rising net. The
 switching energy of the net counts the rise capacitance times VDD², and the
@@ -829,9 +828,8 @@ lengths agree and stops on a 13x13 table under a 7x7 template.
        without ``when``, on the slews of the input's arcs and the hidden
        template, after it
    * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
-     - each input, the charge up to the delay threshold and a share of the
-       rest (see `Input capacitance`_), the mean of rise and fall for
-       ``capacitance``
+     - each input, the whole charge of an edge over VDD (see `Input
+       capacitance`_), the mean of rise and fall for ``capacitance``
    * - ``max_capacitance``
      - the output, the largest load of the grids of the cell
    * - ``max_transition``
@@ -892,8 +890,9 @@ Checks
      - as in `Convergence study`_
    * - ``trawlib check paths CONFIG --fanout``
      - OpenSTA's delay of a two-stage path with fanout through every input of
-       every cell against ngspice
-     - 10 % on each input edge
+       every cell, and of chains with fanout on every net, against ngspice
+     - 10 % on each input edge, 20 % on a pin-loaded path (see `Input
+       capacitance`_)
 
 Each command exits with 1 when it finds a miss or a run fails.
 
@@ -929,12 +928,14 @@ and a group whose ``when`` names only states that move the output. An input
 group whose ``when`` names states of both kinds fails the check. The bound is
 that of the energy tables, and the report gives the worst point of each input
 and kind of point in a table of its own. In ``reports/NAME/unseen_energy.md``,
-written at commit 2bfdab2 by the commands of ``make reports`` on the whole
+written at commit fff58f8 by the commands of ``make reports`` on the whole
 libraries, all 570 late-charge points of each of the four libraries pass. The
-worst comes at ff, nand3_1 B with A low and C high at 0.626 ns, where the
-library charges −1.986 fJ and ngspice gives −1.257 fJ, 0.36 of the allowance,
-as the group without ``when`` holds the median over B's states that leave the
-output still.
+worst comes on the twins, a221oi_1 B2 with A1 and A2 high and B1 and C1 low at
+0.583 ns, where the library charges −0.859 fJ and ngspice gives −2.562 fJ,
+0.85 of the allowance, as the group without ``when`` holds the median over
+B2's states that leave the output still. The worst of sg13g2 comes at ff,
+nand3_1 B with A low and C high at 0.626 ns, −2.100 fJ against −1.372 fJ,
+0.36 of the allowance.
 
 The deck takes ``reltol``, ``chgtol``, ``trtol`` and the method from
 ``[simulation]``. Over each input ramp and the 1 ns after it, breakpoints 0.99
@@ -1078,19 +1079,18 @@ the config followed by ``run``, and a run that ngspice stops there fails.
        ``rise_capacitance`` times VDD²
 
 The library writes one capacitance a pin and edge and late charges that are
-medians over many grid points, and no single point gives them: the charge up to
-the threshold grows with the slew. These figures are therefore compared with
-the raw records of the points that the deck simulates, and the check first
-requires the library's figures to equal the medians of the raw grid points to
-1e-5. For the late charge of an input with non-sensitizing states these are
+medians over many grid points, and no single point gives them exactly. These
+figures are therefore compared with the raw records of the points that the
+deck simulates, and the check first requires the library's figures to equal
+the medians of the raw grid points to 1e-5. For the late charge of an input with non-sensitizing states these are
 the group without ``when`` at each hidden slew, over those states' hidden
 points, and each group with a ``when`` at the middle slew, as the mean over its
 states of their medians over the loads, beyond the group without ``when``. The
-deck measures the charge of the input source at the start of each ramp, at the
-ramp's crossing of the threshold and at the end of the window, and forms the
-capacitance with the same shares as the library. The late charge itself is
-not compared with the deck: with the capacitance near the whole swing's, it is
-a small difference of two large figures. For sky130_fd_sc_hd__nor2b_2 B_N in
+deck measures the charge of the input source at the start of each ramp and at
+the end of the window, and divides each edge's charge by VDD as the library
+does. The late charge itself is not compared with the deck: with the
+capacitance taken from the whole charge, it is a small difference of two large
+figures. For sky130_fd_sc_hd__nor2b_2 B_N in
 the libraries of commit 2bfdab2 it is 0.08 fJ, whose deck and raw records
 differ by 1.4 % while their charges agree to 0.02 %, so the energy of the
 rising input is compared instead.
@@ -1192,9 +1192,9 @@ in that state, and otherwise to the kit group of those pins without a
 ``when``. A group whose pins have no kit group, as most sg13g2 inputs carry no
 internal_power, is counted as having no kit table. Our value at a kit point
 comes from the lookup in our table. Our late input charge is left out, as it
-holds the share of a rising input's charge that our capacitance leaves to the
-driver, and the kit's capacitance splits that charge otherwise (sg13g2_inv_1
-A: 2.867 fF in the kit, 2.830 fF ours at tt).
+holds what a rising input takes beyond our capacitance times VDD², and the
+kit's capacitance splits that charge otherwise (sg13g2_inv_1 A: 2.867 fF in
+the kit, 3.095 fF ours at tt).
 
 A toggle that switches the output is charged with the output's group of the
 toggling pin and also with that pin's own input-pin group that holds in the

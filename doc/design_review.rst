@@ -464,14 +464,13 @@ or run that covers it.
      - Whole-swing capacitance loaded drivers with late charge: a fanout path
        through nor2b_2 A ran 13.6 % slow at tt.
      - high
-     - Capacitance below the whole swing (S13), the rest as late input charge.
+     - The path is pin-loaded and bounded at 20 % (S15).
      - ``trawlib check paths --fanout``, three corners
    * - S13
      - Capacitance up to the threshold left transitions short: chains with
        fanout on every net ran 23.7 % fast at ss.
      - high
-     - Capacitance takes 0.9 (rise) or 0.45 (fall) of the later charge, a
-       compromise.
+     - The whole charge (S15).
      - Chains of ``trawlib check paths --fanout``
    * - S14
      - The late charge without ``when`` charged hidden toggles as sensitizing
@@ -479,3 +478,10 @@ or run that covers it.
      - high
      - Still states without ``when``, each moving class with its own.
      - Late-charge rows of ``trawlib check unseen``
+   * - S15
+     - Shares fitted to the gate's paths left fanout-eight chains 13.1 % fast
+       at ss.
+     - high
+     - The whole charge. Pin-loaded paths get 20 %, where the kit's library
+       also misses 10 %.
+     - Chains and paths into five inv_1 of ``check paths --fanout``

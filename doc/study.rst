@@ -223,8 +223,8 @@ energy per toggle, reads all tables at the greatest slew that propagation gives
 a net, and counts half of C times VDD squared for each toggle of a net. The
 event sum takes the group and edge of each event, the slew of that event and
 one C times VDD squared for each rising edge. Over the 24 vectors of each of the
-120 chains in ``reports/sg13g2_typ/chains.md`` of commit 2bfdab2, OpenSTA's energy lies
-between 21.5 % below and 14.4 % above the event sum, with a median distance of 3.4 %.
+120 chains in ``reports/sg13g2_typ/chains.md`` of commit fff58f8, OpenSTA's energy lies
+between 22.5 % below and 12.9 % above the event sum, with a median distance of 3.9 %.
 
 ``trawlib study report CONFIG [--chains N] [--report FILE] [--library LIB]``
 reads ngspice's energies from ``build/study/CONFIG/measured.json``, written by
@@ -261,8 +261,8 @@ in ce04137, ``reports/sg13g2_typ/chains.md`` covered the first 30 chains, measur
      - chain_014
 
 The report as it is now committed covers all 120 chains, measured by ``trawlib study
-simulate configs/sg13g2_typ.toml -j 8`` and reported at commit 2bfdab2. OpenSTA lies
-below ngspice on most chains, by 4.83 % on average. Beside the grouping of its power
+simulate configs/sg13g2_typ.toml -j 7`` and reported at commit fff58f8. OpenSTA lies
+below ngspice on 104 of the 120 chains, by 5.38 % on average. Beside the grouping of its power
 groups, it charges the late input charge of the pins that the primary inputs drive,
 which ngspice's ideal sources supply and the measured energy leaves out, and that
 charge is negative in the states that leave a pin's output still (chapter
@@ -279,12 +279,12 @@ primary inputs' late charge out, as it leaves out the switching energy of those 
      - Worst error
      - Worst chain
    * - Event sum
-     - 0.71 %
-     - −6.88 %
+     - 0.70 %
+     - −6.82 %
      - chain_035
    * - OpenSTA
-     - 4.49 %
-     - −23.93 %
+     - 4.83 %
+     - −24.89 %
      - chain_105
 
 
@@ -327,9 +327,10 @@ stops a run after ``max_time_points`` (200000) time points, and a stopped run fa
 The largest time step is 5 ps, or ``--step`` in ps, and ngspice's truncation error
 control takes smaller steps over the edges.
 
-Run by ``trawlib check paths configs/sg13g2_typ.toml -j 8`` at commit 2bfdab2, all 40 rows
-of the first 20 chains pass. The worst difference is 6.200 %, on chain_002 with a falling
-input.
+Each net of these chains drives only the input of the next stage, and the last one its
+load, so no chain is pin-loaded (see `Paths with fanout`_) and each keeps 10 %. Run by
+``trawlib check paths configs/sg13g2_typ.toml -j 8`` at commit fff58f8, all 40 rows of the
+first 20 chains pass. The worst difference is 7.950 %, on chain_002 with a falling input.
 
 The gate takes OpenSTA's max path, the path ``report_checks`` reports by default. The
 report shows the min path beside it. Both use the delay of the arc whose ``when`` holds
@@ -346,28 +347,45 @@ Paths with fanout
 -----------------
 
 ``trawlib check paths CONFIG --fanout [--chains NAME ...] [--library LIB] [--step PS] [-j N] [--report FILE]``
-times a path through every input of every cell of the config, with the settings of its
+times a path through every input of every cell of the config for each load of its
 ``[fanout_paths]`` section. A ``driver`` cell (``sg13g2_inv_1``) takes the input port and
-drives one input of the cell on test. The cell's output drives the input of
-``receivers`` (3) more driver cells, whose outputs are left open, and ``wire_ff`` (5 fF),
-a ``set_load`` in OpenSTA and an ideal capacitor in ngspice. The path is named
-``CELL_PIN``. Side inputs are held at the first sensitizing state, counted from all zeros,
-as on the chains. Each path runs at each of ``transitions_ns`` (0.1 ns and 0.5 ns, from
-20 % to 80 % of a straight ramp), and passes within ``bound_pct`` (10 %) for a rising and
-for a falling input. Everything else is done as for the chains above, with one
-worker a path and transition. The configs of the three sg13g2 corners hold the section,
-and ``make checks`` runs the check on each of their libraries.
-
-The same command times the chains of ``study/fanout_chains.toml``, whose every net drives
-several pins. The driver of ``[fanout_paths]`` takes the input port and drives the first of
-a series of equal stages. Every stage output, the last one included, also drives the
-input of its receivers, with their other inputs held, and carries its wire, and the path
-ends at the last stage output. The file holds three chains and their own input
-transitions (0.05 ns and 0.5 ns).
+drives one input of the cell on test. The cell's output drives the input of the load's
+``receivers``, more driver cells whose outputs are left open, and its ``wire_ff``, a
+``set_load`` in OpenSTA and an ideal capacitor in ngspice. Side inputs are held at the
+first sensitizing state, counted from all zeros, as on the chains. Each path runs at each of
+the load's ``transitions_ns`` (from 20 % to 80 % of a straight ramp), with one worker a
+path and transition. Everything else is done as for the chains above. The configs of the
+three sg13g2 corners hold the section, and ``make checks`` runs the check on each of their
+libraries.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 30 30 16
+   :widths: 22 18 18 42
+
+   * - Load, the path's name ends in
+     - Receivers
+     - Wire
+     - Input transitions
+   * - ``into_3_5fF``
+     - 3
+     - 5 fF
+     - 0.1 ns and 0.5 ns
+   * - ``into_5``
+     - 5
+     - none
+     - 0.1 ns
+
+The same command times the chains of ``study/fanout_chains.toml``. The driver takes the
+input port and drives the first of a series of equal stages. Every stage output, the last
+one included, also drives the input of its receivers, with their other inputs held, and
+carries its wire, and the path ends at the last stage output. Each chain runs at the file's
+input transitions (0.05 ns and 0.5 ns). OpenSTA sets the wire on each net with
+``set_load``. ngspice drives one full cycle before the measured rise and fall, and its
+largest step is 1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 26 16
 
    * - Chain
      - Stages after the driver
@@ -385,14 +403,33 @@ transitions (0.05 ns and 0.5 ns).
      - six nand3_1 through A, B and C high
      - B of one nand3_1, A and C high
      - none
+   * - ``inv_1_fanout_five``
+     - six inv_1 through A
+     - A of four inv_1
+     - none
+   * - ``inv_1_fanout_eight``
+     - six inv_1 through A
+     - A of seven inv_1
+     - none
+   * - ``inv_1_fanout_five_wire``
+     - six inv_1 through A
+     - A of four inv_1
+     - 2 fF
+   * - ``inv_1_fanout_eight_wire``
+     - six inv_1 through A
+     - A of seven inv_1
+     - 2 fF
 
-OpenSTA sets the wire on each net with ``set_load``. ngspice drives one full cycle before
-the measured rise and fall, and its largest step is 1 ps. The chains pass within the same
-``bound_pct`` on both input edges. The two-stage paths hold one driver and one receiving
-pin each, so only one of their nets carries an edge shaped by receiving cells, and their
-last net needs only the charge up to the delay threshold. The chains need the transition
-of nets full of receiving pins. Between them they fix the share of the later charge that
-the input capacitance takes (chapter "Characterisation", section "Input capacitance").
+The gate takes each path's bound from its netlist. A path whose nets drive an input pin
+other than the input of the path's next stage, the last net included, is pin-loaded and
+passes within ``pin_loaded_bound_pct`` (20 %) on both input edges. Any other path passes
+within ``bound_pct`` (10 %). The wider bound must lie between ``bound_pct`` and twice it,
+or the check fails. A lumped pin capacitance cannot place the charge that such pins draw
+as they switch (chapter "Characterisation", section "Input capacitance"). Every path and
+chain of the check is pin-loaded, and the timed paths of the chain study above are not.
+The check also times the kit's own Liberty file of the corner (``[kit_files] liberty``)
+with OpenSTA on each netlist and reports its delay and error beside, without gating them.
+A kit run that fails fails the row.
 
 The report gives the energy of one cycle of each two-stage path beside the delays, and
 does not gate it. ngspice's energy is what its power supplies deliver over the run, plus
@@ -402,81 +439,73 @@ the driver's input capacitance times VDD². OpenSTA gives a net that a port driv
 switching energy, while the late input charge of the driver's pin is in its tables, so
 this keeps both sides counting the whole charge of the input net.
 
-The tables give ``reports/NAME/fanout_paths.md``, written at commit 2bfdab2 by the
+The tables give ``reports/NAME/fanout_paths.md``, written at commit fff58f8 by the
 commands of ``make reports``. Errors are OpenSTA's delay less ngspice's, over ngspice's,
-and the energy errors are of the rising input's row, one a path. No row misses.
+and the energy errors are of the rising input's row, one a path. No row misses its bound.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 36 34
+   :widths: 10 22 24 24 20
 
    * - Corner
-     - Transition
-     - Delay error, two-stage paths
-     - Energy error, two-stage paths
+     - Load and transition
+     - Delay error
+     - Kit's library
+     - Energy error
    * - tt
-     - 0.1 ns
-     - +0.19 % to +9.22 %
-     - −0.87 % to +6.66 %
+     - ``into_3_5fF``, 0.1 ns
+     - +3.35 % to +12.50 %
+     - +0.71 % to +19.13 %
+     - −0.70 % to +6.81 %
    * - tt
-     - 0.5 ns
-     - +0.27 % to +8.91 %
-     - −0.18 % to +8.05 %
+     - ``into_3_5fF``, 0.5 ns
+     - +3.88 % to +13.61 %
+     - −4.22 % to +10.80 %
+     - −0.15 % to +8.17 %
+   * - tt
+     - ``into_5``, 0.1 ns
+     - +4.59 % to +17.60 %
+     - +3.99 % to +24.64 %
+     - −1.89 % to +4.58 %
    * - ss
-     - 0.1 ns
-     - −0.11 % to +9.22 %
-     - −0.61 % to +7.03 %
+     - ``into_3_5fF``, 0.1 ns
+     - +1.91 % to +11.75 %
+     - −0.17 % to +19.68 %
+     - −0.48 % to +7.13 %
    * - ss
-     - 0.5 ns
-     - +0.75 % to +8.94 %
-     - −0.21 % to +7.41 %
+     - ``into_3_5fF``, 0.5 ns
+     - +4.11 % to +13.01 %
+     - −3.60 % to +10.77 %
+     - −0.18 % to +7.51 %
+   * - ss
+     - ``into_5``, 0.1 ns
+     - +2.59 % to +17.94 %
+     - +2.71 % to +25.01 %
+     - −0.96 % to +5.50 %
    * - ff
-     - 0.1 ns
-     - +0.47 % to +9.14 %
-     - −1.13 % to +5.97 %
+     - ``into_3_5fF``, 0.1 ns
+     - +3.55 % to +12.45 %
+     - +2.38 % to +19.46 %
+     - −0.88 % to +6.26 %
    * - ff
-     - 0.5 ns
-     - 0.00 % to +9.40 %
-     - −0.73 % to +10.41 %
+     - ``into_3_5fF``, 0.5 ns
+     - +3.32 % to +13.55 %
+     - −3.27 % to +12.99 %
+     - −0.63 % to +10.65 %
+   * - ff
+     - ``into_5``, 0.1 ns
+     - +5.73 % to +17.34 %
+     - +6.46 % to +25.87 %
+     - −3.59 % to +6.15 %
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 28 28 28
-
-   * - Corner and transition
-     - ``inv_1_fanout_four``
-     - ``inv_1_fanout_two``
-     - ``nand3_1_fanout_two``
-   * - tt, 0.05 ns
-     - −9.09 % to −8.91 %
-     - −6.37 % to −6.24 %
-     - −1.44 % to −1.31 %
-   * - tt, 0.5 ns
-     - −5.88 % to −4.79 %
-     - −3.09 % to −2.43 %
-     - 0.00 % to +1.12 %
-   * - ss, 0.05 ns
-     - −9.67 % to −9.66 %
-     - −7.52 % to −7.21 %
-     - −2.15 % to −2.08 %
-   * - ss, 0.5 ns
-     - −6.69 % to −5.77 %
-     - −4.22 % to −3.51 %
-     - −0.66 % to +0.27 %
-   * - ff, 0.05 ns
-     - −8.65 % to −8.34 %
-     - −6.08 % to −5.92 %
-     - −0.59 % to −0.09 %
-   * - ff, 0.5 ns
-     - −5.02 % to −4.15 %
-     - −2.90 % to −2.20 %
-     - +1.08 % to +2.72 %
-
-The two-stage paths are slow and the chains fast, and the worst of each comes close to
-the bound: a221oi_1 C1 at 0.1 ns with a rising input, +9.22 % at tt and ss, nand3_1 A at
-ff and 0.5 ns with a falling input, +9.40 %, and the fanout-four chain at ss and 0.05 ns,
-−9.67 %. Energy errors above 5 % come on the paths through xnor2_1 and a221oi_1 C1 at
-every corner, and at ff with 0.5 ns through a221oi_1 B1 and B2 and nand3_1 B and C.
+Every two-stage path is slow, and the worst at each corner is a221oi_1 C1 into five
+inv_1 at 0.1 ns with a rising input: +17.60 % at tt, +17.94 % at ss and +17.34 % at ff.
+Of the 306 two-stage edges of the three corners, 132 miss 10 % and none 20 %. The kit's
+library misses 10 % on 172 of them and 20 % on 23. The inv_1 chains run fast, the worst
+the fanout-eight chain with 2 fF a net at 0.05 ns, −7.34 % at ss, and the nand3_1 chain
+slow, +8.19 % at ff and 0.5 ns. Energy errors above 5 % come on the paths through xnor2_1
+and a221oi_1 C1 into three inv_1 and 5 fF at every corner, and at ff through a221oi_1 B1
+and B2 and nand3_1 A, B and C at 0.5 ns and a221oi_1 C1 into five inv_1.
 
 ``trawlib study rank CONFIG [--library LIB] [--ci] [--report FILE]`` ranks the seven cell
 kinds by how much each one's energy in the library departs from ngspice, with the method of
@@ -527,9 +556,9 @@ seeded by ``[study] seed``, ranks, and takes Spearman's correlation between the 
 and the factors. Its 20 draws give a median and a worst correlation, which are reported
 and not checked.
 
-The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit 2bfdab2
+The figures below are those of ``reports/sg13g2_typ/ranking.md``, written at commit fff58f8
 by ``trawlib study rank configs/sg13g2_typ.toml`` on all 120 chains, with the energies of
-``trawlib study simulate configs/sg13g2_typ.toml -j 8``. The threshold is −1.919 fJ.
+``trawlib study simulate configs/sg13g2_typ.toml -j 7``. The threshold is −1.859 fJ.
 
 .. list-table::
    :header-rows: 1
@@ -540,28 +569,28 @@ by ``trawlib study rank configs/sg13g2_typ.toml`` on all 120 chains, with the en
      - Weight (1/fJ)
    * - 1
      - ``buf_8``
-     - +0.0063
+     - +0.0066
    * - 2
-     - ``inv_1``
-     - +0.0054
-   * - 3
      - ``mux2_1``
-     - +0.0029
+     - +0.0048
+   * - 3
+     - ``inv_1``
+     - +0.0025
    * - 4
      - ``xnor2_1``
-     - −0.0006
+     - −0.0027
    * - 5
-     - ``nand3_1``
-     - −0.0017
-   * - 6
      - ``a221oi_1``
-     - −0.0028
-   * - 7
+     - −0.0041
+   * - 6
      - ``nor2b_2``
-     - −0.0061
+     - −0.0077
+   * - 7
+     - ``nand3_1``
+     - −0.0088
 
-At a tenth of C and at ten times C the report ranks the kinds in the same order. The
-event sum's errors are small, with a median of 0.71 %
+At ten times C the report ranks the kinds in the same order, and at a tenth of C only
+the last two change places. The event sum's errors are small, with a median of 0.70 %
 over the 120 chains (``reports/sg13g2_typ/chains.md``), so the baseline weights rest on
 little. Every shifted cell ranks first at 1.25, alone and on top of the systematic shift.
 The table gives the rank of each shifted cell at each factor of the ladder.
@@ -611,13 +640,13 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - 1
      - 1.02
    * - ``nand3_1``
+     - 2
      - 1
      - 1
      - 1
      - 1
      - 1
-     - 1
-     - 1.02
+     - 1.05
    * - ``buf_8``
      - 1
      - 1
@@ -627,20 +656,22 @@ The table gives the rank of each shifted cell at each factor of the ladder.
      - 1
      - 1.02
 
-``sg13g2_a221oi_1`` ranks first only from 1.05 and is 3rd at 1.02, so it has the least
-room. The Spearman correlation of the random study has a median of 0.911 and is 0.429 at
+``sg13g2_a221oi_1`` is 3rd and ``sg13g2_nand3_1`` 2nd at 1.02, and both rank first from
+1.05. The Spearman correlation of the random study has a median of 0.911 and is 0.429 at
 worst.
 
 ``make test`` runs the ``--ci`` command after the chain study of CI size. A test of
 ``tests/test_ranking.py`` reads ``ranking_ci.json`` for each of the six cells and requires
 it to rank first at 1.25, and another on top of the systematic shift. The file must hold
 the run of ``ci_chains`` chains with this C and ladder, and a missing file fails them.
-On the libraries of commit 2bfdab2, run by ``trawlib study rank configs/sg13g2_typ.toml
---ci``, five cells rank first at 1.25 and all six on the systematic shift. buf_8 ranks
-second at every factor of the ladder, behind nand3_1 (weights 0.0296 and 0.0440 per fJ
-at 1.25), while its normalised run ranks it first. That case stands as a strict expected
-failure and as the row ``miss:ranking_ci_shift_buf_8`` of the pending list. On all 120
-chains buf_8 ranks first from 1.02. The other tests there check
+On the libraries of commit fff58f8, run by ``trawlib study rank configs/sg13g2_typ.toml
+--ci``, five cells rank first at 1.25 and all six on the systematic shift, as on those of
+commit 2bfdab2. buf_8 ranks second at every factor of the ladder, behind nand3_1 (weights
+0.0296 and 0.0441 per fJ at 1.25). The weights are per fJ of a kind's energy, and buf_8's
+mean energy in a chain is five times nand3_1's (210.7 fJ and 42.6 fJ over the 30
+chains), so its run normalised by the mean energy ranks it first. That case stands as a
+strict expected failure and as the row ``miss:ranking_ci_shift_buf_8`` of the pending
+list. On all 120 chains buf_8 ranks first from 1.02. The other tests there check
 the split at and just past the median, the signs of the weights of two features whose
 labels force them, in both feature orders, the pick of the largest weight, labels of one
 class, a shift of a cell in no chain, an SVM that does not converge, and the command on

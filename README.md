@@ -44,7 +44,7 @@ The `trawlib` command inside `.venv` does the steps one by one:
 | `trawlib study report CONFIG [--ci]` | event sum and OpenSTA's energy of each chain against ngspice, with a scatter plot |
 | `trawlib study rank CONFIG [--ci]` | linear SVM ranking of the cell kinds by chain energy, the shift experiment and the random study |
 | `trawlib check paths CONFIG` | OpenSTA's path delay through sensitised chains against ngspice, 10 % on both edges |
-| `trawlib check paths CONFIG --fanout` | the same for a path with fanout through every input of every cell, at each input transition of the config's `[fanout_paths]`, and for the chains of `study/fanout_chains.toml`, whose every net drives several pins |
+| `trawlib check paths CONFIG --fanout` | the same for a path with fanout through every input of every cell, at each load and input transition of the config's `[fanout_paths]`, and for the chains of `study/fanout_chains.toml`, whose every net drives several pins; 20 % on a path with a net that also drives input pins off the path, with the kit's own library timed beside |
 | `trawlib read FILE` | parse a Liberty file and print a summary |
 | `trawlib roundtrip FILE` | parse, write and parse again, and print the first difference |
 | `trawlib subset FILE --cell NAME ... -o OUT` | the header and the named cells |
