@@ -14,8 +14,8 @@ SUPPLIES = Supplies(("VDD",), ("VSS",))
 PW = 1e-12
 
 
-def arc_record(pin, state, slew, load, delay_ns, energy_fj, threshold_ff=1.5, total_ff=2.0):
-    """An arc point whose input takes threshold_ff up to its delay threshold and total_ff over the edge."""
+def arc_record(pin, state, slew, load, delay_ns, energy_fj, total_ff=2.0):
+    """An arc point whose input takes total_ff over the edge."""
     edges = {}
     for direction, output, start, end in (("rise", "fall", VDD, 0.0), ("fall", "rise", 0.0, VDD)):
         charge = energy_fj * 1e-15 / VDD + (load * 1e-12 * (end - start) if output == "rise" else 0.0)
@@ -24,7 +24,6 @@ def arc_record(pin, state, slew, load, delay_ns, energy_fj, threshold_ff=1.5, to
             "output": output, "supply_charge_c": charge, "v_out_start": start, "v_out_end": end,
             "delay_s": delay_ns * 1e-9, "transition_s": 2 * delay_ns * 1e-9,
             "input_charge_c": sign * total_ff * 1e-15 * VDD,
-            "input_charge_threshold_c": sign * threshold_ff * 1e-15 * 0.5 * VDD,
         }
     return {"pin": pin, "side": state, "slew_ns": slew, "load_pf": load, "kind": "arc", "role": "grid",
             "status": "ok", "edges": edges}
@@ -117,9 +116,9 @@ def test_energies_and_capacitance_reach_the_tables():
     assert hidden.find("rise_power", "hidden_template").table("values") == pytest.approx([-2e-3, -2e-3])
 
 
-def with_charges(raw, whole, threshold=lambda direction, i, j: 1.0):
-    """Input charges in fC of every arc point of pin A, over the edge and up to its delay threshold, from
-    functions of the edge and the point's slew and load index."""
+def with_charges(raw, whole):
+    """Input charges in fC of every arc point of pin A over the edge, from a function of the edge and the
+    point's slew and load index."""
     for record in raw["points"]:
         if record["kind"] != "arc" or record["pin"] != "A":
             continue
@@ -127,7 +126,6 @@ def with_charges(raw, whole, threshold=lambda direction, i, j: 1.0):
         for direction, sign in (("rise", 1), ("fall", -1)):
             edge = record["edges"][direction]
             edge["input_charge_c"] = sign * whole(direction, i, j) * 1e-15
-            edge["input_charge_threshold_c"] = sign * threshold(direction, i, j) * 1e-15
     return raw
 
 
@@ -146,16 +144,6 @@ def test_capacitance_is_the_median_whole_charge_over_vdd_by_edge():
     assert float(pin_a.attribute("rise_capacitance")) == pytest.approx(2.75e-3)
     assert float(pin_a.attribute("fall_capacitance")) == pytest.approx(1.35e-3)
     assert float(pin_a.attribute("capacitance")) == pytest.approx(2.05e-3)
-
-
-def test_the_charge_up_to_the_threshold_does_not_move_the_capacitance():
-    cells = []
-    for threshold in (lambda direction, i, j: 0.5, lambda direction, i, j: 2.0 + i - 0.5 * j):
-        raw = raw_cell("case_nand2_1", "!(A*B)", ["A", "B"], lambda *args: 0.1, lambda *args: 4.0)
-        cells.append(build_cell(with_charges(raw, lambda direction, i, j: WHOLE[direction][(i, j)], threshold),
-                                "!(A*B)", TEMPLATES, GROUPING, SUPPLIES, PW)[0])
-    assert write_text(cells[0]) == write_text(cells[1])
-    assert float(cells[0].find("pin", "A").attribute("rise_capacitance")) == pytest.approx(2.75e-3)
 
 
 def test_late_charge_of_a_pin_that_always_moves_the_output_is_one_group():

@@ -5,8 +5,6 @@ from trawlib.liberty.lookup import lookup, lookup_1d
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
-# the delay threshold of an input, as a share of VDD (the header's input_threshold_pct_rise and _fall)
-INPUT_THRESHOLD = 0.5
 
 
 class ModelError(ValueError):

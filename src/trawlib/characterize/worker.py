@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 from trawlib.characterize.logic import when_text
-from trawlib.characterize.model import INPUT_THRESHOLD
 from trawlib.spice import measure
 from trawlib.spice.deck import held_source, integration_options, template, toggle_pairs
 from trawlib.spice.measure import MeasureError
@@ -279,17 +278,13 @@ class CellSimulator:
             out_after = int(self.cell.function.evaluate({**side, point.pin: after}))
             leak = self.quiescent_current({**side, point.pin: before})
 
-            # charges and end levels; the input's charge over the window and up to its delay threshold
-            threshold_s = measure.last_crossing(time_, waves["in"], INPUT_THRESHOLD * vdd,
-                                                1 if direction == "rise" else -1, start, end)
+            # charges and end levels
             edge = {
                 "output": "still" if out_before == out_after else ("rise" if out_after else "fall"),
                 "window_s": end - start,
                 "quiescent_a": leak,
                 "supply_charge_c": measure.integral(time_, waves["supply"], start, end) - leak * (end - start),
                 "input_charge_c": measure.integral(time_, waves["input_current"], start, end),
-                "input_threshold_s": threshold_s,
-                "input_charge_threshold_c": measure.integral(time_, waves["input_current"], start, threshold_s),
                 "v_out_start": measure.value_at(time_, waves["out"], start),
                 "v_out_end": measure.value_at(time_, waves["out"], end),
             }

@@ -209,11 +209,8 @@ def units_text(units):
 def power_groups(library, cell, where, late_charge=False):
     """Every power group of a cell with both its tables, and the cell's inputs and output.
 
-    With late_charge the library is trawlib's, and its late input charge groups are left out. Its pin capacitance
-    is the median whole charge of the pin's grid arc points over VDD; the input group without when holds what a
-    rising input takes beyond rise_capacitance times VDD squared in the states that leave the output still, the
-    groups with a when what sensitizing classes take beyond that. The kit's pin capacitance splits that charge
-    otherwise.
+    With late_charge the library is trawlib's, and its late input charge groups are left out: they hold what a
+    rising input takes beyond rise_capacitance times VDD squared, which the kit's pin capacitance splits otherwise.
     """
     try:
         tables, inputs, output = read_tables(library, cell, late_charge)

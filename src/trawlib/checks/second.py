@@ -274,7 +274,7 @@ def capacitance_choice(cell, raw):
     """Capacitance points: the middle input at the grid middle in each of its sensitizing states.
 
     The library writes one figure a pin, the median over all its grid points, which no single point
-    gives, as the charge grows with the slew and the load. So the second simulation is
+    gives exactly. So the second simulation is
     compared with the raw records of the same points, the median over the states, and the library's
     figure must be the median of the raw grid points to the digits written.
     """

@@ -111,10 +111,10 @@ def loads(config):
         if not isinstance(entry, dict) or sorted(entry) != sorted(LOAD_KEYS):
             raise TimedPathError(f"{where} must be a table of {', '.join(LOAD_KEYS)}")
         receivers = entry["receivers"]
-        if isinstance(receivers, bool) or not isinstance(receivers, int) or receivers < 0:
+        if not _typed(receivers, int) or receivers < 0:
             raise TimedPathError(f"{where}: receivers must be a count, not {receivers!r}")
         wire = entry["wire_ff"]
-        if isinstance(wire, bool) or not isinstance(wire, (int, float)) or not (math.isfinite(wire) and wire >= 0):
+        if not _typed(wire, float) or wire < 0:
             raise TimedPathError(f"{where}: wire_ff must be a capacitance in fF, not {wire!r}")
         load = Load(receivers, float(wire), tuple(_transitions(entry["transitions_ns"], f"{where}:")))
         if not NAME.fullmatch(load.suffix):
@@ -167,7 +167,7 @@ def bounds(section):
     found = []
     for key in ("bound_pct", "pin_loaded_bound_pct"):
         value = section[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        if not _typed(value, float) or value <= 0:
             raise TimedPathError(f"[{SECTION}] {key} must be a positive number of %, not {value!r}")
         found.append(float(value))
     if not found[0] <= found[1] <= 2 * found[0]:
@@ -336,9 +336,8 @@ def sta_energy(setting, chain, timed, run_dir, input_capacitance_pf):
     return report.design["total"] * duration_s + input_capacitance_pf * 1e-12 * rail**2
 
 
-def kit_delays(setting, chain, run_dir, kit_liberty):
+def kit_delays(setting, chain, timed, run_dir, kit_liberty):
     """OpenSTA's max delay of each input edge on the kit's own library, on the netlist that the path wrote."""
-    timed = timed_paths.sensitise(chain, setting.cells)
     try:
         sta = timed_paths.run_sta(kit_liberty, run_dir / f"{chain.name}.v", chain.name, timed, setting.transition_ns,
                                   setting.load_ff * 1e-3)
@@ -361,7 +360,7 @@ def check_path(setting, chain, run_dir, bound_pct, input_capacitance_pf, kit_lib
         netlist_path.write_text(chains_module.verilog(chain, setting.cells))
         sta = timed_paths.run_sta(setting.liberty, netlist_path, chain.name, timed, setting.transition_ns,
                                   setting.load_ff * 1e-3)
-        kit = kit_delays(setting, chain, run_dir, kit_liberty)
+        kit = kit_delays(setting, chain, timed, run_dir, kit_liberty)
         spice, spice_joules = run_spice(setting, chain, timed, run_dir)
         sta_joules = sta_energy(setting, chain, timed, run_dir, input_capacitance_pf)
     except (TimedPathError, DeckError, chains_module.ChainError, NetlistError, KitError, StaPowerError, OSError,
@@ -388,8 +387,8 @@ def check_chain(setting, chain, run_dir, bound_pct, kit_liberty):
         return rows, seconds
     started = time.perf_counter()
     try:
-        kit = kit_delays(setting, chain, run_dir, kit_liberty)
-    except (TimedPathError, chains_module.ChainError, OSError) as error:
+        kit = kit_delays(setting, chain, timed_paths.sensitise(chain, setting.cells), run_dir, kit_liberty)
+    except (TimedPathError, OSError) as error:
         for row in rows:
             row.reason = str(error)
         return rows, seconds + time.perf_counter() - started
@@ -469,12 +468,12 @@ def kit_text(rows, section):
         return "The kit's library was not timed."
     low = min(timed, key=lambda row: row.kit_error_pct)
     high = max(timed, key=lambda row: row.kit_error_pct)
-    misses = [sum(abs(row.kit_error_pct) > float(section[key]) for row in timed)
-              for key in ("bound_pct", "pin_loaded_bound_pct")]
+    limits = bounds(section)
+    misses = [sum(abs(row.kit_error_pct) > limit for row in timed) for limit in limits]
     return (f"On the kit's library the errors run from {low.kit_error_pct:+.2f} % ({low.chain} at "
             f"{low.transition_ns:g} ns, {low.edge}) to {high.kit_error_pct:+.2f} % ({high.chain} at "
             f"{high.transition_ns:g} ns, {high.edge}), and {misses[0]} of {len(timed)} rows miss "
-            f"{section['bound_pct']:g} %, {misses[1]} miss {section['pin_loaded_bound_pct']:g} %.")
+            f"{limits[0]:g} %, {misses[1]} miss {limits[1]:g} %.")
 
 
 DELAY_HEADINGS = ("transition ns", "input", "output", "OpenSTA ns", "ngspice ns", "error %", "bound %", "result",
@@ -570,7 +569,7 @@ def main(args):
         config = config_module.load(args.config)
         section = config.section(SECTION)
         liberty = Path(args.library) if getattr(args, "library", None) else config.library_path()
-        kit_liberty = Path(config.kit_file("liberty"))
+        kit_liberty = config.kit_file("liberty")
         if not kit_liberty.is_file():
             raise TimedPathError(f"the kit's library {kit_liberty} is not a file")
         cells = library_cells(liberty)
@@ -584,7 +583,8 @@ def main(args):
         chain_step = CHAIN_STEP_PS if given is None else given
         if not (math.isfinite(step) and step > 0):
             raise TimedPathError(f"the step must be a positive number of ps, not {step:g}")
-        bounds = {chain.name: path_bound(chain, cells, section) for chain in [*(path for path, _ in paths), *chains]}
+        path_bounds = {chain.name: path_bound(chain, cells, section)
+                       for chain in [*(path for path, _ in paths), *chains]}
         chain_settings = [Setting(config, liberty, cells, ports, transition / SLEW_SHARE, 0.0, chain_step,
                                   leading_cycles=1) for transition in chain_transitions]
     except (TimedPathError, chains_module.ChainError, NetlistError, KitError, LibertyError, PowerError, OSError,
@@ -600,12 +600,12 @@ def main(args):
             setting = Setting(config, liberty, cells, ports, transition / SLEW_SHARE, load.wire_ff, step)
             run_dir = run_root / f"{path.name}_{setting.transition_ns:g}ns"
             jobs.append((f"{path.name}@{setting.transition_ns:g}", 1,
-                         (check_path, (setting, path, run_dir, bounds[path.name], capacitance, kit_liberty))))
+                         (check_path, (setting, path, run_dir, path_bounds[path.name], capacitance, kit_liberty))))
     for setting in chain_settings:
         for chain in chains:
             run_dir = run_root / f"{chain.name}_{setting.transition_ns:g}ns"
             jobs.append((f"{chain.name}@{setting.transition_ns:g}", 1,
-                         (check_chain, (setting, chain, run_dir, bounds[chain.name], kit_liberty))))
+                         (check_chain, (setting, chain, run_dir, path_bounds[chain.name], kit_liberty))))
 
     def handle(name, message):
         for row in message[1][0]:
@@ -616,7 +616,7 @@ def main(args):
     by_name = {name: job[1] for name, _, job in jobs}
     every = timed_paths.gathered_rows(list(by_name), outcome, lambda name, reason: [
         FanoutRow(by_name[name][1].name, len(by_name[name][1].stages), edge, reason=reason,
-                  bound_pct=bounds[by_name[name][1].name], transition_ns=by_name[name][0].transition_ns)
+                  bound_pct=path_bounds[by_name[name][1].name], transition_ns=by_name[name][0].transition_ns)
         for edge in EDGES])
     chain_names = {chain.name for chain in chains}
     rows = [row for row in every if row.chain not in chain_names]
